@@ -1,0 +1,51 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: all blocks loop loop-full model decode test pytest signoff pending plots clean
+
+all: blocks
+
+# blocks bench and model at one corner, through signoff, then its table
+blocks:
+	$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1
+	@cat build/signoff/nesko.sim.blocks/spec/table.md
+
+loop:
+	$(SIGNOFF) sim signoff/nesko.toml loop --corner $(CORNER) -j 1
+
+# whole transistor loop, settling from preset codes; its record goes to doc/loop-full.md
+loop-full:
+	$(PYTHON) -m benches.loop_full --corner $(CORNER)
+
+model:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+decode:
+	mkdir -p build/decode
+	iverilog -g2012 -o build/decode/mode_decode_tb.vvp rtl/mode_decode.sv tb/mode_decode_tb.sv
+	vvp -n build/decode/mode_decode_tb.vvp
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, not the locked limits that they include
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest decode signoff
+
+# the datasheet's PNGs from the loop bench's run folder at the corner (run `make loop` first)
+plots:
+	$(PYTHON) -m benches.plots build/signoff/nesko.sim.loop/spec/loop/$(CORNER) $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+.subckt bias vdd vss en vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset
+
+* ENABLE
+XMENP enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMOFFP vg en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds the mirrors off while en is low
+XMOFFN x enb vss vss sg13_lv_nmos w=1u l=0.13u ; holds the sinks off while en is low
+
+* REFERENCE CORE
+XM1 a1 vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit: 10 uA at VSG 0.49 V
+XMC1 a vc a1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; cascode unit, keeps the unit's drain at 0.12 V
+XQ1 a a vss vss npn13G2 Nx=1 ; 1x emitter at about 5 uA
+XR2A1 a ta vss rppd w=1u l=210u b=0 ; R2 = 108 k in two halves: Vref/R2 = 10 uA
+XR2A2 ta vss vss rppd w=1u l=210u b=0 ; midpoint keeps the amplifier's input near 0.35 V
+XM2 b1 vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit
+XMC2 b vc b1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; cascode unit
+XR1 b e2 vss rppd w=1u l=62u b=0 ; 16 k: PTAT share, R2/R1 sets the zero slope
+XQ2 e2 e2 vss vss npn13G2 Nx=8 ; 8x emitter for ln 8 of delta VBE
+XR2B1 b tb vss rppd w=1u l=210u b=0 ; equal to R2A
+XR2B2 tb vss vss rppd w=1u l=210u b=0 ; equal to R2A
+
+* ERROR AMPLIFIER
+XMT tail vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit: 5 uA tail that follows the core
+XMTS tail enb vdd vdd sg13_lv_pmos w=0.5u l=20u ; start-up: about 0.5 uA whenever enabled
+XMIA la ta tail vdd sg13_lv_pmos w=8u l=2u ; PMOS pair works from 0 V input, so no rest at zero current
+XMIB x tb tail vdd sg13_lv_pmos w=8u l=2u ; input pair
+XML1 la la vss vss sg13_lv_nmos w=1.65u l=2u ; sink's density at half the tail: input offset near zero
+XML2 x la vss vss sg13_lv_nmos w=1.65u l=2u ; load
+XCX x vss cap_cmim w=52u l=52u ; 4 pF: dominant pole of the core loop
+
+* START-UP
+XQ1S qs a vss vss npn13G2 Nx=1 ; copy of the 1x diode's current
+XMSD qs qs vdd vdd sg13_lv_pmos w=2u l=1u ; keeps the copy out of saturation
+XMSM d qs vdd vdd sg13_lv_pmos w=4u l=1u ; 2x: d rises once the diode carries about 0.5 uA
+XMSN d en vss vss sg13_lv_nmos w=0.4u l=40u ; under 1 uA pull-down while enabled, a quarter of the diode copy at ff and -40 C
+XMSO d en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; start-up off while disabled
+XMSU x d vdd vdd sg13_lv_pmos w=1u l=1u ; lifts the sink gate through 4 pF within 60 ns of the ramp
+XMSK x x k vss sg13_lv_nmos w=9u l=2u ; clamp, 1.5 sink widths at the start-up current: x stops 25 mV above its final value at tt, not 70
+XMSKS k dn vss vss sg13_lv_nmos w=4u l=0.13u ; switch: the clamp loads x only while the start-up runs
+XMSIP dn d vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMSIN dn d vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMSV vc dn vss vss sg13_lv_nmos w=0.5u l=2u ; pulls the cascode gates down until the diodes conduct
+
+* MIRROR GATES AND CASCODE BIAS
+XMX xd x vss vss sg13_lv_nmos w=6u l=2u ; sink that sets the mirror gates, 10 uA
+XMXC vg tail xd vss sg13_lv_nmos w=6u l=1u ; cascode on the amplifier's tail node, which does not follow the supply
+XMD vg vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit diode: the gates follow the supply
+XMN1 n1 vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit: 5 uA
+XMN1C vn vc n1 vdd sg13_lv_pmos w=8u l=0.5u ; half cascode unit: a current free of the supply
+XMND vn vn vss vss sg13_lv_nmos w=6u l=8u ; diode
+XMNC vc vn vss vss sg13_lv_nmos w=6u l=8u ; 5 uA copy; long, since VC must follow the supply
+XMCD vc vc cs vdd sg13_lv_pmos w=8u l=0.5u ; half cascode unit as diode: VC tracks the cascodes
+XCVC vc vdd cap_cmim w=26u l=26u ; 1 pF: cascode gates follow the supply at high frequency
+XRCB vdd cs vss rppd w=1u l=93.1u b=0 ; 24 k at 5 uA: 0.12 V headroom that does not follow the corner
+
+* OUTPUT MIRRORS
+XMO1 o1 vg vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units: 50 uA
+XMCO1 ib_vco vc o1 vdd sg13_lv_pmos w=80u l=0.5u ng=10 ; 5 cascode units
+XMO2 o2 vg vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units
+XMCO2 ib_buf vc o2 vdd sg13_lv_pmos w=80u l=0.5u ng=10 ; 5 cascode units
+XMO3 o3 vg vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units
+XMCO3 ib_div vc o3 vdd sg13_lv_pmos w=80u l=0.5u ng=10 ; 5 cascode units
+XMO4 o4 vg vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units
+XMCO4 ib_cp vc o4 vdd sg13_lv_pmos w=80u l=0.5u ng=10 ; 5 cascode units
+
+* LEVELS
+XM5 r1 vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit into the 0.35 V reference, far from its headroom limit
+XMC5 vr vc r1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; cascode unit
+XRR vr vss vss rppd w=1u l=135.97u b=0 ; 14 x 2.5 k: 0.35 V
+XCVR vr vss cap_cmim w=52u l=52u ; 4 pF: 140 ns with 35 k, cuts the core's current ripple above 1.1 MHz
+XMLT lt vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit: 5 uA tail
+XMLA ld slo lt vdd sg13_lv_pmos w=8u l=2u ; PMOS pair at 0.35 V input
+XMLB g1 vr lt vdd sg13_lv_pmos w=8u l=2u ; input pair
+XMLL1 ld ld vss vss sg13_lv_nmos w=1.65u l=2u ; load at 2.5 uA
+XMLL2 g1 ld vss vss sg13_lv_nmos w=1.65u l=2u ; load
+XMLO top g1 vss vss sg13_lv_nmos w=6.6u l=2u ; output sink, 5 uA at tt; four times the load's width, so it pulls the top down within the loop bandwidth
+XMLS s1 vg vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3 ; 25 uA at tt for string and sink; short, so the core's mirror gate carries little more
+XMLSC top vc s1 vdd sg13_lv_pmos w=48u l=0.5u ng=6 ; 3 cascode units: a quiet current, so the supply reaches the top only through the loop
+XCC top g1 cap_cmim w=18u l=18u ; 0.5 pF Miller compensation: settled fastest of 0.5, 1 and 2 pF
+XRS7 top shi vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k, 25 mV each at 20 uA
+XRS6 shi smid vss rppd w=1u l=87.31u m=2 b=0 ; 9 x 1.25 k
+XRS5 smid sv3 vss rppd w=1u l=48.38u m=2 b=0 ; 5 x 1.25 k
+XRS4 sv3 slo vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k
+XRS3 slo sv2 vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k
+XRS2 sv2 vss vss rppd w=1u l=97.04u m=2 b=0 ; 10 x 1.25 k
+
+* TAP FILTERS
+* small: the tap capacitors load the string inside the loop
+XRFHI shi vhi vss rppd w=1u l=9.46u b=0 ; 2.5 k
+XCHI vhi vss cap_cmim w=52u l=52u ; 4 pF: holds the tap against the pump buffer's input when the select switches
+XRFMID smid vmid vss rppd w=1u l=9.46u b=0 ; 2.5 k
+XCMID vmid vss cap_cmim w=52u l=52u ; 4 pF
+XRFV3 sv3 vvar3 vss rppd w=1u l=9.46u b=0 ; 2.5 k: 0.45 V for the upper varactor slice
+XCV3 vvar3 vss cap_cmim w=18u l=18u ; 0.5 pF: the slice's coupling capacitors add about 1.3 pF
+XRFLO slo vlo vss rppd w=1u l=9.46u b=0 ; 2.5 k
+XCLO vlo vss cap_cmim w=52u l=52u ; 4 pF
+XRFV2 sv2 vvar2 vss rppd w=1u l=9.46u b=0 ; 2.5 k: 0.25 V for the middle slice
+XCV2 vvar2 vss cap_cmim w=18u l=18u ; 0.5 pF
+XRFV1 vss vvar1 vss rppd w=1u l=9.46u b=0 ; the lowest slice is biased at ground, through the same 2.5 k
+XCV1 vvar1 vss cap_cmim w=18u l=18u ; 0.5 pF
+
+* VSET SELECT
+XMS0P s0b vsel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMS0N s0b vsel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMS1P s1b vsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMS1N s1b vsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMLOPA lon s1b vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand: low for 01
+XMLOPB lon vsel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand
+XMLONA lon s1b lox vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMLONB lox vsel0 vss vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMHIPA hin vsel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand: low for 10
+XMHIPB hin s0b vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand
+XMHINA hin vsel1 hix vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMHINB hix s0b vss vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMMIPA midn lon vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand: low for 00 and 11
+XMMIPB midn hin vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand
+XMMINA midn lon mix vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMMINB mix hin vss vss sg13_lv_nmos w=1u l=0.13u ; nand
+XMLOIP lo lon vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMLOIN lo lon vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMHIIP hi hin vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMHIIN hi hin vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMMIIP mid midn vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMMIIN mid midn vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMTLON vlo lo vset vss sg13_lv_nmos w=2u l=0.13u ; transmission gate into a gate load
+XMTLOP vlo lon vset vdd sg13_lv_pmos w=4u l=0.13u ; transmission gate
+XMTMIN vmid mid vset vss sg13_lv_nmos w=2u l=0.13u ; transmission gate
+XMTMIP vmid midn vset vdd sg13_lv_pmos w=4u l=0.13u ; transmission gate
+XMTHIN vhi hi vset vss sg13_lv_nmos w=2u l=0.13u ; transmission gate
+XMTHIP vhi hin vset vdd sg13_lv_pmos w=4u l=0.13u ; transmission gate
+
+.ends bias

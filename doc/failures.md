@@ -1,0 +1,552 @@
+# Design failures
+
+Each failed attempt, in the order it was made within its block: symptom, cause, fix. The loop's own
+failures follow the blocks'.
+
+## Oscillator: coil, vco_core, vco_buf, out_buf
+
+### 1. Tank fixed capacitance as a plain MIM capacitor
+Symptom: band 3 at vtune 0.575 V ran at 5.99 GHz at typical and 5.76 GHz at slow, a 225 MHz corner shift
+that, with the other corner's shift, left no band plan able to cover 5.95-6.25 GHz everywhere.
+Cause: about 85 % of the tank capacitance was cap_cmim, which moves 10 % between the capacitor corners,
+and slow is also the capacitor's worst case.
+Fix: most of the fixed capacitance is now a MOS capacitor (rf cells in inversion, gates on the tank).
+The MOS capacitance moves about -5.5 % at ss and +5.6 % at ff, against the MIM's +10 % and -10 %, and a
+125 fF MIM capacitor between p and n sets the balance: the top of band 0 is now 6.42, 6.40 and 6.41 GHz
+at tt, ss and ff.
+
+### 2. Varactors with many fingers in one rf device
+Symptom: a 200 um fixed capacitor had a Q of 0.9 and a 16 um varactor a Q of 4 to 6 at 6 GHz; the tank
+Q fell to about 2.
+Cause: with rfmode=1 the kit's model adds a gate resistance of about 40 ohm per instance that does not
+scale with ng.
+Fix: varactors and the fixed capacitor are made of 1 um rf cells multiplied with m, which divides that
+resistance (Q 25 to 55).
+
+### 3. Varactor gate on the AC-coupled side (vtune on source and drain)
+Symptom: with ground-referred gate biases of 0.6, 0.82 and 1.0 V the gain fell from 590 MHz/V at
+vtune 0.3 V to 110 MHz/V at 0.85 V.
+Cause: an inversion-mode NMOS varactor changes at VGS of about 0.4 V (rf cell, measured C-V). With vtune
+on source and drain, the upper half of the window needs gate biases of 1.0 to 1.2 V, which no
+ground-referred source can give from 1.14 V.
+Fix: the gate sits on vtune and source and drain are AC-coupled to the tank, biased at 0 to 0.45 V.
+The gain is then negative (frequency falls as vtune rises); see notes-vco.md.
+
+### 4. A .ic kick on the tank nodes
+Symptom: tuning curves looked linear to 5 %, and the frequency of one point drifted 45 MHz over 25 ns.
+Cause: the .ic held p and n 0.2 V apart during the operating point, which charged every AC-coupled
+varactor node 0.15 V off its bias; the p and n halves then sat at different biases and relaxed with the
+bias resistors' time constant (20 ns).
+Fix: a 2 mA, 70 ps current pulse between p and n starts the oscillation without moving any DC level,
+and the varactor bias resistors went from 20 k to 5 k (6 % of tank Q).
+
+### 5. Coupled coil halves and repeated transients
+Symptom: the second tran of a session started from p = 13 V, and runs slowed to 15 s a point.
+Cause: with a K element in the coil, ngspice starts every later tran of a session from a wrong state.
+Fix: the coil's halves are uncoupled (same differential inductance), and each tuning point is its own
+ngspice run.
+
+### 6. Varactor slices against the 8 % chord limit
+Symptom: local gain against the chord over 0.35-0.80 V: 27 % at tt (0 / 0.32 / 0.59 V, 41 / 14 / 40
+cells), 17 to 26 % over bands and corners (0 / 0.25 / 0.45 V, same cells), and with the final tank
+(0 / 0.25 / 0.45 V, 36 / 12 / 35 cells) 16.0 % at tt, 17.5 % at ss, 12.9 % at ff and 30 % at ss -40 C.
+Three recorded attempts; the last one is kept and the limit is reported as unmet.
+Cause: the window starts at 0.35 V, below the varactor's threshold, so the low end is served only by
+the flank of a slice biased at 0 V, and that flank's width follows the tank amplitude, which runs from
+0.55 V (band 7, slow) to 0.74 V (band 0, fast). No set of three ground-referred levels keeps the sum
+flat for all amplitudes.
+Fix proposed, not done: regulate the tank amplitude, or give the bias block more varactor levels.
+
+### 7. Supply-dependent bias of the fixed capacitor
+Symptom: pushing of -117 MHz/V at ss (band 3), then -155 MHz/V after the first fix.
+Cause: first the MOS capacitor's 0.9 V gate bias came from a PMOS source with 0.24 V of headroom at
+1.14 V, so the level followed vdd; then, with the gates on the tank, the channels hung 85 k below vdd on a
+10 uA sink whose current rose 1 % per 40 mV, so VGS followed vdd by 20 %. With an ideal bias the
+oscillator pushed 6 MHz/V.
+Fix: the channels sit two weak-inversion PMOS diodes below vdd; their 0.84 V hardly moves with the
+current. Pushing is now 21-25 MHz/V at every corner.
+
+### 8. vco_buf biased from its ib port
+Symptom: the tail sat at 0.10 V, the buffer drew 1.3 mA and its outputs swung 0.13 V a side.
+Cause: the pair's gates sat at the ib port, one VGS plus 0.15 V, which is a pair VGS below the tail's
+saturation.
+Fix: the gates are biased from the outputs' common mode, and the tail is 42 units of a longer diode.
+
+### 9. out_buf at 6.25 GHz, slow corner
+Symptom: at ss (125 C and -40 C) the outputs do not toggle; at typical duty is 46-47 % and the high
+level 95 %, and the delay moves 0.135 ps/mV against a 0.1 ps/mV budget (0.124 at ff).
+Cause: a CMOS inverter here has no small-signal gain left at 6.25 GHz, so the 0.25 V a side from
+vco_buf never grows to a full swing; a self-biased latch stuck, a three-stage chain and a resistor-tail
+pre-amplifier did no better. Four recorded attempts; the best (typical passes) is kept, slow is unmet.
+Fix proposed, not done: a CML pre-amplifier with its own bias current (an ib port on out_buf) whose
+output common mode is set at the inverter's trip point.
+
+These follow failure 9 of the oscillator (four attempts). Each is an attempt on the slow-corner
+clk_out levels; every one was measured with `vco.clock_out` at 6.25 GHz into 100 fF a side. The
+circuit that passes typical and fast (failure 9) is kept.
+
+### out_buf 1. CML pre-amplifier with a resistor tail, AC-coupled inverters
+Symptom: at ss the outputs do not toggle; at typical the high level is 61 % and the duty 31-34 %, with
+0.38 ps/mV.
+Cause: the resistor tail holds the pair's common node at 0.11-0.13 V, so the device on the low input
+still conducts (VGS 0.54 V at ss, 125 C) and the pre-amplifier swings only 0.7 V pp a side; after the
+coupling capacitor the first inverter sees +-0.3 V around its trip point. At ss an NMOS at VGS 0.8 V
+carries a third of its current at VGS 1.14 V (88 against 268 uA/um), so the first inverter slews
+9 mV/ps into a fan-out of 2 and its output lags the gate by a quarter period at 0.3-0.85 V. More pair
+width and 2.4 mA of tail (8.1 mW) gave the same swing.
+Fix tried next: no coupling capacitor and only two CMOS stages, for the delay limit as well.
+
+### out_buf 2. DC-coupled predriver and driver
+Symptom: stuck at typical and at ss, with one CML stage and with two in cascade.
+Cause: the CML outputs swing down from vdd, so their midpoint (0.72 V at ss) sits 0.15 V above the
+inverter's trip point, and their 0.67-0.73 V pp never pulls the predriver's input below it for long.
+Raising I x R to centre the swing puts the pair in triode and cuts its bandwidth (850 ohm x 45 fF).
+Fix tried next: a current-source tail, so that the pair switches fully, and AC coupling again.
+
+### out_buf 3. Mirror tail from a local reference, fan-out-1 first inverter, four stages
+Symptom: the first two inverters now swing 0.2-0.95 V at ss, but the outputs stay low (duty 0-6 %).
+With three stages the typical corner passes (levels 99.9 % / 0.4 %, duty 48.9-50.1 %) at 0.134 ps/mV
+and 6.4 mW, and ss does not toggle.
+Cause: a 24 k resistor into a 2 um diode mirrored 35 times lets the pair switch fully, but the later
+stages are DC-coupled with partial swings, so each one adds duty error until the driver's input spends
+most of the period high. Weak cross-coupled inverters (2/1 um and 4/2 um) between the two chains
+latched and stopped both outputs.
+Fix: none within the limits. Delay falls 0.15 % per mV in a rail-driven inverter (23 ps at fan-out 1
+at typical, 30 ps at ss), so 0.1 ps/mV leaves at most about 65 ps of CMOS delay, two stages; at ss two
+stages cannot carry a 0.6 V pp input to a rail-to-rail edge on 100 fF. Three attempts are recorded on
+the slow-corner levels; the kept circuit is the one of failure 9 and the rows stay unmet.
+
+## Dividers
+
+### 1. Tail-less CML latch biased at 0.77 V
+Symptom: stage 1 alone, 6.5 GHz in, tt: the outputs swung 0.1 V and never divided.
+Cause: the clock devices, biased well above threshold through the coupling caps, conducted in both
+phases, so track and hold pairs fought, and the circuit was exactly symmetric, so nothing broke the tie.
+Fix: tried a tail current source with DC-coupled clock switches (attempt 2).
+
+### 2. Three-high CML latch with DC-coupled clock
+Symptom: static divide-by-2 failed at ss and 3 GHz (outputs balanced at 0.9 V); stage 2 never divided,
+clocked by stage 1's 0.25 V swing.
+Cause: with the clock at the data's common mode the clock switches work in triode and pin the tail node
+at 0.16 V at ss; the regeneration pair had a loop gain near 1, and a 0.25 V clock does not steer.
+Fix: two-high latches whose tails are the clock devices, biased near threshold from ib through the
+coupling caps (class AB), with 1.2 k loads for a loop gain near 2.
+
+### 3. Stage 1 output too weak to clock stage 2 at ss
+Symptom: two cells, 6.5 GHz, ss: stage 2 stuck; with a dummy gate balancing the clock load, stage 1's
+output swing fell to 0.22 V.
+Cause: stage 2's clock coupling and the dummy gate loaded stage 1's 1.2 k output node.
+Fix: dummy gate removed; the slave latch, which drives the next clock, at 1.5 x current and 800 ohm.
+
+### 4. AC-coupled cml2cmos walks off the signal
+Symptom: whole chain, 6.5 GHz, N = 31 at ss: fb counted 34 to 44; clock3 lost pulses after each swallow.
+Cause: the self-biased inverters' coupling time constant (about 1 ns) let the threshold follow stage 2's
+duty cycle, which changes for one cycle in each fb period; the next edges no longer crossed it.
+Fix: DC-coupled differential pairs with PMOS mirror loads, one for o and one for ob.
+
+### 5. Mod loops slower than one period (first attempt on the mod-loop budget)
+Symptom: bench at tt, N = 31, 6.5 GHz: the stage 2/3 loop took 366 ps (-64 ps against 307.7 ps) and the
+stage 1/2 loop 173 ps (-19 ps against 153.8 ps); the chain still counted right, because a 2/3 cell gives
+its mod input two of its clock periods.
+Cause: cml2cmos took 142 ps (a slow mirror node and two inverters), stage 3's mod latch took 121 ps to
+fall through a 1.2 um pull-down, and stage 2's mod latch, at 3.3 k, took 121 ps.
+Fix: see attempt 6.
+
+### 6. Mod loops, second attempt
+Symptom: ss, N = 31: the stage 2/3 loop took 349 ps (-41 ps); tt and ff met it.
+Cause: the mirror amplifier's pull-up edge set clock3's fall, and stage 3's mod latch fell through a
+two-high PMOS stack into a 15 fF node.
+Fix tried: a 1:2 mirror, single output inverter, the mod latch's stacks widened, stage 2's mod latch at
+0.75 x the master with its force on mip (both of its edges at full current).
+
+### 7. Mod loops, third attempt (budget left unmet)
+Symptom: the bench at ss: 350 ps, -42 ps against one 3.25 GHz period; tt +61 ps, ff +112 ps. At the
+ss, -40 C crossing the stage 1/2 loop also misses, by 0.3 ps.
+Cause: at 1.14 V and 125 C the two TSPC stages of the mod latch's falling edge and the amplifier alone
+take 230 ps; a wider stack loads clock3, which slows the same edge.
+What holds: with extra load on stage 2's mod lines the chain still counts 31 at ss with a 480 ps loop and
+fails at 515 ps, so the true slack at ss is about 150 ps. Three attempts are spent; the budget stays
+listed as unmet at ss and at ss, -40 C.
+
+### 8. Stage 1 over its current budget
+Symptom: tt: stage 1 drew 3.45 mA against 2.5 mA, the chain 7.25 mW against 7.1 mW.
+Cause: stage 1 was biased 60 mV above stage 2 to make up for vco_buf's 0.17 V swing at ss, since mended
+in vco_buf.
+Fix: one bias line again; stage 1 at 2.65 mA, still 6 % over, which we leave. At ss stage 2 now starts
+6 ns after power-up (no noise in the simulation), so the bench counts from 8 ns.
+
+### 9. Bench: operating point lost
+Symptom: after a sizing change in the TSPC cell, ngspice's operating point failed at tt and ff, or its
+transient operating point ran for over ten minutes.
+Cause: with the clock at its crossing every divider is a ring with no stable DC state; gmin and source
+stepping found the unstable point only by luck.
+Fix: each run powers up from zero (0.5 ns supply ramp, uic) and counts from 8 ns.
+
+### 10. Bench: N = 31 counted 30 at ss and -40 C
+Symptom: one fb period of four counted 30 input edges while every fb period lasted 31 input cycles.
+Cause: fb's latency sat 1 ps from three input cycles and was still settling, so an input edge crossed the
+counting boundary.
+Fix: counts between the input edges that launched consecutive fb edges, traced back through the chain.
+
+## Pump, PFD, lock detector, filter and bias
+
+### bias 1: amplifier crushed by its own tail
+Symptom: the first operating point sat at 140 uA per output, with the mirror gates at 0.17 V.
+Cause: the error amplifier's tail was mirrored from the core, and its half-size PMOS loads then needed
+more headroom than the supply left; both input devices went into triode and the loop latched high.
+Fix: unit-size loads and a tail bounded by design (second attempt).
+
+### bias 2: wide single-finger PMOS
+Symptom: widening the string cascode from 16 to 32 um lowered its current five-fold.
+Cause: the kit's PMOS model gives a fraction of the expected current for one finger much wider than
+16 um (w=32u ng=1 passes 5.7 uA where w=32u ng=2 passes 53 uA; w=60u ng=1 passes 1.4 uA).
+Fix: every device in these blocks keeps its fingers at 10 um or less.
+
+### bias 3: supply rejection of the levels
+Symptom: vmid moved 31 mV/V with the supply (-30 dB) where 40 dB is the budget.
+Cause: the string's cascode had only 0.18 V across it under a 0.9 V top, so its output resistance was
+about 20 times the string's.
+Fix: a regulated cascode (a small amplifier holds the string unit's drain at the core unit's drain),
+and capacitors on the taps for the range above the loops' bandwidth: -48 dB at low frequency.
+
+### bias 4: no start-up from a ramp
+Symptom: ramping vdd and en from zero left the core at zero current at tt, ss, ff and ss at -40 C, and
+after a first fix at about a third of its current at tt and ff.
+Cause: the cascode bias was derived from the core's own current, so it held the cascodes off while the
+core was off; and with the NMOS-input error amplifier working only above about 0.5 V, the core could
+rest in the region where neither diode conducts (both inputs equal, at 0.35 V).
+Fix: a PMOS-input amplifier on the midpoints of the two R2 resistors, alive from 0 V, with a small
+always-on tail; its output drives an NMOS that feeds a PMOS diode for the mirror gates, and the
+cascode bias and the regulator's tail take their current from that same NMOS gate, so that every
+bias exists before the core conducts (third attempt).
+
+### bias 5: supply rejection after the new core (second attempt on that limit)
+Symptom: with the start-up fix in place the regulated cascode no longer regulated (string unit 15 to
+25 mV off the core unit's drain) and vmid fell to -26 dB at 1 kHz.
+Cause: the regulator's NMOS pair, with its input at 1.07 V, had too little drain headroom; and the
+PMOS units at 0.12 V drain-source sit on a soft knee where their current changes by 2.5 %/10 mV (the
+kit's PMOS Early voltage is about 3 V even at L = 2 um), so the cascode's source moved with the supply.
+Fix: the string is now driven as a low-dropout stage: a 0.35 V reference (a unit into 14 string
+units, far from its headroom limit) and a PMOS-input amplifier hold the vlo tap, with a quiet PMOS
+current into the top and an NMOS sink that takes the rest. Result at tt: -44 dB at 1 kHz, -23 dB at
+1 MHz.
+
+### bias 6: supply rejection between 0.1 and 3 MHz (third attempt on that limit)
+Symptom: -23 dB at 1 MHz at tt, where the loops have lost their gain.
+Cause: the cascode bias VC followed the supply by only 0.94 (the sink that sets it has a 3 V Early
+voltage), so every unit's drain moved with the supply, and the core loop stops correcting above
+100 kHz; the 0.35 V reference carried that ripple into the string.
+Fix: the sink for VC is now a copy of a cascoded core unit through a long diode (VC follows by 0.97),
+and a 10 pF capacitor on the reference gives a 450 kHz pole. Result at tt: -44 dB at 1 kHz, -33 dB
+worst between 0.1 and 100 MHz; at ss -36.5 dB at 1 kHz and -24 dB worst. Three attempts are spent on
+this limit; the figure stands as unmet above 100 kHz and at ss.
+
+### bias 7: over-current burst at start-up stops the oscillator's transient
+Symptom: with vdd and en ramped from zero over 50 ns, the start-up transient of bias, vco_core, coil and
+vco_buf stopped with "timestep too small" at ff (231 ns, node x1.fixed_channel) and at ss at -40 C
+(449 ns, node vmid); tt and ss ran to 1.2 us. With the bias block's ib_vco replaced by an ideal 56 uA
+source the ff run completes, so the oscillator fails only under the bias block's start.
+Cause: the sink cascode XMXC takes its gate from the amplifier's tail, which sits at one PMOS VSG
+(0.47 V) while the core is off, so the start-up (XMSU) has to lift the sink gate x above its operating
+value before any current flows. The core then switches on regeneratively (core current lifts the tail,
+which opens the cascode) with x 0.07 to 0.11 V high, and the amplifier, slewing 4 pF, takes 60 to
+100 ns to bring it back: ib_vco and every mirror run 1.3 to 1.5 times their current, the tank swings
+from 0 to 1.77 V, and ngspice stops. The core comes up 120 ns (ff) to 250 ns (ss at -40 C) after vdd.
+Fix tried: a start-up PMOS (1u/1u, gate d) lifting the amplifier's tail while the start-up runs.
+The tail then starts at 0.73 V, but x still reaches 0.45 V at ff against 0.335 V final and ib_vco
+still peaks at 1.3 times its current. Not kept.
+
+### bias 8: smaller dominant-pole capacitor on the core amplifier (second attempt)
+Symptom: as bias 7.
+Cause: as bias 7; a faster amplifier should pull x back within a few nanoseconds.
+Fix tried: XCX 4 pF to 1 pF. The supply rejection between 0.1 and 100 MHz improves from -21 to -30 dB
+at tt, but the start overshoot grows (x to 0.6 V, ib_vco 1.5 to 2 times its current) and at ff the core
+loop has not settled 3 us after the ramp (x 0.377 V against 0.335 V). Not kept.
+
+### bias 9: earlier release of the start-up (third attempt)
+Symptom: as bias 7.
+Cause tested: a late release of XMSU.
+Fix tried: XMSM 4 times wider, so d rises at about 0.13 uA in the 1x diode, together with bias 7's
+tail lift. No change (x 0.45 V at ff, ib_vco on at the same time): the overshoot is set by the
+regenerative turn-on through XMXC, not by the detector. Not kept. Three attempts are spent on this
+limit; circuits/bias.sp stands as it was, and the start-up at ff and at ss at -40 C is unmet.
+
+### bias 10: levels ring for microseconds after start-up
+Symptom: in the bias-only start transient (the start deck's loads) vmid is 0.50, 0.59 and 0.585 V at
+1, 2 and 3 us at tt (0.578 V final); at ff 0.60, 0.54 and 0.56 V (0.573 V final). bias_settle_ns
+(vmid and vvar1 to vvar3 within 5 mV) cannot be given inside the 1.2 us start deck at any corner.
+Cause: the string's regulator rings near 0.5 MHz, the same peak that limits its supply rejection
+between 0.1 and 3 MHz (-21 dB on vhi at 630 kHz at tt): the tap capacitors (18 pF through 2.5 k) sit
+inside its loop. Its slew is also slow: the taps and the Miller capacitor hold about 10 pC, charged by
+the 15 uA top current (650 ns), and the 0.35 V reference has a 350 ns time constant (10 pF, 35 k), so
+even without ringing it needs 1.5 us after the core starts to come within 5 mV.
+Fix: none yet. It needs a string loop with its tap capacitors outside the loop (or a lead capacitor
+that compensates the divider) and a start-up boost for the top current and the reference capacitor.
+
+### bias 11: levels follow the core's start-up current (first attempt on bias_settle)
+Symptom: with the redesigned level section (doc/notes-pump.md, Bias), the bias-only start deck (vdd and en over 50 ns,
+receiving diodes, the oscillator's varactor network with its tail off) gives bias_settle 693 ns at tt,
+1210 ns at ss and 664 ns at ff against 500 ns; vmid is within 0.5 mV of its operating point 1 us after
+the start at tt (136 mV off before). vco.start_up gives 1150 ns at tt, 5.4 mV still off at 1.2 us at ss,
+and stops at 227 ns at ff (bias 7).
+Cause: every level is the core's current times an rppd ratio, and the core's own output current is
+not within 0.87 % (5 mV of vmid) of its final value until 790 ns (tt), 860 ns (ss) and 530 ns (ff)
+after vdd: it comes on 140 to 360 ns after the ramp, overshoots by 80 to 120 % (bias 7) and then
+drifts by 1 % for a further 300 ns while the cascode gate vc settles. A level section that followed
+the core with no lag at all would settle at 816, 784 and 506 ns (ib_cp of the start deck through an
+ideal first-order filter; 590 ns at tt with a 20 ns filter). The same core current carries 7 to
+15 uA/V of supply ripple between 1 and 3 MHz, which the 4 pF reference filter has to cut, so the
+band rejection stays near 20 dB.
+Fix: the level section is kept (faster and better damped than before); the remaining limit is in the
+core (start-up overshoot, slow vc, supply ripple of the mirror gate above 100 kHz), which this record
+leaves alone. Further attempts in the level section alone cannot reach 500 ns.
+
+# Bias failures (continued)
+
+### bias 12: clamped start-up of the sink gate (second attempt on bias_settle)
+Symptom: in the bias-only start deck (vdd and en over 50 ns, the start deck's loads) the core came up
+with no overshoot (mirror gate 30 mV short of its final value at release), but then approached its
+current over 400 ns: bias_settle 1018 ns at tt against 693 ns before. With the amplifier's capacitor at
+2 pF instead of 4 pF the start-up re-engaged every few hundred nanoseconds at tt and never settled.
+Cause: the start-up lifted the sink gate x through a stronger PMOS (1u/1u) onto an NMOS diode of four
+times the sink's density, switched in while the start-up ran, so x stopped at 0.33 V (0.35 V final);
+the detector had to fire at a lower diode current (XMSM four times wider, a 0.5 uA hysteresis PMOS on
+d), since at the clamp the 1x diode carried less than the old threshold. From below, the core loop
+has only its small-signal bandwidth (4 pF dominant pole) to close the last 10 % of current, which is
+slower than the old overshoot and recovery; with 2 pF the loop and the detector form a relaxation
+loop through the diode current.
+Fix tried: as above (XMSU 1u/1u, XMSK 18u/2u, XMSKS, XMSH, XMSM 16u). Not kept.
+
+### bias 13: clamped start-up, detector unchanged (third attempt on bias_settle)
+Symptom: the over-current burst is gone (at tt x peaks 25 mV above its final value, against 70 mV, and
+the mirror gate no longer undershoots), and vco.start_up at ff now runs to its end with the oscillator
+started at 112 ns (it stopped at 227 ns before). But bias_settle is still above 500 ns: 731, 1248 and
+537 ns at tt, ss and ff in the bias-only start deck (693, 1210 and 664 before), 842 ns at ss at -40 C
+and 506 ns at ff at 125 C.
+Cause: with the clamp level above the detector's threshold the release is clean, but three lags
+remain in series: the core comes on 100 to 200 ns after the ramp (x is lifted from zero through 4 pF,
+and the mirror gate, about 4 pF of PMOS gates, has to fall by 0.5 V); the cascode gate vc is held at
+0.2 V by XMSV until the release and then recovers with a 100 ns time constant (24 k and the cascode
+diode into the cascode gates and XCVC), so the loop re-trims the mirror gate for 300 ns; and the
+level section's 140 ns reference filter follows the core.
+Fix kept: XMSU 1u/1u onto the clamp XMSK (9u/2u) through the switch XMSKS while dn is high. Not done
+(no attempts left): a bounded XMSV (about 5 uA, so that vc starts near its final value instead of
+0.2 V) and a capacitor across XRCB to cut vc's time constant to that of the diode alone.
+
+### bias 14: forced settling lost with small tap capacitors
+Symptom: after bias 11, the pump's forced node missed 2 mV 0.2 us after the steps: 2.45 mV at tt, 7.06 mV
+at ss (vset itself moved 10 to 20 mV in the 100 ns around each reading).
+Cause: with 0.5 pF on vlo, vmid and vhi, the charge that the select and the pump buffer's input take at
+each switch moves the tap by tens of millivolts, and the string's regulator restores it only slowly.
+Fix: 4 pF again on the three vset taps (1 pF and 2 pF were tried: 2.93 mV at tt and 2.46 mV at ff);
+the varactor taps keep 0.5 pF. Forced settling is then 0.62, 1.16 and 1.39 mV at tt, ss and ff, and
+the levels ring again after start-up (tt: vmid 0.557, 0.596 and 0.594 V at 0.7, 1.0 and 1.5 us), so
+bias_settle stays unmet.
+
+### pfd 1: reset pulse from the flip-flops' own reset
+Symptom: with the NAND driving the flip-flops' reset through one buffer, the up and dn pulses at zero
+phase error were 405 ps wide at tt (569 at ss, 293 at ff), against 150 to 250 ps.
+Cause: the kit flip-flop's reset-to-Q path has four stages and is slower than the whole pulse budget.
+Fix: the outputs are gated: each output is its flip-flop's Q AND the delayed reset, so the pulse ends
+on the reset delay and not on the flip-flop's reset-to-Q.
+
+### pfd 2: pulse width over the corners
+Symptom: with a plain RC reset delay the width spread 1.6 to 1.85 times between ss and ff, wider than
+the 1.67 the window allows.
+Cause: the MOS share of the width (NAND, inverters, output gate) moves 2.1 times from ff to ss, the RC
+share 1.5 times.
+Fix: the start of each output pulse is delayed by two kit delay cells and two inverters, so that a
+MOS delay is subtracted from the width.
+
+### pfd 3: outputs too slow for the pump's gates
+Symptom: once the pump's steering gates were doubled, dn never rose above 0.59 V in the lock bench.
+Cause: the output NAND was a kit cell that also drove a pass gate, the complement's load and the
+cross-coupled pair, so a 200 ps pulse did not reach full swing.
+Fix: transistor-level output NANDs of 8 um devices, an 8/4 um inverter for the true output and a
+2/4 um pass gate for the complement (skew 3 to 9 ps); the reset resistor was then set to 3.3 k. Width
+207 ps at tt, 228 at ss, 179 at ff; at the crossings 290 ps (ss, -40 C) and 152 ps (ff, 125 C,
+1.14 V). The ss, -40 C case stands as a miss of the 250 ps budget.
+
+### lock_det 1: pulses lost in the clock delay
+Symptom: at ss the detector read pherr = 1 at every phase error.
+Cause: the sampling clock was delayed by an RC low-pass driven by a small inverter; it swallowed the
+190 ps up and dn pulses, and the delayed sample also fell after the sampled pulse had ended.
+Fix: the clock delay is made of gates (an OR gate, a kit delay cell and a buffer), which pass short
+pulses, and the sampled signal is stretched by OR-ing it with its own delayed copy; the data path
+carries the same OR gate as the clock path, so that its delay cancels in the threshold.
+
+### lock_det 2: threshold bench at 10 ps time steps
+Symptom: the threshold ramp gave 15 to 55 ps at ss, against 80 ps from single-error runs.
+Cause: a 10 ps maximum time step is too coarse for these edges at ss; the detector itself was right.
+Fix: the bench runs at a 5 ps maximum step.
+
+### lock_det 3: threshold depends on the last decision
+Symptom: the same 84 ps error read 1 after a run of errors and 0 after a locked cycle.
+Cause: the kit flip-flop's setup time depends on whether its output has to change, so the detector
+has a hysteresis of 15 to 35 ps: the threshold seen from lock is higher than the one seen from an
+error.
+Fix: none in the circuit; the bench now tests +-40 ps right after an error and +-100 ps right after
+lock (the hard cases) and reports both thresholds. The band was placed with a kit inverter as load on
+each stretched data edge (a MOS-scaled trim): from lock 74 ps at tt, 93 at ss, 56 at ff; from an
+error 52, 59 and 41 ps. The ff case has little margin above 40 ps.
+
+### lock_det 4: sampling clock too late after an RC stage was added
+Symptom: at tt pherr read 0 at 100 ps right after lock and along the rising ramp up to 104 ps, for both
+signs of the error (2 wrong decisions each); from an error it switched at 98 ps, from lock above 104 ps.
+An earlier fb-early run (1 from 80 ps, 0 below 56 ps) was made with the detector before that change, so
+the two signs only seemed to differ.
+Cause: the sampling clock (OR gate, buffer, inverter, 3 k / 20 fF, inverter) arrived 274 ps after the
+sampled pulse's partner at tt, against the 168 ps that the data path (73 ps) and the kit flip-flop's setup
+(78 ps from lock, 94 ps from an error) need: the thresholds sat at 116 and 100 ps. Both samplers and both
+PFD outputs are symmetric; the cause is the common clock delay, not either path.
+Fix: the buffer before the RC stage is gone and the resistor is 4 k: clock 243 ps at tt. The stage
+delays scale 1.41-1.51 times from tt to ss for the gates and the setup, but 1.24 times for the RC stage, so
+the gates' share (now about 143 ps) follows the setup and the RC share sets the threshold; from an error
+it sits at 60-68 ps at tt, ss and ff alike.
+
+### lock_det 5: threshold from lock too near 100 ps
+Symptom: with the 4 k stage, no wrong decision at tt, but from lock pherr switched at 88-96 ps (fb late)
+and 92-104 ps (fb early) at tt, and at 88-96 ps at ss; from an error at 56-64 ps at ss and ff.
+Cause: the clock came out 11 ps later than planned (the OR gate now drives an inverter_2, the slower RC
+edge slows the last inverter), and the flip-flop's hysteresis is 16-32 ps (ff to ss), more than the 16 ps
+estimated, so the band [60, 96] sat 8 ps above the middle of the 40-100 ps window.
+Fix: 3.64 k (rppd 13.8 um), about 8 ps earlier.
+
+### lock_det 6: crossings: threshold falls at ff hot, no operating point at ss cold
+Symptom: with 3.64 k and 20 fF no wrong decision at tt, ss and ff (from lock 62-86 ps, from an error
+50-62 ps), but at ff, 125 C, 1.14 V pherr read 1 at 40 ps right after a 1 ns error (from an error below
+40 ps, from lock 50-62 ps; one wrong decision each sign), and at ss, -40 C the bench found no operating
+point (NaN on every node; the same deck with the buffer of lock_det 4 converges).
+Cause: the RC share of the clock delay (about 63 ps) moves with the resistor and MIM corners (-18 % at bcs),
+which at ff hot no longer coincide with slow MOS; and the flip-flop's setup grows 1.34 times from ff cold to
+ff hot against 1.22 times for the gates of the clock path. At the main corners the MIM's +-10 % had hidden
+this by tracking the MOS corner.
+Fix: the MIM capacitor of the RC stage becomes an NMOS gate capacitor (22 fF in inversion over the edge;
+-4 % at ss, +4 % at ff, against rppd's +-10 %), so that the RC share moves about +-6 % at every corner and
+crossing; 2 fF more than before puts the band 6 ps higher, where it is centred over the five cases.
+
+### cp 1: buffer gain and input range
+Symptom: in force the tuning voltage sat 4 to 7 mV from vset and, above 0.7 V, up to 100 mV.
+Cause: the single-stage buffer had too little gain, and its PMOS output stage needed a lower gate than
+the NMOS pair's tail allowed.
+Fix: a two-stage buffer with both pairs and a large output device.
+
+### cp 2: systematic offset of the summed pairs
+Symptom: 2 to 7 mV of error at low vset at ss and ff.
+Cause: the two pairs fed one output node through mirrors whose drains sat at unequal levels, and a
+cascode bias diode of 0.5 x 8 um gave 1.1 V where 0.6 V was needed, so the cascodes were switches.
+Fix: a folded rail-to-rail first stage (both pairs into cascoded folding nodes) with a stacked-diode
+sink mirror, so that both sink drains sit at one level: DC error under 0.7 mV from 0.3 to 0.85 V at
+tt, ss and ff.
+
+### cp 3: settling of the forced steps
+Symptom: overshoot and ringing after the steps, up to 6 mV at 0.2 us at ss, later 11 mV at ss and
+-40 C.
+Cause: the buffer slews C1 through the transmission gate; with too large a Miller capacitor the slew
+recovery overshoots, and at ss and -40 C the gate to C1 (32/64 um) had several hundred ohms at
+0.58 V.
+Fix: a force boost of the input tails (50 uA) and of the output sink (500 uA), a 5 k nulling
+resistor with 1.2 pF, a 150 ohm isolating resistor and a 64/128 um gate to C1: 0.64 mV at tt,
+1.22 at ss, 1.15 at ff; 2.36 mV at ss and -40 C, which stands as a miss at that crossing.
+
+### cp 4: charge per cycle is not Icp x phase error
+Symptom: at tt, code 3 (DC Icp 235 uA), out held at vmid, the PFD and pump deliver +14.2 fC per reference
+cycle at zero phase error; the charge crosses zero at fb 12.7 ps late, its slope is 1.1 mA between 0 and
++20 ps and 1.0 mA across +-20 ps, 0.5-0.6 mA out to +-50 ps, and only 0.19-0.21 mA beyond +-100 ps. A
+straight line over +-200 ps gives 417 uA. At +100 ps the pump delivers -40 fC where Icp x error is -23.5 fC.
+At code 16 (395 uA): +23.0 fC at zero, crossing at 13.8 ps, line 666 uA. In the loop's settling run this is the faster first correction (5.8 mV against the model's 4.0 mV) and the
+12 ps static phase error.
+Cause: the steering switches are driven by small gates. gno (NOR, two 6 um PMOS in series) takes 60-100 ps
+to rise into the 60 um NMOS output switch, so in a reset-only pulse of 200 ps it peaks at 0.88-0.98 V and
+in a long pulse at 1.19 V; the NMOS switch's channel charge and its share of the current then change with the
+sign of the error, a step of about 37 fC across zero. The PMOS output switch's gate (NAND into 80 um) swings
+fully in every pulse. The PFD adds to it: the later output's pulse is 10-17 ps shorter once the other leads
+by 20 ps or more than at zero error (207 and 200 ps). The idle branch takes Icp x error on its 1 pF and the
+buffer restores it with a time constant near 10 ns (idle - out up to 36 mV at 200 ps), which gives 1-2 fC
+of memory from cycle to cycle.
+Fix (not yet made): drive each steering switch gate from a sized inverter so that it swings rail to rail in
+well under 50 ps and the NMOS and PMOS paths have equal edges; check the PFD's reset width against the error;
+then rerun pump_gain until the charge at zero error is under 1 fC and the slope within a few percent of DC Icp.
+
+### cp 5: drivers fed from the PFD's complementary outputs
+Symptom: with each steering gate driven by a NOR or NAND and an inverter (8/16 um), out of up, upb, dn and
+dnb, every switch gate swings rail to rail, but at tt, code 3, the charge at zero error is -5.9 fC and the
+slope is still 2 times DC Icp within +-20 ps (-15.0 fC at +20 ps, +3.3 at -20 ps). The PMOS out switch
+turns on 130 ps after up, the NMOS out switch 92 ps after dn.
+Cause: the PFD's upb and dnb come from a pass gate with a weak cross-coupled pair; loaded with 10 um of NOR
+gate they have 130-165 ps edges and do not reach ground within a reset pulse, so the NOR stages that take
+them rise in 145 ps to 1.1 V. The PMOS side's out path and the NMOS side's idle path lag the others.
+Fix: take only up and dn; each side has one NAND with forceb, then an inverter for one switch and a
+pass gate of the inverter's delay for the other, then a driver per switch, so the four paths have equal
+stages and the PMOS and NMOS sides are mirror images.
+
+### cp 6: one NAND loaded by the pass gate and its driver
+Symptom: with the NAND (6 um), an inverter and a pass gate of 8/4 um and 24/12 um drivers, the charge at zero
+error is 0.0 fC at tt, code 3, but +-100 ps gives -31.3 and +31.0 fC against 23.5 (1.33 times Icp).
+Cause: the NAND's output sees the inverter and, through the pass gate, a driver's 36 um of gate: it rises in
+200 ps, as long as a reset pulse, so each path's delay depends on the pulse width; the PMOS out switch stays
+on 232 ps in a 208 ps pulse, the NMOS switch 207 ps. The PFD's later output is also 8-12 ps shorter.
+Fix: a buffer inverter after the NAND takes the load; the pass gate and the second inverter both hang on
+it; 36/18 um drivers; each node then switches well inside the pulse.
+
+### cp 7: buffered NAND, pass gate and inverter (kept, limit unmet)
+Symptom: at tt, code 3, the charge at zero error is +0.4 fC (points cross zero 1.7 ps late; -6.5 fC and
+10.6 ps early at code 16), but the slope
+is 389 uA (1.65 times DC Icp) across +-20 ps, 282 uA (1.20 times) on a line over +-200 ps and 220-230 uA
+(0.93-0.98 times) beyond +-100 ps.
+Cause: two shares of about equal size. The PFD's two outputs differ in width by 5-10 ps more than the
+error once it reaches 20 ps (the later one is 7-10 ps shorter than at zero error). The switch paths take
+170-195 ps from up or dn, so a 200 ps pulse ends before their nodes settle: each out switch's on-time runs
+20 ps over its pulse at 200 ps and 26-28 ps over at 300-400 ps, which adds another 3-7 ps. The pass-gate
+path (PMOS out) and the inverter path (NMOS out) also differ: on for 229 and 191 ps in a 207 ps pulse.
+Fix (not yet made): a shorter path of two fast stages per switch (NAND then driver for one switch, the
+pass gate beside the driver's input for the other), so the delay is well under the reset pulse; a PFD
+whose later output keeps its width, which means a change to pfd.sp.
+
+## Model and mode decode
+
+### Mode decode hid an unknown cal
+
+- Symptom: the first tb/mode_decode_tb.sv run failed its unknown-input case. With cal = x the decode gave
+  p = 1110 (N = 30), a clean divide ratio.
+- Cause: the first RTL used `if (cal) ... else ...` in an always_comb block. A simulator takes the else branch
+  for an unknown condition, so an unreset or undriven cal looks like normal operation and a reset test cannot
+  see it.
+- Fix: a conditional operator, `p = cal ? 4'b0000 : {3'b111, mode}`, which merges both sides and leaves
+  unknown every bit in which they differ (p = xxx0 for mode = 0). The bench keeps the unknown-input case.
+  Synthesis gives the same logic.
+
+## Loop
+### 1. Whole loop: no operating point
+Symptom: the whole transistor loop's first-edge run stopped in the transient's operating point
+("timestep too small", reported at the bias core's 1x diode) at tt after a change in lock_det, and at ss.
+Cause: the operating-point search could not settle the PFD's and lock detector's flip-flops, whose states
+are free at rest; the bias core was only where the search gave up.
+Fix: a .nodeset with the PFD and the lock detector at rest between edges (both flip-flops of the PFD
+low, both samplers high), as an initial guess only; the same in the settling run.
+
+### 2. Whole loop: correction of the wrong sign
+Symptom: at tt, in the ten cycles with the reference leading by 100 ps, C1 rose 1.6 mV, which lowers the
+frequency; the first phase error at the PFD was 27 ps, not 100 ps.
+Cause: the reference's kit buffer delays its edge by about 56 ps, so the lead at the PFD was a quarter
+of the step, and the start's own drift (vtune rises over the first tens of nanoseconds while the tank's
+amplitude settles, and the fitted curve is a few MHz off the whole loop) outweighed it.
+Fix: the source edge is placed earlier by the buffer's measured delay, and the run is made twice, with
+the reference leading and then lagging by 100 ps from the same start; the correction is judged on the
+difference of C1's change between the two runs, which the start's drift does not enter.
+
+### 3. Settling run against the model
+Symptom: at tt the transistor settling run corrected faster than the model (vtune fell 5.8 mV in the
+first cycle against 4.0 mV) and the trajectories differed by 76 % of the step; the loop settled with fb
+12 ps late.
+Cause: the PFD and pump do not deliver Icp x error (pump note cp 4): the NMOS steering switch's gate
+does not swing fully in short pulses, which gives a charge offset at zero error and a gain 2 to 4 times
+the DC current within +-50 ps.
+Fix: new switch drivers in the pump (cp 5 to cp 7); the limit is unmet after three attempts, and the
+PFD's output widths carry the rest.
+
+### 4. Bench: model figures from pump currents in the wrong unit
+Symptom: the blocks bench would have given the model the pump's currents in uA where it takes A.
+Cause: the pump bench reports its code table in uA.
+Fix: the blocks bench converts the table before the model reads it; the model rejects a table that is
+not rising and positive, but not one in the wrong unit, so the conversion is kept next to the call.

@@ -1,0 +1,310 @@
+# Pump, PFD, lock detector, filter and bias: design notes
+
+## Budgets
+
+The targets below are the architecture's budgets at typical. The bench figure that judges each one is
+named beside it; the results follow under each block.
+
+| block | budget at typical | bench figure |
+|---|---|---|
+| bias | Vref/R on rppd; vlo 0.35 V, vmid 0.575 V, vhi 0.80 V; supply rejection at least 40 dB; starts from a ramp at every corner; 0.4 mW | vlo_v, vmid_v, vhi_v, bias_psrr_db, bias_psrr_band_db, bias_start_ok, bias_power_mw |
+| bias | four 50 uA outputs (ib_vco, ib_buf, ib_div, ib_cp) | ib_cp_ua |
+| cp | Icp = (16 + code) x 12.5 uA, 200 to 587.5 uA | icp_code0_ua, icp_code16_ua, icp_code31_ua |
+| cp | up/down mismatch under 2 % over out = 0.30 to 0.85 V | icp_mismatch_max_pct |
+| cp | forced node within 2 mV of vset 0.2 us after each step, every corner | force_settle_err_mv |
+| cp | 0.8 mW | cp_power_mw |
+| loop_filter | R1 3.6 k, C1 80 pF, C2 4 pF, R3 2.5 k, C3 0.6 pF in all (the varactors' share included) | data "filter" |
+| pfd | reset pulse 150 to 250 ps at every corner, no dead zone; 0.2 mW | pfd_reset_ps |
+| lock_det | pherr 0 at +-40 ps, 1 at +-100 ps and +-1 ns; 0.05 mA | lockdet_pherr_*, lockdet_wrong, ld_threshold_ps |
+
+## Bias
+
+The reference is a current-mode bandgap on two npn13G2 (1x and 8x emitters) in the form of Banba's
+circuit: two cascoded PMOS units force equal currents into the two diodes, each with a 108 k rppd (R2)
+in parallel, and a 16 k rppd (R1) in series with the 8x diode. Each branch then carries
+I = (VBE + (R2/R1) x dVBE) / R2, about 10 uA, so every current in the block is a reference voltage over
+an rppd resistor: Icp x R1 does not follow the resistor corner, and a level made as that current times
+a string of the same rppd does not follow it either. We chose a bandgap over a PTAT or supply-derived
+reference because the levels and the pump current must hold across -40 to 125 C at 1.14 V, where the
+current-mode form still has 0.3 V of headroom above the diode at -40 C. R2/R1 was set for a flat vmid
+over temperature (within +-0.5 % from -40 to 125 C at tt).
+
+The error amplifier is a PMOS pair on the midpoints of the two R2 resistors (about 0.35 V), so it works
+from 0 V input. Its output drives an NMOS sink that feeds a PMOS diode; the diode sets the mirror
+gates, which therefore follow the supply. The cascode bias, the output mirrors and the string's
+reference are all copies of a cascoded core unit.
+
+Start-up: a copy of the 1x diode's current (a third npn13G2 with its base on the diode) lifts the
+amplifier's output and pulls the cascode gates down until the diodes carry about 0.5 uA; a 0.5 uA
+always-on tail keeps the amplifier alive while the core is off. While the start-up runs the amplifier's
+output x sits on a switched NMOS diode of 1.5 sink widths, so the lift stops near x's final value
+(25 mV above it at tt) instead of overdriving the sink; the core then comes on without the
+over-current burst that stopped the oscillator's start transient at ff (failures bias 7 and 13).
+
+The levels come from a 36-unit string (1.25 k, two 2.5 k rppd in parallel a unit, 20 uA) driven as a
+low-dropout stage: a cascoded core unit into 14 units of 2.5 k gives a 0.35 V reference vr, far from the
+supply, and a PMOS-input amplifier holds the string's vlo tap at it, with a quiet cascoded PMOS
+current (25 uA at tt) into the top and an NMOS sink that takes the rest. Every level is the core's
+current times an rppd ratio, so the string's own resistance and current do not set the levels.
+
+The reference has 4 pF on its 35 k (140 ns): the core's mirror current carries 7 to 15 uA/V of supply
+ripple between 1 and 3 MHz, and this filter is what cuts it; a larger one slows the start. The loop is
+compensated by 0.5 pF Miller (the fastest settling of 0.5, 1 and 2 pF), and the tap filters (2.5 k and 0.5 pF each) are small,
+because they load the string inside the loop: with 18 pF of tap capacitance the loop rang near
+0.5 MHz and had to slew 10 pC from 15 uA (failure bias 10). The vvar taps also carry the oscillator's
+coupling capacitors (about 1.3 pF a slice through 5 k), which do most of their filtering.
+
+| output | level | notes |
+|---|---|---|
+| vlo, vmid, vhi | 0.35, 0.575, 0.80 V | 14, 23 and 32 units from ground |
+| vvar1, vvar2, vvar3 | 0, 0.25, 0.45 V | the oscillator's slice biases; vvar1 is ground through 2.5 k |
+| vset | vmid (00, 11), vlo (01), vhi (10) on vsel1 vsel0 | transmission gates into the pump's buffer input |
+| ib_vco, ib_buf, ib_div, ib_cp | 50 uA | cascoded, 1/R: 45.5 uA at ss, 56 uA at ff |
+
+A tap can be moved by 25 mV steps by changing the lengths of the two string segments beside it.
+
+### Start-up from a supply ramp
+
+`python3 -m benches.startup` (vco.start_up: bias, vco_core, coil and vco_buf, vdd and en ramped from
+zero over 50 ns, no initial conditions, 2 us) and `python3 -m benches.pump --corner CORNER`
+(bias_start: vdd over 2 us, en later) are the two start-up checks; bias_settle_ns is the time from vdd
+at its final value to vmid and vvar1-3 within 5 mV of the operating point.
+
+Levels, currents and rejection by pump.bias_dc and pump.bias_start, the start-up by vco.start_up, each
+with `where = nglib.setup(CORNER, 'build/dev/biascore/CORNER')` (ss at -40 C through
+`pump.crossing(where, temp=-40)`) and the circuits as they stand:
+
+| corner | vlo / vmid / vhi V | vvar2 / vvar3 V | ib_cp uA | power mW | rejection 1 kHz dB | rejection 0.1-100 MHz dB | bias_start_ok |
+|---|---|---|---|---|---|---|---|
+| tt | 0.350 / 0.574 / 0.799 | 0.250 / 0.449 | 50.4 | 0.354 | 41.6 | 20.2 | 1 |
+| ss | 0.353 / 0.580 / 0.807 | 0.252 / 0.454 | 45.4 | 0.306 | 32.1 | 15.6 | 1 |
+| ff | 0.346 / 0.569 / 0.792 | 0.247 / 0.445 | 56.0 | 0.412 | 43.7 | 22.8 | 1 |
+
+These are measured with the start-up clamp and equal the figures before it: the clamp is switched
+off in operation.
+vmid at tt was 0.5703, 0.5741 and 0.5768 V at -40, 27 and 125 C (6.5 mV span) before the clamp, which
+does not conduct at the operating point; not rerun. The rejection at 1 kHz is the core's (its current
+moves 1.1 %/V at tt), scaled by each tap's ratio to vr. Between 0.1 and 3 MHz the worst tap (vhi)
+follows the core's current ripple through the 4 pF reference filter; the 40 dB band row stays unmet.
+
+vco.start_up (2 us run):
+
+| case | vco_start_ok | vco_start_ns | bias_settle_ns | bias_level_end_error_mv | note |
+|---|---|---|---|---|---|
+| ff | 1 | 112 | not given | 14.1 | runs to its end (it stopped at 227 ns before the clamp) |
+| ss, -40 C | 1 | 205 | not given | 9.4 | runs to its end (it stopped at 449 ns before); 16 ns means within 5 mV at 1.0 us, vmid ripple +-10 mV |
+| tt, ss | not rerun for the clamp | | | | before it: tt 1 / 276 ns / 1150 ns / 1.6 mV; ss 1 / 446 ns / not settled / 5.4 mV (1.2 us run) |
+
+At ff and at ss at -40 C the end error is not a bias lag: each level's mean over 16 ns is within 5 mV of its operating point
+from 0.6 us and within 0.7 mV from 1 us at ff, but vmid, which the start deck ties straight to the oscillator's
+vtune, carries +-17 mV (ff) and +-10 mV (ss, -40 C) of the tank's swing through the varactors, and the
+figure is the last sample.
+
+Bias-only start deck (vdd and en over 50 ns, receiving diodes, the oscillator's varactor network with
+its tail off; `python3 build/dev/biascore/work.py CASE`), bias_settle_ns before and with the clamp:
+
+| case | before | with the clamp |
+|---|---|---|
+| tt | 693 | 731 |
+| ss | 1210 | 1248 |
+| ff | 664 | 537 |
+| ss, -40 C | | 842 |
+| ff, 125 C | | 506 |
+
+The bias_settle row (500 ns) stays unmet after three attempts (failures bias 11 to 13). The burst is
+gone, but three lags remain in series: the core comes on 100 to 200 ns after the ramp (x rises from
+zero through 4 pF, the mirror gate's 4 pF of PMOS gates falls by 0.5 V), the cascode gate vc is held
+at 0.2 V until the release and recovers with a 100 ns time constant (24 k and the cascode diode into
+the cascode gates and XCVC), and the levels follow the core through the 140 ns reference filter. The
+next steps are a bounded pull-down on vc during start (about 5 uA, so that vc starts near its final
+value) and a capacitor across XRCB.
+
+## Pump
+
+The pump steers two always-on arrays, a PMOS source and an NMOS sink, either to the output or to an
+idle branch that a unity-gain buffer holds at the output's voltage (the charge-sharing remedy of "A
+wideband frequency synthesizer for a receiver application at multiple frequencies", section 3.3). Each
+array has a 16-unit base and binary legs of 1 to 16 units, switched in series at the unit's drain
+(the base carries an always-on twin of the switch). The NMOS units are mirrored from the 50 uA at ibn;
+the PMOS units' gate comes from a matching amplifier that holds a 2-unit replica branch (source,
+switches, sink) at the output's voltage, which is the same paper's remedy for up/down mismatch. Both
+amplifiers take 0.3 to 0.85 V at 1.14 V, so each has an NMOS and a PMOS pair.
+
+The steering switches are wide (60 um NMOS, 80 um PMOS) because the NMOS switch has 0.3 V of gate
+drive at out = 0.85 V and the PMOS switch as little at 0.3 V; narrower switches made the mismatch
+follow the code (2 % at code 0).
+
+The buffer is a folded rail-to-rail stage (both pairs into cascoded folding nodes, a stacked-diode sink
+mirror so that both drains sit at one level) with a PMOS output stage and a 50 uA sink. When forced,
+its input is switched from the output to vset, both input tails and the sink are raised (50 uA and
+500 uA), and it drives the output and C1 through transmission gates; C1's gate is 64/128 um behind
+150 ohm, which isolates the buffer from 80 pF. Force also gates up and dn off.
+
+Each side drives its two steering switches from its true input only (up or dn): a NAND with forceb, a
+buffer inverter, then an inverter into one switch's driver and a pass gate of the inverter's delay into
+the other's, and a 36/18 um driver per switch gate, so every switch gate swings rail to rail and the two
+sides are mirror images (the PMOS side's out switch takes the pass gate, the NMOS side's the inverter).
+upb and dnb are not used: loaded with the pump's gates the PFD's complements had 130-165 ps edges. Before,
+the NMOS out switch's gate came from a NOR with two 6 um PMOS in series and peaked at 0.88-0.98 V in a
+reset-only pulse, which offset the charge per cycle by +14 fC (failures cp 1 to cp 4 in
+doc/failures-new-pumpgain.md).
+
+With these gates, `python3 -m benches.pump --corner CORNER --folder build/dev/cpfix/m_CORNER`, with
+bias.sp as it stood at the time of the run:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| icp_mismatch_max_pct | 2 | 0.96 | 0.77 | 3.36 (at out = 0.30 V; 1.6 at 0.35 V) |
+| force_settle_err_mv | 2 | 2.45 | 7.06 | 2.23 |
+| pfd_reset_ps | 150-250 | 207.6 | 229.7 | 179.0 |
+| cp_power_mw | 0.8 | 0.69 | 0.58 | 0.83 |
+| icp_code16_ua | 400 | 395.2 | 350.9 | 448.6 |
+
+The mismatch and power at ff are the same as before the gates changed (3.36 % and 0.830 mW in the run
+of the earlier pump); both are unmet. In the force runs vset itself still moves by 10-20 mV in the 100 ns
+around each reading (tt: 0.784 to 0.802 V after the vlo-to-vhi step), which the buffer follows with a lag; the earlier pump with the same bias.sp gives the same 2.45 mV at tt,
+so the forced error comes from vset and not from the gates.
+
+## Loop filter
+
+| element | kit device | value at tt |
+|---|---|---|
+| R1 | rppd 2 x 27.64 um | 3.61 k |
+| C1 | cap_cmim 73 x 73 um, ten plates | 80.1 pF |
+| C2 | cap_cmim 51.6 x 51.6 um | 4.01 pF |
+| R3 | rppd 2 x 19.07 um | 2.50 k |
+| C3 | cap_cmim 7.2 x 7.2 um | 79 fF, plus 522 fF of varactors at tt |
+
+The oscillator reports 522 fF on vtune at tt (498 at ss, 560 at ff), so the filter's own C3 is the
+0.6 pF remainder at tt; C3 in all is then 0.58, 0.60 and 0.63 pF at ss, tt and ff.
+
+## PFD
+
+Two kit flip-flops (sg13g2_dfrbp_1, D tied high) with a NAND reset through an RC delay (3.3 k rppd,
+72 fF cap_cmim). The kit flip-flop's reset-to-Q alone takes longer than the whole pulse budget, so the
+outputs are gated: each output is its Q (delayed by two kit delay cells and two inverters) AND the
+delayed reset. The pulse then ends on the RC delay, and the MOS delay at its start partly cancels the
+MOS share of the width, which moves 2.1 times between ff and ss against 1.5 times for R x C.
+The complementary outputs come from a pass gate beside the true output's inverter, with a weak
+cross-coupled pair; their crossings are within 10 ps.
+
+## Lock detector
+
+Two kit flip-flops: one samples up on dn's delayed rising edge, the other dn on up's, and a NAND gives
+pherr = 1 when either reads 0. Each clock is the partner's edge through the same OR gate as the data
+path (so its delay cancels), an inverter_2, an RC stage (rppd 3.64 k, NMOS gate capacitor 22 fF) and an
+inverter_2; the sampled signal is stretched by OR-ing it with its own delayed copy. A kit inverter as
+load on each stretched data edge stays from the earlier trim.
+
+The threshold is the clock delay less the data path and the flip-flop's setup. The gates and the setup
+grow 1.4-1.5 times from tt to ss, the RC stage less, so the gates' share is sized to follow the setup
+and the RC share sets the threshold. A MIM capacitor in the RC stage moves with its own corner (+-10 %),
+which at the crossings no longer coincides with the MOS corner; the NMOS gate capacitor moves -4 % at ss
+and +4 % at ff, against rppd's +-10 %.
+
+The kit flip-flop's setup depends on whether its output changes (the slave node kicks back into the
+master through the clocked pass gate), so the threshold seen from lock is higher than the one seen from
+an error: 16 to 32 ps of hysteresis, ff to ss. The bench tests +-40 ps right after a 1 ns error and
++-100 ps right after lock, and reports both thresholds. Its nodeset holds the two samplers at 1, without
+which ss at -40 C finds no operating point.
+
+Figures from `pump.lock_ramp(where, sign)` for sign +1 (fb late) and -1 (fb early), with
+`where = pump.crossing(nglib.setup(corner, "build/dev/lockdet/CASE"), temp, vdd)`, the same decks that
+`python3 -m benches.pump --corner CORNER [--temp T --vdd V]` runs; thresholds in ps by the bench's rule
+(midpoint of the 12 ps ramp steps), fb late / fb early:
+
+| case | wrong decisions | from lock | from an error | PFD reset (up / dn) |
+|---|---|---|---|---|
+| tt | 0 | 86 / 86 | 62 / 74 | 208 / 207 ps |
+| ss | 0 | 74 / 74 | 50 / 50 | 231 / 229 ps |
+| ff | 0 | 86 / 86 | 62 / 74 | 179 / 179 ps |
+| ss, -40 C | 0 | 98 / 98 | 62 / 62 | 295 / 293 ps |
+| ff, 125 C, 1.14 V | 0 | 74 / 74 | 50 / 50 | 152 / 151 ps |
+
+From lock at ss, -40 C the detector switches between 92 and 100 ps: it meets the rule with little
+margin. The PFD reset there is 295 ps, outside 150-250 ps, and 151 ps at ff, 125 C, 1.14 V.
+
+## Pump gain in transient
+
+`python3 -m benches.pump --corner tt --gain 3 --folder build/dev/cpfix/tt` and `--gain 16 --folder
+build/dev/cpfix/tt16` (pump_gain): ref and fb
+from PWL sources through sg13g2_buf_1, the bias, pfd, lock_det and cp wired as in the settling run (up and dn
+exchanged at the pump), out and c1 held at vmid through a 0 V source that reads the pump's current. fb is
+late by each error for four cycles (early where negative); the charge is the mean of the last two.
+Positive charge raises vtune; the loop's gain is negative, so a positive error (fb late) should give a
+negative charge of Icp x error. "Before" is the pump with NAND and NOR gates driving the switches directly
+(failure cp 1); zero error is run first and last.
+
+Charge per cycle into the filter (fC), tt, out held:
+
+| error (ps) | Icp x error, code 3 | code 3 | code 3, before | Icp x error, code 16 | code 16 | code 16, before |
+|---|---|---|---|---|---|---|
+| -200 | 47.1 | 56.1 | 84.5 | 79.0 | 82.7 | 134.4 |
+| -150 | 35.3 | 44.9 | 74.8 | 59.2 | 64.3 | 118.5 |
+| -100 | 23.5 | 33.1 | 63.9 | 39.5 | 45.1 | 101.0 |
+| -50 | 11.8 | 18.4 | 48.7 | 19.7 | 22.2 | 76.5 |
+| -20 | 4.7 | 8.0 | 32.8 | 7.9 | 5.7 | 51.3 |
+| 0 | 0.0 | 0.4 / 0.7 | 14.2 | 0.0 | -6.5 / -5.7 | 23.0 |
+| +20 | -4.7 | -7.5 | -8.1 | -7.9 | -19.0 | -10.6 |
+| +50 | -11.8 | -17.0 | -26.4 | -19.7 | -34.0 | -40.6 |
+| +100 | -23.5 | -29.3 | -40.1 | -39.5 | -54.0 | -64.3 |
+| +150 | -35.3 | -40.4 | -50.7 | -59.2 | -72.1 | -82.0 |
+| +200 | -47.1 | -51.3 | -61.1 | -79.0 | -89.7 | -99.0 |
+
+| figure | code 3 | code 3, before | code 16 | code 16, before |
+|---|---|---|---|---|
+| DC Icp from pump_dc (uA) | 235.3 | 235.3 | 394.9 | 394.9 |
+| straight line over +-200 ps (uA) | 282.4 (1.20 x DC) | 417.2 (1.77 x DC) | 451.9 (1.14 x DC) | 665.6 (1.69 x DC) |
+| line over errors >= 0 / <= 0 (uA) | 258.9 / 281.0 | 369.8 / 349.1 | 417.6 / 448.2 | 604.1 / 553.4 |
+| slope across +-20 ps (uA) | 389 (1.65 x DC) | 1023 | 617 (1.56 x DC) | 1548 |
+| slope between +-100 and +-200 ps (uA) | 220 / 230 | 209 / 206 | 356 / 375 | 347 / 334 |
+| zero crossing of the points, fb late (ps) | 1.7 | 12.8 | -10.6 | 13.8 |
+| zero of the straight line (ps) | 4.7 | 29.4 | -11.3 | 29.0 |
+| charge at zero error, first / last (fC) | +0.4 / +0.7 | +14.2 | -6.5 / -5.7 | +23.0 |
+| worst residual from the line (fC) | 4.2 | | 6.3 | |
+
+The charge at zero error is now under 1 fC at code 3 (static phase error under 2 ps), against +14 fC
+before; at code 16 it is -6.5 fC (fb 10.6 ps early), against +23 fC: the out switches' on-times differ
+(229 ps for the PMOS, 191 ps for the NMOS in a 207 ps pulse) and that share grows with Icp. The transfer is still not Icp x error: across +-20 ps its slope is about
+1.6 times DC Icp and beyond +-100 ps 0.90-0.98 times (limit unmet, failure cp 4). Two shares of about equal size remain. The
+PFD's two outputs differ in width by 5-10 ps more than the error once it reaches 20 ps: at code 3, fb late
+by 20, 50, 100 and 200 ps, the widths differ by 25.9, 59.5, 110.7 and 209.4 ps (1.0 ps at zero error),
+because the later output is 7-10 ps shorter than at zero. The switch paths take 170-195 ps from up and dn,
+and each out switch stays on 20 ps longer than a 200 ps pulse but 26-28 ps longer than a 300-400 ps pulse,
+which adds 3-7 ps more. Until both are fixed no single effective Icp describes the pump; the model keeps
+the DC current.
+
+## Bench
+
+`python3 -m benches.pump --corner CORNER` (add `--temp T --vdd V` for a crossing) runs, at one corner,
+in build/dev/pump/CORNER:
+
+- bias: operating point (levels, ib_cp into a receiving diode, power) and AC supply rejection of every
+  tap at 1 kHz (bias_psrr_db) and worst over 0.1-100 MHz (bias_psrr_band_db); start-up with vdd ramped
+  from 0 in 2 us and en from 0.5 to 2.5 us through 1 k, no initial condition, 8 us; bias_start_ok is 1
+  when ib_cp and vmid are within 2 % and 5 mV of the operating point;
+- pump: ibn from the bias block's ib_cp; up-only and down-only currents at out = 0.575 V at codes 0, 1, 2,
+  4, 8, 16 and 31, a straight line through them for every code (data "icp", with the worst residual);
+  up and down swept over 0.25-0.9 V at codes 0, 16 and 31 for the mismatch; the pump's own supply power
+  at code 16, idle;
+- force: bias, pump (code 16), filter and 166 MOS varactor cells (the oscillator's) on vtune, steps by
+  force and vsel through kit buffers at 0.1, 0.6, 1.1 and 1.6 us (0 to vmid, vmid to vlo, vlo to vhi,
+  vhi to vmid), the filter starting from 0 V (.ic on the filter only); |vtune - vset| 0.2 us after each;
+- lock detector: ref and fb from PWL sources through sg13g2_buf_2, pfd, lock_det and gate loads like the
+  pump's, a 5 ps time step, one run for each sign of the error (fb late, then fb early); the PFD pulse
+  width is measured at zero error;
+- filter: R1 and R3 from DC, C1, C2 and C3 from a 1 MHz AC run with equal drive on all ports.
+
+## Results
+
+Schematic, `python3 -m benches.pump --corner CORNER`.
+
+RESULTS_TABLE
+
+## Unmet
+
+UNMET_LIST
+
+## Data for the model
+
+MODEL_DATA
