@@ -50,7 +50,8 @@ def whole_loop(where, fitted, vstart):
     """Pass 1 finds the first fb edge with no reference; passes 2 and 3 repeat the start with the reference
     leading, then lagging, fb by LEAD at the PFD's inputs."""
     include = decode.write_include(where.folder, fitted["cal"], fitted["mode"])
-    first = transistor_loop.deck(where, fitted["band"], fitted["code"], include, vstart, 8e-9)
+    guess = transistor_loop.operating_guess(where)
+    first = transistor_loop.deck(where, fitted["band"], fitted["code"], include, vstart, 8e-9, guess=guess)
     nglib.run(first, "whole_first_edge", where)
     time_s, columns = waves.read(where.folder / "whole_loop.txt", transistor_loop.VECTORS)
     edges = waves.crossings(time_s, columns["v(fb)"], where.vdd / 2)
@@ -62,7 +63,7 @@ def whole_loop(where, fitted, vstart):
     runs = {}
     for name, shift in (("lead", -LEAD), ("lag", LEAD)):
         deck = transistor_loop.deck(where, fitted["band"], fitted["code"], include, vstart, stop,
-                                    reference=(first_edge + shift - delay, WHOLE_CYCLES + 1))
+                                    reference=(first_edge + shift - delay, WHOLE_CYCLES + 1), guess=guess)
         nglib.run(deck, f"whole_loop_{name}", where)
         time_s, columns = waves.read(where.folder / "whole_loop.txt", transistor_loop.VECTORS)
         (where.folder / "whole_loop.txt").rename(where.folder / f"whole_loop_{name}.txt")

@@ -1,5 +1,7 @@
 """Ten reference cycles of the whole transistor loop (nesko_pll), started in lock."""
 
+import re
+
 import numpy as np
 
 from benches import nglib, waves
@@ -17,7 +19,35 @@ def bits(name, code, width):
     return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(width))
 
 
-def deck(where, band, icp_code, decode_include, vstart, stop, reference=None, step=2e-12):
+def operating_guess(where):
+    """Node voltages of the bias block and the oscillator core at rest, from their own operating point
+    (vco.start_up's circuit), renamed into nesko_pll: the whole loop's operating-point search starts there."""
+    from benches import vco
+
+    deck = nglib.head("operating point of bias and oscillator core, for the whole loop's guess", where)
+    deck += vco._start_circuit(where.vdd) + """
+.control
+op
+print all
+.endc
+.end
+"""
+    text = nglib.run(deck, "whole_guess", where)
+    renamed = {"p": "xpll.tank_p", "n": "xpll.tank_n", "itail": "xpll.ib_vco"}
+    guess = {}
+    for name, value in re.findall(rf"(?m)^\s*([a-z0-9_.]+) = ({nglib.NUMBER})\s*$", text):
+        if name in renamed:
+            guess[renamed[name]] = float(value)
+        elif re.fullmatch(r"xbias\.[a-z0-9_]+", name):
+            guess["xpll." + name] = float(value)
+        elif re.fullmatch(r"x1\.[a-z0-9_]+", name):
+            guess["xpll.xcore." + name[3:]] = float(value)
+    if not any(name.startswith("xpll.xbias.") for name in guess) or "xpll.tank_p" not in guess:
+        raise LoopError("no bias or tank voltages in the operating-point guess")
+    return guess
+
+
+def deck(where, band, icp_code, decode_include, vstart, stop, reference=None, step=2e-12, guess=None):
     """The loop from preset codes with the filter at vstart; reference = (first edge, count) or None for no edges.
 
     The tank starts from a current kick, which moves no DC level, and everything else from the operating point."""
@@ -27,6 +57,7 @@ def deck(where, band, icp_code, decode_include, vstart, stop, reference=None, st
         first, count = reference
         width = PERIOD / 2 - 50e-12
         source = f"Vsource ref_ideal 0 pulse(0 {{vdd}} {first - 25e-12:.12g} 50p 50p {width:.6g} {PERIOD:g} {count})"
+    guesses = "".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted((guess or {}).items()))
     return nglib.head("whole transistor loop, ten reference cycles", where, stdcells=True) + f"""
 .include {decode_include}
 .options method=trap
@@ -62,11 +93,14 @@ Cpherr pherr 0 12f
 * START-UP KICK: 2 mA for 70 ps between the tank nodes
 Ikick xpll.tank_p xpll.tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
 
-* The PFD and lock detector at rest between edges are only a guess for the operating point;
-* without it the op search fails.
+* The PFD and lock detector at rest between edges, and the bias block and oscillator core at their own
+* operating point, are only a guess for the op search, which fails without them.
 .nodeset v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={{vdd}} v(xpll.xlock.qa)={{vdd}} v(xpll.xlock.qb)={{vdd}}
+{guesses}
 .ic v(xpll.cpout)={vstart:.6f} v(vtune)={vstart:.6f} v(xpll.c1)={vstart:.6f}
 .control
+* where the usual op steps fail, a transient op with the supplies ramped over 0.5 us finds the state
+optran 1 1 1 1n 2u 0.5u
 set wr_singlescale
 set wr_vecnames
 save {' '.join(VECTORS)}

@@ -66,7 +66,8 @@ test or run that covers it. doc/review.md gives each finding's result on the pre
      - No run starts the bias and the oscillator from off; a self-biased reference can rest at zero current.
      - high
      - A start-up bench ramps vdd and en from zero, with no initial state, into bias and the core.
-     - startup bench, vco_start at every corner and vco_start_cold at ss and -40 C; blocks bias_start
+     - startup bench: vco_start at every corner, vco_start_cold at ss and -40 C, bias_settle (levels
+       within 5 mV in 0.5 us); blocks bias_start
    * - R2-3
      - Nothing checks that clk_out is a CMOS clock at 6.2 GHz into 100 fF.
      - high
