@@ -52,10 +52,14 @@ def table(values_csv, run_name):
         measured = found.get(row["name"], {})
         cells = [f"{measured[corner]:.4g}" if corner in measured else "" for corner in CORNERS]
         other = ", ".join(f"{where}: {value:.4g}" for where, value in measured.items() if where not in CORNERS)
+        missing = [corner for corner in row.get("corners", CORNERS)
+                   if not any(where == corner or where.startswith(corner + " ") for where in measured)]
         if not measured:
             status = "not measured"
         else:
             status = "met" if all(meets(row, value) for value in measured.values()) else "missed"
+            if missing:
+                status += ", not measured at " + " and ".join(missing)
         if row.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)

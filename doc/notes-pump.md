@@ -297,14 +297,5 @@ in build/dev/pump/CORNER:
 
 ## Results
 
-Schematic, `python3 -m benches.pump --corner CORNER`.
-
-RESULTS_TABLE
-
-## Unmet
-
-UNMET_LIST
-
-## Data for the model
-
-MODEL_DATA
+The block figures at every corner are in doc/datasheet.md (blocks bench, `signoff run` on commit 7f9d0b6);
+the figures in the sections above name the runs that made them. Open figures are on signoff/pending.
