@@ -90,7 +90,7 @@ rows stay open. out_buf's delay moves 0.135 ps/mV of its supply at tt (0.1 ps/mV
 | phase margin, N = 30 / 31 (deg, model) | 60.0 / 60.0 | 60.6 / 60.4 | 59.5 / 59.6 | at least 55 |
 | band and pump code at lock, N = 30 / 31 | 4, 4 / 1, 2 | 3, 4 / 0, 2 | 4, 4 / 1, 2 | |
 
-Loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt`, commit 92ab2c2, 50 minutes):
+Loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt`, commit 92ab2c2, 2026-12-20, 50 minutes):
 
 | figure | run | tt |
 |---|---|---|
@@ -100,12 +100,13 @@ Loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt`, commit 92ab
 | C1's change, reference leading / lagging 100 ps | ten cycles of the whole transistor loop | -0.99 / +2.94 mV: the right sign |
 | power, whole PLL | ten cycles of the whole transistor loop | 17.27 mW |
 
-At ss and ff the settling runs locked (ss 0.38 us, 0.4 ps; ff 0.40 us, 10.3 ps, read from their
-waveforms), but the whole loop's start failed (ss: no fb edge within 8 ns after the transient
+At ss and ff the settling runs locked (ss 0.38 us, 0.4 ps; ff 0.40 us, 10.3 ps, read from settle.txt of
+`signoff sim signoff/nesko.toml loop --corner ss` and `--corner ff` on 92ab2c2, 2026-12-20), but the whole loop's start failed (ss: no fb edge within 8 ns after the transient
 operating point; ff: no operating point), so the loop bench prints nothing there; signoff/pending
 holds the rows.
 
-The pump's transfer in transient (`python3 -m benches.pump --corner tt --gain 3 16`, doc/notes-pump.md)
+The pump's transfer in transient (`python3 -m benches.pump --corner tt --gain 3 16`, 2026-12-20, on the
+present cp and the bias block before its last tap change; doc/notes-pump.md)
 is not yet Icp x error: the PFD and pump deliver 1.65 times it within +-20 ps and 1.2 times over
 +-200 ps, with the charge at zero error under 1 fC at code 3 and -6.5 fC at code 16.
 

@@ -550,3 +550,22 @@ Symptom: the blocks bench would have given the model the pump's currents in uA w
 Cause: the pump bench reports its code table in uA.
 Fix: the blocks bench converts the table before the model reads it; the model rejects a table that is
 not rising and positive, but not one in the wrong unit, so the conversion is kept next to the call.
+
+### 5. Whole loop: no operating point with the final bias block
+Symptom: with the bias block's last start-up change (bias 13) and its 4 pF vset taps (bias 14), the
+whole loop's first-edge run again found no operating point at tt and ss (signoff run on 7f9d0b6),
+even with the PFD and lock detector guessed at rest; a plain op of nesko_pll failed at ss as well.
+Cause: the op search (iteration, gmin and source stepping, and ngspice's default transient op) does not
+find the bias core's live state with the rest of the loop attached; the bias core alone converges.
+Fix: a guess for every node of the bias block and the oscillator core from their own operating point,
+and a transient op with the supplies ramped over 0.5 us behind the usual steps (commit 92ab2c2).
+
+### 6. Whole loop: start fails at ss and ff (open)
+Symptom: with the fix of note 5 the loop bench at ss finds its operating point but sees no fb edge within
+8 ns, and at ff the guess makes the op search fail where it had passed without one (signoff sim loop on
+92ab2c2, 2026-12-20). The settling runs at both corners lock.
+Cause: not found yet. At ss the ramped transient op may leave the oscillator or the divider at rest;
+at ff the guess from the bias-and-core circuit does not suit the loop's op.
+Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
+window longer than 8 ns and the guess only where the op search fails without it.
+
