@@ -2,6 +2,7 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from benches import divider, nglib, pump, vco
 from model import trim
@@ -33,6 +34,12 @@ def loop_filter(pump_data, vco_data):
     return values
 
 
+def timed(function, *arguments):
+    started = time.monotonic()
+    result = function(*arguments)
+    return result, time.monotonic() - started
+
+
 def main():
     where = nglib.setup()
     started = time.monotonic()
@@ -41,13 +48,25 @@ def main():
     # MISMATCH SAMPLE: pump matching only
     if where.seed:
         figures |= pump.matching(where)
-    else:
-        oscillator, vco_data = vco.measure(where)
-        chain, _ = divider.measure(where)
-        pumps, pump_data = pump.measure(where)
-        figures |= oscillator | chain | pumps
-        icp_a = [current * 1e-6 for current in pump_data["icp"]]
-        figures |= model_figures(vco_data["bands"], icp_a, loop_filter(pump_data, vco_data))
+        figures["blocks_wall_s"] = time.monotonic() - started
+        for name, value in figures.items():
+            print(f"{name} = {float(value):.6g}")
+        return 0
+
+    # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side
+    parts = {"vco": vco.measure, "divider": divider.measure, "pump": pump.measure}
+    with ThreadPoolExecutor(len(parts)) as pool:
+        jobs = {name: pool.submit(timed, function, where) for name, function in parts.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+    (oscillator, vco_data), vco_s = results["vco"]
+    (chain, _), divider_s = results["divider"]
+    (pumps, pump_data), pump_s = results["pump"]
+    figures |= oscillator | chain | pumps
+    figures |= {"vco_wall_s": vco_s, "divider_wall_s": divider_s, "pump_wall_s": pump_s}
+
+    # MODEL AT THIS CORNER
+    icp_a = [current * 1e-6 for current in pump_data["icp"]]
+    figures |= model_figures(vco_data["bands"], icp_a, loop_filter(pump_data, vco_data))
 
     figures["blocks_wall_s"] = time.monotonic() - started
     for name, value in figures.items():

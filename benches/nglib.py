@@ -2,15 +2,19 @@
 
 import os
 import re
+import shutil
 import subprocess
+import threading
+import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DECKS = ROOT / "benches/decks"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -75,7 +79,12 @@ def _spiceinit(folder):
         return os.environ["SPICE_USERINIT_DIR"]
     osdi = sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    path = folder / ".spiceinit"
+    text = "\n".join(lines) + "\n"
+    if not path.is_file() or path.read_text() != text:
+        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(text)
+        temporary.replace(path)
     return str(folder)
 
 
@@ -84,20 +93,78 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 
 
-def run(deck, name, where, may_fail=()):
-    """Run one deck in the corner's folder; return ngspice's output. Any error or unexpected failed measure raises."""
-    path = where.folder / f"{name}.sp"
-    path.write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(where.folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=where.folder, env=environment, capture_output=True, text=True)
+def jobs():
+    """ngspice runs at once for this bench: NESKO_JOBS, else a third of the cores (three corners share them)."""
+    if os.environ.get("NESKO_JOBS"):
+        return max(1, int(os.environ["NESKO_JOBS"]))
+    return max(1, (os.cpu_count() or 1) // 3)
+
+
+_slots = threading.BoundedSemaphore(jobs())
+
+
+def _ngspice(path, folder, name, may_fail):
+    environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), OMP_NUM_THREADS="1")
+    with _slots:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (where.folder / f"{name}.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
     failed = {(one or two).lower() for one, two in FAILED.findall(text)} - {word.lower() for word in may_fail}
     problem = ERRORS.search(text)
     if done.returncode != 0 or problem or failed:
         reason = problem.group(0) if problem else f"failed measures {sorted(failed)}" if failed else f"exit {done.returncode}"
-        raise SimulationError(f"{name}: {reason}; see {where.folder / (name + '.log')}")
+        raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
     return text
+
+
+def run(deck, name, where, may_fail=()):
+    """Run a deck written by Python in the corner's folder; return ngspice's output. Any error or unexpected failed
+    measure raises. Older benches use this; new ones keep their decks under benches/decks/ and call simulate."""
+    path = where.folder / f"{name}.sp"
+    path.write_text(deck)
+    return _ngspice(path, where.folder, name, may_fail)
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    text: str
+    seconds: float
+    found: dict = field(default_factory=dict)
+
+
+def _link(target, link):
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(Path(target).resolve())
+
+
+def simulate(deck, name, where, params=None, may_fail=(), extra=()):
+    """Run benches/decks/DECK.sp in a folder of its own, named NAME under the corner's folder.
+
+    The deck's .include lines name header.spice, cells.spice and stdcells.spice, linked here to the corner's
+    header, the netlist under test and the kit's standard cells, and params.spice, written here from params.
+    extra lists more files (path, or (path, name in the folder)) that the deck includes or reads."""
+    source = DECKS / f"{deck}.sp"
+    if not source.is_file():
+        raise SimulationError(f"{name}: no deck {source}")
+    folder = where.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    _link(where.header, folder / "header.spice")
+    _link(where.netlist, folder / "cells.spice")
+    _link(STDCELLS, folder / "stdcells.spice")
+    for item in extra:
+        path, local = (item, Path(item).name) if isinstance(item, (str, Path)) else item
+        _link(path, folder / local)
+    lines = [f".param {key}={value}" for key, value in (params or {}).items()]
+    (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    shutil.copyfile(source, folder / source.name)
+    started = time.monotonic()
+    text = _ngspice(folder / source.name, folder, name, may_fail)
+    return Run(name, folder, text, time.monotonic() - started, values(text))
 
 
 def values(text):
