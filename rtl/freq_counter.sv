@@ -1,0 +1,62 @@
+// Feedback edge count for the clk domain, from two Gray counters on opposite fb4 edges.
+`timescale 1ns / 1ps
+
+module freq_counter (
+    input  logic        clk,
+    input  logic        rst_n,     // clk domain, released synchronously
+    input  logic        fb_rst_n,  // fb4 domain, asynchronous
+    input  logic        fb4,
+    input  logic [1:0]  fbq,       // Johnson state q1 q0: 00 01 11 10
+    output logic [13:0] count      // fb edges modulo 2^14
+);
+
+  // GRAY COUNTERS
+  // rise_gray steps as the state enters 11. fall_gray copies it as the state enters 00, so the two
+  // agree from the first fb4 cycle whatever state the divider left reset in.
+  logic [11:0] rise_bin, rise_gray, fall_gray;
+
+  always_ff @(posedge fb4 or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      rise_bin  <= '0;
+      rise_gray <= '0;
+    end else begin
+      rise_bin  <= rise_bin + 12'd1;
+      rise_gray <= (rise_bin + 12'd1) ^ ((rise_bin + 12'd1) >> 1);
+    end
+
+  always_ff @(negedge fb4 or negedge fb_rst_n)
+    if (!fb_rst_n) fall_gray <= '0;
+    else fall_gray <= rise_gray;
+
+  // SAMPLE STATE AND COUNTERS AT ONE EDGE
+  // Every bit passes the same two flops, so the state and the counters are read at one instant. Each
+  // counter steps a few hundred ps after the state that clocks it, so the one picked below has been
+  // still for at least one fb period whichever way the state's sample resolves.
+  logic [1:0]  state_s;
+  logic [11:0] rise_s, fall_s;
+
+  sync_bits #(.WIDTH(26)) sample (
+      .clk(clk),
+      .rst_n(rst_n),
+      .d({fbq, rise_gray, fall_gray}),
+      .q({state_s, rise_s, fall_s})
+  );
+
+  // PICK AND DECODE
+  logic [1:0]  phase;  // fb edges since the state last entered 00
+  logic [11:0] picked_gray, picked_bin;
+
+  assign phase = {state_s[1], state_s[1] ^ state_s[0]};
+  assign picked_gray = phase[1] ? fall_s : rise_s;
+
+  always_comb begin
+    picked_bin[11] = picked_gray[11];
+    for (int bit_index = 10; bit_index >= 0; bit_index--)
+      picked_bin[bit_index] = picked_bin[bit_index+1] ^ picked_gray[bit_index];
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) count <= '0;
+    else count <= {picked_bin, phase};
+
+endmodule
