@@ -48,6 +48,7 @@ class Plant:
         self.phase = 0.0  # fb cycles since the last edge
         self.closed = None  # the closed loop's edge schedule
         self.pherr = 1
+        self.static_error = 0.0  # added to every closed-loop fb edge, s
 
     # OSCILLATOR
     def icp(self, code):
@@ -146,19 +147,27 @@ class Plant:
                        else vlock + (vtunes[-1] - vlock)}
         self.phase = 0.0
 
+    def kick(self, t, dv):
+        """A step of dv on vtune in closed loop (a disturbance the loop must recover from or lose lock)."""
+        if self.closed is None:
+            raise ValueError("kick needs a closed loop")
+        self._close(t, self.vtune(t) + dv)
+
     # EDGES
     def next_edge(self, t):
         """Time of the next fb rising edge after t with the controls as they are, or None (no oscillation)."""
         if self.closed is not None:
             schedule = self.closed
             # an edge within 1 ps of t has just been given (the simulator rounds time to its step)
-            while schedule["next"] < len(schedule["edges"]) and schedule["edges"][schedule["next"]] <= t + 1e-12:
+            while schedule["next"] < len(schedule["edges"]) and \
+                    schedule["edges"][schedule["next"]] + self.static_error <= t + 1e-12:
                 schedule["next"] += 1
             if schedule["next"] < len(schedule["edges"]):
-                return float(schedule["edges"][schedule["next"]])
+                return float(schedule["edges"][schedule["next"]]) + self.static_error
             # a tenth of a period's margin, so that the edge just given is never given again
-            cycles = math.floor((t - schedule["first_ref"] - schedule["errors"][-1]) / self.period + 0.1) + 1
-            return schedule["first_ref"] + cycles * self.period + float(schedule["errors"][-1])
+            error = float(schedule["errors"][-1]) + self.static_error
+            cycles = math.floor((t - schedule["first_ref"] - error) / self.period + 0.1) + 1
+            return schedule["first_ref"] + cycles * self.period + error
         if not self.running(t):
             return None
         self._advance(t)
@@ -169,7 +178,7 @@ class Plant:
         if self.closed is not None:
             schedule = self.closed
             index = min(schedule["next"], len(schedule["errors"]) - 1)
-            self.pherr = int(abs(schedule["errors"][index]) > self.threshold)
+            self.pherr = int(abs(schedule["errors"][index] + self.static_error) > self.threshold)
             return self.pherr
         self._advance(t)
         self.phase = 0.0

@@ -182,8 +182,8 @@ module nesko_ctrl #(
       .p(p)
   );
 
-  // FLAGS: the watchdog acts on the pins while clk is stopped
+  // FLAGS: lol rises with the edge that drops lock, and the watchdog acts while clk is stopped
   assign lock = lock_flag;
-  assign lol  = lol_flag | ref_lost;
+  assign lol  = lol_flag | lol_event | ref_lost;
 
 endmodule

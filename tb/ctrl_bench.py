@@ -191,6 +191,7 @@ class Bench:
         try:
             while True:
                 await with_timeout(ValueChange(signal), timeout_us * 1e3, "ns")
+                await ReadOnly()
                 if signal.value.is_resolvable and int(signal.value) == value:
                     return now()
         except SimTimeoutError:
