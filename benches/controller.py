@@ -54,3 +54,146 @@ def write_stand_ins(folder=CASES):
             "bands_hz": stand_in_bands(corner),
         }
         (Path(folder) / f"ctrl_bands_{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+# RUNS
+class SimulationError(RuntimeError):
+    """A simulation that could not run or gave no result: never a pass."""
+
+
+def tools():
+    import shutil
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        raise SimulationError(f"missing tool: {', '.join(missing)}")
+
+
+def trim_parameters():
+    """nesko_ctrl's trim parameters from model/trim.py: Icp = (offset + code) x step, and the numerator
+    2 P T (vhi - vlo) / (16 step) of the rounded division code + offset = P / (Kvco step)."""
+    numerator = 2 * trim.DESIGN_PRODUCT * trim.TRIM_WINDOW * (trim.VHI - trim.VLO) / (trim.CAL_DIVIDE * trim.ICP_STEP)
+    return {"TRIM_NUMERATOR": round(numerator), "TRIM_OFFSET": trim.ICP_OFFSET}
+
+
+def bias_cycles(bias_start):
+    """The sequencer's bias wait in clk cycles: the design's 0.5 us, or the measured start if longer."""
+    return max(50, math.ceil(bias_start / 10e-9 - 1e-9))
+
+
+def build(folder, parameters):
+    """Compile the RTL and the harness for cocotb in folder."""
+    tools()
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb" / "ctrl_harness.sv")]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "build.log"
+    try:
+        runner.build(sources=sources, hdl_toplevel="ctrl_harness", build_dir=folder, always=True,
+                     timescale=("1ns", "1fs"), parameters=parameters, log_file=log)
+    except Exception as error:
+        raise SimulationError(f"Icarus build in {folder} failed: {error}") from None
+    return runner
+
+
+def simulate(runner, folder, test_module, settings, test_filter=None):
+    """Run a cocotb module on the built harness; returns the results XML path."""
+    folder = Path(folder)
+    config = folder / "settings.json"
+    config.write_text(json.dumps(settings))
+    results = folder / "results.xml"
+    if results.exists():
+        results.unlink()
+    for path in (str(ROOT), str(ROOT / "tb")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    try:
+        runner.test(test_module=test_module, hdl_toplevel="ctrl_harness", build_dir=folder, test_dir=folder,
+                    results_xml=str(results), extra_env={"NESKO_CTRL_CONFIG": str(config)},
+                    test_filter=test_filter, log_file=folder / "sim.log")
+    except Exception as error:
+        raise SimulationError(f"cocotb run in {folder} failed: {error}") from None
+    if not results.is_file():
+        raise SimulationError(f"cocotb wrote no results in {folder} (simulator crash?)")
+    return results
+
+
+def band_table(path):
+    """A band table file: 8 lists of (vtune, f_hz)."""
+    data = json.loads(Path(path).read_text())
+    vtune, bands = data["vtune_v"], data["bands_hz"]
+    if len(bands) != 8 or any(len(band) != len(vtune) for band in bands):
+        raise ValueError(f"{path}: needs 8 bands of {len(vtune)} frequencies")
+    return [[(float(v), float(f)) for v, f in zip(vtune, band)] for band in bands]
+
+
+def corner_table(corner):
+    """The corner's measured band table if committed, else the stand-in; (path, measured)."""
+    measured = CASES / f"bands_{corner}.json"
+    if measured.is_file():
+        return measured, True
+    return CASES / f"ctrl_bands_{corner}.json", False
+
+
+# LOCK TIME FOR THE BLOCKS BENCH
+def lock_figures(bands, params, folder=None):
+    """Lock time of the RTL closed around the model with one corner's measured parameters, both modes.
+
+    bands: 8 lists of (vtune, f_hz), index = band code (vco.measure's data["bands"]).
+    params: "icp_table" (32 currents in A, or None for the nominal code table), "filter" (r1 c1 c2 r3 c3,
+    the loop's filter with the varactors' load), "bias_start_s" (bias and oscillator start), optional
+    "kvco_hz_per_v" (only its sign is checked against the table) and "threshold_s" (lock_det).
+    Returns {"lock_time_us": worst of both modes from reset release to lock (the time-out where a mode
+    does not lock), "modes_locked": modes that locked}."""
+    started = time.monotonic()
+    curves = trim.tuning_curves(bands)
+    kvco = params.get("kvco_hz_per_v")
+    if kvco is not None and (kvco > 0) != (curves[0].sign > 0):
+        raise ValueError(f"Kvco {kvco:.3g} Hz/V and the band table disagree in sign")
+    bias_start = float(params.get("bias_start_s", 0.5e-6))
+    folder = Path(folder) if folder else ROOT / "build" / "controller" / f"run_{os.getpid()}_{time.time_ns()}"
+    parameters = trim_parameters() | {"BIAS_CYCLES": bias_cycles(bias_start)}
+    runner = build(folder, parameters)
+    settings = {
+        "trim_numerator": parameters["TRIM_NUMERATOR"], "trim_offset": parameters["TRIM_OFFSET"],
+        "lock": {"bands": [[list(point) for point in band] for band in bands],
+                 "icp_table": params.get("icp_table"), "filter": params.get("filter"),
+                 "bias_start": bias_start, "threshold": params.get("threshold_s"),
+                 "timeout_us": TIMEOUT_US, "figures": str(folder / "lock.json")},
+    }
+    figures_path = folder / "lock.json"
+    figures_path.unlink(missing_ok=True)
+    results = simulate(runner, folder, "test_lock", settings)
+    if not figures_path.is_file():
+        raise SimulationError(f"{results}: the lock run wrote no figures")
+    found = json.loads(figures_path.read_text())
+    if sorted(found) != ["0", "1"]:
+        raise SimulationError(f"{figures_path}: figures for modes {sorted(found)}, both expected")
+    times = [found[mode]["lock_time_us"] for mode in ("0", "1")]
+    locked = sum(time_us is not None for time_us in times)
+    worst = max(TIMEOUT_US if time_us is None else time_us for time_us in times)
+    return {"lock_time_us": worst, "modes_locked": locked, "controller_wall_s": time.monotonic() - started}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(STAND_IN))
+    parser.add_argument("--folder", help="run folder (default build/controller/CORNER)")
+    parser.add_argument("--write-stand-ins", action="store_true",
+                        help="write tests/cases/ctrl_bands_*.json and stop")
+    arguments = parser.parse_args()
+    if arguments.write_stand_ins:
+        write_stand_ins()
+        return 0
+    path, measured = corner_table(arguments.corner)
+    print(f"band table {path.relative_to(ROOT)} ({'measured' if measured else 'stand-in'})")
+    figures = lock_figures(band_table(path), {"icp_table": None, "filter": None, "bias_start_s": 0.5e-6},
+                           arguments.folder or ROOT / "build" / "controller" / arguments.corner)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

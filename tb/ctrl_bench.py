@@ -193,7 +193,9 @@ class Bench:
                 await with_timeout(ValueChange(signal), timeout_us * 1e3, "ns")
                 await ReadOnly()
                 if signal.value.is_resolvable and int(signal.value) == value:
-                    return now()
+                    found = now()
+                    await Timer(1, unit="ps")  # out of the read-only phase, so that callers can drive
+                    return found
         except SimTimeoutError:
             return None
 

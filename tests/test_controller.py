@@ -1,0 +1,148 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches import controller, logic
+from benches.controller import SimulationError
+from model import plant, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+from ctrl_bench import trim_code  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def bands():
+    return controller.stand_in_bands("tt")
+
+
+def table(bands):
+    return [list(zip(controller.STAND_IN_VTUNE, band)) for band in bands]
+
+
+# PLANT
+def test_divide_ratio():
+    assert plant.divide_ratio(0) == 16
+    assert plant.divide_ratio(0b1110) == 30
+    assert plant.divide_ratio(0b1111) == 31
+    for bad in (16, -1, 1.0, True, None):
+        with pytest.raises(ValueError):
+            plant.divide_ratio(bad)
+
+
+def test_stand_in_gain_is_negative_and_band_0_highest(bands):
+    curves = trim.tuning_curves(table(bands))
+    assert curves[0].sign == -1
+    mids = [float(curve(trim.VMID)) for curve in curves]
+    assert mids == sorted(mids, reverse=True)
+    assert abs(float(curves[3].slope(trim.VMID)) + 650e6) < 1e6
+
+
+def test_open_loop_rate_and_bias_start(bands):
+    model = plant.Plant(table(bands), bias_start=0.5e-6)
+    model.update(0.0, en=1, force=1, vsel=0b00, band=2, p=0, icp=16)
+    assert model.next_edge(0.4e-6) is None
+    t = model.next_edge(1.0e-6)
+    model.edge(t)
+    period = model.next_edge(t) - t
+    expected = 16 / float(model.curves[2](trim.VMID))
+    assert period == pytest.approx(expected, rel=1e-4)
+    assert model.pherr == 1
+
+
+def test_forced_step_settles_in_budget(bands):
+    model = plant.Plant(table(bands))
+    model.update(0.0, en=1, force=1, vsel=0b01, band=0, p=0, icp=16)
+    model.update(1e-6, vsel=0b10)
+    assert abs(model.vtune(1.2e-6) - trim.VHI) < 2e-3
+    assert abs(model.vtune(1.05e-6) - trim.VHI) > 10e-3
+    model.update(2e-6, vsel=0b00)
+    assert abs(model.vtune(2.2e-6) - trim.VMID) < 2e-3
+
+
+def test_closed_loop_settles_to_the_reference(bands):
+    model = plant.Plant(table(bands))
+    model.update(0.0, en=1, force=1, vsel=0b00, band=4, p=0, icp=16)
+    t = model.next_edge(1e-6)
+    model.update(t, force=0, p=0b1110)
+    edges = model.closed["edges"]
+    assert abs(model.closed["errors"][-1]) < 1e-12
+    assert (edges[-1] - edges[-101]) / 100 == pytest.approx(5e-9, rel=1e-6)
+    assert model.closed["vlock"] == pytest.approx(model.curves[4].solve(6.0e9))
+    late = model.next_edge(edges[-1] + 1e-9)
+    assert model.edge(late) == 0
+    with pytest.raises(ValueError):
+        plant.Plant(table(bands)).kick(0.0, 0.1)
+
+
+def test_plant_refuses_bad_inputs(bands):
+    with pytest.raises(ValueError):
+        plant.Plant(table(bands)[:7])
+    with pytest.raises(ValueError):
+        plant.Plant(table(bands), threshold=-1e-12)
+    with pytest.raises(ValueError):
+        plant.Plant(table(bands)).update(0.0, volume=3)
+
+
+# TRIM RULE AND PARAMETERS
+def test_trim_rule_matches_the_model():
+    parameters = controller.trim_parameters()
+    numerator, offset = parameters["TRIM_NUMERATOR"], parameters["TRIM_OFFSET"]
+    for spread in (20, 28, 35, 45):
+        kvco = spread * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.VHI - trim.VLO)
+        code, _, clamp = trim.icp_for_kvco(kvco)
+        found, clamped = trim_code(700, 700 - spread, numerator, offset)
+        assert abs(found - code) <= 1 and clamped == (clamp != 0)
+        assert trim_code(700 - spread, 700, numerator, offset) == (found, clamped)
+    assert trim_code(700, 700, numerator, offset) == (None, True)
+
+
+def test_rtl_defaults_come_from_the_model():
+    text = (ROOT / "rtl" / "nesko_ctrl.sv").read_text()
+    for name, value in controller.trim_parameters().items():
+        assert re.search(rf"parameter int {name}\s*=\s*{value}\b", text), name
+
+
+def test_bias_cycles():
+    assert controller.bias_cycles(0.5e-6) == 50
+    assert controller.bias_cycles(0.2e-6) == 50
+    assert controller.bias_cycles(1.925e-6) == 193
+
+
+# LOGIC BENCH PARSING
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="modes/corner=tt/mode=0" classname="test_ctrl"/>
+<testcase name="modes/corner=tt/mode=1" classname="test_ctrl"><failure message="band 7 kept"/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_parse_results(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    cases, misses = logic.parse_results(path, 2)
+    assert cases == ["modes/corner=tt/mode=0", "modes/corner=tt/mode=1"]
+    assert misses == [("modes/corner=tt/mode=1", "band 7 kept")]
+    with pytest.raises(SimulationError):
+        logic.parse_results(path, 3)
+    with pytest.raises(SimulationError):
+        logic.parse_results(tmp_path / "missing.xml", 2)
+    path.write_text(RESULTS[:-40])
+    with pytest.raises(SimulationError):
+        logic.parse_results(path, 2)
+
+
+def test_parse_reset():
+    text = "reset_checks = 12\nreset_wrong_values = 1\nunknown_outputs = 3\n"
+    assert logic.parse_reset(text) == {"reset_checks": 12, "reset_wrong_values": 1, "unknown_outputs": 3}
+    for bad in (text.replace("unknown_outputs = 3\n", ""), text + "unknown_outputs = 0\n",
+                text.replace("= 3", "= x"), text.replace("12", "0")):
+        with pytest.raises(SimulationError):
+            logic.parse_reset(bad)
+
+
+def test_parse_cells():
+    assert logic.parse_cells("=== nesko_ctrl ===\n     2162 cells\n      86   $_ANDNOT_\n") == 2162
+    with pytest.raises(SimulationError):
+        logic.parse_cells("ERROR: Design elaboration failed")
