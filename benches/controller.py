@@ -86,7 +86,7 @@ def build(folder, parameters):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb" / "ctrl_harness.sv")]
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
     try:
@@ -99,7 +99,7 @@ def build(folder, parameters):
 
 def simulate(runner, folder, test_module, settings, test_filter=None):
     """Run a cocotb module on the built harness; returns the results XML path."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     config = folder / "settings.json"
     config.write_text(json.dumps(settings))
     results = folder / "results.xml"
@@ -152,7 +152,7 @@ def lock_figures(bands, params, folder=None):
     if kvco is not None and (kvco > 0) != (curves[0].sign > 0):
         raise ValueError(f"Kvco {kvco:.3g} Hz/V and the band table disagree in sign")
     bias_start = float(params.get("bias_start_s", 0.5e-6))
-    folder = Path(folder) if folder else ROOT / "build" / "controller" / f"run_{os.getpid()}_{time.time_ns()}"
+    folder = Path(folder).resolve() if folder else ROOT / "build" / "controller" / f"run_{os.getpid()}_{time.time_ns()}"
     parameters = trim_parameters() | {"BIAS_CYCLES": bias_cycles(bias_start)}
     runner = build(folder, parameters)
     settings = {

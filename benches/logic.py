@@ -89,8 +89,8 @@ def parse_results(path, expected):
         cases.append(name)
         for tag in ("failure", "error"):
             for found in case.findall(tag):
-                text = found.get("message") or (found.text or "").strip().splitlines()[-1:] or [tag]
-                misses.append((name, text if isinstance(text, str) else text[0]))
+                lines = (found.get("message") or found.text or tag).strip().splitlines()
+                misses.append((name, lines[0] if lines else tag))
         if case.find("skipped") is not None:
             misses.append((name, "skipped"))
     if len(cases) != expected or len(set(cases)) != len(cases):

@@ -49,10 +49,8 @@ module freq_counter (
   assign phase = {state_s[1], state_s[1] ^ state_s[0]};
   assign picked_gray = phase[1] ? fall_s : rise_s;
 
-  always_comb begin
-    picked_bin[11] = picked_gray[11];
-    for (int bit_index = 10; bit_index >= 0; bit_index--)
-      picked_bin[bit_index] = picked_bin[bit_index+1] ^ picked_gray[bit_index];
+  for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
+    assign picked_bin[bit_index] = ^(picked_gray >> bit_index);
   end
 
   always_ff @(posedge clk or negedge rst_n)

@@ -37,6 +37,10 @@ module regs (
 
   logic       write, read;
   logic [7:0] kcount_high, fcount_high;  // high bytes, caught when the low byte is read
+  logic [7:0] kcount_low, fcount_low;
+
+  assign kcount_low = kcount[7:0];
+  assign fcount_low = fcount[7:0];
 
   assign pready = 1'b1;
   assign write  = psel && penable && pwrite;
@@ -89,9 +93,9 @@ module regs (
         STATUS:      prdata = {state_code, clamp, cal_fail, lol, lock};
         BAND:        prdata = {5'd0, band};
         ICP:         prdata = {3'd0, icp};
-        KCOUNT_LOW:  prdata = kcount[7:0];
+        KCOUNT_LOW:  prdata = kcount_low;
         KCOUNT_HIGH: prdata = kcount_high;
-        FCOUNT_LOW:  prdata = fcount[7:0];
+        FCOUNT_LOW:  prdata = fcount_low;
         FCOUNT_HIGH: prdata = fcount_high;
         default:     prdata = '0;
       endcase

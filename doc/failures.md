@@ -569,3 +569,63 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Controller
+
+### 1. Frequency counter: two free-running Gray counters can disagree after reset
+Symptom: found while writing freq_counter, before any run. With one counter on each fb4 edge, both
+reset to zero, a divider that leaves reset in state 11 or 10 has entered 11 once fewer than the counters
+assume, so the count jumps by 4 each time the pick changes counter.
+Cause: the two counters are kept consistent only by the divider's state at reset, which the controller
+does not reset.
+Fix: the falling-edge register copies the rising-edge counter instead of counting, so the two agree from
+the first fb4 cycle.
+
+### 2. Lock detector: pherr flop with two asynchronous loads
+Symptom: Yosys (read_slang) stopped with "multiple asynchronous loads unsupported" on the flop that holds
+pherr, which had an asynchronous set from pherr and an asynchronous reset.
+Cause: the kit's flops and Yosys's mapping take one asynchronous load.
+Fix: pherr keeps the asynchronous set and the reset is synchronous; clk runs in reset, and the reset
+test checks every output from the first nanosecond of reset.
+
+### 3. Sequencer: band_search's answer read a cycle early, trim window restarted
+Symptom: found by reading the first sequencer before its first run: it read band_search's next band in
+the cycle that band_search took the count, and after the vhi window the trim state fell back into the
+vlo branch and would have counted a third window.
+Cause: the result pulse and the decision were one register apart, not two; one flag stood for two trim
+windows and the code step.
+Fix: two decision cycles after each search window and a trim step register (vlo, vhi, code).
+
+### 4. lol one clk cycle after lock falls
+Symptom: loss_of_lock (both kicks) read lol = 0 at the edge where lock fell.
+Cause: the sticky lol register took lock_detect's pulse one cycle after lock_detect dropped lock.
+Fix: the lol pin also carries the pulse, so lol rises with the edge that drops lock.
+
+### 5. Bench: fb edges given twice in closed loop
+Symptom: the lock windows counted 185-256 fb edges in place of 128, and N = 31 did not lock at tt and ff.
+Cause: the simulator rounds each edge time to 1 fs, and an edge given a femtosecond early was still
+ahead of the present time in the plant's schedule, so it was given again 1 fs later; past the schedule's
+end the same happened in the arithmetic of the next cycle.
+Fix: an edge within 1 ps of the present time counts as given, and the cycle after the schedule is found
+with a tenth of a period's margin (model/plant.py; a pytest checks the closed loop's period).
+
+### 6. Bench: the loop model stopped outside the band table
+Symptom: at ss, N = 30, the plant raised an error once the loop was closed: vtune outside the table's
+0.30-0.85 V.
+Cause: while the pump fires, vtune steps by about Icp x R1 (0.8 V at 237 uA), past the measured span.
+Fix: the plant's oscillator takes the table's end frequency beyond its ends, as the real oscillator's
+varactors saturate.
+
+### 7. Bench: exact lock counts with coherent clocks
+Symptom: coherent_lock with fb on the reference's edges read 127 in one lock window of 16.
+Cause: with every fb4 edge on a clk edge, a window's two snapshots can resolve the same edge
+differently, so a window is one short and the next one long. The bench wanted every window exact,
+which the specification does not ask: lol is for a count off by more than one.
+Fix: the coherent and race cases check the lol rule (one count either way) and report how many windows
+were one off. The case is kept as it was.
+
+### 8. Bench: a signal driven in the read-only phase
+Symptom: lost_reference failed with "Attempting settings a value during the ReadOnly phase" in the whole
+run (it had passed alone).
+Cause: the wait for lock returned in the read-only phase, and the case stopped the reference at once.
+Fix: the wait leaves the read-only phase 1 ps after it finds the value.
