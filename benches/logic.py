@@ -123,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--expect", type=int, default=CASE_COUNT, help="cases that the filter leaves")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
-    folder = Path(arguments.folder)
+    folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     cells = synthesis(folder)

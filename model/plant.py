@@ -147,6 +147,15 @@ class Plant:
                        else vlock + (vtunes[-1] - vlock)}
         self.phase = 0.0
 
+    def shift(self, t, offset_hz):
+        """Every band's frequency moves by offset_hz at t (drift after calibration); a closed loop follows."""
+        vtune_now = self.vtune(t)
+        self._advance(t)
+        bands = [[(v, f + offset_hz) for v, f in zip(curve.vtune, curve.f)] for curve in self.curves]
+        self.curves = trim.tuning_curves(bands)
+        if self.closed is not None:
+            self._close(t, vtune_now)
+
     def kick(self, t, dv):
         """A step of dv on vtune in closed loop (a disturbance the loop must recover from or lose lock)."""
         if self.closed is None:

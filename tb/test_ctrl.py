@@ -2,8 +2,8 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from ctrl_bench import Bench, STATES, config, load_bands, now, shifted
-from ctrl_cases import (CORNERS, COHERENT_OFFSETS_PS, KICKS_V, MODES, OUTSIDE_HZ, RACE_NS, RESET_STATES,
-                        SWEEP_POINTS)
+from ctrl_cases import (CORNERS, COHERENT_OFFSETS_PS, DRIFTS_HZ, KICKS_V, MODES, OUTSIDE_HZ, RACE_NS,
+                        RESET_STATES, SWEEP_POINTS)
 from model import plant as plant_model
 from model import trim
 
@@ -139,6 +139,64 @@ async def loss_of_lock(dut, kick_v):
         else:
             bench.check_calibration(30)
             bench.check_flags(lol=1)
+    bench.finish()
+
+
+# DRIFT PAST THE BAND: the loop rails and slips (DR-5)
+@cocotb.test()
+@cocotb.parametrize(drift_hz=DRIFTS_HZ)
+async def drift_out_of_band(dut, drift_hz):
+    bench, lock_us = await lock_case(dut, "tt", 0)
+    if lock_us is not None:
+        band = int(dut.band.value)
+        bench.plant.shift(now(), drift_hz)
+        bench.dirty = True
+        if await bench.wait_for(dut.lock, 0, 5.0) is None:
+            bench.miss(f"lock held 5 us after the bands moved {drift_hz / 1e6:+.0f} MHz")
+        bench.check_flags(lol=1)
+        if await bench.wait_for(dut.lock, 1, RELOCK_US) is None:
+            bench.miss(f"no lock again within {RELOCK_US} us of the drift")
+        else:
+            bench.check_calibration(30)
+            if int(dut.band.value) == band:
+                bench.miss(f"band {band} kept after a {drift_hz / 1e6:+.0f} MHz drift")
+    bench.finish()
+
+
+# PHERR PULSES IN LOCK
+async def count_rises(signal, found):
+    while True:
+        await RisingEdge(signal)
+        found.append(now())
+
+
+@cocotb.test()
+@cocotb.parametrize(burst=(False, True))
+async def pherr_pulses(dut, burst):
+    # 4 ns pulses between clk edges: ten 200 ns apart must each be counted once and keep lock; four 30 ns
+    # apart (4 in 16 cycles) must drop it.
+    bench, lock_us = await lock_case(dut, "tt", 0)
+    if lock_us is not None:
+        bench.plant.threshold = 1.0  # the plant's own pherr stays low; the case drives it
+        counted = []
+        counter = cocotb.start_soon(count_rises(dut.dut.detector.counted, counted))
+        gaps = (30,) * 4 if burst else (200,) * 10
+        for gap in gaps:
+            await Timer(gap - 10, unit="ns")
+            await RisingEdge(dut.clk)
+            await Timer(3, unit="ns")
+            dut.pherr.value = 1
+            await Timer(4, unit="ns")
+            dut.pherr.value = 0
+        await Timer(100, unit="ns")
+        counter.cancel()
+        if burst:
+            bench.check_flags(lock=0, lol=1)
+        else:
+            bench.check_flags(lock=1, lol=0)
+            if len(counted) != len(gaps):
+                bench.miss(f"{len(gaps)} isolated pherr pulses counted {len(counted)} times")
+        dut._log.info(f"{len(gaps)} pherr pulses, {len(counted)} counted: lock {dut.lock.value} lol {dut.lol.value}")
     bench.finish()
 
 

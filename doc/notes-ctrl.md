@@ -133,7 +133,7 @@ tests/cases/bands_{tt,ss,ff}.json; the bench takes those when all three exist. T
 first cut: tt 5.69-6.42 GHz, -650 MHz/V at vmid falling to 60 % at the window's ends, steps 68 to 52 MHz;
 ss 5.62-6.40 GHz, -560 MHz/V, 83 to 63 MHz; ff 5.73-6.41 GHz, -680 MHz/V, 58 to 44 MHz.
 
-Cases (tb/test_ctrl.py, 49 in all, tb/ctrl_cases.py holds their count):
+Cases (tb/test_ctrl.py, 53 in all, tb/ctrl_cases.py holds their count):
 
 | case | what must hold |
 |---|---|
@@ -143,6 +143,9 @@ Cases (tb/test_ctrl.py, 49 in all, tb/ctrl_cases.py holds their count):
 | counter_race, both modes | as modes with fb4 0.6 ns behind the Johnson state, then 5 us of lock windows within one count |
 | coherent_lock, fb 0 and +-20 ps from the reference, race 0 and 0.6 ns | 10 us of lock with every window within one count and no lol |
 | loss_of_lock, vtune kicked +-0.25 V | lock drops within 2 us with lol; lock again with lol held |
+| drift_out_of_band, every band +-150 MHz after lock | the loop slips: lock drops within 5 us with lol; lock again in another band |
+| pherr_pulses, ten 4 ns pulses 200 ns apart | each counted once, lock held, no lol |
+| pherr_pulses, four pulses 30 ns apart | lock drops, lol |
 | lost_reference | lock drops within 600 ns of clk stopping, lol high; lock again after clk returns |
 | mode_change | lock drops, p = 1111, lock at N = 31 with its band, lol low |
 | reset_in_state, all 9 states | every output at its reset value 3 ns into reset; lock again after release |
