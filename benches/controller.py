@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.nglib import SimulationError
 from model import trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,8 +58,6 @@ def write_stand_ins(folder=CASES):
 
 
 # RUNS
-class SimulationError(RuntimeError):
-    """A simulation that could not run or gave no result: never a pass."""
 
 
 def tools():

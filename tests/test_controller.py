@@ -146,3 +146,24 @@ def test_parse_cells():
     assert logic.parse_cells("=== nesko_ctrl ===\n     2162 cells\n      86   $_ANDNOT_\n") == 2162
     with pytest.raises(SimulationError):
         logic.parse_cells("ERROR: Design elaboration failed")
+
+
+# LOCK FIGURES' INPUTS
+def test_lock_figures_refuses_bad_inputs(bands, tmp_path):
+    with pytest.raises(ValueError):
+        controller.lock_figures(table(bands)[:7], {}, tmp_path)
+    with pytest.raises(ValueError):
+        controller.lock_figures(table(bands), {"kvco_hz_per_v": 650e6}, tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_band_table(tmp_path):
+    path = tmp_path / "bands_tt.json"
+    path.write_text('{"vtune_v": [0.3, 0.4], "bands_hz": [[6e9, 5.9e9]]}')
+    with pytest.raises(ValueError):
+        controller.band_table(path)
+    path.write_text('{"vtune_v": [0.3, 0.4], "bands_hz": [')
+    with pytest.raises(ValueError):
+        controller.band_table(path)
+    found = controller.band_table(ROOT / "tests" / "cases" / "ctrl_bands_tt.json")
+    assert len(found) == 8 and found[0][0] == (0.3, pytest.approx(found[0][0][1]))
