@@ -21,12 +21,13 @@ module icp_trim #(
   localparam int WIDTH = 24;
 
   logic [13:0]      lower, upper;
-  logic [WIDTH-1:0] total, step_size;
+  logic [WIDTH-1:0] difference, total, step_size;
   logic [5:0]       steps;
   logic             busy;
 
   assign lower = (count_low < count_high) ? count_low : count_high;
   assign upper = (count_low < count_high) ? count_high : count_low;
+  assign difference = WIDTH'(upper - lower);
 
   // The code is the smallest n - OFFSET with (2n + 1) spread >= NUMERATOR, that is n rounded from
   // NUMERATOR / (2 spread): one add a clk cycle, 32 cycles at most.
@@ -54,10 +55,10 @@ module icp_trim #(
         end else begin
           fail      <= 1'b0;
           busy      <= 1'b1;
-          step_size <= WIDTH'(2 * (upper - lower));
-          total     <= WIDTH'((2 * OFFSET + 1) * (upper - lower));
+          step_size <= 2 * difference;
+          total     <= WIDTH'(2 * OFFSET + 1) * difference;
           // wanted code below 0
-          if (WIDTH'((2 * OFFSET - 1) * (upper - lower)) >= WIDTH'(NUMERATOR)) begin
+          if (WIDTH'(2 * OFFSET - 1) * difference >= WIDTH'(NUMERATOR)) begin
             clamp <= 1'b1;
             busy  <= 1'b0;
             done  <= 1'b1;
