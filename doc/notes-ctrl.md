@@ -174,7 +174,7 @@ build/controller/CORNER or the folder given to lock_figures.
 ## Results
 
 Stand-in band tables, nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
-`python3 -m benches.controller --corner C` on commit 0af8639 (2026-12-20):
+`python3 -m benches.controller --corner C` on commit cfce8ff (2026-12-20):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -189,13 +189,13 @@ At ss and ff, N = 31 lands with every binary step below the target, so band 0's 
 3.0 us. With ss's stand-in table, a pump table 2 % over nominal, C3 of 1.1 pF and the bias block's
 measured 1.925 us start, lock_figures gave 11.23 us (run by hand on commit 6e9ef6d).
 
-`python3 -m benches.logic` on commit 5f92dc0 (stand-in tables): failures = 0, unknown_outputs = 0,
-synth_cells = 2182, 53 cases, logic_wall_s = 78 on one core.
+`python3 -m benches.logic` on commit cfce8ff (stand-in tables): failures = 0, unknown_outputs = 0,
+synth_cells = 2150, 53 cases, logic_wall_s = 89 on one core.
 
 ## Fault
 
 tests/faults/band_search_compare.patch inverts band_search's compare. Applied with `patch -p1` to a copy
-of commit 5f92dc0, `python3 -m benches.logic` reported failures = 20 of 53 cases (logic_wall_s = 120):
+of commit cfce8ff, `python3 -m benches.logic` reported failures = 20 of 53 cases (logic_wall_s = 102):
 every N = 31 case ends in cal_fail (state 8), target_sweep at ff keeps band 4 for a target 56-72 MHz
 away (55 MHz allowed), the drift cases keep or never regain a band, and the reset cases for the later
 states never reach them. At N = 30 on tt and ss the nearest-of-measured rule still lands on an allowed
