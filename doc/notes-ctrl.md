@@ -187,7 +187,8 @@ Stand-in band tables, nominal trim table (16 + code) x 12.5 uA, the design filte
 At ss and ff, N = 31 lands with every binary step below the target, so band 0's window is added
 (0.86 us). The loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's
 3.0 us. With ss's stand-in table, a pump table 2 % over nominal, C3 of 1.1 pF and the bias block's
-measured 1.925 us start, lock_figures gave 11.23 us (run by hand on commit 6e9ef6d).
+measured 1.925 us start, lock_figures gave 11.23 us (called from Python on commit ef1cfd0, with those
+parameters written out by hand).
 
 `python3 -m benches.logic` on commit cfce8ff (stand-in tables): failures = 0, unknown_outputs = 0,
 synth_cells = 2150, 53 cases, logic_wall_s = 89 on one core.
