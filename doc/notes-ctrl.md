@@ -201,3 +201,9 @@ every N = 31 case ends in cal_fail (state 8), target_sweep at ff keeps band 4 fo
 away (55 MHz allowed), the drift cases keep or never regain a band, and the reset cases for the later
 states never reach them. At N = 30 on tt and ss the nearest-of-measured rule still lands on an allowed
 band, so those cases pass under the fault.
+
+The race cases were also run once against DR-4's failing form, on a copy of commit 8cde7df whose
+freq_counter reads the falling-edge counter alone, extended by the Johnson phase (not kept as a fault):
+`python3 -m benches.logic --filter "counter_race|coherent_lock|modes/corner=tt" --expect 10` gave
+failures = 5, every case with the counters 0.6 ns behind the state, each on a search window 4 counts
+high (244 against 240.4). The cases without the delay passed.
