@@ -195,11 +195,6 @@ class Plant:
         return self.pherr
 
 
-def count_window(frequency, window, divide=trim.CAL_DIVIDE):
-    """fb cycles of a steady oscillator in a window (not rounded)."""
-    return frequency * window / divide
-
-
 def nearest_bands(curves, n, fref=FREF, vtune=trim.VMID):
     """Each band's distance (Hz) at vtune from N x fref, index = band code."""
     return [abs(float(curve(vtune)) - n * fref) for curve in curves]

@@ -61,7 +61,6 @@ class Bench:
         self.bands = bands
         self.misses = []
         self.dirty = False
-        self.edges = 0
         self.windows = 0
         self.release = None
         dut.race.value = race_ns
@@ -119,7 +118,6 @@ class Bench:
             if pherr != last:
                 self.dut.pherr.value = pherr
                 last = pherr
-            self.edges += 1
 
     def reference(self, on):
         self.dut.reference_on.value = int(on)
