@@ -1,0 +1,100 @@
+* oscillator noise at the cycle's bias points: tank held at each point, Norton current across it
+.include header.spice
+.include cells.spice
+.include params.spice
+.csparam vp0={vp0}
+.csparam vn0={vn0}
+.csparam vp1={vp1}
+.csparam vn1={vn1}
+.csparam vp2={vp2}
+.csparam vn2={vn2}
+.csparam vp3={vp3}
+.csparam vn3={vn3}
+.csparam vp4={vp4}
+.csparam vn4={vn4}
+.csparam vp5={vp5}
+.csparam vn5={vn5}
+.csparam vp6={vp6}
+.csparam vn6={vn6}
+.csparam vp7={vp7}
+.csparam vn7={vn7}
+.csparam vp8={vp8}
+.csparam vn8={vn8}
+.csparam vp9={vp9}
+.csparam vn9={vn9}
+.csparam vp10={vp10}
+.csparam vn10={vn10}
+.csparam vp11={vp11}
+.csparam vn11={vn11}
+.csparam vp12={vp12}
+.csparam vn12={vn12}
+.csparam vp13={vp13}
+.csparam vn13={vn13}
+.csparam vp14={vp14}
+.csparam vn14={vn14}
+.csparam vp15={vp15}
+.csparam vn15={vn15}
+.csparam fstart={fstart}
+.csparam fstop={fstop}
+
+* SUPPLIES: one source a block, for its power
+Vsupply vdd 0 {vdd}
+Vcore vdd core_vdd 0
+Vbuf vdd buf_vdd 0
+Vout vdd out_vdd 0
+
+* BIAS
+Xbias vdd 0 vdd 0 0 itail ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
+XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
+
+* OSCILLATOR
+X1 p n vtune b0 b1 b2 vvar1 vvar2 vvar3 itail core_vdd 0 vco_core
+X2 p n core_vdd coil
+X3 p n op on ib_buf buf_vdd 0 vco_buf
+Vtune vtune 0 {vtune}
+Vb0 b0 0 {b0}
+Vb1 b1 0 {b1}
+Vb2 b2 0 {b2}
+
+* DIVIDER INPUT STAND-IN: the clock pairs of the first 2/3 cell's two latches, as in the oscillator bench
+XD1 dvdd_a op dtail_a 0 sg13_lv_nmos w=12u l=0.13u ng=6
+XD2 dvdd_b on dtail_a 0 sg13_lv_nmos w=12u l=0.13u ng=6
+XD3 dvdd_c op dtail_b 0 sg13_lv_nmos w=12u l=0.13u ng=6
+XD4 dvdd_d on dtail_b 0 sg13_lv_nmos w=12u l=0.13u ng=6
+XR1 vdd dvdd_a 0 rppd w=1u l=1.5u
+XR2 vdd dvdd_b 0 rppd w=1u l=1.5u
+XR3 vdd dvdd_c 0 rppd w=1u l=1.5u
+XR4 vdd dvdd_d 0 rppd w=1u l=1.5u
+XD5 dtail_a ib_div 0 0 sg13_lv_nmos w=30u l=0.26u ng=15
+XD6 dtail_b ib_div 0 0 sg13_lv_nmos w=30u l=0.26u ng=15
+XD7 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
+
+* OUTPUT BUFFER, INTO 100 FF A SIDE
+X4 op on clk_out clk_outb out_vdd 0 out_buf
+Cout clk_out 0 100f
+Coutb clk_outb 0 100f
+
+* TANK HELD AT THE BIAS POINT
+* The sources hold p and n at one instant of the cycle; the noise current the circuit drives into them
+* is the tank's Norton current, and Hd reads its differential part (i_p - i_n) / 2.
+Vhp p 0 dc 0 ac 1
+Vhn n 0 dc 0
+Hd d 0 poly(2) Vhp Vhn 0 0.5 -0.5
+
+.control
+set wr_singlescale
+set appendwrite
+compose vplist values $&vp0 $&vp1 $&vp2 $&vp3 $&vp4 $&vp5 $&vp6 $&vp7 $&vp8 $&vp9 $&vp10 $&vp11 $&vp12 $&vp13 $&vp14 $&vp15
+compose vnlist values $&vn0 $&vn1 $&vn2 $&vn3 $&vn4 $&vn5 $&vn6 $&vn7 $&vn8 $&vn9 $&vn10 $&vn11 $&vn12 $&vn13 $&vn14 $&vn15
+let k = 0
+while k < 16
+  alter vhp dc = vplist[k]
+  alter vhn dc = vnlist[k]
+  noise v(d) vhp dec 10 $&fstart $&fstop
+  setplot previous
+  wrdata noise_osc.txt onoise_spectrum
+  setplot const
+  let k = k + 1
+end
+.endc
+.end
