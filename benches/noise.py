@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -24,10 +25,10 @@ STEP = 1.6e-12  # 100 points a cycle
 SCAN_STEP = 3e-12
 SHORT_STOP = 6.5e-9
 SHORT_RECORD = 4.5e-9
-RECORD = 4e-9
-FIRST_KICK = 6e-9
+RECORD = 3.5e-9
+FIRST_KICK = 5e-9
 KICKS = 24
-KICK_CYCLES = 10  # cycles between kicks: the amplitude's AM-to-PM tail takes about 3.5 cycles to settle
+KICK_CYCLES = 8  # cycles between kicks; the AM-to-PM tail (about 3.3 cycles) is fitted, not waited out
 KICK_CHARGE = 10e-15  # about 2 % of the tank's charge swing
 KICK_CENTRE = 2.5e-12  # from the pulse's start to its middle
 PUSH_CURRENT = 5e-6  # at the tail's 50 uA reference
@@ -331,19 +332,21 @@ def filter_noise(where, vlock=VMID):
 def edge_noise(where):
     """Timing noise of each counted reference-path edge, from .noise at its threshold and its slews."""
     run = nglib.simulate("noise_edges", "noise_edges", where, {"vdd": where.vdd, "fstart": FSTART, "fstop": EDGE_FSTOP})
-    names = ["v(ref_in)", "v(ref)", "v(delay_in)", "v(delay2)", "v(convert_p)", "v(convert_n)", "v(convert)"]
+    names = ["v(ref_in)", "v(ref)", "v(delay_in)", "v(delay1)", "v(delay2)", "v(convert_p)", "v(convert_n)",
+             "v(convert)"]
     time_s, columns = waves.read(run.folder / "noise_edges.txt", names)
     level = where.vdd / 2
-    slews = {
-        "ref": (edge_slew(time_s, columns["v(ref_in)"], level), edge_slew(time_s, columns["v(ref)"], level)),
-        "delay": (edge_slew(time_s, columns["v(delay_in)"], level), edge_slew(time_s, columns["v(delay2)"], level)),
-        # the deck's source drives half the differential input
-        "convert": (edge_slew(time_s, columns["v(convert_p)"] - columns["v(convert_n)"], 0.0) / 2,
-                    edge_slew(time_s, columns["v(convert)"], level)),
-    }
+    slew = {name: edge_slew(time_s, columns[f"v({name})"], level) for name in
+            ("ref_in", "ref", "delay_in", "delay1", "delay2", "convert")}
+    # the deck's source drives half the differential input
+    slew["convert_in"] = edge_slew(time_s, columns["v(convert_p)"] - columns["v(convert_n)"], 0.0) / 2
+    slews = {"ref": (slew["ref_in"], slew["ref"]), "first": (slew["delay_in"], slew["delay1"]),
+             "second": (slew["delay1"], slew["delay2"]), "convert": (slew["convert_in"], slew["convert"])}
     entries = {name: edge_entry(*_edge_file(run.folder, f"noise_edge_{name}.txt"), *slews[name]) for name in slews}
-    return {"ref_buffer": entries["ref"], "fb_buffer": entries["ref"], "pfd_delay_up": entries["delay"],
-            "pfd_delay_dn": entries["delay"], "divider_converter": entries["convert"]}
+    return {"ref_buffer": entries["ref"], "fb_buffer": entries["ref"],
+            "pfd_delay1_up": entries["first"], "pfd_delay2_up": entries["second"],
+            "pfd_delay1_dn": entries["first"], "pfd_delay2_dn": entries["second"],
+            "divider_converter": entries["convert"]}
 
 
 def out_buf_noise(where, first_slew):
@@ -361,18 +364,20 @@ def measure(where, band=None, code=None):
     started = time.monotonic()
     data = {}
     with ThreadPoolExecutor(16) as pool:
-        side = {"filter": pool.submit(filter_noise, where), "edges": pool.submit(edge_noise, where)}
         if band is None:
             band, data["band_f_vmid"] = band_scan(where, pool)
-        point_job = pool.submit(operating_point, where, band, pool) if code is None else None
+        # the pushing runs go first: the kicked run's spacing waits for their frequency
         push_job = pool.submit(pushing, where, band)
+        point_job = pool.submit(operating_point, where, band, pool) if code is None else None
         tail_job = pool.submit(tail_noise, where, band)
+        side = {"filter": pool.submit(filter_noise, where), "edges": pool.submit(edge_noise, where)}
         gain_job = pool.submit(vvar_gains, where, band, pool)
+        data["tail_pushing_hz_per_a"], f_estimate = push_job.result()
+        isf_job = pool.submit(isf, where, band, f_estimate, pool)
         point = point_job.result() if point_job else {"code": code}
         pump_jobs = {"noise": pool.submit(pump_noise, where, point["code"]),
                      "duty": pool.submit(pump_duty, where, point["code"])}
-        data["tail_pushing_hz_per_a"], f_estimate = push_job.result()
-        oscillator = isf(where, band, f_estimate, pool)
+        oscillator = isf_job.result()
         out_job = pool.submit(out_buf_noise, where, oscillator["first_slew_v_per_s"])
         data["tank_noise"] = tank_noise(where, band, oscillator.pop("waveform"), oscillator["f0"])
         data["tail_noise"], data["vvar_noise"] = tail_job.result()
@@ -420,8 +425,12 @@ def main():
     print(f"# power for jitter_fom_db: {arguments.power_mw} mW (parameter)")
     if arguments.plot:
         from benches import plot_noise
-        plot_noise.plot(measured, parameters, arguments.plot,
-                        f"benches/plot_noise.py, python3 -m benches.noise --corner {arguments.corner}")
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=nglib.ROOT, capture_output=True,
+                                text=True).stdout.strip() or "no commit"
+        title = (f"L(f) by source, {arguments.corner}, model from .noise and ISF (estimate)\n"
+                 f"benches/plot_noise.py from python3 -m benches.noise --corner {arguments.corner}, "
+                 f"commit {commit}, {time.strftime('%Y-%m-%d')}, jitter {figures['jitter_rms_ps']:.2f} ps rms")
+        plot_noise.plot(measured, parameters, arguments.plot, title)
 
 
 if __name__ == "__main__":

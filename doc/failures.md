@@ -569,3 +569,30 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Noise model
+
+### 1. Edge noise integrated at the output of a cell held at its threshold
+Symptom: the reference buffer's output carried 50 mV rms of noise from 1 kHz to 100 GHz, which over its
+slew is 1.4 ps for one edge.
+Cause: at its DC threshold a two-stage cell has a DC gain of some hundreds, so its own flicker noise at
+kilohertz appears amplified at the output, while a real edge crosses the threshold in tens of
+picoseconds and sees that noise only as a slow shift of the threshold.
+Fix: below 100 MHz the edge's timing spectrum is the input-referred noise over the input slew; from
+100 MHz to 1 GHz the input-referred noise, and above 1 GHz the output noise, each over its own slew,
+count as wideband jitter folded into the edge rate's Nyquist band.
+
+### 2. Delay gates' threshold from a millivolt sweep
+Symptom: the PFD's two delay gates, held at the threshold that a 1 mV DC sweep found, showed an
+input-referred noise of 40 V/sqrt(Hz).
+Cause: two sg13g2_dlygate4sd1_1 in a row have a gain in the thousands at their trip point, so the
+interpolated threshold left the output at a rail, where the gain is almost zero.
+Fix: each delay gate is held alone with its next stage as load, and every threshold is found by a
+coarse sweep and then a 2 uV sweep over +-3 mV around it.
+
+### 3. out_buf held at clk_out's threshold through the tank's DC level
+Symptom: a DC sweep of the tank's differential level never moved clk_out off vdd.
+Cause: out_buf's input is AC-coupled, and its DC-coupled later stages sit at the rails at the operating
+point (the offsets of DR-13).
+Fix: the output edge is read at out_buf's first stage, which its feedback resistor holds at its trip
+point, over that node's slew in the oscillator's transient.

@@ -1,0 +1,92 @@
+# Noise notes
+
+The jitter figure comes from a phase-domain model (model/noise.py) fed with device noise and
+sensitivities that the noise bench (benches/noise.py) measures at one corner. ngspice has no periodic
+noise analysis and its devices are silent in transient, so every figure here is an estimate built from
+.noise runs at fixed bias points and from small-signal sensitivities taken in transient. No figure is
+the jitter of a noiseless transient.
+
+## Budget
+
+The architecture's noise budget at typical, written down before the first run. The specification's
+row is 1.5 ps rms from 10 kHz to 100 MHz at typical (stretch 1.2 ps), counting the IP's own sources.
+
+| source | how it is found | budget (ps rms) |
+|---|---|---|
+| oscillator (tank, core, tail, flicker up-converted) | .noise at the cycle's bias points, weighted by the ISF from charge kicks | 0.35 |
+| pump and bias (thermal and flicker) | .noise of cp in lock-like bias, times its duty cycle | 0.50 |
+| filter resistors | .noise of loop_filter | 0.20 |
+| divider, PFD, ref path | .noise of the edge nodes over their slew | 0.30 |
+| output buffer | .noise over its slew | 0.10 |
+| total (root sum square), design target | | 0.70 |
+
+The stated 200 MHz reference profile (-135 dBc/Hz at 10 kHz, -155 dBc/Hz floor) is added as a second
+figure, jitter_with_ref_ps, and is not part of the row.
+
+## Oscillator
+
+The oscillator runs as in the loop: vco_core with the coil, vco_buf loaded by the divider's input
+stand-in and by out_buf into 100 fF a side, the tail, buffer and divider currents and the varactor
+levels from the bias block, vtune at vmid (0.575 V), in the band nearest N x fref at vmid (the band that
+the band search keeps for N = 31).
+
+- ISF. Two transients of the same deck run side by side: a reference, and one with 24 differential
+  charge kicks of 10 fC (about 2 % of the tank's charge swing), one every 10 cycles plus 1/24 of a cycle,
+  so that they step through the cycle. The difference of the two runs' zero crossings removes the
+  integration's own phase drift. A kick moves the edges by a prompt step and by a tail, with a time
+  constant of about 3.5 cycles, from the amplitude's recovery through the varactors (AM to PM). Both
+  are fitted by least squares with one common time constant, and their sum is the kick's phase step.
+  A least-squares Fourier series (6 harmonics) through the 24 points is the ISF s(phase) in rad/C.
+- Tank noise. The tank nodes are held by voltage sources at 16 points of the reference run's last
+  cycle. The noise current that the circuit drives into the sources is the tank's Norton current, and
+  its differential part (i_p - i_n) / 2 at f0 is the white noise at that bias point. The oscillator's
+  white phase noise is L(f) = mean(s^2 S) / (2 (2 pi f)^2) over the 16 points.
+- Tail and bias. The tail current's low-frequency noise (including the bias block's reference,
+  mirrored through the tail's 6 MHz filter) turns into frequency noise through the current pushing,
+  which two runs with the tail's reference moved by +-5 uA measure. The tail noise is the noise of the
+  core's supply current at the balanced operating point, where the coil shorts the tank below some
+  100 MHz.
+- Varactor levels. Noise on vvar1-3 moves the varactors as vtune does. Each level's noise comes from
+  the same operating point, and its gain from runs with that level alone moved by +-25 mV. It is
+  counted with the pump and bias, shaped by the loop's high-pass like the oscillator.
+
+## Loop sources
+
+- Pump and bias. The pump at its trimmed code with up and dn both on and its output and C1 node held at
+  vmid, fed by the bias block. The noise current into the held output is what the filter gets while
+  both switches conduct. In lock they conduct for the reset pulse, measured from the PFD and pump at
+  zero phase error (duty d = pulse / 5 ns). The white part is scaled by d and the flicker part, far
+  below fref, by d^2. The current is referred to the reference as i / Kpd, Kpd = ratio x Icp / 2 pi.
+- Filter resistors. loop_filter with every node held at vmid gives the Norton currents of R1 and R3.
+  The model solves the filter's three nodes for their open-loop voltage at vtune with the pump as an
+  ideal current source, then applies Kvco / f and the loop's high-pass.
+- Edges. Each counted edge is a cell held at its DC threshold (a DC sweep finds it) with its next
+  stage as load. Up to 100 MHz the input-referred noise over the input slew is the edge's timing
+  spectrum (flicker included). The input-referred noise from 100 MHz to 1 GHz and the output noise
+  above 1 GHz, over their slews, are wideband jitter that the 200 MHz edge rate folds white into its
+  Nyquist band. The slews come from a transient of the same cells.
+- Output buffer. out_buf's later stages are DC-coupled and sit at the rails at the operating point,
+  so its edge is read at the self-biased first stage: the node's whole noise spectrum at its trip
+  point over that node's slew in the oscillator run, at an edge rate of f0.
+
+Reference-like sources (pump, edges, stated reference) are shaped by N^2 |H|^2, the oscillator and the
+varactor levels by |1 - H|^2 and the filter by its own transfer. H is model/loop.py's closed loop with
+the PFD's half-period delay, at Kpd = ratio x Icp / 2 pi. The PFD and pump's measured transfer is not
+yet given to this model, so the ratio is 1 (Icp x 1) and the output says so.
+
+## What is not counted
+
+- The kit flip-flops' clock-to-output in the PFD, the PFD's own output gates, the CML 2/3 cells and
+  the TSPC cells have no DC threshold that a source can hold from outside the cell, so their edge noise
+  is not counted. The divider's output inverter pair (inside div_chain) is counted as a kit buffer's
+  edge, like the reference buffer.
+- The tank's noise is taken at f0 for every harmonic of the ISF. Nodes that the tank drives through
+  coupling capacitors (varactor channels, bank) sit at their DC level, not at their level in the cycle,
+  at the held bias points.
+- The varactor levels' gain is the DC gain. Above some 30 MHz their coupling network rolls it off,
+  which the model does not take, so that part is high.
+- out_buf's flicker ahead of its DC-coupled stages is read only at the first stage.
+
+## Results
+
+Filled in from the run named below.
