@@ -219,6 +219,25 @@ def edge_ssb(f, entry, rate, name):
     return (2 * np.pi * rate) ** 2 * edge_timing(entry, rate, name)(f) / 2
 
 
+def gated(spectrum, duty, rate):
+    """PSD of a noise current passed by a window of the given duty cycle at rate, below rate / 2.
+
+    The window's DC term passes duty^2 S(f); its harmonics fold S near k x rate into the band, duty - duty^2
+    in all, and are flat out to about rate / duty."""
+    if not 0 < duty < 1:
+        raise NoiseError(f"duty {duty} must lie between 0 and 1")
+    harmonics = rate * np.arange(1, max(2, round(1 / duty)) + 1)
+    harmonics = harmonics[harmonics <= spectrum.frequency[-1]]
+    if harmonics.size == 0:
+        raise NoiseError(f"{spectrum.name}: measured no higher than {spectrum.frequency[-1]:.3g} Hz, below the rate")
+    folded = float(np.mean(spectrum(harmonics)))
+
+    def density(f):
+        return duty ** 2 * spectrum(f) + (duty - duty ** 2) * folded
+
+    return density
+
+
 LOOP_KEYS = {"icp", "kvco", "n", "filter"}
 LOOP_OPTIONAL = {"ratio", "power_w", "fref"}
 
@@ -269,14 +288,10 @@ def shaped(measured, parameters, f=None):
     oscillator = oscillator_pn(f, measured)
     free = oscillator["white"] + oscillator["tail"]
 
-    # pump and bias: switches on for the duty cycle; flicker, far below fref, is gated twice
+    # pump and bias: the noise gated by the switches' window
     pump = Spectrum.of(measured["pump_noise"], "pump noise")
     duty = _number(measured["pump_duty"], "pump duty")
-    if duty >= 1:
-        raise NoiseError(f"pump duty {duty} must be below 1")
-    floor = float(pump(min(fref / 2, pump.frequency[-1])))
-    density = pump(f)
-    pump_density = duty * np.minimum(density, floor) + duty ** 2 * np.maximum(density - floor, 0)
+    pump_density = gated(pump, duty, fref)(f)
     pump_ssb = n ** 2 * closed * pump_density / kpd ** 2 / 2
     levels, gains = measured["vvar_noise"], measured["vvar_gain_hz_per_v"]
     if not isinstance(levels, dict) or not isinstance(gains, dict) or set(levels) != set(gains) or not levels:

@@ -257,3 +257,13 @@ def test_spectrum_blocks_split_and_reject():
         bench.spectrum_blocks(table[:3], 2)
     with pytest.raises(bench.MeasureError):
         bench.spectrum_blocks(np.array([[1.0, 2.0], [10.0, 3.0], [2.0, 4.0], [10.0, 5.0]]), 2)
+
+
+def test_gated_noise_white_and_slow():
+    white = noise.Spectrum(GRID, np.full(GRID.size, 1e-22), "white")
+    assert noise.gated(white, 0.04, FREF)(np.array([1e6]))[0] == pytest.approx(0.04 * 1e-22)
+    slow = noise.Spectrum(GRID, 1e-22 + 1e-16 / GRID, "flicker")
+    at_10k = noise.gated(slow, 0.04, FREF)(np.array([1e4]))[0]
+    assert at_10k == pytest.approx(0.04 ** 2 * (1e-22 + 1e-20) + (0.04 - 0.04 ** 2) * 1e-22, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.gated(white, 0.0, FREF)

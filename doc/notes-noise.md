@@ -55,8 +55,9 @@ the band search keeps for N = 31).
 - Pump and bias. The pump at its trimmed code with up and dn both on and its output and C1 node held at
   vmid, fed by the bias block. The noise current into the held output is what the filter gets while
   both switches conduct. In lock they conduct for the reset pulse, measured from the PFD and pump at
-  zero phase error (duty d = pulse / 5 ns). The white part is scaled by d and the flicker part, far
-  below fref, by d^2. The current is referred to the reference as i / Kpd, Kpd = ratio x Icp / 2 pi.
+  zero phase error (duty d = pulse / 5 ns). The window passes d^2 S(f) and folds the noise near each
+  harmonic of fref into the band, d - d^2 in all, so white noise is scaled by d and flicker, far below
+  fref, by d^2. The current is referred to the reference as i / Kpd, Kpd = ratio x Icp / 2 pi.
 - Filter resistors. loop_filter with every node held at vmid gives the Norton currents of R1 and R3.
   The model solves the filter's three nodes for their open-loop voltage at vtune with the pump as an
   ideal current source, then applies Kvco / f and the loop's high-pass.
