@@ -37,7 +37,6 @@ VVAR_STEP = 0.025
 
 # EDGES
 BAND_TOP = 100e6  # highest offset of the jitter row, and fref / 2
-SPLIT = 1e9  # below, noise moves an edge as a slow threshold shift (input-referred); above, within the edge
 
 MeasureError = waves.WaveError
 
@@ -59,8 +58,8 @@ def kick_steps(reference, kicked, kick_times, period, exclude=1.5, taus=TAU_CYCL
     """Final timing step (s) that each kick leaves on the kicked run's edges against the reference run's.
 
     Each kick moves the edges by a prompt step g and a tail h (1 - exp(-t / tau)) from the amplitude's recovery;
-    the steps g + h of all kicks and one common tau are fitted by least squares, the edges within `exclude`
-    cycles after a kick left out. Returns (steps, tau in cycles, rms residual in s)."""
+    the steps g + h of all kicks and one common tau are fitted by least squares, the edges from 0.15 cycle
+    before to `exclude` cycles after a kick left out. Returns (steps, tau in cycles, rms residual in s)."""
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
     kick_times = np.asarray(kick_times, float)
     if reference.ndim != 1 or kicked.ndim != 1 or kick_times.ndim != 1 or kick_times.size == 0:
@@ -77,7 +76,8 @@ def kick_steps(reference, kicked, kick_times, period, exclude=1.5, taus=TAU_CYCL
     if np.any(np.diff(kick_times) < 3 * period) or kick_times[0] < reference[0] + period:
         raise MeasureError("kick steps: kicks closer than three cycles or before the first edge")
     after = reference[:, None] - kick_times[None, :]
-    settling = np.any((after > 0) & (after < exclude * period), axis=1)
+    # an edge a few ps ahead of a kick is interpolated across the kick's first samples
+    settling = np.any((after > -0.15 * period) & (after < exclude * period), axis=1)
     started = after > 0
     if np.any(np.sum(started & ~settling[:, None], axis=0) < 3):
         raise MeasureError("kick steps: fewer than three settled edges after a kick")
@@ -132,22 +132,27 @@ def pulse_widths(time_s, trace, level, start=0.0):
     return np.array(widths)
 
 
-def edge_entry(frequency, output, inputs, slew_in, slew_out, band_top=BAND_TOP, split=SPLIT):
+def edge_entry(frequency, output, inputs, slew_in, slew_out, band_top=BAND_TOP):
     """Timing noise of one edge from .noise at its threshold: densities (V^2/Hz) at the output and referred to
-    the input. Up to band_top the input-referred density over the input slew is the edge's timing spectrum;
-    the input-referred noise from band_top to split and the output noise above split, over their slews, are
-    jitter that the edge rate folds white into its Nyquist band."""
+    the input. Up to band_top the input-referred density over the input slew is the edge's timing spectrum.
+    Up to the cell's unity-gain frequency its noise acts as a shift of the threshold (input-referred, over the
+    input slew), above it within the edge (at the output, over the output slew); both are wideband jitter
+    that the edge rate folds white into its Nyquist band."""
     frequency, output, inputs = (np.asarray(x, float) for x in (frequency, output, inputs))
     if frequency.ndim != 1 or frequency.shape != output.shape or frequency.shape != inputs.shape:
         raise MeasureError("edge noise: frequency and densities of unequal shape")
-    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(inputs))) or np.any(output < 0) or np.any(inputs < 0):
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(inputs))) or np.any(output < 0) or np.any(inputs <= 0):
         raise MeasureError("edge noise: garbled density")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] > 10e3 or frequency[-1] < 10 * split:
-        raise MeasureError("edge noise: the sweep must rise from 10 kHz or below to ten times the split")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > 10e3 or frequency[-1] < 10 * band_top:
+        raise MeasureError("edge noise: the sweep must rise from 10 kHz or below to ten times band_top")
     if not (slew_in > 0 and slew_out > 0):
         raise MeasureError("edge noise: slews must be above 0")
-    middle = (frequency >= band_top) & (frequency <= split)
-    top = frequency >= split
+    above = np.flatnonzero((frequency >= band_top) & (output <= inputs))
+    if above.size == 0:
+        raise MeasureError("edge noise: the cell's gain stays above 1 over the whole sweep")
+    unity = frequency[above[0]]
+    middle = (frequency >= band_top) & (frequency <= unity)
+    top = frequency >= unity
     white = np.trapezoid(inputs[middle], frequency[middle]) / slew_in ** 2 + \
         np.trapezoid(output[top], frequency[top]) / slew_out ** 2
     low = frequency <= 2 * band_top

@@ -191,6 +191,19 @@ def test_kick_steps_recover_steps_and_tail():
     assert residual < 1e-15
 
 
+def test_kick_steps_ignore_an_edge_caught_by_the_kick():
+    steps = [0.5e-12, -0.3e-12, 0.1e-12]
+    reference, kicked, kicks, period = synthetic_edges(steps)
+    caught = np.searchsorted(reference, kicks[1])
+    kicks = kicks.copy()
+    kicks[1] = reference[caught] + 2e-12
+    reference, kicked, _, _ = synthetic_edges(steps, kicks_at=kicks)
+    kicked[caught] -= 0.15e-12  # interpolated across the kick's first samples
+    found, _, residual = bench.kick_steps(reference, kicked, kicks, period)
+    assert found == pytest.approx(steps, abs=2e-15)
+    assert residual < 1e-15
+
+
 def test_kick_steps_keep_their_order_and_sign():
     steps = [-0.2e-12, 0.7e-12]
     reference, kicked, kicks, period = synthetic_edges(steps)
@@ -236,12 +249,16 @@ def test_edge_slew_and_pulse_widths():
 
 def test_edge_entry_known_answer():
     frequency = np.logspace(3, 11, 81)
-    entry = bench.edge_entry(frequency, np.full(81, 4e-16), np.full(81, 1e-16), 2e10, 4e10, 100e6, 1e9)
+    gain = np.where(frequency < 1e9, 4.0, 0.5)  # unity gain crossed at 1 GHz
+    inputs = np.full(81, 1e-16)
+    entry = bench.edge_entry(frequency, inputs * gain ** 2, inputs, 2e10, 4e10, 100e6)
     assert entry["psd"][0] == pytest.approx(1e-16 / 4e20)
-    white = (1e-16 * (1e9 - 1e8) / 4e20) + (4e-16 * (1e11 - 1e9) / 16e20)
+    white = (1e-16 * (1e9 - 1e8) / 4e20) + (0.25e-16 * (1e11 - 1e9) / 16e20)
     assert entry["white_s"] == pytest.approx(math.sqrt(white), rel=1e-6)
-    doubled = bench.edge_entry(frequency, np.full(81, 8e-16), np.full(81, 2e-16), 2e10, 4e10, 100e6, 1e9)
+    doubled = bench.edge_entry(frequency, 2 * inputs * gain ** 2, 2 * inputs, 2e10, 4e10, 100e6)
     assert doubled["white_s"] == pytest.approx(entry["white_s"] * math.sqrt(2), rel=1e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.edge_entry(frequency, 4 * inputs, inputs, 2e10, 4e10)
     with pytest.raises(bench.MeasureError):
         bench.edge_entry(frequency[:40], np.full(40, 1.0), np.full(40, 1.0), 1.0, 1.0)
     with pytest.raises(bench.MeasureError):

@@ -578,9 +578,11 @@ slew is 1.4 ps for one edge.
 Cause: at its DC threshold a two-stage cell has a DC gain of some hundreds, so its own flicker noise at
 kilohertz appears amplified at the output, while a real edge crosses the threshold in tens of
 picoseconds and sees that noise only as a slow shift of the threshold.
-Fix: below 100 MHz the edge's timing spectrum is the input-referred noise over the input slew; from
-100 MHz to 1 GHz the input-referred noise, and above 1 GHz the output noise, each over its own slew,
-count as wideband jitter folded into the edge rate's Nyquist band.
+Fix: below 100 MHz the edge's timing spectrum is the input-referred noise over the input slew. A split at
+a fixed 1 GHz was tried next and still gave the PFD's delay gates 0.9-1.4 ps an edge, since their gain is
+still some hundreds at 1 GHz. The split is now each cell's unity-gain frequency: below it the
+input-referred noise over the input slew, above it the output noise over the output slew, both counted
+as wideband jitter folded into the edge rate's Nyquist band (36-80 fs an edge at tt).
 
 ### 2. Delay gates' threshold from a millivolt sweep
 Symptom: the PFD's two delay gates, held at the threshold that a 1 mV DC sweep found, showed an

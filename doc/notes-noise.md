@@ -63,9 +63,11 @@ the band search keeps for N = 31).
   ideal current source, then applies Kvco / f and the loop's high-pass.
 - Edges. Each counted edge is a cell held at its DC threshold (a DC sweep finds it) with its next
   stage as load. Up to 100 MHz the input-referred noise over the input slew is the edge's timing
-  spectrum (flicker included). The input-referred noise from 100 MHz to 1 GHz and the output noise
-  above 1 GHz, over their slews, are wideband jitter that the 200 MHz edge rate folds white into its
-  Nyquist band. The slews come from a transient of the same cells.
+  spectrum (flicker included). From 100 MHz to the cell's unity-gain frequency the input-referred noise
+  over the input slew, and above it the output noise over the output slew, are wideband jitter that the
+  200 MHz edge rate folds white into its Nyquist band. The slews come from a transient of the same
+  cells. Counted edges: the reference buffer and, in its place, the divider's output inverter pair;
+  each of the PFD's two delay gates on both sides; the divider's cml2cmos.
 - Output buffer. out_buf's later stages are DC-coupled and sit at the rails at the operating point,
   so its edge is read at the self-biased first stage: the node's whole noise spectrum at its trip
   point over that node's slew in the oscillator run, at an edge rate of f0.
