@@ -305,7 +305,9 @@ def tail_noise(where, band):
     run = nglib.simulate("noise_tail", "noise_tail", where,
                          _oscillator(where, band, VMID) | {"fstart": FSTART, "fstop": 1e9})
     tail = _spectrum(run.folder, "noise_tail.txt")
-    return tail, {f"vvar{k}": _spectrum(run.folder, f"noise_vvar{k}.txt") for k in (1, 2, 3)}
+    levels = {f"vvar{k}": _spectrum(run.folder, f"noise_vvar{k}.txt") for k in (1, 2, 3)}
+    levels["vvar2-vvar3"] = _spectrum(run.folder, "noise_vvar23.txt")
+    return tail, levels
 
 
 def _code_bits(where, code):

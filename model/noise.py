@@ -191,6 +191,28 @@ def filter_noise_v2(f, values, r1_noise, r3_noise):
     return result
 
 
+def varactor_levels_fm(f, levels, gains):
+    """Frequency noise (Hz^2/Hz) from the varactor levels: sum of g_k^2 S_k, plus 2 g_a g_b C_ab for each pair
+    whose difference "a-b" is given, C_ab = (S_a + S_b - S_a-b) / 2 being their cross spectrum."""
+    if not isinstance(levels, dict) or not isinstance(gains, dict) or not gains:
+        raise NoiseError("varactor levels: noise and gain needed as mappings")
+    singles = {name for name in levels if "-" not in name}
+    if singles != set(gains):
+        raise NoiseError("varactor levels: noise and gain needed for the same levels")
+    gain = {name: _number(gains[name], f"gain of {name}", positive=False) for name in gains}
+    density = {name: Spectrum.of(levels[name], f"{name} noise")(f) for name in levels}
+    total = sum(gain[name] ** 2 * density[name] for name in singles)
+    for pair in set(levels) - singles:
+        first, _, second = pair.partition("-")
+        if first not in singles or second not in singles:
+            raise NoiseError(f"varactor levels: difference {pair} of unknown levels")
+        cross = (density[first] + density[second] - density[pair]) / 2
+        if np.any(cross ** 2 > density[first] * density[second] * (1 + 1e-6) + 1e-300):
+            raise NoiseError(f"varactor levels: {pair} is not a difference of its two levels")
+        total = total + 2 * gain[first] * gain[second] * cross
+    return total
+
+
 def reference_pn(f, pn_10k=REF_PN_10K_DBC, floor=REF_FLOOR_DBC):
     """Stated reference profile: a 1/f^2 slope through pn_10k at 10 kHz onto a flat floor (linear L, 1/Hz)."""
     f = np.asarray(f, dtype=float)
@@ -293,11 +315,7 @@ def shaped(measured, parameters, f=None):
     duty = _number(measured["pump_duty"], "pump duty")
     pump_density = gated(pump, duty, fref)(f)
     pump_ssb = n ** 2 * closed * pump_density / kpd ** 2 / 2
-    levels, gains = measured["vvar_noise"], measured["vvar_gain_hz_per_v"]
-    if not isinstance(levels, dict) or not isinstance(gains, dict) or set(levels) != set(gains) or not levels:
-        raise NoiseError("varactor levels: noise and gain needed for the same levels")
-    vvar_ssb = sum((_number(abs(gains[name]), f"gain of {name}", positive=False) / f) ** 2 *
-                   Spectrum.of(levels[name], f"{name} noise")(f) for name in levels) * error / 2
+    vvar_ssb = (varactor_levels_fm(f, measured["vvar_noise"], measured["vvar_gain_hz_per_v"]) / f ** 2) * error / 2
 
     # filter resistors: their own transfer to vtune, then the oscillator's gain
     resistors = measured["filter_noise"]

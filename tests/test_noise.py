@@ -132,6 +132,20 @@ def test_filter_noise_matches_r3_alone_at_low_frequency():
     assert v2[0] == pytest.approx(1e-24 * 2.5e3 ** 2, rel=1e-3)
 
 
+def test_correlated_varactor_levels_add_in_amplitude():
+    f = np.array([1e6])
+    levels = {"vvar2": flat(1e-13), "vvar3": flat(4e-13)}
+    gains = {"vvar2": 1e8, "vvar3": 2e8}
+    apart = noise.varactor_levels_fm(f, levels, gains)[0]
+    assert apart == pytest.approx(1e16 * 1e-13 + 4e16 * 4e-13)
+    same = noise.varactor_levels_fm(f, levels | {"vvar2-vvar3": flat(1e-13)}, gains)[0]  # vvar3 = 2 vvar2
+    assert same == pytest.approx((1e8 * math.sqrt(1e-13) + 2e8 * math.sqrt(4e-13)) ** 2)
+    with pytest.raises(noise.NoiseError):
+        noise.varactor_levels_fm(f, levels | {"vvar2-vvar3": flat(1e-10)}, gains)
+    with pytest.raises(noise.NoiseError):
+        noise.varactor_levels_fm(f, levels | {"vvar2-vvar9": flat(1e-13)}, gains)
+
+
 def test_reference_profile_points():
     assert noise.dbc(noise.reference_pn(np.array([10e3])))[0] == pytest.approx(-135, abs=0.05)
     assert noise.dbc(noise.reference_pn(np.array([100e6])))[0] == pytest.approx(-155, abs=0.01)

@@ -1,4 +1,5 @@
 * oscillator tail current noise and varactor bias noise, at the balanced operating point
+* vvar2 and vvar3 hang on one regulated string, so their difference gives their correlation
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -66,5 +67,8 @@ wrdata noise_vvar2.txt onoise_spectrum
 noise v(vvar3) vtest dec 10 $&fstart $&fstop
 setplot previous
 wrdata noise_vvar3.txt onoise_spectrum
+noise v(vvar2, vvar3) vtest dec 10 $&fstart $&fstop
+setplot previous
+wrdata noise_vvar23.txt onoise_spectrum
 .endc
 .end
