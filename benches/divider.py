@@ -1,9 +1,11 @@
 import argparse
 import time as clock
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from benches import nglib, waves
+from benches import nglib, outbuf, waves
 
 COUNT_HZ = 6.5e9
 LOCK_HZ = 6.2e9
@@ -11,18 +13,9 @@ REF_HZ = 200e6
 STAGE2_HZ = COUNT_HZ / 2
 MODES = {16: (0, 0, 0, 0), 30: (0, 1, 1, 1), 31: (1, 1, 1, 1)}
 STEPS_PER_CYCLE = 50
-CML_AMPLITUDE = 0.25
-CML_DROP = 0.25
-CML_OHMS = 200
-TANK_AMPLITUDE = 0.35
-TANK_OHMS = 200
-FB_WIRE = "10f"
-LOGIC_LOAD = "12f"
 
-# Each run powers up from zero (uic) instead of starting from an operating point: with the clock at its
-# crossing the dividers are rings with no stable DC state, and the solver's search for one was unreliable.
-OPTIONS = ".options method=trap"
-RAMP = 0.5e-9
+# Counting starts 8 ns into a sine run: at ss without noise stage 2 takes several ns to leave its
+# symmetric state.
 SETTLE = 8e-9
 
 
@@ -129,105 +122,38 @@ def average_power(time, current, supply, start, stop):
 
 # DECKS
 
-def _has_cell(where, name):
-    return f".subckt {name} " in where.netlist.read_text().lower()
-
-
-def _drive(where, frequency):
-    """Clock into div_chain: through vco_buf and beside out_buf when they exist, else a CML stand-in."""
-    if _has_cell(where, "vco_buf"):
-        lines = f"""* TANK STAND-IN INTO VCO_BUF
-Vtank_p tank_drive_p 0 sin({where.vdd} {TANK_AMPLITUDE} {frequency:.6g} 0 0 0)
-Vtank_n tank_drive_n 0 sin({where.vdd} {TANK_AMPLITUDE} {frequency:.6g} 0 0 180)
-Rtank_p tank_drive_p tank_p {TANK_OHMS}
-Rtank_n tank_drive_n tank_n {TANK_OHMS}
-Vbuffer buffer_vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Ibuffer buffer_vdd buffer_bias pwl(0 0 {RAMP:g} 50u)
-Xbuffer tank_p tank_n ip in buffer_bias buffer_vdd 0 vco_buf
-"""
-        source = "vco_buf"
-        if _has_cell(where, "out_buf"):
-            lines += f"""Voutput output_vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Xoutput ip in clk_out clk_outb output_vdd 0 out_buf
-Cclk_out clk_out 0 100f
-Cclk_outb clk_outb 0 100f
-"""
-            source += " and out_buf"
-        return lines, source
-    lines = f"""* CML STAND-IN FOR VCO_BUF
-Vdrive_p drive_p 0 sin({where.vdd - CML_DROP} {CML_AMPLITUDE} {frequency:.6g} 0 0 0)
-Vdrive_n drive_n 0 sin({where.vdd - CML_DROP} {CML_AMPLITUDE} {frequency:.6g} 0 0 180)
-Rdrive_p drive_p ip {CML_OHMS}
-Rdrive_n drive_n in {CML_OHMS}
-"""
-    return lines, f"{CML_OHMS} ohm CML stand-in"
-
-
+SINE_RUNS = ((16, COUNT_HZ, 8, "div_count_n16"), (30, COUNT_HZ, 4, "div_count_n30"),
+             (31, COUNT_HZ, 4, "div_count_n31"), (31, LOCK_HZ, 4, "div_count_n31_6p2ghz"))
+TANK_STEP = 3.4e-12
+TANK_STOP = 28e-9
 CHAIN_VECTORS = ("v(ip) v(in) v(fb) v(fb4) v(q0) v(q1) v(xdiv.clock2_p) v(xdiv.clock2_n) v(xdiv.mod2_p) v(xdiv.mod2_n) "
                  "v(xdiv.clock3_p) v(xdiv.clock3_n) v(xdiv.clock3) v(xdiv.mod3) v(xdiv.mod3_p) v(xdiv.mod3_n) "
                  "i(vchain) i(vdiv4)").split()
 
 
-def chain_run(where, frequency, n, fb_periods, name):
-    """div_chain at one mode, fb loaded by the PFD's flip-flop and tspc_div4; returns (time, columns, source)."""
-    bits = MODES[n]
-    stop = SETTLE + (fb_periods + 1.5) * n / frequency
-    step = 1 / frequency / STEPS_PER_CYCLE
-    drive, source = _drive(where, frequency)
-    controls = "".join(f"Vp{index} p{index} 0 pwl(0 0 {RAMP:g} {where.vdd * bit})\n" for index, bit in enumerate(bits))
-    deck = nglib.head(f"divider chain N = {n} at {frequency / 1e9:g} GHz", where, stdcells=True) + f"""{OPTIONS}
-Vchain chain_vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Vdiv4 div4_vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Vlogic vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Idiv vdd ib pwl(0 0 {RAMP:g} 50u)
-{drive}
-* CHAIN
-{controls}Xdiv ip in p0 p1 p2 p3 fb ib chain_vdd 0 div_chain
+def _bits(n):
+    return {f"p{index}": bit for index, bit in enumerate(MODES[n])}
 
-* FB LOADS: PFD FLIP-FLOP AND DIVIDE-BY-4
-* The logic's inputs on fb4, q0 and q1 are lumped as pin and wire capacitance: three more kit flip-flops
-* would cost the bench half a minute a run.
-Xpfd_flop pfd_q pfd_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
-Xdiv4 fb fb4 q0 q1 div4_vdd 0 tspc_div4
-Cwire_fb fb 0 {FB_WIRE}
-Cload_fb4 fb4 0 {LOGIC_LOAD}
-Cload_q0 q0 0 {LOGIC_LOAD}
-Cload_q1 q1 0 {LOGIC_LOAD}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
-wrdata {name}.txt {' '.join(CHAIN_VECTORS)}
-.endc
-.end
-"""
-    nglib.run(deck, name, where)
-    time, columns = waves.read(where.folder / f"{name}.txt", CHAIN_VECTORS)
-    return time, columns, source
+
+def chain_run(where, deck, params, name):
+    """One div_chain deck (div_sine or div_tank); returns (time, columns)."""
+    run = nglib.simulate(deck, name, where, params={"vdd": where.vdd} | params)
+    return waves.read(run.folder / "chain.txt", CHAIN_VECTORS)
+
+
+def sine_params(frequency, n, periods, amplitude):
+    stop = SETTLE + (periods + 1.5) * n / frequency
+    return {"frequency": frequency, "amplitude": amplitude, "step": 1 / frequency / STEPS_PER_CYCLE, "stop": stop} | _bits(n)
+
+
+def tank_params(band):
+    return {"vtune": outbuf.TANK_VTUNE, "step": TANK_STEP, "stop": TANK_STOP} | outbuf.band_bits(band) | _bits(31)
 
 
 def ref_run(where, name="divider_ref"):
     """ref_div2 on a 200 MHz ref through a kit buffer, clk loaded by a flip-flop and a wire."""
-    period = 1 / REF_HZ
-    stop = 11 * period
-    deck = nglib.head("ref_div2 on a 200 MHz reference", where, stdcells=True) + f"""{OPTIONS}
-Vref_div ref_vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Vlogic vdd 0 pwl(0 0 {RAMP:g} {where.vdd})
-Vsource source 0 pulse(0 {where.vdd} {period / 4:.4g} 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})
-Xref_buffer ref source vdd 0 sg13g2_buf_2
-Xref_div ref clk ref_vdd 0 ref_div2
-Xclk_flop clk_q clk_qn clk vdd vdd vdd 0 sg13g2_dfrbp_1
-Cwire_clk clk 0 50f
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p {stop:.4g} 0 20p uic
-wrdata {name}.txt v(ref) v(clk) i(vref_div)
-.endc
-.end
-"""
-    nglib.run(deck, name, where)
-    return waves.read(where.folder / f"{name}.txt", ["v(ref)", "v(clk)", "i(vref_div)"])
+    run = nglib.simulate("div_ref", name, where, params={"vdd": where.vdd})
+    return waves.read(run.folder / "ref.txt", ["v(ref)", "v(clk)", "i(vref_div)"])
 
 
 # FIGURES
@@ -237,7 +163,7 @@ def _edges(time, columns, positive, negative=None, level=0.0):
     return waves.crossings(time, value, level, True), waves.crossings(time, value, level, False)
 
 
-def _launches(time, columns, supply):
+def _launches(time, columns, supply, settle=SETTLE):
     """fb's rising edges after the settling time, and for each the input edge that launched it, traced back
     through stage 3's mod output, clock3, stage 2's and stage 1's outputs."""
     inputs, _ = _edges(time, columns, "v(ip)", "v(in)")
@@ -246,27 +172,57 @@ def _launches(time, columns, supply):
     _, clock3_fall = _edges(time, columns, "v(xdiv.clock3)", level=supply / 2)
     mod3_rise, _ = _edges(time, columns, "v(xdiv.mod3)", level=supply / 2)
     fb, _ = _edges(time, columns, "v(fb)", level=supply / 2)
-    fb = fb[fb > SETTLE]
+    fb = fb[fb > settle]
     launches = np.array([trace_back(edge, (mod3_rise, clock3_fall, fo2_fall, fo1_rise, inputs)) for edge in fb])
     return inputs, fb, launches
 
 
-def _counts(time, columns, supply):
+def _counts(time, columns, supply, settle=SETTLE):
     # Counted between launching input edges, not between fb edges: fb's latency can sit within a few ps
     # of a whole number of input cycles, where settling would move an input edge across the boundary.
-    inputs, fb, launches = _launches(time, columns, supply)
+    inputs, fb, launches = _launches(time, columns, supply, settle)
     return count_per_period(inputs, launches), fb, launches
 
 
-def measure(where):
-    figures, data = {}, {"counts": {}}
+def first_edge(time, fb, supply):
+    """Time of fb's first rising edge at mid-supply; nan when it never rises."""
+    edges = waves.crossings(time, fb, supply / 2)
+    return float(edges[0]) if edges.size else float("nan")
+
+
+def _runs(where, drive):
+    amplitude = drive["amplitude_v"] / 2
+    jobs = {key: ("div_sine", sine_params(frequency, n, periods, amplitude))
+            for n, frequency, periods, key in SINE_RUNS}
+    jobs["div_count_n31_tank"] = ("div_tank", tank_params(drive["band"]))
+
+    def one(key):
+        if key == "ref":
+            return key, ref_run(where)
+        deck, params = jobs[key]
+        return key, chain_run(where, deck, params, f"divider_{key}")
+
+    # the tank run is the longest, so it starts first
+    keys = ["div_count_n31_tank", *[key for *_, key in SINE_RUNS], "ref"]
+    with ThreadPoolExecutor(len(keys)) as pool:
+        return dict(pool.map(one, keys))
+
+
+def measure(where, drive=None):
+    """Divider figures at the corner: counts on 6.5 and 6.2 GHz sines through vco_buf at the tank's amplitude
+    and on the tank's weakest band, the mod-loop margin, the first fb edge, latency and power on the tank.
+
+    drive is {"band": code, "amplitude_v": peak of v(p) - v(n)} from the oscillator bench; without it the
+    weakest band is found by a short run of each band."""
+    started = clock.time()
+    drive = dict(drive) if drive else outbuf.weakest_band(where)
+    runs = _runs(where, drive)
+    figures, data = {}, {"counts": {}, "drive": drive}
     supply = where.vdd
     wrong = 0
 
-    for n, frequency, periods, key in ((16, COUNT_HZ, 8, "div_count_n16"), (30, COUNT_HZ, 4, "div_count_n30"),
-                                       (31, COUNT_HZ, 4, "div_count_n31"), (31, LOCK_HZ, 4, "div_count_n31_6p2ghz")):
-        time, columns, source = chain_run(where, frequency, n, periods, f"divider_n{n}_{frequency / 1e6:.0f}mhz")
-        data["source"] = source
+    for n, frequency, periods, key in SINE_RUNS:
+        time, columns = runs[key]
         counts, fb, launches = _counts(time, columns, supply)
         data["counts"][key] = counts
         figures[key] = float(np.mean(counts))
@@ -297,31 +253,37 @@ def measure(where):
             data["mod_margin_worst"] = worst
             data["mod_loop_delays_s"] = {name: delays.tolist() for name, (_, delays) in loops.items()}
 
-        if n == 31 and frequency == LOCK_HZ:
-            used = fb[1:]
-            latency = used - launches[1:]
-            # The coupling caps settle over the first few fb cycles: the last two edges give the latency.
-            if abs(latency[-1] - latency[-2]) > 1e-12:
-                raise MeasureError(f"latency still moving by {abs(latency[-1] - latency[-2]) * 1e12:.2f} ps an fb cycle")
-            late = time >= used[0]
-            rise = edge_times(time[late], columns["v(fb)"][late], 0.1 * supply, 0.9 * supply, True)
-            fall = edge_times(time[late], columns["v(fb)"][late], 0.1 * supply, 0.9 * supply, False)
-            figures["div_delay_ps"] = float(np.mean(latency[-2:])) * 1e12
-            figures["div_fb_rise_ps"] = float(np.mean(rise)) * 1e12
-            figures["div_fb_fall_ps"] = float(np.mean(fall)) * 1e12
-            start, stop = used[0], used[-1]
-            figures["div_power_mw"] = average_power(time, columns["i(vchain)"], supply, start, stop) * 1e3
-            figures["div4_power_mw"] = average_power(time, columns["i(vdiv4)"], supply, start, stop) * 1e3
-            data["delay_s"] = float(np.mean(latency[-2:]))
-            data["delay_by_edge_s"] = latency.tolist()
-            data["fb_rise_s"] = float(np.mean(rise))
-            data["fb_fall_s"] = float(np.mean(fall))
-            _, fb_fall = _edges(time, columns, "v(fb)", level=supply / 2)
-            data["fb_high_s"] = float(np.mean([fb_fall[fb_fall > edge][0] - edge for edge in used[:-1]]))
-            edge = (time >= used[-1] - 60e-12) & (time <= used[-1] + 60e-12)
-            data["fb_edge"] = {"time_s": (time[edge] - used[-1]).tolist(), "fb_v": columns["v(fb)"][edge].tolist()}
+    # TANK: N = 31 on the weakest band, from the chain's power-up
+    time, columns = runs["div_count_n31_tank"]
+    start = first_edge(time, columns["v(fb)"], supply)
+    figures["div_first_edge_ns"] = start * 1e9
+    if np.isfinite(start):
+        counts, fb, launches = _counts(time, columns, supply, settle=start - 1e-12)
+        data["counts"]["div_count_n31_tank"] = counts
+        figures["div_count_n31_tank"] = float(np.mean(counts))
+        wrong += int(np.sum(np.asarray(counts) != 31))
+        inputs, _ = _edges(time, columns, "v(ip)", "v(in)")
+        late_inputs = inputs[inputs > fb[1]]
+        data["tank_frequency_hz"] = (late_inputs.size - 1) / (late_inputs[-1] - late_inputs[0])
+        used = fb[1:]
+        latency = used - launches[1:]
+        data["latency_by_edge_s"] = latency.tolist()
+        figures["div_latency_ps"] = float(np.mean(latency[-2:])) * 1e12
+        late = time >= used[0]
+        rise = edge_times(time[late], columns["v(fb)"][late], 0.1 * supply, 0.9 * supply, True)
+        fall = edge_times(time[late], columns["v(fb)"][late], 0.1 * supply, 0.9 * supply, False)
+        figures["div_fb_rise_ps"] = float(np.mean(rise)) * 1e12
+        figures["div_fb_fall_ps"] = float(np.mean(fall)) * 1e12
+        figures["div_power_mw"] = average_power(time, columns["i(vchain)"], supply, used[0], used[-1]) * 1e3
+        figures["div4_power_mw"] = average_power(time, columns["i(vdiv4)"], supply, used[0], used[-1]) * 1e3
+        _, fb_fall = _edges(time, columns, "v(fb)", level=supply / 2)
+        data["fb_high_s"] = float(np.mean([fb_fall[fb_fall > edge][0] - edge for edge in used[:-1]]))
+    else:
+        # no fb edge at all on the tank: every count of that run is wrong
+        figures["div_count_n31_tank"] = 0.0
+        wrong += 1
 
-    time, columns = ref_run(where)
+    time, columns = runs["ref"]
     ref, _ = _edges(time, columns, "v(ref)", level=supply / 2)
     clk, _ = _edges(time, columns, "v(clk)", level=supply / 2)
     ratios = count_per_period(ref, clk, skip=1, minimum=3)
@@ -329,6 +291,7 @@ def measure(where):
     figures["ref_div2_ratio"] = float(np.mean(ratios))
     figures["ref_div2_power_mw"] = average_power(time, columns["i(vref_div)"], supply, clk[1], clk[-1]) * 1e3
     figures["div_count_wrong"] = float(wrong)
+    figures["divider_wall_s"] = clock.time() - started
     return figures, data
 
 
@@ -338,20 +301,15 @@ def main():
     parser.add_argument("--temp", type=float, help="crossing runs: another temperature at the corner's models")
     parser.add_argument("--vdd", type=float, help="crossing runs: another supply")
     arguments = parser.parse_args()
-    label = arguments.corner + (f"_{arguments.temp:g}c" if arguments.temp is not None else "") + \
-        (f"_{arguments.vdd:g}v" if arguments.vdd is not None else "")
-    where = nglib.setup(arguments.corner, nglib.ROOT / "build/dev/divider" / label)
-    if arguments.temp is not None or arguments.vdd is not None:
-        where.temp = where.temp if arguments.temp is None else arguments.temp
-        where.vdd = where.vdd if arguments.vdd is None else arguments.vdd
-        lines = [line for line in where.header.read_text().splitlines() if not line.startswith((".temp", ".param vdd"))]
-        where.header.write_text("\n".join(lines + [f".temp {where.temp:g}", f".param vdd={where.vdd:g}"]) + "\n")
-    started = clock.time()
+    where, label = outbuf.corner_setup(arguments.corner, "divider", arguments.temp, arguments.vdd)
     figures, data = measure(where)
+    figures["divider_wall_s"] = figures.pop("divider_wall_s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"# {label}: {where.temp:g} C, {where.vdd:g} V, drive {data['source']}, worst mod loop "
-          f"{data['mod_margin_worst']}, fb high {data['fb_high_s'] * 1e12:.0f} ps, wall {clock.time() - started:.0f} s")
+    drive = data["drive"]
+    print(f"# {label}: {where.temp:g} C, {where.vdd:g} V, band {drive['band']}, tank {drive['amplitude_v']:.3f} V, "
+          f"tank run {data.get('tank_frequency_hz', float('nan')) / 1e9:.3f} GHz, worst mod loop "
+          f"{data['mod_margin_worst']}, fb high {data.get('fb_high_s', float('nan')) * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":
