@@ -142,12 +142,15 @@ def chain_run(where, deck, params, name):
 
 
 def sine_params(frequency, n, periods, amplitude):
-    stop = SETTLE + (periods + 1.5) * n / frequency
-    return {"frequency": frequency, "amplitude": amplitude, "step": 1 / frequency / STEPS_PER_CYCLE, "stop": stop} | _bits(n)
+    # ngspice stops with a time step too small when the end is not on a round time: steps in 0.001 ps,
+    # the end in 0.1 ns
+    step = 1 / frequency / STEPS_PER_CYCLE
+    stop = np.ceil((SETTLE + (periods + 1.5) * n / frequency) * 1e10) / 1e10
+    return {"frequency": frequency, "amplitude": amplitude, "step": f"{step * 1e12:.3f}p", "stop": f"{stop * 1e9:.1f}n"} | _bits(n)
 
 
 def tank_params(band):
-    return {"vtune": outbuf.TANK_VTUNE, "step": TANK_STEP, "stop": TANK_STOP} | outbuf.band_bits(band) | _bits(31)
+    return {"vtune": outbuf.TANK_VTUNE, "step": f"{TANK_STEP * 1e12:.3f}p", "stop": f"{TANK_STOP * 1e9:.1f}n"} | outbuf.band_bits(band) | _bits(31)
 
 
 def ref_run(where, name="divider_ref"):
@@ -177,11 +180,11 @@ def _launches(time, columns, supply, settle=SETTLE):
     return inputs, fb, launches
 
 
-def _counts(time, columns, supply, settle=SETTLE):
+def _counts(time, columns, supply, settle=SETTLE, skip=1, minimum=3):
     # Counted between launching input edges, not between fb edges: fb's latency can sit within a few ps
     # of a whole number of input cycles, where settling would move an input edge across the boundary.
     inputs, fb, launches = _launches(time, columns, supply, settle)
-    return count_per_period(inputs, launches), fb, launches
+    return count_per_period(inputs, launches, skip, minimum), fb, launches
 
 
 def first_edge(time, fb, supply):
@@ -258,7 +261,8 @@ def measure(where, drive=None):
     start = first_edge(time, columns["v(fb)"], supply)
     figures["div_first_edge_ns"] = start * 1e9
     if np.isfinite(start):
-        counts, fb, launches = _counts(time, columns, supply, settle=start - 1e-12)
+        # from the first edge on: the chain is running once fb has risen, and the run holds three periods at ss
+        counts, fb, launches = _counts(time, columns, supply, settle=start - 1e-12, skip=0, minimum=2)
         data["counts"]["div_count_n31_tank"] = counts
         figures["div_count_n31_tank"] = float(np.mean(counts))
         wrong += int(np.sum(np.asarray(counts) != 31))

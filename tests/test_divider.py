@@ -170,3 +170,10 @@ def test_counts_between_traced_launches_survive_a_latency_near_whole_cycles():
     traced = np.array([divider.trace_back(edge, (inner, inputs)) for edge in fb])
     assert np.allclose(traced, launches)
     assert divider.count_per_period(inputs, traced, skip=0) == [31] * 5
+
+
+def test_first_edge_known_answer_and_none():
+    time = np.linspace(0, 10e-9, 10001)
+    fb = np.where(time > 4e-9, 1.2, 0.0)
+    assert divider.first_edge(time, fb, 1.2) == pytest.approx(4e-9, abs=2e-12)
+    assert np.isnan(divider.first_edge(time, np.zeros(time.size), 1.2))

@@ -569,3 +569,40 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Output buffer and divider, second loop
+
+These follow out_buf 1-3 and oscillator failure 9. Each attempt on out_buf was measured at ss (and tt, ff)
+with vco_buf driven by 0.172 V sines a side at 6.25 GHz through 200 ohm (the tank's amplitude at ss),
+bias from the bias block and the divider chain beside out_buf; the last one also with benches/outbuf.py on
+the tank.
+
+### out_buf 4. One CML stage with a mirror tail, then inverters at fan-out 2
+Symptom: at ss clk_out's high level 1.5-27 %, duty 0-60 %; at tt duty 44-63 %. The CML stage gave 0.35 V
+pp a side at ss and each inverter about the same again.
+Cause: small-signal runs of a self-biased inverter chain at ss give a gain of 1.04 a stage at 6.25 GHz at
+fan-out 1 (1.2 at tt), and less at fan-out 2, so the swing never grows; a CML stage gives 1.6-1.8 at
+1-1.5 mA. The gain that reaches full swing has to come from CML stages.
+Fix tried next: every inverter at fan-out 1 and one finger width, so that they share one trip point.
+
+### out_buf 5. Fan-out-1 inverters, AC-coupled each, or one slow loop from the output
+Symptom: with every inverter AC-coupled and self-biased the swing stayed at 0.43-0.45 V pp through four
+stages at ss. With a DC-coupled chain and one feedback resistor from clk_out to the first gate (five
+inversions, 20 k or 500 k of rhigh), the chain oscillated on its own every 2-4 ns at tt and ss.
+Cause: the coupling capacitor's loss (0.8-0.9) eats the stage's gain of 1.1-1.3. The loop from the
+output has the chain's DC gain (about 600) and a pole near the inverters' own, so it is a ring oscillator
+whenever the input is small; a pole slow enough to avoid that (below 100 kHz) does not settle in a bench
+run and needs megohms.
+Fix tried next: two CML stages for swing, and an inverter pair after each coupling capacitor.
+
+### out_buf 6. Two CML stages and two self-biased inverter pairs (kept)
+Symptom: tt and ff pass on the tank (see notes-outbuf.md), but at ss clk_out stays high and clk_outb low
+after 3.7 ns; the second CML stage gives only 0.5-0.6 V pp a side at ss, the inverters 0.6-0.75 V pp, and
+the driver's input then drifts off its trip point. Power is 6.9 mW at tt against 4.8 mW.
+Cause: at ss the tails carry 20 % less (the local reference) and the CML stages reach 0.6 V pp at most,
+while the fan-out-1 inverters need about 0.8 V pp to grow to full swing within two stages; the
+DC-coupled stage after each self-biased one follows a partial swing whose mean is not its trip point.
+Fix: none within the three attempts. The ss levels stay unmet. The next design would take the tail from
+a supply-independent reference (or the bias block, through a new port and a change to nesko_pll) at
+about 1.5 mA a stage at ss, and a duty-cycle loop that compares the averages of clk_out and clk_outb
+with a pole near 1 MHz, started from a preset in the bench.
