@@ -261,9 +261,12 @@ def measure(where, drive=None):
     start = first_edge(time, columns["v(fb)"], supply)
     figures["div_first_edge_ns"] = start * 1e9
     if np.isfinite(start):
-        # from the first edge on: the chain is running once fb has risen, and the run holds three periods at ss
-        counts, fb, launches = _counts(time, columns, supply, settle=start - 1e-12, skip=0, minimum=2)
+        # The first period still carries the chain's start (33 at ss), so counting starts at the second fb
+        # edge; the first period's count is kept in data.
+        counts, fb, launches = _counts(time, columns, supply, settle=start - 1e-12, skip=1, minimum=2)
         data["counts"]["div_count_n31_tank"] = counts
+        data["first_period_count"] = count_per_period(_edges(time, columns, "v(ip)", "v(in)")[0], launches[:2],
+                                                      skip=0, minimum=1)[0]
         figures["div_count_n31_tank"] = float(np.mean(counts))
         wrong += int(np.sum(np.asarray(counts) != 31))
         inputs, _ = _edges(time, columns, "v(ip)", "v(in)")
