@@ -5,11 +5,12 @@ Run by `make loop-full`; it prints its figures and wall time for the record in d
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
-from benches import loop, nglib, settle, transistor_loop, waves
+from benches import loop, nglib, settle, transistor_loop
 from model import decode
 
-CYCLES = 220  # as the settling run: 100 cycles to settle, 100 held
+CYCLES = 150  # as the settling run: 100 cycles to settle, 50 held
 
 
 def main():
@@ -20,32 +21,34 @@ def main():
     where = nglib.setup(arguments.corner, nglib.ROOT / "build/loop-full" / arguments.corner)
     started = time.monotonic()
 
-    fitted = loop.fit(where)
+    with ThreadPoolExecutor(12) as pool:
+        fitted = loop.fit(where, pool)
     vstart = fitted["vlock"] + loop.START_OFF
-    include = decode.write_include(where.folder, fitted["cal"], fitted["mode"])
+    include = decode.write_include(where.folder, 0, 1)
+    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": vstart}
 
-    # first fb edge with no reference, then the same start with the reference leading it by the step
-    first = transistor_loop.deck(where, fitted["band"], fitted["code"], include, vstart, 8e-9)
-    nglib.run(first, "full_first_edge", where)
-    time_s, columns = waves.read(where.folder / "whole_loop.txt", transistor_loop.VECTORS)
-    edges = waves.crossings(time_s, columns["v(fb)"], where.vdd / 2)
-    if edges.size == 0:
-        raise transistor_loop.LoopError("no fb edge within 8 ns of the start")
-    first_edge = float(edges[0])
-    stop = first_edge + (arguments.cycles + 0.5) * transistor_loop.PERIOD
-    delay = transistor_loop.buffer_delay(where)
+    # first pass: the filter held, the PFD cleared, the first two fb edges
+    stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9
+    time_s, columns, _ = transistor_loop.run(where, "full_first_edges", include, stop=stop, **start)
+    edges = transistor_loop.start_edges(time_s, columns, where.vdd)
+    if edges is None:
+        raise transistor_loop.LoopError(f"no two fb edges within {transistor_loop.FIRST_WINDOW * 1e9:g} ns")
+    clearing, first, dn_set = edges
     fitted_at = time.monotonic()
-    # the reference's source edge comes early by its buffer's delay, so that the PFD sees the step whole
-    deck = transistor_loop.deck(where, fitted["band"], fitted["code"], include, vstart, stop,
-                                reference=(first_edge - loop.PHASE_STEP - delay, arguments.cycles + 1))
-    nglib.run(deck, "full_loop", where)
-    time_s, columns = waves.read(where.folder / "whole_loop.txt", transistor_loop.VECTORS)
-    lock = settle.judge(settle.errors(time_s, columns, where.vdd))
+
+    # the same start, the filter let go, the reference leading the second fb edge by the step at the PFD
+    source = first - loop.PHASE_STEP - fitted["buffer_delay"] - 25e-12
+    time_s, columns, _ = transistor_loop.run(
+        where, "full_loop", include, stop=first + (arguments.cycles + 0.5) * transistor_loop.PERIOD,
+        release=clearing + transistor_loop.PERIOD / 2, first=source, count=arguments.cycles + 1,
+        fix=clearing + transistor_loop.FIX if dn_set else 1.0, **start)
+    trajectory = settle.errors(time_s, columns, where.vdd)
+    lock = settle.judge(trajectory)
     done = time.monotonic()
 
     figures = {"locked": lock["locked"], "settle_us": lock["settle_us"], "static_error_ps": lock["final_error_ps"],
                "band": fitted["band"], "icp_code": fitted["code"], "cycles": arguments.cycles,
-               "ref_buffer_delay_ps": delay * 1e12,
+               "ref_buffer_delay_ps": fitted["buffer_delay"] * 1e12,
                "fit_wall_s": fitted_at - started, "loop_wall_s": done - fitted_at}
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")

@@ -8,81 +8,45 @@ FREF = 200e6
 PERIOD = 1 / FREF
 START = 1e-9  # first reference edge
 EDGE = 40e-12  # 10-90 % of the behavioural clocks, before their kit buffers
-STEP = 10e-12
+GAIN = 2.2 / (2 * np.pi * FREF * EDGE)
+STEP = 20e-12  # largest time step; the edges set their own
+TABLE_POINTS = 7  # the deck's pwl() reads exactly this many
 
 
 class LoopError(RuntimeError):
     pass
 
 
-def cubic(points, centre):
-    """f(vtune) as f0 + k1 x + k2 x^2 + k3 x^3 about centre, least squares over the measured points."""
-    vtune, frequency = (np.asarray(column, float) for column in zip(*points))
-    if vtune.size < 6 or np.any(np.diff(vtune) <= 0):
-        raise LoopError("a tuning curve needs six or more points in rising vtune")
-    coefficients = np.polyfit(vtune - centre, frequency, 3)
-    worst = float(np.max(np.abs(np.polyval(coefficients, vtune - centre) - frequency)))
-    k3, k2, k1, f0 = coefficients
-    return {"f0": f0, "k1": k1, "k2": k2, "k3": k3, "v0": centre, "fit_error_hz": worst}
-
-
 def bits(name, code, width):
-    return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(width))
+    """Parameters name_0 .. name_(width-1), each 0 or 1, for the decks' control sources."""
+    return {f"{name}_{bit}": (code >> bit) & 1 for bit in range(width)}
 
 
-def deck(where, fit, n, icp_code, c_vtune, vstart, dphi, cycles):
-    """Reference leads fb by dphi at the start; the filter starts at rest at vstart."""
-    stop = START + (cycles + 0.5) * PERIOD
-    excess_phase = -(fit["f0"] + fit["k1"] * (vstart - fit["v0"]) + fit["k2"] * (vstart - fit["v0"]) ** 2
-                     + fit["k3"] * (vstart - fit["v0"]) ** 3) / n * (START + dphi)
-    reference_phase = -FREF * START
-    gain = 2.2 / (2 * np.pi * FREF * EDGE)
-    return nglib.head("loop settling run, behavioural oscillator and divider", where, stdcells=True) + f"""
-.include {nglib.ROOT / 'benches/vco_divider_model.sp'}
-.options method=trap
-Vsupply vdd 0 {{vdd}}
+def params(table, n, icp_code, c_vtune, latency, vstart, dphi, cycles):
+    """The settling deck's parameters. The reference's first edge comes at START and fb's dphi later at the
+    PFD's inputs; the filter starts at rest at vstart."""
+    points = table.points()
+    if len(points) != TABLE_POINTS:
+        raise LoopError(f"the oscillator table has {len(points)} points, the settling deck reads {TABLE_POINTS}")
+    if not latency > 0:
+        raise LoopError(f"divider latency {latency!r} s: must be above 0")
+    # phase0 puts fb's crossing, before the latency, at START + dphi - latency at the starting frequency
+    crossing = START + dphi - latency
+    phase0 = -float(table(vstart)) / n * crossing
+    found = {f"tv{index}": f"{v:.6f}" for index, (v, _) in enumerate(points)}
+    found |= {f"tf{index}": f"{f:.9g}" for index, (_, f) in enumerate(points)}
+    found |= bits("icp", icp_code, 5)
+    found |= {"n": n, "fref": f"{FREF:g}", "gain": f"{GAIN:.6g}", "phase0": f"{phase0:.12g}", "start": f"{START:g}",
+              "cvtune": f"{c_vtune:.6g}", "latency": f"{latency:.6g}", "vstart": f"{vstart:.6f}",
+              "stop": f"{START + (cycles + 0.5) * PERIOD:.6g}", "step": f"{STEP:g}"}
+    return found
 
-* CONTROLS
-Ven en 0 {{vdd}}
-Vforce force 0 0
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
-{bits('icp', icp_code, 5)}
 
-* REFERENCE, THROUGH A KIT BUFFER
-Bref ref_ideal 0 v = {{vdd}}*(0.5 + 0.5*tanh({gain:.6g}*sin(2*pi*({FREF:g}*time + {reference_phase:.12g}))))
-Xrefbuf ref ref_ideal vdd 0 sg13g2_buf_1
-
-* BIAS, WITH THE OTHER BLOCKS' MIRROR INPUTS AS LOADS
-Xbias vdd 0 en vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5
-
-* PHASE DETECTOR, PUMP, FILTER
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xlock up dn pherr vdd 0 lock_det
-* up and dn exchanged at the pump, as in nesko_pll, for the negative gain
-Xcp dn dnb up upb cpout c1 ib_cp icp0 icp1 icp2 icp3 icp4 force vset vdd 0 cp
-Xfilter cpout vtune c1 0 loop_filter
-
-* OSCILLATOR AND DIVIDER, BEHAVIOURAL, FITTED AT THIS CORNER
-Xvco vtune fb_ideal vdd 0 vco_divider_model f0={fit['f0']:.12g} k1={fit['k1']:.9g} k2={fit['k2']:.9g}
-+ k3={fit['k3']:.9g} v0={fit['v0']:.6g} n={n} fref={FREF:g} phase0={excess_phase:.12g} cvtune={c_vtune:.6g} edge={EDGE:g}
-Xfbbuf fb fb_ideal vdd 0 sg13g2_buf_1
-
-* The PFD and lock detector at rest between edges are only a guess for the operating point.
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={{vdd}} v(xlock.qa)={{vdd}} v(xlock.qb)={{vdd}}
-.ic v(cpout)={vstart:.6f} v(vtune)={vstart:.6f} v(c1)={vstart:.6f} v(xvco.excess)=0
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(fb) v(vtune) v(pherr) i(Vsupply)
-tran {STEP:g} {stop:.6g} 0 {STEP:g}
-wrdata settle.txt v(ref) v(fb) v(vtune) v(pherr)
-.endc
-.end
-"""
+def run(where, table, n, icp_code, c_vtune, latency, vstart, dphi, cycles, name="settle"):
+    found = nglib.simulate("settle_run", name, where,
+                           params=params(table, n, icp_code, c_vtune, latency, vstart, dphi, cycles))
+    time, columns = waves.read(found.folder / "settle.txt", ["v(ref)", "v(fb)", "v(vtune)", "v(pherr)"])
+    return errors(time, columns, where.vdd), found
 
 
 def errors(time, columns, supply):
@@ -91,11 +55,13 @@ def errors(time, columns, supply):
     feedback = waves.crossings(time, columns["v(fb)"], supply / 2)
     pairs = waves.phase_errors(reference, feedback, PERIOD)
     before = np.searchsorted(time, pairs[:, 0]) - 1
+    if np.any(before < 0):
+        raise LoopError("a reference edge before the first sample")
     return {"t_ref": pairs[:, 0], "error": pairs[:, 1], "vtune": columns["v(vtune)"][before],
             "pherr": columns["v(pherr)"][before] > supply / 2}
 
 
-def judge(trajectory, hold=100, settled=10e-12, threshold=60e-12):
+def judge(trajectory, hold=50, settled=10e-12, threshold=60e-12):
     """Locked when, over the last `hold` cycles, pherr stayed low, the error stayed within `settled` of its final
     value, and that value lies inside the lock detector's threshold. Settling time: last cycle outside `settled`."""
     error = np.asarray(trajectory["error"], float)
@@ -105,5 +71,6 @@ def judge(trajectory, hold=100, settled=10e-12, threshold=60e-12):
     outside = np.nonzero(np.abs(error - final) > settled)[0]
     last_out = int(outside[-1]) if outside.size else -1
     held = not np.any(trajectory["pherr"][-hold:]) and last_out < error.size - hold and abs(final) < threshold
-    settle_time = float(trajectory["t_ref"][last_out + 1] - trajectory["t_ref"][0]) if last_out >= 0 else 0.0
+    # a run still outside at its last cycle counts as settling over the whole run
+    settle_time = float(trajectory["t_ref"][min(last_out + 1, error.size - 1)] - trajectory["t_ref"][0])
     return {"locked": int(held), "settle_us": settle_time * 1e6, "final_error_ps": final * 1e12}

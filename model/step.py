@@ -131,8 +131,81 @@ class FilterNetwork:
         return states @ self.in_row + self.in_current * current
 
 
+class Table:
+    """An oscillator table: f(vtune) by straight lines between measured (vtune, f_hz) points, held flat past
+    the ends. ngspice's pwl() in the settling run's behavioural oscillator reads the same points the same way."""
+
+    def __init__(self, points):
+        try:
+            pairs = sorted((_number(v, "table vtune"), _number(f, "table frequency", above=0)) for v, f in points)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"oscillator table: needs (vtune, f_hz) pairs of finite numbers ({error})") from None
+        if len(pairs) < 2:
+            raise ValueError(f"oscillator table: needs at least 2 points, got {len(pairs)}")
+        self.vtune = np.array([v for v, _ in pairs])
+        self.f = np.array([f for _, f in pairs])
+        steps = np.diff(self.f)
+        if np.any(np.diff(self.vtune) <= 0):
+            raise ValueError("oscillator table: repeated vtune points")
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ValueError("oscillator table: frequency must be monotonic in vtune")
+        self.sign = 1 if steps[0] > 0 else -1
+
+    def __call__(self, v):
+        return np.interp(v, self.vtune, self.f)
+
+    def solve(self, f):
+        """vtune where the table reaches f (Hz)."""
+        order = np.argsort(self.f)
+        if not self.f.min() <= f <= self.f.max():
+            raise ValueError(f"oscillator table: {f / 1e9:.4f} GHz outside {self.f.min() / 1e9:.4f}-"
+                             f"{self.f.max() / 1e9:.4f} GHz")
+        return float(np.interp(f, self.f[order], self.vtune[order]))
+
+    def points(self):
+        return list(zip(self.vtune.tolist(), self.f.tolist()))
+
+
+class Transfer:
+    """The PFD and pump's charge into the filter per reference cycle against phase error (fb minus ref), by
+    straight lines between measured points. Past the ends the pulse is long and the extra charge of its edges
+    no longer changes, so the curve runs on at the DC current's slope."""
+
+    def __init__(self, errors, charges):
+        errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+        if errors.ndim != 1 or errors.shape != charges.shape:
+            raise ValueError("pump transfer: errors and charges must be lists of equal length")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise ValueError("pump transfer: non-finite value")
+        order = np.argsort(errors)
+        self.errors, self.charges = errors[order], charges[order]
+        if np.any(np.diff(self.errors) <= 0):
+            raise ValueError("pump transfer: repeated errors")
+        if np.count_nonzero(self.errors > 0) < 2 or np.count_nonzero(self.errors < 0) < 2:
+            raise ValueError("pump transfer: needs two or more points on each side of zero error")
+        slope = np.polyfit(self.errors, self.charges, 1)[0]
+        if slope == 0:
+            raise ValueError("pump transfer: the charge does not follow the error")
+        self.sign = 1 if slope > 0 else -1
+
+    def excess(self, error, nominal_slope):
+        """Charge beyond nominal_slope x error (C), held at its end values past the measured errors."""
+        return float(np.interp(error, self.errors, self.charges - nominal_slope * self.errors))
+
+    def zero(self):
+        """Error at which the measured charge crosses zero: the loop's static phase error."""
+        crossing = np.flatnonzero(np.sign(self.charges[:-1]) * np.sign(self.charges[1:]) <= 0)
+        if crossing.size == 0:
+            raise ValueError("pump transfer: the charge does not cross zero inside the measured errors")
+        a = crossing[0]
+        if self.charges[a + 1] == self.charges[a]:
+            return float(self.errors[a])
+        return float(self.errors[a] - self.charges[a] * (self.errors[a + 1] - self.errors[a])
+                     / (self.charges[a + 1] - self.charges[a]))
+
+
 def oscillator_curve(curve):
-    """A frequency (Hz) from vtune (V): a callable taking arrays, or (vtune, f_hz) points."""
+    """A frequency (Hz) from vtune (V): a Table, a callable taking arrays, or (vtune, f_hz) points."""
     if callable(curve):
         return curve
     return Curve(curve, "oscillator curve")
@@ -140,7 +213,7 @@ def oscillator_curve(curve):
 
 def lock_vtune(frequency, target, span=WINDOW):
     """vtune where the curve reaches the target, searched over the span."""
-    if isinstance(frequency, Curve):
+    if isinstance(frequency, (Curve, Table)):
         return frequency.solve(target)
     low, high = (float(frequency(np.array(v))) - target for v in span)
     if not low * high < 0:
@@ -148,7 +221,7 @@ def lock_vtune(frequency, target, span=WINDOW):
     return brentq(lambda v: float(frequency(np.array(v))) - target, *span, xtol=1e-12)
 
 
-def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref=FREF):
+def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref=FREF, transfer=None):
     """Phase error at each reference edge, event by event, from vtune off lock by dv and a reference step dphi.
 
     Reference edges fall at t = k / fref. The filter starts at rest at the lock vtune plus dv, and the
@@ -157,6 +230,8 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
     second (up when the reference leads, its sign following the gain's), extra_delay later; the filter moves
     exactly between events and
     fb edges come where the integral of f(vtune) / N reaches a whole cycle.
+    transfer, a measured (errors in s, charges in C per cycle) curve, makes each cycle's charge follow it: the
+    pulse carries Icp and its end adds the measured charge beyond Icp x error. Without it the charge is Icp x error.
     The error of a cycle is t_fb - t_ref (positive when the reference leads)."""
     frequency = oscillator_curve(curve)
     icp, n, fref = (_number(value, name, above=0) for value, name in ((icp, "icp"), (n, "n"), (fref, "fref")))
@@ -166,6 +241,8 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
         raise ValueError(f"cycles = {cycles!r}: must be a whole number above 0")
     if extra_delay < 0:
         raise ValueError("extra_delay must be at least 0")
+    if transfer is not None and not isinstance(transfer, Transfer):
+        transfer = Transfer(*transfer)
     network = FilterNetwork(filter_values)
     period = 1 / fref
     vlock = lock_vtune(frequency, n * fref)
@@ -174,6 +251,8 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
         raise ValueError("curve gives no positive frequency at the start")
     # pump polarity: up raises vtune where the gain is positive and lowers it where it is negative
     polarity = 1.0 if float(frequency(np.array(vlock + 1e-3))) > float(frequency(np.array(vlock - 1e-3))) else -1.0
+    if transfer is not None and transfer.sign != polarity:
+        raise ValueError("pump transfer: its charge follows the error with the sign opposite to the loop's")
 
     fastest = max(network.rates) if len(network.rates) else 0.0
     longest_step = min(period / 32, max(1 / fastest if fastest else period, period / 256))
@@ -184,7 +263,7 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
     current = 0.0
     phase = n - max(dphi, 0.0) * start_frequency  # oscillator cycles since the last fb edge
     next_ref = 0.0
-    changes = []  # scheduled pump currents (time, current)
+    changes = []  # scheduled pump currents and charges (time, current or None, charge)
     up = dn = False
     up_time = dn_time = 0.0
     cycle_of, vtune_at_ref = [], {}
@@ -215,9 +294,11 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
                 slips += 1
             else:
                 dn, dn_time = True, t
-        changes.append((t + extra_delay, polarity * icp * (up - dn)))
+        changes.append((t + extra_delay, polarity * icp * (up - dn), 0.0))
 
     def record(ref_time, error):
+        if transfer is not None:
+            changes.append((t + extra_delay, None, transfer.excess(error, polarity * icp)))
         cycle = round(ref_time / period)
         found["cycle"].append(cycle)
         found["t_ref"].append(ref_time)
@@ -226,7 +307,11 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
 
     while len(found["error"]) < cycles:
         if changes and changes[0][0] <= t:
-            current = changes.pop(0)[1]
+            _, new_current, charge = changes.pop(0)
+            if new_current is not None:
+                current = new_current
+            if charge:
+                state = state + network.input * charge
             continue
         if phase >= n:
             phase -= n
@@ -270,8 +355,9 @@ def settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0, fref
     return result
 
 
-def mismatch_pct(model_errors, measured_errors, step):
-    """Largest difference of phase error, cycle by cycle from the first, as a percentage of the step."""
+def mismatch_pct(model_errors, measured_errors, step, tail=20):
+    """Largest difference of the two trajectories' departures from their own final values (the mean of the
+    last `tail` cycles), over the measured cycles, as a percentage of the step."""
     model_errors = np.asarray(model_errors, dtype=float)
     measured_errors = np.asarray(measured_errors, dtype=float)
     if _number(step, "step") == 0:
@@ -280,7 +366,11 @@ def mismatch_pct(model_errors, measured_errors, step):
         raise ValueError("phase errors must be non-empty lists, one value a cycle")
     if len(model_errors) < len(measured_errors):
         raise ValueError(f"model has {len(model_errors)} cycles, fewer than the {len(measured_errors)} measured")
+    if isinstance(tail, bool) or not isinstance(tail, numbers.Integral) or not 0 < tail <= len(measured_errors):
+        raise ValueError(f"tail = {tail!r}: must be a whole number from 1 to the measured cycles")
     if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured_errors))):
         raise ValueError("phase errors must be finite")
-    difference = model_errors[:len(measured_errors)] - measured_errors
-    return float(np.max(np.abs(difference)) / abs(step) * 100)
+    model_errors = model_errors[:len(measured_errors)]
+    model_departure = model_errors - np.mean(model_errors[-tail:])
+    measured_departure = measured_errors - np.mean(measured_errors[-tail:])
+    return float(np.max(np.abs(model_departure - measured_departure)) / abs(step) * 100)

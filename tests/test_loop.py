@@ -1,27 +1,139 @@
-"""The loop bench's own judgements."""
+"""The loop bench's own measurements and judgements."""
 
-from benches.transistor_loop import correction_ok
+import numpy as np
+import pytest
+
+from benches import loop, settle, transistor_loop, waves
+
+PERIOD = 5e-9
+VDD = 1.2
+
+
+def clock(time, edges, high=PERIOD / 2, rise=20e-12):
+    """A 0-to-VDD clock rising at each edge for `high`, with linear edges of `rise`."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value = np.maximum(value, np.clip((time - edge) / rise + 0.5, 0, 1) * np.clip((edge + high - time) / rise + 0.5, 0, 1))
+    return VDD * value
 
 
 # WHOLE-LOOP CORRECTION: lead against lag
 def test_correction_follows_the_gain_sign():
     # negative gain: a lead must lower C1 against the lag run, whatever both runs drift
-    assert correction_ok(-0.4, 1.2, -1) == 1
-    assert correction_ok(1.6, 2.9, -1) == 1
-    assert correction_ok(2.9, 1.6, -1) == 0
+    assert transistor_loop.correction_ok(-0.4, 1.2, -1) == 1
+    assert transistor_loop.correction_ok(1.6, 2.9, -1) == 1
+    assert transistor_loop.correction_ok(2.9, 1.6, -1) == 0
     # positive gain: the other way
-    assert correction_ok(2.9, 1.6, 1) == 1
-    assert correction_ok(1.6, 2.9, 1) == 0
+    assert transistor_loop.correction_ok(2.9, 1.6, 1) == 1
+    assert transistor_loop.correction_ok(1.6, 2.9, 1) == 0
     # no difference is no correction
-    assert correction_ok(1.0, 1.0, -1) == 0
+    assert transistor_loop.correction_ok(1.0, 1.0, -1) == 0
+    with pytest.raises(ValueError):
+        transistor_loop.correction_ok(1.0, 2.0, 0)
+    with pytest.raises(ValueError):
+        transistor_loop.correction_ok(float("nan"), 2.0, -1)
+
+
+def run_figures(count_min=31, count_max=31, change=1.0, power=20.0):
+    return {"count_min": count_min, "count_max": count_max, "c1_change_mv": change, "error_first_ps": 100.0,
+            "error_last_ps": 10.0, "pherr_high": 0, "power_mw": power}
+
+
+def test_merge_picks_the_worst_count_of_either_run():
+    for lead, lag in ((run_figures(30, 31), run_figures(31, 32)), (run_figures(31, 32), run_figures(30, 31))):
+        merged = transistor_loop.merge(lead, lag, -1)
+        assert merged["whole_count_min"] == 30
+        assert merged["whole_count_max"] == 32
+    merged = transistor_loop.merge(run_figures(change=-0.5, power=21.0), run_figures(change=2.0), -1)
+    assert merged["whole_correction_ok"] == 1
+    assert merged["power_mw"] == 21.0
+    assert transistor_loop.merge(run_figures(change=2.0), run_figures(change=-0.5), -1)["whole_correction_ok"] == 0
+
+
+def test_merge_of_a_garbled_run_raises():
+    broken = run_figures()
+    del broken["count_max"]
+    with pytest.raises(ValueError):
+        transistor_loop.merge(run_figures(), broken, -1)
+    with pytest.raises(ValueError):
+        transistor_loop.merge(broken, run_figures(), -1)
+
+
+# WHOLE-LOOP JUDGEMENT
+
+def whole_run(cycles_per_period=31, error=30e-12, edges=12, supply_current=-10e-3):
+    """fb from 10 ns, ref `error` before each fb edge, a tank of cycles_per_period cycles a period, C1 rising
+    0.1 mV a nanosecond, a constant supply current."""
+    time = np.arange(0, 10e-9 + (edges + 0.5) * PERIOD, 1e-12)
+    feedback = 10e-9 + PERIOD * np.arange(edges)
+    tank = np.sin(2 * np.pi * cycles_per_period / PERIOD * (time - 10e-9) - 1.0)
+    columns = {"v(fb)": clock(time, feedback), "v(ref)": clock(time, feedback - error),
+               "v(xpll.tank_p)": 0.5 * tank, "v(xpll.tank_n)": -0.5 * tank,
+               "v(xpll.c1)": 0.5 + 1e5 * time, "v(pherr)": np.zeros_like(time),
+               "i(vsupply)": np.full_like(time, supply_current)}
+    return time, columns
+
+
+def test_judge_counts_corrects_and_powers():
+    time, columns = whole_run()
+    found = transistor_loop.judge(time, columns, VDD, 10e-9, 10)
+    assert found["count_min"] == found["count_max"] == 31
+    assert found["c1_change_mv"] == pytest.approx(0.1 * 50, rel=1e-3)
+    assert found["error_first_ps"] == pytest.approx(30.0, abs=0.05)
+    assert found["power_mw"] == pytest.approx(12.0, rel=1e-6)
+    assert found["pherr_high"] == 0
+    late = transistor_loop.judge(*whole_run(error=-40e-12), VDD, 10e-9, 10)
+    assert late["error_first_ps"] == pytest.approx(-40.0, abs=0.05)
+    assert transistor_loop.judge(*whole_run(30), VDD, 10e-9, 10)["count_max"] == 30
+
+
+def test_judge_counts_missing_periods_as_zero():
+    time, columns = whole_run(edges=6)
+    found = transistor_loop.judge(time, columns, VDD, 10e-9, 10)
+    assert found["count_min"] == 0 and found["count_max"] == 31
+
+
+def test_judge_without_fb_raises():
+    time, columns = whole_run()
+    columns["v(fb)"] = np.zeros_like(time)
+    with pytest.raises((transistor_loop.LoopError, waves.WaveError)):
+        transistor_loop.judge(time, columns, VDD, 10e-9, 10)
+    del columns["v(fb)"]
+    with pytest.raises(KeyError):
+        transistor_loop.judge(time, columns, VDD, 10e-9, 10)
+
+
+# SETTLING RUN: PHASE ERRORS
+
+def test_errors_sign_and_the_samples_before_each_edge():
+    # fb 50 ps late, then 20 ps early; vtune and pherr read just before each reference edge
+    time = np.arange(0, 16e-9, 1e-12)
+    reference = np.array([1e-9, 6e-9, 11e-9])
+    feedback = reference + np.array([50e-12, -20e-12, 0.0])
+    columns = {"v(ref)": clock(time, reference), "v(fb)": clock(time, feedback), "v(vtune)": 0.5 + 1e6 * time,
+               "v(pherr)": np.where(time > 5e-9, VDD, 0.0)}
+    found = settle.errors(time, columns, VDD)
+    assert found["error"] == pytest.approx([50e-12, -20e-12, 0.0], abs=0.05e-12)
+    assert found["t_ref"] == pytest.approx(reference, abs=0.05e-12)
+    assert found["vtune"] == pytest.approx(0.5 + 1e6 * reference, abs=2e-6)
+    assert found["pherr"].tolist() == [False, True, True]
+    swapped = settle.errors(time, columns | {"v(ref)": columns["v(fb)"], "v(fb)": columns["v(ref)"]}, VDD)
+    assert swapped["error"] == pytest.approx([-50e-12, 20e-12, 0.0], abs=0.05e-12)
+
+
+def test_errors_of_garbled_runs_raise():
+    time = np.arange(0, 16e-9, 1e-12)
+    columns = {"v(ref)": clock(time, [1e-9]), "v(fb)": np.zeros_like(time), "v(vtune)": np.zeros_like(time),
+               "v(pherr)": np.zeros_like(time)}
+    with pytest.raises(waves.WaveError):
+        settle.errors(time, columns, VDD)
+    columns["v(fb)"] = clock(time, [1e-9])
+    columns["v(ref)"][5] = np.nan
+    with pytest.raises(waves.WaveError):
+        settle.errors(time, columns, VDD)
 
 
 # SETTLING JUDGEMENT
-import numpy as np
-import pytest
-
-from benches import settle
-
 
 def trajectory(errors, pherr=None):
     errors = np.asarray(errors, float)
@@ -32,7 +144,7 @@ def trajectory(errors, pherr=None):
 def test_settled_run_is_locked_with_its_settling_time():
     # 100 ps decaying by half each cycle to a 12 ps offset: 88, 44, 22, 11, 5.5 ps off, so cycle 3 is the
     # last more than 10 ps off and the loop counts as settled from cycle 4, 20 ns after the first
-    errors = 12e-12 + 88e-12 * 0.5 ** np.arange(220)
+    errors = 12e-12 + 88e-12 * 0.5 ** np.arange(150)
     found = settle.judge(trajectory(errors))
     assert found["locked"] == 1
     assert found["settle_us"] == pytest.approx(4 * 5e-3)
@@ -40,29 +152,52 @@ def test_settled_run_is_locked_with_its_settling_time():
 
 
 def test_pherr_late_or_large_offset_is_no_lock():
-    errors = np.full(220, 12e-12)
-    pherr = np.zeros(220, bool)
+    errors = np.full(150, 12e-12)
+    pherr = np.zeros(150, bool)
     pherr[-5] = True
     assert settle.judge(trajectory(errors, pherr))["locked"] == 0
-    assert settle.judge(trajectory(np.full(220, 70e-12)))["locked"] == 0
+    assert settle.judge(trajectory(np.full(150, 70e-12)))["locked"] == 0
+    assert settle.judge(trajectory(np.full(150, -70e-12)))["locked"] == 0
 
 
 def test_slipping_run_is_no_lock():
-    errors = 1e-12 * (np.arange(220) % 50)  # a sawtooth never settles
+    errors = 1e-12 * (np.arange(150) % 50)  # a sawtooth never settles
     assert settle.judge(trajectory(errors))["locked"] == 0
 
 
 def test_short_run_raises():
     with pytest.raises(settle.LoopError):
-        settle.judge(trajectory(np.zeros(150)))
+        settle.judge(trajectory(np.zeros(99)))
 
 
-def test_cubic_fit_recovers_known_coefficients():
-    vtune = np.linspace(0.3, 0.85, 12)
-    f = 6.2e9 - 600e6 * (vtune - 0.575) + 80e6 * (vtune - 0.575) ** 2 - 40e6 * (vtune - 0.575) ** 3
-    fit = settle.cubic(list(zip(vtune, f)), 0.575)
-    assert fit["k1"] == pytest.approx(-600e6, rel=1e-6)
-    assert fit["k2"] == pytest.approx(80e6, rel=1e-6)
-    assert fit["f0"] == pytest.approx(6.2e9, rel=1e-9)
+# FIT AND TRANSFER
+
+def test_tank_frequency():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * 6.2e9 * time)
+    assert loop.tank_frequency(time, tank, 1e-9) == pytest.approx(6.2e9, rel=1e-6)
     with pytest.raises(settle.LoopError):
-        settle.cubic(list(zip(vtune[::-1], f[::-1])), 0.575)
+        loop.tank_frequency(time, tank, 3.5e-9)
+    growing = np.sin(2 * np.pi * 6.2e9 * time * (1 + 0.1 * time / 4e-9))
+    with pytest.raises(settle.LoopError):
+        loop.tank_frequency(time, growing, 1e-9)
+
+
+def test_transfer_charges_per_error():
+    # 2 warm-up cycles, then two errors of three cycles each, the last two read: a 100 uA pulse of
+    # (error x 2) at each reference edge gives 2 x 100 uA x error, late and early alike
+    errors = (50e-12, -30e-12)
+    time = np.arange(0, 10e-9 + 9 * PERIOD, 1e-12)
+    current = np.zeros_like(time)
+    widths = [0.0, 0.0] + [abs(e) * 2 for e in errors for _ in range(3)]
+    signs = [0.0, 0.0] + [np.sign(e) for e in errors for _ in range(3)]
+    for index, (width, sign) in enumerate(zip(widths, signs)):
+        edge = 1e-9 + index * PERIOD
+        current[(time >= edge) & (time < edge + width)] = sign * 100e-6
+    found_errors, charges = loop.transfer_charges(time, current, errors=errors, warm_up=2, cycles=3, read=2,
+                                                  start=1e-9, period=PERIOD)
+    assert found_errors.tolist() == list(errors)
+    assert charges == pytest.approx([10e-15, -6e-15], rel=2e-2)
+    with pytest.raises(ValueError):
+        loop.transfer_charges(time[:1000], current[:1000], errors=errors, warm_up=2, cycles=3, read=2,
+                              start=1e-9, period=PERIOD)

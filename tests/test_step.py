@@ -120,11 +120,15 @@ def test_linear_step_near_the_event_model():
     assert np.max(np.abs(step.linear_step(DESIGN_LOOP, times) - expected)) < 0.07
 
 
-def test_mismatch_both_orders():
-    # differences 0, 0.2, 0.05 and 0.05, 0.2 -> 20 % of a unit step; the sign of the step does not matter
-    assert step.mismatch_pct([1.0, 0.5, 0.0, 0.0], [1.0, 0.7, 0.05], 1.0) == pytest.approx(20.0)
-    assert step.mismatch_pct([1.0, 0.5, 0.0], [1.05, 0.3, 0.0], -1.0) == pytest.approx(20.0)
-    assert step.mismatch_pct([100e-12, 50e-12], [110e-12, 45e-12], 100e-12) == pytest.approx(10.0)
+def test_mismatch_counts_departures_not_offsets():
+    # a static offset of 0.1 in one run is no mismatch; then departures differing by 0.2 at cycle 1 are 20 %,
+    # whichever run is the model
+    model = np.array([1.0, 0.5, 0.0, 0.0, 0.0])
+    assert step.mismatch_pct(model, model + 0.1, 1.0, tail=2) == pytest.approx(0.0, abs=1e-12)
+    measured = np.array([1.1, 0.8, 0.1, 0.1, 0.1])
+    assert step.mismatch_pct(model, measured, 1.0, tail=2) == pytest.approx(20.0)
+    assert step.mismatch_pct(measured, model, -1.0, tail=2) == pytest.approx(20.0)
+    assert step.mismatch_pct([100e-12, 50e-12, 0.0], [110e-12, 45e-12, 0.0], 100e-12, tail=1) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("model_errors, measured_errors, step_size", [
@@ -135,7 +139,9 @@ def test_mismatch_both_orders():
 ])
 def test_garbled_mismatch_raises(model_errors, measured_errors, step_size):
     with pytest.raises(ValueError):
-        step.mismatch_pct(model_errors, measured_errors, step_size)
+        step.mismatch_pct(model_errors, measured_errors, step_size, tail=1)
+    with pytest.raises(ValueError):
+        step.mismatch_pct([1.0, 0.5], [1.0, 0.5], 1.0, tail=3)
 
 
 def test_garbled_settle_raises():
@@ -150,3 +156,80 @@ def test_garbled_settle_raises():
         step.settle([(0.3, 6.0e9), (0.5, 5.9e9)], 400e-6, 30.5, DESIGN_FILTER, 0.0, 100e-12, 10)
     with pytest.raises(ValueError):
         step.settle(curve, 400e-6, 30.5, {"r1": 3.6e3}, 0.0, 100e-12, 10)
+
+
+# OSCILLATOR TABLE
+
+def test_table_is_straight_lines_flat_past_the_ends():
+    table = step.Table([(0.5, 6.0e9), (0.3, 6.2e9), (0.7, 5.9e9)])
+    assert table.sign == -1
+    assert table(0.4) == pytest.approx(6.1e9)
+    assert table(0.6) == pytest.approx(5.95e9)
+    assert table(0.2) == pytest.approx(6.2e9) and table(0.9) == pytest.approx(5.9e9)
+    assert table.solve(6.05e9) == pytest.approx(0.45)
+    assert table.points() == [(0.3, 6.2e9), (0.5, 6.0e9), (0.7, 5.9e9)]
+    with pytest.raises(ValueError):
+        table.solve(6.3e9)
+
+
+@pytest.mark.parametrize("points", [[(0.3, 6.0e9)], [(0.3, 6.0e9), (0.3, 6.1e9)], [(0.3, 6.0e9), (0.5, float("nan"))],
+                                    [(0.3, 6.0e9), (0.4, 6.1e9), (0.5, 6.05e9)], [(0.3, 6.0e9), (0.5, -1.0)], "bad"])
+def test_garbled_table_raises(points):
+    with pytest.raises(ValueError):
+        step.Table(points)
+
+
+# PUMP TRANSFER
+
+ERRORS = np.array([-200, -100, -50, -20, 0, 20, 50, 100, 200]) * 1e-12
+
+
+def test_transfer_of_uniform_gain_acts_as_that_current():
+    # charge 1.5 x Icp x error: a 1 ps step settles as the sampled loop with 1.5 x Icp, within 0.1 % of the
+    # step; the DC current alone (no transfer) is 50 % off at the first correction
+    icp = 400e-6
+    loop = Loop(icp=1.5 * icp, kvco=350e6, n=30.5, filter=DESIGN_FILTER)
+    expected = small_signal(loop, 1e-12, 150)
+    result = step.settle(linear(6.1e9, 350e6), icp, 30.5, DESIGN_FILTER, 0.0, 1e-12, 150,
+                         transfer=(ERRORS, 1.5 * icp * ERRORS))
+    assert np.max(np.abs(result["error"] - expected)) < 1e-3 * 1e-12
+    plain = step.settle(linear(6.1e9, 350e6), icp, 30.5, DESIGN_FILTER, 0.0, 1e-12, 150)
+    assert np.max(np.abs(plain["error"] - expected)) > 0.05e-12
+
+
+def test_transfer_offset_sets_the_static_error():
+    # charge Icp x (error - 10 ps): the loop settles with fb 10 ps late; the mirrored offset gives 10 ps early
+    icp = 400e-6
+    for offset in (10e-12, -10e-12):
+        transfer = step.Transfer(ERRORS, icp * (ERRORS - offset))
+        assert transfer.zero() == pytest.approx(offset)
+        result = step.settle(linear(6.1e9, 350e6), icp, 30.5, DESIGN_FILTER, 0.02, 100e-12, 600, transfer=transfer)
+        assert result["slips"] == 0
+        assert np.mean(result["error"][-50:]) == pytest.approx(offset, abs=0.1e-12)
+
+
+def test_transfer_follows_a_falling_gain():
+    # falling curve: the charge must fall with the error; a rising transfer is refused
+    icp = 400e-6
+    result = step.settle(linear(6.1e9, -350e6), icp, 30.5, DESIGN_FILTER, -0.02, 100e-12, 400,
+                         transfer=(ERRORS, -icp * (ERRORS - 5e-12)))
+    assert np.mean(result["error"][-50:]) == pytest.approx(5e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        step.settle(linear(6.1e9, -350e6), icp, 30.5, DESIGN_FILTER, -0.02, 100e-12, 10, transfer=(ERRORS, icp * ERRORS))
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (ERRORS, ERRORS[:-1]),
+    (ERRORS, np.where(ERRORS == 0, np.nan, ERRORS)),
+    ([-1e-12, 1e-12, 2e-12], [-1e-15, 1e-15, 2e-15]),
+    ([-2e-12, -1e-12, -1e-12, 1e-12, 2e-12], [-2e-15, -1e-15, -1e-15, 1e-15, 2e-15]),
+    (ERRORS, np.zeros_like(ERRORS)),
+])
+def test_garbled_transfer_raises(errors, charges):
+    with pytest.raises(ValueError):
+        step.Transfer(errors, charges)
+
+
+def test_transfer_without_a_zero_raises():
+    with pytest.raises(ValueError):
+        step.Transfer(ERRORS, 400e-6 * ERRORS + 1e-13).zero()

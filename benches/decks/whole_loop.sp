@@ -1,0 +1,76 @@
+* whole transistor loop at N = 31 from preset codes, the filter held at its start voltage until released
+.include header.spice
+.include stdcells.spice
+.include cells.spice
+.include params.spice
+.include mode_decode.inc
+.options method=trap
+
+* SUPPLY AND CONTROLS
+Vsupply vdd 0 {vdd}
+Ven en 0 {vdd}
+Vforce force 0 0
+Vsel0 vsel0 0 0
+Vsel1 vsel1 0 0
+Vb0 b0 0 {vdd*band0}
+Vb1 b1 0 {vdd*band1}
+Vb2 b2 0 {vdd*band2}
+Vicp0 icp0 0 {vdd*icp_0}
+Vicp1 icp1 0 {vdd*icp_1}
+Vicp2 icp2 0 {vdd*icp_2}
+Vicp3 icp3 0 {vdd*icp_3}
+Vicp4 icp4 0 {vdd*icp_4}
+Vp0 p0 0 {p0}
+Vp1 p1 0 {p1}
+Vp2 p2 0 {p2}
+Vp3 p3 0 {p3}
+
+* REFERENCE, THROUGH A KIT BUFFER
+* Two edges 2 ns apart, before the divider starts, leave the PFD's up flip-flop set whatever state the
+* operating point gave it, so the first fb edge clears it. Where the first pass shows dn set after that
+* edge instead, one more edge at 'fix' clears it. The reference proper starts at 'first'.
+Vclear ref_clear 0 pulse(0 {vdd} {clear} 50p 50p 0.5n 2n 2)
+Vfix ref_fix 0 pulse(0 {vdd} {fix} 50p 50p 0.5n 1 1)
+Vperiodic ref_periodic 0 pulse(0 {vdd} {first} 50p 50p {period/2 - 50e-12} {period} {count})
+Bref ref_ideal 0 v = v(ref_clear) + v(ref_fix) + v(ref_periodic)
+Xrefbuf ref ref_ideal vdd 0 sg13g2_buf_1
+
+* THE PLL, ITS OUTPUT LOADED BY 100 FF A SIDE, ITS LOGIC OUTPUTS BY WIRE AND FLIP-FLOP PINS
+Xpll ref clk_out clk_outb fb fb4 q0 q1 clk pherr vtune en b0 b1 b2 icp0 icp1 icp2 icp3 icp4
++ p0 p1 p2 p3 force vsel0 vsel1 vdd 0 nesko_pll
+Cout clk_out 0 100f
+Coutb clk_outb 0 100f
+Cfb4 fb4 0 12f
+Cq0 q0 0 12f
+Cq1 q1 0 12f
+Cclk clk 0 12f
+Cpherr pherr 0 12f
+
+* START STATE
+* The filter's three nodes are held at vstart through the operating point and the PFD's clearing, and
+* let go at 'release'; the switches stay open from then on.
+Vhold hold 0 {vstart}
+Vrelease release_control 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
+Shold_in xpll.cpout hold release_control 0 hold_switch
+Shold_c1 xpll.c1 hold release_control 0 hold_switch
+Shold_out vtune hold release_control 0 hold_switch
+.model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
+
+* START-UP KICK: 2 mA for 70 ps between the tank nodes
+Ikick xpll.tank_p xpll.tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
+
+* The PFD and lock detector at rest between edges are only a guess for the operating point.
+.nodeset v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd} v(xpll.xlock.qa)={vdd} v(xpll.xlock.qb)={vdd}
+.csparam stop={stop}
+.csparam step={step}
+.control
+* Where iteration, gmin and source stepping fail (the bias core at ss), a transient operating point with
+* the sources ramped over 0.5 us finds the state.
+optran 1 1 1 1n 2u 0.5u
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(vtune) v(xpll.c1) v(xpll.tank_p) v(xpll.tank_n) v(pherr) i(vsupply) v(xpll.up) v(xpll.dn)
+tran $&step $&stop 0 $&step
+wrdata whole.txt v(ref) v(fb) v(vtune) v(xpll.c1) v(xpll.tank_p) v(xpll.tank_n) v(pherr) i(vsupply) v(xpll.up) v(xpll.dn)
+.endc
+.end
