@@ -18,10 +18,10 @@ SHORT = (5.0e-9, 7.0e-9)  # saved from, stop: the tank has settled and shows abo
 LONG = (4.0e-9, 20e-9)
 START_OFF = 0.020  # vtune off lock at the start of the settling run
 PHASE_STEP = 100e-12  # reference lead at the start
-SETTLE_CYCLES = 150  # 100 to settle, 50 judged
+SETTLE_CYCLES = 140  # 90 to settle, 50 judged
 LEAD = 100e-12  # reference lead, then lag, at the PFD's inputs in the whole-loop runs
 WHOLE_CYCLES = 10
-TRANSFER_ERRORS = (0.0, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12)
+TRANSFER_ERRORS = (0.0, 30e-12, -30e-12, 100e-12, -100e-12, 250e-12, -250e-12)
 TRANSFER_WARM_UP, TRANSFER_CYCLES, TRANSFER_READ = 2, 4, 2  # the idle branch recovers over the first two
 
 

@@ -9,7 +9,7 @@ PERIOD = 1 / FREF
 START = 1e-9  # first reference edge
 EDGE = 40e-12  # 10-90 % of the behavioural clocks, before their kit buffers
 GAIN = 2.2 / (2 * np.pi * FREF * EDGE)
-STEP = 20e-12  # largest time step; the edges set their own
+STEP = 10e-12  # largest time step; the edges set their own
 TABLE_POINTS = 7  # the deck's pwl() reads exactly this many
 
 

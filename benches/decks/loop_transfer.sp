@@ -18,7 +18,7 @@ Vicp3 icp3 0 {vdd*icp_3}
 Vicp4 icp4 0 {vdd*icp_4}
 
 * REFERENCE AND FEEDBACK, THROUGH KIT BUFFERS
-* fb is late by e0 to e8 in turn (early where negative), four cycles each after two at zero; each change
+* fb is late by e0 to e6 in turn (early where negative), four cycles each after two at zero; each change
 * falls a quarter period before a rising edge, where fb is low.
 Bdelay late 0 v = pwl(time,
 + 0, 0,
@@ -35,11 +35,7 @@ Bdelay late 0 v = pwl(time,
 + {start + 21.75*period}, {e4},
 + {start + 21.75*period + 200e-12}, {e5},
 + {start + 25.75*period}, {e5},
-+ {start + 25.75*period + 200e-12}, {e6},
-+ {start + 29.75*period}, {e6},
-+ {start + 29.75*period + 200e-12}, {e7},
-+ {start + 33.75*period}, {e7},
-+ {start + 33.75*period + 200e-12}, {e8})
++ {start + 25.75*period + 200e-12}, {e6})
 Bref rs 0 v = {vdd}*(0.5 + 0.5*tanh({gain}*sin(2*pi*(time - {start})/{period})))
 Bfb fs 0 v = {vdd}*(0.5 + 0.5*tanh({gain}*sin(2*pi*(time - {start} - v(late))/{period})))
 Xrefbuf ref rs vdd 0 sg13g2_buf_1
@@ -68,7 +64,7 @@ Vholdc1 c1 0 {vhold}
 set wr_singlescale
 set wr_vecnames
 save i(vcharge) v(ref) v(fb)
-tran 5p $&stop 0 5p
+tran 10p $&stop 0 10p
 wrdata transfer.txt i(vcharge) v(ref) v(fb)
 .endc
 .end

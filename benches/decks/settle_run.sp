@@ -17,14 +17,18 @@ Bexcess vss excess i = pwl(v(vtune), {tv0}, {tf0}, {tv1}, {tf1}, {tv2}, {tf2}, {
 Cexcess excess vss 1
 Rexcess excess vss 1e12
 
+* DIVIDER LATENCY
+* The excess phase is delayed by the chain's measured latency through a first-order Pade all-pass,
+* 2 x (RC low-pass at latency / 2) - input: exact for a phase that moves at the loop's megahertz rates.
+* A transmission line would do the same but holds every time step to a few picoseconds.
+Bcopy copy vss v = v(excess)
+Rlag copy lag 1k
+Clag lag vss {latency/2000}
+
 * FB EDGES
 * tanh of the sine of the phase: its gain sets a 10-90 % edge of about 40 ps
-Bfb fbi vss v = v(vdd,vss)*(0.5 + 0.5*tanh({gain}*sin(2*pi*({fref}*time + v(excess) + {phase0})))) + v(vss)
-Rfb fbi fbs 100
-
-* DIVIDER LATENCY
-* A matched line into the kit buffer's open input delays fb by the chain's measured latency.
-Tlatency fbs vss fb vss z0=100 td={latency}
+Bfb fbi vss v = v(vdd,vss)*(0.5 + 0.5*tanh({gain}*sin(2*pi*({fref}*(time - {latency}) + 2*v(lag) - v(excess) + {phase0})))) + v(vss)
+Rfb fbi fb 100
 .ends
 
 * SUPPLY AND CONTROLS
@@ -62,7 +66,7 @@ Xfbbuf fb fb_ideal vdd 0 sg13g2_buf_1
 
 * The PFD and lock detector at rest between edges are only a guess for the operating point.
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={vdd} v(xlock.qa)={vdd} v(xlock.qb)={vdd}
-.ic v(cpout)={vstart} v(vtune)={vstart} v(c1)={vstart} v(xvco.excess)=0
+.ic v(cpout)={vstart} v(vtune)={vstart} v(c1)={vstart} v(xvco.excess)=0 v(xvco.lag)=0
 .csparam stop={stop}
 .csparam step={step}
 .control
