@@ -7,9 +7,9 @@
 
 * SUPPLY AND CONTROLS
 Vsupply vdd 0 {vdd}
-Vb0 b0 0 {vdd*band0}
-Vb1 b1 0 {vdd*band1}
-Vb2 b2 0 {vdd*band2}
+Vb0 b0 0 {vdd*band_0}
+Vb1 b1 0 {vdd*band_1}
+Vb2 b2 0 {vdd*band_2}
 Vtune tune_source 0 dc {vtune} ac 1
 Rtune tune_source vtune 100
 

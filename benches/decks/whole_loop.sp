@@ -12,9 +12,9 @@ Ven en 0 {vdd}
 Vforce force 0 0
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
-Vb0 b0 0 {vdd*band0}
-Vb1 b1 0 {vdd*band1}
-Vb2 b2 0 {vdd*band2}
+Vb0 b0 0 {vdd*band_0}
+Vb1 b1 0 {vdd*band_1}
+Vb2 b2 0 {vdd*band_2}
 Vicp0 icp0 0 {vdd*icp_0}
 Vicp1 icp1 0 {vdd*icp_1}
 Vicp2 icp2 0 {vdd*icp_2}
