@@ -106,7 +106,7 @@ def settings():
         measured.append(is_measured)
     parameters = controller.trim_parameters()
     return {"bands": tables, "trim_numerator": parameters["TRIM_NUMERATOR"],
-            "trim_offset": parameters["TRIM_OFFSET"]}, parameters, all(measured)
+            "trim_offset": parameters["TRIM_OFFSET"]}, parameters, sum(measured)
 
 
 def bench(folder, test_filter=None, expected=CASE_COUNT):
@@ -132,7 +132,7 @@ def main(argv=None):
 
     for name, message in misses:
         print(f"miss: {name}: {message}")
-    print(f"band_tables_measured = {int(measured)}")
+    print(f"band_tables_measured = {measured}")
     print(f"synth_cells = {cells}")
     print(f"logic_cases = {len(cases)}")
     print(f"reset_wrong_values = {reset['reset_wrong_values']}")
