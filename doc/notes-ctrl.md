@@ -127,8 +127,10 @@ ends while vtune swings past them. pherr is 1 in a reference cycle whose error e
 gives 0 at 40 ps and 1 at 100 ps) and while the loop is open. The fb edges are given from Python at each
 edge; fb4 follows q1 through an adjustable delay, the counters' race.
 
-The band tables are stand-ins until the oscillator's measured tables are committed as
-tests/cases/bands_{tt,ss,ff}.json; the bench takes those when all three exist. The stand-ins
+The bench takes the oscillator's measured table for a corner where tests/cases/bands_C.json exists
+(written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. The tt table is the
+measured one, copied from the oscillator's commit b1aaacc; ss and ff are stand-ins until theirs are
+committed. The stand-ins
 (tests/cases/ctrl_bands_*.json, `python3 -m benches.controller --write-stand-ins`) are shaped from the
 first cut: tt 5.69-6.42 GHz, -650 MHz/V at vmid falling to 60 % at the window's ends, steps 68 to 52 MHz;
 ss 5.62-6.40 GHz, -560 MHz/V, 83 to 63 MHz; ff 5.73-6.41 GHz, -680 MHz/V, 58 to 44 MHz.
@@ -173,25 +175,27 @@ build/controller/CORNER or the folder given to lock_figures.
 
 ## Results
 
-Stand-in band tables, nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
-`python3 -m benches.controller --corner C` on commit cfce8ff (2026-12-20):
+Nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
+`python3 -m benches.controller --corner C` (2026-12-20). tt on the measured table (commit fd63dff), ss
+and ff on their stand-ins (commit cfce8ff, the same RTL and bench):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst mode | 8.91 | 9.80 | 9.76 |
-| lock time N = 30 / 31 (us) | 8.91 / 8.91 | 8.93 / 9.80 | 8.89 / 9.76 |
+| lock_time_us, worst mode | 9.76 | 9.80 | 9.76 |
+| lock time N = 30 / 31 (us) | 8.91 / 9.76 | 8.93 / 9.80 | 8.89 / 9.76 |
 | modes_locked | 2 | 2 | 2 |
 | band kept, N = 30 / 31 | 4 / 1 | 3 / 1 | 4 / 1 |
-| icp code, N = 30 / 31 | 4 / 3 | 6 / 6 | 2 / 2 |
+| icp code, N = 30 / 31 | 4 / 2 | 6 / 6 | 2 / 2 |
 
-At ss and ff, N = 31 lands with every binary step below the target, so band 0's window is added
-(0.86 us). The loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's
-3.0 us. With ss's stand-in table, a pump table 2 % over nominal, C3 of 1.1 pF and the bias block's
+The tt stand-in gave 8.91 us with the same bands and codes 4 / 3. For N = 31, at every corner but
+the tt stand-in, every binary step lands below the target, so band 0's window is added (0.86 us). The
+loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's 3.0 us. With ss's stand-in table, a pump table 2 % over nominal, C3 of 1.1 pF and the bias block's
 measured 1.925 us start, lock_figures gave 11.23 us (called from Python on commit ef1cfd0, with those
 parameters written out by hand).
 
-`python3 -m benches.logic` on commit cfce8ff (stand-in tables): failures = 0, unknown_outputs = 0,
-synth_cells = 2150, 53 cases, logic_wall_s = 89 on one core.
+`python3 -m benches.logic` on commit fd63dff (tt measured, ss and ff stand-ins): failures = 0,
+unknown_outputs = 0, synth_cells = 2150, 53 cases, logic_wall_s = 84 on one core. On commit cfce8ff
+with all three stand-ins: failures = 0, unknown_outputs = 0, logic_wall_s = 89.
 
 ## Fault
 
