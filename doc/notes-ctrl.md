@@ -200,11 +200,12 @@ with all three stand-ins: failures = 0, unknown_outputs = 0, logic_wall_s = 89.
 ## Fault
 
 tests/faults/band_search_compare.patch inverts band_search's compare. Applied with `patch -p1` to a copy
-of commit cfce8ff, `python3 -m benches.logic` reported failures = 20 of 53 cases (logic_wall_s = 102):
-every N = 31 case ends in cal_fail (state 8), target_sweep at ff keeps band 4 for a target 56-72 MHz
-away (55 MHz allowed), the drift cases keep or never regain a band, and the reset cases for the later
-states never reach them. At N = 30 on tt and ss the nearest-of-measured rule still lands on an allowed
-band, so those cases pass under the fault.
+of commit 953038c (tt measured), `python3 -m benches.logic` reported failures = 20 of 53 cases
+(logic_wall_s = 89); on a copy of cfce8ff (all stand-ins) it also reported 20. Every N = 31 case ends in
+cal_fail (state 8), target_sweep at ff keeps band 4 for a target 56-72 MHz away (55 MHz allowed), the
+drift cases never lock again, and the reset cases for the later states never reach them. At N = 30 on
+tt and ss the nearest-of-measured rule still lands on an allowed band, so those cases pass under the
+fault.
 
 The race cases were also run once against DR-4's failing form, on a copy of commit 8cde7df whose
 freq_counter reads the falling-edge counter alone, extended by the Johnson phase (not kept as a fault):
