@@ -434,9 +434,9 @@ def main():
         from benches import plot_noise
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=nglib.ROOT, capture_output=True,
                                 text=True).stdout.strip() or "no commit"
-        title = (f"L(f) by source, {arguments.corner}, model from .noise and ISF (estimate)\n"
-                 f"benches/plot_noise.py from python3 -m benches.noise --corner {arguments.corner}, "
-                 f"commit {commit}, {time.strftime('%Y-%m-%d')}, jitter {figures['jitter_rms_ps']:.2f} ps rms")
+        title = (f"L(f) by source at the output, model from .noise and the ISF (an estimate), "
+                 f"jitter {figures['jitter_rms_ps']:.2f} ps rms\nbenches/plot_noise.py on the data of python3 -m "
+                 f"benches.noise --corner {arguments.corner}, commit {commit}, {time.strftime('%Y-%m-%d')}")
         plot_noise.plot(measured, parameters, arguments.plot, title)
 
 

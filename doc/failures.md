@@ -598,3 +598,12 @@ Cause: out_buf's input is AC-coupled, and its DC-coupled later stages sit at the
 point (the offsets of DR-13).
 Fix: the output edge is read at out_buf's first stage, which its feedback resistor holds at its trip
 point, over that node's slew in the oscillator's transient.
+
+### 4. Integrated jitter at typical against the specification's 1.5 ps
+Symptom: the first whole estimate gives 1.89 ps rms from 10 kHz to 100 MHz at typical (commit aa504b4),
+1.86 ps of it from the pump and bias term.
+Cause: the varactor levels vvar2 and vvar3 carry 0.25-0.46 uV/sqrt(Hz) of the bias block's string
+regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap filters pass it; the
+varactors turn it into frequency at 156 and 188 MHz/V.
+Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
+regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.

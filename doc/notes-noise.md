@@ -92,4 +92,53 @@ yet given to this model, so the ratio is 1 (Icp x 1) and the output says so.
 
 ## Results
 
-Filled in from the run named below.
+All figures are model estimates from `NESKO_JOBS=2 python3 -m benches.noise --corner tt` on commit
+aa504b4 (2026-12-20), schematic netlists at typical. The run chose band 1 (6.197 GHz at vmid), lock at
+6.201 GHz with a local gain of -658 MHz/V, and trim code 2 (223 uA), the loop at 4.17 MHz. The PFD and
+pump's transfer is taken as Icp x 1, and the loop's power for the jitter FoM is the loop bench's
+17.27 mW at typical (a parameter). The run took 366 s on a loaded machine, band search and trim
+included.
+
+| source | budget (ps rms) | estimate (ps rms) |
+|---|---|---|
+| oscillator | 0.35 | 0.265 |
+| pump and bias | 0.50 | 1.865 |
+| filter resistors | 0.20 | 0.142 |
+| divider, PFD, ref path | 0.30 | 0.039 |
+| output buffer | 0.10 | 0.020 |
+| total, 10 kHz to 100 MHz (specification: at most 1.5, stretch 1.2) | 0.70 | 1.889 |
+| total with the stated reference profile | | 1.890 |
+
+| figure | value |
+|---|---|
+| oscillator phase noise at 1 MHz, free-running | -97.3 dBc/Hz |
+| oscillator FoM at 1 MHz (3.62 mW) | -167.6 dB |
+| loop phase noise at 1 MHz | -88.7 dBc/Hz |
+| loop jitter FoM, 10 log10[(jitter / 1 s)^2 (17.27 mW / 1 mW)] | -222.1 dB |
+| ISF tail time constant, fit residual | 3.25 cycles, 0.36 fs |
+| pump duty (reset pulse 208 ps over 5 ns) | 4.16 % |
+
+The row is missed, and one term sets it. The bias block's varactor levels vvar2 and vvar3 carry 0.25
+and 0.46 uV/sqrt(Hz) from 0.1 to 1 MHz (the string regulator's noise, peaking near 1.6 MHz), almost
+fully correlated, and the varactors turn them into frequency at 156 and 188 MHz/V. That alone is
+1.86 ps. Without it the other sources sum to 0.35 ps, half the design target.
+
+Within the oscillator the tail sets the figure: the bias reference's noise, mirrored 57 times into the
+tail through its 6 MHz filter (2.5 nA/sqrt(Hz) at 1 MHz), moves the frequency through the current
+pushing of -7.7 MHz/mA. It gives -97 dBc/Hz at 1 MHz free-running, against -113 dBc/Hz from the tank's
+white noise weighted by the ISF, and 0.25 of the oscillator's 0.265 ps.
+
+What the model gives for a first-order filter on vvar2 and vvar3, with everything else as measured:
+
+| vvar2 and vvar3 filter corner | none | 1 MHz | 300 kHz | 100 kHz | 30 kHz |
+|---|---|---|---|---|---|
+| jitter (ps rms) | 1.89 | 1.24 | 0.64 | 0.41 | 0.36 |
+
+A filter near 300 kHz or below, or a quieter regulator, meets the row. The bias levels' settling time
+(bias_settle) bounds how slow that filter can be.
+
+doc/plots/phase_noise_tt.png shows L(f) of each source after its transfer through the loop, drawn by
+`python3 -m benches.plot_noise build/dev/noise/tt/noise_measured.json doc/plots/phase_noise_tt.png --run
+"python3 -m benches.noise --corner tt, commit aa504b4, 2026-12-20"` from that run's data.
+
+![phase noise by source, tt](plots/phase_noise_tt.png)
