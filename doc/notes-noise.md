@@ -31,11 +31,13 @@ levels from the bias block, vtune at vmid (0.575 V), in the band nearest N x fre
 the band search keeps for N = 31).
 
 - ISF. Two transients of the same deck run side by side: a reference, and one with 24 differential
-  charge kicks of 10 fC (about 2 % of the tank's charge swing), one every 10 cycles plus 1/24 of a cycle,
+  charge kicks of 10 fC (about 2 % of the tank's charge swing), one every 8 cycles plus 1/24 of a cycle,
   so that they step through the cycle. The difference of the two runs' zero crossings removes the
   integration's own phase drift. A kick moves the edges by a prompt step and by a tail, with a time
-  constant of about 3.5 cycles, from the amplitude's recovery through the varactors (AM to PM). Both
+  constant of about 3.3 cycles, from the amplitude's recovery through the varactors (AM to PM). Both
   are fitted by least squares with one common time constant, and their sum is the kick's phase step.
+  The largest sensitivity, 2.45e12 rad/C, agrees with 2 / (C V) of a tank of 1.32 pF a side and
+  0.65 V differential amplitude, 2.33e12 rad/C.
   A least-squares Fourier series (6 harmonics) through the 24 points is the ISF s(phase) in rad/C.
 - Tank noise. The tank nodes are held by voltage sources at 16 points of the reference run's last
   cycle. The noise current that the circuit drives into the sources is the tank's Norton current, and
@@ -47,8 +49,10 @@ the band search keeps for N = 31).
   core's supply current at the balanced operating point, where the coil shorts the tank below some
   100 MHz.
 - Varactor levels. Noise on vvar1-3 moves the varactors as vtune does. Each level's noise comes from
-  the same operating point, and its gain from runs with that level alone moved by +-25 mV. It is
-  counted with the pump and bias, shaped by the loop's high-pass like the oscillator.
+  the same operating point, and its gain from runs with that level alone moved by +-25 mV. vvar2 and
+  vvar3 are taps of one regulated string, so the noise of their difference is also taken, and their
+  cross spectrum adds in amplitude. It is counted with the pump and bias, shaped by the loop's
+  high-pass like the oscillator.
 
 ## Loop sources
 
