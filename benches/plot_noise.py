@@ -3,8 +3,6 @@
 import argparse
 import json
 
-import numpy as np
-
 from model import noise
 
 LABELS = {

@@ -7,17 +7,6 @@ from .loop import FREF, Filter, Loop
 
 BAND = (10e3, 100e6)  # integration band of the jitter row
 POINTS = 2001
-BOLTZMANN = 1.380649e-23
-
-# BUDGETS AT TYPICAL (ps rms)
-BUDGET_PS = {
-    "oscillator": 0.35,
-    "pump_bias": 0.50,
-    "filter": 0.20,
-    "edges": 0.30,
-    "out_buf": 0.10,
-}
-TOTAL_BUDGET_PS = 0.70
 
 # STATED REFERENCE PROFILE AT 200 MHZ (dBc/Hz)
 REF_PN_10K_DBC = -135.0
