@@ -252,8 +252,8 @@ def vvar_gains(where, band, pool):
             for level in (1, 2, 3)}
 
 
-def isf(where, band, f0, pool):
-    """Reference and kicked transients side by side; the ISF from the steps the kicks leave."""
+def isf_runs(where, band, f0, pool):
+    """Reference and kicked transients side by side: (their jobs, the kicks' spacing)."""
     period = 1 / f0
     spacing = (KICK_CYCLES + 1 / KICKS) * period
     stop = FIRST_KICK + (KICKS - 1) * spacing + (KICK_CYCLES - 0.5) * period
@@ -261,8 +261,13 @@ def isf(where, band, f0, pool):
     jobs = {name: pool.submit(nglib.simulate, "isf_osc", f"noise_isf_{name}", where,
                               _oscillator(where, band, VMID, kick_charge=charge, **common))
             for name, charge in (("reference", 0.0), ("kicked", KICK_CHARGE))}
+    return jobs, spacing
+
+
+def isf(where, jobs, spacing):
+    """The ISF from the steps that the kicks leave, with the reference run's frequency, power and slews."""
     runs = {name: job.result() for name, job in jobs.items()}
-    time_s, (p, n, core, clock, first) = vco.read_columns(runs["reference"].folder / "isf_osc.txt", 5)
+    time_s, (p, n, core, _, first) = vco.read_columns(runs["reference"].folder / "isf_osc.txt", 5)
     kicked_time, (kp, kn, *_) = vco.read_columns(runs["kicked"].folder / "isf_osc.txt", 5)
     reference = rising_edges(time_s, p - n, RECORD + 0.1e-9)
     kicked = rising_edges(kicked_time, kp - kn, RECORD + 0.1e-9)
@@ -279,7 +284,6 @@ def isf(where, band, f0, pool):
         "isf": {"phase": phases.tolist(), "sensitivity": sensitivity.tolist()},
         "isf_tau_cycles": tau,
         "isf_residual_s": residual,
-        "out_slew_v_per_s": edge_slew(time_s, clock, where.vdd / 2, RECORD + 0.5e-9),
         "first_slew_v_per_s": edge_slew(time_s, first, float(np.mean(first[late])), RECORD + 0.5e-9),
         "waveform": (time_s, p, n, reference),
     }
@@ -373,18 +377,20 @@ def measure(where, band=None, code=None):
     with ThreadPoolExecutor(16) as pool:
         if band is None:
             band, data["band_f_vmid"] = band_scan(where, pool)
-        # the pushing runs go first: the kicked run's spacing waits for their frequency
+
+        # the pushing runs come first and the ISF pair next: the kicks' spacing waits for their frequency,
+        # and the pair is the longest part
         push_job = pool.submit(pushing, where, band)
-        point_job = pool.submit(operating_point, where, band, pool) if code is None else None
         tail_job = pool.submit(tail_noise, where, band)
-        side = {"filter": pool.submit(filter_noise, where), "edges": pool.submit(edge_noise, where)}
-        gain_job = pool.submit(vvar_gains, where, band, pool)
+        side = {"filter": pool.submit(filter_noise, where)}
         data["tail_pushing_hz_per_a"], f_estimate = push_job.result()
-        isf_job = pool.submit(isf, where, band, f_estimate, pool)
-        point = point_job.result() if point_job else {"code": code}
+        isf_jobs, spacing = isf_runs(where, band, f_estimate, pool)
+        side["edges"] = pool.submit(edge_noise, where)
+        gain_job = pool.submit(vvar_gains, where, band, pool)
+        point = operating_point(where, band, pool) if code is None else {"code": code}
         pump_jobs = {"noise": pool.submit(pump_noise, where, point["code"]),
                      "duty": pool.submit(pump_duty, where, point["code"])}
-        oscillator = isf_job.result()
+        oscillator = isf(where, isf_jobs, spacing)
         out_job = pool.submit(out_buf_noise, where, oscillator["first_slew_v_per_s"])
         data["tank_noise"] = tank_noise(where, band, oscillator.pop("waveform"), oscillator["f0"])
         data["tail_noise"], data["vvar_noise"] = tail_job.result()

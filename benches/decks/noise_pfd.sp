@@ -36,7 +36,7 @@ Vc1 c1 0 {vlock}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 19n 0 2p
+tran 2p 12.5n 0 2p
 wrdata noise_pfd.txt v(up) v(dn) v(ref) v(fb)
 .endc
 .end
