@@ -96,12 +96,14 @@ yet given to this model, so the ratio is 1 (Icp x 1) and the output says so.
 
 ## Results
 
-All figures are model estimates from `NESKO_JOBS=2 python3 -m benches.noise --corner tt` on commit
-aa504b4 (2026-12-20), schematic netlists at typical. The run chose band 1 (6.197 GHz at vmid), lock at
-6.201 GHz with a local gain of -658 MHz/V, and trim code 2 (223 uA), the loop at 4.17 MHz. The PFD and
+All figures are model estimates from `NESKO_JOBS=2 python3 -m benches.noise --corner tt --plot
+doc/plots/phase_noise_tt.png` on commit c95b7e2 (2026-12-20), schematic netlists at typical. The run
+chose band 1 (6.197 GHz at vmid), lock at 6.201 GHz with a local gain of -658 MHz/V, and trim code 2
+(223 uA), the loop at 4.17 MHz. The PFD and
 pump's transfer is taken as Icp x 1, and the loop's power for the jitter FoM is the loop bench's
-17.27 mW at typical (a parameter). The run took 366 s on a loaded machine, band search and trim
-included.
+17.27 mW at typical (a parameter). The run took 385 s (noise_wall_s) with two ngspice runs at a time on
+a machine loaded by other work, band scan and trim included; the same code gave the same figures on
+commit aa504b4.
 
 | source | budget (ps rms) | estimate (ps rms) |
 |---|---|---|
@@ -142,7 +144,7 @@ A filter near 300 kHz or below, or a quieter regulator, meets the row. The bias 
 (bias_settle) bounds how slow that filter can be.
 
 doc/plots/phase_noise_tt.png shows L(f) of each source after its transfer through the loop, drawn by
-`python3 -m benches.plot_noise build/dev/noise/tt/noise_measured.json doc/plots/phase_noise_tt.png --run
-"python3 -m benches.noise --corner tt, commit aa504b4, 2026-12-20"` from that run's data.
+that run. `python3 -m benches.plot_noise DATA PNG --run NAME` draws it again from the data that a run
+leaves in build/dev/noise/CORNER/noise_measured.json.
 
 ![phase noise by source, tt](plots/phase_noise_tt.png)
