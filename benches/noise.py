@@ -215,8 +215,15 @@ def band_scan(where, pool):
     """Each band at vmid; the band nearest N x fref is the one that the band search keeps."""
     jobs = [pool.submit(_short, where, f"noise_band{band}", band, VMID) for band in range(BANDS)]
     frequencies = [job.result()[0] for job in jobs]
-    band = int(np.argmin(np.abs(np.array(frequencies) - N * FREF)))
-    return band, frequencies
+    return nearest_band(frequencies, N * FREF), frequencies
+
+
+def nearest_band(frequencies, target):
+    """Code of the band whose frequency at vmid lies nearest the target."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("band frequencies: garbled or empty")
+    return int(np.argmin(np.abs(frequencies - target)))
 
 
 def operating_point(where, band, pool):

@@ -242,6 +242,17 @@ def test_kick_steps_reject_bad_input():
         bench.kick_steps(reference, kicked, [], period)
 
 
+def test_nearest_band_in_both_orders():
+    assert bench.nearest_band([6.26e9, 6.197e9, 6.13e9], 6.2e9) == 1
+    assert bench.nearest_band([6.13e9, 6.197e9, 6.26e9], 6.2e9) == 1
+    assert bench.nearest_band([6.21e9, 6.05e9], 6.2e9) == 0
+    assert bench.nearest_band([6.05e9, 6.21e9], 6.2e9) == 1
+    with pytest.raises(bench.MeasureError):
+        bench.nearest_band([6.1e9, float("nan")], 6.2e9)
+    with pytest.raises(bench.MeasureError):
+        bench.nearest_band([], 6.2e9)
+
+
 def test_kick_phases_known_answer():
     reference = np.arange(10) * 100e-12
     phases = bench.kick_phases(reference, [230e-12, 475e-12], centre=0.0)
