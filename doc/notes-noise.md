@@ -81,6 +81,27 @@ varactor levels by |1 - H|^2 and the filter by its own transfer. H is model/loop
 the PFD's half-period delay, at Kpd = ratio x Icp / 2 pi. The PFD and pump's measured transfer is not
 yet given to this model, so the ratio is 1 (Icp x 1) and the output says so.
 
+## Bench and model
+
+| call | takes | gives |
+|---|---|---|
+| benches.noise.measure(where, band=None, code=None) | the corner's run folder; the band and trim code, found as the controller would when not given | the device data below, the band and the operating point |
+| model.noise.jitter(measured, loop) | the device data; icp (A), kvco (local gain at lock, Hz/V), n, filter (r1 c1 c2 r3 c3, the varactors' load in c3), ratio (PFD and pump transfer over Icp, default 1), power_w (optional) | the figures below |
+| model.noise.shaped(measured, loop) | the same | L(f) of each source at the output, for the plot |
+
+The device data hold f0, the oscillator's power, the ISF (phase, sensitivity), the tank's white Norton
+current at 16 bias points, the tail current's noise and pushing, each varactor level's noise and gain,
+the pump's noise with both switches on and its duty, the R1 and R3 Norton currents, and each edge's
+timing spectrum and wideband jitter.
+
+The figures are jitter_rms_ps and jitter_<source>_ps for oscillator, pump_bias, filter, edges and
+out_buf, jitter_with_ref_ps and jitter_ref_ps, vco_pn_1mhz_dbc and vco_fom_db, pn_1mhz_dbc, and
+jitter_fom_db where the power is given. `python3 -m benches.noise --corner tt` runs the whole part by
+hand, with the loop's parameters found as the blocks bench finds them (band at vmid, trim code from the
+counted chord and the pump's measured table, the measured filter and varactor load), and prints them
+with noise_wall_s. measure with the band and code given took 287 s at typical with two ngspice runs at
+a time, on a machine loaded by other work; the two ISF transients (about 130 s each there) set it.
+
 ## What is not counted
 
 - The kit flip-flops' clock-to-output in the PFD, the PFD's own output gates, the CML 2/3 cells and
