@@ -693,3 +693,12 @@ Fix: none within the three attempts. The ss levels stay unmet. The next design w
 a supply-independent reference (or the bias block, through a new port and a change to nesko_pll) at
 about 1.5 mA a stage at ss, and a duty-cycle loop that compares the averages of clk_out and clk_outb
 with a pole near 1 MHz, started from a preset in the bench.
+
+### 4. Integrated jitter at typical against the specification's 1.5 ps
+Symptom: the first whole estimate gives 1.89 ps rms from 10 kHz to 100 MHz at typical (commit aa504b4),
+1.86 ps of it from the pump and bias term.
+Cause: the varactor levels vvar2 and vvar3 carry 0.25-0.46 uV/sqrt(Hz) of the bias block's string
+regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap filters pass it; the
+varactors turn it into frequency at 156 and 188 MHz/V.
+Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
+regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.
