@@ -187,6 +187,16 @@ def _counts(time, columns, supply, settle=SETTLE, skip=1, minimum=3):
     return count_per_period(inputs, launches, skip, minimum), fb, launches
 
 
+def counts_or_missing(inputs, launches, expected, skip=1):
+    """Counts between launching edges, and how many of the expected periods have no count at all (a chain
+    that stops dividing leaves them missing)."""
+    used = np.asarray(launches, float)[skip:]
+    if used.size < 2:
+        return [], expected
+    counts = count_per_period(inputs, launches, skip, minimum=1)
+    return counts, max(0, expected - len(counts))
+
+
 def first_edge(time, fb, supply):
     """Time of fb's first rising edge at mid-supply; nan when it never rises."""
     edges = waves.crossings(time, fb, supply / 2)
@@ -211,6 +221,36 @@ def _runs(where, drive):
         return dict(pool.map(one, keys))
 
 
+def _mode_figures(time, columns, supply, n, frequency, fb, data):
+    """The divide-by-4 figures at N = 16 and the mod-loop margins at N = 31 and 6.5 GHz."""
+    figures = {}
+    if n == 16:
+        fb4, _ = _edges(time, columns, "v(fb4)", level=supply / 2)
+        ratios = count_per_period(fb, fb4[(fb4 > fb[0]) & (fb4 < fb[-1])], skip=0, minimum=1)
+        data["div4_counts"] = ratios
+        figures["div4_ratio"] = float(np.mean(ratios))
+        late = time >= fb[0]
+        figures["div4_gray_ok"] = float(johnson_ok(time[late], columns["v(q1)"][late], columns["v(q0)"][late],
+                                                   supply / 2, fb))
+
+    if n == 31 and frequency == COUNT_HZ:
+        clock1, _ = _edges(time, columns, "v(ip)", "v(in)")
+        clock2, fo1_fall = _edges(time, columns, "v(xdiv.clock2_p)", "v(xdiv.clock2_n)")
+        _, fo2_fall = _edges(time, columns, "v(xdiv.clock3_p)", "v(xdiv.clock3_n)")
+        late = fb[0]
+        mod2 = np.concatenate(_edges(time, columns, "v(xdiv.mod2_p)", "v(xdiv.mod2_n)"))
+        mod3 = np.concatenate(_edges(time, columns, "v(xdiv.mod3_p)", "v(xdiv.mod3_n)"))
+        loops = {"stage23": (1 / STAGE2_HZ, loop_delays(clock2, fo2_fall, np.sort(mod3[mod3 > late]))),
+                 "stage12": (1 / COUNT_HZ, loop_delays(clock1, fo1_fall, np.sort(mod2[mod2 > late])))}
+        left, worst = margins(loops)
+        figures["div_mod_margin_ps"] = left[worst] * 1e12
+        figures["div_mod_margin_stage23_ps"] = left["stage23"] * 1e12
+        figures["div_mod_margin_stage12_ps"] = left["stage12"] * 1e12
+        data["mod_margin_worst"] = worst
+        data["mod_loop_delays_s"] = {name: delays.tolist() for name, (_, delays) in loops.items()}
+    return figures
+
+
 def measure(where, drive=None):
     """Divider figures at the corner: counts on 6.5 and 6.2 GHz sines through vco_buf at the tank's amplitude
     and on the tank's weakest band, the mod-loop margin, the first fb edge, latency and power on the tank.
@@ -226,35 +266,20 @@ def measure(where, drive=None):
 
     for n, frequency, periods, key in SINE_RUNS:
         time, columns = runs[key]
-        counts, fb, launches = _counts(time, columns, supply)
+        inputs, fb, launches = _launches(time, columns, supply)
+        counts, missing = counts_or_missing(inputs, launches, periods - 1)
         data["counts"][key] = counts
-        figures[key] = float(np.mean(counts))
-        wrong += int(np.sum(np.asarray(counts) != n))
+        data.setdefault("missing_periods", {})[key] = missing
+        figures[key] = float(np.mean(counts)) if counts else 0.0
+        wrong += int(np.sum(np.asarray(counts) != n)) + missing
+        if fb.size < 2:
+            continue
 
-        if n == 16:
-            fb4, _ = _edges(time, columns, "v(fb4)", level=supply / 2)
-            ratios = count_per_period(fb, fb4[(fb4 > fb[0]) & (fb4 < fb[-1])], skip=0, minimum=1)
-            data["div4_counts"] = ratios
-            figures["div4_ratio"] = float(np.mean(ratios))
-            late = time >= fb[0]
-            figures["div4_gray_ok"] = float(johnson_ok(time[late], columns["v(q1)"][late], columns["v(q0)"][late],
-                                                       supply / 2, fb))
-
-        if n == 31 and frequency == COUNT_HZ:
-            clock1, _ = _edges(time, columns, "v(ip)", "v(in)")
-            clock2, fo1_fall = _edges(time, columns, "v(xdiv.clock2_p)", "v(xdiv.clock2_n)")
-            _, fo2_fall = _edges(time, columns, "v(xdiv.clock3_p)", "v(xdiv.clock3_n)")
-            late = fb[0]
-            mod2 = np.concatenate(_edges(time, columns, "v(xdiv.mod2_p)", "v(xdiv.mod2_n)"))
-            mod3 = np.concatenate(_edges(time, columns, "v(xdiv.mod3_p)", "v(xdiv.mod3_n)"))
-            loops = {"stage23": (1 / STAGE2_HZ, loop_delays(clock2, fo2_fall, np.sort(mod3[mod3 > late]))),
-                     "stage12": (1 / COUNT_HZ, loop_delays(clock1, fo1_fall, np.sort(mod2[mod2 > late])))}
-            left, worst = margins(loops)
-            figures["div_mod_margin_ps"] = left[worst] * 1e12
-            figures["div_mod_margin_stage23_ps"] = left["stage23"] * 1e12
-            figures["div_mod_margin_stage12_ps"] = left["stage12"] * 1e12
-            data["mod_margin_worst"] = worst
-            data["mod_loop_delays_s"] = {name: delays.tolist() for name, (_, delays) in loops.items()}
+        # a chain that stops dividing may leave these figures out, and their rows then fail as not measured
+        try:
+            figures |= _mode_figures(time, columns, supply, n, frequency, fb, data)
+        except MeasureError as error:
+            data.setdefault("not_measured", {})[key] = str(error)
 
     # TANK: N = 31 on the weakest band, from the chain's power-up
     time, columns = runs["div_count_n31_tank"]
@@ -316,7 +341,7 @@ def main():
     drive = data["drive"]
     print(f"# {label}: {where.temp:g} C, {where.vdd:g} V, band {drive['band']}, tank {drive['amplitude_v']:.3f} V, "
           f"tank run {data.get('tank_frequency_hz', float('nan')) / 1e9:.3f} GHz, worst mod loop "
-          f"{data['mod_margin_worst']}, fb high {data.get('fb_high_s', float('nan')) * 1e12:.0f} ps")
+          f"{data.get('mod_margin_worst', 'not measured')}, fb high {data.get('fb_high_s', float('nan')) * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":

@@ -177,3 +177,13 @@ def test_first_edge_known_answer_and_none():
     fb = np.where(time > 4e-9, 1.2, 0.0)
     assert divider.first_edge(time, fb, 1.2) == pytest.approx(4e-9, abs=2e-12)
     assert np.isnan(divider.first_edge(time, np.zeros(time.size), 1.2))
+
+
+def test_counts_or_missing_counts_a_stopped_chain_as_wrong():
+    inputs = np.arange(200) * 1e-10
+    launches = inputs[[5, 36, 67, 98]]
+    counts, missing = divider.counts_or_missing(inputs, launches, 5)
+    assert counts == [31, 31] and missing == 3
+    assert divider.counts_or_missing(inputs, launches[:1], 4) == ([], 4)
+    counts, missing = divider.counts_or_missing(inputs, inputs[[5, 36, 67, 98, 129, 160]], 3)
+    assert counts == [31, 31, 31, 31] and missing == 0
