@@ -1,6 +1,6 @@
 .subckt div_chain ip in p0 p1 p2 p3 fb ib vdd vss
 * BIAS
-XM1 ib ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 25 uA/um: clock tails idle at 0.2 mA per 8 um
+XM1 ib ib vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 ; 32 uA/um from the bias block's 45.5 uA at ss: at 23 uA/um stage 2 stops on vco_buf's 0.12 V a side
 XC1 ib vss cap_cmim w=14u l=14u ; 300 fF: holds the line against the tails' clock kick
 
 * CML STAGES

@@ -35,6 +35,6 @@ Coutb clk_outb 0 100f
 set wr_singlescale
 set wr_vecnames
 tran 2p 7n 0 2p
-wrdata outbuf.txt v(clk_out) v(clk_outb) v(op) v(on) i(vout) v(xout.c0_p) v(xout.c1_p) v(xout.g1p) v(xout.s1p) v(xout.s2p) v(xout.s3p) v(xout.s4p)
+wrdata outbuf.txt v(clk_out) v(clk_outb) v(op) v(on) i(vout)
 .endc
 .end
