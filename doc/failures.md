@@ -606,3 +606,15 @@ Fix: none within the three attempts. The ss levels stay unmet. The next design w
 a supply-independent reference (or the bias block, through a new port and a change to nesko_pll) at
 about 1.5 mA a stage at ss, and a duty-cycle loop that compares the averages of clk_out and clk_outb
 with a pole near 1 MHz, started from a preset in the bench.
+
+### Divider 11. Stage 2 stops at ss on the real drive
+Symptom: with vco_buf driven at the tank's amplitude (0.18 V a side at ss, band 7) and ib_div from the
+bias block, the chain counted at first, then stage 2's output decayed and stopped after about 25 ns at
+6.5 and 6.2 GHz (N = 31 at 6.5 GHz counted 31, 33, then nothing; the chain's current fell from 5.7 to
+3.7 mA). Started from its operating point with the chain powered, stage 2 never divided at all.
+Cause: the bias line starts high after the chain's supply ramp and settles in about 20 ns to the
+diode's 0.617 V at 45.5 uA (23 uA/um). There the class-AB clock tails of stage 2, driven by stage 1's
+0.18 V, no longer carry enough current to regenerate. The earlier bench fed 50 uA and 0.35 V sines and
+counted before the line had settled.
+Fix: the bias diode is 1.4 um instead of 2 um (32 uA/um, 0.667 V at ss): stage 2 divides in a 30 ns run
+from the powered operating point at ss with 0.125 V a side, at 5.0 mA against 3.65 mA for the chain.
