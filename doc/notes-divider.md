@@ -32,7 +32,7 @@ the next cell's mod output, and stage 4's mod input is tied high.
 | ip, in | CML clock from vco_buf |
 | p0 to p3 | program bits, CMOS; p0 sets stage 1 |
 | fb | CMOS clock to the PFD and tspc_div4; its rising edge counts |
-| ib | 50 uA in, into a diode-connected NMOS that biases both CML stages |
+| ib | ib_div from the bias block (45.5 uA at ss), into a diode-connected NMOS that biases both CML stages |
 
 fb is stage 3's mod output through two inverters. It is high for one clock3 period (four to six input
 cycles, 0.6 to 1 ns) and low for the rest of the fb period.
@@ -47,9 +47,9 @@ cell's program bit, active high, and p0 to p3 drive it directly.
 A three-high CML latch (data pair, clock pair, tail) does not fit under 1.14 V with this kit's 0.45 V
 threshold: the clock pair sits in triode, the tail node falls to 0.16 V at ss and the latch stops
 regenerating (failures 1 and 2). The latches are therefore two high: the clock devices are
-the tails, driven through 250 fF coupling caps and biased from ib through 10 k, so they idle at 25 uA/um
-and carry about four times that at the clock peak. The current follows the clock swing; with vco_buf's
-0.25 V a side it is 2.65 mA in stage 1 at typical.
+the tails, driven through 250 fF coupling caps and biased from ib through 10 k, so they idle at the
+bias diode's density (45.5 uA into 1.4 um at ss, 32 uA/um) and carry about four times that at the clock
+peak. The current follows the clock swing, so the chain's power rises with vco_buf's swing and at ff.
 
 The two AND functions of the cell are force pairs rather than stacked pairs. In the master, a pair driven
 by the swallow latch and clocked with the master's track phase pulls the master low with 1.5 times the
@@ -90,72 +90,89 @@ left in one period (307.7 ps and 153.8 ps), as the budget asks; div_mod_margin_p
 Because each cell's clock is its predecessor's output uninverted, a mod output launched by clock edge k is
 first sampled at edge k + 2, so the budget of one period is conservative. We measured the real limit once
 at ss (not in the bench) by loading stage 2's mod lines until the count failed: N = 31 still counted with a
-480 ps loop and failed with 515 ps. Against the one-period budget the stage 2/3 loop misses at ss by about
-40 ps after three attempts (failures 5 to 7); the real slack there is about 150 ps.
+480 ps loop and failed with 515 ps. Against the one-period budget the stage 2/3 loop missed at ss by about
+40 ps after three attempts (failures 5 to 7), and misses by 25 ps on the real drive with the bias of
+failure 11; the real slack there is about 150 ps (measured once on the earlier bias, not rerun).
 
 ## Figures
 
-From `python3 -m benches.divider --corner CORNER` (schematic, ngspice), drive through vco_buf with out_buf
-beside it, fb loaded by one sg13g2_dfrbp_1 clock pin, tspc_div4 and 10 fF.
+From `NESKO_JOBS=2 python3 -m benches.divider --corner CORNER` (schematic, ngspice) on commit b43a6d7,
+run on 2026-12-20 with the three corners side by side. fb is loaded by one sg13g2_dfrbp_1 clock pin,
+tspc_div4 and 10 fF.
 
-| figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.14 V |
-|---|---|---|---|---|---|
-| div_count_n16, div_count_n30, div_count_n31 (6.5 GHz) | 16, 30, 31 | 16, 30, 31 | 16, 30, 31 | 16, 30, 31 | 16, 30, 31 |
-| div_count_n31_6p2ghz | 31 | 31 | 31 | 31 | 31 |
-| div_mod_margin_stage23_ps | 61.1 | -42.2 | 111.9 | -42.0 | 86.1 |
-| div_mod_margin_stage12_ps | 19.4 | 3.1 | 28.5 | -0.3 | 29.6 |
-| div_mod_margin_ps (loop) | 19.4 (1/2) | -42.2 (2/3) | 28.5 (1/2) | -42.0 (2/3) | 29.6 (1/2) |
-| div_delay_ps | 335.9 | 460.5 | 270.4 | 448.2 | 308.7 |
-| div_fb_rise_ps, div_fb_fall_ps | 54.3, 49.0 | 74.4, 68.2 | 40.7, 37.2 | 63.8, 59.7 | 55.1, 51.5 |
-| fb high time, ps (data) | 656 | 650 | 654 | 649 | 657 |
-| div4_ratio, div4_gray_ok | 4, 1 | 4, 1 | 4, 1 | 4, 1 | 4, 1 |
-| ref_div2_ratio | 2 | 2 | 2 | 2 | 2 |
-| div_power_mw (chain, N = 31, 6.2 GHz) | 6.13 | 4.88 | 7.36 | 4.90 | 5.88 |
-| div4_power_mw | 0.009 | 0.008 | 0.010 | 0.008 | 0.009 |
-| ref_div2_power_mw | 0.014 | 0.013 | 0.016 | 0.013 | 0.013 |
-| wall time, s | 192 | 160 | 176 | 152 | 190 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| weakest band, tank amplitude (peak of p - n) | 7, 0.593 V | 7, 0.359 V | 7, 0.717 V |
+| sine amplitude a side into vco_buf | 0.296 V | 0.180 V | 0.359 V |
+| div_count_n16, div_count_n30, div_count_n31 (6.5 GHz) | 16, 30, 31 | 16, 30, 31 | 16, 30, 31 |
+| div_count_n31_6p2ghz | 31 | 31 | 31 |
+| div_count_n31_tank (weakest band) | 31 at 5.976 GHz | 31 at 5.900 GHz | 31 at 6.016 GHz |
+| div_count_wrong | 0 | 0 | 0 |
+| div_first_edge_ns | 3.46 | 5.27 | 2.03 |
+| div_mod_margin_stage23_ps | 63.9 | -25.3 | 113.4 |
+| div_mod_margin_stage12_ps | 27.7 | 12.0 | 36.6 |
+| div_mod_margin_ps | 27.7 (1/2) | -25.3 (2/3) | 36.6 (1/2) |
+| div_latency_ps | 332.3 | 438.4 | 266.2 |
+| div_fb_rise_ps, div_fb_fall_ps | 54.3, 49.1 | 74.4, 68.2 | 40.7, 37.2 |
+| fb high time, ps (data) | 680 | 690 | 674 |
+| div4_ratio, div4_gray_ok | 4, 1 | 4, 1 | 4, 1 |
+| ref_div2_ratio | 2 | 2 | 2 |
+| div_power_mw (chain, N = 31, tank) | 8.14 | 6.09 | 10.37 |
+| div4_power_mw | 0.010 | 0.009 | 0.010 |
+| ref_div2_power_mw | 0.014 | 0.013 | 0.016 |
+| divider_wall_s | 1030 | 1030 | 1037 |
 
-The last two columns are the crossings, run once with `python3 -m benches.divider --corner ss --temp -40`
-and `--corner ff --temp 125 --vdd 1.14`; they are not in CI. Every count is right everywhere. The mod-loop
-budget is missed at ss (stage 2/3, -42 ps) and at ss and -40 C (stage 2/3, -42 ps, and stage 1/2, -0.3 ps);
-the chain counts right there because the real window is longer (see Mod loops). The chain's power at ff
-(7.36 mW) is above the 7.1 mW that holds at typical.
+Every count is right at every corner on the real drive. The mod-loop budget of one period is missed at ss
+by the stage 2/3 loop (-25.3 ps, against -42.2 ps on the earlier ideal drive; the narrower bias diode
+of failure 11 speeds the CML stages); the chain counts right there because the real window is two
+periods (see Mod loops). The chain's power at tt (8.14 mW) is over the 7.1 mW of its parts' budget,
+since failure 11 raised the CML stages' current by about 35 %.
 
-Power by block at N = 31 and 6.2 GHz, from one run per corner of a copy of the chain with a supply for
-each block (a development run, not a bench figure):
+The wall times were taken with the three corners running at once and other work on the machine (load
+average about 15 on 8 cores); each bench used 10.5-11 minutes of CPU, most of it in the tank run, which
+takes about a third of that alone. The bench's four-minute aim at ss with NESKO_JOBS=3 was not shown on
+this machine.
 
-| block | budget at tt | tt | ss | ff |
-|---|---|---|---|---|
-| stage 1 | 3.0 mW (2.5 mA) | 3.18 mW (2.65 mA) | 2.60 mW | 3.67 mW |
-| stage 2 | 1.8 mW (1.5 mA) | 1.76 mW | 1.36 mW | 2.12 mW |
-| cml2cmos | 1.2 mW | 0.52 mW | 0.42 mW | 0.69 mW |
-| cmos2cml | 0.6 mW | 0.53 mW | 0.39 mW | 0.69 mW |
-| stages 3 and 4 | 0.48 mW | 0.15 mW | 0.13 mW | 0.18 mW |
-| fb buffer | | 0.02 mW | 0.01 mW | 0.02 mW |
-
-Stage 1 is 6 % over its current and the two CML stages 3 % over their 4.8 mW; the chain as a whole is under
-the 7.1 mW of its parts at typical. The clock tails are class AB, so the current grows with the clock swing
-and at ff.
+The crossings of the earlier, ideal-drive bench (commit 7f9d0b6: 0.35 V sines through 200 ohm, ideal
+50 uA) counted right at ss, -40 C and at ff, 125 C, 1.14 V; they were not rerun on the real drive.
 
 ## For the loop's behavioural divider
 
-div_delay_ps is the latency from the input's rising crossing (ip - in) to fb's rising crossing at vdd/2,
-at N = 31 and 6.2 GHz, traced back through the chain to the input edge that launched it. It is 1.7 to
-2.9 input periods, so a fit must not take it modulo the input period. fb's edge is a CMOS edge from a 6 um
-PMOS, 10-90 % rise div_fb_rise_ps into the PFD flop, tspc_div4 and 10 fF; the behavioural model's 'edge'
+div_latency_ps is the latency from vco_buf's output edge (the rising crossing of ip - in) to fb's rising
+crossing at vdd/2, on the tank at the weakest band and N = 31, traced back through the chain to the input
+edge that launched it; the figure is the mean of the last two fb edges of the run. It is 1.7 to 2.9 input
+periods, so a fit must not take it modulo the input period. fb's edge is a CMOS edge from a 6 um PMOS,
+10-90 % rise div_fb_rise_ps into the PFD flop, tspc_div4 and 10 fF; the behavioural model's 'edge'
 parameter takes that value. Only the rising edge carries timing; fb's duty cycle is about 13 %.
+
+div_first_edge_ns is the time of fb's first rising edge, counted from the start of the run, in which the
+tank starts from its operating point with a 70 ps kick and the chain's supply ramps from zero in 0.5 ns.
+The loop's start allows about 12 ns for it at ss. The first period after it still carries the chain's
+start and is not counted.
 
 ## Bench
 
-Each chain run powers up from zero (supply ramp in 0.5 ns, uic): with the clock at its crossing the
-dividers are rings with no stable DC state, and the solver's search for an operating point failed or hung
-as soon as any sizing changed. Counting starts 8 ns after power-up (at ss without noise stage 2 takes about
-6 ns to leave its symmetric state). Counts are taken between the input edges that launched consecutive fb
-edges, traced back through the chain: at ss and -40 C fb's latency sits 1 ps from three input cycles, where
-counting between fb edges read 30 in one period of a chain that was dividing by 31.
+`divider.measure(where, drive=None)` runs six decks side by side through nglib's pool:
 
-The wall time is 2.5 to 3.2 minutes a corner on one core; four chain runs (N = 16, 30, 31 at 6.5 GHz, 31 at
-6.2 GHz) take all but a few seconds, and a ref_div2 run on a 200 MHz reference through sg13g2_buf_2 the rest.
+| run | deck | drive | gives |
+|---|---|---|---|
+| N = 31 on the tank | benches/decks/div_tank.sp | vco_core and coil at the weakest band, vtune 0.30 V, through vco_buf | div_count_n31_tank, div_first_edge_ns, div_latency_ps, div_fb_rise_ps, div_fb_fall_ps, div_power_mw, div4_power_mw |
+| N = 16, 30, 31 at 6.5 GHz, N = 31 at 6.2 GHz | benches/decks/div_sine.sp | sines a side through 200 ohm into vco_buf at the weakest band's amplitude | the counts, div4_ratio, div4_gray_ok, the mod-loop margins |
+| ref_div2 | benches/decks/div_ref.sp | 200 MHz through sg13g2_buf_2 | ref_div2_ratio, ref_div2_power_mw |
+
+Every deck takes its bias currents from the bias block (ib_div into the chain, ib_buf into vco_buf,
+ib_vco into the core) and puts out_buf beside the chain on vco_buf's outputs. The weakest band is the one
+with the smallest tank amplitude at vtune 0.30 V; the oscillator bench passes it in as drive, or the bench
+finds it with eight short runs (benches/decks/drive_band.sp). The weakest band (band 7) does not reach
+6.2 or 6.5 GHz, so those counts take a sine at that band's amplitude, which is no more than the tank gives
+in the bands that do reach them.
+
+The chain and its loads ramp up from zero after the operating point, since the dividers are rings with no
+stable DC state. Counting on the sines starts 8 ns after power-up. Counts are taken between the input
+edges that launched consecutive fb edges, traced back through the chain: at ss and -40 C fb's latency
+sits 1 ps from three input cycles, where counting between fb edges read 30 in one period of a chain that
+was dividing by 31. A period that a run should have held but that has no fb edge counts as wrong, so a
+chain that stops dividing fails div_count_wrong.
 
 ## Jitter estimate
 
