@@ -33,8 +33,12 @@ Cfb4 fb4 0 12f
 Cq0 q0 0 12f
 Cq1 q1 0 12f
 
-* KICK
+* KICKS
+* The tank starts from a current kick, and so do the chain's two CML stages: from a balanced operating
+* point a symmetric stage can stay balanced however its clock swings.
 Ikick tank_p tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
+Ikick_stage1 xdiv.clock2_p xdiv.clock2_n pulse(0 100u 0.2n 10p 10p 60p 1)
+Ikick_stage2 xdiv.clock3_p xdiv.clock3_n pulse(0 100u 0.3n 10p 10p 60p 1)
 
 .csparam tstop={tstop}
 .csparam tstart={tstart}

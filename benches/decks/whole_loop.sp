@@ -56,8 +56,12 @@ Shold_c1 xpll.c1 hold release_control 0 hold_switch
 Shold_out vtune hold release_control 0 hold_switch
 .model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 
-* START-UP KICK: 2 mA for 70 ps between the tank nodes
+* START-UP KICKS
+* The tank starts from a current kick, and so do the chain's two CML stages: from a balanced operating
+* point a symmetric stage can stay balanced however its clock swings.
 Ikick xpll.tank_p xpll.tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
+Ikick_stage1 xpll.xdiv.clock2_p xpll.xdiv.clock2_n pulse(0 100u 0.2n 10p 10p 60p 1)
+Ikick_stage2 xpll.xdiv.clock3_p xpll.xdiv.clock3_n pulse(0 100u 0.3n 10p 10p 60p 1)
 
 * The PFD and lock detector at rest between edges are only a guess for the operating point.
 .nodeset v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd} v(xpll.xlock.qa)={vdd} v(xpll.xlock.qb)={vdd}
