@@ -569,3 +569,48 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Loop, second loop
+
+### 1. Whole loop: start searched instead of set
+Symptom: at ss the loop bench saw no fb edge within 8 ns after the transient operating point, and at ff
+the operating point failed with the bias-and-core guess (note 6), so the bench stopped and printed nothing
+at either corner.
+Cause: the start depended on what the operating-point search left behind. The .ic values on the filter do
+not survive a transient operating point, so vtune started at 1.138 V at ss, and the PFD's flip-flops
+settled in any state.
+Fix: the start state is set. Bench switches (10 ohm on) hold C1, the pump's output and vtune at the start
+voltage through the operating point and open after the PFD is cleared; two early reference edges clear
+the PFD; the first-edge window is 12 ns; the guess is gone, and a transient operating point with the
+sources ramped over 0.5 us stands behind the usual steps. A first try at ss on the new deck found its
+operating point that way, held vtune at 0.575 V and saw fb edges at 10.13 and 15.26 ns.
+
+### 2. Whole loop: clearing edges 1.2 ns apart lost at ss
+Symptom: in that ss try the PFD came out of the clearing with neither output set, and the first fb edge
+set dn, which would have held the pump on for a whole period after the filter was let go.
+Cause: after the transient operating point the PFD took 1 ns to answer the first reference edge (dn was
+set at the start, and up rose at 1.35 ns), so the second edge, 1.2 ns after the first, fell inside the
+reset pulse.
+Fix: the clearing edges are 2 ns apart; the first pass reads the PFD after the first fb edge, and where dn
+is set there the whole-loop runs add one more reference edge 1 ns later; each run checks that the PFD is
+at rest when the filter is let go, and counts 0 otherwise.
+
+### 3. Settling run: time steps held at 1.6 ps by the divider's latency line
+Symptom: the settling run took a median time step of 1.6 ps against its 20 ps limit, three times the
+run time without the divider's latency.
+Cause: the latency was a lossless transmission line between the behavioural divider and its kit buffer,
+and ngspice's line holds every step to a few picoseconds.
+Fix: the latency acts on the excess phase through a first-order Padé all-pass (an RC low-pass at half the
+latency, doubled, less the input), exact at the loop's megahertz rates; the first phase error still came
+out at 100.2 ps for a 100 ps step. A 50 ps step limit then moved the trajectory by up to 125 ps and a
+10 ps limit by 7 ps against 20 ps, so the run keeps the first bench's 10 ps.
+
+### 4. Fit: the chain's second stage stayed at rest
+Symptom: the 20 ns oscillator run at band 1, 0.45 V (6.33 GHz) at tt gave no fb edge; stage 1 toggled
+(0.15 V differential) while stage 2's output stayed within 5 mV of balance. The same circuit at 0.30 V and
+at vmid divided.
+Cause: that run's operating point came from source stepping, and a symmetric CML stage started from a
+balanced operating point can stay balanced however its clock swings.
+Fix: small current kicks (100 uA for 70 ps) across each CML stage's outputs beside the tank's kick, in the
+fit's oscillator deck and in the whole loop, and the latency is read at 0.70 V, the lower-frequency side
+of the band, where the chain has the most margin. The 0.70 V run then gave 345 ps.
