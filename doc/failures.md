@@ -607,10 +607,11 @@ out at 100.2 ps for a 100 ps step. A 50 ps step limit then moved the trajectory 
 
 ### 4. Fit: the chain's second stage stayed at rest
 Symptom: the 20 ns oscillator run at band 1, 0.45 V (6.33 GHz) at tt gave no fb edge; stage 1 toggled
-(0.15 V differential) while stage 2's output stayed within 5 mV of balance. The same circuit at 0.30 V and
-at vmid divided.
-Cause: that run's operating point came from source stepping, and a symmetric CML stage started from a
-balanced operating point can stay balanced however its clock swings.
-Fix: small current kicks (100 uA for 70 ps) across each CML stage's outputs beside the tank's kick, in the
-fit's oscillator deck and in the whole loop, and the latency is read at 0.70 V, the lower-frequency side
-of the band, where the chain has the most margin. The 0.70 V run then gave 345 ps.
+(0.15 V differential) while stage 2's output stayed within 5 mV of balance. The 7 ns runs of the same
+band at 0.30 V, 0.575 V and 0.80 V divided.
+Cause: not found. That run's operating point came from source stepping, and a symmetric CML stage started
+from a balanced operating point may stay balanced; small current kicks (100 uA for 70 ps) across each
+CML stage's outputs did not start it at 0.45 V either.
+Fix: the kicks are kept in the fit's oscillator deck and in the whole loop, and the latency is read at
+0.70 V, the lower-frequency side of the band, where the run gave 345 ps. The chain's start at 6.33 GHz
+from that operating point is left to the divider's own bench.
