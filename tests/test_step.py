@@ -233,3 +233,12 @@ def test_garbled_transfer_raises(errors, charges):
 def test_transfer_without_a_zero_raises():
     with pytest.raises(ValueError):
         step.Transfer(ERRORS, 400e-6 * ERRORS + 1e-13).zero()
+
+
+def test_pade_delay_lags():
+    # exp(-s 2.5 ns) at 20 MHz: unit magnitude and -18 degrees; a flipped sign would lead by 18 degrees
+    numerator, denominator = step.pade_delay(2.5e-9, 4)
+    s = 2j * math.pi * 20e6
+    response = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert abs(response) == pytest.approx(1.0, abs=1e-9)
+    assert math.degrees(np.angle(response)) == pytest.approx(-18.0, abs=1e-6)
