@@ -132,8 +132,9 @@ class FilterNetwork:
 
 
 class Table:
-    """An oscillator table: f(vtune) by straight lines between measured (vtune, f_hz) points, held flat past
-    the ends. ngspice's pwl() in the settling run's behavioural oscillator reads the same points the same way."""
+    """An oscillator table: f(vtune) by straight lines between measured (vtune, f_hz) points, the end lines
+    run on past the ends. ngspice's pwl() in the settling run's behavioural oscillator reads the same points
+    the same way."""
 
     def __init__(self, points):
         try:
@@ -152,7 +153,11 @@ class Table:
         self.sign = 1 if steps[0] > 0 else -1
 
     def __call__(self, v):
-        return np.interp(v, self.vtune, self.f)
+        v = np.asarray(v, dtype=float)
+        inside = np.interp(v, self.vtune, self.f)
+        below = self.f[0] + (v - self.vtune[0]) * (self.f[1] - self.f[0]) / (self.vtune[1] - self.vtune[0])
+        above = self.f[-1] + (v - self.vtune[-1]) * (self.f[-1] - self.f[-2]) / (self.vtune[-1] - self.vtune[-2])
+        return np.where(v < self.vtune[0], below, np.where(v > self.vtune[-1], above, inside))
 
     def solve(self, f):
         """vtune where the table reaches f (Hz)."""

@@ -160,12 +160,13 @@ def test_garbled_settle_raises():
 
 # OSCILLATOR TABLE
 
-def test_table_is_straight_lines_flat_past_the_ends():
+def test_table_is_straight_lines_run_on_past_the_ends():
     table = step.Table([(0.5, 6.0e9), (0.3, 6.2e9), (0.7, 5.9e9)])
     assert table.sign == -1
     assert table(0.4) == pytest.approx(6.1e9)
     assert table(0.6) == pytest.approx(5.95e9)
-    assert table(0.2) == pytest.approx(6.2e9) and table(0.9) == pytest.approx(5.9e9)
+    assert table(0.2) == pytest.approx(6.3e9) and table(0.9) == pytest.approx(5.8e9)
+    assert table(np.array([0.2, 0.4])) == pytest.approx([6.3e9, 6.1e9])
     assert table.solve(6.05e9) == pytest.approx(0.45)
     assert table.points() == [(0.3, 6.2e9), (0.5, 6.0e9), (0.7, 5.9e9)]
     with pytest.raises(ValueError):

@@ -19,7 +19,8 @@ Vicp4 icp4 0 {vdd*icp_4}
 
 * REFERENCE AND FEEDBACK, THROUGH KIT BUFFERS
 * fb is late by e0 to e6 in turn (early where negative), four cycles each after two at zero; each change
-* falls a quarter period before a rising edge, where fb is low.
+* falls a quarter period before a rising edge, where fb is low. pwl() runs its last line on past the
+* last point, so the last point repeats the last error well after the run.
 Bdelay late 0 v = pwl(time,
 + 0, 0,
 + {start + 1.75*period}, 0,
@@ -35,7 +36,8 @@ Bdelay late 0 v = pwl(time,
 + {start + 21.75*period}, {e4},
 + {start + 21.75*period + 200e-12}, {e5},
 + {start + 25.75*period}, {e5},
-+ {start + 25.75*period + 200e-12}, {e6})
++ {start + 25.75*period + 200e-12}, {e6},
++ {start + 100*period}, {e6})
 Bref rs 0 v = {vdd}*(0.5 + 0.5*tanh({gain}*sin(2*pi*(time - {start})/{period})))
 Bfb fs 0 v = {vdd}*(0.5 + 0.5*tanh({gain}*sin(2*pi*(time - {start} - v(late))/{period})))
 Xrefbuf ref rs vdd 0 sg13g2_buf_1
