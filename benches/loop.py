@@ -14,7 +14,7 @@ from model import decode, step, trim
 VMID = trim.VMID
 CURVE_VTUNE = (0.30, 0.35, 0.45, 0.70, 0.80, 0.85)  # with vmid from the band runs, the table's seven points
 LATENCY_VTUNE = 0.70  # the lower-frequency side: this run is long enough for fb edges, which give the latency
-SHORT = (5.0e-9, 7.0e-9)  # saved from, stop: the tank has settled and shows about 12 cycles
+SHORT = (4.5e-9, 6.0e-9)  # saved from, stop: the tank has settled and shows about 9 cycles
 LONG = (4.0e-9, 20e-9)
 START_OFF = 0.020  # vtune off lock at the start of the settling run
 PHASE_STEP = 100e-12  # reference lead at the start

@@ -13,7 +13,7 @@ CLEAR = 0.3e-9  # first of the two clearing reference edges; the second follows 
 CLEARED = CLEAR + 2e-9 + 0.5e-9  # the PFD has taken both clearing edges
 FIX = 1e-9  # after the first fb edge: a reference edge that clears dn where that edge set it
 FIRST_WINDOW = 12e-9  # the chain's start and one whole count at ss
-STEP = 3e-12  # about 50 steps a cycle at 6.2 GHz
+STEP = 4e-12  # 40 steps a cycle at 6.2 GHz: counts and the sign of a correction, not jitter
 
 
 class LoopError(RuntimeError):
