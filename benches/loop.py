@@ -89,7 +89,7 @@ def oscillator_point(where, band, vtune, long=False):
                          params=bits("band", band, 3) | {"vtune": vtune, "tstart": saved, "tstop": stop})
     time_s, columns = waves.read(run.folder / "oscillator.txt", ["tank", "input", "v(fb)", "clock2", "clock3_diff",
                                                                  "v(xdiv.clock3)", "v(xdiv.mod3)"])
-    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0] + 0.2e-9), "c_vtune": run.found["c_vtune"]}
+    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0]), "c_vtune": run.found["c_vtune"]}
     if long:
         found["latency"] = divider_latency(time_s, columns, where.vdd)
     return found
