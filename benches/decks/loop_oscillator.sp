@@ -26,19 +26,18 @@ Cout clk_out 0 100f
 Coutb clk_outb 0 100f
 
 * DIVIDER AT N = 31, FB LOADED BY THE PFD'S FLIP-FLOP AND TSPC_DIV4
-Xdiv vco_p vco_n vdd vdd vdd vdd fb ib_div vdd 0 div_chain
+* The chain is powered up after the operating point, as in its own bench: an operating point found by
+* source stepping can leave it in a state that never divides and loads vco_buf differently.
+Vchain chain_vdd 0 pwl(0 0 0.2n 0 0.7n {vdd})
+Xdiv vco_p vco_n chain_vdd chain_vdd chain_vdd chain_vdd fb ib_div chain_vdd 0 div_chain
 Xpfd_flop pfd_q pfd_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 Xdiv4 fb fb4 q0 q1 vdd 0 tspc_div4
 Cfb4 fb4 0 12f
 Cq0 q0 0 12f
 Cq1 q1 0 12f
 
-* KICKS
-* The tank starts from a current kick, and so do the chain's two CML stages: from a balanced operating
-* point a symmetric stage can stay balanced however its clock swings.
+* KICK
 Ikick tank_p tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
-Ikick_stage1 xdiv.clock2_p xdiv.clock2_n pulse(0 100u 0.2n 10p 10p 60p 1)
-Ikick_stage2 xdiv.clock3_p xdiv.clock3_n pulse(0 100u 0.3n 10p 10p 60p 1)
 
 .csparam tstop={tstop}
 .csparam tstart={tstart}
