@@ -605,13 +605,14 @@ latency, doubled, less the input), exact at the loop's megahertz rates; the firs
 out at 100.2 ps for a 100 ps step. A 50 ps step limit then moved the trajectory by up to 125 ps and a
 10 ps limit by 7 ps against 20 ps, so the run keeps the first bench's 10 ps.
 
-### 4. Fit: the chain's second stage stayed at rest
-Symptom: the 20 ns oscillator run at band 1, 0.45 V (6.33 GHz) at tt gave no fb edge; stage 1 toggled
-(0.15 V differential) while stage 2's output stayed within 5 mV of balance. The 7 ns runs of the same
-band at 0.30 V, 0.575 V and 0.80 V divided.
-Cause: not found. That run's operating point came from source stepping, and a symmetric CML stage started
-from a balanced operating point may stay balanced; small current kicks (100 uA for 70 ps) across each
-CML stage's outputs did not start it at 0.45 V either.
-Fix: the kicks are kept in the fit's oscillator deck and in the whole loop, and the latency is read at
-0.70 V, the lower-frequency side of the band, where the run gave 345 ps. The chain's start at 6.33 GHz
-from that operating point is left to the divider's own bench.
+### 4. Fit: the chain's operating point that never divides
+Symptom: at tt the fit's oscillator run at band 1, 0.45 V gave no fb edge: stage 1 swung 0.15 V
+differential against 0.42 V in the other runs and stage 2 stayed within 5 mV of balance, and the tank ran
+at 6.247 GHz where its neighbours' slopes put it near 6.28 GHz. The band's other points divided.
+Cause: that run's operating point came from source stepping, which left the chain in a state that never
+divides and loads vco_buf differently, enough to move the tank by about 30 MHz. Small current kicks
+across each CML stage's outputs did not start it.
+Fix: in the fit's oscillator deck the chain has its own supply, which ramps up after the operating point
+as in the divider's own bench; the same point then gave 6.280 GHz with both CML stages dividing. The whole
+loop keeps one supply for nesko_pll, so its chain still starts from the operating point, with the kicks
+beside the tank's; a loop whose chain does not start shows no fb edge and counts 0.
