@@ -41,12 +41,10 @@ def level(time, columns, name, moment, supply):
 
 def start_edges(time, columns, supply):
     """The first two fb edges after the PFD's clearing, and whether the first left dn set (then a reference
-    edge FIX after it clears dn); None where the loop has not made two edges in time."""
+    edge FIX after it clears dn); None where the loop has not made two edges in time. An fb edge during the
+    clearing only changes which flip-flop the first edge after it finds set."""
     feedback = waves.crossings(time, columns["v(fb)"], supply / 2)
-    early = feedback[feedback < CLEARED]
-    if early.size:
-        raise LoopError(f"an fb edge at {early[0] * 1e9:.3f} ns, before the PFD was cleared")
-    feedback = feedback[feedback <= FIRST_WINDOW + PERIOD]
+    feedback = feedback[(feedback >= CLEARED) & (feedback <= FIRST_WINDOW + PERIOD)]
     if feedback.size < 2 or feedback[0] > FIRST_WINDOW:
         return None
     first, second = float(feedback[0]), float(feedback[1])

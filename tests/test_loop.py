@@ -201,3 +201,27 @@ def test_transfer_charges_per_error():
     with pytest.raises(ValueError):
         loop.transfer_charges(time[:1000], current[:1000], errors=errors, warm_up=2, cycles=3, read=2,
                               start=1e-9, period=PERIOD)
+
+
+# WHOLE-LOOP START
+
+def start_run(feedback, up_until=None, down_after=None):
+    time = np.arange(0, 20e-9, 1e-12)
+    up = np.zeros_like(time) if up_until is None else np.where(time < up_until, VDD, 0.0)
+    down = np.zeros_like(time) if down_after is None else np.where(time > down_after, VDD, 0.0)
+    return time, {"v(fb)": clock(time, feedback), "v(xpll.up)": up, "v(xpll.dn)": down}
+
+
+def test_start_edges_after_the_clearing():
+    # up set from the clearing to the first fb edge at 6 ns: no fix; an edge at 1 ns is ignored
+    assert transistor_loop.start_edges(*start_run([1e-9, 6e-9, 11e-9], up_until=6.05e-9), VDD) == \
+        pytest.approx((6e-9, 11e-9, False), abs=0.1e-12)
+    # dn set by the first fb edge: the fix edge is asked for
+    assert transistor_loop.start_edges(*start_run([6e-9, 11e-9], down_after=6.05e-9), VDD)[2] is True
+
+
+def test_start_edges_missing_or_wrong():
+    assert transistor_loop.start_edges(*start_run([6e-9]), VDD) is None
+    assert transistor_loop.start_edges(*start_run([12.5e-9, 17.5e-9]), VDD) is None
+    with pytest.raises(transistor_loop.LoopError):
+        transistor_loop.start_edges(*start_run([6e-9, 11e-9], up_until=8e-9), VDD)
