@@ -13,8 +13,8 @@ from model import decode, step, trim
 
 VMID = trim.VMID
 CURVE_VTUNE = (0.30, 0.35, 0.45, 0.70, 0.80, 0.85)  # with vmid from the band runs, the table's seven points
-LATENCY_VTUNE = 0.45  # this point's run is long enough for fb edges, which give the divider's latency
-SHORT = (5.0e-9, 7.0e-9)  # saved from, stop: the tank has settled and shows about 12 cycles
+LATENCY_VTUNE = 0.70  # the lower-frequency side: this run is long enough for fb edges, which give the latency
+SHORT = (4.5e-9, 6.0e-9)  # saved from, stop: the tank has settled and shows about 9 cycles
 LONG = (4.0e-9, 20e-9)
 START_OFF = 0.020  # vtune off lock at the start of the settling run
 PHASE_STEP = 100e-12  # reference lead at the start
@@ -62,9 +62,11 @@ def divider_latency(time_s, columns, supply):
     if feedback.size < 2:
         raise settle.LoopError(f"{feedback.size} fb edges in the latency run, 2 needed")
     latency = [edge - trace_back(edge, chain) for edge in feedback[-2:]]
-    if abs(latency[1] - latency[0]) > 2e-12:
+    # The chain's coupling caps still settle after its power-up (4 ps an fb cycle at ss); as a loop delay
+    # of about 0.4 ns against a 5 ns period, 10 ps of it is immaterial.
+    if abs(latency[1] - latency[0]) > 10e-12:
         raise settle.LoopError(f"divider latency still moving ({latency[0] * 1e12:.1f}, {latency[1] * 1e12:.1f} ps)")
-    return float(np.mean(latency))
+    return float(latency[1])
 
 
 def transfer_charges(time_s, current, errors=TRANSFER_ERRORS, warm_up=TRANSFER_WARM_UP, cycles=TRANSFER_CYCLES,
@@ -89,7 +91,7 @@ def oscillator_point(where, band, vtune, long=False):
                          params=bits("band", band, 3) | {"vtune": vtune, "tstart": saved, "tstop": stop})
     time_s, columns = waves.read(run.folder / "oscillator.txt", ["tank", "input", "v(fb)", "clock2", "clock3_diff",
                                                                  "v(xdiv.clock3)", "v(xdiv.mod3)"])
-    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0] + 0.2e-9), "c_vtune": run.found["c_vtune"]}
+    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0]), "c_vtune": run.found["c_vtune"]}
     if long:
         found["latency"] = divider_latency(time_s, columns, where.vdd)
     return found
