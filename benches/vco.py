@@ -1,7 +1,11 @@
-"""Oscillator benches: tuning curves, clk_out levels, start-up and supply pushing."""
+"""Oscillator bench: tuning curves of every band, vco_buf levels, power, varactor load and supply pushing."""
 
 import argparse
+import json
+import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -12,15 +16,8 @@ from benches.waves import crossings
 VTUNE = tuple(round(0.30 + 0.05 * step, 3) for step in range(12))
 CHORD = (0.35, 0.80)
 BANDS = tuple(range(8))
-VVAR = (0.0, 0.25, 0.45)
-VTUNE_SOURCE_OHMS = 100.0
-KICK = "pulse(0 2m 0 10p 10p 60p 1)"
-SETTLE = 5.5e-9
-WINDOW = 2.0e-9
-STEP = 3e-12
-CLOCK_HZ = 6.25e9
-PUSH_DELTA = 0.02
-PUSH_VTUNE = 0.575
+VMID = 0.575
+PUSH_DELTA = 0.02  # as in benches/decks/vco_push.sp
 
 
 MeasureError = waves.WaveError
@@ -178,220 +175,7 @@ def start_time(time, supply, tank, level, settle=50e-9, tolerance=0.03, minimum=
     return True, float(centres[reached[0]] - supply_time)
 
 
-# DECKS
-
-# vco_buf drives the first 2/3 cell's clock pairs, modelled below, in place of the whole div_chain: with the
-# chain one tuning point takes 14 s against 2.7 s (doc/notes-vco.md), and the loop bench runs the real chain.
-STAND_IN_DIVIDER = True
-
-
-def _div_chain_ready():
-    return not STAND_IN_DIVIDER
-
-
-def _bias_levels(where):
-    """Varactor levels of circuits/bias.sp with its loads; a level more than 25 mV off the design fails."""
-    deck = nglib.head("bias levels for the oscillator", where) + f"""
-Vsupply vdd 0 {where.vdd}
-Xbias vdd 0 vdd 0 0 itail ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XM1 itail itail 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XM2 ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
-XM3 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
-XM4 ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
-.control
-op
-let level1 = v(vvar1)
-let level2 = v(vvar2)
-let level3 = v(vvar3)
-print level1 level2 level3
-.endc
-.end
-"""
-    found = nglib.values(nglib.run(deck, "vco_bias_levels", where))
-    if any(f"level{k}" not in found for k in (1, 2, 3)):
-        raise MeasureError("no varactor levels in the bias block's log")
-    levels = [found[f"level{k}"] for k in (1, 2, 3)]
-    if any(abs(level - design) > 0.025 for level, design in zip(levels, VVAR)):
-        raise MeasureError(f"bias gives varactor levels {levels}, designed {list(VVAR)}")
-    return levels
-
-
-def _sources():
-    """The bias block feeds the oscillator's tail, the buffers and the varactor slices."""
-    return """* BIAS
-Xbias vdd 0 vdd 0 0 itail ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
-"""
-
-
-def _divider_load():
-    if _div_chain_ready():
-        return """* DIVIDER, N = 31
-Xdiv op on vdd vdd vdd vdd fb ib_div vdd 0 div_chain
-"""
-    return """* DIVIDER INPUT STAND-IN: the clock pairs of the first 2/3 cell's two latches, 12 um a side each
-XD1 dvdd_a op dtail_a 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XD2 dvdd_b on dtail_a 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XD3 dvdd_c op dtail_b 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XD4 dvdd_d on dtail_b 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XR1 vdd dvdd_a 0 rppd w=1u l=1.5u
-XR2 vdd dvdd_b 0 rppd w=1u l=1.5u
-XR3 vdd dvdd_c 0 rppd w=1u l=1.5u
-XR4 vdd dvdd_d 0 rppd w=1u l=1.5u
-XD5 dtail_a ib_div 0 0 sg13_lv_nmos w=30u l=0.26u ng=15
-XD6 dtail_b ib_div 0 0 sg13_lv_nmos w=30u l=0.26u ng=15
-XD7 ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
-"""
-
-
-def _oscillator(where, vdd=None):
-    vdd = where.vdd if vdd is None else vdd
-    return f"""{_sources()}
-* SUPPLIES: one source a block, for its power
-Vsupply vdd 0 {vdd}
-Vcore vdd core_vdd 0
-Vbuf vdd buf_vdd 0
-Vout vdd out_vdd 0
-
-* OSCILLATOR
-X1 p n vtune b0 b1 b2 vvar1 vvar2 vvar3 itail core_vdd 0 vco_core
-X2 p n core_vdd coil
-X3 p n op on ib_buf buf_vdd 0 vco_buf
-{_divider_load()}
-* OUTPUT BUFFER, INTO 100 FF A SIDE
-X4 op on clk_out clk_outb out_vdd 0 out_buf
-Cout clk_out 0 100f
-Coutb clk_outb 0 100f
-
-* TUNING VOLTAGE AND BAND
-Vtune tune_source 0 dc {PUSH_VTUNE} ac 1
-Rtune tune_source vtune {VTUNE_SOURCE_OHMS:g}
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-
-* KICK
-Ikick p n {KICK}
-"""
-
-
-def _point_deck(title, where, code, vtune, name, vdd=None):
-    """One tuning point in its own ngspice run: a later tran in the same session starts from a wrong state."""
-    vdd = where.vdd if vdd is None else vdd
-    bits = [vdd * ((code >> k) & 1) for k in range(3)]
-    deck = _deck_head(title, where) + _oscillator(where, vdd) + f"""
-.control
-set wr_singlescale
-save v(p) v(n) v(op) v(on) i(Vcore) i(Vbuf) i(Vout)
-alter Vb0 dc = {bits[0]}
-alter Vb1 dc = {bits[1]}
-alter Vb2 dc = {bits[2]}
-alter Vtune dc = {vtune}
-tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE - 0.2e-9:g} {STEP:g}
-wrdata {name}.txt v(p) v(n) v(op) v(on) i(Vcore) i(Vbuf) i(Vout)
-.endc
-.end
-"""
-    nglib.run(deck, name, where)
-    return read_columns(where.folder / f"{name}.txt", 7)
-
-
-def _deck_head(title, where):
-    return nglib.head(title, where, stdcells=_div_chain_ready()) + ".options method=trap\n"
-
-
-def varactor_capacitance(where):
-    """Small-signal capacitance that vtune sees at mid-range, from an ac run at the operating point."""
-    deck = _deck_head("vco varactor load on vtune", where) + _oscillator(where) + f"""
-.control
-alter Vtune dc = {PUSH_VTUNE}
-op
-ac lin 1 1meg 1meg
-let c_vtune = abs(imag(i(Vtune)))/(2*pi*1e6)
-print c_vtune
-.endc
-.end
-"""
-    found = nglib.values(nglib.run(deck, "vco_vtune_load", where))
-    if "c_vtune" not in found:
-        raise MeasureError("no varactor capacitance in the log")
-    return found["c_vtune"]
-
-
-def tuning(where):
-    """Eight tuning curves, one ngspice run a point, with the buffers' outputs and the block currents."""
-    bands, amplitudes, levels, powers = [], [], [], []
-    for code in BANDS:
-        points = []
-        for vtune in VTUNE:
-            name = f"vco_tune_{code}_{int(round(vtune * 1000))}"
-            time, (p, n, op, on, core, buf, out) = _point_deck("vco tuning point", where, code, vtune, name)
-            start = time[0] + 0.2e-9
-            points.append((vtune, frequency(time, p - n, start)))
-            late = time >= start
-            amplitudes.append((p - n)[late].max() / 2 - (p - n)[late].min() / 2)
-            levels.append(((op[late].max() - op[late].min()) / 2, (on[late].max() - on[late].min()) / 2,
-                           np.mean(op[late] + on[late]) / 2, points[-1][1]))
-            powers.append((core[late].mean(), buf[late].mean(), out[late].mean()))
-        bands.append(points)
-    return bands, np.array(amplitudes), np.array(levels), np.array(powers), varactor_capacitance(where)
-
-
-def clock_out(where):
-    """vco_buf and out_buf driven at 6.25 GHz like the tank: clk_out levels, duty and out_buf's supply delay.
-
-    The delay is given only where clk_out toggles at all three supplies; its row is at typical, and where it
-    is missing the levels' rows have already failed."""
-    swing = 0.35
-    runs = {}
-    for label, shift in (("low", -PUSH_DELTA), ("mid", 0.0), ("high", PUSH_DELTA)):
-        deck = _deck_head("vco clk_out levels", where) + f"""{_sources()}
-Vsupply vdd 0 {where.vdd}
-Vout_supply out_vdd 0 {where.vdd + shift}
-Vbuf vdd buf_vdd 0
-XMosc itail itail 0 0 sg13_lv_nmos w=5u l=1u ng=5
-
-* TANK STAND-IN: the tank's swing through its 200 ohm per side
-Vp drive_p 0 sin({where.vdd} {swing} {CLOCK_HZ:g} 0 0 0)
-Vn drive_n 0 sin({where.vdd} {swing} {CLOCK_HZ:g} 0 0 180)
-Rp drive_p p 200
-Rn drive_n n 200
-X3 p n op on ib_buf buf_vdd 0 vco_buf
-X4 op on clk_out clk_outb out_vdd 0 out_buf
-Cout clk_out 0 100f
-Coutb clk_outb 0 100f
-{_divider_load()}
-.control
-set wr_singlescale
-tran 2p 5n 0 2p
-wrdata vco_clock_{label}.txt v(clk_out) v(clk_outb) v(op) v(on) i(Vout_supply)
-.endc
-.end
-"""
-        nglib.run(deck, f"vco_clock_{label}", where)
-        runs[label] = read_columns(where.folder / f"vco_clock_{label}.txt", 5)
-    time, (out, outb, op, on, current) = runs["mid"]
-    start = 2.5e-9
-    high_out, low_out, duty_out = clock_levels(time, out, where.vdd, start)
-    high_outb, low_outb, duty_outb = clock_levels(time, outb, where.vdd, start)
-    delays = {}
-    for label, shift in (("low", -PUSH_DELTA), ("high", PUSH_DELTA)):
-        time_s, (out_s, _, op_s, on_s, _) = runs[label]
-        inputs = crossings(time_s, op_s - on_s)
-        outputs = crossings(time_s, out_s, (where.vdd + shift) / 2)
-        inputs = inputs[inputs >= start]
-        pairs = [outputs[outputs > edge][0] - edge for edge in inputs[:-1] if np.any(outputs > edge)]
-        delays[label] = float(np.mean(pairs)) if len(pairs) >= 5 else float("nan")
-    late = time >= start
-    return {
-        "clk_out_high_min_pct": min(high_out, high_outb),
-        "clk_out_low_max_pct": max(low_out, low_outb),
-        "clk_out_duty_min_pct": min(duty_out, duty_outb),
-        "clk_out_duty_max_pct": max(duty_out, duty_outb),
-        "out_buf_power_mw": -float(np.mean(current[late])) * where.vdd * 1e3,
-    } | ({"out_buf_delay_ps_per_mv": abs(delays["high"] - delays["low"]) / (2 * PUSH_DELTA * 1e3) * 1e12}
-         if all(np.isfinite(delay) for delay in delays.values()) else {})
-
+# START-UP LEVELS
 
 def settle_time(time, supply, level, traces, finals, tolerance=5e-3):
     """Seconds from the supply reaching its final level to the last trace staying within tolerance of its final value."""
@@ -413,9 +197,6 @@ def settle_time(time, supply, level, traces, finals, tolerance=5e-3):
     if last_out == time.size - 1:
         raise MeasureError("a bias level has not settled by the end of the run")
     return float(time[last_out + 1] - time[begin])
-
-
-RIPPLE_WINDOW = 2e-9  # about 12 tank cycles
 
 
 def moving_average(time, traces, width, step=None):
@@ -450,94 +231,180 @@ X3 p n op on ib_buf vdd 0 vco_buf
 """
 
 
-def start_up(where):
-    """vdd and en ramp from zero into bias and the oscillator, from the operating point at vdd = 0."""
-    ramp, stop = 50e-9, 2.0e-6
-    levels = ("vmid", "vvar1", "vvar2", "vvar3")
-    final = nglib.head("vco start-up, final bias levels", where) + _start_circuit(where.vdd) + f"""
-.control
-op
-{chr(10).join(f"let final_{name} = v({name})" for name in levels)}
-print {" ".join(f"final_{name}" for name in levels)}
-.endc
-.end
-"""
-    found = nglib.values(nglib.run(final, "vco_start_final", where))
-    if any(f"final_{name}" not in found for name in levels):
-        raise MeasureError("no final bias levels in the operating point log")
-    deck = nglib.head("vco start-up", where) + ".options method=trap\n" + _start_circuit(f"pwl(0 0 {ramp:g} {where.vdd})") + f"""
-.control
-set wr_singlescale
-tran 8p {stop:g} 0 8p
-wrdata vco_start.txt v(vdd) v(p) v(n) {" ".join(f"v({name})" for name in levels)}
-.endc
-.end
-"""
-    nglib.run(deck, "vco_start", where)
-    time, (supply, p, n, *traces) = read_columns(where.folder / "vco_start.txt", 3 + len(levels))
-    started, seconds = start_time(time, supply, p - n, where.vdd)
-    figures = {"vco_start_ok": float(started)}
-    if started:
-        figures["vco_start_ns"] = seconds * 1e9
-    finals = [found[f"final_{name}"] for name in levels]
-    # vtune sits on vmid in this deck, so the tank's ripple reaches the levels: they are judged as averages
-    time, supply, *traces = moving_average(time, [supply, *traces], RIPPLE_WINDOW)
-    figures["bias_level_end_error_mv"] = max(abs(trace[-1] - final) for trace, final in zip(traces, finals)) * 1e3
-    # a level still off at the end has no settling time: its row then fails as not measured
-    if figures["bias_level_end_error_mv"] <= 5:
-        figures["bias_settle_ns"] = settle_time(time, supply, where.vdd, traces, finals) * 1e9
-    return figures
+# TUNING AND PUSHING RUNS
+
+def _bits(code):
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
-def pushing(where):
-    """df/dvdd at vtune mid-range in every band, everything on the supply moved by +-20 mV."""
-    result = []
-    for code in BANDS:
-        freq = {}
-        for sign in (-1, 1):
-            name = f"vco_push_{code}_{'up' if sign > 0 else 'down'}"
-            time, (p, n, *_) = _point_deck("vco supply pushing", where, code, PUSH_VTUNE, name,
-                                           where.vdd + sign * PUSH_DELTA)
-            freq[sign] = frequency(time, p - n, time[0] + 0.2e-9)
-        result.append((freq[1] - freq[-1]) / (2 * PUSH_DELTA))
-    return result
+def half_swing(value):
+    return (float(np.max(value)) - float(np.min(value))) / 2
+
+
+def tuning_run(where, code):
+    """One band, one transient a vtune point in one ngspice session, each read 3.5-4.7 ns after its kick."""
+    run = nglib.simulate("vco_tune", f"vco_tune_{code}", where, params=_bits(code))
+    return [tuning_point(run.folder / f"tune_{level:.2f}", level) for level in VTUNE], run.seconds
+
+
+def tuning_point(path, level):
+    """Frequency, differential tank amplitude, amplitude a side, vco_buf's two amplitudes and common mode, and
+    the core and vco_buf currents of one point's waveform file."""
+    time, (p, n, op, on, core, buf, vtune) = read_columns(path, 7)
+    # vtune carries the tank's ripple through the varactor gates: its mean is the level
+    if abs(np.mean(vtune) - level) > 2e-3:
+        raise MeasureError(f"{path}: vtune is not at {level} V")
+    return {
+        "vtune": level,
+        "f": frequency(time, p - n, time[0], cycles=5),
+        "amplitude": half_swing(p - n),
+        "side": (half_swing(p) + half_swing(n)) / 2,
+        "buf": (half_swing(op), half_swing(on)),
+        "buf_cm": float(np.mean(op + on)) / 2,
+        "core_a": float(np.mean(core)),
+        "buf_a": float(np.mean(buf)),
+    }
+
+
+def pushing_run(where, code):
+    """One band at vtune VMID with every supply moved by -PUSH_DELTA, then +PUSH_DELTA, each from its own
+    operating point: the two frequencies."""
+    run = nglib.simulate("vco_push", f"vco_push_{code}", where, params=_bits(code))
+    found = []
+    for name in ("push_down", "push_up"):
+        time, (p, n) = read_columns(run.folder / name, 2)
+        found.append(frequency(time, p - n, time[0], cycles=5))
+    return found, run.seconds
+
+
+def varactor_capacitance(where):
+    """Small-signal capacitance that vtune sees at VMID, from an ac run at the operating point."""
+    run = nglib.simulate("vco_vtune_load", "vco_vtune_load", where)
+    if "c_vtune" not in run.found:
+        raise MeasureError("no varactor capacitance in the log")
+    return run.found["c_vtune"], run.seconds
+
+
+# FIGURES
+
+def vmid_slopes(bands, vmid=VMID):
+    """Local slope at vmid (the two grid points around it) and its ratio to the chord, each band in code order."""
+    found = []
+    for points in bands:
+        vtune, freq = _curve(points)
+        upper = int(np.searchsorted(vtune, vmid + 1e-9))
+        if upper == 0 or upper == vtune.size:
+            raise MeasureError(f"vmid {vmid} V is outside the tuning points")
+        local = (freq[upper] - freq[upper - 1]) / (vtune[upper] - vtune[upper - 1])
+        chord, _, _ = slopes(points)
+        found.append((local, local / chord))
+    return found
+
+
+def amplitudes_at(bands_side, vmid=VMID):
+    """Amplitude at vmid of each band, interpolated between its grid points, and the band code of the smallest."""
+    found = []
+    for points in bands_side:
+        vtune, value = (np.asarray(column, float) for column in zip(*points))
+        if not vtune[0] <= vmid <= vtune[-1] or np.any(np.diff(vtune) <= 0) or not np.all(np.isfinite(value)):
+            raise MeasureError("amplitudes need rising vtune points around vmid")
+        found.append(float(np.interp(vmid, vtune, value)))
+    return found, int(np.argmin(found))
+
+
+def pushing_figure(down, up, delta=PUSH_DELTA):
+    """Static pushing of each band in Hz/V from its frequency at the supply moved by -delta and +delta."""
+    down, up = np.asarray(down, float), np.asarray(up, float)
+    if down.shape != up.shape or down.size == 0 or not (np.all(np.isfinite(down)) and np.all(np.isfinite(up))):
+        raise MeasureError("pushing needs one finite frequency per band at each supply")
+    return [float(shift) for shift in (up - down) / (2 * delta)]
+
+
+def tuning(where):
+    """Every band's tuning run, the pushing runs and the varactor load, side by side in nglib's pool."""
+    with ThreadPoolExecutor(2 * len(BANDS) + 1) as pool:
+        bands = [pool.submit(tuning_run, where, code) for code in BANDS]
+        push = [pool.submit(pushing_run, where, code) for code in BANDS]
+        load = pool.submit(varactor_capacitance, where)
+        return [job.result()[0] for job in bands], [job.result()[0] for job in push], load.result()[0]
 
 
 def tuning_curves(where):
     """The eight bands' (vtune, f_hz) points and the varactors' load on vtune, for the loop's fit."""
-    _bias_levels(where)
-    bands, _, _, _, c_vtune = tuning(where)
-    return [[(vtune, f) for vtune, f in points] for points in bands], c_vtune
+    with ThreadPoolExecutor(len(BANDS) + 1) as pool:
+        bands = [pool.submit(tuning_run, where, code) for code in BANDS]
+        load = pool.submit(varactor_capacitance, where)
+        return [[(point["vtune"], point["f"]) for point in job.result()[0]] for job in bands], load.result()[0]
 
 
 def measure(where):
-    """Every oscillator figure at the corner of `where`; data holds the curves and levels the model needs."""
-    started = time.time()
-    levels = _bias_levels(where)
-    bands, amplitudes, outputs, powers, c_vtune = tuning(where)
+    """Every oscillator figure at the corner of `where`; data holds the curves and levels the model and the
+    divider and out_buf benches need."""
+    started = time.monotonic()
+    runs, push, c_vtune = tuning(where)
+    figures, data = oscillator_figures(runs, push, c_vtune, where.vdd)
+    figures["vco_wall_s"] = time.monotonic() - started
+    return figures, data
+
+
+def oscillator_figures(runs, push, c_vtune, vdd):
+    """The bench's figures and data from the tuning points, the pushing frequencies and the varactor load."""
+    bands = [[(point["vtune"], point["f"]) for point in points] for points in runs]
     figures = band_figures(bands)
-    vdd = where.vdd
-    top = outputs[:, 3] >= np.max(outputs[:, 3]) - 50e6
+    everything = [point for points in runs for point in points]
+    freq = np.array([point["f"] for point in everything])
+    top = freq >= freq.max() - 50e6
     figures.update({
-        "vco_power_mw": float(np.mean(powers[:, 0])) * vdd * 1e3,
-        "vco_buf_power_mw": float(np.mean(powers[:, 1])) * vdd * 1e3,
-        "tank_amplitude_min_v": float(np.min(amplitudes)),
-        "vco_buf_amplitude_min_v": float(np.min(outputs[top, :2])),
-        "vco_buf_cm_drop_v": vdd - float(np.mean(outputs[:, 2])),
+        "vco_power_mw": float(np.mean([point["core_a"] for point in everything])) * vdd * 1e3,
+        "vco_buf_power_mw": float(np.mean([point["buf_a"] for point in everything])) * vdd * 1e3,
+        "tank_amplitude_min_v": min(point["amplitude"] for point in everything),
+        "vco_buf_amplitude_min_v": min(min(point["buf"]) for point, high in zip(everything, top) if high),
+        "vco_buf_cm_drop_v": vdd - float(np.mean([point["buf_cm"] for point in everything])),
         "c_vtune_ff": c_vtune * 1e15,
     })
-    figures.update(clock_out(where))
-    shifts = pushing(where)
+    side, weakest = amplitudes_at([[(point["vtune"], point["side"]) for point in points] for points in runs])
+    figures["tank_side_vmid_min_v"] = min(side)
+    figures["weakest_band"] = weakest
+    for code, (local, ratio) in enumerate(vmid_slopes(bands)):
+        figures[f"kvco_vmid_b{code}_mhz_per_v"] = local / 1e6
+        figures[f"kvco_vmid_chord_ratio_b{code}"] = ratio
+    shifts = pushing_figure([down for down, _ in push], [up for _, up in push])
     figures["pushing_mhz_per_v"] = max(abs(shift) for shift in shifts) / 1e6
-    figures["vco_bench_s"] = time.time() - started
     data = {
-        "bands": [[(vtune, f) for vtune, f in points] for points in bands],
+        "bands": bands,
         "c_vtune_f": c_vtune,
-        "vvar": list(levels),
         "kvco_sign": figures["kvco_sign"],
         "pushing_hz_per_v": shifts,
+        "amplitude_v": side,
+        "weakest_band": weakest,
     }
     return figures, data
+
+
+# BAND TABLES
+
+def band_table(bands, corner, root=nglib.ROOT):
+    """The controller testbench's band table: each band's frequency at every vtune point, with its generator."""
+    grid = [vtune for vtune, _ in bands[0]]
+    if any([vtune for vtune, _ in points] != grid for points in bands) or len(bands) != len(BANDS):
+        raise MeasureError("a band table needs every band on one vtune grid")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if commit.returncode != 0 or not commit.stdout.strip():
+        raise MeasureError("no commit to name the run by")
+    return {
+        "generator": f"python3 -m benches.vco --corner {corner} --cases",
+        "run": f"{commit.stdout.strip()} {date.today().isoformat()}",
+        "corner": corner,
+        "vtune_v": grid,
+        "bands_hz": [[int(round(f)) for _, f in points] for points in bands],
+    }
+
+
+def table_text(table):
+    """JSON with one line a band, so that a change of the table reads as a change of its bands."""
+    lines = [f' "{key}": {json.dumps(table[key])},' for key in ("generator", "run", "corner", "vtune_v")]
+    rows = ",\n".join(f"  {json.dumps(row)}" for row in table["bands_hz"])
+    return "{\n" + "\n".join(lines) + '\n "bands_hz": [\n' + rows + "\n ]\n}\n"
 
 
 def plot(data, path, corner):
@@ -564,6 +431,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--cases", action="store_true", help="write tests/cases/bands_CORNER.json")
     arguments = parser.parse_args()
     where = nglib.setup(arguments.corner, nglib.ROOT / "build/dev/vco" / arguments.corner)
     figures, data = measure(where)
@@ -571,6 +439,11 @@ def main():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
         plot(data, arguments.plot, arguments.corner)
+    if arguments.cases:
+        path = nglib.ROOT / "tests/cases" / f"bands_{arguments.corner}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(table_text(band_table(data["bands"], arguments.corner)))
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

@@ -312,3 +312,83 @@ def test_moving_average_rejects_garbled_input():
         vco.moving_average(time, [np.full(101, np.nan)], 1e-9)
     with pytest.raises(vco.MeasureError):
         vco.moving_average(time, [time], 20e-9)
+
+
+# SLOPE AT VMID
+
+def test_vmid_slopes_known_answer():
+    points = [(v, 6e9 - 400e6 * v - 1e9 * (v - 0.3) ** 2) for v in vco.VTUNE]
+    (local, ratio), = vco.vmid_slopes([points])
+    assert local == pytest.approx(-400e6 - 2e9 * (0.575 - 0.3))
+    chord = -400e6 - 1e9 * ((0.8 - 0.3) ** 2 - (0.35 - 0.3) ** 2) / 0.45
+    assert ratio == pytest.approx(local / chord)
+
+
+def test_vmid_slopes_keep_band_order():
+    found = vco.vmid_slopes([line_band(0.0, slope=-500e6), line_band(-80e6, slope=-400e6)])
+    assert [local for local, _ in found] == [pytest.approx(-500e6), pytest.approx(-400e6)]
+    assert all(ratio == pytest.approx(1) for _, ratio in found)
+
+
+def test_vmid_slopes_reject_a_grid_without_vmid():
+    with pytest.raises(vco.MeasureError):
+        vco.vmid_slopes([line_band(0.0)], vmid=0.95)
+
+
+# AMPLITUDE AT VMID
+
+@pytest.mark.parametrize("weak", [0, 2])
+def test_amplitudes_at_pick_the_weakest_band_in_either_order(weak):
+    bands = [[(v, 0.30 + 0.1 * v) for v in vco.VTUNE] for _ in range(3)]
+    bands[weak] = [(v, 0.20 + 0.1 * v) for v in vco.VTUNE]
+    found, weakest = vco.amplitudes_at(bands)
+    assert weakest == weak
+    assert found[weak] == pytest.approx(0.20 + 0.0575)
+    assert found[1] == pytest.approx(0.30 + 0.0575)
+
+
+def test_amplitudes_at_reject_garbled_points():
+    with pytest.raises(vco.MeasureError):
+        vco.amplitudes_at([[(0.6, 0.3), (0.85, 0.3)]])
+    with pytest.raises(vco.MeasureError):
+        vco.amplitudes_at([[(0.3, 0.3), (0.85, float("nan"))]])
+
+
+# PUSHING
+
+def test_pushing_figure_known_answer_and_sign():
+    shifts = vco.pushing_figure([6.0e9, 5.9e9], [6.0008e9, 5.8996e9], delta=0.02)
+    assert shifts == [pytest.approx(20e6), pytest.approx(-10e6)]
+
+
+def test_pushing_figure_rejects_missing_bands():
+    with pytest.raises(vco.MeasureError):
+        vco.pushing_figure([6.0e9, 5.9e9], [6.0e9])
+    with pytest.raises(vco.MeasureError):
+        vco.pushing_figure([], [])
+
+
+# BAND TABLE
+
+def test_band_table_holds_every_band_on_one_grid():
+    bands = [line_band(-80e6 * code) for code in range(8)]
+    table = vco.band_table(bands, "tt")
+    assert table["generator"] == "python3 -m benches.vco --corner tt --cases"
+    assert table["corner"] == "tt" and table["vtune_v"] == list(vco.VTUNE)
+    assert len(table["bands_hz"]) == 8 and table["bands_hz"][1][0] == pytest.approx(bands[1][0][1], abs=0.1)
+    assert len(table["run"].split()) == 2
+
+
+def test_band_table_rejects_a_missing_band_or_grid():
+    with pytest.raises(vco.MeasureError):
+        vco.band_table([line_band(-80e6 * code) for code in range(7)], "tt")
+    bands = [line_band(-80e6 * code) for code in range(8)]
+    bands[3] = line_band(-240e6, grid=[v + 0.01 for v in vco.VTUNE])
+    with pytest.raises(vco.MeasureError):
+        vco.band_table(bands, "tt")
+
+
+def test_table_text_reads_back_as_the_table():
+    import json
+    table = vco.band_table([line_band(-80e6 * code) for code in range(8)], "ss")
+    assert json.loads(vco.table_text(table)) == table
