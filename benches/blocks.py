@@ -4,13 +4,19 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import divider, nglib, pump, vco
+from benches import controller, divider, nglib, noise, outbuf, pump, startup, vco
+from model import noise as noise_model
 from model import trim
 
+JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
+POWER_FIGURES = ("vco_power_mw", "vco_buf_power_mw", "div_power_mw", "div4_power_mw", "ref_div2_power_mw",
+                 "out_buf_power_mw", "cp_power_mw", "bias_power_mw")
 
-def model_figures(bands, icp_table, filter_values):
-    rows = trim.rows(bands, icp_table, filter_values)
+
+def model_figures(bands, icp_table, filter_values, transfer_ratio):
+    rows = trim.rows(bands, icp_table, filter_values, transfer_ratio=transfer_ratio)
     figures = {name: rows[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "peaking_max_db")}
+    figures |= {name: rows[name] for name in rows if name.startswith("icp_code_margin")}
     for n, point in rows["modes"].items():
         figures |= {
             f"band_n{n}": point["band"],
@@ -24,7 +30,7 @@ def model_figures(bands, icp_table, filter_values):
             f"pm_n{n}_deg": point["pm_deg"],
             f"gain_n{n}": point["gain"],
         }
-    return figures
+    return figures, rows
 
 
 def loop_filter(pump_data, vco_data):
@@ -34,10 +40,35 @@ def loop_filter(pump_data, vco_data):
     return values
 
 
+def bias_start_s(bias_figures):
+    """The controller's bias wait: the levels' measured settling, or the whole start-up run where they did not
+    settle in it, and never less than the controller's own 0.5 us."""
+    if bias_figures.get("bias_settle_ns") is None:
+        return startup.BIAS_STOP
+    return max(0.5e-6, bias_figures["bias_settle_ns"] * 1e-9)
+
+
+def lock_threshold_s(pump_data):
+    """The lock detector's smallest measured threshold, either sign, from lock or from an error."""
+    found = [value for side in pump_data["ld_threshold_ps"].values() for value in side.values() if value is not None]
+    if not found:
+        raise nglib.SimulationError("no lock-detector threshold was measured")
+    return min(found) * 1e-12
+
+
 def timed(function, *arguments):
     started = time.monotonic()
     result = function(*arguments)
     return result, time.monotonic() - started
+
+
+def output_and_divider(where):
+    """The chain and out_buf on the tank's weakest band, found once for both."""
+    drive = outbuf.weakest_band(where)
+    with ThreadPoolExecutor(2) as pool:
+        chain = pool.submit(timed, divider.measure, where, drive)
+        output = pool.submit(timed, outbuf.measure, where, drive)
+        return chain.result(), output.result()
 
 
 def main():
@@ -54,19 +85,46 @@ def main():
         return 0
 
     # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side
-    parts = {"vco": vco.measure, "divider": divider.measure, "pump": pump.measure}
-    with ThreadPoolExecutor(len(parts)) as pool:
-        jobs = {name: pool.submit(timed, function, where) for name, function in parts.items()}
-        results = {name: job.result() for name, job in jobs.items()}
-    (oscillator, vco_data), vco_s = results["vco"]
-    (chain, _), divider_s = results["divider"]
-    (pumps, pump_data), pump_s = results["pump"]
-    figures |= oscillator | chain | pumps
-    figures |= {"vco_wall_s": vco_s, "divider_wall_s": divider_s, "pump_wall_s": pump_s}
+    with ThreadPoolExecutor(4) as pool:
+        oscillator_job = pool.submit(timed, vco.measure, where)
+        pump_job = pool.submit(timed, pump.measure, where)
+        chain_job = pool.submit(output_and_divider, where)
+        bias_job = pool.submit(startup.bias_start, where)
+        (oscillator, vco_data), vco_s = oscillator_job.result()
+        (pumps, pump_data), pump_s = pump_job.result()
+        ((chain, _), divider_s), ((output, _), outbuf_s) = chain_job.result()
+        bias_figures, _ = bias_job.result()
+    figures |= oscillator | pumps | chain | output
+    figures |= {"vco_wall_s": vco_s, "pump_wall_s": pump_s, "divider_wall_s": divider_s, "outbuf_wall_s": outbuf_s}
+    figures["blocks_power_mw"] = sum(figures[name] for name in POWER_FIGURES)
 
-    # MODEL AT THIS CORNER
+    # MODEL AT THIS CORNER, ON THE MEASURED PUMP TRANSFER
     icp_a = [current * 1e-6 for current in pump_data["icp"]]
-    figures |= model_figures(vco_data["bands"], icp_a, loop_filter(pump_data, vco_data))
+    filter_values = loop_filter(pump_data, vco_data)
+    ratio = pump_data["transfer_ratio_static"]
+    loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, ratio)
+    figures |= loop_rows
+
+    # CONTROLLER AROUND THE MODEL, AND JITTER AT TYPICAL
+    jobs = {}
+    with ThreadPoolExecutor(2) as pool:
+        jobs["controller"] = pool.submit(
+            timed, controller.lock_figures, vco_data["bands"],
+            {"icp_table": icp_a, "filter": filter_values, "bias_start_s": bias_start_s(bias_figures),
+             "kvco_hz_per_v": rows["modes"][31]["kvco_local"], "threshold_s": lock_threshold_s(pump_data)},
+            where.folder / "controller")
+        if where.corner in JITTER_CORNERS:
+            point = rows["modes"][31]
+            jobs["noise"] = pool.submit(timed, noise.measure, where, point["band"], point["code"])
+        (lock, controller_s) = jobs["controller"].result()
+        figures |= lock | {"controller_wall_s": controller_s}
+        if "noise" in jobs:
+            measured, noise_s = jobs["noise"].result()
+            point = rows["modes"][31]
+            figures |= noise_model.jitter(measured, {
+                "icp": point["icp"], "kvco": point["kvco_local"], "n": 31, "filter": filter_values,
+                "ratio": ratio, "power_w": figures["blocks_power_mw"] * 1e-3})
+            figures["noise_wall_s"] = noise_s
 
     figures["blocks_wall_s"] = time.monotonic() - started
     for name, value in figures.items():
