@@ -128,9 +128,9 @@ gives 0 at 40 ps and 1 at 100 ps) and while the loop is open. The fb edges are g
 edge; fb4 follows q1 through an adjustable delay, the counters' race.
 
 The bench takes the oscillator's measured table for a corner where tests/cases/bands_C.json exists
-(written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. The tt table is the
-measured one, copied from the oscillator's commit b1aaacc; ss and ff are stand-ins until theirs are
-committed. The stand-ins
+(written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. All three measured
+tables are in, copied from the oscillator's commit b2b4f73. The stand-ins, kept for reference and for
+the pytest, were
 (tests/cases/ctrl_bands_*.json, `python3 -m benches.controller --write-stand-ins`) are shaped from the
 first cut: tt 5.69-6.42 GHz, -650 MHz/V at vmid falling to 60 % at the window's ends, steps 68 to 52 MHz;
 ss 5.62-6.40 GHz, -560 MHz/V, 83 to 63 MHz; ff 5.73-6.41 GHz, -680 MHz/V, 58 to 44 MHz.
@@ -175,37 +175,36 @@ build/controller/CORNER or the folder given to lock_figures.
 
 ## Results
 
-Nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
-`python3 -m benches.controller --corner C` (2026-12-20). tt on the measured table (commit fd63dff), ss
-and ff on their stand-ins (commit cfce8ff, the same RTL and bench):
+Measured band tables, nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
+`python3 -m benches.controller --corner C` on commit d12363a (2026-12-20):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst mode | 9.76 | 9.80 | 9.76 |
-| lock time N = 30 / 31 (us) | 8.91 / 9.76 | 8.93 / 9.80 | 8.89 / 9.76 |
+| lock_time_us, worst mode | 9.76 | 9.76 | 9.77 |
+| lock time N = 30 / 31 (us) | 8.91 / 9.76 | 8.91 / 9.76 | 8.91 / 9.77 |
 | modes_locked | 2 | 2 | 2 |
 | band kept, N = 30 / 31 | 4 / 1 | 3 / 1 | 4 / 1 |
-| icp code, N = 30 / 31 | 4 / 2 | 6 / 6 | 2 / 2 |
+| icp code, N = 30 / 31 | 4 / 2 | 4 / 2 | 4 / 3 |
 
-The tt stand-in gave 8.91 us with the same bands and codes 4 / 3. For N = 31, at every corner but
-the tt stand-in, every binary step lands below the target, so band 0's window is added (0.86 us). The
-loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's 3.0 us. With ss's stand-in table, a pump table 2 % over nominal, C3 of 1.1 pF and the bias block's
-measured 1.925 us start, lock_figures gave 11.23 us (called from Python on commit ef1cfd0, with those
-parameters written out by hand).
+For N = 31 every binary step lands below the target at each corner, so band 0's window is added
+(0.86 us). The loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's
+3.0 us. The stand-ins gave 8.91, 9.80 and 9.76 us (commit cfce8ff). With ss's stand-in table, a pump
+table 2 % over nominal, C3 of 1.1 pF and the bias block's measured 1.925 us start, lock_figures gave
+11.23 us (called from Python on commit ef1cfd0, with those parameters written out by hand).
 
-`python3 -m benches.logic` on commit fd63dff (tt measured, ss and ff stand-ins): failures = 0,
-unknown_outputs = 0, synth_cells = 2150, 53 cases, logic_wall_s = 84 on one core. On commit cfce8ff
-with all three stand-ins: failures = 0, unknown_outputs = 0, logic_wall_s = 89.
+`python3 -m benches.logic` on commit d12363a (all three tables measured, band_tables_measured = 3):
+failures = 0, unknown_outputs = 0, synth_cells = 2150, 53 cases, logic_wall_s = 72 on one core. On
+commit cfce8ff with all three stand-ins: failures = 0, unknown_outputs = 0, logic_wall_s = 89.
 
 ## Fault
 
 tests/faults/band_search_compare.patch inverts band_search's compare. Applied with `patch -p1` to a copy
-of commit 953038c (tt measured), `python3 -m benches.logic` reported failures = 20 of 53 cases
-(logic_wall_s = 89); on a copy of cfce8ff (all stand-ins) it also reported 20. Every N = 31 case ends in
-cal_fail (state 8), target_sweep at ff keeps band 4 for a target 56-72 MHz away (55 MHz allowed), the
-drift cases never lock again, and the reset cases for the later states never reach them. At N = 30 on
-tt and ss the nearest-of-measured rule still lands on an allowed band, so those cases pass under the
-fault.
+of commit d12363a (measured tables), `python3 -m benches.logic` reported failures = 17 of 53 cases
+(logic_wall_s = 113); on a copy of cfce8ff (stand-ins) it reported 20. Every N = 31 case ends in
+cal_fail (state 8), the drift cases never lock again, and the reset cases for the later states never
+reach them. At N = 30 the nearest-of-measured rule still lands on an allowed band on the measured
+tables, so those cases pass under the fault (on the ff stand-in, target_sweep kept a band 56-72 MHz
+away).
 
 The race cases were also run once against DR-4's failing form, on a copy of commit 8cde7df whose
 freq_counter reads the falling-edge counter alone, extended by the Johnson phase (not kept as a fault):
