@@ -129,9 +129,11 @@ edge; fb4 follows q1 through an adjustable delay, the counters' race.
 
 The bench takes the oscillator's measured table for a corner where tests/cases/bands_C.json exists
 (written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. All three measured
-tables are in, copied from the oscillator's commit b2b4f73. The stand-ins (tests/cases/ctrl_bands_*.json,
-`python3 -m benches.controller --write-stand-ins`), kept for the pytest, are shaped from the first cut: tt 5.69-6.42 GHz, -650 MHz/V at vmid falling to 60 % at the window's ends, steps 68 to 52 MHz;
-ss 5.62-6.40 GHz, -560 MHz/V, 83 to 63 MHz; ff 5.73-6.41 GHz, -680 MHz/V, 58 to 44 MHz.
+tables are in, copied from the oscillator's commit b2b4f73. The stand-ins
+(tests/cases/ctrl_bands_*.json, `python3 -m benches.controller --write-stand-ins`), kept for the
+pytest, are shaped from the first cut: tt 5.69-6.42 GHz, -650 MHz/V at vmid falling to 60 % at the
+window's ends, steps 68 to 52 MHz; ss 5.62-6.40 GHz, -560 MHz/V, 83 to 63 MHz; ff 5.73-6.41 GHz,
+-680 MHz/V, 58 to 44 MHz.
 
 Cases (tb/test_ctrl.py, 53 in all, tb/ctrl_cases.py holds their count):
 
