@@ -1,11 +1,16 @@
 import argparse
 import dataclasses
+import json
+import math
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches import nglib, waves
+from benches import nglib
+from model import loop, trim
 
 # BENCH CONSTANTS
 CODES = 32
@@ -21,14 +26,15 @@ LOCK_FAIL_PS = 100.0
 LARGE_ERROR_PS = 1000.0
 RAMP_PS = tuple(range(44, 105, 12))
 VARACTOR_COUNT = 166  # the oscillator's varactor cells with their gates on vtune
-GAIN_ERRORS_PS = (0.0, 20.0, -20.0, 50.0, -50.0, 100.0, -100.0, 150.0, -150.0, 200.0, -200.0, 0.0)
-GAIN_CYCLES = 4  # cycles at each error; the idle branch recovers over the first two, the last two are read
-GAIN_READ = 2
-GAIN_WARM_UP = 2  # cycles at zero error before the sequence
+TRANSFER_ERRORS_PS = (0.0, 5.0, -5.0, 10.0, -10.0, 20.0, -20.0, 50.0, -50.0, 100.0, -100.0, 200.0, -200.0)
+TRANSFER_CODE = 16  # the trimmed code at typical, mid-range
+SPREAD_CODES = (4, 28)  # a low and a high code for the transfer's spread
+SPREAD_ERRORS_PS = (-10.0, 10.0)
+TRANSFER_WIDE_PS = 20.0  # the large-signal ratios are taken at errors at least this far from zero
+TRANSFER_CYCLES = (2, 3)  # reference cycles whose charge is kept; the idle branch recovers over the first two
+TRANSFER_FIRST = 1e-9  # first reference edge
+TRANSFER_STEP = 5e-12  # largest time step
 VTUNE_LOAD = 0.52e-12  # the varactors on vtune at tt, as in the loop
-GAIN_STEP = 5e-12  # largest time step; the settling run's is 10 ps
-GAIN_VECTORS = ("i(vcharge)", "v(up)", "v(dn)", "v(in)", "v(xcp.idle)", "v(xcp.gpo)", "v(xcp.gpi)", "v(xcp.gno)",
-                "v(xcp.gni)", "v(xcp.psum)", "v(xcp.nsum)", "v(xcp.vp)")
 
 
 # MEASUREMENT
@@ -136,49 +142,39 @@ def psrr_db(gain):
     return float(-20 * np.log10(np.max(gain)))
 
 
-def cycle_charges(time_s, current, starts, period):
-    """Charge of a current over each window [start, start + period), trapezoidal, the window's ends interpolated."""
-    time_s, current = np.asarray(time_s, dtype=float), np.asarray(current, dtype=float)
-    starts = np.asarray(starts, dtype=float)
-    if time_s.ndim != 1 or time_s.shape != current.shape or time_s.size < 2 or starts.ndim != 1 or starts.size == 0:
-        raise ValueError("charge: traces of unequal shape or no windows")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(current)) and np.all(np.isfinite(starts))):
-        raise ValueError("charge: non-finite value")
-    if np.any(np.diff(time_s) <= 0) or not period > 0:
-        raise ValueError("charge: times must rise and the period be positive")
-    if starts.min() < time_s[0] or starts.max() + period > time_s[-1]:
-        raise ValueError("charge: a window lies outside the trace")
-    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time_s))))
-    return np.interp(starts + period, time_s, cumulative) - np.interp(starts, time_s, cumulative)
+def transfer_figures(errors_s, charges, icp, wide=TRANSFER_WIDE_PS * 1e-12):
+    """The PFD and pump's transfer against its DC current icp (A), from charge per cycle (C) against phase error
+    (fb minus ref, s). static: where the charge falls through zero; slope: -dQ/de of the segment that brackets it;
+    ratio_static: slope / icp; ratio_min, ratio_max: Q / (-icp (e - static)) at the points at least `wide` from
+    the static error."""
+    curve = loop.Transfer(tuple(errors_s), tuple(charges), icp)
+    low, high = curve.wide_ratios(wide)
+    return {"static_s": curve.static_error(), "slope_a": curve.slope(), "ratio_static": curve.ratio(),
+            "ratio_min": low, "ratio_max": high}
 
 
-def gain_line(errors_s, charges):
-    """Straight line through the charge per cycle against phase error (fb minus ref): slope (A), its zero (s), the
-    slopes of the two halves (error >= 0 and <= 0, A), the worst residual (C), and where the measured points
-    themselves cross zero (s, interpolated between the two that bracket it): the loop's static phase error."""
-    errors_s, charges = np.asarray(errors_s, dtype=float), np.asarray(charges, dtype=float)
-    if errors_s.ndim != 1 or errors_s.shape != charges.shape:
-        raise ValueError("gain: errors and charges of unequal shape")
-    if not (np.all(np.isfinite(errors_s)) and np.all(np.isfinite(charges))):
-        raise ValueError("gain: non-finite value")
-    late, early = errors_s >= 0, errors_s <= 0
-    if np.unique(errors_s[late]).size < 2 or np.unique(errors_s[early]).size < 2:
-        raise ValueError("gain: each sign of the error needs two or more distinct points")
-    slope, offset = np.polyfit(errors_s, charges, 1)
-    if slope == 0:
-        raise ValueError("gain: the charge does not follow the error")
-    residual = float(np.max(np.abs(charges - (offset + slope * errors_s))))
-    order = np.argsort(errors_s, kind="stable")
-    ordered_errors, ordered_charges = errors_s[order], charges[order]
-    changes = np.flatnonzero(np.sign(ordered_charges[:-1]) * np.sign(ordered_charges[1:]) <= 0)
-    if changes.size == 0:
-        raise ValueError("gain: the charge does not cross zero inside the errors")
-    a, b = changes[0], changes[0] + 1
-    crossing = ordered_errors[a] - ordered_charges[a] * (ordered_errors[b] - ordered_errors[a]) / (
-        ordered_charges[b] - ordered_charges[a]) if ordered_charges[b] != ordered_charges[a] else ordered_errors[a]
-    return {"slope": float(slope), "zero": float(-offset / slope), "crossing": float(crossing),
-            "slope_late": float(np.polyfit(errors_s[late], charges[late], 1)[0]),
-            "slope_early": float(np.polyfit(errors_s[early], charges[early], 1)[0]), "residual": residual}
+def chord_ratio(errors_s, charges, icp):
+    """-dQ/de between the two points (s, C), over icp: the ratio at the spread codes."""
+    (early, late), (early_q, late_q) = errors_s, charges
+    if not late > early or not icp > 0:
+        raise ValueError("chord: needs an earlier and a later error and a positive current")
+    return float(-(late_q - early_q) / (late - early) / icp)
+
+
+def transfer_spread_pct(ratios):
+    """Largest departure of the transfer's ratios from the typical one in the trim's target (percent)."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise ValueError("spread: no ratios, or a ratio that is not a positive number")
+    return max(abs(ratio / trim.TRANSFER_RATIO - 1) for ratio in ratios) * 100
+
+
+def reset_extremes(widths_ps):
+    """Shortest and longest PFD reset pulse of those measured (ps)."""
+    widths = np.asarray(widths_ps, dtype=float)
+    if widths.size == 0 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise ValueError("reset: no widths, or a width that is not a positive number")
+    return float(widths.min()), float(widths.max())
 
 
 # DECKS
@@ -393,93 +389,27 @@ wrdata lock_{tag}.txt v(pherr) v(up) v(dn)
     return errors, decisions, widths
 
 
-def gain_sequence(errors_ps=GAIN_ERRORS_PS, cycles=GAIN_CYCLES, warm_up=GAIN_WARM_UP):
-    """Phase error of every reference cycle, in ps: zero for the warm-up, then each error held for `cycles`."""
-    return [0.0] * warm_up + [float(error) for error in errors_ps for _ in range(cycles)]
+def transfer_point(where, code, error_ps):
+    """Charge into the filter per reference cycle with fb late by error_ps (early where negative): the mean of
+    TRANSFER_CYCLES, which must agree; and the PFD's up and dn widths in the last cycle (ps)."""
+    params = {"vdd": where.vdd, "first": TRANSFER_FIRST, "edge": EDGE, "period": REF_PERIOD, "error": error_ps * 1e-12,
+              "cvtune": VTUNE_LOAD, "vstart": OUT_NOMINAL, "tstep": TRANSFER_STEP}
+    params |= {f"bit{i}": code >> i & 1 for i in range(5)}
+    found = nglib.simulate("transfer_point", f"transfer_{code}_{error_ps:+g}", where, params=params).found
+    kept = np.array([found[f"q{cycle}"] for cycle in TRANSFER_CYCLES])
+    if np.ptp(kept) > 0.5e-15 + 0.03 * np.max(np.abs(kept)):
+        raise nglib.SimulationError(f"transfer: the charge at code {code}, {error_ps:g} ps did not settle ({kept * 1e15} fC)")
+    widths = ((found["up_fall"] - found["up_rise"]) * 1e12, (found["dn_fall"] - found["dn_rise"]) * 1e12)
+    return float(np.mean(kept)), widths
 
 
-def pump_gain(where, code, errors_ps=GAIN_ERRORS_PS, cycles=GAIN_CYCLES, hold="source"):
-    """Charge into the filter per reference cycle against phase error, through the PFD and pump as the loop has them.
-
-    ref and fb come from kit buffers; fb is late by each error (early where negative) for `cycles` cycles, and the
-    charge is read over the last GAIN_READ of them, through a 0 V source in series with the pump's output.
-    hold "source" holds out and c1 at vmid: near lock the filter moves by well under a millivolt a cycle, and a
-    held error would otherwise walk the filter's input by tens of millivolts over the run, which changes the
-    charge through the idle branch's charge sharing. hold "filter" drives the loop filter and the varactors' load
-    from rest at vmid instead, as in the first cycles of a settling run."""
-    sequence = gain_sequence(errors_ps, cycles)
-    late = np.array(sequence) * 1e-12
-    ref = _pwl_clock(where, np.zeros_like(late))
-    fb = _pwl_clock(where, late)
-    stop = (len(sequence) + 1.5) * REF_PERIOD
-    if hold == "filter":
-        load = f"Xfilter in vtune c1 0 loop_filter\nCvtune vtune 0 {VTUNE_LOAD:g}"
-    elif hold == "source":
-        load = f"Vhold in 0 {OUT_NOMINAL}\nVholdc1 c1 0 {OUT_NOMINAL}"
-    else:
-        raise ValueError(f"gain: hold {hold!r} is neither filter nor source")
-    deck = nglib.head("pfd and pump charge per cycle against phase error", where, stdcells=True) + f"""
-.options method=trap
-Vsupply vdd 0 {where.vdd}
-
-* CONTROLS
-Ven en 0 {where.vdd}
-Vforce force 0 0
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
-{_bits(where, code)}
-* REFERENCE AND FEEDBACK, THROUGH KIT BUFFERS
-Vrs rs 0 {ref}
-Vfs fs 0 {fb}
-Xrefbuf ref rs vdd 0 sg13g2_buf_1
-Xfbbuf fb fs vdd 0 sg13g2_buf_1
-
-* BIAS, WITH THE OTHER BLOCKS' MIRROR INPUTS AS LOADS
-Xbias vdd 0 en vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5
-
-* PHASE DETECTOR, PUMP, FILTER
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xlock up dn pherr vdd 0 lock_det
-* up and dn exchanged at the pump, as in the loop, for the negative gain
-Xcp dn dnb up upb cpout c1 ib_cp icp0 icp1 icp2 icp3 icp4 force vset vdd 0 cp
-Vcharge cpout in 0
-{load}
-
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rstb)={where.vdd}
-{".ic v(in)=" + str(OUT_NOMINAL) + " v(vtune)=" + str(OUT_NOMINAL) + " v(c1)=" + str(OUT_NOMINAL) if hold == "filter" else ""}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(GAIN_VECTORS)}
-tran {GAIN_STEP:g} {stop:.6e} 0 {GAIN_STEP:g}
-wrdata gain_{code}_{hold}.txt {' '.join(GAIN_VECTORS)}
-.endc
-.end
-"""
-    nglib.run(deck, f"gain_{code}_{hold}", where)
-    time_s, columns = waves.read(where.folder / f"gain_{code}_{hold}.txt", ["i(vcharge)"])
-    current = columns["i(vcharge)"]
-    starts = (np.arange(len(sequence)) + 0.5) * REF_PERIOD  # each window holds one reference edge at its middle
-    charges = cycle_charges(time_s, current, starts, REF_PERIOD)
-    errors, kept = [], []
-    for group, error in enumerate(errors_ps):
-        first = GAIN_WARM_UP + group * cycles
-        used = charges[first + cycles - GAIN_READ:first + cycles]
-        if np.ptp(used) > 0.5e-15 + 0.03 * np.max(np.abs(used)):
-            raise ValueError(f"gain: the charge at {error:g} ps did not settle ({used * 1e15} fC)")
-        errors.append(error * 1e-12)
-        kept.append(float(np.mean(used)))
-    line = gain_line(errors, kept)
-    if line["slope"] >= 0:
-        raise ValueError("gain: charge rises with the error; up and dn reach the pump the wrong way round")
-    return {"errors_ps": [e * 1e12 for e in errors], "charge_fc": [q * 1e15 for q in kept],
-            "icp_eff_ua": -line["slope"] * 1e6, "icp_late_ua": -line["slope_late"] * 1e6,
-            "icp_early_ua": -line["slope_early"] * 1e6, "offset_ps": line["crossing"] * 1e12,
-            "line_zero_ps": line["zero"] * 1e12,
-            "residual_fc": line["residual"] * 1e15}
+def transfer(where, code, errors_ps=TRANSFER_ERRORS_PS):
+    """The charge-against-error curve at one code, the errors run side by side: (errors s, charges C, widths ps)."""
+    with ThreadPoolExecutor(len(errors_ps)) as pool:
+        results = list(pool.map(lambda error: transfer_point(where, code, error), errors_ps))
+    order = np.argsort(errors_ps)
+    return ([float(errors_ps[i]) * 1e-12 for i in order], [results[i][0] for i in order],
+            {float(errors_ps[i]): results[i][1] for i in order})
 
 
 def filter_values(where):
@@ -488,17 +418,85 @@ def filter_values(where):
     return {name: found[name] for name in ("r1", "c1", "c2", "r3", "c3")}
 
 
+# MODEL AT THIS CORNER
+FIRST_CUT = {  # chord and local slope at vmid (MHz/V), band step (MHz): the first cut's tuning figures
+    "tt": (650.0, 650.0, 74.0), "ss": (610.0, 620.0, 84.0), "ff": (720.0, 680.0, 64.0)}
+BAND_TABLES = Path("/work/wt/osc/tests/cases")
+
+
+def first_cut_bands(corner, top=6.28e9, asymmetry=0.6):
+    """Stand-in tuning tables shaped from the first cut's figures: eight bands falling with vtune and code,
+    the chord over vlo-vhi and the local slope at vmid as given, the slope about 16 % off the chord at the ends."""
+    chord, local, step = (value * 1e6 for value in FIRST_CUT[corner])
+    half = (trim.VHI - trim.VLO) / 2
+    bend = (1 - local / chord) * 3 / half ** 2
+    vtune = np.round(np.arange(0.30, 0.851, 0.05), 3)
+    x = vtune - trim.VMID
+    shape = x + asymmetry * x ** 2 / 2 + bend * (x ** 3 / 3 - half ** 2 * x / 3)
+    return [list(zip(vtune.tolist(), (top - band * step - chord * shape).tolist())) for band in range(trim.BANDS)]
+
+
+def band_tables(corner, path=None):
+    """Tuning tables from a JSON file (vtune_v and bands_hz, eight bands), else the first cut's stand-in."""
+    path = Path(path) if path else BAND_TABLES / f"bands_{corner}.json"
+    if not path.is_file():
+        return first_cut_bands(corner), "stand-in from the first cut's tuning figures"
+    table = json.loads(path.read_text())
+    return [list(zip(table["vtune_v"], band)) for band in table["bands_hz"]], str(path)
+
+
+def model_rows(data, bands, varactor_load=VTUNE_LOAD):
+    """The model's loop rows on this corner's pump table, filter and measured transfer."""
+    filter_values = dict(data["filter"])
+    filter_values["c3"] += varactor_load
+    icp_a = [current * 1e-6 for current in data["icp"]]
+    errors_s, charges = data["transfer"]
+    curve = loop.Transfer(tuple(errors_s), tuple(charges), icp_a[data["transfer_code"]])
+    result = trim.rows(bands, icp_a, filter_values, transfer=curve)
+    figures = {name: result[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "peaking_max_db",
+                                               "icp_code_margin_min", "icp_code_margin_bands_min")}
+    for n, point in result["modes"].items():
+        figures |= {f"band_n{n}": point["band"], f"vtune_n{n}_v": point["vtune"],
+                    f"kvco_local_n{n}_mhz_per_v": abs(point["kvco_local"]) / 1e6,
+                    f"kvco_chord_n{n}_mhz_per_v": abs(point["kvco_chord"]) / 1e6, f"icp_code_n{n}": point["code"],
+                    f"icp_n{n}_ua": point["icp"] * 1e6, f"kpd_n{n}_ua": point["kpd"] * 1e6,
+                    f"bw_n{n}_mhz": point["bw_mhz"], f"pm_n{n}_deg": point["pm_deg"], f"gain_n{n}": point["gain"]}
+    return figures, trim.budget_table(result)
+
+
+def print_budget(table):
+    names = sorted(table[0][2])
+    print("# loop-gain budget after trim, worst-case sum (%): term, budget, " + ", ".join(f"N = {n}" for n in names))
+    for name, budget, actual in table:
+        print(f"# {name:26s} {budget * 100:6.1f} " + " ".join(f"{actual[n] * 100:+7.2f}" for n in names))
+
+
 # BENCH
+def _bias_levels(where):
+    levels = bias_dc(where)
+    return levels, bias_start(where, levels)
+
+
 def measure(where):
     figures, data = {}, {}
 
-    levels = bias_dc(where)
+    # DECKS, side by side through the runner's slots
+    with ThreadPoolExecutor(8) as pool:
+        jobs = {"bias": pool.submit(_bias_levels, where), "dc": pool.submit(pump_dc, where),
+                "force": pool.submit(force_settle, where), "lock_p": pool.submit(lock_ramp, where, +1),
+                "lock_m": pool.submit(lock_ramp, where, -1), "filter": pool.submit(filter_values, where),
+                "transfer": pool.submit(transfer, where, TRANSFER_CODE)}
+        for code in SPREAD_CODES:
+            jobs[code] = pool.submit(transfer, where, code, SPREAD_ERRORS_PS)
+        done = {name: job.result() for name, job in jobs.items()}
+
+    levels, started = done["bias"]
     for name in ("vlo_v", "vmid_v", "vhi_v", "ib_cp_ua", "bias_power_mw", "bias_psrr_db", "bias_psrr_band_db"):
         figures[name] = levels[name]
     data["bias"] = {name: levels[name] for name in ("vvar1_v", "vvar2_v", "vvar3_v")}
-    figures["bias_start_ok"] = bias_start(where, levels)
+    figures["bias_start_ok"] = started
 
-    icp, residual, measured, mismatch, power = pump_dc(where)
+    icp, residual, measured, mismatch, power = done["dc"]
     for code in MISMATCH_CODES:
         figures[f"icp_code{code}_ua"] = measured[code]
     figures["icp_mismatch_max_pct"] = max(mismatch.values())
@@ -508,14 +506,14 @@ def measure(where):
     data["icp_fit_residual_pct"] = residual
     data["icp_mismatch_pct"] = mismatch
 
-    errors_mv = force_settle(where)
+    errors_mv = done["force"]
     figures["force_settle_err_mv"] = max(errors_mv)
     data["force_errors_mv"] = [float(error) for error in errors_mv]
 
     wrong, thresholds, widths = 0, {}, []
     rise = len(lock_sequence()) - 2 * len(RAMP_PS) - 2
     for sign, tag in ((+1, "p"), (-1, "m")):
-        errors, decisions, width = lock_ramp(where, sign)
+        errors, decisions, width = done[f"lock_{tag}"]
         widths += width
         wrong += wrong_decisions(errors, decisions)
         for error, worst in ((LOCK_PASS_PS, max), (LOCK_FAIL_PS, min), (LARGE_ERROR_PS, min)):
@@ -526,11 +524,31 @@ def measure(where):
             "from_lock": _threshold_or_none(errors[rise:ascending[1]], decisions[rise:ascending[1]]),
             "from_error": _threshold_or_none(errors[descending[0] - 1:descending[1]], decisions[descending[0] - 1:descending[1]])}
     figures["lockdet_wrong"] = float(wrong)
-    figures["pfd_reset_ps"] = float(np.mean(widths))
+    figures["pfd_reset_min_ps"], figures["pfd_reset_max_ps"] = reset_extremes(widths)
     data["ld_threshold_ps"] = thresholds
     data["pfd_widths_ps"] = [float(width) for width in widths]
 
-    data["filter"] = filter_values(where)
+    # TRANSFER at the mid-range code and its spread over the codes
+    errors_s, charges, transfer_widths = done["transfer"]
+    line = transfer_figures(errors_s, charges, icp[TRANSFER_CODE] * 1e-6)
+    figures["transfer_ratio_static"] = line["ratio_static"]
+    figures["transfer_ratio_min"] = line["ratio_min"]
+    figures["transfer_ratio_max"] = line["ratio_max"]
+    figures["transfer_static_ps"] = line["static_s"] * 1e12
+    ratios = {TRANSFER_CODE: line["ratio_static"]}
+    for code in SPREAD_CODES:
+        spread_errors, spread_charges, _ = done[code]
+        ratios[code] = chord_ratio(spread_errors, spread_charges, icp[code] * 1e-6)
+    for code in sorted(ratios):
+        figures[f"transfer_ratio_code{code}"] = ratios[code]
+    figures["transfer_spread_pct"] = transfer_spread_pct(ratios.values())
+    data["transfer"] = (errors_s, charges)
+    data["transfer_code"] = TRANSFER_CODE
+    data["transfer_ratio_static"] = line["ratio_static"]
+    data["transfer_ratios"] = ratios
+    data["transfer_widths_ps"] = transfer_widths
+
+    data["filter"] = done["filter"]
     return figures, data
 
 
@@ -560,9 +578,13 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
-    parser.add_argument("--gain", type=int, nargs="+", metavar="CODE",
+    parser.add_argument("--transfer", type=int, nargs="+", metavar="CODE",
                         help="only the PFD and pump's charge per cycle against phase error at these codes")
     parser.add_argument("--folder", help="run folder (default build/dev/pump/CORNER)")
+    parser.add_argument("--model", action="store_true", help="then the model's loop rows on what was measured")
+    parser.add_argument("--bands", help="tuning tables (JSON: vtune_v, bands_hz), default the oscillator's cases")
+    parser.add_argument("--again", action="store_true",
+                        help="the model only, on the figures and data that the last run left in the folder")
     arguments = parser.parse_args()
     folder = nglib.ROOT / "build/dev/pump" / arguments.corner
     if arguments.temp is not None or arguments.vdd is not None:
@@ -570,26 +592,42 @@ def main():
     if arguments.folder:
         folder = nglib.ROOT / arguments.folder
     where = crossing(nglib.setup(arguments.corner, folder), arguments.temp, arguments.vdd)
-    started = time.time()
-    if arguments.gain:
-        _, _, measured, _, _ = pump_dc(where)
-        icp, _ = code_fit(measured)
-        for code in arguments.gain:
-            gain = pump_gain(where, code)
-            print(f"icp_dc_code{code}_ua = {icp[code]:.6g}")
-            for name in ("icp_eff_ua", "icp_late_ua", "icp_early_ua", "offset_ps", "line_zero_ps", "residual_fc"):
-                print(f"gain_code{code}_{name} = {gain[name]:.6g}")
-            print(f"# code {code}: error_ps charge_fc")
-            for error, charge in zip(gain["errors_ps"], gain["charge_fc"]):
-                print(f"# {error:8.1f} {charge:10.3f}")
-        print(f"# wall time {time.time() - started:.0f} s")
+    started = time.monotonic()
+    if arguments.transfer:
+        icp, *_ = pump_dc(where)
+        for code in arguments.transfer:
+            errors_s, charges, widths = transfer(where, code)
+            line = transfer_figures(errors_s, charges, icp[code] * 1e-6)
+            print(f"icp_code{code}_ua = {icp[code]:.6g}")
+            for name, value in line.items():
+                print(f"transfer_code{code}_{name} = {value:.6g}")
+            print(f"# code {code}: error_ps charge_fc icp_x_error_fc up_ps dn_ps")
+            for error, charge in zip(errors_s, charges):
+                up, down = widths[error * 1e12]
+                print(f"# {error * 1e12:8.1f} {charge * 1e15:10.3f} {-icp[code] * error * 1e9:10.3f} {up:7.1f} {down:7.1f}")
+        print(f"pump_wall_s = {time.monotonic() - started:.1f}")
         return
-    figures, data = measure(where)
+    record = where.folder / "pump_record.json"
+    if arguments.again:
+        saved = json.loads(record.read_text())
+        figures, data = saved["figures"], saved["data"]
+        data["icp_measured"] = {int(code): value for code, value in data["icp_measured"].items()}
+        figures["transfer_spread_pct"] = transfer_spread_pct(data["transfer_ratios"].values())
+    else:
+        figures, data = measure(where)
+        figures["pump_wall_s"] = time.monotonic() - started
+        record.write_text(json.dumps({"figures": figures, "data": data}, default=str))
+    if arguments.model:
+        bands, source = band_tables(where.corner, arguments.bands)
+        print(f"# tuning tables: {source}")
+        rows, table = model_rows(data, bands)
+        figures |= rows
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in data.items():
         print(f"# {name}: {value}")
-    print(f"# wall time {time.time() - started:.0f} s")
+    if arguments.model:
+        print_budget(table)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 .subckt cp up upb dn dnb out c1 ibn icp0 icp1 icp2 icp3 icp4 force vset vdd vss
 
 * BIAS
-XMNB ibn ibn vss vss sg13_lv_nmos w=17.2u l=1u ng=4 ; 4.3 units: the diode sits at a lower VDS than the units, 50 uA in, 12.5 uA a unit out
+XMNB ibn ibn vss vss sg13_lv_nmos w=17.2u l=1u ng=8 ; 8.6 units of 2u/1u: the diode sits at a lower VDS than the units, 50 uA in, 6.25 uA a unit out; fingers as narrow as the units', whose narrow-width shift would otherwise cost 14 %
 XCVN ibn vss cap_cmim w=36u l=36u ; 2 pF: holds the sink gates through switching
 XMPBN pb ibn vss vss sg13_lv_nmos w=4u l=1u ; unit: 12.5 uA for the PMOS bias
 XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; PMOS unit diode
@@ -21,78 +21,66 @@ XMI4P icp4b icp4 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
 XMI4N icp4b icp4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
 
 * STEERING GATES
-* upb and dnb are not used: the PFD's complements have slow edges under load
-XMGPA gpa up vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand(up, forceb): low while up and not forced; light load on up
-XMGPB gpa forceb vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand
-XMGPC gpa up gpx vss sg13_lv_nmos w=6u l=0.13u ; nand: series pair, as strong as one PMOS
-XMGPD gpx forceb vss vss sg13_lv_nmos w=6u l=0.13u ; nand
-XMGPBP gpm gpa vdd vdd sg13_lv_pmos w=16u l=0.13u ; buffer: drives the pass gate and the inverter, fan-out 2
-XMGPBN gpm gpa vss vss sg13_lv_nmos w=8u l=0.13u ; buffer
-XMGPIP gpb gpm vdd vdd sg13_lv_pmos w=16u l=0.13u ; inverter to the idle driver: one stage, as the pass gate beside it
-XMGPIN gpb gpm vss vss sg13_lv_nmos w=8u l=0.13u ; inverter
-XMGPTN gpc vdd gpm vss sg13_lv_nmos w=8u l=0.13u ; pass gate to the out driver: sized for the inverter's delay
-XMGPTP gpc vss gpm vdd sg13_lv_pmos w=16u l=0.13u ; pass gate
-XMGNA gna dn vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand(dn, forceb): the PMOS side's mirror image
+* One or two stages from up or dn to each out switch's gate, each edge driven hard to its rail, because
+* a steering switch conducts only in the last 0.2-0.3 V of its gate's swing. Each idle switch is driven
+* from its out switch's gate, so that it lets go only once the out switch conducts: the sum node then
+* never droops at the start of a pulse, whose recovery the output would otherwise supply. upb and dnb are
+* not used.
+XMGPA gpo up vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand(up, forceb): low while up and not forced
+XMGPB gpo forceb vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand
+XMGPC gpo up gpx vss sg13_lv_nmos w=16u l=0.13u ng=2 ; nand: up nearest the output, a strong pull-down
+XMGPD gpx forceb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; nand
+XMGPIP gpi gpo vdd vdd sg13_lv_pmos w=12u l=0.13u ; idle switch gate, after the out switch's: make before break
+XMGPIN gpi gpo vss vss sg13_lv_nmos w=6u l=0.13u ; idle switch gate
+XMGNA gna dn vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand(dn, forceb): the PMOS side's load on the PFD
 XMGNB gna forceb vdd vdd sg13_lv_pmos w=6u l=0.13u ; nand
-XMGNC gna dn gnx vss sg13_lv_nmos w=6u l=0.13u ; nand
-XMGND gnx forceb vss vss sg13_lv_nmos w=6u l=0.13u ; nand
-XMGNBP gnm gna vdd vdd sg13_lv_pmos w=16u l=0.13u ; buffer
-XMGNBN gnm gna vss vss sg13_lv_nmos w=8u l=0.13u ; buffer
-XMGNIP gnb gnm vdd vdd sg13_lv_pmos w=16u l=0.13u ; inverter to the out driver
-XMGNIN gnb gnm vss vss sg13_lv_nmos w=8u l=0.13u ; inverter
-XMGNTN gnc vdd gnm vss sg13_lv_nmos w=8u l=0.13u ; pass gate to the idle driver
-XMGNTP gnc vss gnm vdd sg13_lv_pmos w=16u l=0.13u ; pass gate
-
-* SWITCH DRIVERS
-XMDPOP gpo gpc vdd vdd sg13_lv_pmos w=36u l=0.13u ; PMOS out switch gate: rail to rail, 50-65 ps 10-90 % into 80 um
-XMDPON gpo gpc vss vss sg13_lv_nmos w=18u l=0.13u ; half the PMOS: equal rise and fall
-XMDPIP gpi gpb vdd vdd sg13_lv_pmos w=36u l=0.13u ; PMOS idle switch gate: as the out driver
-XMDPIN gpi gpb vss vss sg13_lv_nmos w=18u l=0.13u ; driver
-XMDNOP gno gnb vdd vdd sg13_lv_pmos w=36u l=0.13u ; NMOS out switch gate: the PMOS side's driver, so the edges match
-XMDNON gno gnb vss vss sg13_lv_nmos w=18u l=0.13u ; driver
-XMDNIP gni gnc vdd vdd sg13_lv_pmos w=36u l=0.13u ; NMOS idle switch gate: same driver
-XMDNIN gni gnc vss vss sg13_lv_nmos w=18u l=0.13u ; driver
+XMGNC gna dn gnx vss sg13_lv_nmos w=16u l=0.13u ng=2 ; nand
+XMGND gnx forceb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; nand
+XMGNOP gno gna vdd vdd sg13_lv_pmos w=12u l=0.13u ; out switch gate: a strong pull-up to the rail
+XMGNON gno gna vss vss sg13_lv_nmos w=6u l=0.13u ; out switch gate
+XMGNIP gni gno vdd vdd sg13_lv_pmos w=6u l=0.13u ; idle switch gate, after the out switch's: make before break
+XMGNIN gni gno vss vss sg13_lv_nmos w=3u l=0.13u ; idle switch gate
 
 * SINK ARRAY
-XMNS0 ns0 ibn vss vss sg13_lv_nmos w=64u l=1u ng=16 ; 16 units: the 200 uA base
-XMNE0 nsum vdd ns0 vss sg13_lv_nmos w=32u l=0.13u ng=16 ; always-on twin of the leg switches
-XMNS1 ns1 ibn vss vss sg13_lv_nmos w=4u l=1u ; icp0: 1 unit
-XMNE1 nsum icp0 ns1 vss sg13_lv_nmos w=2u l=0.13u ; leg switch
-XMNS2 ns2 ibn vss vss sg13_lv_nmos w=8u l=1u ng=2 ; icp1: 2 units
-XMNE2 nsum icp1 ns2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; leg switch
-XMNS3 ns3 ibn vss vss sg13_lv_nmos w=16u l=1u ng=4 ; icp2: 4 units
-XMNE3 nsum icp2 ns3 vss sg13_lv_nmos w=8u l=0.13u ng=4 ; leg switch
-XMNS4 ns4 ibn vss vss sg13_lv_nmos w=32u l=1u ng=8 ; icp3: 8 units
-XMNE4 nsum icp3 ns4 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; leg switch
-XMNS5 ns5 ibn vss vss sg13_lv_nmos w=64u l=1u ng=16 ; icp4: 16 units
-XMNE5 nsum icp4 ns5 vss sg13_lv_nmos w=32u l=0.13u ng=16 ; leg switch
-XMNSO out gno nsum vss sg13_lv_nmos w=60u l=0.13u ng=12 ; steering to the output; wide, since at out = 0.85 V it has only 0.3 V of gate drive
-XMNSI idle gni nsum vss sg13_lv_nmos w=60u l=0.13u ng=12 ; steering to the idle branch
+XMNS0 ns0 ibn vss vss sg13_lv_nmos w=48u l=1u ng=24 ; 24 units: the 150 uA base
+XMNE0 nsum vdd ns0 vss sg13_lv_nmos w=24u l=0.13u ng=24 ; always-on twin of the leg switches
+XMNS1 ns1 ibn vss vss sg13_lv_nmos w=2u l=1u ; icp0: 1 unit
+XMNE1 nsum icp0 ns1 vss sg13_lv_nmos w=1u l=0.13u ; leg switch
+XMNS2 ns2 ibn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; icp1: 2 units
+XMNE2 nsum icp1 ns2 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; leg switch
+XMNS3 ns3 ibn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; icp2: 4 units
+XMNE3 nsum icp2 ns3 vss sg13_lv_nmos w=4u l=0.13u ng=4 ; leg switch
+XMNS4 ns4 ibn vss vss sg13_lv_nmos w=16u l=1u ng=8 ; icp3: 8 units
+XMNE4 nsum icp3 ns4 vss sg13_lv_nmos w=8u l=0.13u ng=8 ; leg switch
+XMNS5 ns5 ibn vss vss sg13_lv_nmos w=32u l=1u ng=16 ; icp4: 16 units
+XMNE5 nsum icp4 ns5 vss sg13_lv_nmos w=16u l=0.13u ng=16 ; leg switch
+XMNSO out gno nsum vss sg13_lv_nmos w=10u l=0.13u ng=2 ; steering to the output: sized for the 0.6 V its gate has over nsum at vmid; a cascode, not a switch, near 0.85 V
+XMNSI idle gni nsum vss sg13_lv_nmos w=10u l=0.13u ng=2 ; steering to the idle branch
 
 * SOURCE ARRAY
-XMPS0 ps0 vp vdd vdd sg13_lv_pmos w=256u l=1u ng=32 ; 16 units
-XMPE0 psum vss ps0 vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; always-on twin of the leg switches
-XMPS1 ps1 vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; icp0: 1 unit
-XMPE1 psum icp0b ps1 vdd sg13_lv_pmos w=4u l=0.13u ; leg switch
-XMPS2 ps2 vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; icp1: 2 units
-XMPE2 psum icp1b ps2 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; leg switch
-XMPS3 ps3 vp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; icp2: 4 units
-XMPE3 psum icp2b ps3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; leg switch
-XMPS4 ps4 vp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ; icp3: 8 units
-XMPE4 psum icp3b ps4 vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; leg switch
-XMPS5 ps5 vp vdd vdd sg13_lv_pmos w=256u l=1u ng=32 ; icp4: 16 units
-XMPE5 psum icp4b ps5 vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; leg switch
-XMPSO out gpo psum vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; steering to the output; wide for the drive at out = 0.3 V
-XMPSI idle gpi psum vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; steering to the idle branch
+XMPS0 ps0 vp vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ; 24 units of 8u/1u
+XMPE0 psum vss ps0 vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; always-on twin of the leg switches
+XMPS1 ps1 vp vdd vdd sg13_lv_pmos w=8u l=1u ; icp0: 1 unit
+XMPE1 psum icp0b ps1 vdd sg13_lv_pmos w=2u l=0.13u ; leg switch
+XMPS2 ps2 vp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; icp1: 2 units
+XMPE2 psum icp1b ps2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; leg switch
+XMPS3 ps3 vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; icp2: 4 units
+XMPE3 psum icp2b ps3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; leg switch
+XMPS4 ps4 vp vdd vdd sg13_lv_pmos w=64u l=1u ng=8 ; icp3: 8 units
+XMPE4 psum icp3b ps4 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; leg switch
+XMPS5 ps5 vp vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ; icp4: 16 units
+XMPE5 psum icp4b ps5 vdd sg13_lv_pmos w=32u l=0.13u ng=16 ; leg switch
+XMPSO out gpo psum vdd sg13_lv_pmos w=24u l=0.13u ng=4 ; steering to the output: the NMOS switch's mirror image, a cascode near 0.30 V
+XMPSI idle gpi psum vdd sg13_lv_pmos w=24u l=0.13u ng=4 ; steering to the idle branch
 XCVP vp vdd cap_cmim w=57u l=57u m=2 ; 10 pF: dominant pole of the matching loop, quiet gates
 
 * REPLICA
-XMPR rp1 vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 2 units
+XMPR rp1 vp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ; 4 units, 25 uA
 XMPRE rp2 vss rp1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; twin of the leg switches
-XMPRT rep vss rp2 vdd sg13_lv_pmos w=5u l=0.13u ; steering switch scaled 2/32
-XMNRT rep vdd rn2 vss sg13_lv_nmos w=3.75u l=0.13u ; steering switch scaled 2/32
+XMPRT rep vss rp2 vdd sg13_lv_pmos w=3u l=0.13u ; steering switch scaled as 25 uA to the 200 uA of mid-range
+XMNRT rep vdd rn2 vss sg13_lv_nmos w=1.25u l=0.13u ; steering switch scaled as the PMOS one
 XMNRE rn2 vdd rn1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; twin of the leg switches
-XMNR rn1 ibn vss vss sg13_lv_nmos w=8u l=1u ng=2 ; 2 units
+XMNR rn1 ibn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 4 units, 25 uA, in the array's 2u fingers
 
 * MATCHING AMPLIFIER
 XMAT at ibn vss vss sg13_lv_nmos w=1u l=1u ; NMOS tail, about 3 uA

@@ -162,3 +162,78 @@ class Loop:
 
 
 DESIGN_LOOP = Loop(icp=400e-6, kvco=350e6, n=30.5)
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """The PFD and pump's charge per reference cycle (C) against phase error (fb minus ref, s), measured at one
+    code whose DC current is icp (A). The loop's gain is negative, so the charge falls as the error rises."""
+    errors: tuple
+    charges: tuple
+    icp: float
+
+    def __post_init__(self):
+        try:
+            errors = np.array(self.errors, dtype=float)
+            charges = np.array(self.charges, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("transfer needs errors and charges as sequences of numbers") from None
+        if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+            raise ValueError("transfer needs at least 3 (error, charge) points of equal count")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise ValueError("transfer: non-finite error or charge")
+        if not _real(self.icp) or not math.isfinite(self.icp) or self.icp <= 0:
+            raise ValueError(f"transfer icp = {self.icp!r}: must be a finite number above 0")
+        order = np.argsort(errors)
+        errors, charges = errors[order], charges[order]
+        if np.any(np.diff(errors) <= 0):
+            raise ValueError("transfer: repeated errors")
+        object.__setattr__(self, "errors", tuple(float(e) for e in errors))
+        object.__setattr__(self, "charges", tuple(float(q) for q in charges))
+        self._segment()
+
+    def _segment(self):
+        """Index of the segment where the charge falls through zero, nearest zero error."""
+        errors, charges = np.array(self.errors), np.array(self.charges)
+        brackets = np.flatnonzero((charges[:-1] >= 0) & (charges[1:] <= 0) & (charges[:-1] != charges[1:]))
+        if brackets.size == 0:
+            raise ValueError("transfer: the charge does not fall through zero inside the errors")
+        return int(brackets[np.argmin(np.abs(errors[brackets] + errors[brackets + 1]))])
+
+    def slope(self):
+        """-dQ/de at the static error (A): the segment that brackets it."""
+        low = self._segment()
+        return -(self.charges[low + 1] - self.charges[low]) / (self.errors[low + 1] - self.errors[low])
+
+    def static_error(self):
+        """Error where the charge is zero (s): the loop's static phase error."""
+        low = self._segment()
+        return self.errors[low] + self.charges[low] / self.slope()
+
+    def ratio(self):
+        """Slope at the static error over the DC current."""
+        return self.slope() / self.icp
+
+    def wide_ratios(self, wide=20e-12):
+        """Q / (-icp (e - static)) at the points at least `wide` from the static error: (lowest, highest)."""
+        static = self.static_error()
+        errors, charges = np.array(self.errors), np.array(self.charges)
+        far = np.abs(errors - static) >= wide
+        if not (np.any(far & (errors > static)) and np.any(far & (errors < static))):
+            raise ValueError("transfer: no point far enough from the static error on one side")
+        ratios = charges[far] / (-self.icp * (errors[far] - static))
+        return float(ratios.min()), float(ratios.max())
+
+    def charge(self, error):
+        """Charge per cycle at any error (C): straight lines between the points, the end segments extended."""
+        errors, charges = np.array(self.errors), np.array(self.charges)
+        error = np.asarray(error, dtype=float)
+        inside = np.interp(error, errors, charges)
+        low = charges[0] + (error - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+        high = charges[-1] + (error - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+        return np.where(error < errors[0], low, np.where(error > errors[-1], high, inside))
+
+    def scaled(self, icp):
+        """The same transfer at another DC current: every charge scales with it."""
+        factor = icp / self.icp
+        return Transfer(self.errors, tuple(q * factor for q in self.charges), icp)

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from .loop import DESIGN_FILTER, FREF, Filter, Loop
+from .loop import DESIGN_FILTER, FREF, Filter, Loop, Transfer
 
 MODES = (30, 31)
 BANDS = 8
@@ -13,23 +13,32 @@ VLO, VMID, VHI = 0.35, 0.575, 0.80
 WINDOW = (0.30, 0.85)  # usable tuning window, the pump's compliance
 CAL_DIVIDE = 16
 SEARCH_WINDOW = 0.64e-6  # 64 clk cycles
-TRIM_WINDOW = 1.92e-6  # 192 clk cycles
-ICP_STEP = 12.5e-6
-ICP_OFFSET = 16  # Icp = (16 + code) x 12.5 uA
+TRIM_WINDOW = 2.88e-6  # 288 clk cycles
+TRIM_LOW, TRIM_HIGH = 0.45, 0.70  # the trim's two counts, vmid -/+ 0.125 V
+ICP_STEP = 6.25e-6
+ICP_OFFSET = 24  # Icp = (24 + code) x 6.25 uA, 150 to 343.75 uA
 CODES = 32
+CODE_MARGIN = 3  # steps that the trimmed code keeps from either end
 DESIGN_ICP, DESIGN_KVCO, DESIGN_N = 400e-6, 350e6, 30.5
 DESIGN_PRODUCT = DESIGN_ICP * DESIGN_KVCO
 
-# loop-gain spread after trim, each term as a fraction either way
+# The trim counts the oscillator and sets the DC current, so two ratios that it can't see go into its
+# target: the PFD and pump's transfer over their DC current (code 16, tt), and the local slope at lock
+# over the slope between the trim's levels (1.0 within 1 % over the three corners' band tables).
+TRANSFER_RATIO = 1.07
+LOCAL_TO_CHORD = 1.0
+
+# loop-gain budget after trim, each term as a fraction either way; the gain terms add (worst case)
 SPREAD_BUDGET = {
-    "count": 0.05,
-    "trim step": 0.03,
+    "count": 0.037,
+    "half trim step": 0.015,
     "local slope against chord": 0.08,
     "N": 0.016,
-    "C1 and C2": 0.10,
     "Icp x R1": 0.02,
+    "pump transfer": 0.03,
+    "C1 and C2": 0.10,
 }
-GAIN_TERMS = ("count", "trim step", "local slope against chord", "N", "Icp x R1")
+GAIN_TERMS = ("count", "half trim step", "local slope against chord", "N", "Icp x R1", "pump transfer")
 
 
 class CalibrationError(ValueError):
@@ -134,11 +143,12 @@ def band_search(curves, n, fref=FREF):
 
 
 def chord_kvco(curve, counted=True):
-    """Kvco over vlo to vhi, with its sign: from the trim's two counts (as the controller sees it) or exact."""
+    """Kvco over the trim's levels (0.45 to 0.70 V), with its sign: from its two counts (as the controller sees
+    it) or exact."""
     if counted:
-        low, high = count(float(curve(VLO)), TRIM_WINDOW), count(float(curve(VHI)), TRIM_WINDOW)
-        return (high - low) * CAL_DIVIDE / TRIM_WINDOW / (VHI - VLO)
-    return float(curve(VHI) - curve(VLO)) / (VHI - VLO)
+        low, high = count(float(curve(TRIM_LOW)), TRIM_WINDOW), count(float(curve(TRIM_HIGH)), TRIM_WINDOW)
+        return (high - low) * CAL_DIVIDE / TRIM_WINDOW / (TRIM_HIGH - TRIM_LOW)
+    return float(curve(TRIM_HIGH) - curve(TRIM_LOW)) / (TRIM_HIGH - TRIM_LOW)
 
 
 def icp_table_of(icp_table):
@@ -153,25 +163,48 @@ def icp_table_of(icp_table):
     return table
 
 
-def icp_for_kvco(kvco_chord, icp_table=None):
-    """Trim code so that Icp x Kvco_chord stays at 400 uA x 350 MHz/V.
+def trim_constant():
+    """K of the controller's rule code = round(K / (count_vhi - count_vlo)) - ICP_OFFSET."""
+    return (DESIGN_PRODUCT * TRIM_WINDOW * (TRIM_HIGH - TRIM_LOW) / (CAL_DIVIDE * ICP_STEP * TRANSFER_RATIO * LOCAL_TO_CHORD))
 
-    The code follows the controller's nominal rule, code = round(P / (Kvco x 12.5 uA)) - 16, clamped to
-    0..31; a measured table gives only the current that the code then makes, since the logic never sees it.
-    Returns (code, icp, clamp) with clamp -1 (held at 0), 0 or +1 (held at 31)."""
+
+def icp_for_kvco(kvco_chord, icp_table=None):
+    """Trim code so that Icp x transfer ratio x Kvco_chord x local/chord stays at 400 uA x 350 MHz/V.
+
+    The code follows the controller's nominal rule, code = round(P / (Kvco x ratios x 6.25 uA)) - 24, clamped
+    to 0..31; a measured table gives only the current that the code then makes, since the logic never sees
+    it. Returns (code, icp, clamp) with clamp -1 (held at 0), 0 or +1 (held at 31)."""
     kvco_chord = abs(_finite(kvco_chord, "chord Kvco"))
     if kvco_chord == 0:
         raise ValueError("chord Kvco must not be 0")
     table = icp_table_of(icp_table)
-    wanted = round(DESIGN_PRODUCT / (kvco_chord * ICP_STEP)) - ICP_OFFSET
+    wanted = round(DESIGN_PRODUCT / (kvco_chord * TRANSFER_RATIO * LOCAL_TO_CHORD * ICP_STEP)) - ICP_OFFSET
     code = min(max(wanted, 0), CODES - 1)
     clamp = (wanted > code) - (wanted < code)
     icp = float(table[code]) if table is not None else (ICP_OFFSET + code) * ICP_STEP
     return code, icp, clamp
 
 
-def operating_point(bands, n, icp_table, filter_values, fref=FREF):
-    """Band, lock vtune, local and chord Kvco, trim code and Icp, and the loop's figures for one mode."""
+def code_margin(code):
+    """Steps between a code and the nearer end of the range."""
+    return min(code, CODES - 1 - code)
+
+
+def transfer_of(transfer, icp_table):
+    """The measured PFD and pump transfer (a loop.Transfer), or None; its current must be the table's at some
+    code, so that its ratio can be carried to the trimmed code."""
+    if transfer is None:
+        return None
+    if not isinstance(transfer, Transfer):
+        raise ValueError(f"transfer must be a loop.Transfer, not {type(transfer).__name__}")
+    return transfer
+
+
+def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None):
+    """Band, lock vtune, local and chord Kvco, trim code and Icp, and the loop's figures for one mode.
+
+    With a measured transfer the loop's Kpd is the trimmed code's DC current times the transfer's slope at the
+    static error over its own DC current; without one it is the DC current."""
     if filter_values is None:
         raise ValueError("filter values are required: r1 c1 c2 r3 c3 measured at the corner")
     curves = tuning_curves(bands)
@@ -179,10 +212,11 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF):
     curve = curves[search["band"]]
     fvco = n * fref
     target = round(fvco * TRIM_WINDOW / CAL_DIVIDE)
-    low, high = sorted((count(float(curve(VLO)), TRIM_WINDOW), count(float(curve(VHI)), TRIM_WINDOW)))
-    if not low <= target <= high:
-        raise CalibrationError(f"N = {n}: target count {target} outside band {search['band']}'s "
-                               f"vlo-to-vhi counts {low}-{high}: cal_fail")
+    low, high = sorted((count(float(curve(TRIM_LOW)), TRIM_WINDOW), count(float(curve(TRIM_HIGH)), TRIM_WINDOW)))
+    reach = (high - low) / 2  # half the span each side: the lock point within 0.325-0.825 V
+    if not low - reach <= target <= high + reach:
+        raise CalibrationError(f"N = {n}: target count {target} outside band {search['band']}'s trim counts "
+                               f"{low}-{high} extended by {reach:g} each side: cal_fail")
     vtune = curve.solve(fvco)
     if not WINDOW[0] <= vtune <= WINDOW[1]:
         raise CalibrationError(f"N = {n}: lock vtune {vtune:.3f} V outside the window {WINDOW}")
@@ -190,11 +224,14 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF):
     kvco_chord = chord_kvco(curve, counted=False)
     kvco_counted = chord_kvco(curve, counted=True)
     code, icp, clamp = icp_for_kvco(kvco_counted, icp_table)
+    transfer = transfer_of(transfer, icp_table)
+    ratio = transfer.ratio() if transfer is not None else 1.0
     # The pump's polarity follows the gain's sign at the level above, so the loop sees its magnitude.
-    loop = Loop(icp=icp, kvco=abs(kvco_local), n=n, filter=Filter.of(filter_values), fref=fref)
+    loop = Loop(icp=icp * ratio, kvco=abs(kvco_local), n=n, filter=Filter.of(filter_values), fref=fref)
     figures = loop.figures()
     return {"n": n, "band": search["band"], "search": search, "vtune": vtune, "kvco_local": kvco_local,
             "kvco_chord": kvco_chord, "kvco_counted": kvco_counted, "code": code, "icp": icp, "clamp": clamp,
+            "transfer_ratio": ratio, "kpd": icp * ratio, "code_margin": code_margin(code),
             "bw_mhz": figures["bw_mhz"], "pm_deg": figures["pm_deg"], "peaking_db": figures["peaking_db"],
             "crossover_mhz": figures["crossover_mhz"], "loop": loop}
 
@@ -202,17 +239,32 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF):
 def spread_terms(point, filter_values):
     """Each loop-gain term's share at this operating point, as a fraction off the design centre.
 
-    The gain terms multiply to Icp x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k / 30.5."""
+    The gain terms multiply to Icp x transfer ratio x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k /
+    30.5. The trim's target carries TRANSFER_RATIO and LOCAL_TO_CHORD, so each term is taken against them."""
     filter_values = Filter.of(filter_values)
     nominal_icp = (ICP_OFFSET + point["code"]) * ICP_STEP
     return {
         "count": point["kvco_chord"] / point["kvco_counted"] - 1,
-        "trim step": nominal_icp * point["kvco_counted"] / DESIGN_PRODUCT - 1,
-        "local slope against chord": point["kvco_local"] / point["kvco_chord"] - 1,
+        "half trim step": nominal_icp * abs(point["kvco_counted"]) * TRANSFER_RATIO * LOCAL_TO_CHORD / DESIGN_PRODUCT - 1,
+        "local slope against chord": point["kvco_local"] / (point["kvco_chord"] * LOCAL_TO_CHORD) - 1,
         "N": DESIGN_N / point["n"] - 1,
-        "C1 and C2": (filter_values.c1 / DESIGN_FILTER.c1 - 1, filter_values.c2 / DESIGN_FILTER.c2 - 1),
         "Icp x R1": point["icp"] * filter_values.r1 / (nominal_icp * DESIGN_FILTER.r1) - 1,
+        "pump transfer": point["transfer_ratio"] / TRANSFER_RATIO - 1,
+        "C1 and C2": (filter_values.c1 / DESIGN_FILTER.c1 - 1, filter_values.c2 / DESIGN_FILTER.c2 - 1),
     }
+
+
+def worst_case_sum(budget=None):
+    """The budget's gain terms added, either way: the loop gain's worst-case spread after trim."""
+    budget = SPREAD_BUDGET if budget is None else budget
+    return sum(abs(budget[name]) for name in GAIN_TERMS)
+
+
+def band_code_margins(bands):
+    """The code that each band's counted chord would get, and its distance from the range's ends, every band."""
+    curves = tuning_curves(bands)
+    codes = [icp_for_kvco(chord_kvco(curve, counted=True))[0] for curve in curves]
+    return codes, min(code_margin(code) for code in codes)
 
 
 def loop_gain(terms):
@@ -244,14 +296,15 @@ def worst(values, pick):
     return pick(values)
 
 
-def rows(bands, icp_table, filter_values, fref=FREF):
-    """The model's loop rows after band search and trim, both modes, with the loop-gain spread."""
+def rows(bands, icp_table, filter_values, fref=FREF, transfer=None):
+    """The model's loop rows after band search and trim, both modes, with the loop-gain spread and the
+    trimmed code's distance from the range's ends (both modes, and over the codes of every band)."""
     if filter_values is None:
         raise ValueError("filter values are required: r1 c1 c2 r3 c3 measured at the corner")
     filter_values = Filter.of(filter_values)
     curves = tuning_curves(bands)
     table = icp_table_of(icp_table)
-    modes = {n: operating_point(curves, n, table, filter_values, fref) for n in MODES}
+    modes = {n: operating_point(curves, n, table, filter_values, fref, transfer) for n in MODES}
     for point in modes.values():
         point.pop("loop")
         point["terms"] = spread_terms(point, filter_values)
@@ -264,6 +317,18 @@ def rows(bands, icp_table, filter_values, fref=FREF):
         "bw_max_mhz": worst([point["bw_mhz"] for point in modes.values()], max),
         "pm_min_deg": worst([point["pm_deg"] for point in modes.values()], min),
         "peaking_max_db": worst([point["peaking_db"] for point in modes.values()], max),
+        "icp_code_margin_min": worst([point["code_margin"] for point in modes.values()], min),
+        "icp_code_margin_bands_min": band_code_margins(curves)[1],
         "modes": modes,
         "spread": {"budget": dict(SPREAD_BUDGET), "ends": actual, "budget_ends": budget_ends()},
     }
+
+
+def budget_table(result):
+    """The worst-case budget term by term beside each mode's actual term, and their sums: rows of
+    (term, budget, {N: actual})."""
+    table = [(name, SPREAD_BUDGET[name], {n: point["terms"][name] for n, point in result["modes"].items()})
+             for name in GAIN_TERMS]
+    table.append(("sum", worst_case_sum(), {n: sum(abs(point["terms"][name]) for name in GAIN_TERMS)
+                                            for n, point in result["modes"].items()}))
+    return table

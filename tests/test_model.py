@@ -3,8 +3,8 @@ import dataclasses
 import numpy as np
 import pytest
 
-from model import trim
-from model.loop import DESIGN_FILTER, DESIGN_LOOP, Filter, Loop
+from model import step, trim
+from model.loop import DESIGN_FILTER, DESIGN_LOOP, Filter, Loop, Transfer
 
 SECOND_ORDER = Filter(r1=3.6e3, c1=80e-12, c2=0.0, r3=0.0, c3=0.0)
 VOLTS = np.arange(0.25, 0.9001, 0.05)
@@ -14,6 +14,13 @@ def bands(kvco=450e6, curvature=0.0, lowest=5.72e9, step_hz=80e6):
     """8 bands, 80 MHz apart at vmid, f = f_mid + Kvco (v - vmid) + curvature (v - vmid)^2."""
     return [[(v, lowest + code * step_hz + kvco * (v - 0.575) + curvature * (v - 0.575) ** 2) for v in VOLTS]
             for code in range(8)]
+
+
+@pytest.fixture(autouse=True)
+def plain_target(monkeypatch):
+    """Known answers take the trim's target without the measured ratios; tests of the ratios set them."""
+    monkeypatch.setattr(trim, "TRANSFER_RATIO", 1.0)
+    monkeypatch.setattr(trim, "LOCAL_TO_CHORD", 1.0)
 
 
 # LOOP
@@ -49,6 +56,34 @@ def test_extra_delay_costs_its_phase_at_crossover():
     assert delayed.crossover() == pytest.approx(DESIGN_LOOP.crossover(), rel=1e-9)
     assert DESIGN_LOOP.phase_margin() - delayed.phase_margin() == pytest.approx(
         360 * DESIGN_LOOP.crossover() * 10e-9, rel=1e-9)
+
+
+def test_pfd_delay_costs_its_known_phase():
+    # the half-period delay at the design crossover: 360 x 2.4737 MHz x 2.5 ns = 2.226 deg less margin,
+    # the gain at crossover unchanged; a delay of the wrong sign would add the same amount instead
+    plain = dataclasses.replace(DESIGN_LOOP, pfd_delay=False)
+    crossover = DESIGN_LOOP.crossover()
+    assert crossover == pytest.approx(plain.crossover(), rel=1e-9)
+    assert plain.phase_margin() - DESIGN_LOOP.phase_margin() == pytest.approx(360 * crossover * 2.5e-9, rel=1e-9)
+    assert plain.phase_margin() - DESIGN_LOOP.phase_margin() == pytest.approx(2.226, abs=0.002)
+    s = 2j * np.pi * crossover
+    assert np.angle(DESIGN_LOOP.open_loop(crossover) / plain.open_loop(crossover)) == pytest.approx(
+        -2 * np.pi * crossover * 2.5e-9, rel=1e-9)
+
+
+def test_pade_delay_lags_by_the_known_phase():
+    # the time-domain model's 4th-order Pade of exp(-s 2.5 ns): unit gain and -2.226 deg at the crossover,
+    # so the margin with it lies 2.226 deg below the margin without it
+    numerator, denominator = step.pade_delay(2.5e-9, 4)
+    crossover = DESIGN_LOOP.crossover()
+    s = 2j * np.pi * crossover
+    delay = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert abs(delay) == pytest.approx(1.0, rel=1e-12)
+    assert np.degrees(np.angle(delay)) == pytest.approx(-360 * crossover * 2.5e-9, rel=1e-6)
+    plain = dataclasses.replace(DESIGN_LOOP, pfd_delay=False)
+    with_pade = plain.open_loop(crossover) * delay
+    assert 180 + np.degrees(np.angle(with_pade)) == pytest.approx(DESIGN_LOOP.phase_margin(), abs=1e-6)
+    assert plain.phase_margin() - (180 + np.degrees(np.angle(with_pade))) == pytest.approx(2.226, abs=0.002)
 
 
 def test_design_centre():
@@ -161,38 +196,53 @@ def test_band_search_either_band_order():
 
 
 def test_chord_from_counts():
-    # band 4: f(0.35) = 5.93875 GHz, f(0.80) = 6.14125 GHz; x 1.92 us / 16: 712.65 and 736.95, counts 712 and 736
-    # 24 counts x 16 / 1.92 us / 0.45 V = 444.44 MHz/V against the exact 450
+    # band 4 at the trim's levels: f(0.45) = 5.98375 GHz, f(0.70) = 6.09625 GHz; x 2.88 us / 16: 1077.08 and
+    # 1097.33, counts 1077 and 1097; 20 counts x 16 / 2.88 us / 0.25 V = 444.44 MHz/V against the exact 450
     curve = trim.tuning_curves(bands())[4]
-    assert trim.chord_kvco(curve) == pytest.approx(24 * 16 / 1.92e-6 / 0.45, rel=1e-12)
+    assert trim.chord_kvco(curve) == pytest.approx(20 * 16 / 2.88e-6 / 0.25, rel=1e-12)
     assert trim.chord_kvco(curve, counted=False) == pytest.approx(450e6, rel=1e-9)
 
 
 def test_trim_code_known_answers():
-    # code = round(400u x 350M / (Kvco x 12.5u)) - 16: 350 MHz/V gives 32 - 16 = 16 (400 uA);
-    # 450 MHz/V gives round(24.89) - 16 = 9 (312.5 uA); 238.3 MHz/V gives 47 - 16 = 31 without a clamp
-    assert trim.icp_for_kvco(350e6) == (16, pytest.approx(400e-6), 0)
-    assert trim.icp_for_kvco(450e6) == (9, pytest.approx(312.5e-6), 0)
-    assert trim.icp_for_kvco(238.3e6) == (31, pytest.approx(587.5e-6), 0)
+    # code = round(400u x 350M / (Kvco x 6.25u)) - 24: 650 MHz/V gives round(34.46) - 24 = 10 (212.5 uA);
+    # 700 MHz/V gives 32 - 24 = 8 (200 uA); 407 MHz/V gives 55 - 24 = 31 without a clamp
+    assert trim.icp_for_kvco(650e6) == (10, pytest.approx(212.5e-6), 0)
+    assert trim.icp_for_kvco(700e6) == (8, pytest.approx(200e-6), 0)
+    assert trim.icp_for_kvco(407e6) == (31, pytest.approx(343.75e-6), 0)
+    assert trim.trim_constant() == pytest.approx(1008, rel=1e-12)  # 400u x 350M x 2.88 us x 0.25 V / (16 x 6.25u)
 
 
 def test_trim_clamps_at_both_ends():
-    # 2 GHz/V wants round(5.6) - 16 = -10: held at 0 (200 uA); 100 MHz/V wants 112 - 16 = 96: held at 31 (587.5 uA)
-    assert trim.icp_for_kvco(2e9) == (0, pytest.approx(200e-6), -1)
-    assert trim.icp_for_kvco(100e6) == (31, pytest.approx(587.5e-6), 1)
-    assert trim.icp_for_kvco(230e6)[2] == 1
+    # 2 GHz/V wants round(11.2) - 24 = -13: held at 0 (150 uA); 200 MHz/V wants 112 - 24 = 88: held at 31
+    assert trim.icp_for_kvco(2e9) == (0, pytest.approx(150e-6), -1)
+    assert trim.icp_for_kvco(200e6) == (31, pytest.approx(343.75e-6), 1)
+    assert trim.icp_for_kvco(380e6)[2] == 1
+
+
+def test_target_carries_the_measured_ratios(monkeypatch):
+    # a transfer 1.1 times the DC current: round(400u x 350M / (650M x 1.1 x 6.25u)) - 24 = 31 - 24 = 7;
+    # with the local slope 1.05 times the chord as well: round(29.84) - 24 = 6
+    monkeypatch.setattr(trim, "TRANSFER_RATIO", 1.1)
+    assert trim.icp_for_kvco(650e6)[0] == 7
+    monkeypatch.setattr(trim, "LOCAL_TO_CHORD", 1.05)
+    assert trim.icp_for_kvco(650e6)[0] == 6
+    assert trim.trim_constant() == pytest.approx(1008 / 1.155, rel=1e-12)
+
+
+def test_code_margin_both_ends():
+    assert [trim.code_margin(code) for code in (0, 3, 15, 16, 28, 31)] == [0, 3, 15, 15, 3, 0]
 
 
 def test_measured_table_sets_the_current_not_the_code():
-    # the logic picks the code from counts alone, so a pump 10 % weak keeps code 9 and gives 281.25 uA
-    table = [(16 + code) * 12.5e-6 * 0.9 for code in range(32)]
-    assert trim.icp_for_kvco(450e6, table) == (9, pytest.approx(281.25e-6), 0)
+    # the logic picks the code from counts alone, so a pump 10 % weak keeps code 10 and gives 191.25 uA
+    table = [(24 + code) * 6.25e-6 * 0.9 for code in range(32)]
+    assert trim.icp_for_kvco(650e6, table) == (10, pytest.approx(191.25e-6), 0)
 
 
 @pytest.mark.parametrize("table", [
-    [12.5e-6 * (16 + code) for code in range(31)],
-    [12.5e-6 * (16 + code) for code in range(31)] + [float("nan")],
-    [12.5e-6 * (47 - code) for code in range(32)],
+    [6.25e-6 * (24 + code) for code in range(31)],
+    [6.25e-6 * (24 + code) for code in range(31)] + [float("nan")],
+    [6.25e-6 * (55 - code) for code in range(32)],
     "400u",
 ])
 def test_garbled_icp_table_raises(table):
@@ -201,40 +251,120 @@ def test_garbled_icp_table_raises(table):
 
 
 def test_rows_known_answer():
-    # N = 30: band 4, lock at 0.575 - 40 MHz / 450 MHz/V = 0.4861 V; N = 31: band 6 at 0.575 V; both 450 MHz/V
-    # counted chords 444.4 and 463.0 MHz/V give codes 9 and 8 (312.5 and 300 uA)
-    result = trim.rows(bands(), None, DESIGN_FILTER)
+    # 650 MHz/V: N = 30 keeps band 4 and locks at 0.575 - 40 MHz / 650 MHz/V = 0.51346 V; N = 31 keeps band 6
+    # at 0.575 V. Band 4 counts floor(5.95875 GHz x 0.18 us) = 1072 and floor(6.12125 GHz x 0.18 us) = 1101,
+    # band 6 1101 and 1130: 29 counts, 644.4 MHz/V, code round(34.76) - 24 = 11 (218.75 uA) in both modes
+    result = trim.rows(bands(kvco=650e6), None, DESIGN_FILTER)
     first, second = result["modes"][30], result["modes"][31]
-    assert (first["band"], first["code"], second["band"], second["code"]) == (4, 9, 6, 8)
-    assert first["vtune"] == pytest.approx(0.575 - 40 / 450, abs=1e-9)
+    assert (first["band"], first["code"], second["band"], second["code"]) == (4, 11, 6, 11)
+    assert first["vtune"] == pytest.approx(0.575 - 40 / 650, abs=1e-9)
     assert second["vtune"] == pytest.approx(0.575, abs=1e-9)
-    assert first["kvco_local"] == pytest.approx(450e6, rel=1e-9)
-    expected = Loop(icp=312.5e-6, kvco=450e6, n=30, filter=DESIGN_FILTER).figures()
+    assert first["kvco_local"] == pytest.approx(650e6, rel=1e-9)
+    assert first["kvco_counted"] == pytest.approx(29 * 16 / 2.88e-6 / 0.25, rel=1e-12)
+    expected = Loop(icp=218.75e-6, kvco=650e6, n=30, filter=DESIGN_FILTER).figures()
     assert first["bw_mhz"] == pytest.approx(expected["bw_mhz"], rel=1e-9)
     assert result["bw_max_mhz"] == pytest.approx(expected["bw_mhz"], rel=1e-9)
     assert result["bw_min_mhz"] == pytest.approx(second["bw_mhz"], rel=1e-12)
     assert result["pm_min_deg"] == min(first["pm_deg"], second["pm_deg"])
+    assert result["icp_code_margin_min"] == 11
+    assert result["icp_code_margin_bands_min"] == 10
 
 
 def test_operating_point_for_the_loop_bench():
-    # the preset codes of the N = 31 settling run: band 6, code 8 (300 uA), lock at vmid
-    point = trim.operating_point(bands(), 31, None, DESIGN_FILTER)
-    assert (point["band"], point["code"], point["icp"]) == (6, 8, pytest.approx(300e-6))
+    # the preset codes of the N = 31 settling run: band 6, code 11 (218.75 uA), lock at vmid
+    point = trim.operating_point(bands(kvco=650e6), 31, None, DESIGN_FILTER)
+    assert (point["band"], point["code"], point["icp"]) == (6, 11, pytest.approx(218.75e-6))
     assert point["vtune"] == pytest.approx(0.575, abs=1e-9)
     with pytest.raises(ValueError):
-        trim.operating_point(bands(), 31, None, None)
+        trim.operating_point(bands(kvco=650e6), 31, None, None)
+
+
+# MEASURED TRANSFER
+INTEGRATOR = Filter(r1=3.6e3, c1=1.0, c2=0.0, r3=0.0, c3=0.0)
+
+
+def line_transfer(ratio, icp, static=0.0):
+    errors = np.array([-200, -50, -20, -10, -5, 0, 5, 10, 20, 50, 200]) * 1e-12
+    return Transfer(tuple(errors), tuple(-ratio * icp * (errors - static)), icp)
+
+
+def test_transfer_moves_the_crossover_by_its_ratio():
+    # with C1 of 1 F the crossover is Kpd Kvco R1 / (2 pi N): code 11 gives 218.75 uA, and a transfer
+    # 1.25 times its DC current puts it at 1.25 x 218.75u x 650M x 3.6k / (2 pi x 31) = 3.2850 MHz, not 2.6280
+    curves = bands(kvco=650e6)
+    plain = trim.operating_point(curves, 31, None, INTEGRATOR)
+    strong = trim.operating_point(curves, 31, None, INTEGRATOR, transfer=line_transfer(1.25, 300e-6))
+    assert plain["crossover_mhz"] == pytest.approx(218.75e-6 * 650e6 * 3.6e3 / (2 * np.pi * 31) / 1e6, rel=1e-6)
+    assert strong["crossover_mhz"] == pytest.approx(3.2850, abs=1e-4)
+    assert plain["crossover_mhz"] == pytest.approx(2.6280, abs=1e-4)
+    assert strong["kpd"] == pytest.approx(1.25 * 218.75e-6, rel=1e-12)
+    assert strong["transfer_ratio"] == pytest.approx(1.25, rel=1e-12)
+    assert strong["code"] == plain["code"]
+
+
+def test_transfer_moves_the_bandwidth_as_the_loop_with_that_current():
+    curves = bands(kvco=650e6)
+    weak = trim.rows(curves, None, DESIGN_FILTER, transfer=line_transfer(0.8, 218.75e-6))
+    plain = trim.rows(curves, None, DESIGN_FILTER)
+    expected = Loop(icp=0.8 * 218.75e-6, kvco=650e6, n=30, filter=DESIGN_FILTER).figures()["bw_mhz"]
+    assert weak["modes"][30]["bw_mhz"] == pytest.approx(expected, rel=1e-9)
+    assert weak["bw_max_mhz"] < plain["bw_min_mhz"]
+    assert weak["modes"][30]["terms"]["pump transfer"] == pytest.approx(-0.2, rel=1e-12)
+
+
+def test_transfer_curve_known_answers():
+    # 1.4 times 200 uA within +-5 ps of a 3 ps static error, 1.0 times outside
+    errors = np.array([-100, -20, -5, 0, 5, 10, 20, 100]) * 1e-12
+    charges = -200e-6 * np.where(np.abs(errors - 3e-12) <= 5e-12, 1.4 * (errors - 3e-12),
+                                 errors - 3e-12 + np.sign(errors - 3e-12) * 2e-12)
+    curve = Transfer(tuple(errors[::-1]), tuple(charges[::-1]), 200e-6)
+    assert curve.static_error() == pytest.approx(3e-12, abs=1e-18)
+    assert curve.ratio() == pytest.approx(1.4, rel=1e-9)
+    low, high = curve.wide_ratios()
+    # +20 ps lies 17 ps from the static error, inside the 20 ps kept out, so -20 ps (23 ps away) is the highest
+    assert (low, high) == (pytest.approx(1 + 2 / 103, rel=1e-9), pytest.approx(1 + 2 / 23, rel=1e-9))
+    assert float(curve.charge(300e-12)) == pytest.approx(-200e-6 * (300e-12 - 1e-12), rel=1e-9)
+    assert float(curve.scaled(400e-6).charge(100e-12)) == pytest.approx(2 * charges[-1], rel=1e-12)
+
+
+@pytest.mark.parametrize("errors, charges, icp", [
+    ((-1e-11, 0.0, 1e-11), (2e-15, 0.0), 200e-6),
+    ((-1e-11, 0.0, 1e-11), (2e-15, float("nan"), -2e-15), 200e-6),
+    ((-1e-11, 0.0, 1e-11), (2e-15, 1e-15, 0.5e-15), 200e-6),
+    ((-1e-11, 0.0, 1e-11), (-2e-15, 0.0, 2e-15), 200e-6),
+    ((-1e-11, -1e-11, 1e-11), (2e-15, 0.0, -2e-15), 200e-6),
+    ((-1e-11, 0.0, 1e-11), (2e-15, 0.0, -2e-15), -1.0),
+    ("abc", (2e-15, 0.0, -2e-15), 200e-6),
+])
+def test_garbled_transfer_raises(errors, charges, icp):
+    with pytest.raises(ValueError):
+        Transfer(errors, charges, icp)
 
 
 def test_spread_terms_multiply_to_the_loop_gain():
-    # Icp x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k / 30.5, R1 3 % high and a 5 % strong pump
+    # Icp x ratio x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k / 30.5, R1 3 % high, a 5 % strong
+    # pump and a transfer 1.08 times its DC current
     filter_values = Filter(r1=3.708e3, c1=88e-12, c2=3.6e-12, r3=2.5e3, c3=0.6e-12)
-    table = [(16 + code) * 12.5e-6 * 1.05 for code in range(32)]
-    result = trim.rows(bands(curvature=200e6), table, filter_values)
+    table = [(24 + code) * 6.25e-6 * 1.05 for code in range(32)]
+    result = trim.rows(bands(kvco=650e6, curvature=200e6), table, filter_values, transfer=line_transfer(1.08, 250e-6))
     for point in result["modes"].values():
         assert trim.loop_gain(point["terms"]) == pytest.approx(
-            point["icp"] * point["kvco_local"] * 3.708e3 * 30.5 / (400e-6 * 350e6 * 3.6e3 * point["n"]), rel=1e-12)
+            point["icp"] * 1.08 * point["kvco_local"] * 3.708e3 * 30.5 / (400e-6 * 350e6 * 3.6e3 * point["n"]),
+            rel=1e-12)
         assert point["terms"]["Icp x R1"] == pytest.approx(1.05 * 1.03 - 1, rel=1e-9)
+        assert point["terms"]["pump transfer"] == pytest.approx(0.08, rel=1e-9)
         assert point["terms"]["C1 and C2"] == pytest.approx((0.1, -0.1))
+
+
+def test_budget_table_adds_the_terms():
+    # the worst-case sum: 3.7 + 1.5 + 8 + 1.6 + 2 + 3 = 19.8 %
+    result = trim.rows(bands(kvco=650e6, curvature=200e6), None, DESIGN_FILTER, transfer=line_transfer(0.97, 2e-4))
+    table = trim.budget_table(result)
+    assert [row[0] for row in table] == list(trim.GAIN_TERMS) + ["sum"]
+    assert table[-1][1] == pytest.approx(0.198, rel=1e-12)
+    for n in trim.MODES:
+        assert table[-1][2][n] == pytest.approx(sum(abs(row[2][n]) for row in table[:-1]), rel=1e-12)
+        assert table[5][2][n] == pytest.approx(-0.03, rel=1e-9)
 
 
 @pytest.mark.parametrize("curvature, lowest_mode", [(400e6, 30), (-400e6, 31)])
@@ -260,11 +390,12 @@ def test_worst_helper_both_orders():
 
 
 def test_budget_ends():
-    # every gain term stacked: 0.95 x 0.97 x 0.92 x 0.984 x 0.98 = 0.8175
-    # and 1.05 x 1.03 x 1.08 x 1.016 x 1.02 = 1.2104
+    # every gain term stacked: 0.963 x 0.985 x 0.92 x 0.984 x 0.98 x 0.97 = 0.8163
+    # and 1.037 x 1.015 x 1.08 x 1.016 x 1.02 x 1.03 = 1.2133
     ends = trim.budget_ends()
-    assert ends["low"]["gain"] == pytest.approx(0.817531, rel=1e-5)
-    assert ends["high"]["gain"] == pytest.approx(1.210442, rel=1e-5)
+    assert ends["low"]["gain"] == pytest.approx(0.963 * 0.985 * 0.92 * 0.984 * 0.98 * 0.97, rel=1e-12)
+    assert ends["low"]["gain"] == pytest.approx(0.8163, abs=1e-4)
+    assert ends["high"]["gain"] == pytest.approx(1.2133, abs=1e-4)
     assert 3 < ends["low"]["bw_min_mhz"] < ends["high"]["bw_max_mhz"] < 5
     assert min(ends["low"]["pm_min_deg"], ends["high"]["pm_min_deg"]) > 55
 
@@ -280,6 +411,10 @@ def test_falling_gain_mirrors_rising():
         assert down["modes"][n]["kvco_local"] == pytest.approx(-up["modes"][n]["kvco_local"], rel=1e-6)
         assert down["modes"][n]["vtune"] == pytest.approx(1.15 - up["modes"][n]["vtune"], abs=1e-6)
     assert down["bw_min_mhz"] == pytest.approx(up["bw_min_mhz"], rel=1e-6)
+    for n in trim.MODES:
+        for name in trim.GAIN_TERMS:
+            assert down["modes"][n]["terms"][name] == pytest.approx(up["modes"][n]["terms"][name], abs=1e-6)
+        assert down["modes"][n]["gain"] > 0
     assert down["pm_min_deg"] == pytest.approx(up["pm_min_deg"], rel=1e-6)
 
 

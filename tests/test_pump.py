@@ -162,89 +162,81 @@ def test_psrr_known_answer_and_worst():
             pump.psrr_db(garbled)
 
 
-# CHARGE PER CYCLE AND PUMP GAIN
-def pulse_train(widths, current=400e-6, period=5e-9):
-    """One rectangular pulse a cycle, 1 ns after each window's start, of the given widths."""
-    time_s = np.linspace(0, period * len(widths), 50 * 1000 * len(widths) + 1)
-    trace = np.zeros_like(time_s)
-    for cycle, width in enumerate(widths):
-        start = cycle * period + 1e-9
-        trace[(time_s >= start) & (time_s < start + width)] = current
-    return time_s, trace
+# TRANSFER AGAINST PHASE ERROR
+ERRORS = np.array([-200, -100, -50, -20, -10, -5, 0, 5, 10, 20, 50, 100, 200]) * 1e-12
 
 
-def test_cycle_charges_known_answer():
-    time_s, trace = pulse_train([100e-12, 200e-12, 50e-12])
-    charges = pump.cycle_charges(time_s, trace, [0, 5e-9, 10e-9], 5e-9)
-    assert charges == pytest.approx([40e-15, 80e-15, 20e-15], rel=0.02)
+def test_transfer_known_answer():
+    # Q = -235 uA x 1.1 (e - 4 ps): static error 4 ps, slope 258.5 uA, ratio 1.1 everywhere
+    charges = -235e-6 * 1.1 * (ERRORS - 4e-12)
+    figures = pump.transfer_figures(ERRORS, charges, 235e-6)
+    assert figures["static_s"] == pytest.approx(4e-12, abs=1e-17)
+    assert figures["slope_a"] == pytest.approx(258.5e-6, rel=1e-9)
+    assert figures["ratio_static"] == pytest.approx(1.1, rel=1e-9)
+    assert figures["ratio_min"] == pytest.approx(1.1, rel=1e-9)
+    assert figures["ratio_max"] == pytest.approx(1.1, rel=1e-9)
 
 
-def test_cycle_charges_keeps_the_sign():
-    time_s, trace = pulse_train([100e-12, 200e-12])
-    assert pump.cycle_charges(time_s, -trace, [0, 5e-9], 5e-9) == pytest.approx([-40e-15, -80e-15], rel=0.02)
+def test_transfer_steep_near_zero_and_flat_outside():
+    # 1.6 times Icp within +-10 ps and 1.0 times beyond: the static slope sees the first, the wide ratios
+    # run from 1.0 + 6 / 200 = 1.03 at 200 ps to 1.0 + 6 / 20 = 1.3 at 20 ps
+    icp = 200e-6
+    charges = -icp * np.where(np.abs(ERRORS) <= 10e-12, 1.6 * ERRORS, ERRORS + np.sign(ERRORS) * 6e-12)
+    figures = pump.transfer_figures(ERRORS, charges, icp)
+    assert figures["ratio_static"] == pytest.approx(1.6, rel=1e-9)
+    assert figures["static_s"] == pytest.approx(0.0, abs=1e-18)
+    assert figures["ratio_min"] == pytest.approx(1.03, rel=1e-9)
+    assert figures["ratio_max"] == pytest.approx(1.3, rel=1e-9)
 
 
-@pytest.mark.parametrize("garble", ["outside", "shape", "nan", "reversed", "period"])
-def test_cycle_charges_garbled_input_raises(garble):
-    time_s, trace = pulse_train([100e-12, 200e-12])
-    starts, period = [0, 5e-9], 5e-9
-    if garble == "outside":
-        starts = [0, 6e-9]
-    elif garble == "shape":
-        trace = trace[:-1]
-    elif garble == "nan":
-        trace[100] = np.nan
-    elif garble == "reversed":
-        time_s = time_s[::-1]
-    else:
-        period = 0.0
+def test_transfer_in_either_order_and_sign():
+    charges = -300e-6 * (ERRORS + 7e-12)
+    forward = pump.transfer_figures(ERRORS, charges, 300e-6)
+    backward = pump.transfer_figures(ERRORS[::-1], charges[::-1], 300e-6)
+    assert forward == pytest.approx(backward)
+    assert forward["static_s"] == pytest.approx(-7e-12, abs=1e-17)
     with pytest.raises(ValueError):
-        pump.cycle_charges(time_s, trace, starts, period)
+        pump.transfer_figures(ERRORS, -charges, 300e-6)  # charge rising with the error: up and dn swapped
 
 
-def test_gain_line_known_answer():
-    errors = np.array([-200, -100, -50, -20, 0, 20, 50, 100, 200]) * 1e-12
-    charges = -235e-6 * (errors - 12e-12)
-    line = pump.gain_line(errors, charges)
-    assert line["slope"] == pytest.approx(-235e-6, rel=1e-9)
-    assert line["zero"] == pytest.approx(12e-12, abs=1e-16)
-    assert line["crossing"] == pytest.approx(12e-12, abs=1e-16)
-    assert line["residual"] == pytest.approx(0, abs=1e-21)
-    shuffled = pump.gain_line(errors[::-1], charges[::-1])
-    assert shuffled["crossing"] == pytest.approx(12e-12, abs=1e-16)
-
-
-def test_gain_line_crossing_follows_the_points_not_the_line():
-    errors = np.array([-200, -100, -20, 0, 20, 100, 200]) * 1e-12
-    charges = np.array([80, 60, 30, 15, -5, -40, -60]) * 1e-15
-    line = pump.gain_line(errors, charges)
-    assert line["crossing"] == pytest.approx(15e-12, abs=1e-16)
-    assert line["zero"] != pytest.approx(15e-12, abs=1e-12)
-
-
-def test_gain_line_tells_the_two_halves_apart():
-    errors = np.array([-200, -100, -50, 0, 50, 100, 200]) * 1e-12
-    charges = np.where(errors > 0, -300e-6 * errors, -200e-6 * errors)
-    line = pump.gain_line(errors, charges)
-    assert line["slope_late"] == pytest.approx(-300e-6, rel=1e-9)
-    assert line["slope_early"] == pytest.approx(-200e-6, rel=1e-9)
-    mirrored = pump.gain_line(-errors[::-1], -charges[::-1])
-    assert mirrored["slope_late"] == pytest.approx(-200e-6, rel=1e-9)
-    assert mirrored["slope_early"] == pytest.approx(-300e-6, rel=1e-9)
-
-
-@pytest.mark.parametrize("errors, charges", [
-    ([0.0, 1e-10, 2e-10], [0.0, -1e-14, -2e-14]),                       # no early side
-    ([-1e-10, 0.0, 1e-10], [1e-14, 0.0]),                               # unequal lengths
-    ([-1e-10, -5e-11, 0.0, 1e-10], [1e-14, float("nan"), 0.0, -1e-14]),  # not a number
-    ([-1e-10, -5e-11, 0.0, 5e-11, 1e-10], [0.0] * 5),                   # no gain at all
-    ([-1e-10, -5e-11, 0.0, 5e-11, 1e-10], [5e-14, 4e-14, 3e-14, 2e-14, 1e-14]),  # never crosses zero
+@pytest.mark.parametrize("errors, charges, icp", [
+    (ERRORS, -200e-6 * ERRORS[:-1], 200e-6),                       # unequal lengths
+    (ERRORS, np.where(ERRORS == 0, np.nan, -200e-6 * ERRORS), 200e-6),  # not a number
+    (ERRORS, np.full(ERRORS.shape, 1e-15), 200e-6),                # never crosses zero
+    (ERRORS, -200e-6 * ERRORS, 0.0),                               # no current
+    (ERRORS[6:], -200e-6 * ERRORS[6:], 200e-6),                    # nothing early of the static error
+    (np.zeros(3), np.zeros(3), 200e-6),                            # repeated errors
 ])
-def test_gain_line_garbled_input_raises(errors, charges):
+def test_transfer_garbled_input_raises(errors, charges, icp):
     with pytest.raises(ValueError):
-        pump.gain_line(errors, charges)
+        pump.transfer_figures(errors, charges, icp)
 
 
-def test_gain_sequence_holds_each_error():
-    sequence = pump.gain_sequence((0.0, 50.0, -50.0), cycles=3, warm_up=2)
-    assert sequence == [0.0, 0.0, 0.0, 0.0, 0.0, 50.0, 50.0, 50.0, -50.0, -50.0, -50.0]
+def test_chord_ratio_known_answer_and_order():
+    assert pump.chord_ratio((-10e-12, 10e-12), (2.2e-15, -2.2e-15), 200e-6) == pytest.approx(1.1, rel=1e-9)
+    with pytest.raises(ValueError):
+        pump.chord_ratio((10e-12, -10e-12), (-2.2e-15, 2.2e-15), 200e-6)
+
+
+def test_spread_against_the_typical_ratio(monkeypatch):
+    monkeypatch.setattr(pump.trim, "TRANSFER_RATIO", 1.07)
+    assert pump.transfer_spread_pct([1.07, 1.1235, 1.0379]) == pytest.approx(5.0, rel=1e-9)
+    assert pump.transfer_spread_pct([1.1235, 1.0379, 1.07]) == pytest.approx(5.0, rel=1e-9)
+    for garbled in ([], [1.07, float("nan")], [1.07, 0.0]):
+        with pytest.raises(ValueError):
+            pump.transfer_spread_pct(garbled)
+
+
+def test_reset_extremes_both_orders():
+    assert pump.reset_extremes([207.0, 151.0, 230.0]) == (151.0, 230.0)
+    assert pump.reset_extremes([230.0, 207.0, 151.0]) == (151.0, 230.0)
+    for garbled in ([], [200.0, float("nan")], [200.0, -5.0]):
+        with pytest.raises(ValueError):
+            pump.reset_extremes(garbled)
+
+
+def test_first_cut_stand_in_has_its_slopes():
+    from model import trim
+    curves = trim.tuning_curves(pump.first_cut_bands("tt"))
+    assert abs(trim.chord_kvco(curves[4], counted=False)) == pytest.approx(650e6, rel=1e-9)
+    assert abs(float(curves[4].slope(trim.VMID))) == pytest.approx(650e6, rel=1e-9)

@@ -12,7 +12,11 @@ The rows that the model judges, at every corner after trim, both modes:
 |---|---|---|
 | closed-loop -3 dB bandwidth | 3 to 5 MHz | 4.0 MHz |
 | phase margin, PFD half-period delay counted | at least 55 deg | 60 deg |
-| loop-gain spread that the rows must hold | -22 % to +15 % | about 12 % after trim |
+| loop-gain spread that the rows must hold | -24.6 % to +22.5 % | worst-case sum 19.8 % after trim |
+
+Kpd is the PFD and pump's measured transfer at the corner: the slope of charge per reference cycle against
+phase error at the static error, never the DC current. The trimmed code must lie at least 3 steps inside
+0 and 31 at every corner, band and mode.
 
 ## Loop equations
 
@@ -64,31 +68,40 @@ Closed-form checks in the tests: a second-order loop (C2 = C3 = 0, no delay) aga
 -3 dB point and peak, and an integrator loop (C1 of 1 F) whose crossover is Icp Kvco R1 / (2 pi N) and whose
 margin is 90 deg less 360 fc T/2.
 
-## Loop-gain spread at the design centre
+## Measured transfer
 
-Each gain term of the budget alone, either way, then stacked. The gain terms multiply to
-Icp x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k / 30.5. C1 and C2 move the zero and poles, not the
-gain, and are applied together.
+The PFD and pump are not a current source times the phase error: the first cut delivered 1.4-1.65 times
+Icp x error near lock. `loop.Transfer(errors, charges, icp)` holds the charge per reference cycle against
+phase error (fb minus ref) measured at one code, with that code's DC current. Its static error is where
+the charge falls through zero (interpolated in the segment that brackets it), its slope is -dQ/de of that
+segment, and its ratio is slope / icp. The loop rows take Kpd = Icp(trimmed code) x ratio, the ratio being
+carried from the measured code (16) to the trimmed one; the bench measures the ratio at codes 4 and 28 as
+well (transfer_spread_pct). `Transfer.charge(error)` gives the whole curve, straight between the points and
+extended along its end segments, for the time-domain model; `Transfer.scaled(icp)` moves it to another
+code's current.
 
-| term | budget | bandwidth, low / high (MHz) | margin, low / high gain (deg) |
-|---|---|---|---|
-| count | 5 % | 3.82 / 4.24 | 60.4 / 60.0 |
-| trim step | 3 % | 3.90 / 4.16 | 60.3 / 60.1 |
-| local slope against chord | 8 % | 3.69 / 4.37 | 60.5 / 59.8 |
-| N | 1.6 % | 3.96 / 4.10 | 60.2 / 60.1 |
-| Icp x R1 | 2 % | 3.94 / 4.11 | 60.3 / 60.1 |
-| C1 and C2 | 10 % | 4.04 / 4.02 (-10 / +10 %) | 60.0 / 60.2 |
-| root sum square of the gain terms | 10.2 % | 3.59 / 4.47 | 60.5 / 59.7 |
-| all gain terms stacked, C1 and C2 either way | -18.2 / +21.0 % | 3.25 / 4.95 | 60.0 / 58.7 |
+## Loop-gain budget after trim
 
-The rows hold from a gain of 0.754 (3.0 MHz) to 1.225 (5.0 MHz), that is -24.6 % to +22.5 %, a little wider
-than the -22 % to +15 % of the budget. The margin stays above 55 deg up to a gain of 1.7. So even the stacked
-worst case of every term meets both rows at the design centre. The budget's "total about 12 %" lies between
-the root sum square of the gain terms (10.2 %) and that with C1 and C2 counted as gain (14.3 %).
+The terms fixed for a corner and a mode add, so the budget is a worst-case sum. Each gain term is taken
+against the trim's target, which carries the transfer's typical ratio (TRANSFER_RATIO) and the local
+slope's typical ratio to the chord (LOCAL_TO_CHORD), both measured at typical. The gain terms multiply to
+Icp x ratio x Kvco_local x R1 / N against 400 uA x 350 MHz/V x 3.6 k / 30.5.
 
-`trim.rows` gives the same table at each corner from measured curves: each term's actual value for each mode,
-the modes at the low and high ends of the actual gain with their bandwidth and margin, and the stacked budget ends
-above.
+| term | budget | actual term at a corner |
+|---|---|---|
+| count (+-1 of 27) | 3.7 % | exact slope over counted slope between the trim's levels, less 1 |
+| half a trim step | 1.5 % | nominal Icp(code) x counted chord x both ratios over the product, less 1 |
+| local slope against chord | 8 % | local slope at the settled vtune over the trim levels' slope x LOCAL_TO_CHORD, less 1 |
+| N | 1.6 % | 30.5 / N, less 1 |
+| Icp x R1 | 2 % | measured Icp(code) x R1 over nominal Icp(code) x 3.6 k, less 1 |
+| pump transfer, codes and corners | 3 % | measured ratio over TRANSFER_RATIO, less 1 |
+| worst-case sum | 19.8 % | sum of the magnitudes |
+
+The rows hold from a gain of 0.754 (3.0 MHz) to 1.225 (5.0 MHz) at the design filter, -24.6 % to +22.5 %,
+so a sum of 19.8 % leaves under 3 % for C1 and C2 (which move the zero and poles, not the gain). All
+gain terms stacked one way give 0.816 and 1.213 (`trim.budget_ends`, test `test_budget_ends`).
+`trim.budget_table(rows)` gives the table term by term for both modes at a corner, and the pump bench
+prints it after the model's rows (`python3 -m benches.pump --corner CORNER --model`).
 
 ## Band search and trim
 
@@ -98,22 +111,57 @@ does not exceed the target. If its count is below the target, one more window on
 and the band whose count is nearer the target is kept (a tie keeps the searched band). The band order is taken
 from the counts, so a bank whose frequency falls with its code works too.
 
-The trim counts the kept band at vlo = 0.35 V and vhi = 0.80 V over 1.92 us windows (one count 8.33 MHz). The
-counted chord is (count_vhi - count_vlo) x 16 / 1.92 us / 0.45 V. The code is
+The trim counts the kept band at 0.45 V and 0.70 V (vmid -/+ 0.125 V) over 2.88 us windows (288 clk cycles,
+one count 5.56 MHz). The counted slope is (count_high - count_low) x 16 / 2.88 us / 0.25 V. The pump's range
+is Icp = (24 + code) x 6.25 uA, and the code is
 
-    code = round(400 uA x 350 MHz/V / (Kvco_chord x 12.5 uA)) - 16 = round(604.8 / (count_vhi - count_vlo)) - 16
+    code = round(400 uA x 350 MHz/V / (Kvco_trim x TRANSFER_RATIO x LOCAL_TO_CHORD x 6.25 uA)) - 24
+         = round(K / (count_high - count_low)) - 24,   K = 1008 / (TRANSFER_RATIO x LOCAL_TO_CHORD) = 942.06
 
-held to 0..31, with the clamp reported as -1 (held at 0), 0 or +1 (held at 31). A measured Icp table sets only
-the current that the code makes. The code stays the controller's, because the logic never sees the table and a
-mis-sized pump leg must move the bandwidth rather than be trimmed away. When the target count lies outside the
-kept band's vlo-to-vhi counts the model raises `CalibrationError`, as the controller raises cal_fail.
+held to 0..31, with the clamp reported as -1 (held at 0), 0 or +1 (held at 31). TRANSFER_RATIO is 1.07 (the
+transfer at code 16, tt) and LOCAL_TO_CHORD 1.0. A measured Icp table sets only the current that the code makes.
+The code stays the controller's, because the logic never sees the table and a mis-sized pump leg must move the
+bandwidth rather than be trimmed away. The range check uses the same two counts: when the target count lies
+outside them extended by half their difference either way (a lock point outside about 0.325-0.825 V) the model
+raises `CalibrationError`, as the controller raises cal_fail.
 
 The lock vtune is where the kept band's curve, a cubic spline through the measured points, reaches N x 200 MHz.
-The local Kvco is the spline's slope there. The loop is then evaluated at the local Kvco, the trimmed Icp, the
-mode's N and the corner's filter values.
+The local Kvco is the spline's slope there. The loop is then evaluated at the local Kvco, the trimmed code's
+current times the measured transfer's ratio, the mode's N and the corner's filter values. The rows also give
+the trimmed code's distance from 0 and 31 for both modes (icp_code_margin_min) and the smallest distance over
+the codes that every band's counted chord would get (icp_code_margin_bands_min); both must be at least 3.
 
-With 8 bands 80 MHz apart at vmid and 450 MHz/V (test `test_rows_known_answer`), N = 30 keeps band 4 at
-0.486 V and N = 31 keeps band 6 at 0.575 V. Codes 9 and 8 give 4.12 and 3.81 MHz, margins 60.1 and 60.4 deg.
+With 8 bands 80 MHz apart at vmid and 650 MHz/V (test `test_rows_known_answer`), N = 30 keeps band 4 at
+0.513 V and N = 31 keeps band 6 at 0.575 V; both count 29 and take code 11 (218.75 uA).
+
+### Local slope against the chord
+
+The loop's gain follows the local slope at the settled vtune; the first cut's trim counted the chord over
+vlo-vhi (0.35-0.80 V). We compared the two on the oscillator's band tables at tt, ss and ff (tests/cases on
+the oscillator's branch, generated by `python3 -m benches.vco --corner CORNER --cases`, run 1f4a4cb), at
+each mode's lock point after the band search, with the model's spline:
+
+| slope counted over | counts at 600 MHz/V, 1.92 us | local slope at lock over counted slope, tt / ss / ff (N = 30, 31) | spread |
+|---|---|---|---|
+| 0.35-0.80 V (vlo-vhi) | 32.4 | 1.020, 1.086 / 0.849, 0.927 / 1.086, 1.145 | -15 % to +15 % |
+| 0.40-0.75 V | 25.2 | 1.012, 1.067 / 0.877, 0.936 / 1.060, 1.111 | -12 % to +11 % |
+| 0.45-0.70 V | 18.0 | 1.008, 1.047 / 0.923, 0.956 / 1.030, 1.071 | -8 % to +7 % |
+| 0.475-0.675 V | 14.4 | 1.006, 1.036 / 0.952, 0.969 / 1.013, 1.050 | -5 % to +5 % |
+
+A correction of the chord by one measured ratio cannot help: the ratio moves from 0.85 at ss to 1.15 at ff,
+because the varactor's C-V curve moves with the corner and the lock point with the band. We therefore chose
+to count nearer vmid, at 0.45 and 0.70 V, where the ratio stays within the 8 % term at every corner and mode
+and averages 1.0 (LOCAL_TO_CHORD = 1.0). The narrower span costs counts, so each window grows from 192 to
+288 clk cycles (2.88 us): 27 counts at 600 MHz/V, 3.7 % a count, which the budget's count term now carries
+(3.7 % instead of 2.9 %, a worst-case sum of 19.8 % against the rows' -24.6 % to +22.5 %). The lock-time
+budget grows by 2 x 0.96 us to 13.6 us, still inside the 15 us row.
+
+What the trim must count (for the controller): in the kept band, with the chain at 16 and the loop forced,
+vset at 0.45 V then at 0.70 V, each settled for 0.2 us, one window of 288 clk cycles each starting on a
+counted fb edge; code = round(942.06 / (count_high - count_low)) - 24 held to 0..31 with the clamp flag;
+cal_fail when the target count N x 200 MHz x 2.88 us / 16 lies outside [count_low - d/2, count_high + d/2]
+with d = count_high - count_low. The bias block must offer vset at 0.45 and 0.70 V (two string taps, which
+move in 25 mV steps) besides vmid.
 
 ## Phase-step model
 
@@ -159,9 +207,11 @@ RTL in Icarus and writes the loop deck's .param p0..p3 (0 or {vdd}), so those le
 
 | call | returns |
 |---|---|
-| `trim.rows(bands, icp_table, filter_values)` | bw_min_mhz, bw_max_mhz, pm_min_deg, peaking_max_db; modes (per N: band, vtune, kvco_local, kvco_chord, kvco_counted, code, icp, clamp, bw_mhz, pm_deg, peaking_db, crossover_mhz, terms, gain); spread (budget, ends, budget_ends) |
-| `trim.operating_point(bands, n, icp_table, filter_values)` | one mode's band, code and lock point, for the loop bench's preset codes |
+| `trim.rows(bands, icp_table, filter_values, transfer=None)` | bw_min_mhz, bw_max_mhz, pm_min_deg, peaking_max_db, icp_code_margin_min, icp_code_margin_bands_min; modes (per N: band, vtune, kvco_local, kvco_chord, kvco_counted, code, icp, clamp, transfer_ratio, kpd, code_margin, bw_mhz, pm_deg, peaking_db, crossover_mhz, terms, gain); spread (budget, ends, budget_ends) |
+| `trim.operating_point(bands, n, icp_table, filter_values, transfer=None)` | one mode's band, code and lock point, for the loop bench's preset codes |
+| `trim.budget_table(rows)` | the worst-case budget term by term, with each mode's actual term and the sums |
 | `trim.icp_for_kvco(kvco_chord, icp_table=None)` | (code, icp, clamp) |
+| `loop.Transfer(errors, charges, icp)` | static_error(), slope(), ratio(), wide_ratios(), charge(error), scaled(icp) |
 | `step.settle(curve, icp, n, filter_values, dv, dphi, cycles, extra_delay=0.0)` | cycle, t_ref, error, vtune (arrays), vlock, slips |
 | `step.mismatch_pct(model_errors, measured_errors, step)` | percentage of the step |
 | `loop.Loop(icp, kvco, n, filter).figures()` | crossover_mhz, pm_deg, bw_mhz, peaking_db |
@@ -169,5 +219,8 @@ RTL in Icarus and writes the loop deck's .param p0..p3 (0 or {vdd}), so those le
 
 bands is 8 lists of (vtune, f_hz), index = band code, each rising and spanning at least 0.35 to 0.80 V. icp_table is
 32 currents in A, index = code, or None for the nominal steps. filter_values is a mapping r1 c1 c2 r3 c3 in ohm and
-F, with C3 including the varactors' load. A curve for `settle` is a callable taking arrays of volts, or points.
+F, with C3 including the varactors' load. transfer is a `loop.Transfer` built from the pump bench's data["transfer"]
+(errors in s, charges in C per cycle at data["transfer_code"]) and that code's current from data["icp"]; without
+it the rows fall back to the DC current, which the blocks bench must not do. A curve for `settle` is a callable
+taking arrays of volts, or points.
 Every garbled or missing input raises.

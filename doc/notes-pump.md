@@ -9,12 +9,14 @@ named beside it; the results follow under each block.
 |---|---|---|
 | bias | Vref/R on rppd; vlo 0.35 V, vmid 0.575 V, vhi 0.80 V; supply rejection at least 40 dB; starts from a ramp at every corner; 0.4 mW | vlo_v, vmid_v, vhi_v, bias_psrr_db, bias_psrr_band_db, bias_start_ok, bias_power_mw |
 | bias | four 50 uA outputs (ib_vco, ib_buf, ib_div, ib_cp) | ib_cp_ua |
-| cp | Icp = (16 + code) x 12.5 uA, 200 to 587.5 uA | icp_code0_ua, icp_code16_ua, icp_code31_ua |
+| cp | Icp = (24 + code) x 6.25 uA, 150 to 343.75 uA; the trimmed code at least 3 steps inside 0 and 31 at every corner, band and mode | icp_code0_ua, icp_code16_ua, icp_code31_ua; model icp_code_margin_min, icp_code_margin_bands_min |
+| pfd and cp | charge per cycle within 10 % of Icp x error at the static error and over +-200 ps, at code 16 | transfer_ratio_static, transfer_ratio_min, transfer_ratio_max |
+| pfd and cp | the transfer's ratio within 3 % of its typical value over codes 4, 16 and 28 | transfer_spread_pct |
 | cp | up/down mismatch under 2 % over out = 0.30 to 0.85 V | icp_mismatch_max_pct |
 | cp | forced node within 2 mV of vset 0.2 us after each step, every corner | force_settle_err_mv |
 | cp | 0.8 mW | cp_power_mw |
 | loop_filter | R1 3.6 k, C1 80 pF, C2 4 pF, R3 2.5 k, C3 0.6 pF in all (the varactors' share included) | data "filter" |
-| pfd | reset pulse 150 to 250 ps at every corner, no dead zone; 0.2 mW | pfd_reset_ps |
+| pfd | reset pulse 150 to 250 ps at every corner, shortest and longest, no dead zone; 0.2 mW | pfd_reset_min_ps, pfd_reset_max_ps |
 | lock_det | pherr 0 at +-40 ps, 1 at +-100 ps and +-1 ns; 0.05 mA | lockdet_pherr_*, lockdet_wrong, ld_threshold_ps |
 
 ## Bias
@@ -124,46 +126,39 @@ value) and a capacitor across XRCB.
 The pump steers two always-on arrays, a PMOS source and an NMOS sink, either to the output or to an
 idle branch that a unity-gain buffer holds at the output's voltage (the charge-sharing remedy of "A
 wideband frequency synthesizer for a receiver application at multiple frequencies", section 3.3). Each
-array has a 16-unit base and binary legs of 1 to 16 units, switched in series at the unit's drain
-(the base carries an always-on twin of the switch). The NMOS units are mirrored from the 50 uA at ibn;
-the PMOS units' gate comes from a matching amplifier that holds a 2-unit replica branch (source,
-switches, sink) at the output's voltage, which is the same paper's remedy for up/down mismatch. Both
-amplifiers take 0.3 to 0.85 V at 1.14 V, so each has an NMOS and a PMOS pair.
+array has a 24-unit base and binary legs of 1 to 16 units, switched in series at the unit's drain (the
+base carries an always-on twin of the switch), so Icp = (24 + code) x 6.25 uA. The NMOS unit is 2u/1u,
+mirrored from the 50 uA at ibn by a diode of the same 2u fingers; the PMOS unit is 8u/1u, its gate set by
+a matching amplifier that holds a 4-unit replica branch (source, switches, sink, 25 uA) at the output's
+voltage, which is the same paper's remedy for up/down mismatch. Both amplifiers take 0.3 to 0.85 V at
+1.14 V, so each has an NMOS and a PMOS pair.
 
-The steering switches are wide (60 um NMOS, 80 um PMOS) because the NMOS switch has 0.3 V of gate
-drive at out = 0.85 V and the PMOS switch as little at 0.3 V; narrower switches made the mismatch
-follow the code (2 % at code 0).
+The range follows the oscillator's measured gain. The band tables at tt, ss and ff (the oscillator's
+tests/cases, run 1f4a4cb) give slopes of 400 to 667 MHz/V between the trim's levels (0.45 and 0.70 V)
+over every band, so with the transfer's 1.07 the loop product of 400 uA x 350 MHz/V asks for 196 to 327
+uA. Codes 3 to 28 (168.75 to 325 uA) cover 400 to 776 MHz/V; a step of 6.25 uA is 2.7 % at the typical
+codes (3.7 % at code 3, 1.9 % at code 28). The two modes' trimmed codes sit near 7-13 at tt and ff and
+near 15-20 at ss, so the typical code lies below mid-range: ss's slowest bands set the top of the
+range. With the 2u
+fingers in the array the diode must be of 2u fingers too: with the first diode (4.3u fingers) the
+array's narrow-width shift made the sink 14 % weak against the PMOS side.
+
+Each side drives its switches from its true input only (up or dn). The PMOS out switch's gate is the
+NAND of up and forceb itself, and the NMOS out switch's gate an inverter after the NAND of dn and forceb;
+each idle switch is driven from its out switch's gate. A steering switch conducts only in the last
+0.2-0.3 V of its gate's swing (its source sits near the output's voltage), so each out switch's edges
+are driven hard to the rail, and each idle switch lets go only once its out switch conducts: with a pass
+gate beside the inverter the idle switch opened first, the sum node drooped by 70 mV, and the output
+supplied its recovery, 5 to 10 fC a pulse. The steering switches are 24 um (PMOS) and 10 um (NMOS): at
+vmid each has about 0.6 V of gate drive over its sum node, and near its weak end of the output range it
+works as a cascode. The first cut's 60-80 um switches behind four driver stages took 170-195 ps to follow
+a pulse, so each switch's on-time depended on the pulse before it (failures cp 4-7 and transfer 3-5).
 
 The buffer is a folded rail-to-rail stage (both pairs into cascoded folding nodes, a stacked-diode sink
 mirror so that both drains sit at one level) with a PMOS output stage and a 50 uA sink. When forced,
 its input is switched from the output to vset, both input tails and the sink are raised (50 uA and
 500 uA), and it drives the output and C1 through transmission gates; C1's gate is 64/128 um behind
 150 ohm, which isolates the buffer from 80 pF. Force also gates up and dn off.
-
-Each side drives its two steering switches from its true input only (up or dn): a NAND with forceb, a
-buffer inverter, then an inverter into one switch's driver and a pass gate of the inverter's delay into
-the other's, and a 36/18 um driver per switch gate, so every switch gate swings rail to rail and the two
-sides are mirror images (the PMOS side's out switch takes the pass gate, the NMOS side's the inverter).
-upb and dnb are not used: loaded with the pump's gates the PFD's complements had 130-165 ps edges. Before,
-the NMOS out switch's gate came from a NOR with two 6 um PMOS in series and peaked at 0.88-0.98 V in a
-reset-only pulse, which offset the charge per cycle by +14 fC (failures cp 1 to cp 4 in
-doc/failures-new-pumpgain.md).
-
-With these gates, `python3 -m benches.pump --corner CORNER --folder build/dev/cpfix/m_CORNER`, with
-bias.sp as it stood at the time of the run:
-
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| icp_mismatch_max_pct | 2 | 0.96 | 0.77 | 3.36 (at out = 0.30 V; 1.6 at 0.35 V) |
-| force_settle_err_mv | 2 | 2.45 | 7.06 | 2.23 |
-| pfd_reset_ps | 150-250 | 207.6 | 229.7 | 179.0 |
-| cp_power_mw | 0.8 | 0.69 | 0.58 | 0.83 |
-| icp_code16_ua | 400 | 395.2 | 350.9 | 448.6 |
-
-The mismatch and power at ff are the same as before the gates changed (3.36 % and 0.830 mW in the run
-of the earlier pump); both are unmet. In the force runs vset itself still moves by 10-20 mV in the 100 ns
-around each reading (tt: 0.784 to 0.802 V after the vlo-to-vhi step), which the buffer follows with a lag; the earlier pump with the same bias.sp gives the same 2.45 mV at tt,
-so the forced error comes from vset and not from the gates.
 
 ## Loop filter
 
@@ -180,13 +175,19 @@ The oscillator reports 522 fF on vtune at tt (498 at ss, 560 at ff), so the filt
 
 ## PFD
 
-Two kit flip-flops (sg13g2_dfrbp_1, D tied high) with a NAND reset through an RC delay (3.3 k rppd,
+Two kit flip-flops (sg13g2_dfrbp_1, D tied high) with a NOR reset through an RC delay (4.05 k rppd,
 72 fF cap_cmim). The kit flip-flop's reset-to-Q alone takes longer than the whole pulse budget, so the
-outputs are gated: each output is its Q (delayed by two kit delay cells and two inverters) AND the
-delayed reset. The pulse then ends on the RC delay, and the MOS delay at its start partly cancels the
-MOS share of the width, which moves 2.1 times between ff and ss against 1.5 times for R x C.
-The complementary outputs come from a pass gate beside the true output's inverter, with a weak
-cross-coupled pair; their crossings are within 10 ps.
+outputs are gated: each output is its Q, delayed, NAND the reset, through an inverter. The pulse then
+ends on rstb, and the delay before each output's start is about as long as the MOS share of the reset
+path, so that the width follows the RC rather than the MOS corner.
+
+Each Q drives two inverters of its own: one into its output delay (an inverter, three dlygate4sd1 and an
+inverter), one into the reset NOR. No gate that sees both sides loads a Q, because such a gate's input
+load changes with the other side's state and moved the later output's width by up to 10 ps (failure
+transfer 1). rstb comes from the RC node through an inv_1, an inv_2 and an inv_4, so that its edge into
+both resets and both output NANDs is sharp and each output ends at the same moment. The output NANDs
+take the delayed Q nearest their output. upb and dnb are plain inverters of up and dn; the pump takes up
+and dn only.
 
 ## Lock detector
 
@@ -274,6 +275,24 @@ and each out switch stays on 20 ps longer than a 200 ps pulse but 26-28 ps longe
 which adds 3-7 ps more. Until both are fixed no single effective Icp describes the pump; the model keeps
 the DC current.
 
+## Mismatch samples 4 and 7
+
+Under the ten fixed mismatch seeds at typical (`signoff sim signoff/nesko.toml blocks --corner tt
+--samples 10 -j 2`, first-cut circuits, 2026-12-20) samples 4 and 7 print 31.4 % and 33.5 % up/down
+mismatch, the others 0.8-4.4 %. In both the large figure belongs to one code only: sample 4 at code 0
+(dn 138 uA against up 183 uA, codes 16 and 31 at 3.5 %), sample 7 at code 16 (up 271 uA against dn
+377 uA, codes 0 and 31 at 1-3 %). The pump is not the cause. pump_dc measures up and dn in separate
+operating points, and in sample 4 the two operating points find the bias block in two different states:
+in the up-only point the start-up detector node d sits at 0.38 V, its inverter holds the clamp on the
+amplifier output (k, xbias) and the cascode pull-down on vc (0.19 V against 0.65 V), the core runs at
+about a quarter of its current (VBE 0.653 V against 0.687 V) and ib_cp's diode sits at 0.332 V against
+0.352 V; in the dn-only point the start-up is off and every level is right (`ngspice` on the sample's
+own deck and header, run by hand). So the bias block with these mismatch draws has a second DC solution
+with its start-up circuit half on, and the solver lands in it for one analysis of the sweep. Whether
+that state also holds in a transient start is not known. The fix belongs to the bias block (a
+start-up detector that cannot rest between its thresholds); the pump bench could also read ib_cp in
+each of its operating points and refuse a spread.
+
 ## Bench
 
 `python3 -m benches.pump --corner CORNER` (add `--temp T --vdd V` for a crossing) runs, at one corner,
@@ -291,8 +310,33 @@ in build/dev/pump/CORNER:
   force and vsel through kit buffers at 0.1, 0.6, 1.1 and 1.6 us (0 to vmid, vmid to vlo, vlo to vhi,
   vhi to vmid), the filter starting from 0 V (.ic on the filter only); |vtune - vset| 0.2 us after each;
 - lock detector: ref and fb from PWL sources through sg13g2_buf_2, pfd, lock_det and gate loads like the
-  pump's, a 5 ps time step, one run for each sign of the error (fb late, then fb early); the PFD pulse
-  width is measured at zero error;
+  pump's, a 5 ps time step, one run for each sign of the error (fb late, then fb early); the PFD pulses
+  of both outputs at zero error in both runs give pfd_reset_min_ps and pfd_reset_max_ps;
+- transfer (benches/decks/transfer_point.sp, one run an error, the runs side by side): ref and fb from
+  pulse sources with 50 ps edges through 100 ohm into sg13g2_buf_1, the bias block with the other blocks'
+  mirror inputs as loads, pfd, lock_det and cp wired as in the loop (up and dn exchanged at the pump),
+  the loop filter with the varactors' 0.52 pF on vtune, all nodes of the filter starting at vmid. fb
+  trails ref by the error from the first edge; the charge through a 0 V source in series with the pump's
+  output is integrated over the third and fourth reference cycles, each window centred on a reference
+  edge, and the two must agree within 0.5 fC and 3 %. Code 16 at 0, +-5, +-10, +-20, +-50, +-100 and
+  +-200 ps; codes 4 and 28 at +-10 ps;
+- filter: R1 and R3 from DC, C1, C2 and C3 from a 1 MHz AC run with equal drive on all ports.
+
+All decks run side by side through the runner's slots (NESKO_JOBS). The transfer figures are:
+
+| figure | meaning |
+|---|---|
+| transfer_static_ps | error where the charge falls through zero, interpolated between the two points that bracket it |
+| transfer_ratio_static | -dQ/de of that segment over the DC current at code 16 |
+| transfer_ratio_min, transfer_ratio_max | Q / (-Icp (e - static)) over the points at least 20 ps from the static error |
+| transfer_ratio_code4, _code28 | -dQ/de between -10 and +10 ps over that code's DC current (code16 is the static ratio) |
+| transfer_spread_pct | largest departure of the three codes' ratios from the trim's TRANSFER_RATIO |
+
+`--model` adds the model's rows on the measured pump table, filter and transfer, with tuning tables from
+the oscillator's tests/cases/bands_CORNER.json when they are there and otherwise a stand-in shaped from
+the first cut's figures (chord 650 / 610 / 720 MHz/V, local slope at vmid 650 / 620 / 680 MHz/V, band step
+74 / 84 / 64 MHz at tt / ss / ff); the run says which it used. `--again` reruns the model alone on the
+figures and data that the last run left in its folder (pump_record.json).
 - filter: R1 and R3 from DC, C1, C2 and C3 from a 1 MHz AC run with equal drive on all ports.
 
 ## Results
