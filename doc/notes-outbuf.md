@@ -60,29 +60,34 @@ run's levels; the measurement functions have tests in tests/test_outbuf.py.
 
 ## Results
 
-Schematic, `NESKO_JOBS=2 python3 -m benches.outbuf --corner CORNER` on commit 1cd65d1's circuit.
+Schematic, `NESKO_JOBS=2 python3 -m benches.outbuf --corner CORNER` on commit b43a6d7, run on
+2026-12-20 with the three corners side by side.
 
 | figure | budget or row | tt | ss | ff |
 |---|---|---|---|---|
-| weakest band, tank amplitude (p - n) | | 7, 0.593 V | 7, 0.359 V | FF_BAND |
-| tank run frequency | | 5.983 GHz | 5.905 GHz | FF_FREQ |
-| clk_out_high_min_pct | at least 90 | 92.4 | -1.8 (stuck) | FF_HIGH |
-| clk_out_low_max_pct | at most 10 | 3.5 | 102.0 (stuck) | FF_LOW |
-| clk_out_duty_min_pct, max | 45-55 | 48.9, 49.9 | 0, 100 (stuck) | FF_DUTY |
-| out_buf_delay_ps_per_mv | at most 0.1 at tt | 0.196 | none (no edges) | FF_DELAY |
-| out_buf_power_mw | 4.8 at tt | 6.88 | 3.66 | FF_POWER |
-| outbuf_wall_s | about 240 at ss | 256 (NESKO_JOBS=3) | 390 | FF_WALL |
+| weakest band, tank amplitude (peak of p - n) | | 7, 0.593 V | 7, 0.359 V | 7, 0.717 V |
+| tank run frequency | | 5.983 GHz | 5.905 GHz | 6.023 GHz |
+| clk_out_high_min_pct | at least 90 | 92.1 | -1.8 (stuck) | 103.0 |
+| clk_out_low_max_pct | at most 10 | 3.4 | 102.0 (stuck) | -2.2 |
+| clk_out_duty_min_pct, max | 45-55 | 48.9, 49.9 | 0, 100 (stuck) | 50.9, 51.1 |
+| out_buf_delay_ps_per_mv | at most 0.1 at tt | 0.196 | none (no edges) | 0.175 |
+| out_buf_power_mw | 4.8 at tt | 6.88 | 3.68 | 9.10 |
+| outbuf_wall_s | about 240 at ss | 474 | 477 | 475 |
 
-At ss clk_out and clk_outb stop after the first few nanoseconds (out high, outb low) on the tank and on
-the sine: the second CML stage gives 0.5-0.6 V pp a side, the inverters 0.6-0.75 V pp, and the
-predriver's input drifts off its trip point. Three recorded attempts on the ss levels (doc/failures.md,
-out_buf 4-6) found no circuit that works there; the rows stay unmet at ss.
+The levels and duty are met at tt and ff on the tank and on the 6.25 GHz sine. At ss clk_out and
+clk_outb stop after the first few nanoseconds (out high, outb low) on both: the second CML stage gives
+0.5-0.6 V pp a side, the inverters 0.6-0.75 V pp, and the predriver's input drifts off its trip point.
+Three recorded attempts on the ss levels (doc/failures.md, out_buf 4-6) found no circuit that works
+there, so the rows stay unmet at ss.
 
-The delay's supply sensitivity is 0.196 ps/mV at tt against 0.1: two CML stages and five inverters
+The delay's supply sensitivity is 0.196 ps/mV at tt against 0.1. Two CML stages and five inverters
 follow the supply. It was measured, not pursued, since three attempts had already been spent on it.
 
-Power is 6.9 mW at tt against 4.8 mW. The two CML stages take 3.1 mA at tt, and the self-biased
-inverters conduct through their trip point.
+Power is 6.9 mW at tt against 4.8 mW, and 9.1 mW at ff. The two CML stages take 3.1 mA at tt, and the
+self-biased inverters conduct through their trip point.
+
+Each bench used about 4 minutes of CPU. The wall times were taken with other work on the machine (load
+average about 15 on 8 cores), so the four-minute aim at ss with NESKO_JOBS=3 was not shown here.
 
 ## Crossings
 
@@ -93,6 +98,5 @@ CROSSINGS
 
 ## Wall time
 
-The bench runs the band search (eight short runs), then four runs in parallel. The wall times above
-were taken with other benches on the machine (load average about 12 on 8 cores). The oscillator
-bench's band and amplitude, passed in as drive, save the band search.
+The bench runs the band search (eight short runs), then four runs in parallel. A drive passed in by the
+caller saves the band search, which is about a fifth of the bench.
