@@ -31,7 +31,7 @@ def bias_start(where):
     figures["bias_start_ok"] = float(started)
     if started:
         figures["bias_settle_ns"] = vco.settle_time(time_s, supply, where.vdd, traces, finals[:-1]) * 1e9
-    return figures, run.seconds
+    return figures, vco.analysis_seconds(run.text)
 
 
 def vco_start(where):
@@ -43,7 +43,7 @@ def vco_start(where):
     figures = {"vco_start_ok": float(started), "vco_start_amplitude_v": vco.half_swing((p - n)[time_s >= time_s[-1] - 5e-9])}
     if started:
         figures["vco_start_ns"] = seconds * 1e9
-    return figures, run.seconds
+    return figures, vco.analysis_seconds(run.text)
 
 
 def measure(where):
@@ -52,7 +52,7 @@ def measure(where):
         bias = pool.submit(bias_start, where)
         oscillator = pool.submit(vco_start, where)
         (bias_figures, bias_s), (vco_figures, vco_s) = bias.result(), oscillator.result()
-    figures = bias_figures | vco_figures | {"bias_start_s": bias_s, "vco_start_s": vco_s}
+    figures = bias_figures | vco_figures | {"bias_start_ngspice_s": bias_s, "vco_start_ngspice_s": vco_s}
     figures["startup_wall_s"] = time.monotonic() - started
     return figures
 

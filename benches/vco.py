@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -237,6 +238,14 @@ def _bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
+def analysis_seconds(text):
+    """ngspice's own time of a session, from the 'rusage totaltime' line at the end of the deck."""
+    found = re.findall(rf"Total analysis time \(seconds\) = ({nglib.NUMBER})", text)
+    if not found:
+        raise MeasureError("no analysis time in the log")
+    return float(found[-1])
+
+
 def half_swing(value):
     return (float(np.max(value)) - float(np.min(value))) / 2
 
@@ -244,7 +253,7 @@ def half_swing(value):
 def tuning_run(where, code):
     """One band, one transient a vtune point in one ngspice session, each read 3.5-4.7 ns after its kick."""
     run = nglib.simulate("vco_tune", f"vco_tune_{code}", where, params=_bits(code))
-    return [tuning_point(run.folder / f"tune_{level:.2f}", level) for level in VTUNE], run.seconds
+    return [tuning_point(run.folder / f"tune_{level:.2f}", level) for level in VTUNE], analysis_seconds(run.text)
 
 
 def tuning_point(path, level):
@@ -274,7 +283,7 @@ def pushing_run(where, code):
     for name in ("push_down", "push_up"):
         time, (p, n) = read_columns(run.folder / name, 2)
         found.append(frequency(time, p - n, time[0], cycles=5))
-    return found, run.seconds
+    return found, analysis_seconds(run.text)
 
 
 def varactor_capacitance(where):
@@ -282,7 +291,7 @@ def varactor_capacitance(where):
     run = nglib.simulate("vco_vtune_load", "vco_vtune_load", where)
     if "c_vtune" not in run.found:
         raise MeasureError("no varactor capacitance in the log")
-    return run.found["c_vtune"], run.seconds
+    return run.found["c_vtune"], analysis_seconds(run.text)
 
 
 # FIGURES
@@ -326,7 +335,9 @@ def tuning(where):
         bands = [pool.submit(tuning_run, where, code) for code in BANDS]
         push = [pool.submit(pushing_run, where, code) for code in BANDS]
         load = pool.submit(varactor_capacitance, where)
-        return [job.result()[0] for job in bands], [job.result()[0] for job in push], load.result()[0]
+        jobs = [*bands, *push, load]
+        seconds = sum(job.result()[1] for job in jobs)
+        return [job.result()[0] for job in bands], [job.result()[0] for job in push], load.result()[0], seconds
 
 
 def tuning_curves(where):
@@ -341,8 +352,9 @@ def measure(where):
     """Every oscillator figure at the corner of `where`; data holds the curves and levels the model and the
     divider and out_buf benches need."""
     started = time.monotonic()
-    runs, push, c_vtune = tuning(where)
+    runs, push, c_vtune, seconds = tuning(where)
     figures, data = oscillator_figures(runs, push, c_vtune, where.vdd)
+    figures["vco_ngspice_s"] = seconds
     figures["vco_wall_s"] = time.monotonic() - started
     return figures, data
 
