@@ -5,7 +5,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import nglib, vco
+from benches import nglib, pump, vco
 
 LEVELS = ("vmid", "vvar1", "vvar2", "vvar3")
 RAMP = 50e-9
@@ -60,9 +60,11 @@ def measure(where):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner (default: signoff's)")
+    parser.add_argument("--temp", type=float, help="by hand: this temperature instead of the corner's")
     arguments = parser.parse_args()
     if arguments.corner:
-        where = nglib.setup(arguments.corner, nglib.ROOT / "build/dev/startup" / arguments.corner)
+        folder = arguments.corner + ("" if arguments.temp is None else f"_{arguments.temp:g}C")
+        where = pump.crossing(nglib.setup(arguments.corner, nglib.ROOT / "build/dev/startup" / folder), temp=arguments.temp)
     else:
         where = nglib.setup()
     for name, value in measure(where).items():

@@ -239,10 +239,11 @@ def _bits(code):
 
 
 def analysis_seconds(text):
-    """ngspice's own time of a session, from the 'rusage totaltime' line at the end of the deck."""
-    found = re.findall(rf"Total analysis time \(seconds\) = ({nglib.NUMBER})", text)
+    """ngspice's own time of a session, from the 'rusage' line at the end of the deck (elapsed, so it counts
+    loading the models and waiting for a core, not the wait for a slot in nglib's pool)."""
+    found = re.findall(rf"Total elapsed time \(seconds\) = ({nglib.NUMBER})", text)
     if not found:
-        raise MeasureError("no analysis time in the log")
+        raise MeasureError("no elapsed time in the log")
     return float(found[-1])
 
 

@@ -395,7 +395,7 @@ def test_table_text_reads_back_as_the_table():
 
 
 def test_analysis_seconds_takes_the_last_line_and_needs_one():
-    text = "Total analysis time (seconds) = 1.5\nf = 2\nTotal analysis time (seconds) = 12.25\n"
+    text = "Total elapsed time (seconds) = 1.5 \nf = 2\nTotal elapsed time (seconds) = 12.25 \n"
     assert vco.analysis_seconds(text) == pytest.approx(12.25)
     with pytest.raises(vco.MeasureError):
         vco.analysis_seconds("f = 2\n")

@@ -35,6 +35,6 @@ let final_itail = v(itail)
 print final_vmid final_vvar1 final_vvar2 final_vvar3 final_itail
 run
 wrdata bias_start.txt v(vdd) v(vmid) v(vvar1) v(vvar2) v(vvar3) v(itail)
-rusage totaltime
+rusage
 .endc
 .end

@@ -45,6 +45,6 @@ set wr_singlescale
 save v(release) v(p) v(n)
 run
 wrdata vco_start.txt v(release) v(p) v(n)
-rusage totaltime
+rusage
 .endc
 .end

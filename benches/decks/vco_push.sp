@@ -58,6 +58,6 @@ wrdata push_down v(p) v(n)
 alter vshift dc = 0.02
 tran 3p 4.7n 3.5n 3p
 wrdata push_up v(p) v(n)
-rusage totaltime
+rusage
 .endc
 .end

@@ -60,6 +60,6 @@ foreach level 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85
   tran 3p 4.7n 3.5n 3p
   wrdata tune_$level v(p) v(n) v(op) v(on) i(vcore) i(vbuf) v(vtune)
 end
-rusage totaltime
+rusage
 .endc
 .end

@@ -45,6 +45,6 @@ op
 ac lin 1 1meg 1meg
 let c_vtune = abs(imag(i(vtune))) / (2 * pi * 1e6)
 print c_vtune
-rusage totaltime
+rusage
 .endc
 .end
