@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all blocks loop loop-full model decode test pytest signoff pending plots clean
+.PHONY: all blocks startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean
 
 all: blocks
 
@@ -12,8 +12,23 @@ blocks:
 	$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1
 	@cat build/signoff/nesko.sim.blocks/spec/table.md
 
+startup:
+	$(SIGNOFF) sim signoff/nesko.toml startup --corner $(CORNER) -j 1
+
 loop:
 	$(SIGNOFF) sim signoff/nesko.toml loop --corner $(CORNER) -j 1
+
+# controller: self-checking bench around the model, reset test, synthesis
+logic:
+	$(PYTHON) -m benches.logic
+
+# lock time of the RTL around the model on the committed band table of the corner
+controller:
+	$(PYTHON) -m benches.controller --corner $(CORNER)
+
+# noise model at the corner, with the phase-noise plot
+noise:
+	$(PYTHON) -m benches.noise --corner $(CORNER) --plot doc/plots/phase_noise_$(CORNER).png
 
 # whole transistor loop, settling from preset codes; its record goes to doc/loop-full.md
 loop-full:
