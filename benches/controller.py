@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 OSC_CASES = Path("/work/wt/osc/tests/cases")
 TIMEOUT_US = 40.0
+CLK = 10e-9  # ref / 2
 
 # STAND-IN TABLES
 # First-cut figures (schematic, doc/notes-vco.md): top of band 0 at 0.30 V, bottom of band 7 at 0.85 V,
@@ -68,10 +69,14 @@ def tools():
 
 
 def trim_parameters():
-    """nesko_ctrl's trim parameters from model/trim.py: Icp = (offset + code) x step, and the numerator
-    2 P T (vhi - vlo) / (16 step) of the rounded division code + offset = P / (Kvco step)."""
-    numerator = 2 * trim.DESIGN_PRODUCT * trim.TRIM_WINDOW * (trim.VHI - trim.VLO) / (trim.CAL_DIVIDE * trim.ICP_STEP)
-    return {"TRIM_NUMERATOR": round(numerator), "TRIM_OFFSET": trim.ICP_OFFSET}
+    """nesko_ctrl's trim parameters from model/trim.py: Icp = (offset + code) x step, the window in clk
+    cycles, and the numerator floor(2K) + 1, so that the smallest n with (2n + 1) d >= numerator is K / d
+    rounded (K = trim.trim_constant(), d the count difference)."""
+    cycles = round(trim.TRIM_WINDOW / CLK)
+    if abs(cycles * CLK - trim.TRIM_WINDOW) > 1e-12 or cycles % 8:
+        raise ValueError(f"trim window {trim.TRIM_WINDOW * 1e6:g} us is not a whole multiple of 8 clk cycles")
+    return {"TRIM_NUMERATOR": math.floor(2 * trim.trim_constant()) + 1, "TRIM_OFFSET": trim.ICP_OFFSET,
+            "TRIM_CYCLES": cycles}
 
 
 def bias_cycles(bias_start):
@@ -156,6 +161,7 @@ def lock_figures(bands, params, folder=None):
     runner = build(folder, parameters)
     settings = {
         "trim_numerator": parameters["TRIM_NUMERATOR"], "trim_offset": parameters["TRIM_OFFSET"],
+        "trim_cycles": parameters["TRIM_CYCLES"],
         "lock": {"bands": [[list(point) for point in band] for band in bands],
                  "icp_table": params.get("icp_table"), "filter": params.get("filter"),
                  "bias_start": bias_start, "threshold": params.get("threshold_s"),

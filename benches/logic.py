@@ -106,7 +106,8 @@ def settings():
         measured.append(is_measured)
     parameters = controller.trim_parameters()
     return {"bands": tables, "trim_numerator": parameters["TRIM_NUMERATOR"],
-            "trim_offset": parameters["TRIM_OFFSET"]}, parameters, sum(measured)
+            "trim_offset": parameters["TRIM_OFFSET"], "trim_cycles": parameters["TRIM_CYCLES"]}, \
+        parameters, sum(measured)
 
 
 def bench(folder, test_filter=None, expected=CASE_COUNT):

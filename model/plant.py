@@ -5,7 +5,7 @@ import numpy as np
 from . import step, trim
 from .loop import DESIGN_FILTER, FREF, Filter
 
-VSET = {0b00: trim.VMID, 0b01: trim.VLO, 0b10: trim.VHI, 0b11: trim.VMID}
+VSET = {0b00: trim.VMID, 0b01: trim.TRIM_LOW, 0b10: trim.TRIM_HIGH, 0b11: trim.VMID}
 FORCE_TAU = 30e-9  # forced step within 2 mV of vset 0.2 us after 0.45 V
 DRIFT_TAU = 200e-9  # vtune running to the rail with no reference
 THRESHOLD = 70e-12  # lock_det: pherr 0 at 40 ps, 1 at 100 ps
@@ -44,7 +44,7 @@ class Plant:
         self.reference = True
         self.time = 0.0
         self.on_since = None  # en rising edge
-        self.vtune_from, self.vtune_since, self.vtune_to, self.vtune_tau = trim.VLO, 0.0, trim.VMID, force_tau
+        self.vtune_from, self.vtune_since, self.vtune_to, self.vtune_tau = trim.TRIM_LOW, 0.0, trim.VMID, force_tau
         self.phase = 0.0  # fb cycles since the last edge
         self.closed = None  # the closed loop's edge schedule
         self.pherr = 1

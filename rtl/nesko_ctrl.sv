@@ -2,10 +2,11 @@
 `timescale 1ns / 1ps
 
 module nesko_ctrl #(
-    // Trim rule, from model/trim.py: Icp = (TRIM_OFFSET + code) x step, the code rounded from
-    // TRIM_NUMERATOR / (2 x the vlo-to-vhi count difference).
-    parameter int TRIM_NUMERATOR = 1210,
-    parameter int TRIM_OFFSET    = 16,
+    // Trim rule, from model/trim.py: Icp = (TRIM_OFFSET + code) x step, code + TRIM_OFFSET = K / d
+    // rounded, d the vlo-to-vhi count difference over TRIM_CYCLES, TRIM_NUMERATOR = floor(2K) + 1.
+    parameter int TRIM_NUMERATOR = 1885,
+    parameter int TRIM_OFFSET    = 24,
+    parameter int TRIM_CYCLES    = 288,
     parameter int BIAS_CYCLES    = 50
 ) (
     input  logic       clk,      // 100 MHz, ref / 2
@@ -26,7 +27,7 @@ module nesko_ctrl #(
     output logic [4:0] icp,
     output logic [3:0] p,
     output logic       force_loop,  // force: pump gated, filter driven to vset
-    output logic [1:0] vsel,        // 00 vmid, 01 vlo, 10 vhi
+    output logic [1:0] vsel,        // 00 vmid, 01 vlo (0.45 V), 10 vhi (0.70 V)
     output logic       en,
     // flags
     output logic       lock,
@@ -94,7 +95,8 @@ module nesko_ctrl #(
   );
 
   sequencer #(
-      .BIAS_CYCLES(BIAS_CYCLES)
+      .BIAS_CYCLES(BIAS_CYCLES),
+      .TRIM_CYCLES(TRIM_CYCLES)
   ) sequence_control (
       .clk(clk),
       .rst_n(rst_sync_n),

@@ -5,7 +5,7 @@ module sequencer #(
     parameter int BIAS_CYCLES   = 50,   // bias and oscillator start, 0.5 us
     parameter int SETTLE_CYCLES = 20,   // forced vtune step, 0.2 us
     parameter int SEARCH_CYCLES = 64,
-    parameter int TRIM_CYCLES   = 192,
+    parameter int TRIM_CYCLES   = 288,  // a multiple of 8, so the target is whole
     parameter int LOCK_CYCLES   = 64,
     parameter int LOCK_WINDOWS  = 32    // lock windows before calibration starts again
 ) (
@@ -76,8 +76,8 @@ module sequencer #(
   logic [13:0] window_count;
 
   assign state_code    = state;
-  assign search_target = mode ? 14'd248 : 14'd240;
-  assign trim_target   = mode ? 14'd744 : 14'd720;
+  assign search_target = 14'((mode ? 31 : 30) * SEARCH_CYCLES / 8);
+  assign trim_target   = 14'((mode ? 31 : 30) * TRIM_CYCLES / 8);
   assign window_count  = count - start_count;
   assign closed        = state == WAIT || state == LOCKED;
 

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from pathlib import Path
 
@@ -11,8 +12,8 @@ from model import trim
 
 JOHNSON = (0b00, 0b01, 0b11, 0b10)
 CLK = 10e-9
-SEARCH_WINDOW, TRIM_WINDOW, SAMPLE_LAG = 64 * CLK, 192 * CLK, 3 * CLK
-VSEL_NAMES = {0b00: "vmid", 0b01: "vlo", 0b10: "vhi", 0b11: "vmid"}
+SEARCH_WINDOW, SAMPLE_LAG = 64 * CLK, 3 * CLK
+VSEL_NAMES = {0b00: "vmid", 0b01: "vlo (0.45 V)", 0b10: "vhi (0.70 V)", 0b11: "vmid"}
 STATES = {"idle": 0, "bias": 1, "search": 2, "neighbour": 3, "trim": 4, "close": 5, "wait": 6, "locked": 7,
           "fail": 8}
 
@@ -45,6 +46,22 @@ def trim_code(count_low, count_high, numerator, offset):
         wanted += 1
     code = wanted - offset
     return min(max(code, 0), 31), not 0 <= code <= 31
+
+
+def model_codes(curve, window):
+    """The model's codes for every count difference that the two trim windows can read on a curve.
+
+    A window between two clk edges holds floor(f T / 16) or one more fb edge, whatever its phase, so the
+    difference can be up to two counts from the exact chord's."""
+    exact = [float(curve(level)) * window / trim.CAL_DIVIDE for level in (trim.TRIM_LOW, trim.TRIM_HIGH)]
+    reads = [(math.floor(value), math.ceil(value)) for value in exact]
+    codes = set()
+    for low in reads[0]:
+        for high in reads[1]:
+            if low != high:
+                kvco = (high - low) * trim.CAL_DIVIDE / window / (trim.TRIM_HIGH - trim.TRIM_LOW)
+                codes.add(trim.icp_for_kvco(kvco)[0])
+    return codes
 
 
 def now():
@@ -147,7 +164,7 @@ class Bench:
             count = int(self.dut.count_high.value)
         else:
             return
-        expected = self.expected_count(t, TRIM_WINDOW)
+        expected = self.expected_count(t, self.settings["trim_cycles"] * CLK)
         self.windows += 1
         if abs(count - expected) > 1.05:
             self.miss(f"trim window at {VSEL_NAMES[old['vsel']]} on band {old['band']}: count {count}, "
@@ -239,9 +256,10 @@ class Bench:
         if code is None or icp != code or int(dut.clamp.value) != int(clamp):
             self.miss(f"N = {n}: icp {icp} clamp {int(dut.clamp.value)} from counts {low} and {high}, "
                       f"the rule gives {code} clamp {int(clamp)}")
-        model_code, _, _ = trim.icp_for_kvco(trim.chord_kvco(curve, counted=False))
-        if abs(model_code - icp) > 1:
-            self.miss(f"N = {n}: icp {icp}, the model's code from the exact chord is {model_code}")
+        codes = model_codes(curve, self.settings["trim_cycles"] * CLK)
+        if icp not in codes:
+            self.miss(f"N = {n}: icp {icp} from counts {low} and {high}, the model's codes for the band are "
+                      f"{sorted(codes)}")
         return {"band": band, "icp": icp, "vlock": vlock, "clamp": int(clamp)}
 
     def check_flags(self, lock=None, lol=None, cal_fail=None):

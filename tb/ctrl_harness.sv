@@ -1,8 +1,9 @@
 `timescale 1ns / 1fs
 
 module ctrl_harness #(
-    parameter int TRIM_NUMERATOR = 1210,
-    parameter int TRIM_OFFSET    = 16,
+    parameter int TRIM_NUMERATOR = 1885,
+    parameter int TRIM_OFFSET    = 24,
+    parameter int TRIM_CYCLES    = 288,
     parameter int BIAS_CYCLES    = 50
 );
 
@@ -33,6 +34,7 @@ module ctrl_harness #(
   nesko_ctrl #(
       .TRIM_NUMERATOR(TRIM_NUMERATOR),
       .TRIM_OFFSET(TRIM_OFFSET),
+      .TRIM_CYCLES(TRIM_CYCLES),
       .BIAS_CYCLES(BIAS_CYCLES)
   ) dut (
       .clk(clk),

@@ -55,9 +55,10 @@ def test_open_loop_rate_and_bias_start(bands):
 def test_forced_step_settles_in_budget(bands):
     model = plant.Plant(table(bands))
     model.update(0.0, en=1, force=1, vsel=0b01, band=0, p=0, icp=16)
+    assert abs(model.vtune(0.9e-6) - trim.TRIM_LOW) < 2e-3
     model.update(1e-6, vsel=0b10)
-    assert abs(model.vtune(1.2e-6) - trim.VHI) < 2e-3
-    assert abs(model.vtune(1.05e-6) - trim.VHI) > 10e-3
+    assert abs(model.vtune(1.2e-6) - trim.TRIM_HIGH) < 2e-3
+    assert abs(model.vtune(1.05e-6) - trim.TRIM_HIGH) > 10e-3
     model.update(2e-6, vsel=0b00)
     assert abs(model.vtune(2.2e-6) - trim.VMID) < 2e-3
 
@@ -90,12 +91,16 @@ def test_plant_refuses_bad_inputs(bands):
 def test_trim_rule_matches_the_model():
     parameters = controller.trim_parameters()
     numerator, offset = parameters["TRIM_NUMERATOR"], parameters["TRIM_OFFSET"]
-    for spread in (20, 28, 35, 45):
-        kvco = spread * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.VHI - trim.VLO)
+    assert parameters["TRIM_CYCLES"] * controller.CLK == pytest.approx(trim.TRIM_WINDOW)
+    for spread in range(12, 60):
+        kvco = -spread * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
         code, _, clamp = trim.icp_for_kvco(kvco)
-        found, clamped = trim_code(700, 700 - spread, numerator, offset)
-        assert abs(found - code) <= 1 and clamped == (clamp != 0)
-        assert trim_code(700 - spread, 700, numerator, offset) == (found, clamped)
+        assert trim_code(1100, 1100 - spread, numerator, offset) == (code, clamp != 0)
+        assert trim_code(1100 - spread, 1100, numerator, offset) == (code, clamp != 0)
+    assert trim_code(1100, 1100 - 24, numerator, offset) == (15, False)  # 942.06 / 24 = 39.3
+    assert trim_code(1100, 1100 - 16, numerator, offset) == (31, True)
+    assert trim_code(1100, 1100 - 40, numerator, offset) == (0, False)  # 23.55
+    assert trim_code(1100, 1100 - 42, numerator, offset) == (0, True)
     assert trim_code(700, 700, numerator, offset) == (None, True)
 
 

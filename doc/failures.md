@@ -629,6 +629,18 @@ Symptom: lost_reference failed with "Attempting settings a value during the Read
 run (it had passed alone).
 Cause: the wait for lock returned in the read-only phase, and the case stopped the reference at once.
 Fix: the wait leaves the read-only phase 1 ps after it finds the value.
+
+### 9. Bench: the trimmed code checked against the exact chord within one code
+Symptom: with the trim at 0.45 and 0.70 V over 288 clk cycles, reset_in_state/state=close gave icp 11
+at tt, N = 30, band 4, from counts 1094 and 1067, where the bench wanted 12 to 14 (the model's 13 from
+the exact chord, one code either way). The RTL's code was the rule's for those counts.
+Cause: a window between two clk edges holds floor(f T / 16) fb edges or one more, depending on its
+phase, so the difference reads 25, 26 or 27 on that band (25.66 exact). At 942.06 / d one count is now
+1.3 to 1.6 codes, where it was 0.6 with the first trim, so one code no longer covers a count.
+Fix: the bench takes the model's codes for every difference the two windows can read (floor or ceil of
+each count) and wants the RTL's code among them; the exact check of the code against the rule from the
+two counts is kept.
+
 ## Noise model
 
 ### 1. Edge noise integrated at the output of a cell held at its threshold
