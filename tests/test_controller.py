@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -102,6 +104,43 @@ def test_trim_rule_matches_the_model():
     assert trim_code(1100, 1100 - 40, numerator, offset) == (0, False)  # 23.55
     assert trim_code(1100, 1100 - 42, numerator, offset) == (0, True)
     assert trim_code(700, 700, numerator, offset) == (None, True)
+
+
+def range_fails(low, high, target):
+    """The model's range check: the target outside the two counts extended by half their difference."""
+    lower, upper = sorted((low, high))
+    reach = (upper - lower) / 2
+    return upper == lower or not lower - reach <= target <= upper + reach
+
+
+def test_icp_trim_rtl_against_the_model(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"missing tool: {tool}"
+    parameters = controller.trim_parameters()
+    vectors = []
+    for spread in (0, 1, 2, 3, 15, 16, 17, 20, 24, 25, 26, 27, 30, 39, 40, 41, 42, 60, 1000):
+        for high in (1000, 1100 - spread):
+            low = high + spread
+            for target in (high - spread // 2 - 2, high - spread // 2 - 1, high - spread // 2, high,
+                           low, low + spread // 2, low + (spread + 1) // 2, low + spread // 2 + 1, 1080):
+                vectors += [(low, high, max(target, 0)), (high, low, max(target, 0))]
+    path = tmp_path / "vectors.txt"
+    path.write_text("".join(f"{low} {high} {target}\n" for low, high, target in vectors))
+    image = tmp_path / "icp_trim_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DNUMERATOR=" + str(parameters["TRIM_NUMERATOR"]),
+                    "-DOFFSET=" + str(parameters["TRIM_OFFSET"]), "-o", str(image),
+                    str(ROOT / "rtl" / "icp_trim.sv"), str(ROOT / "tb" / "icp_trim_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+vectors={path}"], capture_output=True, text=True,
+                          check=True)
+    rows = [tuple(int(word) for word in line.split()) for line in done.stdout.splitlines()
+            if re.fullmatch(r"[\d ]+", line)]
+    assert len(rows) == len(vectors)
+    for low, high, target, code, clamp, fail in rows:
+        assert fail == range_fails(low, high, target), (low, high, target)
+        if not fail:
+            kvco = (high - low) * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
+            wanted, _, clamped = trim.icp_for_kvco(kvco)
+            assert (code, clamp) == (wanted, int(clamped != 0)), (low, high, target)
 
 
 def test_rtl_defaults_come_from_the_model():
