@@ -636,7 +636,7 @@ at tt, N = 30, band 4, from counts 1094 and 1067, where the bench wanted 12 to 1
 the exact chord, one code either way). The RTL's code was the rule's for those counts.
 Cause: a window between two clk edges holds floor(f T / 16) fb edges or one more, depending on its
 phase, so the difference reads 25, 26 or 27 on that band (25.66 exact). At 942.06 / d one count is now
-1.3 to 1.6 codes, where it was 0.6 with the first trim, so one code no longer covers a count.
+1.1 to 1.8 codes, where it was 0.6 with the first trim, so one code no longer covers a count.
 Fix: the bench takes the model's codes for every difference the two windows can read (floor or ceil of
 each count) and wants the RTL's code among them; the exact check of the code against the rule from the
 two counts is kept.

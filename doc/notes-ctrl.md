@@ -7,17 +7,17 @@ the RTL around a behavioural PLL (model/plant.py) in cocotb on Icarus.
 
 ## Budget
 
-The architecture's calibration and lock-time budget, written down before the design:
+The calibration and lock-time budget, with the trim's windows at 288 clk cycles:
 
 | step | budget |
 |---|---|
 | bias and oscillator start | 0.5 us |
 | band search: 3 x (forced settle 0.2 us + window 0.64 us) | 2.52 us |
 | neighbouring band: 0.2 + 0.64 us | 0.84 us |
-| trim and range check: 2 x (settle 0.2 us + window 1.92 us) | 4.24 us |
+| trim and range check: 2 x (settle 0.2 us + window 2.88 us) | 6.16 us |
 | loop closes from vmid and settles to 10 ps | 3.0 us |
 | lock confirmed (64 clk cycles) | 0.64 us |
-| total, design target (row: at most 15 us) | 11.7 us |
+| total, design target (row: at most 15 us) | 13.6 us |
 
 ## Ports
 
@@ -33,7 +33,7 @@ The architecture's calibration and lock-time budget, written down before the des
 | icp[4:0] | out | pump trim code |
 | p[3:0] | out | chain ratio from mode_decode: 0000 (16) while calibrating, 1110 (30) or 1111 (31) |
 | force_loop | out | the pump's force: up and dn gated, the filter driven to vset |
-| vsel[1:0] | out | vset: 00 vmid, 01 vlo, 10 vhi |
+| vsel[1:0] | out | vset: 00 and 11 vmid (0.575 V), 01 vlo (0.45 V), 10 vhi (0.70 V) |
 | en | out | bias enable |
 | lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failure |
 
@@ -60,7 +60,7 @@ controller starts by itself at N = 30.
 | BIAS | 1 | en high, BIAS_CYCLES clk cycles (50, 0.5 us) |
 | SEARCH | 2 | band windows at vmid, the chain at 16 |
 | NEIGHBOUR | 3 | the window on band 0, when every binary step lands below the target |
-| TRIM | 4 | windows at vlo and vhi in the kept band, code computed |
+| TRIM | 4 | windows at vlo and vhi in the kept band, range check and code |
 | CLOSE | 5 | vmid forced for 0.2 us, then the loop is closed |
 | WAIT | 6 | closed, lock windows running |
 | LOCKED | 7 | lock asserted |
@@ -88,17 +88,34 @@ measured, except when every step landed below the target (band 0 unmeasured): on
 window run, on band 0. The budget's 0.84 us for the neighbour is therefore spent on band 0 alone.
 
 ### Trim
-Windows of 192 clk cycles at vlo and vhi in the kept band (target N x 24). cal_fail is raised when the
-target is outside the two counts, or the counts are equal, and the loop is left open at vmid until reset
-or a start. The code follows model/trim.py: Icp = (TRIM_OFFSET + code) x step and code + offset =
-round(P / (Kvco x step)) with Kvco from the count difference. In counts this is the smallest n with
-(2n + 1) x spread >= TRIM_NUMERATOR, found by one add a cycle (32 cycles at most), and the code is
-n - TRIM_OFFSET clamped to 0-31 with the clamp flag set. TRIM_NUMERATOR = round(2 P T (vhi - vlo) /
-(16 x step)) and TRIM_OFFSET are parameters of nesko_ctrl; benches/controller.trim_parameters() derives
-them from model/trim.py and a test holds the RTL's defaults equal to it. With the present trim.py
-(P = 400 uA x 350 MHz/V, 12.5 uA a step, offset 16) they are 1210 and 16, which puts the code at 2-6 for
-the first cut's gain (the code sits near the bottom, as DR-9 describes). A trim re-centred on the
-measured gain changes only these two numbers, provided the pump stays linear in the code.
+The trim counts the kept band at the bias block's vlo and vhi taps, 0.45 V and 0.70 V (vmid -/+
+0.125 V), each after 0.2 us of forced settling, over windows of TRIM_CYCLES = 288 clk cycles (2.88 us)
+with the chain at 16. The target is N x TRIM_CYCLES / 8 (1080 or 1116). Counting this near vmid keeps the
+local slope at lock within 8 % of the counted one over the three corners (doc/notes-model.md).
+
+The code follows model/trim.py. The pump makes Icp = (TRIM_OFFSET + code) x 6.25 uA with TRIM_OFFSET =
+24, and
+
+    code = round(K / d) - 24,   d = |count_high - count_low|,   K = trim.trim_constant() = 942.06
+
+held to 0-31 with the clamp flag set. The gain is negative, so count_high is the lower count and only
+the difference's size enters the rule. In the RTL the code is n - TRIM_OFFSET for the smallest n with
+(2n + 1) x d >= TRIM_NUMERATOR, found by one add a cycle (32 cycles at most). TRIM_NUMERATOR is
+floor(2K) + 1 = 1885, so that the comparison is exactly n > K / d - 1/2 and no count difference rounds
+differently from the model.
+
+cal_fail is raised when the target lies outside [lower - d/2, upper + d/2] of the two counts, or the
+counts are equal. This puts the lock point within about 0.325-0.825 V. The check is made on doubled
+values, so it stays in integers. The loop is then left open at vmid until reset or a start.
+
+TRIM_NUMERATOR, TRIM_OFFSET and TRIM_CYCLES are parameters of nesko_ctrl and are passed down from there
+(TRIM_CYCLES to the sequencer, the other two to icp_trim). benches/controller.trim_parameters() derives
+all three from model/trim.py (trim_constant(), ICP_OFFSET, TRIM_WINDOW over the 10 ns clk), and a test
+holds the RTL's defaults equal to them. On the measured tables the code lands at 8-17 (Results).
+
+One count of the difference is 1.1 to 1.8 codes over the tt table's bands. Each window lies between two clk edges,
+so it holds floor(f x 2.88 us / 16) fb edges or one more, and the difference can be off the exact chord
+by up to two counts. On tt band 4 it reads 25, 26 or 27 (25.66 exact), which gives code 14, 12 or 11.
 
 ### Lock detector (DR-5)
 pherr sets a flop asynchronously; the flop is cleared on clk once its synchronised copy has been counted,
@@ -119,13 +136,15 @@ BIAS_CYCLES from it and holds the model's oscillator off until then.
 ## Bench
 
 model/plant.py is the PLL around the controller. The oscillator's frequency is the corner's band table
-(cubic spline, model/trim.Curve) at the band and vtune. While forced, vtune moves to vset with a 30 ns
-time constant (within 2 mV 0.2 us after a 0.45 V step, the force_settle row). When the loop is closed,
-the fb edges are those of model/step.settle, the event-driven loop model with the filter and the pump
-current of the trimmed code, from vmid and the fb phase at the close; the frequency stops at the table's
-ends while vtune swings past them. pherr is 1 in a reference cycle whose error exceeds 70 ps (lock_det
-gives 0 at 40 ps and 1 at 100 ps) and while the loop is open. The fb edges are given from Python at each
-edge; fb4 follows q1 through an adjustable delay, the counters' race.
+(cubic spline, model/trim.Curve) at the band and vtune. vset follows vsel: vmid (0.575 V) for 00 and 11,
+trim.TRIM_LOW (0.45 V) for 01 and trim.TRIM_HIGH (0.70 V) for 10. While forced, vtune moves to vset with
+a 30 ns time constant (within 2 mV 0.2 us after a 0.45 V step, the force_settle row). When the loop is
+closed, the fb edges are those of model/step.settle, the event-driven loop model with the filter and the
+pump current of the trimmed code ((24 + code) x 6.25 uA unless a measured table is given), from vmid and
+the fb phase at the close; the frequency stops at the table's ends while vtune swings past them. pherr is
+1 in a reference cycle whose error exceeds 70 ps (lock_det gives 0 at 40 ps and 1 at 100 ps) and while
+the loop is open. The fb edges are given from Python at each edge; fb4 follows q1 through an adjustable
+delay, the counters' race.
 
 The bench takes the oscillator's measured table for a corner where tests/cases/bands_C.json exists
 (written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. All three measured
@@ -139,7 +158,7 @@ Cases (tb/test_ctrl.py, 53 in all, tb/ctrl_cases.py holds their count):
 
 | case | what must hold |
 |---|---|
-| modes, each corner and mode | lock; band within half the largest step and one count of the target at vmid; lock point inside 0.30-0.85 V; icp equal to the rule from the two counts and within one code of the model's; every window's count within one of the table's |
+| modes, each corner and mode | lock; band within half the largest step and one count of the target at vmid; lock point inside 0.30-0.85 V; icp equal to the rule from the two counts and among the model's codes for the differences that the two windows can read; every window's count within one of the table's |
 | target_sweep, 6 points across a band step, each corner (N = 30) | as modes |
 | outside_bands, table 1.2 GHz up and down | cal_fail, force at vmid, no lock, state FAIL 5 us later; a start clears it and fails again |
 | counter_race, both modes | as modes with fb4 0.6 ns behind the Johnson state, then 5 us of lock windows within one count |
@@ -167,7 +186,7 @@ the reset values.
 |---|---|
 | `python3 -m benches.logic` | synth_cells, failures, unknown_outputs, logic_wall_s, and a line for each miss; exits 2 when a tool, a simulation or a result is missing |
 | `python3 -m benches.controller --corner C` | lock_time_us and modes_locked on tests/cases/bands_C.json (the stand-in where it is missing) |
-| `python3 -m pytest -q tests/test_controller.py` | the plant, the trim rule against the model, the parsers |
+| `python3 -m pytest -q tests/test_controller.py` | the plant, the trim rule and icp_trim (in Icarus) against the model, the parsers |
 | `TMPDIR=/tmp yosys -p "read_slang rtl/*.sv --top nesko_ctrl; synth -top nesko_ctrl"` | the synthesis check |
 
 Each simulation runs in its own folder: build/logic (synthesis and reset test), build/logic/cocotb, and
@@ -175,36 +194,43 @@ build/controller/CORNER or the folder given to lock_figures.
 
 ## Results
 
-Measured band tables, nominal trim table (16 + code) x 12.5 uA, the design filter, bias start 0.5 us,
-`python3 -m benches.controller --corner C` on commit d12363a (2026-12-20):
+Measured band tables, nominal pump table (24 + code) x 6.25 uA, the design filter, bias start 0.5 us,
+`python3 -m benches.controller --corner C` on commit e0419dd:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst mode | 9.76 | 9.76 | 9.77 |
-| lock time N = 30 / 31 (us) | 8.91 / 9.76 | 8.91 / 9.76 | 8.91 / 9.77 |
+| lock_time_us, worst mode | 11.76 | 11.74 | 11.78 |
+| lock time N = 30 / 31 (us) | 10.93 / 11.76 | 10.95 / 11.74 | 10.91 / 11.78 |
 | modes_locked | 2 | 2 | 2 |
-| band kept, N = 30 / 31 | 4 / 1 | 3 / 1 | 4 / 1 |
-| icp code, N = 30 / 31 | 4 / 2 | 4 / 2 | 4 / 3 |
+| band kept, N = 30 / 31 | 4 / 1 | 3 / 0 | 4 / 1 |
+| icp code, N = 30 / 31 | 14 / 10 | 15 / 8 | 12 / 8 |
 
-For N = 31 every binary step lands below the target at each corner, so band 0's window is added
-(0.86 us). The loop settles from vmid to an exact lock window in about 1.3 us, inside the budget's
-3.0 us. The stand-ins gave 8.91, 9.80 and 9.76 us (commit cfce8ff). With ss's stand-in table, a pump
-table 2 % over nominal, C3 of 1.1 pF and the bias block's measured 1.925 us start, lock_figures gave
-11.23 us (called from Python on commit ef1cfd0, with those parameters written out by hand).
+The trim's two longer windows add 1.92 us to the first trim's 9.76-9.77 us (commit d12363a), and every
+figure stays inside the budget's 13.6 us. For N = 31 every binary step lands below the target at each
+corner, so band 0's window is added (0.84 us). The lock time less the sequence's fixed steps leaves
+about 1.3 us for the loop to settle from vmid and confirm lock, inside the budget's 3.64 us. The figures with the stand-in tables and with the
+bias block's measured 1.925 us start were taken with the first trim and have not been run again.
 
-`python3 -m benches.logic` on commit d12363a (all three tables measured, band_tables_measured = 3):
-failures = 0, unknown_outputs = 0, synth_cells = 2150, 53 cases, logic_wall_s = 72 on one core. On
-commit cfce8ff with all three stand-ins: failures = 0, unknown_outputs = 0, logic_wall_s = 89.
+`python3 -m benches.logic` on commit e0419dd (band_tables_measured = 3): failures = 0,
+unknown_outputs = 0, synth_cells = 2378, 53 cases, logic_wall_s = 113 with a second run beside it. The
+trimmed codes over those cases were 8 to 17, at least 8 steps from either end. The new trim takes 228 cells
+more than the first trim's 2150. The Yosys check on its own (the command above with stat, commit e0419dd)
+gave 0 errors and 0 warnings from read_slang and 2378 cells.
+
+`python3 -m pytest -q tests` on commit 2f265ce: 295 passed, 1 failed. The failure is
+tests/test_loop.py::test_transfer_charges_per_error, where benches/loop.py calls pump.cycle_charges,
+which benches/pump.py does not define. It fails the same way on commit ae57a36, before the trim's change.
+test_icp_trim_rtl_against_the_model runs icp_trim alone in Icarus (tb/icp_trim_tb.sv) on count pairs
+around every edge of the range check and of the clamp, and wants the model's range check, code and clamp.
 
 ## Fault
 
-tests/faults/band_search_compare.patch inverts band_search's compare. Applied with `patch -p1` to a copy
-of commit d12363a (measured tables), `python3 -m benches.logic` reported failures = 17 of 53 cases
-(logic_wall_s = 113); on a copy of cfce8ff (stand-ins) it reported 20. Every N = 31 case ends in
-cal_fail (state 8), the drift cases never lock again, and the reset cases for the later states never
-reach them. At N = 30 the nearest-of-measured rule still lands on an allowed band on the measured
-tables, so those cases pass under the fault (on the ff stand-in, target_sweep kept a band 56-72 MHz
-away).
+tests/faults/band_search_compare.patch inverts band_search's compare. It applies with `patch -p1`
+unchanged, because band_search did not move. On a copy of commit e0419dd, `python3 -m benches.logic`
+reported failures = 20 of 53 cases (logic_wall_s = 138, with a second run beside it). Every N = 31 case
+ends in cal_fail (state 8), the drift cases never lock again, and the reset cases for the later states
+never reach them. At ss, N = 30, the search keeps band 4, 80 MHz from the target, where band 3 is
+1.3 MHz from it. With the first trim the same fault gave 17 (commit d12363a).
 
 The race cases were also run once against DR-4's failing form, on a copy of commit 8cde7df whose
 freq_counter reads the falling-edge counter alone, extended by the Johnson phase (not kept as a fault):
