@@ -211,9 +211,10 @@ corner, so band 0's window is added (0.84 us). The lock time less the sequence's
 1.3 us for the loop to settle from vmid and confirm lock, inside the budget's 3.64 us. With the bias
 block's measured 1.925 us start at tt, lock_figures gave 12.36 us at N = 30 and 12.31 us at N = 31 (band
 1, code 7), called from Python on commit e154de7 with the tt table, the nominal pump table and the design
-filter. N = 31 came out 0.88 us shorter than the 0.5 us run plus the longer start; we have not traced
-which window's count moved. The figures with the stand-in tables were taken with the first trim and have
-not been run again.
+filter. N = 31 came out 0.88 us shorter than the 0.5 us run plus the longer start. Band 1 counts 247.9 at
+vmid on the tt table, so its search window reads 247 or 248 with the window's phase, and at 248 no
+neighbour window is run; that would account for 0.84 us, but the run was not traced. The figures with the
+stand-in tables were taken with the first trim and have not been run again.
 
 `python3 -m benches.logic` on commit e0419dd (band_tables_measured = 3): failures = 0,
 unknown_outputs = 0, synth_cells = 2378, 53 cases, logic_wall_s = 113 with a second run beside it. The
