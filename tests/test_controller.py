@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -55,9 +57,10 @@ def test_open_loop_rate_and_bias_start(bands):
 def test_forced_step_settles_in_budget(bands):
     model = plant.Plant(table(bands))
     model.update(0.0, en=1, force=1, vsel=0b01, band=0, p=0, icp=16)
+    assert abs(model.vtune(0.9e-6) - trim.TRIM_LOW) < 2e-3
     model.update(1e-6, vsel=0b10)
-    assert abs(model.vtune(1.2e-6) - trim.VHI) < 2e-3
-    assert abs(model.vtune(1.05e-6) - trim.VHI) > 10e-3
+    assert abs(model.vtune(1.2e-6) - trim.TRIM_HIGH) < 2e-3
+    assert abs(model.vtune(1.05e-6) - trim.TRIM_HIGH) > 10e-3
     model.update(2e-6, vsel=0b00)
     assert abs(model.vtune(2.2e-6) - trim.VMID) < 2e-3
 
@@ -90,13 +93,54 @@ def test_plant_refuses_bad_inputs(bands):
 def test_trim_rule_matches_the_model():
     parameters = controller.trim_parameters()
     numerator, offset = parameters["TRIM_NUMERATOR"], parameters["TRIM_OFFSET"]
-    for spread in (20, 28, 35, 45):
-        kvco = spread * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.VHI - trim.VLO)
+    assert parameters["TRIM_CYCLES"] * controller.CLK == pytest.approx(trim.TRIM_WINDOW)
+    for spread in range(12, 60):
+        kvco = -spread * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
         code, _, clamp = trim.icp_for_kvco(kvco)
-        found, clamped = trim_code(700, 700 - spread, numerator, offset)
-        assert abs(found - code) <= 1 and clamped == (clamp != 0)
-        assert trim_code(700 - spread, 700, numerator, offset) == (found, clamped)
+        assert trim_code(1100, 1100 - spread, numerator, offset) == (code, clamp != 0)
+        assert trim_code(1100 - spread, 1100, numerator, offset) == (code, clamp != 0)
+    assert trim_code(1100, 1100 - 24, numerator, offset) == (15, False)  # 942.06 / 24 = 39.3
+    assert trim_code(1100, 1100 - 16, numerator, offset) == (31, True)
+    assert trim_code(1100, 1100 - 40, numerator, offset) == (0, False)  # 23.55
+    assert trim_code(1100, 1100 - 42, numerator, offset) == (0, True)
     assert trim_code(700, 700, numerator, offset) == (None, True)
+
+
+def range_fails(low, high, target):
+    """The model's range check: the target outside the two counts extended by half their difference."""
+    lower, upper = sorted((low, high))
+    reach = (upper - lower) / 2
+    return upper == lower or not lower - reach <= target <= upper + reach
+
+
+def test_icp_trim_rtl_against_the_model(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"missing tool: {tool}"
+    parameters = controller.trim_parameters()
+    vectors = []
+    for spread in (0, 1, 2, 3, 15, 16, 17, 20, 24, 25, 26, 27, 30, 39, 40, 41, 42, 60, 1000):
+        for high in (1000, 1100 - spread):
+            low = high + spread
+            for target in (high - spread // 2 - 2, high - spread // 2 - 1, high - spread // 2, high,
+                           low, low + spread // 2, low + (spread + 1) // 2, low + spread // 2 + 1, 1080):
+                vectors += [(low, high, max(target, 0)), (high, low, max(target, 0))]
+    path = tmp_path / "vectors.txt"
+    path.write_text("".join(f"{low} {high} {target}\n" for low, high, target in vectors))
+    image = tmp_path / "icp_trim_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DNUMERATOR=" + str(parameters["TRIM_NUMERATOR"]),
+                    "-DOFFSET=" + str(parameters["TRIM_OFFSET"]), "-o", str(image),
+                    str(ROOT / "rtl" / "icp_trim.sv"), str(ROOT / "tb" / "icp_trim_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+vectors={path}"], capture_output=True, text=True,
+                          check=True)
+    rows = [tuple(int(word) for word in line.split()) for line in done.stdout.splitlines()
+            if re.fullmatch(r"[\d ]+", line)]
+    assert len(rows) == len(vectors)
+    for low, high, target, code, clamp, fail in rows:
+        assert fail == range_fails(low, high, target), (low, high, target)
+        if not fail:
+            kvco = (high - low) * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
+            wanted, _, clamped = trim.icp_for_kvco(kvco)
+            assert (code, clamp) == (wanted, int(clamped != 0)), (low, high, target)
 
 
 def test_rtl_defaults_come_from_the_model():
