@@ -569,3 +569,44 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Oscillator and bias, second loop
+
+### 1. Bench: tuning curve as one vtune staircase
+Symptom: with vtune stepped through the twelve points in one transient (3.8 ns settling and a 1.2 ns
+window a step), band 7 at tt read 466 MHz/V of local gain at 0.35 V against 486 MHz/V from runs of
+30 ns a point, and its points read from 1.8 MHz high at 0.30 V to 7.4 MHz high at 0.85 V.
+Cause: each vtune step moves charge through the varactors into the bias block's vvar2 and vvar3 taps,
+which recover over tens of nanoseconds, so the error of one step carries into the next ones.
+Fix: one transient a point, each from its own operating point, all twelve in one ngspice session a
+band. Read 3.5 ns after the kick, a point is 1.1-2.5 MHz high against a 30 ns run, nearly the same
+at every vtune.
+
+### 2. Bench: pushing with the band stepped in one transient
+Symptom: band codes stepped 0-7 in one transient at each supply gave -46 MHz/V for band 4 with 3.8 ns of
+settling, and 14-18 MHz/V for bands 5 and 6 with 5 ns, against 21-25 MHz/V elsewhere (tt).
+Cause: a band switch moves the bank's drain bias and the tank amplitude, which settle over tens of
+nanoseconds, and that settling differs between the two supplies by more than the 0.5-1 MHz that
+pushing is.
+Fix: each band at each supply from its own operating point, both supplies in one session a band.
+
+### 3. Bench: oscillator start from a released tail
+Symptom: the first start deck gave 7 ns from the release to 90 % of the amplitude at tt, and with the
+switch mended the tank started only after 55 ns, from the simulator's 1e-10 V floor.
+Cause: the release switch's control nodes were given in the wrong order, so the tail was never held;
+then the single 0.06 fC kick at the release died out while the tail's gate was still coming up.
+Fix: the switch holds itail through the operating point, and the kick repeats every 5 ns as a stand-in
+for the tank's noise (about 0.1 mV, the order of its kT/C noise).
+
+### 4. kvco_local at ss: varactor slice 2 from 12 to 16 cells (first attempt on that limit)
+Symptom: with the bench of note 1's fix (commit 1f4a4cb) the smallest local gain at ss was 375.4 MHz/V
+against 390, in band 7 between 0.55 and 0.60 V, where the slope dips to 0.78 of the chord.
+Cause: at ss the tank swings least (0.25-0.35 V differential in band 7), so the slices' C-V curves are
+least smoothed and the dip between slice 1 (vvar1 = 0 V) and slice 3 (vvar3 = 0.45 V) is deepest;
+slice 2 (vvar2 = 0.25 V) is the one that fills it.
+Fix tried: slice 2 from 12 to 16 cells a side, coupling capacitors scaled to 14.2 um. A first run of
+bands 3, 4 and 7 at ss gave 425.8 MHz/V in band 7 and a band 3/4 step of 84.0 MHz at 0.30 V.
+Result: kept. The whole bench gives 425.8 MHz/V at ss (5ec4241), 489.7 at tt and 485.0 at ff (c1bc991),
+with range, overlap, step and span met at every corner (ss: 5.588-6.389 GHz, overlap 239.6 MHz, step
+84.4 MHz, span 292.2 MHz). The chord deviation moves from 16.1 / 30.2 / 16.9 % to 18.3 / 26.6 / 18.2 %
+(tt / ss / ff), still unmet.

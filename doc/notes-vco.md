@@ -2,7 +2,8 @@
 
 The oscillator is an NMOS cross-coupled LC core (vco_core) on a 1 nH coil model (coil). A CML buffer
 (vco_buf) isolates the tank from the divider chain and the output, and a CML-to-CMOS buffer (out_buf)
-drives clk_out and clk_outb. All figures below are from the schematic benches in benches/vco.py.
+drives clk_out and clk_outb. All figures below are from the schematic benches in benches/vco.py and
+benches/startup.py; out_buf's own bench is benches/outbuf.py.
 
 ## Budget
 
@@ -72,7 +73,7 @@ capacitance) and biased at vvar1-3 through 5 k. Frequency falls as vtune rises: 
 | slice | cells a side | bias | role |
 |---|---|---|---|
 | 1 | 36 | vvar1 = 0 V | inverts from vtune 0.3 V, peaks near 0.5 V |
-| 2 | 12 | vvar2 = 0.25 V | fills the dip between its neighbours |
+| 2 | 16 | vvar2 = 0.25 V | fills the dip between its neighbours |
 | 3 | 35 | vvar3 = 0.45 V | the upper half of the window |
 
 The bias resistors and coupling capacitors form a time constant of about 5 ns; above some 30 MHz the
@@ -83,7 +84,9 @@ settle (failure 4).
 The chord limit of DR-7 is not met (failure 6). The window starts at 0.35 V, below the varactor's
 threshold, so the low end is served by the flank of the slice at 0 V alone, and that flank's width
 follows the tank amplitude, which ranges from 0.55 V (band 7, ss) to 0.74 V (band 0, ff) differential.
-Three attempts are recorded; the kept set gives the figures under Results.
+Three attempts are recorded; the kept set gives the figures under Results. Slice 2 later went from 12
+to 16 cells for the local gain at ss (oscillator and bias, second loop, 4), which the dip between slices
+1 and 3 set there.
 
 ## Core and tail
 
@@ -98,13 +101,13 @@ An NMOS pair (24 um) with 300 ohm rppd loads and a 2 mA tail (42 units of the ib
 pays for the tail's lower VDS). The pair's gates are AC-coupled (100 fF) from the tank and biased at the
 outputs' common mode through 20 k; a bias at the ib port, one VGS, left the tail in triode (failure 8).
 With 300 ohm the outputs sit 0.28-0.29 V below vdd, inside the interface's +-0.05 V, and swing 0.27-0.29 V
-a side at the top of band 0; 250 ohm gave at most 0.22 V at 6.5 GHz. Until div_chain converges in a
-deck of its own, the benches load vco_buf with a stand-in: the clock pairs of the first 2/3 cell's two
-latches, 12 um a side each, plus out_buf's coupling capacitors and first inverters.
+a side at the top of band 0; 250 ohm gave at most 0.22 V at 6.5 GHz. In the oscillator's decks vco_buf
+drives out_buf into 100 fF a side and the first 2/3 cell's clock network (below).
 
 ## out_buf
 
-AC-coupled (150 fF) self-biased first inverter, then three inverters with fan-out 0.75, 2 and 2 into
+out_buf and its clk_out rows have their own bench (benches/outbuf.py); what follows is the record of
+the first cut. AC-coupled (150 fF) self-biased first inverter, then three inverters with fan-out 0.75, 2 and 2 into
 100 fF a side. It meets its levels and duty at tt and ff, but at ss the outputs do not toggle at
 6.25 GHz (failure 9): here an inverter has no small-signal gain left at 6.25 GHz, so the 0.25 V a side
 from vco_buf never grows to a full swing. The delay's supply sensitivity (0.135 ps/mV at tt) also misses
@@ -130,80 +133,168 @@ both; the tt-passing attempt (three stages after a 1.3 mA CML stage) drew 6.4 mW
 
 ## Benches
 
-`python3 -m benches.vco --corner tt` runs everything at one corner; `--stand-in-divider` loads vco_buf
-with the stand-in even when circuits/div_chain.sp exists, and `--plot FILE` writes the tuning curves.
-The bias block is used for the tuning and pushing decks only when its vvar outputs are within 25 mV of
-the levels above (figure bias_block_used); otherwise DC sources with 2 k source resistance give the
-levels and 50 uA sources with 1 M give the currents.
+`python3 -m benches.vco --corner C` runs the oscillator part of the blocks bench (vco.measure) by hand
+and prints its figures, `vco_ngspice_s` (ngspice's own time summed over the decks) and `vco_wall_s`;
+`--cases` also writes tests/cases/bands_C.json and `--plot FILE` the tuning curves. Every deck is a
+plain file under benches/decks/, run by nglib.simulate in a folder of its own, all of them side by side
+in nglib's pool.
 
-- Tuning: 8 bands x 12 points (0.30-0.85 V in 50 mV steps), one ngspice run a point, because a second
-  tran in one session started from a wrong state. A 2 mA, 70 ps current pulse between p and n starts the
-  oscillation; an .ic kick displaced the AC-coupled nodes (failure 4). Frequency from rising zero
-  crossings of v(p) - v(n) between 5.5 and 7.5 ns (at least 12 cycles); vtune through 100 ohm.
-  Against 30 ns runs, points read 0.3 to 3 MHz high at 5.5 ns, most at the low end of the window (measured
-  on the tank before the last resizing); the slow parts are the varactor nodes and the tail filter.
-- Local gain: central differences at the points from 0.35 to 0.80 V; chord over 0.35-0.80 V.
-- c_vtune_f: ac at 1 MHz from vtune at 0.575 V, at the operating point (no oscillation).
-- clk_out: vco_buf driven by two 0.35 V sines at 6.25 GHz through 200 ohm a side, into out_buf with
-  100 fF a side and the divider stand-in. Levels per cycle after 2.5 ns; delay from the zero crossing of
-  op - on to clk_out at mid-supply, with out_buf's supply at vdd +-20 mV.
-- Start-up: bias (en on vdd) and vco_core with coil and vco_buf, vdd ramped from 0 in 50 ns, uic with all
-  nodes at 0, 1.2 us. vco_start_ns runs from vdd at 95 % to the amplitude at 90 % of its final value;
-  the amplitude must stay within 3 % over the last 50 ns.
-- Pushing: every source on vdd (supply, band bits) moved by +-20 mV, vtune 0.575 V, every band.
+| deck | runs a corner | what it gives |
+|---|---|---|
+| vco_tune | 8, one a band | 12 points, vtune 0.30-0.85 V in 50 mV steps: frequency, tank amplitude, vco_buf levels, core and vco_buf current |
+| vco_push | 8, one a band | frequency at vtune 0.575 V with every supply at vdd - 20 mV and at vdd + 20 mV |
+| vco_vtune_load | 1 | c_vtune: ac at 1 MHz from the operating point at vtune 0.575 V |
 
-The measurement functions have tests in tests/test_vco.py (`python3 -m pytest -q tests/test_vco.py`).
+The drive is the loop's own. The bias block (en on vdd) feeds the core's itail, vco_buf's ib and the
+divider's ib line, and its vvar1-3 feed the varactor slices; the pump's input diode loads ib_cp. The
+band bits are driven from the supply, as the controller drives them. vco_buf drives out_buf into
+100 fF a side and the first 2/3 cell's clock network: the two 250 fF coupling capacitors, their 10 k
+feeds from ib_div with div_chain's ib diode and 300 fF, and the latch tails they drive (35 um on ip,
+56 um on in). The tails' drains sit on vdd, so the latches do not toggle and the deck keeps the
+oscillator's time step; the gates load vco_buf as in the chain. With the whole chain one point took
+five times as long. The stand-in follows cml_div23 as it stands and must follow it when it changes.
+
+Each point is its own transient inside one ngspice session a band: vtune is set, the operating point is
+found, a 2 mA, 60 ps current pulse between p and n starts the tank (full amplitude by 3 ns), and
+frequency and levels are read from 3.5 to 4.7 ns (at least 6 cycles, rising zero crossings of
+v(p) - v(n), trapezoidal integration with a 3 ps step). We first stepped vtune through all twelve points
+in one transient, which costs the same, but each step moves the bias block's varactor taps, which
+recover over tens of nanoseconds, so the error grew from 1.8 to 7.4 MHz along the sweep and the local
+slope at 0.35 V read 466 against 486 MHz/V (oscillator and bias, second loop, 1). Against a 30 ns run a
+point read 3.5-4.7 ns after its kick is 1.1-2.5 MHz high (tt, band 7), nearly the same at every vtune;
+the old bench's 5.5-7.5 ns window read within 0.2 MHz of the new one.
+
+The trapezoidal rule itself runs an LC tank slow by (2 pi f h)^2 / 12: an ideal 6.2 GHz LC reads
+6.1930 GHz at a 3 ps step and 6.1993 GHz at 1 ps. Every tuning figure and band table therefore sits about
+7 MHz (0.11 %) below the circuit's own frequency, the same at every vtune to within 1 MHz; slopes, steps
+and spans are unaffected.
+
+- Local gain: central differences at the points from 0.35 to 0.80 V; chord over 0.35-0.80 V. The
+  slope at vmid (between 0.55 and 0.60 V) and its ratio to the chord are printed for every band
+  (kvco_vmid_bN_mhz_per_v, kvco_vmid_chord_ratio_bN), so that a trim which measures the chord can
+  correct it by that ratio.
+- Amplitudes: tank_amplitude_min_v is half the peak-to-peak of v(p) - v(n), the smallest over every
+  point. data["amplitude_v"] is the amplitude a side (half the peak-to-peak of v(p) and of v(n),
+  averaged) at vmid, interpolated between 0.55 and 0.60 V, per band, and data["weakest_band"] the band
+  with the smallest; tank_side_vmid_min_v prints that amplitude.
+- vco_buf: vco_buf_amplitude_min_v at the points within 50 MHz of the highest frequency, the common
+  mode averaged over every point.
+- Pushing: static, each supply from its own operating point, every band; the figure is the largest
+  magnitude. Dynamic pushing through the bias block's supply rejection (DR-16) belongs to the supply
+  model, not to this figure.
+
+## Start-up
+
+`python3 -m benches.startup --corner C` (the startup bench) runs two decks side by side.
+
+- startup_bias: vdd and en ramp together from zero in 50 ns into the bias block and its loads (vco_core
+  and vco_buf with the coil replaced by its winding resistance, so nothing oscillates, the divider's ib
+  diode and the pump's), at a 1 ns largest step for 4 us. bias_start_ok is 1 when vmid and vvar1-3 end
+  within 5 mV of their operating point (found in the same session) and itail within 5 mV;
+  bias_settle_ns runs from vdd at its level to the last of those four levels entering 5 mV for good.
+- startup_vco: vdd up and the bias block running from its operating point, the core's itail held at
+  ground by a bench switch through the operating point and released at 0.5 ns; band 7, vtune on vmid,
+  vco_buf with the divider's clock network as load. A 0.06 fC pulse between p and n every 5 ns stands in
+  for the tank's noise (about 0.1 mV, the order of its kT/C noise): a balanced tank in a simulator has
+  none, and a single kick at the release dies out while the tail comes up. vco_start_ok is 1 when the
+  tank amplitude holds within 3 % over the last 30 ns of the 200 ns run; vco_start_ns runs from the
+  release to 90 % of that amplitude. The largest step is 20 ps; ngspice takes about 5 ps by itself once
+  the tank swings, and the start time moved 1 ns against a 5 ps largest step.
+
+Most of the start is the tail's gate: the 50 uA from the bias block charges the 5 pF behind the 5 k
+(about 60 ns to its 0.6 V), and the pair has gain above the tank's loss only near the full current,
+about 55 ns after the release at tt and 125 ns at ss; the amplitude then follows the tail's gate.
 
 ## Results
 
-Schematic, `python3 -m benches.vco --corner CORNER --stand-in-divider` (divider stand-in, DC bias
-stand-ins: bias_block_used = 0). At ff that command stops in the start-up deck (timestep too small in
-the bias block at 246 ns), so the ff column comes from the same bench functions run one by one. Wall time
-with the three corners running side by side on a shared machine: tt 920 s in all (tuning 257 s), ss
-692 s, ff 406 s without the start-up.
+Schematic netlists, `NESKO_JOBS=2 python3 -m benches.vco --corner C --cases` on a machine shared with
+the other designers' benches (load 7 to 19 on 8 cores). Three sets of figures:
 
-| figure | budget or row | tt | ss | ff |
-|---|---|---|---|---|
-| f_low_ghz | at most 5.95 (row), 5.70 (budget) | 5.690 | 5.622 | 5.731 |
-| f_high_ghz | at least 6.25 (row), 6.50 (budget) | 6.421 | 6.402 | 6.413 |
-| overlap_min_mhz | above 0 (row) | 234 | 219 | 250 |
-| band_step_max_mhz | at most 85 | 73.9 | 83.2 | 64.5 |
-| band_span_min_mhz | at least 215 | 284 | 275 | 293 |
-| kvco_local_min_mhz_per_v | at least 390 (about 450 at tt) | 478 | 406 | 499 |
-| kvco_chord_dev_max_pct | at most 8 | 16.0 (unmet) | 17.5 (unmet) | 12.9 (unmet) |
-| kvco_sign | | -1 | -1 | -1 |
-| c_vtune_ff | part of 600 | 522 | 498 | 560 |
-| pushing_mhz_per_v | at most 60 (row), 25 (stretch) | 20.7 | 24.9 | 22.1 |
-| vco_power_mw | 3.6 | 3.65 | 3.31 | 4.02 |
-| vco_buf_power_mw | 2.4 | 2.32 | 2.03 | 2.59 |
-| vco_buf_amplitude_min_v | at least 0.25 | 0.285 | 0.269 | 0.280 |
-| vco_buf_cm_drop_v | 0.20-0.30 | 0.290 | 0.293 | 0.281 |
-| tank_amplitude_min_v | | 0.528 | 0.344 | 0.595 |
-| clk_out_high_min_pct | at least 90 | 95.0 | 1.5 (stuck, unmet) | 104.3 |
-| clk_out_low_max_pct | at most 10 | -1.9 | 102.5 (stuck, unmet) | -3.3 |
-| clk_out_duty_min_pct / max | 45-55 | 45.7 / 46.9 | 93.1 / 100 (unmet) | 48.5 / 48.6 |
-| out_buf_delay_ps_per_mv | at most 0.1 | 0.135 (unmet) | not toggling | 0.123 (unmet) |
-| out_buf_power_mw | 4.8 | 4.03 | 1.02 | 5.44 |
-| vco_start_ok / vco_start_ns | starts | 1 / 277 | 1 / 445 | not run: the bias block stops the deck |
+- 7f9d0b6: the README's table (signoff run of the 96-run bench, DC-coupled clk_out rows included).
+- same circuit, new decks: commit 1f4a4cb (tt) and b1aaacc (ss, ff), slice 2 at 12 cells.
+- kept: slice 2 at 16 cells; ss from the decks of 5ec4241 (that command stopped after its decks on
+  reading ngspice's time, fixed in c1bc991; bands_ss.json was written from its run folder), tt and ff
+  from c1bc991.
 
-The clk_out rows were rerun on their own with
-`python3 -c 'from benches import nglib, vco; print(vco.clock_out(nglib.setup("tt", "'$PWD'/build/dev/outbuf/tt")))'`
-(ss, ff alike), 14-16 s a corner, and the crossings below with the same call on a header whose
-temperature and supply were edited.
+| figure | row or budget | tt 7f9d0b6 | tt new decks | tt kept | ss 7f9d0b6 | ss new decks | ss kept | ff 7f9d0b6 | ff new decks | ff kept |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f_low_ghz | at most 5.95 | 5.692 | 5.692 | 5.660 | 5.623 | 5.620 | 5.588 | 5.729 | 5.730 | 5.697 |
+| f_high_ghz | at least 6.25 | 6.423 | 6.425 | 6.405 | 6.409 | 6.410 | 6.389 | 6.400 | 6.402 | 6.382 |
+| overlap_min_mhz | above 0 | 234.8 | 235.3 | 252.7 | 220.9 | 222.7 | 239.6 | 244.9 | 245.3 | 262.6 |
+| band_step_max_mhz | at most 85 | 74.0 | 74.1 | 73.5 | 84.1 | 85.3 | 84.4 | 63.5 | 63.6 | 63.0 |
+| band_span_min_mhz | at least 215 | 284.2 | 284.9 | 301.2 | 276.2 | 276.6 | 292.2 | 287.9 | 288.4 | 304.8 |
+| kvco_local_min_mhz_per_v | at least 390 | 480.6 | 480.7 | 489.7 | 380.9 | 375.4 | 425.8 | 469.7 | 469.1 | 485.0 |
+| kvco_chord_dev_max_pct | at most 8 | 15.8 | 16.1 | 18.3 | 27.3 | 30.2 | 26.6 | 16.6 | 16.9 | 18.2 |
+| pushing_mhz_per_v | at most 60, stretch 25 | 24.5 | 24.9 | 24.2 | 16.1 | 15.0 | 12.9 | 27.9 | 27.2 | 26.6 |
+| c_vtune_ff | part of 600 | | 523 | 541 | | 498 | 517 | | 561 | 582 |
+| vco_power_mw | 3.6 | | 3.63 | 3.63 | | 2.98 | 2.97 | | 4.41 | 4.41 |
+| vco_buf_power_mw | 2.4 | | 2.33 | 2.32 | | 1.89 | 1.89 | | 2.83 | 2.83 |
+| tank_amplitude_min_v | | | 0.523 | 0.515 | | 0.227 | 0.211 | | 0.651 | 0.643 |
+| tank_side_vmid_min_v (band 7) | | | 0.276 | 0.273 | | 0.148 | 0.142 | | 0.339 | 0.336 |
+| vco_buf_amplitude_min_v | at least 0.25 | | 0.235 | 0.235 | | 0.197 | 0.196 | | 0.255 | 0.254 |
+| vco_buf_cm_drop_v | 0.20-0.30 | | 0.291 | 0.291 | | 0.273 | 0.272 | | 0.307 | 0.307 |
+| vco_wall_s (NESKO_JOBS=2, shared machine) | | | 488 | 547 | | 494 | | | 532 | 524 |
 
-The crossings, once, with bands 0 and 7 only (`build/dev/vco`, the same functions with a hand-written
-header):
+The new decks read the same figures as the 96 separate runs to within 2 MHz and 5.5 MHz/V, with one
+exception: the band 3/4 step at ss reads 85.3 MHz against 84.1, so band_step went over its limit by
+0.3 MHz. Both benches start each point from its operating point and read it within 8 ns of the kick,
+where the points are still 1-2.5 MHz from their settled value; the 7f9d0b6 bench read 2 ns later.
+With the kept circuit the step is 84.4 MHz at ss.
 
-| crossing | f_low / f_high (GHz) | span (MHz) | local gain min (MHz/V) | chord deviation | clk_out | start-up |
+The kept slice 2 lifts the local gain at ss from 375 to 426 MHz/V (the dip at 0.55-0.60 V in band 7) and
+keeps range, overlap, step and span at every corner; all bands move down by 16-32 MHz and span 15 MHz
+more. The chord deviation falls at ss and rises at tt and ff, where the slope at vmid was already above
+the chord. vco_buf stays under its 0.25 V budget at tt and ss (pending as vco_buf_swing_ss), and
+pushing is static only (DR-16).
+
+Slope at vmid and its ratio to the chord, kept circuit (kvco_vmid_bN_mhz_per_v, kvco_vmid_chord_ratio_bN):
+
+| band | tt MHz/V | tt ratio | ss MHz/V | ss ratio | ff MHz/V | ff ratio |
 |---|---|---|---|---|---|---|
-| ss, 1.14 V, -40 C | 5.647 / 6.413 | 269 | 398 | 30 % | stuck high (high level 57 %, duty 100 %) | not run: timestep too small in the bias block at 448 ns |
-| ff, 1.14 V, 125 C | 5.735 / 6.427 | 290 | 483 | 8.2 % | levels met, duty 49.1-49.4 %, 0.107 ps/mV, 4.17 mW | not run |
+| 0 | -720 | 1.088 | -612 | 0.929 | -747 | 1.137 |
+| 1 | -695 | 1.076 | -575 | 0.900 | -729 | 1.133 |
+| 2 | -666 | 1.059 | -538 | 0.872 | -711 | 1.130 |
+| 3 | -642 | 1.044 | -508 | 0.853 | -692 | 1.123 |
+| 4 | -609 | 1.019 | -477 | 0.834 | -671 | 1.114 |
+| 5 | -585 | 1.002 | -466 | 0.845 | -654 | 1.108 |
+| 6 | -558 | 0.981 | -436 | 0.825 | -634 | 1.097 |
+| 7 | -535 | 0.963 | -422 | 0.831 | -618 | 1.090 |
 
-Unmet: the chord deviation at every corner (failure 6), out_buf at ss and at ss -40 C and its delay
-sensitivity (failure 9), the oscillator's power at ff (4.02 mW against 3.6 mW at typical; 3.65 mW at
-typical, 1.4 % over), and the start-up at ff and at ss -40 C, which cannot run until the bias block
-simulates there. The budget's 5.70-6.50 GHz range at typical is 5.69-6.42 GHz; the specification's row
-(5.95-6.25 GHz with overlapping bands) holds at every corner and crossing.
+A trim that measures the chord is off by these ratios at vmid, from 0.83 at ss to 1.14 at ff.
+
+Time: vco.measure took 547 s (tt) and 524 s (ff) of wall time with NESKO_JOBS=2 on the shared machine
+(load about 19), and its decks 1037 s and 1046 s of ngspice's elapsed time in all (vco_ngspice_s): 8
+tuning sessions of 12 points, 8 pushing sessions of 2 points and one ac run. Divided over three slots
+that is 345-350 s at that load; the first tuning sessions at ss took 87-89 s each at a load of about 11,
+which puts three slots near 280 s. We have not run it with NESKO_JOBS=3, and the 5-minute aim at ss is
+therefore not shown here.
+
+Start-up, `NESKO_JOBS=2 python3 -m benches.startup --corner C` (ss at -40 C with `--temp -40`) on the
+circuits of 8cf1b2c with the oscillator's run at 200 ns, at a machine load of about 19 on 8 cores. The ss
+row's bias figures come from the bench with the earlier 140 ns oscillator run; its bias deck is the same,
+and its oscillator figures from vco_start alone at 200 ns.
+
+| corner | bias_start_ok | bias_settle_ns | bias_level_end_error_mv | vco_start_ok | vco_start_ns | vco_start_ngspice_s | startup_wall_s |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 2805 | 1.19 | 1 | 85.0 | 161 | 162 |
+| ss | 1 | 2115 | 0.08 | 1 | 140.0 | 70 | |
+| ff | 1 | 2484 | 1.05 | 1 | 71.0 | 201 | 201 |
+| ss at -40 C | no valid operating point | | | no operating point | | | |
+
+With a 140 ns run ss did not start in time (vco_start_ok 0, the tank starting at 125-135 ns), so the run
+is 200 ns; 180 ns also passed at ss (54 s) but leaves 10 ns of margin. At tt and ff the 140 ns runs gave
+the same figures. ff takes 201 s at this load, over the 3 minutes aimed at; tt takes 162 s.
+
+bias_settle stays far above its 500 ns: the levels come within 5 mV of their operating point 2.1-2.8 us
+after vdd reaches its level (the core's start and the string regulator's ringing, bias failures 10-14).
+The earlier figure of 1925 ns at tt came from the start deck with the oscillator running, judged on
+2 ns averages; this deck has no oscillator and a 1 ns largest step.
+
+At ss at -40 C the operating point of the bias block fails in the oscillator's start deck (gmin and
+source stepping and the transient operating point, singular at the vvar2 tap), and in the bias start
+deck it lands at vmid = 0.433 V, vvar2 = 0.188 V and vvar3 = 0.339 V, while the same deck's ramp ends at
+0.579, 0.251 and 0.453 V. That operating point is a second, wrong state of the bias core's op search, so
+at -40 C the start-up bench cannot judge either start; vco_start_cold has no figure.
 
 ## For the other blocks
 
@@ -211,11 +302,10 @@ simulates there. The budget's 5.70-6.50 GHz range at typical is 5.69-6.42 GHz; t
   fb at the PFD), and the trim and the model take the magnitude of count_vhi - count_vlo.
 - vvar1 = 0 V, vvar2 = 0.25 V, vvar3 = 0.45 V, ground-referred; they carry no DC current (5 k to
   AC-coupled nodes).
-- The varactors put 498-560 fF on vtune at mid-range (ac at the operating point), so little of C3's
+- The varactors put 498-561 fF on vtune at mid-range (ac at the operating point), so little of C3's
   600 fF is left for the filter's own capacitor.
 - ib_buf sits at one VGS (0.55 V at tt); ib_vco at one VGS of a 5 um / 1 um diode.
-- vco_buf's outputs sit 0.28-0.29 V below vdd.
-- With the real div_chain on vco_buf (once it converged), one tuning point took 14 s against 2.7 s with
-  the stand-in, so the eight tuning curves would take about 23 minutes; and at tt, band 0, 6.42 GHz,
-  vco_buf's on output swung 0.239 V a side (op 0.265 V), because div_chain's in input carries more gate
-  than its ip input.
+- vco_buf's outputs sit 0.27-0.31 V below vdd.
+- The divider and out_buf benches can drive vco_buf from the tank at the corner's weakest band with
+  vco.measure's data["weakest_band"] and data["amplitude_v"]; band 7 is the weakest at tt, ss and ff.
+- The band tables in tests/cases/bands_C.json carry the trapezoidal rule's 7 MHz (see Benches).
