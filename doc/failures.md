@@ -610,3 +610,11 @@ Result: kept. The whole bench gives 425.8 MHz/V at ss (5ec4241), 489.7 at tt and
 with range, overlap, step and span met at every corner (ss: 5.588-6.389 GHz, overlap 239.6 MHz, step
 84.4 MHz, span 292.2 MHz). The chord deviation moves from 16.1 / 30.2 / 16.9 % to 18.3 / 26.6 / 18.2 %
 (tt / ss / ff), still unmet.
+
+### 5. Bench: no valid operating point at ss and -40 C (open)
+Symptom: at ss and -40 C the start-up bench's oscillator deck finds no operating point (gmin and source
+stepping and the transient operating point fail, singular at the vvar2 tap), and its bias deck's
+operating point gives vmid = 0.433 V, vvar2 = 0.188 V and vvar3 = 0.339 V while the ramp in the same
+deck ends at 0.579, 0.251 and 0.453 V. vco_start_cold has no figure.
+Cause: not found. The op search reaches a second, wrong state of the bias core at that corner.
+Fix: none yet; a node guess for the bias core from its ramped state is the next step.

@@ -162,7 +162,8 @@ in one transient, which costs the same, but each step moves the bias block's var
 recover over tens of nanoseconds, so the error grew from 1.8 to 7.4 MHz along the sweep and the local
 slope at 0.35 V read 466 against 486 MHz/V (oscillator and bias, second loop, 1). Against a 30 ns run a
 point read 3.5-4.7 ns after its kick is 1.1-2.5 MHz high (tt, band 7), nearly the same at every vtune;
-the old bench's 5.5-7.5 ns window read within 0.2 MHz of the new one.
+a window from 3.5 ns reads within 0.2 MHz of one from 5 ns (tt, band 7, vtune 0.30, 0.40, 0.575 and
+0.85 V), and the old bench read from 5.5 ns.
 
 The trapezoidal rule itself runs an LC tank slow by (2 pi f h)^2 / 12: an ideal 6.2 GHz LC reads
 6.1930 GHz at a 3 ps step and 6.1993 GHz at 1 ps. Every tuning figure and band table therefore sits about
