@@ -569,3 +569,41 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## Noise model
+
+### 1. Edge noise integrated at the output of a cell held at its threshold
+Symptom: the reference buffer's output carried 50 mV rms of noise from 1 kHz to 100 GHz, which over its
+slew is 1.4 ps for one edge.
+Cause: at its DC threshold a two-stage cell has a DC gain of some hundreds, so its own flicker noise at
+kilohertz appears amplified at the output, while a real edge crosses the threshold in tens of
+picoseconds and sees that noise only as a slow shift of the threshold.
+Fix: below 100 MHz the edge's timing spectrum is the input-referred noise over the input slew. A split at
+a fixed 1 GHz was tried next and still gave the PFD's delay gates 0.9-1.4 ps an edge, since their gain is
+still some hundreds at 1 GHz. The split is now each cell's unity-gain frequency: below it the
+input-referred noise over the input slew, above it the output noise over the output slew, both counted
+as wideband jitter folded into the edge rate's Nyquist band (36-80 fs an edge at tt).
+
+### 2. Delay gates' threshold from a millivolt sweep
+Symptom: the PFD's two delay gates, held at the threshold that a 1 mV DC sweep found, showed an
+input-referred noise of 40 V/sqrt(Hz).
+Cause: two sg13g2_dlygate4sd1_1 in a row have a gain in the thousands at their trip point, so the
+interpolated threshold left the output at a rail, where the gain is almost zero.
+Fix: each delay gate is held alone with its next stage as load, and every threshold is found by a
+coarse sweep and then a 2 uV sweep over +-3 mV around it.
+
+### 3. out_buf held at clk_out's threshold through the tank's DC level
+Symptom: a DC sweep of the tank's differential level never moved clk_out off vdd.
+Cause: out_buf's input is AC-coupled, and its DC-coupled later stages sit at the rails at the operating
+point (the offsets of DR-13).
+Fix: the output edge is read at out_buf's first stage, which its feedback resistor holds at its trip
+point, over that node's slew in the oscillator's transient.
+
+### 4. Integrated jitter at typical against the specification's 1.5 ps
+Symptom: the first whole estimate gives 1.89 ps rms from 10 kHz to 100 MHz at typical (commit aa504b4),
+1.86 ps of it from the pump and bias term.
+Cause: the varactor levels vvar2 and vvar3 carry 0.25-0.46 uV/sqrt(Hz) of the bias block's string
+regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap filters pass it; the
+varactors turn it into frequency at 156 and 188 MHz/V.
+Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
+regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.
