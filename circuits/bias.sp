@@ -90,12 +90,12 @@ XRFHI shi vhi vss rppd w=1u l=9.46u b=0 ; 2.5 k
 XCHI vhi vss cap_cmim w=52u l=52u ; 4 pF: holds the tap against the pump buffer's input when the select switches
 XRFMID smid vmid vss rppd w=1u l=9.46u b=0 ; 2.5 k
 XCMID vmid vss cap_cmim w=52u l=52u ; 4 pF
-XRFV3 sv3 vvar3 vss rppd w=1u l=9.46u b=0 ; 2.5 k: 0.45 V for the upper varactor slice
-XCV3 vvar3 vss cap_cmim w=18u l=18u ; 0.5 pF: the slice's coupling capacitors add about 1.3 pF
+XRFV3 sv3 vvar3 vss rppd w=0.5u l=196.6u b=0 ; 100 k: 0.45 V for the upper varactor slice; carries no DC current, and keeps the capacitor off the string's loop
+XCV3 vvar3 vss cap_cmim w=52u l=52u ; 4 pF: with the slice's 1.3 pF a 300 kHz corner, below the regulator's noise peak, that still settles within 3.5 us at ss
 XRFLO slo vlo vss rppd w=1u l=9.46u b=0 ; 2.5 k
 XCLO vlo vss cap_cmim w=52u l=52u ; 4 pF
-XRFV2 sv2 vvar2 vss rppd w=1u l=9.46u b=0 ; 2.5 k: 0.25 V for the middle slice
-XCV2 vvar2 vss cap_cmim w=18u l=18u ; 0.5 pF
+XRFV2 sv2 vvar2 vss rppd w=0.5u l=236u b=0 ; 120 k: 0.25 V for the middle slice; its slice adds only 0.6 pF, so the same corner as vvar3
+XCV2 vvar2 vss cap_cmim w=52u l=52u ; 4 pF
 XRFV1 vss vvar1 vss rppd w=1u l=9.46u b=0 ; the lowest slice is biased at ground, through the same 2.5 k
 XCV1 vvar1 vss cap_cmim w=18u l=18u ; 0.5 pF
 

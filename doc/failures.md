@@ -607,3 +607,17 @@ regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap fi
 varactors turn it into frequency at 156 and 188 MHz/V.
 Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
 regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.
+
+
+## Bias levels and jitter
+
+### levels 1: varactor tap filter slower than the start-up run at ss
+Symptom: with 100 k and 6.4 pF on vvar2 and vvar3 (meant as 250 kHz), the levels were within 5 mV only
+3551 ns after vdd at tt, and at ss vvar3 was still 9.7 mV short at the end of the 4 us start-up run, so
+bias_start_ok fell to 0 (`python3 -m benches.startup --corner tt` and `--corner ss`, worktree on
+7a206e6 with the change). Before the change the figures were 2792 ns and 2107 ns, set by vmid's ringing.
+Cause: the varactor network adds its coupling and varactor capacitance (about 1.3 pF on vvar3) through
+5 k, so the corner was 208 kHz (766 ns) at tt and some 170 kHz (950 ns) at ss, where rppd and cap_cmim
+are both high. The wait it needs is beyond the 3.5 us that the calibration budget can give the bias.
+Fix: 4 pF on both taps and 120 k on vvar2 (whose slice adds only 0.6 pF), a corner near 300 kHz.
+The jitter row was not measured for this sizing.
