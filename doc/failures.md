@@ -617,7 +617,8 @@ Symptom: with 100 k and 6.4 pF on vvar2 and vvar3 (meant as 250 kHz), the levels
 bias_start_ok fell to 0 (`python3 -m benches.startup --corner tt` and `--corner ss`, worktree on
 7a206e6 with the change). Before the change the figures were 2792 ns and 2107 ns, set by vmid's ringing.
 Cause: the varactor network adds its coupling and varactor capacitance (about 1.3 pF on vvar3) through
-5 k, so the corner was 208 kHz (766 ns) at tt and some 170 kHz (950 ns) at ss, where rppd and cap_cmim
-are both high. The wait it needs is beyond the 3.5 us that the calibration budget can give the bias.
-Fix: 4 pF on both taps and 120 k on vvar2 (whose slice adds only 0.6 pF), a corner near 300 kHz.
-The jitter row was not measured for this sizing.
+5 k, so the corner was 208 kHz (766 ns) at tt and some 170 kHz (950 ns) at ss, both read from the
+levels' exponential tails. The wait it needs is beyond the 3.5 us that the calibration budget can give the bias.
+Fix: 4 pF on both taps and 120 k on vvar2 (whose slice adds only 0.6 pF), a corner near 300 kHz. The
+jitter row was not measured for the first sizing; with the fix the estimate at tt is 0.583 ps, and the
+levels settle within 3330 ns at ss (doc/notes-bias.md).

@@ -47,8 +47,8 @@ about 3.5 us at the slowest corner before the lock-time row is at risk. A 100 kH
 Supply rejection gains as well. Above the filter's corner the taps follow the string's ripple less, by
 the corner over the frequency, so bias_psrr_band_db improves on vvar2 and vvar3. It does not improve on
 vlo, vmid and vhi, which keep their 4 pF taps and set the block's worst figure. The varactor network
-puts about 1.3 pF (vvar3's slice) from the tank (at vdd below the tank's frequency) onto the tap through 5 k, so
-the tap capacitor must stay well above that, or the tap follows vdd above the corner.
+puts about 1.3 pF (vvar3's slice) from the tank (at vdd below the tank's frequency) onto the tap through
+5 k, so the tap capacitor must stay well above that, or the tap follows vdd above the corner.
 
 ## Design
 
@@ -134,3 +134,7 @@ The levels are within 5 mV 2.55 us (tt), 3.33 us (ss, the slowest case run), 3.1
 calibration budget. This takes 3.0 us of the lock-time budget's margin of about 3 us. Before the change
 the same 5 mV criterion needed 2.8 us (tt, vmid's ringing), so the filter adds about 0.5 us to the wait
 at the slowest corner measured.
+
+The oscillator branch's larger middle slice (16 varactor cells in place of 12, vco_core on branch osc)
+adds about 0.2 pF to vvar2's tap. With it the start-up settling is unchanged (2545 ns at tt, 3329 ns at
+ss, benches.startup.bias_start on this tree with that vco_core), since vvar3 sets it.
