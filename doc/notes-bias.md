@@ -71,7 +71,7 @@ start-up run at ss (doc/failures.md, levels 1). The corner near 300 kHz is the s
 levels' settling near 3.3 us at ss. A two-pole ladder was weighed in the model as well. For the same
 settling it gains under 0.05 ps and needs two more devices a tap, so it was not used.
 
-Three side effects were checked by estimate. Above the corner the tap follows vtune through the
+Three side effects were estimated. Above the corner the tap follows vtune through the
 varactors' gate capacitance by about 5 % (vvar3) and 2 % (vvar2), which lowers the local gain at the
 loop bandwidth by about 2 %. The supply reaches the tap through the tank's coupling capacitors by about
 1.3 / 5.3 above the corner, where the former tap was held by the string up to some 35 MHz. The static
@@ -135,6 +135,6 @@ calibration budget. This takes 3.0 us of the lock-time budget's margin of about 
 the same 5 mV criterion needed 2.8 us (tt, vmid's ringing), so the filter adds about 0.5 us to the wait
 at the slowest corner measured.
 
-The oscillator branch's larger middle slice (16 varactor cells in place of 12, vco_core on branch osc)
-adds about 0.2 pF to vvar2's tap. With it the start-up settling is unchanged (2545 ns at tt, 3329 ns at
-ss, benches.startup.bias_start on this tree with that vco_core), since vvar3 sets it.
+A middle slice of 16 varactor cells in place of 12, a change under way in vco_core, adds about 0.2 pF to
+vvar2's tap. With it the start-up settling is unchanged (2545 ns at tt, 3329 ns at ss,
+benches.startup.bias_start with that vco_core), since vvar3 sets it.
