@@ -137,4 +137,6 @@ at the slowest corner measured.
 
 A middle slice of 16 varactor cells in place of 12, a change under way in vco_core, adds about 0.2 pF to
 vvar2's tap. With it the start-up settling is unchanged (2545 ns at tt, 3329 ns at ss,
-benches.startup.bias_start with that vco_core), since vvar3 sets it.
+benches.startup.bias_start with that vco_core), since vvar3 sets it. The jitter estimate at tt is then
+0.579 ps, of it 0.503 ps from pump and bias, at a local gain of -694 MHz/V and a loop bandwidth of 4.42
+MHz (run A's steps with that vco_core, 2026-12-20).
