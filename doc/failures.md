@@ -819,3 +819,18 @@ operating point gives vmid = 0.433 V, vvar2 = 0.188 V and vvar3 = 0.339 V while 
 deck ends at 0.579, 0.251 and 0.453 V. vco_start_cold has no figure.
 Cause: not found. The op search reaches a second, wrong state of the bias core at that corner.
 Fix: none yet; a node guess for the bias core from its ramped state is the next step.
+
+
+## Bias levels and jitter
+
+### levels 1: varactor tap filter slower than the start-up run at ss
+Symptom: with 100 k and 6.4 pF on vvar2 and vvar3 (meant as 250 kHz), the levels were within 5 mV only
+3551 ns after vdd at tt, and at ss vvar3 was still 9.7 mV short at the end of the 4 us start-up run, so
+bias_start_ok fell to 0 (`python3 -m benches.startup --corner tt` and `--corner ss`, worktree on
+7a206e6 with the change). Before the change the figures were 2792 ns and 2107 ns, set by vmid's ringing.
+Cause: the varactor network adds its coupling and varactor capacitance (about 1.3 pF on vvar3) through
+5 k, so the corner was 208 kHz (766 ns) at tt and some 170 kHz (950 ns) at ss, both read from the
+levels' exponential tails. The wait it needs is beyond the 3.5 us that the calibration budget can give the bias.
+Fix: 4 pF on both taps and 120 k on vvar2 (whose slice adds only 0.6 pF), a corner near 300 kHz. The
+jitter row was not measured for the first sizing; with the fix the estimate at tt is 0.583 ps, and the
+levels settle within 3330 ns at ss (doc/notes-bias.md).
