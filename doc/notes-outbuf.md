@@ -91,10 +91,23 @@ average about 15 on 8 cores), so the four-minute aim at ss with NESKO_JOBS=3 was
 
 ## Crossings
 
-Run once, outside CI, with `python3 -m benches.outbuf --corner ss --temp -40` and
-`--corner ff --temp 125 --vdd 1.14`.
+Run once, outside CI, on commit b43a6d7 with `NESKO_JOBS=2 python3 -m benches.outbuf --corner ss
+--temp -40` and `--corner ff --temp 125 --vdd 1.14`.
 
-CROSSINGS
+| figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---|---|
+| weakest band, tank amplitude (peak of p - n) | 7, 0.382 V | 7, 0.577 V |
+| clk_out_high_min_pct | -2.4 (stuck low) | 97.0 |
+| clk_out_low_max_pct | 11.2 (stuck low) | 3.9 |
+| clk_out_duty_min_pct, max | 0, 0 | 51.0, 51.3 |
+| out_buf_delay_ps_per_mv | not measured | 0.157 |
+| out_buf_power_mw | 2.97 | 6.88 |
+
+At ss and -40 C the bench stopped: the deck with out_buf's supply 20 mV high found no operating point
+(timestep too small at the bias block's npn13G2 core device, the same start the oscillator notes record
+there). The levels in the table come from the same bench's tank and sine runs at vdd, read with
+`outbuf.clock_levels` after the stop; both outputs sit low on both drives. ff at 125 C and 1.14 V passes
+every level and duty row.
 
 ## Wall time
 
