@@ -133,8 +133,23 @@ average about 15 on 8 cores); each bench used 10.5-11 minutes of CPU, most of it
 takes about a third of that alone. The bench's four-minute aim at ss with NESKO_JOBS=3 was not shown on
 this machine.
 
-The crossings of the earlier, ideal-drive bench (commit 7f9d0b6: 0.35 V sines through 200 ohm, ideal
-50 uA) counted right at ss, -40 C and at ff, 125 C, 1.14 V; they were not rerun on the real drive.
+The crossings, run once outside CI on the same commit with `NESKO_JOBS=2 python3 -m benches.divider
+--corner ss --temp -40` and `--corner ff --temp 125 --vdd 1.14`:
+
+| figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---|---|
+| weakest band, tank amplitude | 7, 0.382 V | 7, 0.577 V |
+| counts (N = 16, 30, 31 at 6.5 GHz; 31 at 6.2 GHz; 31 on the tank) | 16, 30, 31, 31, 31 | 16, 30, 31, 31, 31 |
+| div_count_wrong | 0 | 0 |
+| div_first_edge_ns | 5.79 | 2.60 |
+| div_mod_margin_stage23_ps, stage12_ps | -29.2, 16.7 | 87.7, 34.9 |
+| div_latency_ps | 434.7 | 304.5 |
+| div_fb_rise_ps, div_fb_fall_ps | 63.8, 59.8 | 55.1, 51.5 |
+| div_power_mw | 6.26 | 7.92 |
+| divider_wall_s | 858 | 838 |
+
+Every count is right at both crossings; the stage 2/3 mod loop misses its one-period budget at ss and
+-40 C as at ss.
 
 ## For the loop's behavioural divider
 
