@@ -428,7 +428,7 @@ def main():
     measured = measure(where, arguments.band)
     point = measured["operating_point"]
     filter_values = pump.filter_values(where)
-    filter_values["c3"] += vco.varactor_capacitance(where)
+    filter_values["c3"] += vco.varactor_capacitance(where)[0]
     parameters = {"icp": point["icp"], "kvco": point["kvco_local"], "n": N, "filter": filter_values,
                   "ratio": arguments.ratio, "power_w": arguments.power_mw * 1e-3}
     figures = noise.jitter(measured, parameters)

@@ -78,7 +78,8 @@ XMLS s1 vg vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3 ; 25 uA at tt for string and s
 XMLSC top vc s1 vdd sg13_lv_pmos w=48u l=0.5u ng=6 ; 3 cascode units: a quiet current, so the supply reaches the top only through the loop
 XCC top g1 cap_cmim w=18u l=18u ; 0.5 pF Miller compensation: settled fastest of 0.5, 1 and 2 pF
 XRS7 top shi vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k, 25 mV each at 20 uA
-XRS6 shi smid vss rppd w=1u l=87.31u m=2 b=0 ; 9 x 1.25 k
+XRS6 shi strim vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k
+XRS8 strim smid vss rppd w=1u l=48.38u m=2 b=0 ; 5 x 1.25 k: 0.70 V, the trim's high count level
 XRS5 smid sv3 vss rppd w=1u l=48.38u m=2 b=0 ; 5 x 1.25 k
 XRS4 sv3 slo vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k
 XRS3 slo sv2 vss rppd w=1u l=38.65u m=2 b=0 ; 4 x 1.25 k
@@ -86,13 +87,13 @@ XRS2 sv2 vss vss rppd w=1u l=97.04u m=2 b=0 ; 10 x 1.25 k
 
 * TAP FILTERS
 * small: the tap capacitors load the string inside the loop
-XRFHI shi vhi vss rppd w=1u l=9.46u b=0 ; 2.5 k
+XRFHI strim vhi vss rppd w=1u l=9.46u b=0 ; 2.5 k: vhi is the trim's high level, 0.70 V, where the local gain stays near the counted slope
 XCHI vhi vss cap_cmim w=52u l=52u ; 4 pF: holds the tap against the pump buffer's input when the select switches
 XRFMID smid vmid vss rppd w=1u l=9.46u b=0 ; 2.5 k
 XCMID vmid vss cap_cmim w=52u l=52u ; 4 pF
 XRFV3 sv3 vvar3 vss rppd w=0.5u l=196.6u b=0 ; 100 k: 0.45 V for the upper varactor slice; carries no DC current, and keeps the capacitor off the string's loop
 XCV3 vvar3 vss cap_cmim w=52u l=52u ; 4 pF: with the slice's 1.3 pF a 300 kHz corner, below the regulator's noise peak, that still settles within 3.5 us at ss
-XRFLO slo vlo vss rppd w=1u l=9.46u b=0 ; 2.5 k
+XRFLO sv3 vlo vss rppd w=1u l=9.46u b=0 ; 2.5 k: vlo is the trim's low level, 0.45 V, shared with vvar3's tap
 XCLO vlo vss cap_cmim w=52u l=52u ; 4 pF
 XRFV2 sv2 vvar2 vss rppd w=0.5u l=236u b=0 ; 120 k: 0.25 V for the middle slice; its slice adds only 0.6 pF, so the same corner as vvar3
 XCV2 vvar2 vss cap_cmim w=52u l=52u ; 4 pF
