@@ -125,13 +125,20 @@ def wrong_decisions(errors_ps, decisions, passing=LOCK_PASS_PS, failing=LOCK_FAI
 
 
 def code_fit(measured, codes=CODES):
-    """Straight line through the pump current at the measured codes: the current at every code and the worst residual (percent)."""
-    if len(measured) < 3 or not all(np.isfinite(value) and value > 0 for value in measured.values()):
-        raise ValueError("fit: too few or garbled pump currents")
-    code, current = np.array(sorted(measured)), np.array([measured[c] for c in sorted(measured)])
-    slope, offset = np.polyfit(code, current, 1)
-    residual = float(np.max(np.abs(current - (offset + slope * code)) / current) * 100)
-    return [float(offset + slope * c) for c in range(codes)], residual
+    """The pump current at every code from its legs: code 0 and each leg alone (codes 1, 2, 4, 8, 16) added by
+    the code's bits, as the arrays add them; the worst residual (percent) at the other measured codes, such as
+    31, checks the sum. A straight line would spread one mis-sized leg over every code."""
+    legs = [1 << bit for bit in range(5)]
+    if any(code not in measured for code in [0, *legs]) or len(measured) < 7:
+        raise ValueError("fit: needs code 0, each leg alone and a code that sums them")
+    if not all(np.isfinite(value) and value > 0 for value in measured.values()):
+        raise ValueError("fit: garbled pump currents")
+    base = measured[0]
+    shares = [measured[leg] - base for leg in legs]
+    table = [base + sum(share for bit, share in enumerate(shares) if code >> bit & 1) for code in range(codes)]
+    checks = [code for code in measured if code not in (0, *legs)]
+    residual = float(max(abs(measured[code] - table[code]) / measured[code] for code in checks) * 100)
+    return [float(value) for value in table], residual
 
 
 def psrr_db(gain):
@@ -612,6 +619,12 @@ def main():
         saved = json.loads(record.read_text())
         figures, data = saved["figures"], saved["data"]
         data["icp_measured"] = {int(code): value for code, value in data["icp_measured"].items()}
+        data["icp"], data["icp_fit_residual_pct"] = code_fit(data["icp_measured"])
+        line = transfer_figures(*data["transfer"], data["icp"][data["transfer_code"]] * 1e-6)
+        figures |= {"transfer_ratio_static": line["ratio_static"], "transfer_ratio_min": line["ratio_min"],
+                    "transfer_ratio_max": line["ratio_max"], "transfer_static_ps": line["static_s"] * 1e12,
+                    f"transfer_ratio_code{data['transfer_code']}": line["ratio_static"]}
+        data["transfer_ratios"][str(data["transfer_code"])] = line["ratio_static"]
         figures["transfer_spread_pct"] = transfer_spread_pct(data["transfer_ratios"].values())
     else:
         figures, data = measure(where)

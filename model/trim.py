@@ -152,14 +152,15 @@ def chord_kvco(curve, counted=True):
 
 
 def icp_table_of(icp_table):
-    """A measured Icp per code (A, 32 entries, rising), or None for the nominal (16 + code) x 12.5 uA."""
+    """A measured Icp per code (A, 32 entries), or None for the nominal (24 + code) x 6.25 uA. A mis-sized leg
+    can make the measured table fall between codes, so only its sign is checked."""
     if icp_table is None:
         return None
     if isinstance(icp_table, (str, bytes, dict)) or not hasattr(icp_table, "__len__") or len(icp_table) != CODES:
         raise ValueError(f"Icp table needs {CODES} currents, index = code")
     table = np.array([_finite(value, f"Icp code {code}") for code, value in enumerate(icp_table)])
-    if np.any(table <= 0) or np.any(np.diff(table) <= 0):
-        raise ValueError("Icp table must be positive and rise with the code")
+    if np.any(table <= 0):
+        raise ValueError("Icp table must be positive")
     return table
 
 

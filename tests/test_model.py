@@ -242,7 +242,7 @@ def test_measured_table_sets_the_current_not_the_code():
 @pytest.mark.parametrize("table", [
     [6.25e-6 * (24 + code) for code in range(31)],
     [6.25e-6 * (24 + code) for code in range(31)] + [float("nan")],
-    [6.25e-6 * (55 - code) for code in range(32)],
+    [6.25e-6 * (24 + code) * (-1 if code == 5 else 1) for code in range(32)],
     "400u",
 ])
 def test_garbled_icp_table_raises(table):

@@ -134,23 +134,35 @@ def test_lock_sequence_holds_the_hard_cases():
 
 # FIT AND SUPPLY REJECTION
 def test_code_fit_known_answer():
-    measured = {code: 200 + 12.5 * code for code in pump.FIT_CODES}
+    # base 150 uA, legs 6.25, 12.5, 25, 50, 100 uA: code 11 (01011) = 150 + 6.25 + 12.5 + 50 = 218.75 uA
+    measured = {code: 150 + 6.25 * code for code in pump.FIT_CODES}
     currents, residual = pump.code_fit(measured)
-    assert currents[0] == pytest.approx(200) and currents[31] == pytest.approx(587.5)
+    assert currents[11] == pytest.approx(218.75, rel=1e-12)
+    assert currents[31] == pytest.approx(343.75, rel=1e-12)
     assert residual == pytest.approx(0, abs=1e-9)
 
 
-def test_code_fit_reports_a_bent_line():
-    measured = {code: 200 + 12.5 * code for code in pump.FIT_CODES}
-    measured[16] *= 1.05
-    assert pump.code_fit(measured)[1] > 2
+def test_code_fit_keeps_a_missized_leg_to_its_codes():
+    # leg 3 four times its size: +150 uA at every code with bit 3 set, none at the others
+    measured = {code: 150 + 6.25 * code + (150 if code >> 3 & 1 else 0) for code in pump.FIT_CODES}
+    measured[31] = 150 + 6.25 * 31 + 150
+    currents, residual = pump.code_fit(measured)
+    assert currents[11] == pytest.approx(218.75 + 150, rel=1e-12)
+    assert currents[6] == pytest.approx(187.5, rel=1e-12)
+    assert residual == pytest.approx(0, abs=1e-9)
+
+
+def test_code_fit_reports_legs_that_do_not_add():
+    measured = {code: 150 + 6.25 * code for code in pump.FIT_CODES}
+    measured[31] *= 1.05
+    assert pump.code_fit(measured)[1] == pytest.approx(5 / 1.05, rel=1e-9)
 
 
 def test_code_fit_garbled_input_raises():
     with pytest.raises(ValueError):
-        pump.code_fit({0: 200.0, 31: 587.5})
+        pump.code_fit({0: 150.0, 1: 156.25, 2: 162.5, 4: 175.0, 8: 200.0, 31: 343.75})
     with pytest.raises(ValueError):
-        pump.code_fit({0: 200.0, 16: float("nan"), 31: 587.5})
+        pump.code_fit({code: (float("nan") if code == 16 else 150.0 + code) for code in pump.FIT_CODES})
 
 
 def test_psrr_known_answer_and_worst():

@@ -569,3 +569,93 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+
+## PFD, pump and trim, second loop
+
+The transfer rows (charge per cycle within 10 % of Icp x error at the static error and over +-200 ps)
+and the trim's range. Runs are `python3 -m benches.pump` decks at the corner named, 2026-12-20.
+
+### transfer 1: the later PFD output shrinks (first attempt on the transfer rows)
+Symptom: the first cut's PFD alone (20 fF on each output, tt): fb 50 ps late gives up 256.5 ps and dn
+197.7 ps, 58.8 ps apart; at 10 ps, 13.5 ps apart (excess 3.5 ps, a slope of 1.35 near zero). With
+lock_det as load the excess grows by 0.5 ps only.
+Cause: three shares. rstb reached both output NANDs with a 100 ps edge (an inv_4 on the RC node also
+driving both flip-flop resets), so each output's end depended on its NAND's state: the later output ended
+4 ps sooner. Each Q drove the reset NAND and a slow delay cell (dlygate4sd1) directly, and the NAND's
+Miller load on Q depends on whether the other input is already high: the delay cell then ran 1-2 ps faster
+on the earlier side and 1 ps slower on the later. The output NANDs added 2 ps the same way.
+Fix: rstb from the RC node through three inverters ending in inv_4; each Q drives two inverters of its
+own, one into the delay and one into a NOR that makes the reset, so that no gate that sees both sides
+loads Q; the output NAND takes the delayed Q nearest its output. The excess is 0.1-0.5 ps at 10 ps and
+0.2-0.9 ps at 50 ps at tt, ss and ff (PFD alone).
+
+### transfer 2: reset pulse after the fix
+Symptom: with the new reset path and four inverters of delay, the pulse was 460 ps at tt; with 3 k and
+six inverters, 386 / 511 / 291 ps at tt / ss / ff (ss over ff 1.76).
+Cause: the MOS share of the reset path (NOR, buffers, an inverter slowed by the RC edge, the rstb
+buffers, the output stage) was some 200 ps longer than the output delay, so the pulse followed the MOS
+corner.
+Fix: the output delay is an inverter, three dlygate4sd1 and an inverter (about 460 ps), as long as the
+MOS share of the reset path, and the RC sets the rest: 4.05 k with 72 fF. The lock-detector decks give
+192.5 / 223.6 / 160.3 ps at tt / ss / ff (shortest; the longest is within 0.2 ps), ss over ff 1.39.
+
+### transfer 3: two-stage switch drive, offset at zero error
+Symptom: with the drivers cut to a NAND and then an inverter or a pass gate (switches 10 um NMOS and 32 um
+PMOS), tt, code 16, the transfer between 0 and 50 ps was 1.06 times the DC current, but the charge at zero
+error was -10.9 fC (the static error near -45 ps). A stronger NAND on the PMOS side brought it to -4.1 fC.
+Cause: the sink array's 2u/1u units were mirrored from a diode of 4.3u fingers and gave 14 % less than the
+PMOS side, which the matching amplifier sets from a replica with 4u fingers (pump_dc: up 211 uA, dn 187
+uA at code 16, mismatch 13.7-14.1 %); that hid part of a timing offset of the opposite sign.
+Fix: the diode and the replica's sink in 2u fingers like the array: code 16 gives 211.9 uA, mismatch
+0.8-1.6 % at tt. The charge at zero error was then -10.6 fC.
+
+### transfer 4: the sum node droops at each pulse's start
+Symptom: tt, code 16, with the DC currents matched: -10.6 fC at zero error although the two out switches'
+gates were on for 250 ps (PMOS) and 201 ps (NMOS) at half supply; a stronger NMOS-side inverter gave
+-13.9 fC.
+Cause: the NMOS idle switch (pass gate) opened before the out switch conducted, since a steering switch
+conducts only in the last 0.2-0.3 V of its gate's swing: nsum fell from 0.49 to 0.42 V, and the output
+supplied its recovery, 60-130 uA for about 100 ps after each pulse's start. Delays do not matter to the
+charge; which switch lets go first does.
+Fix: each idle switch's gate is an inverter of its out switch's gate (make before break on both sides),
+and the PMOS out switch hangs on the NAND itself. tt, code 16: -3.8 fC at zero error (static error about
+-18 ps), the transfer 1.04 times the DC current between 0 and 50 ps, and the out switches' gates on for
+228.8 ps each at half supply.
+
+### trim 1: codes clamped at ss's slowest bands
+Symptom: with Icp = (19 + code) x 6.25 uA and the trim counting at 0.45 and 0.70 V, the oscillator's band
+tables at ss (its tests/cases, run 1f4a4cb) give 400 and 422 MHz/V in bands 6 and 7, which want codes
+beyond 31: icp_code_margin_bands_min = 0 at ss (model rerun on the ss pump run of that base).
+Cause: the range was set from the first cut's chord of 610-720 MHz/V; the slope between the trim's levels
+runs down to 400 MHz/V at ss.
+Fix: a 24-unit base, Icp = (24 + code) x 6.25 uA, 150 to 343.75 uA: codes 3 to 28 cover 400 to 776 MHz/V
+with the transfer's 1.07.
+
+### transfer 5: the rows at the three corners (limit left pending)
+Symptom: with the 24-unit base (`python3 -m benches.pump --corner CORNER --model`, commit 913bb29), the
+transfer at the static error is 1.07 / 1.10 / 1.01 at tt / ss / ff, and over +-200 ps 0.96-1.09, except
+1.103 at ss at +20 ps. The ratio at code 4 is 1.11-1.13 at every corner, so the spread against the trim's
+1.07 is 4.0 / 5.2 / 6.1 % against 3 %.
+Cause: within +-20 ps of the static error the charge runs 7-10 % over Icp x error, more at low codes;
+the PFD's part is under 1 ps, so the rest lies in the pump's switching (the sum nodes and the switches'
+channel charge at each edge), which these runs did not separate. Four attempts are recorded (transfer
+1-4); the wide row at ss and the spread stay pending with these figures.
+Fix: none yet. The next step is to read each side's charge apart (the PMOS and NMOS switch currents) at
+codes 4 and 16 and size the switches and their drivers per side.
+
+### icp_mismatch at ff: 3.28 % at out = 0.30 V (attempted with the new arrays)
+Symptom: the new arrays (2u NMOS and 8u PMOS units, 24 um and 10 um switches) give 1.23 % at tt and
+1.22 % at ss but 3.28 % at ff, all at out = 0.30 V, the first cut's 3.36 % almost unchanged.
+Cause: at ff and -40 C the PMOS side loses headroom at the bottom of the range faster than the replica
+follows it; not taken further in this round.
+Fix: none yet; the row stays pending.
+
+### table 1: a straight line through the pump's codes hides a mis-sized leg
+Symptom: with leg icp3 drawn four times too large (the fault patch), the model's bandwidth stayed at
+3.42-3.97 MHz at tt, inside the row, although the current at code 11 was 352 uA instead of 212 uA.
+Cause: pump.code_fit laid a straight line through codes 0, 1, 2, 4, 8, 16 and 31, which spread the leg's
+150 uA over every code; and the transfer's ratio, taken against that line's code-16 current, fell to 0.83
+and cancelled much of the rest.
+Fix: the table is built from code 0 and each leg alone, added by the code's bits, with code 31 as the check
+of the sum; the fault then gives 7.00 MHz and 54.96 deg at tt. The model accepts a table that falls between
+codes, since a mis-sized leg makes one.

@@ -134,6 +134,32 @@ the codes that every band's counted chord would get (icp_code_margin_bands_min);
 With 8 bands 80 MHz apart at vmid and 650 MHz/V (test `test_rows_known_answer`), N = 30 keeps band 4 at
 0.513 V and N = 31 keeps band 6 at 0.575 V; both count 29 and take code 11 (218.75 uA).
 
+### The budget at each corner
+
+`python3 -m benches.pump --corner CORNER --model --again` on the runs of the pump notes (commit 913bb29 and
+the leg-by-leg current table of the next commit, 2026-12-20), with the oscillator's band tables (run 1f4a4cb);
+each term in percent, both modes:
+
+| term | budget (%) | tt, N = 30 / 31 | ss, N = 30 / 31 | ff, N = 30 / 31 |
+|---|---|---|---|---|
+| count | 3.7 | +0.91 / +0.08 | +0.15 / -0.28 | -1.69 / -1.28 |
+| half trim step | 1.5 | +0.31 / -1.28 | +0.84 / -1.49 | -1.49 / -1.49 |
+| local slope against chord | 8.0 | +3.51 / +0.48 | -9.00 / -6.02 | +6.92 / +6.29 |
+| N | 1.6 | +1.67 / -1.61 | +1.67 / -1.61 | +1.67 / -1.61 |
+| Icp x R1 | 2.0 | -2.91 / -2.74 | -3.96 / -3.81 | -0.91 / -0.79 |
+| pump transfer | 3.0 | -0.40 / -0.40 | +2.50 / +2.50 | -5.19 / -5.19 |
+| sum | 19.8 | +9.70 / +6.58 | +18.12 / +15.72 | +17.86 / +16.65 |
+| trimmed code | | 11 / 6 | 14 / 8 | 8 / 5 |
+| Kpd (uA) | | 225.9 / 194.0 | 222.9 / 188.0 | 224.7 / 203.9 |
+| local slope (MHz/V) | | 627 / 693 | 506 / 604 | 677 / 746 |
+| bandwidth (MHz) | 3-5 | 4.16 / 3.80 | 3.69 / 3.59 | 3.99 / 3.85 |
+| margin (deg) | 55 | 60.0 / 60.4 | 60.2 / 60.4 | 59.9 / 59.9 |
+
+Every sum stays under the 19.8 % budget. The local slope's term reaches -9.0 % at ss (N = 30, band 3), past
+its 8 %; the pump transfer's term is -5.2 % at ff, past its 3 %, and Icp x R1 reaches -4 % at ss, because the transfer's ratio at code 16
+moves from 1.07 at tt to 1.01 at ff. The typical codes (11 and 6) lie below mid-range, since the slowest bands
+at ss set the top of the range (pump notes).
+
 ### Local slope against the chord
 
 The loop's gain follows the local slope at the settled vtune; the first cut's trim counted the chord over

@@ -225,55 +225,85 @@ Figures from `pump.lock_ramp(where, sign)` for sign +1 (fb late) and -1 (fb earl
 From lock at ss, -40 C the detector switches between 92 and 100 ps: it meets the rule with little
 margin. The PFD reset there is 295 ps, outside 150-250 ps, and 151 ps at ff, 125 C, 1.14 V.
 
-## Pump gain in transient
+## Transfer and the rows at each corner
 
-`python3 -m benches.pump --corner tt --gain 3 --folder build/dev/cpfix/tt` and `--gain 16 --folder
-build/dev/cpfix/tt16` (pump_gain): ref and fb
-from PWL sources through sg13g2_buf_1, the bias, pfd, lock_det and cp wired as in the settling run (up and dn
-exchanged at the pump), out and c1 held at vmid through a 0 V source that reads the pump's current. fb is
-late by each error for four cycles (early where negative); the charge is the mean of the last two.
-Positive charge raises vtune; the loop's gain is negative, so a positive error (fb late) should give a
-negative charge of Icp x error. "Before" is the pump with NAND and NOR gates driving the switches directly
-(failure cp 1); zero error is run first and last.
+`python3 -m benches.pump --corner CORNER --model --folder build/dev/final/CORNER` on commit 913bb29
+(2026-12-20, NESKO_JOBS=2, the three corners and the fault run side by side on a shared machine), with the
+oscillator's band tables from its tests/cases (run 1f4a4cb):
 
-Charge per cycle into the filter (fC), tt, out held:
-
-| error (ps) | Icp x error, code 3 | code 3 | code 3, before | Icp x error, code 16 | code 16 | code 16, before |
-|---|---|---|---|---|---|---|
-| -200 | 47.1 | 56.1 | 84.5 | 79.0 | 82.7 | 134.4 |
-| -150 | 35.3 | 44.9 | 74.8 | 59.2 | 64.3 | 118.5 |
-| -100 | 23.5 | 33.1 | 63.9 | 39.5 | 45.1 | 101.0 |
-| -50 | 11.8 | 18.4 | 48.7 | 19.7 | 22.2 | 76.5 |
-| -20 | 4.7 | 8.0 | 32.8 | 7.9 | 5.7 | 51.3 |
-| 0 | 0.0 | 0.4 / 0.7 | 14.2 | 0.0 | -6.5 / -5.7 | 23.0 |
-| +20 | -4.7 | -7.5 | -8.1 | -7.9 | -19.0 | -10.6 |
-| +50 | -11.8 | -17.0 | -26.4 | -19.7 | -34.0 | -40.6 |
-| +100 | -23.5 | -29.3 | -40.1 | -39.5 | -54.0 | -64.3 |
-| +150 | -35.3 | -40.4 | -50.7 | -59.2 | -72.1 | -82.0 |
-| +200 | -47.1 | -51.3 | -61.1 | -79.0 | -89.7 | -99.0 |
-
-| figure | code 3 | code 3, before | code 16 | code 16, before |
+| figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| DC Icp from pump_dc (uA) | 235.3 | 235.3 | 394.9 | 394.9 |
-| straight line over +-200 ps (uA) | 282.4 (1.20 x DC) | 417.2 (1.77 x DC) | 451.9 (1.14 x DC) | 665.6 (1.69 x DC) |
-| line over errors >= 0 / <= 0 (uA) | 258.9 / 281.0 | 369.8 / 349.1 | 417.6 / 448.2 | 604.1 / 553.4 |
-| slope across +-20 ps (uA) | 389 (1.65 x DC) | 1023 | 617 (1.56 x DC) | 1548 |
-| slope between +-100 and +-200 ps (uA) | 220 / 230 | 209 / 206 | 356 / 375 | 347 / 334 |
-| zero crossing of the points, fb late (ps) | 1.7 | 12.8 | -10.6 | 13.8 |
-| zero of the straight line (ps) | 4.7 | 29.4 | -11.3 | 29.0 |
-| charge at zero error, first / last (fC) | +0.4 / +0.7 | +14.2 | -6.5 / -5.7 | +23.0 |
-| worst residual from the line (fC) | 4.2 | | 6.3 | |
+| icp_code0_ua / icp_code16_ua / icp_code31_ua | 146 / 242 / 330 | 129 / 213 / 292 | 167 / 276 / 378 | 150 / 250 / 343.75 nominal |
+| icp_mismatch_max_pct | 1.23 | 1.22 | 3.28 | at most 2 |
+| force_settle_err_mv | 0.597 | 0.734 | 1.2 | at most 2 |
+| cp_power_mw | 0.533 | 0.445 | 0.642 | 0.8 budget |
+| pfd_reset_min_ps / pfd_reset_max_ps | 192 / 193 | 224 / 224 | 160 / 160 | 150-250 |
+| lockdet_wrong | 0 | 0 | 0 | 0 |
+| transfer_static_ps | -15.9 | -18.7 | -12.6 |  |
+| transfer_ratio_static | 1.07 | 1.1 | 1.01 | 0.9-1.1 |
+| transfer_ratio_min / transfer_ratio_max | 0.965 / 1.09 | 0.965 / 1.1 | 0.96 / 1.08 | 0.9-1.1 |
+| transfer_ratio_code4 / code16 / code28 | 1.11 / 1.07 / 1.06 | 1.13 / 1.1 / 1.09 | 1.13 / 1.01 / 1.07 |  |
+| transfer_spread_pct | 3.97 | 5.2 | 6.07 | at most 3 |
+| bw_min_mhz / bw_max_mhz (model) | 3.8 / 4.16 | 3.59 / 3.69 | 3.85 / 3.99 | 3-5 |
+| pm_min_deg (model) | 60.0 | 60.2 | 59.9 | at least 55 |
+| band and code, N = 30 / N = 31 | 4 / 11 / 0 / 6 | 3 / 14 / 0 / 8 | 4 / 8 / 0 / 5 |  |
+| kpd_n30_ua / kpd_n31_ua | 226 / 194 | 223 / 188 | 225 / 204 |  |
+| icp_code_margin_min / icp_code_margin_bands_min | 6 / 6 | 8 / 8 | 5 / 5 | at least 3 |
+| pump_wall_s | 2447 | 2424 | 2461 |  |
 
-The charge at zero error is now under 1 fC at code 3 (static phase error under 2 ps), against +14 fC
-before; at code 16 it is -6.5 fC (fb 10.6 ps early), against +23 fC: the out switches' on-times differ
-(229 ps for the PMOS, 191 ps for the NMOS in a 207 ps pulse) and that share grows with Icp. The transfer is still not Icp x error: across +-20 ps its slope is about
-1.6 times DC Icp and beyond +-100 ps 0.90-0.98 times (limit unmet, failure cp 4). Two shares of about equal size remain. The
-PFD's two outputs differ in width by 5-10 ps more than the error once it reaches 20 ps: at code 3, fb late
-by 20, 50, 100 and 200 ps, the widths differ by 25.9, 59.5, 110.7 and 209.4 ps (1.0 ps at zero error),
-because the later output is 7-10 ps shorter than at zero. The switch paths take 170-195 ps from up and dn,
-and each out switch stays on 20 ps longer than a 200 ps pulse but 26-28 ps longer than a 300-400 ps pulse,
-which adds 3-7 ps more. Until both are fixed no single effective Icp describes the pump; the model keeps
-the DC current.
+Charge per cycle at code 16 (fC) against Icp x (error - static error):
+
+| error (ps) | tt | ss | ff |
+|---|---|---|---|
+| -200 | 42.93 (44.49) | 37.36 (38.70) | 49.64 (51.73) |
+| -100 | 19.87 (20.32) | 17.18 (17.36) | 23.53 (24.12) |
+| -50 | 8.28 (8.24) | 6.91 (6.68) | 10.29 (10.31) |
+| -20 | 1.06 (0.99) | 0.31 (0.28) | 2.06 (2.03) |
+| -10 | -1.52 (-1.42) | -2.03 (-1.85) | -0.74 (-0.73) |
+| -5 | -2.85 (-2.63) | -3.20 (-2.92) | -2.24 (-2.11) |
+| 0 | -4.17 (-3.84) | -4.39 (-3.99) | -3.76 (-3.49) |
+| 5 | -5.49 (-5.05) | -5.57 (-5.06) | -5.15 (-4.87) |
+| 10 | -6.73 (-6.26) | -6.74 (-6.12) | -6.77 (-6.25) |
+| 20 | -9.30 (-8.67) | -9.07 (-8.26) | -9.55 (-9.01) |
+| 50 | -16.48 (-15.92) | -15.62 (-14.66) | -17.72 (-17.30) |
+| 100 | -28.13 (-28.00) | -25.87 (-25.33) | -31.09 (-31.10) |
+| 200 | -51.07 (-52.17) | -45.61 (-46.68) | -57.15 (-58.71) |
+
+Against the rows: the transfer at the static error lies within 0.9-1.1 at every corner (1.07, 1.10,
+1.01); over +-200 ps it runs from 0.96 to 1.09 at tt and ff but reaches 1.103 at ss, at +20 ps, just past
+1.1. The charge runs 7-10 % above Icp x error within +-20 ps of the static error and 2-4 % below it at
++-200 ps at every corner; the PFD alone adds under 1 ps to the width difference, so the rest is the pump's
+own switching (sum nodes and the switches' charge at each edge), not yet taken apart. The static error is
+-13 to -19 ps (fb early), from about 4 fC of charge at zero error that the sink delivers over the source.
+The ratio at code 4 is 1.11-1.13 at every corner against 1.01-1.10 at codes 16 and 28, so the spread
+against the trim's 1.07 is 4.0 / 5.2 / 6.1 % against the 3 % budget. The PFD reset pulse is 160-224 ps,
+the lock detector makes no wrong decision, the forced node settles within 1.2 mV, and the up/down
+mismatch is 1.2 % at tt and ss but 3.28 % at ff (at out = 0.30 V, as in the first cut). The model's rows
+hold at every corner (3.59-4.16 MHz, at least 59.9 deg) with the trimmed code 5 or more steps from either
+end in every band. pump_wall_s is 41 minutes a corner here, with the three corners, a fault run and other
+users' runs on the machine (load 11-19 on 8 cores); the earlier runs of the 19-unit base took 19.4 (tt)
+and 19.2 minutes (ss) with one other corner beside them. That is well over the 5 minutes aimed for at ss
+with NESKO_JOBS=3: 24 decks, 17 of them transfer points of 3.6 reference cycles at a 5 ps step with the
+whole bias block, are more than three slots can run in 5 minutes on this machine.
+
+## Fault: pump trim leg
+
+tests/faults/pump_trim_leg.patch draws leg icp3 with 32 units where 8 are meant, in both arrays. Applied to
+a copy of this commit's tree and run as `python3 -m benches.pump --corner tt --model` there (2026-12-20),
+then the model again on that run with the leg-by-leg current table:
+
+| figure | product | with the fault |
+|---|---|---|
+| icp_code31_ua | 330.3 | 468.4 |
+| Icp at code 11 (N = 30's trimmed code), uA | 212.0 | 351.9 |
+| bw_n30_mhz | 4.16 | 7.00 |
+| bw_max_mhz (row at most 5) | 4.16 | 7.00 |
+| pm_min_deg (row at least 55) | 60.0 | 54.96 |
+
+The code stays 11, because the controller counts only the oscillator; N = 31's code 6 does not use the leg
+and keeps 3.80 MHz. A straight line through the measured codes (the first cut's table) spread the leg's
+error over every code and hid it (bw 3.42-3.97 MHz in the same run), so the table is now built leg by leg
+from code 0 and each leg alone, with code 31 as the check of their sum.
 
 ## Mismatch samples 4 and 7
 
