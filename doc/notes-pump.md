@@ -231,7 +231,7 @@ margin. The PFD reset there is 295 ps, outside 150-250 ps, and 151 ps at ff, 125
 (2026-12-20, NESKO_JOBS=2, the three corners and the fault run side by side on a shared machine), with the
 oscillator's band tables from its tests/cases (run 1f4a4cb), then `--again` on commit 16642a3, which
 rebuilds the current table leg by leg and reruns the transfer's static figures and the model on the same
-simulations (the code 4 and 28 ratios keep the first run's straight-line currents, within 0.2 %):
+simulations (the code 4 and 28 ratios keep the first run's straight-line currents, within 0.35 % of the leg-by-leg ones):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
