@@ -616,3 +616,16 @@ Fix: in the fit's oscillator deck the chain has its own supply, which ramps up a
 as in the divider's own bench; the same point then gave 6.280 GHz with both CML stages dividing. The whole
 loop keeps one supply for nesko_pll, so its chain still starts from the operating point, with the kicks
 beside the tank's; a loop whose chain does not start shows no fb edge and counts 0.
+
+### 5. Whole loop at tt: the chain does not start from the operating point
+Symptom: in the loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt -j 1`, commit fd7baef,
+2026-12-20) the first pass saw no fb edge within 17.3 ns: fb stayed within 1 uV of 0 while the tank ran
+at 6.127 GHz, 73 MHz under the fitted table at the same vtune (0.5735 V), with the filter held and the
+PFD's up flip-flop set by the clearing edges as intended. The same deck at ss divided (fb edges at 8.59
+and 13.58 ns, 6.197 GHz).
+Cause: the chain's operating point inside nesko_pll is a state that never divides, as in note 4, and
+its load on vco_buf moves the tank; the stage kicks do not start it. In the fit deck the chain has its
+own supply, ramped after the operating point, but nesko_pll has one supply for every block.
+Fix: none in this loop; the bench prints count 0 and locked = 0 there. The next attempt is a chain that
+cannot rest in a non-dividing state (a start-up or reset in div_chain), or a bench deck that powers the
+chain up after the operating point, which nesko_pll's single supply port does not allow.
