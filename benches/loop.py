@@ -165,13 +165,14 @@ def whole_loop(where, fitted, pool, static_error_job):
         # the source's 50 % point comes 25 ps into its edge, and the kit buffer's delay before the PFD
         source = first - static_error + shift - fitted["buffer_delay"] - 25e-12
         runs[name] = pool.submit(transistor_loop.run, where, f"whole_loop_{name}", include, stop=stop,
-                                 release=clearing + transistor_loop.PERIOD / 2, first=source,
+                                 release=clearing + transistor_loop.RELEASE * transistor_loop.PERIOD, first=source,
                                  count=WHOLE_CYCLES + 1, fix=clearing + transistor_loop.FIX if dn_set else 1.0,
                                  **start)
     judged = {}
     for name, job in runs.items():
         time_s, columns, _ = job.result()
-        if not transistor_loop.idle_before(time_s, columns, where.vdd, clearing + transistor_loop.PERIOD / 2):
+        if not transistor_loop.idle_before(time_s, columns, where.vdd,
+                                            clearing + transistor_loop.RELEASE * transistor_loop.PERIOD):
             return no_lock(time_s, columns, where.vdd, f"reference {name}ing: the PFD is not at rest at the release")
         try:
             judged[name] = transistor_loop.judge(time_s, columns, where.vdd, first, WHOLE_CYCLES)

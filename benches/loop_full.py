@@ -40,7 +40,7 @@ def main():
     source = first - loop.PHASE_STEP - fitted["buffer_delay"] - 25e-12
     time_s, columns, _ = transistor_loop.run(
         where, "full_loop", include, stop=first + (arguments.cycles + 0.5) * transistor_loop.PERIOD,
-        release=clearing + transistor_loop.PERIOD / 2, first=source, count=arguments.cycles + 1,
+        release=clearing + transistor_loop.RELEASE * transistor_loop.PERIOD, first=source, count=arguments.cycles + 1,
         fix=clearing + transistor_loop.FIX if dn_set else 1.0, **start)
     trajectory = settle.errors(time_s, columns, where.vdd)
     lock = settle.judge(trajectory)

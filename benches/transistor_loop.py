@@ -9,9 +9,12 @@ FREF = 200e6
 PERIOD = 1 / FREF
 VECTORS = ["v(ref)", "v(fb)", "v(vtune)", "v(xpll.c1)", "v(xpll.tank_p)", "v(xpll.tank_n)", "v(pherr)", "i(vsupply)",
            "v(xpll.up)", "v(xpll.dn)"]
-CLEAR = 0.3e-9  # first of the two clearing reference edges; the second follows 2 ns later
-CLEARED = CLEAR + 2e-9 + 0.5e-9  # the PFD has taken both clearing edges
-FIX = 1e-9  # after the first fb edge: a reference edge that clears dn where that edge set it
+# The PFD answers an edge about 0.9 ns late at ss, and its reset lasts as long: the start allows for both.
+CLEAR = 0.3e-9  # first of the two clearing reference edges; the second follows 3 ns later
+CLEARED = CLEAR + 3e-9 + 1.2e-9  # the PFD has taken both clearing edges
+READ = 1.5e-9  # after the first fb edge: the PFD's state is read here
+FIX = 1.6e-9  # after the first fb edge: a reference edge that clears dn where that edge set it
+RELEASE = 0.8  # periods after the first fb edge: the filter is let go
 FIRST_WINDOW = 12e-9  # the chain's start and one whole count at ss
 STEP = 4e-12  # 40 steps a cycle at 6.2 GHz: counts and the sign of a correction, not jitter
 
@@ -48,7 +51,7 @@ def start_edges(time, columns, supply):
     if feedback.size < 2 or feedback[0] > FIRST_WINDOW:
         return None
     first, second = float(feedback[0]), float(feedback[1])
-    after = first + FIX / 2
+    after = first + READ
     if level(time, columns, "v(xpll.up)", after, supply):
         raise LoopError("the PFD's up output is still set after the first fb edge")
     return first, second, level(time, columns, "v(xpll.dn)", after, supply)

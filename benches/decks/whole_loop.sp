@@ -26,10 +26,10 @@ Vp2 p2 0 {p2}
 Vp3 p3 0 {p3}
 
 * REFERENCE, THROUGH A KIT BUFFER
-* Two edges 2 ns apart, before the divider starts, leave the PFD's up flip-flop set whatever state the
+* Two edges 3 ns apart, before the divider starts, leave the PFD's up flip-flop set whatever state the
 * operating point gave it, so the first fb edge clears it. Where the first pass shows dn set after that
 * edge instead, one more edge at 'fix' clears it. The reference proper starts at 'first'.
-Vclear ref_clear 0 pulse(0 {vdd} {clear} 50p 50p 0.5n 2n 2)
+Vclear ref_clear 0 pulse(0 {vdd} {clear} 50p 50p 0.5n 3n 2)
 Vfix ref_fix 0 pulse(0 {vdd} {fix} 50p 50p 0.5n 1 1)
 Vperiodic ref_periodic 0 pulse(0 {vdd} {first} 50p 50p {period/2 - 50e-12} {period} {count})
 Bref ref_ideal 0 v = v(ref_clear) + v(ref_fix) + v(ref_periodic)

@@ -629,3 +629,15 @@ own supply, ramped after the operating point, but nesko_pll has one supply for e
 Fix: none in this loop; the bench prints count 0 and locked = 0 there. The next attempt is a chain that
 cannot rest in a non-dividing state (a start-up or reset in div_chain), or a bench deck that powers the
 chain up after the operating point, which nesko_pll's single supply port does not allow.
+
+### 6. Whole loop at ss: the PFD's state read too early
+Symptom: in the loop bench at ss (`NESKO_CORNER=ss python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
+2026-12-20) the first pass found fb edges at 8.585 and 13.582 ns, but the run with the reference leading
+found dn set when the filter was let go, so it counted 0.
+Cause: at ss the PFD answered each edge about 0.9 ns late (up rose at 1.348 ns for a reference edge at
+0.422 ns, dn at 9.489 ns for the fb edge at 8.585 ns), and its first reset was still running when the
+second clearing edge came 2 ns after the first, so that edge was lost. The first pass read the PFD 0.5 ns
+after the first fb edge, before dn had risen, and asked for no clearing edge after it.
+Fix: the clearing edges are 3 ns apart, the PFD is read 1.5 ns after the first fb edge, the extra clearing
+edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. This change has not
+been run yet.
