@@ -639,5 +639,7 @@ Cause: at ss the PFD answered each edge about 0.9 ns late (up rose at 1.348 ns f
 second clearing edge came 2 ns after the first, so that edge was lost. The first pass read the PFD 0.5 ns
 after the first fb edge, before dn had risen, and asked for no clearing edge after it.
 Fix: the clearing edges are 3 ns apart, the PFD is read 1.5 ns after the first fb edge, the extra clearing
-edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. This change has not
-been run yet.
+edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. A 13.1 ns start at ss
+with these timings (the same band, code and vstart, commit 7aa9743) saw up set by the second clearing
+edge (4.341 ns), dn cleared by the extra edge, and the PFD at rest at the release; the whole bench has
+not been run with them.
