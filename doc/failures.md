@@ -923,3 +923,30 @@ and cancelled much of the rest.
 Fix: the table is built from code 0 and each leg alone, added by the code's bits, with code 31 as the check
 of the sum; the fault then gives 7.00 MHz and 54.96 deg at tt. The model accepts a table that falls between
 codes, since a mis-sized leg makes one.
+
+### 5. Whole loop at tt: the chain does not start from the operating point
+Symptom: in the loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt -j 1`, commit fd7baef,
+2026-12-20) the first pass saw no fb edge within 17.3 ns: fb stayed within 1 uV of 0 while the tank ran
+at 6.127 GHz, 73 MHz under the fitted table at the same vtune (0.5735 V), with the filter held and the
+PFD's up flip-flop set by the clearing edges as intended. The same deck at ss divided (fb edges at 8.59
+and 13.58 ns, 6.197 GHz).
+Cause: the chain's operating point inside nesko_pll is a state that never divides, as in note 4, and
+its load on vco_buf moves the tank; the stage kicks do not start it. In the fit deck the chain has its
+own supply, ramped after the operating point, but nesko_pll has one supply for every block.
+Fix: none in this loop; the bench prints count 0 and locked = 0 there. The next attempt is a chain that
+cannot rest in a non-dividing state (a start-up or reset in div_chain), or a bench deck that powers the
+chain up after the operating point, which nesko_pll's single supply port does not allow.
+
+### 6. Whole loop at ss: the PFD's state read too early
+Symptom: in the loop bench at ss (`NESKO_CORNER=ss python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
+2026-12-20) the first pass found fb edges at 8.585 and 13.582 ns, but the run with the reference leading
+found dn set when the filter was let go, so it counted 0.
+Cause: at ss the PFD answered each edge about 0.9 ns late (up rose at 1.348 ns for a reference edge at
+0.422 ns, dn at 9.489 ns for the fb edge at 8.585 ns), and its first reset was still running when the
+second clearing edge came 2 ns after the first, so that edge was lost. The first pass read the PFD 0.5 ns
+after the first fb edge, before dn had risen, and asked for no clearing edge after it.
+Fix: the clearing edges are 3 ns apart, the PFD is read 1.5 ns after the first fb edge, the extra clearing
+edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. A 13.1 ns start at ss
+with these timings (the same band, code and vstart, commit 7aa9743) saw up set by the second clearing
+edge (4.341 ns), dn cleared by the extra edge, and the PFD at rest at the release; the whole bench has
+not been run with them.
