@@ -6,31 +6,39 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import controller, divider, nglib, noise, outbuf, pump, startup, vco
 from model import noise as noise_model
-from model import trim
+from model import loop, trim
 
 JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
 POWER_FIGURES = ("vco_power_mw", "vco_buf_power_mw", "div_power_mw", "div4_power_mw", "ref_div2_power_mw",
                  "out_buf_power_mw", "cp_power_mw", "bias_power_mw")
 
 
-def model_figures(bands, icp_table, filter_values, transfer_ratio):
-    rows = trim.rows(bands, icp_table, filter_values, transfer_ratio=transfer_ratio)
-    figures = {name: rows[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "peaking_max_db")}
-    figures |= {name: rows[name] for name in rows if name.startswith("icp_code_margin")}
-    for n, point in rows["modes"].items():
+def model_figures(bands, icp_table, filter_values, transfer):
+    result = trim.rows(bands, icp_table, filter_values, transfer=transfer)
+    figures = {name: result[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "peaking_max_db",
+                                               "icp_code_margin_min", "icp_code_margin_bands_min")}
+    for n, point in result["modes"].items():
         figures |= {
             f"band_n{n}": point["band"],
             f"vtune_n{n}_v": point["vtune"],
-            f"kvco_local_n{n}_mhz_per_v": point["kvco_local"] / 1e6,
-            f"kvco_chord_n{n}_mhz_per_v": point["kvco_chord"] / 1e6,
+            f"kvco_local_n{n}_mhz_per_v": abs(point["kvco_local"]) / 1e6,
+            f"kvco_chord_n{n}_mhz_per_v": abs(point["kvco_chord"]) / 1e6,
             f"icp_code_n{n}": point["code"],
             f"icp_n{n}_ua": point["icp"] * 1e6,
+            f"kpd_n{n}_ua": point["kpd"] * 1e6,
             f"icp_clamp_n{n}": point["clamp"],
             f"bw_n{n}_mhz": point["bw_mhz"],
             f"pm_n{n}_deg": point["pm_deg"],
             f"gain_n{n}": point["gain"],
         }
-    return figures, rows
+
+    # LOOP-GAIN BUDGET, TERM BY TERM
+    for name, budget, actual in trim.budget_table(result):
+        key = name.replace(" ", "_")
+        figures[f"budget_{key}_pct"] = budget * 100
+        for n, value in actual.items():
+            figures[f"budget_{key}_n{n}_pct"] = value * 100
+    return figures, result
 
 
 def loop_filter(pump_data, vco_data):
@@ -102,7 +110,9 @@ def main():
     icp_a = [current * 1e-6 for current in pump_data["icp"]]
     filter_values = loop_filter(pump_data, vco_data)
     ratio = pump_data["transfer_ratio_static"]
-    loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, ratio)
+    errors_s, charges = pump_data["transfer"]
+    transfer = loop.Transfer(tuple(errors_s), tuple(charges), icp_a[pump_data["transfer_code"]])
+    loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer)
     figures |= loop_rows
 
     # CONTROLLER AROUND THE MODEL, AND JITTER AT TYPICAL
