@@ -643,3 +643,12 @@ edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge
 with these timings (the same band, code and vstart, commit 7aa9743) saw up set by the second clearing
 edge (4.341 ns), dn cleared by the extra edge, and the PFD at rest at the release; the whole bench has
 not been run with them.
+
+### 7. Whole loop at ff: the PFD read while still in reset
+Symptom: in the loop bench at ff (`NESKO_CORNER=ff python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
+2026-12-20) the first pass found fb edges at 8.899 and 13.917 ns, but up still read set 0.5 ns after the
+first, so the bench counted 0 without the two ten-cycle runs.
+Cause: as at ss, the PFD's answer and reset outlast the 0.5 ns after the fb edge at which the first pass
+read it.
+Fix: the timings of note 6. Read 1.5 ns after the first fb edge, the same first pass gives up clear and dn
+set, so the runs would add the extra clearing edge; the ten-cycle runs have not been made with them.
