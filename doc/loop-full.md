@@ -4,15 +4,16 @@
 preset codes: the band and pump code that the loop bench's fit chooses at the corner (each band at vmid
 for the band search, then that band's curve as the oscillator table), vtune 20 mV off the table's lock
 point, and the reference leading fb by 100 ps at the PFD's inputs. It runs 150 reference cycles at a
-3 ps maximum step and judges lock as the loop bench's settling run does.
+4 ps maximum step and judges lock as the loop bench's settling run does.
 
 The start is set as in the loop bench (benches/decks/whole_loop.sp):
 
 - C1, the pump's output and vtune are held at the start voltage by bench switches (10 ohm on) through the
-  operating point, and let go half a period after the first fb edge.
-- Two reference edges 2 ns apart, before the divider has started, leave the PFD's up flip-flop set
+  operating point, and let go 0.8 of a period after the first fb edge.
+- Two reference edges 3 ns apart, before the divider has started, leave the PFD's up flip-flop set
   whatever state the operating point gave it, and the first fb edge clears it. Where that edge sets dn
-  instead, one more reference edge 1 ns later clears it.
+  instead (read 1.5 ns after it, since the PFD answers about 0.9 ns late at ss), one more reference
+  edge 1.6 ns after it clears it.
 - The reference proper starts at the second fb edge, which a first pass of the same deck finds. The run
   is deterministic, so both passes agree up to that edge.
 - The operating point falls back to a transient operating point with the sources ramped over 0.5 us
