@@ -69,12 +69,28 @@ def divider_latency(time_s, columns, supply):
     return float(latency[1])
 
 
+def cycle_charges(time_s, current, starts, period):
+    """Charge of a current over each window [start, start + period), trapezoidal, the window's ends interpolated."""
+    time_s, current = np.asarray(time_s, dtype=float), np.asarray(current, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time_s.ndim != 1 or time_s.shape != current.shape or time_s.size < 2 or starts.ndim != 1 or starts.size == 0:
+        raise ValueError("charge: traces of unequal shape or no windows")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(current)) and np.all(np.isfinite(starts))):
+        raise ValueError("charge: non-finite value")
+    if np.any(np.diff(time_s) <= 0) or not period > 0:
+        raise ValueError("charge: times must rise and the period be positive")
+    if starts.min() < time_s[0] or starts.max() + period > time_s[-1]:
+        raise ValueError("charge: a window lies outside the trace")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time_s))))
+    return np.interp(starts + period, time_s, cumulative) - np.interp(starts, time_s, cumulative)
+
+
 def transfer_charges(time_s, current, errors=TRANSFER_ERRORS, warm_up=TRANSFER_WARM_UP, cycles=TRANSFER_CYCLES,
                      read=TRANSFER_READ, start=settle.START, period=settle.PERIOD):
     """Charge per reference cycle at each error, the mean of the last `read` of its `cycles`; each window is
     one period centred on a reference edge."""
     edges = start + period * np.arange(warm_up, warm_up + cycles * len(errors))
-    charges = pump.cycle_charges(time_s, current, edges - period / 2, period)
+    charges = cycle_charges(time_s, current, edges - period / 2, period)
     found = []
     for index in range(len(errors)):
         last = cycles * (index + 1)

@@ -225,3 +225,14 @@ def test_start_edges_missing_or_wrong():
     assert transistor_loop.start_edges(*start_run([12.5e-9, 17.5e-9]), VDD) is None
     with pytest.raises(transistor_loop.LoopError):
         transistor_loop.start_edges(*start_run([6e-9, 11e-9], up_until=8e-9), VDD)
+
+
+def test_cycle_charges_known_answer_and_garbled():
+    time_s = np.linspace(0, 10e-9, 1001)
+    current = np.where(time_s < 5e-9, 1e-3, -2e-3)
+    charges = loop.cycle_charges(time_s, current, np.array([0.0, 5e-9]), 5e-9)
+    assert charges == pytest.approx([5e-12, -10e-12], rel=1e-3)
+    with pytest.raises(ValueError):
+        loop.cycle_charges(time_s, current[:-1], np.array([0.0]), 5e-9)
+    with pytest.raises(ValueError):
+        loop.cycle_charges(time_s, current, np.array([8e-9]), 5e-9)
