@@ -112,36 +112,6 @@ def band_figures(bands):
 
 # CLOCK LEVELS AND START-UP
 
-def clock_levels(time, value, supply, start):
-    """Lowest high level and highest low level (% of supply) and mean duty (%) over whole cycles after start.
-
-    An output that does not toggle gives its lowest value as the high level, its highest as the low level and
-    its time above mid-supply as the duty, so that a stuck or half-swinging clock fails every limit it should.
-    """
-    if supply <= 0:
-        raise MeasureError("supply must be positive")
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    rises = crossings(time, value, supply / 2)
-    falls = crossings(time, value, supply / 2, rising=False)
-    rises = rises[rises >= start]
-    late = time >= start
-    if np.count_nonzero(late) < 2:
-        raise MeasureError("no samples after the start")
-    if rises.size < 4:
-        part = value[late]
-        return 100 * part.min() / supply, 100 * part.max() / supply, 100 * float(np.mean(part > supply / 2))
-    highs, lows, duties = [], [], []
-    for first, second in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > first) & (falls < second)]
-        if fall.size != 1:
-            raise MeasureError("each cycle needs exactly one falling edge")
-        cycle = (time >= first) & (time <= second)
-        highs.append(value[cycle].max())
-        lows.append(value[cycle].min())
-        duties.append((fall[0] - first) / (second - first))
-    return 100 * min(highs) / supply, 100 * max(lows) / supply, 100 * float(np.mean(duties))
-
-
 def envelope(time, value, width):
     """Peak-to-peak half-amplitude of value in consecutive windows of the given width: (centres, amplitudes)."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -169,55 +169,6 @@ def test_band_figures_reject_mixed_signs_and_grids():
 
 # CLOCK LEVELS AND START-UP
 
-def square(duty, high=1.15, low=0.05, period=160e-12, stop=2e-9, step=1e-12):
-    time = np.arange(0, stop, step)
-    phase = (time / period) % 1
-    return time, np.where(phase < duty, high, low) + 0 * time
-
-
-def test_clock_levels_known_answer():
-    time, value = square(0.40)
-    high, low, duty = vco.clock_levels(time, value, 1.2, 0.1e-9)
-    assert high == pytest.approx(100 * 1.15 / 1.2)
-    assert low == pytest.approx(100 * 0.05 / 1.2)
-    assert duty == pytest.approx(40, abs=1.0)
-
-
-def test_clock_levels_tell_duty_from_its_complement():
-    time, value = square(0.40)
-    assert vco.clock_levels(time, 1.2 - value, 1.2, 0.1e-9)[2] == pytest.approx(60, abs=1.0)
-
-
-def test_clock_levels_take_the_worst_cycle():
-    time, value = square(0.5)
-    value = value.copy()
-    value[(time > 0.47e-9) & (time < 0.57e-9) & (value > 0.6)] = 1.0
-    assert vco.clock_levels(time, value, 1.2, 0.1e-9)[0] == pytest.approx(100 * 1.0 / 1.2)
-
-
-def test_clock_levels_fail_a_stuck_output():
-    time = np.arange(0, 2e-9, 1e-12)
-    high, low, duty = vco.clock_levels(time, np.full(time.size, 1.2), 1.2, 0.0)
-    assert (high, low, duty) == (pytest.approx(100), pytest.approx(100), pytest.approx(100))
-    high, low, duty = vco.clock_levels(time, np.full(time.size, 0.0), 1.2, 0.0)
-    assert (high, duty) == (pytest.approx(0), pytest.approx(0))
-
-
-def test_clock_levels_fail_a_half_swing():
-    time = np.arange(0, 2e-9, 1e-12)
-    value = 0.6 + 0.1 * np.sin(2 * np.pi * 6.25e9 * time)
-    high, low, duty = vco.clock_levels(time, value, 1.2, 0.0)
-    assert high == pytest.approx(100 * 0.7 / 1.2, rel=1e-3) and low == pytest.approx(100 * 0.5 / 1.2, rel=1e-3)
-    assert duty == pytest.approx(50, abs=1)
-
-
-def test_clock_levels_reject_garbled_input():
-    with pytest.raises(vco.MeasureError):
-        vco.clock_levels(np.arange(3.0), np.arange(2.0), 1.2, 0.0)
-    with pytest.raises(vco.MeasureError):
-        vco.clock_levels(np.arange(3.0), np.arange(3.0), 0.0, 0.0)
-
-
 def envelope_case(final=0.4, rise=200e-9, stop=600e-9, step=10e-12):
     time = np.arange(0, stop, step)
     supply = np.clip(time / 50e-9, 0, 1) * 1.2

@@ -7,9 +7,11 @@ application at multiple frequencies" (sections 3.1 to 3.3) to this process: a sw
 with eight sub-bands, a chain of four 2/3 cells set by a small mode decode, a current-steering pump and
 an on-chip third-order passive filter. doc/datasheet.md says what changed from that design and why.
 
-This is the first cut of the whole loop. Every analog block is a hand-written transistor subcircuit,
-and the loop locks at typical. The controller, the noise and supply model and the drawn oscillator are
-not built yet; signoff/pending lists them with every figure that is not met.
+This is the second cut of the whole loop. Every analog block is a hand-written transistor subcircuit,
+the controller (nesko_ctrl) is synthesisable SystemVerilog with a self-checking cocotb bench closed
+around the model, and the model takes the measured pump transfer and estimates the jitter by source.
+The supply model, the reference spur and the drawn oscillator are not built yet; signoff/pending lists
+them with every figure that is not met.
 
 ## Block diagram
 
@@ -22,8 +24,8 @@ not built yet; signoff/pending lists them with every figure that is not met.
        |      +----|------fb---+----------------------------------------------|------------+
        |           |                                   [tspc_div4] <--fb------|------------+
        |           |                                      | fb4, q[1:0]       |
-       +--> [ref_div2] --clk-->+--------------------------+-------------------+--> controller (not built yet)
-                                  [bias] feeds every analog block; rtl/mode_decode.sv sets p[3:0]
+       +--> [ref_div2] --clk-->+--------------------------+-------------------+--> nesko_ctrl (rtl/)     
+                                  [bias] feeds every analog block; nesko_ctrl sets b, icp, p, force and vsel
 ```
 
 The oscillator's gain is negative (the varactor gates sit on vtune), so nesko_pll exchanges up and dn
@@ -88,23 +90,23 @@ Figures of `signoff run signoff/nesko.toml` on commit 7f9d0b6 (blocks, startup; 
 | bias_settle | startup.bias_settle_ns | <= 500 ns |  |  |  |  | not measured |
 <!-- end of generated table -->
 
-bias_settle has a figure at tt only (1925 ns); ss and ff did not settle within the 2 us run, so
-the run's table leaves the row without values.
-
-Rows under "missed" or "not measured" are on signoff/pending with their reasons.
+Rows that are missed or not measured are on signoff/pending with their reasons.
 
 ## Use
 
-The kit is expected under $PDK_ROOT (default /opt/pdk), with ngspice, Icarus Verilog, Python 3 (NumPy,
-SciPy, pytest, matplotlib) and `signoff` on PATH.
+The kit is expected under $PDK_ROOT (default /opt/pdk), with ngspice, Icarus Verilog, Yosys, Python 3
+(NumPy, SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
 
 ```
 make          # blocks bench and the model at typical, through signoff; prints the figures
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
-Other targets: `make blocks CORNER=ss`, `make loop CORNER=tt`, `make loop-full` (the whole transistor loop
-to settled lock; more than two hours at typical, doc/loop-full.md has its record), `make plots` (after `make loop`).
+Other targets: `make blocks CORNER=ss`, `make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the
+controller's bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band
+table), `make noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to
+settled lock, more than two hours at typical, doc/loop-full.md has its record) and `make plots` (after
+`make loop`). Benches run NESKO_JOBS ngspice processes at once (default: a third of the cores).
 
 ## Sign-off
 
@@ -119,9 +121,10 @@ that everything that failed is on signoff/pending, which CI prints.
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file, hand-written SPICE |
-| rtl/, tb/ | mode decode and its Icarus test |
-| model/ | phase-domain loop model (Python) |
-| benches/ | ngspice benches (Python writes the decks), plot and table generators |
+| rtl/, tb/ | nesko_ctrl, one module a file; its cocotb bench, reset test and the mode-decode test |
+| model/ | phase-domain loop model, trim, time-domain step model, noise model, the controller's plant (Python) |
+| benches/ | bench scripts (Python runs the decks and measures what .meas can't), plot and table generators |
+| benches/decks/ | plain ngspice decks, one measurement a deck |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | datasheet, design review, review table, failures, block notes, plots |
-| tests/ | pytest for the model and the measurement code |
+| tests/ | pytest for the model and the measurement code; cases/ (band tables, each with its generator and run), faults/ (deliberate test bugs, applied to a copy) |
