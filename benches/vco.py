@@ -110,7 +110,7 @@ def band_figures(bands):
     }
 
 
-# CLOCK LEVELS AND START-UP
+# START-UP
 
 def envelope(time, value, width):
     """Peak-to-peak half-amplitude of value in consecutive windows of the given width: (centres, amplitudes)."""

@@ -167,7 +167,7 @@ def test_band_figures_reject_mixed_signs_and_grids():
         vco.band_figures([line_band(0.0)])
 
 
-# CLOCK LEVELS AND START-UP
+# START-UP
 
 def envelope_case(final=0.4, rise=200e-9, stop=600e-9, step=10e-12):
     time = np.arange(0, stop, step)
