@@ -1,11 +1,15 @@
-"""The datasheet's lock transient, drawn from the run folder of one loop bench (signoff sim ... loop --corner C).
+"""The datasheet's lock transient, drawn from the run folder of one loop bench (signoff sim ... loop --corner C),
+and its tuning curves, drawn from a committed band table.
 
     python3 -m benches.plots RUN_FOLDER CORNER
+    python3 -m benches.plots --tuning tests/cases/bands_CORNER.json CORNER
 
-It writes doc/plots/lock_CORNER.png: the settling run's phase error and vtune, and the whole transistor loop's
-vtune and C1 with the reference leading. The PNG is generated: it names this script and the run folder in its title."""
+The first writes doc/plots/lock_CORNER.png: the settling run's phase error and vtune, and the whole transistor
+loop's vtune and C1 with the reference leading. The second writes doc/plots/tuning_CORNER.png. The PNGs are
+generated: each names this script and its run in its title."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -43,13 +47,41 @@ def plot_lock(folder, path, corner, vdd):
     pyplot.close(figure)
 
 
+def plot_tuning(table_path, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    table = json.loads(Path(table_path).read_text())
+    if {"vtune_v", "bands_hz", "run", "generator"} - set(table):
+        raise ValueError(f"{table_path}: needs vtune_v, bands_hz, run and generator")
+    figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=100)
+    for code, band in enumerate(table["bands_hz"]):
+        axes.plot(table["vtune_v"], np.asarray(band) / 1e9, marker=".", linewidth=0.8, label=f"band {code}")
+    for target in (6.0, 6.2):
+        axes.axhline(target, color="0.5", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"vco_core tuning curves, schematic, {corner}\nbenches/plots.py from {table_path}\n"
+                   f"made by {table['generator']}, run {table['run']}", fontsize=7)
+    axes.legend(fontsize=5, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folder", type=Path)
     parser.add_argument("corner")
+    parser.add_argument("--tuning", action="store_true", help="FOLDER is a band table: draw the tuning curves")
     arguments = parser.parse_args()
     out = nglib.ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
+    if arguments.tuning:
+        plot_tuning(arguments.folder, out / f"tuning_{arguments.corner}.png", arguments.corner)
+        return 0
     vdd = nglib.corners()[arguments.corner]["vdd"]
     plot_lock(arguments.folder, out / f"lock_{arguments.corner}.png", arguments.corner, vdd)
     return 0
