@@ -569,7 +569,6 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
-
 ## Controller
 
 ### 1. Frequency counter: two free-running Gray counters can disagree after reset
@@ -669,6 +668,18 @@ Cause: out_buf's input is AC-coupled, and its DC-coupled later stages sit at the
 point (the offsets of DR-13).
 Fix: the output edge is read at out_buf's first stage, which its feedback resistor holds at its trip
 point, over that node's slew in the oscillator's transient.
+
+### 4. Integrated jitter at typical against the specification's 1.5 ps
+Symptom: the first whole estimate gives 1.89 ps rms from 10 kHz to 100 MHz at typical (commit aa504b4),
+1.86 ps of it from the pump and bias term.
+Cause: the varactor levels vvar2 and vvar3 carry 0.25-0.46 uV/sqrt(Hz) of the bias block's string
+regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap filters pass it; the
+varactors turn it into frequency at 156 and 188 MHz/V.
+Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
+regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.
+The filters were then made in the bias block (see Bias levels and jitter, levels 1): 100 k and 120 k
+with 4 pF, near 300 kHz, which brings the estimate at tt to 0.58 ps.
+
 ## Output buffer and divider, second loop
 
 These follow out_buf 1-3 and oscillator failure 9. Each attempt on out_buf was measured at ss (and tt, ff)
@@ -706,14 +717,6 @@ a supply-independent reference (or the bias block, through a new port and a chan
 about 1.5 mA a stage at ss, and a duty-cycle loop that compares the averages of clk_out and clk_outb
 with a pole near 1 MHz, started from a preset in the bench.
 
-### 4. Integrated jitter at typical against the specification's 1.5 ps
-Symptom: the first whole estimate gives 1.89 ps rms from 10 kHz to 100 MHz at typical (commit aa504b4),
-1.86 ps of it from the pump and bias term.
-Cause: the varactor levels vvar2 and vvar3 carry 0.25-0.46 uV/sqrt(Hz) of the bias block's string
-regulator noise from 0.1 to 1 MHz, correlated, and their 2.5 k and 0.5 pF tap filters pass it; the
-varactors turn it into frequency at 156 and 188 MHz/V.
-Fix proposed, not done (bias block): a filter at 300 kHz or below on vvar2 and vvar3, or a quieter
-regulator; the model gives 0.64 ps at 300 kHz and 0.41 ps at 100 kHz.
 ### Divider 11. Stage 2 stops at ss on the real drive
 Symptom: with vco_buf driven at the tank's amplitude (0.18 V a side at ss, band 7) and ib_div from the
 bias block, the chain counted at first, then stage 2's output decayed and stopped after about 25 ns at
@@ -725,6 +728,7 @@ diode's 0.617 V at 45.5 uA (23 uA/um). There the class-AB clock tails of stage 2
 counted before the line had settled.
 Fix: the bias diode is 1.4 um instead of 2 um (32 uA/um, 0.667 V at ss): stage 2 divides in a 30 ns run
 from the powered operating point at ss with 0.125 V a side, at 5.0 mA against 3.65 mA for the chain.
+
 ## Loop, second loop
 
 ### 1. Whole loop: start searched instead of set
@@ -771,6 +775,43 @@ Fix: in the fit's oscillator deck the chain has its own supply, which ramps up a
 as in the divider's own bench; the same point then gave 6.280 GHz with both CML stages dividing. The whole
 loop keeps one supply for nesko_pll, so its chain still starts from the operating point, with the kicks
 beside the tank's; a loop whose chain does not start shows no fb edge and counts 0.
+
+### 5. Whole loop at tt: the chain does not start from the operating point
+Symptom: in the loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt -j 1`, commit fd7baef,
+2026-12-20) the first pass saw no fb edge within 17.3 ns: fb stayed within 1 uV of 0 while the tank ran
+at 6.127 GHz, 73 MHz under the fitted table at the same vtune (0.5735 V), with the filter held and the
+PFD's up flip-flop set by the clearing edges as intended. The same deck at ss divided (fb edges at 8.59
+and 13.58 ns, 6.197 GHz).
+Cause: the chain's operating point inside nesko_pll is a state that never divides, as in note 4, and
+its load on vco_buf moves the tank; the stage kicks do not start it. In the fit deck the chain has its
+own supply, ramped after the operating point, but nesko_pll has one supply for every block.
+Fix: none in this loop; the bench prints count 0 and locked = 0 there. The next attempt is a chain that
+cannot rest in a non-dividing state (a start-up or reset in div_chain), or a bench deck that powers the
+chain up after the operating point, which nesko_pll's single supply port does not allow.
+
+### 6. Whole loop at ss: the PFD's state read too early
+Symptom: in the loop bench at ss (`NESKO_CORNER=ss python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
+2026-12-20) the first pass found fb edges at 8.585 and 13.582 ns, but the run with the reference leading
+found dn set when the filter was let go, so it counted 0.
+Cause: at ss the PFD answered each edge about 0.9 ns late (up rose at 1.348 ns for a reference edge at
+0.422 ns, dn at 9.489 ns for the fb edge at 8.585 ns), and its first reset was still running when the
+second clearing edge came 2 ns after the first, so that edge was lost. The first pass read the PFD 0.5 ns
+after the first fb edge, before dn had risen, and asked for no clearing edge after it.
+Fix: the clearing edges are 3 ns apart, the PFD is read 1.5 ns after the first fb edge, the extra clearing
+edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. A 13.1 ns start at ss
+with these timings (the same band, code and vstart, commit 7aa9743) saw up set by the second clearing
+edge (4.341 ns), dn cleared by the extra edge, and the PFD at rest at the release; the whole bench has
+not been run with them.
+
+### 7. Whole loop at ff: the PFD read while still in reset
+Symptom: in the loop bench at ff (`NESKO_CORNER=ff python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
+2026-12-20) the first pass found fb edges at 8.899 and 13.917 ns, but up still read set 0.5 ns after the
+first, so the bench counted 0 without the two ten-cycle runs.
+Cause: as at ss, the PFD's answer and reset outlast the 0.5 ns after the fb edge at which the first pass
+read it.
+Fix: the timings of note 6. Read 1.5 ns after the first fb edge, the same first pass gives up clear and dn
+set, so the runs would add the extra clearing edge; the ten-cycle runs have not been made with them.
+
 ## Oscillator and bias, second loop
 
 ### 1. Bench: tuning curve as one vtune staircase
@@ -820,7 +861,6 @@ deck ends at 0.579, 0.251 and 0.453 V. vco_start_cold has no figure.
 Cause: not found. The op search reaches a second, wrong state of the bias core at that corner.
 Fix: none yet; a node guess for the bias core from its ramped state is the next step.
 
-
 ## Bias levels and jitter
 
 ### levels 1: varactor tap filter slower than the start-up run at ss
@@ -834,6 +874,7 @@ levels' exponential tails. The wait it needs is beyond the 3.5 us that the calib
 Fix: 4 pF on both taps and 120 k on vvar2 (whose slice adds only 0.6 pF), a corner near 300 kHz. The
 jitter row was not measured for the first sizing; with the fix the estimate at tt is 0.583 ps, and the
 levels settle within 3330 ns at ss (doc/notes-bias.md).
+
 ## PFD, pump and trim, second loop
 
 The transfer rows (charge per cycle within 10 % of Icp x error at the static error and over +-200 ps)
@@ -923,39 +964,3 @@ and cancelled much of the rest.
 Fix: the table is built from code 0 and each leg alone, added by the code's bits, with code 31 as the check
 of the sum; the fault then gives 7.00 MHz and 54.96 deg at tt. The model accepts a table that falls between
 codes, since a mis-sized leg makes one.
-
-### 5. Whole loop at tt: the chain does not start from the operating point
-Symptom: in the loop bench at tt (`signoff sim signoff/nesko.toml loop --corner tt -j 1`, commit fd7baef,
-2026-12-20) the first pass saw no fb edge within 17.3 ns: fb stayed within 1 uV of 0 while the tank ran
-at 6.127 GHz, 73 MHz under the fitted table at the same vtune (0.5735 V), with the filter held and the
-PFD's up flip-flop set by the clearing edges as intended. The same deck at ss divided (fb edges at 8.59
-and 13.58 ns, 6.197 GHz).
-Cause: the chain's operating point inside nesko_pll is a state that never divides, as in note 4, and
-its load on vco_buf moves the tank; the stage kicks do not start it. In the fit deck the chain has its
-own supply, ramped after the operating point, but nesko_pll has one supply for every block.
-Fix: none in this loop; the bench prints count 0 and locked = 0 there. The next attempt is a chain that
-cannot rest in a non-dividing state (a start-up or reset in div_chain), or a bench deck that powers the
-chain up after the operating point, which nesko_pll's single supply port does not allow.
-
-### 6. Whole loop at ss: the PFD's state read too early
-Symptom: in the loop bench at ss (`NESKO_CORNER=ss python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
-2026-12-20) the first pass found fb edges at 8.585 and 13.582 ns, but the run with the reference leading
-found dn set when the filter was let go, so it counted 0.
-Cause: at ss the PFD answered each edge about 0.9 ns late (up rose at 1.348 ns for a reference edge at
-0.422 ns, dn at 9.489 ns for the fb edge at 8.585 ns), and its first reset was still running when the
-second clearing edge came 2 ns after the first, so that edge was lost. The first pass read the PFD 0.5 ns
-after the first fb edge, before dn had risen, and asked for no clearing edge after it.
-Fix: the clearing edges are 3 ns apart, the PFD is read 1.5 ns after the first fb edge, the extra clearing
-edge follows at 1.6 ns, and the filter is let go 0.8 of a period after that edge. A 13.1 ns start at ss
-with these timings (the same band, code and vstart, commit 7aa9743) saw up set by the second clearing
-edge (4.341 ns), dn cleared by the extra edge, and the PFD at rest at the release; the whole bench has
-not been run with them.
-
-### 7. Whole loop at ff: the PFD read while still in reset
-Symptom: in the loop bench at ff (`NESKO_CORNER=ff python3 -m benches.loop`, NESKO_JOBS=2, commit fd7baef,
-2026-12-20) the first pass found fb edges at 8.899 and 13.917 ns, but up still read set 0.5 ns after the
-first, so the bench counted 0 without the two ten-cycle runs.
-Cause: as at ss, the PFD's answer and reset outlast the 0.5 ns after the fb edge at which the first pass
-read it.
-Fix: the timings of note 6. Read 1.5 ns after the first fb edge, the same first pass gives up clear and dn
-set, so the runs would add the extra clearing edge; the ten-cycle runs have not been made with them.
