@@ -94,10 +94,13 @@ FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*fa
 
 
 def jobs():
-    """ngspice runs at once for this bench: NESKO_JOBS, else a third of the cores (three corners share them)."""
+    """ngspice runs at once for this bench: NESKO_JOBS, else half the cores.
+
+    Three corners share the machine, but a fault reruns one bench at its corners with nothing beside it, and a
+    third of the cores a corner would leave a quarter of them idle then."""
     if os.environ.get("NESKO_JOBS"):
         return max(1, int(os.environ["NESKO_JOBS"]))
-    return max(1, (os.cpu_count() or 1) // 3)
+    return max(1, (os.cpu_count() or 1) // 2)
 
 
 _slots = threading.BoundedSemaphore(jobs())

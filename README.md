@@ -106,7 +106,7 @@ Other targets: `make blocks CORNER=ss`, `make startup CORNER=ss`, `make loop COR
 controller's bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band
 table), `make noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to
 settled lock, more than two hours at typical, doc/loop-full.md has its record) and `make plots` (after
-`make loop`). Benches run NESKO_JOBS ngspice processes at once (default: a third of the cores).
+`make loop`). Benches run NESKO_JOBS ngspice processes at once (default: half the cores).
 
 ## Sign-off
 
