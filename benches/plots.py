@@ -18,7 +18,7 @@ import numpy as np
 from benches import nglib, settle, transistor_loop, waves
 
 
-def plot_lock(folder, path, corner, vdd):
+def plot_lock(folder, path, corner, vdd, run=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -31,7 +31,7 @@ def plot_lock(folder, path, corner, vdd):
     top.plot(cycles, trajectory["error"] * 1e12, ".", markersize=2)
     top.set_ylabel("fb - ref (ps)")
     top.set_title(f"settling run (behavioural oscillator and divider), {corner}\n"
-                  f"benches/plots.py from {folder}", fontsize=8)
+                  f"benches/plots.py from {run or folder}", fontsize=8)
     middle.plot(time * 1e6, columns["v(vtune)"], linewidth=0.8)
     middle.set_ylabel("vtune (V)")
     middle.set_xlabel("time (us)")
@@ -76,6 +76,7 @@ def main():
     parser.add_argument("folder", type=Path)
     parser.add_argument("corner")
     parser.add_argument("--tuning", action="store_true", help="FOLDER is a band table: draw the tuning curves")
+    parser.add_argument("--run", help="the run that made the folder, for the lock plot's title")
     arguments = parser.parse_args()
     out = nglib.ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
@@ -83,7 +84,7 @@ def main():
         plot_tuning(arguments.folder, out / f"tuning_{arguments.corner}.png", arguments.corner)
         return 0
     vdd = nglib.corners()[arguments.corner]["vdd"]
-    plot_lock(arguments.folder, out / f"lock_{arguments.corner}.png", arguments.corner, vdd)
+    plot_lock(arguments.folder, out / f"lock_{arguments.corner}.png", arguments.corner, vdd, arguments.run)
     return 0
 
 

@@ -6,8 +6,8 @@ clock into 100 fF a side. This sheet describes the second cut: every analog bloc
 transistors, nesko_ctrl calibrates the loop unattended, and the model takes the measured pump transfer
 and estimates the jitter by source. The drawn oscillator core, the reference spur and the supply model
 are not built yet. All figures are schematic figures, and each names the run that made it. Run C is
-`signoff run signoff/nesko.toml` inside .ci/run on a clean clone; README.md shows its table. The block
-figures below come from each bench's own command on 2026-12-20, named beside them.
+`signoff run signoff/nesko.toml` inside .ci/run on a clean clone of fac8ee1 (2026-12-20, 8 cores);
+README.md shows its table, and the tables below are its figures unless they name another run.
 
 ## Changes from the published design
 
@@ -55,62 +55,59 @@ After reset release nesko_ctrl enables the bias, waits for its levels, searches 
 chain at 16 (three binary windows of 0.64 us and, where needed, one on the neighbouring band), counts
 the kept band at vlo and vhi over 2.88 us each, sets the pump code, closes the loop at vmid and asserts
 lock after 64 clk cycles with no pherr and an exact count. A target outside every band raises cal_fail
-and leaves the loop open at vmid. The controller's bench (`python3 -m benches.logic`, e0419dd) passes
-its 53 cases with no unknown output after reset, and the band-search fault makes 20 of them fail.
+and leaves the loop open at vmid. The controller's bench passes its 53 cases with no unknown output
+after reset (run C), and the band-search fault makes 20 of them fail (`python3 -m benches.logic` on a
+patched copy of e0419dd).
 
-| corner | lock time, worst mode (us) | modes locked | bands N = 30 / 31 | pump codes N = 30 / 31 |
-|---|---|---|---|---|
-| tt | 11.76 | 2 | 4 / 1 | 14 / 10 |
-| ss | 11.74 | 2 | 3 / 0 | 15 / 8 |
-| ff | 11.78 | 2 | 4 / 1 | 12 / 8 |
+| corner | lock time, worst mode (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 | vtune at lock N = 30 / 31 (V) |
+|---|---|---|---|---|---|
+| tt | 13.79 | 2 | 4 / 0 | 10 / 6 | 0.539 / 0.621 |
+| ss | 14.69 | 2 | 3 / 0 | 14 / 8 | 0.574 / 0.597 |
+| ff | 13.23 | 2 | 4 / 0 | 8 / 5 | 0.564 / 0.587 |
 
-These are `python3 -m benches.controller --corner C` on e0419dd, with the committed band table, the
-nominal pump table and a 0.5 us bias wait. The bias levels now take 2.5-3.4 us to settle, because the
-varactor taps are filtered for jitter, so the blocks bench runs the controller with the measured wait
-and the corner's pump table; run C's lock_time row is in README.md.
+The lock time is the RTL closed around the model with the corner's band table, pump table, filter and
+measured bias wait. The bias levels take 2.0-3.4 us to settle since the varactor taps are filtered for
+jitter, which spends most of the row's margin at ss (14.69 us against 15 us).
 
 ## Oscillator
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| lowest band bottom (GHz) | 5.660 | 5.588 | 5.697 | at most 5.95 |
-| highest band top (GHz) | 6.405 | 6.389 | 6.382 | at least 6.25 |
-| smallest band overlap (MHz) | 252.7 | 239.6 | 262.6 | above 0 |
-| largest band step (MHz) | 73.5 | 84.4 | 63.0 | at most 85 |
-| smallest band span, 0.30-0.85 V (MHz) | 301.2 | 292.2 | 304.8 | at least 215 |
-| smallest local Kvco (MHz/V) | 489.7 | 425.8 | 485.0 | at least 390 |
-| local Kvco against chord | 18.3 % | 26.6 % | 18.2 % | at most 8 % (DR-7) |
-| supply pushing (MHz/V) | 24.2 | 12.9 | 26.6 | at most 60 (stretch 25) |
-| varactor load on vtune (fF) | 541 | 517 | 582 | part of C3 |
-| vco_buf swing, smallest, a side (V) | 0.235 | 0.196 | 0.254 | 0.25 |
-| oscillator start after the tail's release (ns) | 85 | 140 | 71 | starts |
+| lowest band bottom (GHz) | 5.660 | 5.589 | 5.697 | at most 5.95 |
+| highest band top (GHz) | 6.406 | 6.390 | 6.383 | at least 6.25 |
+| smallest local Kvco (MHz/V) | 490.8 | 426.5 | 485 | at least 390 |
+| local Kvco at lock, N = 30 / 31 (MHz/V) | 629 / 695 | 507 / 605 | 682 / 751 | |
+| supply pushing (MHz/V) | 23.5 | 12.0 | 26.1 | at most 60 (stretch 25) |
+| varactor load on vtune (fF) | 538 | 514 | 579 | part of C3 |
+| tank amplitude, weakest band (V) | 0.514 | 0.210 | 0.641 | |
+| vco_buf swing, smallest, a side (V) | 0.228 | 0.188 | 0.251 | 0.25 |
 
-`python3 -m benches.vco --corner C` on c1bc991 (tt, ff) and 5ec4241 (ss); start-up from
-`python3 -m benches.startup --corner C` on 8cf1b2c. At ss and -40 °C the bias block's operating point
-fails in the start-up decks, so vco_start_cold has no figure. The varactor's middle slice grew from 12 to
-16 cells a side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
+Band overlap, step and span are in README.md. The oscillator starts 82-140 ns after the tail's release
+at tt, ss and ff (startup bench, run C); at ss and -40 °C the bias block's operating point fails in the
+start-up decks, so vco_start_cold has no figure. The varactor's middle slice grew from 12 to 16 cells a
+side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
 
 ## Pump, PFD and loop model
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| transfer at the static error, over Icp | 1.066 | 1.097 | 1.014 | 0.9-1.1 |
+| transfer at the static error, over Icp (code 16) | 1.066 | 1.097 | 1.014 | 0.9-1.1 |
 | transfer over +-200 ps, least / greatest, over Icp | 0.965 / 1.088 | 0.965 / 1.103 | 0.960 / 1.082 | 0.9-1.1 |
 | static phase error (ps) | -15.9 | -18.7 | -12.6 | |
-| transfer spread over codes 4, 16, 28 | 4.0 % | 5.2 % | 6.1 % | 3 % |
+| transfer at codes 4 / 16 / 28, over Icp | 1.112 / 1.066 / 1.058 | 1.125 / 1.097 / 1.085 | 1.135 / 1.014 / 1.064 | within 3 % of 1.07 |
 | PFD reset pulse, shortest / longest (ps) | 192.5 / 192.6 | 223.5 / 223.7 | 160.3 / 160.4 | 150-250 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
-| forced node error 0.2 us after a step (mV) | 0.60 | 0.73 | 1.20 | 2 |
-| trimmed code N = 30 / 31, nearest end | 11 / 6, 6 | 14 / 8, 8 | 8 / 5, 5 | at least 3 |
-| closed-loop bandwidth (MHz, model) | 3.80-4.16 | 3.59-3.69 | 3.85-3.99 | 3-5 |
-| phase margin (deg, model) | 60.0 | 60.2 | 59.9 | at least 55 |
+| forced node error 0.2 us after a step (mV) | 0.30 | 0.67 | 0.40 | 2 |
+| Icp / Kpd at the trimmed code, N = 30 (uA) | 206 / 220 | 203 / 223 | 222 / 225 | |
+| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.05 / 3.81 | 3.70 / 3.59 | 4.03 / 3.89 | 3-5 |
+| phase margin, N = 30 / 31 (deg, model) | 60.1 / 60.3 | 60.2 / 60.4 | 59.6 / 59.6 | at least 55 |
+| loop-gain departure, worst-case sum, N = 30 / 31 | 11.9 % / 6.9 % | 18.2 % / 15.6 % | 17.4 % / 16.1 % | 19.8 % |
 
-`python3 -m benches.pump --corner C --model` on 913bb29 and 16642a3, on the oscillator's band tables of
-1f4a4cb. The PFD now has a private inverter on each flip-flop output and a sharp reset, and the pump a
-two-stage, make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the
-static error at every corner (it was 1.4-1.65 times). The model takes the measured charge-against-error
-curve, its slope at the static error for the bandwidth and margin, and the worst-case loop-gain sum
-after trim stays at most 18.1 % against 19.8 % (doc/notes-model.md, term by term).
+The PFD has a private inverter on each flip-flop output and a sharp reset, and the pump a two-stage,
+make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the static
+error at every corner (the first cut gave 1.4-1.65 times). The model takes the measured charge-against-
+error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
+typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
 
 ## Output clock and divider
 
@@ -120,21 +117,18 @@ reach (6.5 GHz).
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| clk_out high level (% of vdd) | 92.1 | stuck | 103.0 | at least 90 |
+| clk_out high level (% of vdd) | 92.1 | -1.8 (stopped) | 103.0 | at least 90 |
 | clk_out low level (% of vdd) | 3.4 | 102.0 | -2.2 | at most 10 |
 | clk_out duty (%) | 48.9-49.9 | 0-100 | 50.9-51.1 | 45-55 |
-| out_buf delay against supply (ps/mV) | 0.196 | | 0.175 | 0.1 at tt |
-| out_buf power (mW) | 6.88 | 3.68 | 9.10 | 4.8 |
-| divider counts at N = 16, 30, 31 (6.5 GHz), 31 (6.2 GHz and tank) | right | right | right | every count right |
-| first fb edge from the chain's power-up (ns) | 3.46 | 5.27 | 2.03 | at most 12 |
-| tightest mod-loop slack (ps) | 27.7 | -25.3 | 36.6 | at least 0 (DR-6) |
+| out_buf delay against supply (ps/mV) | 0.196 | | | 0.1 at tt |
+| first fb edge from the chain's power-up (ns) | 3.47 | 5.58 | 2.03 | at most 12 |
 | divider latency, tank to fb (ps) | 332 | 438 | 266 | |
-| chain power (mW) | 8.14 | 6.09 | 10.37 | 7.1 |
 
-`python3 -m benches.outbuf --corner C` and `python3 -m benches.divider --corner C` on b43a6d7. out_buf is
-now two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff and
-ff at 125 °C and 1.14 V, but at ss and at ss and -40 °C its inverters have a gain of about 1.04 at
-6.25 GHz and the output stops: the clock is unusable at the slow corner in this cut.
+out_buf is now two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at
+tt, ff and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and
+-40 °C, its inverters have a gain of about 1.04 at 6.25 GHz and the output stops: the clock is unusable
+at the slow corner in this cut. Every divider count is right at every corner; the stage 2/3 mod loop
+misses its period by 25 ps at ss.
 
 ## Jitter
 
@@ -142,29 +136,33 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | estimate (ps rms) |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run C (ps rms) |
 |---|---|---|
-| oscillator | 0.35 | 0.270 |
-| pump and bias, varactor levels included | 0.50 | 0.495 |
-| filter resistors | 0.20 | 0.14 |
-| divider, PFD and reference path | 0.30 | 0.04 |
-| output buffer | 0.10 | 0.02 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.583 |
+| oscillator | 0.35 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.572 |
+| filter resistors | 0.20 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.038 |
+| output buffer | 0.10 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.693 |
 
-From the noise bench at tt with the bias block's 300 kHz varactor-tap filters (0b944da, doc/notes-bias.md);
-before them the total was 1.889 ps, 1.86 ps of it the varactor levels' noise. The oscillator's phase
-noise at 1 MHz is -97.3 dBc/Hz free-running (FoM -167.6 dB at 3.62 mW), where the bias reference's noise
-reaching the tail sets it (c95b7e2). Run C's jitter_rms_ps is in README.md.
+With the stated 200 MHz reference profile the total is 0.695 ps. The oscillator's phase noise at 1 MHz
+is -95.3 dBc/Hz free-running (FoM -165.6 dB at 3.63 mW), set mostly by the bias reference's noise
+reaching the tail. The loop's jitter-power figure of merit is -229.8 dB, taken with the blocks' summed
+power (21.9 mW at tt). Before the bias block's 300 kHz varactor-tap filters the estimate was 1.889 ps
+(c95b7e2). The plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the same circuits,
+with its own operating point (0.59 ps).
 
 ## Power
 
-| block | budget (mW) | measured at tt (mW) |
+| block at tt | budget (mW) | run C (mW) |
 |---|---|---|
-| vco_core | 3.6 | 3.6 |
+| vco_core | 3.6 | 3.63 |
+| vco_buf | 2.4 | 2.33 |
 | div_chain | 7.1 | 8.14 |
 | out_buf | 4.8 | 6.88 |
-
-The whole loop's power is the loop bench's power_mw (run C, README.md); the row allows 36 mW at tt.
+| cp | 0.8 | 0.53 |
+| bias | 0.4 | 0.35 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 17.32 |
 
 ## Plots
 
