@@ -812,6 +812,24 @@ read it.
 Fix: the timings of note 6. Read 1.5 ns after the first fb edge, the same first pass gives up clear and dn
 set, so the runs would add the extra clearing edge; the ten-cycle runs have not been made with them.
 
+### 8. Settling run too short to judge lock at tt
+Symptom: in run C (signoff run on a clean clone of fac8ee1) loop_lock_tt read 0 at tt, although the ten
+whole-loop cycles counted 31 with the right correction and the settling run ended 5 ps from lock with
+pherr low over its last 60 cycles.
+Cause: the run was 140 reference cycles, and its error stayed within 10 ps of its final value only from
+cycle 98 on; the judge wants the last 50 cycles held, so a loop that settles after cycle 90 reads as not
+locked.
+Fix: the settling run is 180 cycles long. Read again with the judge over the same waveform, the tt run
+holds lock from cycle 98; the 180-cycle run itself was not repeated before this note.
+
+### 9. Whole loop at ss: no operating point after the integration
+Symptom: in run C the loop bench stopped at ss: the first-edge pass found no transient operating point
+(timestep too small at the bias block's npn13G2), so no loop figure was printed there.
+Cause: not found yet. The same start had found its state at ss with the first cut's bias block, PFD and
+chain; the bias block's new varactor-tap filters and vlo/vhi taps, the new PFD and pump and the chain's
+narrower bias diode all changed the circuit since.
+Fix: none yet; loop_lock and the whole-loop rows stay open at ss.
+
 ## Oscillator and bias, second loop
 
 ### 1. Bench: tuning curve as one vtune staircase
