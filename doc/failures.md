@@ -819,8 +819,9 @@ pherr low over its last 60 cycles.
 Cause: the run was 140 reference cycles, and its error stayed within 10 ps of its final value only from
 cycle 98 on; the judge wants the last 50 cycles held, so a loop that settles after cycle 90 reads as not
 locked.
-Fix: the settling run is 180 cycles long. Read again with the judge over the same waveform, the tt run
-holds lock from cycle 98; the 180-cycle run itself was not repeated before this note.
+Fix: the settling run is 180 cycles long, which leaves 50 judged cycles after a settling of up to 130.
+On run C's 141-cycle waveform the judge with a 40-cycle hold reads lock from cycle 98; the 180-cycle run
+itself was not repeated before this note.
 
 ### 9. Whole loop at ss: no operating point after the integration
 Symptom: in run C the loop bench stopped at ss: the first-edge pass found no transient operating point
