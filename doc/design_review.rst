@@ -7,9 +7,8 @@ R2-1 to R2-3), on the first whole loop (DR-9 to DR-17), and on the revised plan 
 the project's one review table. Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its result with the run that made it.
 
-Run C is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone (its commit and date are in the
-README's table). The other runs are named where they are used: a bench's own command, its corner and
-the commit it ran on, all on 2026-12-20 and on schematic netlists.
+Run C is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone of fac8ee1 (2026-12-20, schematic
+netlists); README.md shows its table. Other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +27,8 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
      - Crossover 2.5 MHz, zero at fc/4.5: R1 3.6 k, C1 80 pF, C2 4 pF, R3 2.5 k, C3 0.6 pF in all.
      - tests/test_model.py known answers; blocks bandwidth_low, bandwidth_high and phase_margin at every
        corner, on the measured transfer
-     - Run C (tt/ss/ff): see the README table; the pump's own runs gave 3.80-4.16 / 3.59-3.69 / 3.85-3.99
-       MHz and at least 59.9 deg (``python3 -m benches.pump --corner C --model``, 16642a3).
+     - Run C: 3.59-4.05 MHz and at least 59.6 deg over both modes and the three corners, on the measured
+       transfer: met.
    * - DR-2
      - A binary band search can leave the lock point past the 0.85 V compliance at ss.
      - high
@@ -37,24 +36,23 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
        least 215 MHz, local gain at least 390 MHz/V.
      - blocks band_step, band_span, kvco_local; logic bench cases target_sweep and drift_out_of_band at
        each corner's band table
-     - Band step 73.5 / 84.4 / 63.0 MHz, span at least 292 MHz, local gain at least 425.8 MHz/V (``python3
-       -m benches.vco --corner C``, c1bc991 and 5ec4241): met. Logic bench 0 failures of 53 cases on the
-       three measured band tables (``python3 -m benches.logic``, e0419dd).
+     - Run C: band step at most 84.4 MHz, span at least 292 MHz, local gain at least 426.5 MHz/V: met.
+       Logic bench 0 failures of 53 cases on the three measured band tables (run C).
    * - DR-3
      - While forced, the pump sinks Icp through the forcing switch, and an NMOS switch can't pass vhi.
      - high
      - force gates up and dn at the pump; its buffer drives the filter through transmission gates, R1
        bypassed.
      - blocks force_settle at every corner
-     - 0.60 / 0.73 / 1.20 mV (``python3 -m benches.pump --corner C``, 913bb29): met.
+     - Run C: 0.30 / 0.67 / 0.40 mV at tt / ss / ff: met.
    * - DR-4
      - The Gray count extended by the Johnson state races by four counts; 8 bits wrap.
      - high
      - Two 12-bit Gray counters on opposite fb4 edges, the synchronised Johnson state picking the still
        one; modulo 2^14 differences; windows start on a counted edge.
      - logic bench cases counter_race (counter outputs 0.6 ns behind the state) and coherent_lock
-     - counter_race and coherent_lock pass (``python3 -m benches.logic``, e0419dd); a single-counter
-       freq_counter, run once on a copy, failed all five race cases, 4 counts high.
+     - Run C: counter_race and coherent_lock pass (logic bench, 0 failures). A single-counter freq_counter,
+       run once on a copy (e0419dd), failed all five race cases, 4 counts high.
    * - DR-5
      - The lock detector samples before the PFD outputs rise and misses one sign; a lost reference leaves
        lock high.
@@ -62,29 +60,28 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
      - Each flip-flop samples one PFD output on the other's delayed edge; pherr held until read through a
        synchroniser; an fb4 watchdog.
      - blocks lockdet_wrong at every corner; logic bench cases loss_of_lock, lost_reference, pherr_pulses
-     - No wrong decision at tt, ss, ff (``python3 -m benches.pump --corner C``, 913bb29); loss_of_lock,
-       lost_reference and pherr_pulses pass (``python3 -m benches.logic``, e0419dd).
+     - Run C: no wrong decision at tt, ss, ff; loss_of_lock, lost_reference and pherr_pulses pass: met.
    * - DR-6
      - One 2/3 file with a CMOS mod input can't take stage 2's CML mod output: the chain divides by 30.
      - high
      - The stage 1/2 mod line stays CML; cmos2cml carries stage 3's mod output into stage 2.
      - blocks div_counts and div_mod_margin at every corner, on the tank's drive
-     - Every count right at tt, ss, ff and both crossings on the tank's drive; mod-loop slack 27.7 / -25.3
-       / 36.6 ps (``python3 -m benches.divider --corner C``, b43a6d7): the ss slack stays open.
+     - Run C: every count right at every corner on the tank's drive; mod-loop slack -25.2 ps at ss: open
+       (pending).
    * - DR-7
      - The trim holds the chord gain, but the loop locks on the local slope, 0.71 to 1.29 of it.
      - medium
      - Three staggered varactor slices; the trim now counts at 0.45 and 0.70 V, nearer vmid, where the
        local slope at lock stays within 0.92-1.07 of the counted one.
      - blocks kvco_chord; the model's budget term 'local slope against chord' at every corner
-     - Chord deviation 18.3 / 26.6 / 18.2 % (c1bc991, 5ec4241): open. Local slope at lock over the counted
-       slope 0.92-1.07 at every corner and mode (doc/notes-model.md).
+     - Run C: chord deviation 18.3-26.8 %: open. The local slope at lock over the counted slope is
+       0.92-1.07 at every corner and mode (doc/notes-model.md), and the budget sum stays inside 19.8 %.
    * - DR-8
      - The whole transistor loop at 6.2 GHz needs an estimated 30 to 60 minutes a corner.
      - medium
      - make loop-full measures it; CI runs the settling run and ten whole-loop cycles.
      - loop bench at every corner; doc/loop-full.md
-     - doc/loop-full.md; the loop bench's settling run is the long part (about 20 CPU-minutes a corner).
+     - doc/loop-full.md; the loop bench's settling run is its long part (2100 s of run C at tt).
    * - R2-1
      - Once the core is drawn, pushing, gain and the loop would still be judged on a bare schematic core.
      - medium
@@ -99,15 +96,15 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
      - The start-up bench ramps the bias block from zero at a coarse step, and releases the oscillator's
        tail with the bias running.
      - startup bias_start, vco_start at every corner, vco_start_cold at ss and -40 C, bias_settle
-     - vco_start met at tt, ss, ff (85 / 140 / 71 ns, ``python3 -m benches.startup --corner C``, 8cf1b2c);
-       bias_settle 2.5-3.4 us against 0.5 us and vco_start_cold without a figure: open.
+     - Run C: vco_start met at tt, ss, ff (85 / 140 / 71 ns); bias_settle 2.0-3.4 us against 0.5 us, and
+       vco_start_cold without a figure (no operating point at ss and -40 C): open.
    * - R2-3
      - Nothing checks that clk_out is a CMOS clock at 6.2 GHz into 100 fF.
      - high
      - clk_out rows: high at least 90 % of vdd, low at most 10 %, duty 45 to 55 %, at every corner.
      - blocks clk_out_high, clk_out_low, clk_out_duty_low, clk_out_duty_high at every corner
-     - Met at tt and ff on the tank's drive; out_buf stops at ss (``python3 -m benches.outbuf --corner C``,
-       b43a6d7): open.
+     - Run C: met at tt and ff on the tank's drive; out_buf stops at ss: open (pending, three more attempts
+       recorded).
    * - DR-9
      - tt, code 3, fb 50 ps late: the PFD and pump deliver 1.43 times Icp x error; the trim sits at codes
        0-2; the real bandwidth is 5.1-7.6 MHz.
@@ -116,9 +113,8 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
        Icp = (24 + code) x 6.25 uA; the model takes the measured transfer.
      - blocks transfer_ratio_static_low/high, transfer_ratio_low/high, transfer_spread, icp_code_margin,
        icp_code_margin_bands; tests/test_model.py transfer cases
-     - Transfer at the static error 1.066 / 1.097 / 1.014 (met); over +-200 ps 0.965-1.103 (1.103 at ss,
-       open); spread over codes 4.0-6.1 % (open); trimmed codes 5-14, at least 5 steps from either end
-       (``python3 -m benches.pump --corner C --model``, 16642a3).
+     - Run C: transfer at the static error 1.014-1.097: met; over +-200 ps up to 1.103 at ss: open; spread
+       over codes 3.9-6.0 %: open; trimmed code at least 5 steps from either end: met.
    * - DR-10
      - ss: the divider and out_buf were judged on ideal 0.35 V sines and 50 uA ideal bias currents.
      - high
@@ -126,7 +122,7 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
        band (band 7), every current from the bias block; sines only past the tank's range, at its
        amplitude.
      - blocks div_counts, div_mod_margin, div_first_edge and the clk_out rows at every corner
-     - As DR-6 and R2-3, on the tank's drive at band 7 (b43a6d7).
+     - As DR-6 and R2-3, on the tank's drive at band 7 (run C).
    * - DR-11
      - ss: the whole loop's start fails (no fb edge in 8 ns); a loss of lock at typical could not fail CI.
      - high
@@ -135,15 +131,17 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
        whole-loop rows.
      - loop bench at tt, ss and ff: loop_lock_tt, loop_lock, whole_count_low_tt, whole_count_high_tt,
        whole_correction_tt
-     - Run C: loop_lock_tt and the whole-loop rows in the README table.
+     - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
+       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; the run
+       is now 180 cycles. ff locked. ss found no operating point (loop note 9): open.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
      - Plain decks run in parallel in each bench; the start-up split into a coarse bias ramp and a short
        oscillator start; the loop fits only the band it needs.
      - each bench's wall-time figures; doc/bench-times.md
-     - doc/bench-times.md: run C's wall times; the whole run is over its 30-minute aim (bench_time on
-       signoff/pending).
+     - Run C took about 95 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
+       (bench_time).
    * - DR-13
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
      - high
@@ -157,8 +155,7 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
      - One oscillator table (straight lines between the same points) in both runs, the fitted divider
        latency, the measured transfer, each trajectory as its departure from its own final value.
      - loop model_agreement at every corner; tests/test_step.py
-     - 11.5 / 12.5 / 12.3 % at tt / ss / ff (``python3 -m benches.loop``, fd7baef, before the pump's new
-       transfer); run C in the README table.
+     - Run C: 7.6 % at tt and 5.0 % at ff against 20 %: met there; not measured at ss (loop bench stopped).
    * - DR-15
      - tt whole loop: vtune carries about 27 mV of the tank's ripple through the varactor gates.
      - medium
@@ -171,8 +168,8 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
      - The varactor taps vvar2 and vvar3 are now filtered near 300 kHz (for jitter), which lifts their
        rejection to 30-37 dB; the dynamic supply path is for the supply model.
      - blocks bias_rejection_band; not built yet: supply_jitter
-     - Worst band rejection about 10 dB at the vhi tap; vvar2 and vvar3 37 and 30 dB (``pump.bias_dc`` at tt,
-       0b944da): open.
+     - Run C: worst band rejection 11.4-15.1 dB at the vhi tap; vvar2 and vvar3 37 and 30 dB at tt
+       (pump.bias_dc, 0b944da): open. supply_jitter not built.
    * - DR-17
      - Project code judged rows; the README mixed two runs; the PFD reset was a mean judged against both
        ends; some measurement code untested.
@@ -181,48 +178,48 @@ the commit it ran on, all on 2026-12-20 and on schematic netlists.
        tests for judge, errors, merge, the charge integral and the Pade delay's sign.
      - blocks pfd_reset_short, pfd_reset_long; tests/test_loop.py, tests/test_step.py, tests/test_model.py,
        tests/test_results.py
-     - pfd_reset 192.5-192.6 / 223.5-223.7 / 160.3-160.4 ps (913bb29): met. The measurement tests pass in
-       pytest (run C).
+     - Run C: shortest and longest reset pulse 160.3-223.7 ps: met; pytest 298 passed.
    * - P2-1
      - lock_det's flip-flops need 112-188 ps of setup, so a 60 ps sampling delay would read 0 in lock.
      - medium
      - Refuted for the built circuit: each sampled output is stretched by the other side's delayed clock.
      - blocks lockdet_wrong at every corner
-     - No wrong decision at tt, ss, ff (``python3 -m benches.pump --corner C``, 913bb29); loss_of_lock,
-       lost_reference and pherr_pulses pass (``python3 -m benches.logic``, e0419dd).
+     - Run C: no wrong decision at tt, ss, ff; loss_of_lock, lost_reference and pherr_pulses pass: met.
    * - P2-2
      - ff, N = 30: the fixed terms add to 1.32 times the gain, 5.41 MHz.
      - high
      - A worst-case budget; the transfer's typical ratio (1.07) in the trim's target; the trim counts
        nearer vmid.
      - blocks budget_* figures, bandwidth rows, transfer_spread
-     - Worst-case sum at most 18.1 % against 19.8 % at every corner; the slope term reaches -9.0 % at ss
-       and the transfer term -5.2 % at ff (doc/notes-model.md, 16642a3).
+     - Run C: worst-case sums 6.9-18.2 % against 19.8 % at every corner and mode; the transfer's spread (up
+       to 6.0 %) is over its 3 % term: open.
    * - P2-3
      - A trim table built for 450 MHz/V sets 1.44 times the product.
      - high
      - Counts and gain restated from the measured tables; the trim re-centred.
      - blocks icp_code_n30, icp_code_n31, icp_code_margin, lock_time
-     - Trimmed codes 11/6, 14/8, 8/5 (N = 30/31) at tt/ss/ff (16642a3); lock_time in run C.
+     - Run C: trimmed codes 10/6, 14/8, 8/5 (N = 30/31) at tt/ss/ff; lock time 13.2-14.7 us: met.
    * - P2-4
      - The ten whole-loop cycles started from an operating point show pull-in, not lock.
      - medium
      - A first pass finds the first fb edges; the reference is placed at the second less the static error,
        leading and lagging by 100 ps.
      - loop whole_count and whole_correction rows
-     - Run C: loop_lock_tt and the whole-loop rows in the README table.
+     - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
+       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; the run
+       is now 180 cycles. ff locked. ss found no operating point (loop note 9): open.
    * - P2-5
      - The pump-trim fault reruns every block deck at three corners.
      - medium
      - Decks run in a pool inside the bench; the loop's runs side by side.
      - doc/bench-times.md
-     - doc/bench-times.md: run C's wall times; the whole run is over its 30-minute aim (bench_time on
-       signoff/pending).
+     - Run C took about 95 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
+       (bench_time).
    * - P2-6
      - The R3-C3 pole sits at 124 MHz, not 20 fc; the 6.5 GHz count can't come from the weakest band.
      - low
      - Pole positions corrected in the plan; the 6.5 GHz count takes a sine through vco_buf at the tank's
        amplitude.
      - blocks div_counts
-     - Every count right at tt, ss, ff and both crossings on the tank's drive; mod-loop slack 27.7 / -25.3
-       / 36.6 ps (``python3 -m benches.divider --corner C``, b43a6d7): the ss slack stays open.
+     - Run C: every count right at every corner on the tank's drive; mod-loop slack -25.2 ps at ss: open
+       (pending).
