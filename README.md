@@ -110,8 +110,10 @@ Figures of `signoff run signoff/nesko.toml (run C: .ci/run on a clean clone of f
 Rows that are missed or not measured are on signoff/pending with their reasons. At tt the loop bench's
 settling run settled at its 98th reference cycle of 140, so run C judged it too short to have held lock for
 50 cycles and loop_lock_tt reads 0 there, although the ten whole-loop cycles counted 31 with the right
-correction. The settling run is now 180 cycles long; the next full run shows its figure. At ss the whole
-loop found no operating point (signoff/pending, loop_lock).
+correction. The settling run is now 180 cycles long, and `signoff sim signoff/nesko.toml loop --corner tt`
+on ea09346 (2026-12-20) gives locked = 1 there: settled in 0.555 us to a static error of -10.1 ps, the
+whole loop counting 31 with the right correction, the model within 7 % of the transistors, 17.32 mW. At
+ss the whole loop found no operating point (signoff/pending, loop_lock).
 
 ## Use
 

@@ -24,6 +24,8 @@ printed them. The parts of a bench run side by side, so they overlap and do not 
 - The loop's settling run sets the loop bench. It ran 140 reference cycles here; it now runs 180, which
   adds about 30 % to that part.
 - The pump-trim fault reruns the blocks bench at all three corners after the main runs.
-- The whole run took TOTAL_MINUTES minutes, against an aim of 30 (bench_time on signoff/pending).
+- The whole .ci/run took 89 minutes (pytest and installs about 1, the main benches about 49, the pump-trim
+  fault's rerun of the blocks bench at three corners 39), against an aim of 30 (bench_time on
+  signoff/pending).
 - The benches now run half the cores' worth of ngspice processes each (NESKO_JOBS), not a third, so the
   fault's rerun of one bench keeps every core busy; run C used a third.
