@@ -132,8 +132,9 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - loop bench at tt, ss and ff: loop_lock_tt, loop_lock, whole_count_low_tt, whole_count_high_tt,
        whole_correction_tt
      - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
-       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; the run
-       is now 180 cycles. ff locked. ss found no operating point (loop note 9): open.
+       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; with 180
+       cycles it locks (``signoff sim signoff/nesko.toml loop --corner tt`` on ea09346: locked = 1, model
+       within 7 %). ff locked. ss found no operating point (loop note 9): open.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
@@ -206,8 +207,9 @@ netlists); README.md shows its table. Other runs are named where they are used.
        leading and lagging by 100 ps.
      - loop whole_count and whole_correction rows
      - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
-       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; the run
-       is now 180 cycles. ff locked. ss found no operating point (loop note 9): open.
+       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; with 180
+       cycles it locks (``signoff sim signoff/nesko.toml loop --corner tt`` on ea09346: locked = 1, model
+       within 7 %). ff locked. ss found no operating point (loop note 9): open.
    * - P2-5
      - The pump-trim fault reruns every block deck at three corners.
      - medium
