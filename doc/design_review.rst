@@ -141,7 +141,7 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - Plain decks run in parallel in each bench; the start-up split into a coarse bias ramp and a short
        oscillator start; the loop fits only the band it needs.
      - each bench's wall-time figures; doc/bench-times.md
-     - Run C took about 95 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
+     - Run C took 89 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
        (bench_time).
    * - DR-13
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
@@ -215,7 +215,7 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - medium
      - Decks run in a pool inside the bench; the loop's runs side by side.
      - doc/bench-times.md
-     - Run C took about 95 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
+     - Run C took 89 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
        (bench_time).
    * - P2-6
      - The R3-C3 pole sits at 124 MHz, not 20 fc; the 6.5 GHz count can't come from the weakest band.
