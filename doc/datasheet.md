@@ -82,7 +82,7 @@ jitter, which spends most of the row's margin at ss (14.69 us against 15 us).
 | tank amplitude, weakest band (V) | 0.514 | 0.210 | 0.641 | |
 | vco_buf swing, smallest, a side (V) | 0.228 | 0.188 | 0.251 | 0.25 |
 
-Band overlap, step and span are in README.md. The oscillator starts 82-140 ns after the tail's release
+Band overlap, step and span are in README.md. The oscillator starts 71-140 ns after the tail's release
 at tt, ss and ff (startup bench, run C); at ss and -40 °C the bias block's operating point fails in the
 start-up decks, so vco_start_cold has no figure. The varactor's middle slice grew from 12 to 16 cells a
 side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
