@@ -75,7 +75,7 @@ jitter, which spends most of the row's margin at ss (14.69 us against 15 us).
 |---|---|---|---|---|
 | lowest band bottom (GHz) | 5.660 | 5.589 | 5.697 | at most 5.95 |
 | highest band top (GHz) | 6.406 | 6.390 | 6.383 | at least 6.25 |
-| smallest local Kvco (MHz/V) | 490.8 | 426.5 | 485 | at least 390 |
+| smallest local Kvco (MHz/V) | 490.8 | 426.5 | 486.9 | at least 390 |
 | local Kvco at lock, N = 30 / 31 (MHz/V) | 629 / 695 | 507 / 605 | 682 / 751 | |
 | supply pushing (MHz/V) | 23.5 | 12.0 | 26.1 | at most 60 (stretch 25) |
 | varactor load on vtune (fF) | 538 | 514 | 579 | part of C3 |
