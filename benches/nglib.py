@@ -1,5 +1,6 @@
 """ngspice runs for the NESKO benches, under signoff or by hand at one corner."""
 
+import fcntl
 import os
 import re
 import shutil
@@ -94,24 +95,51 @@ FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*fa
 
 
 def jobs():
-    """ngspice runs at once for this bench: NESKO_JOBS, else half the cores.
-
-    Three corners share the machine, but a fault reruns one bench at its corners with nothing beside it, and a
-    third of the cores a corner would leave a quarter of them idle then."""
+    """ngspice runs at once on this machine: NESKO_JOBS, else one a core."""
     if os.environ.get("NESKO_JOBS"):
         return max(1, int(os.environ["NESKO_JOBS"]))
-    return max(1, (os.cpu_count() or 1) // 2)
+    return max(1, os.cpu_count() or 1)
 
 
-_slots = threading.BoundedSemaphore(jobs())
+SLOTS = ROOT / "build/slots"
 
 
-def _ngspice(path, folder, name, may_fail):
+class _Slot:
+    """One of jobs() lock files under build/slots, held for one ngspice run.
+
+    Every bench process of a signoff run takes its slots from the same folder, so three corners and three
+    benches side by side never run more ngspice processes than the machine has cores. A process that dies
+    drops its lock with it."""
+
+    def __enter__(self):
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(jobs()):
+                handle = open(SLOTS / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            time.sleep(0.2)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+
+
+def _ngspice(path, folder, name, may_fail, corner_folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), OMP_NUM_THREADS="1")
-    with _slots:
+    with _Slot():
+        started = time.monotonic()
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
+        seconds = time.monotonic() - started
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
+    with open(corner_folder / "ngspice_seconds.csv", "a") as record:
+        record.write(f"{name},{seconds:.1f}\n")
     failed = {(one or two).lower() for one, two in FAILED.findall(text)} - {word.lower() for word in may_fail}
     problem = ERRORS.search(text)
     if done.returncode != 0 or problem or failed:
@@ -125,7 +153,7 @@ def run(deck, name, where, may_fail=()):
     measure raises. Older benches use this; new ones keep their decks under benches/decks/ and call simulate."""
     path = where.folder / f"{name}.sp"
     path.write_text(deck)
-    return _ngspice(path, where.folder, name, may_fail)
+    return _ngspice(path, where.folder, name, may_fail, where.folder)
 
 
 @dataclass
@@ -166,7 +194,7 @@ def simulate(deck, name, where, params=None, may_fail=(), extra=()):
     (folder / "params.spice").write_text("\n".join(lines) + "\n")
     shutil.copyfile(source, folder / source.name)
     started = time.monotonic()
-    text = _ngspice(folder / source.name, folder, name, may_fail)
+    text = _ngspice(folder / source.name, folder, name, may_fail, where.folder)
     return Run(name, folder, text, time.monotonic() - started, values(text))
 
 
