@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all blocks startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean
+.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean
 
 all: blocks
 
@@ -11,6 +11,10 @@ all: blocks
 blocks:
 	$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1
 	@cat build/signoff/nesko.sim.blocks/spec/table.md
+
+# divider chain and out_buf on the tank's weakest band
+drive:
+	$(SIGNOFF) sim signoff/nesko.toml drive --corner $(CORNER) -j 1
 
 startup:
 	$(SIGNOFF) sim signoff/nesko.toml startup --corner $(CORNER) -j 1

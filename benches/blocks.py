@@ -4,13 +4,11 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import controller, divider, nglib, noise, outbuf, pump, startup, vco
+from benches import controller, nglib, noise, pump, startup, vco
 from model import noise as noise_model
 from model import loop, trim
 
 JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
-POWER_FIGURES = ("vco_power_mw", "vco_buf_power_mw", "div_power_mw", "div4_power_mw", "ref_div2_power_mw",
-                 "out_buf_power_mw", "cp_power_mw", "bias_power_mw")
 
 
 def model_figures(bands, icp_table, filter_values, transfer):
@@ -70,15 +68,6 @@ def timed(function, *arguments):
     return result, time.monotonic() - started
 
 
-def output_and_divider(where):
-    """The chain and out_buf on the tank's weakest band, found once for both."""
-    drive = outbuf.weakest_band(where)
-    with ThreadPoolExecutor(2) as pool:
-        chain = pool.submit(timed, divider.measure, where, drive)
-        output = pool.submit(timed, outbuf.measure, where, drive)
-        return chain.result(), output.result()
-
-
 def main():
     where = nglib.setup()
     started = time.monotonic()
@@ -92,19 +81,17 @@ def main():
             print(f"{name} = {float(value):.6g}")
         return 0
 
-    # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side
-    with ThreadPoolExecutor(4) as pool:
+    # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side; the divider and
+    # out_buf on the tank are the drive bench's
+    with ThreadPoolExecutor(3) as pool:
         oscillator_job = pool.submit(timed, vco.measure, where)
         pump_job = pool.submit(timed, pump.measure, where)
-        chain_job = pool.submit(output_and_divider, where)
         bias_job = pool.submit(startup.bias_start, where)
         (oscillator, vco_data), vco_s = oscillator_job.result()
         (pumps, pump_data), pump_s = pump_job.result()
-        ((chain, _), divider_s), ((output, _), outbuf_s) = chain_job.result()
         bias_figures, _ = bias_job.result()
-    figures |= oscillator | pumps | chain | output
-    figures |= {"vco_wall_s": vco_s, "pump_wall_s": pump_s, "divider_wall_s": divider_s, "outbuf_wall_s": outbuf_s}
-    figures["blocks_power_mw"] = sum(figures[name] for name in POWER_FIGURES)
+    figures |= oscillator | pumps
+    figures |= {"vco_wall_s": vco_s, "pump_wall_s": pump_s}
 
     # MODEL AT THIS CORNER, ON THE MEASURED PUMP TRANSFER
     icp_a = [current * 1e-6 for current in pump_data["icp"]]
@@ -133,7 +120,7 @@ def main():
             point = rows["modes"][31]
             figures |= noise_model.jitter(measured, {
                 "icp": point["icp"], "kvco": point["kvco_local"], "n": 31, "filter": filter_values,
-                "ratio": ratio, "power_w": figures["blocks_power_mw"] * 1e-3})
+                "ratio": ratio})
             figures["noise_wall_s"] = noise_s
 
     figures["blocks_wall_s"] = time.monotonic() - started
