@@ -109,30 +109,59 @@ class _Slot:
 
     Every bench process of a signoff run takes its slots from the same folder, so three corners and three
     benches side by side never run more ngspice processes than the machine has cores. A process that dies
-    drops its lock with it."""
+    drops its lock with it. An urgent run (the loop bench's, which sets the run's length) leaves a marker
+    while it waits, and the others hold back until it has a slot."""
+
+    def __init__(self, urgent=False):
+        self.urgent = urgent
 
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(jobs()):
-                handle = open(SLOTS / f"slot{index}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.handle = handle
-                return self
-            time.sleep(0.2)
+        marker = SLOTS / f"urgent.{os.getpid()}.{threading.get_ident()}"
+        if self.urgent:
+            marker.touch()
+        try:
+            while True:
+                if self.urgent or not _urgent_waiting():
+                    for index in range(jobs()):
+                        handle = open(SLOTS / f"slot{index}", "a")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        self.handle = handle
+                        return self
+                time.sleep(0.2)
+        finally:
+            marker.unlink(missing_ok=True)
 
     def __exit__(self, *exc):
         fcntl.flock(self.handle, fcntl.LOCK_UN)
         self.handle.close()
 
 
+def _urgent_waiting():
+    """An urgent run waits in a live process; markers of dead processes are removed."""
+    for marker in SLOTS.glob("urgent.*"):
+        pid = int(marker.name.split(".")[1])
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            marker.unlink(missing_ok=True)
+            continue
+        except PermissionError:
+            pass
+        return True
+    return False
+
+
+URGENT = False  # set by a bench whose runs come before the others'
+
+
 def _ngspice(path, folder, name, may_fail, corner_folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), OMP_NUM_THREADS="1")
-    with _Slot():
+    with _Slot(URGENT):
         started = time.monotonic()
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
         seconds = time.monotonic() - started

@@ -43,3 +43,24 @@ def test_jobs_from_environment(monkeypatch):
     monkeypatch.setenv("NESKO_JOBS", "three")
     with pytest.raises(ValueError):
         nglib.jobs()
+
+
+def test_others_hold_back_while_an_urgent_run_waits(one_slot, tmp_path):
+    marker = tmp_path / "urgent.1.1"  # pid 1 is alive on every Linux machine
+    marker.touch()
+    assert nglib._urgent_waiting()
+    marker.unlink()
+    assert not nglib._urgent_waiting()
+
+
+def test_marker_of_a_dead_process_is_removed(one_slot, tmp_path):
+    marker = tmp_path / "urgent.999999999.1"
+    marker.touch()
+    assert not nglib._urgent_waiting()
+    assert not marker.exists()
+
+
+def test_urgent_run_leaves_no_marker(one_slot, tmp_path):
+    with nglib._Slot(urgent=True):
+        assert locked(one_slot)
+    assert not list(tmp_path.glob("urgent.*"))
