@@ -202,7 +202,7 @@ def whole_loop(where, fitted, pool, static_error_job):
 
 def main():
     where = nglib.setup()
-    nglib.URGENT = True  # the settling run sets the length of a whole signoff run
+    nglib.PRIORITY = 1  # the settling run sets the length of a whole signoff run
     clock = Timer()
     figures = {}
     with ThreadPoolExecutor(12) as pool:

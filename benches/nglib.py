@@ -109,20 +109,21 @@ class _Slot:
 
     Every bench process of a signoff run takes its slots from the same folder, so three corners and three
     benches side by side never run more ngspice processes than the machine has cores. A process that dies
-    drops its lock with it. An urgent run (the loop bench's, which sets the run's length) leaves a marker
-    while it waits, and the others hold back until it has a slot."""
+    drops its lock with it. A run of a higher priority leaves a marker while it waits, and runs of a lower one
+    hold back until it has a slot: the start-up bench's two short runs under their tight time-out first, then
+    the loop bench's, whose settling run sets the length of a whole signoff run."""
 
-    def __init__(self, urgent=False):
-        self.urgent = urgent
+    def __init__(self, priority=0):
+        self.priority = priority
 
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
-        marker = SLOTS / f"urgent.{os.getpid()}.{threading.get_ident()}"
-        if self.urgent:
+        marker = SLOTS / f"waiting.{self.priority}.{os.getpid()}.{threading.get_ident()}"
+        if self.priority > 0:
             marker.touch()
         try:
             while True:
-                if self.urgent or not _urgent_waiting():
+                if not _waiting_above(self.priority):
                     for index in range(jobs()):
                         handle = open(SLOTS / f"slot{index}", "a")
                         try:
@@ -141,12 +142,14 @@ class _Slot:
         self.handle.close()
 
 
-def _urgent_waiting():
-    """An urgent run waits in a live process; markers of dead processes are removed."""
-    for marker in SLOTS.glob("urgent.*"):
-        pid = int(marker.name.split(".")[1])
+def _waiting_above(priority):
+    """A run of a higher priority waits in a live process; markers of dead processes are removed."""
+    for marker in SLOTS.glob("waiting.*"):
+        _, level, pid, _ = marker.name.split(".")
+        if int(level) <= priority:
+            continue
         try:
-            os.kill(pid, 0)
+            os.kill(int(pid), 0)
         except ProcessLookupError:
             marker.unlink(missing_ok=True)
             continue
@@ -156,12 +159,12 @@ def _urgent_waiting():
     return False
 
 
-URGENT = False  # set by a bench whose runs come before the others'
+PRIORITY = 0  # raised by a bench whose runs go before the others'
 
 
 def _ngspice(path, folder, name, may_fail, corner_folder):
     environment = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(folder), OMP_NUM_THREADS="1")
-    with _Slot(URGENT):
+    with _Slot(PRIORITY):
         started = time.monotonic()
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
         seconds = time.monotonic() - started

@@ -67,6 +67,7 @@ def main():
         where = pump.crossing(nglib.setup(arguments.corner, nglib.ROOT / "build/dev/startup" / folder), temp=arguments.temp)
     else:
         where = nglib.setup()
+    nglib.PRIORITY = 2  # two short runs under a short time-out
     for name, value in measure(where).items():
         print(f"{name} = {float(value):.6g}")
     return 0

@@ -45,22 +45,24 @@ def test_jobs_from_environment(monkeypatch):
         nglib.jobs()
 
 
-def test_others_hold_back_while_an_urgent_run_waits(one_slot, tmp_path):
-    marker = tmp_path / "urgent.1.1"  # pid 1 is alive on every Linux machine
+def test_lower_priorities_hold_back_while_a_higher_one_waits(one_slot, tmp_path):
+    marker = tmp_path / "waiting.2.1.1"  # pid 1 is alive on every Linux machine
     marker.touch()
-    assert nglib._urgent_waiting()
+    assert nglib._waiting_above(0)
+    assert nglib._waiting_above(1)
+    assert not nglib._waiting_above(2)
     marker.unlink()
-    assert not nglib._urgent_waiting()
+    assert not nglib._waiting_above(0)
 
 
 def test_marker_of_a_dead_process_is_removed(one_slot, tmp_path):
-    marker = tmp_path / "urgent.999999999.1"
+    marker = tmp_path / "waiting.1.999999999.1"
     marker.touch()
-    assert not nglib._urgent_waiting()
+    assert not nglib._waiting_above(0)
     assert not marker.exists()
 
 
-def test_urgent_run_leaves_no_marker(one_slot, tmp_path):
-    with nglib._Slot(urgent=True):
+def test_waiting_run_leaves_no_marker(one_slot, tmp_path):
+    with nglib._Slot(priority=2):
         assert locked(one_slot)
-    assert not list(tmp_path.glob("urgent.*"))
+    assert not list(tmp_path.glob("waiting.*"))
