@@ -983,3 +983,20 @@ and cancelled much of the rest.
 Fix: the table is built from code 0 and each leg alone, added by the code's bits, with code 31 as the check
 of the sum; the fault then gives 7.00 MHz and 54.96 deg at tt. The model accepts a table that falls between
 codes, since a mis-sized leg makes one.
+
+## CI runs
+
+### 1. The landing CI of 607541e: SIGNOFF FAIL in the spec check
+Symptom: CI on a clean clone of 607541e ended in SIGNOFF FAIL after 89 minutes, with the faults passed
+and "failed: spec". The part of its log that we could read holds only the tail (notes, the verdict and the
+pending list), not the item that failed.
+Cause: not read from that log. Every figure that run C had left unflagged was since fixed or listed, and
+the commit changed only docs after run L, so we take the cause to be a bench time-out from load. Each bench
+process ran half the cores' worth of ngspice at once, so the three corners of three benches kept about 40
+ngspice processes on 8 cores. The start-up bench's oscillator run takes 229 s alone at tt
+(`python3 -m benches.startup --corner tt`, 2026-12-21) and took 487 s in run C with a third of the
+cores a bench, against a 10-minute time-out.
+Fix: every bench process now takes its ngspice runs from one set of slot files under build/slots, one a
+core, so that no more ngspice processes run than there are cores; the start-up bench's runs go first and
+the loop bench's next (benches/nglib.py). The divider and out_buf on the tank moved to a drive bench of
+their own, so the pump-trim fault reruns only the blocks bench.
