@@ -10,11 +10,12 @@ Xbias vdd 0 vdd 0 0 itail ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vse
 XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=17.2u l=1u ng=4 ; the pump's input diode
 
 * TAIL RELEASE
-* A bench switch holds itail at ground through the operating point and opens at 0.5 ns.
+* A bench switch holds itail within millivolts of ground through the operating point and opens at 0.5 ns.
+* With 1 ohm in place of 10 the bias block's operating point went to NaN at ss and -40 C.
 Vrelease release 0 pwl(0 0 0.5n 0 0.51n {vdd})
 Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.51n 0)
 Shold itail 0 hold 0 hold
-.model hold sw(vt={vdd / 2} vh=0 ron=1 roff=1e12)
+.model hold sw(vt={vdd / 2} vh=0 ron=10 roff=1e12)
 
 * OSCILLATOR, WEAKEST BAND, VTUNE ON VMID
 X1 p n vmid b7 b7 b7 vvar1 vvar2 vvar3 itail vdd 0 vco_core

@@ -880,6 +880,17 @@ deck ends at 0.579, 0.251 and 0.453 V. vco_start_cold has no figure.
 Cause: not found. The op search reaches a second, wrong state of the bias core at that corner.
 Fix: none yet; a node guess for the bias core from its ramped state is the next step.
 
+### 6. Bench: the oscillator deck's operating point at ss and -40 C
+Symptom: as note 5; the bias block alone finds its operating point at that corner, but not with its itail
+output held at ground through 1 ohm (ngspice: "The temperature limiting function received NaN", then
+every node of the bias block NaN).
+Cause: the bench's tail-release switch. Its 1 ohm pulls the bias block's tail output hard to ground, and
+the op search's first steps send a self-heating node of the kit's devices to NaN at -40 C; with 10 ohm
+and more the same op converges.
+Fix: the switch's on resistance is 10 ohm (the tail's node stays within millivolts of ground). The
+oscillator then starts 96 ns after the release at ss and -40 C, 0.479 V on the tank (the deck by hand on
+the run C folder, 2026-12-21). The bias deck's second state at that corner (note 5) is not changed by this.
+
 ## Bias levels and jitter
 
 ### levels 1: varactor tap filter slower than the start-up run at ss
