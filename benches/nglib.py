@@ -118,9 +118,12 @@ class _Slot:
 
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
-        marker = SLOTS / f"waiting.{self.priority}.{os.getpid()}.{threading.get_ident()}"
+        marker = None
         if self.priority > 0:
-            marker.touch()
+            name = f"{self.priority}.{os.getpid()}.{threading.get_ident()}"
+            marker = open(SLOTS / f"new.{name}", "a")
+            fcntl.flock(marker, fcntl.LOCK_EX)
+            os.replace(SLOTS / f"new.{name}", SLOTS / f"waiting.{name}")
         try:
             while True:
                 if not _waiting_above(self.priority):
@@ -135,7 +138,9 @@ class _Slot:
                         return self
                 time.sleep(0.2)
         finally:
-            marker.unlink(missing_ok=True)
+            if marker is not None:
+                (SLOTS / f"waiting.{name}").unlink(missing_ok=True)
+                marker.close()
 
     def __exit__(self, *exc):
         fcntl.flock(self.handle, fcntl.LOCK_UN)
@@ -143,19 +148,19 @@ class _Slot:
 
 
 def _waiting_above(priority):
-    """A run of a higher priority waits in a live process; markers of dead processes are removed."""
-    for marker in SLOTS.glob("waiting.*"):
-        _, level, pid, _ = marker.name.split(".")
-        if int(level) <= priority:
+    """A run of a higher priority is waiting: its marker is locked by the process that waits. A marker that
+    nobody holds was left by a process that died, and is removed."""
+    for path in SLOTS.glob("waiting.*"):
+        if int(path.name.split(".")[1]) <= priority:
             continue
         try:
-            os.kill(int(pid), 0)
-        except ProcessLookupError:
-            marker.unlink(missing_ok=True)
+            with open(path) as marker:
+                fcntl.flock(marker, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except FileNotFoundError:
             continue
-        except PermissionError:
-            pass
-        return True
+        except BlockingIOError:
+            return True
+        path.unlink(missing_ok=True)
     return False
 
 

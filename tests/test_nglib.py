@@ -1,4 +1,5 @@
 import fcntl
+import threading
 
 import pytest
 
@@ -46,23 +47,38 @@ def test_jobs_from_environment(monkeypatch):
 
 
 def test_lower_priorities_hold_back_while_a_higher_one_waits(one_slot, tmp_path):
-    marker = tmp_path / "waiting.2.1.1"  # pid 1 is alive on every Linux machine
-    marker.touch()
+    marker = open(tmp_path / "waiting.2.7.7", "a")
+    fcntl.flock(marker, fcntl.LOCK_EX)
     assert nglib._waiting_above(0)
     assert nglib._waiting_above(1)
     assert not nglib._waiting_above(2)
-    marker.unlink()
-    assert not nglib._waiting_above(0)
+    marker.close()
 
 
-def test_marker_of_a_dead_process_is_removed(one_slot, tmp_path):
-    marker = tmp_path / "waiting.1.999999999.1"
-    marker.touch()
+def test_marker_nobody_holds_is_removed(one_slot, tmp_path):
+    (tmp_path / "waiting.1.7.7").touch()
     assert not nglib._waiting_above(0)
-    assert not marker.exists()
+    assert not (tmp_path / "waiting.1.7.7").exists()
 
 
 def test_waiting_run_leaves_no_marker(one_slot, tmp_path):
     with nglib._Slot(priority=2):
         assert locked(one_slot)
-    assert not list(tmp_path.glob("waiting.*"))
+    assert not list(tmp_path.glob("waiting.*")) and not list(tmp_path.glob("new.*"))
+
+
+def test_higher_priority_waits_while_slots_are_taken(one_slot, tmp_path):
+    with nglib._Slot():
+        entered = threading.Event()
+
+        def wait():
+            with nglib._Slot(priority=1):
+                entered.set()
+
+        thread = threading.Thread(target=wait)
+        thread.start()
+        while not list(tmp_path.glob("waiting.1.*")):
+            assert thread.is_alive()
+        assert nglib._waiting_above(0) and not entered.is_set()
+    thread.join()
+    assert entered.is_set()
