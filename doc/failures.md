@@ -889,7 +889,9 @@ the op search's first steps send a self-heating node of the kit's devices to NaN
 and more the same op converges.
 Fix: the switch's on resistance is 10 ohm (the tail's node stays within millivolts of ground). The
 oscillator then starts 96 ns after the release at ss and -40 C, 0.479 V on the tank (the deck by hand on
-the run C folder, 2026-12-21). The bias deck's second state at that corner (note 5) is not changed by this.
+the run C folder, 2026-12-21). `signoff sim signoff/nesko.toml startup --corner ss` on 394b398 gives the
+same start (vco_start_cold met, 95.99 ns, 0.479 V), and there the bias deck also ends at its operating
+point at -40 C (bias_start_ok = 1, levels within 5 mV 3.14 us after vdd).
 
 ## Bias levels and jitter
 
