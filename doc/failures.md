@@ -1013,3 +1013,15 @@ Fix: every bench process now takes its ngspice runs from one set of slot files u
 core, so that no more ngspice processes run than there are cores; the start-up bench's runs go first and
 the loop bench's next (benches/nglib.py). The divider and out_buf on the tank moved to a drive bench of
 their own, so the pump-trim fault reruns only the blocks bench.
+
+## Crossings, second loop
+
+### pfd 4: reset pulse and lock threshold at the crossings
+Symptom: the PFD and lock detector's ramp decks (pump.lock_ramp, both signs) at ss and -40 C and at ff,
+125 C and 1.14 V (a script calling pump.crossing and pump.lock_ramp on 394b398, 2026-12-21) give a reset
+pulse of 275 ps and 137 ps, against 150-250 ps, where tt, ss and ff give 192, 224 and 160 ps (run C). At
+ss and -40 C the lock detector holds pherr low at a 100 ps error and rises only at 1 ns from lock; from
+an error it falls between 56 and 68 ps. At ff, 125 C and 1.14 V it passes every check.
+Cause: the reset path is two kit delay gates and the flip-flops' own reset, whose delay runs with the
+slow, cold devices; the lock detector's window follows the same cells.
+Fix: none yet; both stay listed as crossings (pfd_reset_crossing, lockdet_crossing_cold).
