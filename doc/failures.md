@@ -1022,6 +1022,7 @@ Symptom: the PFD and lock detector's ramp decks (pump.lock_ramp, both signs) at 
 pulse of 275 ps and 137 ps, against 150-250 ps, where tt, ss and ff give 192, 224 and 160 ps (run C). At
 ss and -40 C the lock detector holds pherr low at a 100 ps error and rises only at 1 ns from lock; from
 an error it falls between 56 and 68 ps. At ff, 125 C and 1.14 V it passes every check.
-Cause: the reset path is two kit delay gates and the flip-flops' own reset, whose delay runs with the
-slow, cold devices; the lock detector's window follows the same cells.
+Cause: not separated by a run. The reset pulse is set by an rppd-and-MIM delay (4.05 k, 72 fF) and the kit
+inverters around it, and the lock detector's window by a 3.64 k rppd into a MOS gate capacitance; the
+resistor at its worst-case corner and the slow, cold inverters both lengthen them at ss and -40 C.
 Fix: none yet; both stay listed as crossings (pfd_reset_crossing, lockdet_crossing_cold).
