@@ -125,11 +125,14 @@ make          # blocks bench and the model at typical, through signoff; prints t
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
-Other targets: `make blocks CORNER=ss`, `make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the
+Other targets: `make blocks CORNER=ss`, `make drive CORNER=ss` (the divider and out_buf on the tank),
+`make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the
 controller's bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band
 table), `make noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to
 settled lock, more than two hours at typical, doc/loop-full.md has its record) and `make plots` (after
-`make loop`). Benches run NESKO_JOBS ngspice processes at once (default: half the cores).
+`make loop`). Every bench process of a run takes its ngspice runs from one set of slots under build/slots,
+NESKO_JOBS of them (default one a core), so benches side by side never run more ngspice processes than that;
+the start-up bench's runs go first and the loop bench's next.
 
 ## Sign-off
 
