@@ -984,6 +984,23 @@ Fix: the table is built from code 0 and each leg alone, added by the code's bits
 of the sum; the fault then gives 7.00 MHz and 54.96 deg at tt. The model accepts a table that falls between
 codes, since a mis-sized leg makes one.
 
+### icp_mismatch 2: the matching amplifier's PMOS half runs out of drain voltage (second attempt on that limit)
+Symptom: the pump_dc sweep at ff (1.26 V, -40 C), code 16, gives up 253.6 uA against dn 246.0 uA at
+out = 0.30 V (3.05 %), 1.45 % at 0.35 V and under 0.5 % from 0.40 V up; codes 0 and 31 behave alike.
+Cause: the operating points at out = 0.30 V (the sweep deck with each device's operating values) put the
+replica node rep at 0.357 V, 57 mV above out. The replica's sink then runs at 0.33 V of drain against the
+array's 0.27 V, and the matching loop sets the source array to that higher current. The amplifier cannot
+raise vp to the 0.812 V that the array needs there. The PMOS pair's output drain was vp itself and its
+tail node sits at 0.829 V (out plus the pair's 0.53 V gate drive), which leaves XMAP1 16 mV of drain
+voltage, in triode. The NMOS pair, on a 0.095 V tail, is nearly off, so neither half keeps its gain. The
+array's own source devices keep 0.59 V of drain voltage at that point, so the headroom named in the first
+note is the amplifier's, not the array's.
+Fix: XMAP1 drains into a diode of its own (XMAM3), mirrored by XMAM4 into the NMOS pair's load diode
+(an), so the PMOS half reaches vp through the PMOS mirror, which swings to the rail. XMAM4's drain sits
+near vp's level, as XMAM2's does, so the two NMOS mirrors' output errors cancel. rep now follows out within
+2 mV over 0.30-0.85 V at tt, ss and ff. The sweep (codes 0, 16 and 31, the bench's circuit and bias) gives
+1.29 / 1.26 / 1.28 % at tt / ss / ff, set everywhere by code 0 at 0.85 V, and 0.84 % at ff, 125 C, 1.14 V.
+
 ## CI runs
 
 ### 1. The landing CI of 607541e: SIGNOFF FAIL in the spec check
