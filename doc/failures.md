@@ -998,8 +998,11 @@ note is the amplifier's, not the array's.
 Fix: XMAP1 drains into a diode of its own (XMAM3), mirrored by XMAM4 into the NMOS pair's load diode
 (an), so the PMOS half reaches vp through the PMOS mirror, which swings to the rail. XMAM4's drain sits
 near vp's level, as XMAM2's does, so the two NMOS mirrors' output errors cancel. rep now follows out within
-2 mV over 0.30-0.85 V at tt, ss and ff. The sweep (codes 0, 16 and 31, the bench's circuit and bias) gives
-1.29 / 1.26 / 1.28 % at tt / ss / ff, set everywhere by code 0 at 0.85 V, and 0.84 % at ff, 125 C, 1.14 V.
+4 mV over 0.30-0.85 V at tt, ss and ff. `python3 -m benches.pump --corner CORNER --model` on commit abd3613
+gives 1.29 / 1.26 / 1.28 % at tt / ss / ff, set everywhere by code 0 at 0.85 V, and the same sweep run by
+hand gives 0.84 % at ff, 125 C, 1.14 V. The cost is in the forced steps: with out near 0 V before the
+first step, vp now rises to 0.945 V at ff and takes about 0.25 us to return, so force_settle_err_mv is
+1.73 at ff (0.40 before) and 0.76 at tt (0.30), still inside 2 mV (doc/notes-pump.md).
 
 ## CI runs
 

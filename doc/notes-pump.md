@@ -375,3 +375,47 @@ figures and data that the last run left in its folder (pump_record.json).
 
 The block figures at every corner are in doc/datasheet.md (blocks bench, `signoff run` on commit 7f9d0b6);
 the figures in the sections above name the runs that made them. Open figures are on signoff/pending.
+
+## Up/down mismatch at ff
+
+The budget is the architecture's for the pump: up/down mismatch under 2 % over out = 0.30-0.85 V at every
+corner, with Icp = (24 + code) x 6.25 uA, the transfer within 10 % of Icp, the forced node within 2 mV of
+vset 0.2 us after each step, the trimmed code at least 3 steps inside 0 and 31, and 0.8 mW.
+
+The first arrays met the mismatch row at tt and ss but gave 3.28 % at ff (1.26 V, -40 C), at
+out = 0.30 V. The cause was the matching amplifier, not the arrays (failure icp_mismatch 2). Near the
+bottom of the range the NMOS pair is nearly off, and the PMOS pair had its output drain on vp itself, so vp
+could not rise past the pair's tail node. At ff the array needs vp at 0.812 V while that node sits at
+0.829 V, so the pair went into triode and the replica node settled 57 mV above out. Each PMOS pair drain now
+has its own NMOS mirror: XMAP2's pulls on vp as before, and XMAP1's (XMAM3, XMAM4) pulls on the NMOS pair's
+load diode, whose mirror drives vp from the rail. The replica then follows out within 4 mV over the whole
+range at tt, ss and ff, and the largest mismatch left is the replica's scaling at code 0 near 0.85 V.
+
+`python3 -m benches.pump --corner CORNER --model` with NESKO_JOBS=2 on the circuit of commit abd3613
+(2026-12-21, the three corners side by side). The main columns are the circuit before the change (commit
+eacc0d0): pump_dc and force_settle run alone at each corner through `pump.pump_dc` and `pump.force_settle`,
+and the transfer and model figures from the run of commit 913bb29 above, which had the same pump but the
+bias block's earlier taps. The whole bench was not rerun on eacc0d0.
+
+| figure | tt, main | tt | ss, main | ss | ff, main | ff | limit |
+|---|---|---|---|---|---|---|---|
+| icp_mismatch_max_pct | 1.23 | 1.29 | 1.22 | 1.26 | 3.28 | 1.28 | at most 2 |
+| icp_code16_ua | 241.6 | 241.5 | 213.4 | 213.4 | 276.1 | 275.8 | 250 nominal |
+| icp_fit_residual_pct | 0.41 | 0.41 | 0.44 | 0.44 | 0.37 | 0.37 |  |
+| transfer_ratio_static | 1.07 | 1.065 | 1.10 | 1.096 | 1.01 | 1.014 | 0.9-1.1 |
+| transfer_ratio_min / max | 0.965 / 1.09 | 0.964 / 1.087 | 0.965 / 1.10 | 0.964 / 1.102 | 0.96 / 1.08 | 0.959 / 1.082 | 0.9-1.1 |
+| transfer_spread_pct | 3.97 | 3.92 | 5.2 | 5.13 | 6.07 | 6.07 | at most 3 |
+| force_settle_err_mv | 0.296 | 0.763 | 0.666 | 0.674 | 0.401 | 1.73 | at most 2 |
+| bw_min_mhz / bw_max_mhz | 3.8 / 4.16 | 3.80 / 4.15 | 3.59 / 3.69 | 3.58 / 3.69 | 3.85 / 3.99 | 3.85 / 3.98 | 3-5 |
+| pm_min_deg | 60.0 | 60.0 | 60.2 | 60.2 | 59.9 | 59.9 | at least 55 |
+| icp_code_margin_min | 6 | 6 | 8 | 8 | 5 | 5 | at least 3 |
+| cp_power_mw | 0.533 | 0.538 | 0.445 | 0.448 | 0.642 | 0.648 | 0.8 budget |
+
+The mismatch row is met at every corner. The pump's current, the transfer and the model's rows move by less
+than their last digit, and at ff the five transfer points that both circuits ran agree within 0.1 fC. The
+forced node's error after the first step (0 V to vmid) grows at tt and ff: with out held near 0 V before
+that step the matching loop now keeps rep at out, which takes vp to 0.945 V at ff, and vp then needs about
+0.25 us to come back to its 0.806 V through 10 pF. The buffer carries the array's shortfall meanwhile,
+so the error 0.2 us after the step is 1.73 mV at ff against 0.40 mV before. The row still holds, with
+0.27 mV to spare. A matching amplifier with three times the tail current (run by hand at ff) recovers
+sooner but moves the error to the vlo-to-vhi step (1.14 mV), so it was not taken.
