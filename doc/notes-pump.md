@@ -394,17 +394,18 @@ range at tt, ss and ff, and the largest mismatch left is the replica's scaling a
 `python3 -m benches.pump --corner CORNER --model` with NESKO_JOBS=2 on the circuit of commit abd3613
 (2026-12-21, the three corners side by side). The main columns are the circuit before the change (commit
 eacc0d0): pump_dc and force_settle run alone at each corner through `pump.pump_dc` and `pump.force_settle`,
-and the transfer and model figures from the run of commit 913bb29 above, which had the same pump but the
-bias block's earlier taps. The whole bench was not rerun on eacc0d0.
+the transfer at ff through `pump.transfer` likewise, and the other transfer figures and the model's from the
+run of commit 913bb29 above, which had the same pump but the bias block's earlier taps. The whole bench
+was not rerun on eacc0d0.
 
 | figure | tt, main | tt | ss, main | ss | ff, main | ff | limit |
 |---|---|---|---|---|---|---|---|
 | icp_mismatch_max_pct | 1.23 | 1.29 | 1.22 | 1.26 | 3.28 | 1.28 | at most 2 |
 | icp_code16_ua | 241.6 | 241.5 | 213.4 | 213.4 | 276.1 | 275.8 | 250 nominal |
 | icp_fit_residual_pct | 0.41 | 0.41 | 0.44 | 0.44 | 0.37 | 0.37 |  |
-| transfer_ratio_static | 1.07 | 1.065 | 1.10 | 1.096 | 1.01 | 1.014 | 0.9-1.1 |
-| transfer_ratio_min / max | 0.965 / 1.09 | 0.964 / 1.087 | 0.965 / 1.10 | 0.964 / 1.102 | 0.96 / 1.08 | 0.959 / 1.082 | 0.9-1.1 |
-| transfer_spread_pct | 3.97 | 3.92 | 5.2 | 5.13 | 6.07 | 6.07 | at most 3 |
+| transfer_ratio_static | 1.07 | 1.065 | 1.10 | 1.096 | 1.014 | 1.014 | 0.9-1.1 |
+| transfer_ratio_min / max | 0.965 / 1.09 | 0.964 / 1.087 | 0.965 / 1.10 | 0.964 / 1.102 | 0.960 / 1.082 | 0.959 / 1.082 | 0.9-1.1 |
+| transfer_spread_pct | 3.97 | 3.92 | 5.2 | 5.13 | 6.04 | 6.07 | at most 3 |
 | force_settle_err_mv | 0.296 | 0.763 | 0.666 | 0.674 | 0.401 | 1.73 | at most 2 |
 | bw_min_mhz / bw_max_mhz | 3.8 / 4.16 | 3.80 / 4.15 | 3.59 / 3.69 | 3.58 / 3.69 | 3.85 / 3.99 | 3.85 / 3.98 | 3-5 |
 | pm_min_deg | 60.0 | 60.0 | 60.2 | 60.2 | 59.9 | 59.9 | at least 55 |
@@ -412,7 +413,7 @@ bias block's earlier taps. The whole bench was not rerun on eacc0d0.
 | cp_power_mw | 0.533 | 0.538 | 0.445 | 0.448 | 0.642 | 0.648 | 0.8 budget |
 
 The mismatch row is met at every corner. The pump's current, the transfer and the model's rows move by less
-than their last digit, and at ff the five transfer points that both circuits ran agree within 0.1 fC. The
+than their last digit; at ff, where both circuits ran every transfer point, the charges agree within 0.1 fC. The
 forced node's error after the first step (0 V to vmid) grows at tt and ff: with out held near 0 V before
 that step the matching loop now keeps rep at out, which takes vp to 0.945 V at ff, and vp then needs about
 0.25 us to come back to its 0.806 V through 10 pF. The buffer carries the array's shortfall meanwhile,
