@@ -413,7 +413,7 @@ was not rerun on eacc0d0.
 | cp_power_mw | 0.533 | 0.538 | 0.445 | 0.448 | 0.642 | 0.648 | 0.8 budget |
 
 The mismatch row is met at every corner. The pump's current, the transfer and the model's rows move by less
-than their last digit; at ff, where both circuits ran every transfer point, the charges agree within 0.1 fC. The
+than their last digit; at ff, where both circuits ran every transfer point, the charges agree within 0.18 fC. The
 forced node's error after the first step (0 V to vmid) grows at tt and ff: with out held near 0 V before
 that step the matching loop now keeps rep at out, which takes vp to 0.945 V at ff, and vp then needs about
 0.25 us to come back to its 0.806 V through 10 pF. The buffer carries the array's shortfall meanwhile,
