@@ -15,7 +15,6 @@ from model import trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-OSC_CASES = Path("/work/wt/osc/tests/cases")
 TIMEOUT_US = 40.0
 CLK = 10e-9  # ref / 2
 

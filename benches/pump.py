@@ -428,7 +428,7 @@ def filter_values(where):
 # MODEL AT THIS CORNER
 FIRST_CUT = {  # chord and local slope at vmid (MHz/V), band step (MHz): the first cut's tuning figures
     "tt": (650.0, 650.0, 74.0), "ss": (610.0, 620.0, 84.0), "ff": (720.0, 680.0, 64.0)}
-BAND_TABLES = Path("/work/wt/osc/tests/cases")
+BAND_TABLES = nglib.ROOT / "tests/cases"
 
 
 def first_cut_bands(corner, top=6.28e9, asymmetry=0.6):
