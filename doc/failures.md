@@ -569,6 +569,52 @@ at ff the guess from the bias-and-core circuit does not suit the loop's op.
 Fix: none yet; the loop rows at ss and ff stand on signoff/pending. The next attempt is a first-edge
 window longer than 8 ns and the guess only where the op search fails without it.
 
+### 7. Whole loop at ss: the operating point falls into the bias block's start-up
+Symptom: at ss the first-edge run stops in its operating point (transient op failed, timestep too small at
+xbias.xq1) and every node reads nan (run C, fac8ee1). A copy of that run folder with `op` in place of the
+transient does the same on 8a474ed after 5.5 min; tt and ff find their state.
+Cause: we cut the deck down at ss, one op at a time.
+- Without the divider chain the loop converges by dynamic gmin stepping in 8 s, at the bias block's working
+  point (vg 0.652 V, x 0.354 V, vmid 0.580 V).
+- The chain's CML latches have AC-coupled tails, so at DC their clocks are balanced and each latch sits at a
+  balanced, high-gain point. The chain alone converges only by source stepping. With the chain and any one of
+  lock_det, pfd, cp or ref_div2, iteration and gmin stepping fail, even from a guess of every node taken from
+  the parts' own operating points, so the search falls back to source stepping and the transient op.
+- Both fallbacks fail in the bias block. The bias block alone with iteration and gmin stepping skipped stops
+  at XQ1 in the same way, and a 20 us supply ramp on it stops at 1.03 V, where the start-up lets go. The kit's
+  npn13G2 has self-heating on by default (selft=1), and the log shows its temperature limit fed with NaN.
+  With selft=0 on XQ1, XQ2 and XQ1S (a study copy of the netlist) source stepping completes and the 20 us
+  ramp passes the release.
+- Where source stepping completes, it ends on a second equilibrium with the start-up engaged (d 0.36 V, dn
+  high, vg 0.730 V, x 0.269 V, vmid 0.276 V), the whole loop with selft=0 included. That point is
+  unstable: a noiseless transient stays on it for 400 ns, but 0.2 uA into x for 10 ns frees it within
+  0.8 us. The bias block alone lands on it at tt as well.
+Fix: the op search has no route to the working point once the chain is attached, so the start state has to
+come from a transient, as the chip's own start-up does (note 8).
+
+### 8. Whole loop at ss: bench starts tried against note 7 (open)
+Symptom: three bench-side starts were tried on copies of the first-edge deck at ss, each with an op in place
+of the long transient, on 8a474ed. None reaches the working point with the circuits as they are.
+- DC currents of 100 uA (then 500 uA) into the two CML stages' outputs through the op, which break the
+  latches' balance, and a guess of every node from the parts' own operating points. The oscillator and chain
+  then converge by dynamic gmin stepping in 15 s at the working point, as do they with cp, but not with
+  lock_det, pfd or the whole loop: source stepping ends on the start-up equilibrium.
+- The chain's bias line ib_div held at ground by a bench switch through the op, so that no CML tail
+  conducts. The chain with lock_det then converges by dynamic gmin stepping in 13 s at the working point,
+  the whole loop does not, with or without the guess.
+- A transient op from zero with the supplies ramped over 50 ns, as in the start-up bench, the tank held
+  by a switch and the three op steps skipped. It fails in 16 s at XQ1. The bias block alone (start-up
+  deck's loads, 1 us) fails the same way at ss, passes at tt, and passes at ss with selft=0.
+Cause: the op search cannot settle the whole loop's digital and CML states by iteration or gmin stepping at
+any corner (tt gets through by source stepping), and at ss both fallbacks stop on the bias block's npn
+(note 7), so no start state or guess that the bench sets can carry the search past it.
+Fix: none in the bench alone; the whole-loop rows at ss stay pending. On a study copy of the netlist with
+selft=0 on the bias block's three npn, the whole loop's op ends on the start-up equilibrium (55 s); with
+x also held at its working value (0.354325 V at ss) by a bench switch opened at 20 ps, the default
+transient op finds the working point (vg 0.652 V, vmid 0.580 V, dn 0) in 69 s. With selft=1 the same hold
+fails after 6 min. The change needs both parts: selft=0 in the bias block, and the hold in the bench with x
+taken from the bias block's own operating point at the corner.
+
 ## Controller
 
 ### 1. Frequency counter: two free-running Gray counters can disagree after reset
