@@ -612,7 +612,13 @@ Fix: none in the bench alone; the whole-loop rows at ss stay pending. On a study
 selft=0 on the bias block's three npn, the whole loop's op ends on the start-up equilibrium (55 s); with
 x also held at its working value (0.354325 V at ss) by a bench switch opened at 20 ps, the default
 transient op finds the working point (vg 0.652 V, vmid 0.580 V, dn 0) in 69 s. With selft=1 the same hold
-fails after 6 min. The change needs both parts: selft=0 in the bias block, and the hold in the bench with x
+fails after 6 min. With both, the three whole-loop runs at ss went through by hand (`ngspice -b` on copies of
+the run folder, the lead and lag timings from run C's ss transfer and buffer-delay runs: static error
+-17.3 ps, buffer 73.9 ps). The first-edge run took 3.6 min and gave fb edges at 4.854, 9.856 and 14.860 ns,
+31 tank cycles between the first two, dn clear. The lead and lag runs (9.8 and 10.5 min) counted 31 in
+every cycle with the PFD at rest at the release, and C1 moved -0.55 mV with the reference leading and
++1.81 mV lagging, the right sign for the falling tuning curve. The first errors were +59.5 and -140.5 ps
+against +-100 ps. The change needs both parts: selft=0 in the bias block, and the hold in the bench with x
 taken from the bias block's own operating point at the corner.
 
 ## Controller
