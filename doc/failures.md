@@ -589,6 +589,8 @@ Cause: we cut the deck down at ss, one op at a time.
   high, vg 0.730 V, x 0.269 V, vmid 0.276 V), the whole loop with selft=0 included. That point is
   unstable: a noiseless transient stays on it for 400 ns, but 0.2 uA into x for 10 ns frees it within
   0.8 us. The bias block alone lands on it at tt as well.
+- At tt the bench's own op steps (with the ramped transient op) fail as well when given the ss run's codes
+  (band 0, code 8, vstart 0.600 V), after 7.4 min, so tt gets through only where source stepping happens to.
 Fix: the op search has no route to the working point once the chain is attached, so the start state has to
 come from a transient, as the chip's own start-up does (note 8).
 
