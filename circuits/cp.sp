@@ -83,21 +83,16 @@ XMNRE rn2 vdd rn1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; twin of the leg switches
 XMNR rn1 ibn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 4 units, 25 uA, in the array's 2u fingers
 
 * MATCHING AMPLIFIER
-* Each PMOS pair drain has a mirror of its own, one pulling on vp and one on the NMOS pair's load, so that
-* vp can rise to the rail near out = 0.30 V, where the NMOS pair is nearly off. With XMAP1's drain on vp,
-* that pair ran out of drain voltage there (16 mV at ff, -40 C) and the replica sat 57 mV above out.
 XMAT at ibn vss vss sg13_lv_nmos w=1u l=1u ; NMOS tail, about 3 uA
 XMAN1 vp out at vss sg13_lv_nmos w=4u l=1u ; NMOS pair for the upper half of the range
 XMAN2 an rep at vss sg13_lv_nmos w=4u l=1u ; NMOS pair
 XMAL1 an an vdd vdd sg13_lv_pmos w=4u l=1u ; load
 XMAL2 vp an vdd vdd sg13_lv_pmos w=4u l=1u ; load
 XMAPT apt pb vdd vdd sg13_lv_pmos w=4u l=1u ; PMOS tail, about 3 uA
-XMAP1 aq out apt vdd sg13_lv_pmos w=8u l=1u ; PMOS pair for the lower half of the range
+XMAP1 vp out apt vdd sg13_lv_pmos w=8u l=1u ; PMOS pair for the lower half of the range
 XMAP2 ap rep apt vdd sg13_lv_pmos w=8u l=1u ; PMOS pair
 XMAM1 ap ap vss vss sg13_lv_nmos w=1u l=1u ; load
 XMAM2 vp ap vss vss sg13_lv_nmos w=1u l=1u ; load
-XMAM3 aq aq vss vss sg13_lv_nmos w=1u l=1u ; load, as XMAM1
-XMAM4 an aq vss vss sg13_lv_nmos w=1u l=1u ; drain near vp's level, as XMAM2's, so the two mirrors' errors cancel
 
 * BUFFER INPUT SELECT
 XMXON bin forceb out vss sg13_lv_nmos w=1u l=0.13u ; follows the output in normal operation

@@ -623,6 +623,19 @@ every cycle with the PFD at rest at the release, and C1 moved -0.55 mV with the 
 against +-100 ps. The change needs both parts: selft=0 in the bias block, and the hold in the bench with x
 taken from the bias block's own operating point at the corner.
 
+### 9. Whole loop: the bias block's amplifier held through the op
+Symptom: with note 8's two changes in the project (selft=0 on the bias block's three npn, circuits/bias.sp,
+and the bias block's error-amplifier output x held at its own operating point until 20 ps), the first-edge
+deck found its first two fb edges at tt and ff (9.09 and 7.73 ns) with the ramped transient op kept, on
+main with the pump of 394b398 (2026-12-21, by hand through transistor_loop.params, band 0, codes 6 and 6).
+At ss it did not: without the ramped op it stopped in 88 s with every node NaN, and with it the run had
+found no state after 15 minutes. The study copy of note 8 had passed at ss with the same two changes, on
+signoff's netlist of run C and x = 0.354325 V; the bench's own op of the bias block gives 0.354345 V.
+Cause: not found. The op search at ss is this sensitive to a 20 uV change of the hold and to the netlist's
+form, so the whole loop's start at ss is not yet robust.
+Fix: both changes are kept, since tt and ff find their start with them and the bias levels move by 0.2 mV
+at most; the whole-loop rows at ss stay listed.
+
 ## Controller
 
 ### 1. Frequency counter: two free-running Gray counters can disagree after reset
@@ -1070,6 +1083,18 @@ gives 1.29 / 1.26 / 1.28 % at tt / ss / ff, set everywhere by code 0 at 0.85 V, 
 hand gives 0.84 % at ff, 125 C, 1.14 V. The cost is in the forced steps: with out near 0 V before the
 first step, vp now rises to 0.945 V at ff and takes about 0.25 us to return, so force_settle_err_mv is
 1.73 at ff (0.40 before) and 0.76 at tt (0.30), still inside 2 mV (doc/notes-pump.md).
+
+### icp_mismatch 3: the new matching amplifier and the whole loop's operating point (change taken back)
+Symptom: with the amplifier of icp_mismatch 2, the whole loop's first-edge deck at ff (band 0, code 6,
+vstart 0.589 V, the bench's ramped transient op) finds no operating point: gmin stepping, source stepping
+and the transient op fail (main at 11fffc7, 2026-12-21). The same deck with the pump of 394b398 finds its
+first two fb edges at ff, whether the bias block's npn have self-heating or not.
+Cause: not separated. The new pair of mirrors adds a second path around the amplifier's loads, and with the
+chain's balanced latches attached the op search no longer settles the pump's replica loop at ff; the pump
+alone, in its own decks, converges.
+Fix: circuits/cp.sp is back at the pump of 394b398, so icp_mismatch stays at 3.28 % at ff (two attempts
+recorded; the row is listed). A third attempt needs the amplifier's change together with a start state
+for the pump's replica loop in the whole-loop deck.
 
 ## CI runs
 

@@ -420,3 +420,6 @@ that step the matching loop now keeps rep at out, which takes vp to 0.945 V at f
 so the error 0.2 us after the step is 1.73 mV at ff against 0.40 mV before. The row still holds, with
 0.27 mV to spare. A matching amplifier with three times the tail current (run by hand at ff) recovers
 sooner but moves the error to the vlo-to-vhi step (1.14 mV), so it was not taken.
+
+The change above was taken back: with it the whole transistor loop's operating point fails at ff (failures,
+icp_mismatch 3), so circuits/cp.sp holds the pump of 394b398 and its 3.28 % at ff.
