@@ -75,6 +75,7 @@ def main():
 
     # MISMATCH SAMPLE: pump matching only
     if where.seed:
+        nglib.PRIORITY = 2  # a few short runs, which free signoff's job for the loop bench
         figures |= pump.matching(where)
         figures["blocks_wall_s"] = time.monotonic() - started
         for name, value in figures.items():

@@ -128,7 +128,6 @@ def fit(where, pool):
     the filter and the divider's latency, at the corner."""
     filter_job = pool.submit(pump.filter_values, where)
     delay_job = pool.submit(transistor_loop.buffer_delay, where)
-    hold_job = pool.submit(transistor_loop.bias_hold, where)
     at_vmid = [pool.submit(oscillator_point, where, band, VMID) for band in range(trim.BANDS)]
     at_vmid = [job.result() for job in at_vmid]
     n = decode.ratio(decode.mode_bits(0, 1))
@@ -148,8 +147,7 @@ def fit(where, pool):
     slope = float(np.interp(vlock, table.vtune[1:] - np.diff(table.vtune) / 2, np.diff(table.f) / np.diff(table.vtune)))
     return {"n": n, "band": band, "counts": search["counts"], "table": table, "vlock": vlock, "code": code,
             "clamp": clamp, "kvco_counted": counted, "kvco_local": slope, "c_vtune": c_vtune,
-            "filter": filter_values, "latency": points[LATENCY_VTUNE]["latency"], "buffer_delay": delay_job.result(),
-            "xhold": hold_job.result()}
+            "filter": filter_values, "latency": points[LATENCY_VTUNE]["latency"], "buffer_delay": delay_job.result()}
 
 
 def no_lock(time_s, columns, supply, reason):
@@ -165,7 +163,7 @@ def whole_loop(where, fitted, pool, static_error_job):
     filter go between them, and place the reference at the second edge less the static error, leading, then
     lagging, by LEAD."""
     include = decode.write_include(where.folder, 0, 1)
-    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"], "xhold": fitted["xhold"]}
+    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"]}
     stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9
     time_s, columns, _ = transistor_loop.run(where, "whole_first_edges", include, stop=stop, **start)
     try:
@@ -214,7 +212,7 @@ def main():
                     "loop_vlock_v": fitted["vlock"], "loop_kvco_local_mhz_per_v": fitted["kvco_local"] / 1e6,
                     "loop_kvco_counted_mhz_per_v": fitted["kvco_counted"] / 1e6,
                     "loop_c_vtune_ff": fitted["c_vtune"] * 1e15, "loop_latency_ps": fitted["latency"] * 1e12,
-                    "ref_buffer_delay_ps": fitted["buffer_delay"] * 1e12, "bias_hold_v": fitted["xhold"]}
+                    "ref_buffer_delay_ps": fitted["buffer_delay"] * 1e12}
         fit_wall = clock()
 
         # SETTLING RUN BESIDE THE PUMP'S TRANSFER AND THE WHOLE LOOP

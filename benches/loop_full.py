@@ -25,7 +25,7 @@ def main():
         fitted = loop.fit(where, pool)
     vstart = fitted["vlock"] + loop.START_OFF
     include = decode.write_include(where.folder, 0, 1)
-    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": vstart, "xhold": fitted["xhold"]}
+    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": vstart}
 
     # first pass: the filter held, the PFD cleared, the first two fb edges
     stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9

@@ -23,24 +23,13 @@ class LoopError(RuntimeError):
     pass
 
 
-def params(where, band, icp_code, vstart, stop, xhold, release=1.0, first=1.0, count=1, fix=1.0):
-    """The whole-loop deck's parameters: the filter held at vstart until `release`, the bias block's error
-    amplifier at xhold through the operating point, a clearing edge at `fix`, the reference proper from `first`
-    for `count` edges (the defaults keep it held and silent)."""
+def params(where, band, icp_code, vstart, stop, release=1.0, first=1.0, count=1, fix=1.0):
+    """The whole-loop deck's parameters: the filter held at vstart until `release`, a clearing edge at `fix`,
+    the reference proper from `first` for `count` edges (the defaults keep it held and silent)."""
     return bits("band", band, 3) | bits("icp", icp_code, 5) | {
-        "vstart": f"{vstart:.6f}", "xhold": f"{xhold:.6f}", "clear": f"{CLEAR:g}", "first": f"{first:.12g}",
-        "period": f"{PERIOD:g}", "count": int(count), "release": f"{release:.12g}", "stop": f"{stop:.12g}",
-        "step": f"{STEP:g}", "fix": f"{fix:.12g}"}
-
-
-def bias_hold(where):
-    """The bias block's error-amplifier output at its own operating point at the corner (V)."""
-    found = nglib.simulate("whole_loop_bias", "whole_loop_bias", where).found
-    if "bias_x" not in found or "bias_vmid" not in found:
-        raise LoopError("no bias operating point in the log")
-    if not 0.45 < found["bias_vmid"] < 0.70:
-        raise LoopError(f"the bias block's op is not its working point (vmid {found['bias_vmid']:.3f} V)")
-    return found["bias_x"]
+        "vstart": f"{vstart:.6f}", "clear": f"{CLEAR:g}", "first": f"{first:.12g}", "period": f"{PERIOD:g}",
+        "count": int(count), "release": f"{release:.12g}", "stop": f"{stop:.12g}", "step": f"{STEP:g}",
+        "fix": f"{fix:.12g}"}
 
 
 def run(where, name, decode_include, **settings):

@@ -7,18 +7,15 @@ XMOFFP vg en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds the mirrors off while en 
 XMOFFN x enb vss vss sg13_lv_nmos w=1u l=0.13u ; holds the sinks off while en is low
 
 * REFERENCE CORE
-* The three npn run with self-heating off (selft=0). Each dissipates about 4 uW (5 uA at 0.8 V), which
-* warms the 1x device by 0.05 K through the kit's 11 kK/W, but the thermal node sent the operating-point
-* search to NaN at ss in the whole loop and at ss and -40 C. The levels move by 0.2 mV at most.
 XM1 a1 vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit: 10 uA at VSG 0.49 V
 XMC1 a vc a1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; cascode unit, keeps the unit's drain at 0.12 V
-XQ1 a a vss vss npn13G2 Nx=1 selft=0 ; 1x emitter at about 5 uA
+XQ1 a a vss vss npn13G2 Nx=1 ; 1x emitter at about 5 uA
 XR2A1 a ta vss rppd w=1u l=210u b=0 ; R2 = 108 k in two halves: Vref/R2 = 10 uA
 XR2A2 ta vss vss rppd w=1u l=210u b=0 ; midpoint keeps the amplifier's input near 0.35 V
 XM2 b1 vg vdd vdd sg13_lv_pmos w=12u l=1u ng=2 ; unit
 XMC2 b vc b1 vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; cascode unit
 XR1 b e2 vss rppd w=1u l=62u b=0 ; 16 k: PTAT share, R2/R1 sets the zero slope
-XQ2 e2 e2 vss vss npn13G2 Nx=8 selft=0 ; 8x emitter for ln 8 of delta VBE
+XQ2 e2 e2 vss vss npn13G2 Nx=8 ; 8x emitter for ln 8 of delta VBE
 XR2B1 b tb vss rppd w=1u l=210u b=0 ; equal to R2A
 XR2B2 tb vss vss rppd w=1u l=210u b=0 ; equal to R2A
 
@@ -32,7 +29,7 @@ XML2 x la vss vss sg13_lv_nmos w=1.65u l=2u ; load
 XCX x vss cap_cmim w=52u l=52u ; 4 pF: dominant pole of the core loop
 
 * START-UP
-XQ1S qs a vss vss npn13G2 Nx=1 selft=0 ; copy of the 1x diode's current
+XQ1S qs a vss vss npn13G2 Nx=1 ; copy of the 1x diode's current
 XMSD qs qs vdd vdd sg13_lv_pmos w=2u l=1u ; keeps the copy out of saturation
 XMSM d qs vdd vdd sg13_lv_pmos w=4u l=1u ; 2x: d rises once the diode carries about 0.5 uA
 XMSN d en vss vss sg13_lv_nmos w=0.4u l=40u ; under 1 uA pull-down while enabled, a quarter of the diode copy at ff and -40 C

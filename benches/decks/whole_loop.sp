@@ -56,13 +56,6 @@ Shold_c1 xpll.c1 hold release_control 0 hold_switch
 Shold_out vtune hold release_control 0 hold_switch
 .model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 
-* BIAS START
-* The op search lands the bias block on its start-up equilibrium once the chain's balanced latches are
-* attached, so its error amplifier's output is held at the value of the bias block's own op until 20 ps.
-Vxhold xhold 0 {xhold}
-Vx_control x_control 0 pwl(0 {vdd} 10p {vdd} 20p 0)
-Shold_x xpll.xbias.x xhold x_control 0 hold_switch
-
 * START-UP KICKS
 * The tank starts from a current kick, and so do the chain's two CML stages: from a balanced operating
 * point a symmetric stage can stay balanced however its clock swings.
@@ -75,8 +68,8 @@ Ikick_stage2 xpll.xdiv.clock3_p xpll.xdiv.clock3_n pulse(0 100u 0.3n 10p 10p 60p
 .csparam stop={stop}
 .csparam step={step}
 .control
-* Where iteration, gmin and source stepping fail, a transient operating point with the sources ramped over
-* 0.5 us finds the state.
+* Where iteration, gmin and source stepping fail (the bias core at ss), a transient operating point with
+* the sources ramped over 0.5 us finds the state.
 optran 1 1 1 1n 2u 0.5u
 set wr_singlescale
 set wr_vecnames

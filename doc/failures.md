@@ -623,18 +623,18 @@ every cycle with the PFD at rest at the release, and C1 moved -0.55 mV with the 
 against +-100 ps. The change needs both parts: selft=0 in the bias block, and the hold in the bench with x
 taken from the bias block's own operating point at the corner.
 
-### 9. Whole loop: the bias block's amplifier held through the op
-Symptom: with note 8's two changes in the project (selft=0 on the bias block's three npn, circuits/bias.sp,
-and the bias block's error-amplifier output x held at its own operating point until 20 ps), the first-edge
-deck found its first two fb edges at tt and ff (9.09 and 7.73 ns) with the ramped transient op kept, on
-main with the pump of 394b398 (2026-12-21, by hand through transistor_loop.params, band 0, codes 6 and 6).
-At ss it did not: without the ramped op it stopped in 88 s with every node NaN, and with it the run had
-found no state after 15 minutes. The study copy of note 8 had passed at ss with the same two changes, on
-signoff's netlist of run C and x = 0.354325 V; the bench's own op of the bias block gives 0.354345 V.
-Cause: not found. The op search at ss is this sensitive to a 20 uV change of the hold and to the netlist's
-form, so the whole loop's start at ss is not yet robust.
-Fix: both changes are kept, since tt and ff find their start with them and the bias levels move by 0.2 mV
-at most; the whole-loop rows at ss stay listed.
+### 9. Whole loop: the bias block's amplifier held through the op (taken back)
+Symptom: with note 8's two changes in the project (selft=0 on the bias block's three npn and the bias
+block's error-amplifier output x held at its own operating point until 20 ps), the first-edge deck found
+its first two fb edges at tt and ff (9.09 and 7.73 ns) by hand, on main with the pump of 394b398
+(2026-12-21, nglib's netlist, band 0, code 6). At ss it did not: without the ramped op it stopped in 88 s
+with every node NaN, and with it the run had found no state after 15 minutes. In the clean-clone CI run
+of 8578abb (stopped once this was seen) the same deck at tt, on signoff's netlist and with vstart 3 uV
+higher, stopped at its operating point with every node NaN, so loop_lock_tt would have had no figure.
+Cause: not found. The whole loop's op search with these changes turns on microvolt differences in its
+start and on the netlist's form, so they do not make the start robust.
+Fix: both changes were taken back; the loop bench and the bias block are as in run L, which locked at tt
+and ff. The whole-loop rows at ss stay listed.
 
 ## Controller
 
