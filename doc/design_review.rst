@@ -8,7 +8,9 @@ the project's one review table. Each row gives the failing case, its severity, t
 none, the test or run that covers it, and its result with the run that made it.
 
 Run C is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone of fac8ee1 (2026-12-20, schematic
-netlists); README.md shows its table. Other runs are named where they are used.
+netlists). Run E is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone of d70a10c (2026-12-21, schematic
+netlists, 8 cores); README.md shows its table. Its circuits are run C's, and its table repeats
+run C's figures except where a row below names run E. Other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +98,9 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - The start-up bench ramps the bias block from zero at a coarse step, and releases the oscillator's
        tail with the bias running.
      - startup bias_start, vco_start at every corner, vco_start_cold at ss and -40 C, bias_settle
-     - Run C: vco_start met at tt, ss, ff (85 / 140 / 71 ns); bias_settle 2.0-3.4 us against 0.5 us, and
-       vco_start_cold without a figure (no operating point at ss and -40 C): open.
+     - Run C: vco_start met at tt, ss, ff (85 / 140 / 71 ns); bias_settle 2.0-3.4 us against 0.5 us:
+       open. Run E: vco_start_cold met (96 ns at ss and -40 C, after the bench's
+       tail switch went from 1 to 10 ohm).
    * - R2-3
      - Nothing checks that clk_out is a CMOS clock at 6.2 GHz into 100 fF.
      - high
@@ -131,18 +134,18 @@ netlists); README.md shows its table. Other runs are named where they are used.
        whole-loop rows.
      - loop bench at tt, ss and ff: loop_lock_tt, loop_lock, whole_count_low_tt, whole_count_high_tt,
        whole_correction_tt
-     - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
-       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; with 180
-       cycles it locks (``signoff sim signoff/nesko.toml loop --corner tt`` on ea09346: locked = 1, model
-       within 7 %). ff locked. ss found no operating point (loop note 9): open.
+     - Run E: at tt the settling run held lock (settled in 0.555 us, static error
+       -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
+       loop_lock_tt met; ff locked (1); ss found no operating point (loop notes 7-9): open.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
      - Plain decks run in parallel in each bench; the start-up split into a coarse bias ramp and a short
        oscillator start; the loop fits only the band it needs.
      - each bench's wall-time figures; doc/bench-times.md
-     - Run C took 89 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
-       (bench_time).
+     - Run E took 71 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim:
+       open (bench_time). One ngspice pool for the whole run, and the divider and out_buf in a drive
+       bench, so that the fault reruns only blocks.
    * - DR-13
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
      - high
@@ -156,7 +159,8 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - One oscillator table (straight lines between the same points) in both runs, the fitted divider
        latency, the measured transfer, each trajectory as its departure from its own final value.
      - loop model_agreement at every corner; tests/test_step.py
-     - Run C: 7.6 % at tt and 5.0 % at ff against 20 %: met there; not measured at ss (loop bench stopped).
+     - Run E: 7.0 % at tt and 5.0 % at ff against 20 %: met there; not measured at
+       ss (loop bench stopped).
    * - DR-15
      - tt whole loop: vtune carries about 27 mV of the tank's ripple through the varactor gates.
      - medium
@@ -206,17 +210,17 @@ netlists); README.md shows its table. Other runs are named where they are used.
      - A first pass finds the first fb edges; the reference is placed at the second less the static error,
        leading and lagging by 100 ps.
      - loop whole_count and whole_correction rows
-     - Run C: at tt the ten whole-loop cycles counted 31 with the right correction, but the 140-cycle
-       settling run was judged too short to have held lock (loop note 8), so loop_lock_tt read 0; with 180
-       cycles it locks (``signoff sim signoff/nesko.toml loop --corner tt`` on ea09346: locked = 1, model
-       within 7 %). ff locked. ss found no operating point (loop note 9): open.
+     - Run E: at tt the settling run held lock (settled in 0.555 us, static error
+       -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
+       loop_lock_tt met; ff locked (1); ss found no operating point (loop notes 7-9): open.
    * - P2-5
      - The pump-trim fault reruns every block deck at three corners.
      - medium
      - Decks run in a pool inside the bench; the loop's runs side by side.
      - doc/bench-times.md
-     - Run C took 89 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim: open
-       (bench_time).
+     - Run E took 71 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim:
+       open (bench_time). One ngspice pool for the whole run, and the divider and out_buf in a drive
+       bench, so that the fault reruns only blocks.
    * - P2-6
      - The R3-C3 pole sits at 124 MHz, not 20 fc; the 6.5 GHz count can't come from the weakest band.
      - low

@@ -6,8 +6,10 @@ clock into 100 fF a side. This sheet describes the second cut: every analog bloc
 transistors, nesko_ctrl calibrates the loop unattended, and the model takes the measured pump transfer
 and estimates the jitter by source. The drawn oscillator core, the reference spur and the supply model
 are not built yet. All figures are schematic figures, and each names the run that made it. Run C is
-`signoff run signoff/nesko.toml` inside .ci/run on a clean clone of fac8ee1 (2026-12-20, 8 cores);
-README.md shows its table, and the tables below are its figures unless they name another run.
+`signoff run signoff/nesko.toml` inside .ci/run on a clean clone of fac8ee1 (2026-12-20, 8 cores), and
+run E the same on d70a10c (2026-12-21), with run C's circuits. README.md shows run E's table, which repeats
+run C's figures except loop_lock_tt and vco_start_cold, which run E meets. The tables below are run C's
+figures unless they name another run.
 
 ## Changes from the published design
 
@@ -83,8 +85,9 @@ jitter, which spends most of the row's margin at ss (14.69 us against 15 us).
 | vco_buf swing, smallest, a side (V) | 0.228 | 0.188 | 0.251 | 0.25 |
 
 Band overlap, step and span are in README.md. The oscillator starts 71-140 ns after the tail's release
-at tt, ss and ff (startup bench, run C); at ss and -40 °C the bias block's operating point fails in the
-start-up decks, so vco_start_cold has no figure. The varactor's middle slice grew from 12 to 16 cells a
+at tt, ss and ff (startup bench, run C). At ss and -40 °C, where run C found no operating point, it
+starts in 96 ns with 0.479 V on the tank (run E), since the bench's tail switch now
+holds through 10 ohm, not 1. The varactor's middle slice grew from 12 to 16 cells a
 side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
 
 ## Pump, PFD and loop model
@@ -113,7 +116,7 @@ typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
 
 The chain and out_buf are driven by vco_core and the coil through vco_buf at the weakest band (band 7)
 with every current from the bias block, and by sines at that band's amplitude only where the tank can't
-reach (6.5 GHz).
+reach (6.5 GHz). These runs are the drive bench's.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
@@ -147,8 +150,9 @@ measured pump transfer. It is not the jitter of a noiseless transient.
 
 With the stated 200 MHz reference profile the total is 0.695 ps. The oscillator's phase noise at 1 MHz
 is -95.3 dBc/Hz free-running (FoM -165.6 dB at 3.63 mW), set mostly by the bias reference's noise
-reaching the tail. The loop's jitter-power figure of merit is -229.8 dB, taken with the blocks' summed
-power (21.9 mW at tt). Before the bias block's 300 kHz varactor-tap filters the estimate was 1.889 ps
+reaching the tail. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2 (power / 1 mW)], is
+-230.8 dB with the whole transistor loop's power (17.32 mW, loop bench) and the jitter estimate of run E. Run C
+gave -229.8 dB with the blocks' summed power (21.9 mW). Before the bias block's 300 kHz varactor-tap filters the estimate was 1.889 ps
 (c95b7e2). The plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the same circuits,
 with its own operating point (0.59 ps).
 
