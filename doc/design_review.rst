@@ -105,7 +105,7 @@ run C's figures except where a row below names run E. Other runs are named where
      - Nothing checks that clk_out is a CMOS clock at 6.2 GHz into 100 fF.
      - high
      - clk_out rows: high at least 90 % of vdd, low at most 10 %, duty 45 to 55 %, at every corner.
-     - blocks clk_out_high, clk_out_low, clk_out_duty_low, clk_out_duty_high at every corner
+     - drive clk_out_high, clk_out_low, clk_out_duty_low, clk_out_duty_high at every corner
      - Run C: met at tt and ff on the tank's drive; out_buf stops at ss: open (pending, three more attempts
        recorded).
    * - DR-9
@@ -124,7 +124,7 @@ run C's figures except where a row below names run E. Other runs are named where
      - The chain and out_buf are driven by vco_core and the coil through vco_buf at the corner's weakest
        band (band 7), every current from the bias block; sines only past the tank's range, at its
        amplitude.
-     - blocks div_counts, div_mod_margin, div_first_edge and the clk_out rows at every corner
+     - drive div_counts, div_mod_margin, div_first_edge and the clk_out rows at every corner
      - As DR-6 and R2-3, on the tank's drive at band 7 (run C).
    * - DR-11
      - ss: the whole loop's start fails (no fb edge in 8 ns); a loss of lock at typical could not fail CI.
@@ -136,7 +136,7 @@ run C's figures except where a row below names run E. Other runs are named where
        whole_correction_tt
      - Run E: at tt the settling run held lock (settled in 0.555 us, static error
        -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
-       loop_lock_tt met; ff locked (1); ss found no operating point (loop notes 7-9): open.
+       loop_lock_tt met; ff locked; ss found no operating point (loop notes 7-9): open.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
@@ -150,7 +150,7 @@ run C's figures except where a row below names run E. Other runs are named where
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
      - high
      - Two current-tailed CML stages into self-biased inverter pairs.
-     - blocks clk_out rows at every corner, on the tank's drive; crossings in doc/notes-outbuf.md
+     - drive clk_out rows at every corner, on the tank's drive; crossings in doc/notes-outbuf.md
      - As R2-3: met at tt and ff, open at ss after three more attempts (out_buf 4-6).
    * - DR-14
      - tt: the model-against-transistors figure compared a cubic fit with a spline and counted static
@@ -212,7 +212,7 @@ run C's figures except where a row below names run E. Other runs are named where
      - loop whole_count and whole_correction rows
      - Run E: at tt the settling run held lock (settled in 0.555 us, static error
        -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
-       loop_lock_tt met; ff locked (1); ss found no operating point (loop notes 7-9): open.
+       loop_lock_tt met; ff locked; ss found no operating point (loop notes 7-9): open.
    * - P2-5
      - The pump-trim fault reruns every block deck at three corners.
      - medium
@@ -226,6 +226,6 @@ run C's figures except where a row below names run E. Other runs are named where
      - low
      - Pole positions corrected in the plan; the 6.5 GHz count takes a sine through vco_buf at the tank's
        amplitude.
-     - blocks div_counts
+     - drive div_counts
      - Run C: every count right at every corner on the tank's drive; mod-loop slack -25.2 ps at ss: open
        (pending).
