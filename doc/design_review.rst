@@ -67,7 +67,7 @@ run C's figures except where a row below names run E. Other runs are named where
      - One 2/3 file with a CMOS mod input can't take stage 2's CML mod output: the chain divides by 30.
      - high
      - The stage 1/2 mod line stays CML; cmos2cml carries stage 3's mod output into stage 2.
-     - blocks div_counts and div_mod_margin at every corner, on the tank's drive
+     - drive div_counts and div_mod_margin at every corner, on the tank's drive
      - Run C: every count right at every corner on the tank's drive; mod-loop slack -25.2 ps at ss: open
        (pending).
    * - DR-7
