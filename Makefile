@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean
+.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean layout
 
 all: blocks
 
@@ -49,8 +49,12 @@ decode:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# drawn oscillator core
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+
 # every configuration in signoff/, not the locked limits that they include
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

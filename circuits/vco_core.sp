@@ -67,13 +67,4 @@ XM21 var3_n vtune var3_n vss sg13_lv_nmos w=1u l=0.26u ng=1 m=35 rfmode=1 ; as X
 XR13 var3_p vvar3 vss rppd w=0.5u l=9.5u ; 5 k
 XR14 var3_n vvar3 vss rppd w=0.5u l=9.5u ; 5 k
 
-* WIRE LOADS
-C1 p vss 10f ; estimated wire load
-C2 n vss 10f ; estimated wire load
-C3 bank0_p vss 5f ; estimated wire load
-C4 bank0_n vss 5f ; estimated wire load
-C5 bank1_p vss 5f ; estimated wire load
-C6 bank1_n vss 5f ; estimated wire load
-C7 bank2_p vss 5f ; estimated wire load
-C8 bank2_n vss 5f ; estimated wire load
 .ends vco_core
