@@ -5,6 +5,8 @@ import numpy as np
 from benches import nglib, waves
 from benches.settle import bits
 
+# The top level is not a listed cell, so that the drawn core's extracted netlist stands in it.
+TOP_LEVEL = nglib.ROOT / "circuits" / "nesko_pll.sp"
 FREF = 200e6
 PERIOD = 1 / FREF
 VECTORS = ["v(ref)", "v(fb)", "v(vtune)", "v(xpll.c1)", "v(xpll.tank_p)", "v(xpll.tank_n)", "v(pherr)", "i(vsupply)",
@@ -33,7 +35,8 @@ def params(where, band, icp_code, vstart, stop, release=1.0, first=1.0, count=1,
 
 
 def run(where, name, decode_include, **settings):
-    found = nglib.simulate("whole_loop", name, where, params=params(where, **settings), extra=(decode_include,))
+    found = nglib.simulate("whole_loop", name, where, params=params(where, **settings),
+                           extra=(decode_include, TOP_LEVEL))
     time, columns = waves.read(found.folder / "whole.txt", VECTORS)
     return time, columns, found
 

@@ -2,6 +2,7 @@
 .include header.spice
 .include stdcells.spice
 .include cells.spice
+.include nesko_pll.sp
 .include params.spice
 .include mode_decode.inc
 .options method=trap
