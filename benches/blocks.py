@@ -4,7 +4,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import controller, nglib, noise, pump, startup, vco
+from benches import controller, nglib, noise, pump, spur, startup, vco
 from model import noise as noise_model
 from model import loop, trim
 
@@ -62,6 +62,12 @@ def lock_threshold_s(pump_data):
     return min(found) * 1e-12
 
 
+def lock_points(rows):
+    """Band, trimmed code, lock vtune and local Kvco of each mode, for the spur bench."""
+    return {n: {"band": point["band"], "code": point["code"], "vtune": point["vtune"], "kvco": point["kvco_local"]}
+            for n, point in rows["modes"].items()}
+
+
 def timed(function, *arguments):
     started = time.monotonic()
     result = function(*arguments)
@@ -73,10 +79,13 @@ def main():
     started = time.monotonic()
     figures = {}
 
-    # MISMATCH SAMPLE: pump matching only
+    # MISMATCH SAMPLE: pump matching and the spur with the gain at lock that it needs
     if where.seed:
         nglib.PRIORITY = 2  # a few short runs, which free signoff's job for the loop bench
-        figures |= pump.matching(where)
+        with ThreadPoolExecutor(2) as pool:
+            matching = pool.submit(pump.matching, where)
+            spurs = pool.submit(spur.sample_figures, where)
+            figures |= matching.result() | spurs.result()
         figures["blocks_wall_s"] = time.monotonic() - started
         for name, value in figures.items():
             print(f"{name} = {float(value):.6g}")
@@ -103,9 +112,10 @@ def main():
     loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer)
     figures |= loop_rows
 
-    # CONTROLLER AROUND THE MODEL, AND JITTER AT TYPICAL
+    # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, AND JITTER AT TYPICAL
     jobs = {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
         jobs["controller"] = pool.submit(
             timed, controller.lock_figures, vco_data["bands"],
             {"icp_table": icp_a, "filter": filter_values, "bias_start_s": bias_start_s(bias_figures),
@@ -116,6 +126,7 @@ def main():
             jobs["noise"] = pool.submit(timed, noise.measure, where, point["band"], point["code"])
         (lock, controller_s) = jobs["controller"].result()
         figures |= lock | {"controller_wall_s": controller_s}
+        figures |= jobs["spur"].result()
         if "noise" in jobs:
             measured, noise_s = jobs["noise"].result()
             point = rows["modes"][31]

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import nglib, pump, settle, transistor_loop, waves
+from benches import nglib, pump, settle, spur, transistor_loop, waves
 from benches.settle import bits
 from model import decode, step, trim
 
@@ -150,6 +150,15 @@ def fit(where, pool):
             "filter": filter_values, "latency": points[LATENCY_VTUNE]["latency"], "buffer_delay": delay_job.result()}
 
 
+def vtune_ripple(waveforms, first):
+    """vtune's ripple at twice the tank's frequency and at the reference over the last half of the ten cycles,
+    the larger of the runs (mV peak)."""
+    found = [spur.tank_ripple(time_s, columns, first + WHOLE_CYCLES // 2 * transistor_loop.PERIOD, WHOLE_CYCLES // 2)
+             for time_s, columns in waveforms]
+    return {"vtune_ripple_2f0_mv": max(tank for tank, _ in found) * 1e3,
+            "vtune_ripple_ref_mv": max(reference for _, reference in found) * 1e3}
+
+
 def no_lock(time_s, columns, supply, reason):
     """Figures of a whole loop that did not make its ten cycles: count 0, no correction, power at its end."""
     print(f"# whole loop: {reason}")
@@ -184,9 +193,10 @@ def whole_loop(where, fitted, pool, static_error_job):
                                  release=clearing + transistor_loop.RELEASE * transistor_loop.PERIOD, first=source,
                                  count=WHOLE_CYCLES + 1, fix=clearing + transistor_loop.FIX if dn_set else 1.0,
                                  **start)
-    judged = {}
+    judged, waveforms = {}, []
     for name, job in runs.items():
         time_s, columns, _ = job.result()
+        waveforms.append((time_s, columns))
         if not transistor_loop.idle_before(time_s, columns, where.vdd,
                                             clearing + transistor_loop.RELEASE * transistor_loop.PERIOD):
             return no_lock(time_s, columns, where.vdd, f"reference {name}ing: the PFD is not at rest at the release")
@@ -195,6 +205,10 @@ def whole_loop(where, fitted, pool, static_error_job):
         except (transistor_loop.LoopError, waves.WaveError) as error:
             return no_lock(time_s, columns, where.vdd, f"reference {name}ing: {error}")
     figures = transistor_loop.merge(judged["lead"], judged["lag"], fitted["table"].sign)
+    try:
+        figures |= vtune_ripple(waveforms, first)
+    except spur.SpurError as error:
+        print(f"# vtune ripple: {error}")
     return figures | {"whole_first_edge_ns": first * 1e9, "whole_clearing_edge_ns": clearing * 1e9}
 
 

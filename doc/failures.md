@@ -1125,3 +1125,22 @@ Cause: not separated by a run. The reset pulse is set by an rppd-and-MIM delay (
 inverters around it, and the lock detector's window by a 3.64 k rppd into a MOS gate capacitance; the
 resistor at its worst-case corner and the slow, cold inverters both lengthen them at ss and -40 C.
 Fix: none yet; both stay listed as crossings (pfd_reset_crossing, lockdet_crossing_cold).
+
+## Spur
+
+### spur 1. Two runs either side of lock misread the ripple at lock
+Symptom: the first spur bench ran the PFD, pump and filter at the static error less and plus 15 ps and took
+the ripple where a straight line through the two charges per cycle crosses zero. At tt, N = 31 (code 6),
+it gave 17.4 uV at -14.1 ps, but a run at -14.1 ps itself still delivered 0.26 fC a cycle and carried
+20.5 uV (`python3 -m benches.spur --corner tt`, then one run at the interpolated error, 2026-12-21).
+Cause: the ripple at lock (about 20 uV) is five times smaller than at either end of the bracket (92 and
+114 uV), and the charge against error bends by about 9 % over 30 ps, so a straight line misplaces lock.
+Fix: the bench brackets lock by 10 ps either side, runs a third point where the line crosses zero, and
+takes the ripple between that run and its neighbour across zero.
+
+### spur 2. A 20 ps time step moves the ripple by a quarter
+Symptom: with the largest step raised from 5 ps to 20 ps to shorten the run, the ripple at 200 MHz fell from
+23.2 to 17.4 uV and the charge per cycle from 0.42 to 0.05 fC (tt, code 6, -15.9 ps; 50 ps gave 246 uV).
+Cause: the pump's switching edges last a few tens of picoseconds and trap's error control does not shorten
+the step enough on its own.
+Fix: 10 ps, which is within 2 % of 5 ps (22.8 against 23.2 uV) at 0.7 times its time.
