@@ -49,9 +49,14 @@ decode:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# drawn oscillator core
+# drawn oscillator core: GDS, Magic's netlist, and that netlist with its parallel fingers merged
+# A layout that does not match leaves no netlist; signoff's lvs check then names the fault.
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+	rm -f build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+	$(SIGNOFF) extract signoff/vco_core.toml vco_core -D merged= || echo "vco_core: not extracted"
+	test ! -f build/extracted/vco_core.spice || \
+		$(PYTHON) -m benches.vco_range build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # every configuration in signoff/, not the locked limits that they include
 signoff: layout
