@@ -50,14 +50,22 @@ def label(net, level, x, y, half=0.15):
 # MOS BLOCK
 # Fingers stand vertical. Sources join on a Metal2 bar at the foot of the fingers, drains on a second
 # bar at their head, gates on a poly strap above. Rows of one device stack upwards. Each terminal and
-# the well or substrate tap rise on their own Metal3 line to the block's top edge at y_top.
-def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bulk):
+# the well or substrate tap rise on their own Metal3 line to the block's top edge at y_top. A mirrored
+# block has its drain and gate lines on the left, so that both halves of the tank face the centre.
+def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bulk, mirror=False):
     pitch = length + 0.38
     width = fingers * pitch + 0.30
     row_pitch = finger + 1.6
     y = y_top - rows * row_pitch - 0.3
-    x0 = x + 3.5
-    x_tap, x_source, x_drain, x_gate = x, x + 2.5, x0 + width + 1.0, x0 + width + 2.0
+    if mirror:
+        x_gate, x_drain, x0 = x, x + 1.0, x + 2.0
+        x_source, x_tap = x0 + width + 1.0, x0 + width + 2.5
+        source_end, drain_end, next_x = x0, x0 + (fingers - (fingers + 1) % 2) * pitch + 0.3, x_tap + 2.0
+    else:
+        x_tap, x_source, x0 = x, x + 2.5, x + 3.5
+        x_drain, x_gate = x0 + width + 1.0, x0 + width + 2.0
+        source_end, drain_end, next_x = x0 + fingers * pitch + 0.3, x0 + pitch, x_gate + 2.0
+    edge = 0.15 if x_source > x0 else -0.15
     bar = 0.25
     for row in range(rows):
         y0 = y + row * row_pitch
@@ -70,13 +78,13 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
             y_strip = y_source if strip % 2 == 0 else y_drain
             box(METAL[1], x_strip - 0.105, y_strip - 0.145, x_strip + 0.105, y_strip + 0.145)
             via(1, x_strip, y_strip)
-        box(METAL[2], x_source - 0.15, y_source - bar / 2, x0 + fingers * pitch + 0.3, y_source + bar / 2)
+        box(METAL[2], x_source + edge, y_source - bar / 2, source_end, y_source + bar / 2)
         via(2, x_source, y_source)
         if drain == source:
-            box(METAL[2], x_source - 0.15, y_drain - bar / 2, x0 + fingers * pitch + 0.3, y_drain + bar / 2)
+            box(METAL[2], x_source + edge, y_drain - bar / 2, source_end, y_drain + bar / 2)
             via(2, x_source, y_drain)
         else:
-            box(METAL[2], x0 + pitch, y_drain - bar / 2, x_drain + 0.15, y_drain + bar / 2)
+            box(METAL[2], x_drain - edge, y_drain - bar / 2, drain_end, y_drain + bar / 2)
             via(2, x_drain, y_drain)
 
         # gate strap
@@ -86,7 +94,10 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
             center = x0 + index * pitch + 0.34 + length / 2
             box(CONT, center - 0.08, y0 + finger + 0.19, center + 0.08, y0 + finger + 0.35)
         y_gate = y0 + finger + 0.34
-        box(METAL[1], first - 0.13, y0 + finger + 0.19, x_gate + 0.2, y0 + finger + 0.49)
+        if mirror:
+            box(METAL[1], x_gate - 0.2, y0 + finger + 0.19, last + 0.13, y0 + finger + 0.49)
+        else:
+            box(METAL[1], first - 0.13, y0 + finger + 0.19, x_gate + 0.2, y0 + finger + 0.49)
         via(1, x_gate, y_gate)
         pad(2, x_gate, y_gate)
         via(2, x_gate, y_gate)
@@ -108,7 +119,59 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
         box(METAL[3], x_line - 0.15, y_low - 0.2, x_line + 0.15, y_top)
         via(3, x_line, y_top - 0.15)
         stubs.append([net, x_line, y_top - 0.3])
-    return x_gate + 2.0
+    return next_x
+
+
+# BANK SWITCHES
+# One column of rows on the tank's centre line, each row one switch: its p-side bar goes left to a line
+# of its own, its n-side bar and its gate right.
+def switches(x, y_top, finger, length, rows):
+    pitch = length + 0.38
+    widest = max(fingers for fingers, *_ in rows) * pitch + 0.30
+    row_pitch = finger + 1.6
+    y = y_top - len(rows) * row_pitch - 0.3
+    x_tap, x0 = x, x + 2.0 + len(rows)
+    bar = 0.25
+    for row, (fingers, p_side, n_side, gate) in enumerate(rows):
+        width = fingers * pitch + 0.30
+        y0, left = y + row * row_pitch, x0 + (widest - width) / 2
+        x_p, x_n, x_gate = x + 2.0 + row, x0 + widest + 1.0 + row, x0 + widest + 1.0 + len(rows) + row
+        pcell("nmos", left, y0, w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+        y_p, y_n = y0 + 0.1 + bar / 2, y0 + finger - 0.1 - bar / 2
+        for strip in range(fingers + 1):
+            x_strip = left + strip * pitch + 0.15
+            y_strip = y_p if strip % 2 == 0 else y_n
+            box(METAL[1], x_strip - 0.105, y_strip - 0.145, x_strip + 0.105, y_strip + 0.145)
+            via(1, x_strip, y_strip)
+        box(METAL[2], x_p - 0.15, y_p - bar / 2, left + fingers * pitch + 0.3, y_p + bar / 2)
+        via(2, x_p, y_p)
+        box(METAL[2], left + pitch, y_n - bar / 2, x_n + 0.15, y_n + bar / 2)
+        via(2, x_n, y_n)
+
+        first, last = left + 0.34 + length / 2, left + (fingers - 1) * pitch + 0.34 + length / 2
+        box(GATPOLY, first - 0.15, y0 + finger + 0.12, last + 0.15, y0 + finger + 0.42)
+        for index in range(fingers):
+            center = left + index * pitch + 0.34 + length / 2
+            box(CONT, center - 0.08, y0 + finger + 0.19, center + 0.08, y0 + finger + 0.35)
+        y_gate = y0 + finger + 0.34
+        box(METAL[1], first - 0.13, y0 + finger + 0.19, x_gate + 0.2, y0 + finger + 0.49)
+        via(1, x_gate, y_gate)
+        pad(2, x_gate, y_gate)
+        via(2, x_gate, y_gate)
+        for x_line, y_low, net in ((x_p, y_p, p_side), (x_n, y_n, n_side), (x_gate, y_gate, gate)):
+            box(METAL[3], x_line - 0.15, y_low - 0.35, x_line + 0.15, y_top)
+            via(3, x_line, y_top - 0.15)
+            stubs.append([net, x_line, y_top - 0.3])
+
+    y_tap = y + 0.5
+    pcell("ptap1", x_tap - 0.5, y_tap - 0.5, w="1u", l="1u")
+    via(1, x_tap, y_tap)
+    pad(2, x_tap, y_tap)
+    via(2, x_tap, y_tap)
+    box(METAL[3], x_tap - 0.15, y_tap - 0.2, x_tap + 0.15, y_top)
+    via(3, x_tap, y_top - 0.15)
+    stubs.append(["vss", x_tap, y_top - 0.3])
+    return x0 + widest / 2, x0 + widest + 1.0 + 2 * len(rows) + 2.0
 
 
 # RESISTOR
@@ -182,17 +245,16 @@ x = rppd(x, 0.0, 38.0, "bank1_p", "bank_bias")
 x = rppd(x, 0.0, 38.0, "bank0_p", "bank_bias")
 x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "p", "vss")
 x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "p", "n", "vss")
-x = mos(x, 0.0, "nmos", 2.0, 0.13, 12, 1, "bank0_n", "bank0_p", "b0", "vss")
-x = mos(x, 0.0, "nmos", 2.0, 0.13, 24, 1, "bank1_n", "bank1_p", "b1", "vss")
-x = mos(x, 0.0, "nmos", 2.0, 0.13, 48, 1, "bank2_n", "bank2_p", "b2", "vss")
-x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "n", "p", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "n", "vss")
+x_centre, x = switches(x, 0.0, 2.0, 0.13, [(48, "bank2_p", "bank2_n", "b2"), (24, "bank1_p", "bank1_n", "b1"),
+                                          (12, "bank0_p", "bank0_n", "b0")])
+x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "n", "p", "vss", mirror=True)
+x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "n", "vss", mirror=True)
 x = rppd(x, 0.0, 38.0, "bank0_n", "bank_bias")
 x = rppd(x, 0.0, 38.0, "bank1_n", "bank_bias")
 x = rppd(x, 0.0, 38.0, "bank2_n", "bank_bias")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_n", "var2_n", "vtune", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_n", "var1_n", "vtune", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_n", "var3_n", "vtune", "vss")
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_n", "var2_n", "vtune", "vss", mirror=True)
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_n", "var1_n", "vtune", "vss", mirror=True)
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_n", "var3_n", "vtune", "vss", mirror=True)
 x = rppd(x, 0.0, 9.5, "var2_n", "vvar2")
 x = rppd(x, 0.0, 9.5, "var1_n", "vvar1")
 x = rppd(x, 0.0, 9.5, "var3_n", "vvar3")
@@ -215,7 +277,7 @@ x = rppd(x, 0.0, 57.0, "bank_bias", "vss")
 P_CAPS = [(5.05, 5.05, "bank0_p", 0.9), (10.1, 5.05, "bank1_p", 0.9), (10.1, 10.1, "bank2_p", 0.9),
           (14.2, 14.2, "var2_p", 0.9), (21.3, 21.3, "var1_p", 3.0), (21.0, 21.0, "var3_p", 0.9)]
 GAP = 2.0
-x_fixed = x_bias / 2 - 4.55 - 0.6
+x_fixed = x_centre - 4.55 - 0.6
 y_rail = Y_CAPS + 3.0 + 1.2 + 21.3 + 2.0
 plates = {}  # net -> (left, right) of the top plate
 cmim(x_fixed, Y_CAPS, 9.1, 9.1, None, "n", bottom_at=10.0)

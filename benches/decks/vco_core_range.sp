@@ -50,6 +50,7 @@ let tank = v(p) - v(n)
 meas tran high_first when tank=0 rise=1
 meas tran high_last when tank=0 rise=6
 let f_high_ghz = 5 / (high_last - high_first) / 1e9
+meas tran high_swing pp tank
 alter @eband[gain] = 1
 alter vtune dc = 0.85
 tran 3p 4.7n 3.5n 3p
@@ -57,14 +58,17 @@ let tank = v(p) - v(n)
 meas tran low_first when tank=0 rise=1
 meas tran low_last when tank=0 rise=6
 let f_low_ghz = 5 / (low_last - low_first) / 1e9
+meas tran low_swing pp tank
 let f_high_ghz = tran1.f_high_ghz
+let amplitude_high_v = tran1.high_swing / 2
+let amplitude_low_v = low_swing / 2
 let low_margin = 5950 - 1000 * f_low_ghz
 let high_margin = 1000 * f_high_ghz - 6250
 let margin_mhz = low_margin
 if high_margin < low_margin
   let margin_mhz = high_margin
 end
-print f_high_ghz f_low_ghz margin_mhz
+print f_high_ghz f_low_ghz margin_mhz amplitude_high_v amplitude_low_v
 rusage
 .endc
 .end
