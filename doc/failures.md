@@ -1125,3 +1125,32 @@ Cause: not separated by a run. The reset pulse is set by an rppd-and-MIM delay (
 inverters around it, and the lock detector's window by a 3.64 k rppd into a MOS gate capacitance; the
 resistor at its worst-case corner and the slow, cold inverters both lengthen them at ss and -40 C.
 Fix: none yet; both stay listed as crossings (pfd_reset_crossing, lockdet_crossing_cold).
+
+## Layout
+
+### layout 1. First LVS comparison: open drain strips and a loose top plate
+Symptom: the first `signoff extract signoff/vco_core.toml vco_core` (1b7d77a's script before its commit)
+found 27 MOS groups in the layout against 17 in the schematic, p one MIM top plate short, and extra gates
+on p, n and vtune.
+Cause: in a block whose source and drain are one net, the drain bar stopped short of the last strip
+when a row has an odd number of fingers (43 in XM11 and XM12, 35 in XM20 and XM21), so that strip and its
+neighbours formed devices of their own. XC4's TopMetal1 was not joined to the p rail.
+Fix: the bar runs to the far strip of the row, and XC4's plate rises to the rail as the others do.
+
+### layout 2. DRC: generated buried layer at the PMOS taps, TopVia2 spacing at the leads
+Symptom: the kit's deck gave 8 NBL.a errors (nBuLay narrower than 1 um) at the four PMOS taps and 4 TV2.b
+errors (TopVia2 closer than 1.06 um) at the two leads.
+Cause: the deck generates nBuLay from NWell shrunk by 1.5 um and grown by 0.5 um. Around a 4.3 um tall
+PMOS well this gives a strip that, merged with the ntap1's own nBuLay, leaves pieces under 1 um wide.
+The three lead vias were 0.3 um apart.
+Fix: each PMOS well reaches 2 um beyond its tap on two sides, so the generated layer covers the tap's;
+two lead vias 2 um apart.
+
+### layout 3. Magic's netlist too slow to simulate
+Symptom: the range deck took 530 s of ngspice at tt on the extracted netlist against 22 s on the
+schematic (3b36632's drawing). A fault reruns the row at every corner, and every loop bench would carry
+the same netlist.
+Cause: Magic writes every finger as a device: 954 transistors where the schematic has 21 instances with m.
+Fix: `make layout` writes Magic's netlist with identical parallel fingers (same nets, model and every
+parameter) merged into one device with m, and the configuration simulates that as its own extraction.
+Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 44 s with signoff's setup.
