@@ -234,53 +234,57 @@ def track(net):
 
 # DEVICE ROW: the tank's halves mirror about its centre, p left and n right
 x = 0.0
-x = rppd(x, 0.0, 9.5, "var3_p", "vvar3")
-x = rppd(x, 0.0, 9.5, "var1_p", "vvar1")
-x = rppd(x, 0.0, 9.5, "var2_p", "vvar2")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_p", "var3_p", "vtune", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_p", "var1_p", "vtune", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_p", "var2_p", "vtune", "vss")
-x = rppd(x, 0.0, 38.0, "bank2_p", "bank_bias")
-x = rppd(x, 0.0, 38.0, "bank1_p", "bank_bias")
-x = rppd(x, 0.0, 38.0, "bank0_p", "bank_bias")
-x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "p", "vss")
-x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "p", "n", "vss")
+x = rppd(x, 0.0, 9.5, "var3_p", "vvar3")  # XR13
+x = rppd(x, 0.0, 9.5, "var1_p", "vvar1")  # XR9
+x = rppd(x, 0.0, 9.5, "var2_p", "vvar2")  # XR11
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_p", "var3_p", "vtune", "vss")  # XM20
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_p", "var1_p", "vtune", "vss")  # XM16
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_p", "var2_p", "vtune", "vss")  # XM18
+x = rppd(x, 0.0, 38.0, "bank2_p", "bank_bias")  # XR7
+x = rppd(x, 0.0, 38.0, "bank1_p", "bank_bias")  # XR5
+x = rppd(x, 0.0, 38.0, "bank0_p", "bank_bias")  # XR3
+x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "p", "vss")  # XM11
+x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "p", "n", "vss")  # XM1
 x_centre, x = switches(x, 0.0, 2.0, 0.13, [(48, "bank2_p", "bank2_n", "b2"), (24, "bank1_p", "bank1_n", "b1"),
-                                          (12, "bank0_p", "bank0_n", "b0")])
-x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "n", "p", "vss", mirror=True)
-x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "n", "vss", mirror=True)
-x = rppd(x, 0.0, 38.0, "bank0_n", "bank_bias")
-x = rppd(x, 0.0, 38.0, "bank1_n", "bank_bias")
-x = rppd(x, 0.0, 38.0, "bank2_n", "bank_bias")
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_n", "var2_n", "vtune", "vss", mirror=True)
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_n", "var1_n", "vtune", "vss", mirror=True)
-x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_n", "var3_n", "vtune", "vss", mirror=True)
-x = rppd(x, 0.0, 9.5, "var2_n", "vvar2")
-x = rppd(x, 0.0, 9.5, "var1_n", "vvar1")
-x = rppd(x, 0.0, 9.5, "var3_n", "vvar3")
+                                          (12, "bank0_p", "bank0_n", "b0")])  # XM15, XM14, XM13
+x = mos(x, 0.0, "nmos", 2.0, 0.2, 24, 1, "tail", "n", "p", "vss", mirror=True)  # XM2
+x = mos(x, 0.0, "nmos", 1.0, 0.13, 43, 4, "fixed_channel", "fixed_channel", "n", "vss", mirror=True)  # XM12
+x = rppd(x, 0.0, 38.0, "bank0_n", "bank_bias")  # XR4
+x = rppd(x, 0.0, 38.0, "bank1_n", "bank_bias")  # XR6
+x = rppd(x, 0.0, 38.0, "bank2_n", "bank_bias")  # XR8
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 16, 1, "var2_n", "var2_n", "vtune", "vss", mirror=True)  # XM19
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 36, 1, "var1_n", "var1_n", "vtune", "vss", mirror=True)  # XM17
+x = mos(x, 0.0, "nmos", 1.0, 0.26, 35, 1, "var3_n", "var3_n", "vtune", "vss", mirror=True)  # XM21
+x = rppd(x, 0.0, 9.5, "var2_n", "vvar2")  # XR12
+x = rppd(x, 0.0, 9.5, "var1_n", "vvar1")  # XR10
+x = rppd(x, 0.0, 9.5, "var3_n", "vvar3")  # XR14
 
 # tail and bias levels
 x_bias = x
-x = mos(x, 0.0, "nmos", 1.0, 1.0, 57, 5, "vss", "tail", "tail_gate", "vss")
-x = mos(x, 0.0, "nmos", 1.0, 1.0, 5, 1, "vss", "itail", "itail", "vss")
-x = rppd(x, 0.0, 9.5, "itail", "tail_gate")
-x = mos(x, 0.0, "nmos", 1.0, 1.0, 1, 1, "vss", "fixed_channel", "itail", "vss")
-x = mos(x, 0.0, "pmos", 2.0, 0.5, 4, 1, "vdd", "fixed_upper", "fixed_upper", "vdd")
-x = mos(x, 0.0, "pmos", 2.0, 0.5, 4, 1, "fixed_upper", "fixed_channel", "fixed_channel", "fixed_upper")
-x = mos(x, 0.0, "nmos", 1.0, 1.0, 1, 1, "vss", "mirror", "itail", "vss")
-x = mos(x, 0.0, "pmos", 2.0, 2.0, 2, 1, "vdd", "mirror", "mirror", "vdd")
-x = mos(x, 0.0, "pmos", 2.0, 2.0, 2, 1, "vdd", "bank_bias", "mirror", "vdd")
-x = rppd(x, 0.0, 57.0, "bank_bias", "vss")
+x = mos(x, 0.0, "nmos", 1.0, 1.0, 57, 5, "vss", "tail", "tail_gate", "vss")  # XM4
+x = mos(x, 0.0, "nmos", 1.0, 1.0, 5, 1, "vss", "itail", "itail", "vss")  # XM3
+x = rppd(x, 0.0, 9.5, "itail", "tail_gate")  # XR1
+x = mos(x, 0.0, "nmos", 1.0, 1.0, 1, 1, "vss", "fixed_channel", "itail", "vss")  # XM5
+x = mos(x, 0.0, "pmos", 2.0, 0.5, 4, 1, "vdd", "fixed_upper", "fixed_upper", "vdd")  # XM6
+x = mos(x, 0.0, "pmos", 2.0, 0.5, 4, 1, "fixed_upper", "fixed_channel", "fixed_channel", "fixed_upper")  # XM7
+x = mos(x, 0.0, "nmos", 1.0, 1.0, 1, 1, "vss", "mirror", "itail", "vss")  # XM8
+x = mos(x, 0.0, "pmos", 2.0, 2.0, 2, 1, "vdd", "mirror", "mirror", "vdd")  # XM9
+x = mos(x, 0.0, "pmos", 2.0, 2.0, 2, 1, "vdd", "bank_bias", "mirror", "vdd")  # XM10
+x = rppd(x, 0.0, 57.0, "bank_bias", "vss")  # XR2
 
 # CAPACITOR ROW
 # XC4 sits on the centre line under both rails; each half's plates run outwards from it.
-P_CAPS = [(5.05, 5.05, "bank0_p", 0.9), (10.1, 5.05, "bank1_p", 0.9), (10.1, 10.1, "bank2_p", 0.9),
-          (14.2, 14.2, "var2_p", 0.9), (21.3, 21.3, "var1_p", 3.0), (21.0, 21.0, "var3_p", 0.9)]
+P_CAPS = [(5.05, 5.05, "bank0_p", 0.9),  # XC5, XC6
+          (10.1, 5.05, "bank1_p", 0.9),  # XC7, XC8
+          (10.1, 10.1, "bank2_p", 0.9),  # XC9, XC10
+          (14.2, 14.2, "var2_p", 0.9),  # XC13, XC14
+          (21.3, 21.3, "var1_p", 3.0),  # XC11, XC12
+          (21.0, 21.0, "var3_p", 0.9)]  # XC15, XC16
 GAP = 2.0
 x_fixed = x_centre - 4.55 - 0.6
 y_rail = Y_CAPS + 3.0 + 1.2 + 21.3 + 2.0
-plates = {}  # net -> (left, right) of the top plate
-cmim(x_fixed, Y_CAPS, 9.1, 9.1, None, "n", bottom_at=10.0)
+plates = {}  # net -> outer edges of its top plates
+cmim(x_fixed, Y_CAPS, 9.1, 9.1, None, "n", bottom_at=10.0)  # XC4
 box(METAL[6], x_fixed + 0.6, Y_CAPS + 3.0 + 0.6 + 9.1 - 0.5, x_fixed + 9.7, y_rail)
 plates["p"] = [x_fixed + 0.6, x_fixed + 9.7]
 x_p, x_n = x_fixed - 6.0, x_fixed + 10.3 + 6.0
@@ -309,9 +313,9 @@ for net, left, right in (("p", p_left, p_right), ("n", n_left, n_right)):
 
 # bias capacitors above the tail
 x = max(x_n + 4.0, x_bias)
-x = cmim(x, Y_CAPS, 36.0, 36.0, "tail_gate", "vss") + 3.0
-x = cmim(x, Y_CAPS, 36.0, 36.0, "fixed_channel", "vdd") + 3.0
-x = cmim(x, Y_CAPS, 20.0, 20.0, "bank_bias", "vss")
+x = cmim(x, Y_CAPS, 36.0, 36.0, "tail_gate", "vss") + 3.0  # XC1
+x = cmim(x, Y_CAPS, 36.0, 36.0, "fixed_channel", "vdd") + 3.0  # XC2
+x = cmim(x, Y_CAPS, 20.0, 20.0, "bank_bias", "vss")  # XC3
 
 # CHANNEL
 spans = {}
