@@ -87,7 +87,8 @@ schematic because pre_layout=0 takes out more than the wiring adds.
 
 ## Results
 
-Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (extracted),
+Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (the same GDS as
+92765fe), extracted,
 with `--schematic` on the same circuits (no wire loads), and with `--schematic` on the schematic of
 416363e, which still carried the estimated wire loads (run E's form). f_high is code 0 at vtune 0.30 V,
 f_low code 7 at 0.85 V. margin_mhz is the smaller of 5950 MHz less f_low and f_high less 6250 MHz.
@@ -117,13 +118,42 @@ The range deck takes 22-25 s of ngspice a corner on the merged netlist, about 45
 | area | 61261 um2 |
 | wiring | 1003 fF in all |
 
+## In the loop's benches
+
+A block once drawn goes into nesko.toml with its layout key and this netlist as its extracted view:
+
+    [[cell]]
+    name = "vco_core"
+    layout = "build/layout/vco_core.gds"
+    extracted = "build/extracted/vco_core_merged.spice"
+
+With that entry, `NESKO_JOBS=2 signoff sim signoff/nesko.toml startup --corner tt -j 1` (92765fe's drawing,
+2026-12-21, machine load about 5.5) simulated the extracted core, whose netlist in the run folder reads
+"vco_core, extracted by the project". The same command without the entry gives the schematic's figures.
+
+| figure | schematic, tt | extracted, tt | schematic, tt at -40 C | extracted, tt at -40 C |
+|---|---|---|---|---|
+| vco_start_ok | 1 | 1 | 1 | 1 |
+| vco_start_ns | 84.99 | 96.99 | 81.99 | 92.99 |
+| vco_start_amplitude_v | 0.555 | 0.577 | 0.578 | 0.610 |
+| vco_start_ngspice_s | 190 | 374 | 227 | 483 |
+
+The extracted core starts 12 ns later and about doubles the start-up run's ngspice time, even merged. Every
+bench that carries the oscillator will slow in proportion to the core's share of its netlist.
+
 ## Faults
+
+`signoff run signoff/vco_core.toml --only spec,faults -j 2` on e4e315c's drawing passed the range row at
+every corner and caught both faults (69 s for the row, 115 s for the faults).
 
 - vco_core_missing_contact: XM14's gate line loses its Via2, so b1 no longer reaches the 2-unit switch.
   `make layout` leaves no netlist and `signoff extract` reports b1 one gate short.
 - bank_switch_size: XM15 at 960 um (480 fingers) in the schematic and the drawing alike. LVS matches, and
   margin_mhz falls to -118.8 MHz at tt, -196.5 MHz at ss and -91.4 MHz at ff (f_high 6.13, 6.05 and
   6.16 GHz), from `signoff sim` on a patched copy of e4e315c.
+
+The switch-size patch was rewritten for 92765fe, whose GDS is the same, and both patches apply there
+without offset; the fault runs were not repeated on it.
 
 ## Open
 
