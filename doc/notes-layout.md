@@ -143,17 +143,14 @@ bench that carries the oscillator will slow in proportion to the core's share of
 
 ## Faults
 
-`signoff run signoff/vco_core.toml --only spec,faults -j 2` on e4e315c's drawing passed the range row at
-every corner and caught both faults (69 s for the row, 115 s for the faults).
+`signoff run signoff/vco_core.toml --only spec,faults -j 2` on ebba87a passed the range row at every
+corner and caught both faults (3.5 minutes in all, 134 s of it for the faults).
 
 - vco_core_missing_contact: XM14's gate line loses its Via2, so b1 no longer reaches the 2-unit switch.
   `make layout` leaves no netlist and `signoff extract` reports b1 one gate short.
 - bank_switch_size: XM15 at 960 um (480 fingers) in the schematic and the drawing alike. LVS matches, and
   margin_mhz falls to -118.8 MHz at tt, -196.5 MHz at ss and -91.4 MHz at ff (f_high 6.13, 6.05 and
   6.16 GHz), from `signoff sim` on a patched copy of e4e315c.
-
-The switch-size patch was rewritten for 92765fe, whose GDS is the same, and both patches apply there
-without offset; the fault runs were not repeated on it.
 
 ## Open
 
