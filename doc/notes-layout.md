@@ -83,7 +83,13 @@ The extracted netlist differs from the schematic in three ways that move the fre
 
 The wiring adds 45.6 fF from p and 45.4 fF from n to vss, 12.2 fF between them and 13.1 fF from each to
 fixed_channel. That is over the 25 fF differential budget, yet the drawn core runs faster than the
-schematic because pre_layout=0 takes out more than the wiring adds.
+schematic. We take pre_layout=0 to be the cause: with pre_layout=1 put back on every extracted device, the
+range deck gives 5.9088 and 5.3462 GHz at tt, 590 and 450 MHz below the extracted figures. That run also
+gives the pair's 24 single fingers the rf cell's layout estimate, which the schematic's pair never had, so
+it bounds the effect rather than isolating it.
+
+The range deck's ngspice time at tt was 36 s on the merged netlist, 28 s with the pair's rfmode=1 taken
+out, and 23 s on the schematic, from runs made side by side at a machine load of about 5.
 
 ## Results
 
