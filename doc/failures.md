@@ -1153,4 +1153,4 @@ the same netlist.
 Cause: Magic writes every finger as a device: 954 transistors where the schematic has 21 instances with m.
 Fix: `make layout` writes Magic's netlist with identical parallel fingers (same nets, model and every
 parameter) merged into one device with m, and the configuration simulates that as its own extraction.
-Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 44 s with signoff's setup.
+Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 39 s of ngspice.

@@ -68,7 +68,8 @@ build/extracted/vco_core.spice. Magic writes every finger as a device of its own
 22 s on the schematic. `make layout` therefore goes on to merge fingers that share all four nets, the model
 and every parameter into one device with m (benches/vco_range.py), which leaves 65 device lines, and
 signoff/vco_core.toml simulates that file as its own extraction. Both netlists gave the same figures at tt
-to the printed digits (f_high_ghz 6.4643, f_low_ghz 5.7595 on 3b36632's drawing), in 530 s and 44 s.
+to the printed digits (f_high_ghz 6.4643, f_low_ghz 5.7595 on 3b36632's drawing), in 530 s and 39 s of
+ngspice.
 
 The extracted netlist differs from the schematic in three ways that move the frequency:
 
@@ -115,7 +116,7 @@ at tt and ff.
 | ss | 0.565 V | 0.553 V | 0.215 V | 0.208 V |
 | ff | 0.793 V | 0.823 V | 0.644 V | 0.694 V |
 
-The range deck takes 22-25 s of ngspice a corner on the merged netlist, about 45 s with signoff's setup.
+The range deck takes 29-39 s of ngspice a corner on the merged netlist, depending on the machine's load.
 
 | check | result |
 |---|---|
