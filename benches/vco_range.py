@@ -1,9 +1,4 @@
-"""Extracted vco_core with its identical parallel fingers merged, for the range deck and the loop benches.
-
-Magic writes every finger of the drawn core as a device of its own, about 950 in all, which makes a transient
-about 24 times slower than the schematic's. Fingers that share all four nets, the model and every parameter
-are one device with m equal to their count, so this netlist simulates as Magic's does. Every other line is kept.
-"""
+"""Extracted vco_core with its identical parallel fingers merged, for the range deck and the loop benches."""
 
 import argparse
 import re
@@ -18,7 +13,12 @@ class NetlistError(ValueError):
 
 
 def merge_parallel(text):
-    """The netlist with identical parallel MOS devices written once with m=count, in order of first use."""
+    """The netlist with identical parallel MOS devices written once with m=count, in order of first use.
+
+    Magic writes every finger as a device, about 950 for the core, which made a transient 24 times slower
+    than the schematic's. Fingers that share all four nets, the model and every parameter are exactly one
+    device with m, so the merged netlist simulates as Magic's does. Every other line is kept.
+    """
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt line")
