@@ -1,6 +1,7 @@
 """vtune's ripple at the reference and its harmonics, and the spurs it makes, from a spur run's folder."""
 
 import argparse
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,7 @@ def main():
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (ripple_axes, spur_axes) = pyplot.subplots(1, 2, figsize=(7.2, 3.0), dpi=100)
+    figure, (ripple_axes, spur_axes) = pyplot.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
     harmonics = np.arange(1, HARMONICS + 1)
     for n, marker in ((30, "o"), (31, "s")):
         static, ripple, kvco = spur.mode_spectrum(folder, n, HARMONICS)
@@ -43,7 +44,7 @@ def main():
     spur_axes.legend(fontsize=6)
     for axes in (ripple_axes, spur_axes):
         axes.grid(alpha=0.3)
-    figure.suptitle(arguments.title, fontsize=7)
+    figure.suptitle("\n".join(textwrap.wrap(arguments.title, 110)), fontsize=7)
     figure.tight_layout()
     figure.savefig(arguments.out)
     print(f"wrote {arguments.out}")

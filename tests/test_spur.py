@@ -267,3 +267,18 @@ def test_run_params_read_and_garbled(tmp_path):
         spur.run_params(tmp_path)
     with pytest.raises(spur.SpurError):
         spur.run_params(tmp_path / "absent")
+
+
+# BLOCKS BENCH
+def test_blocks_hands_the_models_lock_points_to_the_spur_bench():
+    from benches import blocks, pump
+    from model import loop, trim
+
+    bands, _ = pump.band_tables("tt")
+    rows = trim.rows(bands, None, loop.DESIGN_FILTER)
+    points = blocks.lock_points(rows)
+    assert set(points) == set(trim.MODES)
+    for n, point in points.items():
+        mode = rows["modes"][n]
+        assert point == {"band": mode["band"], "code": mode["code"], "vtune": mode["vtune"], "kvco": mode["kvco_local"]}
+        assert trim.WINDOW[0] <= point["vtune"] <= trim.WINDOW[1]

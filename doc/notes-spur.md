@@ -22,3 +22,108 @@ A first estimate: the PFD's reset pulse (about 200 ps) turns both branches on ev
 error of about 16 ps with a few fC of switch charge leaves a charge dipole of a few fC. At 200 MHz the
 filter's input is C2 (4 pF, 200 ohm) and R3 with C3 passes about half of it, so 3 fC a cycle (1.2 uA at
 the fundamental) gives roughly 0.1 mV on vtune, near -75 dBc. The budget leaves 20 dB on that estimate.
+
+## Bench
+
+The deck (benches/decks/spur.sp) holds the PFD, the lock detector, the pump at the trimmed code and the
+filter, with every bias current from the bias block. The reference and fb come from pulse sources with
+50 ps edges through 100 ohm into kit buffers, fb offset from ref by the error under test. vtune is loaded
+by vco_core and its coil at the lock band with the tail reference grounded. The varactors' gates, channels
+and bias taps are then as in the loop, while the tank stays still. A running tank would need picosecond
+steps, and a balanced core left at its operating point starts from round-off within the run. The filter's
+three nodes are held at the lock voltage through the operating point and the PFD's first edges by bench
+switches, which open 3 ns after the first reference edge.
+
+A run lasts 11 reference cycles with a 10 ps largest step. The ripple repeats from the second cycle,
+because the filter starts with its nodes equal, so four cycles are left to settle and six are read. Over
+the read cycles the bench fits vtune by least squares to a parabola (the drift) plus the first three
+harmonics of 200 MHz, and requires the fundamentals of the two halves to agree within 10 % (above a 2 uV
+floor). It also integrates the pump's current to get the net charge per cycle.
+
+Lock is found rather than assumed, because the ripple at lock is several times smaller than a few
+picoseconds away from it (spur 1 in failures.md). Each mode runs at the guessed static error less and
+plus 10 ps, then a third run where a straight line through the two charges crosses zero, and the ripple is
+taken where the line through the third run and its neighbour across zero crosses zero. The guess is the
+pump bench's static error at code 16. The residual charge of the third run is printed
+(ref_spur_nN_residual_fc). Both modes run side by side, six runs a corner.
+
+The figures are ref_spur_dbc (the worse mode), ref_spur_v1_uv, and for each mode its band, code, lock
+vtune, Kvco, static error, the ripple at 200, 400 and 600 MHz (ref_spur_nN_h1_uv to h3_uv) and the
+spurs there (the sideband at k fref is 20 log10(Kvco vk / (2 k fref))).
+
+In the blocks bench the lock points come from the model at the corner (band, trimmed code, lock vtune
+and local Kvco of each mode). Under a mismatch seed the blocks bench runs the pump's matching deck and
+finds the lock points from the fewest oscillator runs (loop_oscillator, as the loop bench fits): every
+band at vmid for the band search, the kept band at the trim's two levels (0.45 and 0.70 V), and straight
+lines between the three points. The trimmed code follows the controller's rule from the two counts, and
+the Kvco is the slope of the segment that holds the lock point. Where the lock point lies outside the
+trim's levels, one more run at the window's end on that side gives the segment. A mode that finds no lock
+point in the window prints ref_spur_nN_locked = 0, and ref_spur_dbc is then left out so that the row fails.
+
+## Results
+
+Lock points from run E's blocks bench (band, trimmed code, lock vtune and local Kvco at each corner, as
+printed in its command.log), static error guessed from its transfer_static_ps. Commands:
+`NESKO_JOBS=3 python3 -m benches.spur --corner CORNER --mode 30 CODE BAND VTUNE KVCO --mode 31 ...
+--static-ps STATIC` on commit 0e2846d, 2026-12-21.
+
+| corner | N | band | code | vtune (V) | Kvco (MHz/V) | static error (ps) | v1 (uV) | v2 (uV) | v3 (uV) | spur (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 4 | 10 | 0.539 | 629 | -18.2 | 11.6 | 5.4 | 3.9 | -94.8 |
+| tt | 31 | 0 | 6 | 0.621 | 695 | -13.0 | 18.6 | 9.9 | 6.5 | -89.8 |
+| ss | 30 | 3 | 14 | 0.574 | 507 | -18.7 | 12.7 | 8.8 | 7.2 | -95.8 |
+| ss | 31 | 0 | 8 | 0.597 | 605 | -17.2 | 1.1 | 2.7 | 3.2 | -115.8 |
+| ff | 30 | 4 | 8 | 0.564 | 682 | -14.1 | 28.8 | 16.0 | 10.6 | -86.2 |
+| ff | 31 | 0 | 5 | 0.587 | 751 | -13.6 | 31.6 | 18.0 | 12.2 | -84.5 |
+
+The worst corner is ff at N = 31 with -84.5 dBc, 42 dB below the row and 30 dB below the design target.
+The ripple is 3 to 5 times smaller than the first estimate and 30 to 50 times smaller than the target allows. The pump steers its current
+between the output and an idle branch held at the output's level, so the overlap of up and dn during the
+reset pulse moves little charge, and the remaining dipole of about 1 fC sits on C2. At ss and N = 31 the
+fundamental nearly cancels (1.1 uV), so its harmonics are larger there.
+
+Mismatch, sample 1 at tt (`SIGNOFF_SEED=1`, the mismatch header of signoff's sample 1, blocks bench run by
+hand with NESKO_JOBS=3 on 0e2846d): -82.4 dBc at N = 31 (band 0, code 0 held at the low clamp, lock at
+0.518 V, 1002 MHz/V, v1 30.1 uV), and -89.6 dBc at N = 30. In this sample the oscillator runs about
+90 MHz below the typical curve at vmid and its gain is higher, so the trim sits at code 0. The N = 30
+lock point (band 2, 0.708 V) lies just beyond the trim's upper level on a curve that flattens between
+0.575 and 0.70 V. Its gain is the 0.70 to 0.85 V segment's 1373 MHz/V, which overstates the local slope
+and so the spur.
+
+The deck takes 80 to 125 s a run on this machine with other runs beside it. A corner is six runs in
+three rounds, about 6 minutes with 3 jobs. A mismatch sample adds 10 to 14 oscillator runs of 45 to 60 s,
+about 10 minutes with 3 jobs.
+
+## Ripple from the tank (DR-15)
+
+The whole-loop runs of run E write vtune, tank_p and tank_n at every time point, with a 4 ps largest step.
+Over the last five of the ten cycles the loop bench now reads vtune's component at twice the tank's
+frequency, cycle by cycle of the tank, and its component at 200 MHz (loop.vtune_ripple_2f0_mv and
+loop.vtune_ripple_ref_mv, the larger of the lead and lag runs). On run E's folders (ss made no whole-loop
+run):
+
+| corner | run | 2 f0 (mV peak) | 200 MHz (mV peak) |
+|---|---|---|---|
+| tt | lead | 13.9 | 2.24 |
+| tt | lag | 13.8 | 1.61 |
+| ff | lead | 28.1 | 1.40 |
+| ff | lag | 27.9 | 0.52 |
+
+The 200 MHz part there is not lock. The whole-loop runs start 100 ps off, and their phase error grows to
+0.6 to 0.7 ns over the ten cycles while the pump drives vtune down by about 45 mV, so that figure is the
+loop's correction and drift. The row's figure is the spur bench's, 19 to 32 uV in lock.
+
+The 2 f0 ripple is locked to the tank's own phase. It shifts the varactors' mean capacitance, a static
+frequency offset, rather than making a sideband at 200 MHz. It reaches 200 MHz only through the varactors'
+non-linearity acting on the pump's ripple, which is tens of microvolts, so it does not count towards the
+row. In the tt whole-loop run the tank frequency moved by -1.3 MHz when the switches let vtune go and it
+rose by 2.2 mV, which is Kvco times that step, while the 2 f0 ripple grew from the held level to 14 mV.
+We see no further shift from the ripple itself.
+
+A local capacitance at the varactor gates is not needed for the spur, and C3's budget cannot hold one
+large enough to matter. The gates couple the tank's 2 f0 common mode onto vtune through their own
+capacitance (about 0.52 pF at tt) against C3's 79 fF, so by that capacitive divider vtune follows about 0.87 of it. Cutting the
+ripple by 10 would take about 5 pF at the gates. With R3 = 2.5 k that moves the R3-C3 pole from about
+106 MHz to about 12 MHz, about 4.6 times the 2.5 MHz crossover, and costs about 11 degrees of phase margin
+against the 55 degree row. A series resistor ahead of a local capacitor does not help, because the ripple
+is injected at the gates themselves.
