@@ -68,6 +68,16 @@ def lock_points(rows):
             for n, point in rows["modes"].items()}
 
 
+def spur_figures(job):
+    """The spur bench's figures; where its measurement cannot judge the runs, the reason is printed and
+    ref_spur_dbc is missing, so that only its rows fail."""
+    try:
+        return job.result()
+    except spur.SpurError as error:
+        print(f"# spur: {error}")
+        return {}
+
+
 def timed(function, *arguments):
     started = time.monotonic()
     result = function(*arguments)
@@ -85,7 +95,8 @@ def main():
         with ThreadPoolExecutor(2) as pool:
             matching = pool.submit(pump.matching, where)
             spurs = pool.submit(spur.sample_figures, where)
-            figures |= matching.result() | spurs.result()
+            figures |= matching.result()
+            figures |= spur_figures(spurs)
         figures["blocks_wall_s"] = time.monotonic() - started
         for name, value in figures.items():
             print(f"{name} = {float(value):.6g}")
@@ -126,7 +137,7 @@ def main():
             jobs["noise"] = pool.submit(timed, noise.measure, where, point["band"], point["code"])
         (lock, controller_s) = jobs["controller"].result()
         figures |= lock | {"controller_wall_s": controller_s}
-        figures |= jobs["spur"].result()
+        figures |= spur_figures(jobs["spur"])
         if "noise" in jobs:
             measured, noise_s = jobs["noise"].result()
             point = rows["modes"][31]

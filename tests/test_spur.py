@@ -282,3 +282,21 @@ def test_blocks_hands_the_models_lock_points_to_the_spur_bench():
         mode = rows["modes"][n]
         assert point == {"band": mode["band"], "code": mode["code"], "vtune": mode["vtune"], "kvco": mode["kvco_local"]}
         assert trim.WINDOW[0] <= point["vtune"] <= trim.WINDOW[1]
+
+
+def test_blocks_leaves_the_spur_out_when_it_cannot_be_judged(capsys):
+    from concurrent.futures import Future
+
+    from benches import blocks, nglib
+
+    done = Future()
+    done.set_result({"ref_spur_dbc": -90.0})
+    assert blocks.spur_figures(done) == {"ref_spur_dbc": -90.0}
+    failed = Future()
+    failed.set_exception(spur.SpurError("ripple: garbled trace"))
+    assert blocks.spur_figures(failed) == {}
+    assert "garbled" in capsys.readouterr().out
+    crashed = Future()
+    crashed.set_exception(nglib.SimulationError("spur_n31_0: Error"))
+    with pytest.raises(nglib.SimulationError):
+        blocks.spur_figures(crashed)
