@@ -23,7 +23,7 @@ HARMONICS = 3
 POINTS_PER_PERIOD = 400
 REPEAT_TOLERANCE = 0.1  # the two halves' fundamentals, relative, above a 2 uV floor
 REPEAT_FLOOR = 2e-6
-GUESS = -16e-12  # the static error at code 16, tt; the two runs find the sample's own
+GUESS = -16e-12  # the static error at code 16, tt; the runs find each sample's own
 VECTORS = ["v(vtune)", "i(vcharge)", "v(c1)"]
 
 
@@ -195,8 +195,8 @@ def mode_spur(where, n, point, guess):
     runs.append(one(2, first))
     static, ripple = at_zero_charge(*refine([run[:3] for run in runs]))
     amplitudes = np.abs(ripple)
-    return {"static": static, "amplitudes": amplitudes, "kvco": point["kvco"],
-            "residual": runs[-1][1], "dbc": [spur_dbc(point["kvco"], amplitude, k + 1) for k, amplitude in enumerate(amplitudes)],
+    return {"static": static, "amplitudes": amplitudes, "kvco": point["kvco"], "residual": runs[-1][1],
+            "dbc": [spur_dbc(point["kvco"], amplitude, k + 1) for k, amplitude in enumerate(amplitudes)],
             "seconds": runs[0][3] + runs[2][3]}
 
 
