@@ -82,17 +82,29 @@ between the output and an idle branch held at the output's level, so the overlap
 reset pulse moves little charge, and the remaining dipole of about 1 fC sits on C2. At ss and N = 31 the
 fundamental nearly cancels (1.1 uV), so its harmonics are larger there.
 
-Mismatch, sample 1 at tt (`SIGNOFF_SEED=1`, the mismatch header of signoff's sample 1, blocks bench run by
-hand with NESKO_JOBS=3 on 0e2846d): -82.4 dBc at N = 31 (band 0, code 0 held at the low clamp, lock at
-0.518 V, 1002 MHz/V, v1 30.1 uV), and -89.6 dBc at N = 30. In this sample the oscillator runs about
-90 MHz below the typical curve at vmid and its gain is higher, so the trim sits at code 0. The N = 30
-lock point (band 2, 0.708 V) lies just beyond the trim's upper level on a curve that flattens between
-0.575 and 0.70 V. Its gain is the 0.70 to 0.85 V segment's 1373 MHz/V, which overstates the local slope
-and so the spur.
+Mismatch samples at tt, each with the mismatch header that signoff writes for that sample (`.option seed=N`
+and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED set and NESKO_JOBS=3 on
+0e2846d:
 
-The deck takes 80 to 125 s a run on this machine with other runs beside it. A corner is six runs in
-three rounds, about 6 minutes with 3 jobs. A mismatch sample adds 10 to 14 oscillator runs of 45 to 60 s,
-about 10 minutes with 3 jobs.
+| sample | N | band | code | vtune (V) | Kvco (MHz/V) | static error (ps) | v1 (uV) | spur (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 30 | 2 | 19 | 0.708 | 1373 | -4.3 | 9.7 | -89.6 |
+| 1 | 31 | 0 | 0 (clamped) | 0.518 | 1002 | -18.5 | 30.1 | -82.4 |
+| 2 | 30 | 4 | 11 | 0.547 | 617 | -21.5 | 9.1 | -97.0 |
+| 2 | 31 | 1 | 7 | 0.542 | 671 | -23.9 | 15.1 | -91.9 |
+
+In sample 1 the oscillator runs about 90 MHz below the typical curve at vmid and its gain is higher, so
+the trim sits at code 0. The N = 30 lock point (band 2, 0.708 V) lies just beyond the trim's upper level
+on a curve that flattens between 0.575 and 0.70 V. Its gain is the 0.70 to 0.85 V segment's 1373 MHz/V,
+which overstates the local slope and so the spur. Note that each deck draws its own mismatch from the
+seed, in its own instance order, so the oscillator runs, the pump's matching deck and the spur deck of one
+sample are not the same draw of the shared blocks. The spur deck's runs of one sample share one draw.
+
+The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds, which makes about 5.5 minutes
+with 3 jobs by those run times; no corner was run alone (the three above ran side by side in 12 to 17
+minutes). Sample 2 took 506 s in all with
+3 jobs, of which 197 s went to its 12 oscillator runs (33 to 48 s each) and 310 s to the spur runs, about
+1100 s of ngspice time. Sample 1 took 792 s while the three corner runs shared its jobs.
 
 ## Ripple from the tank (DR-15)
 
