@@ -96,15 +96,16 @@ and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED
 In sample 1 the oscillator runs about 90 MHz below the typical curve at vmid and its gain is higher, so
 the trim sits at code 0. The N = 30 lock point (band 2, 0.708 V) lies just beyond the trim's upper level
 on a curve that flattens between 0.575 and 0.70 V. Its gain is the 0.70 to 0.85 V segment's 1373 MHz/V,
-which overstates the local slope and so the spur. Note that each deck draws its own mismatch from the
-seed, in its own instance order, so the oscillator runs, the pump's matching deck and the spur deck of one
-sample are not the same draw of the shared blocks. The spur deck's runs of one sample share one draw.
+which overstates the local slope and so the spur. Note that the kit's mismatch models draw their agauss
+values device by device as ngspice expands a deck, so the oscillator runs, the pump's matching deck and the
+spur deck of one sample are different draws for the blocks they share. The spur deck's runs of one sample
+differ only in source values and share one draw.
 
-The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds, which makes about 5.5 minutes
-with 3 jobs by those run times; no corner was run alone (the three above ran side by side in 12 to 17
-minutes). Sample 2 took 506 s in all with
-3 jobs, of which 197 s went to its 12 oscillator runs (33 to 48 s each) and 310 s to the spur runs, about
-1100 s of ngspice time. Sample 1 took 792 s while the three corner runs shared its jobs.
+The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds, which makes about
+5.5 minutes with 3 jobs by those run times. No corner was run alone (the three above ran side by side in
+12 to 17 minutes). Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs
+(33 to 48 s each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 1 took 792 s while the
+three corner runs shared its jobs.
 
 ## Ripple from the tank (DR-15)
 
