@@ -101,9 +101,8 @@ values device by device as ngspice expands a deck, so the oscillator runs, the p
 spur deck of one sample are different draws for the blocks they share. The spur deck's runs of one sample
 differ only in source values and share one draw.
 
-The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds, which makes about
-5.5 minutes with 3 jobs by those run times. No corner was run alone (the three above ran side by side in
-12 to 17 minutes). Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs
+The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds: tt alone took 347 s with
+3 jobs (d4b3a98, the same figures as above), and the three corners side by side took 12 to 17 minutes. Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs
 (33 to 48 s each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 1 took 792 s while the
 three corner runs shared its jobs.
 
