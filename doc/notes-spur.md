@@ -77,10 +77,11 @@ printed in its command.log), static error guessed from its transfer_static_ps. C
 | ff | 31 | 0 | 5 | 0.587 | 751 | -13.6 | 31.6 | 18.0 | 12.2 | -84.5 |
 
 The worst corner is ff at N = 31 with -84.5 dBc, 42 dB below the row and 30 dB below the design target.
-The ripple is 3 to 5 times smaller than the first estimate and 30 to 50 times smaller than the target allows. The pump steers its current
-between the output and an idle branch held at the output's level, so the overlap of up and dn during the
-reset pulse moves little charge, and the remaining dipole of about 1 fC sits on C2. At ss and N = 31 the
-fundamental nearly cancels (1.1 uV), so its harmonics are larger there.
+The ripple is 3 to 5 times smaller than the first estimate and 30 to 50 times smaller than the target
+allows. By the same estimate it corresponds to about 0.5 fC a cycle at the fundamental. We take the
+current-steering pump, whose idle branch is held at the output's level, to be the reason that the overlap
+of up and dn during the reset pulse moves so little charge. At ss and N = 31 the fundamental nearly
+cancels (1.1 uV), so the second and third harmonics are larger than it there.
 
 Mismatch samples at tt, each with the mismatch header that signoff writes for that sample (`.option seed=N`
 and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED set and NESKO_JOBS=3 on
@@ -101,10 +102,11 @@ values device by device as ngspice expands a deck, so the oscillator runs, the p
 spur deck of one sample are different draws for the blocks they share. The spur deck's runs of one sample
 differ only in source values and share one draw.
 
-The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds: tt alone took 347 s with
-3 jobs (d4b3a98, the same figures as above), and the three corners side by side took 12 to 17 minutes. Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs
-(33 to 48 s each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 1 took 792 s while the
-three corner runs shared its jobs.
+The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds: tt alone took 347 s
+with 3 jobs (d4b3a98, the same figures as above), and the three corners side by side took 12 to 17
+minutes. Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs (33 to 48 s
+each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 1 took 792 s while the three corner
+runs shared its jobs.
 
 ## Ripple from the tank (DR-15)
 
@@ -128,14 +130,14 @@ loop's correction and drift. The row's figure is the spur bench's, 19 to 32 uV i
 The 2 f0 ripple is locked to the tank's own phase. It shifts the varactors' mean capacitance, a static
 frequency offset, rather than making a sideband at 200 MHz. It reaches 200 MHz only through the varactors'
 non-linearity acting on the pump's ripple, which is tens of microvolts, so it does not count towards the
-row. In the tt whole-loop run the tank frequency moved by -1.3 MHz when the switches let vtune go and it
-rose by 2.2 mV, which is Kvco times that step, while the 2 f0 ripple grew from the held level to 14 mV.
-We see no further shift from the ripple itself.
+row. In the tt whole-loop run the switches hold vtune through 10 ohm until 10.9 ns, and the 2 f0 ripple
+is 4.0 mV there against 13.7 mV after the release. Over that change the tank's frequency moved by -1.3 MHz
+while vtune rose by 2.2 mV, which is Kvco times that step, so we see no shift from the ripple itself.
 
 A local capacitance at the varactor gates is not needed for the spur, and C3's budget cannot hold one
 large enough to matter. The gates couple the tank's 2 f0 common mode onto vtune through their own
-capacitance (about 0.52 pF at tt) against C3's 79 fF, so by that capacitive divider vtune follows about 0.87 of it. Cutting the
-ripple by 10 would take about 5 pF at the gates. With R3 = 2.5 k that moves the R3-C3 pole from about
+capacitance (about 0.52 pF at tt) against C3's 79 fF, so by that capacitive divider vtune follows about
+0.87 of it. Cutting the ripple by 10 would take about 5 pF at the gates. With R3 = 2.5 k that moves the R3-C3 pole from about
 106 MHz to about 12 MHz, about 4.6 times the 2.5 MHz crossover, and costs about 11 degrees of phase margin
 against the 55 degree row. A series resistor ahead of a local capacitor does not help, because the ripple
 is injected at the gates themselves.
