@@ -78,7 +78,7 @@ printed in its command.log), static error guessed from its transfer_static_ps. C
 
 The worst corner is ff at N = 31 with -84.5 dBc, 42 dB below the row and 30 dB below the design target.
 The ripple is 3 to 5 times smaller than the first estimate and 30 to 50 times smaller than the target
-allows. By the same estimate it corresponds to about 0.5 fC a cycle at the fundamental. We take the
+allows. By the same estimate it corresponds to 0.5 to 0.9 fC a cycle at the fundamental. We take the
 current-steering pump, whose idle branch is held at the output's level, to be the reason that the overlap
 of up and dn during the reset pulse moves so little charge. At ss and N = 31 the fundamental nearly
 cancels (1.1 uV), so the second and third harmonics are larger than it there.
@@ -138,6 +138,6 @@ A local capacitance at the varactor gates is not needed for the spur, and C3's b
 large enough to matter. The gates couple the tank's 2 f0 common mode onto vtune through their own
 capacitance (about 0.52 pF at tt) against C3's 79 fF, so by that capacitive divider vtune follows about
 0.87 of it. Cutting the ripple by 10 would take about 5 pF at the gates. With R3 = 2.5 k that moves the R3-C3 pole from about
-106 MHz to about 12 MHz, about 4.6 times the 2.5 MHz crossover, and costs about 11 degrees of phase margin
-against the 55 degree row. A series resistor ahead of a local capacitor does not help, because the ripple
+106 MHz to about 12 MHz, about 4.6 times the 2.5 MHz crossover, and costs about 11 degrees of the design
+centre's 60 degrees of phase margin, below the 55 degree row. A series resistor ahead of a local capacitor does not help, because the ripple
 is injected at the gates themselves.
