@@ -267,3 +267,36 @@ def test_run_params_read_and_garbled(tmp_path):
         spur.run_params(tmp_path)
     with pytest.raises(spur.SpurError):
         spur.run_params(tmp_path / "absent")
+
+
+# BLOCKS BENCH
+def test_blocks_hands_the_models_lock_points_to_the_spur_bench():
+    from benches import blocks, pump
+    from model import loop, trim
+
+    bands, _ = pump.band_tables("tt")
+    rows = trim.rows(bands, None, loop.DESIGN_FILTER)
+    points = blocks.lock_points(rows)
+    assert set(points) == set(trim.MODES)
+    for n, point in points.items():
+        mode = rows["modes"][n]
+        assert point == {"band": mode["band"], "code": mode["code"], "vtune": mode["vtune"], "kvco": mode["kvco_local"]}
+        assert trim.WINDOW[0] <= point["vtune"] <= trim.WINDOW[1]
+
+
+def test_blocks_leaves_the_spur_out_when_it_cannot_be_judged(capsys):
+    from concurrent.futures import Future
+
+    from benches import blocks, nglib
+
+    done = Future()
+    done.set_result({"ref_spur_dbc": -90.0})
+    assert blocks.spur_figures(done) == {"ref_spur_dbc": -90.0}
+    failed = Future()
+    failed.set_exception(spur.SpurError("ripple: garbled trace"))
+    assert blocks.spur_figures(failed) == {}
+    assert "garbled" in capsys.readouterr().out
+    crashed = Future()
+    crashed.set_exception(nglib.SimulationError("spur_n31_0: Error"))
+    with pytest.raises(nglib.SimulationError):
+        blocks.spur_figures(crashed)
