@@ -23,6 +23,10 @@ HARMONICS = 3
 POINTS_PER_PERIOD = 400
 REPEAT_TOLERANCE = 0.1  # the two halves' fundamentals, relative, above a 2 uV floor
 REPEAT_FLOOR = 2e-6
+# Under a mismatch seed, which runs at typical, only the 6.2 GHz mode runs: it has the higher gain at lock
+# and the worse spur at typical (5 dB on the schematic core, 8 dB on the extracted one). Both modes would
+# add about 400 s of ngspice time to each of the ten samples.
+SAMPLE_MODES = (31,)
 GUESS = -16e-12  # the static error at code 16, tt; the runs find each sample's own
 VECTORS = ["v(vtune)", "i(vcharge)", "v(c1)"]
 
@@ -278,7 +282,7 @@ def counted_kvco(f_low, f_high):
     return (high - low) * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
 
 
-def lock_modes(where):
+def lock_modes(where, modes=trim.MODES):
     """Band, trimmed code, lock vtune and Kvco at lock of both modes from the fewest oscillator runs: every band
     at vmid for the band search, the kept band at the trim's two levels, and straight lines between them. Where
     the lock point lies outside the trim's levels, the segment that holds it is read from one more run at the
@@ -290,7 +294,7 @@ def lock_modes(where):
 
     with ThreadPoolExecutor(trim.BANDS) as pool:
         at_vmid = list(pool.map(lambda band: frequency(band, trim.VMID), range(trim.BANDS)))
-        kept = {n: trim.band_search([lambda v, f=f: f for f in at_vmid], n)["band"] for n in trim.MODES}
+        kept = {n: trim.band_search([lambda v, f=f: f for f in at_vmid], n)["band"] for n in modes}
         wanted = {(band, level) for band in kept.values() for level in (trim.TRIM_LOW, trim.TRIM_HIGH)}
         found = dict(zip(wanted, pool.map(lambda key: frequency(*key), wanted)))
         found |= {(band, trim.VMID): at_vmid[band] for band in kept.values()}
@@ -319,11 +323,11 @@ def lock_modes(where):
     return result
 
 
-def sample_figures(where):
+def sample_figures(where, modes=SAMPLE_MODES):
     """Under a mismatch seed: the lock points and the spur. A mode that finds no lock point prints locked 0,
     and the spur figure is then left out, so that its row fails."""
     started = time.monotonic()
-    modes = lock_modes(where)
+    modes = lock_modes(where, modes)
     figures = {"ref_spur_lock_wall_s": time.monotonic() - started}
     figures |= {f"ref_spur_n{n}_locked": int(point is not None) for n, point in modes.items()}
     figures |= {f"ref_spur_n{n}_clamp": point["clamp"] for n, point in modes.items() if point is not None}
