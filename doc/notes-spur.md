@@ -84,8 +84,10 @@ of up and dn during the reset pulse moves so little charge. At ss and N = 31 the
 cancels (1.1 uV), so the second and third harmonics are larger than it there.
 
 Mismatch samples at tt, each with the mismatch header that signoff writes for that sample (`.option seed=N`
-and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED set and NESKO_JOBS=3 on
-0e2846d:
+and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED set and NESKO_JOBS=3.
+Samples 1 and 2 ran on 0e2846d and sample 3 on 1c65ca6, whose spur and blocks code differ from it only in
+comments and in how a failed measurement is reported.
+
 
 | sample | N | band | code | vtune (V) | Kvco (MHz/V) | static error (ps) | v1 (uV) | spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
@@ -93,6 +95,8 @@ and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED
 | 1 | 31 | 0 | 0 (clamped) | 0.518 | 1002 | -18.5 | 30.1 | -82.4 |
 | 2 | 30 | 4 | 11 | 0.547 | 617 | -21.5 | 9.1 | -97.0 |
 | 2 | 31 | 1 | 7 | 0.542 | 671 | -23.9 | 15.1 | -91.9 |
+| 3 | 30 | 4 | 11 | 0.537 | 630 | -21.9 | 22.0 | -89.2 |
+| 3 | 31 | 0 | 6 | 0.621 | 688 | -18.4 | 29.1 | -86.0 |
 
 In sample 1 the oscillator runs about 90 MHz below the typical curve at vmid and its gain is higher, so
 the trim sits at code 0. The N = 30 lock point (band 2, 0.708 V) lies just beyond the trim's upper level
@@ -105,8 +109,8 @@ differ only in source values and share one draw.
 The deck takes 95 to 115 s a run with 3 jobs. A corner is six runs in three rounds: tt alone took 347 s
 with 3 jobs (d4b3a98, the same figures as above), and the three corners side by side took 12 to 17
 minutes. Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 oscillator runs (33 to 48 s
-each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 1 took 792 s while the three corner
-runs shared its jobs.
+each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 3 took 531 s. Sample 1 took 792 s
+while the three corner runs shared its jobs.
 
 ## Ripple from the tank (DR-15)
 
