@@ -88,7 +88,6 @@ and the kit's mismatch sections), the blocks bench run by hand with SIGNOFF_SEED
 Samples 1 and 2 ran on 0e2846d and sample 3 on 1c65ca6, whose spur and blocks code differ from it only in
 comments and in how a failed measurement is reported.
 
-
 | sample | N | band | code | vtune (V) | Kvco (MHz/V) | static error (ps) | v1 (uV) | spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
 | 1 | 30 | 2 | 19 | 0.708 | 1373 | -4.3 | 9.7 | -89.6 |
