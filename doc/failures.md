@@ -1144,6 +1144,7 @@ Symptom: with the largest step raised from 5 ps to 20 ps to shorten the run, the
 Cause: the pump's switching edges last a few tens of picoseconds and trap's error control does not shorten
 the step enough on its own.
 Fix: 10 ps, which is within 2 % of 5 ps (22.8 against 23.2 uV) at 0.7 times its time.
+
 ## Layout
 
 ### layout 1. First LVS comparison: open drain strips and a loose top plate
