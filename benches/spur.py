@@ -282,9 +282,32 @@ def counted_kvco(f_low, f_high):
     return (high - low) * trim.CAL_DIVIDE / trim.TRIM_WINDOW / (trim.TRIM_HIGH - trim.TRIM_LOW)
 
 
+def searched_band(at_vmid, n):
+    """The band that trim.band_search keeps, reading at vmid only the bands that its binary search and its
+    neighbour check visit (four of the eight at most). The frequency falls as the band code rises."""
+    target = round(n * FREF * trim.SEARCH_WINDOW / trim.CAL_DIVIDE)
+
+    def counted(band):
+        return trim.count(float(at_vmid(band)), trim.SEARCH_WINDOW)
+
+    def order(index):  # search index 0 is the slowest band
+        return trim.BANDS - 1 - index
+
+    index = 0
+    for bit in (4, 2, 1):
+        if counted(order(index | bit)) <= target:
+            index |= bit
+    kept = order(index)
+    if counted(kept) < target and index < trim.BANDS - 1:
+        neighbour = order(index + 1)
+        if abs(counted(neighbour) - target) < abs(counted(kept) - target):
+            kept = neighbour
+    return kept
+
+
 def lock_modes(where, modes=trim.MODES):
-    """Band, trimmed code, lock vtune and Kvco at lock of both modes from the fewest oscillator runs: every band
-    at vmid for the band search, the kept band at the trim's two levels, and straight lines between them. Where
+    """Band, trimmed code, lock vtune and Kvco at lock of both modes from the fewest oscillator runs: the bands
+    that the band search reads at vmid, the kept band at the trim's two levels, and straight lines between them. Where
     the lock point lies outside the trim's levels, the segment that holds it is read from one more run at the
     window's end on that side. A mode whose band does not reach its frequency inside the window is None."""
     from benches import loop
@@ -292,9 +315,15 @@ def lock_modes(where, modes=trim.MODES):
     def frequency(band, level):
         return loop.oscillator_point(where, band, level)["f"]
 
+    at_vmid = {}
+
+    def vmid(band):
+        if band not in at_vmid:
+            at_vmid[band] = frequency(band, trim.VMID)
+        return at_vmid[band]
+
     with ThreadPoolExecutor(trim.BANDS) as pool:
-        at_vmid = list(pool.map(lambda band: frequency(band, trim.VMID), range(trim.BANDS)))
-        kept = {n: trim.band_search([lambda v, f=f: f for f in at_vmid], n)["band"] for n in modes}
+        kept = {n: searched_band(vmid, n) for n in modes}
         wanted = {(band, level) for band in kept.values() for level in (trim.TRIM_LOW, trim.TRIM_HIGH)}
         found = dict(zip(wanted, pool.map(lambda key: frequency(*key), wanted)))
         found |= {(band, trim.VMID): at_vmid[band] for band in kept.values()}

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import spur
+from model import trim
 
 PERIOD = spur.PERIOD
 
@@ -300,3 +301,26 @@ def test_blocks_leaves_the_spur_out_when_it_cannot_be_judged(capsys):
     crashed.set_exception(nglib.SimulationError("spur_n31_0: Error"))
     with pytest.raises(nglib.SimulationError):
         blocks.spur_figures(crashed)
+
+
+def test_searched_band_keeps_the_band_search_choice_from_fewer_bands():
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        steps = rng.uniform(40e6, 110e6, trim.BANDS - 1)
+        top = rng.uniform(6.15e9, 6.45e9)
+        table = top - np.concatenate(([0.0], np.cumsum(steps)))  # falls with the band code
+        for n in trim.MODES:
+            read = []
+
+            def at_vmid(band):
+                read.append(band)
+                return table[band]
+
+            expected = trim.band_search([lambda v, f=f: f for f in table], n)["band"]
+            assert spur.searched_band(at_vmid, n) == expected
+            assert len(set(read)) <= 4
+
+
+def test_searched_band_follows_a_frequency_shift():
+    table = 6.4e9 - 85e6 * np.arange(trim.BANDS)
+    assert spur.searched_band(lambda band: table[band], 31) != spur.searched_band(lambda band: table[band] - 170e6, 31)
