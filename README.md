@@ -114,11 +114,12 @@ settling run held lock, settled in 0.555 us to a static error of -10.1 ps, the w
 
 ## Use
 
-The kit is expected under $PDK_ROOT (default /opt/pdk), with ngspice, Icarus Verilog, Yosys, Python 3
-(NumPy, SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
+The kit is expected under $PDK_ROOT (default /opt/pdk), with ngspice, Icarus Verilog, Yosys, KLayout,
+Magic, Netgen, Python 3 (NumPy, SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
 
 ```
 make          # blocks bench and the model at typical, through signoff; prints the figures
+make layout   # draws vco_core (build/layout), extracts it and merges its parallel fingers (build/extracted)
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
@@ -136,7 +137,9 @@ the start-up bench's runs go first and the loop bench's next.
 The project needs `signoff`, the sign-off command installed on this machine. `signoff run
 signoff/nesko.toml` runs every bench at the typical, slow and fast corners and holds each figure to the
 specification's rows (signoff/nesko.limits.toml, locked) and to the project's own rows
-(signoff/nesko.toml). Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+(signoff/nesko.toml). `signoff run signoff/vco_core.toml` checks the drawn core alone: the kit's DRC deck,
+LVS against circuits/vco_core.sp, and its range over the tuning window with the coil on the extracted
+netlist. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on signoff/pending, which CI prints.
 
 ## Layout of the project
@@ -144,6 +147,7 @@ that everything that failed is on signoff/pending, which CI prints.
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file, hand-written SPICE |
+| layout/ | vco_core drawn by a klayout.db script, and its plot |
 | rtl/, tb/ | nesko_ctrl, one module a file; its cocotb bench, reset test and the mode-decode test |
 | model/ | phase-domain loop model, trim, time-domain step model, noise model, the controller's plant (Python) |
 | benches/ | bench scripts (Python runs the decks and measures what .meas can't), plot and table generators |

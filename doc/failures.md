@@ -1113,6 +1113,21 @@ core, so that no more ngspice processes run than there are cores; the start-up b
 the loop bench's next (benches/nglib.py). The divider and out_buf on the tank moved to a drive bench of
 their own, so the pump-trim fault reruns only the blocks bench.
 
+### 2. The extracted core's first CI start: ten long mismatch samples ahead of the loop bench
+Symptom: .ci/run on a clean clone of 51f91d8 (2026-12-21), stopped after 7 minutes, had started the
+blocks bench's three corners and five of its mismatch samples on signoff's eight jobs, with the loop
+bench still waiting.
+Cause: each mismatch sample is a job of the blocks bench, and signoff started the blocks bench's jobs
+first. The spur made a sample about 500 s long on the extracted core (run by hand, notes-spur.md), so the
+ten samples held two to five jobs for about 20 minutes ahead of the loop bench, whose settling run is the
+longest single run of the check. The blocks bench also took 5124 s of ngspice at tt on the extracted core
+(`signoff sim signoff/nesko.toml blocks --corner tt` on 10156cd, the drawing of 3b36632), against its
+90-minute time-out under load, and the start-up bench about twice run E's time against its 10 minutes.
+Fix: a sample runs the spur at 6.2 GHz only; the pump-trim fault reruns the blocks bench at typical alone
+(its row bandwidth_high_tt); blocks may take 110 minutes and the start-up bench 20. Listing the loop bench
+first in signoff/nesko.toml did not change the order: in run F (d0d2cbf) signoff again started the blocks
+bench's jobs first.
+
 ## Crossings, second loop
 
 ### pfd 4: reset pulse and lock threshold at the crossings
