@@ -167,14 +167,19 @@ def no_lock(time_s, columns, supply, reason):
     return {"whole_count_min": 0, "whole_count_max": 0, "whole_correction_ok": 0, "power_mw": power}
 
 
-def whole_loop(where, fitted, pool, static_error_job):
-    """A first pass holds the filter and finds the first two fb edges; the two runs repeat that start, let the
-    filter go between them, and place the reference at the second edge less the static error, leading, then
-    lagging, by LEAD."""
+def first_pass(where, fitted):
+    """The whole loop held at its start: the filter at the lock voltage, the first two fb edges."""
     include = decode.write_include(where.folder, 0, 1)
     start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"]}
     stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9
     time_s, columns, _ = transistor_loop.run(where, "whole_first_edges", include, stop=stop, **start)
+    return include, start, time_s, columns
+
+
+def whole_loop(where, fitted, pool, static_error_job, passed):
+    """From the first pass's two fb edges, the two runs repeat that start, let the filter go between them, and
+    place the reference at the second edge less the static error, leading, then lagging, by LEAD."""
+    include, start, time_s, columns = passed
     try:
         edges = transistor_loop.start_edges(time_s, columns, where.vdd)
     except (transistor_loop.LoopError, waves.WaveError) as error:
@@ -229,14 +234,17 @@ def main():
                     "ref_buffer_delay_ps": fitted["buffer_delay"] * 1e12}
         fit_wall = clock()
 
+        # WHOLE LOOP'S FIRST PASS: where it finds no operating point, the bench stops before the long runs
+        whole_clock = Timer()
+        passed = first_pass(where, fitted)
+
         # SETTLING RUN BESIDE THE PUMP'S TRANSFER AND THE WHOLE LOOP
         settle_clock = Timer()
         settling = pool.submit(settle.run, where, fitted["table"], fitted["n"], fitted["code"], fitted["c_vtune"],
                                fitted["latency"], fitted["vlock"] + START_OFF, PHASE_STEP, SETTLE_CYCLES)
         transfer = pool.submit(transfer_run, where, fitted["code"], fitted["vlock"])
         static_error = pool.submit(lambda: step.Transfer(*transfer.result()).zero())
-        whole_clock = Timer()
-        whole = whole_loop(where, fitted, pool, static_error)
+        whole = whole_loop(where, fitted, pool, static_error, passed)
         whole_wall = whole_clock()
         trajectory, _ = settling.result()
         settle_wall = settle_clock()
