@@ -898,6 +898,21 @@ chain; the bias block's new varactor-tap filters and vlo/vhi taps, the new PFD a
 narrower bias diode all changed the circuit since.
 Fix: none yet; loop_lock and the whole-loop rows stay open at ss.
 
+### 10. Whole loop at ff on the extracted core: no operating point
+Symptom: in run F (.ci/run on a clean clone of d0d2cbf, 2026-12-21, the drawn core's extracted netlist)
+the loop bench stopped at ff as at ss: the first-edge pass found no operating point ("Transient solution
+failed", the temperature limiting function received NaN, every node of the bias block NaN). Run E had
+locked at ff on the schematic core. At tt the same bench locked (settled in 0.535 us, -13.3 ps, model
+within 6.5 %, ten whole-loop cycles 31 with the right correction).
+Cause: not separated further; the failure is the one of notes 7-9 (first loop) and 9 above, where the
+search's fallbacks end in the bias block's npn self-heating node. The extracted core changes the tank's
+capacitance, the pair's rf model and every device's diffusion, and the whole loop's operating-point
+search had already shown itself that sensitive (first loop, note 9: tt's start failed on a netlist that
+differed only in its form).
+Fix: none in the circuits in this pass; loop_lock and the whole-loop rows stay open at ss and ff. The loop
+bench now runs the first pass before the settling run, so a corner without an operating point stops
+after about 10 minutes rather than after the 28-minute settling run, whose figures it could not print.
+
 ## Oscillator and bias, second loop
 
 ### 1. Bench: tuning curve as one vtune staircase
