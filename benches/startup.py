@@ -12,7 +12,7 @@ RAMP = 50e-9
 BIAS_STEP = 1e-9
 BIAS_STOP = 4e-6
 VCO_STEP = 20e-12  # largest step: it falls to about 5 ps by itself once the tank swings
-VCO_STOP = 200e-9
+VCO_STOP = 300e-9  # the slow corner starts near 185 ns on the extracted core
 VCO_SETTLED = 30e-9  # the amplitude holds within 3 % over the run's last 30 ns
 
 
