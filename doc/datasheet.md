@@ -2,14 +2,17 @@
 
 NESKO is an integer-N charge-pump PLL with an LC oscillator on IHP SG13G2. From a 200 MHz reference it
 makes 6.0 GHz (N = 30) or 6.2 GHz (N = 31) at 1.2 V ± 5 % and -40 to 125 °C, as a differential CMOS
-clock into 100 fF a side. This sheet describes the second cut: every analog block is a schematic in
-transistors, nesko_ctrl calibrates the loop unattended, and the model takes the measured pump transfer
-and estimates the jitter by source. The drawn oscillator core, the reference spur and the supply model
-are not built yet. All figures are schematic figures, and each names the run that made it. Run C is
-`signoff run signoff/nesko.toml` inside .ci/run on a clean clone of fac8ee1 (2026-12-20, 8 cores), and
-run E the same on d70a10c (2026-12-21), with run C's circuits. README.md shows run E's table, which repeats
-run C's figures except loop_lock_tt and vco_start_cold, which run E meets. The tables below are run C's
-figures unless they name another run.
+clock into 100 fF a side. This sheet describes the third cut: every analog block is a schematic in
+transistors except the oscillator core, which is drawn and simulated from its extracted netlist in every
+bench that carries it; nesko_ctrl calibrates the loop unattended; the model takes the measured pump
+transfer and estimates the jitter by source; and a spur bench gives the reference spur. The supply model
+and the controller's flow are not built yet.
+
+Run F is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d0d2cbf (2026-12-21, 8 cores),
+with the extracted core, and README.md shows its table. Run E is the same on d70a10c (2026-12-21), with
+the schematic core and its estimated wire loads. The tables below are run F's figures unless they name
+another run. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, which
+is every row of the loop configuration; the core in run F's benches is the extracted one.
 
 ## Changes from the published design
 
@@ -58,37 +61,87 @@ chain at 16 (three binary windows of 0.64 us and, where needed, one on the neigh
 the kept band at vlo and vhi over 2.88 us each, sets the pump code, closes the loop at vmid and asserts
 lock after 64 clk cycles with no pherr and an exact count. A target outside every band raises cal_fail
 and leaves the loop open at vmid. The controller's bench passes its 53 cases with no unknown output
-after reset (run C), and the band-search fault makes 20 of them fail (`python3 -m benches.logic` on a
-patched copy of e0419dd).
+after reset (run F), and the band-search fault makes 20 of them fail (`python3 -m benches.logic` on a
+patched copy of e0419dd). The bench's band tables are run C's schematic tables (tests/cases); the lock
+time below uses each corner's own tables from run F.
 
 | corner | lock time, worst mode (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 | vtune at lock N = 30 / 31 (V) |
 |---|---|---|---|---|---|
-| tt | 13.79 | 2 | 4 / 0 | 10 / 6 | 0.539 / 0.621 |
-| ss | 14.69 | 2 | 3 / 0 | 14 / 8 | 0.574 / 0.597 |
-| ff | 13.23 | 2 | 4 / 0 | 8 / 5 | 0.564 / 0.587 |
+| tt | 13.03 | 2 | 6 / 2 | 15 / 10 | 0.557 / 0.587 |
+| ss | 13.90 | 2 | 4 / 1 | 19 / 12 | 0.576 / 0.577 |
+| ff | 12.45 | 2 | 7 / 3 | 12 / 10 | 0.575 / 0.545 |
 
 The lock time is the RTL closed around the model with the corner's band table, pump table, filter and
 measured bias wait. The bias levels take 2.0-3.4 us to settle since the varactor taps are filtered for
-jitter, which spends most of the row's margin at ss (14.69 us against 15 us).
+jitter. The extracted core runs about 100 MHz above the schematic, so each mode locks two or three bands
+higher than in run E.
 
 ## Oscillator
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| lowest band bottom (GHz) | 5.660 | 5.589 | 5.697 | at most 5.95 |
-| highest band top (GHz) | 6.406 | 6.390 | 6.383 | at least 6.25 |
-| smallest local Kvco (MHz/V) | 490.8 | 426.5 | 486.9 | at least 390 |
-| local Kvco at lock, N = 30 / 31 (MHz/V) | 629 / 695 | 507 / 605 | 682 / 751 | |
-| supply pushing (MHz/V) | 23.5 | 12.0 | 26.1 | at most 60 (stretch 25) |
-| varactor load on vtune (fF) | 538 | 514 | 579 | part of C3 |
-| tank amplitude, weakest band (V) | 0.514 | 0.210 | 0.641 | |
-| vco_buf swing, smallest, a side (V) | 0.228 | 0.188 | 0.251 | 0.25 |
+| lowest band bottom (GHz) | 5.794 | 5.689 | 5.852 | at most 5.95 |
+| highest band top (GHz) | 6.498 | 6.445 | 6.497 | at least 6.25 |
+| smallest band overlap (MHz) | 241.6 | 226.8 | 251.7 | above 0 |
+| largest band step (MHz) | 71.4 | 83.7 | 61.2 | at most 85 |
+| smallest local Kvco (MHz/V) | 454.2 | 398.6 | 445.7 | at least 390 |
+| local Kvco at lock, N = 30 / 31 (MHz/V) | 569 / 647 | 441 / 528 | 619 / 664 | |
+| supply pushing (MHz/V) | 30.2 | 22.6 | 26.8 | at most 60 (stretch 25) |
+| varactor load on vtune (fF) | 488 | 468 | 523 | part of C3 |
+| tank amplitude, weakest band (V) | 0.550 | 0.208 | 0.694 | |
+| vco_buf swing, smallest, a side (V) | 0.230 | 0.187 | 0.253 | 0.25 |
+| oscillator start from the tail's release (ns) | 97 | 180 (run H) | 80 | |
 
-Band overlap, step and span are in README.md. The oscillator starts 71-140 ns after the tail's release
-at tt, ss and ff (startup bench, run C). At ss and -40 °C, where run C found no operating point, it
-starts in 96 ns with 0.479 V on the tank (run E), since the bench's tail switch now
-holds through 10 ohm, not 1. The varactor's middle slice grew from 12 to 16 cells a
-side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
+The oscillator starts in 107 ns at ss and -40 °C (run F). At ss run F's start-up deck stopped 200 ns after
+the tail's release while the tank was still growing (0.28 V at 180 ns, 0.32 V at 190 ns), so vco_start
+read 0 there. The deck now runs to 300 ns, and run H (`signoff sim signoff/nesko.toml startup --corner ss`
+on d82bde0) starts at ss in 180 ns with 0.310 V on the tank, and at ss and -40 °C in 104 ns
+(failures, oscillator and bias, second loop 7).
+
+## Drawn oscillator core
+
+vco_core (the pair, the tail and its filter, the bias levels, the MOS fixed capacitor, the 3-bit bank
+with its switches and drain resistors, and the three varactor slices) is drawn by layout/vco_core.py from
+the kit's PCells and wired by hand. The bank switches stand in one column on the tank's centre line, with
+the pair, the fixed capacitor, the bank resistors and the varactors as mirrored halves on either side,
+the MIM plates above the devices on TopMetal1 rails for p and n, and the coil's leads landing on two
+TopMetal2 pads at the top edge. The coil stays the pi model of circuits/coil.sp, outside the cell.
+
+![vco_core layout](plots/vco_core_layout.png)
+
+Run G is `signoff run signoff/vco_core.toml` on a clean clone of d82bde0 (2026-12-21, the same drawing as
+run F): SIGNOFF PASS, with DRC, LVS, extraction, the range row at three corners and both of its faults
+(a missing via on a bank switch's gate line, caught by LVS; the 4-unit bank switch at ten times its width
+in schematic and drawing alike, caught by the range row at every corner).
+
+| check or figure | result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (run G) |
+| LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run G) |
+| area | 61261 um2 (503 x 122 um) |
+| wiring capacitance | 1003 fF in all; 45.5 fF from p and from n to vss, 12.2 fF between them |
+| range row, margin over 5.95-6.25 GHz, tt / ss / ff | 155.8 / 194.9 / 98.3 MHz (run G) |
+
+Magic writes every finger as a device of its own, 954 transistors against the schematic's 21 instances,
+and a transient on that netlist ran about 20 times slower. `make layout` therefore merges the fingers that
+share their nets, model and every parameter into one device with m (65 lines), and both configurations
+simulate that netlist as the project's own extraction; it gave the same frequencies as Magic's netlist to
+the printed digits (doc/notes-layout.md). The extracted MOS carry pre_layout=0, which drops the model's own
+estimate of layout parasitics, and the pair gains rfmode=1 there.
+
+| figure, extracted (run F) against schematic (run E) | tt | ss | ff |
+|---|---|---|---|
+| highest band top (GHz) | 6.498 / 6.406 | 6.445 / 6.390 | 6.497 / 6.383 |
+| lowest band bottom (GHz) | 5.794 / 5.660 | 5.689 / 5.589 | 5.852 / 5.697 |
+| local Kvco at lock, N = 31 (MHz/V) | 647 / 695 | 528 / 605 | 664 / 751 |
+| smallest local Kvco (MHz/V) | 454.2 / 490.8 | 398.6 / 426.5 | 445.7 / 486.9 |
+| tank amplitude, weakest band (V) | 0.550 / 0.514 | 0.208 / 0.210 | 0.694 / 0.641 |
+| start from the tail's release (ns) | 97 / 85 | 180 (run H) / 140 | 80 / 71 |
+
+The drawn core runs 55-114 MHz higher at the top and 100-155 MHz higher at the bottom than the schematic
+with its estimated wire loads, because pre_layout=0 takes out more capacitance than the drawn wiring adds.
+The range moves up rather than under 6.25 GHz, so no schematic size changed. The local gain at lock falls
+by 7-13 %, and the trim's codes rise with it (pump codes 10-19 against 5-14 in run E).
 
 ## Pump, PFD and loop model
 
@@ -101,16 +154,51 @@ side, which lifted the smallest local gain at ss from 381 to 426 MHz/V.
 | PFD reset pulse, shortest / longest (ps) | 192.5 / 192.6 | 223.5 / 223.7 | 160.3 / 160.4 | 150-250 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
 | forced node error 0.2 us after a step (mV) | 0.30 | 0.67 | 0.40 | 2 |
-| Icp / Kpd at the trimmed code, N = 30 (uA) | 206 / 220 | 203 / 223 | 222 / 225 | |
-| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.05 / 3.81 | 3.70 / 3.59 | 4.03 / 3.89 | 3-5 |
-| phase margin, N = 30 / 31 (deg, model) | 60.1 / 60.3 | 60.2 / 60.4 | 59.6 / 59.6 | at least 55 |
-| loop-gain departure, worst-case sum, N = 30 / 31 | 11.9 % / 6.9 % | 18.2 % / 15.6 % | 17.4 % / 16.1 % | 19.8 % |
+| pump code, N = 30 / 31 | 15 / 10 | 19 / 12 | 12 / 10 | at least 3 from 0 and 31 |
+| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.20 / 4.02 | 3.62 / 3.51 | 4.11 / 4.02 | 3-5 |
+| phase margin, N = 30 / 31 (deg, model) | 60.1 / 60.3 | 60.5 / 60.7 | 59.9 / 59.9 | at least 55 |
 
 The PFD has a private inverter on each flip-flop output and a sharp reset, and the pump a two-stage,
 make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the static
 error at every corner (the first cut gave 1.4-1.65 times). The model takes the measured charge-against-
 error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
 typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
+
+The whole transistor loop (loop bench, run F) locks at tt: the settling run with the fitted oscillator and
+divider settles in 0.535 us to a static error of -13.3 ps, the model's step response stays within 6.5 %
+of it, and the ten reference cycles on transistors alone count 31 with a correction of the right sign, at
+21.7 mW. At ss and ff the whole loop's operating-point search ends with the bias block's nodes NaN, so the
+loop bench has no figure there (signoff/pending, loop_lock); run E locked at ff on the schematic core.
+
+## Reference spur
+
+The spur bench holds the schematic PFD, lock detector, pump at the trimmed code and filter in lock, with
+the bias block's currents, a real reference edge and an fb edge from a pulse through 100 ohm into a kit
+buffer, and vtune loaded by the extracted vco_core and its coil at the lock band. Each mode runs either
+side of the pump's static error and once more where the charge per cycle crosses zero, and vtune's ripple
+at zero charge gives the spur as 20 log10(Kvco v1 / (2 fref)) with the local gain at the lock point.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| vtune ripple at 200 MHz, worse mode (uV) | 12.0 | 23.5 | 27.7 | |
+| reference spur, N = 30 / 31 (dBc) | -105.8 / -94.2 | -91.7 / -98.5 | -88.2 / -86.8 | at most -42 |
+| spur at 400 / 600 MHz, worse mode (dBc) | -106.4 / -113.0 | -101.6 / -107.6 | -98.0 / -105.2 | |
+
+Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, nine samples of run F gave -88.4 to
+-104.6 dBc. The tenth (seed 9) stopped in run F because its band table at vmid was one count out of order
+between bands 5 and 6; the sample now reads only the bands that the controller's binary search visits and
+gives -81.3 dBc (the blocks bench by hand with that seed's header on 91a1daa). The design target was
+-55 dBc. The current-steering pump, whose idle branch is held at the output's level, moves so little
+charge during the reset pulse's overlap that the ripple is 12-28 uV.
+
+![reference spur](plots/ref_spur.png)
+
+The tank's ripple reaches vtune through the varactor gates: 26 mV peak at twice the tank's frequency and
+0.57 mV at 200 MHz over the last five whole-loop cycles at tt (run F, loop.vtune_ripple_2f0_mv and
+_ref_mv). The 2 f0 part is locked to the tank's phase and shifts the varactors' mean capacitance, a
+static offset that the loop takes out, and the 200 MHz part of those runs is the loop's correction from
+its 100 ps start. A local capacitance at the varactor gates that cut the 2 f0 ripple ten times would need
+about 5 pF and would move the R3-C3 pole from about 106 MHz to 12 MHz, so none is added (doc/notes-spur.md).
 
 ## Output clock and divider
 
@@ -120,18 +208,19 @@ reach (6.5 GHz). These runs are the drive bench's.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| clk_out high level (% of vdd) | 92.1 | -1.8 (stopped) | 103.0 | at least 90 |
-| clk_out low level (% of vdd) | 3.4 | 102.0 | -2.2 | at most 10 |
-| clk_out duty (%) | 48.9-49.9 | 0-100 | 50.9-51.1 | 45-55 |
-| out_buf delay against supply (ps/mV) | 0.196 | | | 0.1 at tt |
-| first fb edge from the chain's power-up (ns) | 3.47 | 5.58 | 2.03 | at most 12 |
-| divider latency, tank to fb (ps) | 332 | 438 | 266 | |
+| clk_out high level (% of vdd) | 92.1 | -1.7 (stopped) | 103.0 | at least 90 |
+| clk_out low level (% of vdd) | 3.3 | 101.9 | -2.2 | at most 10 |
+| clk_out duty (%) | 48.9-49.8 | 0-100 | 50.9-51.1 | 45-55 |
+| out_buf delay against supply (ps/mV) | 0.194 | | 0.172 | 0.1 at tt |
+| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.9 | 36.5 | at least 0 |
+| first fb edge from the chain's power-up (ns) | 4.73 | 5.70 | 2.66 | at most 12 |
+| divider latency, tank to fb (ps) | 332 | 441 | 266 | |
 
-out_buf is now two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at
-tt, ff and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and
--40 °C, its inverters have a gain of about 1.04 at 6.25 GHz and the output stops: the clock is unusable
-at the slow corner in this cut. Every divider count is right at every corner; the stage 2/3 mod loop
-misses its period by 25 ps at ss.
+out_buf is two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff
+and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and -40 °C, its
+inverters have a gain of about 1.04 at 6.25 GHz and the output stops: the clock is unusable at the slow
+corner in this cut. Every divider count is right at every corner; the stage 2/3 mod loop misses its
+period by 25 ps at ss.
 
 ## Jitter
 
@@ -139,34 +228,39 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run C (ps rms) |
-|---|---|---|
-| oscillator | 0.35 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.572 |
-| filter resistors | 0.20 | 0.155 |
-| divider, PFD and reference path | 0.30 | 0.038 |
-| output buffer | 0.10 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.693 |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run F (ps rms) | run E, schematic core (ps rms) |
+|---|---|---|---|
+| oscillator | 0.35 | 0.283 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.484 | 0.572 |
+| filter resistors | 0.20 | 0.142 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.039 | 0.038 |
+| output buffer | 0.10 | 0.053 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.582 | 0.693 |
 
-With the stated 200 MHz reference profile the total is 0.695 ps. The oscillator's phase noise at 1 MHz
-is -95.3 dBc/Hz free-running (FoM -165.6 dB at 3.63 mW), set mostly by the bias reference's noise
-reaching the tail. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2 (power / 1 mW)], is
--230.8 dB with the whole transistor loop's power (17.32 mW, loop bench) and the jitter estimate of run E. Run C
-gave -229.8 dB with the blocks' summed power (21.9 mW). Before the bias block's 300 kHz varactor-tap filters the estimate was 1.889 ps
-(c95b7e2). The plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the same circuits,
-with its own operating point (0.59 ps).
+With the stated 200 MHz reference profile the total is 0.584 ps. The oscillator's phase noise at 1 MHz
+is -98.9 dBc/Hz free-running at 6.2 GHz (FoM -169.1 dB at 3.65 mW), set mostly by the bias reference's
+noise reaching the tail. We take the extracted core's larger swing and lower gain at lock to be why
+the oscillator's and the pump's shares fell from run E's. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
+(power / 1 mW)], is -231.3 dB with the whole transistor loop's power (21.67 mW, loop bench). The
+phase-noise plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the schematic core of run
+C's circuits, with its own operating point (0.59 ps); it was not redrawn on the extracted core.
 
 ## Power
 
-| block at tt | budget (mW) | run C (mW) |
+| block at tt | budget (mW) | run F (mW) |
 |---|---|---|
-| vco_core | 3.6 | 3.63 |
-| vco_buf | 2.4 | 2.33 |
-| div_chain | 7.1 | 8.14 |
-| out_buf | 4.8 | 6.88 |
+| vco_core | 3.6 | 3.65 |
+| vco_buf | 2.4 | 2.34 |
+| div_chain | 7.1 | 8.09 |
+| out_buf | 4.8 | 6.90 |
 | cp | 0.8 | 0.53 |
 | bias | 0.4 | 0.35 |
-| whole loop, transistors (loop bench) | 19.5 (row: 36) | 17.32 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.67 |
+
+The whole loop's figure is its supply current over the last reference cycle of its ten. Run E gave
+17.32 mW there, at the end of ten cycles whose phase error had grown to about 0.7 ns (doc/notes-spur.md);
+in run F the two runs end 51 and 57 ps from lock, and the whole loop's power is near the blocks' sum
+(21.9 mW).
 
 ## Plots
 
@@ -174,10 +268,13 @@ with its own operating point (0.59 ps).
 ![phase noise by source, tt](plots/phase_noise_tt.png)
 ![lock transient, tt](plots/lock_tt.png)
 
-Each names its generator and run in its title.
+Each names its generator and run in its title. The lock transient is run F's, on the extracted core. The
+tuning curves and the phase noise are drawn from the schematic core's band table and noise run (run C's
+circuits) and were not redrawn; the extracted core's bands sit 55-155 MHz higher.
 
 ## Not built yet, and open
 
-signoff/pending lists every open figure with its reason. Not built yet: the drawn oscillator core, the
-reference-spur bench, the supply model and the controller's flow. The temperature change that the loop
-holds without recalibration is not yet measured.
+signoff/pending lists every open figure with its reason. Not built yet: the supply model and the
+controller's flow. The whole transistor loop has no operating point at ss and ff (loop_lock). The
+temperature change that the loop holds without recalibration is not yet measured.
+
