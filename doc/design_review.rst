@@ -8,9 +8,11 @@ the project's one review table. Each row gives the failing case, its severity, t
 none, the test or run that covers it, and its result with the run that made it.
 
 Run C is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone of fac8ee1 (2026-12-20, schematic
-netlists). Run E is ``signoff run signoff/nesko.toml`` in .ci/run on a clean clone of d70a10c (2026-12-21, schematic
-netlists, 8 cores); README.md shows its table. Its circuits are run C's, and its table repeats
-run C's figures except where a row below names run E. Other runs are named where they are used.
+netlists). Run E is the same on d70a10c (2026-12-21, schematic netlists, 8 cores), with run C's circuits.
+Run F is the same on d0d2cbf (2026-12-21, 8 cores), with the drawn core's extracted netlist; README.md
+shows its table. Run G is ``signoff run signoff/vco_core.toml`` on a clean clone of d82bde0, and run H
+``signoff sim signoff/nesko.toml startup --corner ss`` on d82bde0 (both 2026-12-21). Other runs are named
+where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +90,13 @@ run C's figures except where a row below names run E. Other runs are named where
      - Once the core is drawn, pushing, gain and the loop would still be judged on a bare schematic core.
      - medium
      - Once drawn, the extracted core serves the tuning, overlap, pushing, gain and loop benches; the
-       schematic keeps its wire loads until then.
-     - not built yet: drawn_core on signoff/pending
-     - open: the core is not drawn
+       schematic keeps its wire loads until then. vco_core is drawn (layout/vco_core.py); Magic's
+       netlist with its parallel fingers merged stands in every bench of signoff/nesko.toml, and the
+       schematic lost its wire loads.
+     - signoff/vco_core.toml (DRC, LVS, range row, two faults); every row of signoff/nesko.toml
+     - Run G: SIGNOFF PASS, range margin 98.3-194.9 MHz. Run F: range 5.689-5.852 to 6.445-6.498 GHz,
+       overlap at least 226.8 MHz, smallest local gain 398.6 MHz/V, pushing at most 30.2 MHz/V, loop
+       locked at tt; the whole loop finds no operating point at ss and ff (loop_lock open).
    * - R2-2
      - No run starts the bias and the oscillator from off; a self-biased reference can rest at zero
        current.
@@ -100,7 +106,9 @@ run C's figures except where a row below names run E. Other runs are named where
      - startup bias_start, vco_start at every corner, vco_start_cold at ss and -40 C, bias_settle
      - Run C: vco_start met at tt, ss, ff (85 / 140 / 71 ns); bias_settle 2.0-3.4 us against 0.5 us:
        open. Run E: vco_start_cold met (96 ns at ss and -40 C, after the bench's
-       tail switch went from 1 to 10 ohm).
+       tail switch went from 1 to 10 ohm). Run F, extracted core: 97 / 80 ns at tt / ff, 107 ns at ss
+       and -40 C; at ss the deck's 200 ns ended before the tank settled (vco_start 0); with 300 ns, run H
+       starts at ss in 180 ns.
    * - R2-3
      - Nothing checks that clk_out is a CMOS clock at 6.2 GHz into 100 fF.
      - high
@@ -136,16 +144,19 @@ run C's figures except where a row below names run E. Other runs are named where
        whole_correction_tt
      - Run E: at tt the settling run held lock (settled in 0.555 us, static error
        -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
-       loop_lock_tt met; ff locked; ss found no operating point (loop notes 7-9): open.
+       loop_lock_tt met; ff locked; ss found no operating point (loop notes 7-9): open. Run F,
+       extracted core: tt locked (0.535 us, -13.3 ps, 31 with the right correction); ss and ff find no
+       operating point (second loop, notes 9 and 10): open.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
      - Plain decks run in parallel in each bench; the start-up split into a coarse bias ramp and a short
        oscillator start; the loop fits only the band it needs.
      - each bench's wall-time figures; doc/bench-times.md
-     - Run E took 71 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim:
-       open (bench_time). One ngspice pool for the whole run, and the divider and out_buf in a drive
-       bench, so that the fault reruns only blocks.
+     - Run E took 71 minutes on 8 cores, against the 30-minute aim: open (bench_time). One ngspice
+       pool for the whole run, and the divider and out_buf in a drive bench, so that the fault reruns
+       only blocks. Run F, with the extracted core, the spur bench and its samples: 104 minutes for the
+       nesko configuration (doc/bench-times.md, failures CI runs 2).
    * - DR-13
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
      - high
@@ -160,13 +171,18 @@ run C's figures except where a row below names run E. Other runs are named where
        latency, the measured transfer, each trajectory as its departure from its own final value.
      - loop model_agreement at every corner; tests/test_step.py
      - Run E: 7.0 % at tt and 5.0 % at ff against 20 %: met there; not measured at
-       ss (loop bench stopped).
+       ss (loop bench stopped). Run F: 6.5 % at tt; not measured at ss and ff.
    * - DR-15
      - tt whole loop: vtune carries about 27 mV of the tank's ripple through the varactor gates.
      - medium
-     - Not built yet: the local capacitance at the varactor gates belongs with the spur bench.
-     - not built yet: ref_spur and vtune_ripple on signoff/pending
-     - open
+     - No local capacitance: a tenfold cut of the 2 f0 ripple would need about 5 pF at the gates and
+       move the R3-C3 pole from about 106 MHz to 12 MHz; the 2 f0 ripple is locked to the tank's phase
+       and shifts the varactors' mean capacitance, which the loop takes out (doc/notes-spur.md).
+     - blocks ref_spur at every corner and ref_spur_mismatch (10 samples); loop.vtune_ripple_2f0_mv and
+       loop.vtune_ripple_ref_mv from the whole-loop runs
+     - Run F: spur -94.2 / -91.7 / -86.8 dBc at tt / ss / ff against -42; nine samples -88.4 to
+       -104.6 dBc, the tenth mended and run by hand (-81.3 dBc, seed 9, 91a1daa); vtune ripple 26 mV at
+       2 f0 and 0.57 mV at 200 MHz at tt: met.
    * - DR-16
      - The bias levels pass supply ripple at 8-11 dB over 0.1-100 MHz; only static pushing is measured.
      - medium
@@ -218,9 +234,10 @@ run C's figures except where a row below names run E. Other runs are named where
      - medium
      - Decks run in a pool inside the bench; the loop's runs side by side.
      - doc/bench-times.md
-     - Run E took 71 minutes on 8 cores (doc/bench-times.md), against the 30-minute aim:
-       open (bench_time). One ngspice pool for the whole run, and the divider and out_buf in a drive
-       bench, so that the fault reruns only blocks.
+     - Run E took 71 minutes on 8 cores, against the 30-minute aim: open (bench_time). One ngspice
+       pool for the whole run, and the divider and out_buf in a drive bench, so that the fault reruns
+       only blocks. Since run F the fault's row is a typical twin of bandwidth_high (bandwidth_high_tt),
+       so it reruns the blocks bench at tt alone: caught, 16 minutes for the fault phase.
    * - P2-6
      - The R3-C3 pole sits at 124 MHz, not 20 fc; the 6.5 GHz count can't come from the weakest band.
      - low
