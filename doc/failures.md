@@ -979,8 +979,8 @@ point at -40 C (bias_start_ok = 1, levels within 5 mV 3.14 us after vdd).
 Symptom: in run F (.ci/run on a clean clone of d0d2cbf, 2026-12-21) vco_start read 0 at ss: the tank was
 0.28 V at 180 ns and 0.32 V at 190 ns after the tail's release, and the deck stopped at 200 ns, so the
 last 30 ns could not show a settled amplitude. tt, ff and ss at -40 C started in 97, 80 and 107 ns.
-Cause: on the extracted core the slow corner's start takes about 180 ns (140 ns on the schematic core in
-run C), since the tank's amplitude grows from a smaller excess of the pair's gain at 125 C and 1.14 V.
+Cause: the deck's length was set on the schematic core, which started at ss in 140 ns (run C); the
+extracted core takes about 180 ns there. Why it starts slower was not separated.
 Fix: the deck runs to 300 ns. Run H (`signoff sim signoff/nesko.toml startup --corner ss` on d82bde0)
 starts at ss in 180 ns with 0.310 V on the tank, and at ss and -40 C in 104 ns.
 
