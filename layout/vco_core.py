@@ -47,6 +47,26 @@ def label(net, level, x, y, half=0.15):
     top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
 
+# FINGERS
+# Metal1 and Via1 on every diffusion strip, the even strips at y_even and the odd ones at y_odd.
+def strip_contacts(x0, pitch, fingers, y_even, y_odd):
+    for strip in range(fingers + 1):
+        x_strip = x0 + strip * pitch + 0.15
+        y_strip = y_even if strip % 2 == 0 else y_odd
+        box(METAL[1], x_strip - 0.105, y_strip - 0.145, x_strip + 0.105, y_strip + 0.145)
+        via(1, x_strip, y_strip)
+
+
+# A poly strap above the fingers with a contact on each; returns its ends and the gate line's height.
+def gate_strap(x0, y0, finger, length, fingers, pitch):
+    first, last = x0 + 0.34 + length / 2, x0 + (fingers - 1) * pitch + 0.34 + length / 2
+    box(GATPOLY, first - 0.15, y0 + finger + 0.12, last + 0.15, y0 + finger + 0.42)
+    for index in range(fingers):
+        center = x0 + index * pitch + 0.34 + length / 2
+        box(CONT, center - 0.08, y0 + finger + 0.19, center + 0.08, y0 + finger + 0.35)
+    return first, last, y0 + finger + 0.34
+
+
 # MOS BLOCK
 # Fingers stand vertical. Sources join on a Metal2 bar at the foot of the fingers, drains on a second
 # bar at their head, gates on a poly strap above. Rows of one device stack upwards. Each terminal and
@@ -73,11 +93,7 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
 
         # source and drain bars
         y_source, y_drain = y0 + 0.1 + bar / 2, y0 + finger - 0.1 - bar / 2
-        for strip in range(fingers + 1):
-            x_strip = x0 + strip * pitch + 0.15
-            y_strip = y_source if strip % 2 == 0 else y_drain
-            box(METAL[1], x_strip - 0.105, y_strip - 0.145, x_strip + 0.105, y_strip + 0.145)
-            via(1, x_strip, y_strip)
+        strip_contacts(x0, pitch, fingers, y_source, y_drain)
         box(METAL[2], x_source + edge, y_source - bar / 2, source_end, y_source + bar / 2)
         via(2, x_source, y_source)
         if drain == source:
@@ -88,12 +104,7 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
             via(2, x_drain, y_drain)
 
         # gate strap
-        first, last = x0 + 0.34 + length / 2, x0 + (fingers - 1) * pitch + 0.34 + length / 2
-        box(GATPOLY, first - 0.15, y0 + finger + 0.12, last + 0.15, y0 + finger + 0.42)
-        for index in range(fingers):
-            center = x0 + index * pitch + 0.34 + length / 2
-            box(CONT, center - 0.08, y0 + finger + 0.19, center + 0.08, y0 + finger + 0.35)
-        y_gate = y0 + finger + 0.34
+        first, last, y_gate = gate_strap(x0, y0, finger, length, fingers, pitch)
         if mirror:
             box(METAL[1], x_gate - 0.2, y0 + finger + 0.19, last + 0.13, y0 + finger + 0.49)
         else:
@@ -138,22 +149,13 @@ def switches(x, y_top, finger, length, rows):
         x_p, x_n, x_gate = x + 2.0 + row, x0 + widest + 1.0 + row, x0 + widest + 1.0 + len(rows) + row
         pcell("nmos", left, y0, w=f"{finger * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
         y_p, y_n = y0 + 0.1 + bar / 2, y0 + finger - 0.1 - bar / 2
-        for strip in range(fingers + 1):
-            x_strip = left + strip * pitch + 0.15
-            y_strip = y_p if strip % 2 == 0 else y_n
-            box(METAL[1], x_strip - 0.105, y_strip - 0.145, x_strip + 0.105, y_strip + 0.145)
-            via(1, x_strip, y_strip)
+        strip_contacts(left, pitch, fingers, y_p, y_n)
         box(METAL[2], x_p - 0.15, y_p - bar / 2, left + fingers * pitch + 0.3, y_p + bar / 2)
         via(2, x_p, y_p)
         box(METAL[2], left + pitch, y_n - bar / 2, x_n + 0.15, y_n + bar / 2)
         via(2, x_n, y_n)
 
-        first, last = left + 0.34 + length / 2, left + (fingers - 1) * pitch + 0.34 + length / 2
-        box(GATPOLY, first - 0.15, y0 + finger + 0.12, last + 0.15, y0 + finger + 0.42)
-        for index in range(fingers):
-            center = left + index * pitch + 0.34 + length / 2
-            box(CONT, center - 0.08, y0 + finger + 0.19, center + 0.08, y0 + finger + 0.35)
-        y_gate = y0 + finger + 0.34
+        first, last, y_gate = gate_strap(left, y0, finger, length, fingers, pitch)
         box(METAL[1], first - 0.13, y0 + finger + 0.19, x_gate + 0.2, y0 + finger + 0.49)
         via(1, x_gate, y_gate)
         pad(2, x_gate, y_gate)
