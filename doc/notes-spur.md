@@ -111,6 +111,13 @@ minutes. Sample 2 took 506 s in all with 3 jobs, of which 197 s went to its 12 o
 each) and 310 s to the spur runs, about 1100 s of ngspice time. Sample 3 took 531 s. Sample 1 took 792 s
 while the three corner runs shared its jobs.
 
+In run F (.ci/run on a clean clone of d0d2cbf, 2026-12-21), with the drawn core's extracted netlist in
+the blocks bench, the spur is -94.2, -91.7 and -86.8 dBc at tt, ss and ff (the worse mode; ripple 12.0,
+23.5 and 27.7 uV), and nine of the ten samples give -88.4 to -104.6 dBc. Sample 9 stopped on a band table
+one count out of order at vmid; since the sample reads only the bands that the band search visits, it
+gives -81.3 dBc (the blocks bench by hand with that sample's header on 91a1daa). A sample now runs the
+6.2 GHz mode alone, which was the worse mode at typical on both cores.
+
 ## Ripple from the tank (DR-15)
 
 The whole-loop runs of run E write vtune, tank_p and tank_n at every time point, with a 4 ps largest step.
