@@ -113,7 +113,8 @@ Figures of `signoff run signoff/nesko.toml (run F: .ci/run on a clean clone of d
 
 Rows that are missed or not measured are on signoff/pending with their reasons. Run F ended in SIGNOFF
 FAIL on two rows that later commits mend, both checked by hand on d82bde0: the start-up deck stopped at
-200 ns while the oscillator was still starting at ss (it now runs to 300 ns; run H starts at ss in 180 ns),
+200 ns while the oscillator was still starting at ss (it now runs to 300 ns; run H, `signoff sim signoff/nesko.toml startup --corner ss` on d82bde0,
+starts at ss in 180 ns),
 and one mismatch sample stopped on a band table one count out of order (the sample now reads only the
 bands that the band search visits: -81.3 dBc). At tt the loop bench's settling run held lock, settled in
 0.535 us to a static error of -13.3 ps, the whole loop counted 31 with the right correction, the model
