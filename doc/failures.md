@@ -1148,7 +1148,7 @@ longest single run of the check. The blocks bench also took 5124 s of ngspice at
 (`signoff sim signoff/nesko.toml blocks --corner tt` on 10156cd, the drawing of 3b36632), against its
 90-minute time-out under load, and the start-up bench about twice run E's time against its 10 minutes.
 Fix: a sample runs the spur at 6.2 GHz only; the pump-trim fault reruns the blocks bench at typical alone
-(its row bandwidth_high_tt); blocks may take 110 minutes and the start-up bench 20. Listing the loop bench
+(its row bandwidth_high_tt); blocks may take 110 minutes and the start-up bench 30. Listing the loop bench
 first in signoff/nesko.toml did not change the order: in run F (d0d2cbf) signoff again started the blocks
 bench's jobs first.
 
