@@ -24,7 +24,7 @@ POINTS_PER_PERIOD = 400
 REPEAT_TOLERANCE = 0.1  # the two halves' fundamentals, relative, above a 2 uV floor
 REPEAT_FLOOR = 2e-6
 # Under a mismatch seed, which runs at typical, only the 6.2 GHz mode runs: it has the higher gain at lock
-# and the worse spur at typical (5 dB on the schematic core, 8 dB on the extracted one). Both modes would
+# and the worse spur at typical (5 dB on the schematic core, 12 dB on the extracted one). Both modes would
 # add about 400 s of ngspice time to each of the ten samples.
 SAMPLE_MODES = (31,)
 GUESS = -16e-12  # the static error at code 16, tt; the runs find each sample's own

@@ -64,7 +64,7 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    axes.set_title(f"vco_core from layout/vco_core.py, commit {revision()}, {date.today().isoformat()}, "
+    axes.set_title(f"vco_core: layout/plot_layout.py on the GDS of layout/vco_core.py, commit {revision()}, {date.today().isoformat()}, "
                    f"{box.width():.0f} x {box.height():.0f} um", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png)

@@ -17,13 +17,13 @@ X3 p n op on ib_buf buf_vdd 0 vco_buf
 
 * DIVIDER INPUT
 * The first 2/3 cell's clock network with its latch tails' gates, as the oscillator bench loads vco_buf.
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XCdiv ib_div 0 cap_cmim w=14u l=14u
-XCclkp clock_high op cap_cmim w=13u l=13u
+XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; the chain's bias diode
+XCdiv ib_div 0 cap_cmim w=14u l=14u ; its decoupling, as in the chain
+XCclkp clock_high op cap_cmim w=13u l=13u ; the first cell's coupling capacitors
 XCclkn clock_low on cap_cmim w=13u l=13u
-XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0
+XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0 ; bias feed of the clock gates
 XRclkn clock_low ib_div 0 rppd w=0.5u l=19u b=0
-XMtailp vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19
+XMtailp vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19 ; latch tails' gates, drains on vdd so they do not run
 XMtailn vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28
 
 * OUTPUT BUFFER INPUT

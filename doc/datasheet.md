@@ -118,8 +118,8 @@ in schematic and drawing alike, caught by the range row at every corner).
 |---|---|
 | DRC, the kit's KLayout deck | no violation (run G) |
 | LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run G) |
-| area | 61261 um2 (503 x 122 um) |
-| wiring capacitance | 1003 fF in all; 45.5 fF from p and from n to vss, 12.2 fF between them |
+| area | 61261 um2 (run G, vco_core.area_um2), 503 x 122 um |
+| wiring capacitance | 1003 fF in all (run G, vco_core.wiring_fF); 45.5 fF from p and from n to vss, 12.2 fF between them (extracted netlist) |
 | range row, margin over 5.95-6.25 GHz, tt / ss / ff | 155.8 / 194.9 / 98.3 MHz (run G) |
 
 Magic writes every finger as a device of its own, 954 transistors against the schematic's 21 instances,

@@ -1184,6 +1184,19 @@ Cause: the pump's switching edges last a few tens of picoseconds and trap's erro
 the step enough on its own.
 Fix: 10 ps, which is within 2 % of 5 ps (22.8 against 23.2 uV) at 0.7 times its time.
 
+### spur 3. A mismatch sample stops on a band table out of order
+Symptom: in run F (.ci/run on a clean clone of d0d2cbf, 2026-12-21) mismatch sample 9 of ref_spur_mismatch
+printed no figure: the blocks bench exited with "band counts at vmid are not monotonic in the band code:
+[251, 246, 244, 242, 240, 237, 238, 236]".
+Cause: the sample ran all eight bands at vmid and handed them to the model's band search, whose table check
+refuses a table out of order; under that seed bands 5 and 6 count 237 and 238. The controller's binary
+search has no such check and never reads those two bands for N = 31.
+Fix: a sample reads at vmid only the bands that the binary search and its neighbour check visit (three or
+four) and keeps the band that the model's search would keep on any ordered table (tests/test_spur.py
+compares the two over 200 tables). Seed 9 then locks on band 1 and gives -81.3 dBc (the blocks bench by
+hand with that sample's header and netlist on d82bde0). The out-of-order pair is listed on signoff/pending
+(band_order_mismatch).
+
 ## Layout
 
 ### layout 1. First LVS comparison: open drain strips and a loose top plate
