@@ -107,7 +107,8 @@ def oscillator_point(where, band, vtune, long=False):
                          params=bits("band", band, 3) | {"vtune": vtune, "tstart": saved, "tstop": stop})
     time_s, columns = waves.read(run.folder / "oscillator.txt", ["tank", "input", "v(fb)", "clock2", "clock3_diff",
                                                                  "v(xdiv.clock3)", "v(xdiv.mod3)"])
-    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0]), "c_vtune": run.found["c_vtune"]}
+    found = {"f": tank_frequency(time_s, columns["tank"], time_s[0]), "c_vtune": run.found["c_vtune"],
+             "state": run.folder / "state.txt"}
     if long:
         found["latency"] = divider_latency(time_s, columns, where.vdd)
     return found
@@ -124,15 +125,19 @@ def transfer_run(where, code, vhold):
 
 
 def fit(where, pool):
-    """Band at vmid as the band search picks it, that band's curve as the oscillator table, the trim's code,
-    the filter and the divider's latency, at the corner."""
+    """Band at vmid as the band search picks it (reading only the bands that its binary search visits), that
+    band's curve as the oscillator table, the trim's code, the filter and the divider's latency, at the corner."""
     filter_job = pool.submit(pump.filter_values, where)
     delay_job = pool.submit(transistor_loop.buffer_delay, where)
-    at_vmid = [pool.submit(oscillator_point, where, band, VMID) for band in range(trim.BANDS)]
-    at_vmid = [job.result() for job in at_vmid]
     n = decode.ratio(decode.mode_bits(0, 1))
-    search = trim.band_search([lambda v, f=point["f"]: f for point in at_vmid], n)
-    band = search["band"]
+    at_vmid = {}
+
+    def vmid(band):
+        if band not in at_vmid:
+            at_vmid[band] = oscillator_point(where, band, VMID)
+        return at_vmid[band]["f"]
+
+    band = spur.searched_band(vmid, n)
 
     jobs = {vtune: pool.submit(oscillator_point, where, band, vtune, vtune == LATENCY_VTUNE) for vtune in CURVE_VTUNE}
     points = {vtune: job.result() for vtune, job in jobs.items()} | {VMID: at_vmid[band]}
@@ -145,9 +150,10 @@ def fit(where, pool):
     filter_values = dict(filter_job.result())
     filter_values["c3"] += c_vtune
     slope = float(np.interp(vlock, table.vtune[1:] - np.diff(table.vtune) / 2, np.diff(table.f) / np.diff(table.vtune)))
-    return {"n": n, "band": band, "counts": search["counts"], "table": table, "vlock": vlock, "code": code,
-            "clamp": clamp, "kvco_counted": counted, "kvco_local": slope, "c_vtune": c_vtune,
-            "filter": filter_values, "latency": points[LATENCY_VTUNE]["latency"], "buffer_delay": delay_job.result()}
+    nearest = min(points, key=lambda vtune: abs(vtune - vlock))
+    return {"n": n, "band": band, "table": table, "vlock": vlock, "code": code,
+            "clamp": clamp, "state": points[nearest]["state"], "kvco_counted": counted, "kvco_local": slope,
+            "c_vtune": c_vtune, "filter": filter_values, "latency": points[LATENCY_VTUNE]["latency"], "buffer_delay": delay_job.result()}
 
 
 def vtune_ripple(waveforms, first):
@@ -168,9 +174,12 @@ def no_lock(time_s, columns, supply, reason):
 
 
 def first_pass(where, fitted):
-    """The whole loop held at its start: the filter at the lock voltage, the first two fb edges."""
+    """The whole loop held at its start: the blocks at the operating point of the fit's run nearest lock, the
+    filter at the lock voltage; the first two fb edges."""
     include = decode.write_include(where.folder, 0, 1)
-    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"]}
+    state = where.folder / "start_state.inc"
+    state.write_text(transistor_loop.start_state(fitted["state"].read_text()))
+    start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"], "state": state}
     stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9
     time_s, columns, _ = transistor_loop.run(where, "whole_first_edges", include, stop=stop, **start)
     return include, start, time_s, columns

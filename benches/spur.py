@@ -312,8 +312,12 @@ def lock_modes(where, modes=trim.MODES):
     window's end on that side. A mode whose band does not reach its frequency inside the window is None."""
     from benches import loop
 
+    loads = {}
+
     def frequency(band, level):
-        return loop.oscillator_point(where, band, level)["f"]
+        point = loop.oscillator_point(where, band, level)
+        loads[band, level] = point["c_vtune"]
+        return point["f"]
 
     at_vmid = {}
 
@@ -348,7 +352,8 @@ def lock_modes(where, modes=trim.MODES):
             continue
         vtune, kvco = modes[n]
         code, _, clamp = trim.icp_for_kvco(counted_kvco(found[band, trim.TRIM_LOW], found[band, trim.TRIM_HIGH]))
-        result[n] = {"band": band, "code": code, "vtune": vtune, "kvco": kvco, "clamp": clamp}
+        result[n] = {"band": band, "code": code, "vtune": vtune, "kvco": kvco, "clamp": clamp,
+                     "c_vtune": loads[band, trim.VMID]}
     return result
 
 

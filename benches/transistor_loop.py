@@ -1,5 +1,7 @@
 """Ten reference cycles of the whole transistor loop (nesko_pll), started in lock."""
 
+import re
+
 import numpy as np
 
 from benches import nglib, waves
@@ -19,10 +21,39 @@ FIX = 1.6e-9  # after the first fb edge: a reference edge that clears dn where t
 RELEASE = 0.8  # periods after the first fb edge: the filter is let go
 FIRST_WINDOW = 12e-9  # the chain's start and one whole count at ss
 STEP = 4e-12  # 40 steps a cycle at 6.2 GHz: counts and the sign of a correction, not jitter
+STATE_END = 1e-9  # the held start state is let go; the internal nodes have charged well before
+STATE_BLOCKS = ("xbias.", "xcore.", "xbuf.", "xout.", "xcoil.")
+STATE_NETS = ("tank_p", "tank_n", "vco_p", "vco_n", "ib_vco", "ib_buf", "ib_div", "ib_cp", "vvar1", "vvar2", "vvar3",
+              "vlo", "vmid", "vhi", "vset")
+CHAIN_COUPLING = ("xdiv.x1.clock_high", "xdiv.x1.clock_low", "xdiv.x2.clock_high", "xdiv.x2.clock_low")
 
 
 class LoopError(RuntimeError):
     pass
+
+
+def start_state(printed):
+    """The whole loop's start: every node of the bias block, oscillator and buffers that the oscillator deck's
+    operating point printed (`print all`), and the chain's coupling nodes at ib_div, each held by a switch
+    until STATE_END, with the same values as .ic. Devices' internal nodes (name#node) are left out: .ic does
+    not reach them."""
+    held = {}
+    for name, value in re.findall(r"(?m)^\s*(\S+) = (\S+)\s*$", printed):
+        if "#" in name or not (name.startswith(STATE_BLOCKS) or name in STATE_NETS):
+            continue
+        held[name] = float(value)
+    missing = [name for name in STATE_NETS if name not in held]
+    if missing or not any(name.startswith("xbias.") for name in held):
+        raise LoopError(f"start state: the operating point lacks {missing or 'the bias block'}")
+    if not all(np.isfinite(value) for value in held.values()):
+        raise LoopError("start state: a node's operating point is not finite")
+    held |= {name: held["ib_div"] for name in CHAIN_COUPLING}
+    lines = []
+    for index, (name, value) in enumerate(held.items()):
+        lines += [f"Vstate{index} state{index} 0 {value:.10g}",
+                  f"Sstate{index} xpll.{name} state{index} state_control 0 hold_switch"]
+    lines += [f".ic v(xpll.{name})={value:.10g}" for name, value in held.items()]
+    return "\n".join(lines) + "\n"
 
 
 def params(where, band, icp_code, vstart, stop, release=1.0, first=1.0, count=1, fix=1.0):
@@ -31,12 +62,12 @@ def params(where, band, icp_code, vstart, stop, release=1.0, first=1.0, count=1,
     return bits("band", band, 3) | bits("icp", icp_code, 5) | {
         "vstart": f"{vstart:.6f}", "clear": f"{CLEAR:g}", "first": f"{first:.12g}", "period": f"{PERIOD:g}",
         "count": int(count), "release": f"{release:.12g}", "stop": f"{stop:.12g}", "step": f"{STEP:g}",
-        "fix": f"{fix:.12g}"}
+        "fix": f"{fix:.12g}", "state_end": f"{STATE_END:g}"}
 
 
-def run(where, name, decode_include, **settings):
+def run(where, name, decode_include, state, **settings):
     found = nglib.simulate("whole_loop", name, where, params=params(where, **settings),
-                           extra=(decode_include, TOP_LEVEL))
+                           extra=(decode_include, TOP_LEVEL, (state, "start_state.inc")))
     time, columns = waves.read(found.folder / "whole.txt", VECTORS)
     return time, columns, found
 

@@ -236,3 +236,35 @@ def test_cycle_charges_known_answer_and_garbled():
         loop.cycle_charges(time_s, current[:-1], np.array([0.0]), 5e-9)
     with pytest.raises(ValueError):
         loop.cycle_charges(time_s, current, np.array([8e-9]), 5e-9)
+
+
+def operating_point_print(**changes):
+    values = {"tank_p": 1.1377, "tank_n": 1.1377, "vco_p": 0.8737, "vco_n": 0.8737, "ib_vco": 0.5363, "ib_buf": 0.4485,
+              "ib_div": 0.6659, "ib_cp": 0.3599, "vvar1": 0.0, "vvar2": 0.2524, "vvar3": 0.4541, "vlo": 0.4541,
+              "vmid": 0.5802, "vhi": 0.7063, "vset": 0.5802, "xbias.x": 0.3543, "xcore.tail_gate": 0.5363,
+              "xdiv.x1.master_p": 1.0, "n.xcore.x2.nsg13_lv_nmos#gp": 0.5363, "vtune": 0.575, "vsupply#branch": -0.01}
+    values |= changes
+    return "\n".join(f"{name} = {value:.10e}" for name, value in values.items() if value is not None) + "\n"
+
+
+def test_start_state_holds_the_oscillator_and_bias_and_the_chain_coupling():
+    text = transistor_loop.start_state(operating_point_print())
+    held = dict(line.split()[2:0:-1] for line in text.splitlines() if line.startswith("Sstate"))
+    sources = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Vstate")}
+    values = {node: sources[source] for source, node in held.items()}
+    assert values["xpll.xbias.x"] == pytest.approx(0.3543)
+    assert values["xpll.xcore.tail_gate"] == pytest.approx(0.5363)
+    assert values["xpll.xdiv.x1.clock_high"] == pytest.approx(0.6659)
+    assert values["xpll.xdiv.x2.clock_low"] == pytest.approx(0.6659)
+    # the chain's own nodes, the filter, internal device nodes and branch currents are not held
+    assert not any("master_p" in node or "vtune" in node or "#" in node for node in values)
+    assert ".ic v(xpll.ib_cp)=0.3599" in text
+
+
+def test_start_state_of_a_broken_operating_point_raises():
+    with pytest.raises(transistor_loop.LoopError):
+        transistor_loop.start_state(operating_point_print(ib_div=None))
+    with pytest.raises(transistor_loop.LoopError):
+        transistor_loop.start_state(operating_point_print(vmid=float("nan")))
+    with pytest.raises(transistor_loop.LoopError):
+        transistor_loop.start_state("")

@@ -43,6 +43,8 @@ Ikick tank_p tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
 .csparam tstart={tstart}
 .control
 op
+* every node's operating point: the whole loop starts from it
+print all > state.txt
 ac lin 1 1meg 1meg
 let c_vtune = abs(imag(i(vtune)))/(2*pi*1e6)
 print c_vtune

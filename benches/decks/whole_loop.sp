@@ -48,34 +48,36 @@ Cclk clk 0 12f
 Cpherr pherr 0 12f
 
 * START STATE
-* The filter's three nodes are held at vstart through the operating point and the PFD's clearing, and
-* let go at 'release'; the switches stay open from then on.
+* The filter's three nodes are held at vstart through the PFD's clearing and let go at 'release'; the
+* switches stay open from then on.
 Vhold hold 0 {vstart}
 Vrelease release_control 0 pwl(0 {vdd} {release} {vdd} {release + 100e-12} 0)
 Shold_in xpll.cpout hold release_control 0 hold_switch
 Shold_c1 xpll.c1 hold release_control 0 hold_switch
 Shold_out vtune hold release_control 0 hold_switch
+
+* The run starts without an operating point (uic): the search finds no state of the whole loop at ss and
+* ff. The bias block, oscillator and buffers are held at their own operating point at the corner, and the
+* chain's coupling nodes at ib_div, until 'state_end'; .ic cannot reach the devices' internal nodes, so the
+* hold lets them charge before the start.
+.include start_state.inc
+Vstate_release state_control 0 pwl(0 {vdd} {state_end} {vdd} {state_end + 10e-12} 0)
 .model hold_switch sw vt={vdd/2} vh=0 ron=10 roff=1e12
 
 * START-UP KICKS
-* The tank starts from a current kick, and so do the chain's two CML stages: from a balanced operating
-* point a symmetric stage can stay balanced however its clock swings.
-Ikick xpll.tank_p xpll.tank_n pulse(0 2m 0.1n 10p 10p 60p 1)
-Ikick_stage1 xpll.xdiv.clock2_p xpll.xdiv.clock2_n pulse(0 100u 0.2n 10p 10p 60p 1)
-Ikick_stage2 xpll.xdiv.clock3_p xpll.xdiv.clock3_n pulse(0 100u 0.3n 10p 10p 60p 1)
+* The tank starts from a current kick once the state is let go, and so do the chain's two CML stages: from
+* a balanced state a symmetric stage can stay balanced however its clock swings.
+Ikick xpll.tank_p xpll.tank_n pulse(0 2m {state_end + 0.1e-9} 10p 10p 60p 1)
+Ikick_stage1 xpll.xdiv.clock2_p xpll.xdiv.clock2_n pulse(0 100u {state_end + 0.5e-9} 10p 10p 60p 1)
+Ikick_stage2 xpll.xdiv.clock3_p xpll.xdiv.clock3_n pulse(0 100u {state_end + 0.6e-9} 10p 10p 60p 1)
 
-* The PFD and lock detector at rest between edges are only a guess for the operating point.
-.nodeset v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.rstb)={vdd} v(xpll.xlock.qa)={vdd} v(xpll.xlock.qb)={vdd}
 .csparam stop={stop}
 .csparam step={step}
 .control
-* Where iteration, gmin and source stepping fail (the bias core at ss), a transient operating point with
-* the sources ramped over 0.5 us finds the state.
-optran 1 1 1 1n 2u 0.5u
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vtune) v(xpll.c1) v(xpll.tank_p) v(xpll.tank_n) v(pherr) i(vsupply) v(xpll.up) v(xpll.dn)
-tran $&step $&stop 0 $&step
+tran $&step $&stop 0 $&step uic
 wrdata whole.txt v(ref) v(fb) v(vtune) v(xpll.c1) v(xpll.tank_p) v(xpll.tank_n) v(pherr) i(vsupply) v(xpll.up) v(xpll.dn)
 .endc
 .end

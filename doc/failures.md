@@ -913,6 +913,29 @@ Fix: none in the circuits in this pass; loop_lock and the whole-loop rows stay o
 bench now runs the first pass before the settling run, so a corner without an operating point stops
 after about 10 minutes rather than after the 28-minute settling run, whose figures it could not print.
 
+### 11. Whole loop: a held start in place of the operating point
+Symptom: notes 9 and 10, and first loop notes 5-9: the whole loop's operating-point search ends with every
+node NaN at the bias block's npn at ss and, on the extracted core, at ff, so the loop bench printed nothing
+there.
+Cause: the search itself. Each block finds its own operating point at every corner (the bias block with its
+loads in 1.5 s at ss, at its working point: x 0.354 V, vg 0.652 V, dn low), but the whole loop's search has
+no route to it once the chain's balanced CML latches are attached (first loop, note 7).
+Fix: the whole-loop deck no longer asks for an operating point (tran ... uic). It starts from the operating
+point that the fit's oscillator deck finds at the lock band (bias block, core, coil, vco_buf and out_buf),
+written by `print all` and held node by node through 10 ohm bench switches for the first nanosecond; the
+chain's coupling nodes are held at ib_div; the kicks follow the release. Two things had to be found on the
+way, on copies of run F's ss first-pass folder (2026-12-21):
+- .ic alone is not enough: ngspice sets no internal node of an OSDI device (a PSP gate node starts at 0 V
+  whatever .ic says), so the tail's gate fell from 0.536 to 0.350 V in the first femtosecond by charge
+  sharing with the tail's 3 pF, the tail starved, and the tank did not start in 17 ns. Holding every node for
+  1 ns lets the internal nodes charge.
+- With the oscillator running, the chain did not divide: its coupling nodes started at 0 V and the stage
+  kicks came while their 10 k feeds were still charging. Held at ib_div, with the kicks 0.5 and 0.6 ns after
+  the release, it divides.
+The first pass by hand on run F's folders then gave fb edges at 3.92, 8.92 and 13.93 ns at ss (31 tank
+cycles in each period, 6.195 GHz, 0.48 V a side), 2.26, 7.28, 12.28 and 17.28 ns at ff and 3.80, 8.80 and
+13.81 ns at tt, each with 31 cycles.
+
 ## Oscillator and bias, second loop
 
 ### 1. Bench: tuning curve as one vtune staircase
