@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean layout
+.PHONY: all blocks drive startup loop loop-full logic flow controller noise model decode test pytest signoff pending plots clean layout
 
 all: blocks
 
@@ -25,6 +25,10 @@ loop:
 # controller: self-checking bench around the model, reset test, synthesis
 logic:
 	$(PYTHON) -m benches.logic
+
+# controller through the kit's OpenROAD flow; the run stays in build/flow
+flow:
+	$(PYTHON) -m benches.flow
 
 # lock time of the RTL around the model on the committed band table of the corner
 controller:

@@ -1225,3 +1225,22 @@ Cause: Magic writes every finger as a device: 954 transistors where the schemati
 Fix: `make layout` writes Magic's netlist with identical parallel fingers (same nets, model and every
 parameter) merged into one device with m, and the configuration simulates that as its own extraction.
 Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 39 s of ngspice.
+
+## Flow
+
+### flow 1. Detailed routing took ten minutes
+Symptom: the first run (CORE_UTILIZATION 40, PLACE_DENSITY 0.6, no cell padding) routed clean with
+positive slack at both corners, but took 13 min 55 s on 2 cores, 9 min 49 s of it in detailed routing.
+The router started from 982 violations, almost all Metal2 spacing and shorts, and needed five passes.
+Cause: at a target density of 0.6 the placer packed the cells into the upper two thirds of the core, and
+the densest rows left Metal2 little room to reach the pins.
+Fix: a lower target density (next note).
+
+### flow 2. Lower density alone did not shorten routing enough
+Symptom: CORE_UTILIZATION 35 with PLACE_DENSITY 0.45 spread the cells over the core, yet detailed routing
+still began at 1054 violations (Metal2 again) and took 7 min 32 s; the whole run took 11 min 47 s.
+Cause: the violations sit between neighbouring cells' pins, which abut, not in congested regions. Global
+routing used only 26 % of Metal2.
+Fix: one free site each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) at PLACE_DENSITY 0.55. Pin access fell from 70 s to a few seconds,
+routing began at 840 violations and took 6 min 28 s, and the run took 9 min 52 s on 2 cores.
