@@ -1242,5 +1242,5 @@ still began at 1054 violations (Metal2 again) and took 7 min 32 s; the whole run
 Cause: the violations sit between neighbouring cells' pins, which abut, not in congested regions. Global
 routing used only 26 % of Metal2.
 Fix: one free site each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
-CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) at PLACE_DENSITY 0.55. Pin access fell from 70 s to a few seconds,
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) at PLACE_DENSITY 0.55. Pin access fell from 70 s to 16 s,
 routing began at 840 violations and took 6 min 28 s, and the run took 9 min 52 s on 2 cores.
