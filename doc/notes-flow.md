@@ -1,0 +1,111 @@
+# Flow notes
+
+nesko_ctrl goes from rtl/*.sv to a routed block through the stock OpenROAD flow (ORFS at $FLOW_HOME) on the
+ihp-sg13g2 platform. flow/run.sh empties build/flow and runs the flow's `make finish` there with
+flow/config.mk, which reads the RTL through Yosys's slang frontend with nesko_ctrl as top. The flow
+bench (`python3 -m benches.flow`, `make flow`) runs the script and reads its figures from the flow's own
+reports. NUM_CORES is nproc unless set.
+
+## Budget
+
+The architecture gives the controller no budget of its own. Its power from the flow is added to the
+loop's in the datasheet, and the sum must stay under the 36 mW row at typical. The whole transistor loop
+takes 21.67 mW (run F), which leaves 14.3 mW for the controller. Timing has the specification's rows:
+routed with no violation, and no negative setup or hold slack at the slow and fast corners with a 5 %
+derate.
+
+| figure | limit | 5ccb2bb |
+|---|---|---|
+| route violations | 0 | 0 |
+| setup slack, slow (ns) | at least 0 | 1.1297 |
+| hold slack, slow (ns) | at least 0 | 0.3627 |
+| setup slack, fast (ns) | at least 0 | 3.7157 |
+| hold slack, fast (ns) | at least 0 | 0.0835 |
+| power at typical (mW) | at most 14.3 | 4.98 |
+
+## Constraints
+
+flow/nesko_ctrl.sdc holds the two clocks and the ports.
+
+| item | value | reason |
+|---|---|---|
+| clk | 10 ns | ref / 2 |
+| fb4 | 8 ns | fb / 4, which runs at 9.8 ns with the chain at N = 16 and 6.5 GHz |
+| clock groups | clk and fb4 asynchronous | they meet only through two-flop synchronisers (sync_bits) |
+| uncertainty | 0.1 ns | both clocks |
+| derate | 0.95 early, 1.05 late | the specification's 5 % |
+| register port inputs | 2.0 ns max, 0 min, after clk | the register bus is clocked by clk |
+| outputs | 2.0 ns max, 0 min, against clk | |
+| drive and load | sg13g2_buf_4, 10 fF | |
+| false paths | from rst_n, pherr and fbq | asynchronous inputs, each met by a synchroniser |
+
+Note that the fb4 flops' reset (fb_rst_n) is rst_n itself, so its release is not timed against fb4. The
+RTL expects fb4 to be still while rst_n is low.
+
+## Settings
+
+| variable | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, read as the logic bench reads it |
+| CORNERS | slow typ fast | the flow repairs every corner it loads; typ is there for its power report and never binds |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired to 0.1 ns, so the final hold slack stays positive after routing |
+| CORE_UTILIZATION | 35 % | ends at 40 % once the tree, repair buffers and padding are in |
+| PLACE_DENSITY | 0.55 | spreads the cells over the core (failures, flow 1) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | a free site each side for Metal2 pin access (failures, flow 2) |
+| MAKE_TRACKS | flow/tracks.tcl | the platform's tracks miss the cells' grid: 0.48 um across, 0.42 um up on Metal1 to Metal5 |
+| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
+| CTS_CLUSTER_SIZE | 8 | the Liberty fanout limit of 8 binds the tree's leaves |
+| CTS_BUF_DISTANCE | 100 um | the same limit at the root |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells in the fill |
+| POST_FINAL_REPORT_TCL | flow/corner_slack.tcl | writes 6_corner_slack.rpt, worst setup and hold slack at slow and at fast alone |
+
+The final report's own slack (report_worst_slack, 6_report.json) takes the worst over every corner, so
+the hook asks OpenSTA for each corner in the same session, after the flow's extraction (OpenRCX with the
+platform's rules) and with the derate of the SDC, which the flow carries through every stage.
+
+## Bench
+
+| figure | read from |
+|---|---|
+| route_violations | 5_2_route.json: detailed routing's DRC count plus nets that break the antenna rule |
+| setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | reports/6_corner_slack.rpt |
+| area_um2, cells | 6_report.json: standard cells after the flow, fill excluded |
+| power_typ_mw | 6_finish.rpt: report_power at the typical corner |
+| flow_wall_s | the bench's own clock |
+
+A missing report, a line that does not parse, a missing corner or an unconstrained slack stops the bench
+with exit 2. `--reuse` reads a run already in build/flow, and `--plot PATH` writes a PNG of the flow's
+own image of the routed block (doc/plots/nesko_ctrl_layout.png was written so from the run below). The flow's `make lvs` and its KLayout DRC were not run.
+
+## Floorplan
+
+The first run at CORE_UTILIZATION 40 and PLACE_DENSITY 0.6 routed clean but took 13 min 55 s on 2 cores,
+and 35 % with density 0.45 took 11 min 47 s (failures, flow 1 and 2). With a one-site pad the die is
+401 um square (160,889 um2, core 132,727 um2), the cells fill 40 % of the core, and the router started
+from 840 violations and reached none after 14 passes, nine of them on a single violation. Global routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
+
+![routed nesko_ctrl](plots/nesko_ctrl_layout.png)
+
+## Results
+
+The figures are from `NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1` at commit 5ccb2bb
+(2026-12-21), on a shared machine with a load average near 10. The same settings gave the same figures,
+to the last digit, in a run by hand before that commit, which took 592 s.
+
+| figure | 5ccb2bb |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 1.1297 |
+| hold_slack_slow_ns | 0.3627 |
+| setup_slack_fast_ns | 3.7157 |
+| hold_slack_fast_ns | 0.0835 |
+| area_um2 | 53290.7 |
+| cells | 3464 |
+| power_typ_mw | 4.98 |
+| flow_wall_s, 2 cores | 739 |
+
+Synthesis gives 3255 cells (381 flip-flops, 46,911 um2). The tightest setup path at slow runs from the
+sequencer's count_high through the trim's division to trim.done. The tightest hold at fast is in
+freq_counter, from the synchroniser's output to count. Power is OpenSTA's
+estimate with its default input activity and both clocks running: 3.99 mW at slow, 4.98 mW at typical and
+6.13 mW at fast. Flip-flops take half of it and the clock trees most of the rest.
