@@ -14,15 +14,6 @@ takes 21.67 mW (run F), which leaves 14.3 mW for the controller. Timing has the 
 routed with no violation, and no negative setup or hold slack at the slow and fast corners with a 5 %
 derate.
 
-| figure | limit | 5ccb2bb |
-|---|---|---|
-| route violations | 0 | 0 |
-| setup slack, slow (ns) | at least 0 | 1.1297 |
-| hold slack, slow (ns) | at least 0 | 0.3627 |
-| setup slack, fast (ns) | at least 0 | 3.7157 |
-| hold slack, fast (ns) | at least 0 | 0.0835 |
-| power at typical (mW) | at most 14.3 | 4.98 |
-
 ## Constraints
 
 flow/nesko_ctrl.sdc holds the two clocks and the ports.
@@ -75,14 +66,16 @@ platform's rules) and with the derate of the SDC, which the flow carries through
 
 A missing report, a line that does not parse, a missing corner or an unconstrained slack stops the bench
 with exit 2. `--reuse` reads a run already in build/flow, and `--plot PATH` writes a PNG of the flow's
-own image of the routed block (doc/plots/nesko_ctrl_layout.png was written so from the run below). The flow's `make lvs` and its KLayout DRC were not run.
+own image of the routed block (doc/plots/nesko_ctrl_layout.png was written so from the run below). The flow's `make lvs` and its
+KLayout DRC were not run.
 
 ## Floorplan
 
 The first run at CORE_UTILIZATION 40 and PLACE_DENSITY 0.6 routed clean but took 13 min 55 s on 2 cores,
 and 35 % with density 0.45 took 11 min 47 s (failures, flow 1 and 2). With a one-site pad the die is
 401 um square (160,889 um2, core 132,727 um2), the cells fill 40 % of the core, and the router started
-from 840 violations and reached none after 14 passes, nine of them on a single violation. Global routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
+from 840 violations and reached none after 14 passes, nine of them on a single violation. Global
+routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
 
 ![routed nesko_ctrl](plots/nesko_ctrl_layout.png)
 
@@ -92,20 +85,22 @@ The figures are from `NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1` at c
 (2026-12-21), on a shared machine with a load average near 10. The same settings gave the same figures,
 to the last digit, in a run by hand before that commit, which took 592 s.
 
-| figure | 5ccb2bb |
-|---|---|
-| route_violations | 0 |
-| setup_slack_slow_ns | 1.1297 |
-| hold_slack_slow_ns | 0.3627 |
-| setup_slack_fast_ns | 3.7157 |
-| hold_slack_fast_ns | 0.0835 |
-| area_um2 | 53290.7 |
-| cells | 3464 |
-| power_typ_mw | 4.98 |
-| flow_wall_s, 2 cores | 739 |
+| figure | limit or budget | 5ccb2bb |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 1.1297 |
+| hold_slack_slow_ns | at least 0 | 0.3627 |
+| setup_slack_fast_ns | at least 0 | 3.7157 |
+| hold_slack_fast_ns | at least 0 | 0.0835 |
+| area_um2 | | 53290.7 |
+| cells | | 3464 |
+| power_typ_mw | at most 14.3 | 4.98 |
+| flow_wall_s, 2 cores | about 600 | 739 |
 
 Synthesis gives 3255 cells (381 flip-flops, 46,911 um2). The tightest setup path at slow runs from the
-sequencer's count_high through the trim's division to trim.done. The tightest hold at fast is in
-freq_counter, from the synchroniser's output to count. Power is OpenSTA's
-estimate with its default input activity and both clocks running: 3.99 mW at slow, 4.98 mW at typical and
-6.13 mW at fast. Flip-flops take half of it and the clock trees most of the rest.
+sequencer's count_high to trim.done. The tightest hold at fast is in freq_counter, from the
+synchroniser's output to count.
+
+Power is OpenSTA's estimate with its default input activity and both clocks running at the periods above
+(fb4 runs at 20 ns in lock, so this is high): 3.99 mW at slow, 4.98 mW at typical and 6.13 mW at fast. At
+typical the flip-flops take 44 % and the clock trees 46 %.
