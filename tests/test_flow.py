@@ -111,3 +111,10 @@ def test_plot_titles_the_flow_image_and_needs_it(tmp_path):
     Image.new("RGB", (100, 100), "red").save(reports / "final_all.webp.png")
     flow.plot(tmp_path, tmp_path / "layout.png", "run", size=60)
     assert Image.open(tmp_path / "layout.png").size == (60, 82)
+
+
+def test_flow_without_its_tools_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    with pytest.raises(FlowError):
+        flow.run_flow(tmp_path / "work", tmp_path / "flow.log")
+    assert "FLOW_HOME" in (tmp_path / "flow.log").read_text()
