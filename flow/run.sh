@@ -15,6 +15,12 @@ fi
 export TMPDIR=/tmp
 export NESKO_ROOT="$root"
 
+case "$work" in
+  / | "$root" | "$HOME")
+    echo "flow: refusing to empty $work" >&2
+    exit 1
+    ;;
+esac
 rm -rf "$work"
 mkdir -p "$work"
 exec make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish
