@@ -81,11 +81,12 @@ routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
 
 ## Results
 
-The figures are from `NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1` at commit 5ccb2bb
-(2026-12-21), on a shared machine with a load average near 10. The same settings gave the same figures,
-to the last digit, in a run by hand before that commit, which took 592 s.
+The figures are from `NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1` at commit 2e17377
+(2026-12-21), on a shared machine with a load average near 10. The same command at 5ccb2bb, whose flow
+settings are the same, gave the same figures to the last digit in 739 s, and a run by hand before that
+commit took 592 s.
 
-| figure | limit or budget | 5ccb2bb |
+| figure | limit or budget | 2e17377 |
 |---|---|---|
 | route_violations | 0 | 0 |
 | setup_slack_slow_ns | at least 0 | 1.1297 |
@@ -95,7 +96,7 @@ to the last digit, in a run by hand before that commit, which took 592 s.
 | area_um2 | | 53290.7 |
 | cells | | 3464 |
 | power_typ_mw | at most 14.3 | 4.98 |
-| flow_wall_s, 2 cores | about 600 | 739 |
+| flow_wall_s, 2 cores | about 600 | 672.5 |
 
 Synthesis gives 3255 cells (381 flip-flops, 46,911 um2). The tightest setup path at slow runs from the
 sequencer's count_high to trim.done. The tightest hold at fast is in freq_counter, from the
