@@ -1228,6 +1228,9 @@ Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 
 
 ## Flow
 
+The three runs below were `NUM_CORES=2 flow/run.sh` by hand on 2026-12-21, with the settings named, before
+the flow's first commit (f837352 holds the third's).
+
 ### flow 1. Detailed routing took ten minutes
 Symptom: the first run (CORE_UTILIZATION 40, PLACE_DENSITY 0.6, no cell padding) routed clean with
 positive slack at both corners, but took 13 min 55 s on 2 cores, 9 min 49 s of it in detailed routing.
