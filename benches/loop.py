@@ -175,10 +175,11 @@ def no_lock(time_s, columns, supply, reason):
 
 def first_pass(where, fitted):
     """The whole loop held at its start: the blocks at the operating point of the fit's run nearest lock, the
-    filter at the lock voltage; the first two fb edges."""
+    pump at its own at the trimmed code, the filter at the lock voltage; the first two fb edges."""
     include = decode.write_include(where.folder, 0, 1)
     state = where.folder / "start_state.inc"
-    state.write_text(transistor_loop.start_state(fitted["state"].read_text()))
+    pump_state = transistor_loop.pump_state(where, fitted["code"], fitted["vlock"])
+    state.write_text(transistor_loop.start_state(fitted["state"].read_text(), pump_state))
     start = {"band": fitted["band"], "icp_code": fitted["code"], "vstart": fitted["vlock"], "state": state}
     stop = transistor_loop.FIRST_WINDOW + transistor_loop.PERIOD + 0.3e-9
     time_s, columns, _ = transistor_loop.run(where, "whole_first_edges", include, stop=stop, **start)

@@ -32,19 +32,25 @@ class LoopError(RuntimeError):
     pass
 
 
-def start_state(printed):
+def printed_nodes(printed, wanted):
+    """Node voltages of a `print all` listing whose names `wanted` accepts; devices' internal nodes
+    (name#node) and branch currents are left out, since .ic does not reach them."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\S+) = (\S+)\s*$", printed)
+            if "#" not in name and wanted(name)}
+
+
+def start_state(printed, pump_printed):
     """The whole loop's start: every node of the bias block, oscillator and buffers that the oscillator deck's
-    operating point printed (`print all`), and the chain's coupling nodes at ib_div, each held by a switch
-    until STATE_END, with the same values as .ic. Devices' internal nodes (name#node) are left out: .ic does
-    not reach them."""
-    held = {}
-    for name, value in re.findall(r"(?m)^\s*(\S+) = (\S+)\s*$", printed):
-        if "#" in name or not (name.startswith(STATE_BLOCKS) or name in STATE_NETS):
-            continue
-        held[name] = float(value)
+    operating point printed, the pump's own nodes from its operating point at rest, and the chain's coupling
+    nodes at ib_div, each held by a switch until STATE_END, with the same values as .ic."""
+    held = printed_nodes(printed, lambda name: name.startswith(STATE_BLOCKS) or name in STATE_NETS)
     missing = [name for name in STATE_NETS if name not in held]
     if missing or not any(name.startswith("xbias.") for name in held):
         raise LoopError(f"start state: the operating point lacks {missing or 'the bias block'}")
+    pump = printed_nodes(pump_printed, lambda name: name.startswith("xcp."))
+    if not pump:
+        raise LoopError("start state: the pump's operating point lists no node of the pump")
+    held |= pump
     if not all(np.isfinite(value) for value in held.values()):
         raise LoopError("start state: a node's operating point is not finite")
     held |= {name: held["ib_div"] for name in CHAIN_COUPLING}
@@ -54,6 +60,13 @@ def start_state(printed):
                   f"Sstate{index} xpll.{name} state{index} state_control 0 hold_switch"]
     lines += [f".ic v(xpll.{name})={value:.10g}" for name, value in held.items()]
     return "\n".join(lines) + "\n"
+
+
+def pump_state(where, icp_code, vstart):
+    """The pump's operating point at rest at the trimmed code, its output and C1 at vstart."""
+    run = nglib.simulate("loop_pump_state", "pump_state", where,
+                         params=bits("icp", icp_code, 5) | {"vstart": f"{vstart:.6f}"})
+    return (run.folder / "state.txt").read_text()
 
 
 def params(where, band, icp_code, vstart, stop, release=1.0, first=1.0, count=1, fix=1.0):

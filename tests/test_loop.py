@@ -247,8 +247,11 @@ def operating_point_print(**changes):
     return "\n".join(f"{name} = {value:.10e}" for name, value in values.items() if value is not None) + "\n"
 
 
+PUMP_PRINT = "xcp.ibn = 4.2e-01\nxcp.vp = 6.1e-01\nxbias.x = 9.9e-01\ncpout = 5.8e-01\nn.xcp.xmnb.nsg13_lv_nmos#gp = 4.2e-01\n"
+
+
 def test_start_state_holds_the_oscillator_and_bias_and_the_chain_coupling():
-    text = transistor_loop.start_state(operating_point_print())
+    text = transistor_loop.start_state(operating_point_print(), PUMP_PRINT)
     held = dict(line.split()[2:0:-1] for line in text.splitlines() if line.startswith("Sstate"))
     sources = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Vstate")}
     values = {node: sources[source] for source, node in held.items()}
@@ -256,6 +259,10 @@ def test_start_state_holds_the_oscillator_and_bias_and_the_chain_coupling():
     assert values["xpll.xcore.tail_gate"] == pytest.approx(0.5363)
     assert values["xpll.xdiv.x1.clock_high"] == pytest.approx(0.6659)
     assert values["xpll.xdiv.x2.clock_low"] == pytest.approx(0.6659)
+    # the pump from its own run, the bias block from the oscillator's
+    assert values["xpll.xcp.vp"] == pytest.approx(0.61)
+    assert values["xpll.xbias.x"] == pytest.approx(0.3543)
+    assert "xpll.cpout" not in values
     # the chain's own nodes, the filter, internal device nodes and branch currents are not held
     assert not any("master_p" in node or "vtune" in node or "#" in node for node in values)
     assert ".ic v(xpll.ib_cp)=0.3599" in text
@@ -263,8 +270,10 @@ def test_start_state_holds_the_oscillator_and_bias_and_the_chain_coupling():
 
 def test_start_state_of_a_broken_operating_point_raises():
     with pytest.raises(transistor_loop.LoopError):
-        transistor_loop.start_state(operating_point_print(ib_div=None))
+        transistor_loop.start_state(operating_point_print(ib_div=None), PUMP_PRINT)
     with pytest.raises(transistor_loop.LoopError):
-        transistor_loop.start_state(operating_point_print(vmid=float("nan")))
+        transistor_loop.start_state(operating_point_print(vmid=float("nan")), PUMP_PRINT)
     with pytest.raises(transistor_loop.LoopError):
-        transistor_loop.start_state("")
+        transistor_loop.start_state("", PUMP_PRINT)
+    with pytest.raises(transistor_loop.LoopError):
+        transistor_loop.start_state(operating_point_print(), "cpout = 0.58\n")

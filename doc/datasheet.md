@@ -245,6 +245,25 @@ the oscillator's and the pump's shares fell from run E's. The loop's jitter-powe
 phase-noise plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the schematic core of run
 C's circuits, with its own operating point (0.59 ps); it was not redrawn on the extracted core.
 
+## Controller
+
+nesko_ctrl goes through the kit's stock OpenROAD flow by one script (flow/run.sh, `make flow`) with clk at
+10 ns and fb4 at 8 ns, the slow and fast Liberty and a 5 % derate. The flow bench reads its figures from the
+flow's own reports; doc/notes-flow.md gives the settings.
+
+| figure | value |
+|---|---|
+| route violations | 0 |
+| setup slack, slow / fast | 1.130 / 3.716 ns |
+| hold slack, slow / fast | 0.363 / 0.084 ns |
+| standard-cell area | 53,291 um2 (3,464 cells, 381 flip-flops) |
+| die | 401 um square, 40 % utilisation |
+| power at typical | 4.98 mW (3.99 slow, 6.13 fast) |
+
+Figures of `signoff sim signoff/nesko.toml flow -j 1` on 2e17377 (2026-12-21, 2 cores).
+
+![nesko_ctrl routed](plots/nesko_ctrl_layout.png)
+
 ## Power
 
 | block at tt | budget (mW) | run F (mW) |
@@ -256,8 +275,12 @@ C's circuits, with its own operating point (0.59 ps); it was not redrawn on the 
 | cp | 0.8 | 0.53 |
 | bias | 0.4 | 0.35 |
 | whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.67 |
+| nesko_ctrl (flow, typical) | none | 4.98 |
+| whole loop and controller | 36 (row) | 26.65 |
 
-The whole loop's figure is its supply current over the last reference cycle of its ten. Run E gave
+The controller's figure is the flow's report_power at typical with OpenSTA's default activity, clk at
+10 ns and fb4 at 8 ns (`signoff sim signoff/nesko.toml flow -j 1` on 2e17377, 2026-12-21); in lock fb4 runs
+at 20 ns, so it is high. The whole loop's figure is its supply current over the last reference cycle of its ten. Run E gave
 17.32 mW there, at the end of ten cycles whose phase error had grown to about 0.7 ns (doc/notes-spur.md);
 in run F the two runs end 51 and 57 ps from lock, and the whole loop's power is near the blocks' sum
 (21.9 mW).

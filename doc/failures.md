@@ -935,6 +935,16 @@ way, on copies of run F's ss first-pass folder (2026-12-21):
 The first pass by hand on run F's folders then gave fb edges at 3.92, 8.92 and 13.93 ns at ss (31 tank
 cycles in each period, 6.195 GHz, 0.48 V a side), 2.26, 7.28, 12.28 and 17.28 ns at ff and 3.80, 8.80 and
 13.81 ns at tt, each with 31 cycles.
+The loop bench with that start (`signoff sim signoff/nesko.toml loop --corner ss`, and ff and tt, on
+bdd6b82's code, 2026-12-21) locked at all three corners: settled in 0.575 / 0.435 / 0.535 us at ss / ff /
+tt, and the ten whole-loop cycles counted 31 with a correction of the right sign. But C1 fell by 2.9 to
+4.1 mV in both the leading and the lagging run, so the correction stood on a difference of 0.15 mV at ss,
+0.41 mV at tt and 1.1 mV at ff, where run F's start at tt gave 3.1 mV. The pump was not in the held state:
+its mirror gates started at 0 V under uic and its currents ran wild for the first tens of nanoseconds.
+The pump's own operating point at rest, at the trimmed code with its output and C1 at the start voltage
+(benches/decks/loop_pump_state.sp, an op of 2 s), is now held as well. The same two ss runs by hand then
+moved C1 by -1.18 and +1.46 mV, a difference of 2.64 mV, and their errors closed from +58 to +55 ps and
+from -142 to -68 ps.
 
 ## Oscillator and bias, second loop
 
