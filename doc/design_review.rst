@@ -137,16 +137,19 @@ where they are used.
    * - DR-11
      - ss: the whole loop's start fails (no fb edge in 8 ns); a loss of lock at typical could not fail CI.
      - high
-     - Filter nodes held by bench switches through the operating point and let go at the start; clearing
-       reference edges; a 12 ns first-edge window; loop.locked from both runs; loop_lock_tt and tt-only
-       whole-loop rows.
+     - Filter nodes held by bench switches and let go at the start; clearing reference edges; a 12 ns
+       first-edge window; loop.locked from both runs; loop_lock_tt and tt-only whole-loop rows. The whole
+       loop no longer asks for an operating point: it starts (uic) from the fit's oscillator run's and the
+       pump's own operating points, held for 1 ns (loop, second loop, note 11).
      - loop bench at tt, ss and ff: loop_lock_tt, loop_lock, whole_count_low_tt, whole_count_high_tt,
        whole_correction_tt
      - Run E: at tt the settling run held lock (settled in 0.555 us, static error
        -10.1 ps) and the ten whole-loop cycles counted 31 with the right correction:
        loop_lock_tt met; ff locked; ss found no operating point (loop notes 7-9): open. Run F,
        extracted core: tt locked (0.535 us, -13.3 ps, 31 with the right correction); ss and ff find no
-       operating point (second loop, notes 9 and 10): open.
+       operating point (second loop, notes 9 and 10). With the held start (`signoff sim` loop at each
+       corner on bdd6b82, 2026-12-21): locked at tt, ss and ff (0.535, 0.575, 0.435 us; 31 with the right
+       correction); with the pump held too, the ss runs by hand corrected by 2.64 mV.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
