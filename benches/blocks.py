@@ -4,7 +4,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import controller, nglib, noise, pump, spur, startup, vco
+from benches import controller, nglib, noise, pump, spur, startup, supply, vco
 from model import noise as noise_model
 from model import loop, trim
 
@@ -78,6 +78,17 @@ def spur_figures(job):
         return {}
 
 
+def supply_figures(job):
+    """The supply model's figures; where its measurement cannot read the runs, the reason is printed and
+    supply_jitter_pp_ps is missing, so that only its row fails."""
+    try:
+        figures, _ = job.result()
+        return figures
+    except supply.MeasureError as error:
+        print(f"# supply: {error}")
+        return {}
+
+
 def timed(function, *arguments):
     started = time.monotonic()
     result = function(*arguments)
@@ -123,10 +134,13 @@ def main():
     loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer)
     figures |= loop_rows
 
-    # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, AND JITTER AT TYPICAL
+    # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, SUPPLY PATHS, AND JITTER AT TYPICAL
     jobs = {}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(4) as pool:
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
+        supply_point = supply.worst_point(rows)
+        jobs["supply"] = pool.submit(supply.measure, where, supply_point,
+                                     vco_data["amplitude_v"][supply_point["band"]], transfer)
         jobs["controller"] = pool.submit(
             timed, controller.lock_figures, vco_data["bands"],
             {"icp_table": icp_a, "filter": filter_values, "bias_start_s": bias_start_s(bias_figures),
@@ -138,6 +152,7 @@ def main():
         (lock, controller_s) = jobs["controller"].result()
         figures |= lock | {"controller_wall_s": controller_s}
         figures |= spur_figures(jobs["spur"])
+        figures |= supply_figures(jobs["supply"])
         if "noise" in jobs:
             measured, noise_s = jobs["noise"].result()
             point = rows["modes"][31]

@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import supply as bench
+from model import supply
+from model.loop import Loop
+
+LOOP = Loop(icp=250e-6, kvco=600e6, n=31)
+F0 = 6.2e9
+
+
+def paths(**change):
+    values = {"f0": F0, "pushing": supply.Pushing.static(0.0), "vco_buf": 0.0, "divider": 0.0, "reference": 0.0,
+              "pfd": 0.0, "pump": 0.0, "out_buf": 0.0}
+    return supply.Paths(**(values | change))
+
+
+# MODEL
+
+def test_pushing_alone_follows_its_closed_form():
+    k = 25e6
+    found = supply.jitter(paths(pushing=supply.Pushing.static(k)), LOOP)
+    f = found["supply_jitter_worst_mhz"] * 1e6
+    expected = 2 * k * supply.RIPPLE / f / (2 * math.pi * F0) * abs(1 - LOOP.closed_loop(f))
+    assert found["supply_jitter_pp_ps"] == pytest.approx(expected * 1e12, rel=1e-9)
+    assert found["supply_jitter_osc_pp_ps"] == pytest.approx(found["supply_jitter_pp_ps"])
+    # the worst frequency lies near the loop's bandwidth, where 1 - H no longer suppresses it
+    assert 0.3 < f / LOOP.bandwidth() < 3
+
+
+def test_out_buf_alone_is_twice_its_delay_at_every_frequency():
+    found = supply.jitter(paths(out_buf=0.1e-9), LOOP)  # 0.1 ps/mV
+    assert found["supply_jitter_pp_ps"] == pytest.approx(2 * 0.1 * 10, rel=1e-9)
+
+
+def test_divider_follows_h_with_its_peaking():
+    found = supply.jitter(paths(divider=0.3e-9), LOOP)
+    peak = 10 ** (LOOP.peaking_db() / 20)
+    assert found["supply_jitter_pp_ps"] == pytest.approx(2 * 0.3 * 10 * peak, rel=1e-4)
+
+
+def test_reference_and_divider_cancel_and_a_swapped_sign_shows():
+    same = supply.jitter(paths(divider=0.3e-9, reference=0.3e-9), LOOP)
+    assert same["supply_jitter_pp_ps"] < 1e-9
+    swapped = supply.jitter(paths(divider=0.3e-9, reference=-0.3e-9), LOOP)
+    assert swapped["supply_jitter_pp_ps"] == pytest.approx(2 * supply.jitter(paths(divider=0.3e-9), LOOP)[
+        "supply_jitter_pp_ps"], rel=1e-9)
+
+
+def test_pfd_is_carried_once():
+    # the pump figure holds the PFD's part: a PFD-only offset moves only the pfd_ref share
+    found = supply.jitter(paths(pfd=0.2e-9, pump=0.2e-9), LOOP)
+    assert found["supply_jitter_pump_pp_ps"] == pytest.approx(0.0, abs=1e-12)
+    assert found["supply_jitter_pfd_ref_pp_ps"] == pytest.approx(found["supply_jitter_pp_ps"])
+
+
+def test_vco_buf_is_suppressed_in_band():
+    found = supply.edge_shifts(paths(vco_buf=0.1e-9), LOOP, np.array([0.1e6]))
+    assert abs(found["vco_buf"][0]) < 0.05 * 0.1e-9 * supply.RIPPLE
+
+
+def test_pushing_interpolates_between_its_points():
+    pushing = supply.Pushing((0.1e6, 1e6, 100e6), (10e6, 20e6 + 10e6j, 20e6))
+    value = pushing(math.sqrt(0.1e6 * 1e6))
+    assert value == pytest.approx(15e6 + 5e6j)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "1"])
+def test_a_non_finite_path_fails(bad):
+    with pytest.raises(ValueError):
+        paths(divider=bad)
+
+
+def test_pushing_that_misses_the_band_fails():
+    with pytest.raises(ValueError):
+        supply.Pushing((1e6, 100e6), (1.0, 1.0))
+    with pytest.raises(ValueError):
+        supply.Pushing((0.1e6, 100e6), (1.0, float("nan")))
+
+
+# BENCH
+
+def test_step_shift_reads_a_delay_change_across_the_step():
+    period = 1 / 6.2e9
+    grid = np.arange(0, 22e-9, period)
+    edges = np.where(grid < bench.JUMP, grid + 20e-12, grid + 23e-12)
+    assert bench.step_shift(edges, edges, 0.0, period) == pytest.approx(3e-12)
+    # a delay that falls reads negative, and one near a whole period folds back
+    falling = np.where(grid < bench.JUMP, grid + 20e-12, grid + 17e-12)
+    assert bench.step_shift(falling, falling, 0.0, period) == pytest.approx(-3e-12)
+    folded = np.where(grid < bench.JUMP, grid + period - 1e-12, grid + 1e-12)
+    assert bench.step_shift(folded, folded, 0.0, period) == pytest.approx(2e-12)
+
+
+def test_step_shift_without_edges_fails():
+    with pytest.raises(bench.MeasureError):
+        bench.step_shift(np.array([1e-9]), np.array([20e-9]), 0.0, 1e-10)
+
+
+def test_pump_sensitivity_signs():
+    nominal = {"q": 0.0, "up_rise": 10e-9, "dn_rise": 10e-9}
+    # a ref edge late at up by 1 ps in 20 mV reads 0.05 ps/mV of PFD, and as charge 1 ps x slope of it
+    slope = 0.5e-3
+    moved = {"q": slope * 1e-12, "up_rise": 10e-9 + 1e-12, "dn_rise": 10e-9}
+    total, pfd = bench.pump_sensitivity(nominal, moved, slope, 0.02)
+    assert pfd == pytest.approx(1e-12 / 0.02)
+    assert total == pytest.approx(1e-12 / 0.02)
+    earlier = {"q": 0.0, "up_rise": 10e-9, "dn_rise": 10e-9 + 1e-12}
+    assert bench.pump_sensitivity(nominal, earlier, slope, 0.02)[1] == pytest.approx(-1e-12 / 0.02)
+
+
+def test_pump_sensitivity_needs_every_figure():
+    with pytest.raises(bench.MeasureError):
+        bench.pump_sensitivity({"q": 0.0, "up_rise": 1e-9}, {"q": 0.0, "up_rise": 1e-9, "dn_rise": 1e-9}, 1e-3, 0.02)
+
+
+def test_complex_columns_reads_and_rejects(tmp_path):
+    good = tmp_path / "ac.txt"
+    good.write_text("1e5 1 2 3 4\n1e6 5 6 7 8\n")
+    frequency, (a, b) = bench.complex_columns(good, 2)
+    assert frequency.tolist() == [1e5, 1e6] and a[1] == 5 + 6j and b[0] == 3 + 4j
+    short = tmp_path / "short.txt"
+    short.write_text("1e5 1 2 3\n1e6 5 6 7\n")
+    with pytest.raises(bench.MeasureError):
+        bench.complex_columns(short, 2)
+    with pytest.raises(bench.MeasureError):
+        bench.complex_columns(tmp_path / "none.txt", 2)
