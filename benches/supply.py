@@ -1,12 +1,15 @@
 """Supply bench: each path from vdd into clk_out's edges at the corner, then the supply-jitter model."""
 
+import argparse
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benches import nglib, pump, vco, waves
-from model import supply
+from benches import nglib, pump, settle, vco, waves
+from model import loop, step, supply
 
 # BENCH CONSTANTS
 DSUPPLY = 0.02  # V, the core's supply alone
@@ -132,12 +135,15 @@ def bias_transfer(where, band, code, vlock):
     """vdd to each varactor level, vtune, vmid and the tail reference's current, and the core's own tail filter."""
     run = nglib.simulate("supply_bias_ac", "supply_bias_ac", where,
                          params={"vdd": where.vdd, "vlock": vlock} | _bits(band) | _code(code))
-    frequency, columns = complex_columns(run.folder / "supply_ac.txt", len(AC_COLUMNS))
-    tail_frequency, (tail,) = complex_columns(run.folder / "supply_tail.txt", 1)
+    return (*bias_transfer_from(run.folder), vco.analysis_seconds(run.text))
+
+
+def bias_transfer_from(folder):
+    frequency, columns = complex_columns(folder / "supply_ac.txt", len(AC_COLUMNS))
+    tail_frequency, (tail,) = complex_columns(folder / "supply_tail.txt", 1)
     if tail_frequency.shape != frequency.shape or np.any(np.abs(tail_frequency - frequency) > 1e-6 * frequency):
         raise MeasureError("the two ac runs disagree on their frequencies")
-    found = dict(zip(AC_COLUMNS, columns)) | {"tail_filter": tail}
-    return frequency, found, vco.analysis_seconds(run.text)
+    return frequency, dict(zip(AC_COLUMNS, columns)) | {"tail_filter": tail}
 
 
 def sensitivities(where, band, vtune):
@@ -146,13 +152,17 @@ def sensitivities(where, band, vtune):
     params = {"vdd": where.vdd, "vtune": vtune, "step": PUSH_STEP, "stop": PUSH_STOP, "record": PUSH_RECORD,
               "dsupply": DSUPPLY, "dvvar": DVVAR, "ditail": DITAIL} | _bits(band)
     run = nglib.simulate("supply_push", "supply_push", where, params=params)
+    return sensitivities_from(run.folder), vco.analysis_seconds(run.text)
+
+
+def sensitivities_from(folder):
     found = {}
     for name in ("base", "supply", "vvar1", "vvar2", "vvar3", "itail"):
-        time_s, (p, n) = vco.read_columns(run.folder / f"push_{name}", 2)
+        time_s, (p, n) = vco.read_columns(folder / f"push_{name}", 2)
         found[name] = vco.frequency(time_s, p - n, time_s[0], cycles=5)
     steps = {"supply": DSUPPLY, "vvar1": DVVAR, "vvar2": DVVAR, "vvar3": DVVAR, "itail": DITAIL}
     gains = {name: (found[name] - found["base"]) / step for name, step in steps.items()}
-    return gains | {"f0": found["base"]}, vco.analysis_seconds(run.text)
+    return gains | {"f0": found["base"]}
 
 
 def delays(where, amplitude):
@@ -160,11 +170,18 @@ def delays(where, amplitude):
     params = {"vdd": where.vdd, "shift": SHIFT, "amplitude": amplitude, "frequency": LOCK_HZ, "first": REF_FIRST,
               "jump": JUMP, "step": f"{DELAY_STEP * 1e12:.2f}p", "stop": f"{DELAY_STOP * 1e9:.2f}n"}
     run = nglib.simulate("supply_delay", "supply_delay", where, params=params)
-    time_s, columns = waves.read(run.folder / "delay.txt", DELAY_VECTORS)
-    return delay_sensitivities(time_s, columns, where.vdd, SHIFT, LOCK_HZ), vco.analysis_seconds(run.text)
+    return delays_from(run.folder, where.vdd), vco.analysis_seconds(run.text)
+
+
+def delays_from(folder, vdd):
+    time_s, columns = waves.read(folder / "delay.txt", DELAY_VECTORS)
+    return delay_sensitivities(time_s, columns, vdd, SHIFT, LOCK_HZ)
 
 
 def _transfer_found(found):
+    missing = [name for name in ("q2", "q3", "up_rise", "dn_rise") if name not in found]
+    if missing:
+        raise MeasureError(f"pump run without {missing}")
     kept = [found[f"q{cycle}"] for cycle in pump.TRANSFER_CYCLES]
     return {"q": float(np.mean(kept)), "up_rise": found["up_rise"], "dn_rise": found["dn_rise"]}
 
@@ -172,20 +189,46 @@ def _transfer_found(found):
 def pump_point(where, transfer):
     """The pump bench's run at its transfer code and zero error, repeated at vdd + SHIFT: the pump's and the
     PFD's equivalent error per volt (s/V)."""
-    name = f"transfer_{pump.TRANSFER_CODE}_+0"
-    log = where.folder / name / f"{name}.log"
-    if not log.is_file():
-        raise MeasureError(f"no pump run {log}: the pump bench runs first")
-    nominal = _transfer_found(nglib.values(log.read_text()))
+    nominal_log(where.folder)
     params = {"vdd": where.vdd, "shift": SHIFT, "first": pump.TRANSFER_FIRST, "edge": pump.EDGE,
               "period": pump.REF_PERIOD, "error": 0.0, "cvtune": pump.VTUNE_LOAD, "vstart": pump.OUT_NOMINAL,
               "tstep": pump.TRANSFER_STEP} | _code(pump.TRANSFER_CODE)
     run = nglib.simulate("supply_pump", "supply_pump", where, params=params)
-    moved = _transfer_found(run.found)
-    return pump_sensitivity(nominal, moved, transfer.slope(), SHIFT), vco.analysis_seconds(run.text)
+    return pump_from(where.folder, run.folder, transfer), vco.analysis_seconds(run.text)
+
+
+def nominal_log(folder):
+    name = f"transfer_{pump.TRANSFER_CODE}_+0"
+    log = folder / name / f"{name}.log"
+    if not log.is_file():
+        raise MeasureError(f"no pump run {log}: the pump bench runs first")
+    return log
+
+
+def pump_from(corner_folder, folder, transfer):
+    nominal = _transfer_found(nglib.values(nominal_log(corner_folder).read_text()))
+    log = folder / "supply_pump.log"
+    if not log.is_file():
+        raise MeasureError(f"no pump run {log}")
+    moved = _transfer_found(nglib.values(log.read_text()))
+    return pump_sensitivity(nominal, moved, transfer.slope(), SHIFT)
 
 
 # MODEL AT THE CORNER
+
+def paths_of(frequency, ac, gains, edges, pumped, kvco):
+    pump_total, pfd = pumped
+    return supply.Paths(
+        f0=gains["f0"], pushing=pushing_gains(frequency, ac, gains, kvco), vco_buf=edges["vco_buf"],
+        divider=edges["divider"], reference=edges["reference"], pfd=pfd, pump=pump_total, out_buf=edges["out_buf"])
+
+
+def paths_from(folder, vdd, kvco, transfer):
+    """The paths again from a corner's run folders, without simulating: for the plot."""
+    frequency, ac = bias_transfer_from(folder / "supply_bias_ac")
+    return paths_of(frequency, ac, sensitivities_from(folder / "supply_push"), delays_from(folder / "supply_delay", vdd),
+                    pump_from(folder, folder / "supply_pump", transfer), kvco)
+
 
 def measure(where, point, amplitude, transfer):
     """Every path at the lock point of one mode (band, code, vtune, local gain, the model's loop) and the pump's
@@ -200,10 +243,7 @@ def measure(where, point, amplitude, transfer):
         gains, push_s = push_job.result()
         edges, delay_s = delay_job.result()
         (pump_total, pfd), pump_s = pump_job.result()
-    paths = supply.Paths(
-        f0=gains["f0"], pushing=pushing_gains(frequency, ac, gains, point["kvco_local"]),
-        vco_buf=edges["vco_buf"], divider=edges["divider"], reference=edges["reference"], pfd=pfd, pump=pump_total,
-        out_buf=edges["out_buf"])
+    paths = paths_of(frequency, ac, gains, edges, (pump_total, pfd), point["kvco_local"])
     figures = supply.jitter(paths, point["loop"])
     figures |= {
         "supply_jitter_n": point["n"],
@@ -229,3 +269,100 @@ def worst_point(rows):
     """The mode of the larger local gain: its varactor levels move the oscillator most."""
     return max(rows["modes"].values(), key=lambda point: abs(point["kvco_local"]))
 
+
+
+# TRANSIENT CHECK
+
+CHECK_CYCLES = 240
+CHECK_FROM = 0.45e-6  # the loop's response to the sine's start has decayed by then
+
+
+def loop_log(path):
+    """The loop bench's fit at its corner, from its printed figures and its oscillator table line."""
+    text = Path(path).read_text()
+    found = nglib.values(text)
+    table = re.search(r"^# oscillator table, band \d+: (.*)$", text, re.M)
+    if table is None:
+        raise MeasureError(f"{path}: no oscillator table")
+    points = [(float(v), float(f) * 1e9) for v, f in re.findall(rf"({nglib.NUMBER}) V ({nglib.NUMBER}) GHz", table.group(1))]
+    names = ("loop_icp_code", "loop_vlock_v", "loop_c_vtune_ff", "loop_latency_ps", "static_error_ps", "loop_icp_ua",
+             "loop_kvco_local_mhz_per_v")
+    missing = [name for name in names if name not in found]
+    if missing or len(points) != settle.TABLE_POINTS:
+        raise MeasureError(f"{path}: missing {missing} or {len(points)} table points")
+    return {"table": step.Table(points), "code": int(found["loop_icp_code"]), "vlock": found["loop_vlock_v"],
+            "c_vtune": found["loop_c_vtune_ff"] * 1e-15, "latency": found["loop_latency_ps"] * 1e-12,
+            "static": found["static_error_ps"] * 1e-12, "icp": found["loop_icp_ua"] * 1e-6,
+            "kvco": found["loop_kvco_local_mhz_per_v"] * 1e6}
+
+
+def ripple_fit(edges, period, frequency, start):
+    """Peak-to-peak of the edges' deviation from a uniform grid at the ripple frequency (s): a least-squares fit of
+    an offset, a drift and the sine over the edges after start."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= start]
+    if edges.size < 20 or (edges[-1] - edges[0]) * frequency < 1.5:
+        raise MeasureError("the check needs at least one and a half ripple periods of edges")
+    count = np.round((edges - edges[0]) / period)
+    deviation = edges - edges[0] - count * period
+    if np.ptp(deviation) > period / 4:
+        raise MeasureError("an edge is missing or doubled: the deviations span a quarter period")
+    phase = 2 * np.pi * frequency * edges
+    basis = np.column_stack([np.ones_like(edges), edges - edges[0], np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    return 2 * float(np.hypot(solution[2], solution[3]))
+
+
+def check(where, fitted, push_hz_per_v, frequency, ripple=supply.RIPPLE, cycles=CHECK_CYCLES):
+    """The settling run in lock with a sine on vdd: the peak-to-peak shift of the oscillator's own edges (s)."""
+    n = fitted["n"]
+    params = settle.params(fitted["table"], n, fitted["code"], fitted["c_vtune"], fitted["latency"], fitted["vlock"],
+                           fitted["static"], cycles)
+    params |= {"ripple": ripple, "fripple": frequency, "push": push_hz_per_v}
+    run = nglib.simulate("supply_settle", "supply_settle", where, params=params)
+    time_s, columns = waves.read(run.folder / "settle.txt", ["v(fb_ideal)", "v(vdd)"])
+    edges = waves.crossings(time_s, columns["v(fb_ideal)"] - columns["v(vdd)"] / 2)
+    return ripple_fit(edges, settle.PERIOD, frequency, CHECK_FROM), vco.analysis_seconds(run.text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The transient check: the settling run with a sine on vdd, "
+                                                 "against the model for the paths that run carries.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--loop-log", required=True, help="the loop bench's command.log at the corner")
+    parser.add_argument("--blocks", required=True, help="the blocks bench's corner folder")
+    parser.add_argument("--runs", help="the folder of the supply runs, where not the blocks folder")
+    parser.add_argument("--frequency", type=float, required=True, help="ripple frequency (Hz)")
+    parser.add_argument("--folder", default=None)
+    arguments = parser.parse_args()
+    from benches.plot_supply import corner_loop
+
+    started = time.monotonic()
+    where = nglib.setup(arguments.corner, arguments.folder)
+    blocks = Path(arguments.blocks)
+    runs = Path(arguments.runs) if arguments.runs else blocks
+    fitted = loop_log(arguments.loop_log) | {"n": N}
+    _, model, _, transfer = corner_loop(blocks)
+    push = sensitivities_from(runs / "supply_push")["supply"]
+    pump_total, pfd = pump_from(blocks, runs / "supply_pump", transfer)
+
+    # MODEL OF THE SAME PATHS: direct pushing, PFD and pump
+    loop_model = loop.Loop(icp=fitted["icp"], kvco=abs(fitted["kvco"]), n=N, filter=model.filter,
+                           extra_delay=fitted["latency"])
+    paths = supply.Paths(f0=N * settle.FREF, pushing=supply.Pushing.static(push), vco_buf=0.0, divider=0.0,
+                         reference=0.0, pfd=pfd, pump=pump_total, out_buf=0.0)
+    shifts = supply.edge_shifts(paths, loop_model, np.array([arguments.frequency]))
+    predicted = 2 * abs(sum(shift[0] for shift in shifts.values()))
+
+    measured, seconds = check(where, fitted, push, arguments.frequency)
+    print(f"supply_check_frequency_mhz = {arguments.frequency / 1e6:.6g}")
+    print(f"supply_check_push_mhz_per_v = {push / 1e6:.6g}")
+    print(f"supply_check_pp_ps = {measured * 1e12:.6g}")
+    print(f"supply_check_model_pp_ps = {predicted * 1e12:.6g}")
+    print(f"supply_check_ngspice_s = {seconds:.6g}")
+    print(f"supply_check_wall_s = {time.monotonic() - started:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

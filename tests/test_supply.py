@@ -127,3 +127,35 @@ def test_complex_columns_reads_and_rejects(tmp_path):
         bench.complex_columns(short, 2)
     with pytest.raises(bench.MeasureError):
         bench.complex_columns(tmp_path / "none.txt", 2)
+
+
+def test_ripple_fit_reads_a_known_sine():
+    period, frequency = 5e-9, 2.5e6
+    grid = np.arange(400) * period + 1e-9
+    edges = grid + 3e-12 * np.sin(2 * np.pi * frequency * grid + 0.7) + 0.5e-12 * grid / grid[-1]
+    assert bench.ripple_fit(edges, period, frequency, 0.0) == pytest.approx(6e-12, rel=1e-3)
+    assert bench.ripple_fit(2 * edges - grid, period, frequency, 0.0) == pytest.approx(12e-12, rel=1e-3)
+
+
+def test_ripple_fit_fails_on_a_missing_edge_or_a_short_run():
+    period, frequency = 5e-9, 2.5e6
+    grid = np.arange(400) * period
+    with pytest.raises(bench.MeasureError):
+        bench.ripple_fit(np.delete(grid, 200) + 0.3 * period * (np.arange(399) > 199), period, frequency, 0.0)
+    with pytest.raises(bench.MeasureError):
+        bench.ripple_fit(grid[:50], period, frequency, 0.0)
+
+
+def test_loop_log_reads_the_fit_and_rejects_a_short_table(tmp_path):
+    lines = ["loop_icp_code = 10", "loop_vlock_v = 0.59", "loop_c_vtune_ff = 495", "loop_latency_ps = 344",
+             "static_error_ps = -13", "loop_icp_ua = 211", "loop_kvco_local_mhz_per_v = -620"]
+    table = "# oscillator table, band 2: " + " ".join(f"{0.3 + 0.1 * k:.3f} V {6.36 - 0.05 * k:.5f} GHz," for k in range(7))
+    good = tmp_path / "good.log"
+    good.write_text("\n".join(lines + [table]) + "\n")
+    found = bench.loop_log(good)
+    assert found["code"] == 10 and found["latency"] == pytest.approx(344e-12) and found["kvco"] == pytest.approx(-620e6)
+    assert found["table"](0.3) == pytest.approx(6.36e9)
+    short = tmp_path / "short.log"
+    short.write_text("\n".join(lines + [table.rsplit(" 0.", 1)[0]]) + "\n")
+    with pytest.raises(bench.MeasureError):
+        bench.loop_log(short)

@@ -1,4 +1,4 @@
-* supply ripple on the settling run: a sine on vdd into the transistor pfd, cp, loop_filter, bias and lock_det around the behavioural oscillator and divider
+* supply ripple on the settling run: a sine on vdd into the transistor pfd, cp, loop_filter, bias and lock_det around the behavioural oscillator, pushed by vdd, and divider
 .include header.spice
 .include stdcells.spice
 .include cells.spice
@@ -13,7 +13,8 @@ Cvtune vtune vss {cvtune}
 * The fb phase is kept as its excess over the 200 MHz grid, in fb cycles, so that the integrating node
 * stays small and ngspice's relative tolerance does not swamp it after hundreds of cycles.
 * The oscillator table is read by straight lines between its points, as the model reads it.
-Bexcess vss excess i = pwl(v(vtune), {tv0}, {tf0}, {tv1}, {tf1}, {tv2}, {tf2}, {tv3}, {tf3}, {tv4}, {tf4}, {tv5}, {tf5}, {tv6}, {tf6})/{n} - {fref}
+* The oscillator's direct pushing moves its frequency with the supply, as the supply bench measured it.
+Bexcess vss excess i = (pwl(v(vtune), {tv0}, {tf0}, {tv1}, {tf1}, {tv2}, {tf2}, {tv3}, {tf3}, {tv4}, {tf4}, {tv5}, {tf5}, {tv6}, {tf6}) + {push}*(v(vdd, vss) - {vdd}))/{n} - {fref}
 Cexcess excess vss 1
 Rexcess excess vss 1e12
 

@@ -1225,3 +1225,15 @@ Cause: Magic writes every finger as a device: 954 transistors where the schemati
 Fix: `make layout` writes Magic's netlist with identical parallel fingers (same nets, model and every
 parameter) merged into one device with m, and the configuration simulates that as its own extraction.
 Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 39 s of ngspice.
+
+## Supply
+
+### supply 1. No clk_out edge after the supply step at ss
+Symptom: the delay run at ss (the supply model's working script on run F's ss netlists, 2026-12-21)
+stopped with no clk_out edge between 17 and 22.5 ns. clk_out had not reached full swing before the step
+either (0.10-0.49 V at 12-14 ns).
+Cause: the script drove vco_buf at the smallest tank amplitude of any band (tank_side_vmid_min_v, 0.135 V a
+side, band 7) in place of the lock band's (0.234 V). out_buf's self-biased inverters do not start on that
+drive within the run.
+Fix: the delay run takes the lock band's amplitude at vmid, as the blocks bench passes it from the
+oscillator bench's data. The weakest band's drive is the drive bench's case, not the lock point's.
