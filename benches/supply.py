@@ -22,10 +22,10 @@ SHIFT = 0.02  # V each side of vdd for the delays and the pump
 LOCK_HZ = 6.2e9
 REF_PERIOD = 5e-9
 REF_FIRST = 1.25e-9
-JUMP = 14e-9  # the delay deck's supply step; the chain has settled 6 ns before it
-DELAY_STOP = 22.5e-9
+JUMP = 19e-9  # the delay deck's supply step; the chain's coupling capacitors have settled by then
+DELAY_STOP = 28e-9
 DELAY_STEP = 3.2e-12
-BEFORE = (8e-9, JUMP - 0.05e-9)
+BEFORE = (JUMP - 6e-9, JUMP - 0.05e-9)
 AFTER = (JUMP + 3e-9, DELAY_STOP)
 N = 31
 AC_COLUMNS = ("vvar1", "vvar2", "vvar3", "vtune", "vmid", "itail", "core")
@@ -69,14 +69,20 @@ def wrapped(shift, period):
 
 
 def phase_delay(edges, origin, period, window):
-    """Mean of the edges' times after origin, modulo period, over the edges inside the window (s)."""
+    """Mean of the edges' times after origin, modulo period, over the edges inside the window (s). A clock that
+    misses an edge a period there, or whose edges wander by an eighth of a period, has no delay."""
     edges = np.asarray(edges, float)
     inside = edges[(edges >= window[0]) & (edges <= window[1])]
-    if inside.size == 0:
-        raise MeasureError(f"no edge between {window[0]:.3g} and {window[1]:.3g} s")
+    expected = (window[1] - window[0]) / period
+    if inside.size == 0 or inside.size < np.floor(expected) or inside.size > np.ceil(expected):
+        raise MeasureError(f"{inside.size} edges between {window[0]:.3g} and {window[1]:.3g} s, "
+                           f"{expected:.1f} periods: the clock does not toggle once a period")
     folded = np.mod(inside - origin, period)
     centre = folded[0]
-    return float(centre + np.mean(wrapped(folded - centre, period)))
+    spread = wrapped(folded - centre, period)
+    if np.ptp(spread) > period / 8:
+        raise MeasureError(f"edges between {window[0]:.3g} and {window[1]:.3g} s wander by {np.ptp(spread):.3g} s")
+    return float(centre + np.mean(spread))
 
 
 def step_shift(edges_before, edges_after, origin, period, before=BEFORE, after=AFTER):
@@ -94,15 +100,19 @@ def delay_sensitivities(time_s, columns, vdd, shift, frequency, before=BEFORE, a
     differential = columns["v(ip)"] - columns["v(in)"]
     buffered = waves.crossings(time_s, differential)
     buffer_shift = step_shift(buffered, buffered, 0.0, period, before, after)
-    clock = step_shift(waves.crossings(time_s, columns["v(clk_out)"], low),
-                       waves.crossings(time_s, columns["v(clk_out)"], high), 0.0, period, before, after)
+    # clk_out that does not toggle on this drive (out_buf at ss) leaves out_buf's path unmeasured
+    try:
+        clock = step_shift(waves.crossings(time_s, columns["v(clk_out)"], low),
+                           waves.crossings(time_s, columns["v(clk_out)"], high), 0.0, period, before, after)
+    except MeasureError:
+        clock = None
     fb = step_shift(waves.crossings(time_s, columns["v(fb)"], low), waves.crossings(time_s, columns["v(fb)"], high),
                     0.0, N * period, before, after)
     reference = step_shift(waves.crossings(time_s, columns["v(ref)"], low),
                            waves.crossings(time_s, columns["v(ref)"], high), REF_FIRST, REF_PERIOD, before, after)
     span = 2 * shift
     return {"vco_buf": buffer_shift / span, "divider": (fb - buffer_shift) / span,
-            "out_buf": (clock - buffer_shift) / span, "reference": reference / span}
+            "out_buf": None if clock is None else (clock - buffer_shift) / span, "reference": reference / span}
 
 
 def pump_sensitivity(nominal, moved, slope, shift):
@@ -217,10 +227,12 @@ def pump_from(corner_folder, folder, transfer):
 # MODEL AT THE CORNER
 
 def paths_of(frequency, ac, gains, edges, pumped, kvco):
+    """The model's paths; an out_buf that did not toggle counts as no path, and the caller says so."""
     pump_total, pfd = pumped
+    out_buf = 0.0 if edges["out_buf"] is None else edges["out_buf"]
     return supply.Paths(
         f0=gains["f0"], pushing=pushing_gains(frequency, ac, gains, kvco), vco_buf=edges["vco_buf"],
-        divider=edges["divider"], reference=edges["reference"], pfd=pfd, pump=pump_total, out_buf=edges["out_buf"])
+        divider=edges["divider"], reference=edges["reference"], pfd=pfd, pump=pump_total, out_buf=out_buf)
 
 
 def paths_from(folder, vdd, kvco, transfer):
@@ -242,9 +254,24 @@ def measure(where, point, amplitude, transfer):
         frequency, ac, ac_s = ac_job.result()
         gains, push_s = push_job.result()
         edges, delay_s = delay_job.result()
-        (pump_total, pfd), pump_s = pump_job.result()
-    paths = paths_of(frequency, ac, gains, edges, (pump_total, pfd), point["kvco_local"])
+        pumped, pump_s = pump_job.result()
+    figures, paths = corner_figures(point, frequency, ac, gains, edges, pumped)
+    figures |= {"supply_ngspice_s": ac_s + push_s + delay_s + pump_s, "supply_wall_s": time.monotonic() - started}
+    return figures, paths
+
+
+def corner_figures(point, frequency, ac, gains, edges, pumped):
+    """The model's figures at one mode from the measured paths, and the paths."""
+    pump_total, pfd = pumped
+    paths = paths_of(frequency, ac, gains, edges, pumped, point["kvco_local"])
     figures = supply.jitter(paths, point["loop"])
+    if edges["out_buf"] is None:
+        # the row's figure stays missing, so that it fails, and the paths that were measured are printed
+        print("# supply: clk_out does not toggle once a period on the lock band's drive: out_buf's path is not measured")
+        figures = {name.replace("supply_jitter_", "supply_jitter_no_out_buf_"): value for name, value in figures.items()
+                   if name != "supply_jitter_out_buf_pp_ps"}
+    else:
+        figures["supply_out_buf_ps_per_mv"] = edges["out_buf"] * 1e9
     figures |= {
         "supply_jitter_n": point["n"],
         "supply_push_direct_mhz_per_v": gains["supply"] / 1e6,
@@ -258,9 +285,6 @@ def measure(where, point, amplitude, transfer):
         "supply_reference_ps_per_mv": edges["reference"] * 1e9,
         "supply_pfd_ps_per_mv": pfd * 1e9,
         "supply_pump_ps_per_mv": (pump_total - pfd) * 1e9,
-        "supply_out_buf_ps_per_mv": edges["out_buf"] * 1e9,
-        "supply_ngspice_s": ac_s + push_s + delay_s + pump_s,
-        "supply_wall_s": time.monotonic() - started,
     }
     return figures, paths
 

@@ -84,7 +84,7 @@ def test_pushing_that_misses_the_band_fails():
 
 def test_step_shift_reads_a_delay_change_across_the_step():
     period = 1 / 6.2e9
-    grid = np.arange(0, 22e-9, period)
+    grid = np.arange(0, bench.DELAY_STOP, period)
     edges = np.where(grid < bench.JUMP, grid + 20e-12, grid + 23e-12)
     assert bench.step_shift(edges, edges, 0.0, period) == pytest.approx(3e-12)
     # a delay that falls reads negative, and one near a whole period folds back
@@ -97,6 +97,17 @@ def test_step_shift_reads_a_delay_change_across_the_step():
 def test_step_shift_without_edges_fails():
     with pytest.raises(bench.MeasureError):
         bench.step_shift(np.array([1e-9]), np.array([20e-9]), 0.0, 1e-10)
+
+
+def test_a_clock_that_skips_or_wanders_has_no_delay():
+    period = 1 / 6.2e9
+    grid = np.arange(0, bench.DELAY_STOP, period)
+    skipping = grid[::2]
+    with pytest.raises(bench.MeasureError):
+        bench.step_shift(skipping, skipping, 0.0, period)
+    wandering = grid + 0.2 * period * np.sin(grid / 3e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.step_shift(wandering, wandering, 0.0, period)
 
 
 def test_pump_sensitivity_signs():
