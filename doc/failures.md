@@ -1237,3 +1237,15 @@ side, band 7) in place of the lock band's (0.234 V). out_buf's self-biased inver
 drive within the run.
 Fix: the delay run takes the lock band's amplitude at vmid, as the blocks bench passes it from the
 oscillator bench's data. The weakest band's drive is the drive bench's case, not the lock point's.
+
+### supply 2. out_buf's delay at ss read from a clock that does not toggle
+Symptom: with the lock band's drive the delay run at ss gave out_buf +0.33 ps/mV (-0.20 at tt) and a
+supply jitter of 28.1 ps (the working script on run F's ss netlists, commit 02299b5's bench). clk_out
+crossed vdd / 2 in some 2 ns windows and not in others, with a 15-20 ps spread of its crossings.
+Cause: out_buf does not toggle at ss (the clk_out level rows are open there), and the bench averaged the
+crossings it found. At tt the fb delay also still moved by 3.4 ps between the two fb edges before the step
+at 14 ns, as the chain's coupling capacitors settled.
+Fix: a clock whose crossings miss one a period, or wander by an eighth of a period, has no delay. Where
+clk_out is such a clock, out_buf's path is left unmeasured, supply_jitter_pp_ps is not printed (so that
+the row fails) and the other paths print under supply_jitter_no_out_buf_*. The step moved to 19 ns and
+each delay is read in the 6 ns before it.
