@@ -59,7 +59,8 @@ def main():
 
     figure, axes = pyplot.subplots(figsize=(7.2, 3.6), dpi=100)
     for name, label in LABELS.items():
-        axes.loglog(frequency / 1e6, curves[name], linewidth=1, label=label)
+        if curves[name].max() > 0:
+            axes.loglog(frequency / 1e6, curves[name], linewidth=1, label=label)
     axes.loglog(frequency / 1e6, curves["total"], color="k", linewidth=2,
                 label=f"all, phasor sum: {worst['supply_jitter_pp_ps']:.1f} ps at "
                       f"{worst['supply_jitter_worst_mhz']:.2f} MHz")

@@ -344,9 +344,13 @@ def check(where, fitted, push_hz_per_v, frequency, ripple=supply.RIPPLE, cycles=
                            fitted["static"], cycles)
     params |= {"ripple": ripple, "fripple": frequency, "push": push_hz_per_v}
     run = nglib.simulate("supply_settle", "supply_settle", where, params=params)
-    time_s, columns = waves.read(run.folder / "settle.txt", ["v(fb_ideal)", "v(vdd)"])
+    return check_from(run.folder, frequency), vco.analysis_seconds(run.text)
+
+
+def check_from(folder, frequency):
+    time_s, columns = waves.read(folder / "settle.txt", ["v(fb_ideal)", "v(vdd)"])
     edges = waves.crossings(time_s, columns["v(fb_ideal)"] - columns["v(vdd)"] / 2)
-    return ripple_fit(edges, settle.PERIOD, frequency, CHECK_FROM), vco.analysis_seconds(run.text)
+    return ripple_fit(edges, settle.PERIOD, frequency, CHECK_FROM)
 
 
 def main():
@@ -357,6 +361,7 @@ def main():
     parser.add_argument("--blocks", required=True, help="the blocks bench's corner folder")
     parser.add_argument("--runs", help="the folder of the supply runs, where not the blocks folder")
     parser.add_argument("--frequency", type=float, required=True, help="ripple frequency (Hz)")
+    parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the run")
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
     from benches.plot_supply import corner_loop
@@ -378,7 +383,7 @@ def main():
     shifts = supply.edge_shifts(paths, loop_model, np.array([arguments.frequency]))
     predicted = 2 * abs(sum(shift[0] for shift in shifts.values()))
 
-    measured, seconds = check(where, fitted, push, arguments.frequency)
+    measured, seconds = check(where, fitted, push, arguments.frequency, cycles=arguments.cycles)
     print(f"supply_check_frequency_mhz = {arguments.frequency / 1e6:.6g}")
     print(f"supply_check_push_mhz_per_v = {push / 1e6:.6g}")
     print(f"supply_check_pp_ps = {measured * 1e12:.6g}")

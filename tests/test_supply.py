@@ -170,3 +170,15 @@ def test_loop_log_reads_the_fit_and_rejects_a_short_table(tmp_path):
     short.write_text("\n".join(lines + [table.rsplit(" 0.", 1)[0]]) + "\n")
     with pytest.raises(bench.MeasureError):
         bench.loop_log(short)
+
+
+def test_pushing_gains_add_every_path_with_its_phase():
+    frequency = np.array([0.1e6, 1e6, 100e6])
+    transfer = {"vvar1": np.array([0, 0, 0.1j]), "vvar2": np.zeros(3), "vvar3": np.array([0.1, 0.2, 0.2]),
+                "vtune": np.array([0, 0.01, 0.01]), "itail": np.array([1e-6, 1e-6, 1e-6]),
+                "tail_filter": np.array([50, 25j, 5])}
+    sensitivity = {"supply": 20e6, "vvar1": 400e6, "vvar2": 200e6, "vvar3": 150e6, "itail": -1e12}
+    found = bench.pushing_gains(frequency, transfer, sensitivity, -600e6)
+    assert found.gains[0] == pytest.approx(20e6 + 15e6 - 1e6)
+    assert found.gains[1] == pytest.approx(20e6 + 30e6 - 6e6 - 0.5e6j)
+    assert found.gains[2] == pytest.approx(20e6 + 40e6j + 30e6 - 6e6 - 0.1e6)

@@ -77,5 +77,6 @@ set wr_vecnames
 save v(ref) v(fb) v(vtune) v(pherr) v(fb_ideal) v(vdd)
 tran $&step $&stop 0 $&step
 wrdata settle.txt v(ref) v(fb) v(vtune) v(pherr) v(fb_ideal) v(vdd)
+rusage
 .endc
 .end
