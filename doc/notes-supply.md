@@ -41,7 +41,7 @@ run so far).
   buffer when forced), so it has no path.
 - Delays (supply_delay.sp). vco_buf, out_buf into 100 fF and the divider chain at N = 31 on a 6.2 GHz
   sine at the lock band's tank amplitude, and the reference's kit buffer into the PFD and ref_div2. Their
-  supply steps from vdd - 20 mV to vdd + 20 mV 14 ns into the run, and each edge's delay is read against
+  supply steps from vdd - 20 mV to vdd + 20 mV 19 ns into the run, and each edge's delay is read against
   the ideal sine (or the ideal reference) before and after the step. The bias block stays at vdd in this
   run. ref_div2 only clocks the logic and is not in the loop's path.
 - PFD and pump (supply_pump.sp). The pump bench's transfer run at its code and zero error, repeated with
@@ -68,3 +68,82 @@ its measured sign and phase. The row's figure is twice the magnitude of the sum 
 a 200-point-a-decade grid, and each path's own share is printed at that frequency.
 
 ## Results
+The figures below are from the bench's functions called by a small script on the netlists, headers and
+loop figures of run F's blocks bench at each corner (the drawn core's extracted netlist), with the bench
+of commit 20707d1, two ngspice runs at a time, 2026-12-21. The lock band's tank amplitude was read from
+run F's tuning runs. The whole blocks bench with the supply model in it was started at tt and stopped
+after 900 s of ngspice, so no signoff run carries these figures yet.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| supply jitter, worst frequency (ps peak to peak) | 15.85 | not measured (22.12 without out_buf) | 15.11 | 12, row 20 |
+| worst frequency (MHz) | 2.43 | 0.28 | 1.41 | |
+| oscillator share (ps) | 16.50 | 7.82 | 15.97 | about 4 |
+| divider share (ps) | 8.63 | 21.63 | 6.75 | |
+| reference buffer and PFD share (ps) | 0.87 | 1.27 | 0.66 | |
+| pump share (ps) | 0.18 | 0.21 | 0.15 | |
+| out_buf share (ps) | 3.91 | not measured | 3.58 | 2 |
+| vco_buf share (ps) | 0.00 | 0.00 | 0.00 | |
+| direct pushing, bias held (MHz/V) | 22.7 | 13.7 | 17.6 | 25 |
+| vvar1, vvar2, vvar3 (MHz/V) | 434, 191, 154 | 356, 234, 93 | 450, 164, 152 | |
+| tail reference (MHz/uA) | -0.63 | 0.90 | -2.10 | |
+| largest pushing over 0.1-100 MHz (MHz/V) | 234 | 209 | 208 | |
+| divider delay (ps/mV) | -0.43 | -1.02 | -0.28 | 0.3 with pfd and ref |
+| reference buffer delay (ps/mV) | -0.043 | -0.065 | -0.027 | |
+| PFD, equivalent error (ps/mV) | 0.000 | 0.005 | 0.000 | |
+| pump, equivalent error (ps/mV) | 0.009 | 0.010 | 0.006 | |
+| out_buf delay (ps/mV) | -0.195 | not measured | -0.179 | 0.1 |
+| ngspice (s) | 396 | 409 | 429 | about 300 |
+
+Every corner took the N = 31 lock point (the larger local gain). At tt the N = 30 point, with its own ac and
+pushing runs and the same delays, gives 15.83 ps at 2.63 MHz (direct pushing 30.7 MHz/V).
+
+A negative delay means the edge comes earlier as vdd rises. out_buf's figure at tt agrees with the drive
+bench's 0.194 ps/mV (run F), which moved out_buf's supply alone. The PFD's part is read from its up and dn
+edges, printed to 0.1 ps, so it resolves 0.005 ps/mV. The ngspice seconds are each run's own elapsed time
+on a machine loaded to about 10 runs on 8 cores; the delay run takes 130-150 s of them on a quieter one.
+
+## What sets the figure
+
+- The oscillator path is the largest at tt and ff. The pushing seen by the loop is not the static 23
+  MHz/V but about 80 MHz/V from 0.5 to 3 MHz and over 120 MHz/V above 10 MHz. Above their 300 kHz
+  filters vvar2 and vvar3 follow the tank's common mode through the varactors' coupling capacitors (0.13
+  and 0.24 of vdd at tt), and above about 3 MHz vvar1 and vtune follow it too (0.34 and 0.32 of vdd at
+  100 MHz). The loop leaves 1 - H of it, so the share peaks near the crossover (2.5 MHz at tt).
+- The divider alone takes 0.9 (ff), 1.4 (tt) and 3.4 (ss) times the 0.3 ps/mV that the budget gives the
+  divider, PFD and reference together, and it passes through H with the loop's peaking. It sets the
+  figure at ss.
+- out_buf is 2 times its budget, as its own row records.
+- At ss clk_out does not toggle on the lock band's drive (the open clk_out rows), so the row has no
+  figure there. The other paths give 22.1 ps at 0.28 MHz, already over the row.
+
+The budget's 12 ps assumed 25 MHz/V of pushing at every frequency. The two changes that would meet the
+row at every corner are a divider whose delay follows the supply less (its CML stages' swing and tails
+from a regulated level) and varactor slices whose bias taps hold against the tank's coupling, a larger
+tap capacitor or slice biases referred to the tank's common mode.
+
+## Transient check
+
+The settling run (settle_run.sp) was repeated at tt in lock, with a 10 mV sine at 2.63 MHz on every
+block's vdd (supply_settle.sp) and the behavioural oscillator pushed by 22.68 MHz/V, the direct pushing
+measured at tt. Its inputs are the loop bench's fit of run F at tt (band 2 table, code 10, 344 ps of
+divider latency). The fb edges before their kit buffer were read against the reference grid, and a sine
+at the ripple frequency was fitted from 0.45 to 1.2 us.
+
+It carries the oscillator's direct pushing (static), the PFD and pump on the rippled supply with the bias
+block's currents, the pump's and bias block's coupling onto vtune, and the reference's and fb's kit
+buffers (equal, so they nearly cancel). It does not carry the pushing through vvar1-3, the tail and the
+varactors' coupling onto vtune, the divider, vco_buf or out_buf.
+
+| | peak to peak at 2.63 MHz |
+|---|---|
+| transient (`python3 -m benches.supply --corner tt --frequency 2.63e6 ...`, 1812 s of ngspice) | 2.59 ps |
+| model, direct pushing and pump with the fit's loop (3.71 MHz, 60.3 degrees) | 4.60 ps |
+| model, with the idle pump's own coupling onto vtune from the ac run as well | about 4.2 ps |
+
+The model is 1.6 to 1.8 times the transient for these paths, and we have not found why. The run's own
+waveforms are consistent: the frequency error formed from the pushing and the measured vtune ripple
+integrates to the measured edge shift. What differs is the loop's response. Read from the run, the loop
+corrects 0.5 of the disturbance at 2.63 MHz with a phase of about -30 degrees, where the linear model's
+H is 0.92 at -68 degrees. The settling run matched the model's step response within 6.5 % (run F's loop
+bench), which tests large steps, not a 1.3 ps modulation near the static error.
