@@ -124,8 +124,8 @@ tap capacitor or slice biases referred to the tank's common mode.
 
 ## Transient check
 
-The settling run (settle_run.sp) was repeated at tt in lock, with a 10 mV sine at 2.63 MHz on every
-block's vdd (supply_settle.sp) and the behavioural oscillator pushed by 22.68 MHz/V, the direct pushing
+The settling run (settle_run.sp) was repeated at tt in lock, with a 10 mV sine at 2.63 MHz (the model's
+worst frequency at tt) and at 20 MHz on every block's vdd (supply_settle.sp) and the behavioural oscillator pushed by 22.68 MHz/V, the direct pushing
 measured at tt. Its inputs are the loop bench's fit of run F at tt (band 2 table, code 10, 344 ps of
 divider latency). The fb edges before their kit buffer were read against the reference grid, and a sine
 at the ripple frequency was fitted from 0.45 to 1.2 us.
@@ -135,13 +135,22 @@ block's currents, the pump's and bias block's coupling onto vtune, and the refer
 buffers (equal, so they nearly cancel). It does not carry the pushing through vvar1-3, the tail and the
 varactors' coupling onto vtune, the divider, vco_buf or out_buf.
 
-| | peak to peak at 2.63 MHz |
-|---|---|
-| transient (`python3 -m benches.supply --corner tt --frequency 2.63e6 ...`, 1812 s of ngspice) | 2.59 ps |
-| model, direct pushing and pump with the fit's loop (3.71 MHz, 60.3 degrees) | 4.60 ps |
-| model, with the idle pump's own coupling onto vtune from the ac run as well | about 4.2 ps |
+| | 2.63 MHz | 20 MHz |
+|---|---|---|
+| transient, peak to peak (ngspice s) | 2.59 ps (1812) | 0.51 ps (1121) |
+| model, direct pushing and pump, with the fit's loop (3.71 MHz, 60.3 degrees) | 4.60 ps | 0.61 ps |
+| model, with the idle pump's own coupling onto vtune as well | 4.14 ps | 0.26 ps |
 
-The model is 1.6 to 1.8 times the transient for these paths, and we have not found why. The run's own
+The transient runs were `python3 -m benches.supply --corner tt --loop-log LOOP_LOG --blocks BLOCKS --runs
+RUNS --frequency F` (150 reference cycles at 20 MHz) on commits b78dfc7 (2.63 MHz) and 40ca0af (20 MHz), whose settling decks
+differ only in a rusage line, with run F's loop and
+blocks folders at tt and the working script's supply runs. The pump's coupling onto vtune in the last
+line is an ac run of supply_bias_ac.sp by hand with the core's varactors taken off vtune (a 0.49 pF
+capacitor in their place); the bench's own ac run carries it only together with the varactors' coupling.
+
+At 2.63 MHz the model is 1.6 to 1.8 times the transient for these paths, and we have not found why. At
+20 MHz, where the loop hardly acts, the two bracket the transient, so the pushing path of the deck and
+the reading of its edges agree with the model to within the pump's coupling onto vtune. The run's own
 waveforms are consistent: the frequency error formed from the pushing and the measured vtune ripple
 integrates to the measured edge shift. What differs is the loop's response. Read from the run, the loop
 corrects 0.5 of the disturbance at 2.63 MHz with a phase of about -30 degrees, where the linear model's
