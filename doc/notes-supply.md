@@ -142,11 +142,11 @@ varactors' coupling onto vtune, the divider, vco_buf or out_buf.
 | model, with the idle pump's own coupling onto vtune as well | 4.14 ps | 0.26 ps |
 
 The transient runs were `python3 -m benches.supply --corner tt --loop-log LOOP_LOG --blocks BLOCKS --runs
-RUNS --frequency F` (150 reference cycles at 20 MHz) on commits b78dfc7 (2.63 MHz) and 40ca0af (20 MHz), whose settling decks
-differ only in a rusage line, with run F's loop and
-blocks folders at tt and the working script's supply runs. The pump's coupling onto vtune in the last
-line is an ac run of supply_bias_ac.sp by hand with the core's varactors taken off vtune (a 0.49 pF
-capacitor in their place); the bench's own ac run carries it only together with the varactors' coupling.
+RUNS --frequency F` (150 reference cycles at 20 MHz) on commits b78dfc7 (2.63 MHz) and 40ca0af (20 MHz),
+whose settling decks differ only in a rusage line, with run F's loop and blocks folders at tt and the
+working script's supply runs. The pump's coupling onto vtune in the last line is an ac run of
+supply_bias_ac.sp by hand with the core's varactors taken off vtune (a 0.49 pF capacitor in their place);
+the bench's own ac run carries it only together with the varactors' coupling.
 
 At 2.63 MHz the model is 1.6 to 1.8 times the transient for these paths, and we have not found why. At
 20 MHz, where the loop hardly acts, the two bracket the transient, so the pushing path of the deck and
