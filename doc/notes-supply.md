@@ -102,6 +102,8 @@ A negative delay means the edge comes earlier as vdd rises. out_buf's figure at 
 bench's 0.194 ps/mV (run F), which moved out_buf's supply alone. The PFD's part is read from its up and dn
 edges, printed to 0.1 ps, so it resolves 0.005 ps/mV. The ngspice seconds are each run's own elapsed time
 on a machine loaded to about 10 runs on 8 cores; the delay run takes 130-150 s of them on a quieter one.
+From commit bee9012 the delay run takes a 4 ps step in place of 3.2 ps. At tt it gave the same delays
+within 0.3 % (divider -0.4295 ps/mV, out_buf -0.1952, reference -0.0431) in 145 s against 216 s.
 
 ## What sets the figure
 
