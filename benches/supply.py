@@ -15,7 +15,7 @@ from model import loop, step, supply
 DSUPPLY = 0.02  # V, the core's supply alone
 DVVAR = 0.025  # V, one varactor level alone
 DITAIL = 5e-6  # A, into the tail's 50 uA reference
-PUSH_STEP = 3e-12
+PUSH_STEP = 3e-12  # the direct pushing is 22.0, 22.7 and 29.3 MHz/V at 2, 3 and 4 ps (tt): no coarser
 PUSH_STOP = 4.7e-9
 PUSH_RECORD = 3.5e-9
 SHIFT = 0.02  # V each side of vdd for the delays and the pump

@@ -104,6 +104,8 @@ edges, printed to 0.1 ps, so it resolves 0.005 ps/mV. The ngspice seconds are ea
 on a machine loaded to about 10 runs on 8 cores; the delay run takes 130-150 s of them on a quieter one.
 From commit bee9012 the delay run takes a 4 ps step in place of 3.2 ps. At tt it gave the same delays
 within 0.3 % (divider -0.4295 ps/mV, out_buf -0.1952, reference -0.0431) in 145 s against 216 s.
+The pushing runs keep their 3 ps step: at tt a 2 ps step gives 22.0 MHz/V of direct pushing against
+22.7 (the varactor levels within 0.2 %, the tail 5 %), and a 4 ps step 29.3.
 
 ## What sets the figure
 
