@@ -94,8 +94,11 @@ after 900 s of ngspice, so no signoff run carries these figures yet.
 | pump, equivalent error (ps/mV) | 0.009 | 0.010 | 0.006 | |
 | out_buf delay (ps/mV) | -0.195 | not measured | -0.179 | 0.1 |
 | ngspice (s) | 396 | 409 | 429 | about 300 |
+| supply jitter, bench of commit c5f13d6 (ps) | 15.85 | not measured (22.13) | 15.11 | |
+| ngspice, bench of commit c5f13d6 (s) | 318 | 289 | 315 | about 300 |
 
-Every corner took the N = 31 lock point (the larger local gain). At tt the N = 30 point, with its own ac and
+The last two lines are the same script with the final bench (a 4 ps step in the delay run), each corner
+taking 145-160 s of wall time with two runs at a time. Every corner took the N = 31 lock point (the larger local gain). At tt the N = 30 point, with its own ac and
 pushing runs and the same delays, gives 15.83 ps at 2.63 MHz (direct pushing 30.7 MHz/V).
 
 A negative delay means the edge comes earlier as vdd rises. out_buf's figure at tt agrees with the drive
