@@ -68,6 +68,7 @@ its measured sign and phase. The row's figure is twice the magnitude of the sum 
 a 200-point-a-decade grid, and each path's own share is printed at that frequency.
 
 ## Results
+
 The figures below are from the bench's functions called by a small script on the netlists, headers and
 loop figures of run F's blocks bench at each corner (the drawn core's extracted netlist), with the bench
 of commit 20707d1, two ngspice runs at a time, 2026-12-21. The lock band's tank amplitude was read from
@@ -98,8 +99,9 @@ after 900 s of ngspice, so no signoff run carries these figures yet.
 | ngspice, bench of commit c5f13d6 (s) | 318 | 289 | 315 | about 300 |
 
 The last two lines are the same script with the final bench (a 4 ps step in the delay run), each corner
-taking 145-160 s of wall time with two runs at a time. Every corner took the N = 31 lock point (the larger local gain). At tt the N = 30 point, with its own ac and
-pushing runs and the same delays, gives 15.83 ps at 2.63 MHz (direct pushing 30.7 MHz/V).
+taking 145-160 s of wall time with two runs at a time. Every corner took the N = 31 lock point (the
+larger local gain). At tt the N = 30 point, with its own ac and pushing runs and the same delays, gives
+15.83 ps at 2.63 MHz (direct pushing 30.7 MHz/V).
 
 A negative delay means the edge comes earlier as vdd rises. out_buf's figure at tt agrees with the drive
 bench's 0.194 ps/mV (run F), which moved out_buf's supply alone. The PFD's part is read from its up and dn
