@@ -1280,3 +1280,26 @@ routing used only 26 % of Metal2.
 Fix: one free site each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
 CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) at PLACE_DENSITY 0.55. Pin access fell from 70 s to 16 s,
 routing began at 840 violations and took 6 min 28 s, and the run took 9 min 52 s on 2 cores.
+## Supply
+
+### supply 1. No clk_out edge after the supply step at ss
+Symptom: the delay run at ss (the supply model's working script on run F's ss netlists, 2026-12-21)
+stopped with no clk_out edge between 17 and 22.5 ns. clk_out had not reached full swing before the step
+either (0.10-0.49 V at 12-14 ns).
+Cause: the script drove vco_buf at the smallest tank amplitude of any band (tank_side_vmid_min_v, 0.135 V a
+side, band 7) in place of the lock band's (0.234 V). out_buf's self-biased inverters do not start on that
+drive within the run.
+Fix: the delay run takes the lock band's amplitude at vmid, as the blocks bench passes it from the
+oscillator bench's data. The weakest band's drive is the drive bench's case, not the lock point's.
+
+### supply 2. out_buf's delay at ss read from a clock that does not toggle
+Symptom: with the lock band's drive the delay run at ss gave out_buf +0.33 ps/mV (-0.20 at tt) and a
+supply jitter of 28.1 ps (the working script on run F's ss netlists, commit 02299b5's bench). clk_out
+crossed vdd / 2 in some 2 ns windows and not in others, with a 15-20 ps spread of its crossings.
+Cause: out_buf does not toggle at ss (the clk_out level rows are open there), and the bench averaged the
+crossings it found. At tt the fb delay also still moved by 3.4 ps between the two fb edges before the step
+at 14 ns, as the chain's coupling capacitors settled.
+Fix: a clock whose crossings miss one a period, or wander by an eighth of a period, has no delay. Where
+clk_out is such a clock, out_buf's path is left unmeasured, supply_jitter_pp_ps is not printed (so that
+the row fails) and the other paths print under supply_jitter_no_out_buf_*. The step moved to 19 ns and
+each delay is read in the 6 ns before it.
