@@ -11,8 +11,9 @@ This is the third cut of the whole loop. Every analog block is a hand-written tr
 the oscillator core is drawn by a klayout.db script (layout/vco_core.py) and simulated from its extracted
 netlist in every bench that carries it. The controller (nesko_ctrl) is synthesisable SystemVerilog with a
 self-checking cocotb bench closed around the model, the model takes the measured pump transfer and
-estimates the jitter by source, and a spur bench gives the reference spur. The supply model and the
-controller's flow are not built yet; signoff/pending lists them with every figure that is not met.
+estimates the jitter by source and the jitter that supply ripple makes by path, a spur bench gives the
+reference spur, and nesko_ctrl goes through the kit's stock OpenROAD flow (flow/run.sh). signoff/pending
+lists every figure that is not met.
 
 ![vco_core layout](doc/plots/vco_core_layout.png)
 
