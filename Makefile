@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean layout
+.PHONY: all blocks drive startup loop loop-full logic controller noise model decode test pytest signoff pending plots clean layout \
+	crossings drift
 
 all: blocks
 
@@ -37,6 +38,15 @@ noise:
 # whole transistor loop, settling from preset codes; its record goes to doc/loop-full.md
 loop-full:
 	$(PYTHON) -m benches.loop_full --corner $(CORNER)
+
+# each block's shortest bench at the four crossings, two ngspice runs at once; results in build/crossings/
+crossings: layout
+	NESKO_JOBS=$${NESKO_JOBS:-2} $(PYTHON) -m benches.crossings
+	$(PYTHON) -m benches.crossings --table
+
+# temperature drift held after calibration, both modes, tt 1.2 V, extracted core
+drift: layout
+	NESKO_JOBS=$${NESKO_JOBS:-2} $(PYTHON) -m benches.drift --plot doc/plots/drift.png
 
 model:
 	$(PYTHON) -m pytest -q tests/test_model.py
