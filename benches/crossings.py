@@ -298,10 +298,11 @@ def main():
         return 0
 
     started = time.monotonic()
-    # stage by stage over the crossings, so that the cheap benches finish first everywhere
-    for stage in (stage for stage in STAGES if stage in arguments.stage):
-        with ThreadPoolExecutor(len(arguments.crossing)) as pool:
-            list(pool.map(lambda name: run_crossing(name, [stage], record), arguments.crossing))
+    # each crossing's stages in order, cheapest first, the crossings side by side so that a stage that runs
+    # long at one crossing holds up no other
+    stages = [stage for stage in STAGES if stage in arguments.stage]
+    with ThreadPoolExecutor(len(arguments.crossing)) as pool:
+        list(pool.map(lambda name: run_crossing(name, stages, record), arguments.crossing))
     failed = 0
     for name in arguments.crossing:
         for stage in arguments.stage:

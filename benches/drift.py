@@ -18,6 +18,7 @@ from model.loop import FREF, Filter, Loop
 TEMPERATURES = (-40.0, 27.0, 125.0)
 MODES = trim.MODES
 WINDOW = (trim.VLO, trim.VHI)  # the lock detector's and filter's levels vlo and vhi
+COMPLIANCE = trim.WINDOW  # the pump's output range at 1.14 V, where the loop loses lock outright
 STEP_C = 0.5
 BANDWIDTH_MHZ = (3.0, 5.0)
 MARGIN_DEG = 55.0
@@ -141,10 +142,15 @@ def drift(measured, step=STEP_C):
             bandwidth = np.array([point["bw_mhz"] for point in points])
             margin = np.array([point["pm_deg"] for point in points])
             inside = (vtune >= WINDOW[0]) & (vtune <= WINDOW[1])
-            rows = inside & (bandwidth >= BANDWIDTH_MHZ[0]) & (bandwidth <= BANDWIDTH_MHZ[1]) & (margin >= MARGIN_DEG)
+            pumped = (vtune >= COMPLIANCE[0]) & (vtune <= COMPLIANCE[1])
+            rows = pumped & (bandwidth >= BANDWIDTH_MHZ[0]) & (bandwidth <= BANDWIDTH_MHZ[1]) & (margin >= MARGIN_DEG)
             results.append({"n": n, "calibrated_c": calibrated, **calibration, "temps": temps.tolist(),
                             "vtune": vtune.tolist(), "bw_mhz": bandwidth.tolist(), "pm_deg": margin.tolist(),
+                            "margin_v": float(np.nanmin(np.minimum(vtune - WINDOW[0], WINDOW[1] - vtune))),
+                            "bw_range_mhz": (float(np.nanmin(bandwidth)), float(np.nanmax(bandwidth))),
+                            "pm_min_deg": float(np.nanmin(margin)),
                             "window_c": held_span(temps, inside, calibrated),
+                            "compliance_c": held_span(temps, pumped, calibrated),
                             "rows_c": held_span(temps, rows, calibrated)})
     return results
 
@@ -208,12 +214,19 @@ def main():
         print(f"drift_{tag}_vtune_v = {result['vtune_cal']:.4f}")
         print(f"drift_{tag}_window_low_c = {result['window_c'][0]:g}")
         print(f"drift_{tag}_window_high_c = {result['window_c'][1]:g}")
+        print(f"drift_{tag}_compliance_low_c = {result['compliance_c'][0]:g}")
+        print(f"drift_{tag}_compliance_high_c = {result['compliance_c'][1]:g}")
+        print(f"drift_{tag}_window_margin_v = {result['margin_v']:.4f}")
+        print(f"drift_{tag}_bw_min_mhz = {result['bw_range_mhz'][0]:.4f}")
+        print(f"drift_{tag}_bw_max_mhz = {result['bw_range_mhz'][1]:.4f}")
+        print(f"drift_{tag}_pm_min_deg = {result['pm_min_deg']:.3f}")
         print(f"drift_{tag}_rows_low_c = {result['rows_c'][0]:g}")
         print(f"drift_{tag}_rows_high_c = {result['rows_c'][1]:g}")
         ends = [result["vtune"][0], result["vtune"][-1]]
         print(f"# N = {result['n']}, calibrated at {result['calibrated_c']:g} C: band {result['band']}, code "
               f"{result['code']}, vtune {ends[0]:.3f} V at -40 C and {ends[1]:.3f} V at 125 C; inside vlo-vhi "
-              f"{result['window_c'][0]:g} to {result['window_c'][1]:g} C; bandwidth and margin rows "
+              f"{result['window_c'][0]:g} to {result['window_c'][1]:g} C; inside 0.30-0.85 V "
+              f"{result['compliance_c'][0]:g} to {result['compliance_c'][1]:g} C; bandwidth and margin rows "
               f"{result['rows_c'][0]:g} to {result['rows_c'][1]:g} C")
     if arguments.plot:
         plot(results, arguments.plot)
