@@ -1225,3 +1225,52 @@ Cause: Magic writes every finger as a device: 954 transistors where the schemati
 Fix: `make layout` writes Magic's netlist with identical parallel fingers (same nets, model and every
 parameter) merged into one device with m, and the configuration simulates that as its own extraction.
 Both gave f_high_ghz 6.4643 and f_low_ghz 5.7595 at tt; the merged netlist took 39 s of ngspice.
+
+## Crossings, third loop
+
+### crossing 1. The pump's DC deck finds no operating point at ss and -40 C
+Symptom: at ss_cold (ss, wcs passives, 1.14 V, -40 C) pump.pump_dc stops after 356 s of ngspice with
+"DC solution failed" and every node of the bias block NaN, after "The temperature limiting function
+received NaN" (charge_pump by hand in build/crossings/ss_cold_pump on a6485a1, 2026-12-21). The first
+few operating points of the same deck converge. The bias block's own DC deck converges at that crossing.
+Cause: not separated. The message is that of the oscillator deck's failure at ss and -40 C (oscillator and
+bias, second loop 6), where a self-heating node of the kit's devices went to NaN in the op search. The
+forcing deck was not reached, so force_settle_crossing still has no figure.
+Fix: none yet. The pump's mismatch and forced settling stay without a figure at ss_cold.
+
+### crossing 2. Stage by stage, one slow deck held every crossing
+Symptom: the first `python3 -m benches.crossings` ran each stage at all four crossings before the next
+stage, so ss_cold's pump deck (crossing 1) left one of the two ngspice slots idle while the other three
+crossings waited.
+Cause: the loop over stages joined its four crossings before moving on.
+Fix: each crossing runs its own stages in order and the four run side by side. The first run was stopped
+after its bias stage, and the pump stage at ss_cold was rerun on its own.
+
+### crossing 3. Reset pulse and lock threshold at fast, cold transistors with slow passives
+Symptom: at ff_wcs_passives (ff MOS, wcs resistors and capacitors, 1.26 V, -40 C) the PFD's reset pulse
+is 267 ps against 250, and the lock detector holds pherr at 0 at a 100 ps error for both signs (4 wrong
+decisions), as at ss_cold (275 ps, 4 wrong). ff_hot_low and ss_bcs_passives are in doc/crossings.md.
+Cause: the passives, not slow transistors. With fast cold MOS the worst-case rppd and MIM alone
+lengthen the reset delay (4.05 k, 72 fF) and the lock detector's window (3.64 k into a gate) past their
+limits, which separates the cause left open in pfd 4.
+Fix: none yet. The delays need a share set by transistors that tracks the resistor corner, or a
+shorter RC with margin at wcs. Listed (pfd_reset_crossing, lockdet_crossing_passives).
+
+### crossing 4. clk_out stuck at slow transistors with fast passives
+Symptom: at ss_bcs_passives (ss MOS, bcs passives, 1.14 V, 125 C) clk_out and clk_outb do not toggle on
+the tank's weakest band (high level -1.4 % of vdd, duty 0), as at ss and at ss_cold.
+Cause: as out_buf 4-6, the inverters' gain at 6.25 GHz with slow transistors. Fast passives do not help.
+Fix: none. Listed (out_buf_crossing_passives).
+
+### crossing 5. Pump mismatch at the fast crossings
+Symptom: up/down mismatch 4.32 % at ff_hot_low and 4.30 % at ff_wcs_passives against 2 % (1.21 % at
+ss_bcs_passives), against 3.28 % at ff.
+Cause: as icp_mismatch 2 and 3, the fast transistors at the ends of the output window. Neither the
+supply nor the passives move it much.
+Fix: none. Listed (icp_mismatch_crossing).
+
+### crossing 6. Bias rejection at the hot crossings
+Symptom: the bias block's supply rejection at 1 kHz is 31.2 dB at ff_hot_low and 31.8 dB at
+ss_bcs_passives against 40 (51.7 and 41.3 dB at the cold crossings).
+Cause: as bias 5 and 6, set by the bias core, and worse hot whatever the MOS corner.
+Fix: none. Listed (bias_rejection_crossing).
