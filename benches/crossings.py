@@ -231,7 +231,9 @@ def run_crossing(name, stages, record):
         try:
             figures = benches[stage](where)
             entry[stage] = {"figures": {key: float(value) for key, value in figures.items()}}
-        except (nglib.SimulationError, vco.MeasureError, outbuf.MeasureError, divider.MeasureError) as error:
+        # a failed simulation, or a measurement that cannot read its waveform (a PFD whose pulses never reach
+        # mid-supply), is recorded and the crossing goes on
+        except (nglib.SimulationError, ValueError, RuntimeError) as error:
             entry[stage] = {"error": str(error).splitlines()[0][:300]}
         entry[stage]["seconds"] = time.monotonic() - started
         entry[stage]["commit"] = commit()
