@@ -1249,7 +1249,8 @@ after its bias stage, and the pump stage at ss_cold was rerun on its own.
 ### crossing 3. Reset pulse and lock threshold at fast, cold transistors with slow passives
 Symptom: at ff_wcs_passives (ff MOS, wcs resistors and capacitors, 1.26 V, -40 C) the PFD's reset pulse
 is 267 ps against 250, and the lock detector holds pherr at 0 at a 100 ps error for both signs (4 wrong
-decisions), as at ss_cold (275 ps, 4 wrong). ff_hot_low and ss_bcs_passives are in doc/crossings.md.
+decisions), as at ss_cold (275 ps, 4 wrong). At ff_hot_low it is 137 ps against 150, as in pfd 4,
+with every decision right.
 Cause: the passives, not slow transistors. With fast cold MOS the worst-case rppd and MIM alone
 lengthen the reset delay (4.05 k, 72 fF) and the lock detector's window (3.64 k into a gate) past their
 limits, which separates the cause left open in pfd 4.
@@ -1274,3 +1275,22 @@ Symptom: the bias block's supply rejection at 1 kHz is 31.2 dB at ff_hot_low and
 ss_bcs_passives against 40 (51.7 and 41.3 dB at the cold crossings).
 Cause: as bias 5 and 6, set by the bias core, and worse hot whatever the MOS corner.
 Fix: none. Listed (bias_rejection_crossing).
+
+### crossing 7. Runt PFD pulses at slow transistors with fast passives
+Symptom: at ss_bcs_passives (ss MOS, bcs passives, 1.14 V, 125 C) up and dn reach only 0.50 and 0.41 V
+at zero error in the first cycles, so pump.lock_ramp finds no pulse at mid-supply and stops with a
+ValueError, and pherr reads 1 in all 20 cycles of both ramps (10 wrong decisions). The crossings bench
+then dropped that crossing's last stage (crossing 8).
+Cause: not separated by a run. The reset delay is shortest with bcs passives while the slow, hot
+flip-flops and gates are slowest, so the reset ends each pulse before it has swung. That is a dead zone
+at that crossing, and crossing 3 shows the same delay too long at the other end of the passives.
+Fix: none yet. Listed (pfd_deadzone_passives).
+
+### crossing 8. A measurement error ended its crossing's thread
+Symptom: the ValueError of crossing 7 ended the ss_bcs_passives thread of `python3 -m benches.crossings`,
+so its start stage did not run, and nothing was written for its pfd stage.
+Cause: the bench caught simulation errors and the benches' own MeasureError classes, not the
+ValueError that pump.pulse_width raises.
+Fix: a stage now records any ValueError or RuntimeError as its failure and the crossing goes on (7f7f7be).
+The pfd entry of ss_bcs_passives was written from the two waveforms, and its start stage was run on its own.
+
