@@ -275,7 +275,7 @@ def table_rows(record):
             run = f"{result.get('commit', '?')}, {result.get('date', '?')}"
             if "error" in result:
                 blocks = ", ".join(sorted({check[0] for check in checks}))
-                rows.append(f"| {blocks} | {stage} | {name} | simulation failed: {result['error']} | | not met | {run} |")
+                rows.append(f"| {blocks} | {stage} | {name} | failed: {result['error']} | | not met | {run} |")
                 continue
             for block, _, figure, low, high, source in checks:
                 value = result["figures"].get(figure)

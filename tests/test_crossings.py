@@ -63,7 +63,7 @@ def test_table_shows_failed_and_missing_stages():
                           "pump": {"figures": {"icp_code16_ua": 300.0, "icp_mismatch_max_pct": 2.5,
                                                "force_settle_err_mv": 1.0}, "commit": "abc1234", "date": "2026-12-21"}}}
     rows = crossings.table_rows(record)
-    assert any("ss_cold" in row and "simulation failed" in row and "| not met |" in row for row in rows)
+    assert any("ss_cold" in row and "failed: bias_dc" in row and "| not met |" in row for row in rows)
     assert any("icp_mismatch_max_pct = 2.5 " in row and "| not met |" in row for row in rows)
     assert any("force_settle_err_mv = 1 " in row and "| met |" in row for row in rows)
     assert any("ff_hot_low" in row and "| not run |" in row for row in rows)

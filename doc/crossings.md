@@ -41,11 +41,128 @@ band 0 and the bottom of band 7, so it does not check the overlap of adjacent ba
 
 Every run used the circuits of 3d218d2. The run column gives the commit checked out when the stage
 finished (1cde525 to a6485a1 changed benches and notes only) and the date. Rows under "recorded" have no
-limit. The pump stage at ss_cold was run by hand with the same function (charge_pump) in its own folder,
-because the first attempt was stopped.
+limit. Three entries were not written by the bench's own loop (failures, crossing 2 and 8). The pump stage
+at ss_cold and the start stage at ss_bcs_passives were run on their own with the same functions
+(charge_pump, start) in folders of their own. The pfd entry at ss_bcs_passives was read from its two ramp
+waveforms after the measurement stopped. The bench's time was about 2 h of wall time on two ngspice
+slots, shared for its first hour with `make drift`.
 
-RESULTS_TABLE
+| block | bench | crossing | figure | limit | result | run |
+|---|---|---|---|---|---|---|
+| bias | bias | ss_cold | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_cold | bias_settle_ns = 3170 | <= 500 (row bias_settle) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_cold | bias_psrr_db = 51.74 | >= 40 (row bias_rejection) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_cold | vlo_v = 0.4481 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ss_cold | vmid_v = 0.5725 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ss_cold | vhi_v = 0.697 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| cp | pump | ss_cold | failed: pump_dc: DC solution failed, every bias node NaN after "The temperature limiting function received NaN" (356 s of ngspice) | | not met | a6485a1, 2026-12-21 |
+| vco_core | drive | ss_cold | tank_amplitude_min_v = 0.5211 | >= 0.05 (oscillates on every band at 0.30 V) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ss_cold | div_count_wrong = 0 | <= 0 (row div_counts (tank run only)) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ss_cold | div_first_edge_ns = 6.377 | <= 12 (row div_first_edge) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_cold | clk_out_high_min_pct = -2.228 | >= 90 (row clk_out_high) | not met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_cold | clk_out_low_max_pct = 6.891 | <= 10 (row clk_out_low) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_cold | clk_out_duty_min_pct = 0 | >= 45 (row clk_out_duty_low) | not met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_cold | clk_out_duty_max_pct = 0 | <= 55 (row clk_out_duty_high) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ss_cold | f_high_ghz = 6.487 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ss_cold | f_low_ghz = 5.74 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
+| vco_buf | oscillator | ss_cold | vco_buf_amplitude_min_v = 0.215 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
+| pfd | pfd | ss_cold | pfd_reset_min_ps = 274.8 | >= 150 (row pfd_reset_short) | met | a6485a1, 2026-12-21 |
+| pfd | pfd | ss_cold | pfd_reset_max_ps = 275 | <= 250 (row pfd_reset_long) | not met | a6485a1, 2026-12-21 |
+| lock_det | pfd | ss_cold | lockdet_wrong = 4 | <= 0 (row lockdet_wrong) | not met | a6485a1, 2026-12-21 |
+| vco_core | start | ss_cold | vco_start_ok = 1 | >= 1 (row vco_start) | met | a6485a1, 2026-12-21 |
+| vco_core | start | ss_cold | vco_start_ns = 104 | none (recorded) | recorded | a6485a1, 2026-12-21 |
+| bias | bias | ff_hot_low | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_hot_low | bias_settle_ns = 2322 | <= 500 (row bias_settle) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_hot_low | bias_psrr_db = 31.24 | >= 40 (row bias_rejection) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_hot_low | vlo_v = 0.4443 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ff_hot_low | vmid_v = 0.5677 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ff_hot_low | vhi_v = 0.6911 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| cp | pump | ff_hot_low | icp_code16_ua = 270.1 | none (recorded) | recorded | 1cde525, 2026-12-21 |
+| cp | pump | ff_hot_low | icp_mismatch_max_pct = 4.323 | <= 2 (row icp_mismatch) | not met | 1cde525, 2026-12-21 |
+| cp | pump | ff_hot_low | force_settle_err_mv = 1.423 | <= 2 (row force_settle) | met | 1cde525, 2026-12-21 |
+| vco_core | drive | ff_hot_low | tank_amplitude_min_v = 0.5839 | >= 0.05 (oscillates on every band at 0.30 V) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ff_hot_low | div_count_wrong = 0 | <= 0 (row div_counts (tank run only)) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ff_hot_low | div_first_edge_ns = 2.579 | <= 12 (row div_first_edge) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_hot_low | clk_out_high_min_pct = 97.95 | >= 90 (row clk_out_high) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_hot_low | clk_out_low_max_pct = 2.969 | <= 10 (row clk_out_low) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_hot_low | clk_out_duty_min_pct = 51.16 | >= 45 (row clk_out_duty_low) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_hot_low | clk_out_duty_max_pct = 51.16 | <= 55 (row clk_out_duty_high) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ff_hot_low | f_high_ghz = 6.485 | >= 6.25 (output range row (top)) | met | 6f82d38, 2026-12-21 |
+| vco_core | oscillator | ff_hot_low | f_low_ghz = 5.825 | <= 5.95 (output range row (bottom)) | met | 6f82d38, 2026-12-21 |
+| vco_buf | oscillator | ff_hot_low | vco_buf_amplitude_min_v = 0.2149 | >= 0.25 (budget) | not met | 6f82d38, 2026-12-21 |
+| pfd | pfd | ff_hot_low | pfd_reset_min_ps = 137.1 | >= 150 (row pfd_reset_short) | not met | 6f82d38, 2026-12-21 |
+| pfd | pfd | ff_hot_low | pfd_reset_max_ps = 137.3 | <= 250 (row pfd_reset_long) | met | 6f82d38, 2026-12-21 |
+| lock_det | pfd | ff_hot_low | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6f82d38, 2026-12-21 |
+| vco_core | start | ff_hot_low | vco_start_ok = 1 | >= 1 (row vco_start) | met | be4e08e, 2026-12-21 |
+| vco_core | start | ff_hot_low | vco_start_ns = 98.99 | none (recorded) | recorded | be4e08e, 2026-12-21 |
+| bias | bias | ss_bcs_passives | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_bcs_passives | bias_settle_ns = 2454 | <= 500 (row bias_settle) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_bcs_passives | bias_psrr_db = 31.82 | >= 40 (row bias_rejection) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ss_bcs_passives | vlo_v = 0.4563 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ss_bcs_passives | vmid_v = 0.5831 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ss_bcs_passives | vhi_v = 0.7098 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| cp | pump | ss_bcs_passives | icp_code16_ua = 257.8 | none (recorded) | recorded | 1cde525, 2026-12-21 |
+| cp | pump | ss_bcs_passives | icp_mismatch_max_pct = 1.206 | <= 2 (row icp_mismatch) | met | 1cde525, 2026-12-21 |
+| cp | pump | ss_bcs_passives | force_settle_err_mv = 0.599 | <= 2 (row force_settle) | met | 1cde525, 2026-12-21 |
+| vco_core | drive | ss_bcs_passives | tank_amplitude_min_v = 0.5961 | >= 0.05 (oscillates on every band at 0.30 V) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ss_bcs_passives | div_count_wrong = 0 | <= 0 (row div_counts (tank run only)) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ss_bcs_passives | div_first_edge_ns = 5.024 | <= 12 (row div_first_edge) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_bcs_passives | clk_out_high_min_pct = -1.395 | >= 90 (row clk_out_high) | not met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_bcs_passives | clk_out_low_max_pct = 41.65 | <= 10 (row clk_out_low) | not met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_bcs_passives | clk_out_duty_min_pct = 0 | >= 45 (row clk_out_duty_low) | not met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ss_bcs_passives | clk_out_duty_max_pct = 0 | <= 55 (row clk_out_duty_high) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ss_bcs_passives | f_high_ghz = 6.616 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ss_bcs_passives | f_low_ghz = 5.949 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
+| vco_buf | oscillator | ss_bcs_passives | vco_buf_amplitude_min_v = 0.2219 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
+| lock_det, pfd | pfd | ss_bcs_passives | failed: up and dn reach only 0.50 and 0.41 V in the first cycles, so pump.lock_ramp finds no pulse at mid-supply (pulse: 0 rising edges in the window); pherr reads 1 in all 20 cycles, 5 wrong decisions each sign | | not met | 7f7f7be, 2026-12-21 |
+| vco_core | start | ss_bcs_passives | vco_start_ok = 1 | >= 1 (row vco_start) | met | be4e08e, 2026-12-21 |
+| vco_core | start | ss_bcs_passives | vco_start_ns = 95.99 | none (recorded) | recorded | be4e08e, 2026-12-21 |
+| bias | bias | ff_wcs_passives | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_wcs_passives | bias_settle_ns = 2984 | <= 500 (row bias_settle) | not met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_wcs_passives | bias_psrr_db = 41.28 | >= 40 (row bias_rejection) | met | 3d218d2, 2026-12-21 |
+| bias | bias | ff_wcs_passives | vlo_v = 0.4436 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ff_wcs_passives | vmid_v = 0.5668 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| bias | bias | ff_wcs_passives | vhi_v = 0.69 | none (recorded) | recorded | 3d218d2, 2026-12-21 |
+| cp | pump | ff_wcs_passives | icp_code16_ua = 229 | none (recorded) | recorded | 1cde525, 2026-12-21 |
+| cp | pump | ff_wcs_passives | icp_mismatch_max_pct = 4.301 | <= 2 (row icp_mismatch) | not met | 1cde525, 2026-12-21 |
+| cp | pump | ff_wcs_passives | force_settle_err_mv = 0.4401 | <= 2 (row force_settle) | met | 1cde525, 2026-12-21 |
+| vco_core | drive | ff_wcs_passives | tank_amplitude_min_v = 0.5862 | >= 0.05 (oscillates on every band at 0.30 V) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ff_wcs_passives | div_count_wrong = 0 | <= 0 (row div_counts (tank run only)) | met | a6485a1, 2026-12-21 |
+| div_chain | divider | ff_wcs_passives | div_first_edge_ns = 2.043 | <= 12 (row div_first_edge) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_wcs_passives | clk_out_high_min_pct = 103.4 | >= 90 (row clk_out_high) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_wcs_passives | clk_out_low_max_pct = -2.401 | <= 10 (row clk_out_low) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_wcs_passives | clk_out_duty_min_pct = 50.92 | >= 45 (row clk_out_duty_low) | met | a6485a1, 2026-12-21 |
+| out_buf | out_buf | ff_wcs_passives | clk_out_duty_max_pct = 50.97 | <= 55 (row clk_out_duty_high) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ff_wcs_passives | f_high_ghz = 6.361 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
+| vco_core | oscillator | ff_wcs_passives | f_low_ghz = 5.621 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
+| vco_buf | oscillator | ff_wcs_passives | vco_buf_amplitude_min_v = 0.2249 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
+| pfd | pfd | ff_wcs_passives | pfd_reset_min_ps = 266.6 | >= 150 (row pfd_reset_short) | met | a6485a1, 2026-12-21 |
+| pfd | pfd | ff_wcs_passives | pfd_reset_max_ps = 266.7 | <= 250 (row pfd_reset_long) | not met | a6485a1, 2026-12-21 |
+| lock_det | pfd | ff_wcs_passives | lockdet_wrong = 4 | <= 0 (row lockdet_wrong) | not met | a6485a1, 2026-12-21 |
+| vco_core | start | ff_wcs_passives | vco_start_ok = 1 | >= 1 (row vco_start) | met | a6485a1, 2026-12-21 |
+| vco_core | start | ff_wcs_passives | vco_start_ns = 105 | none (recorded) | recorded | a6485a1, 2026-12-21 |
 
 ## Findings
 
-FINDINGS
+- bias: the block starts from the supply ramp at every crossing. Its levels settle 2.3-3.2 us after vdd,
+  as at the corners (bias_settle). Supply rejection is 31.2 dB at ff_hot_low and 31.8 dB at
+  ss_bcs_passives against 40 (failures, crossing 6). vmid lies at 0.567-0.583 V. The block's vlo and
+  vhi taps (0.44-0.46 and 0.69-0.71 V) are the trim's two levels.
+- cp: forced settling is within 1.5 mV at the three crossings that ran. The up/down mismatch is 4.3 % at
+  both fast crossings (crossing 5). At ss_cold the pump's DC deck has no operating point (crossing 1),
+  so neither the mismatch nor the forced settling has a figure there.
+- vco_core: the range is covered at every crossing, but only just at ss_bcs_passives, where the bottom
+  of band 7 is 5.9487 GHz against 5.95. Fast capacitors shrink the bank and the tank, so the whole range
+  moves up with slow transistors and nothing pulls it back. The oscillator starts from the tail's release in
+  104 ns at ss_cold, 99 ns at ff_hot_low, 96 ns at ss_bcs_passives, 105 ns at ff_wcs_passives.
+- vco_buf: the swing near the top of the range is 0.215-0.225 V a side at every crossing, below the
+  0.25 V budget, as at ss (vco_buf_swing_ss).
+- div_chain: N = 31 counts right on the tank's weakest band at every crossing, with the first fb edge
+  2.0-6.4 ns after power-up.
+- out_buf: clk_out does not toggle at ss_cold and ss_bcs_passives (crossing 4), as at ss. It swings
+  fully with 51 % duty at both fast crossings.
+- pfd and lock_det: the reset pulse is 275 ps at ss_cold and 267 ps at ff_wcs_passives against 250, and
+  the lock detector misses the 100 ps error at both (crossing 3). At ff_hot_low the pulse is 137 ps
+  against 150 with every decision right. At ss_bcs_passives the pulses never reach mid-supply near zero
+  error and pherr stays at 1 (crossing 7). The worst-case passives stretch the pulse and the best-case
+  ones cut it, whatever the transistors.
