@@ -40,7 +40,7 @@ band 0 and the bottom of band 7, so it does not check the overlap of adjacent ba
 ## Results
 
 Every run used the circuits of 3d218d2. The run column gives the commit checked out when the stage
-finished (1cde525 to a6485a1 changed benches and notes only) and the date. Rows under "recorded" have no
+finished (the commits after 3d218d2, up to be4e08e, changed benches and notes only) and the date. Rows under "recorded" have no
 limit. Three entries were not written by the bench's own loop (failures, crossing 2 and 8). The pump stage
 at ss_cold and the start stage at ss_bcs_passives were run on their own with the same functions
 (charge_pump, start) in folders of their own. The pfd entry at ss_bcs_passives was read from its two ramp
