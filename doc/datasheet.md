@@ -323,5 +323,20 @@ circuits) and were not redrawn; the extracted core's bands sit 55-155 MHz higher
 
 ## Not built yet, and open
 
-signoff/pending lists every open figure with its reason. Every row of the specification has a bench.
+signoff/pending lists every open figure with its reason. Every row of the specification has a bench. The
+crossings of the plan (slow and cold, fast and hot at low supply, and passives against transistors both
+ways) were run once outside CI with each block's shortest bench (`make crossings`, doc/crossings.md); they
+found the PFD's reset pulse, the lock detector's threshold, the pump's matching, the bias block's rejection
+and out_buf outside their limits at one or more crossings, each listed there and on signoff/pending.
+
+## Temperature drift
+
+Calibrated at any temperature from -40 to 125 °C, the loop holds lock in both modes over the whole -40 to
+125 °C range without recalibration. The lock bands' frequency at vmid falls by 46-48 MHz from -40 to 125 °C,
+which moves the lock vtune by 0.08-0.09 V and leaves it at least 0.14 V inside the 0.35-0.80 V window; at the
+calibrated pump code the bandwidth stays within 3.4-4.5 MHz and the phase margin at or above 59.9°. This is
+the model on the extracted core's tuning curves at -40, 27 and 125 °C, typical process, 1.2 V (`make drift` on
+1cde525 and 7e9c0e3, 2026-12-21, doc/notes-drift.md); slow and fast process and the supply's ends were not run.
+
+![lock vtune against temperature](plots/drift.png)
 
