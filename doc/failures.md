@@ -944,7 +944,10 @@ its mirror gates started at 0 V under uic and its currents ran wild for the firs
 The pump's own operating point at rest, at the trimmed code with its output and C1 at the start voltage
 (benches/decks/loop_pump_state.sp, an op of 2 s), is now held as well. The same two ss runs by hand then
 moved C1 by -1.18 and +1.46 mV, a difference of 2.64 mV, and their errors closed from +58 to +55 ps and
-from -142 to -68 ps.
+from -142 to -68 ps. At tt the same start gave -1.33 and +1.75 mV, errors +66.7 to +50.4 and -133.2 to
+-58.3 ps and 21.67 mW, run F's figures from its operating point to within 0.02 mV and 1 ps; at ff -1.44 and
++2.59 mV (the run folders of the loop bench on bdd6b82 with the pump's state added, ngspice by hand on
+56dc96a's decks).
 
 ## Oscillator and bias, second loop
 
