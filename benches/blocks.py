@@ -78,6 +78,15 @@ def spur_figures(job):
         return {}
 
 
+def supply_point(rows, filter_values):
+    """The supply model's mode (the larger local gain) with its loop, which the model's rows leave out: the
+    trimmed code's current times the transfer's ratio, the local gain at lock and the corner's filter."""
+    point = dict(supply.worst_point(rows))
+    point["loop"] = loop.Loop(icp=point["kpd"], kvco=abs(point["kvco_local"]), n=point["n"],
+                              filter=loop.Filter.of(filter_values))
+    return point
+
+
 def supply_figures(job):
     """The supply model's figures; where its measurement cannot read the runs, the reason is printed and
     supply_jitter_pp_ps is missing, so that only its row fails."""
@@ -138,9 +147,8 @@ def main():
     jobs = {}
     with ThreadPoolExecutor(4) as pool:
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
-        supply_point = supply.worst_point(rows)
-        jobs["supply"] = pool.submit(supply.measure, where, supply_point,
-                                     vco_data["amplitude_v"][supply_point["band"]], transfer)
+        point = supply_point(rows, filter_values)
+        jobs["supply"] = pool.submit(supply.measure, where, point, vco_data["amplitude_v"][point["band"]], transfer)
         jobs["controller"] = pool.submit(
             timed, controller.lock_figures, vco_data["bands"],
             {"icp_table": icp_a, "filter": filter_values, "bias_start_s": bias_start_s(bias_figures),

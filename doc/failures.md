@@ -1188,6 +1188,18 @@ Fix: a sample runs the spur at 6.2 GHz only; the pump-trim fault reruns the bloc
 first in signoff/nesko.toml did not change the order: in run F (d0d2cbf) signoff again started the blocks
 bench's jobs first.
 
+### 3. Blocks bench: the supply model's loop missing from the model's rows
+Symptom: in run J (.ci/run on a clean clone of ecd1265, 2026-12-21, 86 minutes) the blocks bench exited
+with KeyError 'loop' at every corner once its supply runs were done, so every blocks row had no value and
+signoff said SIGNOFF FAIL. Every other bench passed or failed only rows on signoff/pending (the loop locked
+at tt, ss and ff), and both faults were caught.
+Cause: the supply model takes the mode's loop from its operating point, but trim.rows drops the loop from
+each mode before the blocks bench sees it. The supply code had been run from a script on operating points
+that still held it, never through the blocks bench.
+Fix: the blocks bench rebuilds the mode's loop from the rows (the trimmed code's current times the
+transfer's ratio, the local gain, the corner's filter), as the model's own operating point does, with a
+test that compares its bandwidth and margin with the rows'.
+
 ## Crossings, second loop
 
 ### pfd 4: reset pulse and lock threshold at the crossings
