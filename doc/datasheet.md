@@ -164,11 +164,19 @@ error at every corner (the first cut gave 1.4-1.65 times). The model takes the m
 error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
 typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
 
-The whole transistor loop (loop bench, run F) locks at tt: the settling run with the fitted oscillator and
-divider settles in 0.535 us to a static error of -13.3 ps, the model's step response stays within 6.5 %
-of it, and the ten reference cycles on transistors alone count 31 with a correction of the right sign, at
-21.7 mW. At ss and ff the whole loop's operating-point search ends with the bias block's nodes NaN, so the
-loop bench has no figure there (signoff/pending, loop_lock); run E locked at ff on the schematic core.
+The whole transistor loop locks at every corner (loop bench, run J: .ci/run on a clean clone of ecd1265,
+2026-12-21, extracted core). The settling run has the fitted oscillator and divider and every other block
+in transistors; the ten reference cycles have every block in transistors, started in lock from each
+block's own operating point at the corner, held for 1 ns (doc/failures.md, loop, second loop, note 11).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| settled after a 100 ps, 20 mV step (us) | 0.535 | 0.575 | 0.435 | |
+| static phase error (ps) | -13.3 | -11.9 | -13.3 | |
+| model against the settling run | 6.5 % | 6.6 % | 4.1 % | 20 % |
+| whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.33 / +1.75 | -1.18 / +1.46 | -1.44 / +2.59 | opposite signs |
+| whole loop: supply power (mW) | 21.67 | 15.44 | 27.64 | 36 at typical |
 
 ## Reference spur
 
