@@ -149,7 +149,9 @@ where they are used.
        extracted core: tt locked (0.535 us, -13.3 ps, 31 with the right correction); ss and ff find no
        operating point (second loop, notes 9 and 10). With the held start (`signoff sim` loop at each
        corner on bdd6b82, 2026-12-21): locked at tt, ss and ff (0.535, 0.575, 0.435 us; 31 with the right
-       correction); with the pump held too, the ss runs by hand corrected by 2.64 mV.
+       correction); with the pump held too, the ss runs by hand corrected by 2.64 mV. Run J (.ci/run on
+       ecd1265): locked at tt, ss and ff, settled in 0.535 / 0.575 / 0.435 us, 31 in every cycle, C1
+       moved -1.33 / +1.75, -1.18 / +1.46 and -1.44 / +2.59 mV leading / lagging: met.
    * - DR-12
      - A clean-clone CI run took 94 minutes and failed on the start-up deck's 40-minute time-out.
      - high
@@ -159,7 +161,9 @@ where they are used.
      - Run E took 71 minutes on 8 cores, against the 30-minute aim: open (bench_time). One ngspice
        pool for the whole run, and the divider and out_buf in a drive bench, so that the fault reruns
        only blocks. Run F, with the extracted core, the spur bench and its samples: 104 minutes for the
-       nesko configuration (doc/bench-times.md, failures CI runs 2).
+       nesko configuration (doc/bench-times.md, failures CI runs 2). Run J, with the whole loop at every
+       corner, the flow and the supply model, and the pump-trim fault on the calibration bench: 86 minutes
+       for the whole .ci/run (the blocks bench stopped at its end, CI runs 3): open.
    * - DR-13
      - ss: out_buf's DC-coupled inverters rest on mV offsets and have unity gain at 6.25 GHz.
      - high
@@ -174,7 +178,8 @@ where they are used.
        latency, the measured transfer, each trajectory as its departure from its own final value.
      - loop model_agreement at every corner; tests/test_step.py
      - Run E: 7.0 % at tt and 5.0 % at ff against 20 %: met there; not measured at
-       ss (loop bench stopped). Run F: 6.5 % at tt; not measured at ss and ff.
+       ss (loop bench stopped). Run F: 6.5 % at tt; not measured at ss and ff. Run J: 6.5 / 6.6 / 4.1 %
+       at tt / ss / ff: met.
    * - DR-15
      - tt whole loop: vtune carries about 27 mV of the tank's ripple through the varactor gates.
      - medium
@@ -191,9 +196,11 @@ where they are used.
      - medium
      - The varactor taps vvar2 and vvar3 are now filtered near 300 kHz (for jitter), which lifts their
        rejection to 30-37 dB; the dynamic supply path is for the supply model.
-     - blocks bias_rejection_band; not built yet: supply_jitter
+     - blocks bias_rejection_band; blocks supply_jitter (model/supply.py, benches/supply.py)
      - Run C: worst band rejection 11.4-15.1 dB at the vhi tap; vvar2 and vvar3 37 and 30 dB at tt
-       (pump.bias_dc, 0b944da): open. supply_jitter not built.
+       (pump.bias_dc, 0b944da): open. Supply model on run F's netlists (c5f13d6): 15.85 / 15.11 ps at tt /
+       ff against 20; no figure at ss, where clk_out does not toggle (22.1 ps without out_buf's path); the
+       pushing the loop sees is 80-230 MHz/V against 23 static, which confirms the finding: open at ss.
    * - DR-17
      - Project code judged rows; the README mixed two runs; the PFD reset was a mean judged against both
        ends; some measurement code untested.

@@ -112,19 +112,31 @@ Figures of `signoff run signoff/nesko.toml (run F: .ci/run on a clean clone of d
 | DR-9: steps between the trimmed code and the nearer end of 0-31, both modes | at least 3 | 10 |  | tt | 10 | 12 | met on the schematic |
 <!-- end of generated table -->
 
-Rows that are missed or not measured are on signoff/pending with their reasons. Run F ended in SIGNOFF
-FAIL on two rows that later commits mend, both checked by hand on d82bde0: the start-up deck stopped at
-200 ns while the oscillator was still starting at ss (it now runs to 300 ns; run H, `signoff sim signoff/nesko.toml startup --corner ss` on d82bde0,
-starts at ss in 180 ns),
-and one mismatch sample stopped on a band table one count out of order (the sample now reads only the
-bands that the band search visits: -81.3 dBc). At tt the loop bench's settling run held lock, settled in
-0.535 us to a static error of -13.3 ps, the whole loop counted 31 with the right correction, the model
-came within 6.5 % of the transistors, and the loop took 21.67 mW. At ss and ff the whole loop finds no
-operating point (signoff/pending, loop_lock).
+Rows that are missed or not measured are on signoff/pending with their reasons. The table is still run F's.
+
+Run J (`.ci/run` on a clean clone of ecd1265, 2026-12-21, 86 minutes) is the latest whole run. It ended in
+SIGNOFF FAIL because the blocks bench stopped at every corner on a slip in the new supply model's call
+(doc/failures.md, CI runs 3), so no blocks row had a value; fa48fbe mends it, and run K below runs the blocks
+bench alone on it. Every other bench of run J passed or missed only rows on signoff/pending, and both faults
+were caught:
+- The whole transistor loop locked at tt, ss and ff: settled in 0.535, 0.575 and 0.435 us, the model within
+  6.5, 6.6 and 4.1 % of the transistors, and the ten whole-loop cycles counted 31 with a correction of the
+  right sign. It starts from each block's own operating point, held for 1 ns, in place of the whole loop's
+  operating-point search, which found no state at ss and ff.
+- nesko_ctrl through the kit's stock OpenROAD flow: routed with no violation, setup slack 1.130 / 3.716 ns
+  and hold slack 0.363 / 0.084 ns at the slow / fast corner with a 5 % derate, 53,291 um2 of cells, 4.98 mW
+  at typical. The whole loop and the controller take 26.65 mW at typical against 36.
+- The calibration bench locked both modes at tt with a bandwidth of 3.58-3.81 MHz, and carries the
+  pump-trim fault (6.28 MHz with the fault).
+
+RUNK
 
 `signoff run signoff/vco_core.toml` (run G, on a clean clone of d82bde0, 2026-12-21) ends in SIGNOFF PASS:
 no DRC violation in the kit's deck, an LVS match, and the range over 5.95-6.25 GHz held with 98.3 to
-194.9 MHz to spare on the extracted core, with both of its faults caught.
+194.9 MHz to spare on the extracted core, with both of its faults caught. `signoff run signoff/vco_core.toml
+--release` (run I, in main's tree at 3d218d2 with uncommitted bench changes that do not touch the core,
+2026-12-21) ends in SIGNOFF PASS as well. `signoff run signoff/nesko.toml --release` was not run: it cannot
+pass while signoff/pending holds a row.
 
 ## Use
 
