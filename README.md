@@ -129,7 +129,11 @@ were caught:
 - The calibration bench locked both modes at tt with a bandwidth of 3.58-3.81 MHz, and carries the
   pump-trim fault (6.28 MHz with the fault).
 
-RUNK
+Run K (`signoff sim signoff/nesko.toml blocks --samples 0 -j 3` on a clean clone of fa48fbe after `make
+layout`, 2026-12-21, 38 minutes) ran the mended blocks bench at tt, ss and ff. Every blocks row gave the
+same figure as in run F's table above, and the supply row is new: 15.85 ps at tt and 15.11 ps at ff against
+20 ps; at ss clk_out does not toggle on the lock band's drive, so out_buf's path and the row have no figure
+(22.1 ps from the other paths; signoff/pending). The whole .ci/run has not been repeated on fa48fbe.
 
 `signoff run signoff/vco_core.toml` (run G, on a clean clone of d82bde0, 2026-12-21) ends in SIGNOFF PASS:
 no DRC violation in the kit's deck, an LVS match, and the range over 5.95-6.25 GHz held with 98.3 to

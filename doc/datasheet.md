@@ -10,8 +10,11 @@ nesko_ctrl goes through the kit's stock OpenROAD flow.
 
 Run F is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d0d2cbf (2026-12-21, 8 cores),
 with the extracted core, and README.md shows its table. Run E is the same on d70a10c (2026-12-21), with
-the schematic core and its estimated wire loads. The tables below are run F's figures unless they name
-another run. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, which
+the schematic core and its estimated wire loads. Run J is .ci/run on a clean clone of ecd1265 (2026-12-21):
+its loop, flow, calibration, drive and start-up benches gave figures at every corner, and its blocks bench
+stopped on a slip that fa48fbe mends (doc/failures.md, CI runs 3). Run K is the blocks bench alone at tt,
+ss and ff on fa48fbe (`signoff sim signoff/nesko.toml blocks --samples 0 -j 3`), which gave run F's blocks
+figures again and the supply model's. The tables below are run F's figures unless they name another run. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, which
 is every row of the loop configuration; the core in run F's benches is the extracted one.
 
 ## Changes from the published design
@@ -290,7 +293,8 @@ charge. The paths are shaped by the loop at that corner and summed as phasors (d
 | out_buf | 3.90 | none | 3.57 |
 | sum (phasors) | 15.85 | 22.13 without out_buf | 15.11 |
 
-Figures of the supply bench of c5f13d6 on run F's netlists (2026-12-21). The pushing that the loop sees is
+Figures of run K (the blocks bench on fa48fbe); the supply bench of c5f13d6 on run F's netlists gave the
+same. The pushing that the loop sees is
 80-230 MHz/V above 0.5 MHz, against 23 MHz/V static, because the varactor biases follow the tank through
 their coupling capacitors; with the divider's delay (0.43 ps/mV at typical, 1.02 at ss) it sets the figure.
 A transient of the settling run at typical with the ripple on its supply gives 2.6 ps where the model gives
