@@ -144,8 +144,9 @@ pass while signoff/pending holds a row.
 
 ## Use
 
-The kit is expected under $PDK_ROOT (default /opt/pdk), with ngspice, Icarus Verilog, Yosys, KLayout,
-Magic, Netgen, Python 3 (NumPy, SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
+The kit is expected under $PDK_ROOT (default /opt/pdk), OpenROAD-flow-scripts under $FLOW_HOME (default
+/opt/orfs/flow), with ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic, Netgen, Python 3 (NumPy,
+SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
 
 ```
 make          # blocks bench and the model at typical, through signoff; prints the figures
@@ -158,7 +159,8 @@ Other targets: `make blocks CORNER=ss`, `make drive CORNER=ss` (the divider and 
 controller's bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band
 table), `make noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to
 settled lock, more than two hours at typical, doc/loop-full.md has its record) and `make plots` (after
-`make loop`). Every bench process of a run takes its ngspice runs from one set of slots under build/slots,
+`make loop`), `make flow` (nesko_ctrl through the stock OpenROAD flow), `make crossings` and `make drift`
+(run once outside CI, doc/crossings.md and doc/notes-drift.md). Every bench process of a run takes its ngspice runs from one set of slots under build/slots,
 NESKO_JOBS of them (default one a core), so benches side by side never run more ngspice processes than that;
 the start-up bench's runs go first and the loop bench's next.
 
