@@ -23,9 +23,9 @@ Vdnb dnb 0 {vdd}
 
 * BIAS, WITH THE OTHER BLOCKS' MIRROR INPUTS AS LOADS
 Xbias vdd 0 en vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5
+XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; the core's reference diode, as in vco_core
+XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; stand-in diode: holds the line's level, its current is not read here
+XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; stand-in diode: holds the line's level, its current is not read here
 
 * PUMP, UP AND DN EXCHANGED AS IN NESKO_PLL, FILTER NODES AT THE START VOLTAGE
 Xcp dn dnb up upb cpout c1 ib_cp icp0 icp1 icp2 icp3 icp4 force vset vdd 0 cp

@@ -14,8 +14,8 @@ Vitail ib_vco itail 0
 * The coil is its winding resistance alone, as in the start-up deck: the core holds its operating point,
 * and the tank nodes carry vdd's ripple into the varactors as the centre tap does.
 X1 p n vtune b0 b1 b2 vvar1 vvar2 vvar3 itail vdd 0 vco_core
-Rp p tap 1.742
-Rn n tap 1.742
+Rp p tap 1.742 ; the coil's winding resistance alone
+Rn n tap 1.742 ; the coil's winding resistance alone
 Vtap vdd tap 0
 Iinject 0 itail dc 0 ac 0
 X3 p n op on ib_buf vdd 0 vco_buf
@@ -24,17 +24,17 @@ Eb1 b1 0 vdd 0 {b1}
 Eb2 b2 0 vdd 0 {b2}
 
 * DIVIDER AND OUTPUT BUFFER INPUTS
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XCdiv ib_div 0 cap_cmim w=14u l=14u
-XCclkp clock_high op cap_cmim w=13u l=13u
-XCclkn clock_low on cap_cmim w=13u l=13u
-XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0
-XRclkn clock_low ib_div 0 rppd w=0.5u l=19u b=0
-XMtailp vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19
-XMtailn vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28
+XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; the chain's bias diode, as in div_chain
+XCdiv ib_div 0 cap_cmim w=14u l=14u ; the chain's 300 fF line capacitor
+XCclkp clock_high op cap_cmim w=13u l=13u ; stage 1's clock coupling capacitor
+XCclkn clock_low on cap_cmim w=13u l=13u ; stage 1's clock coupling capacitor
+XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0 ; stage 1's 10 k bias feed
+XRclkn clock_low ib_div 0 rppd w=0.5u l=19u b=0 ; stage 1's 10 k bias feed
+XMtailp vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19 ; stage 1's tails on ip, drains on the supply
+XMtailn vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28 ; stage 1's tails on in, drains on the supply
 Xout op on clk_out clk_outb vdd 0 out_buf
-Cout clk_out 0 100f
-Coutb clk_outb 0 100f
+Cout clk_out 0 100f ; the specification's load a side
+Coutb clk_outb 0 100f ; the specification's load a side
 
 * PUMP AT REST BETWEEN EDGES, ON THE FILTER
 * up and dn low, their complements at vdd as the PFD holds them; the code bits at vdd or ground.
@@ -47,7 +47,7 @@ Eicp4 icp4 0 vdd 0 {bit4}
 Xfilter cpout vtune c1 0 loop_filter
 * 10 M to the lock level sets the operating point only: 20 k of C1 at 100 kHz
 Vlock lock 0 {vlock}
-Rlock lock cpout 10meg
+Rlock lock cpout 10meg ; sets the filter's DC level, far below the loop's frequencies
 
 .control
 set wr_singlescale

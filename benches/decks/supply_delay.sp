@@ -20,33 +20,33 @@ Vlogic logic_vdd 0 pwl(0 0 0.5n {low} {jump} {low} {jump + 0.2e-9} {high})
 
 * BIAS
 Xbias bias_vdd 0 bias_vdd 0 0 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=17.2u l=1u ng=4
+XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; the core's reference diode, as in vco_core
+XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=17.2u l=1u ng=4 ; the pump's input diode, as in cp
 
 * TANK STAND-IN: a sine a side through 200 ohm, centred on the supply as the coil's tap holds it
 Vtank_p drive_p tank_cm sin(0 {amplitude} {frequency} 0 0 0)
 Vtank_n drive_n tank_cm sin(0 {amplitude} {frequency} 0 0 180)
 Etank tank_cm 0 vdd 0 1
-Rtank_p drive_p p 200
-Rtank_n drive_n n 200
+Rtank_p drive_p p 200 ; the tank's source impedance at resonance, about
+Rtank_n drive_n n 200 ; the tank's source impedance at resonance, about
 Xbuffer p n ip in ib_buf vdd 0 vco_buf
 Xout ip in clk_out clk_outb vdd 0 out_buf
-Cout clk_out 0 100f
-Coutb clk_outb 0 100f
+Cout clk_out 0 100f ; the specification's load a side
+Coutb clk_outb 0 100f ; the specification's load a side
 
 * CHAIN, N = 31
 Xdiv ip in chain_vdd chain_vdd chain_vdd chain_vdd fb ib_div chain_vdd 0 div_chain
 Xdiv4 fb fb4 q0 q1 div4_vdd 0 tspc_div4
-Cwire_fb fb 0 10f
-Cload_fb4 fb4 0 12f
-Cload_q0 q0 0 12f
-Cload_q1 q1 0 12f
+Cwire_fb fb 0 10f ; estimated wire load
+Cload_fb4 fb4 0 12f ; a flip-flop pin and its wire
+Cload_q0 q0 0 12f ; a flip-flop pin and its wire
+Cload_q1 q1 0 12f ; a flip-flop pin and its wire
 
 * REFERENCE THROUGH ITS KIT BUFFER, INTO THE PFD AND REF_DIV2
 Vsource source 0 pulse(0 {vdd} {first} 50p 50p 2.45n 5n)
 Xrefbuf ref source logic_vdd 0 sg13g2_buf_1
 Xref_div ref clk logic_vdd 0 ref_div2
-Cwire_clk clk 0 50f
+Cwire_clk clk 0 50f ; clk's wire to the controller, estimated
 Xpfd ref fb up upb dn dnb logic_vdd 0 pfd
 Xlock up dn pherr logic_vdd 0 lock_det
 

@@ -32,22 +32,22 @@ Eb0 b0 0 core_vdd 0 {b0}
 Eb1 b1 0 core_vdd 0 {b1}
 Eb2 b2 0 core_vdd 0 {b2}
 Vtune tune_source 0 {vtune}
-Rtune tune_source vtune 100
+Rtune tune_source vtune 100 ; source resistance of the tuning level
 
 * DIVIDER INPUT, as in the pushing deck
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XCdiv ib_div 0 cap_cmim w=14u l=14u
-XCclkp clock_high op cap_cmim w=13u l=13u
-XCclkn clock_low on cap_cmim w=13u l=13u
-XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0
-XRclkn clock_low ib_div 0 rppd w=0.5u l=19u b=0
-XMtailp core_vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19
-XMtailn core_vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28
+XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ; the chain's bias diode, as in div_chain
+XCdiv ib_div 0 cap_cmim w=14u l=14u ; the chain's 300 fF line capacitor
+XCclkp clock_high op cap_cmim w=13u l=13u ; stage 1's clock coupling capacitor
+XCclkn clock_low on cap_cmim w=13u l=13u ; stage 1's clock coupling capacitor
+XRclkp clock_high ib_div 0 rppd w=0.5u l=19u b=0 ; stage 1's 10 k bias feed
+XRclkn clock_low ib_div 0 rppd w=0.5u l=19u b=0 ; stage 1's 10 k bias feed
+XMtailp core_vdd clock_high 0 0 sg13_lv_nmos w=35u l=0.13u ng=19 ; stage 1's tails on ip, drains on the supply
+XMtailn core_vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28 ; stage 1's tails on in, drains on the supply
 
 * OUTPUT BUFFER
 Xout op on clk_out clk_outb core_vdd 0 out_buf
-Cout clk_out 0 100f
-Coutb clk_outb 0 100f
+Cout clk_out 0 100f ; the specification's load a side
+Coutb clk_outb 0 100f ; the specification's load a side
 
 * KICK
 Ikick p n pulse(0 2m 0 10p 10p 60p 1)

@@ -7,7 +7,7 @@
 
 .subckt oscillator_divider vtune fb vdd vss
 * VARACTOR LOAD ON VTUNE
-Cvtune vtune vss {cvtune}
+Cvtune vtune vss {cvtune} ; the varactors' load on vtune, measured at the corner
 
 * EXCESS PHASE
 * The fb phase is kept as its excess over the 200 MHz grid, in fb cycles, so that the integrating node
@@ -15,21 +15,21 @@ Cvtune vtune vss {cvtune}
 * The oscillator table is read by straight lines between its points, as the model reads it.
 * The oscillator's direct pushing moves its frequency with the supply, as the supply bench measured it.
 Bexcess vss excess i = (pwl(v(vtune), {tv0}, {tf0}, {tv1}, {tf1}, {tv2}, {tf2}, {tv3}, {tf3}, {tv4}, {tf4}, {tv5}, {tf5}, {tv6}, {tf6}) + {push}*(v(vdd, vss) - {vdd}))/{n} - {fref}
-Cexcess excess vss 1
-Rexcess excess vss 1e12
+Cexcess excess vss 1 ; 1 F: the node's volts are the fb cycles
+Rexcess excess vss 1e12 ; DC path only
 
 * DIVIDER LATENCY
 * The excess phase is delayed by the chain's measured latency through a first-order Pade all-pass,
 * 2 x (RC low-pass at latency / 2) - input: exact for a phase that moves at the loop's megahertz rates.
 * A transmission line would do the same but holds every time step to a few picoseconds.
 Bcopy copy vss v = v(excess)
-Rlag copy lag 1k
-Clag lag vss {latency/2000}
+Rlag copy lag 1k ; with Clag, RC = latency / 2
+Clag lag vss {latency/2000} ; with Rlag, RC = latency / 2
 
 * FB EDGES
 * tanh of the sine of the phase: its gain sets a 10-90 % edge of about 40 ps
 Bfb fbi vss v = v(vdd,vss)*(0.5 + 0.5*tanh({gain}*sin(2*pi*({fref}*(time - {latency}) + 2*v(lag) - v(excess) + {phase0})))) + v(vss)
-Rfb fbi fb 100
+Rfb fbi fb 100 ; source resistance of the fb edge
 .ends
 
 * SUPPLY AND CONTROLS
@@ -51,9 +51,9 @@ Xrefbuf ref ref_ideal vdd 0 sg13g2_buf_1
 
 * BIAS, WITH THE OTHER BLOCKS' MIRROR INPUTS AS LOADS
 Xbias vdd 0 en vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias
-XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5
-XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5
+XMvco ib_vco ib_vco 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; the core's reference diode, as in vco_core
+XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; stand-in diode: holds the line's level, its current is not read here
+XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=5u l=1u ng=5 ; stand-in diode: holds the line's level, its current is not read here
 
 * PHASE DETECTOR, PUMP, FILTER
 Xpfd ref fb up upb dn dnb vdd 0 pfd
