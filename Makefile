@@ -2,25 +2,25 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+# signoff starts every bench process of the models configuration at once; build/slots then holds the ngspice
+# runs (and the flow's two cores) to JOBS, the loop bench's first and the mismatch samples' last
+BENCH_PROCESSES ?= 40
+EXTRACTED = build/extracted/vco_core_merged.spice
 
-.PHONY: all blocks drive startup loop loop-full logic flow controller noise model decode test pytest signoff pending plots \
+.PHONY: all blocks startup loop loop-full logic flow controller noise model decode test pytest signoff pending plots \
 	clean layout crossings drift
 
 all: blocks
 
 # blocks bench and model at one corner, through signoff, then its table
-blocks:
+blocks: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1
 	@cat build/signoff/nesko.sim.blocks/spec/table.md
 
-# divider chain and out_buf on the tank's weakest band
-drive:
-	$(SIGNOFF) sim signoff/nesko.toml drive --corner $(CORNER) -j 1
-
-startup:
+startup: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/nesko.toml startup --corner $(CORNER) -j 1
 
-loop:
+loop: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/nesko.toml loop --corner $(CORNER) -j 1
 
 # controller: self-checking bench around the model, reset test, synthesis
@@ -36,11 +36,11 @@ controller:
 	$(PYTHON) -m benches.controller --corner $(CORNER)
 
 # noise model at the corner, with the phase-noise plot
-noise:
+noise: $(EXTRACTED)
 	$(PYTHON) -m benches.noise --corner $(CORNER) --plot doc/plots/phase_noise_$(CORNER).png
 
 # whole transistor loop, settling from preset codes; its record goes to doc/loop-full.md
-loop-full:
+loop-full: $(EXTRACTED)
 	$(PYTHON) -m benches.loop_full --corner $(CORNER)
 
 # each block's shortest bench at the four crossings, two ngspice runs at once; results in build/crossings/
@@ -63,6 +63,10 @@ decode:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every bench simulates the extracted core: a fresh clone draws and extracts it first
+$(EXTRACTED): layout/vco_core.py benches/vco_range.py circuits/vco_core.sp signoff/vco_core.toml
+	$(MAKE) layout
+
 # drawn oscillator core: GDS, Magic's netlist, and that netlist with its parallel fingers merged
 # A layout that does not match leaves no netlist; signoff's lvs check then names the fault.
 layout:
@@ -76,7 +80,8 @@ layout:
 signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+		case $$config in signoff/nesko.toml) cores=$(BENCH_PROCESSES);; *) cores=$(JOBS);; esac; \
+		NESKO_JOBS=$(JOBS) $(SIGNOFF) run $$config -j $$cores || exit 1; \
 	done
 
 pending:

@@ -4,7 +4,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import controller, nglib, noise, pump, spur, startup, supply, vco
+from benches import controller, divider, nglib, noise, outbuf, pump, spur, startup, supply, vco
 from model import noise as noise_model
 from model import loop, trim
 
@@ -110,8 +110,8 @@ def main():
     figures = {}
 
     # MISMATCH SAMPLE: pump matching and the spur with the gain at lock that it needs
+    nglib.PRIORITY = nglib.PRIORITIES["sample" if where.seed else "blocks"]
     if where.seed:
-        nglib.PRIORITY = 2  # a few short runs, which free signoff's job for the loop bench
         with ThreadPoolExecutor(2) as pool:
             matching = pool.submit(pump.matching, where)
             spurs = pool.submit(spur.sample_figures, where)
@@ -122,8 +122,7 @@ def main():
             print(f"{name} = {float(value):.6g}")
         return 0
 
-    # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side; the divider and
-    # out_buf on the tank are the drive bench's
+    # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side
     with ThreadPoolExecutor(3) as pool:
         oscillator_job = pool.submit(timed, vco.measure, where)
         pump_job = pool.submit(timed, pump.measure, where)
@@ -143,9 +142,13 @@ def main():
     loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer)
     figures |= loop_rows
 
-    # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, SUPPLY PATHS, AND JITTER AT TYPICAL
+    # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, SUPPLY PATHS, THE DIVIDER AND OUT_BUF ON THE TANK'S WEAKEST
+    # BAND AT THE WINDOW'S LOW END, AND JITTER AT TYPICAL
     jobs = {}
-    with ThreadPoolExecutor(4) as pool:
+    drive = outbuf.weakest_of(vco_data["low_end"])
+    with ThreadPoolExecutor(6) as pool:
+        jobs["divider"] = pool.submit(timed, divider.measure, where, drive)
+        jobs["outbuf"] = pool.submit(timed, outbuf.measure, where, drive)
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
         point = supply_point(rows, filter_values)
         jobs["supply"] = pool.submit(supply.measure, where, point, vco_data["amplitude_v"][point["band"]], transfer)
@@ -161,6 +164,9 @@ def main():
         figures |= lock | {"controller_wall_s": controller_s}
         figures |= spur_figures(jobs["spur"])
         figures |= supply_figures(jobs["supply"])
+        (chain, _), divider_s = jobs["divider"].result()
+        (output, _), outbuf_s = jobs["outbuf"].result()
+        figures |= chain | output | {"divider_wall_s": divider_s, "outbuf_wall_s": outbuf_s}
         if "noise" in jobs:
             measured, noise_s = jobs["noise"].result()
             point = rows["modes"][31]

@@ -44,6 +44,7 @@ def measure(where):
 
 def main():
     where = nglib.setup()
+    nglib.PRIORITY = nglib.PRIORITIES["calibration"]
     started = time.monotonic()
     figures = measure(where)
     figures["calibration_wall_s"] = time.monotonic() - started

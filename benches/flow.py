@@ -11,12 +11,15 @@ import sys
 import time
 from pathlib import Path
 
+from benches import nglib
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("ihp-sg13g2") / "nesko_ctrl" / "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 POWER_CORNER = "typ"
+FLOW_CORES = 2  # two of the ngspice slots, so that the flow and the benches never ask for more than the cores
 
 
 class FlowError(Exception):
@@ -28,8 +31,8 @@ def run_flow(work, log):
     """Runs the flow script into work; a missing script or a failed stage raises."""
     if not SCRIPT.is_file():
         raise FlowError(f"no flow script {SCRIPT}")
-    env = dict(os.environ, NESKO_FLOW_WORK=str(work))
-    with open(log, "w") as output:
+    env = dict(os.environ, NESKO_FLOW_WORK=str(work), NUM_CORES=str(FLOW_CORES))
+    with nglib.slots(FLOW_CORES, nglib.PRIORITIES["flow"]), open(log, "w") as output:
         done = subprocess.run(["sh", str(SCRIPT)], stdout=output, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         raise FlowError(f"flow script exited {done.returncode}; see {log}")

@@ -231,7 +231,7 @@ def whole_loop(where, fitted, pool, static_error_job, passed):
 
 def main():
     where = nglib.setup()
-    nglib.PRIORITY = 1  # the settling run sets the length of a whole signoff run
+    nglib.PRIORITY = nglib.PRIORITIES["loop"]
     clock = Timer()
     figures = {}
     with ThreadPoolExecutor(12) as pool:

@@ -105,16 +105,17 @@ SLOTS = ROOT / "build/slots"
 
 
 class _Slot:
-    """One of jobs() lock files under build/slots, held for one ngspice run.
+    """count of the jobs() lock files under build/slots, held for one ngspice run (or for the flow's run).
 
-    Every bench process of a signoff run takes its slots from the same folder, so three corners and three
-    benches side by side never run more ngspice processes than the machine has cores. A process that dies
-    drops its lock with it. A run of a higher priority leaves a marker while it waits, and runs of a lower one
-    hold back until it has a slot: the start-up bench's two short runs under their tight time-out first, then
-    the loop bench's, whose settling run sets the length of a whole signoff run."""
+    Every bench process of a signoff run takes its slots from the same folder, so three corners and every
+    bench side by side never run more processes than the machine has cores. A process that dies drops its
+    locks with it. A run of a higher priority leaves a marker while it waits, and runs of a lower one hold
+    back until it has its slots (PRIORITIES)."""
 
-    def __init__(self, priority=0):
+    def __init__(self, priority=0, count=1):
         self.priority = priority
+        self.count = min(count, jobs())
+        self.handles = []
 
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
@@ -125,7 +126,7 @@ class _Slot:
             fcntl.flock(marker, fcntl.LOCK_EX)
             os.replace(SLOTS / f"new.{name}", SLOTS / f"waiting.{name}")
         try:
-            while True:
+            while len(self.handles) < self.count:
                 if not _waiting_above(self.priority):
                     for index in range(jobs()):
                         handle = open(SLOTS / f"slot{index}", "a")
@@ -134,17 +135,27 @@ class _Slot:
                         except BlockingIOError:
                             handle.close()
                             continue
-                        self.handle = handle
-                        return self
-                time.sleep(0.2)
+                        self.handles.append(handle)
+                        if len(self.handles) == self.count:
+                            break
+                if len(self.handles) < self.count:
+                    time.sleep(0.2)
+            return self
         finally:
             if marker is not None:
                 (SLOTS / f"waiting.{name}").unlink(missing_ok=True)
                 marker.close()
 
     def __exit__(self, *exc):
-        fcntl.flock(self.handle, fcntl.LOCK_UN)
-        self.handle.close()
+        for handle in self.handles:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
+        self.handles = []
+
+
+def slots(count, priority):
+    """count slots held together, for a tool that is not ngspice (the flow's two cores)."""
+    return _Slot(priority, count)
 
 
 def _waiting_above(priority):
@@ -164,7 +175,10 @@ def _waiting_above(priority):
     return False
 
 
-PRIORITY = 0  # raised by a bench whose runs go before the others'
+# The loop bench's settling and whole-loop runs set the length of a whole signoff run, so they go first; the
+# start-up bench's two runs sit under a short time-out; the mismatch samples fill the cores last.
+PRIORITIES = {"loop": 5, "startup": 4, "flow": 3, "calibration": 2, "blocks": 1, "sample": 0}
+PRIORITY = 0  # set by each bench from PRIORITIES
 
 
 def _ngspice(path, folder, name, may_fail, corner_folder):

@@ -86,6 +86,21 @@ def band_bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
+def weakest_of(low_end, vtune=TANK_VTUNE):
+    """The band with the smallest tank amplitude among the oscillator bench's points at vtune, one a band in code
+    order: {"band", "amplitude_v", "frequency_hz", "amplitudes_v"}."""
+    if len(low_end) != len(BANDS) or any(abs(point["vtune"] - vtune) > 1e-9 for point in low_end):
+        raise MeasureError(f"the drive needs one point a band at {vtune} V")
+    amplitudes = [float(point["amplitude_v"]) for point in low_end]
+    if not all(np.isfinite(amplitudes)):
+        raise MeasureError("the drive: an amplitude that is not a number")
+    code = int(np.argmin(amplitudes))
+    if amplitudes[code] < 0.05:
+        raise MeasureError(f"band {code}: the tank does not oscillate ({amplitudes[code]:.3f} V)")
+    return {"band": code, "amplitude_v": amplitudes[code], "frequency_hz": float(low_end[code]["frequency_hz"]),
+            "amplitudes_v": amplitudes}
+
+
 def weakest_band(where):
     """The band with the smallest tank amplitude at vtune 0.30 V: {"band", "amplitude_v", "frequency_hz"}.
 

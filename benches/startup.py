@@ -14,6 +14,7 @@ BIAS_STOP = 4e-6
 VCO_STEP = 20e-12  # largest step: it falls to about 5 ps by itself once the tank swings
 VCO_STOP = 300e-9  # the slow corner starts near 185 ns on the extracted core
 VCO_SETTLED = 30e-9  # the amplitude holds within 3 % over the run's last 30 ns
+VCO_CHUNK = 10e-9  # the deck checks its settling this often and stops once settled
 
 
 def bias_start(where):
@@ -37,7 +38,8 @@ def bias_start(where):
 def vco_start(where):
     """The tail released with the bias block running: started when the tank settles, and the time from the
     release to 90 % of the final amplitude."""
-    run = nglib.simulate("startup_vco", "startup_vco", where, params={"step": VCO_STEP, "stop": VCO_STOP})
+    run = nglib.simulate("startup_vco", "startup_vco", where,
+                         params={"step": VCO_STEP, "stop": VCO_STOP, "chunk": VCO_CHUNK, "settled": VCO_SETTLED})
     time_s, (release, p, n) = vco.read_columns(run.folder / "vco_start.txt", 3)
     started, seconds = vco.start_time(time_s, release, p - n, where.vdd, settle=VCO_SETTLED)
     figures = {"vco_start_ok": float(started), "vco_start_amplitude_v": vco.half_swing((p - n)[time_s >= time_s[-1] - 5e-9])}
@@ -67,7 +69,7 @@ def main():
         where = pump.crossing(nglib.setup(arguments.corner, nglib.ROOT / "build/dev/startup" / folder), temp=arguments.temp)
     else:
         where = nglib.setup()
-    nglib.PRIORITY = 2  # two short runs under a short time-out
+    nglib.PRIORITY = nglib.PRIORITIES["startup"]
     for name, value in measure(where).items():
         print(f"{name} = {float(value):.6g}")
     return 0

@@ -355,6 +355,8 @@ def oscillator_figures(runs, push, c_vtune, vdd):
     figures["pushing_mhz_per_v"] = max(abs(shift) for shift in shifts) / 1e6
     data = {
         "bands": bands,
+        "low_end": [{"vtune": points[0]["vtune"], "amplitude_v": points[0]["amplitude"], "frequency_hz": points[0]["f"]}
+                    for points in runs],
         "c_vtune_f": c_vtune,
         "kvco_sign": figures["kvco_sign"],
         "pushing_hz_per_v": shifts,

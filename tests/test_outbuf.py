@@ -98,3 +98,31 @@ def test_average_power_known_answer():
 def test_band_bits():
     assert outbuf.band_bits(6) == {"b0": 0, "b1": 1, "b2": 1}
     assert outbuf.band_bits(1) == {"b0": 1, "b1": 0, "b2": 0}
+
+
+def _low_end(amplitudes):
+    return [{"vtune": 0.30, "amplitude_v": amplitude, "frequency_hz": 6.5e9 - 60e6 * code}
+            for code, amplitude in enumerate(amplitudes)]
+
+
+def test_weakest_band_is_the_smallest_amplitude_either_way_round():
+    rising = [0.60, 0.62, 0.64, 0.66, 0.68, 0.70, 0.72, 0.74]
+    assert outbuf.weakest_of(_low_end(rising))["band"] == 0
+    found = outbuf.weakest_of(_low_end(rising[::-1]))
+    assert found["band"] == 7 and found["amplitude_v"] == 0.60 and found["frequency_hz"] == 6.5e9 - 420e6
+
+
+def test_weakest_band_needs_every_band_at_the_low_end():
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.weakest_of(_low_end([0.6] * 7))
+    moved = _low_end([0.6] * 8)
+    moved[3]["vtune"] = 0.35
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.weakest_of(moved)
+    with pytest.raises(outbuf.MeasureError):
+        outbuf.weakest_of(_low_end([0.6] * 7 + [float("nan")]))
+
+
+def test_a_tank_that_does_not_swing_fails():
+    with pytest.raises(outbuf.MeasureError, match="does not oscillate"):
+        outbuf.weakest_of(_low_end([0.6] * 7 + [0.01]))

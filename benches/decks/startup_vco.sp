@@ -39,12 +39,53 @@ XMtailn vdd clock_low 0 0 sg13_lv_nmos w=56u l=0.13u ng=28
 * is still coming up.
 Inoise p n pulse(0 1u 0.5n 10p 10p 60p 5n)
 
-.tran {step} {stop} 0 {step}
+.csparam step={step}
+.csparam stop={stop}
+.csparam chunk={chunk}
+.csparam settled={settled}
 
+* STOP ONCE SETTLED
+* The run goes on a chunk at a time and ends once the tank's swing in each of the last six 5 ns windows is
+* within 2 % of their mean, or at stop. The bench judges the whole record again at 3 % over 1 ns windows.
 .control
 set wr_singlescale
 save v(release) v(p) v(n)
-run
+let until = chunk
+let done = 0
+stop when time > $&until
+tran $&step $&stop 0 $&step
+while done = 0
+  let now = time[length(time) - 1]
+  if now >= stop - step
+    let done = 1
+  end
+  if now >= settled + 10n
+    let tank = v(p) - v(n)
+    let swing = vector(6)
+    let k = 0
+    while k < 6
+      let left = now - (6 - k) * 5n
+      let right = left + 5n
+      meas tran high_w max tank from=$&left to=$&right
+      meas tran low_w min tank from=$&left to=$&right
+      let swing[k] = (high_w - low_w) / 2
+      let k = k + 1
+    end
+    let level = mean(swing)
+    if level > 0.1
+      if maximum(abs(swing / level - 1)) <= 0.02
+        let done = 1
+      end
+    end
+  end
+  if done = 0
+    delete all
+    let until = now + chunk
+    stop when time > $&until
+    resume
+  end
+end
+echo vco_start_stop = $&now
 wrdata vco_start.txt v(release) v(p) v(n)
 rusage
 .endc
