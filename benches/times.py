@@ -1,5 +1,6 @@
 """Writes doc/bench-times.md from one signoff run's spec folder: each bench's wall time at each corner as the
-bench printed it, and the ngspice seconds that its runs took.
+bench printed it, and the ngspice seconds that its runs took. What follows the generated table in the file
+(the step checks) is kept.
 
     python3 -m benches.times build/signoff/nesko/spec "signoff run signoff/nesko.toml in .ci/run, commit abc1234"
 """
@@ -20,6 +21,15 @@ ngspice process of the bench at that corner, from ngspice_seconds.csv). Parts of
 their wall times overlap and do not add up. A corner whose bench stopped has no wall time.
 
 """
+
+
+END = "<!-- end of generated table -->"
+
+
+def kept(old_text):
+    """The hand-written part of the old file: everything after the generated table's end marker."""
+    at = old_text.find(END)
+    return "" if at < 0 else old_text[at + len(END):]
 
 
 def walls(log_text):
@@ -62,8 +72,9 @@ def main():
     parser.add_argument("run_name")
     parser.add_argument("--out", type=Path, default=nglib.ROOT / "doc/bench-times.md")
     arguments = parser.parse_args()
-    text = HEADER.format(run=arguments.run_name) + table(arguments.spec_folder) + "\n"
-    arguments.out.write_text(text)
+    old = arguments.out.read_text() if arguments.out.is_file() else ""
+    text = HEADER.format(run=arguments.run_name) + table(arguments.spec_folder) + "\n" + END + kept(old)
+    arguments.out.write_text(text if text.endswith("\n") else text + "\n")
     return 0
 
 

@@ -15,6 +15,11 @@ from benches import nglib, waves
 from benches.waves import crossings
 
 VTUNE = tuple(round(0.30 + 0.05 * step, 3) for step in range(12))
+# The middle bands' curves are smooth between the points that the model and the figures read: the window's
+# ends, the chord's ends, the trim's levels and the two around vmid. The end bands set the range rows and keep
+# every point.
+VTUNE_MIDDLE = (0.30, 0.35, 0.45, 0.55, 0.60, 0.70, 0.80, 0.85)
+END_BANDS = (0, 7)
 CHORD = (0.35, 0.80)
 BANDS = tuple(range(8))
 VMID = 0.575
@@ -77,18 +82,28 @@ def slopes(points, chord=CHORD):
     return chord_slope, vtune[inside], local
 
 
+def band_step(one, other):
+    """Largest frequency difference of two bands at the vtune points that both hold."""
+    (vtune_a, freq_a), (vtune_b, freq_b) = one, other
+    shared = [(index, int(np.argmin(np.abs(vtune_b - level)))) for index, level in enumerate(vtune_a)
+              if np.min(np.abs(vtune_b - level)) < 1e-9]
+    if len(shared) < 5:
+        raise MeasureError("adjacent bands share fewer than 5 vtune points")
+    return max(abs(freq_a[a] - freq_b[b]) for a, b in shared)
+
+
 def band_figures(bands):
     """Range, overlap, step, span and gain figures from the bands' tuning curves, in code order."""
     if len(bands) < 2:
         raise MeasureError("band figures need at least two bands")
     curves = [_curve(points) for points in bands]
-    grid = curves[0][0]
-    if any(vtune.shape != grid.shape or np.any(np.abs(vtune - grid) > 1e-9) for vtune, _ in curves):
-        raise MeasureError("all bands must share one vtune grid")
+    ends = [(vtune[0], vtune[-1]) for vtune, _ in curves]
+    if any(abs(low - ends[0][0]) > 1e-9 or abs(high - ends[0][1]) > 1e-9 for low, high in ends):
+        raise MeasureError("all bands must span one vtune window")
     lows = np.array([freq.min() for _, freq in curves])
     highs = np.array([freq.max() for _, freq in curves])
     overlaps = [min(highs[k], highs[k + 1]) - max(lows[k], lows[k + 1]) for k in range(len(curves) - 1)]
-    steps = [np.max(np.abs(curves[k][1] - curves[k + 1][1])) for k in range(len(curves) - 1)]
+    steps = [band_step(curves[k], curves[k + 1]) for k in range(len(curves) - 1)]
     chords, locals_, deviations = [], [], []
     for points in bands:
         chord_slope, _, local = slopes(points)
@@ -221,10 +236,16 @@ def half_swing(value):
     return (float(np.max(value)) - float(np.min(value))) / 2
 
 
-def tuning_run(where, code):
+def levels(code, full=False):
+    """The band's vtune points: every point for the end bands, or for every band where full is set."""
+    return VTUNE if full or code in END_BANDS else VTUNE_MIDDLE
+
+
+def tuning_run(where, code, full=False):
     """One band, one transient a vtune point in one ngspice session, each read 3.5-4.7 ns after its kick."""
-    run = nglib.simulate("vco_tune", f"vco_tune_{code}", where, params=_bits(code))
-    return [tuning_point(run.folder / f"tune_{level:.2f}", level) for level in VTUNE], analysis_seconds(run.text)
+    points = levels(code, full)
+    run = nglib.simulate("vco_tune", f"vco_tune_{code}", where, params=_bits(code) | {"middle": int(points == VTUNE_MIDDLE)})
+    return [tuning_point(run.folder / f"tune_{level:g}", level) for level in points], analysis_seconds(run.text)
 
 
 def tuning_point(path, level):
@@ -300,10 +321,10 @@ def pushing_figure(down, up, delta=PUSH_DELTA):
     return [float(shift) for shift in (up - down) / (2 * delta)]
 
 
-def tuning(where):
+def tuning(where, full=False):
     """Every band's tuning run, the pushing runs and the varactor load, side by side in nglib's pool."""
     with ThreadPoolExecutor(2 * len(BANDS) + 1) as pool:
-        bands = [pool.submit(tuning_run, where, code) for code in BANDS]
+        bands = [pool.submit(tuning_run, where, code, full) for code in BANDS]
         push = [pool.submit(pushing_run, where, code) for code in BANDS]
         load = pool.submit(varactor_capacitance, where)
         jobs = [*bands, *push, load]
@@ -311,19 +332,19 @@ def tuning(where):
         return [job.result()[0] for job in bands], [job.result()[0] for job in push], load.result()[0], seconds
 
 
-def tuning_curves(where):
+def tuning_curves(where, full=False):
     """The eight bands' (vtune, f_hz) points and the varactors' load on vtune, for the loop's fit."""
     with ThreadPoolExecutor(len(BANDS) + 1) as pool:
-        bands = [pool.submit(tuning_run, where, code) for code in BANDS]
+        bands = [pool.submit(tuning_run, where, code, full) for code in BANDS]
         load = pool.submit(varactor_capacitance, where)
         return [[(point["vtune"], point["f"]) for point in job.result()[0]] for job in bands], load.result()[0]
 
 
-def measure(where):
+def measure(where, full=False):
     """Every oscillator figure at the corner of `where`; data holds the curves and levels the model and the
-    divider and out_buf benches need."""
+    divider and out_buf benches need. full puts every vtune point on every band (the band tables)."""
     started = time.monotonic()
-    runs, push, c_vtune, seconds = tuning(where)
+    runs, push, c_vtune, seconds = tuning(where, full)
     figures, data = oscillator_figures(runs, push, c_vtune, where.vdd)
     figures["vco_ngspice_s"] = seconds
     figures["vco_wall_s"] = time.monotonic() - started
@@ -419,7 +440,7 @@ def main():
     parser.add_argument("--cases", action="store_true", help="write tests/cases/bands_CORNER.json")
     arguments = parser.parse_args()
     where = nglib.setup(arguments.corner, nglib.ROOT / "build/dev/vco" / arguments.corner)
-    figures, data = measure(where)
+    figures, data = measure(where, full=arguments.cases)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:

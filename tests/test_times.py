@@ -32,3 +32,9 @@ def test_table_rows_and_missing_log(tmp_path):
     (corner / "command.log").unlink()
     with pytest.raises(ValueError):
         times.table(tmp_path)
+
+
+def test_the_hand_written_part_after_the_table_is_kept():
+    old = "# Bench times\n| old |\n" + times.END + "\n\n## Step checks\n\n| deck | 5 ps | 10 ps |\n"
+    assert times.kept(old) == "\n\n## Step checks\n\n| deck | 5 ps | 10 ps |\n"
+    assert times.kept("# Bench times\n| old |\n") == ""

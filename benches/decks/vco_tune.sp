@@ -52,10 +52,18 @@ Rtune tune_source vtune 100
 * KICK: a current pulse starts the tank without moving any DC level, full amplitude by 3 ns
 Ikick p n pulse(0 2m 0 10p 10p 60p 1)
 
+* POINTS: every 50 mV on the end bands, the middle bands at the points that the model reads
+.csparam middle={middle}
+
 .control
 set wr_singlescale
 save v(p) v(n) v(op) v(on) i(vcore) i(vbuf) v(vtune)
-foreach level 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85
+if middle = 1
+  set levels = ( 0.30 0.35 0.45 0.55 0.60 0.70 0.80 0.85 )
+else
+  set levels = ( 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 )
+end
+foreach level $levels
   alter vtune dc = $level
   tran 3p 4.7n 3.5n 3p
   wrdata tune_$level v(p) v(n) v(op) v(on) i(vcore) i(vbuf) v(vtune)
