@@ -154,15 +154,21 @@ make layout   # draws vco_core (build/layout), extracts it and merges its parall
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
-Other targets: `make blocks CORNER=ss`, `make drive CORNER=ss` (the divider and out_buf on the tank),
-`make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the
-controller's bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band
-table), `make noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to
-settled lock, more than two hours at typical, doc/loop-full.md has its record) and `make plots` (after
-`make loop`), `make flow` (nesko_ctrl through the stock OpenROAD flow), `make crossings` and `make drift`
-(run once outside CI, doc/crossings.md and doc/notes-drift.md). Every bench process of a run takes its ngspice runs from one set of slots under build/slots,
-NESKO_JOBS of them (default one a core), so benches side by side never run more ngspice processes than that;
-the start-up bench's runs go first and the loop bench's next.
+Every bench target draws and extracts the core first where build/extracted holds no netlist, so `make` works
+on a fresh clone. Other targets: `make blocks CORNER=ss` (the blocks bench also runs the divider and out_buf
+on the tank's weakest band), `make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the controller's
+bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band table), `make
+noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to settled lock,
+more than two hours at typical, doc/loop-full.md has its record), `make plots` (after `make loop`), `make
+flow` (nesko_ctrl through the stock OpenROAD flow), `make crossings` and `make drift` (run once outside CI,
+doc/crossings.md and doc/notes-drift.md).
+
+In `make test` signoff starts every bench process of the models configuration at once. Their ngspice runs
+take one set of slots under build/slots, NESKO_JOBS of them (default one a core), so the benches never run more
+ngspice processes than that. The flow takes two of the slots for its two cores. A waiting run of a higher
+priority holds back those below it: the loop bench's runs go first, because its settling and whole-loop runs
+are the longest, then the start-up bench's, the flow, the calibration bench, the blocks bench and last the
+mismatch samples.
 
 ## Sign-off
 
