@@ -9,7 +9,7 @@ PERIOD = 1 / FREF
 START = 1e-9  # first reference edge
 EDGE = 40e-12  # 10-90 % of the behavioural clocks, before their kit buffers
 GAIN = 2.2 / (2 * np.pi * FREF * EDGE)
-STEP = 10e-12  # largest time step; the edges set their own
+STEP = 15e-12  # largest time step: within 1.6 ps of a 10 ps run over the whole trajectory at tt, 25 ps moves it 7.8
 TABLE_POINTS = 7  # the deck's pwl() reads exactly this many
 
 
