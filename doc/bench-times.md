@@ -47,7 +47,7 @@ ngspice seconds are wall seconds of each process on a shared machine, so only ea
 |---|---|---|---|---|---|
 | startup_vco (ff, -40 C) | 300 ns | stops once the swing holds within 2 % over six 5 ns windows (130 ns here) | started 1 / 1; start time 80.0 / 76.0 ns; final swing 0.709 / 0.704 V | 508 / 157 | new |
 | vco_tune, bands 1-6 (tt, extracted) | 12 points | 8 points (0.30, 0.35, 0.45, 0.55, 0.60, 0.70, 0.80, 0.85 V) | every band figure unchanged (range, overlap, step, span, local gain, chord departure); model bandwidth 3.9635 / 3.9609 and 4.1369 / 4.1345 MHz, margin 57.74 / 57.74 deg, codes and lock bands unchanged (nominal pump table and filter) | 12 / 8 points a band | new |
-| settle_run (tt) | 10 ps largest step | 25 ps | settled 0.560 / 0.585 us; static error -13.5 / -12.0 ps; trajectories differ by up to 7.8 ps | 586 / 339 | old: the model's agreement is judged on this trajectory |
+| settle_run (tt) | 10 ps largest step | 25 ps | settled 0.560 / 0.585 us; static error -13.5 / -12.0 ps; trajectories differ by up to 7.8 ps | 586 / 339 | 25 ps rejected: the model's agreement is judged on this trajectory |
 | settle_run (tt) | 10 ps largest step | 15 ps | settled 0.560 / 0.565 us; static error -13.5 / -12.8 ps; trajectories differ by up to 1.6 ps | 570 / 388 | new |
 | transfer_point (tt, code 16) | 5 ps largest step | 10 ps | ratio at the static error 1.066 / 0.935; largest ratio 1.088 / 1.205 | 404 / 252 | old |
 | transfer_point (tt, code 16) | 5 ps largest step | 2.5 ps, as a convergence check | ratio at the static error 1.066 / 1.058; largest ratio 1.088 / 1.073; smallest 0.965 / 0.966 | 404 / 543 | old (see signoff/pending, transfer_ratio_high) |
