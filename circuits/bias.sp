@@ -91,14 +91,50 @@ XRFHI strim vhi vss rppd w=1u l=9.46u b=0 ; 2.5 k: vhi is the trim's high level,
 XCHI vhi vss cap_cmim w=52u l=52u ; 4 pF: holds the tap against the pump buffer's input when the select switches
 XRFMID smid vmid vss rppd w=1u l=9.46u b=0 ; 2.5 k
 XCMID vmid vss cap_cmim w=52u l=52u ; 4 pF
-XRFV3 sv3 vvar3 vss rppd w=0.5u l=196.6u b=0 ; 100 k: 0.45 V for the upper varactor slice; carries no DC current, and keeps the capacitor off the string's loop
-XCV3 vvar3 vss cap_cmim w=52u l=52u ; 4 pF: with the slice's 1.3 pF a 300 kHz corner, below the regulator's noise peak, that still settles within 3.5 us at ss
 XRFLO sv3 vlo vss rppd w=1u l=9.46u b=0 ; 2.5 k: vlo is the trim's low level, 0.45 V, shared with vvar3's tap
 XCLO vlo vss cap_cmim w=52u l=52u ; 4 pF
-XRFV2 sv2 vvar2 vss rppd w=0.5u l=236u b=0 ; 120 k: 0.25 V for the middle slice; its slice adds only 0.6 pF, so the same corner as vvar3
-XCV2 vvar2 vss cap_cmim w=52u l=52u ; 4 pF
-XRFV1 vss vvar1 vss rppd w=1u l=9.46u b=0 ; the lowest slice is biased at ground, through the same 2.5 k
-XCV1 vvar1 vss cap_cmim w=18u l=18u ; 0.5 pF
+
+* VARACTOR TAPS
+* The tank's common mode (vdd) reaches each tap through the slices' coupling capacitors, about 1.3 pF on
+* vvar1 and vvar3 and 0.6 pF on vvar2, so each tap is held by a capacitor some 25 times that.
+XRV1 vvar1 vss vss rppd w=10u l=0.5u b=0 ; slice 1 at ground: a short to vss, no filter, no noise
+XRFV3 sv3 vvar3 vss rppd w=0.5u l=68.8u b=0 ; 35 k: with 38 pF a 120 kHz corner against the regulator's noise; no DC current
+XCV3 vvar3 vss cap_cmim w=70u l=70u m=5 ; 37 pF: the slice's coupling reaches the tap at 0.04
+XRFV2 sv2 vvar2 vss rppd w=0.5u l=133.8u b=0 ; 68 k: a 150 kHz corner
+XCV2 vvar2 vss cap_cmim w=70u l=70u m=2 ; 15 pF: slice 2 couples 0.6 pF
+
+* TAP PRECHARGE
+* A replica follower a tap drives its capacitor at start-up, until the timer below releases it; the
+* string's filter then only trims the last millivolts, so the taps settle with the core.
+XMR3 r3 vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit: 5 uA
+XMR3C g3 vc r3 vdd sg13_lv_pmos w=8u l=0.5u ; half cascode unit
+XMD3 g3 g3 f3 vss sg13_lv_nmos w=8u l=1u ; replica of the follower at a quarter of its current
+XRL3 f3 vss vss rppd w=1u l=338.5u b=0 ; 87 k: 0.45 V, trimmed so that p3 meets vvar3 within 1 mV at tt
+XMF3 vdd g3 p3 vss sg13_lv_nmos w=32u l=1u ng=4 ; follower at 20 uA: 50 ns into 37 pF
+XRK3 p3 k3 vss rppd w=1u l=87.4u b=0 ; 22.5 k sink: 20 uA at 0.45 V, tracks the replica's Vref/R current
+XMKS3 k3 pre vss vss sg13_lv_nmos w=4u l=0.13u ; sink on only during the precharge
+XMS3 p3 pre vvar3 vss sg13_lv_nmos w=4u l=0.13u ; precharge switch
+XMR2 r2 vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit
+XMR2C g2 vc r2 vdd sg13_lv_pmos w=8u l=0.5u ; half cascode unit
+XMD2 g2 g2 f2 vss sg13_lv_nmos w=8u l=1u ; replica
+XRL2 f2 vss vss rppd w=1u l=177.9u b=0 ; 46 k: 0.25 V, trimmed as XRL3
+XMF2 vdd g2 p2 vss sg13_lv_nmos w=32u l=1u ng=4 ; follower at 20 uA
+XRK2 p2 k2 vss rppd w=1u l=48.6u b=0 ; 12.5 k sink: 20 uA at 0.25 V
+XMKS2 k2 pre vss vss sg13_lv_nmos w=4u l=0.13u ; sink switch
+XMS2 p2 pre vvar2 vss sg13_lv_nmos w=4u l=0.13u ; precharge switch
+
+* PRECHARGE TIMER
+* The timer runs on the core's current, so it starts with the core; it releases 0.86 us (tt) to 1.13 us
+* (ss) after the supply ramp starts.
+XMTI t vg vdd vdd sg13_lv_pmos w=1u l=4u ; about 0.1 uA
+XCT t vss cap_cmim w=15u l=15u ; 0.34 pF
+XMTR t enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; cleared while en is low
+XMT1P t1 t vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMT1N t1 t vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMT2P t2 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
+XMT2N t2 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
+XMT3P pre t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter: pre high until the timer ends
+XMT3N pre t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
 
 * VSET SELECT
 XMS0P s0b vsel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter
