@@ -498,8 +498,11 @@ def measure(where):
         done = {name: job.result() for name, job in jobs.items()}
 
     levels, started = done["bias"]
-    for name in ("vlo_v", "vmid_v", "vhi_v", "ib_cp_ua", "bias_power_mw", "bias_psrr_db", "bias_psrr_band_db"):
+    for name in ("vlo_v", "vmid_v", "vhi_v", "vvar2_v", "vvar3_v", "ib_cp_ua", "bias_power_mw"):
         figures[name] = levels[name]
+    # the rejection rows take the supply bench's loaded deck; these are the taps unloaded, for comparison
+    figures["bias_psrr_unloaded_db"] = levels["bias_psrr_db"]
+    figures["bias_psrr_band_unloaded_db"] = levels["bias_psrr_band_db"]
     data["bias"] = {name: levels[name] for name in ("vvar1_v", "vvar2_v", "vvar3_v")}
     figures["bias_start_ok"] = started
 

@@ -29,6 +29,13 @@ BEFORE = (JUMP - 6e-9, JUMP - 0.05e-9)
 AFTER = (JUMP + 3e-9, DELAY_STOP)
 N = 31
 AC_COLUMNS = ("vvar1", "vvar2", "vvar3", "vtune", "vmid", "itail", "core")
+LEVEL_COLUMNS = ("vlo", "vhi", "slice1_p", "slice1_n", "slice2_p", "slice2_n", "slice3_p", "slice3_n")
+TAPS = ("vlo", "vmid", "vhi", "vvar1", "vvar2", "vvar3")
+SLICE_NODES = LEVEL_COLUMNS[2:]
+HOLD_BAND = (0.1e6, 20e6)  # where each slice's bias node must hold against vdd
+ABOVE_BAND = (20e6, 100e6)  # where the core's series resistors decide
+REJECTION_BAND = (0.1e6, 100e6)
+REJECTION_LOW = 1e3
 DELAY_VECTORS = ["v(drive_p)", "v(drive_n)", "v(ip)", "v(in)", "v(clk_out)", "v(fb)", "v(source)", "v(ref)"]
 
 MeasureError = waves.WaveError
@@ -53,14 +60,66 @@ def pushing_gains(frequency, transfer, sensitivity, kvco):
     """The oscillator's frequency per volt of vdd (Hz/V, complex) at each ripple frequency.
 
     The direct path (the core on vdd, every bias held) is static; each bias output adds its measured AC
-    transfer from vdd times the frequency's static sensitivity to it; the tail reference's ripple passes the
-    core's own filter, taken as its measured response over its value at the lowest frequency; vtune's ripple
-    acts through the local gain."""
+    transfer from vdd times the frequency's static sensitivity to it, a varactor level taken at its slice's
+    channel (behind the core's series resistors), where the tank's common mode reaches it as well; the tail
+    reference's ripple passes the core's own filter, taken as its measured response over its value at the
+    lowest frequency; vtune's ripple acts through the local gain."""
     tail = transfer["tail_filter"] / transfer["tail_filter"][0]
     gains = sensitivity["supply"] + kvco * transfer["vtune"] + sensitivity["itail"] * transfer["itail"] * tail
-    for level in ("vvar1", "vvar2", "vvar3"):
-        gains = gains + sensitivity[level] * transfer[level]
+    for slice_number in (1, 2, 3):
+        gains = gains + sensitivity[f"vvar{slice_number}"] * transfer[f"slice{slice_number}"]
     return supply.Pushing(tuple(float(f) for f in frequency), tuple(complex(k) for k in gains))
+
+
+def _in_band(frequency, band):
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = band
+    if frequency.ndim != 1 or frequency.size < 2 or frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise MeasureError(f"the ac run does not cover {low:g}-{high:g} Hz")
+    return (frequency >= low * 0.999) & (frequency <= high * 1.001)
+
+
+def worst_transfer(frequency, transfer, names, band):
+    """Largest magnitude of vdd's transfer to any of the named nodes over the band, and that node's name."""
+    inside = _in_band(frequency, band)
+    worst, where = -1.0, None
+    for name in names:
+        magnitude = np.abs(np.asarray(transfer[name])[inside])
+        if magnitude.size == 0 or not np.all(np.isfinite(magnitude)):
+            raise MeasureError(f"{name}: no finite transfer in the band")
+        if magnitude.max() > worst:
+            worst, where = float(magnitude.max()), name
+    return worst, where
+
+
+def transfer_at(frequency, transfer, names, at):
+    """Each named node's transfer magnitude at the frequency point nearest `at`, which must lie within 1 %."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[index] - at) > 0.01 * at:
+        raise MeasureError(f"the ac run has no point at {at:g} Hz")
+    return [abs(complex(transfer[name][index])) for name in names]
+
+
+def bias_figures(frequency, transfer):
+    """The bias block's figures on the loaded deck: each slice's bias node and each tap against vdd, and the
+    taps' supply rejection at 1 kHz and over the band."""
+    figures = {}
+    figures["bias_slice_transfer_max"], worst = worst_transfer(frequency, transfer, SLICE_NODES, HOLD_BAND)
+    print(f"# bias: worst slice node over {HOLD_BAND[0] / 1e6:g}-{HOLD_BAND[1] / 1e6:g} MHz is {worst}")
+    for slice_number in (1, 2, 3):
+        figures[f"bias_slice{slice_number}_transfer_max"], _ = worst_transfer(
+            frequency, transfer, (f"slice{slice_number}_p", f"slice{slice_number}_n"), HOLD_BAND)
+    figures["bias_slice_transfer_above_max"], _ = worst_transfer(frequency, transfer, SLICE_NODES, ABOVE_BAND)
+    figures["bias_tap_transfer_max"], _ = worst_transfer(frequency, transfer, ("vvar1", "vvar2", "vvar3"), HOLD_BAND)
+    band, worst = worst_transfer(frequency, transfer, TAPS, REJECTION_BAND)
+    print(f"# bias: worst tap over {REJECTION_BAND[0] / 1e6:g}-{REJECTION_BAND[1] / 1e6:g} MHz is {worst}")
+    try:
+        figures["bias_psrr_loaded_db"] = pump.psrr_db(transfer_at(frequency, transfer, TAPS, REJECTION_LOW))
+        figures["bias_psrr_band_loaded_db"] = pump.psrr_db([band])
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    return figures
 
 
 def wrapped(shift, period):
@@ -142,7 +201,8 @@ def _code(code):
 
 
 def bias_transfer(where, band, code, vlock):
-    """vdd to each varactor level, vtune, vmid and the tail reference's current, and the core's own tail filter."""
+    """vdd to each bias level, each varactor slice's bias node, vtune and the tail reference's current, and the
+    core's own tail filter."""
     run = nglib.simulate("supply_bias_ac", "supply_bias_ac", where,
                          params={"vdd": where.vdd, "vlock": vlock} | _bits(band) | _code(code))
     return (*bias_transfer_from(run.folder), vco.analysis_seconds(run.text))
@@ -151,9 +211,14 @@ def bias_transfer(where, band, code, vlock):
 def bias_transfer_from(folder):
     frequency, columns = complex_columns(folder / "supply_ac.txt", len(AC_COLUMNS))
     tail_frequency, (tail,) = complex_columns(folder / "supply_tail.txt", 1)
-    if tail_frequency.shape != frequency.shape or np.any(np.abs(tail_frequency - frequency) > 1e-6 * frequency):
-        raise MeasureError("the two ac runs disagree on their frequencies")
-    return frequency, dict(zip(AC_COLUMNS, columns)) | {"tail_filter": tail}
+    level_frequency, levels = complex_columns(folder / "supply_levels.txt", len(LEVEL_COLUMNS))
+    for other in (tail_frequency, level_frequency):
+        if other.shape != frequency.shape or np.any(np.abs(other - frequency) > 1e-6 * frequency):
+            raise MeasureError("the ac runs disagree on their frequencies")
+    found = dict(zip(AC_COLUMNS, columns)) | dict(zip(LEVEL_COLUMNS, levels)) | {"tail_filter": tail}
+    for slice_number in (1, 2, 3):
+        found[f"slice{slice_number}"] = (found[f"slice{slice_number}_p"] + found[f"slice{slice_number}_n"]) / 2
+    return frequency, found
 
 
 def sensitivities(where, band, vtune):
@@ -256,6 +321,7 @@ def measure(where, point, amplitude, transfer):
         edges, delay_s = delay_job.result()
         pumped, pump_s = pump_job.result()
     figures, paths = corner_figures(point, frequency, ac, gains, edges, pumped)
+    figures |= bias_figures(frequency, ac)
     figures |= {"supply_ngspice_s": ac_s + push_s + delay_s + pump_s, "supply_wall_s": time.monotonic() - started}
     return figures, paths
 

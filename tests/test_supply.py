@@ -173,8 +173,10 @@ def test_loop_log_reads_the_fit_and_rejects_a_short_table(tmp_path):
 
 
 def test_pushing_gains_add_every_path_with_its_phase():
+    # the varactor levels act at their slices' channels, not at the taps (held at 1 here, and unused)
     frequency = np.array([0.1e6, 1e6, 100e6])
-    transfer = {"vvar1": np.array([0, 0, 0.1j]), "vvar2": np.zeros(3), "vvar3": np.array([0.1, 0.2, 0.2]),
+    transfer = {"slice1": np.array([0, 0, 0.1j]), "slice2": np.zeros(3), "slice3": np.array([0.1, 0.2, 0.2]),
+                "vvar1": np.ones(3), "vvar2": np.ones(3), "vvar3": np.ones(3),
                 "vtune": np.array([0, 0.01, 0.01]), "itail": np.array([1e-6, 1e-6, 1e-6]),
                 "tail_filter": np.array([50, 25j, 5])}
     sensitivity = {"supply": 20e6, "vvar1": 400e6, "vvar2": 200e6, "vvar3": 150e6, "itail": -1e12}
@@ -182,3 +184,86 @@ def test_pushing_gains_add_every_path_with_its_phase():
     assert found.gains[0] == pytest.approx(20e6 + 15e6 - 1e6)
     assert found.gains[1] == pytest.approx(20e6 + 30e6 - 6e6 - 0.5e6j)
     assert found.gains[2] == pytest.approx(20e6 + 40e6j + 30e6 - 6e6 - 0.1e6)
+
+
+# BIAS LEVELS ON THE LOADED DECK
+
+def level_table(frequency, **columns):
+    names = bench.TAPS + bench.SLICE_NODES
+    return {name: np.asarray(columns.get(name, np.zeros(len(frequency))), dtype=complex) for name in names}
+
+
+def test_worst_transfer_reads_the_band_and_its_node_in_either_order():
+    frequency = np.array([1e3, 0.1e6, 1e6, 20e6, 50e6, 100e6])
+    first = np.array([0.9, 0.01, 0.03j, 0.04, 0.5, 0.6])
+    second = np.array([0.0, 0.02, 0.01, -0.06, 0.1, 0.1])
+    transfer = {"a": first, "b": second}
+    assert bench.worst_transfer(frequency, transfer, ("a", "b"), (0.1e6, 20e6)) == (pytest.approx(0.06), "b")
+    assert bench.worst_transfer(frequency, transfer, ("b", "a"), (0.1e6, 20e6)) == (pytest.approx(0.06), "b")
+    swapped = {"a": second, "b": first}
+    assert bench.worst_transfer(frequency, swapped, ("a", "b"), (0.1e6, 20e6)) == (pytest.approx(0.06), "a")
+    # the 1 kHz and 50 MHz points lie outside the band
+    assert bench.worst_transfer(frequency, transfer, ("a",), (0.1e6, 20e6))[0] == pytest.approx(0.04)
+    assert bench.worst_transfer(frequency, transfer, ("a",), (20e6, 100e6))[0] == pytest.approx(0.6)
+
+
+def test_worst_transfer_fails_on_a_short_run_or_a_garbled_column():
+    frequency = np.array([1e6, 10e6, 100e6])
+    with pytest.raises(bench.MeasureError):
+        bench.worst_transfer(frequency, {"a": np.ones(3)}, ("a",), (0.1e6, 20e6))
+    with pytest.raises(bench.MeasureError):
+        bench.worst_transfer(frequency, {"a": np.array([0.1, np.nan, 0.1])}, ("a",), (1e6, 100e6))
+    with pytest.raises(KeyError):
+        bench.worst_transfer(frequency, {"a": np.ones(3)}, ("b",), (1e6, 100e6))
+
+
+def test_bias_figures_known_answers():
+    frequency = np.array([1e3, 0.1e6, 1e6, 20e6, 100e6])
+    transfer = level_table(frequency,
+                           vmid=[0.01, 0.02, 0.1, 0.01, 0.005],  # 40 dB at 1 kHz, 20 dB worst in the band
+                           vhi=[0.001, 0.001, 0.001, 0.001, 0.001],
+                           vvar3=[0.001, 0.03, 0.04, 0.04, 0.02],
+                           slice3_p=[0.001, 0.03, 0.05, 0.37, 0.8], slice3_n=[0.001, 0.03, 0.05, 0.36, 0.82],
+                           slice1_n=[0, 0, 0.02, 0.38j, 0.7])
+    found = bench.bias_figures(frequency, transfer)
+    assert found["bias_psrr_loaded_db"] == pytest.approx(40)
+    assert found["bias_psrr_band_loaded_db"] == pytest.approx(20)
+    assert found["bias_slice_transfer_max"] == pytest.approx(0.38)
+    assert found["bias_slice1_transfer_max"] == pytest.approx(0.38)
+    assert found["bias_slice2_transfer_max"] == pytest.approx(0.0)
+    assert found["bias_slice3_transfer_max"] == pytest.approx(0.37)
+    assert found["bias_slice_transfer_above_max"] == pytest.approx(0.82)
+    assert found["bias_tap_transfer_max"] == pytest.approx(0.04)
+
+
+def test_bias_figures_need_a_point_at_1_khz():
+    frequency = np.array([2e3, 0.1e6, 1e6, 20e6, 100e6])
+    transfer = level_table(frequency, vmid=np.full(5, 0.01))
+    with pytest.raises(bench.MeasureError):
+        bench.bias_figures(frequency, transfer)
+
+
+def test_bias_figures_reject_taps_with_no_supply_path():
+    frequency = np.array([1e3, 0.1e6, 1e6, 20e6, 100e6])
+    with pytest.raises(bench.MeasureError):
+        bench.bias_figures(frequency, level_table(frequency))
+
+
+def test_bias_transfer_from_reads_the_deck_files_and_rejects_a_missing_one(tmp_path):
+    frequency = [1e3, 1e5, 1e6]
+    rows = lambda count, value: "\n".join(" ".join([f"{f:g}"] + [f"{value} 0"] * count) for f in frequency) + "\n"
+    (tmp_path / "supply_ac.txt").write_text(rows(len(bench.AC_COLUMNS), 0.1))
+    (tmp_path / "supply_tail.txt").write_text(rows(1, 1.0))
+    with pytest.raises(bench.MeasureError):
+        bench.bias_transfer_from(tmp_path)
+    levels = "\n".join(f"{f:g} 0.1 0 0.2 0 0.3 0 0.5 0 0.2 0.2 0.2 0.2 0.4 0 0.6 0" for f in frequency) + "\n"
+    (tmp_path / "supply_levels.txt").write_text(levels)
+    found_frequency, found = bench.bias_transfer_from(tmp_path)
+    assert found_frequency.tolist() == frequency
+    assert found["vhi"][0] == pytest.approx(0.2)
+    assert found["slice1"][1] == pytest.approx(0.4)
+    assert found["slice2"][2] == pytest.approx(0.2 + 0.2j)
+    assert found["slice3"][0] == pytest.approx(0.5)
+    (tmp_path / "supply_levels.txt").write_text(levels.replace("1e+06", "2e+06"))
+    with pytest.raises(bench.MeasureError):
+        bench.bias_transfer_from(tmp_path)

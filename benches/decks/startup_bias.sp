@@ -13,14 +13,17 @@ Xbias vdd 0 vdd 0 0 itail ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vse
 * LOADS
 * vco_core and vco_buf as in the chip, but the tank's coil is its winding resistance alone: the core
 * cannot oscillate, so the deck runs at a coarse step, and every bias line sees its DC and slow load.
-X1 p n vmid 0 0 0 vvar1 vvar2 vvar3 itail vdd 0 vco_core
+X1 p n vtune 0 0 0 vvar1 vvar2 vvar3 itail vdd 0 vco_core
 Rp p vdd 1.742
 Rn n vdd 1.742
 X3 p n op on ib_buf vdd 0 vco_buf
 XMdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XCdiv ib_div 0 cap_cmim w=14u l=14u
-XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=17.2u l=1u ng=4
-XCcp ib_cp 0 cap_cmim w=36u l=36u
+
+* PUMP AND FILTER, FORCED AS THE CONTROLLER HOLDS THEM DURING THE BIAS WAIT
+* up and dn low, force high, code 16, vset on vmid: the pump's buffer drives the filter and vtune.
+Xcp 0 vdd 0 vdd cpout c1 ib_cp 0 0 0 0 vdd vdd vset vdd 0 cp
+Xfilter cpout vtune c1 0 loop_filter
 
 .tran {step} {stop} 0 {step}
 

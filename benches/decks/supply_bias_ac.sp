@@ -1,4 +1,4 @@
-* supply ripple into the varactor levels, the tail reference and vtune: ac from vdd into the bias block with its loads, the idle pump and the loop filter
+* supply ripple into the bias levels, the varactor slices, the tail reference and vtune: ac from vdd into the bias block with its loads, the idle pump and the loop filter
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -56,12 +56,14 @@ let vtune_op = v(vtune)
 let vvar3_op = v(vvar3)
 let itail_op = i(vitail)
 print vtune_op vvar3_op itail_op
-ac dec 20 100k 100meg
+ac dec 20 1k 100meg
 wrdata supply_ac.txt v(vvar1) v(vvar2) v(vvar3) v(vtune) v(vmid) i(vitail) i(vtap)
+* each slice's bias node is its varactors' channel, behind the core's 5 k
+wrdata supply_levels.txt v(vlo) v(vhi) v(x1.var1_p) v(x1.var1_n) v(x1.var2_p) v(x1.var2_n) v(x1.var3_p) v(x1.var3_n)
 * the tail's own filter: its current against a current into the reference, the supply quiet
 alter @vsupply[acmag] = 0
 alter @iinject[acmag] = 1
-ac dec 20 100k 100meg
+ac dec 20 1k 100meg
 wrdata supply_tail.txt i(vtap)
 rusage
 .endc
