@@ -109,7 +109,7 @@ XCV2 vvar2 vss cap_cmim w=70u l=70u m=2 ; 15 pF: slice 2 couples 0.6 pF
 XMR3 r3 vg vdd vdd sg13_lv_pmos w=6u l=1u ; half unit: 5 uA
 XMR3C g3 vc r3 vdd sg13_lv_pmos w=8u l=0.5u ; half cascode unit
 XMD3 g3 g3 f3 vss sg13_lv_nmos w=8u l=1u ; replica of the follower at a quarter of its current
-XRL3 f3 vss vss rppd w=1u l=338.5u b=0 ; 87 k: 0.45 V, trimmed so that p3 meets vvar3 within 1 mV at tt
+XRL3 f3 vss vss rppd w=1u l=338.5u b=0 ; 87 k: 0.45 V, trimmed so that the precharge lands within 2 mV of vvar3 at tt
 XMF3 vdd g3 p3 vss sg13_lv_nmos w=32u l=1u ng=4 ; follower at 20 uA: 50 ns into 37 pF
 XRK3 p3 k3 vss rppd w=1u l=87.4u b=0 ; 22.5 k sink: 20 uA at 0.45 V, tracks the replica's Vref/R current
 XMKS3 k3 pre vss vss sg13_lv_nmos w=4u l=0.13u ; sink on only during the precharge

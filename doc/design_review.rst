@@ -256,3 +256,25 @@ where they are used.
      - drive div_counts
      - Run C: every count right at every corner on the tank's drive; mod-loop slack -25.2 ps at ss: open
        (pending).
+   * - DR-23
+     - The tank's common mode (vdd at the coil's centre tap) reaches the varactor taps through the
+       coupling capacitors: at the core's ports vvar1-3 followed vdd by 0.275 (tt) to 0.300 (ss) over
+       0.1-20 MHz on the loaded deck, vvar3 at 0.23 above 300 kHz.
+     - high
+     - vvar1 on vss; vvar2 and vvar3 filtered string taps on 14.7 and 36.8 pF (150 and 120 kHz), precharged
+       at start-up by replica followers until a timer on the core's current ends. Each slice's channel,
+       behind the core's 5 k, is beyond the bias block: even ideal taps leave 0.37 at 20 MHz (tt), and 0.05
+       is reached near 2 MHz. The supply model now takes the levels' ripple at the channels.
+     - blocks bias_tap_hold and bias_slice_hold at every corner (supply_bias_ac.sp); supply_jitter
+     - By hand on fd28f78 (doc/notes-bias.md): taps 0.042 / 0.046 / 0.041 at tt / ss / ff, met; channels
+       0.375 / 0.438 / 0.315 against 0.05, open (pending bias_slice_hold, failures levels 6). No signoff
+       run yet.
+   * - DR-24
+     - The bias rejection rows were measured with the taps unloaded and the currents into stand-in diodes.
+     - medium
+     - Both rows take the supply bench's loaded deck (the real core and coil, vco_buf, the divider's and
+       out_buf's inputs, the idle pump on the filter), its ac run now from 1 kHz; the unloaded figures
+       stay printed as bias_psrr_unloaded_db and bias_psrr_band_unloaded_db.
+     - bias_rejection and bias_rejection_band at every corner (blocks)
+     - By hand on fd28f78: 42.8 / 33.3 / 44.8 dB at 1 kHz and 14.9 / 12.0 / 16.8 dB over 0.1-100 MHz
+       (vhi near 1 MHz, the string regulator's peak): open at ss and in the band (pending).

@@ -1386,3 +1386,58 @@ ValueError that pump.pulse_width raises.
 Fix: a stage now records any ValueError or RuntimeError as its failure and the crossing goes on (7f7f7be).
 The pfd entry of ss_bcs_passives was written from the two waveforms, and its start stage was run on its own.
 
+
+## Bias levels, low-impedance taps
+
+### levels 2: replica followers on the taps at all times
+Symptom: with vvar2 and vvar3 driven by 5 uA NMOS source followers on replica levels into 15 and 30 pF,
+the taps sat 20 and 12 mV above their former levels at tt, the worst tap's rejection at 1 kHz fell from
+42.8 to 27.4 dB, vvar3 still followed vdd by 0.075 near 1 MHz, and the varactor levels' share of the
+jitter rose from 0.38 to 0.66 ps (model estimate from noise_tail.sp at tt).
+Cause: the followers' drains sit on vdd with l = 1 um, so their gds passes the supply; their output
+resistance (about 6.7 k) holds the tap only above the capacitor's corner; and the replica's current noise
+reaches the tap through nothing slower than the follower's own 0.8 MHz pole, where the string's noise
+had passed a 300 kHz filter.
+Fix: the taps are filtered string taps on large capacitors, so their levels and noise are the string's,
+and a follower drives each one only while it is precharged at start-up.
+
+### levels 3: precharge released before the replica had settled
+Symptom: with the timer at 0.6 us (tt) and 5 uA followers, vvar3 settled 1.81 us after vdd at ss (0.59 us
+at tt), released 40 to 50 mV low.
+Cause: at ss the core's current, and with it the replica, comes up until about 0.8 us, and a 5 uA follower
+takes some 200 ns a time constant into 30 pF; the timer ended at 0.82 us.
+Fix: a timer capacitor 1.6 times larger (release 0.86 us at tt, 1.13 us at ss) and 20 uA followers.
+
+### levels 4: follower sinks mirrored from the core's NMOS diode
+Symptom: with the followers' 20 uA sinks mirrored from vn, the core's current settled 855-862 ns after vdd
+at tt against 380 ns, and the precharge on vvar2 landed 15 mV high at ss.
+Cause: the sinks' gate area (four 6u/8u fingers, then 12u/4u) loads vn, whose diode sets the cascode bias
+vc, so the whole core starts more slowly; the shorter 6u/2u sink lost current at vvar2's 0.25 V.
+Fix: resistor sinks (22.5 k, 12.5 k) switched by the precharge: nothing on vn, and a current that tracks
+the replica's Vref/R current over the corners.
+
+### levels 5: tap filters at 300 kHz let the string's ripple through
+Symptom: with 17 k and 30 pF on vvar3 and 34 k and 15 pF on vvar2 (300 kHz corners) the taps followed vdd
+by 0.055 (tt), 0.068 (ss) and 0.052 (ff) at worst over 0.1-20 MHz, against 0.05.
+Cause: the capacitors hold the tank's coupling down to about 0.04, but the string itself follows vdd by
+0.03 to 0.06 between 0.1 and 0.5 MHz at ss (its regulator's peak), and a 300 kHz filter passes that.
+Fix: 35 k and 37 pF on vvar3 (120 kHz), 68 k on vvar2 (150 kHz): 0.042, 0.046 and 0.041.
+
+### levels 6: slice bias nodes against vdd up to 20 MHz
+Symptom: each slice's channel, behind the core's 5 k, follows vdd by up to 0.375 (tt), 0.438 (ss) and
+0.315 (ff) over 0.1-20 MHz against 0.05 (bias_slice_hold), with the taps themselves at 0.04.
+Cause: the core's coupling capacitors and series resistors. With ideal sources on vvar1-3 the channels
+still follow vdd by 0.372, 0.187 and 0.376 at 20 MHz at tt; 0.05 is reached near 2 MHz on slices 1 and 3.
+Holding them to 0.05 at 20 MHz would need about 500 ohm in place of each 5 k, ten times the loss that
+the 5 k already put on the tank (6 % of its Q against 20 k, doc/notes-vco.md).
+Fix: none in the bias block. The figure needs the tank's common mode off the raw supply (the regulated
+tank supply) or a change to vco_core, which is drawn and checked against its layout. Listed
+(bias_slice_hold).
+
+### levels 7: bias_settle after the low-impedance taps
+Symptom: the levels are within 5 mV 1125 ns (tt), 1440 ns (ss) and 850 ns (ff) after vdd, against
+500 ns, where the taps alone take 425-1028 ns.
+Cause: vmid, the string's own start, sets the figure: at tt the string overshoots by 17 mV 0.8 us after
+the ramp, and at ss the core's current is within 5 mV of its level only 0.8 us after vdd (bias 11-13).
+Fix: none in this change; the core's start and the string regulator's damping are left as bias 13 left
+them. Listed (bias_settle).

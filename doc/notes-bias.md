@@ -1,11 +1,113 @@
 # Bias levels and jitter: design notes
 
+The varactor levels vvar1-3 bias the oscillator's three AC-coupled varactor slices, each through 5 k a
+side inside vco_core. The tank's common mode sits on vdd through the coil's centre tap and reaches each
+slice's channel through its coupling capacitors, so a tap of high impedance lets the channel follow the
+supply (DR-23). The taps are therefore held by large capacitors, fed from the regulated string through
+slow filters that keep the string's noise off the varactors, and precharged at start-up by replica
+followers so that they settle with the core rather than with their filters.
+
+## Budget
+
+| row or budget | limit | before | after |
+|---|---|---|---|
+| bias power at tt (the plan's budget) | 0.40 mW | 0.354 mW | 0.366 mW |
+| bias_tap_hold: vdd to vvar1-3 at the core's ports, 0.1-20 MHz, tt / ss / ff | at most 0.05 | 0.275 / 0.300 / 0.246 | 0.042 / 0.046 / 0.041 |
+| bias_slice_hold: vdd to each slice's channel, 0.1-20 MHz, tt / ss / ff | at most 0.05 | 0.549 / 0.599 / 0.490 | 0.375 / 0.438 / 0.315 |
+| bias_settle: vmid and vvar1-3 within 5 mV after vdd, tt / ss / ff | at most 500 ns | 2590 / 3390 / 2036 ns | 1125 / 1440 / 850 ns |
+| bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | 42.8 / 33.3 / 44.8 dB |
+| bias_rejection_band: worst tap over 0.1-100 MHz, loaded deck, tt / ss / ff | at least 40 dB | 9.3 / 9.2 / 9.5 dB | 14.9 / 12.0 / 16.8 dB |
+| pump and bias share of the jitter at tt (the plan's noise budget) | 0.50 ps | 0.484 ps (run F) | varactor levels' part 0.378 to 0.194 ps (estimate) |
+
+The plan gives the bias block no area. The new taps add 0.029 mm2 of cap_cmim (about 1.5 fF/um2): 51.5
+pF in 34,300 um2, less the 5,700 um2 of the old 4, 4 and 0.5 pF.
+
+## Design
+
+The coupling that a tap must hold is the slice's coupling capacitors (about 1.3 pF on vvar1 and vvar3,
+0.6 pF on vvar2, both halves), seen through the two 5 k resistors in parallel. Above a few hundred kHz a
+capacitor at the tap divides it down by the capacitor ratio, at every frequency and corner alike, since
+both are cap_cmim. A follower would need an output resistance of about 350 ohm at 20 MHz for the same
+figure, some 100 uA a tap, which the 0.4 mW budget does not allow; a follower on the level at all times
+was tried and also passed more noise and moved the levels (failures, levels 2).
+
+| tap | level | source | filter | capacitor | corner |
+|---|---|---|---|---|---|
+| vvar1 | 0 V | vss through a short rppd (tens of ohms) | none | none | |
+| vvar2 | 0.25 V | string tap sv2 | 68 k | 14.7 pF | 150 kHz |
+| vvar3 | 0.45 V | string tap sv3 | 35 k | 36.8 pF | 120 kHz |
+
+The taps carry no DC current, so their levels are the string's, unchanged. The filter corners include
+the slices' own capacitance and sit below those of the former taps (300 kHz), so less of the string
+regulator's noise near 1.6 MHz reaches the varactors. They also keep the string's own supply ripple near
+0.3-1 MHz (its regulator's peak) off the taps: with a 300 kHz corner the tap figure was 0.068 at ss
+(levels 5).
+
+A filter this slow would take several microseconds to settle from zero, so each tap has a precharge. A
+replica branch (5 uA from the core's mirror into a diode-connected NMOS on an rppd) sets a gate that a
+4x follower at 20 uA copies onto the tap through a switch. The follower's sink is a resistor (22.5 k,
+12.5 k), so its current tracks the replica's Vref/R current over the corners, and it is switched off with
+the precharge. The replica resistors were trimmed so that a tap held by its precharge lies within 2 mV of
+its level at tt and ff and within 4 mV at ss. A timer releases the precharge: about 0.1 uA from the core's
+mirror charges 0.34 pF to an inverter's threshold, so it starts with the core and ends 0.86 us (tt),
+1.13 us (ss) and 0.66 us (ff) after the supply ramp starts. It is cleared while en is low. In the operating
+point the timer has run out, so the precharge is off and the DC levels and the small-signal paths are
+those of the filters alone.
+
+## Results
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| vvar1, vvar2, vvar3 before (V) | 0, 0.2496, 0.4493 | 0, 0.2524, 0.4541 | 0, 0.2473, 0.4452 |
+| vvar1, vvar2, vvar3 after (V) | 0, 0.2496, 0.4493 | 0, 0.2524, 0.4541 | 0, 0.2473, 0.4452 |
+| bias_power_mw (bias_dc deck) | 0.366 | 0.316 | 0.426 |
+| bias_tap_transfer_max | 0.042 | 0.046 | 0.041 |
+| bias_slice_transfer_max (slice 1, 2, 3) | 0.375 (0.375, 0.183, 0.366) | 0.438 (0.438, 0.220, 0.431) | 0.315 (0.315, 0.151, 0.304) |
+| bias_slice_transfer_above_max (20-100 MHz) | 0.821 | 0.851 | 0.781 |
+| bias_psrr_loaded_db | 42.8 | 33.3 | 44.8 |
+| bias_psrr_band_loaded_db (vhi near 1 MHz) | 14.9 | 12.0 | 16.8 |
+| bias_settle_ns (the level that sets it) | 1125 (vmid) | 1440 (vmid) | 850 (vmid) |
+| vvar2, vvar3 settling (ns) | 425, 557 | 801, 1028 | 399, 407 |
+| bias_start_ok | 1 | 1 | 1 |
+
+The levels agree with those before the change to 0.1 mV at every corner, since the taps carry no current.
+Band 1's tuning curve at tt moves by 0.25 to 0.75 MHz over 0.30-0.85 V (6.42672 to 6.42597 GHz at 0.30 V,
+6.25336 to 6.25303 GHz at 0.60 V). The taps alone settle within 0.43-1.03 us, so vmid, the string's own
+start, sets bias_settle now: at tt it overshoots by 17 mV 0.8 us after the ramp, and at ss the core's
+current itself is within 5 mV of itail only 0.8 us after vdd (bias 11 to 13). At ss at -40 C the start
+settles in 1691 ns, and at ff at 125 C and 1.14 V in 985 ns.
+
+The varactor levels' noise at tt (noise_tail.sp) is 48 nV/sqrt(Hz) at 1 MHz and 20 nV/sqrt(Hz) at 1.6 MHz
+on vvar3, against 116 and 63 before. Through model.noise's varactor term, with the gains of the supply
+notes (434, 191 and 154 MHz/V) and a loop of 250 uA, 660 MHz/V, N = 31 and the plan's filter, the
+levels' share of the jitter falls from 0.378 to 0.194 ps. The noise bench itself was not run.
+
+Each slice's channel does not hold within 0.05 up to 20 MHz, and no tap can make it: with ideal sources
+on vvar1-3 the channels still follow vdd by 0.372 (slice 1), 0.187 and 0.376 at 20 MHz at tt, through
+the coupling capacitors and the core's 5 k. With these taps a channel stays within 0.05 up to about 2 MHz
+(slices 1 and 3) and 3 MHz (slice 2). Above that only a regulated tank supply helps (failures, levels 6).
+
+The supply model now takes each varactor level's ripple at its slice's channel (the mean of the two
+halves), not at the tap, since the channel is what the varactor sees. With the static sensitivities at
+tt of the supply notes, the pushing seen by the loop falls from about 97 to 40 MHz/V at 2.5 MHz and from
+216 to 130 MHz/V at 10 MHz, and reaches 442 MHz/V at 100 MHz (424 MHz/V before the change on the same
+terms; the former model, which read the taps, gave 80, 124 and 233 MHz/V).
+
+Runs: the project's functions called by hand with two ngspice runs at a time, on corner folders from
+nglib.setup whose netlist carries build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp,
+as signoff builds it: supply.bias_transfer and supply.bias_figures (band 1, code 16, vlock 0.575 V),
+startup.bias_start (the ss -40 C and ff 125 C cases through pump.crossing), pump.bias_dc,
+noise.tail_noise (band 3) and vco.tuning_run (band 1), on the circuits of 14d80e5 and the decks of
+fd28f78, 2026-12-21. "Before" is the same with circuits/bias.sp of 40a5525. The blocks bench was not run.
+
+## Earlier tap filters
+
 The varactor levels vvar2 and vvar3 are taps of the bias block's regulated string (doc/notes-pump.md,
 Bias). They bias the oscillator's two upper varactor slices through 5 k a side, so any noise on them
 moves the oscillator's frequency as vtune does, at 156 MHz/V (vvar2) and 188 MHz/V (vvar3) at typical.
 The loop corrects it only below its bandwidth (4.17 MHz at typical), like the oscillator's own noise.
 
-## Budget
+### Budget
 
 | row or budget | limit | before this change |
 |---|---|---|
@@ -23,7 +125,7 @@ Before the change the taps carried 0.25 and 0.46 uV/sqrt(Hz) from 0.1 to 1 MHz, 
 It is the string regulator's noise, which peaks near 1.6 MHz, and the 2.5 k and 0.5 pF tap filters (a
 corner near 127 MHz) passed all of it. This term alone gave 1.86 ps.
 
-## Trade
+### Trade
 
 A low-pass on the two taps buys jitter with settling time. The model (model/noise.py on the data of the
 run above, every other source as measured) gives:
@@ -50,7 +152,7 @@ vlo, vmid and vhi, which keep their 4 pF taps and set the block's worst figure. 
 puts about 1.3 pF (vvar3's slice) from the tank (at vdd below the tank's frequency) onto the tap through
 5 k, so the tap capacitor must stay well above that, or the tap follows vdd above the corner.
 
-## Design
+### Design
 
 Each varactor tap is a first-order filter of kit rppd and cap_cmim in place of the former 2.5 k and 0.5
 pF. The taps carry no DC current (the varactors' bias resistors end on their reverse-biased source and
@@ -77,7 +179,7 @@ loop bandwidth by about 2 %. The supply reaches the tap through the tank's coupl
 1.3 / 5.3 above the corner, where the former tap was held by the string up to some 35 MHz. The static
 pushing does not change, since the DC levels do not.
 
-## Results
+### Results
 
 | figure | before | with the filter | run |
 |---|---|---|---|
@@ -126,7 +228,7 @@ earlier than before, and at ss vvar3 now sets the figure.
 The band-rejection row stays unmet. vhi, vmid and vlo keep their 4 pF taps behind 2.5 k (they hold the
 pump buffer's input through the select), and the string regulator's peak near 1.6 MHz sets them.
 
-## Wait after the bias enable
+### Wait after the bias enable
 
 The levels are within 5 mV 2.55 us (tt), 3.33 us (ss, the slowest case run), 3.11 us (ss at -40 C) and
 2.0 to 2.3 us (ff, ff hot at low supply) after vdd and en reach their level. The controller must wait
