@@ -76,7 +76,8 @@ time below uses each corner's own tables from run F.
 
 The lock time is the RTL closed around the model with the corner's band table, pump table, filter and
 measured bias wait. The bias levels take 2.0-3.4 us to settle since the varactor taps are filtered for
-jitter. The extracted core runs about 100 MHz above the schematic, so each mode locks two or three bands
+jitter. With the precharged low-impedance taps they settle in 0.85-1.44 us, by hand at tt, ss and ff
+(doc/notes-bias.md); the lock times above do not carry that yet. The extracted core runs about 100 MHz above the schematic, so each mode locks two or three bands
 higher than in run E.
 
 ## Oscillator

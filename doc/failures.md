@@ -1441,3 +1441,11 @@ Cause: vmid, the string's own start, sets the figure: at tt the string overshoot
 the ramp, and at ss the core's current is within 5 mV of its level only 0.8 us after vdd (bias 11-13).
 Fix: none in this change; the core's start and the string regulator's damping are left as bias 13 left
 them. Listed (bias_settle).
+
+### levels 8: start deck with the pump, bench without it
+Symptom: `signoff sim signoff/nesko.toml startup --corner ss` stopped in startup_bias with "unknown subckt"
+for the pump, so bias_settle, vco_start and vco_start_cold had no value.
+Cause: the start deck now loads vset and vtune through the forced pump and the loop filter, as the
+controller holds them during the bias wait, but the startup bench's cell list in signoff/nesko.toml named
+only the coil, vco_core, vco_buf and bias, and signoff builds the netlist from that list.
+Fix: cp and loop_filter added to the startup bench's cells.
