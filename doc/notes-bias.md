@@ -75,7 +75,12 @@ Band 1's tuning curve at tt moves by 0.25 to 0.75 MHz over 0.30-0.85 V (6.42672 
 6.25336 to 6.25303 GHz at 0.60 V). The taps alone settle within 0.43-1.03 us, so vmid, the string's own
 start, sets bias_settle now: at tt it overshoots by 17 mV 0.8 us after the ramp, and at ss the core's
 current itself is within 5 mV of itail only 0.8 us after vdd (bias 11 to 13). At ss at -40 C the start
-settles in 1691 ns, and at ff at 125 C and 1.14 V in 985 ns.
+settles in 1671 ns, and at ff at 125 C and 1.14 V in 980 ns.
+
+`signoff sim signoff/nesko.toml startup --corner ss -j 1` (NESKO_JOBS=2, worktree at 95ba826, extracted
+core, 2026-12-21) gives at ss bias_start_ok 1, bias_settle_ns 1439.8 and vco_start_ok 1 (vco_start_ns
+180.0), and at ss at -40 C bias_start_ok 1, bias_settle_ns 1671.2 and vco_start_ok 1 (104.0 ns): the
+review case of bias and oscillator started from vdd ramped from zero is met at both.
 
 The varactor levels' noise at tt (noise_tail.sp) is 48 nV/sqrt(Hz) at 1 MHz and 20 nV/sqrt(Hz) at 1.6 MHz
 on vvar3, against 116 and 63 before. Through model.noise's varactor term, with the gains of the supply
@@ -96,7 +101,7 @@ terms; the former model, which read the taps, gave 80, 124 and 233 MHz/V).
 Runs: the project's functions called by hand with two ngspice runs at a time, on corner folders from
 nglib.setup whose netlist carries build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp,
 as signoff builds it: supply.bias_transfer and supply.bias_figures (band 1, code 16, vlock 0.575 V),
-startup.bias_start (the ss -40 C and ff 125 C cases through pump.crossing), pump.bias_dc,
+startup.bias_start (ff at 125 C and 1.14 V through pump.crossing), pump.bias_dc,
 noise.tail_noise (band 3) and vco.tuning_run (band 1), on the circuits of 14d80e5 and the decks of
 fd28f78, 2026-12-21. "Before" is the same with circuits/bias.sp of 40a5525. The blocks bench was not run.
 
