@@ -267,8 +267,9 @@ where they are used.
        is reached near 2 MHz. The supply model now takes the levels' ripple at the channels.
      - blocks bias_tap_hold and bias_slice_hold at every corner (supply_bias_ac.sp); supply_jitter
      - By hand on fd28f78 (doc/notes-bias.md): taps 0.042 / 0.046 / 0.041 at tt / ss / ff, met; channels
-       0.375 / 0.438 / 0.315 against 0.05, open (pending bias_slice_hold, failures levels 6). No signoff
-       run yet.
+       0.375 / 0.438 / 0.315 against 0.05, open (pending bias_slice_hold, failures levels 6). The blocks
+       bench at tt (signoff sim on 95ba826) gives the same tt figures and supply_jitter 14.45 ps
+       (oscillator share 9.02 ps, 16.50 in run K).
    * - DR-24
      - The bias rejection rows were measured with the taps unloaded and the currents into stand-in diodes.
      - medium
@@ -277,4 +278,5 @@ where they are used.
        stay printed as bias_psrr_unloaded_db and bias_psrr_band_unloaded_db.
      - bias_rejection and bias_rejection_band at every corner (blocks)
      - By hand on fd28f78: 42.8 / 33.3 / 44.8 dB at 1 kHz and 14.9 / 12.0 / 16.8 dB over 0.1-100 MHz
-       (vhi near 1 MHz, the string regulator's peak): open at ss and in the band (pending).
+       (vhi near 1 MHz, the string regulator's peak), and the same at tt in the blocks bench (signoff sim
+       on 95ba826): open at ss and in the band (pending).

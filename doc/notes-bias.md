@@ -17,7 +17,7 @@ followers so that they settle with the core rather than with their filters.
 | bias_settle: vmid and vvar1-3 within 5 mV after vdd, tt / ss / ff | at most 500 ns | 2590 / 3390 / 2036 ns | 1125 / 1440 / 850 ns |
 | bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | 42.8 / 33.3 / 44.8 dB |
 | bias_rejection_band: worst tap over 0.1-100 MHz, loaded deck, tt / ss / ff | at least 40 dB | 9.3 / 9.2 / 9.5 dB | 14.9 / 12.0 / 16.8 dB |
-| pump and bias share of the jitter at tt (the plan's noise budget) | 0.50 ps | 0.484 ps (run F) | varactor levels' part 0.378 to 0.194 ps (estimate) |
+| pump and bias share of the jitter at tt (the plan's noise budget) | 0.50 ps | 0.484 ps (run F) | 0.277 ps (blocks bench at tt) |
 
 The plan gives the bias block no area. The new taps add 0.029 mm2 of cap_cmim (about 1.5 fF/um2): 51.5
 pF in 34,300 um2, less the 5,700 um2 of the old 4, 4 and 0.5 pF.
@@ -85,7 +85,28 @@ review case of bias and oscillator started from vdd ramped from zero is met at b
 The varactor levels' noise at tt (noise_tail.sp) is 48 nV/sqrt(Hz) at 1 MHz and 20 nV/sqrt(Hz) at 1.6 MHz
 on vvar3, against 116 and 63 before. Through model.noise's varactor term, with the gains of the supply
 notes (434, 191 and 154 MHz/V) and a loop of 250 uA, 660 MHz/V, N = 31 and the plan's filter, the
-levels' share of the jitter falls from 0.378 to 0.194 ps. The noise bench itself was not run.
+levels' share of the jitter falls from 0.378 to 0.194 ps.
+
+The blocks bench at tt (`NESKO_JOBS=2 signoff sim signoff/nesko.toml blocks --corner tt --samples 0 -j 1`,
+worktree at 95ba826, extracted core, 2026-12-21, 1532 s) confirms these figures at its own lock point
+(band 2, code 10, vtune 0.586 V) and gives the loop's:
+
+| figure | run F (tt) | this change (tt) |
+|---|---|---|
+| jitter_rms_ps | 0.582 | 0.435 |
+| jitter_pump_bias_ps | 0.484 | 0.277 |
+| supply_jitter_pp_ps (worst frequency) | 15.85 (2.43 MHz, run K) | 14.45 (4.90 MHz) |
+| of it the oscillator's share | 16.50 | 9.02 |
+| lock_time_us (the controller waits the measured settling) | 13.03 | 11.56 |
+| f_low_ghz, f_high_ghz | 5.794, 6.498 | 5.794, 6.497 |
+| overlap_min_mhz, band_step_max_mhz | 241.6, 71.4 | 241.2, 71.3 |
+| kvco_local_min_mhz_per_v, local gain at lock (N = 31) | 454.2, 647 | 454.8, 645 |
+| pushing_mhz_per_v, c_vtune_ff | 30.2, 488 | 29.9, 489 |
+| bias_tap_transfer_max, bias_slice_transfer_max | | 0.042, 0.375 |
+| bias_psrr_loaded_db, bias_psrr_band_loaded_db | | 42.8, 14.9 |
+
+The tuning figures move by under 1 MHz and 0.6 MHz/V. The supply figure of run K read the taps, this one
+the slices' channels. Every other blocks row at tt holds its run F status.
 
 Each slice's channel does not hold within 0.05 up to 20 MHz, and no tap can make it: with ideal sources
 on vvar1-3 the channels still follow vdd by 0.372 (slice 1), 0.187 and 0.376 at 20 MHz at tt, through
@@ -103,7 +124,8 @@ nglib.setup whose netlist carries build/extracted/vco_core_merged.spice in place
 as signoff builds it: supply.bias_transfer and supply.bias_figures (band 1, code 16, vlock 0.575 V),
 startup.bias_start (ff at 125 C and 1.14 V through pump.crossing), pump.bias_dc,
 noise.tail_noise (band 3) and vco.tuning_run (band 1), on the circuits of 14d80e5 and the decks of
-fd28f78, 2026-12-21. "Before" is the same with circuits/bias.sp of 40a5525. The blocks bench was not run.
+fd28f78, 2026-12-21. "Before" is the same with circuits/bias.sp of 40a5525. The blocks bench ran at tt
+only (above); ss and ff come from the functions alone.
 
 ## Earlier tap filters
 
