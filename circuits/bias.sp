@@ -124,9 +124,9 @@ XMKS2 k2 pre vss vss sg13_lv_nmos w=4u l=0.13u ; sink switch
 XMS2 p2 pre vvar2 vss sg13_lv_nmos w=4u l=0.13u ; precharge switch
 
 * PRECHARGE TIMER
-* The timer runs on the core's current, so it starts with the core; it releases 0.86 us (tt) to 1.13 us
+* The timer runs on the core's current, so it starts with the core; it releases 0.66 us (ff) to 1.13 us
 * (ss) after the supply ramp starts.
-XMTI t vg vdd vdd sg13_lv_pmos w=1u l=4u ; about 0.1 uA
+XMTI t vg vdd vdd sg13_lv_pmos w=1u l=4u ; about 0.3 uA
 XCT t vss cap_cmim w=15u l=15u ; 0.34 pF
 XMTR t enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; cleared while en is low
 XMT1P t1 t vdd vdd sg13_lv_pmos w=1u l=0.13u ; logic inverter

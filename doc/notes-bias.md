@@ -48,7 +48,7 @@ replica branch (5 uA from the core's mirror into a diode-connected NMOS on an rp
 4x follower at 20 uA copies onto the tap through a switch. The follower's sink is a resistor (22.5 k,
 12.5 k), so its current tracks the replica's Vref/R current over the corners, and it is switched off with
 the precharge. The replica resistors were trimmed so that a tap held by its precharge lies within 2 mV of
-its level at tt and ff and within 4 mV at ss. A timer releases the precharge: about 0.1 uA from the core's
+its level at tt and ff and within 4 mV at ss. A timer releases the precharge: about 0.3 uA from the core's
 mirror charges 0.34 pF to an inverter's threshold, so it starts with the core and ends 0.86 us (tt),
 1.13 us (ss) and 0.66 us (ff) after the supply ramp starts. It is cleared while en is low. In the operating
 point the timer has run out, so the precharge is off and the DC levels and the small-signal paths are
