@@ -47,11 +47,15 @@ def loop_filter(pump_data, vco_data):
 
 
 def bias_start_s(bias_figures):
-    """The controller's bias wait: the levels' measured settling, or the whole start-up run where they did not
-    settle in it, and never less than the controller's own 0.5 us."""
-    if bias_figures.get("bias_settle_ns") is None:
-        return startup.BIAS_STOP
-    return max(0.5e-6, bias_figures["bias_settle_ns"] * 1e-9)
+    """The plant's bias start, the levels' measured settling (the whole start-up run where they did not settle
+    in it), and the controller's fixed wait less that settling in ns, None where there is no settling to
+    subtract."""
+    settled = bias_figures.get("bias_settle_ns")
+    if settled is None:
+        print(f"# bias: levels not settled within the {startup.BIAS_STOP * 1e6:g} us start-up run, "
+              f"so bias_wait_margin_ns has no figure")
+        return startup.BIAS_STOP, None
+    return settled * 1e-9, (controller.bias_wait_s() - settled * 1e-9) * 1e9
 
 
 def lock_threshold_s(pump_data):
@@ -149,9 +153,10 @@ def main():
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
         point = supply_point(rows, filter_values)
         jobs["supply"] = pool.submit(supply.measure, where, point, vco_data["amplitude_v"][point["band"]], transfer)
+        settling_s, bias_margin_ns = bias_start_s(bias_figures)
         jobs["controller"] = pool.submit(
             timed, controller.lock_figures, vco_data["bands"],
-            {"icp_table": icp_a, "filter": filter_values, "bias_start_s": bias_start_s(bias_figures),
+            {"icp_table": icp_a, "filter": filter_values, "bias_start_s": settling_s,
              "kvco_hz_per_v": rows["modes"][31]["kvco_local"], "threshold_s": lock_threshold_s(pump_data)},
             where.folder / "controller")
         if where.corner in JITTER_CORNERS:
@@ -159,6 +164,8 @@ def main():
             jobs["noise"] = pool.submit(timed, noise.measure, where, point["band"], point["code"])
         (lock, controller_s) = jobs["controller"].result()
         figures |= lock | {"controller_wall_s": controller_s}
+        if bias_margin_ns is not None:
+            figures["bias_wait_margin_ns"] = bias_margin_ns
         figures |= spur_figures(jobs["spur"])
         figures |= supply_figures(jobs["supply"])
         if "noise" in jobs:

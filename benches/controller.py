@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -17,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TIMEOUT_US = 40.0
 CLK = 10e-9  # ref / 2
+TOP = ROOT / "rtl" / "nesko_ctrl.sv"
+STATE_NAMES = ("idle", "bias", "search", "neighbour", "trim", "close", "wait", "locked", "fail")
+WORST_SETTLING_S = 3.3932e-6  # bias_settle at ss, run F; 3.17 us at ss_cold, the slowest crossing
 
 # STAND-IN TABLES
 # First-cut figures (schematic, doc/notes-vco.md): top of band 0 at 0.30 V, bottom of band 7 at 0.85 V,
@@ -78,9 +82,17 @@ def trim_parameters():
             "TRIM_CYCLES": cycles}
 
 
-def bias_cycles(bias_start):
-    """The sequencer's bias wait in clk cycles: the design's 0.5 us, or the measured start if longer."""
-    return max(50, math.ceil(bias_start / 10e-9 - 1e-9))
+def bias_cycles(path=TOP):
+    """The product's bias wait in clk cycles, nesko_ctrl's BIAS_CYCLES default as the flow synthesises it."""
+    text = Path(path).read_text()
+    found = re.findall(r"^\s*parameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)\s*[,)]?\s*(?://.*)?$", text, re.MULTILINE)
+    if len(found) != 1 or int(found[0]) <= 0:
+        raise ValueError(f"{path}: BIAS_CYCLES default found {len(found)} times, once and positive expected")
+    return int(found[0])
+
+
+def bias_wait_s(path=TOP):
+    return bias_cycles(path) * CLK
 
 
 def build(folder, parameters):
@@ -145,7 +157,8 @@ def lock_figures(bands, params, folder=None):
 
     bands: 8 lists of (vtune, f_hz), index = band code (vco.measure's data["bands"]).
     params: "icp_table" (32 currents in A, or None for the nominal code table), "filter" (r1 c1 c2 r3 c3,
-    the loop's filter with the varactors' load), "bias_start_s" (bias and oscillator start), optional
+    the loop's filter with the varactors' load), "bias_start_s" (the plant's bias and oscillator start,
+    while the RTL waits its own BIAS_CYCLES), optional
     "kvco_hz_per_v" (only its sign is checked against the table) and "threshold_s" (lock_det).
     Returns {"lock_time_us": worst of both modes from reset release to lock (the time-out where a mode
     does not lock), "modes_locked": modes that locked}."""
@@ -154,9 +167,9 @@ def lock_figures(bands, params, folder=None):
     kvco = params.get("kvco_hz_per_v")
     if kvco is not None and (kvco > 0) != (curves[0].sign > 0):
         raise ValueError(f"Kvco {kvco:.3g} Hz/V and the band table disagree in sign")
-    bias_start = float(params.get("bias_start_s", 0.5e-6))
+    bias_start = float(params.get("bias_start_s", WORST_SETTLING_S))
     folder = Path(folder).resolve() if folder else ROOT / "build" / "controller" / f"run_{os.getpid()}_{time.time_ns()}"
-    parameters = trim_parameters() | {"BIAS_CYCLES": bias_cycles(bias_start)}
+    parameters = trim_parameters()
     runner = build(folder, parameters)
     settings = {
         "trim_numerator": parameters["TRIM_NUMERATOR"], "trim_offset": parameters["TRIM_OFFSET"],
@@ -174,6 +187,9 @@ def lock_figures(bands, params, folder=None):
     found = json.loads(figures_path.read_text())
     if sorted(found) != ["0", "1"]:
         raise SimulationError(f"{figures_path}: figures for modes {sorted(found)}, both expected")
+    for mode, n in (("0", 30), ("1", 31)):
+        print(f"# N = {n}: band {found[mode]['band']}, icp {found[mode]['icp']}, states from release (us): "
+              + ", ".join(f"{STATE_NAMES[code]} {start:.3f}" for code, start in found[mode].get("states", [])))
     times = [found[mode]["lock_time_us"] for mode in ("0", "1")]
     locked = sum(time_us is not None for time_us in times)
     worst = max(TIMEOUT_US if time_us is None else time_us for time_us in times)
@@ -192,7 +208,8 @@ def main():
         return 0
     path, measured = corner_table(arguments.corner)
     print(f"band table {path.relative_to(ROOT)} ({'measured' if measured else 'stand-in'})")
-    figures = lock_figures(band_table(path), {"icp_table": None, "filter": None, "bias_start_s": 0.5e-6},
+    print(f"bias wait {bias_cycles()} clk cycles, the plant's bias settling {WORST_SETTLING_S * 1e6:g} us")
+    figures = lock_figures(band_table(path), {"icp_table": None, "filter": None, "bias_start_s": WORST_SETTLING_S},
                            arguments.folder or ROOT / "build" / "controller" / arguments.corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

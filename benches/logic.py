@@ -106,7 +106,8 @@ def settings():
         measured.append(is_measured)
     parameters = controller.trim_parameters()
     return {"bands": tables, "trim_numerator": parameters["TRIM_NUMERATOR"],
-            "trim_offset": parameters["TRIM_OFFSET"], "trim_cycles": parameters["TRIM_CYCLES"]}, \
+            "trim_offset": parameters["TRIM_OFFSET"], "trim_cycles": parameters["TRIM_CYCLES"],
+            "bias_start": controller.WORST_SETTLING_S}, \
         parameters, sum(measured)
 
 

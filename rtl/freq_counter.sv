@@ -4,7 +4,7 @@
 module freq_counter (
     input  logic        clk,
     input  logic        rst_n,     // clk domain, released synchronously
-    input  logic        fb_rst_n,  // fb4 domain, asynchronous
+    input  logic        fb_rst_n,  // fb4 domain, released on fb4
     input  logic        fb4,
     input  logic [1:0]  fbq,       // Johnson state q1 q0: 00 01 11 10
     output logic [13:0] count      // fb edges modulo 2^14
@@ -29,9 +29,7 @@ module freq_counter (
     else fall_gray <= rise_gray;
 
   // SAMPLE STATE AND COUNTERS AT ONE EDGE
-  // Every bit passes the same two flops, so the state and the counters are read at one instant. Each
-  // counter steps a few hundred ps after the state that clocks it, so the one picked below has been
-  // still for at least one fb period whichever way the state's sample resolves.
+  // Every bit passes the same two flops, so the state and the counters are read at one instant.
   logic [1:0]  state_s;
   logic [11:0] rise_s, fall_s;
 
@@ -43,18 +41,24 @@ module freq_counter (
   );
 
   // PICK AND DECODE
+  // The counter read is the one that steps neither on entering nor on leaving the sampled state: the
+  // rising counter in 00 and 10, the copy in 01 and 11. It is then still for at least one fb period on
+  // either side of the sample, so fb4 may lead or lag the state at the pins by up to that. In 10 the
+  // rising counter has already stepped for the coming 00, hence the one taken off.
   logic [1:0]  phase;  // fb edges since the state last entered 00
-  logic [11:0] picked_gray, picked_bin;
+  logic [11:0] picked_gray, picked_bin, picked;
 
   assign phase = {state_s[1], state_s[1] ^ state_s[0]};
-  assign picked_gray = phase[1] ? fall_s : rise_s;
+  assign picked_gray = state_s[0] ? fall_s : rise_s;
 
   for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
     assign picked_bin[bit_index] = ^(picked_gray >> bit_index);
   end
 
+  assign picked = picked_bin - {11'd0, state_s == 2'b10};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) count <= '0;
-    else count <= {picked_bin, phase};
+    else count <= {picked, phase};
 
 endmodule

@@ -13,8 +13,10 @@ module lock_detect #(
     input  logic        window_done,   // pulse
     input  logic [13:0] window_count,
     output logic        lock,          // to the pins: dropped at once by the watchdog
+    output logic        lock_state,    // clk domain, for the sequencer and STATUS
     output logic        lol_event,     // pulse: lock lost, or the reference came back after a stop
-    output logic        ref_lost       // fb4 domain: clk has stopped
+    output logic        ref_lost,      // fb4 domain: clk has stopped
+    output logic        ref_lost_s     // ref_lost synchronised to clk
 );
 
   // PHERR HOLD
@@ -91,7 +93,11 @@ module lock_detect #(
       end
     end
 
-  assign lock = lock_held & ~ref_lost;
+  // ref_lost reaches the pins directly, because clk may be stopped; the clk domain reads its synchronised
+  // copy only.
+  assign lock       = lock_held & ~ref_lost;
+  assign lock_state = lock_held & ~lost_s;
+  assign ref_lost_s = lost_s;
 
   // REFERENCE WATCHDOG
   // A clk-domain bit that toggles every 4 cycles is watched from fb4 (50 MHz in lock, so the beat is

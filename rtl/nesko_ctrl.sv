@@ -7,7 +7,9 @@ module nesko_ctrl #(
     parameter int TRIM_NUMERATOR = 1885,
     parameter int TRIM_OFFSET    = 24,
     parameter int TRIM_CYCLES    = 288,
-    parameter int BIAS_CYCLES    = 50
+    // Bias and oscillator start, 4.0 us: the slowest measured settling is 3.39 us (ss) and 3.2 us at the
+    // crossings. Every bench and the flow take this default.
+    parameter int BIAS_CYCLES    = 400
 ) (
     input  logic       clk,      // 100 MHz, ref / 2
     input  logic       rst_n,
@@ -47,6 +49,20 @@ module nesko_ctrl #(
       rst_sync_n  <= rst_first_n;
     end
 
+  // FB4 RESET: asserted at once, released on fb4
+  // fb4 is still while en is low, so the fb4 domain stays cleared until the oscillator runs and its first
+  // two edges release it.
+  logic fb_rst_sync_n, fb_rst_first_n;
+
+  always_ff @(posedge fb4 or negedge rst_n)
+    if (!rst_n) begin
+      fb_rst_first_n <= 1'b0;
+      fb_rst_sync_n  <= 1'b0;
+    end else begin
+      fb_rst_first_n <= 1'b1;
+      fb_rst_sync_n  <= fb_rst_first_n;
+    end
+
   // PARTS
   logic        enable, mode, manual, rerun, clear_flags, cal;
   logic [2:0]  manual_band, search_band;
@@ -55,7 +71,7 @@ module nesko_ctrl #(
   logic        begin_search, measured, search_more;
   logic        begin_trim, trim_fail, trim_done, clamp;
   logic [3:0]  state_code;
-  logic        closed, window_done, lol_event, lock_flag, ref_lost, lol_flag;
+  logic        closed, window_done, lol_event, lock_flag, lock_state, ref_lost, ref_lost_s, lol_flag;
 
   regs registers (
       .clk(clk),
@@ -74,8 +90,8 @@ module nesko_ctrl #(
       .manual_icp(manual_icp),
       .rerun(rerun),
       .clear_flags(clear_flags),
-      .lock(lock),
-      .lol(lol),
+      .lock(lock_state),
+      .lol(lol_flag | lol_event | ref_lost_s),
       .cal_fail(cal_fail),
       .clamp(clamp),
       .state_code(state_code),
@@ -88,7 +104,7 @@ module nesko_ctrl #(
   freq_counter counter (
       .clk(clk),
       .rst_n(rst_sync_n),
-      .fb_rst_n(rst_n),
+      .fb_rst_n(fb_rst_sync_n),
       .fb4(fb4),
       .fbq(fbq),
       .count(count)
@@ -109,7 +125,7 @@ module nesko_ctrl #(
       .manual_icp(manual_icp),
       .count(count),
       .lol_event(lol_event),
-      .lock(lock_flag),
+      .lock(lock_state),
       .begin_search(begin_search),
       .measured(measured),
       .search_band(search_band),
@@ -167,15 +183,17 @@ module nesko_ctrl #(
   lock_detect detector (
       .clk(clk),
       .rst_n(rst_sync_n),
-      .fb_rst_n(rst_n),
+      .fb_rst_n(fb_rst_sync_n),
       .fb4(fb4),
       .pherr(pherr),
       .closed(closed),
       .window_done(window_done),
       .window_count(last_count),
       .lock(lock_flag),
+      .lock_state(lock_state),
       .lol_event(lol_event),
-      .ref_lost(ref_lost)
+      .ref_lost(ref_lost),
+      .ref_lost_s(ref_lost_s)
   );
 
   mode_decode decode (
@@ -184,7 +202,7 @@ module nesko_ctrl #(
       .p(p)
   );
 
-  // FLAGS: lol rises with the edge that drops lock, and the watchdog acts while clk is stopped
+  // FLAGS: lol rises with the edge that drops lock, and the watchdog acts on the pins while clk is stopped
   assign lock = lock_flag;
   assign lol  = lol_flag | lol_event | ref_lost;
 

@@ -2,12 +2,14 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 50,   // bias and oscillator start, 0.5 us
+    parameter int BIAS_CYCLES,          // nesko_ctrl's, the one product value
+    parameter int TRIM_CYCLES,          // a multiple of 8, so the target is whole
     parameter int SETTLE_CYCLES = 20,   // forced vtune step, 0.2 us
+    parameter int FLUSH_CYCLES  = 4,    // band change at the same vsel: the count's pipeline and the bank
     parameter int SEARCH_CYCLES = 64,
-    parameter int TRIM_CYCLES   = 288,  // a multiple of 8, so the target is whole
     parameter int LOCK_CYCLES   = 64,
-    parameter int LOCK_WINDOWS  = 32    // lock windows before calibration starts again
+    parameter int LOCK_WINDOWS  = 32,   // lock windows before calibration starts again
+    parameter int RETRIES       = 2     // failed calibrations run again from the bias wait
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,7 +22,7 @@ module sequencer #(
     input  logic [4:0]  manual_icp,
     input  logic [13:0] count,
     input  logic        lol_event,
-    input  logic        lock,
+    input  logic        lock,         // lock_held and the synchronised ref_lost
     // band search
     output logic        begin_search,
     output logic        measured,
@@ -65,9 +67,14 @@ module sequencer #(
 
   localparam logic [1:0] VMID = 2'b00, VLO = 2'b01, VHI = 2'b10;
 
-  state_t      state;
-  logic [9:0]  timer;
-  logic        settling;   // forced step before a window
+  localparam int LONGEST = BIAS_CYCLES > TRIM_CYCLES ? BIAS_CYCLES : TRIM_CYCLES;
+  localparam int TIMER_BITS = $clog2(LONGEST + 1);
+
+  state_t                state;
+  logic [TIMER_BITS-1:0] timer;
+  logic        settling;   // forced step or pipeline flush before a window
+  logic        flush;      // the settle is a flush: vsel has not moved
+  logic [1:0]  retries;
   logic [1:0]  deciding;   // two cycles for band_search to take a result
   logic [1:0]  trim_step;  // window at vlo, window at vhi, code
   logic [1:0]  searched;   // windows of the binary search done
@@ -86,6 +93,8 @@ module sequencer #(
       state        <= IDLE;
       timer        <= '0;
       settling     <= 1'b0;
+      flush        <= 1'b0;
+      retries      <= '0;
       deciding     <= '0;
       trim_step    <= '0;
       searched     <= '0;
@@ -111,7 +120,7 @@ module sequencer #(
       measured     <= 1'b0;
       begin_trim   <= 1'b0;
       window_done  <= 1'b0;
-      timer        <= timer + 10'd1;
+      timer        <= timer + 1'b1;
       if (clear_flags) begin
         lol      <= 1'b0;
         cal_fail <= 1'b0;
@@ -124,6 +133,7 @@ module sequencer #(
         force_loop <= 1'b1;
         vsel       <= VMID;
         cal        <= 1'b1;
+        retries    <= '0;
       end else if ((rerun || lol_event) && state != IDLE && state != BIAS) begin
         // calibrate again from the band search, the bias being up
         force_loop <= 1'b1;
@@ -131,6 +141,8 @@ module sequencer #(
         cal        <= 1'b1;
         timer      <= '0;
         settling   <= 1'b1;
+        flush      <= 1'b0;
+        retries    <= '0;
         deciding   <= '0;
         searched   <= '0;
         if (manual) state <= CLOSE;
@@ -146,10 +158,12 @@ module sequencer #(
             timer   <= '0;
           end
 
+          // vtune has been forced to vmid throughout the wait
           BIAS:
-          if (timer == 10'(BIAS_CYCLES - 1)) begin
+          if (timer == TIMER_BITS'(BIAS_CYCLES - 1)) begin
             timer    <= '0;
             settling <= 1'b1;
+            flush    <= 1'b1;
             searched <= '0;
             if (manual) state <= CLOSE;
             else begin
@@ -166,20 +180,22 @@ module sequencer #(
               timer    <= '0;
               if (search_more) begin
                 settling <= 1'b1;
+                flush    <= 1'b1;
                 if (searched == 2'd3) state <= NEIGHBOUR;
               end else begin
                 state     <= TRIM;
                 settling  <= 1'b1;
+                flush     <= 1'b0;
                 trim_step <= '0;
                 vsel      <= VLO;
               end
             end else if (settling) begin
-              if (timer == 10'(SETTLE_CYCLES - 1)) begin
+              if (timer == TIMER_BITS'((flush ? FLUSH_CYCLES : SETTLE_CYCLES) - 1)) begin
                 settling    <= 1'b0;
                 timer       <= '0;
                 start_count <= count;
               end
-            end else if (timer == 10'(SEARCH_CYCLES - 1)) begin
+            end else if (timer == TIMER_BITS'(SEARCH_CYCLES - 1)) begin
               measured   <= 1'b1;
               last_count <= window_count;
               deciding <= 2'd2;
@@ -189,13 +205,13 @@ module sequencer #(
 
           TRIM:
           if (settling) begin
-            if (timer == 10'(SETTLE_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
               settling    <= 1'b0;
               timer       <= '0;
               start_count <= count;
             end
           end else if (trim_step == 2'd0) begin
-            if (timer == 10'(TRIM_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(TRIM_CYCLES - 1)) begin
               count_low  <= window_count;
               last_count <= window_count;
               trim_step <= 2'd1;
@@ -204,7 +220,7 @@ module sequencer #(
               vsel      <= VHI;
             end
           end else if (trim_step == 2'd1) begin
-            if (timer == 10'(TRIM_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(TRIM_CYCLES - 1)) begin
               count_high <= window_count;
               last_count <= window_count;
               begin_trim <= 1'b1;
@@ -213,15 +229,19 @@ module sequencer #(
               timer      <= '0;
             end
           end else if (trim_done) begin
-            timer     <= '0;
             trim_step <= '0;
-            if (trim_fail) begin
+            if (trim_fail && retries != 2'(RETRIES)) begin
+              state   <= BIAS;
+              timer   <= '0;
+              retries <= retries + 2'd1;
+            end else if (trim_fail) begin
               state    <= FAIL;
               cal_fail <= 1'b1;
             end else begin
-              state    <= CLOSE;
-              icp      <= trim_code;
-              settling <= 1'b1;
+              // the timer runs on from the return to vmid, so CLOSE waits only what the code left
+              state   <= CLOSE;
+              icp     <= trim_code;
+              retries <= '0;
             end
           end
 
@@ -231,7 +251,7 @@ module sequencer #(
               band <= manual_band;
               icp  <= manual_icp;
             end
-            if (timer == 10'(SETTLE_CYCLES - 1)) begin
+            if (timer >= TIMER_BITS'(SETTLE_CYCLES - 1)) begin
               state       <= WAIT;
               force_loop  <= 1'b0;
               cal         <= 1'b0;
@@ -242,7 +262,7 @@ module sequencer #(
           end
 
           WAIT, LOCKED: begin
-            if (timer == 10'(LOCK_CYCLES - 1)) begin
+            if (timer == TIMER_BITS'(LOCK_CYCLES - 1)) begin
               timer       <= '0;
               window_done <= 1'b1;
               last_count  <= window_count;
@@ -259,6 +279,7 @@ module sequencer #(
               force_loop   <= 1'b1;
               cal          <= 1'b1;
               settling     <= 1'b1;
+              flush        <= 1'b0;
               searched     <= '0;
               timer        <= '0;
             end

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 from pathlib import Path
 
@@ -48,20 +47,20 @@ def trim_code(count_low, count_high, numerator, offset):
     return min(max(code, 0), 31), not 0 <= code <= 31
 
 
-def model_codes(curve, window):
-    """The model's codes for every count difference that the two trim windows can read on a curve.
+def budget_codes(curve, budget=None):
+    """The codes that the model's rule gives for the exact chord's Kvco moved by the budget's count term
+    either way: the codes the trim may set on this curve."""
+    budget = trim.SPREAD_BUDGET["count"] if budget is None else budget
+    kvco = trim.chord_kvco(curve, counted=False)
+    ends = [trim.icp_for_kvco(kvco * (1 + sign * budget))[0] for sign in (1, -1)]
+    return set(range(min(ends), max(ends) + 1))
 
-    A window between two clk edges holds floor(f T / 16) or one more fb edge, whatever its phase, so the
-    difference can be up to two counts from the exact chord's."""
-    exact = [float(curve(level)) * window / trim.CAL_DIVIDE for level in (trim.TRIM_LOW, trim.TRIM_HIGH)]
-    reads = [(math.floor(value), math.ceil(value)) for value in exact]
-    codes = set()
-    for low in reads[0]:
-        for high in reads[1]:
-            if low != high:
-                kvco = (high - low) * trim.CAL_DIVIDE / window / (trim.TRIM_HIGH - trim.TRIM_LOW)
-                codes.add(trim.icp_for_kvco(kvco)[0])
-    return codes
+
+def nearest_bands_allowed(curves, n, fref):
+    """The bands that the search may keep: the nearest at vmid and any within one search count of it."""
+    distances = plant_model.nearest_bands(curves, n, fref)
+    one_count = trim.CAL_DIVIDE / trim.SEARCH_WINDOW
+    return {band for band, distance in enumerate(distances) if distance <= min(distances) + one_count}, distances
 
 
 def now():
@@ -74,6 +73,8 @@ class Bench:
     def __init__(self, dut, bands, settings, race_ns=0.0, **plant_options):
         self.dut = dut
         self.settings = settings
+        if "bias_start" in settings:
+            plant_options.setdefault("bias_start", settings["bias_start"])
         self.plant = plant_model.Plant(bands, **plant_options)
         self.bands = bands
         self.misses = []
@@ -143,8 +144,14 @@ class Bench:
 
     # WINDOW CHECKS
     def expected_count(self, end, window):
-        middle = end - SAMPLE_LAG - window / 2
-        return self.plant.fb_rate(middle) * window
+        """fb edges in a window that ended at end, none before the plant's oscillator starts."""
+        stop = end - SAMPLE_LAG
+        start = stop - window
+        if self.plant.on_since is not None:
+            start = max(start, self.plant.on_since + self.plant.bias_start)
+        if start >= stop or self.plant.on_since is None:
+            return 0.0
+        return self.plant.fb_rate(0.5 * (start + stop)) * (stop - start)
 
     async def search_windows(self):
         while True:
@@ -235,14 +242,11 @@ class Bench:
         band = int(dut.band.value)
         curves = self.plant.curves
         target = n * self.plant.fref
-        distances = plant_model.nearest_bands(curves, n, self.plant.fref)
-        mids = [float(curve(trim.VMID)) for curve in curves]
-        steps = [abs(a - b) for a, b in zip(mids, mids[1:])]
-        allowed = max(steps) / 2 + 25e6 + 1e6  # half a step and a count
-        if distances[band] > allowed:
+        allowed, distances = nearest_bands_allowed(curves, n, self.plant.fref)
+        if band not in allowed:
             self.miss(f"N = {n}: band {band} kept, {distances[band] / 1e6:.1f} MHz from the target at vmid "
                       f"(nearest band {distances.index(min(distances))}, {min(distances) / 1e6:.1f} MHz; "
-                      f"{allowed / 1e6:.1f} MHz allowed)")
+                      f"bands {sorted(allowed)} allowed)")
         curve = curves[band]
         try:
             vlock = curve.solve(target)
@@ -256,10 +260,12 @@ class Bench:
         if code is None or icp != code or int(dut.clamp.value) != int(clamp):
             self.miss(f"N = {n}: icp {icp} clamp {int(dut.clamp.value)} from counts {low} and {high}, "
                       f"the rule gives {code} clamp {int(clamp)}")
-        codes = model_codes(curve, self.settings["trim_cycles"] * CLK)
+        codes = budget_codes(curve)
         if icp not in codes:
-            self.miss(f"N = {n}: icp {icp} from counts {low} and {high}, the model's codes for the band are "
-                      f"{sorted(codes)}")
+            exact = [float(curve(level)) * self.settings["trim_cycles"] * CLK / trim.CAL_DIVIDE
+                     for level in (trim.TRIM_LOW, trim.TRIM_HIGH)]
+            self.miss(f"N = {n}: icp {icp} from counts {low} and {high} (exact {exact[0]:.2f} and {exact[1]:.2f}), "
+                      f"codes {sorted(codes)} within the model's count budget of the exact chord")
         return {"band": band, "icp": icp, "vlock": vlock, "clamp": int(clamp)}
 
     def check_flags(self, lock=None, lol=None, cal_fail=None):

@@ -3,8 +3,7 @@
 module ctrl_harness #(
     parameter int TRIM_NUMERATOR = 1885,
     parameter int TRIM_OFFSET    = 24,
-    parameter int TRIM_CYCLES    = 288,
-    parameter int BIAS_CYCLES    = 50
+    parameter int TRIM_CYCLES    = 288
 );
 
   // STIMULUS: clk runs while the reference is on; fbq, pherr and the register port come from cocotb
@@ -12,9 +11,10 @@ module ctrl_harness #(
   logic       reference_on = 1'b1;
   logic       rst_n = 1'b1;
   logic [1:0] fbq = 2'b00;
+  logic [1:0] fbq_pins = 2'b00;
   logic       fb4 = 1'b0;
   logic       pherr = 1'b1;
-  real        race = 0.0;  // ns from the Johnson state to fb4, so to the Gray counters
+  real        race = 0.0;  // ns from the Johnson state to fb4, so to the Gray counters; either sign
   logic       psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = '0;
   logic [7:0] pwdata = '0;
@@ -29,18 +29,18 @@ module ctrl_harness #(
 
   always #5 if (reference_on) clk = ~clk;
 
-  always @(fbq[1]) fb4 <= #(race) fbq[1];
+  always @(fbq) fbq_pins <= #(race < 0.0 ? -race : 0.0) fbq;
+  always @(fbq[1]) fb4 <= #(race > 0.0 ? race : 0.0) fbq[1];
 
   nesko_ctrl #(
       .TRIM_NUMERATOR(TRIM_NUMERATOR),
       .TRIM_OFFSET(TRIM_OFFSET),
-      .TRIM_CYCLES(TRIM_CYCLES),
-      .BIAS_CYCLES(BIAS_CYCLES)
+      .TRIM_CYCLES(TRIM_CYCLES)
   ) dut (
       .clk(clk),
       .rst_n(rst_n),
       .fb4(fb4),
-      .fbq(fbq),
+      .fbq(fbq_pins),
       .pherr(pherr),
       .psel(psel),
       .penable(penable),

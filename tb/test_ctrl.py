@@ -1,15 +1,16 @@
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer, ValueChange
 
 from ctrl_bench import Bench, STATES, config, load_bands, now, shifted
-from ctrl_cases import (CORNERS, COHERENT_OFFSETS_PS, DRIFTS_HZ, KICKS_V, MODES, OUTSIDE_HZ, RACE_NS,
-                        RESET_STATES, SWEEP_POINTS)
+from ctrl_cases import (CORNERS, COHERENT_OFFSETS_PS, COHERENT_RACES_NS, DRIFTS_HZ, KICKS_V, MODES,
+                        OUTSIDE_HZ, RACES_NS, RESET_STATES, RESTART_NS, SWEEP_POINTS)
 from model import plant as plant_model
 from model import trim
 
 SETTINGS = config()
 CTRL, STATUS, BAND, ICP, FCOUNT_LOW, FCOUNT_HIGH = 0, 1, 2, 3, 6, 7
 RELOCK_US = 20.0
+FAIL_US = 60.0  # three calibrations, the first and two retries
 
 
 def bands(corner):
@@ -77,11 +78,16 @@ async def target_sweep(dut, corner, point):
 @cocotb.parametrize(offset_hz=OUTSIDE_HZ)
 async def outside_bands(dut, offset_hz):
     bench = Bench(dut, shifted(bands("tt"), offset_hz), SETTINGS)
+    entries = []
+    watcher = cocotb.start_soon(count_entries(dut.state_code, STATES["bias"], entries))
     await bench.reset()
-    failed = await bench.wait_for(dut.cal_fail, 1, 20.0)
+    failed = await bench.wait_for(dut.cal_fail, 1, FAIL_US)
+    watcher.cancel()
     if failed is None:
-        bench.miss(f"offset {offset_hz / 1e9:+.1f} GHz: no cal_fail within 20 us")
+        bench.miss(f"offset {offset_hz / 1e9:+.1f} GHz: no cal_fail within {FAIL_US} us")
     else:
+        if len(entries) != 3:
+            bench.miss(f"bias step entered {len(entries)} times before cal_fail, 3 expected (two retries)")
         await Timer(5, unit="us")
         bench.check_flags(lock=0, cal_fail=1)
         if int(dut.force_loop.value) != 1 or int(dut.vsel.value) != 0:
@@ -92,16 +98,16 @@ async def outside_bands(dut, offset_hz):
         await bench.write(CTRL, 0b0011)
         await Timer(100, unit="ns")
         bench.check_flags(cal_fail=0)
-        if await bench.wait_for(dut.cal_fail, 1, 20.0) is None:
+        if await bench.wait_for(dut.cal_fail, 1, FAIL_US) is None:
             bench.miss("no cal_fail after a new start")
     bench.finish()
 
 
-# GRAY COUNTERS' RACE (DR-4)
+# GRAY COUNTERS' RACE, EITHER SIGN (DR-4, DR-27)
 @cocotb.test()
-@cocotb.parametrize(mode=tuple(MODES))
-async def counter_race(dut, mode):
-    bench, lock_us = await lock_case(dut, "tt", mode, race_ns=RACE_NS)
+@cocotb.parametrize(mode=tuple(MODES), race_ns=RACES_NS)
+async def counter_race(dut, mode, race_ns):
+    bench, lock_us = await lock_case(dut, "tt", mode, race_ns=race_ns)
     if lock_us is not None:
         await hold_lock(bench, 5.0)
     bench.finish()
@@ -109,7 +115,7 @@ async def counter_race(dut, mode):
 
 # COHERENT CLK AND FB4 IN LOCK
 @cocotb.test()
-@cocotb.parametrize(offset_ps=COHERENT_OFFSETS_PS, race_ns=(0.0, RACE_NS))
+@cocotb.parametrize(offset_ps=COHERENT_OFFSETS_PS, race_ns=COHERENT_RACES_NS)
 async def coherent_lock(dut, offset_ps, race_ns):
     bench, lock_us = await lock_case(dut, "tt", 1, race_ns=race_ns)
     if lock_us is not None:
@@ -224,6 +230,45 @@ async def lost_reference(dut):
     bench.finish()
 
 
+# CLK BACK WITHIN ONE FB4 CYCLE OF REF_LOST (DR-27)
+async def locked_state_watch(bench):
+    """LOCKED must never be decoded with the loop forced or the chain at 16."""
+    dut = bench.dut
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if dut.state_code.value.is_resolvable and int(dut.state_code.value) == STATES["locked"] \
+                and (int(dut.force_loop.value) != 0 or int(dut.p.value) == 0):
+            bench.miss(f"LOCKED with force {dut.force_loop.value} and p {dut.p.value}")
+            return
+
+
+@cocotb.test()
+@cocotb.parametrize(restart_ns=RESTART_NS)
+async def reference_blip(dut, restart_ns):
+    bench, lock_us = await lock_case(dut, "tt", 0)
+    if lock_us is not None:
+        watch = cocotb.start_soon(locked_state_watch(bench))
+        bench.reference(False)
+        if await bench.wait_for(dut.dut.detector.ref_lost, 1, 2.0) is None:
+            bench.miss("ref_lost not raised within 2 us of clk stopping")
+        else:
+            await Timer(restart_ns, unit="ns")
+            bench.reference(True)
+            if await bench.wait_for(dut.lock, 0, 0.5) is None and int(dut.lock.value) != 0:
+                bench.miss("lock high after ref_lost")
+            bench.check_flags(lol=1)
+            if await bench.wait_for(dut.lock, 1, RELOCK_US) is None:
+                bench.miss(f"no lock within {RELOCK_US} us of clk's return")
+            else:
+                bench.check_calibration(30)
+                status = await bench.read(STATUS)
+                if status is None or status & 0b11 != 0b11 or status >> 4 != STATES["locked"]:
+                    bench.miss(f"STATUS = {status}, lock, lol and state 7 expected")
+        watch.cancel()
+    bench.finish()
+
+
 # MODE CHANGE WHILE LOCKED
 @cocotb.test()
 async def mode_change(dut):
@@ -262,7 +307,7 @@ async def reset_in_state(dut, state):
     if state == "idle":
         await bench.write(CTRL, 0b0100)
         await Timer(200, unit="ns")
-    reached = await bench.wait_state(STATES[state], 30.0)
+    reached = await bench.wait_state(STATES[state], FAIL_US if state == "fail" else 30.0)
     if reached is None:
         bench.miss(f"state {state} not reached")
     else:
@@ -284,6 +329,56 @@ async def reset_in_state(dut, state):
                 bench.check_calibration(30)
                 bench.check_flags(lock=1, lol=0, cal_fail=0)
     bench.finish()
+
+
+# RESET RELEASED WHILE THE BIAS STILL SETTLES (DR-18)
+@cocotb.test()
+async def reset_in_bias_settling(dut):
+    # The plant's levels take the slowest measured settling from en; a second reset 2 us into the wait
+    # drops en and starts them again, and the sequence must still lock within the lock-time row.
+    bench = Bench(dut, bands("ss"), SETTINGS)
+    await bench.reset()
+    await Timer(2, unit="us")
+    await bench.reset(hold_ns=30)
+    locked = await bench.wait_for(dut.lock, 1, 40.0)
+    if locked is None:
+        bench.miss(f"no lock after a reset inside the bias wait (state {int(dut.state_code.value)})")
+    else:
+        bench.check_calibration(30)
+        bench.check_flags(lock=1, lol=0, cal_fail=0)
+        lock_us = (locked - bench.release) * 1e6
+        dut._log.info(f"lock {lock_us:.2f} us after the second release")
+        if lock_us > 15.0:
+            bench.miss(f"lock {lock_us:.2f} us after the second release, the row allows 15 us")
+    bench.finish()
+
+
+# A FIRST CALIBRATION THAT FAILS, THEN A RETRY
+@cocotb.test()
+async def retry_after_failure(dut):
+    # An oscillator that starts 14 us after en leaves every window of the first calibration at zero, so its
+    # trim fails; the retry waits the bias step again and must lock.
+    bench = Bench(dut, bands("tt"), SETTINGS, bias_start=14e-6)
+    entries = []
+    watcher = cocotb.start_soon(count_entries(dut.state_code, STATES["bias"], entries))
+    await bench.reset()
+    locked = await bench.wait_for(dut.lock, 1, FAIL_US)
+    watcher.cancel()
+    if locked is None:
+        bench.miss(f"no lock after a retry (state {int(dut.state_code.value)}, bias step entered {len(entries)} times)")
+    else:
+        if len(entries) != 2:
+            bench.miss(f"bias step entered {len(entries)} times, 2 expected (one retry)")
+        bench.check_calibration(30)
+        bench.check_flags(lock=1, lol=0, cal_fail=0)
+    bench.finish()
+
+
+async def count_entries(signal, value, found):
+    while True:
+        await ValueChange(signal)
+        if signal.value.is_resolvable and int(signal.value) == value:
+            found.append(now())
 
 
 # MANUAL CODES
