@@ -187,9 +187,6 @@ def lock_figures(bands, params, folder=None):
     found = json.loads(figures_path.read_text())
     if sorted(found) != ["0", "1"]:
         raise SimulationError(f"{figures_path}: figures for modes {sorted(found)}, both expected")
-    for mode, n in (("0", 30), ("1", 31)):
-        print(f"# N = {n}: band {found[mode]['band']}, icp {found[mode]['icp']}, states from release (us): "
-              + ", ".join(f"{STATE_NAMES[code]} {start:.3f}" for code, start in found[mode].get("states", [])))
     times = [found[mode]["lock_time_us"] for mode in ("0", "1")]
     locked = sum(time_us is not None for time_us in times)
     worst = max(TIMEOUT_US if time_us is None else time_us for time_us in times)
@@ -209,8 +206,13 @@ def main():
     path, measured = corner_table(arguments.corner)
     print(f"band table {path.relative_to(ROOT)} ({'measured' if measured else 'stand-in'})")
     print(f"bias wait {bias_cycles()} clk cycles, the plant's bias settling {WORST_SETTLING_S * 1e6:g} us")
+    folder = Path(arguments.folder or ROOT / "build" / "controller" / arguments.corner).resolve()
     figures = lock_figures(band_table(path), {"icp_table": None, "filter": None, "bias_start_s": WORST_SETTLING_S},
-                           arguments.folder or ROOT / "build" / "controller" / arguments.corner)
+                           folder)
+    found = json.loads((folder / "lock.json").read_text())
+    for mode, n in (("0", 30), ("1", 31)):
+        print(f"N {n}: band {found[mode]['band']}, icp {found[mode]['icp']}, states from release (us): "
+              + ", ".join(f"{STATE_NAMES[code]} {start:.3f}" for code, start in found[mode]["states"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -707,6 +707,46 @@ Fix: the bench takes the model's codes for every difference the two windows can 
 each count) and wants the RTL's code among them; the exact check of the code against the rule from the
 two counts is kept.
 
+### 10. Bench: the retry case's first calibration passed
+Symptom: retry_after_failure, with the plant's oscillator starting 10 us after en, did not enter the bias
+step a second time: the four search windows read 0, the vlo window read 0 and the vhi window 1063, the
+range check passed, and the loop locked on band 4 with icp 0 (clamped). The search windows were also
+reported against 239-249 expected.
+Cause: the oscillator started inside the vhi window. With one window at 0 the range check
+[lower - d/2, upper + d/2] holds every target, so the trim does not see a half-started oscillator. The
+bench's window check expected the plant's rate whether or not its oscillator ran.
+Fix: the case starts the oscillator 14 us after en, after the whole first calibration, so both trim
+windows read 0 and the check fails; the window check expects edges only after the plant's start. The
+RTL's weakness stays (doc/notes-ctrl.md, Trim; signoff/pending, ctrl_trim_counts).
+
+### 11. Lock windows after the close: two shortcuts taken back
+Symptom: at tt, N = 31, lock came 1.30 us after the close, two lock windows, although pherr stopped
+0.2 us after it. Starting the first lock window 4 clk cycles after the close gave 14.528 us in place of
+14.488; starting the window again at each pherr until lock gave 14.668 us.
+Cause: the first window read 134 because its start snapshot held three cycles of the chain at 16.
+Started later it read 129: in lock fb4's edges fall on clk edges, so a window can read one count off,
+and lock wants an exact one. Each change moved the windows' grid, not the count.
+Fix: both taken back before the flow run (80ec0e2 keeps the grid from the close). Not pursued further.
+
+### 12. Flow constraints: ref_lost's pins timed against clk
+Symptom: with the clock groups replaced by set_max_delay from fb4 to clk, OpenSTA on a Yosys netlist
+with the slow Liberty gave -1.47 ns and -1.44 ns at the lol and lock pins (1.0 ns less the 2.0 ns output
+delay), before any flow run.
+Cause: ref_lost drives those two pins through gates so that they move while clk is stopped; the output
+delay against clk does not apply to them.
+Fix: a false path from fb4 to lock and lol alone; every other fb4 path stays under its maximum delay.
+OpenSTA takes -ignore_clock_latency where other tools write -datapath_only.
+
+### 13. Trim: a code outside the model's count budget (open)
+Symptom: with the code checked against the exact chord within the model's count term (3.7 %, one
+count), target_sweep at ff, point 4, set icp 11 from counts 1098 and 1071, where 8 to 10 were allowed
+(1098.79 and 1070.28 exact: 27 read against 28.51).
+Cause: each trim window reads floor or floor + 1, so the difference can be up to two counts off; that
+case was 1.5 off (5.3 %).
+Fix: none. Two counts in the model's budget (8.0 % on ss band 3) open its stacked ends to 5.18 MHz, and
+longer windows do not fit the lock time with the 4.0 us wait (doc/notes-ctrl.md, Trim). Listed
+(trim_count_term).
+
 ## Noise model
 
 ### 1. Edge noise integrated at the output of a cell held at its threshold

@@ -22,16 +22,23 @@ flow/nesko_ctrl.sdc holds the two clocks and the ports.
 |---|---|---|
 | clk | 10 ns | ref / 2 |
 | fb4 | 8 ns | fb / 4, which runs at 9.8 ns with the chain at N = 16 and 6.5 GHz |
-| clock groups | clk and fb4 asynchronous | they meet only through two-flop synchronisers (sync_bits) |
+| fb4 to clk, fbq to clk | set_max_delay -ignore_clock_latency 1.0 ns | the Gray pick holds while the Johnson state and the Gray counters reach the synchroniser within one fb period (2.46 ns) of each other |
+| clk to fb4 | set_max_delay -ignore_clock_latency 8.0 ns | single-bit synchronisers (watchdog beat, acknowledge) |
+| hold between clk and fb4 | false path | the clocks are unrelated |
+| fbq | input delay 0 against fb4 | the Johnson state moves with fb4 |
 | uncertainty | 0.1 ns | both clocks |
 | derate | 0.95 early, 1.05 late | the specification's 5 % |
 | register port inputs | 2.0 ns max, 0 min, after clk | the register bus is clocked by clk |
 | outputs | 2.0 ns max, 0 min, against clk | |
 | drive and load | sg13g2_buf_4, 10 fF | |
-| false paths | from rst_n, pherr and fbq | asynchronous inputs, each met by a synchroniser |
+| false paths | from rst_n and pherr; from fb4 to the lock and lol pins | asynchronous inputs, each met by a synchroniser; ref_lost moves those pins while clk is stopped |
 
-Note that the fb4 flops' reset (fb_rst_n) is rst_n itself, so its release is not timed against fb4. The
-RTL expects fb4 to be still while rst_n is low.
+The crossings were first left to an asynchronous clock group, which times nothing between the domains.
+Each crossing now has its own bound, so a placement that stretches the Gray bus or the Johnson state is
+reported. -ignore_clock_latency is OpenSTA's form of -datapath_only. The fb4 flops are reset through a
+two-flop synchroniser on fb4, so the release of their reset is timed on fb4 like the clk domain's on clk
+(recovery and removal). With fb4 still during reset, as it is with en low, the fb4 domain stays cleared
+until fb4's second edge.
 
 ## Settings
 
@@ -81,27 +88,28 @@ routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
 
 ## Results
 
-The figures are from `NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1` at commit 2e17377
-(2026-12-21), on a shared machine with a load average near 10. The same command at 5ccb2bb, whose flow
-settings are the same, gave the same figures to the last digit in 739 s, and a run by hand before that
-commit took 592 s.
+The figures are from `NUM_CORES=2 make flow` (python3 -m benches.flow) at commit 80ec0e2 (2026-12-21), with
+the crossings constrained as above, the fb4 reset synchroniser, the 4.0 us bias wait and the retries. The
+column 2e17377 is the earlier run with the asynchronous clock group (`NUM_CORES=2 signoff sim
+signoff/nesko.toml flow -j 1`).
 
-| figure | limit or budget | 2e17377 |
-|---|---|---|
-| route_violations | 0 | 0 |
-| setup_slack_slow_ns | at least 0 | 1.1297 |
-| hold_slack_slow_ns | at least 0 | 0.3627 |
-| setup_slack_fast_ns | at least 0 | 3.7157 |
-| hold_slack_fast_ns | at least 0 | 0.0835 |
-| area_um2 | | 53290.7 |
-| cells | | 3464 |
-| power_typ_mw | at most 14.3 | 4.98 |
-| flow_wall_s, 2 cores | about 600 | 672.5 |
+| figure | limit or budget | 80ec0e2 | 2e17377 |
+|---|---|---|---|
+| route_violations | 0 | 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 0.4448 | 1.1297 |
+| hold_slack_slow_ns | at least 0 | 0.3703 | 0.3627 |
+| setup_slack_fast_ns | at least 0 | 0.7792 | 3.7157 |
+| hold_slack_fast_ns | at least 0 | 0.0906 | 0.0835 |
+| area_um2 | | 51224.1 | 53290.7 |
+| cells | | 3199 | 3464 |
+| power_typ_mw | at most 14.3 | 4.86 | 4.98 |
+| flow_wall_s, 2 cores | about 600 | 266.7 | 672.5 |
 
-Synthesis gives 3255 cells (381 flip-flops, 46,911 um2). The tightest setup path at slow runs from the
-sequencer's count_high to trim.done. The tightest hold at fast is in freq_counter, from the
-synchroniser's output to count.
+Synthesis gives 2973 cells (385 flip-flops, 44,723 um2). The tightest setup path is now a crossing: from
+ref_lost to the first flop of its synchroniser, 0.44 ns inside its 1.0 ns bound. Hold is tightest on short
+loops in the fb4 counter and the lock detector (0.09 ns).
 
 Power is OpenSTA's estimate with its default input activity and both clocks running at the periods above
-(fb4 runs at 20 ns in lock, so this is high): 3.99 mW at slow, 4.98 mW at typical and 6.13 mW at fast. At
-typical the flip-flops take 44 % and the clock trees 46 %.
+(fb4 runs at 20 ns in lock, so this is high): 3.89 mW at slow, 4.86 mW at typical and 5.98 mW at fast.
+The 2e17377 run gave 3.99, 4.98 and 6.13 mW, with the flip-flops taking 44 % and the clock trees 46 % at
+typical.
