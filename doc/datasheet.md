@@ -59,25 +59,26 @@ doc/notes-ctrl.md; its force output is named force_loop, since force is a System
 
 ## Calibration and lock
 
-After reset release nesko_ctrl enables the bias, waits for its levels, searches the band at vmid with the
-chain at 16 (three binary windows of 0.64 us and, where needed, one on the neighbouring band), counts
-the kept band at vlo and vhi over 2.88 us each, sets the pump code, closes the loop at vmid and asserts
-lock after 64 clk cycles with no pherr and an exact count. A target outside every band raises cal_fail
-and leaves the loop open at vmid. The controller's bench passes its 53 cases with no unknown output
-after reset (run F), and the band-search fault makes 20 of them fail (`python3 -m benches.logic` on a
-patched copy of e0419dd). The bench's band tables are run C's schematic tables (tests/cases); the lock
-time below uses each corner's own tables from run F.
+After reset release nesko_ctrl enables the bias and waits a fixed 4.0 us (BIAS_CYCLES = 400, the slowest
+measured settling being 3.39 us at ss), searches the band at vmid with the chain at 16 (three binary
+windows of 0.64 us and, where needed, one on the neighbouring band), counts the kept band at vlo and vhi
+over 2.88 us each, sets the pump code, closes the loop at vmid and asserts lock after 64 clk cycles with
+no pherr and an exact count. A calibration whose range check fails is run again from the bias wait, twice;
+a target outside every band then raises cal_fail and leaves the loop open at vmid. The controller's bench
+runs 62 cases with no unknown output after reset, and one fails: a trimmed code outside the model's
+one-count budget (signoff/pending, trim_count_term). The band-search fault makes 26 fail. Both are
+`python3 -m benches.logic` on 80ec0e2 (the fault on a patched copy).
 
-| corner | lock time, worst mode (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 | vtune at lock N = 30 / 31 (V) |
-|---|---|---|---|---|---|
-| tt | 13.03 | 2 | 6 / 2 | 15 / 10 | 0.557 / 0.587 |
-| ss | 13.90 | 2 | 4 / 1 | 19 / 12 | 0.576 / 0.577 |
-| ff | 12.45 | 2 | 7 / 3 | 12 / 10 | 0.575 / 0.545 |
+| corner | lock time N = 30 / 31 (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 |
+|---|---|---|---|---|
+| tt | 13.78 / 14.49 | 2 | 4 / 1 | 11 / 7 |
+| ss | 13.78 / 14.49 | 2 | 3 / 0 | 15 / 8 |
+| ff | 13.78 / 14.49 | 2 | 4 / 0 | 8 / 5 |
 
-The lock time is the RTL closed around the model with the corner's band table, pump table, filter and
-measured bias wait. The bias levels take 2.0-3.4 us to settle since the varactor taps are filtered for
-jitter. The extracted core runs about 100 MHz above the schematic, so each mode locks two or three bands
-higher than in run E.
+The lock time is `make controller CORNER=C` on 80ec0e2: the RTL as the flow builds it, closed around the
+model with the corner's stored band table, the nominal pump table and the design filter. Every step is a
+fixed count of clk cycles, so the corner does not move it; doc/notes-ctrl.md gives it step by step. Run F's
+lock times (12.45-13.90 us) rebuilt the RTL with each corner's own bias settling and no longer apply.
 
 ## Oscillator
 
@@ -259,19 +260,20 @@ C's circuits, with its own operating point (0.59 ps); it was not redrawn on the 
 ## Controller
 
 nesko_ctrl goes through the kit's stock OpenROAD flow by one script (flow/run.sh, `make flow`) with clk at
-10 ns and fb4 at 8 ns, the slow and fast Liberty and a 5 % derate. The flow bench reads its figures from the
-flow's own reports; doc/notes-flow.md gives the settings.
+10 ns and fb4 at 8 ns, the slow and fast Liberty and a 5 % derate. Each path between clk and fb4 has its
+own maximum delay (1.0 ns for the Johnson state and the Gray counters). The flow bench reads its figures
+from the flow's own reports; doc/notes-flow.md gives the settings.
 
 | figure | value |
 |---|---|
 | route violations | 0 |
-| setup slack, slow / fast | 1.130 / 3.716 ns |
-| hold slack, slow / fast | 0.363 / 0.084 ns |
-| standard-cell area | 53,291 um2 (3,464 cells, 381 flip-flops) |
-| die | 401 um square, 40 % utilisation |
-| power at typical | 4.98 mW (3.99 slow, 6.13 fast) |
+| setup slack, slow / fast | 0.445 / 0.779 ns |
+| hold slack, slow / fast | 0.370 / 0.091 ns |
+| standard-cell area | 51,224 um2 (3,199 cells, 385 flip-flops after synthesis) |
+| power at typical | 4.86 mW (3.89 slow, 5.98 fast) |
 
-Figures of `signoff sim signoff/nesko.toml flow -j 1` on 2e17377 (2026-12-21, 2 cores).
+Figures of `NUM_CORES=2 make flow` on 80ec0e2 (2026-12-21, 2 cores). The plot below is of the earlier run
+on 2e17377 (401 um square die, 40 % utilisation).
 
 ![nesko_ctrl routed](plots/nesko_ctrl_layout.png)
 
