@@ -1,7 +1,9 @@
 // Binary band search at vmid, then the neighbouring band across the target, nearest count kept.
 `timescale 1ns / 1ps
 
-module band_search (
+module band_search #(
+    parameter int FAR_COUNTS = 8  // two band steps: the kept band further from the target fails
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        begin_search,  // pulse: forget the last search
@@ -9,7 +11,8 @@ module band_search (
     input  logic        measured,      // pulse: count holds the window on band
     input  logic [13:0] count,
     output logic [2:0]  band,          // band to measure, then the band kept
-    output logic        more           // another window is wanted
+    output logic        more,          // another window is wanted
+    output logic        far            // the band kept is more than FAR_COUNTS from the target
 );
 
   logic [1:0]  step;       // 0-2 binary steps, 3 neighbour
@@ -29,6 +32,7 @@ module band_search (
   assign closer = error < best_error;
   assign seen_next = seen | (8'd1 << band);
   assign index_next = (count >= target) ? band : index;
+  assign far = best_error > 14'(FAR_COUNTS);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -68,7 +68,7 @@ module nesko_ctrl #(
   logic [2:0]  manual_band, search_band;
   logic [4:0]  manual_icp, trim_code;
   logic [13:0] count, last_count, search_target, trim_target, count_low, count_high, spread;
-  logic        begin_search, measured, search_more;
+  logic        begin_search, measured, search_more, search_far;
   logic        begin_trim, trim_fail, trim_done, clamp;
   logic [3:0]  state_code;
   logic        closed, window_done, lol_event, lock_flag, lock_state, ref_lost, ref_lost_s, lol_flag;
@@ -130,6 +130,7 @@ module nesko_ctrl #(
       .measured(measured),
       .search_band(search_band),
       .search_more(search_more),
+      .search_far(search_far),
       .search_target(search_target),
       .begin_trim(begin_trim),
       .trim_target(trim_target),
@@ -160,7 +161,8 @@ module nesko_ctrl #(
       .measured(measured),
       .count(last_count),
       .band(search_band),
-      .more(search_more)
+      .more(search_more),
+      .far(search_far)
   );
 
   icp_trim #(

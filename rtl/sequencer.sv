@@ -28,6 +28,7 @@ module sequencer #(
     output logic        measured,
     input  logic [2:0]  search_band,
     input  logic        search_more,
+    input  logic        search_far,
     output logic [13:0] search_target,
     // trim
     output logic        begin_trim,
@@ -182,6 +183,13 @@ module sequencer #(
                 settling <= 1'b1;
                 flush    <= 1'b1;
                 if (searched == 2'd3) state <= NEIGHBOUR;
+              end else if (search_far && retries != 2'(RETRIES)) begin
+                // no band near the target: a late oscillator, or a target outside every band
+                state   <= BIAS;
+                retries <= retries + 2'd1;
+              end else if (search_far) begin
+                state    <= FAIL;
+                cal_fail <= 1'b1;
               end else begin
                 state     <= TRIM;
                 settling  <= 1'b1;

@@ -356,9 +356,9 @@ async def reset_in_bias_settling(dut):
 # A FIRST CALIBRATION THAT FAILS, THEN A RETRY
 @cocotb.test()
 async def retry_after_failure(dut):
-    # An oscillator that starts 14 us after en leaves every window of the first calibration at zero, so its
-    # trim fails; the retry waits the bias step again and must lock.
-    bench = Bench(dut, bands("tt"), SETTINGS, bias_start=14e-6)
+    # An oscillator that starts 7 us after en leaves every search window of the first calibration at zero,
+    # so no band is near the target and it fails; the retry waits the bias step again and must lock.
+    bench = Bench(dut, bands("tt"), SETTINGS, bias_start=7e-6)
     entries = []
     watcher = cocotb.start_soon(count_entries(dut.state_code, STATES["bias"], entries))
     await bench.reset()
