@@ -263,13 +263,14 @@ where they are used.
      - One product wait, nesko_ctrl's BIAS_CYCLES default of 400 (4.0 us), which every bench reads from
        the RTL; 607 ns over ss's 3.39 us and 830 ns over the slowest crossing. No forced settle after a
        band change at the same vsel, and the close 0.2 us after the return to vmid. Two retries from the
-       bias step before cal_fail.
+       bias step before cal_fail, after a failed range check or a search that keeps no band within 8
+       counts of the target (the failing case's 188 against 240).
      - blocks bias_wait_margin, lock_time, modes_locked; logic reset_in_bias_settling,
        retry_after_failure, outside_bands; tests/test_controller.py (the wait read from the RTL, its
        margin, its cover of the worst settling)
-     - make controller on 80ec0e2: 14.49 us and both modes at tt, ss and ff (13.78 us at N = 30): met;
-       the lock-time cases and the retry pass (make logic on 80ec0e2). The blocks bench was not run on
-       it, so bias_wait_margin has no figure from a run yet; 607 ns from run F's settling.
+     - make controller on 2c15e3d: 14.49 us and both modes at tt, ss and ff (13.78 us at N = 30): met;
+       the lock-time cases and the retry pass (make logic on 2c15e3d). bias_wait_margin: 607 ns from run
+       F's settling at ss, by hand.
    * - DR-27
      - ref_lost reaches the state machine and STATUS unsynchronised; the Gray pick assumes fbq leads the
        Gray bits; the trim's difference is two counts wide against the model's one; the band check passes
@@ -282,6 +283,6 @@ where they are used.
        break the budget's stacked ends (5.18 MHz) and longer windows the lock time.
      - logic counter_race and coherent_lock at +-0.6 ns, reference_blip, modes and target_sweep; flow
        rows
-     - make logic on 80ec0e2: 1 of 62 fails (ff, icp 11 against 8-10), the count: open (trim_count_term).
-       The -0.6 ns race fails on the old pick and passes on the new. make flow on 80ec0e2: 0 violations,
-       setup 0.445 / 0.779 ns and hold 0.370 / 0.091 ns at slow / fast: met.
+     - make logic on 2c15e3d: 1 of 62 fails (ff, icp 11 against 8-10), the count: open (trim_count_term).
+       The -0.6 ns race fails on the old pick (40a5525) and passes on the new. make flow on 2c15e3d: 0
+       violations, setup 0.518 / 0.805 ns and hold 0.371 / 0.084 ns at slow / fast: met.

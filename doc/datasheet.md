@@ -63,11 +63,12 @@ After reset release nesko_ctrl enables the bias and waits a fixed 4.0 us (BIAS_C
 measured settling being 3.39 us at ss), searches the band at vmid with the chain at 16 (three binary
 windows of 0.64 us and, where needed, one on the neighbouring band), counts the kept band at vlo and vhi
 over 2.88 us each, sets the pump code, closes the loop at vmid and asserts lock after 64 clk cycles with
-no pherr and an exact count. A calibration whose range check fails is run again from the bias wait, twice;
-a target outside every band then raises cal_fail and leaves the loop open at vmid. The controller's bench
+no pherr and an exact count. A calibration whose search keeps no band within 8 counts of the target, or
+whose range check fails, is run again from the bias wait, twice; a target outside every band then raises
+cal_fail and leaves the loop open at vmid. The controller's bench
 runs 62 cases with no unknown output after reset, and one fails: a trimmed code outside the model's
-one-count budget (signoff/pending, trim_count_term). The band-search fault makes 26 fail. Both are
-`python3 -m benches.logic` on 80ec0e2 (the fault on a patched copy).
+one-count budget (signoff/pending, trim_count_term). The band-search fault makes 27 fail. Both are
+`python3 -m benches.logic` on 2c15e3d (the fault on a patched copy).
 
 | corner | lock time N = 30 / 31 (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 |
 |---|---|---|---|---|
@@ -75,7 +76,7 @@ one-count budget (signoff/pending, trim_count_term). The band-search fault makes
 | ss | 13.78 / 14.49 | 2 | 3 / 0 | 15 / 8 |
 | ff | 13.78 / 14.49 | 2 | 4 / 0 | 8 / 5 |
 
-The lock time is `make controller CORNER=C` on 80ec0e2: the RTL as the flow builds it, closed around the
+The lock time is `make controller CORNER=C` on 2c15e3d: the RTL as the flow builds it, closed around the
 model with the corner's stored band table, the nominal pump table and the design filter. Every step is a
 fixed count of clk cycles, so the corner does not move it; doc/notes-ctrl.md gives it step by step. Run F's
 lock times (12.45-13.90 us) rebuilt the RTL with each corner's own bias settling and no longer apply.
@@ -267,12 +268,12 @@ from the flow's own reports; doc/notes-flow.md gives the settings.
 | figure | value |
 |---|---|
 | route violations | 0 |
-| setup slack, slow / fast | 0.445 / 0.779 ns |
-| hold slack, slow / fast | 0.370 / 0.091 ns |
-| standard-cell area | 51,224 um2 (3,199 cells, 385 flip-flops after synthesis) |
-| power at typical | 4.86 mW (3.89 slow, 5.98 fast) |
+| setup slack, slow / fast | 0.518 / 0.805 ns |
+| hold slack, slow / fast | 0.371 / 0.084 ns |
+| standard-cell area | 51,553 um2 (3,396 cells, 385 flip-flops after synthesis) |
+| power at typical | 4.47 mW (3.59 slow, 5.50 fast) |
 
-Figures of `NUM_CORES=2 make flow` on 80ec0e2 (2026-12-21, 2 cores). The plot below is of the earlier run
+Figures of `NUM_CORES=2 make flow` on 2c15e3d (2026-12-21, 2 cores). The plot below is of the earlier run
 on 2e17377 (401 um square die, 40 % utilisation).
 
 ![nesko_ctrl routed](plots/nesko_ctrl_layout.png)

@@ -715,9 +715,10 @@ reported against 239-249 expected.
 Cause: the oscillator started inside the vhi window. With one window at 0 the range check
 [lower - d/2, upper + d/2] holds every target, so the trim does not see a half-started oscillator. The
 bench's window check expected the plant's rate whether or not its oscillator ran.
-Fix: the case starts the oscillator 14 us after en, after the whole first calibration, so both trim
-windows read 0 and the check fails; the window check expects edges only after the plant's start. The
-RTL's weakness stays (doc/notes-ctrl.md, Trim; signoff/pending, ctrl_trim_counts).
+Fix: the window check expects edges only after the plant's start. The calibration now also fails when
+the band kept is more than 8 counts from the target, which a search on a late oscillator gives; the case
+starts the oscillator 7 us after en, so that its first search reads nothing (2c15e3d). With the first fix
+alone and the oscillator at 14 us, both trim windows read 0 and the range check failed.
 
 ### 11. Lock windows after the close: two shortcuts taken back
 Symptom: at tt, N = 31, lock came 1.30 us after the close, two lock windows, although pherr stopped
@@ -726,7 +727,7 @@ Symptom: at tt, N = 31, lock came 1.30 us after the close, two lock windows, alt
 Cause: the first window read 134 because its start snapshot held three cycles of the chain at 16.
 Started later it read 129: in lock fb4's edges fall on clk edges, so a window can read one count off,
 and lock wants an exact one. Each change moved the windows' grid, not the count.
-Fix: both taken back before the flow run (80ec0e2 keeps the grid from the close). Not pursued further.
+Fix: both taken back before the first flow run (80ec0e2 keeps the grid from the close). Not pursued further.
 
 ### 12. Flow constraints: ref_lost's pins timed against clk
 Symptom: with the clock groups replaced by set_max_delay from fb4 to clk, OpenSTA on a Yosys netlist

@@ -61,7 +61,7 @@ controller starts by itself at N = 30.
 |---|---|---|
 | IDLE | 0 | en low |
 | BIAS | 1 | en high, BIAS_CYCLES clk cycles (400, 4.0 us) |
-| SEARCH | 2 | band windows at vmid, the chain at 16 |
+| SEARCH | 2 | band windows at vmid, the chain at 16; no band within 8 counts of the target goes back to BIAS twice, then to FAIL |
 | NEIGHBOUR | 3 | the window on band 0, when every binary step lands below the target |
 | TRIM | 4 | windows at vlo and vhi in the kept band, range check and code; a failed check goes back to BIAS twice, then to FAIL |
 | CLOSE | 5 | vmid forced for 0.2 us, then the loop is closed |
@@ -93,7 +93,11 @@ second edge releases it, which is long before the first window. The flow times t
 ### Band search (DR-2)
 Binary over the three bits at vmid, 64 clk cycles a window, target N x 8 (240 or 248). vtune is forced to
 vmid from reset on, so no window waits for a forced step: each starts 4 clk cycles (FLUSH_CYCLES) after
-the band changes, once the count's two synchroniser flops and register hold no edge of the last band. The measured
+the band changes, once the count's two synchroniser flops and register hold no edge of the last band.
+
+When the band kept is more than 8 counts (200 MHz, two of the largest band steps) from the target, the
+calibration has failed: the oscillator did not run at its frequency during the search (DR-18's case read
+0, 0, 0 and 188 against 240), or no band reaches the target. The measured
 tables put band 0 highest at every corner (a set bank bit adds capacitance), so a band counting at or
 above the target sends the search to higher codes. Every window's distance from the target is kept and
 the nearest band wins. After three steps the band left and the one above it in code have both been
@@ -142,11 +146,11 @@ Neither way out fits:
 Once the bias taps settle within 0.5 us, the 3.4 us freed would make each window about 4.6 us, and two
 counts about 5.0 % of ss band 3's difference: still above 4.5 %. This stays open (trim_count_term).
 
-A calibration fails when the range check fails. It is then run again from BIAS, with en held high, so a
-bias or oscillator that was late gets the whole wait again; the third failure raises cal_fail. Note that
-a window read while the oscillator is still starting passes the range check when the other is right: a
-vlo count of 0 and a vhi count of 1063 hold every target within [0 - d/2, 1063 + d/2], and the code
-clamps at 0. No check of the counts' size is made yet.
+A calibration fails when the search keeps no band near the target or the range check fails. It is then
+run again from BIAS, with en held high, so a bias or oscillator that was late gets the whole wait again;
+the third failure raises cal_fail. The range check alone would not see a late oscillator: a vlo count of
+0 and a vhi count of 1063 hold every target within [0 - d/2, 1063 + d/2] (failures, controller 10). The
+search's check sees it first, since a search that finds its band has seen the oscillator run.
 
 ### Lock detector (DR-5)
 pherr sets a flop asynchronously; the flop is cleared on clk once its synchronised copy has been counted,
@@ -217,7 +221,7 @@ Cases (tb/test_ctrl.py, 62 in all, tb/ctrl_cases.py holds their count):
 | mode_change | lock drops, p = 1111, lock at N = 31 with its band, lol low |
 | reset_in_state, all 9 states | every output at its reset value 3 ns into reset; lock again after release |
 | reset_in_bias_settling, ss table | a second reset 2 us into the bias wait starts the plant's settling again; lock within 15 us of the second release, band and code as modes |
-| retry_after_failure, oscillator 14 us after en | the first calibration reads nothing and fails, the bias step is entered twice, the retry locks as modes, no cal_fail |
+| retry_after_failure, oscillator 7 us after en | the first search reads nothing and fails, the bias step is entered twice, the retry locks as modes, no cal_fail |
 | manual_codes, registers | manual band and code close the loop and lock; STATUS, FCOUNT, BAND, ICP, CTRL read right |
 
 With fb edges exactly on clk edges a lock window can read 127 or 129, because its two snapshots can
@@ -252,7 +256,7 @@ build/controller/CORNER or the folder given to lock_figures.
 
 ## Results
 
-`make controller CORNER=C` (tt, ss and ff) on commit 80ec0e2, 2026-12-21: measured band tables, nominal pump
+`make controller CORNER=C` (tt, ss and ff) on commit 2c15e3d, 2026-12-21 (80ec0e2 gave the same): measured band tables, nominal pump
 table (24 + code) x 6.25 uA, the design filter, the plant's bias settling 3.393 us, the RTL's 4.0 us wait.
 Times are from reset release, in us, for N = 30 / N = 31.
 
@@ -279,22 +283,23 @@ its per-corner rebuilds (11.76 us at tt, commit e0419dd), the 3.5 us longer wait
 search's flushes (0.64 us saved against four forced settles) and by closing 0.2 us after the return to vmid
 rather than 0.2 us after the code.
 
-`make logic` on commit 80ec0e2, 2026-12-21: synth_cells = 2431, logic_cases = 62, failures = 1,
-unknown_outputs = 0, reset_wrong_values = 0, logic_wall_s = 67.3. The one miss is target_sweep at ff,
+`make logic` on commit 2c15e3d, 2026-12-21: synth_cells = 2482, logic_cases = 62, failures = 1,
+unknown_outputs = 0, reset_wrong_values = 0, logic_wall_s = 51.4 (80ec0e2, before the search's check:
+2431 cells, the same miss). The one miss is target_sweep at ff,
 point 4 (N = 30, band 4): counts 1098 and 1071 against 1098.79 and 1070.28 exact, so the difference read
 27 against 28.51 and the code is 11, where the model's one-count budget allows 8 to 10. That is the open
 trim_count_term, and it keeps the logic_bench row unmet.
 
-`python3 -m pytest -q tests/test_controller.py tests/test_model.py` on commit f71ebcb: 75 passed.
+`python3 -m pytest -q tests/test_controller.py tests/test_model.py` on commit 2c15e3d: 75 passed.
 test_icp_trim_rtl_against_the_model runs icp_trim alone in Icarus (tb/icp_trim_tb.sv) on count pairs
 around every edge of the range check and of the clamp, and wants the model's range check, code and clamp.
 `make decode` on the same commit: 5 passed, 0 failed.
 
 ## Fault
 
-tests/faults/band_search_compare.patch inverts band_search's compare. It applies with `patch -p1`
-unchanged, because band_search did not move. On a copy of commit 80ec0e2, `python3 -m benches.logic`
-reported failures = 26 of 62 cases (logic_wall_s = 82.9).
+tests/faults/band_search_compare.patch inverts band_search's compare; it was written again on 2c15e3d,
+where band_search gained its far flag. On a copy of commit 2c15e3d, `python3 -m benches.logic` reported
+failures = 27 of 62 cases (logic_wall_s = 65.8); on 80ec0e2 it gave 26.
 
 The new race and reference cases were also run on a copy of commit 80ec0e2 with freq_counter, lock_detect,
 nesko_ctrl and sequencer taken back to 40a5525 and BIAS_CYCLES set to 400 there (not kept as a fault):

@@ -88,28 +88,32 @@ routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
 
 ## Results
 
-The figures are from `NUM_CORES=2 make flow` (python3 -m benches.flow) at commit 80ec0e2 (2026-12-21), with
-the crossings constrained as above, the fb4 reset synchroniser, the 4.0 us bias wait and the retries. The
-column 2e17377 is the earlier run with the asynchronous clock group (`NUM_CORES=2 signoff sim
-signoff/nesko.toml flow -j 1`).
+The figures are from `NUM_CORES=2 make flow` (python3 -m benches.flow) at commit 2c15e3d (2026-12-21), with
+the crossings constrained as above, the fb4 reset synchroniser, the 4.0 us bias wait, the retries and the
+search's check. 80ec0e2 is the same without the search's check. The column 2e17377 is the earlier run
+with the asynchronous clock group (`NUM_CORES=2 signoff sim signoff/nesko.toml flow -j 1`).
 
-| figure | limit or budget | 80ec0e2 | 2e17377 |
-|---|---|---|---|
-| route_violations | 0 | 0 | 0 |
-| setup_slack_slow_ns | at least 0 | 0.4448 | 1.1297 |
-| hold_slack_slow_ns | at least 0 | 0.3703 | 0.3627 |
-| setup_slack_fast_ns | at least 0 | 0.7792 | 3.7157 |
-| hold_slack_fast_ns | at least 0 | 0.0906 | 0.0835 |
-| area_um2 | | 51224.1 | 53290.7 |
-| cells | | 3199 | 3464 |
-| power_typ_mw | at most 14.3 | 4.86 | 4.98 |
-| flow_wall_s, 2 cores | about 600 | 266.7 | 672.5 |
+| figure | limit or budget | 2c15e3d | 80ec0e2 | 2e17377 |
+|---|---|---|---|---|
+| route_violations | 0 | 0 | 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 0.5176 | 0.4448 | 1.1297 |
+| hold_slack_slow_ns | at least 0 | 0.3708 | 0.3703 | 0.3627 |
+| setup_slack_fast_ns | at least 0 | 0.8053 | 0.7792 | 3.7157 |
+| hold_slack_fast_ns | at least 0 | 0.0841 | 0.0906 | 0.0835 |
+| area_um2 | | 51552.5 | 51224.1 | 53290.7 |
+| cells | | 3396 | 3199 | 3464 |
+| power_typ_mw | at most 14.3 | 4.47 | 4.86 | 4.98 |
+| flow_wall_s, 2 cores | about 600 | 206.2 | 266.7 | 672.5 |
 
-Synthesis gives 2973 cells (385 flip-flops, 44,723 um2). The tightest setup path is now a crossing: from
-ref_lost to the first flop of its synchroniser, 0.44 ns inside its 1.0 ns bound. Hold is tightest on short
-loops in the fb4 counter and the lock detector (0.09 ns).
+On 2c15e3d synthesis gives 3282 cells (385 flip-flops, 47,383 um2). The tightest setup paths are now
+crossings held by their 1.0 ns bound: from the counter's top bit to its synchroniser, 0.52 ns inside it at
+2c15e3d, and from ref_lost to its synchroniser, 0.44 ns at 80ec0e2. Yosys merges the rising Gray
+counter's top bit with the binary counter's, which holds the same value, so that bit leaves from
+rise_bin[11]; it is still a flop's output. Hold is tightest on short loops in the fb4 counter and the
+lock detector (0.08-0.09 ns).
 
 Power is OpenSTA's estimate with its default input activity and both clocks running at the periods above
-(fb4 runs at 20 ns in lock, so this is high): 3.89 mW at slow, 4.86 mW at typical and 5.98 mW at fast.
+(fb4 runs at 20 ns in lock, so this is high): 3.59 mW at slow, 4.47 mW at typical and 5.50 mW at fast
+on 2c15e3d.
 The 2e17377 run gave 3.99, 4.98 and 6.13 mW, with the flip-flops taking 44 % and the clock trees 46 % at
 typical.
