@@ -306,3 +306,8 @@ nesko_ctrl and sequencer taken back to 40a5525 and BIAS_CYCLES set to 400 there 
 `python3 -m benches.logic --filter "counter_race|reference_blip" --expect 6` gave failures = 2, both with
 fb4 0.6 ns ahead of the state: a search window read 248 against 244.19 at N = 30, and at N = 31 band 2 was
 kept 95 MHz off. Both reference_blip cases passed there too (see Bench).
+
+The band check was run once against a lost neighbour window, on a copy of commit 2c15e3d whose
+band_search ends after its third window (not kept as a fault): `python3 -m benches.logic --filter modes
+--expect 6` gave failures = 2, N = 31 at ss (band 1 kept 58.5 MHz off, band 0 12.4 MHz) and at ff (42.9
+against 8.5 MHz). At tt band 1 is the nearest (28.6 against 32.4 MHz), so that case passed.
