@@ -95,14 +95,15 @@ Binary over the three bits at vmid, 64 clk cycles a window, target N x 8 (240 or
 vmid from reset on, so no window waits for a forced step: each starts 4 clk cycles (FLUSH_CYCLES) after
 the band changes, once the count's two synchroniser flops and register hold no edge of the last band.
 
+The measured tables put band 0 highest at every corner (a set bank bit adds capacitance), so a band
+counting at or above the target sends the search to higher codes. Every window's distance from the
+target is kept and the nearest band wins. After three steps the band left and the one above it in code have both been
+measured, except when every step landed below the target (band 0 unmeasured): only then is a fourth
+window run, on band 0. The budget's 0.7 us for the neighbour is therefore spent on band 0 alone.
+
 When the band kept is more than 8 counts (200 MHz, two of the largest band steps) from the target, the
 calibration has failed: the oscillator did not run at its frequency during the search (DR-18's case read
-0, 0, 0 and 188 against 240), or no band reaches the target. The measured
-tables put band 0 highest at every corner (a set bank bit adds capacitance), so a band counting at or
-above the target sends the search to higher codes. Every window's distance from the target is kept and
-the nearest band wins. After three steps the band left and the one above it in code have both been
-measured, except when every step landed below the target (band 0 unmeasured): only then is a fourth
-window run, on band 0. The budget's 0.84 us for the neighbour is therefore spent on band 0 alone.
+0, 0, 0 and 188 against 240), or no band reaches the target.
 
 ### Trim
 The trim counts the kept band at the bias block's vlo and vhi taps, 0.45 V and 0.70 V (vmid -/+
@@ -121,9 +122,10 @@ the difference's size enters the rule. In the RTL the code is n - TRIM_OFFSET fo
 floor(2K) + 1 = 1885, so that the comparison is exactly n > K / d - 1/2 and no count difference rounds
 differently from the model.
 
-cal_fail is raised when the target lies outside [lower - d/2, upper + d/2] of the two counts, or the
-counts are equal. This puts the lock point within about 0.325-0.825 V. The check is made on doubled
-values, so it stays in integers. The loop is then left open at vmid until reset or a start.
+The range check fails the calibration when the target lies outside [lower - d/2, upper + d/2] of the two
+counts, or the counts are equal. This puts the lock point within about 0.325-0.825 V. The check is made on
+doubled values, so it stays in integers. After cal_fail the loop is left open at vmid until reset or a
+start.
 
 TRIM_NUMERATOR, TRIM_OFFSET and TRIM_CYCLES are parameters of nesko_ctrl and are passed down from there
 (TRIM_CYCLES to the sequencer, the other two to icp_trim). benches/controller.trim_parameters() derives
@@ -189,8 +191,9 @@ closed, the fb edges are those of model/step.settle, the event-driven loop model
 pump current of the trimmed code ((24 + code) x 6.25 uA unless a measured table is given), from vmid and
 the fb phase at the close; the frequency stops at the table's ends while vtune swings past them. pherr is
 1 in a reference cycle whose error exceeds 70 ps (lock_det gives 0 at 40 ps and 1 at 100 ps) and while
-the loop is open. The fb edges are given from Python at each edge; fb4 follows q1 through an adjustable
-delay, the counters' race.
+the loop is open. The fb edges are given from Python at each edge. The counters' race is an adjustable
+delay: a positive race delays fb4 behind q1, a negative one delays the Johnson state at the pins behind
+fb4.
 
 The bench takes the oscillator's measured table for a corner where tests/cases/bands_C.json exists
 (written by `python3 -m benches.vco --corner C --cases`), and a stand-in elsewhere. All three measured
