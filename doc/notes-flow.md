@@ -73,7 +73,7 @@ platform's rules) and with the derate of the SDC, which the flow carries through
 
 A missing report, a line that does not parse, a missing corner or an unconstrained slack stops the bench
 with exit 2. `--reuse` reads a run already in build/flow, and `--plot PATH` writes a PNG of the flow's
-own image of the routed block (doc/plots/nesko_ctrl_layout.png was written so from the run below). The flow's `make lvs` and its
+own image of the routed block (doc/plots/nesko_ctrl_layout.png was written so from the run of 2c15e3d below). The flow's `make lvs` and its
 KLayout DRC were not run.
 
 ## Floorplan
@@ -82,7 +82,9 @@ The first run at CORE_UTILIZATION 40 and PLACE_DENSITY 0.6 routed clean but took
 and 35 % with density 0.45 took 11 min 47 s (failures, flow 1 and 2). With a one-site pad the die is
 401 um square (160,889 um2, core 132,727 um2), the cells fill 40 % of the core, and the router started
 from 840 violations and reached none after 14 passes, nine of them on a single violation. Global
-routing used a quarter of Metal2 and almost none of Metal4 and Metal5.
+routing used a quarter of Metal2 and almost none of Metal4 and Metal5. Those figures are of 2e17377. On
+2c15e3d the die is 403 um square (162,365 um2, core 133,424 um2) and the cells fill 39 % of the core; the
+plot below is of that run (`python3 -m benches.flow --reuse --plot ...`).
 
 ![routed nesko_ctrl](plots/nesko_ctrl_layout.png)
 
