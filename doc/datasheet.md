@@ -273,7 +273,8 @@ from the flow's own reports; doc/notes-flow.md gives the settings.
 | standard-cell area | 51,553 um2 (3,396 cells, 385 flip-flops after synthesis) |
 | power at typical | 4.47 mW (3.59 slow, 5.50 fast) |
 
-Figures of `NUM_CORES=2 make flow` on 2c15e3d (2026-12-21, 2 cores). The plot below is of the same run (403 um square die, the cells filling 39 % of the core).
+Figures of `NUM_CORES=2 make flow` on 2c15e3d (2026-12-21, 2 cores). The plot below is of the same run
+(403 um square die, the cells filling 39 % of the core).
 
 ![nesko_ctrl routed](plots/nesko_ctrl_layout.png)
 
