@@ -280,3 +280,33 @@ where they are used.
      - By hand on fd28f78: 42.8 / 33.3 / 44.8 dB at 1 kHz and 14.9 / 12.0 / 16.8 dB over 0.1-100 MHz
        (vhi near 1 MHz, the string regulator's peak), and the same at tt in the blocks bench (signoff sim
        on 95ba826): open at ss and in the band (pending).
+   * - DR-18
+     - The controller as built waits 0.5 us for a bias that settles in 2.0-3.4 us, so at ss N = 30 reads
+       empty search windows and latches FAIL; the lock-time row was judged on a per-corner rebuild.
+     - critical
+     - One product wait, nesko_ctrl's BIAS_CYCLES default of 400 (4.0 us), which every bench reads from
+       the RTL; 607 ns over ss's 3.39 us and 830 ns over the slowest crossing. No forced settle after a
+       band change at the same vsel, and the close 0.2 us after the return to vmid. Two retries from the
+       bias step before cal_fail, after a failed range check or a search that keeps no band within 8
+       counts of the target (the failing case's 188 against 240).
+     - blocks bias_wait_margin, lock_time, modes_locked; logic reset_in_bias_settling,
+       retry_after_failure, outside_bands; tests/test_controller.py (the wait read from the RTL, its
+       margin, its cover of the worst settling)
+     - make controller on 2c15e3d: 14.49 us and both modes at tt, ss and ff (13.78 us at N = 30): met;
+       the lock-time cases and the retry pass (make logic on 2c15e3d). bias_wait_margin: 607 ns from run
+       F's settling at ss, by hand.
+   * - DR-27
+     - ref_lost reaches the state machine and STATUS unsynchronised; the Gray pick assumes fbq leads the
+       Gray bits; the trim's difference is two counts wide against the model's one; the band check passes
+       a lost neighbour window.
+     - medium
+     - The state machine and STATUS take lock_held and the synchronised ref_lost; a pick that tolerates
+       fb4 one fb period early or late; fbq and Gray crossings under a 1.0 ns maximum delay; the fb4 reset
+       released by a synchroniser on fb4; the band checked against the table's nearest; the code checked
+       against the exact chord within the model's count term. The count itself is not fixed: two counts
+       break the budget's stacked ends (5.18 MHz) and longer windows the lock time.
+     - logic counter_race and coherent_lock at +-0.6 ns, reference_blip, modes and target_sweep; flow
+       rows
+     - make logic on 2c15e3d: 1 of 62 fails (ff, icp 11 against 8-10), the count: open (trim_count_term).
+       The -0.6 ns race fails on the old pick (40a5525) and passes on the new. make flow on 2c15e3d: 0
+       violations, setup 0.518 / 0.805 ns and hold 0.371 / 0.084 ns at slow / fast: met.
