@@ -20,7 +20,7 @@ TIMEOUT_US = 40.0
 CLK = 10e-9  # ref / 2
 TOP = ROOT / "rtl" / "nesko_ctrl.sv"
 STATE_NAMES = ("idle", "bias", "search", "neighbour", "trim", "close", "wait", "locked", "fail")
-WORST_SETTLING_S = 3.3932e-6  # bias_settle at ss, run F; 3.17 us at ss_cold, the slowest crossing
+WORST_SETTLING_S = 1.6712e-6  # bias_settle at ss and -40 C (startup bench on 95ba826), the slowest measured
 
 # STAND-IN TABLES
 # First-cut figures (schematic, doc/notes-vco.md): top of band 0 at 0.30 V, bottom of band 7 at 0.85 V,

@@ -30,7 +30,7 @@ LOCAL_TO_CHORD = 1.0
 
 # loop-gain budget after trim, each term as a fraction either way; the gain terms add (worst case)
 SPREAD_BUDGET = {
-    "count": 0.037,
+    "count": 0.08,  # two counts of the smallest difference (25, ss band 3): each window reads floor or floor + 1
     "half trim step": 0.015,
     "local slope against chord": 0.08,
     "N": 0.016,
@@ -230,10 +230,23 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None
     # The pump's polarity follows the gain's sign at the level above, so the loop sees its magnitude.
     loop = Loop(icp=icp * ratio, kvco=abs(kvco_local), n=n, filter=Filter.of(filter_values), fref=fref)
     figures = loop.figures()
+
+    # Each of the controller's windows reads floor or floor + 1 where the model reads floor, so its difference
+    # lies within one count of the model's: the rows take the loop at every code that it can set.
+    difference = high - low
+    reachable = []
+    for step in (-1, 0, 1):
+        step_code, step_icp, _ = icp_for_kvco(kvco_counted * (difference + step) / difference, icp_table)
+        reachable.append((step_code, Loop(icp=step_icp * ratio, kvco=abs(kvco_local), n=n,
+                                          filter=Filter.of(filter_values), fref=fref).figures()))
     return {"n": n, "band": search["band"], "search": search, "vtune": vtune, "kvco_local": kvco_local,
             "kvco_chord": kvco_chord, "kvco_counted": kvco_counted, "code": code, "icp": icp, "clamp": clamp,
             "transfer_ratio": ratio, "kpd": icp * ratio, "code_margin": code_margin(code),
             "bw_mhz": figures["bw_mhz"], "pm_deg": figures["pm_deg"], "peaking_db": figures["peaking_db"],
+            "codes_reachable": sorted({code for code, _ in reachable}),
+            "bw_low_mhz": min(found["bw_mhz"] for _, found in reachable),
+            "bw_high_mhz": max(found["bw_mhz"] for _, found in reachable),
+            "pm_low_deg": min(found["pm_deg"] for _, found in reachable),
             "crossover_mhz": figures["crossover_mhz"], "loop": loop}
 
 
@@ -314,9 +327,9 @@ def rows(bands, icp_table, filter_values, fref=FREF, transfer=None):
     actual = {end: {"n": point["n"], "gain": point["gain"], "bw_mhz": point["bw_mhz"], "pm_deg": point["pm_deg"]}
               for end, point in (("low", by_gain[0]), ("high", by_gain[-1]))}
     return {
-        "bw_min_mhz": worst([point["bw_mhz"] for point in modes.values()], min),
-        "bw_max_mhz": worst([point["bw_mhz"] for point in modes.values()], max),
-        "pm_min_deg": worst([point["pm_deg"] for point in modes.values()], min),
+        "bw_min_mhz": worst([point["bw_low_mhz"] for point in modes.values()], min),
+        "bw_max_mhz": worst([point["bw_high_mhz"] for point in modes.values()], max),
+        "pm_min_deg": worst([point["pm_low_deg"] for point in modes.values()], min),
         "peaking_max_db": worst([point["peaking_db"] for point in modes.values()], max),
         "icp_code_margin_min": worst([point["code_margin"] for point in modes.values()], min),
         "icp_code_margin_bands_min": band_code_margins(curves)[1],

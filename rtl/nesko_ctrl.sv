@@ -7,9 +7,9 @@ module nesko_ctrl #(
     parameter int TRIM_NUMERATOR = 1885,
     parameter int TRIM_OFFSET    = 24,
     parameter int TRIM_CYCLES    = 288,
-    // Bias and oscillator start, 4.0 us: the slowest measured settling is 3.39 us (ss) and 3.2 us at the
-    // crossings. Every bench and the flow take this default.
-    parameter int BIAS_CYCLES    = 400
+    // Bias and oscillator start, 2.5 us: the slowest measured settling with the precharged varactor taps is
+    // 1.44 us (ss) and 1.67 us at ss and -40 C. Every bench and the flow take this default.
+    parameter int BIAS_CYCLES    = 250
 ) (
     input  logic       clk,      // 100 MHz, ref / 2
     input  logic       rst_n,

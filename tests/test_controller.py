@@ -151,15 +151,15 @@ def test_rtl_defaults_come_from_the_model():
 
 # BIAS WAIT
 def test_bias_wait_is_read_from_the_rtl(tmp_path):
-    assert controller.bias_cycles() == 400
-    assert controller.bias_wait_s() == pytest.approx(4.0e-6, rel=1e-12)
+    assert controller.bias_cycles() == 250
+    assert controller.bias_wait_s() == pytest.approx(2.5e-6, rel=1e-12)
     text = (ROOT / "rtl" / "nesko_ctrl.sv").read_text()
     path = tmp_path / "nesko_ctrl.sv"
-    path.write_text(text.replace("BIAS_CYCLES    = 400", "BIAS_CYCLES    = 160"))
+    path.write_text(text.replace("BIAS_CYCLES    = 250", "BIAS_CYCLES    = 160"))
     assert controller.bias_wait_s(path) == pytest.approx(1.6e-6, rel=1e-12)
-    for garbled in (text.replace("BIAS_CYCLES    = 400", "BIAS_CYCLES    = 0x190"),
+    for garbled in (text.replace("BIAS_CYCLES    = 250", "BIAS_CYCLES    = 0xfa"),
                     text.replace("parameter int BIAS_CYCLES", "parameter int BIAS_CYCLES = 7, parameter int BIAS_CYCLES"),
-                    text.replace("BIAS_CYCLES    = 400", "BIAS_CYCLES    = 0"),
+                    text.replace("BIAS_CYCLES    = 250", "BIAS_CYCLES    = 0"),
                     text.replace("BIAS_CYCLES", "BIAS_TIME")):
         path.write_text(garbled)
         with pytest.raises(ValueError):
@@ -175,18 +175,18 @@ def test_no_bench_sets_the_bias_wait():
 
 
 def test_bias_wait_covers_the_worst_settling():
-    # bias_settle: 3393.2 ns at ss (run F), 3170 ns at ss_cold, the slowest crossing
-    assert controller.bias_wait_s() >= 1.1 * max(controller.WORST_SETTLING_S, 3.170e-6)
+    # bias_settle: 1439.8 ns at ss, 1671.2 ns at ss and -40 C, the slowest measured (startup bench on 95ba826)
+    assert controller.bias_wait_s() >= 1.1 * max(controller.WORST_SETTLING_S, 1.4398e-6, 1.6712e-6)
 
 
 def test_bias_wait_margin():
     from benches import blocks, startup
-    start, margin = blocks.bias_start_s({"bias_settle_ns": 3393.2})
-    assert start == pytest.approx(3.3932e-6, rel=1e-12)
-    assert margin == pytest.approx(4000 - 3393.2, abs=1e-6)
+    start, margin = blocks.bias_start_s({"bias_settle_ns": 1439.8})
+    assert start == pytest.approx(1.4398e-6, rel=1e-12)
+    assert margin == pytest.approx(2500 - 1439.8, abs=1e-6)
     start, margin = blocks.bias_start_s({"bias_settle_ns": 4500.0})
     assert start == pytest.approx(4.5e-6, rel=1e-12)
-    assert margin == pytest.approx(-500.0, abs=1e-6)
+    assert margin == pytest.approx(-2000.0, abs=1e-6)
     start, margin = blocks.bias_start_s({"bias_start_ok": 0.0})
     assert start == startup.BIAS_STOP and margin is None
 

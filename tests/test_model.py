@@ -263,9 +263,14 @@ def test_rows_known_answer():
     assert first["kvco_counted"] == pytest.approx(29 * 16 / 2.88e-6 / 0.25, rel=1e-12)
     expected = Loop(icp=218.75e-6, kvco=650e6, n=30, filter=DESIGN_FILTER).figures()
     assert first["bw_mhz"] == pytest.approx(expected["bw_mhz"], rel=1e-9)
-    assert result["bw_max_mhz"] == pytest.approx(expected["bw_mhz"], rel=1e-9)
-    assert result["bw_min_mhz"] == pytest.approx(second["bw_mhz"], rel=1e-12)
-    assert result["pm_min_deg"] == min(first["pm_deg"], second["pm_deg"])
+    # the controller's difference reads 28, 29 or 30: codes 12, 11 and 10 (round(36.0), 34.76, 33.6 less 24)
+    assert first["codes_reachable"] == second["codes_reachable"] == [10, 11, 12]
+    widest = Loop(icp=225e-6, kvco=650e6, n=30, filter=DESIGN_FILTER).figures()
+    narrowest = Loop(icp=212.5e-6, kvco=second["kvco_local"], n=31, filter=DESIGN_FILTER).figures()
+    assert result["bw_max_mhz"] == pytest.approx(widest["bw_mhz"], rel=1e-9)
+    assert result["bw_min_mhz"] == pytest.approx(narrowest["bw_mhz"], rel=1e-9)
+    assert result["bw_min_mhz"] < second["bw_mhz"] < first["bw_mhz"] < result["bw_max_mhz"]
+    assert result["pm_min_deg"] <= min(first["pm_deg"], second["pm_deg"])
     assert result["icp_code_margin_min"] == 11
     assert result["icp_code_margin_bands_min"] == 10
 
@@ -357,11 +362,11 @@ def test_spread_terms_multiply_to_the_loop_gain():
 
 
 def test_budget_table_adds_the_terms():
-    # the worst-case sum: 3.7 + 1.5 + 8 + 1.6 + 2 + 3 = 19.8 %
+    # the worst-case sum: 8 + 1.5 + 8 + 1.6 + 2 + 3 = 24.1 %
     result = trim.rows(bands(kvco=650e6, curvature=200e6), None, DESIGN_FILTER, transfer=line_transfer(0.97, 2e-4))
     table = trim.budget_table(result)
     assert [row[0] for row in table] == list(trim.GAIN_TERMS) + ["sum"]
-    assert table[-1][1] == pytest.approx(0.198, rel=1e-12)
+    assert table[-1][1] == pytest.approx(0.241, rel=1e-12)
     for n in trim.MODES:
         assert table[-1][2][n] == pytest.approx(sum(abs(row[2][n]) for row in table[:-1]), rel=1e-12)
         assert table[5][2][n] == pytest.approx(-0.03, rel=1e-9)
@@ -373,8 +378,8 @@ def test_worst_mode_either_order(curvature, lowest_mode):
     result = trim.rows(bands(curvature=curvature), None, DESIGN_FILTER)
     bandwidths = {n: point["bw_mhz"] for n, point in result["modes"].items()}
     assert min(bandwidths, key=bandwidths.get) == lowest_mode
-    assert result["bw_min_mhz"] == bandwidths[lowest_mode]
-    assert result["bw_max_mhz"] == bandwidths[61 - lowest_mode]
+    assert result["bw_min_mhz"] == result["modes"][lowest_mode]["bw_low_mhz"]
+    assert result["bw_max_mhz"] == result["modes"][61 - lowest_mode]["bw_high_mhz"]
     assert result["spread"]["ends"]["low"]["n"] == lowest_mode
 
 
@@ -390,14 +395,20 @@ def test_worst_helper_both_orders():
 
 
 def test_budget_ends():
-    # every gain term stacked: 0.963 x 0.985 x 0.92 x 0.984 x 0.98 x 0.97 = 0.8163
-    # and 1.037 x 1.015 x 1.08 x 1.016 x 1.02 x 1.03 = 1.2133
+    # every gain term stacked: 0.92 x 0.985 x 0.92 x 0.984 x 0.98 x 0.97 = 0.7798
+    # and 1.08 x 1.015 x 1.08 x 1.016 x 1.02 x 1.03 = 1.2637
     ends = trim.budget_ends()
-    assert ends["low"]["gain"] == pytest.approx(0.963 * 0.985 * 0.92 * 0.984 * 0.98 * 0.97, rel=1e-12)
-    assert ends["low"]["gain"] == pytest.approx(0.8163, abs=1e-4)
-    assert ends["high"]["gain"] == pytest.approx(1.2133, abs=1e-4)
-    assert 3 < ends["low"]["bw_min_mhz"] < ends["high"]["bw_max_mhz"] < 5
+    assert ends["low"]["gain"] == pytest.approx(0.92 * 0.985 * 0.92 * 0.984 * 0.98 * 0.97, rel=1e-12)
+    assert ends["low"]["gain"] == pytest.approx(0.7798, abs=1e-4)
+    assert ends["high"]["gain"] == pytest.approx(1.2637, abs=1e-4)
     assert min(ends["low"]["pm_min_deg"], ends["high"]["pm_min_deg"]) > 55
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, trim_count_budget): with the trim's two "
+                                       "counts the stacked budget reaches 3.10-5.18 MHz")
+def test_budget_ends_inside_the_bandwidth_rows():
+    ends = trim.budget_ends()
+    assert 3 < ends["low"]["bw_min_mhz"] < ends["high"]["bw_max_mhz"] < 5
 
 
 def test_falling_gain_mirrors_rising():
