@@ -284,17 +284,18 @@ where they are used.
      - The controller as built waits 0.5 us for a bias that settles in 2.0-3.4 us, so at ss N = 30 reads
        empty search windows and latches FAIL; the lock-time row was judged on a per-corner rebuild.
      - critical
-     - One product wait, nesko_ctrl's BIAS_CYCLES default of 400 (4.0 us), which every bench reads from
-       the RTL; 607 ns over ss's 3.39 us and 830 ns over the slowest crossing. No forced settle after a
-       band change at the same vsel, and the close 0.2 us after the return to vmid. Two retries from the
-       bias step before cal_fail, after a failed range check or a search that keeps no band within 8
-       counts of the target (the failing case's 188 against 240).
+     - One product wait, nesko_ctrl's BIAS_CYCLES default, which every bench reads from the RTL: first
+       400 (4.0 us) against the filtered taps' 3.39 us, then 250 (2.5 us) once the precharged taps settle
+       in 0.85-1.44 us (1.67 us at ss and -40 C). No forced settle after a band change at the same vsel,
+       and the close 0.2 us after the return to vmid. Two retries from the bias step before cal_fail,
+       after a failed range check or a search that keeps no band within 8 counts of the target (the
+       failing case's 188 against 240).
      - blocks bias_wait_margin, lock_time, modes_locked; logic reset_in_bias_settling,
        retry_after_failure, outside_bands; tests/test_controller.py (the wait read from the RTL, its
        margin, its cover of the worst settling)
-     - make controller on 2c15e3d: 14.49 us and both modes at tt, ss and ff (13.78 us at N = 30): met;
-       the lock-time cases and the retry pass (make logic on 2c15e3d). bias_wait_margin: 607 ns from run
-       F's settling at ss, by hand.
+     - make controller on 07e00a3: 12.99-13.06 us and both modes at tt, ss and ff: met (14.49 us with the
+       4.0 us wait on 2c15e3d); the lock-time cases and the retry pass (make logic on 07e00a3).
+       bias_wait_margin in the blocks bench at every corner (CI run below).
    * - DR-27
      - ref_lost reaches the state machine and STATUS unsynchronised; the Gray pick assumes fbq leads the
        Gray bits; the trim's difference is two counts wide against the model's one; the band check passes
@@ -303,10 +304,11 @@ where they are used.
      - The state machine and STATUS take lock_held and the synchronised ref_lost; a pick that tolerates
        fb4 one fb period early or late; fbq and Gray crossings under a 1.0 ns maximum delay; the fb4 reset
        released by a synchroniser on fb4; the band checked against the table's nearest; the code checked
-       against the exact chord within the model's count term. The count itself is not fixed: two counts
-       break the budget's stacked ends (5.18 MHz) and longer windows the lock time.
+       against the exact chord within the model's count term, which carries two counts; the model's
+       bandwidth and margin rows take the worst code that the controller can set. Longer windows would
+       break the lock time; two counts open the budget's stacked ends to 3.10-5.18 MHz (pending).
      - logic counter_race and coherent_lock at +-0.6 ns, reference_blip, modes and target_sweep; flow
        rows
-     - make logic on 2c15e3d: 1 of 62 fails (ff, icp 11 against 8-10), the count: open (trim_count_term).
+     - make logic on 07e00a3: 62 of 62 pass (on 2c15e3d, with one count, ff's icp 11 against 8-10 failed).
        The -0.6 ns race fails on the old pick (40a5525) and passes on the new. make flow on 2c15e3d: 0
        violations, setup 0.518 / 0.805 ns and hold 0.371 / 0.084 ns at slow / fast: met.

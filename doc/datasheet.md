@@ -59,29 +59,27 @@ doc/notes-ctrl.md; its force output is named force_loop, since force is a System
 
 ## Calibration and lock
 
-After reset release nesko_ctrl enables the bias and waits a fixed 4.0 us (BIAS_CYCLES = 400, the slowest
-measured settling being 3.39 us at ss), searches the band at vmid with the chain at 16 (three binary
-windows of 0.64 us and, where needed, one on the neighbouring band), counts the kept band at vlo and vhi
-over 2.88 us each, sets the pump code, closes the loop at vmid and asserts lock after 64 clk cycles with
-no pherr and an exact count. A calibration whose search keeps no band within 8 counts of the target, or
-whose range check fails, is run again from the bias wait, twice; a target outside every band then raises
-cal_fail and leaves the loop open at vmid. The controller's bench
-runs 62 cases with no unknown output after reset, and one fails: a trimmed code outside the model's
-one-count budget (signoff/pending, trim_count_term). The band-search fault makes 27 fail. Both are
-`python3 -m benches.logic` on 2c15e3d (the fault on a patched copy).
+After reset release nesko_ctrl enables the bias and waits a fixed 2.5 us (BIAS_CYCLES = 250; the slowest
+measured settling with the precharged varactor taps is 1.44 us at ss and 1.67 us at ss and -40 C),
+searches the band at vmid with the chain at 16 (three binary windows of 0.64 us and, where needed, one on
+the neighbouring band), counts the kept band at vlo and vhi over 2.88 us each, sets the pump code, closes
+the loop at vmid and asserts lock after 64 clk cycles with no pherr and an exact count. A calibration whose
+search keeps no band within 8 counts of the target, or whose range check fails, is run again from the bias
+wait, twice; a target outside every band then raises cal_fail and leaves the loop open at vmid. The
+controller's bench passes its 62 cases with no unknown output after reset, and the band-search fault makes
+27 fail (`python3 -m benches.logic` on 07e00a3, the fault on a patched copy of 2c15e3d).
 
-| corner | lock time N = 30 / 31 (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 |
+| corner | lock time, worst mode (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 |
 |---|---|---|---|---|
-| tt | 13.78 / 14.49 | 2 | 4 / 1 | 11 / 7 |
-| ss | 13.78 / 14.49 | 2 | 3 / 0 | 15 / 8 |
-| ff | 13.78 / 14.49 | 2 | 4 / 0 | 8 / 5 |
+| tt | 13.06 | 2 | 4 / 1 | 11 / 7 |
+| ss | 13.00 | 2 | 3 / 0 | 15 / 8 |
+| ff | 12.99 | 2 | 4 / 0 | 8 / 5 |
 
-The lock time is `make controller CORNER=C` on 2c15e3d: the RTL as the flow builds it, closed around the
+The lock time is `make controller CORNER=C` on 07e00a3: the RTL as the flow builds it, closed around the
 model with the corner's stored band table, the nominal pump table and the design filter. Every step is a
-fixed count of clk cycles, so the corner does not move it; doc/notes-ctrl.md gives it step by step. Run F's
-lock times (12.45-13.90 us) rebuilt the RTL with each corner's own bias settling and no longer apply. With
-the precharged low-impedance varactor taps the bias levels settle in 0.85-1.44 us, by hand at tt, ss and ff
-(doc/notes-bias.md), well inside the 4.0 us wait.
+fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md gives it step by step. Each
+trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
+chord; the model's bandwidth and margin rows take the worst code that the controller can set.
 
 ## Oscillator
 

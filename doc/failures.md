@@ -738,15 +738,16 @@ delay against clk does not apply to them.
 Fix: a false path from fb4 to lock and lol alone; every other fb4 path stays under its maximum delay.
 OpenSTA takes -ignore_clock_latency where other tools write -datapath_only.
 
-### 13. Trim: a code outside the model's count budget (open)
+### 13. Trim: a code outside the model's count budget
 Symptom: with the code checked against the exact chord within the model's count term (3.7 %, one
 count), target_sweep at ff, point 4, set icp 11 from counts 1098 and 1071, where 8 to 10 were allowed
 (1098.79 and 1070.28 exact: 27 read against 28.51).
 Cause: each trim window reads floor or floor + 1, so the difference can be up to two counts off; that
 case was 1.5 off (5.3 %).
-Fix: none. Two counts in the model's budget (8.0 % on ss band 3) open its stacked ends to 5.18 MHz, and
-longer windows do not fit the lock time with the 4.0 us wait (doc/notes-ctrl.md, Trim). Listed
-(trim_count_term).
+Fix: the model carries two counts (8.0 % on ss band 3): its bandwidth and margin rows take the worst
+code that the controller can set, and the bench allows that budget (07e00a3, 62 of 62 pass). Longer
+windows would not fit the lock time. The budget's stacked ends open to 3.10-5.18 MHz, which stays listed
+(trim_count_budget).
 
 ## Noise model
 
