@@ -268,9 +268,10 @@ where they are used.
      - blocks bias_wait_margin, lock_time, modes_locked; logic reset_in_bias_settling,
        retry_after_failure, outside_bands; tests/test_controller.py (the wait read from the RTL, its
        margin, its cover of the worst settling)
-     - make controller on 2c15e3d: 14.49 us and both modes at tt, ss and ff (13.78 us at N = 30): met;
-       the lock-time cases and the retry pass (make logic on 2c15e3d). bias_wait_margin: 607 ns from run
-       F's settling at ss, by hand.
+     - Blocks bench on 2c15e3d (signoff sim, one corner at a time): lock_time 13.79 / 13.81 / 13.79 us,
+       both modes, bias_wait_margin 1404 / 607 / 1961 ns at tt / ss / ff: met. make controller on the
+       stored tables: 14.49 us at each corner. The lock-time cases and the retry pass (make logic on
+       2c15e3d).
    * - DR-27
      - ref_lost reaches the state machine and STATUS unsynchronised; the Gray pick assumes fbq leads the
        Gray bits; the trim's difference is two counts wide against the model's one; the band check passes

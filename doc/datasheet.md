@@ -70,16 +70,19 @@ runs 62 cases with no unknown output after reset, and one fails: a trimmed code 
 one-count budget (signoff/pending, trim_count_term). The band-search fault makes 27 fail. Both are
 `python3 -m benches.logic` on 2c15e3d (the fault on a patched copy).
 
-| corner | lock time N = 30 / 31 (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 |
-|---|---|---|---|---|
-| tt | 13.78 / 14.49 | 2 | 4 / 1 | 11 / 7 |
-| ss | 13.78 / 14.49 | 2 | 3 / 0 | 15 / 8 |
-| ff | 13.78 / 14.49 | 2 | 4 / 0 | 8 / 5 |
+| corner | lock time N = 30 / 31 (us) | modes locked | band N = 30 / 31 | pump code N = 30 / 31 | bias wait less settling (ns) |
+|---|---|---|---|---|---|
+| tt | 13.78 / 13.79 | 2 | 6 / 2 | 14 / 10 | 1404 |
+| ss | 13.81 / 13.79 | 2 | 4 / 1 | 19 / 14 | 607 |
+| ff | 13.78 / 13.79 | 2 | 7 / 2 | 12 / 8 | 1961 |
 
-The lock time is `make controller CORNER=C` on 2c15e3d: the RTL as the flow builds it, closed around the
-model with the corner's stored band table, the nominal pump table and the design filter. Every step is a
-fixed count of clk cycles, so the corner does not move it; doc/notes-ctrl.md gives it step by step. Run F's
-lock times (12.45-13.90 us) rebuilt the RTL with each corner's own bias settling and no longer apply.
+The lock time is the blocks bench (`signoff sim signoff/nesko.toml blocks --corner C --samples 0 -j 1` on
+2c15e3d): the RTL as the flow builds it, closed around the model with the corner's band table, pump table
+and filter, and the plant's oscillator started at the bias block's measured settling. Every step is a fixed
+count of clk cycles, so the corner barely moves it; doc/notes-ctrl.md gives it step by step. On the stored
+band tables, where N = 31 needs a neighbour window, it is 14.49 us at every corner (`make controller`).
+Run F's lock times (12.45-13.90 us) rebuilt the RTL with each corner's own bias settling and no longer
+apply.
 
 ## Oscillator
 

@@ -286,6 +286,23 @@ its per-corner rebuilds (11.76 us at tt, commit e0419dd), the 3.5 us longer wait
 search's flushes (0.64 us saved against four forced settles) and by closing 0.2 us after the return to vmid
 rather than 0.2 us after the code.
 
+The blocks bench closes the same RTL around each corner's own measurements (band tables of the extracted
+core, pump table and filter, the bias block's settling): `signoff sim signoff/nesko.toml blocks --corner C
+--samples 0 -j 1` on 2c15e3d, 2026-12-21, one corner at a time with NESKO_JOBS=2.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us, worst mode | 13.788 | 13.813 | 13.788 |
+| modes_locked | 2 | 2 | 2 |
+| bias_wait_margin_ns | 1403.83 | 606.84 | 1961.13 |
+| band kept, N = 30 / 31 | 6 / 2 | 4 / 1 | 7 / 2 |
+| icp code, N = 30 / 31 | 14 / 10 | 19 / 14 | 12 / 8 |
+| blocks_wall_s | 1204 | 908 | 1135 |
+
+No neighbour window is needed there, because the extracted core's bands sit higher than the stored
+tables', so both modes lock near 13.8 us. Every other blocks row gave what it gave before or stays on
+signoff/pending.
+
 `make logic` on commit 2c15e3d, 2026-12-21: synth_cells = 2482, logic_cases = 62, failures = 1,
 unknown_outputs = 0, reset_wrong_values = 0, logic_wall_s = 51.4 (80ec0e2, before the search's check:
 2431 cells, the same miss). The one miss is target_sweep at ff,
