@@ -13,9 +13,10 @@ EXTRACTED = build/extracted/vco_core_merged.spice
 all: blocks
 
 # blocks bench and model at one corner, through signoff, then its table
+# signoff sim exits non-zero while a row misses at the corner (the pending ones too): the table comes first
 blocks: $(EXTRACTED)
-	$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1
-	@cat build/signoff/nesko.sim.blocks/spec/table.md
+	@$(SIGNOFF) sim signoff/nesko.toml blocks --corner $(CORNER) --samples 0 -j 1; status=$$?; \
+		cat build/signoff/nesko.sim.blocks/spec/table.md; exit $$status
 
 startup: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/nesko.toml startup --corner $(CORNER) -j 1

@@ -155,7 +155,8 @@ make test     # what CI runs: pytest, the mode-decode test, signoff run on each 
 ```
 
 Every bench target draws and extracts the core first where build/extracted holds no netlist, so `make` works
-on a fresh clone. Other targets: `make blocks CORNER=ss` (the blocks bench also runs the divider and out_buf
+on a fresh clone. It prints signoff's table for the corner and exits non-zero while any row misses there,
+the rows on signoff/pending included. Other targets: `make blocks CORNER=ss` (the blocks bench also runs the divider and out_buf
 on the tank's weakest band), `make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the controller's
 bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the committed band table), `make
 noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to settled lock,
