@@ -1491,3 +1491,20 @@ Cause: the start deck now loads vset and vtune through the forced pump and the l
 controller holds them during the bias wait, but the startup bench's cell list in signoff/nesko.toml named
 only the coil, vco_core, vco_buf and bias, and signoff builds the netlist from that list.
 Fix: cp and loop_filter added to the startup bench's cells.
+
+## CI time, fourth loop
+
+### time 1. The start-up deck's settling check read no tank
+Symptom: the first chunked startup_vco deck ran to its full 300 ns at ff and -40 C and ngspice logged
+"no such vector as 'v(p,n)'" for every window, so the bench stopped with a simulation error.
+Cause: `meas` inside a control loop takes a vector of the current plot; v(p,n) is an expression that the
+saved vectors v(p) and v(n) do not hold.
+Fix: `let tank = v(p) - v(n)` after each chunk and the windows measured on tank; the deck then stopped at
+130 ns (doc/bench-times.md).
+
+### time 2. A coarser step for the settling run and the pump's transfer
+Symptom: at tt the settling run's largest step at 25 ps moved the error trajectory by up to 7.8 ps against
+10 ps, and the transfer deck at 10 ps moved its ratio at the static error from 1.066 to 0.935.
+Cause: the loop's edges and the PFD's pulses set the accuracy of both, not the 200 MHz cycle, so the kit's
+50 steps a cycle does not hold for them.
+Fix: 15 ps for the settling run (within 1.6 ps of 10 ps), 5 ps kept for the transfer.
