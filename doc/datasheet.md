@@ -8,14 +8,15 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run F is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d0d2cbf (2026-12-21, 8 cores),
-with the extracted core, and README.md shows its table. Run E is the same on d70a10c (2026-12-21), with
-the schematic core and its estimated wire loads. Run J is .ci/run on a clean clone of ecd1265 (2026-12-21):
-its loop, flow, calibration, drive and start-up benches gave figures at every corner, and its blocks bench
-stopped on a slip that fa48fbe mends (doc/failures.md, CI runs 3). Run K is the blocks bench alone at tt,
-ss and ff on fa48fbe (`signoff sim signoff/nesko.toml blocks --samples 0 -j 3`), which gave run F's blocks
-figures again and the supply model's. The tables below are run F's figures unless they name another run. signoff labels a row "on the schematic" whenever any block of its bench is a schematic, which
-is every row of the loop configuration; the core in run F's benches is the extracted one.
+Run L is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of acf8319 (2026-12-21, 8 cores,
+46 minutes for the whole .ci/run), with the extracted core, the precharged low-impedance varactor taps and
+the 2.5 us bias wait; README.md shows its table. Run F is the same on d0d2cbf (2026-12-21) with the
+filtered taps, and run E on d70a10c with the schematic core and its estimated wire loads. Run J is .ci/run
+on ecd1265 and run K the blocks bench alone on fa48fbe (both 2026-12-21). A table names its run; the
+oscillator, pump and drawn-core tables are run F's, and run L gave their figures again to within 1 MHz and
+0.6 MHz/V (the new taps do not move the levels). signoff labels a row "on the schematic" whenever any
+block of its bench is a schematic, which is every row of the loop configuration; README's table adds
+where each figure comes from.
 
 ## Changes from the published design
 
@@ -217,7 +218,9 @@ about 5 pF and would move the R3-C3 pole from about 106 MHz to 12 MHz, so none i
 
 The chain and out_buf are driven by vco_core and the coil through vco_buf at the weakest band (band 7)
 with every current from the bias block, and by sines at that band's amplitude only where the tank can't
-reach (6.5 GHz). These runs are the drive bench's.
+reach (6.5 GHz). Since run L these runs are part of the blocks bench, on the band that the oscillator's own
+tuning runs find weakest at 0.30 V, and the table is run L's (the same figures as the earlier drive bench
+but for the ss mod-loop slack, -24.7 against -24.9 ps).
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
@@ -225,7 +228,7 @@ reach (6.5 GHz). These runs are the drive bench's.
 | clk_out low level (% of vdd) | 3.3 | 101.9 | -2.2 | at most 10 |
 | clk_out duty (%) | 48.9-49.8 | 0-100 | 50.9-51.1 | 45-55 |
 | out_buf delay against supply (ps/mV) | 0.194 | | 0.172 | 0.1 at tt |
-| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.9 | 36.5 | at least 0 |
+| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.7 | 36.5 | at least 0 |
 | first fb edge from the chain's power-up (ns) | 4.73 | 5.70 | 2.66 | at most 12 |
 | divider latency, tank to fb (ps) | 332 | 441 | 266 | |
 
@@ -241,16 +244,19 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run F (ps rms) | run E, schematic core (ps rms) |
-|---|---|---|---|
-| oscillator | 0.35 | 0.283 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.484 | 0.572 |
-| filter resistors | 0.20 | 0.142 | 0.155 |
-| divider, PFD and reference path | 0.30 | 0.039 | 0.038 |
-| output buffer | 0.10 | 0.053 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.582 | 0.693 |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run L (ps rms) | run F (ps rms) | run E, schematic core (ps rms) |
+|---|---|---|---|---|
+| oscillator | 0.35 | 0.297 | 0.283 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.277 | 0.484 | 0.572 |
+| filter resistors | 0.20 | 0.141 | 0.142 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.038 |
+| output buffer | 0.10 | 0.053 | 0.053 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.435 | 0.582 | 0.693 |
 
-With the stated 200 MHz reference profile the total is 0.584 ps. The oscillator's phase noise at 1 MHz
+The pump and bias share fell in run L because the varactor taps no longer carry the bias string's filtered
+noise at high impedance.
+
+With the stated 200 MHz reference profile the total is 0.438 ps (run L; 0.584 ps in run F). The oscillator's phase noise at 1 MHz
 is -98.9 dBc/Hz free-running at 6.2 GHz (FoM -169.1 dB at 3.65 mW), set mostly by the bias reference's
 noise reaching the tail. We take the extracted core's larger swing and lower gain at lock to be why
 the oscillator's and the pump's shares fell from run E's. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
@@ -268,59 +274,60 @@ from the flow's own reports; doc/notes-flow.md gives the settings.
 | figure | value |
 |---|---|
 | route violations | 0 |
-| setup slack, slow / fast | 0.518 / 0.805 ns |
-| hold slack, slow / fast | 0.371 / 0.084 ns |
+| setup slack, slow / fast | 0.461 / 0.785 ns |
+| hold slack, slow / fast | 0.350 / 0.082 ns |
 | standard-cell area | 51,553 um2 (3,396 cells, 385 flip-flops after synthesis) |
-| power at typical | 4.47 mW (3.59 slow, 5.50 fast) |
+| power at typical | 5.30 mW |
 
-Figures of `NUM_CORES=2 make flow` on 2c15e3d (2026-12-21, 2 cores). The plot below is of the same run
+Figures of the flow bench in run L (acf8319, two cores); the area row is of `NUM_CORES=2 make flow` on
+2c15e3d, with the 4.0 us wait, which gave 4.47 mW at typical. The plot below is of the same run
 (403 um square die, the cells filling 39 % of the core).
 
 ![nesko_ctrl routed](plots/nesko_ctrl_layout.png)
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 15.9 ps peak to peak at typical (worst at 2.4 MHz) and
-15.1 ps at ff (1.4 MHz), against 20 ps. At ss the figure is not given, because clk_out does not toggle there
-on the lock band's drive; the other paths alone give 22.1 ps at 0.28 MHz. The figure is a model. Each path
-is measured at the corner on the extracted core: pushing directly and through each bias output by
-frequency, the divider's, reference buffer's and out_buf's delay against vdd, and the PFD and pump's
-charge. The paths are shaped by the loop at that corner and summed as phasors (doc/notes-supply.md).
+A 10 mV peak sine on vdd moves clk_out's edges by 14.5 ps peak to peak at typical (worst at 4.9 MHz) and
+11.6 ps at ff (6.8 MHz), against 20 ps (run L). At ss the figure is not given, because clk_out does not
+toggle there on the lock band's drive; the other paths alone give 20.2 ps at 0.41 MHz. The figure is a
+model. Each path is measured at the corner on the extracted core: pushing directly and through each bias
+level at the varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's
+delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
+summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps) | tt | ss | ff |
+| share at the worst frequency (ps), run L | tt | ss | ff |
 |---|---|---|---|
-| oscillator pushing | 16.50 | 7.82 | 15.97 |
-| divider | 8.63 | 21.63 | 6.74 |
-| reference buffer and PFD | 0.87 | 1.26 | 0.66 |
-| pump | 0.18 | 0.21 | 0.15 |
+| oscillator pushing | 9.04 | 5.44 | 6.89 |
+| divider | 4.94 | 22.55 | 2.21 |
+| reference buffer and PFD | 0.50 | 1.31 | 0.22 |
+| pump | 0.10 | 0.22 | 0.05 |
 | out_buf | 3.90 | none | 3.57 |
-| sum (phasors) | 15.85 | 22.13 without out_buf | 15.11 |
+| sum (phasors) | 14.46 | 20.24 without out_buf | 11.56 |
 
-Figures of run K (the blocks bench on fa48fbe); the supply bench of c5f13d6 on run F's netlists gave the
-same. The pushing that the loop sees is
-80-230 MHz/V above 0.5 MHz, against 23 MHz/V static, because the varactor biases follow the tank through
-their coupling capacitors; with the divider's delay (0.43 ps/mV at typical, 1.02 at ss) it sets the figure.
-A transient of the settling run at typical with the ripple on its supply gives 2.6 ps where the model gives
-4.1-4.6 ps for the paths that run carries; the difference is open.
+With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
+still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
+the bias block can't hold (signoff/pending, bias_slice_hold), and at ss the divider's delay (1.02 ps/mV)
+sets the figure. A transient of the settling run at typical with the ripple on its supply gave 2.6 ps where
+the model gave 4.1-4.6 ps for the paths that run carries (run K's circuits); the difference is open.
 
 ![supply-induced jitter by path](plots/supply_jitter.png)
 
 ## Power
 
-| block at tt | budget (mW) | run F (mW) |
+| block at tt | budget (mW) | run L (mW) |
 |---|---|---|
 | vco_core | 3.6 | 3.65 |
 | vco_buf | 2.4 | 2.34 |
 | div_chain | 7.1 | 8.09 |
 | out_buf | 4.8 | 6.90 |
 | cp | 0.8 | 0.53 |
-| bias | 0.4 | 0.35 |
-| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.67 |
-| nesko_ctrl (flow, typical) | none | 4.98 |
-| whole loop and controller | 36 (row) | 26.65 |
+| bias | 0.4 | 0.37 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.68 |
+| nesko_ctrl (flow, typical) | none | 5.30 |
+| whole loop and controller | 36 (row) | 26.98 |
 
 The controller's figure is the flow's report_power at typical with OpenSTA's default activity, clk at
-10 ns and fb4 at 8 ns (`signoff sim signoff/nesko.toml flow -j 1` on 2e17377, 2026-12-21); in lock fb4 runs
+10 ns and fb4 at 8 ns (run L's flow bench); in lock fb4 runs
 at 20 ns, so it is high. The whole loop's figure is its supply current over the last reference cycle of its ten. Run E gave
 17.32 mW there, at the end of ten cycles whose phase error had grown to about 0.7 ns (doc/notes-spur.md);
 in run F the two runs end 51 and 57 ps from lock, and the whole loop's power is near the blocks' sum
