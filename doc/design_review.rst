@@ -312,3 +312,28 @@ where they are used.
      - make logic on 07e00a3: 62 of 62 pass (on 2c15e3d, with one count, ff's icp 11 against 8-10 failed).
        The -0.6 ns race fails on the old pick (40a5525) and passes on the new. make flow on 2c15e3d: 0
        violations, setup 0.518 / 0.805 ns and hold 0.371 / 0.084 ns at slow / fast: met.
+   * - DR-28
+     - CI took 86 minutes (run J) against the 30-minute aim and the 120-minute limit, with every blocks
+       corner and sample started before the loop bench and the flow on every core beside eight ngspice
+       slots.
+     - high
+     - signoff starts every bench process at once and build/slots orders their ngspice runs: the loop's
+       first, the samples last; the flow holds two slots for its two cores; the start-up run stops once
+       the tank holds its swing; the settling run's largest step 15 ps (10 before); the middle bands'
+       tuning runs at eight points; the divider and out_buf join the blocks bench on its own oscillator
+       scan. Each change was checked once against the old setting (doc/bench-times.md); no row, corner,
+       mode or sample was dropped.
+     - doc/bench-times.md; run L (.ci/run on a clean clone of acf8319, 2026-12-21, 8 cores)
+     - Run L: 46 minutes in all, the benches 2530 s with the cores 97 % busy, the loop bench done 21
+       minutes in: one minute over the 45-minute mark, and the 30-minute aim open (bench_time).
+   * - DR-29
+     - On a fresh clone `make` failed, because the blocks bench wants the extracted core and only `make
+       layout` wrote it; the table said "on the schematic" for every row.
+     - medium
+     - Every bench target depends on build/extracted/vco_core_merged.spice, whose rule draws and extracts
+       the core; `make blocks` prints signoff's table before it passes on signoff's status. README's table
+       has a Source column (model, schematic, extracted layout or logic) from benches/results.py, which
+       fails on a row that it can't place.
+     - `git clone` then `make` (HOME empty, 2026-12-21, on 3c4e10c); tests/test_results.py
+     - The fresh clone drew and extracted the core, then ran the blocks bench at tt and printed its
+       figures; signoff's exit status is non-zero while a pending row misses at tt.
