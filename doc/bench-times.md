@@ -54,3 +54,7 @@ signoff/nesko.toml blocks --corner tt` on 40a5525, extracted core), the middle b
 Python. The settling run's 25 ps and the transfer's 10 ps move figures that rows judge, so the settling run
 takes 15 ps and the transfer keeps 5 ps. The transfer's figures still move 1.5 % between 5 and 2.5 ps.
 
+
+Decks whose step is finer than 50 steps a cycle but that judge timing at the picosecond, where the kit's
+rule asks 200 a cycle, keep their steps: outbuf_tank and outbuf_sine (2 ps at 6.25 GHz), noise_edges and
+loop_buffer_delay (1 ps), noise_pfd (2 ps). Together they take about 600 s of run L's 18,750 s.
