@@ -57,4 +57,4 @@ takes 15 ps and the transfer keeps 5 ps. The transfer's figures still move 1.5 %
 
 Decks whose step is finer than 50 steps a cycle but that judge timing at the picosecond, where the kit's
 rule asks 200 a cycle, keep their steps: outbuf_tank and outbuf_sine (2 ps at 6.25 GHz), noise_edges and
-loop_buffer_delay (1 ps), noise_pfd (2 ps). Together they take about 600 s of run L's 18,750 s.
+loop_buffer_delay (1 ps), noise_pfd (2 ps). Together they took 554 s of run L's 18,750 s.
