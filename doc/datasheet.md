@@ -170,19 +170,19 @@ error at every corner (the first cut gave 1.4-1.65 times). The model takes the m
 error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
 typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
 
-The whole transistor loop locks at every corner (loop bench, run J: .ci/run on a clean clone of ecd1265,
-2026-12-21, extracted core). The settling run has the fitted oscillator and divider and every other block
+The whole transistor loop locks at every corner (loop bench, run L: .ci/run on a clean clone of acf8319,
+2026-12-21, extracted core, the settling run at its 15 ps step). The settling run has the fitted oscillator and divider and every other block
 in transistors; the ten reference cycles have every block in transistors, started in lock from each
 block's own operating point at the corner, held for 1 ns (doc/failures.md, loop, second loop, note 11).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settled after a 100 ps, 20 mV step (us) | 0.535 | 0.575 | 0.435 | |
-| static phase error (ps) | -13.3 | -11.9 | -13.3 | |
-| model against the settling run | 6.5 % | 6.6 % | 4.1 % | 20 % |
+| settled after a 100 ps, 20 mV step (us) | 0.540 | 0.575 | 0.390 | |
+| static phase error (ps) | -12.7 | -11.6 | -9.6 | |
+| model against the settling run | 6.7 % | 6.6 % | 6.3 % | 20 % |
 | whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
-| whole loop: C1's change, reference leading / lagging (mV) | -1.33 / +1.75 | -1.18 / +1.46 | -1.44 / +2.59 | opposite signs |
-| whole loop: supply power (mW) | 21.67 | 15.44 | 27.64 | 36 at typical |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.32 / +1.75 | -1.18 / +1.46 | -1.41 / +2.61 | opposite signs |
+| whole loop: supply power (mW) | 21.68 | 15.45 | 27.66 | 36 at typical |
 
 ## Reference spur
 
@@ -257,10 +257,10 @@ The pump and bias share fell in run L because the varactor taps no longer carry 
 noise at high impedance.
 
 With the stated 200 MHz reference profile the total is 0.438 ps (run L; 0.584 ps in run F). The oscillator's phase noise at 1 MHz
-is -98.9 dBc/Hz free-running at 6.2 GHz (FoM -169.1 dB at 3.65 mW), set mostly by the bias reference's
-noise reaching the tail. We take the extracted core's larger swing and lower gain at lock to be why
+is -96.5 dBc/Hz free-running at 6.2 GHz in run L (FoM -166.7 dB at 3.65 mW; -98.9 dBc/Hz in run F), set
+mostly by the bias reference's noise reaching the tail. We take the extracted core's larger swing and lower gain at lock to be why
 the oscillator's and the pump's shares fell from run E's. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
-(power / 1 mW)], is -231.3 dB with the whole transistor loop's power (21.67 mW, loop bench). The
+(power / 1 mW)], is -233.9 dB in run L with the whole transistor loop's power (21.68 mW, loop bench; -231.3 dB in run F). The
 phase-noise plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the schematic core of run
 C's circuits, with its own operating point (0.59 ps); it was not redrawn on the extracted core.
 
