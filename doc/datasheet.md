@@ -198,10 +198,9 @@ at zero charge gives the spur as 20 log10(Kvco v1 / (2 fref)) with the local gai
 | reference spur, N = 30 / 31 (dBc) | -105.8 / -94.2 | -91.7 / -98.5 | -88.2 / -86.8 | at most -42 |
 | spur at 400 / 600 MHz, worse mode (dBc) | -106.4 / -113.0 | -101.6 / -107.6 | -98.0 / -105.2 | |
 
-Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, nine samples of run F gave -88.4 to
--104.6 dBc. The tenth (seed 9) stopped in run F because its band table at vmid was one count out of order
-between bands 5 and 6; the sample now reads only the bands that the controller's binary search visits and
-gives -81.3 dBc (the blocks bench by hand with that seed's header on 91a1daa). The design target was
+Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run L's samples gave -79.3 to
+-99.0 dBc, with the pump's up/down mismatch at 1.3-6.9 % (seed 4 the largest, as listed under
+pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
 -55 dBc. The current-steering pump, whose idle branch is held at the output's level, moves so little
 charge during the reset pulse's overlap that the ripple is 12-28 uV.
 
