@@ -81,6 +81,10 @@ model with the corner's stored band table, the nominal pump table and the design
 fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md gives it step by step. Each
 trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
 chord; the model's bandwidth and margin rows take the worst code that the controller can set.
+The stored band tables are the schematic core's (signoff/pending, band_tables_stale). On each corner's own
+extracted tables and measured pump table, the blocks bench of run L gives 12.29 (tt), 12.34 (ss) and
+12.29 us (ff), both modes locked, with the bias wait 1.37, 1.06 and 1.65 us longer than the measured
+settling.
 
 ## Oscillator
 
