@@ -1492,6 +1492,30 @@ controller holds them during the bias wait, but the startup bench's cell list in
 only the coil, vco_core, vco_buf and bias, and signoff builds the netlist from that list.
 Fix: cp and loop_filter added to the startup bench's cells.
 
+### levels 9: slice bias nodes with 500 ohm feeds (second attempt on bias_slice_hold)
+Symptom: with XR9-XR14 at l=0.9u (about 500 ohm in place of 5 k) each slice's channel follows vdd by
+0.059 (tt) and 0.066 (ss) worst over 0.1-20 MHz, still over 0.05, and the tank no longer sustains at ss:
+the range deck reads 0.042 V at the top band and 0.013 V at the bottom, against 0.565 and 0.215 V with
+5 k (`signoff sim signoff/vco_core.toml range --corner ss --schematic`, and benches.supply.bias_transfer
+by hand at band 4, code 16, 0.575 V, on a scratch copy of 6065a84's schematic, 2026-12-21).
+Cause: a slice's channel sits between its coupling capacitor to the tank and its feed resistor, so its
+transfer from vdd is about 2 pi f R Cc below the corner, and the feed loads the tank by about
+R ((Cc + Cv) / Cc) squared. Ten times less R Cc is ten times the loss, about 60 % of the tank's Q.
+Fix: none kept; the schematic stays at 5 k.
+
+### levels 10: slices rebalanced for a smaller R Cc (third attempt on bias_slice_hold)
+Symptom: with the coupling capacitors at 0.75 of their area, the varactor cells at 2.25 times their count
+(81, 36 and 79) and the feeds at l=0.95u (about 530 ohm), the transfer meets at tt (0.046) but not at ss
+(0.052), and the range falls to 6.035-5.310 GHz at tt (margin -215 MHz) with 0.40 V of amplitude at the
+top band; at ss the tank does not sustain (0.092 and 0.034 V). Same runs and copy as levels 9.
+Cause: a coupling ratio of one keeps the gain with about four times less loss than levels 9 for the same
+R Cc, but it still loads the tank four times harder than the 5 k feeds, and the larger varactors add
+about 0.3 pF of fixed capacitance a side.
+Fix: none kept. Three recorded attempts (levels 6, 9, 10) show the row out of reach while the tank's
+common mode sits on the raw supply: holding a slice's channel within 0.05 up to 20 MHz costs the tank
+its start at ss. The specification's later replica-biased regulator for the oscillator is the remedy.
+Listed (bias_slice_hold).
+
 ## CI time, fourth loop
 
 ### time 1. The start-up deck's settling check read no tank
