@@ -267,7 +267,9 @@ where they are used.
        is reached near 2 MHz. The supply model now takes the levels' ripple at the channels.
      - blocks bias_tap_hold and bias_slice_hold at every corner (supply_bias_ac.sp); supply_jitter
      - By hand on fd28f78 (doc/notes-bias.md): taps 0.042 / 0.046 / 0.041 at tt / ss / ff, met; channels
-       0.375 / 0.438 / 0.315 against 0.05, open (pending bias_slice_hold, failures levels 6). The blocks
+       0.375 / 0.438 / 0.315 against 0.05, open (pending bias_slice_hold). Two more attempts on the core's
+       feeds (500 ohm, then slices with a coupling ratio of one) reach 0.046-0.066 but stop the tank at ss
+       (failures levels 6, 9, 10): out of reach without the later oscillator regulator. The blocks
        bench at tt (signoff sim on 95ba826) gives the same tt figures and supply_jitter 14.45 ps
        (oscillator share 9.02 ps, 16.50 in run K).
    * - DR-24
