@@ -227,9 +227,9 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
             strap(tank, "Metal2, drain stripes", PAIR_MA, 2, x - STRIPE / 2, 0.0, x + STRIPE / 2, DRAIN_BAR[0], "y",
                   run=DRAIN_BAR[0] - PAIR_FINGER / 2)
         else:
-            via_column(half, "Via1, source strips", TAIL_MA / 2, x, 0.0, PAIR_FINGER)
-            strap(half, "Metal2, source stripes", TAIL_MA / 2, 2, x - STRIPE / 2, SOURCE_BAR[1], x + STRIPE / 2,
-                  PAIR_FINGER, "y", run=PAIR_FINGER / 2 - SOURCE_BAR[1])
+            # sources fall on Metal1, so that no Metal2 stripe of the tail runs beside a drain's
+            strap(half, "Metal1, source strips", TAIL_MA / 2, 1, x - 0.105, SOURCE_BAR[1] - 0.1, x + 0.105, PAIR_FINGER,
+                  "y", run=PAIR_FINGER / 2 - SOURCE_BAR[1])
     contacts[tank] = PAIR_FINGERS // 2 * diffusion_contacts(PAIR_FINGER)
     contacts[half] = (PAIR_FINGERS // 2 + 1) * diffusion_contacts(PAIR_FINGER)
 
@@ -249,6 +249,8 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
     for level in (2, 3):
         strap(half, "Metal2-Metal3, source bar", TAIL_MA / 2, level, bar_x[0], SOURCE_BAR[0], bar_x[1], SOURCE_BAR[1],
               "x", run=(RAIL_OUTER - TRUNK) / 2)
+    box(METAL[1], bar_x[0], SOURCE_BAR[0], bar_x[1], SOURCE_BAR[1])
+    vias(half, "Via1, source bar", TAIL_MA / 2, 1, left, SOURCE_BAR[0], right, SOURCE_BAR[1])
     vias(half, "Via2, source bar", TAIL_MA / 2, 2, left, SOURCE_BAR[0], right, SOURCE_BAR[1])
 
     # gate strap and its crossing to the other half's drain stack
@@ -348,12 +350,13 @@ via(2, TAIL_GATE_LINE, Y_XC1 + 2.0)
 stubs.append(["tail_gate", TAIL_GATE_LINE - 0.1, Y_XC1 + 1.6])
 
 # RAILS past the tail on TopMetal2, down to the capacitor bands' TopMetal1
+# Past the pair the rails narrow to 5 um, 5 um apart, to keep their area and coupling off the tank.
 Y_BANDS = Y_BANDS_TOP
-TM2_INNER = 2.5
+RAIL = (2.5, 7.5)
 for side, net in ((-1, "p"), (1, "n")):
-    x1, x2 = side_x(side, TM2_INNER, RAIL_OUTER)
-    box(METAL[7], x1, Y_BANDS - 6.0, x2, DRAIN_BAR[0])
-    via_grid(6, x1, Y_BANDS - 6.0, x2, Y_BANDS)
+    x1, x2 = side_x(side, *RAIL)
+    box(METAL[7], x1, Y_BANDS - 10.0, x2, DRAIN_BAR[0])
+    via_grid(6, x1, Y_BANDS - 10.0, x2, Y_BANDS)
 y = Y_BANDS - 1.0
 
 
@@ -362,8 +365,8 @@ y = Y_BANDS - 1.0
 # on Metal2 bars to the fixed_channel line.
 FIXED_FINGER, FIXED_LENGTH, FIXED_ROWS = 1.0, 0.13, [43, 43, 43, 43]
 FIXED_PITCH = FIXED_LENGTH + 0.38
-FIXED_INNER = 3.0
-COLUMN = (1.6, 2.6)
+FIXED_INNER = 4.4
+COLUMN = (3.0, 4.0)
 OUTER = {"bank_resistors": [24.5, 26.0, 27.5], "fixed_channel": 29.0, "vss": OUTER_VSS}
 fixed_width = max(FIXED_ROWS) * FIXED_PITCH + 0.30
 y_fixed_top = y
@@ -402,23 +405,25 @@ y = y_fixed_top - 1.6 - len(FIXED_ROWS) * 2.2 - 1.5
 XC4 = 9.1
 y_plate = y - 0.6 - XC4
 pcell("cmim", -RAIL_INNER - XC4, y_plate, w=f"{XC4:.3f}u", l=f"{XC4:.3f}u")
-box(METAL[4], -RAIL_INNER - XC4, y_plate + 1.0, 2.0 + 6.0, y_plate + XC4 - 1.0)
+box(METAL[4], -RAIL_INNER - XC4, y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
 via_grid(4, -RAIL_INNER - XC4, y_plate + 1.0, -0.4, y_plate + XC4 - 1.0)
-box(METAL[5], 2.0, y_plate + 1.0, 8.0, y_plate + XC4 - 1.0)
-via_grid(4, 2.0, y_plate + 1.0, 8.0, y_plate + XC4 - 1.0)
-via_grid(5, 2.0, y_plate + 1.0, 8.0, y_plate + XC4 - 1.0)
+box(METAL[5], RAIL[0], y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
+via_grid(4, RAIL[0], y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
+via_grid(5, RAIL[0], y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
 y = y_plate - 0.6 - 1.0
 
 
 # BANK
 # Each bit's two plates sit either side of the centre line over their switch. The switch's p strips rise
-# to a bus under the p plate and its n strips fall to a bus under the n plate; each bus is Metal2-Metal4
-# over the whole plate and drops straight onto it through Via4.
+# to a bus under the p plate and its n strips fall to a bus under the n plate. Each bus is Metal2-Metal3
+# across the switch and Metal4 under its own plate, which it drops straight onto through Via4.
 BANK_FINGER, BANK_LENGTH = 2.0, 0.13
 BANK_PITCH = BANK_LENGTH + 0.38
 BANK = [("bank2", 10.1, 10.1, 48, "b2"),  # XC9, XC10, XM15
         ("bank1", 10.1, 5.05, 24, "b1"),  # XC7, XC8, XM14
         ("bank0", 5.05, 5.05, 12, "b0")]  # XC5, XC6, XM13
+SWITCH_ROW = 48  # a larger switch stacks rows of this many fingers, joined by Metal4 at its ends
+SWITCH_ROW_PITCH = 6.0
 BUS = 1.0
 bank_heads = {}
 for index, (bank, width, length, fingers, gate) in enumerate(BANK):
@@ -426,59 +431,83 @@ for index, (bank, width, length, fingers, gate) in enumerate(BANK):
     y_plate = y - 0.6 - length
     for side in (-1, 1):
         pcell("cmim", mirror_left(side, RAIL_INNER, width), y_plate, w=f"{width:.3f}u", l=f"{length:.3f}u")
-    switch_width = fingers * BANK_PITCH + 0.30
+    rows = -(-fingers // SWITCH_ROW)
+    row_fingers = fingers // rows
+    switch_width = row_fingers * BANK_PITCH + 0.30
     left = -switch_width / 2
-    y0 = y_plate + length / 2 - (BANK_FINGER + 0.8 + BUS - 0.4 - BUS) / 2
-    pcell("nmos", left, y0, w=f"{BANK_FINGER * fingers:.3f}u", l=f"{BANK_LENGTH:.3f}u", ng=str(fingers))
-    p_bus = (y0 + BANK_FINGER + 0.8, y0 + BANK_FINGER + 0.8 + BUS)
-    n_bus = (y0 - 0.4 - BUS, y0 - 0.4)
     plate_edge = RAIL_INNER + width + 0.6
     bus_edge = max(plate_edge, switch_width / 2 + 0.3)
-    for side, bus in ((-1, p_bus), (1, n_bus)):
-        path = f"{bank} {'p' if side < 0 else 'n'}"
-        for strip in range(0 if side < 0 else 1, fingers + 1, 2):
-            x = strip_x(left, BANK_PITCH, strip)
-            box(METAL[1], x - 0.105, y0, x + 0.105, y0 + BANK_FINGER)
-            via_column(path, "Via1, switch strips", current, x, y0, y0 + BANK_FINGER)
-            if side < 0:
-                strap(path, "Metal2, switch stripes", current, 2, x - BANK_STRIPE / 2, y0, x + BANK_STRIPE / 2, bus[0], "y",
-                      run=bus[0] - y0 - BANK_FINGER / 2)
-            else:
-                strap(path, "Metal2, switch stripes", current, 2, x - BANK_STRIPE / 2, bus[1], x + BANK_STRIPE / 2,
-                      y0 + BANK_FINGER, "y", run=y0 + BANK_FINGER / 2 - bus[1])
-        contacts[path] = len(range(0 if side < 0 else 1, fingers + 1, 2)) * diffusion_contacts(BANK_FINGER)
+    plate_y = (y_plate - 0.6, y_plate + length + 0.6)
+    y_first = y_plate + length / 2 - (BANK_FINGER + 0.8 + BUS - 0.4 - BUS) / 2
+    gate_ends = []
+    for row in range(rows):
+        y0 = y_first - row * SWITCH_ROW_PITCH
+        pcell("nmos", left, y0, w=f"{BANK_FINGER * row_fingers:.3f}u", l=f"{BANK_LENGTH:.3f}u", ng=str(row_fingers))
+        p_bus = (y0 + BANK_FINGER + 0.8, y0 + BANK_FINGER + 0.8 + BUS)
+        n_bus = (y0 - 0.4 - BUS, y0 - 0.4)
+        for side, bus in ((-1, p_bus), (1, n_bus)):
+            path = f"{bank} {'p' if side < 0 else 'n'}"
+            strips = range(0 if side < 0 else 1, row_fingers + 1, 2)
+            # p strips rise on Metal2 and n strips fall on Metal1, so that no two stripes of the pair run side by side
+            for strip in strips:
+                x = strip_x(left, BANK_PITCH, strip)
+                if side < 0:
+                    box(METAL[1], x - 0.105, y0, x + 0.105, y0 + BANK_FINGER)
+                    via_column(path, "Via1, switch strips", current, x, y0, y0 + BANK_FINGER)
+                    strap(path, "Metal2, switch stripes", current, 2, x - BANK_STRIPE / 2, y0, x + BANK_STRIPE / 2,
+                          bus[0], "y", run=bus[0] - y0 - BANK_FINGER / 2)
+                else:
+                    strap(path, "Metal1, switch strips", current, 1, x - 0.105, bus[1] - 0.1, x + 0.105,
+                          y0 + BANK_FINGER, "y", run=y0 + BANK_FINGER / 2 - bus[1])
+            contacts[path] = contacts.get(path, 0) + len(strips) * diffusion_contacts(BANK_FINGER)
 
-        # bus from the switch's far end to under the plate, three metals in parallel
-        bus_x = (-bus_edge, -left) if side < 0 else (left, bus_edge)
-        far = abs(left) + 0.4
-        for level in (2, 3, 4):
-            strap(path, "Metal2-Metal4, bus", current, level, bus_x[0], bus[0], bus_x[1], bus[1], "x", run=far / 2)
-        for level in (2, 3):
-            vias(path, f"Via{level}, bus", current, level, bus_x[0], bus[0], bus_x[1], bus[1])
-        plate_x = side_x(side, 0.4, plate_edge)
-        vias(path, "Via4, bus to plate", current, 4, plate_x[0], bus[0], plate_x[1], bus[1])
+            # bus across the switch, counted from its far end to the plate's edge
+            bus_x = (-bus_edge, -left) if side < 0 else (left, bus_edge)
+            far = switch_width / 2 + 0.4
+            if side > 0:
+                box(METAL[1], bus_x[0], bus[0], bus_x[1], bus[1])
+                vias(path, "Via1, bus", current, 1, bus_x[0], bus[0], bus_x[1], bus[1])
+            for level in (2, 3):
+                strap(path, "Metal2-Metal3, bus", current, level, bus_x[0], bus[0], bus_x[1], bus[1], "x", run=far / 2)
+            vias(path, "Via2, bus", current, 2, bus_x[0], bus[0], bus_x[1], bus[1])
+            under = side_x(side, 0.4, bus_edge)
+            box(METAL[4], under[0], bus[0], under[1], bus[1])
+            vias(path, "Via3, bus", current, 3, under[0], bus[0], under[1], bus[1])
+            plate_x = side_x(side, 0.4, plate_edge)
+            vias(path, "Via4, bus to plate", current, 4, plate_x[0], max(bus[0], plate_y[0]), plate_x[1],
+                 min(bus[1], plate_y[1]))
 
-        # bank resistor head
-        x_head = side * OUTER["bank_resistors"][index]
-        head_line = side_x(side, plate_edge - 0.5, OUTER["bank_resistors"][index] + 0.3)
-        box(METAL[3], head_line[0], bus[0] + 0.35, head_line[1], bus[1] - 0.35)
-        bank_heads[(bank, side)] = (x_head, (bus[0] + bus[1]) / 2)
+            if row == 0:
+                x_head = side * OUTER["bank_resistors"][index]
+                head_line = side_x(side, plate_edge - 0.5, OUTER["bank_resistors"][index] + 0.3)
+                box(METAL[3], head_line[0], bus[0] + 0.35, head_line[1], bus[1] - 0.35)
+                bank_heads[(bank, side)] = (x_head, (bus[0] + bus[1]) / 2)
+            if row == rows - 1 and rows > 1:
+                end = side_x(side, bus_edge - 1.0, bus_edge)
+                top_bus = y_first + BANK_FINGER + 0.8 + BUS if side < 0 else y_first - 0.4
+                box(METAL[4], end[0], bus[0], end[1], top_bus)
 
-        # substrate tap at the switch's end, tied to the vss line
-        tap = side_x(side, switch_width / 2 + 0.8, switch_width / 2 + 1.8)
-        pcell("ptap1", tap[0], y0, w="1u", l=f"{BANK_FINGER:.3f}u")
-        via(1, side * (switch_width / 2 + 1.3), y0 + BANK_FINGER / 2)
-        box(METAL[2], side * (switch_width / 2 + 1.1), y0 + BANK_FINGER / 2 - 0.15, side * (OUTER_VSS[0] + 0.5),
-            y0 + BANK_FINGER / 2 + 0.15)
-        via(2, side * (OUTER_VSS[0] + 0.3), y0 + BANK_FINGER / 2)
+            # substrate tap at the switch's end, tied to the vss line
+            tap = side_x(side, switch_width / 2 + 0.8, switch_width / 2 + 1.8)
+            pcell("ptap1", tap[0], y0, w="1u", l=f"{BANK_FINGER:.3f}u")
+            via(1, side * (switch_width / 2 + 1.3), y0 + BANK_FINGER / 2)
+            box(METAL[2], side * (switch_width / 2 + 1.1), y0 + BANK_FINGER / 2 - 0.15, side * (OUTER_VSS[0] + 0.5),
+                y0 + BANK_FINGER / 2 + 0.15)
+            via(2, side * (OUTER_VSS[0] + 0.3), y0 + BANK_FINGER / 2)
 
-    # gate: the strap runs out to the left, where b0-b2 are labelled
-    first, last, y_gate = gate_strap(left, y0, BANK_FINGER, BANK_LENGTH, fingers, BANK_PITCH)
-    box(METAL[1], -switch_width / 2 - 0.8, y_gate - 0.15, last + 0.13, y_gate + 0.15)
-    via(1, -switch_width / 2 - 0.6, y_gate)
-    box(METAL[2], -OUTER["bank_resistors"][0] + 1.0, y_gate - 0.15, -switch_width / 2 - 0.4, y_gate + 0.15)
-    label(gate, 2, -OUTER["bank_resistors"][0] + 1.3, y_gate)
-    y = y_plate - 0.6 - 1.0
+        # gate: the strap runs out to the left, where b0-b2 are labelled
+        first, last, y_gate = gate_strap(left, y0, BANK_FINGER, BANK_LENGTH, row_fingers, BANK_PITCH)
+        box(METAL[1], -switch_width / 2 - 0.8, y_gate - 0.15, last + 0.13, y_gate + 0.15)
+        via(1, -switch_width / 2 - 0.6, y_gate)
+        box(METAL[2], -OUTER["bank_resistors"][0] + 1.0, y_gate - 0.15, -switch_width / 2 - 0.4, y_gate + 0.15)
+        gate_ends.append(y_gate)
+    label(gate, 2, -OUTER["bank_resistors"][0] + 1.3, gate_ends[0])
+    if rows > 1:
+        x_join = -OUTER["bank_resistors"][0] + 1.3
+        box(METAL[3], x_join - 0.15, gate_ends[-1] - 0.15, x_join + 0.15, gate_ends[0] + 0.15)
+        for y_gate in gate_ends:
+            via(2, x_join, y_gate)
+    y = min(y_plate - 0.6, y_first - (rows - 1) * SWITCH_ROW_PITCH - 0.4 - BUS) - 1.0
 
 # bank resistors, heads on their bus lines
 BANK_RESISTOR = 38.0
@@ -565,7 +594,7 @@ for side in (-1, 1):
 
 # TopMetal1 rails over the bands
 for side in (-1, 1):
-    x1, x2 = side_x(side, RAIL_INNER, RAIL_OUTER)
+    x1, x2 = side_x(side, *RAIL)
     box(METAL[6], x1, y + 1.0, x2, Y_BANDS)
 
 
@@ -715,6 +744,8 @@ def stage_figures(path, stage):
     shapes = stages[path][stage]
     conductance = sum(1 / ohm for ohm, _ in shapes)
     current = currents[(path, stage)]
+    if conductance == 0:
+        return len(shapes), math.inf, current, math.inf
     use = max(current * (1 / ohm) / conductance / capacity for ohm, capacity in shapes)
     return len(shapes), 1 / conductance, current, use
 
