@@ -487,13 +487,17 @@ for index, (bank, width, length, fingers, gate) in enumerate(BANK):
                 top_bus = y_first + BANK_FINGER + 0.8 + BUS if side < 0 else y_first - 0.4
                 box(METAL[4], end[0], bus[0], end[1], top_bus)
 
-            # substrate tap at the switch's end, tied to the vss line
+            # substrate taps at the switch's ends, the first row's tied to the vss line and the others to it
             tap = side_x(side, switch_width / 2 + 0.8, switch_width / 2 + 1.8)
             pcell("ptap1", tap[0], y0, w="1u", l=f"{BANK_FINGER:.3f}u")
-            via(1, side * (switch_width / 2 + 1.3), y0 + BANK_FINGER / 2)
-            box(METAL[2], side * (switch_width / 2 + 1.1), y0 + BANK_FINGER / 2 - 0.15, side * (OUTER_VSS[0] + 0.5),
-                y0 + BANK_FINGER / 2 + 0.15)
-            via(2, side * (OUTER_VSS[0] + 0.3), y0 + BANK_FINGER / 2)
+            if row == 0:
+                via(1, side * (switch_width / 2 + 1.3), y0 + BANK_FINGER / 2)
+                box(METAL[2], side * (switch_width / 2 + 1.1), y0 + BANK_FINGER / 2 - 0.15, side * (OUTER_VSS[0] + 0.5),
+                    y0 + BANK_FINGER / 2 + 0.15)
+                via(2, side * (OUTER_VSS[0] + 0.3), y0 + BANK_FINGER / 2)
+            else:
+                strap_x = side_x(side, switch_width / 2 + 1.3, switch_width / 2 + 1.72)
+                box(METAL[1], strap_x[0], y0 + 0.1, strap_x[1], y_first + BANK_FINGER - 0.1)
 
         # gate: the strap runs out to the left, where b0-b2 are labelled
         first, last, y_gate = gate_strap(left, y0, BANK_FINGER, BANK_LENGTH, row_fingers, BANK_PITCH)
