@@ -765,31 +765,36 @@ BUDGETED += [(f"{name} {net}", [f"{name} {net}"], None) for name, *_ in SLICES f
 
 print(f"{'path':<10} {'stage':<38} {'shapes':>6} {'ohm':>8} {'mA':>6} {'of limit':>8}")
 failures, worst_use = [], 0.0
-for name, parts, budget in BUDGETED:
-    for part in parts:
-        for stage in stages[part]:
-            count, ohm, current, use = stage_figures(part, stage)
-            worst_use = max(worst_use, use) if budget else worst_use
-            print(f"{part:<10} {stage:<38} {count:>6} {ohm:>8.4f} {current:>6.2f} {use:>8.2f}")
-            if budget and use > 1.0:
+parts = list(dict.fromkeys(part for _, names, _ in BUDGETED for part in names))
+budgeted = {part for _, names, budget in BUDGETED if budget for part in names}
+for part in parts:
+    for stage in stages[part]:
+        count, ohm, current, use = stage_figures(part, stage)
+        print(f"{part:<10} {stage:<38} {count:>6} {ohm:>8.4f} {current:>6.2f} {use:>8.2f}")
+        if part in budgeted:
+            worst_use = max(worst_use, use)
+            if use > 1.0:
                 failures.append(f"{part}: {stage} carries {use:.2f} of its current limit")
-        count = contacts.get(part)
-        if count:
-            print(f"{part:<10} {'contacts to Activ, not counted':<38} {count:>6} {CONT_OHM / count:>8.4f}")
-    ohm = sum(total(part) for part in parts)
+    count = contacts.get(part)
+    if count:
+        print(f"{part:<10} {'contacts to Activ, not counted':<38} {count:>6} {CONT_OHM / count:>8.4f}")
+    print()
+
+for name, names, budget in BUDGETED:
+    ohm = sum(total(part) for part in names)
     limit = f"budget {budget:.1f}" if budget else "no budget"
     print(f"{name:<10} {'total, ' + limit:<38} {'':>6} {ohm:>8.4f}")
-    if budget and ohm > budget:
+    if budget and not ohm <= budget:
         failures.append(f"{name} at {ohm:.3f} ohm, over its {budget:.1f} ohm budget")
-    print()
-for name, parts, budget in BUDGETED:
+for name, names, budget in BUDGETED:
     if budget and name.endswith(" p"):
         pair = name[:-2]
-        p_ohm = sum(total(part) for part in parts)
-        n_ohm = sum(total(part) for part in [part[:-1] + "n" if part.endswith(" p") else part for part in parts])
-        spread = abs(p_ohm - n_ohm) / max(p_ohm, n_ohm)
-        print(f"{pair}: p {p_ohm:.4f} ohm, n {n_ohm:.4f} ohm, apart by {100 * spread:.1f} % (at most {100 * SYMMETRY:.0f} %)")
-        if spread > SYMMETRY:
+        p_ohm = sum(total(part) for part in names)
+        n_ohm = sum(total(part[:-1] + "n" if part.endswith(" p") else part) for part in names)
+        spread = abs(p_ohm - n_ohm) / max(p_ohm, n_ohm) if math.isfinite(p_ohm + n_ohm) else math.inf
+        print(f"{pair} halves: p {p_ohm:.4f} ohm, n {n_ohm:.4f} ohm, apart by {100 * spread:.1f} % "
+              f"(at most {100 * SYMMETRY:.0f} %)")
+        if not spread <= SYMMETRY:
             failures.append(f"{pair} halves apart by {100 * spread:.1f} %")
 print(f"tank current {TANK_MA:.1f} mA peak, tail {TAIL_MA:.1f} mA; worst use of a current limit {worst_use:.2f}")
 box_all = top.dbbox()
