@@ -44,7 +44,9 @@ def main():
         raise SystemExit(f"{arguments.gds}: no top cell vco_core")
     scale = layout.dbu
 
-    figure, axes = plt.subplots(figsize=(13, 4.2), dpi=110)
+    outline = top.dbbox()
+    height = 9.0
+    figure, axes = plt.subplots(figsize=(height * outline.width() / outline.height() + 3.0, height), dpi=110)
     handles = []
     for (number, datatype), name, colour, alpha in LAYERS:
         index = layout.find_layer(number, datatype)
@@ -64,8 +66,8 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
-    axes.set_title(f"vco_core: layout/plot_layout.py on the GDS of layout/vco_core.py, commit {revision()}, {date.today().isoformat()}, "
-                   f"{box.width():.0f} x {box.height():.0f} um", fontsize=9)
+    axes.set_title(f"vco_core: layout/plot_layout.py on the GDS of layout/vco_core.py,\ncommit {revision()}, "
+                   f"{date.today().isoformat()}, {box.width():.0f} x {box.height():.0f} um", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.png)
     print(f"wrote {arguments.png}")
