@@ -1508,3 +1508,45 @@ Symptom: at tt the settling run's largest step at 25 ps moved the error trajecto
 Cause: the loop's edges and the PFD's pulses set the accuracy of both, not the 200 MHz cycle, so the kit's
 50 steps a cycle does not hold for them.
 Fix: 15 ps for the settling run (within 1.6 ps of 10 ps), 5 ps kept for the transfer.
+
+## Layout resistance (vco_core redraw)
+
+### layout 1. The first RF drawing failed DRC and LVS
+Symptom: `signoff run signoff/vco_core.toml --only drc,lvs` on the first redraw found nine DRC rule
+groups (pSD.b at the guard rings' corners, Via1 and Via2 endcaps on the tail's drain bars, NW.b1 between
+XM6 and XM7, LU.b at the bank, M2.b between the bank switch's stripes, M4.c1 and V4.c1 at two stubs) and
+an LVS mismatch of 48 against 17 NMOS groups.
+Cause: the ring's side bars stood 0.3 um from its top and bottom bars, so their pSD came 0.24 um apart;
+the tail's drain bars stopped at the trunk's edges; the copied bias row's Metal2 bars started on the
+wrong side of their Via2; the bank switches and fixed capacitors had no substrate tap within 20 um; the
+switch's p and n stripes (0.35 um) alternated at its 0.51 um pitch.
+Fix: ring bars 0.4 um apart, drain bars across the trunk, the bias bars over their vias, PMOS groups
+0.3 um further apart, taps at the switches' ends and under the fixed capacitor rows, 0.28 um switch
+stripes. DRC and LVS then passed.
+
+### layout 2. Bias channel stubs clashed with the lines from the tank
+Symptom: the script stopped on Metal4 stub clashes (fixed_channel and vss at -29.0 um, bank_bias and
+mirror at 24.5 um, and others).
+Cause: the lines from the tank come down on Metal4 across the whole bias channel, through the stubs that
+rise from the bias devices.
+Fix: the nets that come from the tank take the top tracks, and the bias devices and XC2-XC3 start
+where no stub falls within 0.45 um of a line from above.
+
+### layout 3. The first clean drawing lowered the top band at ss
+Symptom: range at ss on the first DRC- and LVS-clean drawing: f_high 6.2784 GHz and margin_mhz 28.4,
+against 6.4445 GHz and 194.5 on the channel drawing (tt 6.3386 GHz, 88.6 MHz).
+Cause: wiring that loads the tank. XM15's interleaved Metal2 stripes put 36 fF between bank2_p and
+bank2_n (11.7 fF before), which bypasses the off switch; the pair's drain and source stripes put 18 fF
+from each tank node to the tail; the 14.8 um rails 2 um apart over the whole block added p-n and
+tail_gate coupling.
+Fix: past the pair the rails are 5 um wide and 5 um apart; the switch's n strips and the pair's sources
+go down on Metal1, so no two Metal2 stripes of a pair run side by side. bank2_p to bank2_n fell to
+17.7 fF, p to tail to 8.8 fF, and the ss margin rose to 143.7 MHz (f_high 6.3937 GHz).
+
+### layout 4. The bank switch fault shorted bank_bias to vss
+Symptom: `make layout` on a copy with tests/faults/bank_switch_size.patch (XM15 at 480 fingers, ten rows)
+left no netlist: bank_bias merged with vss.
+Cause: every row of the switch ran its own Metal2 substrate tie out to the vss line, and the lower rows'
+ties crossed the bank resistors' feet.
+Fix: only the first row's taps are tied out on Metal2; the other rows' taps join them on Metal1 at the
+switch's ends. The patched copy then matches and its range at tt misses (margin_mhz -26.7).

@@ -20,47 +20,251 @@ From the architecture's vco_core row, written down before the first shape.
 | specification's row | 5.95-6.25 GHz covered at every corner, extracted oscillator |
 | drawn tank capacitance | under about 25 fF differential (50 fF a side), or the top band falls under 6.25 GHz |
 | schematic's wire estimate | 10 fF on p and n, 5 fF on each bank node |
+| tank rail, coil pad to the pair's drains | at most 1 ohm a side |
+| bank plate to its switch | at most 5 ohm a side |
+| tail to the pair's sources | at most 2 ohm a side |
+| p against n, each budgeted path | within 5 % |
 
 ## Floor plan
 
-- One device row hangs under a Metal3 channel, the MIM plates stand on top of it, and a TopMetal1 rail
-  for each tank node runs along the top of the plates.
-- The bank switches form one column on the tank's centre line, XM15 at the foot and XM13 at the head.
-  The pair, the fixed capacitor (XM11, XM12), the bank resistors, the varactors and their resistors sit
-  on either side as mirrored halves, p to the left and n to the right. The n-side blocks are drawn
-  mirrored, so that every block's tank lines face the centre.
-- XC4 sits on the centre line under the p rail. Each half's MIM plates run outwards from it in the order
-  of the devices below them, and each tank rail comes down once, beside XC4, to the channel.
-- The tail (XM4, five rows of 57 fingers), the reference diode, the bias levels and their capacitors
-  XC1-XC3 are placed to the right of the tank.
+The block is 87 x 233 um (20297 um2, against 61261 um2 for the channel drawing of 6065a84). It is
+mirrored about a vertical centre line, p on the left and n on the right, and reads from the top down:
 
-Each terminal of a device rises on its own vertical Metal3 line to the top of its block, then on a
-Metal4 stub to its net's Metal3 track in the channel. The MIM bottom plates (Metal5) come down to the
-channel on Metal4 as well. A top plate off the tank (XC1-XC3) comes down on a TopMetal1 tab to a Metal5
-island under its plate. The script checks that no two Metal4 stubs of different nets overlap, and stops
-with an error when they do. Note that `klayout -r` takes SystemExit for a normal end, so the script
-leaves through `os._exit(1)` to make `make layout` fail.
+- The coil pads (TopMetal2, 14.8 x 8 um) sit at the top edge directly over the pair's drain stacks, so the
+  tank rail from pad to drain is a few um of via arrays.
+- The pair XM1 (left) and XM2 (right) lies 1.6 um either side of the centre line in one ptap guard ring.
+  Drains rise on Metal2 stripes to a Metal2-Metal5 plate stack under the pad, sources fall on Metal1
+  to a Metal1-Metal3 bar shared by both halves, and each gate crosses the centre line to the other
+  half's stack, one crossing on Metal3 and the other on Metal4.
+- The tail XM4 (15 rows of 19 fingers) sits under the pair on the centre line. A 4 um Metal3 trunk on
+  the centre line joins every row's drain bar and merges into the pair's source bar, so both halves of
+  the source strap are mirror images. The sources leave both ends of each row to a 2 um vss line over
+  a substrate tap on either side. XC1 lies over the tail, its Metal5 plate on vss and its top plate
+  joined to the tail's gate line past the plate's right edge.
+- Past the pair the rails narrow to 5 um, 5 um apart, on TopMetal2 over XC1 and on TopMetal1 over the
+  capacitor bands below. Below the tail come the fixed capacitor (XM11 under the p rail, XM12 under
+  the n rail, gates on a column that rises to the rail), XC4, the three bank bits and the three
+  varactor slices.
+- Each bank bit's plates stand either side of the centre line over their switch. The switch's p strips
+  rise on Metal2 to a bus under the p plate and its n strips fall on Metal1 to a bus under the n plate;
+  each bus drops onto its own plate through Via4. A switch wider than 48 fingers is stacked in rows
+  joined at their ends on Metal4. The bank resistors stand in a column outside the plates, three a side.
+- Each varactor slice has its varactor rows, guard ring and feed resistor under its own coupling plate.
+  The rows' channel stack rises straight into the plate's Metal5. vtune runs on a Metal3 line on the
+  centre line, each vvar line crosses the centre at the foot of its slice.
+- The bias levels, the reference diode, XR1, XR2, XC2 and XC3 hang under a channel of their own at the
+  foot of the block, as in the channel drawing. Only bias nets use it (tail_gate, fixed_channel,
+  bank_bias, vss, vdd, itail, fixed_upper, mirror); the lines from the tank come down to it on Metal4.
 
-Every NMOS block has its own ptap1, wired to vss, and every PMOS block its own NWell with a 1 um ntap1.
-XM7's well is tied to fixed_upper, as in the schematic. There is one ground and one substrate net (vss).
+Every NMOS group has a substrate tap: the pair's and every varactor's guard ring, a tap at each end of
+each bank switch, a bar under each fixed capacitor and the taps beside the tail. Each is tied to vss on
+metal, through the vss lines at the block's outer edges. There is one ground and one substrate net
+(vss). MIM plates lie over devices in the bank, varactor and bias regions; the kit's deck has no rule
+against it and passes the drawing.
 
 ## Devices
 
 Sizes match the schematic after LVS merges parallel devices. Each MOS is drawn with the schematic's
-finger width and length.
+finger width and length, and each size is one value in the script.
 
 | schematic | drawn |
 |---|---|
 | XM1, XM2 (w=48u ng=24, l=0.2u) | one row of 24 fingers each |
-| XM4 (w=285u ng=285, l=1u) | five rows of 57 fingers |
+| XM4 (w=285u ng=285, l=1u) | 15 rows of 19 fingers |
 | XM11, XM12 (1u/0.13u, ng=1, m=172, rfmode=1) | four rows of 43 fingers each |
-| XM13-XM15 (12, 24, 48 fingers of 2 um) | one row each in the centre column |
-| XM16-XM21 (1u/0.26u, m=36, 16, 35, rfmode=1) | one row of 36, 16 or 35 fingers |
+| XM13-XM15 (12, 24, 48 fingers of 2 um) | one row each, centred under its plates |
+| XM16-XM21 (1u/0.26u, m=36, 16, 35, rfmode=1) | rows of 18 + 18, 16, and 18 + 17 fingers |
 | XM3, XM5-XM10 | one row each |
 | rppd (w=0.5u, b=0) | straight bars of the schematic's length |
 | cap_cmim | one PCell of the schematic's w and l each |
 
+## Resistance and current
+
+The script records every strap and via array that carries a budgeted current as it draws it. Shapes
+of one stage are in parallel and the stages of a path are in series. A strap counts its length along
+the current, except a bar that collects its current evenly along its length (the pair's source bar, the
+tail's drain bars, its trunk along the rows, a bank bus beyond its plate), which counts half of it.
+Sheet and via figures are the kit's typical interconnect figures (sg13g2_typ.itf): Metal1 0.110,
+Metal2-Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; Via1-Via4 9, TopVia1 2.2, TopVia2 1.1,
+Cont 17 ohm a via.
+
+Each path ends at the Metal1 of its device's strips (the pair's drains and sources, the switch's
+strips, the tail's drains). The contacts from those strips to Activ are not counted in the totals; their
+figure is printed on the line "contacts to Activ, not counted". The tank path starts at the coil pad and
+counts half of its height; the bank path starts at the plate's Metal5. The tail path is the common part
+(tail drains to the trunk's top) plus one half of the source bar.
+
+The script stops with an error (`os._exit(1)`, since `klayout -r` takes SystemExit for a normal end),
+and writes no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
+5 %, or when a stage carries more than its current limit. Its table, as `make layout` prints it at
+60fd0a1 (2026-12-22):
+
+```
+path       stage                                  shapes      ohm     mA of limit
+tank p     Via1, drain strips                         12   0.1500   4.00     0.17
+tank p     Metal2, drain stripes                      12   0.0377   4.00     0.48
+tank p     Via2, tank p stack                          1   0.0662   4.00     0.07
+tank p     Via3, tank p stack                          1   0.0662   4.00     0.07
+tank p     Via4, tank p stack                          1   0.0662   4.00     0.07
+tank p     TopVia1, drain stack to rail                1   0.1375   4.00     0.18
+tank p     TopMetal1, rail over the drain stack        1   0.0049  18.38     0.08
+tank p     TopVia2, pad                                1   0.0393  18.38     0.07
+tank p     TopMetal2, pad                              1   0.0030  18.38     0.08
+tank p     contacts to Activ, not counted             72   0.2361
+
+tank n     Via1, drain strips                         12   0.1500   4.00     0.17
+tank n     Metal2, drain stripes                      12   0.0377   4.00     0.48
+tank n     Via2, tank n stack                          1   0.0662   4.00     0.07
+tank n     Via3, tank n stack                          1   0.0662   4.00     0.07
+tank n     Via4, tank n stack                          1   0.0662   4.00     0.07
+tank n     TopVia1, drain stack to rail                1   0.1375   4.00     0.18
+tank n     TopMetal1, rail over the drain stack        1   0.0049  18.38     0.08
+tank n     TopVia2, pad                                1   0.0393  18.38     0.07
+tank n     TopMetal2, pad                              1   0.0030  18.38     0.08
+tank n     contacts to Activ, not counted             72   0.2361
+
+bank2 p    Via1, switch strips                        25   0.0720   2.34     0.05
+bank2 p    Metal2, switch stripes                     25   0.0226   2.34     0.16
+bank2 p    Metal2-Metal3, bus                          2   0.2814   2.34     0.59
+bank2 p    Via2, bus                                   1   0.0738   2.34     0.05
+bank2 p    Via3, bus                                   1   0.1500   2.34     0.10
+bank2 p    Via4, bus to plate                          1   0.1667   2.34     0.11
+bank2 p    contacts to Activ, not counted            150   0.1133
+
+bank2 n    Metal1, switch strips                      24   0.0306   2.34     0.27
+bank2 n    Via1, bus                                   1   0.0738   2.34     0.05
+bank2 n    Metal2-Metal3, bus                          2   0.2814   2.34     0.59
+bank2 n    Via2, bus                                   1   0.0738   2.34     0.05
+bank2 n    Via3, bus                                   1   0.1500   2.34     0.10
+bank2 n    Via4, bus to plate                          1   0.1667   2.34     0.11
+bank2 n    contacts to Activ, not counted            144   0.1181
+
+bank1 p    Via1, switch strips                        13   0.1385   1.17     0.05
+bank1 p    Metal2, switch stripes                     13   0.0435   1.17     0.15
+bank1 p    Metal2-Metal3, bus                          2   0.1467   1.17     0.29
+bank1 p    Via2, bus                                   1   0.1023   1.17     0.03
+bank1 p    Via3, bus                                   1   0.1667   1.17     0.05
+bank1 p    Via4, bus to plate                          1   0.1667   1.17     0.05
+bank1 p    contacts to Activ, not counted             78   0.2179
+
+bank1 n    Metal1, switch strips                      12   0.0611   1.17     0.27
+bank1 n    Via1, bus                                   1   0.1023   1.17     0.03
+bank1 n    Metal2-Metal3, bus                          2   0.1467   1.17     0.29
+bank1 n    Via2, bus                                   1   0.1023   1.17     0.03
+bank1 n    Via3, bus                                   1   0.1667   1.17     0.05
+bank1 n    Via4, bus to plate                          1   0.1667   1.17     0.05
+bank1 n    contacts to Activ, not counted             72   0.2361
+
+bank0 p    Via1, switch strips                         7   0.2571   0.59     0.04
+bank0 p    Metal2, switch stripes                      7   0.0808   0.59     0.14
+bank0 p    Metal2-Metal3, bus                          2   0.0794   0.59     0.15
+bank0 p    Via2, bus                                   1   0.1875   0.59     0.03
+bank0 p    Via3, bus                                   1   0.3000   0.59     0.05
+bank0 p    Via4, bus to plate                          1   0.3000   0.59     0.05
+bank0 p    contacts to Activ, not counted             42   0.4048
+
+bank0 n    Metal1, switch strips                       6   0.1222   0.59     0.27
+bank0 n    Via1, bus                                   1   0.1875   0.59     0.03
+bank0 n    Metal2-Metal3, bus                          2   0.0794   0.59     0.15
+bank0 n    Via2, bus                                   1   0.1875   0.59     0.03
+bank0 n    Via3, bus                                   1   0.3000   0.59     0.05
+bank0 n    Via4, bus to plate                          1   0.3000   0.59     0.05
+bank0 n    contacts to Activ, not counted             36   0.4722
+
+tail       Via1, tail drain strips                    15   0.0600   3.00     0.05
+tail       Metal2, tail drain bars                    30   0.0515   3.00     0.18
+tail       Via2, drain bars to trunk                  15   0.0600   3.00     0.05
+tail       Metal3, trunk                               1   0.4378   3.00     0.38
+tail       contacts to Activ, not counted            450   0.0378
+
+tail p     Metal1, source strips                      13   0.0524   1.50     0.32
+tail p     Metal2-Metal3, source bar                   2   0.2534   1.50     0.31
+tail p     Via1, source bar                            1   0.0882   1.50     0.04
+tail p     Via2, source bar                            1   0.0882   1.50     0.04
+tail p     contacts to Activ, not counted             78   0.2179
+
+tail n     Metal1, source strips                      13   0.0524   1.50     0.32
+tail n     Metal2-Metal3, source bar                   2   0.2534   1.50     0.31
+tail n     Via1, source bar                            1   0.0882   1.50     0.04
+tail n     Via2, source bar                            1   0.0882   1.50     0.04
+tail n     contacts to Activ, not counted             78   0.2179
+
+var2 p     Via1, varactor strips                      17   0.2647   1.00     0.07
+var2 p     Via2, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     Via3, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     Via4, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     contacts to Activ, not counted             51   0.3333
+
+var2 n     Via1, varactor strips                      17   0.2647   1.00     0.07
+var2 n     Via2, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     Via3, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     Via4, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     contacts to Activ, not counted             51   0.3333
+
+var1 p     Via1, varactor strips                      38   0.1184   1.00     0.03
+var1 p     Via2, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     Via3, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     Via4, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     contacts to Activ, not counted            114   0.1491
+
+var1 n     Via1, varactor strips                      38   0.1184   1.00     0.03
+var1 n     Via2, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     Via3, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     Via4, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     contacts to Activ, not counted            114   0.1491
+
+var3 p     Via1, varactor strips                      37   0.1216   1.00     0.03
+var3 p     Via2, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     Via3, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     Via4, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     contacts to Activ, not counted            111   0.1532
+
+var3 n     Via1, varactor strips                      37   0.1216   1.00     0.03
+var3 n     Via2, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     contacts to Activ, not counted            111   0.1532
+
+tank p     total, budget 1.0                               0.5709
+tank n     total, budget 1.0                               0.5709
+bank2 p    total, budget 5.0                               0.7664
+bank2 n    total, budget 5.0                               0.7761
+bank1 p    total, budget 5.0                               0.7643
+bank1 n    total, budget 5.0                               0.7457
+bank0 p    total, budget 5.0                               1.2049
+bank0 n    total, budget 5.0                               1.1766
+tail p     total, budget 2.0                               1.0915
+tail n     total, budget 2.0                               1.0915
+var2 p     total, no budget                                0.7839
+var2 n     total, no budget                                0.7839
+var1 p     total, no budget                                0.3512
+var1 n     total, no budget                                0.3512
+var3 p     total, no budget                                0.3627
+var3 n     total, no budget                                0.3627
+tank halves: p 0.5709 ohm, n 0.5709 ohm, apart by 0.0 % (at most 5 %)
+bank2 halves: p 0.7664 ohm, n 0.7761 ohm, apart by 1.2 % (at most 5 %)
+bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
+bank0 halves: p 1.2049 ohm, n 1.1766 ohm, apart by 2.3 % (at most 5 %)
+tail halves: p 1.0915 ohm, n 1.0915 ohm, apart by 0.0 % (at most 5 %)
+tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
+block 87.2 x 232.7 um, 20297 um2
+```
+
+The last column is the stage's current against its limit from the kit's process specification
+(SG13G2_os_process_spec, maximum current densities for 11 years at 105 C): Metal1 1 mA/um, Metal2-Metal5
+2 mA/um (0.6 mA for a line of 0.3 um or less), TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1-Via4
+0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a via. The currents are the tail's 3 mA (1.5 mA a half), 4 mA for
+a side of the pair (3 mA switched plus its own capacitance), and the tank's circulating current, 0.75 V
+on 600 fF at 6.5 GHz, 18.4 mA peak, on the pad and the rails. A bank path carries 0.75 V on its two
+plates in series at 6.5 GHz. AC currents are taken at their peak against the DC limits. The worst
+stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits at 105 C only, so the margin at
+the specification's 125 C is not shown.
+
 ## Extraction
+
+The figures of this section and of Results below are of the channel drawing, at the commits they
+name, and have not been rerun on the RF drawing. "Results of the RF drawing" gives the figures rerun on
+it.
 
 `signoff extract signoff/vco_core.toml vco_core -D merged=` writes Magic's netlist to
 build/extracted/vco_core.spice. Magic writes every finger as a device of its own: 954 transistors against
@@ -125,6 +329,37 @@ The range deck takes 29-39 s of ngspice a corner on the merged netlist, dependin
 | area | 61261 um2 |
 | wiring | 1003 fF in all |
 
+## Results of the RF drawing
+
+`NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` at 60fd0a1 (2026-12-22, the drawing of
+5bb0e4e, whose figures were the same), after `make layout`, against the channel drawing at 6065a84
+(2026-12-21, same command). No device size changed.
+
+| corner | f_high, channel | f_high, RF | f_low, channel | f_low, RF | margin_mhz, channel | margin_mhz, RF | amplitude top / bottom, RF |
+|---|---|---|---|---|---|---|---|
+| tt | 6.4973 | 6.4490 | 5.7940 | 5.7795 | 156.0 | 170.5 | 0.710 / 0.545 V |
+| ss | 6.4445 | 6.3937 | 5.6890 | 5.6758 | 194.5 | 143.7 | 0.538 / 0.200 V |
+| ff | 6.4973 (e4e315c) | 6.4509 | 5.8517 (e4e315c) | 5.8372 | 98.3 (e4e315c) | 112.8 | 0.813 / 0.689 V |
+
+The channel drawing's amplitudes at 6065a84 were 0.723 / 0.550 V at tt and 0.553 / 0.208 V at ss. Both
+ends of the range move down by 15-50 MHz; the bottom band sets the margin at tt and ff, the top band at
+ss.
+
+`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` at 60fd0a1 passes: no DRC violation, LVS
+matches, 838 fF of wiring in all (1003 fF on the channel drawing). The wiring on the tank, from
+build/extracted/vco_core.spice at 60fd0a1:
+
+| between | channel drawing (6065a84) | RF drawing |
+|---|---|---|
+| p and vss / n and vss | 45.6 / 45.4 fF | 36.0 / 39.7 fF |
+| p and n | 12.2 fF | 15.5 fF |
+| p or n and fixed_channel | 13.1 fF | 13.4 fF |
+| p or n and tail | 6.2 fF | 8.8 fF |
+| p or n and tail_gate | none | 5.4 fF |
+| bank2_p and bank2_n | 11.7 fF | 17.7 fF |
+
+The n side carries 3.7 fF more to vss than p: XC4's bottom plate and its island are on n.
+
 ## In the loop's benches
 
 A block once drawn goes into nesko.toml with its layout key and this netlist as its extracted view:
@@ -154,14 +389,22 @@ bench that carries the oscillator will slow in proportion to the core's share of
 corner and caught both faults (3.5 minutes in all, 134 s of it for the faults).
 
 - vco_core_missing_contact: XM14's gate line loses its Via2, so b1 no longer reaches the 2-unit switch.
-  `make layout` leaves no netlist and `signoff extract` reports b1 one gate short.
+  `make layout` leaves no netlist and `signoff extract` reports b1 one gate short. On the RF drawing
+  the patch takes out the Via1 between XM14's gate strap and the b1 line; `make layout` on a patched
+  copy of bd1500f leaves no netlist and reports port b1 lacking one sg13_lv_nmos gate.
 - bank_switch_size: XM15 at 960 um (480 fingers) in the schematic and the drawing alike. LVS matches, and
   margin_mhz falls to -118.8 MHz at tt, -196.5 MHz at ss and -91.4 MHz at ff (f_high 6.13, 6.05 and
-  6.16 GHz), from `signoff sim` on a patched copy of e4e315c.
+  6.16 GHz), from `signoff sim` on a patched copy of e4e315c. On the RF drawing the switch is drawn in
+  ten rows of 48 fingers; on a patched copy of bd1500f, `make layout` matches and
+  `signoff sim signoff/vco_core.toml range --corner tt` gives margin_mhz -26.7 (f_high 6.2233 GHz).
 
 ## Open
 
-- The drawing is wider than it needs to be (503 x 122 um), with the bias levels and XC1-XC3 beside the
-  tank rather than under the plates.
-- The tank's wiring is 45 fF a side, over its 25 fF differential budget; the range holds, so it was not
-  pursued.
+- The block is 87 x 233 um. The bias row keeps the channel drawing's form and sets the width: XR2
+  (57 um) hangs at its right end, 55 um from the centre line. XC2 and XC3 could go under the tank's
+  column or beside the varactor slices.
+- The path tables are from the drawn shapes with typical figures. The extraction with resistance is a
+  separate run and is not part of this change.
+- The current limits are the kit's 105 C figures; no figure at 125 C has been checked.
+- The range figures above are from tt, ss and ff; the faults check and the whole `signoff run` were
+  not run on this drawing.
