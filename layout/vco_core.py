@@ -766,6 +766,11 @@ BUDGETED += [(f"{name} {net}", [f"{name} {net}"], None) for name, *_ in SLICES f
 print(f"{'path':<10} {'stage':<38} {'shapes':>6} {'ohm':>8} {'mA':>6} {'of limit':>8}")
 failures, worst_use = [], 0.0
 parts = list(dict.fromkeys(part for _, names, _ in BUDGETED for part in names))
+for part in parts:
+    if not stages.get(part):
+        failures.append(f"{part}: no shapes recorded")
+        stages[part] = {"nothing drawn": [(math.inf, 0.0)]}
+        currents[(part, "nothing drawn")] = 0.0
 budgeted = {part for _, names, budget in BUDGETED if budget for part in names}
 for part in parts:
     for stage in stages[part]:

@@ -406,5 +406,7 @@ corner and caught both faults (3.5 minutes in all, 134 s of it for the faults).
 - The path tables are from the drawn shapes with typical figures. The extraction with resistance is a
   separate run and is not part of this change.
 - The current limits are the kit's 105 C figures; no figure at 125 C has been checked.
+- The tank's wiring, about 41 fF differential (p-n plus half of each side to vss, tail and tail_gate),
+  is over its 25 fF budget, as the channel drawing's was. The range holds at tt, ss and ff.
 - The range figures above are from tt, ss and ff; the faults check and the whole `signoff run` were
   not run on this drawing.
