@@ -603,14 +603,14 @@ for side in (-1, 1):
 
 
 # BIAS ROW
-# The tail's reference, the bias levels and XC2-XC3 hang under a Metal3 channel of their own at the foot
-# of the block. Each terminal rises on a Metal3 line to the channel and on a Metal4 stub to its track;
-# lines from the tank above come down to it on Metal4.
-def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bulk, mirror=False):
+# The tail's reference, the bias levels and XC2-XC3 hang in two rows under a Metal3 channel of their own
+# at the foot of the block. Each terminal rises on a Metal3 line to the channel and on a Metal4 stub to
+# its track; lines from the tank above come down to it on Metal4.
+def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bulk, drop=0.0):
     pitch = length + 0.38
     width = fingers * pitch + 0.30
     row_pitch = finger + 1.6
-    y = y_top - rows * row_pitch - 0.3
+    y = y_top - drop - rows * row_pitch - 0.3
     x_tap, x_source, x0 = x, x + 2.5, x + 3.5
     x_drain, x_gate = x0 + width + 1.0, x0 + width + 2.0
     source_end, drain_end, next_x = x0 + fingers * pitch + 0.3, x0 + pitch, x_gate + (2.3 if model == "pmos" else 2.0)
@@ -643,7 +643,7 @@ def mos(x, y_top, model, finger, length, fingers, rows, source, drain, gate, bul
     pcell("ptap1" if model == "nmos" else "ntap1", x_tap - 0.5, y_tap - 0.5, w="1u", l="1u")
     if model == "pmos":
         # wide enough that the generated buried layer covers the tap's own
-        box(NWELL, x_tap - 2.0, y - 2.0, x0 + width + 0.31, y_top - 0.2)
+        box(NWELL, x_tap - 2.0, y - 2.0, x0 + width + 0.31, y_top - drop - 0.2)
     via(1, x_tap, y_tap)
     pad(2, x_tap, y_tap)
     via(2, x_tap, y_tap)
@@ -705,14 +705,17 @@ x = mos(x, Y_BIAS, "nmos", 1.0, 1.0, 1, 1, "vss", "fixed_channel", "itail", "vss
 x = mos(x, Y_BIAS, "pmos", 2.0, 0.5, 4, 1, "vdd", "fixed_upper", "fixed_upper", "vdd")  # XM6
 x = mos(x, Y_BIAS, "pmos", 2.0, 0.5, 4, 1, "fixed_upper", "fixed_channel", "fixed_channel", "fixed_upper")  # XM7
 x = mos(x, Y_BIAS, "nmos", 1.0, 1.0, 1, 1, "vss", "mirror", "itail", "vss")  # XM8
-x = mos(x, Y_BIAS, "pmos", 2.0, 2.0, 2, 1, "vdd", "mirror", "mirror", "vdd")  # XM9
-x = mos(x, Y_BIAS, "pmos", 2.0, 2.0, 2, 1, "vdd", "bank_bias", "mirror", "vdd")  # XM10
 x = rppd(x, Y_BIAS, 57.0, "bank_bias", "vss")  # XR2
 
-# XC2 and XC3 under the short devices, beside XR2
+# The mirror's PMOS pair hangs in a second row, placed where its lines rise clear of the first row's.
+X_SECOND_ROW, SECOND_ROW_DROP = (-27.1, -7.8), 13.0
+mos(X_SECOND_ROW[0], Y_BIAS, "pmos", 2.0, 2.0, 2, 1, "vdd", "mirror", "mirror", "vdd", drop=SECOND_ROW_DROP)  # XM9
+mos(X_SECOND_ROW[1], Y_BIAS, "pmos", 2.0, 2.0, 2, 1, "vdd", "bank_bias", "mirror", "vdd", drop=SECOND_ROW_DROP)  # XM10
+
+# XC2 and XC3 under the devices, XC3 over XR2
 XC2, XC3 = 36.0, 20.0
-y_foot = Y_BIAS - 12.0 - 1.2 - XC2 - 3.0
-x = cmim(-OUTER_VSS[1] + 4.2, y_foot, XC2, XC2, "fixed_channel", "vdd")  # XC2
+y_foot = Y_BIAS - SECOND_ROW_DROP - 8.0 - 1.2 - XC2 - 3.0
+x = cmim(-OUTER_VSS[1] + 4.6, y_foot, XC2, XC2, "fixed_channel", "vdd")  # XC2
 cmim(x + 0.6, y_foot, XC3, XC3, "bank_bias", "vss")  # XC3
 
 # CHANNEL
