@@ -27,7 +27,7 @@ From the architecture's vco_core row, written down before the first shape.
 
 ## Floor plan
 
-The block is 87 x 233 um (20297 um2, against 61261 um2 for the channel drawing of 6065a84). It is
+The block is 63.6 x 235.1 um (14952 um2, against 61261 um2 for the channel drawing of 6065a84). It is
 mirrored about a vertical centre line, p on the left and n on the right, and reads from the top down:
 
 - The coil pads (TopMetal2, 14.8 x 8 um) sit at the top edge directly over the pair's drain stacks, so the
@@ -52,8 +52,10 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
 - Each varactor slice has its varactor rows, guard ring and feed resistor under its own coupling plate.
   The rows' channel stack rises straight into the plate's Metal5. vtune runs on a Metal3 line on the
   centre line, each vvar line crosses the centre at the foot of its slice.
-- The bias levels, the reference diode, XR1, XR2, XC2 and XC3 hang under a channel of their own at the
-  foot of the block, as in the channel drawing. Only bias nets use it (tail_gate, fixed_channel,
+- The bias levels, the reference diode, XR1 and XR2 hang under a channel of their own at the foot of
+  the block, as in the channel drawing, in two rows so that they keep within the tank's width. XM9 and
+  XM10 form the second row, placed where their Metal3 lines rise clear of the first row's. XC2 and XC3
+  lie under both rows, XC3 over XR2. Only bias nets use the channel (tail_gate, fixed_channel,
   bank_bias, vss, vdd, itail, fixed_upper, mirror); the lines from the tank come down to it on Metal4.
 
 Every NMOS group has a substrate tap: the pair's and every varactor's guard ring, a tap at each end of
@@ -97,7 +99,7 @@ counts half of its height; the bank path starts at the plate's Metal5. The tail 
 The script stops with an error (`os._exit(1)`, since `klayout -r` takes SystemExit for a normal end),
 and writes no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
 5 %, or when a stage carries more than its current limit. Its table, as `make layout` prints it at
-60fd0a1 (2026-12-22):
+baeed8d (2026-12-22):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
@@ -247,7 +249,7 @@ bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
 bank0 halves: p 1.2049 ohm, n 1.1766 ohm, apart by 2.3 % (at most 5 %)
 tail halves: p 1.0915 ohm, n 1.0915 ohm, apart by 0.0 % (at most 5 %)
 tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
-block 87.2 x 232.7 um, 20297 um2
+block 63.6 x 235.1 um, 14952 um2
 ```
 
 The last column is the stage's current against its limit from the kit's process specification
@@ -331,23 +333,24 @@ The range deck takes 29-39 s of ngspice a corner on the merged netlist, dependin
 
 ## Results of the RF drawing
 
-`NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` at 60fd0a1 (2026-12-22, the drawing of
-5bb0e4e, whose figures were the same), after `make layout`, against the channel drawing at 6065a84
-(2026-12-21, same command). No device size changed.
+`NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` at baeed8d (2026-12-22), after
+`make layout`, against the channel drawing at 6065a84 (2026-12-21, same command). No device size
+changed. The tank of baeed8d is that of 5bb0e4e and 60fd0a1, whose runs gave the same figures to within
+0.1 MHz; only the bias row moved.
 
 | corner | f_high, channel | f_high, RF | f_low, channel | f_low, RF | margin_mhz, channel | margin_mhz, RF | amplitude top / bottom, RF |
 |---|---|---|---|---|---|---|---|
-| tt | 6.4973 | 6.4490 | 5.7940 | 5.7795 | 156.0 | 170.5 | 0.710 / 0.545 V |
+| tt | 6.4973 | 6.4491 | 5.7940 | 5.7795 | 156.0 | 170.5 | 0.710 / 0.545 V |
 | ss | 6.4445 | 6.3937 | 5.6890 | 5.6758 | 194.5 | 143.7 | 0.538 / 0.200 V |
-| ff | 6.4973 (e4e315c) | 6.4509 | 5.8517 (e4e315c) | 5.8372 | 98.3 (e4e315c) | 112.8 | 0.813 / 0.689 V |
+| ff | 6.4973 (e4e315c) | 6.4510 | 5.8517 (e4e315c) | 5.8372 | 98.3 (e4e315c) | 112.8 | 0.813 / 0.689 V |
 
 The channel drawing's amplitudes at 6065a84 were 0.723 / 0.550 V at tt and 0.553 / 0.208 V at ss. Both
 ends of the range move down by 15-50 MHz; the bottom band sets the margin at tt and ff, the top band at
 ss.
 
-`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` at 60fd0a1 passes: no DRC violation, LVS
-matches, 838 fF of wiring in all (1003 fF on the channel drawing). The wiring on the tank, from
-build/extracted/vco_core.spice at 60fd0a1:
+`signoff run signoff/vco_core.toml --only drc,lvs,pex -j 2` at baeed8d passes: no DRC violation, LVS
+matches, 842 fF of wiring in all (1003 fF on the channel drawing). The wiring on the tank, from
+build/extracted/vco_core.spice at baeed8d:
 
 | between | channel drawing (6065a84) | RF drawing |
 |---|---|---|
@@ -398,15 +401,18 @@ corner and caught both faults (3.5 minutes in all, 134 s of it for the faults).
   ten rows of 48 fingers; on a patched copy of bd1500f, `make layout` matches and
   `signoff sim signoff/vco_core.toml range --corner tt` gives margin_mhz -26.7 (f_high 6.2233 GHz).
 
+`NESKO_JOBS=2 signoff run signoff/vco_core.toml --only faults -j 1` catches both faults on the RF drawing,
+at 72cb4c7 (116 s) and at baeed8d (113 s), 2026-12-22.
+
 ## Open
 
-- The block is 87 x 233 um. The bias row keeps the channel drawing's form and sets the width: XR2
-  (57 um) hangs at its right end, 55 um from the centre line. XC2 and XC3 could go under the tank's
-  column or beside the varactor slices.
+- The block is 63.6 x 235.1 um. The bias rows keep the channel drawing's form at the foot of the
+  block. The second row's places were found by hand against the first row's lines, so moving a bias
+  device means checking them again (the script's stub check and LVS find a clash).
 - The path tables are from the drawn shapes with typical figures. The extraction with resistance is a
   separate run and is not part of this change.
 - The current limits are the kit's 105 C figures; no figure at 125 C has been checked.
 - The tank's wiring, about 41 fF differential (p-n plus half of each side to vss, tail and tail_gate),
   is over its 25 fF budget, as the channel drawing's was. The range holds at tt, ss and ff.
-- The range figures above are from tt, ss and ff; the faults check and the whole `signoff run` were
-  not run on this drawing.
+- The range figures above are from tt, ss and ff. The whole `signoff run` was not run on this
+  drawing, nor any bench of signoff/nesko.toml on the new netlist.
