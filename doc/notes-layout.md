@@ -60,7 +60,7 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
 
 Every NMOS group has a substrate tap: the pair's and every varactor's guard ring, a tap at each end of
 each bank switch, a bar under each fixed capacitor and the taps beside the tail. Each is tied to vss on
-metal, through the vss lines at the block's outer edges. There is one ground and one substrate net
+metal, through the vss lines beside the tail or those at the block's outer edges. There is one ground and one substrate net
 (vss). MIM plates lie over devices in the bank, varactor and bias regions; the kit's deck has no rule
 against it and passes the drawing.
 
@@ -88,7 +88,7 @@ the current, except a bar that collects its current evenly along its length (the
 tail's drain bars, its trunk along the rows, a bank bus beyond its plate), which counts half of it.
 Sheet and via figures are the kit's typical interconnect figures (sg13g2_typ.itf): Metal1 0.110,
 Metal2-Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm/sq; Via1-Via4 9, TopVia1 2.2, TopVia2 1.1,
-Cont 17 ohm a via.
+Cont 17 ohm a contact.
 
 Each path ends at the Metal1 of its device's strips (the pair's drains and sources, the switch's
 strips, the tail's drains). The contacts from those strips to Activ are not counted in the totals; their
