@@ -809,7 +809,10 @@ box_all = top.dbbox()
 print(f"block {box_all.width():.1f} x {box_all.height():.1f} um, {box_all.width() * box_all.height():.0f} um2")
 
 if clashes or failures:
-    # klayout -r takes SystemExit for a normal end, so leave with an error code by hand
+    # Remove an earlier drawing so that no later check reads it, and leave with an error code by hand,
+    # since klayout -r takes SystemExit for a normal end.
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
     for line in ["Metal4 stubs clash: " + clash for clash in clashes] + failures:
         print("vco_core layout: " + line, file=sys.stderr)
     sys.stderr.flush()
