@@ -59,6 +59,7 @@ def patched_run(tmp_path, patch):
     applied = subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
     output = tmp_path / "vco_core.gds"
+    output.write_text("an earlier drawing")
     return run_script(tmp_path / "layout" / "vco_core.py", output, tmp_path), output
 
 
