@@ -97,7 +97,7 @@ counts half of its height; the bank path starts at the plate's Metal5. The tail 
 (tail drains to the trunk's top) plus one half of the source bar.
 
 The script stops with an error (`os._exit(1)`, since `klayout -r` takes SystemExit for a normal end),
-and writes no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
+and leaves no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
 5 %, or when a stage carries more than its current limit. Its table, as `make layout` prints it at
 baeed8d (2026-12-22):
 
