@@ -262,6 +262,10 @@ plates in series at 6.5 GHz. AC currents are taken at their peak against the DC 
 stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits at 105 C only, so the margin at
 the specification's 125 C is not shown.
 
+Outside the budgeted paths, the rails past the pair (5 um of TopMetal2 and of TopMetal1, joined by 10
+TopVia2) carry at most the 18.4 mA to the capacitors against 75-100 mA, and the tail's vss lines
+(2 um of Metal3 a side, joined to the outer vss lines by 1 um straps) carry 1.5 mA a side against 2 mA.
+
 ## Extraction
 
 The figures of this section and of Results below are of the channel drawing, at the commits they
