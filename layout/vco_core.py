@@ -8,7 +8,7 @@ import klayout.db as db
 OUTPUT = globals().get("output", "build/layout/vco_core.gds")
 
 # LAYERS
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42, 6: 0.9}
@@ -785,7 +785,12 @@ for part in parts:
                 failures.append(f"{part}: {stage} carries {use:.2f} of its current limit")
     count = contacts.get(part)
     if count:
-        print(f"{part:<10} {'contacts to Activ, not counted':<38} {count:>6} {CONT_OHM / count:>8.4f}")
+        current = currents[(part, next(iter(stages[part])))]
+        use = current / (count * CONT_I)
+        print(f"{part:<10} {'contacts to Activ, not counted':<38} {count:>6} {CONT_OHM / count:>8.4f} "
+              f"{current:>6.2f} {use:>8.2f}")
+        if part in budgeted and use > 1.0:
+            failures.append(f"{part}: its contacts carry {use:.2f} of their current limit")
     print()
 
 for name, names, budget in BUDGETED:
