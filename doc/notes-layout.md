@@ -98,8 +98,8 @@ counts half of its height; the bank path starts at the plate's Metal5. The tail 
 
 The script stops with an error (`os._exit(1)`, since `klayout -r` takes SystemExit for a normal end),
 and leaves no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
-5 %, or when a stage carries more than its current limit. Its table, as `make layout` prints it at
-baeed8d (2026-12-22):
+5 %, or when a stage or a path's contacts carry more than their limit. Its table, as `make layout`
+prints it at a387585 (2026-12-22, the drawing of baeed8d):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
@@ -112,7 +112,7 @@ tank p     TopVia1, drain stack to rail                1   0.1375   4.00     0.1
 tank p     TopMetal1, rail over the drain stack        1   0.0049  18.38     0.08
 tank p     TopVia2, pad                                1   0.0393  18.38     0.07
 tank p     TopMetal2, pad                              1   0.0030  18.38     0.08
-tank p     contacts to Activ, not counted             72   0.2361
+tank p     contacts to Activ, not counted             72   0.2361   4.00     0.19
 
 tank n     Via1, drain strips                         12   0.1500   4.00     0.17
 tank n     Metal2, drain stripes                      12   0.0377   4.00     0.48
@@ -123,7 +123,7 @@ tank n     TopVia1, drain stack to rail                1   0.1375   4.00     0.1
 tank n     TopMetal1, rail over the drain stack        1   0.0049  18.38     0.08
 tank n     TopVia2, pad                                1   0.0393  18.38     0.07
 tank n     TopMetal2, pad                              1   0.0030  18.38     0.08
-tank n     contacts to Activ, not counted             72   0.2361
+tank n     contacts to Activ, not counted             72   0.2361   4.00     0.19
 
 bank2 p    Via1, switch strips                        25   0.0720   2.34     0.05
 bank2 p    Metal2, switch stripes                     25   0.0226   2.34     0.16
@@ -131,7 +131,7 @@ bank2 p    Metal2-Metal3, bus                          2   0.2814   2.34     0.5
 bank2 p    Via2, bus                                   1   0.0738   2.34     0.05
 bank2 p    Via3, bus                                   1   0.1500   2.34     0.10
 bank2 p    Via4, bus to plate                          1   0.1667   2.34     0.11
-bank2 p    contacts to Activ, not counted            150   0.1133
+bank2 p    contacts to Activ, not counted            150   0.1133   2.34     0.05
 
 bank2 n    Metal1, switch strips                      24   0.0306   2.34     0.27
 bank2 n    Via1, bus                                   1   0.0738   2.34     0.05
@@ -139,7 +139,7 @@ bank2 n    Metal2-Metal3, bus                          2   0.2814   2.34     0.5
 bank2 n    Via2, bus                                   1   0.0738   2.34     0.05
 bank2 n    Via3, bus                                   1   0.1500   2.34     0.10
 bank2 n    Via4, bus to plate                          1   0.1667   2.34     0.11
-bank2 n    contacts to Activ, not counted            144   0.1181
+bank2 n    contacts to Activ, not counted            144   0.1181   2.34     0.05
 
 bank1 p    Via1, switch strips                        13   0.1385   1.17     0.05
 bank1 p    Metal2, switch stripes                     13   0.0435   1.17     0.15
@@ -147,7 +147,7 @@ bank1 p    Metal2-Metal3, bus                          2   0.1467   1.17     0.2
 bank1 p    Via2, bus                                   1   0.1023   1.17     0.03
 bank1 p    Via3, bus                                   1   0.1667   1.17     0.05
 bank1 p    Via4, bus to plate                          1   0.1667   1.17     0.05
-bank1 p    contacts to Activ, not counted             78   0.2179
+bank1 p    contacts to Activ, not counted             78   0.2179   1.17     0.05
 
 bank1 n    Metal1, switch strips                      12   0.0611   1.17     0.27
 bank1 n    Via1, bus                                   1   0.1023   1.17     0.03
@@ -155,7 +155,7 @@ bank1 n    Metal2-Metal3, bus                          2   0.1467   1.17     0.2
 bank1 n    Via2, bus                                   1   0.1023   1.17     0.03
 bank1 n    Via3, bus                                   1   0.1667   1.17     0.05
 bank1 n    Via4, bus to plate                          1   0.1667   1.17     0.05
-bank1 n    contacts to Activ, not counted             72   0.2361
+bank1 n    contacts to Activ, not counted             72   0.2361   1.17     0.05
 
 bank0 p    Via1, switch strips                         7   0.2571   0.59     0.04
 bank0 p    Metal2, switch stripes                      7   0.0808   0.59     0.14
@@ -163,7 +163,7 @@ bank0 p    Metal2-Metal3, bus                          2   0.0794   0.59     0.1
 bank0 p    Via2, bus                                   1   0.1875   0.59     0.03
 bank0 p    Via3, bus                                   1   0.3000   0.59     0.05
 bank0 p    Via4, bus to plate                          1   0.3000   0.59     0.05
-bank0 p    contacts to Activ, not counted             42   0.4048
+bank0 p    contacts to Activ, not counted             42   0.4048   0.59     0.05
 
 bank0 n    Metal1, switch strips                       6   0.1222   0.59     0.27
 bank0 n    Via1, bus                                   1   0.1875   0.59     0.03
@@ -171,61 +171,61 @@ bank0 n    Metal2-Metal3, bus                          2   0.0794   0.59     0.1
 bank0 n    Via2, bus                                   1   0.1875   0.59     0.03
 bank0 n    Via3, bus                                   1   0.3000   0.59     0.05
 bank0 n    Via4, bus to plate                          1   0.3000   0.59     0.05
-bank0 n    contacts to Activ, not counted             36   0.4722
+bank0 n    contacts to Activ, not counted             36   0.4722   0.59     0.05
 
 tail       Via1, tail drain strips                    15   0.0600   3.00     0.05
 tail       Metal2, tail drain bars                    30   0.0515   3.00     0.18
 tail       Via2, drain bars to trunk                  15   0.0600   3.00     0.05
 tail       Metal3, trunk                               1   0.4378   3.00     0.38
-tail       contacts to Activ, not counted            450   0.0378
+tail       contacts to Activ, not counted            450   0.0378   3.00     0.02
 
 tail p     Metal1, source strips                      13   0.0524   1.50     0.32
 tail p     Metal2-Metal3, source bar                   2   0.2534   1.50     0.31
 tail p     Via1, source bar                            1   0.0882   1.50     0.04
 tail p     Via2, source bar                            1   0.0882   1.50     0.04
-tail p     contacts to Activ, not counted             78   0.2179
+tail p     contacts to Activ, not counted             78   0.2179   1.50     0.06
 
 tail n     Metal1, source strips                      13   0.0524   1.50     0.32
 tail n     Metal2-Metal3, source bar                   2   0.2534   1.50     0.31
 tail n     Via1, source bar                            1   0.0882   1.50     0.04
 tail n     Via2, source bar                            1   0.0882   1.50     0.04
-tail n     contacts to Activ, not counted             78   0.2179
+tail n     contacts to Activ, not counted             78   0.2179   1.50     0.06
 
 var2 p     Via1, varactor strips                      17   0.2647   1.00     0.07
 var2 p     Via2, var2 p stack                          1   0.1731   1.00     0.05
 var2 p     Via3, var2 p stack                          1   0.1731   1.00     0.05
 var2 p     Via4, var2 p stack                          1   0.1731   1.00     0.05
-var2 p     contacts to Activ, not counted             51   0.3333
+var2 p     contacts to Activ, not counted             51   0.3333   1.00     0.07
 
 var2 n     Via1, varactor strips                      17   0.2647   1.00     0.07
 var2 n     Via2, var2 n stack                          1   0.1731   1.00     0.05
 var2 n     Via3, var2 n stack                          1   0.1731   1.00     0.05
 var2 n     Via4, var2 n stack                          1   0.1731   1.00     0.05
-var2 n     contacts to Activ, not counted             51   0.3333
+var2 n     contacts to Activ, not counted             51   0.3333   1.00     0.07
 
 var1 p     Via1, varactor strips                      38   0.1184   1.00     0.03
 var1 p     Via2, var1 p stack                          2   0.0776   1.00     0.02
 var1 p     Via3, var1 p stack                          2   0.0776   1.00     0.02
 var1 p     Via4, var1 p stack                          2   0.0776   1.00     0.02
-var1 p     contacts to Activ, not counted            114   0.1491
+var1 p     contacts to Activ, not counted            114   0.1491   1.00     0.03
 
 var1 n     Via1, varactor strips                      38   0.1184   1.00     0.03
 var1 n     Via2, var1 n stack                          2   0.0776   1.00     0.02
 var1 n     Via3, var1 n stack                          2   0.0776   1.00     0.02
 var1 n     Via4, var1 n stack                          2   0.0776   1.00     0.02
-var1 n     contacts to Activ, not counted            114   0.1491
+var1 n     contacts to Activ, not counted            114   0.1491   1.00     0.03
 
 var3 p     Via1, varactor strips                      37   0.1216   1.00     0.03
 var3 p     Via2, var3 p stack                          2   0.0804   1.00     0.02
 var3 p     Via3, var3 p stack                          2   0.0804   1.00     0.02
 var3 p     Via4, var3 p stack                          2   0.0804   1.00     0.02
-var3 p     contacts to Activ, not counted            111   0.1532
+var3 p     contacts to Activ, not counted            111   0.1532   1.00     0.03
 
 var3 n     Via1, varactor strips                      37   0.1216   1.00     0.03
 var3 n     Via2, var3 n stack                          2   0.0804   1.00     0.02
 var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.02
 var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
-var3 n     contacts to Activ, not counted            111   0.1532
+var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
 
 tank p     total, budget 1.0                               0.5709
 tank n     total, budget 1.0                               0.5709
@@ -258,7 +258,7 @@ The last column is the stage's current against its limit from the kit's process 
 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a via. The currents are the tail's 3 mA (1.5 mA a half), 4 mA for
 a side of the pair (3 mA switched plus its own capacitance), and the tank's circulating current, 0.75 V
 on 600 fF at 6.5 GHz, 18.4 mA peak, on the pad and the rails. A bank path carries 0.75 V on its two
-plates in series at 6.5 GHz. AC currents are taken at their peak against the DC limits. The worst
+plates in series at 6.5 GHz. Contacts carry at most 0.3 mA each. AC currents are taken at their peak against the DC limits. The worst
 stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits at 105 C only, so the margin at
 the specification's 125 C is not shown.
 
