@@ -258,9 +258,9 @@ The last column is the stage's current against its limit from the kit's process 
 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA a via. The currents are the tail's 3 mA (1.5 mA a half), 4 mA for
 a side of the pair (3 mA switched plus its own capacitance), and the tank's circulating current, 0.75 V
 on 600 fF at 6.5 GHz, 18.4 mA peak, on the pad and the rails. A bank path carries 0.75 V on its two
-plates in series at 6.5 GHz. Contacts carry at most 0.3 mA each. AC currents are taken at their peak against the DC limits. The worst
-stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits at 105 C only, so the margin at
-the specification's 125 C is not shown.
+plates in series at 6.5 GHz. Contacts carry at most 0.3 mA each. AC currents are taken at their peak
+against the DC limits. The worst stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits
+at 105 C only, so the margin at the specification's 125 C is not shown.
 
 Outside the budgeted paths, the rails past the pair (5 um of TopMetal2 and of TopMetal1, joined by 10
 TopVia2) carry at most the 18.4 mA to the capacitors against 75-100 mA, and the tail's vss lines
