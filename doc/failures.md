@@ -1508,3 +1508,38 @@ Symptom: at tt the settling run's largest step at 25 ps moved the error trajecto
 Cause: the loop's edges and the PFD's pulses set the accuracy of both, not the 200 MHz cycle, so the kit's
 50 steps a cycle does not hold for them.
 Fix: 15 ps for the settling run (within 1.6 ps of 10 ps), 5 ps kept for the transfer.
+
+## Extracted tank's gate fringe
+
+### fringe 1. The fringe deck's body column had the wrong sign
+Symptom: in the first run of benches/decks/vco_core_fringe.sp the drain, source and body changes of every
+finger did not add up to the gate's own change (0.408 against 0.541 fF for the off bank switch at tt).
+Cause: the body's probe source was written from body to ground, the other three from the probe to the
+device, so its current came out with the opposite sign.
+Fix: the body source turned round; the four columns now add up to the gate's change to the printed digits.
+
+### fringe 2. Tank compared with the pair's current off
+Symptom: with itail grounded in benches/decks/vco_core_tank.sp the schematic's tank read 442.0 fF at the
+top band and 619.2 fF at the bottom at tt, against 586.6 and 765.4 fF at the core's operating point.
+Cause: the fixed capacitor's channel bias (XM5 and the two PMOS diodes) runs from the same reference as
+the tail, so grounding itail also left fixed_channel near vdd and XM11 and XM12 in depletion.
+Fix: the deck feeds itail from the bias block, so the core sits at its operating point; the pair's
+negative conductance is real and leaves the capacitance alone.
+
+### fringe 3. The dlq term restored as a fixed capacitor
+Symptom: with the overlap, outer fringe and half the dlq change on each side restored at their geometric
+values, the tank held 755.6 fF at the top band and 898.7 fF at the bottom at tt, against 706.4 and
+863.7 fF with pre_layout=1 put back on every extracted device.
+Cause: dlq moves channel charge, which the model counts at about 70 % of its geometric value in strong
+inversion and hardly at all in depletion, so a fixed capacitor of its full value holds more than the
+model's whole estimate.
+Fix: dlq left out of the restored fringe (674.4 and 824.2 fF); its share at the tank's bias, 32 and
+40 fF, is stated as the correction's bound in doc/notes-layout.md.
+
+### fringe 4. Range on the corrected netlist with the present bank
+Symptom: `NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` on the corrected netlist gave
+margin_mhz -209.2 at tt, -268.2 at ss and -198.8 at ff (f_high 6.0408, 5.9818 and 6.0512 GHz).
+Cause: the restored fringe adds 93 fF (top band) and 86 fF (bottom band) to the tank, and the bank had
+been centred on the lighter netlist.
+Fix: XC4 from 9.1 um to 5.4 um a side, tried on a copy of the merged netlist (doc/notes-layout.md,
+Gate fringe). Not applied here: the schematic and the drawing change together, so the row stays open.

@@ -92,6 +92,139 @@ it bounds the effect rather than isolating it.
 The range deck's ngspice time at tt was 36 s on the merged netlist, 28 s with the pair's rfmode=1 taken
 out, and 23 s on the schematic, from runs made side by side at a machine load of about 5.
 
+## Gate fringe restored
+
+signoff gives every extracted MOS pre_layout=0. In the kit's model (sg13g2_moslv_parm.lib) that switch
+moves three terms of each lv device:
+
+- lov, the overlap length, is 9 nm shorter (8.85 nm for PMOS). PSP turns it into an overlap capacitance
+  of eox WEcv lov / toxov on each of drain and source, where WEcv is the finger width plus 10 nm, and plus
+  another 0.48 um in the rf cell.
+- cfrw, the rf cell's outer fringe, falls from 38.5 to 1 aF per um of Wcv (NMOS, 124 to 1 aF for PMOS),
+  again on each side. The non-rf value does not depend on pre_layout.
+- dlq, the channel length for charge, is 20 nm shorter (30 nm for PMOS).
+
+These stand for the gate's field to the contacts and to Metal1 over the diffusion inside the fingers.
+Magic draws the wiring outside the devices, poly straps and Metal1 included, but nothing between the gate
+and the contacts within a finger, so neither the model nor the extraction holds that capacitance.
+
+### Per finger
+
+benches/decks/vco_core_fringe.sp holds one finger of each kind as extracted, with pre_layout=1 and 0, at
+the tank's operating levels (drains and gates of the pair at vdd and its tail at 0.55 V, bank drains at
+0.295 V, fixed_channel at 0.275 V, slices at 0, 0.25 and 0.45 V). It drives each gate alone at 1 MHz and
+reads the gate's capacitance to drain, source and body. `python3 -m benches.vco_range --fringe tt` runs it
+and sets the kit's terms beside it (f7a92c8, 2026-12-22). Values are fF a side for one finger.
+
+| finger | in vco_core | deck, drain | deck, body | overlap | outer | overlap + outer | dlq, half |
+|---|---|---|---|---|---|---|---|
+| 2u/0.2u rf | XM1, XM2 | 0.581 | 0.031 | 0.345 | 0.095 | 0.441 | 0.384 |
+| 2u/0.13u, off | XM13-XM15 | 0.237 | 0.066 | 0.279 | 0 | 0.279 | 0.310 |
+| 2u/0.13u, on | XM13-XM15 | 0.496 | 0.011 | 0.279 | 0 | 0.279 | 0.310 |
+| 1u/0.13u rf | XM11, XM12 | 0.426 | 0.008 | 0.207 | 0.057 | 0.263 | 0.230 |
+| 1u/0.26u rf, vtune 0.30 V | XM16-XM21 | 0.237-0.277 | 0.038-0.044 | 0.207 | 0.057 | 0.263 | 0.230 |
+| 1u/0.26u rf, vtune 0.85 V | XM16-XM21 | 0.312-0.430 | 0.008-0.027 | 0.207 | 0.057 | 0.263 | 0.230 |
+
+Where the channel is depleted (the off switch, the slices at 0.30 V) the deck's change is 0.85 to 1.05
+of overlap plus outer. In inversion the deck's change is larger by up to 0.22 fF a side, which is the
+dlq term: it moves channel charge, so the model counts about 70 % of its geometric value in strong
+inversion, and in depletion sends a small part of it to the body. The ss and ff runs of the same command
+differ from tt by under 15 %.
+
+### What is restored
+
+The dlq term is the ambiguous part. It is written as channel charge, not as a field to the contacts, and
+restored at its geometric value as a fixed capacitor it holds more than the model's whole estimate
+(doc/failures.md, fringe 3). We therefore restore the overlap and outer parts only, at their geometric
+values, and keep dlq's share as the correction's bound.
+
+`make layout`'s merge (restore_fringe in benches/vco_range.py) puts a capacitor from each pre_layout=0
+device's gate to its drain and to its source, scaled with its fingers, ng and m, and none on a side that is
+tied to the gate. Nominal oxide is used, so the corners' 4 % on this term (about 4 fF on the tank) is left
+out. On 6065a84's drawing it adds 447.5 fF in all, 1450 fF with Magic's 1003 fF of wiring, and LVS still
+matches 51 devices and 12 ports (`signoff run signoff/vco_core.toml --only lvs,pex -j 2` on 2e77390,
+2026-12-21). On the tank:
+
+| device | restored | between |
+|---|---|---|
+| XM1, XM2 | 10.6 fF gate to drain and 10.6 fF gate to source, each | n and p (21.2 fF in all), p or n and tail |
+| XM11, XM12 | 90.6 fF each | p or n and fixed_channel |
+| XM13, XM14, XM15 | 3.35, 6.69, 13.38 fF each side | b0-b2 and the bank plates |
+| XM16-XM21 | 19.0, 8.4, 18.4 fF each | a slice's plate and vtune |
+
+### The tank before and after
+
+benches/decks/vco_core_tank.sp drives p and n with 1 V differential at 6 GHz, both at vdd, with the core
+at its operating point (bias block, tail on) and reads the differential capacitance at the top band (code
+0, vtune 0.30 V) and the bottom band (code 7, 0.85 V). `make layout` runs it at tt on the merged netlist and
+on circuits/vco_core.sp, and removes the merged netlist with an error when the extracted tank is under the
+schematic's plus Magic's wiring on p and n, less 5 fF. That wiring counts p to n in full and each side's
+wiring to every other net as to ground (51.7 fF); the 5 fF allows for the 13 fF a side to bank plates and
+slices, which counts only in series with those nodes. The check takes about 2 s.
+
+Figures at tt on 6065a84's drawing, in fF, from `python3 -m benches.vco_range build/extracted/vco_core.spice
+build/extracted/vco_core_merged.spice` on 2e77390 and, for the other rows, the same deck run by hand on
+edited copies of the netlists (2026-12-21):
+
+| netlist | top band | bottom band |
+|---|---|---|
+| schematic | 586.6 | 765.4 |
+| schematic, every MOS at pre_layout=0 | 469.3 | 649.8 |
+| schematic plus wiring, less 5 fF (the check's floor) | 633.3 | 812.1 |
+| extracted, before | 581.1 | 738.3 |
+| extracted, overlap and outer restored (committed) | 674.4 | 824.2 |
+| extracted, pre_layout=1 on every device (the bound) | 706.4 | 863.7 |
+
+pre_layout=0 takes 117.3 and 115.6 fF from the schematic's tank. The restored fringe adds 93.3 and 85.9 fF
+to the extracted one, which now holds 36.1 and 7.1 fF more than schematic plus wiring. The bound row lies
+32.0 and 39.5 fF higher. It also gives the pair's 24 single fingers the rf cell's estimate each, so it
+overstates dlq's share somewhat.
+
+### Range on the corrected netlist
+
+`NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` on 2e77390 (6065a84's drawing,
+2026-12-21), with the present sizes:
+
+| corner | f_high | f_low | margin_mhz | amplitude at the top | amplitude at the bottom |
+|---|---|---|---|---|---|
+| tt | 6.0408 | 5.4773 | -209.2 | 0.668 V | 0.507 V |
+| ss | 5.9818 | 5.3874 | -268.2 | 0.472 V | 0.133 V |
+| ff | 6.0512 | 5.5358 | -198.8 | 0.777 V | 0.656 V |
+
+Against the uncorrected figures in Results, which predate this correction, the top falls by 446-463 MHz
+and the bottom by 302-317 MHz, so the top band now misses 6.25 GHz at every corner.
+
+### Re-centred bank
+
+The sizes below were tried on a copy of the merged netlist in /tmp with the sizes edited and the fringe
+restored by the same function, through the range deck's circuit run by hand and an eight-band version of it
+(code 0-7 at 0.30 and 0.85 V). The hand run gave the same f_high and f_low as `signoff sim` on the
+unchanged netlist at tt. Magic's wiring is that of the present drawing.
+
+| device | old size | new size | reason |
+|---|---|---|---|
+| XC4 | w=l=9.1u (125.7 fF) | w=l=5.4u (44.6 fF) | 81 fF less fixed capacitance lifts the range by about 6 %; a cut in MIM also narrows the bottom band's spread from ss to ff, from 148 to 105 MHz |
+| XM11, XM12 | 172 fingers | unchanged | not needed: XC4 alone re-centres the range |
+| bank units XC5-XC10, XM13-XM15 | 5.05 um unit, 12/24/48 fingers | unchanged | band step and span hold with XC4 alone |
+
+Figures of the proposal, 2026-12-22:
+
+| corner | f_high | f_low | margin_mhz | band step, largest | band span, smallest |
+|---|---|---|---|---|---|
+| tt | 6.4312 | 5.7765 | 173.5 | 65.8 | 270.0 |
+| ss | 6.4205 | 5.6994 | 170.5 | 78.6 | 265.3 |
+| ff | 6.3930 | 5.8039 | 143.0 | 55.4 | 267.9 |
+
+ff binds at both ends (143.0 MHz at the top, 146.1 MHz at the bottom): its 589 MHz range is the narrowest
+of the three, so no shift of the fixed capacitance can take the worst margin above about 145 MHz. XC4 at
+5.3 um gave 140.4 MHz at ff, bound at the bottom. The step and span here are read at the window's two ends
+only, where the blocks bench reads the whole curve. Against the budget, the range at typical (5.78-6.43 GHz)
+lies inside 5.70-6.50 GHz, and the step and span hold at every corner.
+
+On the bound netlist (pre_layout=1 on every device) the same sizes give 27.5 MHz at tt, 32.5 MHz at ss and
+-26.4 MHz at ff, the top binding. The margin at ff therefore still rests on the dlq share, by about 170 MHz
+at the top, which is more than the proposal's margin.
+
 ## Results
 
 Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (the same GDS as
