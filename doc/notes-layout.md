@@ -225,6 +225,21 @@ On the bound netlist (pre_layout=1 on every device) the same sizes give 27.5 MHz
 -26.4 MHz at ff, the top binding. The margin at ff therefore still rests on the dlq share, by about 170 MHz
 at the top, which is more than the proposal's margin.
 
+XC4 at w=l=4.1u (25.9 fF) holds on both netlists, at a lower margin:
+
+| corner | margin_mhz, corrected | margin_mhz, bound |
+|---|---|---|
+| tt | 97.7 (bottom) | 122.4 (top) |
+| ss | 169.8 (bottom) | 141.1 (top) |
+| ff | 78.9 (bottom) | 55.0 (top) |
+
+Its largest step at ss is 82.2 MHz and its smallest span 277.3 MHz, and its top at typical, 6.53 GHz, lies
+32 MHz over the budget's 6.50 GHz.
+
+With the bank_switch_size fault applied to a copy, `make layout` passes the tank check (746.4 and 861.5 fF
+against floors of 703.8 and 843.3 fF), and with XC4 at 5.4 um the range margin at tt is -168.4 MHz, so the
+range row still catches the fault.
+
 ## Results
 
 Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (the same GDS as
