@@ -111,9 +111,9 @@ def fringe_parts(model, values):
 def fringe_per_side(model, values):
     """The fringe restored on each of drain and source, in F: the overlap and outer parts.
 
-    The dlq part is left out. It moves channel charge, which the model counts in full only in strong inversion
-    and hardly at all in depletion, so it is no fixed field to the contacts; added at its geometric value it
-    would give the tank about 80 fF more than the model's whole estimate at its operating point.
+    The dlq part is left out. It moves channel charge, which the model counts at about 70 % in strong inversion
+    and hardly at all in depletion, so it is no fixed field to the contacts. Added at its geometric value it
+    gave the tank 35-49 fF more than pre_layout=1 on every extracted device.
     """
     parts = fringe_parts(model, values)
     return parts["overlap"] + parts["outer"]
