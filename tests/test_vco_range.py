@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from benches.vco_range import (NetlistError, device_count, fringe_per_side, merge_parallel, restore_fringe,
-                                 tank_shortfall, wiring_on_tank)
+from benches import nglib
+from benches.vco_range import (NetlistError, device_count, fringe_per_side, fringe_table, merge_parallel,
+                               restore_fringe, tank_capacitance, tank_shortfall, wiring_on_tank)
 
 HEAD = ".subckt vco_core p n vss\n"
 TAIL = ".ends vco_core\n"
@@ -132,3 +133,19 @@ def test_tank_shortfall_per_band_and_tolerance():
     assert tank_shortfall({"top": 640.0, "bottom": 800.0}, schematic, 51.7, tolerance=20) == {}
     with pytest.raises(ValueError):
         tank_shortfall({"top": 640.0}, schematic, 51.7)
+
+
+def test_a_run_without_its_figures_fails(monkeypatch, tmp_path):
+    def simulate(deck, name, where, params=None, may_fail=(), extra=()):
+        return nglib.Run(name, tmp_path, "", 0.0, {"tank_top_ff": 600.0, "gd_pair": 0.5})
+
+    monkeypatch.setattr(nglib, "simulate", simulate)
+    with pytest.raises(nglib.SimulationError):
+        tank_capacitance(tmp_path / "core.spice", None, "tank")
+    with pytest.raises(nglib.SimulationError):
+        fringe_table(None)
+
+
+def test_garbled_wiring_value_fails():
+    with pytest.raises(NetlistError):
+        wiring_on_tank(netlist("Cw0 p n 1.2e-14", "Cw1 p vss 4e-1x4", "Cw2 n vss 2e-14"))
