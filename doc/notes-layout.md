@@ -176,16 +176,17 @@ edited copies of the netlists (2026-12-21):
 | extracted, pre_layout=1 on every device (the bound) | 706.4 | 863.7 |
 
 pre_layout=0 takes 117.3 and 115.6 fF from the schematic's tank. The restored fringe adds 93.3 and 85.9 fF
-to the extracted one, which now holds 36.1 and 7.1 fF more than schematic plus wiring. The bound row lies
-32.0 and 39.5 fF higher. It also gives the pair's 24 single fingers the rf cell's estimate each, so it
-overstates dlq's share somewhat.
+to the extracted one, which now holds 36.1 and 7.1 fF more than schematic plus wiring. The uncorrected
+netlist lies 52.2 and 73.8 fF under the check's floor, so the check stops `make layout` on it. The bound
+row lies 32.0 and 39.5 fF higher. It also gives the pair's 24 single fingers the rf cell's estimate each,
+so it overstates dlq's share somewhat.
 
 ### Range on the corrected netlist
 
 `NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` on 2e77390 (6065a84's drawing,
 2026-12-21), with the present sizes:
 
-| corner | f_high | f_low | margin_mhz | amplitude at the top | amplitude at the bottom |
+| corner | f_high (GHz) | f_low (GHz) | margin_mhz | amplitude at the top | amplitude at the bottom |
 |---|---|---|---|---|---|
 | tt | 6.0408 | 5.4773 | -209.2 | 0.668 V | 0.507 V |
 | ss | 5.9818 | 5.3874 | -268.2 | 0.472 V | 0.133 V |
@@ -209,7 +210,7 @@ unchanged netlist at tt. Magic's wiring is that of the present drawing.
 
 Figures of the proposal, 2026-12-22:
 
-| corner | f_high | f_low | margin_mhz | band step, largest | band span, smallest |
+| corner | f_high (GHz) | f_low (GHz) | margin_mhz | largest band step (MHz) | smallest band span (MHz) |
 |---|---|---|---|---|---|
 | tt | 6.4312 | 5.7765 | 173.5 | 65.8 | 270.0 |
 | ss | 6.4205 | 5.6994 | 170.5 | 78.6 | 265.3 |
