@@ -216,6 +216,11 @@ Figures of the proposal, 2026-12-22:
 | ss | 6.4205 | 5.6994 | 170.5 | 78.6 | 265.3 |
 | ff | 6.3930 | 5.8039 | 143.0 | 55.4 | 267.9 |
 
+The margins were confirmed by `NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C -D
+merged=COPY` in a copy of the project at 4b429be with XC4 edited in its schematic: 173.5 MHz at tt,
+170.5 MHz at ss and 142.9 MHz at ff, with 0.734/0.564 V, 0.567/0.223 V and 0.830/0.706 V of amplitude at
+the top and bottom (2026-12-22).
+
 ff binds at both ends (143.0 MHz at the top, 146.1 MHz at the bottom): its 589 MHz range is the narrowest
 of the three, so no shift of the fixed capacitance can take the worst margin above about 145 MHz. XC4 at
 5.3 um gave 140.4 MHz at ff, bound at the bottom. The step and span here are read at the window's two ends
