@@ -251,7 +251,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", type=Path, nargs="?")
     parser.add_argument("target", type=Path, nargs="?")
-    parser.add_argument("--no-check", action="store_true", help="skip the tank's comparison with the schematic")
     parser.add_argument("--fringe", metavar="CORNER", help="print each finger's fringe, deck against the kit's terms")
     arguments = parser.parse_args()
     if arguments.fringe:
@@ -270,11 +269,14 @@ def main():
     arguments.target.write_text(corrected)
     print(f"{arguments.target}: {device_count(text)} transistors in {merged.count(' sg13_')} lines, "
           f"{fringe_total(corrected) * 1e15:.1f} fF of gate fringe restored, from {arguments.source}")
-    if arguments.no_check:
-        return
 
-    # The netlist is removed when it falls short, so that no bench simulates a tank lighter than its devices.
-    extracted, schematic, wiring, short = check_tank(arguments.target, text, arguments.target.parent / "tank")
+    # The netlist is removed when it falls short or the check can't run, so that no bench simulates a tank
+    # lighter than its devices.
+    try:
+        extracted, schematic, wiring, short = check_tank(arguments.target, text, arguments.target.parent / "tank")
+    except (nglib.SimulationError, NetlistError) as error:
+        arguments.target.unlink()
+        sys.exit(f"tank check: {error}")
     for band in ("top", "bottom"):
         print(f"tank at the {band} band, tt: extracted {extracted[band]:.1f} fF, schematic {schematic[band]:.1f} fF, "
               f"wiring on p and n {wiring:.1f} fF, tolerance {TANK_TOLERANCE_FF:.0f} fF")

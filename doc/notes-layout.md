@@ -177,7 +177,7 @@ edited copies of the netlists (2026-12-21):
 
 pre_layout=0 takes 117.3 and 115.6 fF from the schematic's tank. The restored fringe adds 93.3 and 85.9 fF
 to the extracted one, which now holds 36.1 and 7.1 fF more than schematic plus wiring. The uncorrected
-netlist lies 52.2 and 73.8 fF under the check's floor, so the check stops `make layout` on it. The bound
+netlist lies 52.3 and 73.8 fF under the check's floor, so the check stops `make layout` on it. The bound
 row lies 32.0 and 39.5 fF higher. It also gives the pair's 24 single fingers the rf cell's estimate each,
 so it overstates dlq's share somewhat.
 
