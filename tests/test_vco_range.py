@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import nglib
+from benches import nglib, vco_range
 from benches.vco_range import (NetlistError, device_count, fringe_per_side, fringe_table, merge_parallel,
                                restore_fringe, tank_capacitance, tank_shortfall, wiring_on_tank)
 
@@ -149,3 +149,19 @@ def test_a_run_without_its_figures_fails(monkeypatch, tmp_path):
 def test_garbled_wiring_value_fails():
     with pytest.raises(NetlistError):
         wiring_on_tank(netlist("Cw0 p n 1.2e-14", "Cw1 p vss 4e-1x4", "Cw2 n vss 2e-14"))
+
+
+@pytest.mark.parametrize("short", [{"bottom": 12.1}, None])
+def test_make_layout_keeps_no_netlist_that_fails_the_check(monkeypatch, tmp_path, short):
+    def check_tank(core, text, folder):
+        if short is None:
+            raise nglib.SimulationError("tank_extracted: exit 1")
+        return {"top": 640.0, "bottom": 800.0}, {"top": 586.6, "bottom": 765.4}, 51.7, short
+
+    source, target = tmp_path / "magic.spice", tmp_path / "merged.spice"
+    source.write_text((CASES / "magic_small.spice").read_text())
+    monkeypatch.setattr(vco_range, "check_tank", check_tank)
+    monkeypatch.setattr("sys.argv", ["vco_range", str(source), str(target)])
+    with pytest.raises(SystemExit) as stop:
+        vco_range.main()
+    assert stop.value.code != 0 and not target.exists()
