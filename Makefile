@@ -65,7 +65,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every bench simulates the extracted core: a fresh clone draws and extracts it first
-$(EXTRACTED): layout/vco_core.py benches/vco_range.py circuits/vco_core.sp signoff/vco_core.toml
+$(EXTRACTED): layout/vco_core.py benches/vco_range.py benches/decks/vco_core_tank.sp circuits/vco_core.sp circuits/bias.sp \
+		signoff/vco_core.toml
 	$(MAKE) layout
 
 # drawn oscillator core: GDS, Magic's netlist, and that netlist with its parallel fingers merged
