@@ -26,7 +26,7 @@ XC3 bank_bias vss cap_cmim w=20u l=20u ; 0.6 pF
 * and XC4 sets the balance.
 XM11 fixed_channel p fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=172 rfmode=1 ; 0.5 pF in inversion, one rf cell per m: the rf gate resistance is per cell
 XM12 fixed_channel n fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=172 rfmode=1 ; as XM11
-XC4 p n cap_cmim w=9.1u l=9.1u ; 125 fF: with XM11 and XM12 the tank's corner shifts cancel
+XC4 p n cap_cmim w=4.1u l=4.1u ; 26 fF: centres the range once the extracted core has its gate fringe back
 
 * BANK
 XC5 p bank0_p cap_cmim w=5.05u l=5.05u ; unit 38 fF: 85 MHz at the top band at ss

@@ -402,7 +402,7 @@ for side, net in ((-1, "p"), (1, "n")):
 y = y_fixed_top - 1.6 - len(FIXED_ROWS) * 2.2 - 1.5
 
 # XC4: its plate on the p half, its bottom plate carried on Metal4 to an island under the n rail
-XC4 = 9.1
+XC4 = 4.1
 y_plate = y - 0.6 - XC4
 pcell("cmim", -RAIL_INNER - XC4, y_plate, w=f"{XC4:.3f}u", l=f"{XC4:.3f}u")
 box(METAL[4], -RAIL_INNER - XC4, y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
