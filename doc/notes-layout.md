@@ -407,58 +407,37 @@ and the bottom by 302-317 MHz, so the top band now misses 6.25 GHz at every corn
 
 ### Re-centred bank
 
-The sizes below were tried on a copy of the merged netlist in /tmp with the sizes edited and the fringe
-restored by the same function, through the range deck's circuit run by hand and an eight-band version of it
-(code 0-7 at 0.30 and 0.85 V). The hand run gave the same f_high and f_low as `signoff sim` on the
-unchanged netlist at tt. Magic's wiring is that of the present drawing.
+XC4 alone re-centres the range: a cut in MIM lifts every band and also narrows the bottom band's spread
+from ss to ff. The fixed MOS capacitor and the bank units keep their sizes. We first centred on the
+corrected netlist alone (XC4 at 5.4 um on the channel drawing gave 143-174 MHz at the three corners),
+but on the bound netlist (pre_layout=1 on every device, no restored fringe) the same size gave -26.4 MHz
+at ff, so the margin's sign still rested on the dlq share, worth about 170 MHz at the top. XC4 is now
+4.1 um (26 fF), where the margin holds on both netlists.
 
-| device | old size | new size | reason |
+`NESKO_JOBS=1 signoff sim signoff/vco_core.toml range -j 3` on the RF drawing with each XC4 size, in
+scratch copies of 499185d's sources, and the same with `-D merged=` on the bound netlist (2026-12-22):
+
+| XC4 | margin_mhz tt / ss / ff, corrected | margin_mhz tt / ss / ff, bound | binding end at ff |
 |---|---|---|---|
-| XC4 | w=l=9.1u (125.7 fF) | w=l=5.4u (44.6 fF) | 81 fF less fixed capacitance lifts the range by about 6 %; a cut in MIM also narrows the bottom band's spread from ss to ff, from 148 to 105 MHz |
-| XM11, XM12 | 172 fingers | unchanged | not needed: XC4 alone re-centres the range |
-| bank units XC5-XC10, XM13-XM15 | 5.05 um unit, 12/24/48 fingers | unchanged | band step and span hold with XC4 alone |
+| 9.1 um (as drawn before) | misses, ss -307.8 | misses, ff -380.0 | top |
+| 5.4 um | 142.8 at tt | ff -59.6 | top on the bound |
+| 4.6 um | 133.8 / 202.3 / 111.3 | 52.1 / 62.2 / -6.7 | top on the bound |
+| 4.3 um | 117.1 / 189.3 / 96.4 | 72.9 / 85.9 / 11.2 | top on the bound |
+| 4.1 um (kept) | 106.5 / 178.0 / 87.0 | 86.1 / 101.0 / 22.6 | bottom, corrected; top, bound |
 
-Figures of the proposal, 2026-12-22:
+At 4.1 um the corrected netlist gives 6.494-5.844 GHz at tt, 6.494-5.772 GHz at ss and 6.446-5.863 GHz at
+ff, with 0.738 / 0.573 V, 0.574 / 0.241 V and 0.832 / 0.714 V of amplitude at the top and bottom bands.
+The top at typical, 6.494 GHz, lies inside the budget's 6.50 GHz. An eight-band hand deck on
+the channel drawing gave a largest step of 82.2 MHz at ss for this size, against 85; the blocks bench
+reads the step on the whole curve.
 
-| corner | f_high (GHz) | f_low (GHz) | margin_mhz | largest band step (MHz) | smallest band span (MHz) |
-|---|---|---|---|---|---|
-| tt | 6.4312 | 5.7765 | 173.5 | 65.8 | 270.0 |
-| ss | 6.4205 | 5.6994 | 170.5 | 78.6 | 265.3 |
-| ff | 6.3930 | 5.8039 | 143.0 | 55.4 | 267.9 |
+The bank_switch_size fault is still caught with XC4 at 4.1 um, though by less: `make layout` on a
+patched copy of 499185d passes the tank check, and the range row misses at ss by 10.1 MHz (19.5 MHz at
+tt and 0.7 MHz at ff met), because the smaller XC4 lifts the faulted range too.
 
-The margins were confirmed by `NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C -D
-merged=COPY` in a copy of the project at 4b429be with XC4 edited in its schematic: 173.5 MHz at tt,
-170.5 MHz at ss and 142.9 MHz at ff, with 0.734/0.564 V, 0.567/0.223 V and 0.830/0.706 V of amplitude at
-the top and bottom (2026-12-22).
+## Results of the channel drawing
 
-ff binds at both ends (143.0 MHz at the top, 146.1 MHz at the bottom): its 589 MHz range is the narrowest
-of the three, so no shift of the fixed capacitance can take the worst margin above about 145 MHz. XC4 at
-5.3 um gave 140.4 MHz at ff, bound at the bottom. The step and span here are read at the window's two ends
-only, where the blocks bench reads the whole curve. Against the budget, the range at typical (5.78-6.43 GHz)
-lies inside 5.70-6.50 GHz, and the step and span hold at every corner.
-
-On the bound netlist (pre_layout=1 on every device) the same sizes give 27.5 MHz at tt, 32.5 MHz at ss and
--26.4 MHz at ff, the top binding. The margin at ff therefore still rests on the dlq share, by about 170 MHz
-at the top, which is more than the proposal's margin.
-
-XC4 at w=l=4.1u (25.9 fF) holds on both netlists, at a lower margin:
-
-| corner | margin_mhz, corrected | margin_mhz, bound |
-|---|---|---|
-| tt | 97.7 (bottom) | 122.4 (top) |
-| ss | 169.8 (bottom) | 141.1 (top) |
-| ff | 78.9 (bottom) | 55.0 (top) |
-
-Its largest step at ss is 82.2 MHz and its smallest span 277.3 MHz, and its top at typical, 6.53 GHz, lies
-32 MHz over the budget's 6.50 GHz.
-
-With the bank_switch_size fault applied to a copy, `make layout` passes the tank check (746.4 and 861.5 fF
-against floors of 703.8 and 843.3 fF), and with XC4 at 5.4 um the range margin at tt is -168.4 MHz, so the
-range row still catches the fault.
-
-## Results
-
-Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (the same GDS as
+These predate the RF drawing and the restored fringe. Figures of `signoff sim signoff/vco_core.toml range --corner C` on the drawing of e4e315c (the same GDS as
 92765fe), extracted,
 with `--schematic` on the same circuits (no wire loads), and with `--schematic` on the schematic of
 416363e, which still carried the estimated wire loads (run E's form). f_high is code 0 at vtune 0.30 V,
@@ -490,6 +469,9 @@ The range deck takes 29-39 s of ngspice a corner on the merged netlist, dependin
 | wiring | 1003 fF in all |
 
 ## Results of the RF drawing
+
+These are the RF drawing's figures before the restored fringe and XC4 at 4.1 um; the present figures
+are in Re-centred bank.
 
 `NESKO_JOBS=2 signoff sim signoff/vco_core.toml range --corner C` at baeed8d (2026-12-22), after
 `make layout`, against the channel drawing at 6065a84 (2026-12-21, same command). No device size
