@@ -1,0 +1,107 @@
+"""Resistance of the budgeted paths in Magic's netlist of vco_core extracted with resistance."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# NETLIST
+
+def read(path):
+    """Wire resistors [(a, b, ohms)] and MOS lines [(drain, gate, source, body)] of an RC netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no netlist {path}")
+    resistors, devices = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if line.startswith("Rw"):
+            try:
+                resistors.append((words[1], words[2], float(words[3])))
+            except (IndexError, ValueError):
+                raise MeasureError(f"unparsed resistor: {line}") from None
+        elif line.startswith("X") and "sg13_lv_nmos" in words:
+            devices.append(tuple(words[1:5]))
+    if not resistors:
+        raise MeasureError(f"{path}: no wire resistors (extracted without resistance?)")
+    return resistors, devices
+
+
+def net_of(node):
+    """Magic names a net's pieces NET__..."""
+    return node.split("__")[0]
+
+
+# RESISTANCE
+
+def joined(resistors, port, targets):
+    """Resistance from port to every target node joined together, through the resistors of port's net."""
+    net = net_of(port)
+    pieces = [(a, b, ohms) for a, b, ohms in resistors if net_of(a) == net and net_of(b) == net]
+    if any(ohms <= 0 for *_, ohms in pieces):
+        raise MeasureError(f"{net}: a resistor of zero or negative value")
+    nodes = sorted({node for a, b, _ in pieces for node in (a, b)})
+    targets = sorted(set(targets))
+    if port not in nodes or not targets or any(target not in nodes for target in targets):
+        raise MeasureError(f"{net}: the port or a target is not on the net's resistors")
+    if port in targets:
+        return 0.0
+    # the targets are one node, the port is ground; 1 A into the targets
+    others = [node for node in nodes if node not in targets]
+    index = {node: position + 1 for position, node in enumerate(others)} | {node: 0 for node in targets}
+    size = len(nodes) - len(targets) + 1
+    conductance = np.zeros((size, size))
+    for a, b, ohms in pieces:
+        i, j = index[a], index[b]
+        if i != j:
+            conductance[i, i] += 1 / ohms
+            conductance[j, j] += 1 / ohms
+            conductance[i, j] -= 1 / ohms
+            conductance[j, i] -= 1 / ohms
+    keep = [position for position in range(size) if position != index[port]]
+    reduced = conductance[np.ix_(keep, keep)]
+    current = np.zeros(len(keep))
+    current[keep.index(0)] = 1.0
+    try:
+        voltages = np.linalg.solve(reduced, current)
+    except np.linalg.LinAlgError:
+        raise MeasureError(f"{net}: a target is not reached from the port") from None
+    return float(voltages[keep.index(0)])
+
+
+def terminals(devices, gate_nets, net):
+    """Drain and source pieces on net of the devices whose gate lies on one of gate_nets."""
+    return [node for drain, gate, source, _ in devices if net_of(gate) in gate_nets
+            for node in (drain, source) if net_of(node) == net]
+
+
+def paths(resistors, devices):
+    """The tank rails from their ports to the pair's drains, and vss and the tail's common node to the tail
+    devices' terminals."""
+    found = {}
+    for rail, other in (("p", "n"), ("n", "p")):
+        found[f"{rail}_to_pair_ohm"] = joined(resistors, rail, terminals(devices, {other}, rail))
+    found["vss_to_tail_ohm"] = joined(resistors, "vss", terminals(devices, {"tail_gate"}, "vss"))
+    found["tail_to_tail_devices_ohm"] = joined(resistors, "tail", terminals(devices, {"tail_gate"}, "tail"))
+    found["tail_to_pair_ohm"] = joined(resistors, "tail", terminals(devices, {"p", "n"}, "tail"))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", nargs="?", default="build/rc/vco_core.spice")
+    arguments = parser.parse_args()
+    for name, ohms in paths(*read(arguments.netlist)).items():
+        print(f"{name} = {ohms:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
