@@ -1508,3 +1508,24 @@ Symptom: at tt the settling run's largest step at 25 ps moved the error trajecto
 Cause: the loop's edges and the PFD's pulses set the accuracy of both, not the 200 MHz cycle, so the kit's
 50 steps a cycle does not hold for them.
 Fix: 15 ps for the settling run (within 1.6 ps of 10 ps), 5 ps kept for the transfer.
+
+## vco_core amplitude and start-up rows
+
+### rows 1. The range deck's amplitude read before it settles
+Symptom: the range deck's amplitude_low_v gives 0.208 V at ss for code 7 at 0.85 V, while the same point
+read over 19-20 ns gives 0.247 V (0.240 V over 9-10 ns).
+Cause: the deck reads 3.5-4.7 ns after its 0.12 pC kick, which by itself sets about 0.2 V on the tank; at
+ss the swing is still growing then.
+Fix: the amplitude row has its own deck, read over 18-20 ns with the change from 14-16 ns printed beside it
+(0.22 % at ss). The range deck is unchanged.
+
+### rows 2. The drawn core does not oscillate when extracted with resistance
+Symptom: `make layout-rc` on 6065a84's drawing: the range deck at tt finds no zero crossing in either
+window (half swings of 6e-9 and 4e-9 V 3.5 ns after the kick). In its operating point the pair's common
+source sits at 0.568 V, the tail devices' tail side at 0.40 V and their ground side at 0.17-0.22 V.
+Cause: Magic's netlist puts 65.6 and 66.1 ohm between the p and n ports and the pair's drains (all joined),
+against the 1 ohm budget, 116.9 ohm between vss and the tail devices' ground terminals and 107.2 ohm
+between the tail node and the tail devices (`python3 -m benches.rc_paths`). The tail loses about 0.2 V of
+its gate drive, and the tank rails add about 66 ohm in series with the coil.
+Fix: not on this branch. The drawing is being redone with each budgeted path's resistance summed by its
+script, and `make layout-rc` is to be rerun on it.
