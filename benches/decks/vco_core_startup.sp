@@ -9,8 +9,8 @@ XMcp ib_cp ib_cp 0 0 sg13_lv_nmos w=17.2u l=1u ng=4 ; the pump's input diode
 Vsupply vdd 0 {vdd}
 
 * TAIL RELEASE
-* A bench switch holds itail near ground through the operating point and opens at 0.5 ns. Below 10 ohm
-* the bias block's operating point fails at ss.
+* A bench switch holds itail near ground through the operating point and opens at 0.5 ns. With 1 ohm
+* in place of 10 the bias block's operating point failed at ss and -40 C in the start-up bench.
 Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.51n 0)
 Shold itail 0 hold 0 hold
 .model hold sw(vt={vdd / 2} vh=0 ron=10 roff=1e12)
