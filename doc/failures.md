@@ -1520,9 +1520,10 @@ Fix: the amplitude row has its own deck, read over 18-20 ns with the change from
 (0.22 % at ss). The range deck is unchanged.
 
 ### rows 2. The drawn core does not oscillate when extracted with resistance
-Symptom: `make layout-rc` on 6065a84's drawing: the range deck at tt finds no zero crossing in either
-window (half swings of 6e-9 and 4e-9 V 3.5 ns after the kick). In its operating point the pair's common
-source sits at 0.568 V, the tail devices' tail side at 0.40 V and their ground side at 0.17-0.22 V.
+Symptom: `make layout-rc` on 6065a84's drawing: the range deck finds no zero crossing in either window
+at tt or ss (half swings of 4e-9 to 6e-9 V 3.5 ns after the kick), and the amplitude deck none either. In
+the operating point at tt the pair's common source sits at 0.568 V, the tail devices' tail side at
+0.40-0.59 V and their ground side up to 0.22 V.
 Cause: Magic's netlist puts 65.6 and 66.1 ohm between the p and n ports and the pair's drains (all joined),
 against the 1 ohm budget, 116.9 ohm between vss and the tail devices' ground terminals and 107.2 ohm
 between the tail node and the tail devices (`python3 -m benches.rc_paths`). The tail loses about 0.2 V of

@@ -165,3 +165,46 @@ corner and caught both faults (3.5 minutes in all, 134 s of it for the faults).
   tank rather than under the plates.
 - The tank's wiring is 45 fF a side, over its 25 fF differential budget; the range holds, so it was not
   pursued.
+
+## Extraction with resistance
+
+CI extracts capacitance only. `make layout-rc` writes vco_core's configuration with parasitics = "rc" into
+build/rc, extracts the core with it (Magic's netlist as it comes, since the wire resistors split each net
+and no fingers can be merged) and runs the range and amplitude decks on it at tt and ss, one at a time.
+`python3 -m benches.rc_paths` then gives the resistance of the budgeted paths in that netlist, each
+path's far ends joined.
+
+On 6065a84's drawing (`make layout-rc` on bb157af, 2026-12-22) the extraction took 4 s and wrote 984
+devices, 2026 wire resistors and 845 capacitors, so Magic's resistance extraction works on this cell.
+Some pieces carry resistors of megohms (up to 6 Mohm on vss) beside low paths; the figures below are of
+the whole network. They are of the old drawing and will be rerun on the new one.
+
+| path | budget | extracted |
+|---|---|---|
+| p port to the pair's drains | 1 ohm | 65.6 ohm |
+| n port to the pair's drains | 1 ohm | 66.1 ohm |
+| tail node to the pair's sources | 2 ohm | 20.2 ohm |
+| tail node to the tail devices | | 107.2 ohm |
+| vss to the tail devices' ground side | | 116.9 ohm |
+
+With those resistances the core does not oscillate at tt or at ss. The operating point at tt has the
+pair's common source at 0.568 V, the tail devices' tail side at 0.40-0.59 V and their ground side up to
+0.22 V (0.51 V, 0.36-0.54 V and 0.20 V at ss), so the tail loses about 0.2 V of gate drive, and each tank
+rail carries about 66 ohm in series with the coil.
+
+| figure | capacitance only, tt | with resistance, tt | capacitance only, ss | with resistance, ss |
+|---|---|---|---|---|
+| f_high_ghz | 6.4973 | no oscillation | 6.4445 | no oscillation |
+| f_low_ghz | 5.7940 | no oscillation | 5.6890 | no oscillation |
+| margin_mhz | 156.0 | not measured | 194.5 | not measured |
+| amplitude_high_v (range deck) | 0.723 | 6e-9 | 0.553 | 5e-9 |
+| amplitude_low_v (range deck) | 0.550 | 4e-9 | 0.208 | 3.5e-9 |
+| tank_weak_v (amplitude deck) | 0.547 | no oscillation (0.3 mV offset) | 0.247 | no oscillation (0.2 mV offset) |
+| run time, range deck | 15 s | 273 s | 16 s | 289 s |
+| run time, amplitude deck | 35 s | 531 s | 30 s | 696 s |
+
+Capacitance only: `NESKO_JOBS=2 signoff sim signoff/vco_core.toml BENCH --corner C -j 1`, the range deck
+(unchanged on this branch) on 6065a84 at ss and a068eee at tt, the amplitude deck on bb157af. With
+resistance: `NESKO_JOBS=2 make layout-rc` on bb157af, logs in build/rc; the path resistances from
+`python3 -m benches.rc_paths` on 9ae4ce3. A first range run at tt by hand took 210 s. The machine's load
+was about 3 to 4.
