@@ -310,3 +310,81 @@ at -40 C the start-up bench cannot judge either start; vco_start_cold has no fig
 - The divider and out_buf benches can drive vco_buf from the tank at the corner's weakest band with
   vco.measure's data["weakest_band"] and data["amplitude_v"]; band 7 is the weakest at tt, ss and ff.
 - The band tables in tests/cases/bands_C.json carry the trapezoidal rule's 7 MHz (see Benches).
+
+## Amplitude and start-up on the drawn core
+
+vco_core's own configuration (signoff/vco_core.toml) has two rows beside range_margin. Both run on the
+extracted, finger-merged core with the coil, vco_buf, out_buf's input, the first 2/3 cell's clock network
+and the bias block's currents, as the range deck does.
+
+### Weakest point
+
+The tank's swing falls with capacitance: the bottom band swings least, and within a band the high end of
+vtune (more varactor capacitance) swings less than the low end. `make amplitude-map` kicks the tank at six
+points and prints the half peak-to-peak of v(p) - v(n) over five 1 ns windows from 3.5 to 30 ns. Code 7 at
+0.85 V is the weakest point at every corner.
+
+| code, vtune | tt | ss | ff |
+|---|---|---|---|
+| 7, 0.85 V | 0.547 | 0.247 | 0.686 |
+| 6, 0.85 V | 0.558 | 0.277 | 0.696 |
+| 4, 0.85 V | 0.585 | 0.339 | 0.715 |
+| 7, 0.30 V | 0.603 | 0.344 | 0.738 |
+| 0, 0.85 V | 0.651 | 0.466 | 0.760 |
+| 0, 0.30 V | 0.717 | 0.553 | 0.815 |
+
+Swing in V over 19-20 ns from `NESKO_JOBS=2 make amplitude-map` on d7f84a4 (6065a84's drawing),
+2026-12-22. The reading over 29-30 ns is within 0.5 % of these.
+
+The range deck's amplitude_low_v reads the same point 3.5-4.7 ns after its kick, while the swing is still
+growing at ss (0.208 V there against 0.247 V settled), so the row has a deck of its own
+(benches/decks/vco_core_amplitude.sp). It reads code 7 at 0.85 V over 18-20 ns and prints the change
+from 14-16 ns beside it (tank_weak_drift_pct).
+
+### What the chain needs
+
+`python3 -m benches.tank_need --corner C` drives vco_buf's inputs directly with an ideal differential
+sine at 6.5 GHz about vdd (benches/decks/div_amplitude.sp), vco_buf loaded by the whole divider chain and
+out_buf as in the divider bench, the bias from the bias block. It steps the tank's amplitude (peak of
+v(p) - v(n)) down and stops at the first amplitude at which N = 31 or N = 16 miscounts or stops. The
+need is the smallest amplitude above which every run counted right.
+
+| corner | counted right down to | first miscount | vco_buf at the need (peak, differential) |
+|---|---|---|---|
+| ss | 0.15 V | 0.14 V (N = 31: 31, 31, 31, 33) | 0.123 V |
+| tt | 0.06 V, the smallest run | none | 0.063 V |
+| ff | 0.06 V, the smallest run | none | 0.066 V |
+
+Runs on aca05c0 (the chain and vco_buf are schematic), NESKO_JOBS=2, 2026-12-22; ss with the default
+amplitudes and then `--amplitudes 0.15,0.14`, tt and ff with `--amplitudes
+0.21,0.18,0.15,0.13,0.11,0.09,0.075,0.06`.
+
+ss needs the most, so the row amplitude_weak asks for at least 0.15 V at every corner. At ss the weakest
+point gives 0.247 V, 0.097 V above the need (the swing may lose 39 % before the chain miscounts); tt and
+ff give 3.6 and 4.6 times the need. At the need vco_buf gives 0.123 V peak differential at ss, about
+0.06 V a side, well under the budget's 0.25 V a side. The sine is at the chain's 6.5 GHz count frequency,
+above the weakest band's 5.69 GHz, so the need is not optimistic about frequency.
+
+### Start-up
+
+benches/decks/vco_core_startup.sp starts the oscillator as benches/decks/startup_vco.sp does (the bias
+block from its operating point, itail held at ground by a bench switch and released at 0.5 ns, code 7
+with vtune on vmid, a 0.06 fC pulse every 5 ns as the noise), with out_buf on vco_buf as in the range
+deck. It runs in 10 ns pieces and stops once the swing in six 5 ns windows is within 2 % of their mean.
+The envelope is then read as the start-up bench reads it, half the peak-to-peak in 1 ns windows: the
+final amplitude is the mean of the windows of the last 30 ns, vco_start_ns runs from the release to the centre of
+the first window at 90 % of it, and vco_settle_ns to the end of the last window more than 3 % away.
+
+The start-up bench runs 300 ns and needs the last 30 ns within 3 % of the final amplitude, so the tank
+must settle within 269.5 ns of the release. The tank took at most 18.5 ns from 90 % to within 3 %, so the
+row start_time allows 250 ns to 90 %.
+
+| corner | vco_start_ns | vco_settle_ns | final amplitude | run time |
+|---|---|---|---|---|
+| tt | 92.0 | 108.5 | 0.559 V | 115 s |
+| ss | 152.0 | 154.5 | 0.315 V | 55 s |
+| ff | 76.0 | 94.5 | 0.695 V | 167 s |
+
+`NESKO_JOBS=2 signoff sim signoff/vco_core.toml startup --corner C -j 1` on bb157af's deck (6065a84's
+drawing), 2026-12-22, one corner at a time on a machine at a load of about 3.5. ff's 167 s is over the
+2 minutes aimed at.
