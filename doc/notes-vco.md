@@ -388,3 +388,9 @@ row start_time allows 250 ns to 90 %.
 `NESKO_JOBS=2 signoff sim signoff/vco_core.toml startup --corner C -j 1` on bb157af's deck (6065a84's
 drawing), 2026-12-22, one corner at a time on a machine at a load of about 3.5. ff's 167 s is over the
 2 minutes aimed at.
+
+`NESKO_JOBS=2 signoff run signoff/vco_core.toml -j 2` on af112a2 (2026-12-22) gave SIGNOFF PASS in 7 min
+20 s: drc and lvs, the three rows at tt, ss and ff (373 s) and both faults (66 s). Its figures equal those
+above to the printed digits: tank_weak_v 0.547, 0.247 and 0.687 V, vco_start_ns 92, 152 and 76 ns at tt,
+ss and ff. With two runs side by side the start-up deck took 125, 83 and 184 s of ngspice, the amplitude
+deck 35-41 s and the range deck 16-17 s a corner.
