@@ -1609,3 +1609,25 @@ Cause: the restored fringe adds 93 fF (top band) and 86 fF (bottom band) to the 
 been centred on the lighter netlist.
 Fix: XC4 from 9.1 um to 5.4 um a side, tried on a copy of the merged netlist (doc/notes-layout.md,
 Gate fringe). Not applied here: the schematic and the drawing change together, so the row stays open.
+
+## vco_core amplitude and start-up rows
+
+### rows 1. The range deck's amplitude read before it settles
+Symptom: the range deck's amplitude_low_v gives 0.208 V at ss for code 7 at 0.85 V, while the same point
+read over 19-20 ns gives 0.247 V (0.240 V over 9-10 ns).
+Cause: the deck reads 3.5-4.7 ns after its 0.12 pC kick, which by itself sets about 0.2 V on the tank; at
+ss the swing is still growing then.
+Fix: the amplitude row has its own deck, read over 18-20 ns with the change from 14-16 ns printed beside it
+(0.22 % at ss). The range deck is unchanged.
+
+### rows 2. The drawn core does not oscillate when extracted with resistance
+Symptom: `make layout-rc` on 6065a84's drawing: the range deck finds no zero crossing in either window
+at tt or ss (half swings of 4e-9 to 6e-9 V 3.5 ns after the kick), and the amplitude deck none either. In
+the operating point at tt the pair's common source sits at 0.568 V, the tail devices' tail side at
+0.40-0.59 V and their ground side up to 0.22 V.
+Cause: Magic's netlist puts 65.6 and 66.1 ohm between the p and n ports and the pair's drains (all joined),
+against the 1 ohm budget, 116.9 ohm between vss and the tail devices' ground terminals and 107.2 ohm
+between the tail node and the tail devices (`python3 -m benches.rc_paths`). The tail loses about 0.2 V of
+its gate drive, and the tank rails add about 66 ohm in series with the coil.
+Fix: not on this branch. The drawing is being redone with each budgeted path's resistance summed by its
+script, and `make layout-rc` is to be rerun on it.
