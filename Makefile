@@ -99,7 +99,7 @@ plots:
 clean:
 	rm -rf build
 
-# vco_core extracted with resistance, outside CI: Magic's netlist as it comes (resistors split the nets, so
+# vco_core extracted with resistance, outside CI: Magic's netlist with the gate fringe restored (resistors split the nets, so
 # no fingers are merged), the budgeted paths' resistance, then the range and amplitude decks on it at tt
 # and ss. Slow: start it in the background. The configuration is vco_core's own, written here with
 # parasitics = "rc".
@@ -113,6 +113,7 @@ layout-rc: $(EXTRACTED)
 	  sed -e '/^# FAULTS/,$$d' -e '/^#/d' -e 's|^merged = .*|merged = "$(RC_DIR)/vco_core.spice"|' \
 	      -e '/^\[library\]/a parasitics = "rc"' signoff/vco_core.toml; } > $(RC_DIR)/vco_core_rc.toml
 	$(SIGNOFF) extract $(RC_DIR)/vco_core_rc.toml vco_core -D merged= --to $(RC_DIR)
+	$(PYTHON) -c 'import sys, pathlib; from benches.vco_range import restore_fringe; path = pathlib.Path(sys.argv[1]); path.write_text(restore_fringe(path.read_text()))' $(RC_DIR)/vco_core.spice
 	$(PYTHON) -m benches.rc_paths $(RC_DIR)/vco_core.spice
 	@status=0; for corner in $(RC_CORNERS); do for bench in range amplitude; do \
 		NESKO_JOBS=$${NESKO_JOBS:-2} $(SIGNOFF) sim $(RC_DIR)/vco_core_rc.toml $$bench --corner $$corner -j 1 \
