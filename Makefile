@@ -79,12 +79,22 @@ layout:
 		$(PYTHON) -m benches.vco_range build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # every configuration in signoff/, not the locked limits that they include
+# The small configurations run beside nesko's benches on two processes, since nesko's slots keep the cores busy
+# to its end; each log is printed whole once both are done.
+OTHER_CONFIGS = $(filter-out signoff/nesko.toml %.limits.toml,$(wildcard signoff/*.toml))
 signoff: layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "== signoff run $$config"; \
-		case $$config in signoff/nesko.toml) cores=$(BENCH_PROCESSES);; *) cores=$(JOBS);; esac; \
-		NESKO_JOBS=$(JOBS) $(SIGNOFF) run $$config -j $$cores || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=; \
+	for config in $(OTHER_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		NESKO_JOBS=1 $(SIGNOFF) run $$config -j 2 > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/nesko.toml"; \
+	NESKO_JOBS=$(JOBS) $(SIGNOFF) run signoff/nesko.toml -j $(BENCH_PROCESSES) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do \
+		echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -42,21 +42,24 @@ def net_of(node):
 # RESISTANCE
 
 def joined(resistors, port, targets):
-    """Resistance from port to every target node joined together, through the resistors of port's net."""
-    net = net_of(port)
+    """Resistance from port to every target node joined together, through the resistors of port's net.
+    port may also be a list of nodes, joined as well."""
+    ports = sorted({port} if isinstance(port, str) else set(port))
+    net = net_of(ports[0]) if ports else ""
     pieces = [(a, b, ohms) for a, b, ohms in resistors if net_of(a) == net and net_of(b) == net]
     if any(ohms <= 0 for *_, ohms in pieces):
         raise MeasureError(f"{net}: a resistor of zero or negative value")
     nodes = sorted({node for a, b, _ in pieces for node in (a, b)})
     targets = sorted(set(targets))
-    if port not in nodes or not targets or any(target not in nodes for target in targets):
+    if not ports or any(node not in nodes for node in ports) or not targets or any(target not in nodes for target in targets):
         raise MeasureError(f"{net}: the port or a target is not on the net's resistors")
-    if port in targets:
+    if set(ports) & set(targets):
         return 0.0
-    # the targets are one node, the port is ground; 1 A into the targets
-    others = [node for node in nodes if node not in targets]
-    index = {node: position + 1 for position, node in enumerate(others)} | {node: 0 for node in targets}
-    size = len(nodes) - len(targets) + 1
+    # the targets are one node, the ports another, which is ground; 1 A into the targets
+    others = [node for node in nodes if node not in targets and node not in ports]
+    index = {node: position + 2 for position, node in enumerate(others)} | {node: 0 for node in targets} \
+        | {node: 1 for node in ports}
+    size = len(others) + 2
     conductance = np.zeros((size, size))
     for a, b, ohms in pieces:
         i, j = index[a], index[b]
@@ -65,7 +68,7 @@ def joined(resistors, port, targets):
             conductance[j, j] += 1 / ohms
             conductance[i, j] -= 1 / ohms
             conductance[j, i] -= 1 / ohms
-    keep = [position for position in range(size) if position != index[port]]
+    keep = [position for position in range(size) if position != 1]
     reduced = conductance[np.ix_(keep, keep)]
     current = np.zeros(len(keep))
     current[keep.index(0)] = 1.0
@@ -89,8 +92,11 @@ def paths(resistors, devices):
     for rail, other in (("p", "n"), ("n", "p")):
         found[f"{rail}_to_pair_ohm"] = joined(resistors, rail, terminals(devices, {other}, rail))
     found["vss_to_tail_ohm"] = joined(resistors, "vss", terminals(devices, {"tail_gate"}, "vss"))
-    found["tail_to_tail_devices_ohm"] = joined(resistors, "tail", terminals(devices, {"tail_gate"}, "tail"))
-    found["tail_to_pair_ohm"] = joined(resistors, "tail", terminals(devices, {"p", "n"}, "tail"))
+    # the tail's drains and the pair's sources each joined, as the drawing's table counts them
+    tail_drains = terminals(devices, {"tail_gate"}, "tail")
+    found["tail_to_pair_ohm"] = joined(resistors, tail_drains, terminals(devices, {"p", "n"}, "tail"))
+    for half, gate in (("p", "n"), ("n", "p")):
+        found[f"tail_to_pair_{half}_ohm"] = joined(resistors, tail_drains, terminals(devices, {gate}, "tail"))
     return found
 
 

@@ -13,6 +13,14 @@ def test_joined_known_answer():
     assert rc_paths.joined(NETWORK, "p", ["p__d2"]) == pytest.approx(70.0)
 
 
+
+def test_joined_from_several_ports():
+    # p__a and p__b joined as the port: 20 || 40 to p__c, then 10 to p__d1
+    network = [("p__a", "p__c", 20.0), ("p__b", "p__c", 40.0), ("p__c", "p__d1", 10.0)]
+    assert rc_paths.joined(network, ["p__a", "p__b"], ["p__d1"]) == pytest.approx(20 * 40 / 60 + 10)
+    assert rc_paths.joined(network, ["p__b"], ["p__d1"]) == pytest.approx(50.0)
+    assert rc_paths.joined(network, ["p__a"], ["p__d1"]) == pytest.approx(30.0)
+
 def test_joined_in_either_order():
     forward = rc_paths.joined(NETWORK, "p", ["p__d1", "p__d2"])
     backward = rc_paths.joined(list(reversed(NETWORK)), "p", ["p__d2", "p__d1"])
