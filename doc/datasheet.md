@@ -112,46 +112,56 @@ on d82bde0) starts at ss in 180 ns with 0.310 V on the tank, and at ss and -40 Â
 
 vco_core (the pair, the tail and its filter, the bias levels, the MOS fixed capacitor, the 3-bit bank
 with its switches and drain resistors, and the three varactor slices) is drawn by layout/vco_core.py from
-the kit's PCells and wired by hand. The bank switches stand in one column on the tank's centre line, with
-the pair, the fixed capacitor, the bank resistors and the varactors as mirrored halves on either side,
-the MIM plates above the devices on TopMetal1 rails for p and n, and the coil's leads landing on two
-TopMetal2 pads at the top edge. The coil stays the pi model of circuits/coil.sp, outside the cell.
+the kit's PCells and wired by hand as an RF layout, mirrored about its centre line. The coil's leads land
+on two TopMetal2 pads over the pair's drain stacks, and the tank rails run down the block on TopMetal2
+and TopMetal1. The tail sits on the centre line under the pair, each bank switch under its two plates and
+each varactor under its coupling plate, with guard rings round the pair and the varactors. The coil stays
+the pi model of circuits/coil.sp, outside the cell.
 
 ![vco_core layout](plots/vco_core_layout.png)
 
-Run G is `signoff run signoff/vco_core.toml` on a clean clone of d82bde0 (2026-12-21, the same drawing as
-run F): SIGNOFF PASS, with DRC, LVS, extraction, the range row at three corners and both of its faults
-(a missing via on a bank switch's gate line, caught by LVS; the 4-unit bank switch at ten times its width
-in schematic and drawing alike, caught by the range row at every corner).
+CI extracts capacitance only, so the drawing holds the routing resistance itself. `make layout` sums each
+budgeted path from the drawn shapes with the kit's typical sheet and via figures and stops when one is
+over its budget. An extraction with resistance, run outside CI (`make layout-rc`), confirms the table.
+
+| path | budget | drawn shapes (`make layout`) | Magic with resistance (`make layout-rc`) |
+|---|---|---|---|
+| coil pad to the pair's drains, each rail | 1 ohm | 0.571 ohm | 0.871 ohm |
+| bank plate to its switch, worst | 5 ohm | 1.20 ohm | |
+| tail to the pair's sources, each half | 2 ohm | 1.09 ohm | 1.23 ohm |
+
+The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts.
+
+Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 1c1cac3 (2026-12-22): SIGNOFF PASS,
+with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
+gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
+caught by the range row at ss).
+
+| check or figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| range margin over 5.95-6.25 GHz (MHz) | 106.5 | 178.0 | 87.0 | at least 0 |
+| highest band top, code 0 at 0.30 V (GHz) | 6.494 | 6.494 | 6.446 | |
+| lowest band bottom, code 7 at 0.85 V (GHz) | 5.844 | 5.772 | 5.863 | |
+| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.569 | 0.281 | 0.706 | at least 0.15, the chain's need at ss |
+| start from the tail's release to 90 % of the swing (ns) | 96 | 139 | 78 | at most 250 |
 
 | check or figure | result |
 |---|---|
-| DRC, the kit's KLayout deck | no violation (run G) |
-| LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run G) |
-| area | 61261 um2 (run G, vco_core.area_um2), 503 x 122 um |
-| wiring capacitance | 1003 fF in all (run G, vco_core.wiring_fF); 45.5 fF from p and from n to vss, 12.2 fF between them (extracted netlist) |
-| range row, margin over 5.95-6.25 GHz, tt / ss / ff | 155.8 / 194.9 / 98.3 MHz (run G) |
+| DRC, the kit's KLayout deck | no violation (run M) |
+| LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run M) |
+| area | 14634 um2 (run M, vco_core.area_um2), 63.6 x 235.1 um |
+| wiring capacitance | 1286 fF in all with the restored gate fringe (run M, vco_core.wiring_fF), 838 fF of it Magic's |
 
-Magic writes every finger as a device of its own, 954 transistors against the schematic's 21 instances,
-and a transient on that netlist ran about 20 times slower. `make layout` therefore merges the fingers that
-share their nets, model and every parameter into one device with m (65 lines), and both configurations
-simulate that netlist as the project's own extraction; it gave the same frequencies as Magic's netlist to
-the printed digits (doc/notes-layout.md). The extracted MOS carry pre_layout=0, which drops the model's own
-estimate of layout parasitics, and the pair gains rfmode=1 there.
-
-| figure, extracted (run F) against schematic (run E) | tt | ss | ff |
-|---|---|---|---|
-| highest band top (GHz) | 6.498 / 6.406 | 6.445 / 6.390 | 6.497 / 6.383 |
-| lowest band bottom (GHz) | 5.794 / 5.660 | 5.689 / 5.589 | 5.852 / 5.697 |
-| local Kvco at lock, N = 31 (MHz/V) | 647 / 695 | 528 / 605 | 664 / 751 |
-| smallest local Kvco (MHz/V) | 454.2 / 490.8 | 398.6 / 426.5 | 445.7 / 486.9 |
-| tank amplitude, weakest band (V) | 0.550 / 0.514 | 0.208 / 0.210 | 0.694 / 0.641 |
-| start from the tail's release (ns) | 97 / 85 | 180 (run H) / 140 | 80 / 71 |
-
-The drawn core runs 55-114 MHz higher at the top and 100-155 MHz higher at the bottom than the schematic
-with its estimated wire loads, because pre_layout=0 takes out more capacitance than the drawn wiring adds.
-The range moves up rather than under 6.25 GHz, so no schematic size changed. The local gain at lock falls
-by 7-13 %, and the trim's codes rise with it (pump codes 10-19 against 5-14 in run E).
+Magic writes every finger as a device of its own, 954 transistors against the schematic's 21 instances.
+`make layout` merges the fingers that share their nets, model and every parameter into one device with m
+(65 lines), and both configurations simulate that netlist as the project's own extraction. The extracted
+MOS carry pre_layout=0, which drops the gate's fringe to the contacts inside the fingers, and Magic does
+not draw that fringe. The merge therefore adds each device's overlap and outer-fringe terms back as fixed
+capacitors (447.5 fF in all), and `make layout` checks that the extracted tank holds at least the bare
+schematic's plus Magic's wiring on p and n: 581.6 against 533.8 fF at the top band and 726.4 against
+712.6 fF at the bottom, at tt. The model's charge-length term, also shortened by pre_layout=0, is left
+out. With pre_layout=1 on every device as a bound, the range margin is 86.1 / 101.0 / 22.6 MHz at tt / ss
+/ ff, so XC4 was cut from 9.1 to 4.1 um to keep the margin's sign on both readings (doc/notes-layout.md).
 
 ## Pump, PFD and loop model
 
