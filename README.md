@@ -153,7 +153,8 @@ SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
 
 ```
 make          # blocks bench and the model at typical, through signoff; prints the figures
-make layout   # draws vco_core (build/layout), extracts it and merges its parallel fingers (build/extracted)
+make layout   # draws vco_core (build/layout), prints its path resistances, extracts it, merges its parallel
+              # fingers and restores the gate fringe (build/extracted)
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
@@ -165,7 +166,8 @@ bench, reset test and synthesis), `make controller CORNER=ss` (lock time on the 
 noise CORNER=tt` (jitter by source and its plot), `make loop-full` (the whole transistor loop to settled lock,
 more than two hours at typical, doc/loop-full.md has its record), `make plots` (after `make loop`), `make
 flow` (nesko_ctrl through the stock OpenROAD flow), `make crossings` and `make drift` (run once outside CI,
-doc/crossings.md and doc/notes-drift.md).
+doc/crossings.md and doc/notes-drift.md), `make layout-rc` (vco_core extracted with resistance and its range
+and amplitude at tt and ss, outside CI, doc/notes-layout.md).
 
 In `make test` signoff starts every bench process of the models configuration at once. Their ngspice runs
 take one set of slots under build/slots, NESKO_JOBS of them (default one a core), so the benches never run more
@@ -180,8 +182,9 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 signoff/nesko.toml` runs every bench at the typical, slow and fast corners and holds each figure to the
 specification's rows (signoff/nesko.limits.toml, locked) and to the project's own rows
 (signoff/nesko.toml). `signoff run signoff/vco_core.toml` checks the drawn core alone: the kit's DRC deck,
-LVS against circuits/vco_core.sp, and its range over the tuning window with the coil on the extracted
-netlist. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+LVS against circuits/vco_core.sp, and on the extracted netlist with the coil its range over the tuning
+window, the tank's amplitude at its weakest point against what the divider chain needs, and its start-up
+from the tail's release. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on signoff/pending, which CI prints.
 
 ## Layout of the project
