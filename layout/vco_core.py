@@ -32,10 +32,18 @@ OMEGA = 2 * math.pi * 6.5e9
 TANK_MA = 0.75 * OMEGA * 600e-15 * 1e3
 PAIR_MA = 4.0  # a side's drain: 3 mA switched plus its own capacitance
 TAIL_MA = 3.0
+SIDE_SWING = 0.37  # V peak on each tank node at the top band
+FIXED_MA = SIDE_SWING * OMEGA * 500e-15 * 1e3  # XM11 or XM12 in inversion
+VAR_CELL_FF = 6.3  # a varactor cell in inversion
+GATE_MA = SIDE_SWING * OMEGA * 150e-15 * 1e3  # a pair device's gate
 MIM_FF_UM2 = 1.5
 
 # BUDGETS, ohm
 BUDGET = {"tank": 1.0, "bank": 5.0, "tail": 2.0}
+# The fixed capacitor's channels and the varactors' gates carry the tank's differential current from one
+# half to the other. Each half counts from its devices to the centre line, held to a branch Q of 50.
+BRANCH_Q = 50
+AC_ONLY = ("fixed", "vtune", "gate")  # paths whose current is printed against the DC limits but not held to them
 SYMMETRY = 0.05
 
 layout = db.Layout()
@@ -253,20 +261,27 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
     vias(half, "Via1, source bar", TAIL_MA / 2, 1, left, SOURCE_BAR[0], right, SOURCE_BAR[1])
     vias(half, "Via2, source bar", TAIL_MA / 2, 2, left, SOURCE_BAR[0], right, SOURCE_BAR[1])
 
-    # gate strap and its crossing to the other half's drain stack
+    # gate strap, a via column between the devices, and a plate across to the other half's drain stack
+    # The crossings need two metals: XM1's gate rises to Metal4, XM2's to Metal3, one via level less.
     first, last, y_gate = gate_strap(left, 0.0, PAIR_FINGER, PAIR_LENGTH, PAIR_FINGERS, PAIR_PITCH)
-    x_gate = side * 0.8
-    inner_end = last + 0.13 if side < 0 else first - 0.13
+    gate = f"gate {other}"
     outer_end = first - 0.13 if side < 0 else last + 0.13
-    box(METAL[1], outer_end, y_gate - 0.15, x_gate - side * 0.2, y_gate + 0.15)
-    stack(x_gate, y_gate, 1, 3)
-    cross = (DRAIN_BAR[0] + 0.1, DRAIN_BAR[0] + 0.5)
-    level = 4 if side < 0 else 3  # the two crossings take different metals
+    column = side_x(side, 0.35, 1.2)
+    strap(gate, "Metal1, gate strap", GATE_MA, 1, outer_end, y_gate - 0.15, side * 0.35, y_gate + 0.15, "x",
+          run=0.5 * PAIR_WIDTH + PAIR_GAP - 1.2)
+    box(METAL[1], column[0], 0.0, column[1], y_gate + 0.15)
+    level = 4 if side < 0 else 3
+    for via_level in range(1, level):
+        box(METAL[via_level + 1], column[0], 0.0, column[1], y_gate + 0.15)
+        vias(gate, f"Via{via_level}, gate column", GATE_MA, via_level, column[0], 0.0, column[1], y_gate + 0.15)
     if level == 4:
-        via(3, x_gate, y_gate)
-    pad(3, x_gate, y_gate)
-    box(METAL[level], x_gate - 0.15, y_gate - 0.2, x_gate + 0.15, cross[1])
-    box(METAL[level], x_gate + side * 0.15, cross[0], -side * PAIR_GAP - side * 0.3, cross[1])
+        box(METAL[4], column[0], y_gate + 0.15, column[1], DRAIN_BAR[1])
+        strap(gate, "Metal4, crossing", GATE_MA, 4, column[0], DRAIN_BAR[0] - 0.2, PAIR_GAP + 0.8, DRAIN_BAR[1], "x",
+              run=PAIR_GAP + 0.6)
+    else:
+        box(METAL[3], column[0], y_gate + 0.15, column[1], DRAIN_BAR[0])
+        strap(gate, "Metal3, crossing", GATE_MA, 3, -PAIR_GAP - 0.8, DRAIN_BAR[0], column[1], DRAIN_BAR[1], "x",
+              run=PAIR_GAP + 0.6)
 
 # guard ring around the pair
 RING_X = RAIL_OUTER + 0.8
@@ -376,8 +391,17 @@ for side, net in ((-1, "p"), (1, "n")):
         width = fingers * FIXED_PITCH + 0.30
         left = mirror_left(side, FIXED_INNER, width)
         pcell("nmos", left, y0, w=f"{FIXED_FINGER * fingers:.3f}u", l=f"{FIXED_LENGTH:.3f}u", ng=str(fingers))
-        strip_contacts(left, FIXED_PITCH, fingers, y0 + 0.5, y0 + 0.5)
-        bar = side_x(side, FIXED_INNER, OUTER["fixed_channel"] + 0.15)
+        # channel bars on Metal1 and Metal2 over the row, the other half's reached across the centre line
+        fixed_path, row_ma = f"fixed {net}", FIXED_MA / len(FIXED_ROWS)
+        for level, inset in ((1, 0.2), (2, 0.0)):
+            row_x = side_x(side, FIXED_INNER - inset, FIXED_INNER + width)
+            strap(fixed_path, "Metal1-Metal2, channel bars", row_ma, level, row_x[0], y0 + 0.05, row_x[1], y0 + 0.95,
+                  "x", run=width / 2)
+        vias(fixed_path, "Via1, channel bars", row_ma, 1, *side_x(side, FIXED_INNER, FIXED_INNER + width)[:1],
+             y0 + 0.05, side_x(side, FIXED_INNER, FIXED_INNER + width)[1], y0 + 0.95)
+        cross = side_x(side, 0.0, FIXED_INNER - 0.2)
+        strap(fixed_path, "Metal1, centre crossing", row_ma, 1, cross[0], y0 - 0.49, cross[1], y0 + 0.97, "x")
+        bar = side_x(side, FIXED_INNER + width, OUTER["fixed_channel"] + 0.15)
         box(METAL[2], bar[0], y0 + 0.35, bar[1], y0 + 0.65)
         via(2, side * OUTER["fixed_channel"], y0 + 0.5)
         first, last, y_gate = gate_strap(left, y0, FIXED_FINGER, FIXED_LENGTH, fingers, FIXED_PITCH)
@@ -555,12 +579,26 @@ for slice_name, plate, rows, bias in SLICES:
             row_x = (row_left, row_left + fingers * VAR_PITCH + 0.30)
             stack_plates(path, 1.0, row_x[0], y0 + 0.05, row_x[1], y0 + VAR_FINGER - 0.05, 2, 5)
             first, last, y_gate = gate_strap(row_left, y0, VAR_FINGER, VAR_LENGTH, fingers, VAR_PITCH)
-            x_via = side * (VAR_INNER - 0.45)
-            strap_x = (first - 0.13, x_via + 0.2) if side < 0 else (x_via - 0.2, last + 0.13)
-            box(METAL[1], strap_x[0], y_gate - 0.15, strap_x[1], y_gate + 0.15)
-            via(1, x_via, y_gate)
+
+            # gate strap on Metal1 and Metal2 to the centre line, where the halves meet; Via1 between the
+            # poly contacts along the row and as an array on the inner run
+            gate_path, row_ma = f"vtune {path}", SIDE_SWING * OMEGA * VAR_CELL_FF * 1e-15 * fingers * 1e3
+            far = first - 0.13 if side < 0 else last + 0.13
+            inner = last + 0.13 if side < 0 else first - 0.13
+            row_run = abs(far - inner)
+            ring_edge = side * (VAR_INNER - 0.9 + 0.18)  # Metal1 stops short of the guard ring's inner bar
+            for level in (1, 2):
+                strap(gate_path, "Metal1-Metal2, along the row", row_ma, level, far, y_gate - 0.15, inner,
+                      y_gate + 0.15, "x", run=row_run / 2)
+                strap(gate_path, "Metal1-Metal2, to the ring", row_ma, level, inner, y_gate - 0.15, ring_edge,
+                      y_gate + 0.15, "x")
+            strap(gate_path, "Metal2, over the ring to the centre line", row_ma, 2, ring_edge, y_gate - 0.15, 0.0,
+                  y_gate + 0.15, "x")
+            between = [min(first, last) + (index + 0.5) * VAR_PITCH for index in range(fingers - 1)]
+            for x in between:
+                via(1, x, y_gate)
+            record(gate_path, "Via1, along the row", VIA_OHM[1] / len(between), len(between) * VIA_I[1], row_ma)
             via(2, 0.0, y_gate)
-            box(METAL[2], 0.0, y_gate - 0.15, x_via + side * 0.2, y_gate + 0.15)
         ring_x = side_x(side, VAR_INNER - 1.5, VAR_INNER + width + 1.4)
         ring_y = (row_y[-1] - 1.4, row_y[0] + VAR_FINGER + 1.4)
         ring(ring_x[0], ring_y[0], ring_x[1], ring_y[1])
@@ -765,6 +803,16 @@ BUDGETED = [(f"tank {net}", ["tank " + net], BUDGET["tank"]) for net in ("p", "n
 BUDGETED += [(f"{bank} {net}", [f"{bank} {net}"], BUDGET["bank"]) for bank, *_ in BANK for net in ("p", "n")]
 BUDGETED += [(f"tail {net}", ["tail", "tail " + net], BUDGET["tail"]) for net in ("p", "n")]
 BUDGETED += [(f"{name} {net}", [f"{name} {net}"], None) for name, *_ in SLICES for net in ("p", "n")]
+BUDGETED += [(f"gate {net}", [f"gate {net}"], None) for net in ("p", "n")]
+
+
+def branch_budget(farad):
+    return 1 / (BRANCH_Q * OMEGA * farad)
+
+
+BUDGETED += [(f"fixed {net}", [f"fixed {net}"], branch_budget(500e-15)) for net in ("p", "n")]
+BUDGETED += [(f"vtune {name} {net}", [f"vtune {name} {net}"], branch_budget(sum(rows) * VAR_CELL_FF * 1e-15))
+             for name, _, rows, _ in SLICES for net in ("p", "n")]
 
 print(f"{'path':<10} {'stage':<38} {'shapes':>6} {'ohm':>8} {'mA':>6} {'of limit':>8}")
 failures, worst_use = [], 0.0
@@ -775,11 +823,12 @@ for part in parts:
         stages[part] = {"nothing drawn": [(math.inf, 0.0)]}
         currents[(part, "nothing drawn")] = 0.0
 budgeted = {part for _, names, budget in BUDGETED if budget for part in names}
+held = {part for part in budgeted if not part.startswith(AC_ONLY)}
 for part in parts:
     for stage in stages[part]:
         count, ohm, current, use = stage_figures(part, stage)
         print(f"{part:<10} {stage:<38} {count:>6} {ohm:>8.4f} {current:>6.2f} {use:>8.2f}")
-        if part in budgeted:
+        if part in held:
             worst_use = max(worst_use, use)
             if use > 1.0:
                 failures.append(f"{part}: {stage} carries {use:.2f} of its current limit")
@@ -789,16 +838,16 @@ for part in parts:
         use = current / (count * CONT_I)
         print(f"{part:<10} {'contacts to Activ, not counted':<38} {count:>6} {CONT_OHM / count:>8.4f} "
               f"{current:>6.2f} {use:>8.2f}")
-        if part in budgeted and use > 1.0:
+        if part in held and use > 1.0:
             failures.append(f"{part}: its contacts carry {use:.2f} of their current limit")
     print()
 
 for name, names, budget in BUDGETED:
     ohm = sum(total(part) for part in names)
-    limit = f"budget {budget:.1f}" if budget else "no budget"
+    limit = f"budget {budget:.2f}" if budget else "no budget"
     print(f"{name:<10} {'total, ' + limit:<38} {'':>6} {ohm:>8.4f}")
     if budget and not ohm <= budget:
-        failures.append(f"{name} at {ohm:.3f} ohm, over its {budget:.1f} ohm budget")
+        failures.append(f"{name} at {ohm:.3f} ohm, over its {budget:.2f} ohm budget")
 for name, names, budget in BUDGETED:
     if budget and name.endswith(" p"):
         pair = name[:-2]

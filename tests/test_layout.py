@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -9,9 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "vco_core.py"
 FAULTS = ROOT / "tests" / "faults"
+OMEGA = 2 * math.pi * 6.5e9
+BRANCH = {"fixed": 500e-15, "vtune var1": 36 * 6.3e-15, "vtune var2": 16 * 6.3e-15, "vtune var3": 35 * 6.3e-15}
 BUDGETED = {"tank p": 1.0, "tank n": 1.0, "tail p": 2.0, "tail n": 2.0,
-            **{f"bank{bit} {side}": 5.0 for bit in range(3) for side in ("p", "n")}}
-TOTAL = re.compile(r"^(\w+ [pn])\s+total, (?:budget (\S+)|no budget)\s+(\S+)\s*$")
+            **{f"bank{bit} {side}": 5.0 for bit in range(3) for side in ("p", "n")},
+            **{f"{name} {side}": 1 / (50 * OMEGA * farad) for name, farad in BRANCH.items() for side in ("p", "n")}}
+TOTAL = re.compile(r"^(\w+(?: \w+)? [pn])\s+total, (?:budget (\S+)|no budget)\s+(\S+)\s*$")
 STAGE = re.compile(r"^(\w+(?: [pn])?)\s{2,}(.+?)\s+(\d+)\s+(\S+)(?:\s+(\S+)\s+(\S+))?\s*$")
 
 
@@ -79,7 +83,7 @@ def test_every_budgeted_path_is_within_its_budget(product):
     assert {name for name, (_, budget) in totals.items() if budget is not None} == set(BUDGETED)
     for name, limit in BUDGETED.items():
         ohm, budget = totals[name]
-        assert budget == limit
+        assert budget == pytest.approx(limit, abs=0.005)
         assert 0 < ohm <= budget, name
 
 
@@ -105,7 +109,7 @@ def test_stages_add_up_and_use_the_kit_figures(product):
 def test_narrowed_strap_stops_the_script(tmp_path):
     result, output = patched_run(tmp_path, "layout_narrow_strap.patch")
     assert result.returncode != 0
-    assert "tail n at" in result.stderr and "over its 2.0 ohm budget" in result.stderr
+    assert "tail n at" in result.stderr and "over its 2.00 ohm budget" in result.stderr
     assert "tail halves apart" in result.stderr
     assert "tank p at" not in result.stderr
     assert not output.exists()
@@ -114,7 +118,7 @@ def test_narrowed_strap_stops_the_script(tmp_path):
 def test_single_via_stops_the_script(tmp_path):
     result, output = patched_run(tmp_path, "layout_single_via.patch")
     assert result.returncode != 0
-    assert "tank p at" in result.stderr and "over its 1.0 ohm budget" in result.stderr
+    assert "tank p at" in result.stderr and "over its 1.00 ohm budget" in result.stderr
     assert "tank halves apart" in result.stderr
     assert "tail n at" not in result.stderr
     assert not output.exists()
