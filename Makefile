@@ -72,7 +72,10 @@ $(EXTRACTED): layout/vco_core.py benches/vco_range.py benches/decks/vco_core_tan
 # drawn oscillator core: GDS, Magic's netlist, and that netlist with its parallel fingers merged
 # A layout that does not match leaves no netlist; signoff's lvs check then names the fault.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+	@# the kit's PCell library writes its preprocessed modules under TMPDIR by name: one folder a run
+	temporary=$$(mktemp -d /tmp/klayout.XXXXXX); \
+		TMPDIR=$$temporary KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py; \
+		status=$$?; rm -rf $$temporary; exit $$status
 	rm -f build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 	$(SIGNOFF) extract signoff/vco_core.toml vco_core -D merged= || echo "vco_core: not extracted"
 	test ! -f build/extracted/vco_core.spice || \

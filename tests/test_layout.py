@@ -52,7 +52,11 @@ def parse_stages(text):
 def run_script(script, output, cwd):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
-    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    # the kit's PCell library preprocesses its modules under TMPDIR by name, so each run takes its own
+    temporary = Path(cwd) / "klayout_tmp"
+    temporary.mkdir(exist_ok=True)
+    environment = dict(os.environ, TMPDIR=str(temporary),
+                       KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     return subprocess.run([klayout, "-zz", "-rd", f"output={output}", "-r", str(script)], cwd=cwd, env=environment,
                           capture_output=True, text=True, timeout=300)
 

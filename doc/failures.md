@@ -1631,3 +1631,11 @@ between the tail node and the tail devices (`python3 -m benches.rc_paths`). The 
 its gate drive, and the tank rails add about 66 ohm in series with the coil.
 Fix: not on this branch. The drawing is being redone with each budgeted path's resistance summed by its
 script, and `make layout-rc` is to be rerun on it.
+
+### layout 5. Two drawings at once broke the kit's PCell library
+Symptom: `make layout` in three worktrees at once failed in two of them: "module
+'sg13g2_pycell_lib.ihp.rfnmos_code' has no attribute 'rfnmos'", then no GDS.
+Cause: the kit's PCell library writes each preprocessed module to TMPDIR under the module's own name
+and deletes it after loading, so two KLayout runs that share /tmp read and delete each other's files.
+A fault build of vco_core's sign-off beside another drawing can hit the same race.
+Fix: `make layout` and tests/test_layout.py give each KLayout run a TMPDIR of its own.
