@@ -24,8 +24,8 @@ XC3 bank_bias vss cap_cmim w=20u l=20u ; 0.6 pF
 * The gates are the tank and the channels sit two PMOS diodes below vdd, so VGS, and with it the capacitance,
 * does not follow the supply. Its corner (-5 % at ss, +5 % at ff) offsets the MIM capacitors' (+-10 %),
 * and XC4 sets the balance.
-XM11 fixed_channel p fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=160 rfmode=1 ; 0.47 pF in inversion, one rf cell per m: the rf gate resistance is per cell
-XM12 fixed_channel n fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=160 rfmode=1 ; as XM11
+XM11 fixed_channel p fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=164 rfmode=1 ; 0.48 pF in inversion, one rf cell per m: the rf gate resistance is per cell
+XM12 fixed_channel n fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=164 rfmode=1 ; as XM11
 XC4 p n cap_cmim w=4.1u l=4.1u ; 26 fF: centres the range once the extracted core has its gate fringe back
 
 * BANK

@@ -33,7 +33,7 @@ TANK_MA = 0.75 * OMEGA * 600e-15 * 1e3
 PAIR_MA = 4.0  # a side's drain: 3 mA switched plus its own capacitance
 TAIL_MA = 3.0
 SIDE_SWING = 0.37  # V peak on each tank node at the top band
-FIXED_MA = SIDE_SWING * OMEGA * 470e-15 * 1e3  # XM11 or XM12 in inversion
+FIXED_MA = SIDE_SWING * OMEGA * 480e-15 * 1e3  # XM11 or XM12 in inversion
 VAR_CELL_FF = 6.3  # a varactor cell in inversion
 GATE_MA = SIDE_SWING * OMEGA * 150e-15 * 1e3  # a pair device's gate
 MIM_FF_UM2 = 1.5
@@ -378,7 +378,7 @@ y = Y_BANDS - 1.0
 # FIXED CAPACITOR
 # Rows of XM11 (p) and XM12 (n) under their rails; gates rise on a column to the rail, channels go out
 # on Metal2 bars to the fixed_channel line.
-FIXED_FINGER, FIXED_LENGTH, FIXED_ROWS = 1.0, 0.13, [40, 40, 40, 40]
+FIXED_FINGER, FIXED_LENGTH, FIXED_ROWS = 1.0, 0.13, [41, 41, 41, 41]
 FIXED_PITCH = FIXED_LENGTH + 0.38
 FIXED_INNER = 4.4
 COLUMN = (3.0, 4.0)
@@ -810,7 +810,7 @@ def branch_budget(farad):
     return 1 / (BRANCH_Q * OMEGA * farad)
 
 
-BUDGETED += [(f"fixed {net}", [f"fixed {net}"], branch_budget(470e-15)) for net in ("p", "n")]
+BUDGETED += [(f"fixed {net}", [f"fixed {net}"], branch_budget(480e-15)) for net in ("p", "n")]
 BUDGETED += [(f"vtune {name} {net}", [f"vtune {name} {net}"], branch_budget(sum(rows) * VAR_CELL_FF * 1e-15))
              for name, _, rows, _ in SLICES for net in ("p", "n")]
 
