@@ -97,6 +97,20 @@ def paths(resistors, devices):
     found["tail_to_pair_ohm"] = joined(resistors, tail_drains, terminals(devices, {"p", "n"}, "tail"))
     for half, gate in (("p", "n"), ("n", "p")):
         found[f"tail_to_pair_{half}_ohm"] = joined(resistors, tail_drains, terminals(devices, {gate}, "tail"))
+
+    # capacitor returns across the centre line: the fixed capacitor's channels and each slice's varactor gates
+    found["fixed_p_to_n_ohm"] = joined(resistors, terminals(devices, {"p"}, "fixed_channel"),
+                                       terminals(devices, {"n"}, "fixed_channel"))
+    for number in (1, 2, 3):
+        gates = {side: [gate for drain, gate, source, _ in devices if net_of(gate) == "vtune"
+                        and net_of(drain) == f"var{number}_{side}"] for side in ("p", "n")}
+        found[f"vtune_var{number}_p_to_n_ohm"] = joined(resistors, gates["p"], gates["n"])
+
+    # each rail's port to the gates of the pair device that it drives
+    for rail in ("p", "n"):
+        gates = [gate for drain, gate, source, _ in devices if net_of(gate) == rail and net_of(source) == "tail"
+                 or net_of(gate) == rail and net_of(drain) == "tail"]
+        found[f"{rail}_to_pair_gate_ohm"] = joined(resistors, rail, gates)
     return found
 
 
