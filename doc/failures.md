@@ -1639,3 +1639,18 @@ Cause: the kit's PCell library writes each preprocessed module to TMPDIR under t
 and deletes it after loading, so two KLayout runs that share /tmp read and delete each other's files.
 A fault build of vco_core's sign-off beside another drawing can hit the same race.
 Fix: `make layout` and tests/test_layout.py give each KLayout run a TMPDIR of its own.
+
+### layout 6. The RF drawing did not oscillate when extracted with resistance
+Symptom: `make layout-rc` on 1c1cac3 (2026-12-22): Magic's netlist with resistance rang down at tt
+(0.006 V at the top band, 0.003 V at the bottom, at 7.12 and 6.21 GHz), although every budgeted path
+held its budget and the extraction confirmed them (0.87 ohm a rail, 1.23 ohm a tail half).
+Cause: three AC returns had no budget. The fixed capacitor's channels reached the other half only
+through the bias line at the block's foot, 150 ohm in series with 0.5 pF a side; the varactor gates
+met on single vias, 12-24 ohm between the halves; the pair's gates crossed on single vias, 21 ohm (p)
+and 30 ohm (n).
+Fix: the fixed capacitor's channel bars run on Metal1 and Metal2 over each row and cross the centre line
+on Metal1 between the gate straps; the varactors' gate straps run on Metal1 and Metal2 to the centre
+line with Via1 between the poly contacts; the pair's gates rise on via columns between the devices.
+The fixed capacitor's and the varactors' returns are budgeted paths (a branch Q of 50), the gates are
+printed. The new wiring lowered the range about 60 MHz at the top, so the fixed MOS capacitor went from
+172 to 164 cells.

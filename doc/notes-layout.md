@@ -98,8 +98,18 @@ counts half of its height; the bank path starts at the plate's Metal5. The tail 
 
 The script stops with an error (`os._exit(1)`, since `klayout -r` takes SystemExit for a normal end),
 and leaves no GDS, when a budgeted path is over its budget, when its p and n halves differ by more than
-5 %, or when a stage or a path's contacts carry more than their limit. Its table, as `make layout`
-prints it at a387585 (2026-12-22, the drawing of baeed8d):
+5 %, or when a stage or a path's contacts carry more than their limit.
+
+The fixed capacitor's channels and each varactor slice's gates carry the tank's differential current
+from one half to the other, so each is a path too: from its devices to the centre line, where the two
+halves meet. Their budgets hold the branch's own Q at 50, 1 / (50 x 2 pi x 6.5 GHz x C) with C the
+half's capacitance in inversion (0.48 pF for XM11 or XM12, 6.3 fF a varactor cell): 1.02 ohm for the
+fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. The pair's gate paths, from the other
+half's drain stack to the gate strap, are printed without a budget. These three kinds carry AC only:
+their current is printed against the DC limits, but not held to them (the gate straps reach 11 times,
+the varactors' about once).
+
+The table, as `make layout` prints it at 4a2ca0d (2026-12-22):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
@@ -227,29 +237,92 @@ var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.0
 var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
 var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
 
-tank p     total, budget 1.0                               0.5709
-tank n     total, budget 1.0                               0.5709
-bank2 p    total, budget 5.0                               0.7664
-bank2 n    total, budget 5.0                               0.7761
-bank1 p    total, budget 5.0                               0.7643
-bank1 n    total, budget 5.0                               0.7457
-bank0 p    total, budget 5.0                               1.2049
-bank0 n    total, budget 5.0                               1.1766
-tail p     total, budget 2.0                               1.0915
-tail n     total, budget 2.0                               1.0915
+gate p     Metal1, gate strap                          1   2.7537   2.27     6.30
+gate p     Via1, gate column                           1   0.7500   2.27     0.47
+gate p     Via2, gate column                           1   0.7500   2.27     0.47
+gate p     Metal3, crossing                            1   0.0968   2.27     0.57
+
+gate n     Metal1, gate strap                          1   2.7537   2.27     6.30
+gate n     Via1, gate column                           1   0.7500   2.27     0.47
+gate n     Via2, gate column                           1   0.7500   2.27     0.47
+gate n     Via3, gate column                           1   0.7500   2.27     0.47
+gate n     Metal4, crossing                            1   0.0880   2.27     0.52
+
+fixed p    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
+fixed p    Via1, channel bars                          4   0.0216   1.81     0.01
+fixed p    Metal1, centre crossing                     4   0.0791   1.81     0.31
+
+fixed n    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
+fixed n    Via1, channel bars                          4   0.0216   1.81     0.01
+fixed n    Metal1, centre crossing                     4   0.0791   1.81     0.31
+
+vtune var2 p Metal1-Metal2, along the row                2   0.8034   1.52     1.88
+vtune var2 p Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
+vtune var2 p Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
+vtune var2 p Via1, along the row                         1   0.6000   1.52     0.25
+
+vtune var2 n Metal1-Metal2, along the row                2   0.8034   1.52     1.88
+vtune var2 n Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
+vtune var2 n Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
+vtune var2 n Via1, along the row                         1   0.6000   1.52     0.25
+
+vtune var1 p Metal1-Metal2, along the row                4   0.4539   1.71     1.06
+vtune var1 p Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
+vtune var1 p Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
+vtune var1 p Via1, along the row                         2   0.2647   1.71     0.13
+
+vtune var1 n Metal1-Metal2, along the row                4   0.4539   1.71     1.06
+vtune var1 n Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
+vtune var1 n Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
+vtune var1 n Via1, along the row                         2   0.2647   1.71     0.13
+
+vtune var3 p Metal1-Metal2, along the row                4   0.4404   1.62     1.03
+vtune var3 p Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
+vtune var3 p Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
+vtune var3 p Via1, along the row                         2   0.2727   1.62     0.12
+
+vtune var3 n Metal1-Metal2, along the row                4   0.4404   1.62     1.03
+vtune var3 n Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
+vtune var3 n Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
+vtune var3 n Via1, along the row                         2   0.2727   1.62     0.12
+
+tank p     total, budget 1.00                              0.5709
+tank n     total, budget 1.00                              0.5709
+bank2 p    total, budget 5.00                              0.7664
+bank2 n    total, budget 5.00                              0.7761
+bank1 p    total, budget 5.00                              0.7643
+bank1 n    total, budget 5.00                              0.7457
+bank0 p    total, budget 5.00                              1.2049
+bank0 n    total, budget 5.00                              1.1766
+tail p     total, budget 2.00                              1.0915
+tail n     total, budget 2.00                              1.0915
 var2 p     total, no budget                                0.7839
 var2 n     total, no budget                                0.7839
 var1 p     total, no budget                                0.3512
 var1 n     total, no budget                                0.3512
 var3 p     total, no budget                                0.3627
 var3 n     total, no budget                                0.3627
+gate p     total, no budget                                4.3505
+gate n     total, no budget                                5.0917
+fixed p    total, budget 1.02                              0.2448
+fixed n    total, budget 1.02                              0.2448
+vtune var2 p total, budget 4.86                              2.3623
+vtune var2 n total, budget 4.86                              2.3623
+vtune var1 p total, budget 2.16                              1.1980
+vtune var1 n total, budget 2.16                              1.1980
+vtune var3 p total, budget 2.22                              1.1926
+vtune var3 n total, budget 2.22                              1.1926
 tank halves: p 0.5709 ohm, n 0.5709 ohm, apart by 0.0 % (at most 5 %)
 bank2 halves: p 0.7664 ohm, n 0.7761 ohm, apart by 1.2 % (at most 5 %)
 bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
 bank0 halves: p 1.2049 ohm, n 1.1766 ohm, apart by 2.3 % (at most 5 %)
 tail halves: p 1.0915 ohm, n 1.0915 ohm, apart by 0.0 % (at most 5 %)
+fixed halves: p 0.2448 ohm, n 0.2448 ohm, apart by 0.0 % (at most 5 %)
+vtune var2 halves: p 2.3623 ohm, n 2.3623 ohm, apart by 0.0 % (at most 5 %)
+vtune var1 halves: p 1.1980 ohm, n 1.1980 ohm, apart by 0.0 % (at most 5 %)
+vtune var3 halves: p 1.1926 ohm, n 1.1926 ohm, apart by 0.0 % (at most 5 %)
 tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
-block 63.6 x 235.1 um, 14952 um2
+block 63.6 x 230.1 um, 14634 um2
 ```
 
 The last column is the stage's current against its limit from the kit's process specification
