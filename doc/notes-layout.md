@@ -480,33 +480,37 @@ and the bottom by 302-317 MHz, so the top band now misses 6.25 GHz at every corn
 
 ### Re-centred bank
 
-XC4 alone re-centres the range: a cut in MIM lifts every band and also narrows the bottom band's spread
-from ss to ff. The fixed MOS capacitor and the bank units keep their sizes. We first centred on the
-corrected netlist alone (XC4 at 5.4 um on the channel drawing gave 143-174 MHz at the three corners),
-but on the bound netlist (pre_layout=1 on every device, no restored fringe) the same size gave -26.4 MHz
-at ff, so the margin's sign still rested on the dlq share, worth about 170 MHz at the top. XC4 is now
-4.1 um (26 fF), where the margin holds on both netlists.
+A cut in MIM lifts every band and also narrows the bottom band's spread from ss to ff, so XC4 was cut
+first. The corrected netlist alone was centred by XC4 at 5.4 um on the channel drawing (143-174 MHz at
+the three corners), but on the bound netlist (pre_layout=1 on every device, no restored fringe) that size
+gave -26.4 MHz at ff, so the margin's sign still rested on the dlq share, worth about 170 MHz at the top.
+We therefore centre on the corrected netlist, our best estimate, and keep the bound's margin positive.
 
-`NESKO_JOBS=1 signoff sim signoff/vco_core.toml range -j 3` on the RF drawing with each XC4 size, in
-scratch copies of 499185d's sources, and the same with `-D merged=` on the bound netlist (2026-12-22):
+`NESKO_JOBS=1 signoff sim signoff/vco_core.toml range -j 3` in scratch copies of the sources with each
+size, and the same with `-D merged=` on the bound netlist (2026-12-22):
 
-| XC4 | margin_mhz tt / ss / ff, corrected | margin_mhz tt / ss / ff, bound | binding end at ff |
-|---|---|---|---|
-| 9.1 um (as drawn before) | misses, ss -307.8 | misses, ff -380.0 | top |
-| 5.4 um | 142.8 at tt | ff -59.6 | top on the bound |
-| 4.6 um | 133.8 / 202.3 / 111.3 | 52.1 / 62.2 / -6.7 | top on the bound |
-| 4.3 um | 117.1 / 189.3 / 96.4 | 72.9 / 85.9 / 11.2 | top on the bound |
-| 4.1 um (kept) | 106.5 / 178.0 / 87.0 | 86.1 / 101.0 / 22.6 | bottom, corrected; top, bound |
+| drawing | XC4 | XM11, XM12 | margin_mhz tt / ss / ff, corrected | margin_mhz tt / ss / ff, bound |
+|---|---|---|---|---|
+| RF, first crossings (499185d) | 9.1 um | 172 cells | misses, ss -307.8 | misses, ff -380.0 |
+| RF, first crossings | 5.4 um | 172 cells | 142.8 at tt | ff -59.6 |
+| RF, first crossings | 4.6 um | 172 cells | 133.8 / 202.3 / 111.3 | 52.1 / 62.2 / -6.7 |
+| RF, first crossings | 4.3 um | 172 cells | 117.1 / 189.3 / 96.4 | 72.9 / 85.9 / 11.2 |
+| RF, first crossings | 4.1 um | 172 cells | 106.5 / 178.0 / 87.0 | 86.1 / 101.0 / 22.6 |
+| RF, wide returns (6307f5f) | 4.1 um | 172 cells | 151.1 / 178.5 / 130.3 | 27.1 / 39.4 / -33.1 |
+| RF, wide returns | 4.1 um | 160 cells | 84.6 / 160.0 / 62.8 | 119.1 / 130.6 / 57.9 |
+| RF, wide returns | 4.1 um | 156 cells | 61.9 / 138.9 / 39.8 | 150.5 / 161.8 / 89.0 |
+| RF, wide returns (kept, 2455931) | 4.1 um | 164 cells | 107.0 / 180.9 / 85.5 | 88.0 / 99.8 / 27.2 |
 
-At 4.1 um the corrected netlist gives 6.494-5.844 GHz at tt, 6.494-5.772 GHz at ss and 6.446-5.863 GHz at
-ff, with 0.738 / 0.573 V, 0.574 / 0.241 V and 0.832 / 0.714 V of amplitude at the top and bottom bands.
-The top at typical, 6.494 GHz, lies inside the budget's 6.50 GHz. An eight-band hand deck on
-the channel drawing gave a largest step of 82.2 MHz at ss for this size, against 85; the blocks bench
-reads the step on the whole curve.
+The wide capacitor returns of layout failure 6 added about 12 fF to the tank at tt, which the fixed MOS
+capacitor gives back at 164 cells (0.48 pF a side). At the kept sizes the corrected netlist gives
+6.489-5.843 GHz at tt, 6.486-5.769 GHz at ss and 6.443-5.865 GHz at ff. The top at typical lies inside the
+budget's 6.50 GHz. ff binds on both netlists, at the bottom on the corrected one and at the top on the
+bound. 160 cells would balance ff's two readings (63 and 58 MHz), at 22 MHz less on the corrected
+netlist at tt and ff.
 
-The bank_switch_size fault is still caught with XC4 at 4.1 um, though by less: `make layout` on a
-patched copy of 499185d passes the tank check, and the range row misses at ss by 10.1 MHz (19.5 MHz at
-tt and 0.7 MHz at ff met), because the smaller XC4 lifts the faulted range too.
+The bank_switch_size fault is still caught at the kept sizes, though by less than on the channel
+drawing: on a patched copy of 2455931's sources the range row misses at ss by 17.2 MHz and at ff by
+1.7 MHz (14.9 MHz met at tt). At 160 cells it would have escaped (8.8 MHz met at ss).
 
 ## Results of the channel drawing
 
