@@ -127,41 +127,46 @@ over its budget. An extraction with resistance, run outside CI (`make layout-rc`
 | path | budget | drawn shapes (`make layout`) | Magic with resistance (`make layout-rc`) |
 |---|---|---|---|
 | coil pad to the pair's drains, each rail | 1 ohm | 0.571 ohm | 0.871 ohm |
-| bank plate to its switch, worst | 5 ohm | 1.20 ohm | |
+| bank plate to its switch, worst | 5 ohm | 1.20 ohm | 1.83 ohm |
 | tail to the pair's sources, each half | 2 ohm | 1.09 ohm | 1.23 ohm |
+| fixed capacitor's channels, each half to the centre line | 1.02 ohm | 0.245 ohm | 0.47 ohm p to n |
+| varactor gates, each half to the centre line, slices 1 / 2 / 3 | 2.16 / 4.86 / 2.22 ohm | 1.20 / 2.36 / 1.20 ohm | 3.36 / 6.93 / 3.39 ohm p to n |
+| pair's gates, from the other half's drain stack | none | 4.35 (p) / 5.09 (n) ohm | 4.54 / 5.21 ohm from the port |
 
-The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts.
+The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts and the
+poly. The fixed capacitor's and the varactors' budgets hold each branch's own Q at 50.
 
-Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 1c1cac3 (2026-12-22): SIGNOFF PASS,
+Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
 gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
-caught by the range row at ss).
+caught by the range row at ss and ff).
 
 | check or figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| range margin over 5.95-6.25 GHz (MHz) | 106.5 | 178.0 | 87.0 | at least 0 |
-| highest band top, code 0 at 0.30 V (GHz) | 6.494 | 6.494 | 6.446 | |
-| lowest band bottom, code 7 at 0.85 V (GHz) | 5.844 | 5.772 | 5.863 | |
-| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.569 | 0.281 | 0.706 | at least 0.15, the chain's need at ss |
-| start from the tail's release to 90 % of the swing (ns) | 96 | 139 | 78 | at most 250 |
+| range margin over 5.95-6.25 GHz (MHz) | 107.0 | 180.9 | 85.5 | at least 0 |
+| highest band top, code 0 at 0.30 V (GHz) | 6.489 | 6.486 | 6.443 | |
+| lowest band bottom, code 7 at 0.85 V (GHz) | 5.843 | 5.769 | 5.865 | |
+| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.571 | 0.285 | 0.708 | at least 0.15, the chain's need at ss |
+| start from the tail's release to 90 % of the swing (ns) | 97 | 144 | 78 | at most 250 |
 
 | check or figure | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation (run M) |
 | LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run M) |
-| area | 14634 um2 (run M, vco_core.area_um2), 63.6 x 235.1 um |
-| wiring capacitance | 1286 fF in all with the restored gate fringe (run M, vco_core.wiring_fF), 838 fF of it Magic's |
+| area | 14634 um2 (run M, vco_core.area_um2), 63.6 x 230.1 um |
+| wiring capacitance | 1331 fF in all with the restored gate fringe (run M, vco_core.wiring_fF), 892 fF of it Magic's |
 
-Magic writes every finger as a device of its own, 954 transistors against the schematic's 21 instances.
+Magic writes every finger as a device of its own, 938 transistors against the schematic's 21 instances.
 `make layout` merges the fingers that share their nets, model and every parameter into one device with m
 (65 lines), and both configurations simulate that netlist as the project's own extraction. The extracted
 MOS carry pre_layout=0, which drops the gate's fringe to the contacts inside the fingers, and Magic does
 not draw that fringe. The merge therefore adds each device's overlap and outer-fringe terms back as fixed
-capacitors (447.5 fF in all), and `make layout` checks that the extracted tank holds at least the bare
-schematic's plus Magic's wiring on p and n: 581.6 against 533.8 fF at the top band and 726.4 against
-712.6 fF at the bottom, at tt. The model's charge-length term, also shortened by pre_layout=0, is left
-out. With pre_layout=1 on every device as a bound, the range margin is 86.1 / 101.0 / 22.6 MHz at tt / ss
-/ ff, so XC4 was cut from 9.1 to 4.1 um to keep the margin's sign on both readings (doc/notes-layout.md).
+capacitors (439.1 fF in all), and `make layout` checks that the extracted tank holds at least the bare
+schematic's plus Magic's wiring on p and n: 582.5 against 529.1 fF at the top band and 726.5 against
+707.9 fF at the bottom, at tt. The model's charge-length term, also shortened by pre_layout=0, is left
+out. With pre_layout=1 on every device as a bound, the range margin is 88.0 / 99.8 / 27.2 MHz at tt / ss /
+ff. To keep the margin's sign on both readings, XC4 was cut from 9.1 to 4.1 um and the fixed MOS
+capacitor from 172 to 164 cells (doc/notes-layout.md).
 
 ## Pump, PFD and loop model
 
