@@ -344,37 +344,37 @@ where they are used.
        23.5 ohm a tank rail, 80 ohm a bank path and 84 ohm on the tail, 210-285 um from the pair. Added to
        the schematic, the rails alone stop the oscillator; a capacitance-only extraction sees none of it.
      - critical
-     - layout/vco_core.py redrawn as an RF layout (63.6 x 235.1 um against 503 x 122): coil pads on
+     - layout/vco_core.py redrawn as an RF layout (63.6 x 230.1 um against 503 x 122): coil pads on
        TopMetal2 over the pair's drain stacks, rails on TopMetal2 and TopMetal1, the tail under the pair on
        the centre line with a 4 um trunk into the pair's source bar, each bank switch under its plates,
        each varactor under its coupling plate, guard rings round the pair and the varactors, via arrays
-       at every level. The script sums each budgeted path from its own shapes with the kit's typical
-       sheet and via figures, prints the table and stops when a path is over budget, the halves differ
-       by more than 5 % or a stage passes its current limit.
+       at every level. The fixed capacitor's channels and the varactors' gates cross the centre line at
+       their width, and the pair's gates rise on via columns (layout failure 6). The script sums each
+       budgeted path from its own shapes with the kit's typical sheet and via figures, prints the table
+       and stops when a path is over budget, the halves differ by more than 5 % or a stage passes its
+       current limit.
      - `make layout`; tests/test_layout.py with two test bugs (a narrowed source bar, a single TopVia1);
        `make layout-rc` (Magic with resistance, outside CI); vco_core's amplitude_weak and start_time rows
-     - `make layout` on 87ccd50: tank rails 0.571 ohm a side (budget 1), bank paths 0.75-1.20 ohm
-       (budget 5), tail 1.09 ohm a half (budget 2), halves within 2.4 %, worst current use 0.59 of the
-       kit's 105 C limits; both test bugs stop the script. `make layout-rc` on 1c1cac3 (2026-12-22): pad
-       to the pair's drains 0.871 ohm a side, tail drains to the pair's sources 1.23 ohm a half (0.99
-       joined); the channel drawing gave 65.6 and 20.2 ohm and did not oscillate. ``signoff run
-       signoff/vco_core.toml -j 4`` on 1c1cac3 (2026-12-22): SIGNOFF PASS, amplitude at the weakest point
-       (bottom band, 0.85 V) 0.569 / 0.281 / 0.706 V at tt / ss / ff against the chain's 0.15 V, start-up
-       96 / 139 / 78 ns against 250 ns.
+     - `make layout` on 4a2ca0d: tank rails 0.571 ohm a side (budget 1), bank paths 0.75-1.20 ohm
+       (budget 5), tail 1.09 ohm a half (budget 2), fixed capacitor 0.245 ohm a half (1.02), varactor
+       gates 1.20-2.36 ohm a half (2.16-4.86), halves within 2.4 %; both test bugs stop the script.
+       RC_RESULT ``signoff run signoff/vco_core.toml -j 4`` on 4a2ca0d (run M, 2026-12-22): SIGNOFF PASS,
+       amplitude at the weakest point (bottom band, 0.85 V) 0.571 / 0.285 / 0.708 V at tt / ss / ff
+       against the chain's 0.15 V, start-up 97 / 144 / 78 ns against 250 ns.
    * - DR-20
      - The extracted tank held less capacitance than the bare schematic (581 against 586.5 fF at the top
        band, 738 against 765 fF at the bottom): pre_layout=0 takes out the gate's fringe to the contacts
        inside the fingers, which Magic does not draw, so the ff range margin rested on an unmodelled term.
      - high
      - The merge (benches/vco_range.py) adds back each device's overlap and outer-fringe terms that
-       pre_layout=0 shortens, as fixed gate-to-drain and gate-to-source capacitors (447.5 fF in all); the
+       pre_layout=0 shortens, as fixed gate-to-drain and gate-to-source capacitors (439.1 fF in all); the
        charge-length term is left out and bounded by a netlist with pre_layout=1 on every device. `make
        layout` stops when the tank at tt holds less than the schematic plus Magic's wiring on p and n.
-       XC4 falls from 9.1 to 4.1 um, so that the range margin holds on the corrected and on the bound
-       netlist.
+       XC4 falls from 9.1 to 4.1 um and the fixed MOS capacitor from 172 to 164 cells, so that the range
+       margin holds on the corrected and on the bound netlist.
      - `make layout` tank check; tests/test_vco_range.py; range_margin on the corrected netlist; the bound
        netlist through the range deck by hand
-     - `make layout` on 87ccd50: 581.6 / 726.4 fF against floors of 533.8 / 712.6 fF at the top / bottom
-       band. range_margin 106.5 / 178.0 / 87.0 MHz at tt / ss / ff (``signoff run`` on 1c1cac3); the
-       bound netlist gives 86.1 / 101.0 / 22.6 MHz (scratch copies of 499185d, 2026-12-22). The
-       bank_switch_size fault is still caught, at ss by 10.1 MHz.
+     - `make layout` on 4a2ca0d: 582.5 / 726.5 fF against floors of 529.1 / 707.9 fF at the top / bottom
+       band. range_margin 107.0 / 180.9 / 85.5 MHz at tt / ss / ff (run M); the bound netlist gives
+       88.0 / 99.8 / 27.2 MHz (scratch copies of 2455931's sources, 2026-12-22). The bank_switch_size
+       fault is still caught, at ss by 17.2 MHz and at ff by 1.7 MHz.

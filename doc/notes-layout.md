@@ -623,16 +623,17 @@ at 72cb4c7 (116 s) and at baeed8d (113 s), 2026-12-22.
 
 ## Open
 
-- The block is 63.6 x 235.1 um. The bias rows keep the channel drawing's form at the foot of the
+- The block is 63.6 x 230.1 um. The bias rows keep the channel drawing's form at the foot of the
   block. The second row's places were found by hand against the first row's lines, so moving a bias
   device means checking them again (the script's stub check and LVS find a clash).
-- The path tables are from the drawn shapes with typical figures. The extraction with resistance is a
-  separate run and is not part of this change.
-- The current limits are the kit's 105 C figures; no figure at 125 C has been checked.
-- The tank's wiring, about 41 fF differential (p-n plus half of each side to vss, tail and tail_gate),
-  is over its 25 fF budget, as the channel drawing's was. The range holds at tt, ss and ff.
-- The range figures above are from tt, ss and ff. The whole `signoff run` was not run on this
-  drawing, nor any bench of signoff/nesko.toml on the new netlist.
+- The current limits are the kit's 105 C figures; no figure at 125 C has been checked. AC currents are
+  held at their peak against those DC limits on the tank, bank and tail paths only. The pair's gate
+  straps (0.3 um Metal1) reach 11 times the DC limit at peak and the varactor gate straps about once;
+  they are printed, not held.
+- The pair's two gate crossings differ by one via level (4.35 and 5.09 ohm from the drawn shapes).
+- The tank's wiring, 58.7 fF differential by the tank check's reckoning (p-n in full, each side to any
+  other net as to ground), is over its 25 fF budget, as the channel drawing's was. The range holds at tt,
+  ss and ff with XC4 and the fixed MOS capacitor re-sized (Re-centred bank).
 
 ## Extraction with resistance
 
