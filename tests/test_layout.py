@@ -110,21 +110,16 @@ def test_stages_add_up_and_use_the_kit_figures(product):
     assert tail == pytest.approx(totals["tail n"][0], abs=1e-3)
 
 
-def test_narrowed_strap_stops_the_script(tmp_path):
-    result, output = patched_run(tmp_path, "layout_narrow_strap.patch")
+@pytest.mark.parametrize("patch, over, budget, untouched", [
+    ("layout_narrow_strap.patch", "tail n", "2.00", "tank p"),
+    ("layout_single_via.patch", "tank p", "1.00", "tail n"),
+])
+def test_a_test_bug_stops_the_script(tmp_path, patch, over, budget, untouched):
+    result, output = patched_run(tmp_path, patch)
     assert result.returncode != 0
-    assert "tail n at" in result.stderr and "over its 2.00 ohm budget" in result.stderr
-    assert "tail halves apart" in result.stderr
-    assert "tank p at" not in result.stderr
-    assert not output.exists()
-
-
-def test_single_via_stops_the_script(tmp_path):
-    result, output = patched_run(tmp_path, "layout_single_via.patch")
-    assert result.returncode != 0
-    assert "tank p at" in result.stderr and "over its 1.00 ohm budget" in result.stderr
-    assert "tank halves apart" in result.stderr
-    assert "tail n at" not in result.stderr
+    assert f"{over} at" in result.stderr and f"over its {budget} ohm budget" in result.stderr
+    assert f"{over.split()[0]} halves apart" in result.stderr
+    assert f"{untouched} at" not in result.stderr
     assert not output.exists()
 
 
