@@ -394,3 +394,18 @@ drawing), 2026-12-22, one corner at a time on a machine at a load of about 3.5. 
 above to the printed digits: tank_weak_v 0.547, 0.247 and 0.687 V, vco_start_ns 92, 152 and 76 ns at tt,
 ss and ff. With two runs side by side the start-up deck took 125, 83 and 184 s of ngspice, the amplitude
 deck 35-41 s and the range deck 16-17 s a corner.
+
+### On the RF drawing
+
+The figures above are of the channel drawing. On the RF drawing with the restored gate fringe, XC4 at
+4.1 um and the fixed MOS capacitor at 164 cells, run M (`signoff run signoff/vco_core.toml -j 4` on
+4a2ca0d, 2026-12-22) gives:
+
+| corner | tank_weak_v | vco_start_ns | vco_settle_ns |
+|---|---|---|---|
+| tt | 0.571 V | 97 | 115.5 |
+| ss | 0.285 V | 144 | 148.5 |
+| ff | 0.708 V | 78 | 95.5 |
+
+The weakest point keeps 0.135 V over the chain's 0.15 V at ss, and the slowest start leaves 106 ns of
+the 250 ns.
