@@ -8,23 +8,40 @@
 .options method=trap
 
 * SUPPLY AND CONTROLS
+* The controller's outputs come through 1 k, about a kit cell's output resistance. Ideal sources on the
+* bank switches' gates stopped the run at ss on the drawn core (timestep too small on vb2's branch).
 Vsupply vdd 0 {vdd}
 Ven en 0 {vdd}
-Vforce force 0 0
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
-Vb0 b0 0 {vdd*band_0}
-Vb1 b1 0 {vdd*band_1}
-Vb2 b2 0 {vdd*band_2}
-Vicp0 icp0 0 {vdd*icp_0}
-Vicp1 icp1 0 {vdd*icp_1}
-Vicp2 icp2 0 {vdd*icp_2}
-Vicp3 icp3 0 {vdd*icp_3}
-Vicp4 icp4 0 {vdd*icp_4}
-Vp0 p0 0 {p0}
-Vp1 p1 0 {p1}
-Vp2 p2 0 {p2}
-Vp3 p3 0 {p3}
+Vforce force_driver 0 0
+Rforce force_driver force 1k
+Vsel0 vsel0_driver 0 0
+Rsel0 vsel0_driver vsel0 1k
+Vsel1 vsel1_driver 0 0
+Rsel1 vsel1_driver vsel1 1k
+Vb0 b0_driver 0 {vdd*band_0}
+Rb0 b0_driver b0 1k
+Vb1 b1_driver 0 {vdd*band_1}
+Rb1 b1_driver b1 1k
+Vb2 b2_driver 0 {vdd*band_2}
+Rb2 b2_driver b2 1k
+Vicp0 icp0_driver 0 {vdd*icp_0}
+Ricp0 icp0_driver icp0 1k
+Vicp1 icp1_driver 0 {vdd*icp_1}
+Ricp1 icp1_driver icp1 1k
+Vicp2 icp2_driver 0 {vdd*icp_2}
+Ricp2 icp2_driver icp2 1k
+Vicp3 icp3_driver 0 {vdd*icp_3}
+Ricp3 icp3_driver icp3 1k
+Vicp4 icp4_driver 0 {vdd*icp_4}
+Ricp4 icp4_driver icp4 1k
+Vp0 p0_driver 0 {p0}
+Rp0 p0_driver p0 1k
+Vp1 p1_driver 0 {p1}
+Rp1 p1_driver p1 1k
+Vp2 p2_driver 0 {p2}
+Rp2 p2_driver p2 1k
+Vp3 p3_driver 0 {p3}
+Rp3 p3_driver p3 1k
 
 * REFERENCE, THROUGH A KIT BUFFER
 * Two edges 3 ns apart, before the divider starts, leave the PFD's up flip-flop set whatever state the

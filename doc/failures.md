@@ -1654,3 +1654,13 @@ line with Via1 between the poly contacts; the pair's gates rise on via columns b
 The fixed capacitor's and the varactors' returns are budgeted paths (a branch Q of 50), the gates are
 printed. The new wiring lowered the range about 60 MHz at the top, so the fixed MOS capacitor went from
 172 to 164 cells.
+
+### layout 7. The whole loop at ss stopped on the redrawn core
+Symptom: run N (`.ci/run` on a clean clone of d63a131, 2026-12-22): the loop bench at ss stopped in the
+whole loop's lagging run with "Timestep too small ... trouble with node vb2#branch" at 38.9 ns, so
+loop_lock, model_agreement and the whole-loop rows had no value there; the leading run and tt and ff ran.
+Cause: the deck drove the band, pump-code and mode pins from ideal sources. With the restored gate
+fringe the bank switches' gates couple harder to their drains, and at ss the solver could not settle the
+current of the ideal source on b2; Gear integration failed the same way at 41.4 ns.
+Fix: the controller's outputs come through 1 k in the whole-loop deck, about a kit cell's output
+resistance. The lagging run at ss then ran to its end (by hand on run N's folder).
