@@ -8,15 +8,13 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run L is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of acf8319 (2026-12-21, 8 cores,
-46 minutes for the whole .ci/run), with the extracted core, the precharged low-impedance varactor taps and
-the 2.5 us bias wait; README.md shows its table. Run F is the same on d0d2cbf (2026-12-21) with the
-filtered taps, and run E on d70a10c with the schematic core and its estimated wire loads. Run J is .ci/run
-on ecd1265 and run K the blocks bench alone on fa48fbe (both 2026-12-21). A table names its run; the
-oscillator, pump and drawn-core tables are run F's, and run L gave their figures again to within 1 MHz and
-0.6 MHz/V (the new taps do not move the levels). signoff labels a row "on the schematic" whenever any
-block of its bench is a schematic, which is every row of the loop configuration; README's table adds
-where each figure comes from.
+Run O is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
+52 minutes for the whole .ci/run), with the RF drawing of the core, its gate fringe restored, the
+precharged low-impedance varactor taps and the 2.5 us bias wait; README.md shows its table. Run L is the
+same on acf8319 (2026-12-21) with the channel drawing, run F on d0d2cbf with the filtered taps, and run E
+on d70a10c with the schematic core and its estimated wire loads. A table names its run. signoff labels a
+row "on the schematic" whenever any block of its bench is a schematic, which is every row of the loop
+configuration; README's table adds where each figure comes from.
 
 ## Changes from the published design
 
@@ -82,7 +80,7 @@ fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md give
 trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
 chord; the model's bandwidth and margin rows take the worst code that the controller can set.
 The stored band tables are the schematic core's (signoff/pending, band_tables_stale). On each corner's own
-extracted tables and measured pump table, the blocks bench of run L gives 12.29 (tt), 12.34 (ss) and
+extracted tables and measured pump table, the blocks bench of run O gives 12.29 (tt), 12.45 (ss) and
 12.29 us (ff), both modes locked, with the bias wait 1.37, 1.06 and 1.65 us longer than the measured
 settling.
 
@@ -90,23 +88,24 @@ settling.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| lowest band bottom (GHz) | 5.794 | 5.689 | 5.852 | at most 5.95 |
-| highest band top (GHz) | 6.498 | 6.445 | 6.497 | at least 6.25 |
-| smallest band overlap (MHz) | 241.6 | 226.8 | 251.7 | above 0 |
-| largest band step (MHz) | 71.4 | 83.7 | 61.2 | at most 85 |
-| smallest local Kvco (MHz/V) | 454.2 | 398.6 | 445.7 | at least 390 |
-| local Kvco at lock, N = 30 / 31 (MHz/V) | 569 / 647 | 441 / 528 | 619 / 664 | |
-| supply pushing (MHz/V) | 30.2 | 22.6 | 26.8 | at most 60 (stretch 25) |
-| varactor load on vtune (fF) | 488 | 468 | 523 | part of C3 |
-| tank amplitude, weakest band (V) | 0.550 | 0.208 | 0.694 | |
-| vco_buf swing, smallest, a side (V) | 0.230 | 0.187 | 0.253 | 0.25 |
-| oscillator start from the tail's release (ns) | 97 | 180 (run H) | 80 | |
+| lowest band bottom (GHz) | 5.843 | 5.769 | 5.864 | at most 5.95 |
+| highest band top (GHz) | 6.489 | 6.486 | 6.443 | at least 6.25 |
+| smallest band overlap (MHz) | 230.8 | 223.0 | 234.7 | above 0 |
+| largest band step (MHz) | 55.7 | 67.7 | 46.1 | at most 85 |
+| smallest band span (MHz) | 274.8 | 272.3 | 271.3 | at least 215 |
+| smallest local Kvco (MHz/V) | 433.8 | 398.3 | 418.8 | at least 390 |
+| local Kvco at lock, N = 30 / 31 (MHz/V) | 525 / 586 | 436 / 492 | 569 / 625 |  |
+| lock band, N = 30 / 31 | 7 / 3 | 5 / 2 | 7 / 2 |  |
+| supply pushing (MHz/V) | 25.7 | 24.6 | 23.9 | at most 60 (stretch 25) |
+| varactor load on vtune (fF) | 604 | 585 | 639 | part of C3 |
+| tank amplitude, weakest band (V) | 0.575 | 0.244 | 0.716 |  |
+| vco_buf swing, smallest, a side (V) | 0.233 | 0.192 | 0.254 | 0.25 |
+| oscillator start from the tail's release (ns) | 97 | 145 | 78 |  |
 
-The oscillator starts in 107 ns at ss and -40 °C (run F). At ss run F's start-up deck stopped 200 ns after
-the tail's release while the tank was still growing (0.28 V at 180 ns, 0.32 V at 190 ns), so vco_start
-read 0 there. The deck now runs to 300 ns, and run H (`signoff sim signoff/nesko.toml startup --corner ss`
-on d82bde0) starts at ss in 180 ns with 0.310 V on the tank, and at ss and -40 °C in 104 ns
-(failures, oscillator and bias, second loop 7).
+The table is run O's, on the RF drawing: the tuning, pushing and swing figures are the blocks bench's,
+the start the start-up bench's, which also starts the oscillator at ss and -40 °C in 111 ns. The 6.0 GHz
+mode now locks in the lowest band at tt and ff, 136-157 MHz above that band's lowest frequency, where the
+channel drawing used band 4: the restored fringe and the re-sized fixed capacitance moved the bands.
 
 ## Drawn oscillator core
 
@@ -174,14 +173,14 @@ capacitor from 172 to 164 cells (doc/notes-layout.md).
 |---|---|---|---|---|
 | transfer at the static error, over Icp (code 16) | 1.066 | 1.097 | 1.014 | 0.9-1.1 |
 | transfer over +-200 ps, least / greatest, over Icp | 0.965 / 1.088 | 0.965 / 1.103 | 0.960 / 1.082 | 0.9-1.1 |
-| static phase error (ps) | -15.9 | -18.7 | -12.6 | |
+| static phase error (ps) | -15.9 | -18.7 | -12.6 |  |
 | transfer at codes 4 / 16 / 28, over Icp | 1.112 / 1.066 / 1.058 | 1.125 / 1.097 / 1.085 | 1.135 / 1.014 / 1.064 | within 3 % of 1.07 |
 | PFD reset pulse, shortest / longest (ps) | 192.5 / 192.6 | 223.5 / 223.7 | 160.3 / 160.4 | 150-250 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
-| forced node error 0.2 us after a step (mV) | 0.30 | 0.67 | 0.40 | 2 |
-| pump code, N = 30 / 31 | 15 / 10 | 19 / 12 | 12 / 10 | at least 3 from 0 and 31 |
-| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.20 / 4.02 | 3.62 / 3.51 | 4.11 / 4.02 | 3-5 |
-| phase margin, N = 30 / 31 (deg, model) | 60.1 / 60.3 | 60.5 / 60.7 | 59.9 / 59.9 | at least 55 |
+| forced node error 0.2 us after a step (mV) | 0.31 | 0.71 | 0.39 | 2 |
+| pump code, N = 30 / 31 | 17 / 14 | 21 / 15 | 15 / 12 | at least 3 from 0 and 31 |
+| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.08 / 4.09 | 3.77 / 3.56 | 4.10 / 4.03 | 3-5 |
+| phase margin, N = 30 / 31 (deg, model) | 59.7 / 59.7 | 59.8 / 60.1 | 59.3 / 59.3 | at least 55 |
 
 The PFD has a private inverter on each flip-flop output and a sharp reset, and the pump a two-stage,
 make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the static
@@ -189,19 +188,20 @@ error at every corner (the first cut gave 1.4-1.65 times). The model takes the m
 error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
 typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
 
-The whole transistor loop locks at every corner (loop bench, run L: .ci/run on a clean clone of acf8319,
-2026-12-21, extracted core, the settling run at its 15 ps step). The settling run has the fitted oscillator and divider and every other block
+The whole transistor loop locks at every corner (loop bench, run O: .ci/run on a clean clone of bfa6e38,
+2026-12-22, the RF drawing, the settling run at its 15 ps step). The whole-loop runs take the
+controller's outputs through 1 k (failures, layout 7). The settling run has the fitted oscillator and divider and every other block
 in transistors; the ten reference cycles have every block in transistors, started in lock from each
 block's own operating point at the corner, held for 1 ns (doc/failures.md, loop, second loop, note 11).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settled after a 100 ps, 20 mV step (us) | 0.540 | 0.575 | 0.390 | |
-| static phase error (ps) | -12.7 | -11.6 | -9.6 | |
-| model against the settling run | 6.7 % | 6.6 % | 6.3 % | 20 % |
+| settled after a 100 ps, 20 mV step (us) | 0.515 | 0.565 | 0.360 |  |
+| static phase error (ps) | -14.2 | -12.0 | -5.4 |  |
+| model against the settling run | 6.1 % | 6.2 % | 7.9 % | 20 % |
 | whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
-| whole loop: C1's change, reference leading / lagging (mV) | -1.32 / +1.75 | -1.18 / +1.46 | -1.41 / +2.61 | opposite signs |
-| whole loop: supply power (mW) | 21.68 | 15.45 | 27.66 | 36 at typical |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.45 / +1.92 | -1.22 / +1.48 | -1.61 / +2.67 | opposite signs |
+| whole loop: supply power (mW) | 21.73 | 15.46 | 27.71 | 36 at typical |
 
 ## Reference spur
 
@@ -213,13 +213,12 @@ at zero charge gives the spur as 20 log10(Kvco v1 / (2 fref)) with the local gai
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vtune ripple at 200 MHz, worse mode (uV) | 12.0 | 23.5 | 27.7 | |
-| reference spur, N = 30 / 31 (dBc) | -105.8 / -94.2 | -91.7 / -98.5 | -88.2 / -86.8 | at most -42 |
-| spur at 400 / 600 MHz, worse mode (dBc) | -106.4 / -113.0 | -101.6 / -107.6 | -98.0 / -105.2 | |
+| vtune ripple at 200 MHz, worse mode (uV) | 4.7 | 21.8 | 22.4 |  |
+| reference spur, N = 30 / 31 (dBc) | -121.6 / -103.2 | -92.5 / -95.6 | -91.2 / -89.1 | at most -42 |
+| spur at 400 / 600 MHz, worse mode (dBc) | -117.2 / -118.5 | -102.7 / -108.8 | -100.6 / -107.8 | |
 
-Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run L's samples gave -79.3 to
--99.0 dBc, with the pump's up/down mismatch at 1.3-6.9 % (seed 4 the largest, as listed under
-pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
+Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run O's samples gave -84.3 to
+-117.3 dBc, with the pump's up/down mismatch at 1.3-6.9 % (as listed under pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
 -55 dBc. The current-steering pump, whose idle branch is held at the output's level, moves so little
 charge during the reset pulse's overlap that the ripple is 12-28 uV.
 
@@ -236,19 +235,18 @@ about 5 pF and would move the R3-C3 pole from about 106 MHz to 12 MHz, so none i
 
 The chain and out_buf are driven by vco_core and the coil through vco_buf at the weakest band (band 7)
 with every current from the bias block, and by sines at that band's amplitude only where the tank can't
-reach (6.5 GHz). Since run L these runs are part of the blocks bench, on the band that the oscillator's own
-tuning runs find weakest at 0.30 V, and the table is run L's (the same figures as the earlier drive bench
-but for the ss mod-loop slack, -24.7 against -24.9 ps).
+reach (6.5 GHz). These runs are part of the blocks bench, on the band that the oscillator's own tuning runs
+find weakest at 0.30 V, and the table is run O's.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | clk_out high level (% of vdd) | 92.1 | -1.7 (stopped) | 103.0 | at least 90 |
-| clk_out low level (% of vdd) | 3.3 | 101.9 | -2.2 | at most 10 |
-| clk_out duty (%) | 48.9-49.8 | 0-100 | 50.9-51.1 | 45-55 |
-| out_buf delay against supply (ps/mV) | 0.194 | | 0.172 | 0.1 at tt |
-| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.7 | 36.5 | at least 0 |
-| first fb edge from the chain's power-up (ns) | 4.73 | 5.70 | 2.66 | at most 12 |
-| divider latency, tank to fb (ps) | 332 | 441 | 266 | |
+| clk_out low level (% of vdd) | 3.3 | 102.0 | -2.2 | at most 10 |
+| clk_out duty (%) | 48.9-49.7 | 0.0-100.0 | 50.9-51.1 | 45-55 |
+| out_buf delay against supply (ps/mV) | 0.193 |  | 0.172 | 0.1 at tt |
+| mod-loop slack at 6.5 GHz (ps) | 27.6 | -25.2 | 36.5 | at least 0 |
+| first fb edge from the chain's power-up (ns) | 4.05 | 5.84 | 2.66 | at most 12 |
+| divider latency, tank to fb (ps) | 332 | 443 | 266 |  |
 
 out_buf is two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff
 and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and -40 °C, its
@@ -262,23 +260,23 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run L (ps rms) | run F (ps rms) | run E, schematic core (ps rms) |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
 |---|---|---|---|---|
-| oscillator | 0.35 | 0.297 | 0.283 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.277 | 0.484 | 0.572 |
-| filter resistors | 0.20 | 0.141 | 0.142 | 0.155 |
+| oscillator | 0.35 | 0.345 | 0.297 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.259 | 0.277 | 0.572 |
+| filter resistors | 0.20 | 0.128 | 0.141 | 0.155 |
 | divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.038 |
 | output buffer | 0.10 | 0.053 | 0.053 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.435 | 0.582 | 0.693 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.455 | 0.435 | 0.693 |
 
 The pump and bias share fell in run L because the varactor taps no longer carry the bias string's filtered
-noise at high impedance.
+noise at high impedance. In run O the oscillator's share rose with the RF drawing's heavier tank, whose
+varactors carry the restored fringe (Kvco at lock 525-586 MHz/V at tt against 569-647).
 
-With the stated 200 MHz reference profile the total is 0.438 ps (run L; 0.584 ps in run F). The oscillator's phase noise at 1 MHz
-is -96.5 dBc/Hz free-running at 6.2 GHz in run L (FoM -166.7 dB at 3.65 mW; -98.9 dBc/Hz in run F), set
-mostly by the bias reference's noise reaching the tail. We take the extracted core's larger swing and lower gain at lock to be why
-the oscillator's and the pump's shares fell from run E's. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
-(power / 1 mW)], is -233.9 dB in run L with the whole transistor loop's power (21.68 mW, loop bench; -231.3 dB in run F). The
+With the stated 200 MHz reference profile the total is 0.458 ps (run O). The oscillator's phase noise at
+1 MHz is -95.1 dBc/Hz free-running at 6.2 GHz in run O (FoM -165.3 dB at 3.67 mW), set mostly by the bias
+reference's noise reaching the tail. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
+(power / 1 mW)], is -233.5 dB in run O with the whole transistor loop's power (21.73 mW, loop bench). The
 phase-noise plot below is `python3 -m benches.noise --corner tt --ratio 1.066` on the schematic core of run
 C's circuits, with its own operating point (0.59 ps); it was not redrawn on the extracted core.
 
@@ -297,7 +295,7 @@ from the flow's own reports; doc/notes-flow.md gives the settings.
 | standard-cell area | 51,553 um2 (3,396 cells, 385 flip-flops after synthesis) |
 | power at typical | 5.30 mW |
 
-Figures of the flow bench in run L (acf8319, two cores); the area row is of `NUM_CORES=2 make flow` on
+Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM_CORES=2 make flow` on
 2c15e3d, with the 4.0 us wait, which gave 4.47 mW at typical. The plot below is of the same run
 (403 um square die, the cells filling 39 % of the core).
 
@@ -305,22 +303,22 @@ Figures of the flow bench in run L (acf8319, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 14.5 ps peak to peak at typical (worst at 4.9 MHz) and
-11.6 ps at ff (6.8 MHz), against 20 ps (run L). At ss the figure is not given, because clk_out does not
-toggle there on the lock band's drive; the other paths alone give 20.2 ps at 0.41 MHz. The figure is a
+A 10 mV peak sine on vdd moves clk_out's edges by 14.0 ps peak to peak at typical (worst at 4.8 MHz) and
+11.2 ps at ff (6.7 MHz), against 20 ps (run O). At ss the figure is not given, because clk_out does not
+toggle there on the lock band's drive; the other paths alone give 20.0 ps at 0.26 MHz. The figure is a
 model. Each path is measured at the corner on the extracted core: pushing directly and through each bias
 level at the varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's
 delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
 summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run L | tt | ss | ff |
+| share at the worst frequency (ps), run O | tt | ss | ff |
 |---|---|---|---|
-| oscillator pushing | 9.04 | 5.44 | 6.89 |
-| divider | 4.94 | 22.55 | 2.21 |
-| reference buffer and PFD | 0.50 | 1.31 | 0.22 |
-| pump | 0.10 | 0.22 | 0.05 |
-| out_buf | 3.90 | none | 3.57 |
-| sum (phasors) | 14.46 | 20.24 without out_buf | 11.56 |
+| oscillator pushing | 8.39 | 3.92 | 6.42 |
+| divider | 5.10 | 21.48 | 2.23 |
+| reference buffer and PFD | 0.51 | 1.25 | 0.22 |
+| pump | 0.11 | 0.21 | 0.05 |
+| out_buf | 3.91 | none | 3.58 |
+| sum (phasors) | 14.01 | 19.96 without out_buf | 11.16 |
 
 With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
 still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
@@ -332,20 +330,20 @@ the model gave 4.1-4.6 ps for the paths that run carries (run K's circuits); the
 
 ## Power
 
-| block at tt | budget (mW) | run L (mW) |
+| block at tt | budget (mW) | run O (mW) |
 |---|---|---|
-| vco_core | 3.6 | 3.65 |
+| vco_core | 3.6 | 3.67 |
 | vco_buf | 2.4 | 2.34 |
-| div_chain | 7.1 | 8.09 |
-| out_buf | 4.8 | 6.90 |
+| div_chain | 7.1 | 8.15 |
+| out_buf | 4.8 | 6.91 |
 | cp | 0.8 | 0.53 |
 | bias | 0.4 | 0.37 |
-| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.68 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.73 |
 | nesko_ctrl (flow, typical) | none | 5.30 |
-| whole loop and controller | 36 (row) | 26.98 |
+| whole loop and controller | 36 (row) | 27.03 |
 
 The controller's figure is the flow's report_power at typical with OpenSTA's default activity, clk at
-10 ns and fb4 at 8 ns (run L's flow bench); in lock fb4 runs
+10 ns and fb4 at 8 ns (run O's flow bench); in lock fb4 runs
 at 20 ns, so it is high. The whole loop's figure is its supply current over the last reference cycle of its ten. Run E gave
 17.32 mW there, at the end of ten cycles whose phase error had grown to about 0.7 ns (doc/notes-spur.md);
 in run F the two runs end 51 and 57 ps from lock, and the whole loop's power is near the blocks' sum
@@ -359,7 +357,7 @@ in run F the two runs end 51 and 57 ps from lock, and the whole loop's power is 
 
 Each names its generator and run in its title. The lock transient is run F's, on the extracted core. The
 tuning curves and the phase noise are drawn from the schematic core's band table and noise run (run C's
-circuits) and were not redrawn; the extracted core's bands sit 55-155 MHz higher.
+circuits) and were not redrawn on the drawn core.
 
 ## Not built yet, and open
 
