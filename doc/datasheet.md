@@ -135,7 +135,7 @@ over its budget. An extraction with resistance, run outside CI (`make layout-rc`
 The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts and the
 poly. The fixed capacitor's and the varactors' budgets hold each branch's own Q at 50.
 
-Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22): SIGNOFF PASS,
+Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22; run O gave the same figures): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
 gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
 caught by the range row at ss and ff).
