@@ -361,7 +361,8 @@ where they are used.
        `make layout-rc` on 4a2ca0d (2026-12-22): pad to the pair's drains 0.871 ohm, tail halves 1.233 ohm,
        fixed capacitor 0.47 ohm and varactor gates 3.4-6.9 ohm from half to half; the core oscillates at tt
        and ss, its range within 0.5 % of the capacitance-only netlist's (the first RF drawing, with 150 ohm
-       on the fixed capacitor's channels, did not). ``signoff run signoff/vco_core.toml -j 4`` on 4a2ca0d (run M, 2026-12-22): SIGNOFF PASS,
+       on the fixed capacitor's channels, did not), but its weakest point settles 24 % low at tt and does
+       not sustain at ss: open (pending vco_core_rc_amplitude, layout failure 8). ``signoff run signoff/vco_core.toml -j 4`` on 4a2ca0d (run M, 2026-12-22): SIGNOFF PASS,
        amplitude at the weakest point (bottom band, 0.85 V) 0.571 / 0.285 / 0.708 V at tt / ss / ff
        against the chain's 0.15 V, start-up 97 / 144 / 78 ns against 250 ns.
    * - DR-20

@@ -1664,3 +1664,15 @@ fringe the bank switches' gates couple harder to their drains, and at ss the sol
 current of the ideal source on b2; Gear integration failed the same way at 41.4 ns.
 Fix: the controller's outputs come through 1 k in the whole-loop deck, about a kit cell's output
 resistance. The lagging run at ss then ran to its end (by hand on run N's folder).
+
+### layout 8. With resistance the weakest point does not sustain at ss
+Symptom: `make layout-rc` on 4a2ca0d, its amplitude deck run with ngspice directly (2026-12-22): the settled
+swing at code 7 and 0.85 V is 0.433 V at tt against 0.571 V on the capacitance-only netlist, and at ss it
+decays (0.009 V, 44 % down in 4 ns) against 0.285 V. The range deck oscillates at both corners and its
+frequencies agree within 0.5 %.
+Cause: loss on paths outside the budgets. The rails' ports reach the fixed capacitor's gates through
+3.0 ohm (0.48 pF a side, a branch Q of about 17), and Magic's netlist adds the rf cells' poly resistance,
+which the model's rf gate resistance already holds. Not separated further.
+Fix: not done. Next: budget the fixed capacitor's gate path (its column and gate straps) and the
+coupling plates' drops at a branch Q of 50, and rerun the resistive extraction with the rf cells' gate
+straps counted once.

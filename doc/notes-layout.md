@@ -638,42 +638,48 @@ at 72cb4c7 (116 s) and at baeed8d (113 s), 2026-12-22.
 ## Extraction with resistance
 
 CI extracts capacitance only. `make layout-rc` writes vco_core's configuration with parasitics = "rc" into
-build/rc, extracts the core with it (Magic's netlist as it comes, since the wire resistors split each net
-and no fingers can be merged) and runs the range and amplitude decks on it at tt and ss, one at a time.
-`python3 -m benches.rc_paths` then gives the resistance of the budgeted paths in that netlist, each
-path's far ends joined.
+build/rc, extracts the core with it (Magic's netlist with the gate fringe restored as on the merged
+netlist; the wire resistors split each net, so no fingers are merged) and runs the range and amplitude
+decks on it at tt and ss (RC_CORNERS, RC_BENCHES). `python3 -m benches.rc_paths` gives the resistance of
+each budgeted path in that netlist, both ends of a path joined where they are many (the tail's drains,
+the pair's sources, a slice's gates).
 
-On 6065a84's drawing (`make layout-rc` on bb157af, 2026-12-22) the extraction took 4 s and wrote 984
-devices, 2026 wire resistors and 845 capacitors, so Magic's resistance extraction works on this cell.
-Some pieces carry resistors of megohms (up to 6 Mohm on vss) beside low paths; the figures below are of
-the whole network. They are of the old drawing and will be rerun on the new one.
+Magic's netlist carries Magic's poly and contact resistance, which the drawn-shape table leaves out, and
+some pieces carry resistors of megohms (up to 6 Mohm on vss) beside low paths; the figures are of the
+whole network.
 
-| path | budget | extracted |
-|---|---|---|
-| p port to the pair's drains | 1 ohm | 65.6 ohm |
-| n port to the pair's drains | 1 ohm | 66.1 ohm |
-| tail node to the pair's sources | 2 ohm | 20.2 ohm |
-| tail node to the tail devices | | 107.2 ohm |
-| vss to the tail devices' ground side | | 116.9 ohm |
+| path | budget | channel drawing (6065a84) | first RF drawing (1c1cac3) | RF drawing (4a2ca0d) |
+|---|---|---|---|---|
+| p port to the pair's drains | 1 ohm | 65.6 ohm | 0.871 ohm | 0.871 ohm |
+| n port to the pair's drains | 1 ohm | 66.1 ohm | 0.871 ohm | 0.871 ohm |
+| tail's drains to the pair's sources, each half | 2 ohm | | 1.233 ohm | 1.233 ohm |
+| vss to the tail's sources | | 116.9 ohm | 0.374 ohm | 0.374 ohm |
+| bank plate to its switch, worst | 5 ohm | | 1.83 ohm | 1.83 ohm |
+| fixed capacitor's channels, p half to n half | 2.04 ohm | | 150.0 ohm | 0.466 ohm |
+| varactor gates p to n, slices 1 / 2 / 3 | 4.3 / 9.7 / 4.4 ohm | | 12.0 / 24.1 / 12.0 ohm | 3.36 / 6.93 / 3.39 ohm |
+| p / n port to the pair's gates | | | 21.5 / 30.4 ohm | 4.54 / 5.21 ohm |
 
-With those resistances the core does not oscillate at tt or at ss. The operating point at tt has the
-pair's common source at 0.568 V, the tail devices' tail side at 0.40-0.59 V and their ground side up to
-0.22 V (0.51 V, 0.36-0.54 V and 0.20 V at ss), so the tail loses about 0.2 V of gate drive, and each tank
-rail carries about 66 ohm in series with the coil.
+The channel drawing's figures are from the single node that Magic names tail, as first measured; the
+RF drawings' from the joined ends.
+
+The channel drawing and the first RF drawing do not oscillate with resistance (layout failure 6). The
+RF drawing does:
 
 | figure | capacitance only, tt | with resistance, tt | capacitance only, ss | with resistance, ss |
 |---|---|---|---|---|
-| f_high_ghz | 6.4973 | no oscillation | 6.4445 | no oscillation |
-| f_low_ghz | 5.7940 | no oscillation | 5.6890 | no oscillation |
-| margin_mhz | 156.0 | not measured | 194.5 | not measured |
-| amplitude_high_v (range deck) | 0.723 | 6e-9 | 0.553 | 5e-9 |
-| amplitude_low_v (range deck) | 0.550 | 4e-9 | 0.208 | 3.5e-9 |
-| tank_weak_v (amplitude deck) | 0.547 | no oscillation (0.3 mV offset) | 0.247 | no oscillation (0.2 mV offset) |
-| run time, range deck | 15 s | 273 s | 16 s | 289 s |
-| run time, amplitude deck | 35 s | 531 s | 30 s | 696 s |
+| f_high_ghz | 6.4887 | 6.4941 | 6.4856 | 6.4710 |
+| f_low_ghz | 5.8430 | 5.8167 | 5.7691 | 5.7656 |
+| margin_mhz | 107.0 | 133.3 | 180.9 | 184.4 |
+| amplitude_high_v (range deck, 3.5-4.7 ns after the kick) | 0.740 | 0.601 | 0.576 | 0.407 |
+| amplitude_low_v (range deck) | 0.575 | 0.434 | 0.244 | 0.076 |
+| tank_weak_v (amplitude deck, settled) | 0.571 | RC_TT | 0.285 | RC_SS |
 
-Capacitance only: `NESKO_JOBS=2 signoff sim signoff/vco_core.toml BENCH --corner C -j 1`, the range deck
-(unchanged on this branch) on 6065a84 at ss and a068eee at tt, the amplitude deck on bb157af. With
-resistance: `NESKO_JOBS=2 make layout-rc` on bb157af, logs in build/rc; the path resistances from
-`python3 -m benches.rc_paths` on 9ae4ce3. A first range run at tt by hand took 210 s. The machine's load
-was about 3 to 4.
+The frequencies agree within 0.5 %. The range deck reads its swing while it is still growing, and the
+resistive netlist grows more slowly, so its early amplitudes fall 19-69 % short; the settled swing of the
+amplitude deck is the figure to compare.
+
+Capacitance only: run M (`signoff run signoff/vco_core.toml -j 4` on 4a2ca0d, 2026-12-22). With
+resistance: `NESKO_JOBS=1 make layout-rc RC_CORNERS=C RC_BENCHES=B` on 4a2ca0d, one worktree a corner and
+bench, four side by side (2026-12-22); each range run took about 13 minutes of ngspice against 16-23 s on
+the merged capacitance netlist. The amplitude deck, 20 ns of transient, did not finish within signoff's
+30 minutes there; RC_NOTE
