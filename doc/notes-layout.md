@@ -672,7 +672,7 @@ RF drawing does:
 | margin_mhz | 107.0 | 133.3 | 180.9 | 184.4 |
 | amplitude_high_v (range deck, 3.5-4.7 ns after the kick) | 0.740 | 0.601 | 0.576 | 0.407 |
 | amplitude_low_v (range deck) | 0.575 | 0.434 | 0.244 | 0.076 |
-| tank_weak_v (amplitude deck, settled) | 0.571 | RC_TT | 0.285 | RC_SS |
+| tank_weak_v (amplitude deck, settled) | 0.571 | 0.433 | 0.285 | 0.009, decaying 44 % in 4 ns |
 
 The frequencies agree within 0.5 %. The range deck reads its swing while it is still growing, and the
 resistive netlist grows more slowly, so its early amplitudes fall 19-69 % short; the settled swing of the
@@ -682,4 +682,12 @@ Capacitance only: run M (`signoff run signoff/vco_core.toml -j 4` on 4a2ca0d, 20
 resistance: `NESKO_JOBS=1 make layout-rc RC_CORNERS=C RC_BENCHES=B` on 4a2ca0d, one worktree a corner and
 bench, four side by side (2026-12-22); each range run took about 13 minutes of ngspice against 16-23 s on
 the merged capacitance netlist. The amplitude deck, 20 ns of transient, did not finish within signoff's
-30 minutes there; RC_NOTE
+30 minutes there, so it was run again with ngspice directly on the same decks in the same folders (about 25
+minutes of ngspice each).
+
+With resistance the weakest point (code 7 at 0.85 V) does not sustain at ss, and at tt its settled swing is
+24 % below the capacitance-only netlist's, where the range holds within 0.5 %. The loss sits on paths that
+no budget covers yet. The largest found is the rail's port to the fixed capacitor's gates, 3.0 ohm in
+Magic's netlist, in series with 0.48 pF a side (a branch Q of about 17); Magic's netlist also carries the
+rf cells' poly resistance, which the model's rf gate resistance already holds, so part of the loss is
+counted twice. The row stays open (layout failure 8, signoff/pending vco_core_rc_amplitude).
