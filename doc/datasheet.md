@@ -133,7 +133,11 @@ over its budget. An extraction with resistance, run outside CI (`make layout-rc`
 | pair's gates, from the other half's drain stack | none | 4.35 (p) / 5.09 (n) ohm | 4.54 / 5.21 ohm from the port |
 
 The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts and the
-poly. The fixed capacitor's and the varactors' budgets hold each branch's own Q at 50.
+poly. The fixed capacitor's and the varactors' budgets hold each branch's own Q at 50. With resistance the
+core oscillates at tt and ss with its range within 0.5 % of the capacitance-only netlist's, but the swing
+at the weakest point settles 24 % low at tt (0.433 V) and does not sustain at ss: paths outside the
+budgets, first the rails' ports to the fixed capacitor's gates (3.0 ohm), still take it (signoff/pending,
+vco_core_rc_amplitude).
 
 Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22; run O gave the same figures): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
