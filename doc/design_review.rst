@@ -327,7 +327,9 @@ where they are used.
        mode or sample was dropped.
      - doc/bench-times.md; run L (.ci/run on a clean clone of acf8319, 2026-12-21, 8 cores)
      - Run L: 46 minutes in all, the benches 2530 s with the cores 97 % busy, the loop bench done 21
-       minutes in: one minute over the 45-minute mark, and the 30-minute aim open (bench_time).
+       minutes in: one minute over the 45-minute mark, and the 30-minute aim open (bench_time). Run O
+       (.ci/run on a clean clone of bfa6e38, 2026-12-22) on the RF drawing: 52 minutes, 20,929 s of ngspice
+       against run L's 18,750 s; still over the mark.
    * - DR-29
      - On a fresh clone `make` failed, because the blocks bench wants the extracted core and only `make
        layout` wrote it; the table said "on the schematic" for every row.

@@ -27,7 +27,7 @@ From the architecture's vco_core row, written down before the first shape.
 
 ## Floor plan
 
-The block is 63.6 x 235.1 um (14952 um2, against 61261 um2 for the channel drawing of 6065a84). It is
+The block is 63.6 x 230.1 um (14634 um2, against 61261 um2 for the channel drawing of 6065a84). It is
 mirrored about a vertical centre line, p on the left and n on the right, and reads from the top down:
 
 - The coil pads (TopMetal2, 14.8 x 8 um) sit at the top edge directly over the pair's drain stacks, so the
@@ -35,7 +35,8 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
 - The pair XM1 (left) and XM2 (right) lies 1.6 um either side of the centre line in one ptap guard ring.
   Drains rise on Metal2 stripes to a Metal2-Metal5 plate stack under the pad, sources fall on Metal1
   to a Metal1-Metal3 bar shared by both halves, and each gate crosses the centre line to the other
-  half's stack, one crossing on Metal3 and the other on Metal4.
+  half's stack. Each gate strap reaches a via column between the two devices, XM1's rising to Metal4 and
+  XM2's to Metal3, and a plate of that metal crosses to the other half's drain stack.
 - The tail XM4 (15 rows of 19 fingers) sits under the pair on the centre line. A 4 um Metal3 trunk on
   the centre line joins every row's drain bar and merges into the pair's source bar, so both halves of
   the source strap are mirror images. The sources leave both ends of each row to a 2 um vss line over
@@ -44,14 +45,16 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
 - Past the pair the rails narrow to 5 um, 5 um apart, on TopMetal2 over XC1 and on TopMetal1 over the
   capacitor bands below. Below the tail come the fixed capacitor (XM11 under the p rail, XM12 under
   the n rail, gates on a column that rises to the rail), XC4, the three bank bits and the three
-  varactor slices.
+  varactor slices. The fixed capacitor's channels run on Metal1 and Metal2 bars over each row and cross
+  the centre line on Metal1 between the gate straps, so the two halves meet there at their width.
 - Each bank bit's plates stand either side of the centre line over their switch. The switch's p strips
   rise on Metal2 to a bus under the p plate and its n strips fall on Metal1 to a bus under the n plate;
   each bus drops onto its own plate through Via4. A switch wider than 48 fingers is stacked in rows
   joined at their ends on Metal4. The bank resistors stand in a column outside the plates, three a side.
 - Each varactor slice has its varactor rows, guard ring and feed resistor under its own coupling plate.
-  The rows' channel stack rises straight into the plate's Metal5. vtune runs on a Metal3 line on the
-  centre line, each vvar line crosses the centre at the foot of its slice.
+  The rows' channel stack rises straight into the plate's Metal5. Each row's gate strap runs on Metal1
+  and Metal2, with Via1 between the poly contacts, to the centre line, where the two halves meet; vtune
+  runs on a Metal3 line on the centre line, and each vvar line crosses the centre at the foot of its slice.
 - The bias levels, the reference diode, XR1 and XR2 hang under a channel of their own at the foot of
   the block, as in the channel drawing, in two rows so that they keep within the tank's width. XM9 and
   XM10 form the second row, placed where their Metal3 lines rise clear of the first row's. XC2 and XC3
@@ -73,7 +76,7 @@ finger width and length, and each size is one value in the script.
 |---|---|
 | XM1, XM2 (w=48u ng=24, l=0.2u) | one row of 24 fingers each |
 | XM4 (w=285u ng=285, l=1u) | 15 rows of 19 fingers |
-| XM11, XM12 (1u/0.13u, ng=1, m=172, rfmode=1) | four rows of 43 fingers each |
+| XM11, XM12 (1u/0.13u, ng=1, m=164, rfmode=1) | four rows of 41 fingers each |
 | XM13-XM15 (12, 24, 48 fingers of 2 um) | one row each, centred under its plates |
 | XM16-XM21 (1u/0.26u, m=36, 16, 35, rfmode=1) | rows of 18 + 18, 16, and 18 + 17 fingers |
 | XM3, XM5-XM10 | one row each |
