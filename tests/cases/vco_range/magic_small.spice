@@ -1,4 +1,4 @@
-* vco_core, extracted by Magic
+* written by hand in the form of Magic's netlist of vco_core, for tests/test_vco_range.py
 .subckt vco_core p n vtune b0 vss
 X0 p n tail vss sg13_lv_nmos ad=0.38p as=0.68p l=0.2u pd=2.38u pre_layout=0 ps=4.68u rfmode=1 w=2u
 X1 p n tail vss sg13_lv_nmos ad=0.38p as=0.38p l=0.2u pd=2.38u pre_layout=0 ps=2.38u rfmode=1 w=2u
