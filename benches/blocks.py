@@ -11,8 +11,8 @@ from model import loop, trim
 JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
 
 
-def model_figures(bands, icp_table, filter_values, transfer):
-    result = trim.rows(bands, icp_table, filter_values, transfer=transfer)
+def model_figures(bands, icp_table, filter_values, transfer, ratios=None, latency=0.0):
+    result = trim.rows(bands, icp_table, filter_values, transfer=transfer, ratios=ratios, extra_delay=latency)
     figures = {name: result[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "peaking_max_db",
                                                "icp_code_margin_min", "icp_code_margin_bands_min")}
     for n, point in result["modes"].items():
@@ -24,6 +24,7 @@ def model_figures(bands, icp_table, filter_values, transfer):
             f"icp_code_n{n}": point["code"],
             f"icp_n{n}_ua": point["icp"] * 1e6,
             f"kpd_n{n}_ua": point["kpd"] * 1e6,
+            f"transfer_ratio_n{n}": point["transfer_ratio"],
             f"icp_clamp_n{n}": point["clamp"],
             f"bw_n{n}_mhz": point["bw_mhz"],
             f"pm_n{n}_deg": point["pm_deg"],
@@ -102,6 +103,15 @@ def supply_figures(job):
         return {}
 
 
+def divider_latency_s(chain):
+    """The divider's latency from its bench on the tank, for the model's loop gain, or None where the chain
+    gave no fb edge there (the loop rows are then left out, so that they fail)."""
+    if "div_latency_ps" not in chain:
+        print("# model: the divider gave no latency on the tank, so the loop rows are left out")
+        return None
+    return chain["div_latency_ps"] * 1e-12
+
+
 def timed(function, *arguments):
     started = time.monotonic()
     result = function(*arguments)
@@ -138,13 +148,14 @@ def main():
     figures |= {"vco_wall_s": vco_s, "pump_wall_s": pump_s}
 
     # MODEL AT THIS CORNER, ON THE MEASURED PUMP TRANSFER
+    # The lock points come first, for the benches below; the loop rows are taken again once the divider has
+    # given its latency, which moves the phase and none of the lock points.
     icp_a = [current * 1e-6 for current in pump_data["icp"]]
     filter_values = loop_filter(pump_data, vco_data)
-    ratio = pump_data["transfer_ratio_static"]
+    ratios = pump_data["transfer_ratios"]
     errors_s, charges = pump_data["transfer"]
     transfer = loop.Transfer(tuple(errors_s), tuple(charges), icp_a[pump_data["transfer_code"]])
-    loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer)
-    figures |= loop_rows
+    _, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer, ratios)
 
     # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, SUPPLY PATHS, THE DIVIDER AND OUT_BUF ON THE TANK'S WEAKEST
     # BAND AT THE WINDOW'S LOW END, AND JITTER AT TYPICAL
@@ -174,12 +185,16 @@ def main():
         (chain, _), divider_s = jobs["divider"].result()
         (output, _), outbuf_s = jobs["outbuf"].result()
         figures |= chain | output | {"divider_wall_s": divider_s, "outbuf_wall_s": outbuf_s}
-        if "noise" in jobs:
+        latency = divider_latency_s(chain)
+        if latency is not None:
+            loop_rows, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer, ratios, latency)
+            figures |= loop_rows
+        if "noise" in jobs and latency is not None:
             measured, noise_s = jobs["noise"].result()
             point = rows["modes"][31]
             figures |= noise_model.jitter(measured, {
                 "icp": point["icp"], "kvco": point["kvco_local"], "n": 31, "filter": filter_values,
-                "ratio": ratio})
+                "ratio": point["transfer_ratio"], "delay": latency})
             figures["noise_wall_s"] = noise_s
 
     figures["blocks_wall_s"] = time.monotonic() - started

@@ -250,12 +250,13 @@ def gated(spectrum, duty, rate):
 
 
 LOOP_KEYS = {"icp", "kvco", "n", "filter"}
-LOOP_OPTIONAL = {"ratio", "power_w", "fref"}
+LOOP_OPTIONAL = {"ratio", "power_w", "fref", "delay"}
 
 
 def loop_of(parameters):
     """The loop's parameters: icp (A), kvco (local gain at lock, Hz/V, either sign), n, filter (r1 c1 c2 r3 c3),
-    and optionally ratio (the PFD and pump's transfer over Icp, 1 when not measured), power_w and fref."""
+    and optionally ratio (the PFD and pump's transfer over Icp, 1 when not measured), power_w, fref and delay
+    (the divider's latency, s)."""
     if not isinstance(parameters, dict):
         raise NoiseError("loop parameters must be a mapping")
     keys = set(parameters)
@@ -267,9 +268,10 @@ def loop_of(parameters):
         raise NoiseError("Kvco must not be 0")
     ratio = _number(parameters.get("ratio", 1.0), "transfer ratio")
     fref = _number(parameters.get("fref", FREF), "fref")
+    delay = _number(parameters.get("delay", 0.0), "delay", positive=False)
     try:
         loop = Loop(icp=_number(parameters["icp"], "Icp") * ratio, kvco=kvco, n=_number(parameters["n"], "N"),
-                    filter=Filter.of(parameters["filter"]), fref=fref)
+                    filter=Filter.of(parameters["filter"]), fref=fref, extra_delay=delay)
     except ValueError as error:
         raise NoiseError(str(error)) from None
     power = parameters.get("power_w")

@@ -201,11 +201,21 @@ def transfer_of(transfer, icp_table):
     return transfer
 
 
-def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None):
+def ratio_at(code, ratios):
+    """The pump transfer's ratio at a code, on straight lines between the measured codes, held beyond them."""
+    if not ratios:
+        raise ValueError("no measured transfer ratios")
+    codes = sorted(int(key) for key in ratios)
+    values = [_finite(ratios[key], f"transfer ratio at code {key}") for key in sorted(ratios, key=int)]
+    return float(np.interp(code, codes, values))
+
+
+def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None, ratios=None, extra_delay=0.0):
     """Band, lock vtune, local and chord Kvco, trim code and Icp, and the loop's figures for one mode.
 
-    With a measured transfer the loop's Kpd is the trimmed code's DC current times the transfer's slope at the
-    static error over its own DC current; without one it is the DC current."""
+    The loop's Kpd is the trimmed code's DC current times the transfer's ratio at that code: interpolated over
+    the measured codes where ratios ({code: ratio}) are given, else the measured transfer's slope at the static
+    error over its own DC current, else 1. extra_delay is the divider's latency, in the loop gain."""
     if filter_values is None:
         raise ValueError("filter values are required: r1 c1 c2 r3 c3 measured at the corner")
     curves = tuning_curves(bands)
@@ -226,9 +236,16 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None
     kvco_counted = chord_kvco(curve, counted=True)
     code, icp, clamp = icp_for_kvco(kvco_counted, icp_table)
     transfer = transfer_of(transfer, icp_table)
-    ratio = transfer.ratio() if transfer is not None else 1.0
+
+    def ratio_of(at_code):
+        if ratios:
+            return ratio_at(at_code, ratios)
+        return transfer.ratio() if transfer is not None else 1.0
+
+    ratio = ratio_of(code)
     # The pump's polarity follows the gain's sign at the level above, so the loop sees its magnitude.
-    loop = Loop(icp=icp * ratio, kvco=abs(kvco_local), n=n, filter=Filter.of(filter_values), fref=fref)
+    loop = Loop(icp=icp * ratio, kvco=abs(kvco_local), n=n, filter=Filter.of(filter_values), fref=fref,
+                extra_delay=extra_delay)
     figures = loop.figures()
 
     # Each of the controller's windows reads floor or floor + 1 where the model reads floor, so its difference
@@ -237,8 +254,9 @@ def operating_point(bands, n, icp_table, filter_values, fref=FREF, transfer=None
     reachable = []
     for step in (-1, 0, 1):
         step_code, step_icp, _ = icp_for_kvco(kvco_counted * (difference + step) / difference, icp_table)
-        reachable.append((step_code, Loop(icp=step_icp * ratio, kvco=abs(kvco_local), n=n,
-                                          filter=Filter.of(filter_values), fref=fref).figures()))
+        reachable.append((step_code, Loop(icp=step_icp * ratio_of(step_code), kvco=abs(kvco_local), n=n,
+                                          filter=Filter.of(filter_values), fref=fref,
+                                          extra_delay=extra_delay).figures()))
     return {"n": n, "band": search["band"], "search": search, "vtune": vtune, "kvco_local": kvco_local,
             "kvco_chord": kvco_chord, "kvco_counted": kvco_counted, "code": code, "icp": icp, "clamp": clamp,
             "transfer_ratio": ratio, "kpd": icp * ratio, "code_margin": code_margin(code),
@@ -310,7 +328,7 @@ def worst(values, pick):
     return pick(values)
 
 
-def rows(bands, icp_table, filter_values, fref=FREF, transfer=None):
+def rows(bands, icp_table, filter_values, fref=FREF, transfer=None, ratios=None, extra_delay=0.0):
     """The model's loop rows after band search and trim, both modes, with the loop-gain spread and the
     trimmed code's distance from the range's ends (both modes, and over the codes of every band)."""
     if filter_values is None:
@@ -318,7 +336,7 @@ def rows(bands, icp_table, filter_values, fref=FREF, transfer=None):
     filter_values = Filter.of(filter_values)
     curves = tuning_curves(bands)
     table = icp_table_of(icp_table)
-    modes = {n: operating_point(curves, n, table, filter_values, fref, transfer) for n in MODES}
+    modes = {n: operating_point(curves, n, table, filter_values, fref, transfer, ratios, extra_delay) for n in MODES}
     for point in modes.values():
         point.pop("loop")
         point["terms"] = spread_terms(point, filter_values)

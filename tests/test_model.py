@@ -307,6 +307,43 @@ def test_transfer_moves_the_crossover_by_its_ratio():
     assert strong["code"] == plain["code"]
 
 
+def test_ratio_at_the_trimmed_code_is_interpolated_over_the_measured_codes():
+    # ff of run O: 1.135 at code 4, 1.014 at 16, 1.064 at 28; code 12 lies a third of the way back to code 4
+    ratios = {4: 1.135, 16: 1.014, 28: 1.064}
+    assert trim.ratio_at(12, ratios) == pytest.approx(1.014 + (1.135 - 1.014) / 3, rel=1e-12)
+    assert trim.ratio_at(22, ratios) == pytest.approx(1.039, rel=1e-12)
+    assert trim.ratio_at(0, ratios) == pytest.approx(1.135)
+    assert trim.ratio_at(31, ratios) == pytest.approx(1.064)
+    assert trim.ratio_at(12, {"28": 1.064, "4": 1.135, "16": 1.014}) == pytest.approx(trim.ratio_at(12, ratios))
+    for garbled in ({}, None, {4: float("nan"), 16: 1.0}, {4: "high", 16: 1.0}):
+        with pytest.raises(ValueError):
+            trim.ratio_at(12, garbled)
+
+
+def test_measured_ratios_set_the_trimmed_codes_gain():
+    # code 11 of the integrator case, between codes 4 (1.3) and 16 (1.0): 1.0 + 0.3 x 5 / 12 = 1.125
+    curves = bands(kvco=650e6)
+    point = trim.operating_point(curves, 31, None, INTEGRATOR, transfer=line_transfer(1.25, 300e-6),
+                                 ratios={4: 1.3, 16: 1.0, 28: 1.1})
+    assert point["code"] == 11
+    assert point["transfer_ratio"] == pytest.approx(1.125, rel=1e-12)
+    assert point["kpd"] == pytest.approx(1.125 * 218.75e-6, rel=1e-12)
+    assert point["crossover_mhz"] == pytest.approx(1.125 * 2.6280, abs=2e-4)
+
+
+def test_divider_latency_takes_its_phase_at_the_crossover():
+    # 450 ps at a crossover near 4 MHz takes 360 x fc x 450p, about 0.65 deg, and leaves the crossover
+    curves = bands(kvco=650e6)
+    plain = trim.operating_point(curves, 31, None, DESIGN_FILTER)
+    late = trim.operating_point(curves, 31, None, DESIGN_FILTER, extra_delay=450e-12)
+    expected = 360 * plain["crossover_mhz"] * 1e6 * 450e-12
+    assert plain["pm_deg"] - late["pm_deg"] == pytest.approx(expected, rel=0.02)
+    assert late["crossover_mhz"] == pytest.approx(plain["crossover_mhz"], rel=1e-3)
+    assert late["code"] == plain["code"]
+    with pytest.raises(ValueError):
+        trim.operating_point(curves, 31, None, DESIGN_FILTER, extra_delay=-1e-12)
+
+
 def test_transfer_moves_the_bandwidth_as_the_loop_with_that_current():
     curves = bands(kvco=650e6)
     weak = trim.rows(curves, None, DESIGN_FILTER, transfer=line_transfer(0.8, 218.75e-6))
