@@ -74,9 +74,14 @@ The PFD and pump are not a current source times the phase error: the first cut d
 Icp x error near lock. `loop.Transfer(errors, charges, icp)` holds the charge per reference cycle against
 phase error (fb minus ref) measured at one code, with that code's DC current. Its static error is where
 the charge falls through zero (interpolated in the segment that brackets it), its slope is -dQ/de of that
-segment, and its ratio is slope / icp. The loop rows take Kpd = Icp(trimmed code) x ratio, the ratio being
-carried from the measured code (16) to the trimmed one; the bench measures the ratio at codes 4 and 28 as
-well (transfer_spread_pct). `Transfer.charge(error)` gives the whole curve, straight between the points and
+segment, and its ratio is slope / icp. The bench measures the ratio at codes 4, 16 and 28 (at 16 the slope at
+the static error, at 4 and 28 the chord over +-100 ps, transfer_spread_pct), and the loop rows take
+Kpd = Icp(trimmed code) x ratio(trimmed code), the ratio on straight lines between the three codes
+(`trim.ratio_at`) and held beyond them. The ratio moves with the code by up to 12 % (ff of run O: 1.135 at code
+4, 1.014 at code 16), so carrying code 16's ratio to a code near 12 put the gain off by 4 %. At tt on
+db629e3 (`signoff sim signoff/nesko.toml blocks --corner tt --samples 0`, 2026-12-22) the trimmed codes 17 and 14 take
+1.065 and 1.073 where code 16 gives 1.066, and with the divider's latency (332 ps) the rows read
+3.92-4.31 MHz and 59.18 deg against run O's 3.87-4.29 MHz and 59.48 deg. `Transfer.charge(error)` gives the whole curve, straight between the points and
 extended along its end segments, for the time-domain model; `Transfer.scaled(icp)` moves it to another
 code's current.
 
@@ -127,7 +132,11 @@ raises `CalibrationError`, as the controller raises cal_fail.
 
 The lock vtune is where the kept band's curve, a cubic spline through the measured points, reaches N x 200 MHz.
 The local Kvco is the spline's slope there. The loop is then evaluated at the local Kvco, the trimmed code's
-current times the measured transfer's ratio, the mode's N and the corner's filter values. The rows also give
+current times the measured transfer's ratio at that code, the mode's N, the corner's filter values and the
+divider's latency from the blocks bench's divider at the same corner (`extra_delay`, 266-443 ps over the
+corners in run O, about 0.5 deg at the crossover). The latency moves the margin and not the lock point, so
+the blocks bench takes the lock points first, for the spur, supply and controller parts, and the loop rows
+once the divider has run; a divider that gives no fb edge on the tank leaves the loop rows out. The rows also give
 the trimmed code's distance from 0 and 31 for both modes (icp_code_margin_min) and the smallest distance over
 the codes that every band's counted chord would get (icp_code_margin_bands_min); both must be at least 3.
 
@@ -233,7 +242,7 @@ RTL in Icarus and writes the loop deck's .param p0..p3 (0 or {vdd}), so those le
 
 | call | returns |
 |---|---|
-| `trim.rows(bands, icp_table, filter_values, transfer=None)` | bw_min_mhz, bw_max_mhz, pm_min_deg, peaking_max_db, icp_code_margin_min, icp_code_margin_bands_min; modes (per N: band, vtune, kvco_local, kvco_chord, kvco_counted, code, icp, clamp, transfer_ratio, kpd, code_margin, bw_mhz, pm_deg, peaking_db, crossover_mhz, terms, gain); spread (budget, ends, budget_ends) |
+| `trim.rows(bands, icp_table, filter_values, transfer=None, ratios=None, extra_delay=0.0)` | bw_min_mhz, bw_max_mhz, pm_min_deg, peaking_max_db, icp_code_margin_min, icp_code_margin_bands_min; modes (per N: band, vtune, kvco_local, kvco_chord, kvco_counted, code, icp, clamp, transfer_ratio, kpd, code_margin, bw_mhz, pm_deg, peaking_db, crossover_mhz, terms, gain); spread (budget, ends, budget_ends) |
 | `trim.operating_point(bands, n, icp_table, filter_values, transfer=None)` | one mode's band, code and lock point, for the loop bench's preset codes |
 | `trim.budget_table(rows)` | the worst-case budget term by term, with each mode's actual term and the sums |
 | `trim.icp_for_kvco(kvco_chord, icp_table=None)` | (code, icp, clamp) |
