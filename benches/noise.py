@@ -18,6 +18,7 @@ VMID = trim.VMID
 BANDS = 8
 PHASES = 16  # bias points a cycle, as in noise_osc.sp
 FSTART, FSTOP = 1e3, 1e10
+FLICKER_START, FLICKER_STOP = 1e4, 1e8  # the jitter row's band: the flicker generators are power laws
 EDGE_FSTOP = 1e11
 
 # TRANSIENTS
@@ -186,6 +187,89 @@ def spectrum_blocks(table, blocks):
     return parts[0, :, 0], parts[:, :, 1] ** 2
 
 
+def raw_plots(path):
+    """The plots of an ngspice ASCII raw file written block after block: (names, values of shape points x
+    names) for each, names as ngspice gives them, repeats included."""
+    if not path.is_file():
+        raise MeasureError(f"no noise file {path}")
+    plots, lines, index = [], path.read_text().splitlines(), 0
+    try:
+        while index < len(lines):
+            if not lines[index].startswith("Title:"):
+                index += 1
+                continue
+            header = {}
+            while not lines[index].startswith("Variables:"):
+                key, _, value = lines[index].partition(":")
+                header[key.strip()] = value.strip()
+                index += 1
+            count, points = int(header["No. Variables"]), int(header["No. Points"])
+            names = [lines[index + 1 + k].split()[1] for k in range(count)]
+            index += count + 1
+            if lines[index] != "Values:":
+                raise ValueError(f"line {index + 1}: Values: expected")
+            end = index + 1
+            while end < len(lines) and not lines[end].startswith("Title:"):
+                end += 1
+            words = " ".join(lines[index + 1:end]).split()
+            if len(words) != points * (count + 1):
+                raise ValueError(f"plot {len(plots) + 1}: {len(words)} numbers for {points} points of {count}")
+            table = np.array(words, dtype=float).reshape(points, count + 1)
+            if np.any(table[:, 0] != np.arange(points)):
+                raise ValueError(f"plot {len(plots) + 1}: point indices out of order")
+            plots.append((names, table[:, 1:]))
+            index = end
+    except (KeyError, IndexError, ValueError) as error:
+        raise MeasureError(f"{path}: unparsed raw file ({error})") from None
+    if not plots:
+        raise MeasureError(f"{path}: no plot")
+    return plots
+
+
+def pair_devices(netlist):
+    """Instance names of the core pair in vco_core's netlist, by side: the devices whose gate is one tank
+    node and whose channel joins the other to the tail (Magic's netlist splits a device and may swap its
+    drain and source)."""
+    devices, inside = {"xm1": [], "xm2": []}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5] == "sg13_lv_nmos":
+            drain, gate, source = words[1:4]
+            for side, (own, other) in (("xm1", ("n", "p")), ("xm2", ("p", "n"))):
+                if gate == own and {drain, source} == {other, "tail"}:
+                    devices[side].append(words[0].lower())
+    if not all(devices.values()):
+        raise MeasureError(f"the pair's devices were not found in vco_core's netlist ({devices})")
+    return devices
+
+
+def pair_flicker(plots, devices, instance="x1"):
+    """Each pair device's flicker density (A^2/Hz into the held tank) at each bias point, its fingers summed."""
+    frequency, found = None, {side: [] for side in devices}
+    for names, table in plots:
+        lowered = [name.lower() for name in names]
+        if lowered[0] != "frequency":
+            raise MeasureError("a device-noise plot without its frequency")
+        if frequency is None:
+            frequency = table[:, 0]
+        elif table.shape[0] != frequency.size or np.any(np.abs(table[:, 0] / frequency - 1) > 1e-9):
+            raise MeasureError("device-noise plots disagree on their frequencies")
+        for side, members in devices.items():
+            prefixes = [f"onoise_n.{instance}.{member}." for member in members]
+            columns = [k for k, name in enumerate(lowered)
+                       if name.endswith("_flicker") and any(name.startswith(prefix) for prefix in prefixes)]
+            if not columns:
+                raise MeasureError(f"no flicker of the pair's {side} among the device-noise vectors")
+            found[side].append((table[:, columns] ** 2).sum(axis=1).tolist())
+    return {"frequency": frequency.tolist(), "devices": found}
+
+
 def _spectrum(folder, name):
     path = folder / name
     if not path.is_file():
@@ -300,16 +384,25 @@ def tank_noise(where, band, waveform, f0):
     """Differential Norton current of the held tank at PHASES points of the last whole reference cycle."""
     time_s, p, n, edges = waveform
     start, period = edges[-2], edges[-1] - edges[-2]
-    params = _oscillator(where, band, VMID) | {"fstart": FSTART, "fstop": FSTOP}
+    params = _oscillator(where, band, VMID)
     for k in range(PHASES):
         moment = start + k * period / PHASES
         params[f"vp{k}"] = float(np.interp(moment, time_s, p))
         params[f"vn{k}"] = float(np.interp(moment, time_s, n))
-    run = nglib.simulate("noise_osc", "noise_osc", where, params)
+    with ThreadPoolExecutor(2) as pool:
+        tank = pool.submit(nglib.simulate, "noise_osc", "noise_osc", where,
+                           params | {"fstart": FSTART, "fstop": FSTOP})
+        pair = pool.submit(nglib.simulate, "noise_pair", "noise_pair", where,
+                           params | {"fstart": FLICKER_START, "fstop": FLICKER_STOP})
+        run, pair_run = tank.result(), pair.result()
     table = np.loadtxt(run.folder / "noise_osc.txt", ndmin=2)
     frequency, density = spectrum_blocks(table, PHASES)
     white = [float(noise.Spectrum(frequency, row, f"phase {k}")(f0)) for k, row in enumerate(density)]
-    return {"phase": [k / PHASES for k in range(PHASES)], "psd": white}
+    plots = raw_plots(pair_run.folder / "noise_pair.raw")
+    if len(plots) != PHASES:
+        raise MeasureError(f"{len(plots)} device-noise plots for {PHASES} bias points")
+    devices = pair_devices((pair_run.folder / "cells.spice").read_text())
+    return {"phase": [k / PHASES for k in range(PHASES)], "psd": white, "pair_flicker": pair_flicker(plots, devices)}
 
 
 def tail_noise(where, band):

@@ -123,9 +123,32 @@ def isf_fourier(phase, sensitivity, harmonics=6):
     return series
 
 
+def pair_flicker_pn(f, series, phase, flicker):
+    """L(f) of the pair's flicker, each device's own low-frequency noise taken through the ISF at each bias point.
+
+    A device's flicker is one slow source that the cycle modulates, so its phase gain is the mean of
+    s(phase) sqrt(S(phase, f)) over the cycle, not the rms; the two devices are independent:
+    L_pair = sum over devices of mean(s sqrt(S))^2 / (2 (2 pi f)^2)."""
+    if not isinstance(flicker, dict) or set(flicker) != {"frequency", "devices"}:
+        raise NoiseError("pair flicker needs frequency and devices")
+    devices = flicker["devices"]
+    if not isinstance(devices, dict) or len(devices) != 2:
+        raise NoiseError("pair flicker needs the two devices of the pair")
+    f = np.asarray(f, dtype=float)
+    weights = series(phase)
+    total = np.zeros_like(f)
+    for name, rows in devices.items():
+        if not isinstance(rows, (list, tuple)) or len(rows) != phase.size:
+            raise NoiseError(f"pair flicker {name}: one spectrum a bias point needed, {phase.size} points")
+        root = np.array([np.sqrt(Spectrum(flicker["frequency"], row, f"pair flicker {name}")(f)) for row in rows])
+        total = total + np.mean(weights[:, None] * root, axis=0) ** 2
+    return total / (2 * (2 * np.pi * f) ** 2)
+
+
 def oscillator_pn(f, measured):
     """Free-running L(f) of the oscillator: the tank's white Norton current weighted by the ISF at each bias
-    point, plus the tail current's low-frequency noise through the measured current pushing.
+    point, the pair's flicker through the same ISF, and the tail current's low-frequency noise through the
+    measured current pushing.
 
     L_white = mean(s^2 S_w) / (2 (2 pi f)^2), L_tail = (K_I / f)^2 S_tail(f) / 2."""
     f = np.asarray(f, dtype=float)
@@ -144,7 +167,10 @@ def oscillator_pn(f, measured):
     tail = Spectrum.of(measured["tail_noise"], "tail current noise")
     pushing = abs(_number(measured["tail_pushing_hz_per_a"], "tail pushing", positive=False))
     tail_part = (pushing / f) ** 2 * tail(f) / 2
-    return {"white": white_part, "tail": tail_part, "s_eff_rms": math.sqrt(weighted)}
+    if "pair_flicker" not in bias:
+        raise NoiseError("bias points: the pair's flicker is missing")
+    pair_part = pair_flicker_pn(f, series, phase, bias["pair_flicker"])
+    return {"white": white_part, "tail": tail_part, "pair": pair_part, "s_eff_rms": math.sqrt(weighted)}
 
 
 def fom_db(pn_dbc, f0, offset, power_w):
@@ -299,7 +325,7 @@ def shaped(measured, parameters, f=None):
 
     # oscillator: high-pass
     oscillator = oscillator_pn(f, measured)
-    free = oscillator["white"] + oscillator["tail"]
+    free = oscillator["white"] + oscillator["tail"] + oscillator["pair"]
 
     # pump and bias: the noise gated by the switches' window
     pump = Spectrum.of(measured["pump_noise"], "pump noise")
@@ -337,6 +363,7 @@ def shaped(measured, parameters, f=None):
             "out_buf": out_ssb,
         },
         "parts": {"oscillator_white": oscillator["white"] * error, "oscillator_tail": oscillator["tail"] * error,
+                  "oscillator_pair": oscillator["pair"] * error,
                   "pump": pump_ssb, "vvar": vvar_ssb},
         "reference": n ** 2 * closed * reference_pn(f),
         "s_eff_rms": oscillator["s_eff_rms"],
@@ -360,8 +387,10 @@ def jitter(measured, parameters):
     figures["jitter_with_ref_ps"] = integrate_jitter_s(f, total + curves["reference"], f0) * 1e12
     figures["jitter_ref_ps"] = integrate_jitter_s(f, curves["reference"], f0) * 1e12
     one_mhz = oscillator_pn(np.array([1e6]), measured)
-    pn = float(dbc(one_mhz["white"] + one_mhz["tail"])[0])
+    pn = float(dbc(one_mhz["white"] + one_mhz["tail"] + one_mhz["pair"])[0])
     figures["vco_pn_1mhz_dbc"] = pn
+    for part in ("white", "tail", "pair"):
+        figures[f"vco_pn_{part}_1mhz_dbc"] = float(dbc(one_mhz[part])[0])
     figures["vco_fom_db"] = fom_db(pn, f0, 1e6, measured["oscillator_power_w"])
     figures["pn_1mhz_dbc"] = float(dbc(np.interp(1e6, f, total)))
     if power_w is not None:

@@ -28,7 +28,9 @@ def measured():
         "f0": F0,
         "oscillator_power_w": 3.6e-3,
         "isf": {"phase": list(phase), "sensitivity": list(2e12 * np.sin(2 * np.pi * phase))},
-        "tank_noise": {"phase": [k / 16 for k in range(16)], "psd": [0.0] * 16},
+        "tank_noise": {"phase": [k / 16 for k in range(16)], "psd": [0.0] * 16,
+                       "pair_flicker": {"frequency": [1e4, 1e8],
+                                        "devices": {"xm1": [[0.0, 0.0]] * 16, "xm2": [[0.0, 0.0]] * 16}}},
         "tail_noise": flat(0.0),
         "tail_pushing_hz_per_a": 0.0,
         "vvar_noise": {"vvar1": flat(0.0)},
@@ -80,6 +82,112 @@ def test_isf_weighting_known_answer():
     f = np.array([1e6])
     expected = (2e12) ** 2 / 2 * 4e-22 / (2 * (2 * np.pi * 1e6) ** 2)
     assert noise.oscillator_pn(f, data)["white"][0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_pair_flicker_is_taken_coherently_through_the_isf():
+    # s = A sin(2 pi phase); device 1's root density c max(sin, 0), device 2's c max(-sin, 0), falling as 1/f
+    # from 1e4 Hz. Over 16 points the mean of A sin x c max(sin, 0) is A c / 4 for each device, so
+    # L = 2 (A c / 4)^2 (1e4 / f) / (2 (2 pi f)^2) = (A c)^2 (1e4 / f) / (16 (2 pi f)^2).
+    data = measured()
+    phase = np.arange(16) / 16
+    c = 1e-11
+    shape = {"xm1": np.maximum(np.sin(2 * np.pi * phase), 0), "xm2": np.maximum(-np.sin(2 * np.pi * phase), 0)}
+    data["tank_noise"]["pair_flicker"] = {
+        "frequency": [1e4, 1e8],
+        "devices": {name: [[(c * v) ** 2, (c * v) ** 2 * 1e-4] for v in values] for name, values in shape.items()}}
+    data["isf"]["phase"] = list(np.arange(24) / 24)
+    data["isf"]["sensitivity"] = list(2e12 * np.sin(2 * np.pi * np.arange(24) / 24))
+    f = np.array([1e4, 1e6])
+    expected = (2e12 * c) ** 2 * (1e4 / f) / (16 * (2 * np.pi * f) ** 2)
+    assert noise.oscillator_pn(f, data)["pair"] == pytest.approx(expected, rel=1e-6)
+
+    # a device whose density does not change over the cycle meets the ISF's zero mean: nothing upconverts
+    data["tank_noise"]["pair_flicker"]["devices"] = {"xm1": [[c ** 2, c ** 2 * 1e-4]] * 16,
+                                                     "xm2": [[c ** 2, c ** 2 * 1e-4]] * 16}
+    assert noise.oscillator_pn(f, data)["pair"] == pytest.approx([0, 0], abs=1e-12 * expected[0])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d["tank_noise"].pop("pair_flicker"),
+    lambda d: d["tank_noise"]["pair_flicker"]["devices"].pop("xm2"),
+    lambda d: d["tank_noise"]["pair_flicker"]["devices"].__setitem__("xm1", [[0.0, 0.0]] * 15),
+    lambda d: d["tank_noise"]["pair_flicker"]["devices"].__setitem__("xm1", [[-1.0, 0.0]] * 16),
+])
+def test_garbled_pair_flicker_fails(garble):
+    data = measured()
+    garble(data)
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator_pn(np.array([1e6]), data)
+
+
+RAW = """Title: * pair
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise_n.x1.xm1.nsg13_lv_nmos_flicker	voltage-density
+	2	onoise_n.x1.xm1.nsg13_lv_nmos_flicker	voltage-density
+	3	onoise_n.x1.x7.nsg13_lv_nmos_flicker	voltage-density
+Values:
+ 0	1.0e+04
+	3.0e-11
+	4.0e-11
+	1.0e-10
+
+ 1	1.0e+08
+	3.0e-13
+	4.0e-13
+	1.0e-12
+
+"""
+
+
+def test_raw_plots_and_the_pairs_flicker(tmp_path):
+    path = tmp_path / "noise_pair.raw"
+    path.write_text(RAW + RAW.replace("3.0e-11", "6.0e-11"))
+    plots = bench.raw_plots(path)
+    assert len(plots) == 2
+    found = bench.pair_flicker(plots, {"xm1": ["xm1"], "xm2": ["x7"]})
+    assert found["frequency"] == [1e4, 1e8]
+    assert found["devices"]["xm1"][0] == pytest.approx([25e-22, 25e-26])
+    assert found["devices"]["xm1"][1] == pytest.approx([52e-22, 25e-26])
+    assert found["devices"]["xm2"][0] == pytest.approx([1e-20, 1e-24])
+    with pytest.raises(bench.MeasureError):
+        bench.pair_flicker(plots, {"xm1": ["xm1"], "xm2": ["x9"]})
+
+
+@pytest.mark.parametrize("text", [RAW.replace("\t1.0e-12\n", ""), RAW.replace("No. Points: 2", "No. Points: 3"),
+                                  RAW.replace("Values:", "Value:"), ""])
+def test_garbled_raw_file_fails(tmp_path, text):
+    path = tmp_path / "noise_pair.raw"
+    path.write_text(text)
+    with pytest.raises(bench.MeasureError):
+        bench.raw_plots(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.raw_plots(tmp_path / "none.raw")
+
+
+def test_pair_devices_of_a_split_and_swapped_netlist():
+    netlist = """.subckt other p n tail
+X1 p n tail vss sg13_lv_nmos w=1u l=0.2u
+.ends
+.subckt vco_core p n vtune itail vdd vss
+X24 p n tail vss sg13_lv_nmos w=2u l=0.2u m=11
+X48 tail n p vss sg13_lv_nmos w=2u l=0.2u m=11
+X95 n p tail vss sg13_lv_nmos w=2u l=0.2u m=11
+X3 fixed p fixed vss sg13_lv_nmos w=1u l=0.13u
+X4 tail tail_gate vss vss sg13_lv_nmos w=1u l=1u
+.ends vco_core
+"""
+    assert bench.pair_devices(netlist) == {"xm1": ["x24", "x48"], "xm2": ["x95"]}
+    with pytest.raises(bench.MeasureError):
+        bench.pair_devices(netlist.replace("X95 n p tail", "X95 n p other"))
 
 
 def test_tail_pushing_known_answer():

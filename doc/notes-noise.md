@@ -43,6 +43,18 @@ the band search keeps for N = 31).
   cycle. The noise current that the circuit drives into the sources is the tank's Norton current, and
   its differential part (i_p - i_n) / 2 at f0 is the white noise at that bias point. The oscillator's
   white phase noise is L(f) = mean(s^2 S) / (2 (2 pi f)^2) over the 16 points.
+- Pair flicker. A pair device's flicker is one slow source that the cycle modulates, so it enters with
+  the mean of s(phase) sqrt(S(phase, f)) over the cycle, not with the rms that white noise takes:
+  L_pair(f) = sum over the two devices of mean(s sqrt(S))^2 / (2 (2 pi f)^2). benches/decks/noise_pair.sp
+  holds the tank at the same 16 points with the core, coil and bias block alone (the held sources take
+  every current at p and n, so the loads on them would only add their own noise) and keeps each noise
+  generator's share. The bench sums the flicker generators of each pair device's fingers, which it finds
+  in the netlist by their gate on one tank node and their channel from the other to the tail. ngspice
+  takes seconds a frequency point with that output, so the deck reads the band's ends, 10 kHz and
+  100 MHz, and the model draws a straight line in log-log between them; against one point a decade
+  (schematic netlist, tt, a sine held at 0.55 V) that line is 1.2 dB high at 100 kHz. A device whose
+  noise did not change over the cycle would meet the ISF's zero mean and give nothing, so only the
+  cycle's asymmetry upconverts it.
 - Tail and bias. The tail current's low-frequency noise (including the bias block's reference,
   mirrored through the tail's 6 MHz filter) turns into frequency noise through the current pushing,
   which two runs with the tail's reference moved by +-5 uA measure. The tail noise is the noise of the
@@ -101,6 +113,12 @@ hand, with the loop's parameters found as the blocks bench finds them (band at v
 counted chord and the pump's measured table, the measured filter and varactor load), and prints them
 with noise_wall_s. measure with the band and code given took 287 s at typical with two ngspice runs at
 a time, on a machine loaded by other work; the two ISF transients (about 130 s each there) set it.
+
+The oscillator's three parts at 1 MHz, free-running, from `NESKO_JOBS=2 python3 -m benches.noise --corner
+tt` on the schematic netlists (2026-12-22, on 1b39be1's circuits): tail -96.7 dBc/Hz, tank white -112.3
+dBc/Hz, pair flicker -142.4 dBc/Hz, together -96.5 dBc/Hz. The tail sets the oscillator's noise by
+15.6 dB over the tank and the pair's flicker is 46 dB below it; the tail's noise stays an open item
+(signoff/pending, vco_tail_noise).
 
 ## What is not counted
 
