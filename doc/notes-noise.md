@@ -115,7 +115,7 @@ with noise_wall_s. measure with the band and code given took 287 s at typical wi
 a time, on a machine loaded by other work; the two ISF transients (about 130 s each there) set it.
 
 The oscillator's three parts at 1 MHz, free-running, from `NESKO_JOBS=2 python3 -m benches.noise --corner
-tt` on the schematic netlists (2026-12-22, on 1b39be1's circuits): tail -96.7 dBc/Hz, tank white -112.3
+tt` on the schematic netlists (2026-12-22, the bench and circuits of e5c3da7): tail -96.7 dBc/Hz, tank white -112.3
 dBc/Hz, pair flicker -142.4 dBc/Hz, together -96.5 dBc/Hz. The tail sets the oscillator's noise by
 15.6 dB over the tank and the pair's flicker is 46 dB below it; the tail's noise stays an open item
 (signoff/pending, vco_tail_noise).
