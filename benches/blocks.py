@@ -83,21 +83,25 @@ def spur_figures(job):
         return {}
 
 
-def supply_point(rows, filter_values):
-    """The supply model's mode (the larger local gain) with its loop, which the model's rows leave out: the
-    trimmed code's current times the transfer's ratio, the local gain at lock and the corner's filter."""
-    point = dict(supply.worst_point(rows))
-    point["loop"] = loop.Loop(icp=point["kpd"], kvco=abs(point["kvco_local"]), n=point["n"],
-                              filter=loop.Filter.of(filter_values))
-    return point
+def supply_points(rows, filter_values):
+    """Each mode's lock point with its loop, which the model's rows leave out: the trimmed code's current times
+    the transfer's ratio, the local gain at lock and the corner's filter."""
+    if not rows["modes"]:
+        raise ValueError("no mode to take the supply paths at")
+    points = {}
+    for n, mode in rows["modes"].items():
+        point = dict(mode)
+        point["loop"] = loop.Loop(icp=point["kpd"], kvco=abs(point["kvco_local"]), n=point["n"],
+                                  filter=loop.Filter.of(filter_values))
+        points[n] = point
+    return points
 
 
 def supply_figures(job):
     """The supply model's figures; where its measurement cannot read the runs, the reason is printed and
     supply_jitter_pp_ps is missing, so that only its row fails."""
     try:
-        figures, _ = job.result()
-        return figures
+        return job.result()
     except supply.MeasureError as error:
         print(f"# supply: {error}")
         return {}
@@ -165,8 +169,9 @@ def main():
         jobs["divider"] = pool.submit(timed, divider.measure, where, drive)
         jobs["outbuf"] = pool.submit(timed, outbuf.measure, where, drive)
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
-        point = supply_point(rows, filter_values)
-        jobs["supply"] = pool.submit(supply.measure, where, point, vco_data["amplitude_v"][point["band"]], transfer)
+        points = supply_points(rows, filter_values)
+        amplitudes = {n: vco_data["amplitude_v"][point["band"]] for n, point in points.items()}
+        jobs["supply"] = pool.submit(supply.measure, where, points, amplitudes, transfer)
         settling_s, bias_margin_ns = bias_start_s(bias_figures)
         jobs["controller"] = pool.submit(
             timed, controller.lock_figures, vco_data["bands"],

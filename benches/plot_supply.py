@@ -21,7 +21,9 @@ def corner_loop(folder):
     if not log.is_file():
         raise SystemExit(f"no {log}")
     figures = nglib.values(log.read_text())
-    n = int(figures.get("supply_jitter_n") or max((30, 31), key=lambda m: figures[f"kvco_local_n{m}_mhz_per_v"]))
+    if "supply_jitter_n" not in figures:
+        raise SystemExit(f"{log}: the supply model's mode is not printed")
+    n = int(figures["supply_jitter_n"])
     found = nglib.values(next((folder / "filter").glob("*.log")).read_text())
     values = {name: found[name] for name in ("r1", "c1", "c2", "r3", "c3")}
     values["c3"] += figures["c_vtune_ff"] * 1e-15
@@ -49,7 +51,7 @@ def main():
     runs = Path(arguments.runs) if arguments.runs else folder
 
     n, model, kvco, transfer = corner_loop(folder)
-    paths = supply.paths_from(runs, arguments.vdd, kvco, transfer)
+    paths = supply.paths_from(runs, arguments.vdd, kvco, transfer, n)
     frequency, curves = supply_model.curves(paths, model)
     worst = supply_model.jitter(paths, model)
 

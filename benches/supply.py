@@ -1,6 +1,7 @@
 """Supply bench: each path from vdd into clk_out's edges at the corner, then the supply-jitter model."""
 
 import argparse
+import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +20,7 @@ PUSH_STEP = 3e-12  # the direct pushing is 22.0, 22.7 and 29.3 MHz/V at 2, 3 and
 PUSH_STOP = 4.7e-9
 PUSH_RECORD = 3.5e-9
 SHIFT = 0.02  # V each side of vdd for the delays and the pump
-LOCK_HZ = 6.2e9
+FREF = 200e6
 REF_PERIOD = 5e-9
 REF_FIRST = 1.25e-9
 JUMP = 19e-9  # the delay deck's supply step; the chain's coupling capacitors have settled by then
@@ -200,10 +201,10 @@ def _code(code):
     return {f"bit{k}": (code >> k) & 1 for k in range(5)}
 
 
-def bias_transfer(where, band, code, vlock):
+def bias_transfer(where, band, code, vlock, n):
     """vdd to each bias level, each varactor slice's bias node, vtune and the tail reference's current, and the
     core's own tail filter."""
-    run = nglib.simulate("supply_bias_ac", "supply_bias_ac", where,
+    run = nglib.simulate("supply_bias_ac", f"supply_bias_ac_n{n}", where,
                          params={"vdd": where.vdd, "vlock": vlock} | _bits(band) | _code(code))
     return (*bias_transfer_from(run.folder), vco.analysis_seconds(run.text))
 
@@ -221,12 +222,12 @@ def bias_transfer_from(folder):
     return frequency, found
 
 
-def sensitivities(where, band, vtune):
+def sensitivities(where, band, vtune, n):
     """Static sensitivity of the oscillator's frequency to its own supply (Hz/V), each varactor level (Hz/V) and
     its tail reference (Hz/A), at the lock point, each moved alone from one base run."""
     params = {"vdd": where.vdd, "vtune": vtune, "step": PUSH_STEP, "stop": PUSH_STOP, "record": PUSH_RECORD,
               "dsupply": DSUPPLY, "dvvar": DVVAR, "ditail": DITAIL} | _bits(band)
-    run = nglib.simulate("supply_push", "supply_push", where, params=params)
+    run = nglib.simulate("supply_push", f"supply_push_n{n}", where, params=params)
     return sensitivities_from(run.folder), vco.analysis_seconds(run.text)
 
 
@@ -240,17 +241,18 @@ def sensitivities_from(folder):
     return gains | {"f0": found["base"]}
 
 
-def delays(where, amplitude):
-    """The edges' supply sensitivities from the stepped run, driven by a 6.2 GHz sine at the tank's amplitude."""
-    params = {"vdd": where.vdd, "shift": SHIFT, "amplitude": amplitude, "frequency": LOCK_HZ, "first": REF_FIRST,
+def delays(where, amplitude, n):
+    """The edges' supply sensitivities from the stepped run, driven by a sine at the mode's frequency and the
+    tank's amplitude in its band."""
+    params = {"vdd": where.vdd, "shift": SHIFT, "amplitude": amplitude, "frequency": n * FREF, "first": REF_FIRST,
               "jump": JUMP, "step": f"{DELAY_STEP * 1e12:.2f}p", "stop": f"{DELAY_STOP * 1e9:.2f}n"}
-    run = nglib.simulate("supply_delay", "supply_delay", where, params=params)
-    return delays_from(run.folder, where.vdd), vco.analysis_seconds(run.text)
+    run = nglib.simulate("supply_delay", f"supply_delay_n{n}", where, params=params)
+    return delays_from(run.folder, where.vdd, n), vco.analysis_seconds(run.text)
 
 
-def delays_from(folder, vdd):
+def delays_from(folder, vdd, n):
     time_s, columns = waves.read(folder / "delay.txt", DELAY_VECTORS)
-    return delay_sensitivities(time_s, columns, vdd, SHIFT, LOCK_HZ)
+    return delay_sensitivities(time_s, columns, vdd, SHIFT, n * FREF)
 
 
 def _transfer_found(found):
@@ -300,30 +302,64 @@ def paths_of(frequency, ac, gains, edges, pumped, kvco):
         divider=edges["divider"], reference=edges["reference"], pfd=pfd, pump=pump_total, out_buf=out_buf)
 
 
-def paths_from(folder, vdd, kvco, transfer):
-    """The paths again from a corner's run folders, without simulating: for the plot."""
-    frequency, ac = bias_transfer_from(folder / "supply_bias_ac")
-    return paths_of(frequency, ac, sensitivities_from(folder / "supply_push"), delays_from(folder / "supply_delay", vdd),
-                    pump_from(folder, folder / "supply_pump", transfer), kvco)
+def paths_from(folder, vdd, kvco, transfer, n):
+    """One mode's paths again from a corner's run folders, without simulating: for the plot."""
+    frequency, ac = bias_transfer_from(folder / f"supply_bias_ac_n{n}")
+    return paths_of(frequency, ac, sensitivities_from(folder / f"supply_push_n{n}"),
+                    delays_from(folder / f"supply_delay_n{n}", vdd, n), pump_from(folder, folder / "supply_pump", transfer),
+                    kvco)
 
 
-def measure(where, point, amplitude, transfer):
-    """Every path at the lock point of one mode (band, code, vtune, local gain, the model's loop) and the pump's
-    transfer at its own code; figures and the paths for the plot."""
+def measure(where, points, amplitudes, transfer):
+    """Every path at the lock point of each mode (points: {N: band, code, vtune, local gain, the model's loop};
+    amplitudes: {N: the tank's in that band}) and the pump's transfer at its own code. The figures are the
+    worse mode's, picked by its figure, with each mode's total beside them; the bias block's rows take the
+    worse of the two modes' loaded decks."""
     started = time.monotonic()
-    with ThreadPoolExecutor(4) as pool:
-        ac_job = pool.submit(bias_transfer, where, point["band"], point["code"], point["vtune"])
-        push_job = pool.submit(sensitivities, where, point["band"], point["vtune"])
-        delay_job = pool.submit(delays, where, amplitude)
+    seconds, per_mode, bias = 0.0, {}, {}
+    with ThreadPoolExecutor(2 + 3 * len(points)) as pool:
         pump_job = pool.submit(pump_point, where, transfer)
-        frequency, ac, ac_s = ac_job.result()
-        gains, push_s = push_job.result()
-        edges, delay_s = delay_job.result()
-        pumped, pump_s = pump_job.result()
-    figures, paths = corner_figures(point, frequency, ac, gains, edges, pumped)
-    figures |= bias_figures(frequency, ac)
-    figures |= {"supply_ngspice_s": ac_s + push_s + delay_s + pump_s, "supply_wall_s": time.monotonic() - started}
-    return figures, paths
+        jobs = {n: (pool.submit(bias_transfer, where, point["band"], point["code"], point["vtune"], n),
+                    pool.submit(sensitivities, where, point["band"], point["vtune"], n),
+                    pool.submit(delays, where, amplitudes[n], n)) for n, point in points.items()}
+        pumped, seconds = pump_job.result()
+        for n, (ac_job, push_job, delay_job) in jobs.items():
+            frequency, ac, ac_s = ac_job.result()
+            gains, push_s = push_job.result()
+            edges, delay_s = delay_job.result()
+            seconds += ac_s + push_s + delay_s
+            per_mode[n], _ = corner_figures(points[n], frequency, ac, gains, edges, pumped)
+            bias[n] = bias_figures(frequency, ac)
+    figures = mode_figures(per_mode) | worse_bias(bias)
+    figures |= {"supply_ngspice_s": seconds, "supply_wall_s": time.monotonic() - started}
+    return figures
+
+
+def worst_mode(per_mode, name="supply_jitter_pp_ps"):
+    """The mode with the larger figure; a mode without it (clk_out dead there) counts as the worse."""
+    if not per_mode:
+        raise MeasureError("no mode to pick from")
+    return max(per_mode, key=lambda n: per_mode[n].get(name, math.inf))
+
+
+def mode_figures(per_mode):
+    """The worse mode's figures under the row's names, and each mode's own total."""
+    worst = worst_mode(per_mode)
+    figures = dict(per_mode[worst])
+    for n, found in per_mode.items():
+        for name in ("supply_jitter_pp_ps", "supply_jitter_no_out_buf_pp_ps"):
+            if name in found:
+                figures[name.replace("supply_jitter_", f"supply_jitter_n{n}_")] = found[name]
+    if "supply_jitter_pp_ps" not in figures:
+        print(f"# supply: mode N = {worst} has no figure, so supply_jitter_pp_ps is left out")
+    return figures
+
+
+def worse_bias(per_mode):
+    """The bias block's figures over the modes: the larger transfer, the smaller rejection."""
+    names = set.intersection(*(set(found) for found in per_mode.values()))
+    return {name: (min if name.endswith("_db") else max)(found[name] for found in per_mode.values())
+            for name in sorted(names)}
 
 
 def corner_figures(point, frequency, ac, gains, edges, pumped):
@@ -353,11 +389,6 @@ def corner_figures(point, frequency, ac, gains, edges, pumped):
         "supply_pump_ps_per_mv": (pump_total - pfd) * 1e9,
     }
     return figures, paths
-
-
-def worst_point(rows):
-    """The mode of the larger local gain: its varactor levels move the oscillator most."""
-    return max(rows["modes"].values(), key=lambda point: abs(point["kvco_local"]))
 
 
 
@@ -438,7 +469,7 @@ def main():
     runs = Path(arguments.runs) if arguments.runs else blocks
     fitted = loop_log(arguments.loop_log) | {"n": N}
     _, model, _, transfer = corner_loop(blocks)
-    push = sensitivities_from(runs / "supply_push")["supply"]
+    push = sensitivities_from(runs / f"supply_push_n{N}")["supply"]
     pump_total, pfd = pump_from(blocks, runs / "supply_pump", transfer)
 
     # MODEL OF THE SAME PATHS: direct pushing, PFD and pump

@@ -267,3 +267,37 @@ def test_bias_transfer_from_reads_the_deck_files_and_rejects_a_missing_one(tmp_p
     (tmp_path / "supply_levels.txt").write_text(levels.replace("1e+06", "2e+06"))
     with pytest.raises(bench.MeasureError):
         bench.bias_transfer_from(tmp_path)
+
+
+def test_the_mode_is_picked_by_its_figure_in_either_order():
+    low, high = {"supply_jitter_pp_ps": 12.0, "supply_jitter_n": 30}, {"supply_jitter_pp_ps": 15.5, "supply_jitter_n": 31}
+    for per_mode in ({30: low, 31: high}, {31: high, 30: low}):
+        assert bench.worst_mode(per_mode) == 31
+        figures = bench.mode_figures(per_mode)
+        assert figures["supply_jitter_pp_ps"] == 15.5
+        assert figures["supply_jitter_n"] == 31
+        assert (figures["supply_jitter_n30_pp_ps"], figures["supply_jitter_n31_pp_ps"]) == (12.0, 15.5)
+    swapped = {30: high | {"supply_jitter_n": 30}, 31: low | {"supply_jitter_n": 31}}
+    assert bench.worst_mode(swapped) == 30
+    assert bench.mode_figures(swapped)["supply_jitter_pp_ps"] == 15.5
+
+
+def test_a_mode_without_its_figure_leaves_the_row_without_one():
+    dead = {"supply_jitter_no_out_buf_pp_ps": 9.0, "supply_jitter_n": 30}
+    live = {"supply_jitter_pp_ps": 15.5, "supply_jitter_n": 31}
+    for per_mode in ({30: dead, 31: live}, {31: live, 30: dead}):
+        assert bench.worst_mode(per_mode) == 30
+        figures = bench.mode_figures(per_mode)
+        assert "supply_jitter_pp_ps" not in figures
+        assert figures["supply_jitter_n30_no_out_buf_pp_ps"] == 9.0
+        assert figures["supply_jitter_n31_pp_ps"] == 15.5
+    with pytest.raises(bench.MeasureError):
+        bench.worst_mode({})
+
+
+def test_the_bias_rows_take_the_worse_mode_per_figure():
+    first = {"bias_slice_transfer_max": 0.31, "bias_psrr_loaded_db": 41.0, "bias_tap_transfer_max": 0.02}
+    second = {"bias_slice_transfer_max": 0.38, "bias_psrr_loaded_db": 44.0, "bias_tap_transfer_max": 0.01}
+    for per_mode in ({30: first, 31: second}, {31: second, 30: first}):
+        assert bench.worse_bias(per_mode) == {"bias_psrr_loaded_db": 41.0, "bias_slice_transfer_max": 0.38,
+                                              "bias_tap_transfer_max": 0.02}
