@@ -19,9 +19,13 @@ The architecture's supply budget, written down before the benches:
 
 ## Paths and how they are measured
 
-Every figure comes from the corner under test. The blocks bench runs four decks for it after the pump
-and oscillator benches, at the lock point of the mode with the larger local gain (N = 31 at every corner
-run so far).
+Every figure comes from the corner under test. The blocks bench runs the decks for it after the pump
+and oscillator benches at the lock point of each mode: the ac, pushing and delay runs once a mode, the
+pump's run once. The row takes the mode whose figure is the larger, and a mode whose clk_out does not
+toggle counts as the worse, so that the row has no figure; each mode's total is printed beside it
+(supply_jitter_n30_pp_ps, supply_jitter_n31_pp_ps). The bias block's rows on the loaded deck take the worse
+of the two modes' runs, figure by figure. Until 2026-12-22 the model took the mode of the larger local
+gain alone (N = 31 at every corner run).
 
 - Oscillator pushing (supply_push.sp). One ngspice session at the lock band and vtune, with the bias block
   on a supply of its own. Six short runs from the same operating point and kick give the frequency at
@@ -39,8 +43,8 @@ run so far).
   capacitors as well as through the string, and vtune through the varactors' gates, so those terms
   carry vdd's ripple from the tank nodes. vmid does not reach the tank in lock (it only drives the pump's
   buffer when forced), so it has no path.
-- Delays (supply_delay.sp). vco_buf, out_buf into 100 fF and the divider chain at N = 31 on a 6.2 GHz
-  sine at the lock band's tank amplitude, and the reference's kit buffer into the PFD and ref_div2. Their
+- Delays (supply_delay.sp). vco_buf, out_buf into 100 fF and the divider chain at N = 31 on a sine at the
+  mode's frequency (6.0 or 6.2 GHz) and its lock band's tank amplitude, and the reference's kit buffer into the PFD and ref_div2. Their
   supply steps from vdd - 20 mV to vdd + 20 mV 19 ns into the run, and each edge's delay is read against
   the ideal sine (or the ideal reference) before and after the step. The bias block stays at vdd in this
   run. ref_div2 only clocks the logic and is not in the loop's path.
