@@ -106,6 +106,11 @@ def paths(resistors, devices):
                         and net_of(drain) == f"var{number}_{side}"] for side in ("p", "n")}
         found[f"vtune_var{number}_p_to_n_ohm"] = joined(resistors, gates["p"], gates["n"])
 
+    # each rail's port to the fixed capacitor's gates
+    for rail in ("p", "n"):
+        gates = [gate for drain, gate, *_ in devices if net_of(gate) == rail and net_of(drain) == "fixed_channel"]
+        found[f"{rail}_to_fixed_gate_ohm"] = joined(resistors, rail, gates)
+
     # each rail's port to the gates of the pair device that it drives
     for rail in ("p", "n"):
         gates = [gate for drain, gate, source, _ in devices if net_of(gate) == rail and net_of(source) == "tail"

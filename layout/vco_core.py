@@ -267,7 +267,7 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
     gate = f"gate {other}"
     outer_end = first - 0.13 if side < 0 else last + 0.13
     column = side_x(side, 0.35, 1.2)
-    strap(gate, "Metal1, gate strap", GATE_MA, 1, outer_end, y_gate - 0.15, side * 0.35, y_gate + 0.15, "x",
+    strap(gate, "Metal1, gate strap", GATE_MA, 1, outer_end, y_gate - 0.15, side * 0.35, y_gate + 0.36, "x",
           run=0.5 * PAIR_WIDTH + PAIR_GAP - 1.2)
     box(METAL[1], column[0], 0.0, column[1], y_gate + 0.15)
     level = 4 if side < 0 else 3
@@ -365,26 +365,37 @@ via(2, TAIL_GATE_LINE, Y_XC1 + 2.0)
 stubs.append(["tail_gate", TAIL_GATE_LINE - 0.1, Y_XC1 + 1.6])
 
 # RAILS past the tail on TopMetal2, down to the capacitor bands' TopMetal1
-# Past the pair the rails narrow to 5 um, 5 um apart, to keep their area and coupling off the tank.
+# Every capacitor's current passes this run, so it is held to a branch Q of 200 on the whole tank below the
+# pair. At 5 um wide and ten TopVia2 it was 0.26 ohm in Magic's netlist, about 9 % of the coil's loss at ss.
+# The rails stay 5 um apart; past the fixed capacitor they narrow to 5 um over the bands.
 Y_BANDS = Y_BANDS_TOP
 RAIL = (2.5, 7.5)
+RAIL_WIDE = (2.5, 20.0)
+RAIL_Q = 200
+TANK_BELOW = 1.2e-12  # a side's capacitance below the pair at code 7
+FEED_LENGTH = 10.0
 for side, net in ((-1, "p"), (1, "n")):
-    x1, x2 = side_x(side, *RAIL)
-    box(METAL[7], x1, Y_BANDS - 10.0, x2, DRAIN_BAR[0])
-    via_grid(6, x1, Y_BANDS - 10.0, x2, Y_BANDS)
+    x1, x2 = side_x(side, *RAIL_WIDE)
+    strap(f"rail {net}", "TopMetal2, pair to the bands", TANK_MA, 7, x1, Y_BANDS - FEED_LENGTH, x2, DRAIN_BAR[0], "y",
+          run=DRAIN_BAR[0] - Y_BANDS)
+    box(METAL[6], x1, Y_BANDS - FEED_LENGTH, x2, Y_BANDS)
+    vias(f"rail {net}", "TopVia2, onto the bands' TopMetal1", TANK_MA, 6, x1, Y_BANDS - FEED_LENGTH, x2, Y_BANDS)
 y = Y_BANDS - 1.0
 
 
 # FIXED CAPACITOR
-# Rows of XM11 (p) and XM12 (n) under their rails; gates rise on a column to the rail, channels go out
-# on Metal2 bars to the fixed_channel line.
+# Rows of XM11 (p) and XM12 (n) under their rails; channels go out on Metal2 bars to the fixed_channel line.
+# Each row's gate strap runs on Metal1, Metal2 and a wide Metal3 strip, fed from a Metal3-Metal5 plate under
+# the rail. With a 1 um column and two Via1 a row the rail reached the gates through 3 ohm (Magic's figure),
+# a branch Q of about 17 on 0.48 pF.
 FIXED_FINGER, FIXED_LENGTH, FIXED_ROWS = 1.0, 0.13, [41, 41, 41, 41]
 FIXED_PITCH = FIXED_LENGTH + 0.38
 FIXED_INNER = 4.4
 COLUMN = (3.0, 4.0)
+FEED = (3.0, 18.2)  # gate feed plates, clear of the tail_gate stub at 18.8 um
 OUTER = {"bank_resistors": [24.5, 26.0, 27.5], "fixed_channel": 29.0, "vss": OUTER_VSS}
 fixed_width = max(FIXED_ROWS) * FIXED_PITCH + 0.30
-y_fixed_top = y
+y_fixed_top = y - 0.3  # keeps the top row's Metal3 strip clear of the vss bar above it
 for side, net in ((-1, "p"), (1, "n")):
     rows = [y_fixed_top - 1.6 - index * 2.2 for index in range(len(FIXED_ROWS))]
     for fingers, y0 in zip(FIXED_ROWS, rows):
@@ -404,16 +415,34 @@ for side, net in ((-1, "p"), (1, "n")):
         bar = side_x(side, FIXED_INNER + width, OUTER["fixed_channel"] + 0.15)
         box(METAL[2], bar[0], y0 + 0.35, bar[1], y0 + 0.65)
         via(2, side * OUTER["fixed_channel"], y0 + 0.5)
+
+        # gate strap: Metal1 and Metal2 with Via1 between the poly contacts, Via2 over them, and a Metal3 strip
+        # over the row, counted to half their length since the fingers draw their current along it
         first, last, y_gate = gate_strap(left, y0, FIXED_FINGER, FIXED_LENGTH, fingers, FIXED_PITCH)
+        gate_path = f"fixed gate {net}"
         strap_x = (first - 0.13, -COLUMN[0]) if side < 0 else (COLUMN[0], last + 0.13)
-        box(METAL[1], strap_x[0], y_gate - 0.15, strap_x[1], y_gate + 0.15)
+        run = abs(strap_x[1] - strap_x[0]) / 2
+        for level in (1, 2):
+            strap(gate_path, "Metal1-Metal3, gate straps", row_ma, level, strap_x[0], y_gate - 0.15, strap_x[1],
+                  y_gate + 0.15, "x", run=run)
+        strap(gate_path, "Metal1-Metal3, gate straps", row_ma, 3, strap_x[0], y_gate - 1.75, strap_x[1],
+              y_gate + 0.15, "x", run=run)
         via_grid(1, *side_x(side, *COLUMN)[:1], y_gate - 0.15, side_x(side, *COLUMN)[1], y_gate + 0.15)
-    column_x = side_x(side, *COLUMN)
-    y_low, y_high = rows[-1] + FIXED_FINGER + 0.1, rows[0] + FIXED_FINGER + 0.6
-    for level in (2, 3, 4, 5):
-        box(METAL[level], column_x[0], y_low, column_x[1], y_high)
-    for level in (2, 3, 4, 5):
-        via_grid(level, column_x[0], y_low, column_x[1], y_high, inset=0.1 if level == 5 else None)
+        between = [min(first, last) + (index + 0.5) * FIXED_PITCH for index in range(fingers - 1)]
+        for x in between:
+            via(1, x, y_gate)
+        record(gate_path, "Via1, along the rows", VIA_OHM[1] / len(between), len(between) * VIA_I[1], row_ma)
+        centres = [min(first, last) + index * FIXED_PITCH for index in range(fingers)]
+        for x in centres:
+            via(2, x, y_gate)
+        record(gate_path, "Via2, along the rows", VIA_OHM[2] / len(centres), len(centres) * VIA_I[2], row_ma)
+    feed_x = side_x(side, *FEED)
+    y_low, y_high = rows[-1] + FIXED_FINGER + 0.34 - 1.75, rows[0] + FIXED_FINGER + 0.34 + 0.15
+    for level in (3, 4, 5):
+        box(METAL[level], feed_x[0], y_low, feed_x[1], y_high)
+    for level in (3, 4, 5):
+        vias(f"fixed gate {net}", f"{('Via3', 'Via4', 'TopVia1')[level - 3]}, feed plates", FIXED_MA, level,
+             feed_x[0], y_low, feed_x[1], y_high)
     tap = side_x(side, FIXED_INNER, FIXED_INNER + fixed_width)
     pcell("ptap1", tap[0], rows[-1] - 1.2, w=f"{fixed_width:.3f}u", l="0.6u")
     via(1, side * (FIXED_INNER + fixed_width - 0.3), rows[-1] - 0.9)
@@ -811,6 +840,8 @@ def branch_budget(farad):
 
 
 BUDGETED += [(f"fixed {net}", [f"fixed {net}"], branch_budget(480e-15)) for net in ("p", "n")]
+BUDGETED += [(f"fixed gate {net}", [f"fixed gate {net}"], branch_budget(480e-15)) for net in ("p", "n")]
+BUDGETED += [(f"rail {net}", [f"rail {net}"], 1 / (RAIL_Q * OMEGA * TANK_BELOW)) for net in ("p", "n")]
 BUDGETED += [(f"vtune {name} {net}", [f"vtune {name} {net}"], branch_budget(sum(rows) * VAR_CELL_FF * 1e-15))
              for name, _, rows, _ in SLICES for net in ("p", "n")]
 

@@ -1676,3 +1676,23 @@ which the model's rf gate resistance already holds. Not separated further.
 Fix: not done. Next: budget the fixed capacitor's gate path (its column and gate straps) and the
 coupling plates' drops at a branch Q of 50, and rerun the resistive extraction with the rf cells' gate
 straps counted once.
+
+### layout 9. A wide gate feed for the fixed capacitor alone left the ss point short
+Symptom: with each row's gate strap on Metal1, Metal2 and a Metal3 strip, fed from a Metal3-Metal5 plate
+under the rail, the small-signal check at ss (`python3 -m benches.rc_admittance`, code 7, 0.85 V) gave a
+start-up ratio of 0.993 on the resistive netlist against 1.120 on the capacitance-only one (0.920 and 1.136
+on 4a2ca0d). The port to the fixed capacitor's gates fell from 3.01 to 0.65 ohm in Magic's netlist.
+Cause: the rail's run from the pair to the capacitor bands (5 um of TopMetal2 and ten TopVia2, 0.26 ohm)
+carries every capacitor's current, about 1.2 pF a side, and costs about as much as the gate feed did.
+Bypassing every capacitor's port at once gave 1.106 on the next drawing, the pair's gates 1.070.
+Fix: the rail widened and budgeted (layout 10).
+
+### layout 10. Wide rail to the bands: the ss point still short of the capacitance-only netlist
+Symptom: with the rail's TopMetal2 12.5 um wide from the pair to the fixed capacitor and 30 TopVia2 onto a
+TopMetal1 plate over it (0.076 ohm by the drawing, budget 0.10 ohm at a branch Q of 200 on 1.2 pF), the
+small-signal ratio at ss is 1.042 on the resistive netlist against 1.118 capacitance-only. The port to the
+fixed capacitor's gates is 0.52 ohm, to the bank plates 0.15-0.19 ohm, to the coupling plates 0.21-0.27 ohm.
+Cause: what is left is spread: the capacitors' ports (bypassed together, 1.106), the pair's gates (4.5 and
+5.2 ohm, 1.070 bypassed) and the coupling plates (1.092 bypassed, both plates of each slice).
+Fix: next drawing (layout 11): the rail and the gate feed plates wider again, and the pair's gate straps
+wider.
