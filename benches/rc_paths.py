@@ -34,6 +34,12 @@ def read(path):
     return resistors, devices
 
 
+def capacitors(path):
+    """MIM capacitors [(top, bottom)] of an RC netlist."""
+    return [tuple(line.split()[1:3]) for line in Path(path).read_text().splitlines()
+            if line.startswith("X") and "cap_cmim" in line.split()]
+
+
 def net_of(node):
     """Magic names a net's pieces NET__..."""
     return node.split("__")[0]
@@ -85,7 +91,7 @@ def terminals(devices, gate_nets, net):
             for node in (drain, source) if net_of(node) == net]
 
 
-def paths(resistors, devices):
+def paths(resistors, devices, plates=()):
     """The tank rails from their ports to the pair's drains, and vss and the tail's common node to the tail
     devices' terminals."""
     found = {}
@@ -116,14 +122,20 @@ def paths(resistors, devices):
         gates = [gate for drain, gate, source, _ in devices if net_of(gate) == rail and net_of(source) == "tail"
                  or net_of(gate) == rail and net_of(drain) == "tail"]
         found[f"{rail}_to_pair_gate_ohm"] = joined(resistors, rail, gates)
-    return found
+    return found | plate_paths(resistors, plates)
+
+
+def plate_paths(resistors, plates):
+    """Each rail's port to the top plate of every MIM capacitor on it, the bands' share of the rail."""
+    return {f"{net_of(top)}_to_{net_of(bottom)}_plate_ohm": joined(resistors, net_of(top), [top])
+            for top, bottom in plates if net_of(top) in ("p", "n") and net_of(bottom) != net_of(top)}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/rc/vco_core.spice")
     arguments = parser.parse_args()
-    for name, ohms in paths(*read(arguments.netlist)).items():
+    for name, ohms in paths(*read(arguments.netlist), capacitors(arguments.netlist)).items():
         print(f"{name} = {ohms:.4g}")
     return 0
 

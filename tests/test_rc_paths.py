@@ -57,3 +57,17 @@ def test_read_rejects_a_missing_or_unresisted_netlist(tmp_path):
     garbled.write_text("Rw0 p p__a ten\n")
     with pytest.raises(rc_paths.MeasureError):
         rc_paths.read(garbled)
+
+
+def test_plates_reached_from_their_rail(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("X0 p__t1 bank2_p__b1 cap_cmim w=10u l=10u\nX1 p__d1 n__g tail__s vss sg13_lv_nmos w=2u\n"
+                       "X2 p__t2 n__b2 cap_cmim w=4u l=4u\n")
+    plates = rc_paths.capacitors(netlist)
+    assert plates == [("p__t1", "bank2_p__b1"), ("p__t2", "n__b2")]
+    # 0.1 + 0.3 ohm to the bank plate, 0.1 + 0.2 to the one across p and n
+    resistors = [("p", "p__a", 0.1), ("p__a", "p__t1", 0.3), ("p__a", "p__t2", 0.2)]
+    found = rc_paths.plate_paths(resistors, plates)
+    assert found == {"p_to_bank2_p_plate_ohm": pytest.approx(0.4), "p_to_n_plate_ohm": pytest.approx(0.3)}
+    with pytest.raises(rc_paths.MeasureError):
+        rc_paths.plate_paths(resistors, [("p__t3", "bank1_p__b1")])

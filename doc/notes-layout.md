@@ -23,6 +23,8 @@ From the architecture's vco_core row, written down before the first shape.
 | tank rail, coil pad to the pair's drains | at most 1 ohm a side |
 | bank plate to its switch | at most 5 ohm a side |
 | tail to the pair's sources | at most 2 ohm a side |
+| rail from the pair to the capacitor bands | at most 0.10 ohm a side (branch Q of 200 on 1.2 pF), added with the extraction with resistance |
+| rail to the fixed capacitor's gates | at most 1.02 ohm a side (branch Q of 50 on 0.48 pF), added with the extraction with resistance |
 | p against n, each budgeted path | within 5 % |
 
 ## Floor plan
@@ -42,11 +44,15 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
   the source strap are mirror images. The sources leave both ends of each row to a 2 um vss line over
   a substrate tap on either side. XC1 lies over the tail, its Metal5 plate on vss and its top plate
   joined to the tail's gate line past the plate's right edge.
-- Past the pair the rails narrow to 5 um, 5 um apart, on TopMetal2 over XC1 and on TopMetal1 over the
-  capacitor bands below. Below the tail come the fixed capacitor (XM11 under the p rail, XM12 under
-  the n rail, gates on a column that rises to the rail), XC4, the three bank bits and the three
+- Past the pair the rails run 17.5 um wide, 5 um apart, on TopMetal2 over XC1 down to the fixed
+  capacitor, where a field of TopVia2 drops them onto TopMetal1. Over the bank and varactor bands they
+  narrow to 5 um of TopMetal1, joined to each plate's own TopMetal1. Below the tail come the fixed
+  capacitor (XM11 under the p rail, XM12 under the n rail), XC4, the three bank bits and the three
   varactor slices. The fixed capacitor's channels run on Metal1 and Metal2 bars over each row and cross
-  the centre line on Metal1 between the gate straps, so the two halves meet there at their width.
+  the centre line on Metal1 between the gate straps, so the two halves meet there at their width. Its
+  gate straps carry a Metal2 line and a 1.9 um Metal3 strip along each row, with Via1 between the poly
+  contacts and Via2 over them, and the strips start from Metal3-Metal5 feed plates that take the rail's
+  TopMetal1 through TopVia1.
 - Each bank bit's plates stand either side of the centre line over their switch. The switch's p strips
   rise on Metal2 to a bus under the p plate and its n strips fall on Metal1 to a bus under the n plate;
   each bus drops onto its own plate through Via4. A switch wider than 48 fingers is stacked in rows
@@ -112,7 +118,19 @@ half's drain stack to the gate strap, are printed without a budget. These three 
 their current is printed against the DC limits, but not held to them (the gate straps reach 11 times,
 the varactors' about once).
 
-The table, as `make layout` prints it at 4a2ca0d (2026-12-22):
+Two more paths carry the tank's capacitor current and are budgeted since the extraction with resistance
+showed their loss (Extraction with resistance):
+
+- The fixed capacitor's gate feed, from the TopMetal1 rail through the feed plates (Metal3-Metal5 under
+  the rail, 3.0-18.2 um from the centre line) and the rows' gate straps (Metal1, Metal2 and a 1.9 um
+  Metal3 strip, half their length counted) to the poly contacts. Its budget is a branch Q of 50 on
+  0.48 pF, 1.02 ohm, as for the channels.
+- The rail from the pair's drain stack to the capacitor bands: TopMetal2 17.5 um wide (2.5-20 um from
+  the centre line) and a 10 um field of TopVia2 onto TopMetal1 over the fixed capacitor. Every
+  capacitor's current passes it, so its Q adds straight to the coil's. It is held to a branch Q of 200 on
+  1.2 pF (a side's capacitance below the pair at code 7), 0.10 ohm.
+
+The table, as `make layout` prints it at 31f0f4a (2026-12-22):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
@@ -240,12 +258,12 @@ var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.0
 var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
 var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
 
-gate p     Metal1, gate strap                          1   2.7537   2.27     6.30
+gate p     Metal1, gate strap                          1   1.6198   2.27     4.44
 gate p     Via1, gate column                           1   0.7500   2.27     0.47
 gate p     Via2, gate column                           1   0.7500   2.27     0.47
 gate p     Metal3, crossing                            1   0.0968   2.27     0.57
 
-gate n     Metal1, gate strap                          1   2.7537   2.27     6.30
+gate n     Metal1, gate strap                          1   1.6198   2.27     4.44
 gate n     Via1, gate column                           1   0.7500   2.27     0.47
 gate n     Via2, gate column                           1   0.7500   2.27     0.47
 gate n     Via3, gate column                           1   0.7500   2.27     0.47
@@ -258,6 +276,26 @@ fixed p    Metal1, centre crossing                     4   0.0791   1.81     0.3
 fixed n    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
 fixed n    Via1, channel bars                          4   0.0216   1.81     0.01
 fixed n    Metal1, centre crossing                     4   0.0791   1.81     0.31
+
+fixed gate p Metal1-Metal3, gate straps                 12   0.1007   1.81     0.12
+fixed gate p Via1, along the rows                        4   0.0562   1.81     0.03
+fixed gate p Via2, along the rows                        4   0.0549   1.81     0.03
+fixed gate p Via3, feed plates                           1   0.0135   7.25     0.03
+fixed gate p Via4, feed plates                           1   0.0135   7.25     0.03
+fixed gate p TopVia1, feed plates                        1   0.0144   7.25     0.03
+
+fixed gate n Metal1-Metal3, gate straps                 12   0.1007   1.81     0.12
+fixed gate n Via1, along the rows                        4   0.0562   1.81     0.03
+fixed gate n Via2, along the rows                        4   0.0549   1.81     0.03
+fixed gate n Via3, feed plates                           1   0.0135   7.25     0.03
+fixed gate n Via4, feed plates                           1   0.0135   7.25     0.03
+fixed gate n TopVia1, feed plates                        1   0.0144   7.25     0.03
+
+rail p     TopMetal2, pair to the bands                1   0.0282  18.38     0.07
+rail p     TopVia2, onto the bands' TopMetal1          1   0.0275  18.38     0.05
+
+rail n     TopMetal2, pair to the bands                1   0.0282  18.38     0.07
+rail n     TopVia2, onto the bands' TopMetal1          1   0.0275  18.38     0.05
 
 vtune var2 p Metal1-Metal2, along the row                2   0.8034   1.52     1.88
 vtune var2 p Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
@@ -305,10 +343,14 @@ var1 p     total, no budget                                0.3512
 var1 n     total, no budget                                0.3512
 var3 p     total, no budget                                0.3627
 var3 n     total, no budget                                0.3627
-gate p     total, no budget                                4.3505
-gate n     total, no budget                                5.0917
+gate p     total, no budget                                3.2166
+gate n     total, no budget                                3.9578
 fixed p    total, budget 1.02                              0.2448
 fixed n    total, budget 1.02                              0.2448
+fixed gate p total, budget 1.02                              0.2532
+fixed gate n total, budget 1.02                              0.2532
+rail p     total, budget 0.10                              0.0557
+rail n     total, budget 0.10                              0.0557
 vtune var2 p total, budget 4.86                              2.3623
 vtune var2 n total, budget 4.86                              2.3623
 vtune var1 p total, budget 2.16                              1.1980
@@ -321,11 +363,13 @@ bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
 bank0 halves: p 1.2049 ohm, n 1.1766 ohm, apart by 2.3 % (at most 5 %)
 tail halves: p 1.0915 ohm, n 1.0915 ohm, apart by 0.0 % (at most 5 %)
 fixed halves: p 0.2448 ohm, n 0.2448 ohm, apart by 0.0 % (at most 5 %)
+fixed gate halves: p 0.2532 ohm, n 0.2532 ohm, apart by 0.0 % (at most 5 %)
+rail halves: p 0.0557 ohm, n 0.0557 ohm, apart by 0.0 % (at most 5 %)
 vtune var2 halves: p 2.3623 ohm, n 2.3623 ohm, apart by 0.0 % (at most 5 %)
 vtune var1 halves: p 1.1980 ohm, n 1.1980 ohm, apart by 0.0 % (at most 5 %)
 vtune var3 halves: p 1.1926 ohm, n 1.1926 ohm, apart by 0.0 % (at most 5 %)
 tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
-block 63.6 x 230.1 um, 14634 um2
+block 63.6 x 230.4 um, 14653 um2
 ```
 
 The last column is the stage's current against its limit from the kit's process specification
@@ -338,8 +382,8 @@ plates in series at 6.5 GHz. Contacts carry at most 0.3 mA each. AC currents are
 against the DC limits. The worst stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits
 at 105 C only, so the margin at the specification's 125 C is not shown.
 
-Outside the budgeted paths, the rails past the pair (5 um of TopMetal2 and of TopMetal1, joined by 10
-TopVia2) carry at most the 18.4 mA to the capacitors against 75-100 mA, and the tail's vss lines
+Outside the budgeted paths, the rails over the bands (5 um of TopMetal1 joining the plates' own
+TopMetal1) carry at most the 18.4 mA to the capacitors against 75 mA, and the tail's vss lines
 (2 um of Metal3 a side, joined to the outer vss lines by 1 um straps) carry 1.5 mA a side against 2 mA.
 
 ## Extraction
