@@ -129,6 +129,10 @@ layout-rc: $(EXTRACTED)
 	$(SIGNOFF) extract $(RC_DIR)/vco_core_rc.toml vco_core -D merged= --to $(RC_DIR)
 	$(PYTHON) -c 'import sys, pathlib; from benches.vco_range import restore_fringe; path = pathlib.Path(sys.argv[1]); path.write_text(restore_fringe(path.read_text()))' $(RC_DIR)/vco_core.spice
 	$(PYTHON) -m benches.rc_paths $(RC_DIR)/vco_core.spice
+	@for corner in $(RC_CORNERS); do for netlist in $(EXTRACTED) $(RC_DIR)/vco_core.spice; do \
+		echo "small-signal margin, $$corner, $$netlist"; \
+		NESKO_JOBS=$${NESKO_JOBS:-2} $(PYTHON) -m benches.rc_admittance $$netlist --corner $$corner || exit 1; \
+	done; done
 	@status=0; for corner in $(RC_CORNERS); do for bench in $(RC_BENCHES); do \
 		NESKO_JOBS=$${NESKO_JOBS:-2} $(SIGNOFF) sim $(RC_DIR)/vco_core_rc.toml $$bench --corner $$corner -j 1 \
 			> $(RC_DIR)/$${bench}_$$corner.log 2>&1 || status=1; \

@@ -367,6 +367,11 @@ where they are used.
        not sustain at ss: open (pending vco_core_rc_amplitude, layout failure 8). ``signoff run signoff/vco_core.toml -j 4`` on 4a2ca0d (run M, 2026-12-22): SIGNOFF PASS,
        amplitude at the weakest point (bottom band, 0.85 V) 0.571 / 0.285 / 0.708 V at tt / ss / ff
        against the chain's 0.15 V, start-up 97 / 144 / 78 ns against 250 ns.
+       On 31f0f4a's drawing (rail 17.5 um wide to the bands, budget 0.10 ohm; fixed capacitor gate feed,
+       budget 1.02 ohm; 2026-12-22) `signoff run signoff/vco_core.toml -j 1` gives SIGNOFF PASS
+       (tank_weak_v 0.558 / 0.263 / 0.695 V, range_margin 129.8 / 122.9 / 88.5 MHz, start-up 98 / 160 /
+       79 ns), and with resistance the weakest point sustains at ss: 0.189 V against 0.263 V, 0.520 V
+       against 0.558 V at tt, range within 0.15 %. Still open (layout failure 11).
    * - DR-20
      - The extracted tank held less capacitance than the bare schematic (581 against 586.5 fF at the top
        band, 738 against 765 fF at the bottom): pre_layout=0 takes out the gate's fringe to the contacts

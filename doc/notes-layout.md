@@ -29,7 +29,7 @@ From the architecture's vco_core row, written down before the first shape.
 
 ## Floor plan
 
-The block is 63.6 x 230.1 um (14634 um2, against 61261 um2 for the channel drawing of 6065a84). It is
+The block is 63.6 x 230.4 um (14653 um2, against 61261 um2 for the channel drawing of 6065a84). It is
 mirrored about a vertical centre line, p on the left and n on the right, and reads from the top down:
 
 - The coil pads (TopMetal2, 14.8 x 8 um) sit at the top edge directly over the pair's drain stacks, so the
@@ -115,7 +115,7 @@ halves meet. Their budgets hold the branch's own Q at 50, 1 / (50 x 2 pi x 6.5 G
 half's capacitance in inversion (0.48 pF for XM11 or XM12, 6.3 fF a varactor cell): 1.02 ohm for the
 fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. The pair's gate paths, from the other
 half's drain stack to the gate strap, are printed without a budget. These three kinds carry AC only:
-their current is printed against the DC limits, but not held to them (the gate straps reach 11 times,
+their current is printed against the DC limits, but not held to them (the gate straps reach 4.4 times,
 the varactors' about once).
 
 Two more paths carry the tank's capacitor current and are budgeted since the extraction with resistance
@@ -670,17 +670,18 @@ at 72cb4c7 (116 s) and at baeed8d (113 s), 2026-12-22.
 
 ## Open
 
-- The block is 63.6 x 230.1 um. The bias rows keep the channel drawing's form at the foot of the
+- The block is 63.6 x 230.4 um. The bias rows keep the channel drawing's form at the foot of the
   block. The second row's places were found by hand against the first row's lines, so moving a bias
   device means checking them again (the script's stub check and LVS find a clash).
 - The current limits are the kit's 105 C figures; no figure at 125 C has been checked. AC currents are
   held at their peak against those DC limits on the tank, bank and tail paths only. The pair's gate
-  straps (0.3 um Metal1) reach 11 times the DC limit at peak and the varactor gate straps about once;
+  straps (0.51 um Metal1) reach 4.4 times the DC limit at peak and the varactor gate straps about once;
   they are printed, not held.
-- The pair's two gate crossings differ by one via level (4.35 and 5.09 ohm from the drawn shapes).
-- The tank's wiring, 58.7 fF differential by the tank check's reckoning (p-n in full, each side to any
-  other net as to ground), is over its 25 fF budget, as the channel drawing's was. The range holds at tt,
-  ss and ff with XC4 and the fixed MOS capacitor re-sized (Re-centred bank).
+- The pair's two gate crossings differ by one via level (3.22 and 3.96 ohm from the drawn shapes).
+- The tank's wiring, 79.4 fF differential by the tank check's reckoning (p-n in full, each side to any
+  other net as to ground; 58.7 fF before the wide rail and gate feed), is over its 25 fF budget, as the
+  channel drawing's was. The range holds at tt, ss and ff with XC4 and the fixed MOS capacitor as
+  re-sized in Re-centred bank (margin_mhz 129.8, 122.9 and 88.5 on 31f0f4a).
 
 ## Extraction with resistance
 
@@ -695,19 +696,23 @@ Magic's netlist carries Magic's poly and contact resistance, which the drawn-sha
 some pieces carry resistors of megohms (up to 6 Mohm on vss) beside low paths; the figures are of the
 whole network.
 
-| path | budget | channel drawing (6065a84) | first RF drawing (1c1cac3) | RF drawing (4a2ca0d) |
-|---|---|---|---|---|
-| p port to the pair's drains | 1 ohm | 65.6 ohm | 0.871 ohm | 0.871 ohm |
-| n port to the pair's drains | 1 ohm | 66.1 ohm | 0.871 ohm | 0.871 ohm |
-| tail's drains to the pair's sources, each half | 2 ohm | | 1.233 ohm | 1.233 ohm |
-| vss to the tail's sources | | 116.9 ohm | 0.374 ohm | 0.374 ohm |
-| bank plate to its switch, worst | 5 ohm | | 1.83 ohm | 1.83 ohm |
-| fixed capacitor's channels, p half to n half | 2.04 ohm | | 150.0 ohm | 0.466 ohm |
-| varactor gates p to n, slices 1 / 2 / 3 | 4.3 / 9.7 / 4.4 ohm | | 12.0 / 24.1 / 12.0 ohm | 3.36 / 6.93 / 3.39 ohm |
-| p / n port to the pair's gates | | | 21.5 / 30.4 ohm | 4.54 / 5.21 ohm |
+| path | budget | channel drawing (6065a84) | first RF drawing (1c1cac3) | RF drawing (4a2ca0d) | wide rail (31f0f4a) |
+|---|---|---|---|---|---|
+| p port to the pair's drains | 1 ohm | 65.6 ohm | 0.871 ohm | 0.871 ohm | 0.868 ohm |
+| n port to the pair's drains | 1 ohm | 66.1 ohm | 0.871 ohm | 0.871 ohm | 0.868 ohm |
+| tail's drains to the pair's sources, each half | 2 ohm | | 1.233 ohm | 1.233 ohm | 1.233 ohm |
+| vss to the tail's sources | | 116.9 ohm | 0.374 ohm | 0.374 ohm | 0.374 ohm |
+| bank plate to its switch, worst | 5 ohm | | 1.83 ohm | 1.83 ohm | 1.83 ohm |
+| fixed capacitor's channels, p half to n half | 2.04 ohm | | 150.0 ohm | 0.466 ohm | 0.466 ohm |
+| varactor gates p to n, slices 1 / 2 / 3 | 4.3 / 9.7 / 4.4 ohm | | 12.0 / 24.1 / 12.0 ohm | 3.36 / 6.93 / 3.39 ohm | 3.36 / 6.93 / 3.39 ohm |
+| p / n port to the pair's gates | | | 21.5 / 30.4 ohm | 4.54 / 5.21 ohm | 4.08 / 4.74 ohm |
+| p / n port to the fixed capacitor's gates | 1.02 ohm | | | 3.01 / 3.02 ohm | 0.344 / 0.344 ohm |
+| p port to XC4, the top of the bands | 0.10 ohm | | | 0.260 ohm | 0.093 ohm |
+| p port to the bank and coupling plates | | | | 0.29-0.41 ohm | 0.12-0.24 ohm |
 
 The channel drawing's figures are from the single node that Magic names tail, as first measured; the
-RF drawings' from the joined ends.
+RF drawings' from the joined ends. The last three rows are printed by `python3 -m benches.rc_paths` from
+31f0f4a on; on 4a2ca0d they were read with the same function before it printed them.
 
 The channel drawing and the first RF drawing do not oscillate with resistance (layout failure 6). The
 RF drawing does:
@@ -732,9 +737,105 @@ the merged capacitance netlist. The amplitude deck, 20 ns of transient, did not 
 30 minutes there, so it was run again with ngspice directly on the same decks in the same folders (about 25
 minutes of ngspice each).
 
-With resistance the weakest point (code 7 at 0.85 V) does not sustain at ss, and at tt its settled swing is
-24 % below the capacitance-only netlist's, where the range holds within 0.5 %. The loss sits on paths that
-no budget covers yet. The largest found is the rail's port to the fixed capacitor's gates, 3.0 ohm in
-Magic's netlist, in series with 0.48 pF a side (a branch Q of about 17); Magic's netlist also carries the
-rf cells' poly resistance, which the model's rf gate resistance already holds, so part of the loss is
-counted twice. The row stays open (layout failure 8, signoff/pending vco_core_rc_amplitude).
+With resistance the weakest point (code 7 at 0.85 V) did not sustain at ss on 4a2ca0d, and at tt its
+settled swing was 24 % below the capacitance-only netlist's, where the range held within 0.5 % (layout
+failure 8).
+
+### Where the loss was
+
+A 25-minute transient a try is too slow to search with, so the loss was found from the small-signal
+margin at the weakest point. `python3 -m benches.rc_admittance NETLIST --corner C` runs
+benches/decks/vco_core_admittance.sp: the core at code 7 and 0.85 V with the bias block, vco_buf, the
+divider's input and out_buf as in the amplitude deck, p and n held at vdd and driven 1 V apart, and the
+coil alone driven the same way beside it. At the frequency where the core's and the coil's susceptances
+cancel it prints both conductances, and their ratio (the core's negative conductance over the coil's loss)
+is the start-up margin. The oscillator grows from small signals only above 1. With `--variants` it repeats
+the run with a group of nodes tied to one node through 1 mohm each, so that the group's wiring drops out:
+
+| group tied | nodes |
+|---|---|
+| fixed gates | the fixed capacitor's gate pieces to the rail's port |
+| capacitor ports | every MIM top plate and fixed capacitor gate on a rail to its port |
+| plates | the coupling plates' top pieces to the port, and each slice's bottom plate to its varactors' channels |
+| bank | the bank plates' top pieces to the port, and each bank node's pieces together |
+| pair gates | the pair's gate pieces to the port |
+| rails | the pair's drain pieces to the port |
+| varactor gates, fixed channels, tail | each net's device pieces together |
+
+The small-signal ratio at ss (about 1 s a run on the merged netlist, 40 s on the resistive one):
+
+| netlist | 4a2ca0d | 31f0f4a |
+|---|---|---|
+| capacitance only (merged) | 1.136 at 5.764 GHz | 1.114 at 5.685 GHz |
+| resistive, as extracted | 0.920 at 5.770 GHz | 1.062 at 5.688 GHz |
+| fixed gates tied | 1.072 | |
+| capacitor ports tied | | 1.106 |
+| plates tied | 1.016 | 1.098 |
+| bank tied | 1.026 | 1.105 |
+| pair gates tied | 0.947 | 1.086 |
+| varactor gates tied | 0.930 | 1.072 |
+| fixed channels tied | 0.928 | 1.070 |
+| tail tied (the tail's pieces together) | | 1.071 |
+| rails tied (the pair's drains to the port) | | 1.063 |
+| every group tied | 1.204 | 1.178 |
+
+The first runs' rails and tail groups tied only the pair fingers drawn with their drain on the rail (a
+fault of the helper's first version, since fixed); at 4a2ca0d they are left out, and on 31f0f4a they were
+run again with the fixed helper (the every-group rows keep the first version's). The figures are from
+`NESKO_JOBS=2 python3 -m benches.rc_admittance NETLIST --corner ss --variants all` on the netlists of
+4a2ca0d's drawing and of 31f0f4a, 2026-12-22.
+
+Two terms held most of the loss on 4a2ca0d:
+
+- The port to the fixed capacitor's gates, 3.0 ohm: a 1 um via column and two Via1 a row fed each row's
+  0.3 um Metal1 gate strap. On 0.48 pF a side that alone takes about 0.4 mS of the core's 3.0 mS.
+- The rail from the pair to the bands, 0.26 ohm, carries every capacitor's current, about 1.2 pF a side,
+  so a fraction of an ohm costs as much. This is why tying the bank's or the plates' top pieces to the
+  port helped more than the bank's or the plates' own wiring can account for.
+
+The pair's gate paths (4.1-5.2 ohm on about 150 fF) and the coupling plates' bottom plates (0.6-1.2 ohm to
+the varactors) follow. Every rf device of one row shares one gate node in Magic's netlist (4 nodes for the
+164 cells of XM11, one for each pair device), and the rows' poly straps lie under and in parallel with
+their Metal1, so Magic adds no poly resistance inside the fingers. The rf model's own gate resistance is
+the only one counted there: counted once or twice, the figures are the same, and `make layout-rc` drops
+nothing.
+
+### Wide rail and gate feed (31f0f4a)
+
+The drawing now budgets both terms (Resistance and current): the fixed capacitor's gate feed at a branch
+Q of 50 (0.25 ohm drawn, 0.34 ohm in Magic's netlist, budget 1.02 ohm) and the rail from the pair to the
+bands at a branch Q of 200 (0.056 ohm drawn, 0.093 ohm to XC4 in Magic's netlist, budget 0.10 ohm). The
+pair's gate straps were widened to 0.51 um. The wider metal adds 20.7 fF to the tank at the top band
+(582.5 to 603.2 fF at tt by the tank check), which lowers the range by about 1.8 %; no device size changed.
+
+Capacitance only against resistance on 31f0f4a's drawing, the weakest point's deck settled over 18-20 ns:
+
+| figure | capacitance only, tt | with resistance, tt | capacitance only, ss | with resistance, ss |
+|---|---|---|---|---|
+| f_high_ghz | 6.3798 | 6.3840 | 6.3729 | 6.3782 |
+| f_low_ghz | 5.7601 | 5.7519 | 5.6885 | 5.6877 |
+| margin_mhz | 129.8 | 134.0 | 122.9 | 128.2 |
+| amplitude_high_v (range deck) | 0.724 | 0.710 | 0.557 | 0.547 |
+| amplitude_low_v (range deck) | 0.562 | 0.523 | 0.220 | 0.165 |
+| tank_weak_v (amplitude deck, settled) | 0.558 | 0.520 | 0.263 | 0.189 |
+| tank_weak_drift_pct | -0.22 | -0.15 | 0.12 | 0.77 |
+| small-signal ratio | 1.684 | 1.626 | 1.114 | 1.062 |
+
+The frequencies agree within 0.15 %. The weakest point now sustains at ss, at 0.189 V against the
+specification's 0.15 V, but 28 % under the capacitance-only netlist; at tt it is 7 % under. The
+small-signal margin is 3.4 % short at tt and 4.7 % at ss, and at ss the oscillator sits close enough to
+its threshold that the settled swing moves about six times as much. The row stays open (layout failure
+11, signoff/pending vco_core_rc_amplitude). Of the 0.30 mS that every group holds together, the
+capacitors' ports hold 0.12 mS (0.09 ohm of shared rail to the bands and 0.34 ohm to the fixed
+capacitor's gates), the coupling plates' and the bank's own wiring most of the rest, and the pair's gates
+0.05 mS.
+
+Capacitance only: `NESKO_JOBS=1 signoff run signoff/vco_core.toml -j 1` on 31f0f4a's drawing (2026-12-22), SIGNOFF PASS
+(drc, lvs, the three rows at tt, ss and ff in 578 s, both faults in 80 s). At ff it gives f_high 6.3385,
+f_low 5.7831 GHz, margin_mhz 88.5 and tank_weak_v 0.695 V, and start-up takes 98, 160 and 79 ns at tt, ss
+and ff. With resistance: `NESKO_JOBS=1 make layout-rc RC_BENCHES=range RC_CORNERS="tt ss"` on 31f0f4a's
+drawing (2026-12-22) for the range and the small-signal ratios; the amplitude deck by `ngspice -b run.sp`
+in build/rc_amplitude/CORNER, where the deck includes the corner's header from benches.nglib.setup and
+one file of coil, vco_buf, out_buf, bias and the resistive core, tt and ss side by side, 1259 s (ss) and
+1295 s (tt) of ngspice.
+
