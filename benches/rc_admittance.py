@@ -109,7 +109,7 @@ def margin(found):
     return {"resonance_ghz": ghz, "core_g_ms": core, "coil_g_ms": coil, "start_ratio": -core / coil}
 
 
-def run(core, corner, name, text):
+def run(corner, name, text):
     where = nglib.setup(corner, ROOT / "build/rc_admittance" / corner)
     netlist = where.folder / f"{name}.cells.spice"
     parts = [(ROOT / "circuits" / f"{cell}.sp").read_text() for cell in LOADS]
@@ -133,11 +133,14 @@ def main():
     if arguments.variants:
         sets = groups(text)
         names = list(sets) if arguments.variants == "all" else arguments.variants.split(",")
+        unknown = [name for name in names if name not in sets]
+        if unknown:
+            raise MeasureError(f"no group {', '.join(unknown)}; groups: {', '.join(sets)}")
         variants += [(name, sets[name]) for name in names]
         variants.append(("every group", [nodes for name in names for nodes in sets[name]]))
     print(f"{'variant':<16} {'GHz':>7} {'core mS':>8} {'coil mS':>8} {'ratio':>6}")
     for label, node_sets in variants:
-        figures = run(path, arguments.corner, re.sub(r"\W+", "_", label), bypassed(text, node_sets))
+        figures = run(arguments.corner, re.sub(r"\W+", "_", label), bypassed(text, node_sets))
         print(f"{label:<16} {figures['resonance_ghz']:7.4f} {figures['core_g_ms']:8.3f} {figures['coil_g_ms']:8.3f} "
               f"{figures['start_ratio']:6.3f}", flush=True)
     return 0
