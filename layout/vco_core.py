@@ -43,7 +43,7 @@ BUDGET = {"tank": 1.0, "bank": 5.0, "tail": 2.0}
 # The fixed capacitor's channels and the varactors' gates carry the tank's differential current from one
 # half to the other. Each half counts from its devices to the centre line, held to a branch Q of 50.
 BRANCH_Q = 50
-AC_ONLY = ("fixed", "vtune", "gate")  # paths whose current is printed against the DC limits but not held to them
+AC_ONLY = ("fixed", "vtune", "var", "gate")  # paths whose current is printed against the DC limits but not held to them
 SYMMETRY = 0.05
 
 layout = db.Layout()
@@ -831,7 +831,6 @@ def total(path):
 BUDGETED = [(f"tank {net}", ["tank " + net], BUDGET["tank"]) for net in ("p", "n")]
 BUDGETED += [(f"{bank} {net}", [f"{bank} {net}"], BUDGET["bank"]) for bank, *_ in BANK for net in ("p", "n")]
 BUDGETED += [(f"tail {net}", ["tail", "tail " + net], BUDGET["tail"]) for net in ("p", "n")]
-BUDGETED += [(f"{name} {net}", [f"{name} {net}"], None) for name, *_ in SLICES for net in ("p", "n")]
 BUDGETED += [(f"gate {net}", [f"gate {net}"], None) for net in ("p", "n")]
 
 
@@ -843,6 +842,9 @@ BUDGETED += [(f"fixed {net}", [f"fixed {net}"], branch_budget(480e-15)) for net 
 BUDGETED += [(f"fixed gate {net}", [f"fixed gate {net}"], branch_budget(480e-15)) for net in ("p", "n")]
 BUDGETED += [(f"rail {net}", [f"rail {net}"], 1 / (RAIL_Q * OMEGA * TANK_BELOW)) for net in ("p", "n")]
 BUDGETED += [(f"vtune {name} {net}", [f"vtune {name} {net}"], branch_budget(sum(rows) * VAR_CELL_FF * 1e-15))
+             for name, _, rows, _ in SLICES for net in ("p", "n")]
+# each coupling plate's drop to its varactors' channels, on the same branch
+BUDGETED += [(f"{name} {net}", [f"{name} {net}"], branch_budget(sum(rows) * VAR_CELL_FF * 1e-15))
              for name, _, rows, _ in SLICES for net in ("p", "n")]
 
 print(f"{'path':<10} {'stage':<38} {'shapes':>6} {'ohm':>8} {'mA':>6} {'of limit':>8}")

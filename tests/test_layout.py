@@ -16,6 +16,8 @@ BRANCH = {"fixed": 480e-15, "fixed gate": 480e-15,
 BUDGETED = {"tank p": 1.0, "tank n": 1.0, "tail p": 2.0, "tail n": 2.0,
             **{f"bank{bit} {side}": 5.0 for bit in range(3) for side in ("p", "n")},
             **{f"{name} {side}": 1 / (50 * OMEGA * farad) for name, farad in BRANCH.items() for side in ("p", "n")},
+            **{f"{name[6:]} {side}": 1 / (50 * OMEGA * farad) for name, farad in BRANCH.items()
+               if name.startswith("vtune") for side in ("p", "n")},
             "rail p": 1 / (200 * OMEGA * 1.2e-12), "rail n": 1 / (200 * OMEGA * 1.2e-12)}
 TOTAL = re.compile(r"^(\w+(?: \w+)? [pn])\s+total, (?:budget (\S+)|no budget)\s+(\S+)\s*$")
 STAGE = re.compile(r"^(\w+(?: [pn])?)\s{2,}(.+?)\s+(\d+)\s+(\S+)(?:\s+(\S+)\s+(\S+))?\s*$")

@@ -113,8 +113,11 @@ The fixed capacitor's channels and each varactor slice's gates carry the tank's 
 from one half to the other, so each is a path too: from its devices to the centre line, where the two
 halves meet. Their budgets hold the branch's own Q at 50, 1 / (50 x 2 pi x 6.5 GHz x C) with C the
 half's capacitance in inversion (0.48 pF for XM11 or XM12, 6.3 fF a varactor cell): 1.02 ohm for the
-fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. The pair's gate paths, from the other
-half's drain stack to the gate strap, are printed without a budget. These three kinds carry AC only:
+fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. Each coupling plate's drop to its
+varactors' channels (var1-var3, the strips' Via1 and the stack to the plate's Metal5) has its slice's
+budget too. The pair's gate paths, from the other half's drain stack to the gate strap, are printed
+without a budget (3.22 and 3.96 ohm, where a branch Q of 50 on 150 fF would allow 3.27). These kinds carry
+AC only:
 their current is printed against the DC limits, but not held to them (the gate straps reach 4.4 times,
 the varactors' about once).
 
@@ -222,42 +225,6 @@ tail n     Via1, source bar                            1   0.0882   1.50     0.0
 tail n     Via2, source bar                            1   0.0882   1.50     0.04
 tail n     contacts to Activ, not counted             78   0.2179   1.50     0.06
 
-var2 p     Via1, varactor strips                      17   0.2647   1.00     0.07
-var2 p     Via2, var2 p stack                          1   0.1731   1.00     0.05
-var2 p     Via3, var2 p stack                          1   0.1731   1.00     0.05
-var2 p     Via4, var2 p stack                          1   0.1731   1.00     0.05
-var2 p     contacts to Activ, not counted             51   0.3333   1.00     0.07
-
-var2 n     Via1, varactor strips                      17   0.2647   1.00     0.07
-var2 n     Via2, var2 n stack                          1   0.1731   1.00     0.05
-var2 n     Via3, var2 n stack                          1   0.1731   1.00     0.05
-var2 n     Via4, var2 n stack                          1   0.1731   1.00     0.05
-var2 n     contacts to Activ, not counted             51   0.3333   1.00     0.07
-
-var1 p     Via1, varactor strips                      38   0.1184   1.00     0.03
-var1 p     Via2, var1 p stack                          2   0.0776   1.00     0.02
-var1 p     Via3, var1 p stack                          2   0.0776   1.00     0.02
-var1 p     Via4, var1 p stack                          2   0.0776   1.00     0.02
-var1 p     contacts to Activ, not counted            114   0.1491   1.00     0.03
-
-var1 n     Via1, varactor strips                      38   0.1184   1.00     0.03
-var1 n     Via2, var1 n stack                          2   0.0776   1.00     0.02
-var1 n     Via3, var1 n stack                          2   0.0776   1.00     0.02
-var1 n     Via4, var1 n stack                          2   0.0776   1.00     0.02
-var1 n     contacts to Activ, not counted            114   0.1491   1.00     0.03
-
-var3 p     Via1, varactor strips                      37   0.1216   1.00     0.03
-var3 p     Via2, var3 p stack                          2   0.0804   1.00     0.02
-var3 p     Via3, var3 p stack                          2   0.0804   1.00     0.02
-var3 p     Via4, var3 p stack                          2   0.0804   1.00     0.02
-var3 p     contacts to Activ, not counted            111   0.1532   1.00     0.03
-
-var3 n     Via1, varactor strips                      37   0.1216   1.00     0.03
-var3 n     Via2, var3 n stack                          2   0.0804   1.00     0.02
-var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.02
-var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
-var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
-
 gate p     Metal1, gate strap                          1   1.6198   2.27     4.44
 gate p     Via1, gate column                           1   0.7500   2.27     0.47
 gate p     Via2, gate column                           1   0.7500   2.27     0.47
@@ -327,6 +294,42 @@ vtune var3 n Metal1-Metal2, to the ring                  4   0.0864   1.62     1
 vtune var3 n Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
 vtune var3 n Via1, along the row                         2   0.2727   1.62     0.12
 
+var2 p     Via1, varactor strips                      17   0.2647   1.00     0.07
+var2 p     Via2, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     Via3, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     Via4, var2 p stack                          1   0.1731   1.00     0.05
+var2 p     contacts to Activ, not counted             51   0.3333   1.00     0.07
+
+var2 n     Via1, varactor strips                      17   0.2647   1.00     0.07
+var2 n     Via2, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     Via3, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     Via4, var2 n stack                          1   0.1731   1.00     0.05
+var2 n     contacts to Activ, not counted             51   0.3333   1.00     0.07
+
+var1 p     Via1, varactor strips                      38   0.1184   1.00     0.03
+var1 p     Via2, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     Via3, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     Via4, var1 p stack                          2   0.0776   1.00     0.02
+var1 p     contacts to Activ, not counted            114   0.1491   1.00     0.03
+
+var1 n     Via1, varactor strips                      38   0.1184   1.00     0.03
+var1 n     Via2, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     Via3, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     Via4, var1 n stack                          2   0.0776   1.00     0.02
+var1 n     contacts to Activ, not counted            114   0.1491   1.00     0.03
+
+var3 p     Via1, varactor strips                      37   0.1216   1.00     0.03
+var3 p     Via2, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     Via3, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     Via4, var3 p stack                          2   0.0804   1.00     0.02
+var3 p     contacts to Activ, not counted            111   0.1532   1.00     0.03
+
+var3 n     Via1, varactor strips                      37   0.1216   1.00     0.03
+var3 n     Via2, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
+var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
+
 tank p     total, budget 1.00                              0.5709
 tank n     total, budget 1.00                              0.5709
 bank2 p    total, budget 5.00                              0.7664
@@ -337,12 +340,6 @@ bank0 p    total, budget 5.00                              1.2049
 bank0 n    total, budget 5.00                              1.1766
 tail p     total, budget 2.00                              1.0915
 tail n     total, budget 2.00                              1.0915
-var2 p     total, no budget                                0.7839
-var2 n     total, no budget                                0.7839
-var1 p     total, no budget                                0.3512
-var1 n     total, no budget                                0.3512
-var3 p     total, no budget                                0.3627
-var3 n     total, no budget                                0.3627
 gate p     total, no budget                                3.2166
 gate n     total, no budget                                3.9578
 fixed p    total, budget 1.02                              0.2448
@@ -357,6 +354,12 @@ vtune var1 p total, budget 2.16                              1.1980
 vtune var1 n total, budget 2.16                              1.1980
 vtune var3 p total, budget 2.22                              1.1926
 vtune var3 n total, budget 2.22                              1.1926
+var2 p     total, budget 4.86                              0.7839
+var2 n     total, budget 4.86                              0.7839
+var1 p     total, budget 2.16                              0.3512
+var1 n     total, budget 2.16                              0.3512
+var3 p     total, budget 2.22                              0.3627
+var3 n     total, budget 2.22                              0.3627
 tank halves: p 0.5709 ohm, n 0.5709 ohm, apart by 0.0 % (at most 5 %)
 bank2 halves: p 0.7664 ohm, n 0.7761 ohm, apart by 1.2 % (at most 5 %)
 bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
@@ -368,6 +371,9 @@ rail halves: p 0.0557 ohm, n 0.0557 ohm, apart by 0.0 % (at most 5 %)
 vtune var2 halves: p 2.3623 ohm, n 2.3623 ohm, apart by 0.0 % (at most 5 %)
 vtune var1 halves: p 1.1980 ohm, n 1.1980 ohm, apart by 0.0 % (at most 5 %)
 vtune var3 halves: p 1.1926 ohm, n 1.1926 ohm, apart by 0.0 % (at most 5 %)
+var2 halves: p 0.7839 ohm, n 0.7839 ohm, apart by 0.0 % (at most 5 %)
+var1 halves: p 0.3512 ohm, n 0.3512 ohm, apart by 0.0 % (at most 5 %)
+var3 halves: p 0.3627 ohm, n 0.3627 ohm, apart by 0.0 % (at most 5 %)
 tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
 block 63.6 x 230.4 um, 14653 um2
 ```
