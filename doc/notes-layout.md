@@ -133,7 +133,7 @@ showed their loss (Extraction with resistance):
   capacitor's current passes it, so its Q adds straight to the coil's. It is held to a branch Q of 200 on
   1.2 pF (a side's capacitance below the pair at code 7), 0.10 ohm.
 
-The table, as `make layout` prints it at 31f0f4a (2026-12-22):
+The table, as `make layout` prints it at 81f9b17 (2026-12-22, 31f0f4a's shapes):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
