@@ -1701,7 +1701,7 @@ wider.
 Symptom: on 31f0f4a (rail 17.5 um wide to the bands, gate feed plates to 18.2 um, pair gate straps 0.51 um)
 the amplitude deck on the resistive netlist settles at 0.189 V at ss against 0.263 V capacitance-only, and
 at 0.520 V at tt against 0.558 V (ngspice directly, 2026-12-22). The small-signal ratio at ss is 1.062
-against 1.114. The range agrees within 0.2 %.
+against 1.114. The range agrees within 0.15 %.
 Cause: near its threshold the swing moves several times faster than the margin (4.7 % less margin,
 28 % less swing). The rest of the loss is spread: tying every capacitor's port to the rail's port gives a
 ratio of 1.106, the bank's nodes 1.105, the coupling plates 1.098 and the pair's gates 1.086, that is
