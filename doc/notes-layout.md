@@ -23,11 +23,13 @@ From the architecture's vco_core row, written down before the first shape.
 | tank rail, coil pad to the pair's drains | at most 1 ohm a side |
 | bank plate to its switch | at most 5 ohm a side |
 | tail to the pair's sources | at most 2 ohm a side |
+| rail from the pair to the capacitor bands | at most 0.10 ohm a side (branch Q of 200 on 1.2 pF), added with the extraction with resistance |
+| rail to the fixed capacitor's gates | at most 1.02 ohm a side (branch Q of 50 on 0.48 pF), added with the extraction with resistance |
 | p against n, each budgeted path | within 5 % |
 
 ## Floor plan
 
-The block is 63.6 x 230.1 um (14634 um2, against 61261 um2 for the channel drawing of 6065a84). It is
+The block is 63.6 x 230.4 um (14653 um2, against 61261 um2 for the channel drawing of 6065a84). It is
 mirrored about a vertical centre line, p on the left and n on the right, and reads from the top down:
 
 - The coil pads (TopMetal2, 14.8 x 8 um) sit at the top edge directly over the pair's drain stacks, so the
@@ -42,11 +44,15 @@ mirrored about a vertical centre line, p on the left and n on the right, and rea
   the source strap are mirror images. The sources leave both ends of each row to a 2 um vss line over
   a substrate tap on either side. XC1 lies over the tail, its Metal5 plate on vss and its top plate
   joined to the tail's gate line past the plate's right edge.
-- Past the pair the rails narrow to 5 um, 5 um apart, on TopMetal2 over XC1 and on TopMetal1 over the
-  capacitor bands below. Below the tail come the fixed capacitor (XM11 under the p rail, XM12 under
-  the n rail, gates on a column that rises to the rail), XC4, the three bank bits and the three
+- Past the pair the rails run 17.5 um wide, 5 um apart, on TopMetal2 over XC1 down to the fixed
+  capacitor, where a field of TopVia2 drops them onto TopMetal1. Over the bank and varactor bands they
+  narrow to 5 um of TopMetal1, joined to each plate's own TopMetal1. Below the tail come the fixed
+  capacitor (XM11 under the p rail, XM12 under the n rail), XC4, the three bank bits and the three
   varactor slices. The fixed capacitor's channels run on Metal1 and Metal2 bars over each row and cross
-  the centre line on Metal1 between the gate straps, so the two halves meet there at their width.
+  the centre line on Metal1 between the gate straps, so the two halves meet there at their width. Its
+  gate straps carry a Metal2 line and a 1.9 um Metal3 strip along each row, with Via1 between the poly
+  contacts and Via2 over them, and the strips start from Metal3-Metal5 feed plates that take the rail's
+  TopMetal1 through TopVia1.
 - Each bank bit's plates stand either side of the centre line over their switch. The switch's p strips
   rise on Metal2 to a bus under the p plate and its n strips fall on Metal1 to a bus under the n plate;
   each bus drops onto its own plate through Via4. A switch wider than 48 fingers is stacked in rows
@@ -107,12 +113,27 @@ The fixed capacitor's channels and each varactor slice's gates carry the tank's 
 from one half to the other, so each is a path too: from its devices to the centre line, where the two
 halves meet. Their budgets hold the branch's own Q at 50, 1 / (50 x 2 pi x 6.5 GHz x C) with C the
 half's capacitance in inversion (0.48 pF for XM11 or XM12, 6.3 fF a varactor cell): 1.02 ohm for the
-fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. The pair's gate paths, from the other
-half's drain stack to the gate strap, are printed without a budget. These three kinds carry AC only:
-their current is printed against the DC limits, but not held to them (the gate straps reach 11 times,
+fixed capacitor, 2.16, 4.86 and 2.22 ohm for slices 1, 2 and 3. Each coupling plate's drop to its
+varactors' channels (var1-var3, the strips' Via1 and the stack to the plate's Metal5) has its slice's
+budget too. The pair's gate paths, from the other half's drain stack to the gate strap, are printed
+without a budget (3.22 and 3.96 ohm, where a branch Q of 50 on 150 fF would allow 3.27). These kinds carry
+AC only:
+their current is printed against the DC limits, but not held to them (the gate straps reach 4.4 times,
 the varactors' about once).
 
-The table, as `make layout` prints it at 4a2ca0d (2026-12-22):
+Two more paths carry the tank's capacitor current and are budgeted since the extraction with resistance
+showed their loss (Extraction with resistance):
+
+- The fixed capacitor's gate feed, from the TopMetal1 rail through the feed plates (Metal3-Metal5 under
+  the rail, 3.0-18.2 um from the centre line) and the rows' gate straps (Metal1, Metal2 and a 1.9 um
+  Metal3 strip, half their length counted) to the poly contacts. Its budget is a branch Q of 50 on
+  0.48 pF, 1.02 ohm, as for the channels.
+- The rail from the pair's drain stack to the capacitor bands: TopMetal2 17.5 um wide (2.5-20 um from
+  the centre line) and a 10 um field of TopVia2 onto TopMetal1 over the fixed capacitor. Every
+  capacitor's current passes it, so its Q adds straight to the coil's. It is held to a branch Q of 200 on
+  1.2 pF (a side's capacitance below the pair at code 7), 0.10 ohm.
+
+The table, as `make layout` prints it at 81f9b17 (2026-12-22, 31f0f4a's shapes):
 
 ```
 path       stage                                  shapes      ohm     mA of limit
@@ -204,6 +225,75 @@ tail n     Via1, source bar                            1   0.0882   1.50     0.0
 tail n     Via2, source bar                            1   0.0882   1.50     0.04
 tail n     contacts to Activ, not counted             78   0.2179   1.50     0.06
 
+gate p     Metal1, gate strap                          1   1.6198   2.27     4.44
+gate p     Via1, gate column                           1   0.7500   2.27     0.47
+gate p     Via2, gate column                           1   0.7500   2.27     0.47
+gate p     Metal3, crossing                            1   0.0968   2.27     0.57
+
+gate n     Metal1, gate strap                          1   1.6198   2.27     4.44
+gate n     Via1, gate column                           1   0.7500   2.27     0.47
+gate n     Via2, gate column                           1   0.7500   2.27     0.47
+gate n     Via3, gate column                           1   0.7500   2.27     0.47
+gate n     Metal4, crossing                            1   0.0880   2.27     0.52
+
+fixed p    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
+fixed p    Via1, channel bars                          4   0.0216   1.81     0.01
+fixed p    Metal1, centre crossing                     4   0.0791   1.81     0.31
+
+fixed n    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
+fixed n    Via1, channel bars                          4   0.0216   1.81     0.01
+fixed n    Metal1, centre crossing                     4   0.0791   1.81     0.31
+
+fixed gate p Metal1-Metal3, gate straps                 12   0.1007   1.81     0.12
+fixed gate p Via1, along the rows                        4   0.0562   1.81     0.03
+fixed gate p Via2, along the rows                        4   0.0549   1.81     0.03
+fixed gate p Via3, feed plates                           1   0.0135   7.25     0.03
+fixed gate p Via4, feed plates                           1   0.0135   7.25     0.03
+fixed gate p TopVia1, feed plates                        1   0.0144   7.25     0.03
+
+fixed gate n Metal1-Metal3, gate straps                 12   0.1007   1.81     0.12
+fixed gate n Via1, along the rows                        4   0.0562   1.81     0.03
+fixed gate n Via2, along the rows                        4   0.0549   1.81     0.03
+fixed gate n Via3, feed plates                           1   0.0135   7.25     0.03
+fixed gate n Via4, feed plates                           1   0.0135   7.25     0.03
+fixed gate n TopVia1, feed plates                        1   0.0144   7.25     0.03
+
+rail p     TopMetal2, pair to the bands                1   0.0282  18.38     0.07
+rail p     TopVia2, onto the bands' TopMetal1          1   0.0275  18.38     0.05
+
+rail n     TopMetal2, pair to the bands                1   0.0282  18.38     0.07
+rail n     TopVia2, onto the bands' TopMetal1          1   0.0275  18.38     0.05
+
+vtune var2 p Metal1-Metal2, along the row                2   0.8034   1.52     1.88
+vtune var2 p Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
+vtune var2 p Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
+vtune var2 p Via1, along the row                         1   0.6000   1.52     0.25
+
+vtune var2 n Metal1-Metal2, along the row                2   0.8034   1.52     1.88
+vtune var2 n Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
+vtune var2 n Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
+vtune var2 n Via1, along the row                         1   0.6000   1.52     0.25
+
+vtune var1 p Metal1-Metal2, along the row                4   0.4539   1.71     1.06
+vtune var1 p Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
+vtune var1 p Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
+vtune var1 p Via1, along the row                         2   0.2647   1.71     0.13
+
+vtune var1 n Metal1-Metal2, along the row                4   0.4539   1.71     1.06
+vtune var1 n Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
+vtune var1 n Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
+vtune var1 n Via1, along the row                         2   0.2647   1.71     0.13
+
+vtune var3 p Metal1-Metal2, along the row                4   0.4404   1.62     1.03
+vtune var3 p Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
+vtune var3 p Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
+vtune var3 p Via1, along the row                         2   0.2727   1.62     0.12
+
+vtune var3 n Metal1-Metal2, along the row                4   0.4404   1.62     1.03
+vtune var3 n Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
+vtune var3 n Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
+vtune var3 n Via1, along the row                         2   0.2727   1.62     0.12
+
 var2 p     Via1, varactor strips                      17   0.2647   1.00     0.07
 var2 p     Via2, var2 p stack                          1   0.1731   1.00     0.05
 var2 p     Via3, var2 p stack                          1   0.1731   1.00     0.05
@@ -240,55 +330,6 @@ var3 n     Via3, var3 n stack                          2   0.0804   1.00     0.0
 var3 n     Via4, var3 n stack                          2   0.0804   1.00     0.02
 var3 n     contacts to Activ, not counted            111   0.1532   1.00     0.03
 
-gate p     Metal1, gate strap                          1   2.7537   2.27     6.30
-gate p     Via1, gate column                           1   0.7500   2.27     0.47
-gate p     Via2, gate column                           1   0.7500   2.27     0.47
-gate p     Metal3, crossing                            1   0.0968   2.27     0.57
-
-gate n     Metal1, gate strap                          1   2.7537   2.27     6.30
-gate n     Via1, gate column                           1   0.7500   2.27     0.47
-gate n     Via2, gate column                           1   0.7500   2.27     0.47
-gate n     Via3, gate column                           1   0.7500   2.27     0.47
-gate n     Metal4, crossing                            1   0.0880   2.27     0.52
-
-fixed p    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
-fixed p    Via1, channel bars                          4   0.0216   1.81     0.01
-fixed p    Metal1, centre crossing                     4   0.0791   1.81     0.31
-
-fixed n    Metal1-Metal2, channel bars                 8   0.1440   1.81     0.22
-fixed n    Via1, channel bars                          4   0.0216   1.81     0.01
-fixed n    Metal1, centre crossing                     4   0.0791   1.81     0.31
-
-vtune var2 p Metal1-Metal2, along the row                2   0.8034   1.52     1.88
-vtune var2 p Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
-vtune var2 p Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
-vtune var2 p Via1, along the row                         1   0.6000   1.52     0.25
-
-vtune var2 n Metal1-Metal2, along the row                2   0.8034   1.52     1.88
-vtune var2 n Metal1-Metal2, to the ring                  2   0.1727   1.52     1.88
-vtune var2 n Metal2, over the ring to the centre line      1   0.7861   1.52     2.54
-vtune var2 n Via1, along the row                         1   0.6000   1.52     0.25
-
-vtune var1 p Metal1-Metal2, along the row                4   0.4539   1.71     1.06
-vtune var1 p Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
-vtune var1 p Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
-vtune var1 p Via1, along the row                         2   0.2647   1.71     0.13
-
-vtune var1 n Metal1-Metal2, along the row                4   0.4539   1.71     1.06
-vtune var1 n Metal1-Metal2, to the ring                  4   0.0864   1.71     1.06
-vtune var1 n Metal2, over the ring to the centre line      2   0.3931   1.71     1.43
-vtune var1 n Via1, along the row                         2   0.2647   1.71     0.13
-
-vtune var3 p Metal1-Metal2, along the row                4   0.4404   1.62     1.03
-vtune var3 p Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
-vtune var3 p Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
-vtune var3 p Via1, along the row                         2   0.2727   1.62     0.12
-
-vtune var3 n Metal1-Metal2, along the row                4   0.4404   1.62     1.03
-vtune var3 n Metal1-Metal2, to the ring                  4   0.0864   1.62     1.00
-vtune var3 n Metal2, over the ring to the centre line      2   0.3931   1.62     1.35
-vtune var3 n Via1, along the row                         2   0.2727   1.62     0.12
-
 tank p     total, budget 1.00                              0.5709
 tank n     total, budget 1.00                              0.5709
 bank2 p    total, budget 5.00                              0.7664
@@ -299,33 +340,42 @@ bank0 p    total, budget 5.00                              1.2049
 bank0 n    total, budget 5.00                              1.1766
 tail p     total, budget 2.00                              1.0915
 tail n     total, budget 2.00                              1.0915
-var2 p     total, no budget                                0.7839
-var2 n     total, no budget                                0.7839
-var1 p     total, no budget                                0.3512
-var1 n     total, no budget                                0.3512
-var3 p     total, no budget                                0.3627
-var3 n     total, no budget                                0.3627
-gate p     total, no budget                                4.3505
-gate n     total, no budget                                5.0917
+gate p     total, no budget                                3.2166
+gate n     total, no budget                                3.9578
 fixed p    total, budget 1.02                              0.2448
 fixed n    total, budget 1.02                              0.2448
+fixed gate p total, budget 1.02                              0.2532
+fixed gate n total, budget 1.02                              0.2532
+rail p     total, budget 0.10                              0.0557
+rail n     total, budget 0.10                              0.0557
 vtune var2 p total, budget 4.86                              2.3623
 vtune var2 n total, budget 4.86                              2.3623
 vtune var1 p total, budget 2.16                              1.1980
 vtune var1 n total, budget 2.16                              1.1980
 vtune var3 p total, budget 2.22                              1.1926
 vtune var3 n total, budget 2.22                              1.1926
+var2 p     total, budget 4.86                              0.7839
+var2 n     total, budget 4.86                              0.7839
+var1 p     total, budget 2.16                              0.3512
+var1 n     total, budget 2.16                              0.3512
+var3 p     total, budget 2.22                              0.3627
+var3 n     total, budget 2.22                              0.3627
 tank halves: p 0.5709 ohm, n 0.5709 ohm, apart by 0.0 % (at most 5 %)
 bank2 halves: p 0.7664 ohm, n 0.7761 ohm, apart by 1.2 % (at most 5 %)
 bank1 halves: p 0.7643 ohm, n 0.7457 ohm, apart by 2.4 % (at most 5 %)
 bank0 halves: p 1.2049 ohm, n 1.1766 ohm, apart by 2.3 % (at most 5 %)
 tail halves: p 1.0915 ohm, n 1.0915 ohm, apart by 0.0 % (at most 5 %)
 fixed halves: p 0.2448 ohm, n 0.2448 ohm, apart by 0.0 % (at most 5 %)
+fixed gate halves: p 0.2532 ohm, n 0.2532 ohm, apart by 0.0 % (at most 5 %)
+rail halves: p 0.0557 ohm, n 0.0557 ohm, apart by 0.0 % (at most 5 %)
 vtune var2 halves: p 2.3623 ohm, n 2.3623 ohm, apart by 0.0 % (at most 5 %)
 vtune var1 halves: p 1.1980 ohm, n 1.1980 ohm, apart by 0.0 % (at most 5 %)
 vtune var3 halves: p 1.1926 ohm, n 1.1926 ohm, apart by 0.0 % (at most 5 %)
+var2 halves: p 0.7839 ohm, n 0.7839 ohm, apart by 0.0 % (at most 5 %)
+var1 halves: p 0.3512 ohm, n 0.3512 ohm, apart by 0.0 % (at most 5 %)
+var3 halves: p 0.3627 ohm, n 0.3627 ohm, apart by 0.0 % (at most 5 %)
 tank current 18.4 mA peak, tail 3.0 mA; worst use of a current limit 0.59
-block 63.6 x 230.1 um, 14634 um2
+block 63.6 x 230.4 um, 14653 um2
 ```
 
 The last column is the stage's current against its limit from the kit's process specification
@@ -338,8 +388,8 @@ plates in series at 6.5 GHz. Contacts carry at most 0.3 mA each. AC currents are
 against the DC limits. The worst stage uses 0.59 of its limit (the bank2 bus). The kit gives its limits
 at 105 C only, so the margin at the specification's 125 C is not shown.
 
-Outside the budgeted paths, the rails past the pair (5 um of TopMetal2 and of TopMetal1, joined by 10
-TopVia2) carry at most the 18.4 mA to the capacitors against 75-100 mA, and the tail's vss lines
+Outside the budgeted paths, the rails over the bands (5 um of TopMetal1 joining the plates' own
+TopMetal1) carry at most the 18.4 mA to the capacitors against 75 mA, and the tail's vss lines
 (2 um of Metal3 a side, joined to the outer vss lines by 1 um straps) carry 1.5 mA a side against 2 mA.
 
 ## Extraction
@@ -626,17 +676,18 @@ at 72cb4c7 (116 s) and at baeed8d (113 s), 2026-12-22.
 
 ## Open
 
-- The block is 63.6 x 230.1 um. The bias rows keep the channel drawing's form at the foot of the
+- The block is 63.6 x 230.4 um. The bias rows keep the channel drawing's form at the foot of the
   block. The second row's places were found by hand against the first row's lines, so moving a bias
   device means checking them again (the script's stub check and LVS find a clash).
 - The current limits are the kit's 105 C figures; no figure at 125 C has been checked. AC currents are
   held at their peak against those DC limits on the tank, bank and tail paths only. The pair's gate
-  straps (0.3 um Metal1) reach 11 times the DC limit at peak and the varactor gate straps about once;
+  straps (0.51 um Metal1) reach 4.4 times the DC limit at peak and the varactor gate straps about once;
   they are printed, not held.
-- The pair's two gate crossings differ by one via level (4.35 and 5.09 ohm from the drawn shapes).
-- The tank's wiring, 58.7 fF differential by the tank check's reckoning (p-n in full, each side to any
-  other net as to ground), is over its 25 fF budget, as the channel drawing's was. The range holds at tt,
-  ss and ff with XC4 and the fixed MOS capacitor re-sized (Re-centred bank).
+- The pair's two gate crossings differ by one via level (3.22 and 3.96 ohm from the drawn shapes).
+- The tank's wiring, 79.4 fF differential by the tank check's reckoning (p-n in full, each side to any
+  other net as to ground; 58.7 fF before the wide rail and gate feed), is over its 25 fF budget, as the
+  channel drawing's was. The range holds at tt, ss and ff with XC4 and the fixed MOS capacitor as
+  re-sized in Re-centred bank (margin_mhz 129.8, 122.9 and 88.5 on 31f0f4a).
 
 ## Extraction with resistance
 
@@ -651,19 +702,23 @@ Magic's netlist carries Magic's poly and contact resistance, which the drawn-sha
 some pieces carry resistors of megohms (up to 6 Mohm on vss) beside low paths; the figures are of the
 whole network.
 
-| path | budget | channel drawing (6065a84) | first RF drawing (1c1cac3) | RF drawing (4a2ca0d) |
-|---|---|---|---|---|
-| p port to the pair's drains | 1 ohm | 65.6 ohm | 0.871 ohm | 0.871 ohm |
-| n port to the pair's drains | 1 ohm | 66.1 ohm | 0.871 ohm | 0.871 ohm |
-| tail's drains to the pair's sources, each half | 2 ohm | | 1.233 ohm | 1.233 ohm |
-| vss to the tail's sources | | 116.9 ohm | 0.374 ohm | 0.374 ohm |
-| bank plate to its switch, worst | 5 ohm | | 1.83 ohm | 1.83 ohm |
-| fixed capacitor's channels, p half to n half | 2.04 ohm | | 150.0 ohm | 0.466 ohm |
-| varactor gates p to n, slices 1 / 2 / 3 | 4.3 / 9.7 / 4.4 ohm | | 12.0 / 24.1 / 12.0 ohm | 3.36 / 6.93 / 3.39 ohm |
-| p / n port to the pair's gates | | | 21.5 / 30.4 ohm | 4.54 / 5.21 ohm |
+| path | budget | channel drawing (6065a84) | first RF drawing (1c1cac3) | RF drawing (4a2ca0d) | wide rail (31f0f4a) |
+|---|---|---|---|---|---|
+| p port to the pair's drains | 1 ohm | 65.6 ohm | 0.871 ohm | 0.871 ohm | 0.868 ohm |
+| n port to the pair's drains | 1 ohm | 66.1 ohm | 0.871 ohm | 0.871 ohm | 0.868 ohm |
+| tail's drains to the pair's sources, each half | 2 ohm | | 1.233 ohm | 1.233 ohm | 1.233 ohm |
+| vss to the tail's sources | | 116.9 ohm | 0.374 ohm | 0.374 ohm | 0.374 ohm |
+| bank plate to its switch, worst | 5 ohm | | 1.83 ohm | 1.83 ohm | 1.83 ohm |
+| fixed capacitor's channels, p half to n half | 2.04 ohm | | 150.0 ohm | 0.466 ohm | 0.466 ohm |
+| varactor gates p to n, slices 1 / 2 / 3 | 4.3 / 9.7 / 4.4 ohm | | 12.0 / 24.1 / 12.0 ohm | 3.36 / 6.93 / 3.39 ohm | 3.36 / 6.93 / 3.39 ohm |
+| p / n port to the pair's gates | | | 21.5 / 30.4 ohm | 4.54 / 5.21 ohm | 4.08 / 4.74 ohm |
+| p / n port to the fixed capacitor's gates | 1.02 ohm | | | 3.01 / 3.02 ohm | 0.344 / 0.344 ohm |
+| p port to XC4, the top of the bands | 0.10 ohm | | | 0.260 ohm | 0.093 ohm |
+| p port to the bank and coupling plates | | | | 0.29-0.41 ohm | 0.12-0.24 ohm |
 
 The channel drawing's figures are from the single node that Magic names tail, as first measured; the
-RF drawings' from the joined ends.
+RF drawings' from the joined ends. The last three rows are printed by `python3 -m benches.rc_paths` from
+31f0f4a on; on 4a2ca0d they were read with the same function before it printed them.
 
 The channel drawing and the first RF drawing do not oscillate with resistance (layout failure 6). The
 RF drawing does:
@@ -688,9 +743,105 @@ the merged capacitance netlist. The amplitude deck, 20 ns of transient, did not 
 30 minutes there, so it was run again with ngspice directly on the same decks in the same folders (about 25
 minutes of ngspice each).
 
-With resistance the weakest point (code 7 at 0.85 V) does not sustain at ss, and at tt its settled swing is
-24 % below the capacitance-only netlist's, where the range holds within 0.5 %. The loss sits on paths that
-no budget covers yet. The largest found is the rail's port to the fixed capacitor's gates, 3.0 ohm in
-Magic's netlist, in series with 0.48 pF a side (a branch Q of about 17); Magic's netlist also carries the
-rf cells' poly resistance, which the model's rf gate resistance already holds, so part of the loss is
-counted twice. The row stays open (layout failure 8, signoff/pending vco_core_rc_amplitude).
+With resistance the weakest point (code 7 at 0.85 V) did not sustain at ss on 4a2ca0d, and at tt its
+settled swing was 24 % below the capacitance-only netlist's, where the range held within 0.5 % (layout
+failure 8).
+
+### Where the loss was
+
+A 25-minute transient a try is too slow to search with, so the loss was found from the small-signal
+margin at the weakest point. `python3 -m benches.rc_admittance NETLIST --corner C` runs
+benches/decks/vco_core_admittance.sp: the core at code 7 and 0.85 V with the bias block, vco_buf, the
+divider's input and out_buf as in the amplitude deck, p and n held at vdd and driven 1 V apart, and the
+coil alone driven the same way beside it. At the frequency where the core's and the coil's susceptances
+cancel it prints both conductances, and their ratio (the core's negative conductance over the coil's loss)
+is the start-up margin. The oscillator grows from small signals only above 1. With `--variants` it repeats
+the run with a group of nodes tied to one node through 1 mohm each, so that the group's wiring drops out:
+
+| group tied | nodes |
+|---|---|
+| fixed gates | the fixed capacitor's gate pieces to the rail's port |
+| capacitor ports | every MIM top plate and fixed capacitor gate on a rail to its port |
+| plates | the coupling plates' top pieces to the port, and each slice's bottom plate to its varactors' channels |
+| bank | the bank plates' top pieces to the port, and each bank node's pieces together |
+| pair gates | the pair's gate pieces to the port |
+| rails | the pair's drain pieces to the port |
+| varactor gates, fixed channels, tail | each net's device pieces together |
+
+The small-signal ratio at ss (about 1 s a run on the merged netlist, 40 s on the resistive one):
+
+| netlist | 4a2ca0d | 31f0f4a |
+|---|---|---|
+| capacitance only (merged) | 1.136 at 5.764 GHz | 1.114 at 5.685 GHz |
+| resistive, as extracted | 0.920 at 5.770 GHz | 1.062 at 5.688 GHz |
+| fixed gates tied | 1.072 | |
+| capacitor ports tied | | 1.106 |
+| plates tied | 1.016 | 1.098 |
+| bank tied | 1.026 | 1.105 |
+| pair gates tied | 0.947 | 1.086 |
+| varactor gates tied | 0.930 | 1.072 |
+| fixed channels tied | 0.928 | 1.070 |
+| tail tied (the tail's pieces together) | | 1.071 |
+| rails tied (the pair's drains to the port) | | 1.063 |
+| every group tied | 1.204 | 1.178 |
+
+The first runs' rails and tail groups tied only the pair fingers drawn with their drain on the rail (a
+fault of the helper's first version, since fixed); at 4a2ca0d they are left out, and on 31f0f4a they were
+run again with the fixed helper (the every-group rows keep the first version's). The figures are from
+`NESKO_JOBS=2 python3 -m benches.rc_admittance NETLIST --corner ss --variants all` on the netlists of
+4a2ca0d's drawing and of 31f0f4a, 2026-12-22.
+
+Two terms held most of the loss on 4a2ca0d:
+
+- The port to the fixed capacitor's gates, 3.0 ohm: a 1 um via column and two Via1 a row fed each row's
+  0.3 um Metal1 gate strap. On 0.48 pF a side that alone takes about 0.4 mS of the core's 3.0 mS.
+- The rail from the pair to the bands, 0.26 ohm, carries every capacitor's current, about 1.2 pF a side,
+  so a fraction of an ohm costs as much. This is why tying the bank's or the plates' top pieces to the
+  port helped more than the bank's or the plates' own wiring can account for.
+
+The pair's gate paths (4.1-5.2 ohm on about 150 fF) and the coupling plates' bottom plates (0.6-1.2 ohm to
+the varactors) follow. Every rf device of one row shares one gate node in Magic's netlist (4 nodes for the
+164 cells of XM11, one for each pair device), and the rows' poly straps lie under and in parallel with
+their Metal1, so Magic adds no poly resistance inside the fingers. The rf model's own gate resistance is
+the only one counted there: counted once or twice, the figures are the same, and `make layout-rc` drops
+nothing.
+
+### Wide rail and gate feed (31f0f4a)
+
+The drawing now budgets both terms (Resistance and current): the fixed capacitor's gate feed at a branch
+Q of 50 (0.25 ohm drawn, 0.34 ohm in Magic's netlist, budget 1.02 ohm) and the rail from the pair to the
+bands at a branch Q of 200 (0.056 ohm drawn, 0.093 ohm to XC4 in Magic's netlist, budget 0.10 ohm). The
+pair's gate straps were widened to 0.51 um. The wider metal adds 20.7 fF to the tank at the top band
+(582.5 to 603.2 fF at tt by the tank check), which lowers the range by about 1.8 %; no device size changed.
+
+Capacitance only against resistance on 31f0f4a's drawing, the weakest point's deck settled over 18-20 ns:
+
+| figure | capacitance only, tt | with resistance, tt | capacitance only, ss | with resistance, ss |
+|---|---|---|---|---|
+| f_high_ghz | 6.3798 | 6.3840 | 6.3729 | 6.3782 |
+| f_low_ghz | 5.7601 | 5.7519 | 5.6885 | 5.6877 |
+| margin_mhz | 129.8 | 134.0 | 122.9 | 128.2 |
+| amplitude_high_v (range deck) | 0.724 | 0.710 | 0.557 | 0.547 |
+| amplitude_low_v (range deck) | 0.562 | 0.523 | 0.220 | 0.165 |
+| tank_weak_v (amplitude deck, settled) | 0.558 | 0.520 | 0.263 | 0.189 |
+| tank_weak_drift_pct | -0.22 | -0.15 | 0.12 | 0.77 |
+| small-signal ratio | 1.684 | 1.626 | 1.114 | 1.062 |
+
+The frequencies agree within 0.15 %. The weakest point now sustains at ss, at 0.189 V against the
+specification's 0.15 V, but 28 % under the capacitance-only netlist; at tt it is 7 % under. The
+small-signal margin is 3.4 % short at tt and 4.7 % at ss, and at ss the oscillator sits close enough to
+its threshold that the settled swing moves about six times as much. The row stays open (layout failure
+11, signoff/pending vco_core_rc_amplitude). Of the 0.30 mS that every group holds together, the
+capacitors' ports hold 0.12 mS (0.09 ohm of shared rail to the bands and 0.34 ohm to the fixed
+capacitor's gates), the coupling plates' and the bank's own wiring most of the rest, and the pair's gates
+0.05 mS.
+
+Capacitance only: `NESKO_JOBS=1 signoff run signoff/vco_core.toml -j 1` on 31f0f4a's drawing (2026-12-22), SIGNOFF PASS
+(drc, lvs, the three rows at tt, ss and ff in 578 s, both faults in 80 s). At ff it gives f_high 6.3385,
+f_low 5.7831 GHz, margin_mhz 88.5 and tank_weak_v 0.695 V, and start-up takes 98, 160 and 79 ns at tt, ss
+and ff. With resistance: `NESKO_JOBS=1 make layout-rc RC_BENCHES=range RC_CORNERS="tt ss"` on 31f0f4a's
+drawing (2026-12-22) for the range and the small-signal ratios; the amplitude deck by `ngspice -b run.sp`
+in build/rc_amplitude/CORNER, where the deck includes the corner's header from benches.nglib.setup and
+one file of coil, vco_buf, out_buf, bias and the resistive core, tt and ss side by side, 1259 s (ss) and
+1295 s (tt) of ngspice.
+
