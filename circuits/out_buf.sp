@@ -1,56 +1,76 @@
 .subckt out_buf ip in out outb vdd vss
 * TAIL REFERENCE
-* The ports leave no room for a bias input, so the tails mirror a local reference. The CML swing is
-* I x R with I from vdd less one VGS over an rppd resistor, so it does not follow the resistor corner.
-XR1 vdd reference vss rppd w=0.5u l=11u b=0 ; 6 k: 110 uA at tt, 90 uA at ss
-XM1 reference reference vss vss sg13_lv_nmos w=4u l=0.26u ng=2 ; reference diode, two 2 um units
+* The ports leave no room for a bias input. The current is one VGS over XR1, so it rises where the slow
+* corner and the cold raise the threshold, which is where the inverters need the largest swing. XC1 is the
+* loop's dominant pole: with 0.15 pF the reference rings.
+XM1 bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XM2 sense bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XM3 control bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XR1 sense vss vss rppd w=0.5u l=16.5u b=0 ; 9 k: 49-55 uA at every corner and crossing
+XM4 control sense vss vss sg13_lv_nmos w=8u l=1u ng=4
+XM5 bias_p control vss vss sg13_lv_nmos w=2u l=1u ng=1
+XR2 vdd control vss rppd w=0.5u l=183u b=0 ; 100 k start-up
+XC1 control vss cap_cmim w=32u l=32u ; 1.5 pF
+XM6 reference bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XM7 reference reference vss vss sg13_lv_nmos w=4u l=0.26u ng=2
 
-* FIRST CML STAGE
-XM2 tail1 reference vss vss sg13_lv_nmos w=64u l=0.26u ng=32 ; 16 x the diode: 1.8 mA at tt
-XM3 stage1_n ip tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; gain 1.6 at 6.25 GHz at ss
-XM4 stage1_p in tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; pair of XM3
-XR2 vdd stage1_n vss rppd w=2u l=3.8u b=0 ; 500 ohm: bandwidth before swing
-XR3 vdd stage1_p vss rppd w=2u l=3.8u b=0 ; as XR2
+* TUNED CML STAGES
+* The outputs swing about the coils' centre taps, so the pairs keep their headroom at 1.14 V. The stages
+* are stagger-tuned, stage 1 near 5.9 GHz and stage 2 near 6.7 GHz, which keeps the gain flat from 5.9 to
+* 6.25 GHz; tuned alike they load each other through the pairs' Cgd.
+XM8 tail1 reference vss vss sg13_lv_nmos w=56u l=0.26u ng=28 ; 14 x the diode: 0.7 mA
+XM9 stage1_n ip tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; small, vco_buf also drives the divider
+XM10 stage1_p in tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xcoil1 stage1_n stage1_p tap1 out_buf_coil
+XR3 tap1 vdd vss rppd w=4u l=0.8u b=0 ; 70 ohm, see XR5
+XR4 stage1_n stage1_p vss rppd w=1u l=15.4u b=0 ; 4 k across: Q about 5
+XC2 stage1_n stage1_p cap_cmim w=5u l=5u
 
-* SECOND CML STAGE
-XM5 tail2 reference vss vss sg13_lv_nmos w=48u l=0.26u ng=24 ; 12 x the diode: 1.3 mA at tt
-XM6 stage2_n stage1_p tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; switched fully by stage 1
-XM7 stage2_p stage1_n tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; pair of XM6
-XR4 vdd stage2_n vss rppd w=2u l=7u b=0 ; 930 ohm: the largest swing the pair's headroom allows
-XR5 vdd stage2_p vss rppd w=2u l=7u b=0 ; as XR4
+XM11 tail2 reference vss vss sg13_lv_nmos w=116u l=0.26u ng=58 ; 29 x the diode: 1.45 mA
+XM12 stage_p stage1_n tail2 vss sg13_lv_nmos w=24u l=0.13u ng=12
+XM13 stage_n stage1_p tail2 vss sg13_lv_nmos w=24u l=0.13u ng=12
+Xcoil2 stage_n stage_p tap2 out_buf_coil
+* Keep the centre-tap resistors. Without them both stages oscillate in common mode near 8.9 GHz at ss and
+* -40 C (tail capacitance under an inductive gate); the differential signal does not see them.
+XR5 tap2 vdd vss rppd w=4u l=0.8u b=0 ; 70 ohm
+XR6 stage_n stage_p vss rppd w=1u l=23u b=0 ; 6 k across: 0.85-0.95 V pp a side at ss
+XC3 stage_n stage_p cap_cmim w=5u l=5u
 
 * CLK_OUT CHAIN
-* Two inverters at a time are AC-coupled, and the first of each pair is biased at its own trip point
-* through a feedback resistor. An inverter has a gain of about 1 at 6.25 GHz at ss, so every stage
-* before the taper is fan-out 1 and shares one finger width, and so one trip point.
-XC1 stage2_n gate1_p cap_cmim w=8u l=8u ; 100 fF: 10 x the inverter's gate
-XM8 first_p gate1_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; unit inverter, 2 um fingers
-XM9 first_p gate1_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; unit inverter
-XR6 gate1_p first_p vss rppd w=0.5u l=38u b=0 ; 20 k self-bias: 2 ns with XC1
-XM10 second_p first_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; unit, fan-out 1
-XM11 second_p first_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; unit
-XC2 second_p gate3_p cap_cmim w=8u l=8u ; as XC1
-XM12 third_p gate3_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; unit
-XM13 third_p gate3_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; unit
-XR7 gate3_p third_p vss rppd w=0.5u l=38u b=0 ; as XR6
-XM14 fourth_p third_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; 2 units
-XM15 fourth_p third_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 2 units
-XM16 out fourth_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ; 5 units into 100 fF
-XM17 out fourth_p vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; 5 units
+* The first inverter and the driver are AC-coupled and held at their own trip points, so the duty cycle
+* does not depend on the balance of the DC-coupled stage between them.
+XC4 stage_n gate_p cap_cmim w=14u l=14u ; 290 fF: 0.9 of the swing reaches the gate
+XM14 first_p gate_p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; its gate tunes coil 2
+XM15 first_p gate_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XR7 gate_p first_p vss rppd w=0.5u l=38u b=0 ; 20 k self-bias
+XM16 second_p first_p vdd vdd sg13_lv_pmos w=22u l=0.13u ng=11
+XM17 second_p first_p vss vss sg13_lv_nmos w=11u l=0.13u ng=6
+XC5 second_p drive_p cap_cmim w=18u l=18u ; 490 fF against the driver's 80 fF
+XM18 out drive_p vdd vdd sg13_lv_pmos w=34u l=0.13u ng=17 ; 100 fF at 6.25 GHz at ss
+XM19 out drive_p vss vss sg13_lv_nmos w=17u l=0.13u ng=8
+XR8 drive_p out vss rppd w=0.5u l=38u b=0 ; 20 k self-bias: 10 ns with XC5
 
 * CLK_OUTB CHAIN
-XC3 stage2_p gate1_n cap_cmim w=8u l=8u ; as XC1
-XM18 first_n gate1_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XM8
-XM19 first_n gate1_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as XM9
-XR8 gate1_n first_n vss rppd w=0.5u l=38u b=0 ; as XR6
-XM20 second_n first_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XM10
-XM21 second_n first_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as XM11
-XC4 second_n gate3_n cap_cmim w=8u l=8u ; as XC1
-XM22 third_n gate3_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; as XM12
-XM23 third_n gate3_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; as XM13
-XR9 gate3_n third_n vss rppd w=0.5u l=38u b=0 ; as XR6
-XM24 fourth_n third_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; as XM14
-XM25 fourth_n third_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as XM15
-XM26 outb fourth_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ; as XM16
-XM27 outb fourth_n vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; as XM17
+XC6 stage_p gate_n cap_cmim w=14u l=14u
+XM20 first_n gate_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+XM21 first_n gate_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XR9 gate_n first_n vss rppd w=0.5u l=38u b=0
+XM22 second_n first_n vdd vdd sg13_lv_pmos w=22u l=0.13u ng=11
+XM23 second_n first_n vss vss sg13_lv_nmos w=11u l=0.13u ng=6
+XC7 second_n drive_n cap_cmim w=18u l=18u
+XM24 outb drive_n vdd vdd sg13_lv_pmos w=34u l=0.13u ng=17
+XM25 outb drive_n vss vss sg13_lv_nmos w=17u l=0.13u ng=8
+XR10 drive_n outb vss rppd w=0.5u l=38u b=0
 .ends out_buf
+
+.subckt out_buf_coil p n ct
+* A hand model, as for the tank's coil: a centre-tapped spiral of 8 nH, about 220 um across on the top
+* metal, Q of 8 at 6.2 GHz. Two are placed in out_buf. The halves are left uncoupled for the reason given
+* in coil.sp, so the common-mode inductance is the differential one.
+L1 p x 4n
+L2 y n 4n
+R1 x ct 19.5 ; 2 pi 6.2 GHz 4 nH / 8
+R2 ct y 19.5
+C1 p 0 35f ; winding to substrate
+C2 n 0 35f
+.ends out_buf_coil
