@@ -16,17 +16,17 @@ XM7 reference reference vss vss sg13_lv_nmos w=4u l=0.26u ng=2
 
 * TUNED CML STAGES
 * The outputs swing about the coils' centre taps, so the pairs keep their headroom at 1.14 V. The stages
-* are stagger-tuned, stage 1 near 5.9 GHz and stage 2 near 6.7 GHz, which keeps the gain flat from 5.9 to
-* 6.25 GHz; tuned alike they load each other through the pairs' Cgd.
+* are stagger-tuned, stage 1 near 6.2 GHz and stage 2 near 6.7 GHz, which holds the small-signal gain at
+* 5.5-6.7 from 6.0 to 6.5 GHz at ss; tuned alike they load each other through the pairs' Cgd.
 XM8 tail1 reference vss vss sg13_lv_nmos w=56u l=0.26u ng=28 ; 14 x the diode: 0.7 mA
 XM9 stage1_n ip tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; small, vco_buf also drives the divider
 XM10 stage1_p in tail1 vss sg13_lv_nmos w=16u l=0.13u ng=8
 Xcoil1 stage1_n stage1_p tap1 out_buf_coil
 XR3 tap1 vdd vss rppd w=4u l=0.8u b=0 ; 70 ohm, see XR5
 XR4 stage1_n stage1_p vss rppd w=1u l=15.4u b=0 ; 4 k across: Q about 5
-XC2 stage1_n stage1_p cap_cmim w=5u l=5u
+XC2 stage1_n stage1_p cap_cmim w=4u l=4u ; with stage 2's gates
 
-XM11 tail2 reference vss vss sg13_lv_nmos w=116u l=0.26u ng=58 ; 29 x the diode: 1.45 mA
+XM11 tail2 reference vss vss sg13_lv_nmos w=132u l=0.26u ng=66 ; 33 x the diode: 1.65 mA
 XM12 stage_p stage1_n tail2 vss sg13_lv_nmos w=24u l=0.13u ng=12
 XM13 stage_n stage1_p tail2 vss sg13_lv_nmos w=24u l=0.13u ng=12
 Xcoil2 stage_n stage_p tap2 out_buf_coil
@@ -34,7 +34,7 @@ Xcoil2 stage_n stage_p tap2 out_buf_coil
 * -40 C (tail capacitance under an inductive gate); the differential signal does not see them.
 XR5 tap2 vdd vss rppd w=4u l=0.8u b=0 ; 70 ohm
 XR6 stage_n stage_p vss rppd w=1u l=23u b=0 ; 6 k across: 0.85-0.95 V pp a side at ss
-XC3 stage_n stage_p cap_cmim w=5u l=5u
+XC3 stage_n stage_p cap_cmim w=4.5u l=4.5u
 
 * CLK_OUT CHAIN
 * The first inverter and the driver are AC-coupled and held at their own trip points, so the duty cycle

@@ -1676,3 +1676,40 @@ which the model's rf gate resistance already holds. Not separated further.
 Fix: not done. Next: budget the fixed capacitor's gate path (its column and gate straps) and the
 coupling plates' drops at a branch Q of 50, and rerun the resistive extraction with the rf cells' gate
 straps counted once.
+
+## Output buffer, tuned stages
+
+These follow out_buf 6 and answer DR-21. Every attempt was first run on a sine through vco_buf (the
+divider chain beside it, bias from the bias block) at 6.25 and 5.9 GHz, 0.18 V a side at ss and 0.19 V
+at ss and -40 C, with a scratch deck shaped like benches/decks/outbuf_sine.sp.
+
+### out_buf 7. One tuned CML stage into the inverters
+Symptom: at ss clk_out sat between 0.50 and 0.60 V (high level 52.8 %, low 44.2 %). The stage gave
+0.53 V pp a side, and vco_buf's outputs fell from 0.29 to 0.19 V pp.
+Cause: one stage needs a 48 um pair to reach a small-signal gain of 3.2 at 1.24 mA (gm/Id is about 6.6
+at ss and 125 C), and that pair's gate and Miller capacitance halve vco_buf's swing, so the stage never
+switches fully. An inverter at fan-out 1 adds a gain of about 1.2 there, so the chain needs about 0.9 V
+pp at its first gate.
+Fix tried next: two tuned stages, the first with a 16 um pair so that vco_buf keeps its swing.
+
+### out_buf 8. Two tuned stages on the local 6 k reference, then on a beta multiplier
+Symptom: with the 6 k reference ss passed on the sine (95.6 % and 2.6 %, duty 49.9-50.0 %), but at tt
+and ff the second stage swung 1.3 and 1.6 V pp a side, its drains reached 1.9 and 2.2 V, and out_buf drew
+9.3 and 11.4 mW. With a beta multiplier in its place tt and ff were near ss, but at ss and -40 C the
+outputs stayed near mid-supply (high 55 %, low 47 %).
+Cause: the 6 k reference follows vdd less one VGS (90 uA at ss, 138 uA at ff). The beta multiplier
+gives 52.6 uA at ss and 125 C but 30.2 uA at ss and -40 C, and the inverters need the most swing
+exactly there, since both devices sit near threshold at the trip point. With tails 1.5 times wider the
+cold crossing passed (93.7 % and 3.0 %), which located the cause.
+Fix: the tail reference is one VGS over 9 k (49-55 uA over ss, ss at -40 C, tt and ff), which rises
+with the threshold.
+
+### out_buf 9. Common-mode oscillation of the tuned stages
+Symptom: out_buf alone, inputs held at their DC level after a 50 mV kick: at ss and -40 C both stages
+oscillated in common mode at 8.9 GHz and grew (0.046 V pp at 10 ns, 0.086 V pp at 20 ns); at ss and ff
+the kick decayed.
+Cause: the coils' halves are uncoupled, so the common mode sees 4 nH a side. Stage 2's pair, with
+stage 1's coil at its gates and the wide tail's capacitance at its sources, presents a negative
+resistance in common mode.
+Fix: 70 ohm from each centre tap to vdd. With 30 ohm or more the kick decays at every corner; the
+differential signal does not see the resistor.
