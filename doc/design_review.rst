@@ -115,7 +115,8 @@ where they are used.
      - clk_out rows: high at least 90 % of vdd, low at most 10 %, duty 45 to 55 %, at every corner.
      - drive clk_out_high, clk_out_low, clk_out_duty_low, clk_out_duty_high at every corner
      - Run C: met at tt and ff on the tank's drive; out_buf stops at ss: open (pending, three more attempts
-       recorded).
+       recorded). With the tuned out_buf of DR-21 (4a43918), met at tt, ss, ff and the four crossings by
+       hand (doc/notes-outbuf.md).
    * - DR-9
      - tt, code 3, fb 50 ps late: the PFD and pump deliver 1.43 times Icp x error; the trim sits at codes
        0-2; the real bandwidth is 5.1-7.6 MHz.
@@ -169,7 +170,7 @@ where they are used.
      - high
      - Two current-tailed CML stages into self-biased inverter pairs.
      - drive clk_out rows at every corner, on the tank's drive; crossings in doc/notes-outbuf.md
-     - As R2-3: met at tt and ff, open at ss after three more attempts (out_buf 4-6).
+     - As R2-3: met at tt and ff, open at ss after three more attempts (out_buf 4-6). Superseded by DR-21.
    * - DR-14
      - tt: the model-against-transistors figure compared a cubic fit with a spline and counted static
        offsets.
@@ -384,3 +385,18 @@ where they are used.
        band. range_margin 107.0 / 180.9 / 85.5 MHz at tt / ss / ff (run M); the bound netlist gives
        88.0 / 99.8 / 27.2 MHz (scratch copies of 2455931's sources, 2026-12-22). The bank_switch_size
        fault is still caught, at ss by 17.2 MHz and at ff by 1.7 MHz.
+   * - DR-21
+     - ss, vco_buf giving 0.30-0.34 V pp a side: out_buf's resistor-loaded CML stages have their poles
+       near 4 and 6 GHz, the inverters past the first have a gain under 1 at 6.25 GHz, and clk_out stays
+       between 0.05 and 0.48 V.
+     - high
+     - Two stagger-tuned CML stages on 8 nH centre-tapped coils (hand model, Q 8), so the outputs swing
+       about vdd; tails from a local VGS-over-R reference, flat over the corners and highest where the
+       inverters are weakest (ss, -40 C); AC coupling into a self-biased 8/16 um inverter, a predriver,
+       and a self-biased 17/34 um driver. Attempts out_buf 7-9 in doc/failures.md.
+     - clk_out rows and out_buf_supply_delay (benches.outbuf at tt, ss, ff, and at ss -40 C); the four
+       crossings (benches.crossings, drive and out_buf stages); divider counts at ss beside it
+     - By hand on 4a43918 (2026-12-22): high at least 98.1 %, low at most 2.8 %, duty 50.0-51.4 % at
+       every corner and crossing, on the schematic and on the extracted core; 0.078 ps/mV at tt: met.
+       Power 9.03 mW at tt against 4.8: open (pending out_buf_power). The supply bench's out_buf path
+       at ss was not rerun.
