@@ -151,6 +151,17 @@ of the same sources with the out_buf it replaces (2026-12-22, schematic core) gi
 (16, 30 and 31 at 6.5 GHz, 31 at 6.2 GHz and on the tank, div_count_wrong 0) and mod-loop margins of
 -26.49 against -26.48 ps (stage 2/3) and 13.19 against 13.12 ps (stage 1/2). Nothing in the chain moved.
 
+## Noise and supply
+
+`NESKO_JOBS=2 python3 -m benches.noise --corner tt` on e469715 (same circuits as 4a43918, schematic
+core, 2026-12-22) gives jitter_out_buf_ps = 0.012 against the 0.10 ps budget, read at the first
+inverter's output as before (band 7, trim code 6 in that run).
+
+`supply.delays` alone at ss (the supply bench's stepped deck, benches/decks/supply_delay.sp, a 6.2 GHz
+sine at 0.182 V a side, the extracted core's netlist, by hand on e469715) gives out_buf -0.092 ps/mV,
+vco_buf -0.002 and the divider -1.019 ps/mV. clk_out now toggles there, so the supply bench has an out_buf
+path at ss; the supply bench itself was not rerun.
+
 ## Wall time
 
 The bench runs the band search (eight short runs), then four runs two at a time with NESKO_JOBS=2, about
