@@ -398,5 +398,6 @@ where they are used.
        crossings (benches.crossings, drive and out_buf stages); divider counts at ss beside it
      - By hand on 4a43918 (2026-12-22): high at least 98.1 %, low at most 2.8 %, duty 50.0-51.4 % at
        every corner and crossing, on the schematic and on the extracted core; 0.078 ps/mV at tt: met.
-       Power 9.03 mW at tt against 4.8: open (pending out_buf_power). The supply bench's out_buf path
-       at ss was not rerun.
+       Power 9.03 mW at tt against 4.8: open (pending out_buf_power). On the supply bench's deck at ss
+       out_buf's delay moves -0.092 ps/mV (supply.delays alone, e469715); the supply bench itself and
+       supply_jitter were not rerun. jitter_out_buf 0.012 ps at tt (benches.noise, e469715).
