@@ -6,7 +6,7 @@
 XM1 bias_p bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 XM2 sense bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 XM3 control bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XR1 sense vss vss rppd w=0.5u l=16.5u b=0 ; 9 k: 49-55 uA at every corner and crossing
+XR1 sense vss vss rppd w=0.5u l=16.5u b=0 ; 9 k: 49-55 uA at the corners, 43-63 uA at the crossings
 XM4 control sense vss vss sg13_lv_nmos w=8u l=1u ng=4
 XM5 bias_p control vss vss sg13_lv_nmos w=2u l=1u ng=1
 XR2 vdd control vss rppd w=0.5u l=183u b=0 ; 100 k start-up

@@ -28,7 +28,7 @@ and the bias block has no spare output, so out_buf makes its own tail current.
 ## Design
 
 - Reference: a PMOS mirror closes a loop that holds one NMOS's VGS across 9 k of rppd. It gives 49-55 uA
-  at ss, ss and -40 C, tt and ff. A resistor from vdd into a diode (the earlier reference) gave 90 uA at
+  at ss, ss and -40 C, tt and ff, and 43-63 uA at the other crossings (63 uA with the fast passives at ss). A resistor from vdd into a diode (the earlier reference) gave 90 uA at
   ss and 138 uA at ff, and a beta multiplier gave 30 uA at ss and -40 C against 53 uA at ss (failures
   out_buf 8). A 1.5 pF capacitor on the loop's high-impedance node is its dominant pole, and a 100 k
   resistor from vdd starts it.
