@@ -27,10 +27,11 @@ and the bias block has no spare output, so out_buf makes its own tail current.
 
 ## Design
 
-- Reference: a PMOS mirror closes a loop that holds one NMOS's VGS across 9 k of rppd. It gives 49-55 uA
-  at ss, ss and -40 C, tt and ff, and 43-63 uA at the other crossings (63 uA with the fast passives at ss). A resistor from vdd into a diode (the earlier reference) gave 90 uA at
-  ss and 138 uA at ff, and a beta multiplier gave 30 uA at ss and -40 C against 53 uA at ss (failures
-  out_buf 8). A 1.5 pF capacitor on the loop's high-impedance node is its dominant pole, and a 100 k
+- Reference: a PMOS mirror closes a loop that holds one NMOS's VGS across 9 k of rppd. Run alone in a
+  scratch deck, it gives 49-55 uA at ss, ss and -40 C, tt and ff, and 43-63 uA at the other crossings
+  (63 uA at ss with the fast passives). A resistor from vdd into a diode (the earlier reference) gave
+  90 uA at ss and 138 uA at ff, and a beta multiplier gave 30 uA at ss and -40 C against 53 uA at ss
+  (failures out_buf 8). A 1.5 pF capacitor on the loop's high-impedance node is its dominant pole, and a 100 k
   resistor from vdd starts it.
 - Stage 1: 16 um pair, 14 units of the reference (0.7 mA), 4 k across a 2 x 4 nH coil, tuned near
   6.2 GHz. The pair is kept small because vco_buf also drives the divider chain.
