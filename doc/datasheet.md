@@ -125,19 +125,23 @@ over its budget. An extraction with resistance, run outside CI (`make layout-rc`
 
 | path | budget | drawn shapes (`make layout`) | Magic with resistance (`make layout-rc`) |
 |---|---|---|---|
-| coil pad to the pair's drains, each rail | 1 ohm | 0.571 ohm | 0.871 ohm |
+| coil pad to the pair's drains, each rail | 1 ohm | 0.571 ohm | 0.868 ohm |
+| rail from the pair to the capacitor bands, each side | 0.10 ohm | 0.056 ohm | 0.093 ohm to XC4 |
 | bank plate to its switch, worst | 5 ohm | 1.20 ohm | 1.83 ohm |
 | tail to the pair's sources, each half | 2 ohm | 1.09 ohm | 1.23 ohm |
 | fixed capacitor's channels, each half to the centre line | 1.02 ohm | 0.245 ohm | 0.47 ohm p to n |
-| varactor gates, each half to the centre line, slices 1 / 2 / 3 | 2.16 / 4.86 / 2.22 ohm | 1.20 / 2.36 / 1.20 ohm | 3.36 / 6.93 / 3.39 ohm p to n |
-| pair's gates, from the other half's drain stack | none | 4.35 (p) / 5.09 (n) ohm | 4.54 / 5.21 ohm from the port |
+| rail to the fixed capacitor's gates, each side | 1.02 ohm | 0.253 ohm | 0.344 ohm from the port |
+| varactor gates, each half to the centre line, slices 1 / 2 / 3 | 2.16 / 4.86 / 2.22 ohm | 1.20 / 2.36 / 1.19 ohm | 3.36 / 6.93 / 3.39 ohm p to n |
+| pair's gates, from the other half's drain stack | none | 3.22 (p) / 3.96 (n) ohm | 4.08 / 4.74 ohm from the port |
 
 The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts and the
-poly. The fixed capacitor's and the varactors' budgets hold each branch's own Q at 50. With resistance the
-core oscillates at tt and ss with its range within 0.5 % of the capacitance-only netlist's, but the swing
-at the weakest point settles 24 % low at tt (0.433 V) and does not sustain at ss: paths outside the
-budgets, first the rails' ports to the fixed capacitor's gates (3.0 ohm), still take it (signoff/pending,
-vco_core_rc_amplitude).
+poly. The capacitors' budgets hold each branch's own Q at 50, and the shared rail to the bands, which
+carries about 1.2 pF of capacitor current a side, at 200. With resistance the core oscillates at tt and ss
+and its range agrees within 0.15 % with the capacitance-only netlist's. The weakest point (bottom band,
+0.85 V) settles at 0.520 V at tt and 0.189 V at ss against 0.558 and 0.263 V capacitance only: it
+sustains and clears the chain's 0.15 V, but 7 % and 28 % low, because its small-signal margin at ss is
+1.062 against 1.114 (signoff/pending, vco_core_rc_amplitude; make layout-rc and the amplitude deck by
+ngspice on 31f0f4a's drawing, 2026-12-22).
 
 Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22; run O gave the same figures): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
