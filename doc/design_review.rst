@@ -406,3 +406,35 @@ where they are used.
        Power 9.03 mW at tt against 4.8: open (pending out_buf_power). On the supply bench's deck at ss
        out_buf's delay moves -0.092 ps/mV (supply.delays alone, e469715); the supply bench itself and
        supply_jitter were not rerun. jitter_out_buf 0.012 ps at tt (benches.noise, e469715).
+   * - DR-26
+     - Open items gave other than the best figure or overstated attempts (out_buf_supply_delay,
+       kvco_chord); the whole loop (21.67 mW against 19.5) and the core (3.65 against 3.6 mW) had no row;
+       the supply model picked its mode by the larger Kvco, untested in either order.
+     - medium
+     - signoff/pending gives each item's attempts and best figure; vco_power and loop_power_budget added
+       beside out_buf_power and div_power. The supply model runs both modes at every corner and takes the
+       one whose figure is larger, a mode without a figure counting as the worse; the bias rows take the
+       worse of the two modes' loaded decks.
+     - tests/test_supply.py (the pick with unequal figures in both orders, a mode without its figure, the
+       bias rows); signoff/pending, which CI prints
+     - `signoff sim signoff/nesko.toml blocks --corner tt` on d6ccef3 (2026-12-22): 13.66 ps at N = 30 and
+       14.03 ps at N = 31, the row takes 14.03 ps; the other corners in the final CI run.
+   * - DR-30
+     - The model carried code 16's transfer ratio to the trimmed code (at ff 1.135 at code 4 against 1.014
+       at code 16) and left out the divider's latency; the oscillator's noise is set by the tail's bias
+       noise, and the pair's own flicker was not counted.
+     - low
+     - The loop rows take the ratio at the trimmed code on straight lines over codes 4, 16 and 28
+       (trim.ratio_at) and the blocks bench's measured divider latency in the loop gain, the lock points
+       taken first and the rows once the divider has run. The pair's flicker enters through the ISF
+       coherently, each device's share from a held-tank deck of the core (benches/decks/noise_pair.sp).
+       The tail's noise is not filtered further: a filter low enough to matter holds the tail back past
+       the start-up row, so it stays open (pending vco_tail_noise).
+     - tests/test_model.py (the ratio between and beyond the codes, garbled ratios, the latency's phase at
+       the crossover); tests/test_noise.py (the coherent sum's known answer, a cycle-flat density giving
+       nothing, garbled inputs, the raw-file reader); the bandwidth rows and the jitter rows by source
+     - `signoff sim signoff/nesko.toml blocks --corner tt --samples 0` on db629e3 and d6ccef3
+       (2026-12-22): trimmed codes 17 and 14 at ratios 1.065 and 1.073 (code 16: 1.066), 332 ps of
+       latency, 3.92-4.31 MHz and 59.18 deg (run O: 3.87-4.29 MHz, 59.48 deg). At 1 MHz free-running:
+       tail -95.1 dBc/Hz, tank white -113.4, pair flicker -146.7: the pair is counted and 52 dB below the
+       tail, which stays open.
