@@ -66,15 +66,6 @@ def setup(corner=None, folder=None):
     return Setup(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), "", folder, header, netlist)
 
 
-def head(title, where, stdcells=False):
-    """The first lines of every deck: title, models, kit cells where needed, and the project's cells."""
-    lines = [f"* {title}", f".include {where.header}"]
-    if stdcells:
-        lines.append(f".include {STDCELLS}")
-    lines.append(f".include {where.netlist}")
-    return "\n".join(lines) + "\n"
-
-
 def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]
@@ -197,14 +188,6 @@ def _ngspice(path, folder, name, may_fail, corner_folder):
         reason = problem.group(0) if problem else f"failed measures {sorted(failed)}" if failed else f"exit {done.returncode}"
         raise SimulationError(f"{name}: {reason}; see {folder / (name + '.log')}")
     return text
-
-
-def run(deck, name, where, may_fail=()):
-    """Run a deck written by Python in the corner's folder; return ngspice's output. Any error or unexpected failed
-    measure raises. Older benches use this; new ones keep their decks under benches/decks/ and call simulate."""
-    path = where.folder / f"{name}.sp"
-    path.write_text(deck)
-    return _ngspice(path, where.folder, name, may_fail, where.folder)
 
 
 @dataclass

@@ -19,13 +19,13 @@ MISMATCH_CODES = (0, 16, 31)
 MISMATCH_RANGE = (0.30, 0.85)
 OUT_NOMINAL = 0.575
 SETTLE_AFTER = 0.2e-6
+FORCE_STEPS = (0.1e-6, 0.6e-6, 1.1e-6, 1.6e-6)  # force, then vlo, vhi and vmid selected
 REF_PERIOD = 5e-9
 EDGE = 50e-12
 LOCK_PASS_PS = 40.0
 LOCK_FAIL_PS = 100.0
 LARGE_ERROR_PS = 1000.0
 RAMP_PS = tuple(range(44, 105, 12))
-VARACTOR_COUNT = 166  # the oscillator's varactor cells with their gates on vtune
 TRANSFER_ERRORS_PS = (0.0, 5.0, -5.0, 10.0, -10.0, 20.0, -20.0, 50.0, -50.0, 100.0, -100.0, 200.0, -200.0)
 TRANSFER_CODE = 16  # the trimmed code at typical, mid-range
 SPREAD_CODES = (4, 28)  # a low and a high code for the transfer's spread
@@ -54,20 +54,33 @@ def mismatch_max_pct(volts, up, down, span=MISMATCH_RANGE):
     return float(np.max(np.abs(up[inside] - down[inside]) / mean) * 100)
 
 
-def settle_errors_mv(time_s, vtune, vset, steps, after=SETTLE_AFTER):
-    """|vtune - vset| at each step time plus the settling time, in mV, interpolated."""
-    time_s, vtune, vset = (np.asarray(x, dtype=float) for x in (time_s, vtune, vset))
-    if not (time_s.shape == vtune.shape == vset.shape) or time_s.size < 2:
-        raise ValueError("settle: traces of unequal shape")
-    if np.any(np.diff(time_s) <= 0) or not np.all(np.isfinite(vtune)) or not np.all(np.isfinite(vset)):
-        raise ValueError("settle: garbled trace")
-    errors = []
-    for step in steps:
-        moment = step + after
-        if not time_s[0] <= moment <= time_s[-1]:
-            raise ValueError(f"settle: {moment:.3g} s lies outside the trace")
-        errors.append(abs(np.interp(moment, time_s, vtune) - np.interp(moment, time_s, vset)) * 1e3)
-    return errors
+def force_errors_mv(found, steps=len(FORCE_STEPS)):
+    """|vtune - vset| in mV after each forced step, from the deck's tuneK and setK measures."""
+    names = [f"{kind}{step}" for step in range(steps) for kind in ("tune", "set")]
+    missing = [name for name in names if name not in found]
+    if missing or not all(math.isfinite(found[name]) for name in names):
+        raise ValueError(f"force: no figure for {missing}" if missing else "force: a figure is not a number")
+    return [abs(found[f"tune{step}"] - found[f"set{step}"]) * 1e3 for step in range(steps)]
+
+
+def deck_errors_ps(text):
+    """The phase errors that the lock deck echoes (errors_ps e0 e1 ...), in ps."""
+    lines = re.findall(r"(?m)^errors_ps\s+(.*)$", text)
+    if len(lines) != 1:
+        raise ValueError(f"lock: {len(lines)} errors_ps lines in the log")
+    try:
+        return [float(word) for word in lines[0].split()]
+    except ValueError:
+        raise ValueError(f"lock: garbled errors_ps line {lines[0]!r}") from None
+
+
+def lock_decisions(found, cycles, vdd):
+    """pherr as 0 or 1 at each cycle's pherr_K measure, against half the supply."""
+    names = [f"pherr_{cycle}" for cycle in range(cycles)]
+    missing = [name for name in names if name not in found]
+    if missing or not all(math.isfinite(found[name]) for name in names):
+        raise ValueError(f"lock: no decision for {missing}" if missing else "lock: a decision is not a number")
+    return [int(found[name] > vdd / 2) for name in names]
 
 
 def edges(time_s, trace, level, rising=True):
@@ -185,46 +198,15 @@ def reset_extremes(widths_ps):
 
 
 # DECKS
-def _supply(where):
-    return f"Vdd vdd 0 {where.vdd}\n"
-
-
-def _bias(en="vdd"):
-    return (f"Xbias vdd 0 {en} vsel0 vsel1 ib_vco ib_buf ib_div ib_cp vvar1 vvar2 vvar3 vlo vmid vhi vset bias\n"
-            "XLV ib_vco ib_vco 0 0 sg13_lv_nmos w=16u l=1u ng=4 ; receiving diodes\n"
-            "XLB ib_buf ib_buf 0 0 sg13_lv_nmos w=16u l=1u ng=4\n"
-            "XLD ib_div ib_div 0 0 sg13_lv_nmos w=16u l=1u ng=4\n")
-
-
-def _bits(where, code, names="icp"):
-    return "".join(f"V{names}{i} {names}{i} 0 {where.vdd if code >> i & 1 else 0}\n" for i in range(5))
+def _run(deck, name, where, params=None):
+    return nglib.simulate(deck, name, where, params={"vdd": where.vdd} | (params or {}))
 
 
 def bias_dc(where):
-    deck = nglib.head("bias levels, current, power and supply rejection", where) + f"""
-Vdd vdd 0 dc {where.vdd} ac 1
-Vs0 vsel0 0 0
-Vs1 vsel1 0 0
-{_bias()}Vib ib_cp ib_load 0
-XLC ib_load ib_load 0 0 sg13_lv_nmos w=16u l=1u ng=4
-.control
-op
-let vlo_v = v(vlo)
-let vmid_v = v(vmid)
-let vhi_v = v(vhi)
-let vvar1_v = v(vvar1)
-let vvar2_v = v(vvar2)
-let vvar3_v = v(vvar3)
-let ib_cp_ua = i(vib) * 1e6
-let bias_power_mw = -i(vdd) * {where.vdd} * 1e3
-print vlo_v vmid_v vhi_v vvar1_v vvar2_v vvar3_v ib_cp_ua bias_power_mw
-ac dec 10 1e3 1e8
-wrdata psrr.txt vm(vlo) vm(vmid) vm(vhi) vm(vvar1) vm(vvar2) vm(vvar3)
-.endc
-.end
-"""
-    found = nglib.values(nglib.run(deck, "bias_dc", where))
-    table = np.loadtxt(where.folder / "psrr.txt")
+    """Levels, ib_cp, power and the unloaded taps' supply rejection."""
+    run = _run("bias_dc", "bias_dc", where)
+    found = dict(run.found)
+    table = np.loadtxt(run.folder / "psrr.txt")
     frequency, gains = table[:, 0], table[:, 1::2]
     low = gains[np.argmin(np.abs(frequency - 1e3))]
     band = gains[(frequency >= 1e5 * 0.999) & (frequency <= 1e8 * 1.001)]
@@ -235,21 +217,7 @@ wrdata psrr.txt vm(vlo) vm(vmid) vm(vhi) vm(vvar1) vm(vvar2) vm(vvar3)
 
 def bias_start(where, reference):
     """Supply and enable ramp from zero with no initial conditions."""
-    deck = nglib.head("bias start-up from a supply ramp", where) + f"""
-Vdd vdd 0 pwl(0 0 2u {where.vdd})
-Ven en_in 0 pwl(0 0 0.5u 0 2.5u {where.vdd})
-Ren en_in en 1k
-Vs0 vsel0 0 0
-Vs1 vsel1 0 0
-{_bias("en")}Vib ib_cp ib_load 0
-XLC ib_load ib_load 0 0 sg13_lv_nmos w=16u l=1u ng=4
-.options method=trap
-.tran 5n 8u
-.meas tran ib_end find i(vib) at=8u
-.meas tran vmid_end find v(vmid) at=8u
-.end
-"""
-    found = nglib.values(nglib.run(deck, "bias_start", where))
+    found = _run("bias_start", "bias_start", where).found
     current_ok = abs(found["ib_end"] * 1e6 / reference["ib_cp_ua"] - 1) < 0.02
     level_ok = abs(found["vmid_end"] - reference["vmid_v"]) < 0.005
     return float(current_ok and level_ok and 30 < reference["ib_cp_ua"] < 70)
@@ -257,93 +225,25 @@ XLC ib_load ib_load 0 0 sg13_lv_nmos w=16u l=1u ng=4
 
 def pump_dc(where):
     """Pump current at every code and the up/down sweeps, fed from the bias block's ib_cp."""
-    lines = []
-    for code in FIT_CODES:
-        lines += [f"alter vicp{i} dc={where.vdd if code >> i & 1 else 0}" for i in range(5)]
-        lines += [f"alter vup dc={where.vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={where.vdd}", "op",
-                  f"let iup_{code} = i(vout) * 1e6", f"print iup_{code}",
-                  "alter vup dc=0", f"alter vupb dc={where.vdd}", f"alter vdn dc={where.vdd}", "alter vdnb dc=0", "op",
-                  f"let idn_{code} = -i(vout) * 1e6", f"print idn_{code}"]
-        if code in MISMATCH_CODES:
-            lines += [f"alter vup dc={where.vdd}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={where.vdd}",
-                      "dc vout 0.25 0.9 0.01", f"wrdata sweep_up_{code}.txt i(vout)",
-                      "alter vup dc=0", f"alter vupb dc={where.vdd}", f"alter vdn dc={where.vdd}", "alter vdnb dc=0",
-                      "dc vout 0.25 0.9 0.01", f"wrdata sweep_dn_{code}.txt -i(vout)"]
-    lines += [f"alter vout dc={OUT_NOMINAL}", "alter vup dc=0", f"alter vupb dc={where.vdd}", "alter vdn dc=0",
-              f"alter vdnb dc={where.vdd}"] + [f"alter vicp{i} dc={where.vdd if 16 >> i & 1 else 0}" for i in range(5)]
-    lines += ["op", f"let cp_power_mw = -i(vddcp) * {where.vdd} * 1e3", "print cp_power_mw"]
-    control = "\n".join(lines)
-    deck = nglib.head("pump current per code, up/down matching and power", where) + f"""
-{_supply(where)}Vddcp vddcp 0 {where.vdd}
-Vs0 vsel0 0 0
-Vs1 vsel1 0 0
-{_bias()}Vup up 0 0
-Vupb upb 0 {where.vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {where.vdd}
-Vf force 0 0
-{_bits(where, 0)}Vout out 0 {OUT_NOMINAL}
-Xcp up upb dn dnb out c1 ib_cp icp0 icp1 icp2 icp3 icp4 force vset vddcp 0 cp
-Cc1 c1 0 1p
-.control
-{control}
-.endc
-.end
-"""
-    found = nglib.values(nglib.run(deck, "pump_dc", where))
+    run = _run("pump_dc", "pump_dc", where, {"out": OUT_NOMINAL})
+    found = run.found
+    missing = [f"{side}_{code}" for code in FIT_CODES for side in ("iup", "idn") if f"{side}_{code}" not in found]
+    if missing or "cp_power_mw" not in found:
+        raise nglib.SimulationError(f"pump_dc: no figure for {missing or ['cp_power_mw']}")
     measured = {code: 0.5 * (found[f"iup_{code}"] + found[f"idn_{code}"]) for code in FIT_CODES}
     icp, residual = code_fit(measured)
     mismatch = {}
     for code in MISMATCH_CODES:
-        up = np.loadtxt(where.folder / f"sweep_up_{code}.txt")
-        down = np.loadtxt(where.folder / f"sweep_dn_{code}.txt")
+        up = np.loadtxt(run.folder / f"sweep_up_{code}.txt")
+        down = np.loadtxt(run.folder / f"sweep_dn_{code}.txt")
         mismatch[code] = mismatch_max_pct(up[:, 0], up[:, 1], down[:, 1])
     return icp, residual, measured, mismatch, found["cp_power_mw"]
 
 
-def _pwl_bit(where, changes):
-    points, level = [(0.0, 0.0)], 0
-    for moment, new in changes:
-        points += [(moment, level * where.vdd), (moment + 100e-12, new * where.vdd)]
-        level = new
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
-
-
 def force_settle(where):
     """Forced steps 0 to vmid, vmid to vlo, vlo to vhi, vhi to vmid; vset from the bias block's select."""
-    steps = (0.1e-6, 0.6e-6, 1.1e-6, 1.6e-6)
-    deck = nglib.head("forced tuning voltage after each step", where, stdcells=True) + f"""
-{_supply(where)}Vsf fs 0 {_pwl_bit(where, [(steps[0], 1)])}
-Vs0 s0 0 {_pwl_bit(where, [(steps[1], 1), (steps[2], 0)])}
-Vs1 s1 0 {_pwl_bit(where, [(steps[2], 1), (steps[3], 0)])}
-Xbf force fs vdd 0 sg13g2_buf_2
-Xb0 vsel0 s0 vdd 0 sg13g2_buf_2
-Xb1 vsel1 s1 vdd 0 sg13g2_buf_2
-{_bias()}Xcp 0 vdd 0 vdd in c1 ib_cp {' '.join(['vdd' if 16 >> i & 1 else '0' for i in range(5)])} force vset vdd 0 cp
-Xf in vtune c1 0 loop_filter
-XV vbody vtune vbody 0 sg13_lv_nmos w=1u l=0.26u ng=1 m={VARACTOR_COUNT} rfmode=1 ; varactor-like load
-Rv vbody vvar2 5k
-.ic v(in)=0 v(c1)=0 v(vtune)=0
-.options method=trap
-.tran 0.5n 1.9u
-.control
-run
-wrdata force.txt v(vtune) v(vset)
-.endc
-.end
-"""
-    nglib.run(deck, "force", where)
-    table = np.loadtxt(where.folder / "force.txt")
-    return settle_errors_mv(table[:, 0], table[:, 1], table[:, 3], steps)
-
-
-def _pwl_clock(where, offsets):
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        start = (cycle + 1) * REF_PERIOD + offset
-        points += [(start, 0), (start + EDGE, where.vdd), (start + REF_PERIOD / 2, where.vdd),
-                   (start + REF_PERIOD / 2 + EDGE, 0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+    params = {f"step{index}": moment for index, moment in enumerate(FORCE_STEPS)} | {"after": SETTLE_AFTER}
+    return force_errors_mv(_run("force_settle", "force", where, params).found)
 
 
 def lock_sequence():
@@ -353,43 +253,16 @@ def lock_sequence():
 
 
 def lock_ramp(where, sign):
-    """PFD and lock detector on ref and fb from kit buffers; fb late by the listed errors (early for sign -1)."""
-    errors = lock_sequence()
-    late = np.array(errors) * 1e-12
-    ref = _pwl_clock(where, np.where(sign > 0, 0, late))
-    fb = _pwl_clock(where, np.where(sign > 0, late, 0))
+    """PFD and lock detector driving the pump; fb late by the listed errors (early for sign -1)."""
     tag = "p" if sign > 0 else "m"
-    deck = nglib.head("pfd and lock detector, phase-error steps and ramps", where, stdcells=True) + f"""
-Vdd vdds 0 {where.vdd}
-Rdd vdds vdd 0.5 ; supply path
-Cdd vdd 0 10p
-Vr rs 0 {ref}
-Vf fs 0 {fb}
-Xbr ref rs vdd 0 sg13g2_buf_2
-Xbf fb fs vdd 0 sg13g2_buf_2
-Xp ref fb up upb dn dnb vdd 0 pfd
-Xl up dn pherr vdd 0 lock_det
-XGU gu up vdd vdd 0 sg13g2_nand2_2 ; about the pump's steering gates as loads
-XGU2 gu2 up vdd vdd 0 sg13g2_nand2_2
-XGUB gub upb 0 vdd 0 sg13g2_nor2_2
-XGUB2 gub2 upb 0 vdd 0 sg13g2_nor2_2
-XGD gd dnb 0 vdd 0 sg13g2_nor2_2
-XGD2 gd2 dnb 0 vdd 0 sg13g2_nor2_2
-XGDB gdb dn vdd vdd 0 sg13g2_nand2_2
-XGDB2 gdb2 dn vdd vdd 0 sg13g2_nand2_2
-.nodeset v(xp.qu)=0 v(xp.qd)=0 v(xp.rstb)={where.vdd} v(xl.qa)={where.vdd} v(xl.qb)={where.vdd}
-.options method=trap
-.tran 5p {(len(errors) + 1.5) * REF_PERIOD:.4e}
-.control
-run
-wrdata lock_{tag}.txt v(pherr) v(up) v(dn)
-.endc
-.end
-"""
-    nglib.run(deck, f"lock_{tag}", where)
-    table = np.loadtxt(where.folder / f"lock_{tag}.txt")
-    time_s, pherr, up, down = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
-    decisions = [int(np.interp((cycle + 1.9) * REF_PERIOD, time_s, pherr) > where.vdd / 2) for cycle in range(len(errors))]
+    params = {"period": REF_PERIOD, "edge": EDGE, "late_fb": int(sign > 0), "cvtune": VTUNE_LOAD, "vstart": OUT_NOMINAL}
+    run = _run("lock_ramp", f"lock_{tag}", where, params)
+    errors = deck_errors_ps(run.text)
+    if errors != lock_sequence():
+        raise nglib.SimulationError(f"lock_{tag}: the deck's errors {errors} are not the bench's {lock_sequence()}")
+    decisions = lock_decisions(run.found, len(errors), where.vdd)
+    table = np.loadtxt(run.folder / "lock.txt")
+    time_s, up, down = table[:, 0], table[:, 3], table[:, 5]
     level = where.vdd / 2
     window = (REF_PERIOD, 2 * REF_PERIOD)
     widths = (pulse_width(time_s, up, level, *window) * 1e12, pulse_width(time_s, down, level, *window) * 1e12)

@@ -46,35 +46,52 @@ def test_mismatch_garbled_input_raises(garble):
 
 
 # SETTLING
-def exponential_steps():
-    time_s = np.linspace(0, 1e-6, 10001)
-    vset = np.where(time_s < 0.5e-6, 0.575, 0.35)
-    vtune = vset + np.where(time_s < 0.5e-6, 0.2 * np.exp(-time_s / 40e-9), -0.1 * np.exp(-(time_s - 0.5e-6) / 20e-9))
-    return time_s, vtune, vset
+def force_measures(errors_mv, vset=0.575):
+    found = {}
+    for step, error in enumerate(errors_mv):
+        found[f"set{step}"] = vset
+        found[f"tune{step}"] = vset + error * 1e-3
+    return found
 
 
-def test_settle_known_answer():
-    time_s, vtune, vset = exponential_steps()
-    errors = pump.settle_errors_mv(time_s, vtune, vset, steps=(0.0, 0.5e-6), after=0.1e-6)
-    assert errors[0] == pytest.approx(200 * np.exp(-2.5), rel=1e-3)
-    assert errors[1] == pytest.approx(100 * np.exp(-5), rel=1e-3)
+def test_force_known_answer_either_sign():
+    errors = pump.force_errors_mv(force_measures([0.5, -1.5, 3.0, -0.25]))
+    assert errors == pytest.approx([0.5, 1.5, 3.0, 0.25], rel=1e-6)
 
 
-def test_settle_sign_does_not_matter():
-    time_s, vtune, vset = exponential_steps()
-    mirrored = 2 * vset - vtune
-    assert pump.settle_errors_mv(time_s, mirrored, vset, (0.0, 0.5e-6)) == pytest.approx(
-        pump.settle_errors_mv(time_s, vtune, vset, (0.0, 0.5e-6)))
-
-
-def test_settle_garbled_input_raises():
-    time_s, vtune, vset = exponential_steps()
+def test_force_missing_or_garbled_step_raises():
+    found = force_measures([0.5, 1.0, 1.5, 2.0])
+    del found["tune3"]
     with pytest.raises(ValueError):
-        pump.settle_errors_mv(time_s, vtune, vset, steps=(0.9e-6,))
+        pump.force_errors_mv(found)
+    found = force_measures([0.5, 1.0, 1.5, 2.0])
+    found["set1"] = float("nan")
     with pytest.raises(ValueError):
-        pump.settle_errors_mv(time_s[::-1], vtune, vset, steps=(0.0,))
+        pump.force_errors_mv(found)
+
+
+# LOCK DECK
+def test_deck_errors_read_from_the_log():
+    text = "Doing analysis\nerrors_ps 0 0 40 100 1000 -44\nNo. of Data Rows : 3\n"
+    assert pump.deck_errors_ps(text) == [0.0, 0.0, 40.0, 100.0, 1000.0, -44.0]
+
+
+@pytest.mark.parametrize("text", ["no such line\n", "errors_ps 0 40\nerrors_ps 0 40\n", "errors_ps 0 forty\n"])
+def test_deck_errors_missing_or_garbled_raise(text):
     with pytest.raises(ValueError):
-        pump.settle_errors_mv(time_s, vtune[:-1], vset, steps=(0.0,))
+        pump.deck_errors_ps(text)
+
+
+def test_decisions_against_half_the_supply():
+    found = {"pherr_0": 0.02, "pherr_1": 1.19, "pherr_2": 0.61, "pherr_3": 0.59}
+    assert pump.lock_decisions(found, 4, 1.2) == [0, 1, 1, 0]
+
+
+def test_decisions_missing_cycle_raises():
+    with pytest.raises(ValueError):
+        pump.lock_decisions({"pherr_0": 0.0, "pherr_2": 1.2}, 3, 1.2)
+    with pytest.raises(ValueError):
+        pump.lock_decisions({"pherr_0": float("nan")}, 1, 1.2)
 
 
 # PULSES
