@@ -1676,3 +1676,32 @@ which the model's rf gate resistance already holds. Not separated further.
 Fix: not done. Next: budget the fixed capacitor's gate path (its column and gate straps) and the
 coupling plates' drops at a branch Q of 50, and rerun the resistive extraction with the rf cells' gate
 straps counted once.
+
+## Pump bench's plain decks
+
+The pump bench's five decks moved from Python strings to benches/decks/, with the pump on the PFD's
+outputs and the oscillator's core on vtune (doc/notes-pump.md, decks and their loads).
+
+### pump bench 1: the forced-settling deck's tank starts on its own
+Symptom: the first form of force_settle.sp, with the extracted vco_core and its coil on vtune and no
+kick, had not ended after 3 minutes at tt, against 12 s for the deck it replaced. A 0.3 us run of the
+same deck showed p - n growing from 0.07 uV at 50 ns to 2.7 mV at 300 ns.
+Cause: the extracted core is not exactly symmetric, so the tank starts from its operating point. A
+running 6 GHz tank over the 1.9 us run needs several hundred thousand time steps.
+Fix: 50 ohm across the tank in the deck (Rhold) holds the core at its operating point. The steps on
+vtune are common to both sides, so Rhold carries none of their current. The run takes 16 s.
+
+### lock_det 7: the samplers miss at ff, 125 C, 1.14 V with the pump on up and dn
+Symptom: `python3 -m benches.crossings --crossing ff_hot_low --stage pump pfd` on 1b07ddb (2026-12-22):
+pherr stays 1 in every cycle of both ramps, zero error included, so lockdet_wrong is 10. The same stage
+on 8cf8160, with kit gates standing in for the pump, gave 0. The reset pulse is 138.5 ps (137.1 before).
+At tt, ss and ff the lock rows still pass.
+Cause: the pump's steering gates put about 22 um of gate on up and on dn, three times the stand-ins, so
+both outputs rise later and slower. The lock detector's sampling clocks, made from dn and up through its
+OR gate, inverter and RC stage, come out 110 ps high at zero error against 121 ps before. The up sampler
+sits at 0 from the operating point and never captures the 1 on its data (upd high 150 ps before the
+clock edge). The dn sampler captures its 1 once its clock is 164 ps wide (fb 40 ps late). Seen by saving
+the samplers' nodes in one run of each deck. The kit flip-flop's pulse-width limit was not read.
+Fix: none in this change, which leaves the circuits alone. Next: a sampling clock whose high time does
+not follow the pump's load (a stretcher after the RC stage), then the lock ramps at the corners and at
+the four crossings.

@@ -7,7 +7,7 @@ named beside it; the results follow under each block.
 
 | block | budget at typical | bench figure |
 |---|---|---|
-| bias | Vref/R on rppd; vlo 0.35 V, vmid 0.575 V, vhi 0.80 V; supply rejection at least 40 dB; starts from a ramp at every corner; 0.4 mW | vlo_v, vmid_v, vhi_v, bias_psrr_db, bias_psrr_band_db, bias_start_ok, bias_power_mw |
+| bias | Vref/R on rppd; vlo 0.35 V, vmid 0.575 V, vhi 0.80 V; supply rejection at least 40 dB; starts from a ramp at every corner; 0.4 mW | vlo_v, vmid_v, vhi_v, bias_psrr_loaded_db and bias_psrr_band_loaded_db (supply bench), bias_start_ok, bias_power_mw |
 | bias | four 50 uA outputs (ib_vco, ib_buf, ib_div, ib_cp) | ib_cp_ua |
 | cp | Icp = (24 + code) x 6.25 uA, 150 to 343.75 uA; the trimmed code at least 3 steps inside 0 and 31 at every corner, band and mode | icp_code0_ua, icp_code16_ua, icp_code31_ua; model icp_code_margin_min, icp_code_margin_bands_min |
 | pfd and cp | charge per cycle within 10 % of Icp x error at the static error and over +-200 ps, at code 16 | transfer_ratio_static, transfer_ratio_min, transfer_ratio_max |
@@ -328,22 +328,28 @@ each of its operating points and refuse a spread.
 ## Bench
 
 `python3 -m benches.pump --corner CORNER` (add `--temp T --vdd V` for a crossing) runs, at one corner,
-in build/dev/pump/CORNER:
+in build/dev/pump/CORNER, the decks of benches/decks/ named below:
 
-- bias: operating point (levels, ib_cp into a receiving diode, power) and AC supply rejection of every
-  tap at 1 kHz (bias_psrr_db) and worst over 0.1-100 MHz (bias_psrr_band_db); start-up with vdd ramped
-  from 0 in 2 us and en from 0.5 to 2.5 us through 1 k, no initial condition, 8 us; bias_start_ok is 1
-  when ib_cp and vmid are within 2 % and 5 mV of the operating point;
-- pump: ibn from the bias block's ib_cp; up-only and down-only currents at out = 0.575 V at codes 0, 1, 2,
-  4, 8, 16 and 31, a straight line through them for every code (data "icp", with the worst residual);
-  up and down swept over 0.25-0.9 V at codes 0, 16 and 31 for the mismatch; the pump's own supply power
-  at code 16, idle;
-- force: bias, pump (code 16), filter and 166 MOS varactor cells (the oscillator's) on vtune, steps by
-  force and vsel through kit buffers at 0.1, 0.6, 1.1 and 1.6 us (0 to vmid, vmid to vlo, vlo to vhi,
-  vhi to vmid), the filter starting from 0 V (.ic on the filter only); |vtune - vset| 0.2 us after each;
-- lock detector: ref and fb from PWL sources through sg13g2_buf_2, pfd, lock_det and gate loads like the
-  pump's, a 5 ps time step, one run for each sign of the error (fb late, then fb early); the PFD pulses
-  of both outputs at zero error in both runs give pfd_reset_min_ps and pfd_reset_max_ps;
+- bias (bias_dc.sp, bias_start.sp): operating point (levels, ib_cp into a receiving diode, power) and
+  AC supply rejection of every tap, unloaded, at 1 kHz (bias_psrr_unloaded_db) and worst over 0.1-100 MHz
+  (bias_psrr_band_unloaded_db), printed for comparison only, because the rejection rows read the supply
+  bench's deck with every tap loaded as in the loop; start-up with vdd ramped from 0 in 2 us and en from
+  0.5 to 2.5 us through 1 k, no initial condition, 8 us; bias_start_ok is 1 when ib_cp and vmid are within
+  2 % and 5 mV of the operating point;
+- pump (pump_dc.sp): ibn from the bias block's ib_cp; up-only and down-only currents at out = 0.575 V at
+  codes 0, 1, 2, 4, 8, 16 and 31 in one control loop, the table built from code 0 and each leg alone
+  (data "icp", with the worst residual at code 31); up and down swept over 0.25-0.9 V at codes 0, 16 and
+  31 for the mismatch; the pump's own supply power at code 16, idle;
+- force (force_settle.sp): bias, pump (code 16), filter, and the extracted vco_core with its coil on
+  vtune (band 0, varactor taps from the bias block, ib_vco into its tail), steps by force and vsel through
+  kit buffers at 0.1, 0.6, 1.1 and 1.6 us (0 to vmid, vmid to vlo, vlo to vhi, vhi to vmid), the filter
+  starting from 0 V (.ic on the filter only); |vtune - vset| 0.2 us after each, from .meas;
+- lock detector (lock_ramp.sp): ref and fb from PWL sources through sg13g2_buf_2, the control block
+  writing each cycle's edges from the deck's list of errors; pfd and lock_det, and the PFD's up and dn
+  into the pump at code 16 (exchanged, as in the loop) on the loop filter, which starts at vmid with the
+  varactors' 0.52 pF on vtune; a 5 ps time step, one run for each sign of the error (fb late, then fb
+  early); pherr from .meas late in each cycle; the PFD pulses of both outputs at zero error in both runs
+  give pfd_reset_min_ps and pfd_reset_max_ps;
 - transfer (benches/decks/transfer_point.sp, one run an error, the runs side by side): ref and fb from
   pulse sources with 50 ps edges through 100 ohm into sg13g2_buf_1, the bias block with the other blocks'
   mirror inputs as loads, pfd, lock_det and cp wired as in the loop (up and dn exchanged at the pump),
@@ -369,7 +375,63 @@ the oscillator's tests/cases/bands_CORNER.json when they are there and otherwise
 the first cut's figures (chord 650 / 610 / 720 MHz/V, local slope at vmid 650 / 620 / 680 MHz/V, band step
 74 / 84 / 64 MHz at tt / ss / ff); the run says which it used. `--again` reruns the model alone on the
 figures and data that the last run left in its folder (pump_record.json).
-- filter: R1 and R3 from DC, C1, C2 and C3 from a 1 MHz AC run with equal drive on all ports.
+
+## Decks and their loads
+
+The five decks that the bench once wrote as Python strings are plain decks under benches/decks/, and two
+of them now drive or load their block as the loop does. lock_ramp.sp had eight kit nand2_2 and nor2_2
+gates on up, upb, dn and dnb in place of the pump, whose steering gates put about 22 um of gate on up and
+on dn (upb and dnb are not used). It now drives the pump itself, fed from the bias block's ib_cp at code
+16, into the loop filter. force_settle.sp had one nmos of 166 rf cells with a 5 k feed on vtune. It now
+carries the extracted core and its coil, so vtune sees the varactors with their coupling capacitors and
+the bias block's vvar1-3 taps.
+
+A 50 ohm resistor across the tank (Rhold) holds the core at its operating point in the forced-settling
+deck. Without it the extracted core's small asymmetry starts the tank within the run, and 2 us of a running
+6 GHz tank is out of the deck's reach (failures, pump bench 1). The steps on vtune are common to both
+sides and do not reach Rhold. In the loop the core runs while forced, so its varactors load vtune with
+their average over the swing. Neither this deck nor the model's vtune load (0.52 pF, taken at the
+operating point) holds that.
+
+The five decks before and after, each corner by hand: pump.measure with its transfer and filter runs left
+out (a scratch driver, not kept), `where = nglib.setup(CORNER, FOLDER)` with the corner's netlist holding
+the extracted core as signoff's does, NESKO_JOBS=2, 2026-12-22. Before is commit 8cf8160 with the Python
+decks, after is commit 1b07ddb with the plain ones.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | limit |
+|---|---|---|---|---|---|---|---|
+| force_settle_err_mv | 0.312 | 0.344 | 0.707 | 0.752 | 0.388 | 0.390 | at most 2 |
+| pfd_reset_min_ps | 192.5 | 195.5 | 223.5 | 226.6 | 160.3 | 162.8 | at least 150 |
+| pfd_reset_max_ps | 192.6 | 195.7 | 223.7 | 226.9 | 160.4 | 162.9 | at most 250 |
+| lockdet_wrong | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ld_threshold_ps from lock / from an error | 98 / 74 | 98 / 74 | 98 / 62 | 98 / 62 | 86 / 74 | 86 / 74 | |
+| icp_mismatch_max_pct | 1.23 | 1.23 | 1.22 | 1.22 | 3.28 | 3.28 | at most 2 |
+| icp_code16_ua | 241.6 | 241.6 | 213.4 | 213.4 | 276.1 | 276.1 | |
+| cp_power_mw | 0.533 | 0.533 | 0.445 | 0.445 | 0.642 | 0.642 | |
+| bias_start_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias_psrr_unloaded_db | 42.8 | 42.8 | 33.3 | 33.3 | 44.8 | 44.8 | comparison only |
+| bias_psrr_band_unloaded_db | 14.5 | 14.5 | 11.7 | 11.7 | 16.2 | 16.2 | comparison only |
+
+The decks whose loads did not change give the same figures to every printed digit (levels, currents,
+mismatch, power, start-up). The real pump on up and dn widens the PFD's reset pulse by 2.5 to 3.2 ps,
+which leaves ff 12.8 ps above the 150 ps row. The core on vtune moves the forced error by at most 0.05 mV
+(the last step at tt and ss, vhi to vmid). Every row that passed before still passes, and
+icp_mismatch at ff stays at its pending 3.28 %.
+
+The crossings bench calls the same functions. `python3 -m benches.crossings --crossing ff_hot_low --stage
+pump pfd` (NESKO_JOBS=2, 2026-12-22) was run on both commits; the other crossings were not rerun.
+
+| figure, ff_hot_low | 8cf8160 | 1b07ddb |
+|---|---|---|
+| force_settle_err_mv | 1.44 | 1.40 |
+| icp_mismatch_max_pct | 4.32 | 4.32 |
+| pfd_reset_min_ps / pfd_reset_max_ps | 137.1 / 137.3 | 138.5 / 138.7 |
+| lockdet_wrong | 0 | 10 |
+
+With the pump on up and dn the lock detector fails at ff, 125 C, 1.14 V: pherr stays 1 in every cycle.
+The samplers' clocks there are 110 ps high at zero error (121 ps on the stand-ins), and a sampler that
+reads 0 no longer returns to 1 (failures, lock_det 7; signoff/pending, lockdet_crossing_hot). The lock
+detector's crossing figures in the section above were taken on the stand-ins.
 
 ## Results
 
