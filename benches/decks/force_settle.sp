@@ -9,7 +9,8 @@
 Vdd vdd 0 {vdd}
 
 * FORCE AND SELECT, THROUGH KIT BUFFERS
-* force rises at step0 (0 to vmid); vsel0 high from step1 (vlo), vsel1 high from step2 (vhi), both low from step3 (vmid)
+* force rises at step0 with vset on vmid. vsel0 is high from step1 to step2 (vlo), vsel1 from step2 to
+* step3 (vhi), and vset is back on vmid from step3.
 Vsf fs 0 pwl(0 0 {step0} 0 {step0 + 100p} {vdd})
 Vs0 s0 0 pwl(0 0 {step1} 0 {step1 + 100p} {vdd} {step2} {vdd} {step2 + 100p} 0)
 Vs1 s1 0 pwl(0 0 {step2} 0 {step2 + 100p} {vdd} {step3} {vdd} {step3 + 100p} 0)

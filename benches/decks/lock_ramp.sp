@@ -44,43 +44,27 @@ Cvtune vtune 0 {cvtune}
 compose errors values 0 0 40 100 1000 40 0 44 56 68 80 92 104 1000 104 92 80 68 56 44
 echo errors_ps $&errors
 
-* CLOCKS: edge k at (k + 1) periods, the late clock later by the cycle's error
+* CLOCKS: cycle k's rising edge at (k + 1) periods, the late clock later by the cycle's error; each
+* pwl vector holds time and level pairs from (0, 0)
 let cycles = length(errors)
-let count = 4 * cycles + 1
-let moments_ref = 0 * vector(count)
-let moments_fb = 0 * vector(count)
-let levels = 0 * vector(count)
+let clock_ref = 0 * vector(8 * cycles + 2)
+let clock_fb = 0 * vector(8 * cycles + 2)
 let k = 0
 while k < cycles
-  let start = (k + 1) * period
   let late = errors[k] * 1e-12
-  let index = 4 * k + 1
-  let moments_ref[index] = start + late * (1 - late_fb)
-  let moments_fb[index] = start + late * late_fb
-  let levels[index + 1] = supply
-  let levels[index + 2] = supply
+  let shift_ref = late * (1 - late_fb)
+  let shift_fb = late * late_fb
+  foreach clock ref fb
+    let start = (k + 1) * period + shift_{$clock}
+    let point = 8 * k + 2
+    let clock_{$clock}[point] = start
+    let clock_{$clock}[point + 2] = start + edge
+    let clock_{$clock}[point + 3] = supply
+    let clock_{$clock}[point + 4] = start + period / 2
+    let clock_{$clock}[point + 5] = supply
+    let clock_{$clock}[point + 6] = start + period / 2 + edge
+  end
   let k = k + 1
-end
-let k = 0
-while k < cycles
-  let index = 4 * k + 1
-  let moments_ref[index + 1] = moments_ref[index] + edge
-  let moments_ref[index + 2] = moments_ref[index] + period / 2
-  let moments_ref[index + 3] = moments_ref[index] + period / 2 + edge
-  let moments_fb[index + 1] = moments_fb[index] + edge
-  let moments_fb[index + 2] = moments_fb[index] + period / 2
-  let moments_fb[index + 3] = moments_fb[index] + period / 2 + edge
-  let k = k + 1
-end
-let clock_ref = 0 * vector(2 * count)
-let clock_fb = 0 * vector(2 * count)
-let j = 0
-while j < count
-  let clock_ref[2 * j] = moments_ref[j]
-  let clock_ref[2 * j + 1] = levels[j]
-  let clock_fb[2 * j] = moments_fb[j]
-  let clock_fb[2 * j + 1] = levels[j]
-  let j = j + 1
 end
 alter @vr[pwl] = clock_ref
 alter @vf[pwl] = clock_fb
