@@ -384,3 +384,19 @@ where they are used.
        band. range_margin 107.0 / 180.9 / 85.5 MHz at tt / ss / ff (run M); the bound netlist gives
        88.0 / 99.8 / 27.2 MHz (scratch copies of 2455931's sources, 2026-12-22). The bank_switch_size
        fault is still caught, at ss by 17.2 MHz and at ff by 1.7 MHz.
+   * - DR-25
+     - The pump bench wrote five decks as Python strings (bias_dc, bias_start, pump_dc, force_settle,
+       lock_ramp), which set icp_mismatch, force_settle, pfd_reset, lockdet_wrong and bias_start. The PFD
+       drove kit gates that stood in for the pump (about a third of its 22 um of gate on up and on dn), and
+       vtune carried one MOS array for the oscillator.
+     - medium
+     - Plain decks under benches/decks/, run through nglib.simulate; the pump at code 16 on the PFD's
+       outputs into the loop filter, and the extracted vco_core with its coil on vtune, held at its
+       operating point by 50 ohm across the tank (failures, pump bench 1); nglib.run removed.
+     - the same rows at tt, ss and ff; tests/test_pump.py for the figures read from the decks; the
+       crossings bench's pump and pfd stages at ff_hot_low
+     - The five decks by hand on 8cf8160 and 1b07ddb (2026-12-22, doc/notes-pump.md): every row holds at
+       the three corners, the reset pulse 2.5-3.2 ps wider (162.8 ps at ff) and the forced error at most
+       0.05 mV larger (0.752 mV at ss). ``signoff sim signoff/nesko.toml blocks --corner tt`` on 7089e0c
+       gives the same tt figures. At ff_hot_low the lock detector now gives 10 wrong decisions against 0
+       on the stand-ins: open (pending lockdet_crossing_hot, failures lock_det 7).

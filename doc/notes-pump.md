@@ -416,7 +416,10 @@ The decks whose loads did not change give the same figures to every printed digi
 mismatch, power, start-up). The real pump on up and dn widens the PFD's reset pulse by 2.5 to 3.2 ps,
 which leaves ff 12.8 ps above the 150 ps row. The core on vtune moves the forced error by at most 0.05 mV
 (the last step at tt and ss, vhi to vmid). Every row that passed before still passes, and
-icp_mismatch at ff stays at its pending 3.28 %.
+icp_mismatch at ff stays at its pending 3.28 %. `signoff sim signoff/nesko.toml blocks --corner tt --samples
+0 -j 1` on 7089e0c (2026-12-22) gives the same tt figures for these rows. The lock deck's clocks were
+rewritten as one control loop on 9097446. Its two runs at tt, by hand, give the same decisions and
+widths to every printed digit.
 
 The crossings bench calls the same functions. `python3 -m benches.crossings --crossing ff_hot_low --stage
 pump pfd` (NESKO_JOBS=2, 2026-12-22) was run on both commits; the other crossings were not rerun.
