@@ -423,7 +423,7 @@ widths to every printed digit.
 
 The real loads cost time. Each lock run takes 130-163 s of ngspice against 89-111 s, and the forced
 settling 16-20 s against 10-12 s (the same runs' ngspice_seconds.csv, the machine shared with three
-other benches), about 100 s more for each corner of the blocks bench.
+other benches), 50 to 120 s more for each corner of the blocks bench.
 
 The crossings bench calls the same functions. `python3 -m benches.crossings --crossing ff_hot_low --stage
 pump pfd` (NESKO_JOBS=2, 2026-12-22) was run on both commits; the other crossings were not rerun.
