@@ -26,9 +26,9 @@ SOURCES = {
         "band_span", "clk_out_high", "clk_out_low", "clk_out_duty_low", "clk_out_duty_high", "out_buf_supply_delay",
         "vco_start", "vco_start_cold", "whole_count_low", "whole_count_high", "whole_correction", "bias_settle",
         "whole_count_low_tt", "whole_count_high_tt", "whole_correction_tt", "div_first_edge", "bias_rejection",
-        "bias_rejection_band", "bias_slice_hold", "bias_tap_hold", "bias_wait_margin"),
+        "bias_rejection_band", "bias_slice_hold", "bias_tap_hold", "bias_wait_margin", "force_settle"),
     "schematic": (
-        "icp_mismatch", "force_settle", "pfd_reset_short", "pfd_reset_long", "lockdet_wrong", "bias_start",
+        "icp_mismatch", "pfd_reset_short", "pfd_reset_long", "lockdet_wrong", "bias_start",
         "transfer_ratio_static_low", "transfer_ratio_static_high",
         "transfer_ratio_low", "transfer_ratio_high", "transfer_spread"),
     "model": (
