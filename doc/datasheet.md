@@ -8,7 +8,10 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run O is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
+Run Q is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d60520b (2026-12-22, 8 cores), with the
+wide-rail drawing of the core, the tuned out_buf, the pump bench's plain decks and both supply modes; run P is the
+same on aaf50bb, with the same circuits and benches, whose sign-off failed only on a pending row left behind. Run O is
+`signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
 52 minutes for the whole .ci/run), with the RF drawing of the core, its gate fringe restored, the
 precharged low-impedance varactor taps and the 2.5 us bias wait; README.md shows its table. Run L is the
 same on acf8319 (2026-12-21) with the channel drawing, run F on d0d2cbf with the filtered taps, and run E
@@ -80,32 +83,32 @@ fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md give
 trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
 chord; the model's bandwidth and margin rows take the worst code that the controller can set.
 The stored band tables are the schematic core's (signoff/pending, band_tables_stale). On each corner's own
-extracted tables and measured pump table, the blocks bench of run O gives 12.29 (tt), 12.45 (ss) and
-12.29 us (ff), both modes locked, with the bias wait 1.37, 1.06 and 1.65 us longer than the measured
-settling.
+extracted tables and measured pump table, the blocks bench of run Q gives 13.00 (tt), 12.99 (ss) and
+12.99 us (ff), both modes locked, with the bias wait 1.37, 1.06 and 1.65 us longer than the measured
+settling (run O: 12.29-12.45 us).
 
 ## Oscillator
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| lowest band bottom (GHz) | 5.843 | 5.769 | 5.864 | at most 5.95 |
-| highest band top (GHz) | 6.489 | 6.486 | 6.443 | at least 6.25 |
-| smallest band overlap (MHz) | 230.8 | 223.0 | 234.7 | above 0 |
-| largest band step (MHz) | 55.7 | 67.7 | 46.1 | at most 85 |
-| smallest band span (MHz) | 274.8 | 272.3 | 271.3 | at least 215 |
-| smallest local Kvco (MHz/V) | 433.8 | 398.3 | 418.8 | at least 390 |
-| local Kvco at lock, N = 30 / 31 (MHz/V) | 525 / 586 | 436 / 492 | 569 / 625 |  |
-| lock band, N = 30 / 31 | 7 / 3 | 5 / 2 | 7 / 2 |  |
-| supply pushing (MHz/V) | 25.7 | 24.6 | 23.9 | at most 60 (stretch 25) |
+| lowest band bottom (GHz) | 5.759 | 5.688 | 5.782 | at most 5.95 |
+| highest band top (GHz) | 6.380 | 6.373 | 6.338 | at least 6.25 |
+| smallest band overlap (MHz) | 222.4 | 213.8 | 226.3 | above 0 |
+| largest band step (MHz) | 53.4 | 65.1 | 44.3 | at most 85 |
+| smallest band span (MHz) | 264.7 | 260.7 | 261.7 | at least 215 |
+| smallest local Kvco (MHz/V) | 422.1 | 376.8 | 406.9 | at least 390 |
+| local Kvco at lock, N = 30 / 31 (MHz/V) | 528 / 590 | 444 / 522 | 567 / 622 |  |
+| lock band, N = 30 / 31 | 5 / 1 | 4 / 0 | 5 / 0 |  |
+| supply pushing (MHz/V) | 24.4 | 18.8 | 19.9 | at most 60 (stretch 25) |
 | varactor load on vtune (fF) | 604 | 585 | 639 | part of C3 |
-| tank amplitude, weakest band (V) | 0.575 | 0.244 | 0.716 |  |
-| vco_buf swing, smallest, a side (V) | 0.233 | 0.192 | 0.254 | 0.25 |
-| oscillator start from the tail's release (ns) | 97 | 145 | 78 |  |
+| tank amplitude, weakest band (V) | 0.559 | 0.216 | 0.702 |  |
+| vco_buf swing, smallest, a side (V) | 0.246 | 0.194 | 0.275 | 0.25 |
+| oscillator start from the tail's release (ns) | 97 | 163 | 79 |  |
 
-The table is run O's, on the RF drawing: the tuning, pushing and swing figures are the blocks bench's,
-the start the start-up bench's, which also starts the oscillator at ss and -40 °C in 111 ns. The 6.0 GHz
-mode now locks in the lowest band at tt and ff, 136-157 MHz above that band's lowest frequency, where the
-channel drawing used band 4: the restored fringe and the re-sized fixed capacitance moved the bands.
+The table is run Q's, on the wide-rail drawing: the tuning, pushing and swing figures are the blocks bench's,
+the start the start-up bench's, which also starts the oscillator at ss and -40 °C in 111 ns. At tt the 6.0 GHz mode locks in band 5 and the 6.2 GHz mode in band 1: the wide rail's 20.7 fF lowered the
+range by about 1.8 %, and at ss the smallest local gain in the window falls to 376.8 MHz/V against the row's
+390 (signoff/pending, kvco_local).
 
 ## Drawn oscillator core
 
@@ -183,12 +186,12 @@ capacitor from 172 to 164 cells (doc/notes-layout.md).
 | transfer over +-200 ps, least / greatest, over Icp | 0.965 / 1.088 | 0.965 / 1.103 | 0.960 / 1.082 | 0.9-1.1 |
 | static phase error (ps) | -15.9 | -18.7 | -12.6 |  |
 | transfer at codes 4 / 16 / 28, over Icp | 1.112 / 1.066 / 1.058 | 1.125 / 1.097 / 1.085 | 1.135 / 1.014 / 1.064 | within 3 % of 1.07 |
-| PFD reset pulse, shortest / longest (ps) | 192.5 / 192.6 | 223.5 / 223.7 | 160.3 / 160.4 | 150-250 |
+| PFD reset pulse, shortest / longest (ps) | 195.5 / 195.7 | 226.6 / 226.9 | 162.8 / 162.9 | 150-250 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
-| forced node error 0.2 us after a step (mV) | 0.31 | 0.71 | 0.39 | 2 |
-| pump code, N = 30 / 31 | 17 / 14 | 21 / 15 | 15 / 12 | at least 3 from 0 and 31 |
-| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.08 / 4.09 | 3.77 / 3.56 | 4.10 / 4.03 | 3-5 |
-| phase margin, N = 30 / 31 (deg, model) | 59.7 / 59.7 | 59.8 / 60.1 | 59.3 / 59.3 | at least 55 |
+| forced node error 0.2 us after a step (mV) | 0.34 | 0.75 | 0.39 | 2 |
+| pump code, N = 30 / 31 | 17 / 12 | 23 / 14 | 15 / 12 | at least 3 from 0 and 31 |
+| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.13 / 3.98 | 4.03 / 3.73 | 4.15 / 4.20 | 3-5 |
+| phase margin, N = 30 / 31 (deg, model) | 59.4 / 59.6 | 59.0 / 59.5 | 59.1 / 59.1 | at least 55 |
 
 The PFD has a private inverter on each flip-flop output and a sharp reset, and the pump a two-stage,
 make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the static
@@ -204,12 +207,12 @@ block's own operating point at the corner, held for 1 ns (doc/failures.md, loop,
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settled after a 100 ps, 20 mV step (us) | 0.515 | 0.565 | 0.360 |  |
-| static phase error (ps) | -14.2 | -12.0 | -5.4 |  |
-| model against the settling run | 6.1 % | 6.2 % | 7.9 % | 20 % |
+| settled after a 100 ps, 20 mV step (us) | 0.520 | 0.570 | 0.365 |  |
+| static phase error (ps) | -14.2 | -9.0 | -6.8 |  |
+| model against the settling run | 5.9 % | 6.8 % | 7.5 % | 20 % |
 | whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
-| whole loop: C1's change, reference leading / lagging (mV) | -1.45 / +1.92 | -1.22 / +1.48 | -1.61 / +2.67 | opposite signs |
-| whole loop: supply power (mW) | 21.73 | 15.46 | 27.71 | 36 at typical |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.37 / +1.85 | -1.17 / +1.45 | -1.56 / +2.71 | opposite signs |
+| whole loop: supply power (mW) | 23.67 | 18.67 | 28.86 | 36 at typical |
 
 ## Reference spur
 
@@ -221,9 +224,9 @@ at zero charge gives the spur as 20 log10(Kvco v1 / (2 fref)) with the local gai
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vtune ripple at 200 MHz, worse mode (uV) | 4.7 | 21.8 | 22.4 |  |
-| reference spur, N = 30 / 31 (dBc) | -121.6 / -103.2 | -92.5 / -95.6 | -91.2 / -89.1 | at most -42 |
-| spur at 400 / 600 MHz, worse mode (dBc) | -117.2 / -118.5 | -102.7 / -108.8 | -100.6 / -107.8 | |
+| vtune ripple at 200 MHz, worse mode (uV) | 7.7 | 29.3 | 22.3 |  |
+| reference spur, N = 30 / 31 (dBc) | -122.0 / -98.9 | -89.8 / -98.2 | -91.2 / -89.2 | at most -42 |
+| spur at 400 / 600 MHz, worse mode (dBc) | -112.4 / -117.3 | -100.0 / -106.3 | -100.8 / -108.1 | |
 
 Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run O's samples gave -84.3 to
 -117.3 dBc, with the pump's up/down mismatch at 1.3-6.9 % (as listed under pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
@@ -248,13 +251,13 @@ find weakest at 0.30 V, and the table is run O's.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| clk_out high level (% of vdd) | 92.1 | -1.7 (stopped) | 103.0 | at least 90 |
-| clk_out low level (% of vdd) | 3.3 | 102.0 | -2.2 | at most 10 |
-| clk_out duty (%) | 48.9-49.7 | 0.0-100.0 | 50.9-51.1 | 45-55 |
-| out_buf delay against supply (ps/mV) | 0.193 |  | 0.172 | 0.1 at tt |
-| mod-loop slack at 6.5 GHz (ps) | 27.6 | -25.2 | 36.5 | at least 0 |
-| first fb edge from the chain's power-up (ns) | 4.05 | 5.84 | 2.66 | at most 12 |
-| divider latency, tank to fb (ps) | 332 | 443 | 266 |  |
+| clk_out high level (% of vdd) | 105.1 | 97.8 | 105.3 | at least 90 |
+| clk_out low level (% of vdd) | -3.6 | 2.6 | -3.4 | at most 10 |
+| clk_out duty (%) | 50.2-50.4 | 50.8-51.7 | 50.6-51.0 | 45-55 |
+| out_buf delay against supply (ps/mV) | 0.080 | 0.077 | 0.061 | 0.1 at tt |
+| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.8 | 36.5 | at least 0 |
+| first fb edge from the chain's power-up (ns) | 4.11 | 5.92 | 2.06 | at most 12 |
+| divider latency, tank to fb (ps) | 332 | 440 | 266 |  |
 
 out_buf is two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff
 and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and -40 °C, its
@@ -268,20 +271,23 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
-|---|---|---|---|---|
-| oscillator | 0.35 | 0.345 | 0.297 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.259 | 0.277 | 0.572 |
-| filter resistors | 0.20 | 0.128 | 0.141 | 0.155 |
-| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.038 |
-| output buffer | 0.10 | 0.053 | 0.053 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.455 | 0.435 | 0.693 |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run Q (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
+|---|---|---|---|---|---|
+| oscillator | 0.35 | 0.441 | 0.345 | 0.297 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.268 | 0.259 | 0.277 | 0.572 |
+| filter resistors | 0.20 | 0.131 | 0.128 | 0.141 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.039 | 0.038 |
+| output buffer | 0.10 | 0.013 | 0.053 | 0.053 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.535 | 0.455 | 0.435 | 0.693 |
 
 The pump and bias share fell in run L because the varactor taps no longer carry the bias string's filtered
 noise at high impedance. In run O the oscillator's share rose with the RF drawing's heavier tank, whose
 varactors carry the restored fringe (Kvco at lock 525-586 MHz/V at tt against 569-647).
 
-With the stated 200 MHz reference profile the total is 0.458 ps (run O). The oscillator's phase noise at
+In run Q the oscillator's share rose again, to 0.441 ps against its 0.35 ps budget row (signoff/pending,
+jitter_oscillator): on the lower range N = 31 locks in band 1, where the tail's bias noise gives -93.2 dBc/Hz
+at 1 MHz (FoM -163.4 dB); the pair's flicker, now counted through the ISF, is -148.9 dBc/Hz there. The total,
+0.535 ps, meets the row and the stretch row. With the stated 200 MHz reference profile the total is 0.458 ps (run O). The oscillator's phase noise at
 1 MHz is -95.1 dBc/Hz free-running at 6.2 GHz in run O (FoM -165.3 dB at 3.67 mW), set mostly by the bias
 reference's noise reaching the tail. The loop's jitter-power figure of merit, 10 log10[(jitter / 1 s)^2
 (power / 1 mW)], is -233.5 dB in run O with the whole transistor loop's power (21.73 mW, loop bench). The
@@ -311,22 +317,24 @@ Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 14.0 ps peak to peak at typical (worst at 4.8 MHz) and
-11.2 ps at ff (6.7 MHz), against 20 ps (run O). At ss the figure is not given, because clk_out does not
-toggle there on the lock band's drive; the other paths alone give 20.0 ps at 0.26 MHz. The figure is a
+A 10 mV peak sine on vdd moves clk_out's edges by 11.8 ps peak to peak at typical (worst at 4.6 MHz),
+19.9 ps at ss (1.3 MHz) and 9.0 ps at ff (6.3 MHz), against 20 ps (run Q). Both modes run at every corner
+and the worse is taken: N = 31 at each corner (N = 30 gives 11.2, 16.8 and 8.6 ps). The tuned out_buf toggles
+at ss and adds 1.8 ps there; the divider's delay against vdd (23.6 ps of the share at ss) sets the figure,
+and the design target of 10 ps is met at ff only (signoff/pending, supply_budget). The figure is a
 model. Each path is measured at the corner on the extracted core: pushing directly and through each bias
 level at the varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's
 delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
 summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run O | tt | ss | ff |
+| share at the worst frequency (ps), run Q | tt | ss | ff |
 |---|---|---|---|
-| oscillator pushing | 8.39 | 3.92 | 6.42 |
-| divider | 5.10 | 21.48 | 2.23 |
-| reference buffer and PFD | 0.51 | 1.25 | 0.22 |
-| pump | 0.11 | 0.21 | 0.05 |
-| out_buf | 3.91 | none | 3.58 |
-| sum (phasors) | 14.01 | 19.96 without out_buf | 11.16 |
+| oscillator pushing | 8.19 | 6.11 | 6.42 |
+| divider | 5.17 | 23.59 | 2.51 |
+| reference buffer and PFD | 0.53 | 1.38 | 0.24 |
+| pump | 0.11 | 0.23 | 0.05 |
+| out_buf | 1.56 | 1.77 | 1.21 |
+| sum (phasors) | 11.77 | 19.94 | 9.02 |
 
 With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
 still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
@@ -338,17 +346,17 @@ the model gave 4.1-4.6 ps for the paths that run carries (run K's circuits); the
 
 ## Power
 
-| block at tt | budget (mW) | run O (mW) |
+| block at tt | budget (mW) | run Q (mW) |
 |---|---|---|
 | vco_core | 3.6 | 3.67 |
 | vco_buf | 2.4 | 2.34 |
-| div_chain | 7.1 | 8.15 |
-| out_buf | 4.8 | 6.91 |
+| div_chain | 7.1 | 8.21 |
+| out_buf | 4.8 | 8.61 |
 | cp | 0.8 | 0.53 |
 | bias | 0.4 | 0.37 |
-| whole loop, transistors (loop bench) | 19.5 (row: 36) | 21.73 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 23.67 |
 | nesko_ctrl (flow, typical) | none | 5.30 |
-| whole loop and controller | 36 (row) | 27.03 |
+| whole loop and controller | 36 (row) | 28.97 |
 
 The controller's figure is the flow's report_power at typical with OpenSTA's default activity, clk at
 10 ns and fb4 at 8 ns (run O's flow bench); in lock fb4 runs
