@@ -330,7 +330,7 @@ where they are used.
      - Run L: 46 minutes in all, the benches 2530 s with the cores 97 % busy, the loop bench done 21
        minutes in: one minute over the 45-minute mark, and the 30-minute aim open (bench_time). Run O
        (.ci/run on a clean clone of bfa6e38, 2026-12-22) on the RF drawing: 52 minutes, 20,929 s of ngspice
-       against run L's 18,750 s; still over the mark.
+       against run L's 18,750 s; still over the mark. Run Q (.ci/run on a clean clone of d60520b, 2026-12-22, 8 cores): 42 minutes (2497 s), 16,436 s of ngspice: inside the 45-minute mark, the 30-minute aim open (bench_time).
    * - DR-29
      - On a fresh clone `make` failed, because the blocks bench wants the extracted core and only `make
        layout` wrote it; the table said "on the schematic" for every row.
