@@ -455,7 +455,7 @@ for side, net in ((-1, "p"), (1, "n")):
 y = y_fixed_top - 1.6 - len(FIXED_ROWS) * 2.2 - 1.5
 
 # XC4: its plate on the p half, its bottom plate carried on Metal4 to an island under the n rail
-XC4 = 4.1
+XC4 = 3.3
 y_plate = y - 0.6 - XC4
 pcell("cmim", -RAIL_INNER - XC4, y_plate, w=f"{XC4:.3f}u", l=f"{XC4:.3f}u")
 box(METAL[4], -RAIL_INNER - XC4, y_plate + 1.0, RAIL[1], y_plate + XC4 - 1.0)
@@ -568,8 +568,10 @@ for index, (bank, width, length, fingers, gate) in enumerate(BANK):
 
 # bank resistors, heads on their bus lines
 BANK_RESISTOR = 38.0
+bank_pads = []  # heights of the resistors' end pads, which the slices' ties to vss must clear
 for (bank, side), (x_head, y_head) in bank_heads.items():
     y_body = y_head - 0.28 - BANK_RESISTOR
+    bank_pads += [y_head, y_body - 0.28]
     pcell("rppd", x_head - 0.25, y_body, w="0.5u", l=f"{BANK_RESISTOR:.3f}u", b="0")
     stack(x_head, y_head, 1, 3)
     y_foot = y_body - 0.28
@@ -585,7 +587,7 @@ VAR_FINGER, VAR_LENGTH = 1.0, 0.26
 VAR_PITCH = VAR_LENGTH + 0.38
 VAR_INNER = 3.4
 VAR_RESISTOR = 9.5
-SLICES = [("var2", 14.2, [16], "vvar2"),  # XC13, XC14, XM18, XM19, XR11, XR12
+SLICES = [("var2", 15.9, [20], "vvar2"),  # XC13, XC14, XM18, XM19, XR11, XR12
           ("var1", 21.3, [18, 18], "vvar1"),  # XC11, XC12, XM16, XM17, XR9, XR10
           ("var3", 21.0, [18, 17], "vvar3")]  # XC15, XC16, XM20, XM21, XR13, XR14
 y_vtune_top = y
@@ -643,8 +645,11 @@ for slice_name, plate, rows, bias in SLICES:
         via(1, x_resistor, y_foot)
         box(METAL[2], 0.0, y_foot - 0.15, x_resistor + side * 0.2, y_foot + 0.15)
 
-        # ring to the vss line
+        # ring to the vss line, from the ring's lower bar, or from its upper one where a bank resistor's end
+        # pad lies in the way
         y_tie = ring_y[0] + 0.3
+        if any(abs(y_tie - y_pad) < 0.6 for y_pad in bank_pads):
+            y_tie = ring_y[1] - 0.3
         via(1, side * (VAR_INNER + width + 1.1), y_tie)
         box(METAL[2], side * (VAR_INNER + width + 0.9), y_tie - 0.15, side * OUTER["vss"][0] + side * 0.5, y_tie + 0.15)
         via(2, side * (OUTER["vss"][0] + 0.3), y_tie)

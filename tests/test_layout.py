@@ -12,7 +12,7 @@ SCRIPT = ROOT / "layout" / "vco_core.py"
 FAULTS = ROOT / "tests" / "faults"
 OMEGA = 2 * math.pi * 6.5e9
 BRANCH = {"fixed": 480e-15, "fixed gate": 480e-15,
-          "vtune var1": 36 * 6.3e-15, "vtune var2": 16 * 6.3e-15, "vtune var3": 35 * 6.3e-15}
+          "vtune var1": 36 * 6.3e-15, "vtune var2": 20 * 6.3e-15, "vtune var3": 35 * 6.3e-15}
 BUDGETED = {"tank p": 1.0, "tank n": 1.0, "tail p": 2.0, "tail n": 2.0,
             **{f"bank{bit} {side}": 5.0 for bit in range(3) for side in ("p", "n")},
             **{f"{name} {side}": 1 / (50 * OMEGA * farad) for name, farad in BRANCH.items() for side in ("p", "n")},
