@@ -66,6 +66,23 @@ def setup(corner=None, folder=None):
     return Setup(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), "", folder, header, netlist)
 
 
+EXTRACTED = ROOT / "build/extracted/vco_core_merged.spice"
+
+
+def use_extracted(where, extracted=EXTRACTED):
+    """A by-hand setup's netlist with the drawn core's merged extraction (make layout) in place of the
+    schematic vco_core, as signoff gives it to the benches."""
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise SimulationError(f"no extracted core {extracted}: run make layout")
+    text = extracted.read_text()
+    if not re.search(r"(?mi)^\.subckt\s+vco_core\s", text):
+        raise SimulationError(f"{extracted} holds no vco_core subcircuit")
+    parts = [path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp")) if path.name != "vco_core.sp"]
+    where.netlist.write_text("\n".join(parts + [text]))
+    return where
+
+
 def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]

@@ -438,8 +438,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--cases", action="store_true", help="write tests/cases/bands_CORNER.json")
+    parser.add_argument("--extracted", action="store_true",
+                        help="bench the drawn core's merged extraction (make layout), not its schematic")
     arguments = parser.parse_args()
     where = nglib.setup(arguments.corner, nglib.ROOT / "build/dev/vco" / arguments.corner)
+    if arguments.extracted:
+        nglib.use_extracted(where)
     figures, data = measure(where, full=arguments.cases)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

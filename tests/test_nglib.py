@@ -82,3 +82,27 @@ def test_higher_priority_waits_while_slots_are_taken(one_slot, tmp_path):
         assert nglib._waiting_above(0) and not entered.is_set()
     thread.join()
     assert entered.is_set()
+
+
+# EXTRACTED CORE BY HAND
+
+def test_extracted_core_replaces_the_schematic(tmp_path):
+    extracted = tmp_path / "vco_core_merged.spice"
+    extracted.write_text("* drawn\n.subckt vco_core p n vtune b0 b1 b2 vvar1 vvar2 vvar3 itail vdd vss\n"
+                         "C1 p n 1f\n.ends vco_core\n")
+    where = nglib.setup("tt", tmp_path / "run")
+    nglib.use_extracted(where, extracted)
+    text = where.netlist.read_text()
+    assert text.count(".subckt vco_core ") == 1
+    assert "C1 p n 1f" in text
+    assert ".subckt vco_buf " in text and ".subckt bias " in text
+
+
+def test_missing_or_garbled_extraction_fails(tmp_path):
+    where = nglib.setup("tt", tmp_path / "run")
+    with pytest.raises(nglib.SimulationError, match="make layout"):
+        nglib.use_extracted(where, tmp_path / "absent.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt vco_buf a b\n.ends\n")
+    with pytest.raises(nglib.SimulationError, match="no vco_core"):
+        nglib.use_extracted(where, garbled)

@@ -1709,6 +1709,24 @@ ratio of 1.106, the bank's nodes 1.105, the coupling plates 1.098 and the pair's
 Fix: none on this branch. The row has four recorded attempts (layouts 8 to 11) and stays open
 (signoff/pending vco_core_rc_amplitude).
 
+### layout 12. The local gain at ss fell under 390 MHz/V on the wide-rail drawing
+Symptom: run P and run Q gave kvco_local 376.8 MHz/V at ss against 390 (422.1 at tt, 406.9 at ff). Every
+point of every band on the extracted netlist of 4a4c37d's drawing (vco.tuning with full points, by hand,
+2026-12-22) puts the minimum in band 7 at vtune 0.55 V, in the dip between the peaks of slices 1 and 2.
+Cause: the wide rail and the fixed capacitor's gate feed added 20.7 fF to the tank, and the local gain falls
+with the tank's total capacitance; the slices were not re-centred after that drawing.
+Fix: slice 2 from 16 to 20 cells with its coupling plates at 15.9 um (3 x the slice at inversion, as
+before), and XC4 from 4.1 to 3.3 um to put back the range the larger slice takes. Band 7's dip at ss reads
+430 MHz/V (doc/notes-vco.md, Local gain on the wide-rail drawing).
+
+### layout 13. The taller slice 2 plate put a slice's tie to vss on a bank resistor's pad
+Symptom: the first drawing with slice 2 at 20 cells failed DRC with one M2.b space (0.155 um against 0.21)
+at (-26, -113) (signoff run signoff/vco_core.toml on the uncommitted change, 2026-12-22).
+Cause: the 1.7 um taller plate moved slice 1 down, and its ring's Metal2 tie to the vss line, which crosses
+the bank resistors' columns, landed beside the end pad of the resistor at x = -26 um.
+Fix: the script takes each slice's tie from the ring's upper bar where the lower one lies within 0.6 um of
+a bank resistor's end pad. DRC is clean on ef03ee1.
+
 ## Output buffer, tuned stages
 
 These follow out_buf 6 and answer DR-21. Every attempt was first run on a sine through vco_buf (the

@@ -409,3 +409,42 @@ The figures above are of the channel drawing. On the RF drawing with the restore
 
 The weakest point keeps 0.135 V over the chain's 0.15 V at ss, and the slowest start leaves 106 ns of
 the 250 ns.
+
+## Local gain on the wide-rail drawing
+
+The budget is the plan's: at least 390 MHz/V of local gain over 0.30-0.85 V in every band at every corner,
+with the range, a band step of at most 85 MHz and a span of at least 215 MHz kept. The wide rail and the
+fixed capacitor's gate feed (31f0f4a's drawing) added 20.7 fF to the tank, and the local gain at ss fell
+to 376.8 MHz/V (runs P and Q). Every point of band 7 at ss puts the minimum at 0.55 V, in the dip between
+the peaks of slice 1 (near 0.42 V) and slice 2 (near 0.67 V), where the smaller swing at ss makes the
+dip deepest.
+
+We grew slice 2 from 16 to 20 cells, its coupling plates from 14.2 to 15.9 um (3 x the slice at inversion,
+as before) and cut XC4 from 4.1 to 3.3 um, which gives back the range that the larger slice takes and
+lifts the top band at ff, the tightest margin. The dip at ss now reads 430 MHz/V.
+
+| figure | row or budget | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | at most 5.95 | 5.759 | 5.759 | 5.688 | 5.691 | 5.782 | 5.780 |
+| f_high_ghz | at least 6.25 | 6.380 | 6.403 | 6.373 | 6.400 | 6.338 | 6.356 |
+| overlap_min_mhz | above 0 | 222.4 | 241.1 | 213.8 | 232.9 | 226.3 | 244.0 |
+| band_step_max_mhz | at most 85 | 53.4 | 54.0 | 65.1 | 65.6 | 44.3 | 44.5 |
+| band_span_min_mhz | at least 215 | 264.7 | 283.6 | 260.7 | 279.8 | 261.7 | 279.5 |
+| kvco_local_min_mhz_per_v | at least 390 | 422.1 | 437.1 | 376.8 | 430.2 | 406.9 | 426.6 |
+| kvco_chord_dev_max_pct | at most 8 | 19.2 | 21.0 | 29.2 | 24.8 | 19.4 | 20.8 |
+| pushing_mhz_per_v | at most 60, stretch 25 | 24.4 | 24.2 | 18.8 | 17.2 | 19.9 | 19.9 |
+| c_vtune_ff | part of C3 | 604 | 626 | 585 | 607 | 639 | 663 |
+| vco_power_mw | 3.6 | 3.67 | 3.67 | 2.98 | 2.98 | 4.46 | 4.46 |
+
+Before is 4a4c37d's drawing and after is ef03ee1's, each on its extracted and merged netlist, every point of
+every band (vco.tuning with full points, the extracted core put in by nglib.use_extracted), by hand on
+2026-12-22 with three ngspice runs at once a corner, 12-16 minutes of wall time a corner. The ss column
+before equals run Q's kvco_local to the printed digit. `python3 -m benches.vco --corner C --extracted`
+runs the same decks on the blocks bench's grid.
+
+`signoff run signoff/vco_core.toml -j 3` on ef03ee1 (2026-12-22) gave SIGNOFF PASS: range_margin 152.6 /
+150.0 / 105.9 MHz at tt / ss / ff (88.0 MHz at worst before), amplitude_weak 0.552 / 0.249 / 0.690 V and
+start_time 98 / 158 / 79 ns.
+
+The local gain at vmid still departs from the chord by up to 25 % at ss (kvco_chord stays open), and N = 31
+still locks in band 1 at tt, where the tail's noise sets the oscillator's share of the jitter.
