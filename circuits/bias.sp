@@ -100,8 +100,8 @@ XCLO vlo vss cap_cmim w=52u l=52u ; 4 pF
 XRV1 vvar1 vss vss rppd w=10u l=0.5u b=0 ; slice 1 at ground: a short to vss, no filter, no noise
 XRFV3 sv3 vvar3 vss rppd w=0.5u l=68.8u b=0 ; 35 k: with 38 pF a 120 kHz corner against the regulator's noise; no DC current
 XCV3 vvar3 vss cap_cmim w=70u l=70u m=5 ; 37 pF: the slice's coupling reaches the tap at 0.04
-XRFV2 sv2 vvar2 vss rppd w=0.5u l=133.8u b=0 ; 68 k: a 150 kHz corner
-XCV2 vvar2 vss cap_cmim w=70u l=70u m=2 ; 15 pF: slice 2 couples 0.6 pF
+XRFV2 sv2 vvar2 vss rppd w=0.5u l=133.8u b=0 ; 68 k: with XCV2 a 100 kHz corner
+XCV2 vvar2 vss cap_cmim w=70u l=70u m=3 ; 22 pF: slice 2 couples 0.75 pF
 
 * TAP PRECHARGE
 * A replica follower a tap drives its capacitor at start-up, until the timer below releases it; the

@@ -45,8 +45,9 @@ Inoise p n pulse(0 1u 0.5n 10p 10p 60p 5n)
 .csparam settled={settled}
 
 * STOP ONCE SETTLED
-* The run goes on a chunk at a time and ends once the tank's swing in each of the last six 5 ns windows is
-* within 2 % of their mean, or at stop. The bench judges the whole record again at 3 % over 1 ns windows.
+* The run goes on a chunk at a time and ends once the tank's swing in each of the last thirty 1 ns windows is
+* within 2 % of their mean, or at stop. The bench judges the whole record again at 3 % over its own 1 ns
+* windows; 5 ns windows lag a rising swing and once stopped the slow corner before that check held.
 .control
 set wr_singlescale
 save v(release) v(p) v(n)
@@ -61,11 +62,11 @@ while done = 0
   end
   if now >= settled + 10n
     let tank = v(p) - v(n)
-    let swing = vector(6)
+    let swing = vector(30)
     let k = 0
-    while k < 6
-      let left = now - (6 - k) * 5n
-      let right = left + 5n
+    while k < 30
+      let left = now - (30 - k) * 1n
+      let right = left + 1n
       meas tran high_w max tank from=$&left to=$&right
       meas tran low_w min tank from=$&left to=$&right
       let swing[k] = (high_w - low_w) / 2

@@ -1533,6 +1533,15 @@ Cause: the loop's edges and the PFD's pulses set the accuracy of both, not the 2
 50 steps a cycle does not hold for them.
 Fix: 15 ps for the settling run (within 1.6 ps of 10 ps), 5 ps kept for the transfer.
 
+### time 3. The start-up deck stopped before the bench's settling check held
+Symptom: `signoff sim signoff/nesko.toml startup --corner ss` on ef03ee1 with XCV2 at 22 pF gave vco_start_ok
+0 with a settled swing of 0.33 V; the run had stopped at 190 ns.
+Cause: the deck stopped once six 5 ns windows agreed within 2 %, while the bench asks thirty 1 ns windows
+within 3 %. A 5 ns window reads near the top of a rising envelope, so at ss, where the tank reaches 90 % at
+158 ns, the deck stopped while the 1 ns windows 30 ns back were still 4.3 % low.
+Fix: the deck checks thirty 1 ns windows within 2 %. The same run then stopped at 200 ns and gave
+vco_start_ok 1 and 158 ns; the bench's check is unchanged.
+
 ## Layout resistance (vco_core redraw)
 
 ### layout 1. The first RF drawing failed DRC and LVS
