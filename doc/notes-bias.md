@@ -127,6 +127,61 @@ noise.tail_noise (band 3) and vco.tuning_run (band 1), on the circuits of 14d80e
 fd28f78, 2026-12-21. "Before" is the same with circuits/bias.sp of 40a5525. The blocks bench ran at tt
 only (above); ss and ff come from the functions alone.
 
+## Tail reference filter
+
+The oscillator's tail (3 mA) is ib_vco (50 uA) mirrored 57/5 inside vco_core through a 5 k / 5 pF gate
+filter (about 6 MHz), and the tail current moves the frequency by the current pushing (about
+-7.7 MHz/mA). Whatever noise ib_vco carries below some 6 MHz therefore reaches the tank as frequency
+noise, and the oscillator's share of the jitter misses its budget (signoff/pending, jitter_oscillator and
+vco_tail_noise).
+
+### Budget
+
+Written before the design, from ../shared/architecture.md (bias row and noise budget) and the
+specification's rows that the change can move. "Before" figures name their runs; "after" is filled in
+from the runs of the Results below.
+
+| row or budget | limit | before | after |
+|---|---|---|---|
+| oscillator share of the jitter at tt (the plan's noise budget, row jitter_oscillator) | 0.35 ps | 0.441 ps (run P); 0.438 ps (run T0) | |
+| tail share of the oscillator's phase noise at 1 MHz, free-running, tt | (no row) | -93.2 dBc/Hz (run T0) | |
+| bias power at tt (the plan's budget) | 0.40 mW | 0.366 mW (Results above) | |
+| bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | |
+| bias_settle: levels within 5 mV after vdd, tt / ss / ff (may not get worse) | at most 500 ns | 1125 / 1440 / 850 ns | |
+| bias_start_ok, vco_start_ok at tt / ss / ff and ss at -40 C | 1 | 1 | |
+| vco_start_ns: from the tail's release (vco_core's start_time row) | at most 250 ns | 144-161 ns at ss | |
+| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | |
+
+Run T0: `python3 /tmp/tail/noise_run.py tt base` (benches.noise's main() with the netlist of
+build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp, NESKO_JOBS=4, commit 4a4c37d,
+2026-12-22, 218 s); its loop parameters are the bench's own (band 1, code 15, -593 MHz/V, ratio 1), not
+the blocks bench's, hence 0.438 against run P's 0.441.
+
+### Where the noise comes from
+
+The noise_tail deck's .noise (v(s), the core's supply current through Htail) at tt, extracted core, band
+1, vtune at vmid, with per-generator output at 0.1, 0.32, 1, 3.2 and 10 MHz (benches/decks/noise_tail.sp
+with its .control replaced by `noise v(s) vtest dec 2 1e5 1e7 1`, the rest unchanged; commit 4a4c37d,
+2026-12-22, 2 s). Shares of the tail current's noise power:
+
+| source | 0.1 MHz | 1 MHz | 3.2 MHz | 10 MHz |
+|---|---|---|---|---|
+| tail current noise (nA/sqrt(Hz)) | 3.42 | 2.47 | 0.85 | 0.17 |
+| core amplifier pair XMIA, XMIB | 33.6 % | 35.3 % | 22.2 % | 2.6 % |
+| amplifier loads XML1, XML2 | 32.5 % | 20.7 % | 12.0 % | 1.4 % |
+| R2 and R1 (rppd) | 16.0 % | 26.3 % | 17.8 % | 2.6 % |
+| unit XM2, XM1 | 13.5 % | 8.7 % | | |
+| gate diode XMD and its sink XMX | 0.1 % | 4.9 % | 27.6 % | 31.9 % |
+| ib_vco's own mirror XMO1 | 1.0 % | 0.7 % | 3.6 % | 21.8 % |
+| vco_core's own devices (largest four) | 2.0 % | 0.6 % | 2.0 % | 10.4 % |
+
+The reference core's loop (amplifier, R2, units) and the mirror gate's diode and sink set the noise of
+the shared gate vg, and that is 94 % or more of the tail's noise up to 3 MHz; ib_vco's own mirror is a
+few per cent. With the tail's part filtered in the model alone (run T0's data, model.noise.jitter, 95 %
+of the tail's noise behind a first-order low-pass, 5 % left as it is), the oscillator's share is 0.30 ps
+at a 1 MHz corner, 0.18 ps at 300 kHz and 0.15 ps at 200 kHz; with no tail noise at all it is 0.072 ps.
+So the candidate of the brief fits: ib_vco's mirror on a gate of its own, low-pass filtered from vg.
+
 ## Earlier tap filters
 
 The varactor levels vvar2 and vvar3 are taps of the bias block's regulated string (doc/notes-pump.md,
