@@ -169,11 +169,12 @@ with its .control replaced by `noise v(s) vtest dec 2 1e5 1e7 1`, the rest uncha
 | tail current noise (nA/sqrt(Hz)) | 3.42 | 2.47 | 0.85 | 0.17 |
 | core amplifier pair XMIA, XMIB | 33.6 % | 35.3 % | 22.2 % | 2.6 % |
 | amplifier loads XML1, XML2 | 32.5 % | 20.7 % | 12.0 % | 1.4 % |
-| R2 and R1 (rppd) | 16.0 % | 26.3 % | 17.8 % | 2.6 % |
-| unit XM2, XM1 | 13.5 % | 8.7 % | | |
+| R2 and R1 (rppd) | 16.0 % | 26.1 % | 17.0 % | 1.9 % |
+| units XM1, XM2 | 13.5 % | 8.7 % | 4.9 % | 0.5 % |
 | gate diode XMD and its sink XMX | 0.1 % | 4.9 % | 27.6 % | 31.9 % |
 | ib_vco's own mirror XMO1 | 1.0 % | 0.7 % | 3.6 % | 21.8 % |
-| vco_core's own devices (largest four) | 2.0 % | 0.6 % | 2.0 % | 10.4 % |
+| vco_core's own devices | 2.4 % | 1.2 % | 5.5 % | 34.4 % |
+| the whole bias block | 97.6 % | 98.8 % | 94.5 % | 65.6 % |
 
 The reference core's loop (amplifier, R2, units) and the mirror gate's diode and sink set the noise of
 the shared gate vg, and that is 94 % or more of the tail's noise up to 3 MHz; ib_vco's own mirror is a
