@@ -343,6 +343,22 @@ the varactor taps keep 0.5 pF. Forced settling is then 0.62, 1.16 and 1.39 mV at
 the levels ring again after start-up (tt: vmid 0.557, 0.596 and 0.594 V at 0.7, 1.0 and 1.5 us), so
 bias_settle stays unmet.
 
+### bias 15: filtered tail reference loads the mirror gate at start-up (first attempt on the tail's noise)
+Symptom: with ib_vco's mirror XMO1 on a gate of its own (vgo), fed from vg through 100 k with 5 pF to vdd
+and bypassed by a transmission gate while pre is high, the tail current's noise at tt fell from 2.47 to
+1.28 nA/sqrt(Hz) at 1 MHz and from 0.85 to 0.39 at 3.2 MHz (noise_tail.sp), and the oscillator's share
+of the jitter would fall from 0.438 to 0.239 ps (run T0's data with that tail spectrum). vco_start stayed
+97 / 163 / 79 / 112 ns (tt / ss / ff / ss at -40 C), but bias_settle grew from 1125 / 1440 / 850 / 1669
+to 1565 / 2691 / 1137 / 1902 ns (startup.measure by hand on the extracted core, 7e6d4c6's tree with this
+bias.sp, 2026-12-22).
+Cause: through the bypass the 5 pF (and XMO1's 0.5 pF of gate) hang on vg during start-up, and vg has
+to fall 0.5 V from vdd with only the sink XMX to pull it: at tt vg stood at 1.02 V 200 ns after the ramp
+started, against 0.70 V before. The core, the timer that runs on vg's mirror and the string all come up
+some 120 ns later, and vmid's start-up ringing lands later still.
+Fix (next attempt): vgo gets its own drive while pre is high, a copy of vg's generator (the sink XMX
+with its cascode, the diode XMD) at twice the current for about twice the capacitance, so that the
+bypass carries only the mismatch between the two and vg sees none of the filter's charge.
+
 ### pfd 1: reset pulse from the flip-flops' own reset
 Symptom: with the NAND driving the flip-flops' reset through one buffer, the up and dn pulses at zero
 phase error were 405 ps wide at tt (569 at ss, 293 at ff), against 150 to 250 ps.
