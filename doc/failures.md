@@ -359,6 +359,23 @@ Fix (next attempt): vgo gets its own drive while pre is high, a copy of vg's gen
 with its cascode, the diode XMD) at twice the current for about twice the capacitance, so that the
 bypass carries only the mismatch between the two and vg sees none of the filter's charge.
 
+### bias 16: a copy of vg's generator drives the filtered gate at start-up (second attempt on the tail's noise)
+Symptom: bias 15's filter with a drive of its own on vgo while pre is high: a diode at twice XMD's size and
+a sink at twice XMX with its cascode (gate x and the amplifier's tail), switched by pre and t2. With the
+switches in the copies' sources, bias_settle at tt was 1350 ns (1125 before, 1565 with bias 15), x sat 11
+mV low during the precharge and the tail current stepped 0.8 % at the release; at ss the start deck's
+operating point failed (timestep too small at XQ1). With the switches on the drain side and the diode's
+gate on vgo itself, the start deck's operating point at tt landed in a second state (vg 0.751 V, vmid
+0.375 V) while its transient ended in the right one (vmid 0.574 V), so bias_start_ok was 0 and vco_start's
+amplitude 0.38 V against 0.58 V (startup.measure by hand on the extracted core, ef7db13's tree with each
+variant, 2026-12-22).
+Cause: a switch in a copy's source shifts the copy's VSG or current by a few millivolts, and the bypass
+carries the difference into vg's loop, so x and the mirrors sit off during the precharge and step when it
+ends. With the drain-side switches the block's DC solution depended on the solver's path: the same netlist
+with the diode's switch gate tied to vdd, as t2 is in the operating point, found the right state. A bench
+operating point that depends on the path is not acceptable in a block that every deck starts from.
+Fix: the copy is taken out.
+
 ### pfd 1: reset pulse from the flip-flops' own reset
 Symptom: with the NAND driving the flip-flops' reset through one buffer, the up and dn pulses at zero
 phase error were 405 ps wide at tt (569 at ss, 293 at ff), against 150 to 250 ps.
