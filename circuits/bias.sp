@@ -58,9 +58,9 @@ XRCB vdd cs vss rppd w=1u l=93.1u b=0 ; 24 k at 5 uA: 0.12 V headroom that does 
 * amplifier, R2 and the gate diode, 95 % of the tail's noise up to 3 MHz at tt) would reach the oscillator's
 * 3 mA tail 57-fold. The filter is bypassed while the precharge timer runs, so the tail starts with vg.
 XMO1 o1 vgo vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units: 50 uA
-XRFO vg vgo vss rppd w=0.5u l=196.8u b=0 ; 100 k: with 5.5 pF a 290 kHz corner, a decade under the loop's 4 MHz
-XCFO vgo vdd cap_cmim w=58u l=58u ; 5 pF to vdd, as the gate's source: vgo follows the supply above the corner
-XMBYN vg pre vgo vss sg13_lv_nmos w=2u l=0.13u ; bypass while pre is high: vgo charges with vg at start-up
+XRFO vg vgo vss rppd w=0.5u l=649.9u b=0 ; 330 k: with 1.5 pF (the capacitor and XMO1's gate) a 310 kHz corner, a decade under the loop's 4 MHz
+XCFO vgo vdd cap_cmim w=26u l=26u ; 1 pF to vdd, as the gate's source: vgo follows the supply above the corner; small, since vg charges it at start-up (5 pF delayed the start by 120 ns)
+XMBYN vg pre vgo vss sg13_lv_nmos w=2u l=0.13u ; bypass while pre is high: the tail starts with vg, not 0.5 us behind it
 XMBYP vg t2 vgo vdd sg13_lv_pmos w=4u l=0.13u ; bypass, pre's complement
 XMCO1 ib_vco vc o1 vdd sg13_lv_pmos w=80u l=0.5u ng=10 ; 5 cascode units
 XMO2 o2 vg vdd vdd sg13_lv_pmos w=60u l=1u ng=10 ; 5 units
