@@ -376,6 +376,25 @@ with the diode's switch gate tied to vdd, as t2 is in the operating point, found
 operating point that depends on the path is not acceptable in a block that every deck starts from.
 Fix: the copy is taken out.
 
+### bias 17: a small filter capacitor (third attempt on the tail's noise)
+Symptom: bias 15's filter at 330 k and 1 pF (with XMO1's gate about 310 kHz) meets the oscillator's
+noise budget, 0.276 ps at tt against 0.35 (0.438 before; benches.noise's main() on the extracted core,
+f94c22b, 2026-12-22), and leaves the start-up rows met (bias_start_ok and vco_start_ok 1; vco_start 97,
+163, 79 and 112 ns at tt, ss, ff and ss at -40 C, as before), but bias_settle is still worse than before:
+1383 / 1508 / 859 / 1705 ns against 1126 / 1440 / 850 / 1669 (startup.measure by hand; signoff sim of
+startup at ss gives the same 1507.7 and 1704.9 ns). ib_vco follows vdd three to eight times more between
+0.1 and 3 MHz (18.9 uA/V at 1 MHz at tt against 7.4), and the worst tap's rejection over 0.1-100 MHz
+falls 0.3 to 1.1 dB.
+Cause: the bypass still puts 1.5 pF on vg while it falls at start-up (vg some 25 ns later at tt), which
+moves vmid's start-up ringing so that its overshoot at 1.4 us peaks 0.3 mV outside the 5 mV band instead
+of 0.7 mV inside it. The supply figure: the core loop holds every mirror's current against the supply by
+moving vg, and behind the filter ib_vco's mirror gets that correction only below the filter's corner;
+XMO1's gate no longer holds vg to vdd at high frequency either.
+Fix: none left (three attempts). The design is kept for its noise; the lead decides whether the
+settling and supply costs are acceptable (doc/notes-bias.md, Tail reference filter). Not tried: a start-up
+that does not take the filter's charge from vg (a copy of vg's generator was bias 16), and an ib_vco
+mirror whose supply rejection does not rely on the core loop (its cascode's gate vc path).
+
 ### pfd 1: reset pulse from the flip-flops' own reset
 Symptom: with the NAND driving the flip-flops' reset through one buffer, the up and dn pulses at zero
 phase error were 405 ps wide at tt (569 at ss, 293 at ff), against 150 to 250 ps.

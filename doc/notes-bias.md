@@ -143,14 +143,14 @@ from the runs of the Results below.
 
 | row or budget | limit | before | after |
 |---|---|---|---|
-| oscillator share of the jitter at tt (the plan's noise budget, row jitter_oscillator) | 0.35 ps | 0.441 ps (run P); 0.438 ps (run T0) | |
-| tail share of the oscillator's phase noise at 1 MHz, free-running, tt | (no row) | -93.2 dBc/Hz (run T0) | |
-| bias power at tt (the plan's budget) | 0.40 mW | 0.366 mW (Results above) | |
-| bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | |
-| bias_settle: levels within 5 mV after vdd, tt / ss / ff (may not get worse) | at most 500 ns | 1125 / 1440 / 850 ns | |
-| bias_start_ok, vco_start_ok at tt / ss / ff and ss at -40 C | 1 | 1 | |
-| vco_start_ns: from the tail's release (vco_core's start_time row) | at most 250 ns | 144-161 ns at ss | |
-| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | |
+| oscillator share of the jitter at tt (the plan's noise budget, row jitter_oscillator) | 0.35 ps | 0.441 ps (run P); 0.438 ps (run T0) | 0.276 ps (run T1) |
+| tail share of the oscillator's phase noise at 1 MHz, free-running, tt | (no row) | -93.2 dBc/Hz (run T0) | -97.5 dBc/Hz (run T1) |
+| bias power at tt (the plan's budget) | 0.40 mW | 0.366 mW (Results above) | 0.366 mW (run P1) |
+| bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | 42.8 / 33.3 / 44.8 dB (run P1) |
+| bias_settle: levels within 5 mV after vdd, tt / ss / ff (may not get worse) | at most 500 ns | 1125 / 1440 / 850 ns | 1383 / 1508 / 859 ns (run S3): worse |
+| bias_start_ok, vco_start_ok at tt / ss / ff and ss at -40 C | 1 | 1 | 1 (run S3) |
+| vco_start_ns: from the tail's release (vco_core's start_time row) | at most 250 ns | 144-161 ns at ss | 163 ns at ss, 97 / 79 / 112 at tt / ff / ss -40 C, unchanged (run S3) |
+| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | ss 19.23 ps (run B3); tt and ff not run |
 
 Run T0: `python3 /tmp/tail/noise_run.py tt base` (benches.noise's main() with the netlist of
 build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp, NESKO_JOBS=4, commit 4a4c37d,
@@ -181,7 +181,85 @@ the shared gate vg, and that is 94 % or more of the tail's noise up to 3 MHz; ib
 few per cent. With the tail's part filtered in the model alone (run T0's data, model.noise.jitter, 95 %
 of the tail's noise behind a first-order low-pass, 5 % left as it is), the oscillator's share is 0.30 ps
 at a 1 MHz corner, 0.18 ps at 300 kHz and 0.15 ps at 200 kHz; with no tail noise at all it is 0.072 ps.
-So the candidate of the brief fits: ib_vco's mirror on a gate of its own, low-pass filtered from vg.
+So a low-pass filter between vg and ib_vco's mirror gate reaches the sources, and ib_vco's mirror alone takes
+it: the other mirrors keep vg as it is.
+
+### Design
+
+ib_vco's mirror XMO1 has a gate of its own, vgo: 330 k of rppd from vg and 1 pF of cap_cmim to vdd, with
+XMO1's own 0.47 pF of gate (tt, weak inversion) a corner near 310 kHz, a decade under the loop's 4 MHz.
+The capacitor goes to vdd, XMO1's source, so that above the corner vgo follows the supply as vg does.
+The filter passes XMO1's own noise, its cascode's, vco_core's and the filter resistor's (kT/C over about
+1.5 pF), so the capacitor sets how far the tail's noise falls. While the precharge timer runs (pre high,
+t2 low) a transmission gate shorts the resistor, so the tail comes up with vg and not 0.5 us behind it;
+in the operating point the timer has run out and the gate is off. No DC current is added.
+
+The capacitor is small because vg charges it at start-up: vg falls 0.5 V from vdd with only the sink
+XMX to pull it, and every picofarad on it through the bypass delays the core's start (failures bias
+15: 5 pF behind 100 k delayed vg by some 120 ns at tt and bias_settle by 0.44 us; bias 16: a copy of
+vg's generator to drive vgo at start-up left the block's DC solution depending on the solver's path).
+Without the bypass, the resistor alone loads vg for microseconds and the levels settle later still
+(a scratch variant of bias 15 without the gate: bias_settle 3169 ns at tt, and at ss the levels ended
+6.7 mV off at 4 us, bias_start_ok 0).
+
+### Results
+
+| row or budget | limit | before | after (330 k, 1 pF) |
+|---|---|---|---|
+| oscillator share of the jitter at tt | 0.35 ps | 0.438 ps (T0) | 0.276 ps (T1) |
+| tail share of the oscillator's phase noise at 1 MHz, tt | | -93.2 dBc/Hz (T0) | -97.5 dBc/Hz (T1) |
+| oscillator phase noise at 1 MHz, free-running, tt | | -93.2 dBc/Hz (T0) | -97.4 dBc/Hz (T1) |
+| jitter_rms at tt (the bench's own loop, ratio 1) | 1.5 ps | 0.532 ps (T0) | 0.409 ps (T1) |
+| tail current noise at 1 / 3.2 MHz, tt (noise_tail.sp) | | 2.47 / 0.85 nA/sqrt(Hz) | 1.51 / 0.44 nA/sqrt(Hz) (N1) |
+| bias power, tt / ss / ff (bias_dc deck) | 0.40 mW | 0.366 / 0.316 / 0.426 mW (P0) | 0.366 / 0.316 / 0.426 mW (P1) |
+| bias_rejection at 1 kHz, tt / ss / ff | 40 dB | 42.8 / 33.3 / 44.8 dB (P0) | 42.8 / 33.3 / 44.8 dB (P1) |
+| bias_rejection_band, tt / ss / ff | 40 dB | 14.9 / 12.0 / 16.8 dB (P0) | 14.2 / 11.7 / 15.7 dB (P1) |
+| ib_vco against vdd at 0.1 / 0.3 / 1 / 3 MHz, tt (uA/V) | | 0.9 / 2.0 / 7.4 / 16.4 (P0) | 5.0 / 11.7 / 18.9 / 23.4 (P1) |
+| the same at ss | | 1.6 / 4.3 / 13.0 / 16.1 (P0) | 5.3 / 12.2 / 20.2 / 19.8 (P1) |
+| the same at ff | | 0.7 / 1.1 / 3.6 / 15.1 (P0) | 5.0 / 12.4 / 19.1 / 26.7 (P1) |
+| bias_settle, tt / ss / ff / ss at -40 C | 500 ns, not worse | 1126 / 1440 / 850 / 1669 ns (S0) | 1383 / 1508 / 859 / 1705 ns (S3) |
+| bias_start_ok, same cases | 1 | 1 / 1 / 1 / 1 (S0) | 1 / 1 / 1 / 1 (S3) |
+| vco_start_ok and vco_start_ns, same cases | 250 ns | 1, 97 / 163 / 79 / 112 ns (S0) | 1, 97 / 163 / 79 / 112 ns (S3) |
+| supply_jitter at ss (oscillator's share, worst frequency) | 20 ps | 19.9 ps (6.1, 1.3 MHz; run Q) | 19.23 ps (6.29, 1.26 MHz; B3) |
+
+The oscillator's share meets its budget with 0.074 ps to spare, and the tail's phase noise at 1 MHz
+falls by 4.3 dB; at 3.2 MHz, near the loop's bandwidth where the oscillator's jitter is made, the tail's
+current noise falls from 0.85 to 0.44 nA/sqrt(Hz). What is left of it there is vco_core's own devices
+(21 %), XMO1 (12 %), the filter resistor (19 %) and what passes the filter from vg (about 35 %). A
+capacitor of 5 pF (bias 15) would give 0.239 ps by the model but costs the start-up.
+
+Three costs, none of them in a budget yet met:
+
+- bias_settle gets worse at every corner, most at tt (+257 ns). vg falls some 25 ns later at tt, so the
+  string's start-up ringing comes later too; its second overshoot of vmid at 1.4 us peaks at 0.5796 V,
+  0.3 mV outside the 5 mV band around 0.5743 V, where before it peaked 0.7 mV inside it, so the settling
+  time jumps to the ring's next crossing. The row was already unmet (1125 ns against 500).
+- ib_vco follows vdd three to eight times more between 0.1 and 3 MHz. The core loop corrects every
+  mirror's supply ripple through vg, and up to the filter's corner ib_vco's mirror now gets that
+  correction only through the filter; the mirror's remaining paths (its cascode's gate vc among them)
+  are no longer cancelled. Through the tail's pushing (about 0.44 MHz/uA at the reference) 20 uA/V is
+  about 9 MHz/V on the oscillator, against 25-30 MHz/V of direct pushing; what it does to supply_jitter
+  is the blocks bench's figure above: at ss the oscillator's share of supply_jitter rises from 6.1 to
+  6.29 ps, and the phasor sum falls from 19.9 to 19.23 ps.
+- bias_rejection_band falls by 0.3 to 1.1 dB: XMO1's gate no longer holds vg to vdd at high frequency.
+
+Runs (all on the extracted core: nglib.setup at the corner, with build/extracted/vco_core_merged.spice
+in place of circuits/vco_core.sp, as signoff builds it; NESKO_JOBS=4; 2026-12-22; "before" is
+circuits/bias.sp of 4a4c37d, "after" that of f94c22b):
+
+- T0, T1: `python3 /tmp/tail/noise_run.py tt TAG`, benches.noise's main() with that netlist (band 1,
+  code 15, -593 MHz/V, ratio 1, the bench's own loop), on 4a4c37d (218 s) and f94c22b (338 s).
+- N1: noise_tail.sp alone at tt (band 1, vtune at vmid), f94c22b's bias.sp (6 s).
+- P0, P1: supply.bias_transfer (band 1, code 16, vlock 0.575 V) with supply.bias_figures, and
+  pump.bias_dc, at tt, ss and ff (5 to 15 s each).
+- S0, S3: startup.measure by hand (`python3 /tmp/tail/startup_run.py CORNER TAG [TEMP]`), on 4a4c37d
+  (120-188 s) and on f94c22b's bias.sp (the same devices, run from the working tree before the commit;
+  146-300 s with four runs sharing four ngspice slots).
+- B3: `NESKO_JOBS=4 signoff sim signoff/nesko.toml blocks --corner ss --samples 0 -j 1` on f94c22b
+  (1380 s of bench, 23 min with signoff). The same run gives bias_rejection 33.3 dB and
+  bias_rejection_band 11.7 dB at ss, as P1.
+- S4: `NESKO_JOBS=4 signoff sim signoff/nesko.toml startup --corner ss -j 1` on f94c22b (215 s): bias_start_ok
+  1, bias_settle 1507.7 ns, vco_start 164.0 ns at ss; 1704.9 ns and 112.0 ns at ss at -40 C, as S3.
 
 ## Earlier tap filters
 

@@ -120,6 +120,28 @@ dBc/Hz, pair flicker -142.4 dBc/Hz, together -96.5 dBc/Hz. The tail sets the osc
 15.6 dB over the tank and the pair's flicker is 46 dB below it; the tail's noise stays an open item
 (signoff/pending, vco_tail_noise).
 
+The tail's noise is the bias block's reference loop on the shared mirror gate vg (the core amplifier's
+pair and loads, R2, the units, and above 1 MHz the gate diode and its sink): 94 % or more of the tail
+current's noise up to 3.2 MHz at tt, ib_vco's own mirror a few per cent (doc/notes-bias.md, Tail reference
+filter, from noise_tail.sp's per-generator output). Since f94c22b ib_vco's mirror sits behind a 330 k / 1 pF
+filter from vg (about 310 kHz), bypassed while the bias block's precharge timer runs. benches.noise's main()
+at tt on the extracted core (`python3 /tmp/tail/noise_run.py tt TAG`, a scratch driver that puts
+build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp; NESKO_JOBS=4, 2026-12-22; band 1,
+code 15, -593 MHz/V, ratio 1):
+
+| figure | 4a4c37d (run T0, 218 s) | f94c22b (run T1, 338 s) |
+|---|---|---|
+| jitter_oscillator_ps (budget 0.35) | 0.438 | 0.276 |
+| vco_pn_tail_1mhz_dbc | -93.2 | -97.5 |
+| vco_pn_white_1mhz_dbc | -113.6 | -113.6 |
+| vco_pn_pair_1mhz_dbc | -148.9 | -148.8 |
+| vco_pn_1mhz_dbc | -93.2 | -97.4 |
+| jitter_pump_bias_ps | 0.269 | 0.268 |
+| jitter_rms_ps | 0.532 | 0.409 |
+
+The blocks bench's figure (the row's, at its own lock point and measured transfer ratio) was not run at
+tt after the change.
+
 ## What is not counted
 
 - The kit flip-flops' clock-to-output in the PFD, the PFD's own output gates, the CML 2/3 cells and
