@@ -343,6 +343,58 @@ the varactor taps keep 0.5 pF. Forced settling is then 0.62, 1.16 and 1.39 mV at
 the levels ring again after start-up (tt: vmid 0.557, 0.596 and 0.594 V at 0.7, 1.0 and 1.5 us), so
 bias_settle stays unmet.
 
+### bias 15: filtered tail reference loads the mirror gate at start-up (first attempt on the tail's noise)
+Symptom: with ib_vco's mirror XMO1 on a gate of its own (vgo), fed from vg through 100 k with 5 pF to vdd
+and bypassed by a transmission gate while pre is high, the tail current's noise at tt fell from 2.47 to
+1.28 nA/sqrt(Hz) at 1 MHz and from 0.85 to 0.39 at 3.2 MHz (noise_tail.sp), and the oscillator's share
+of the jitter would fall from 0.438 to 0.239 ps (run T0's data with that tail spectrum). vco_start stayed
+97 / 163 / 79 / 112 ns (tt / ss / ff / ss at -40 C), but bias_settle grew from 1125 / 1440 / 850 / 1669
+to 1565 / 2691 / 1137 / 1902 ns (startup.measure by hand on the extracted core, 7e6d4c6's tree with this
+bias.sp, 2026-12-22).
+Cause: through the bypass the 5 pF (and XMO1's 0.5 pF of gate) hang on vg during start-up, and vg has
+to fall 0.5 V from vdd with only the sink XMX to pull it: at tt vg stood at 1.02 V 200 ns after the ramp
+started, against 0.70 V before. The core, the timer that runs on vg's mirror and the string all come up
+some 120 ns later, and vmid's start-up ringing lands later still.
+Fix (next attempt): vgo gets its own drive while pre is high, a copy of vg's generator (the sink XMX
+with its cascode, the diode XMD) at twice the current for about twice the capacitance, so that the
+bypass carries only the mismatch between the two and vg sees none of the filter's charge.
+
+### bias 16: a copy of vg's generator drives the filtered gate at start-up (second attempt on the tail's noise)
+Symptom: bias 15's filter with a drive of its own on vgo while pre is high: a diode at twice XMD's size and
+a sink at twice XMX with its cascode (gate x and the amplifier's tail), switched by pre and t2. With the
+switches in the copies' sources, bias_settle at tt was 1350 ns (1125 before, 1565 with bias 15), x sat 11
+mV low during the precharge and the tail current stepped 0.8 % at the release; at ss the start deck's
+operating point failed (timestep too small at XQ1). With the switches on the drain side and the diode's
+gate on vgo itself, the start deck's operating point at tt landed in a second state (vg 0.751 V, vmid
+0.375 V) while its transient ended in the right one (vmid 0.574 V), so bias_start_ok was 0 and vco_start's
+amplitude 0.38 V against 0.58 V (startup.measure by hand on the extracted core, ef7db13's tree with each
+variant, 2026-12-22).
+Cause: a switch in a copy's source shifts the copy's VSG or current by a few millivolts, and the bypass
+carries the difference into vg's loop, so x and the mirrors sit off during the precharge and step when it
+ends. With the drain-side switches the block's DC solution depended on the solver's path: the same netlist
+with the diode's switch gate tied to vdd, as t2 is in the operating point, found the right state. A bench
+operating point that depends on the path is not acceptable in a block that every deck starts from.
+Fix: the copy is taken out.
+
+### bias 17: a small filter capacitor (third attempt on the tail's noise)
+Symptom: bias 15's filter at 330 k and 1 pF (with XMO1's gate about 310 kHz) meets the oscillator's
+noise budget, 0.276 ps at tt against 0.35 (0.438 before; benches.noise's main() on the extracted core,
+f94c22b, 2026-12-22), and leaves the start-up rows met (bias_start_ok and vco_start_ok 1; vco_start 97,
+163, 79 and 112 ns at tt, ss, ff and ss at -40 C, as before), but bias_settle is still worse than before:
+1383 / 1508 / 859 / 1705 ns against 1126 / 1440 / 850 / 1669 (startup.measure by hand; signoff sim of
+startup at ss gives the same 1507.7 and 1704.9 ns). ib_vco follows vdd three to eight times more between
+0.1 and 3 MHz (18.9 uA/V at 1 MHz at tt against 7.4), and the worst tap's rejection over 0.1-100 MHz
+falls 0.3 to 1.1 dB.
+Cause: the bypass still puts 1.5 pF on vg while it falls at start-up (vg some 25 ns later at tt), which
+moves vmid's start-up ringing so that its overshoot at 1.4 us peaks 0.3 mV outside the 5 mV band instead
+of 0.7 mV inside it. The supply figure: the core loop holds every mirror's current against the supply by
+moving vg, and behind the filter ib_vco's mirror gets that correction only below the filter's corner;
+XMO1's gate no longer holds vg to vdd at high frequency either.
+Fix: none left (three attempts). The design is kept for its noise; the lead decides whether the
+settling and supply costs are acceptable (doc/notes-bias.md, Tail reference filter). Not tried: a start-up
+that does not take the filter's charge from vg (a copy of vg's generator was bias 16), and an ib_vco
+mirror whose supply rejection does not rely on the core loop (its cascode's gate vc path).
+
 ### pfd 1: reset pulse from the flip-flops' own reset
 Symptom: with the NAND driving the flip-flops' reset through one buffer, the up and dn pulses at zero
 phase error were 405 ps wide at tt (569 at ss, 293 at ff), against 150 to 250 ps.
