@@ -134,7 +134,7 @@ over its budget. An extraction with resistance, run outside CI (`make layout-rc`
 | tail to the pair's sources, each half | 2 ohm | 1.09 ohm | 1.23 ohm |
 | fixed capacitor's channels, each half to the centre line | 1.02 ohm | 0.245 ohm | 0.47 ohm p to n |
 | rail to the fixed capacitor's gates, each side | 1.02 ohm | 0.253 ohm | 0.344 ohm from the port |
-| varactor gates, each half to the centre line, slices 1 / 2 / 3 | 2.16 / 4.86 / 2.22 ohm | 1.20 / 2.36 / 1.19 ohm | 3.36 / 6.93 / 3.39 ohm p to n |
+| varactor gates, each half to the centre line, slices 1 / 2 / 3 | 2.16 / 3.89 / 2.22 ohm | 1.20 / 2.44 / 1.19 ohm | 3.36 / 6.93 / 3.39 ohm p to n (16-cell slice 2) |
 | pair's gates, from the other half's drain stack | none | 3.22 (p) / 3.96 (n) ohm | 4.08 / 4.74 ohm from the port |
 
 The drawn-shape column stops at the Metal1 of the strips; the extraction's includes the contacts and the
@@ -144,39 +144,42 @@ and its range agrees within 0.15 % with the capacitance-only netlist's. The weak
 0.85 V) settles at 0.520 V at tt and 0.189 V at ss against 0.558 and 0.263 V capacitance only: it
 sustains and clears the chain's 0.15 V, but 7 % and 28 % low, because its small-signal margin at ss is
 1.062 against 1.114 (signoff/pending, vco_core_rc_amplitude; make layout-rc and the amplitude deck by
-ngspice on 31f0f4a's drawing, 2026-12-22).
+ngspice on 31f0f4a's drawing, 2026-12-22). The resistive extraction was not rerun on ef03ee1's drawing,
+whose slice 2 has 20 cells and XC4 3.3 um; the drawn-shape column is that drawing's.
 
-Run M is `signoff run signoff/vco_core.toml -j 4` in the project at 4a2ca0d (2026-12-22; run O gave the same figures): SIGNOFF PASS,
+Run R1 is `signoff run signoff/vco_core.toml -j 3` in the project at ef03ee1 (2026-12-22): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
 gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
-caught by the range row at ss and ff).
+caught by the range row).
 
 | check or figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| range margin over 5.95-6.25 GHz (MHz) | 107.0 | 180.9 | 85.5 | at least 0 |
-| highest band top, code 0 at 0.30 V (GHz) | 6.489 | 6.486 | 6.443 | |
-| lowest band bottom, code 7 at 0.85 V (GHz) | 5.843 | 5.769 | 5.865 | |
-| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.571 | 0.285 | 0.708 | at least 0.15, the chain's need at ss |
-| start from the tail's release to 90 % of the swing (ns) | 97 | 144 | 78 | at most 250 |
+| range margin over 5.95-6.25 GHz (MHz) | 152.6 | 150.0 | 105.9 | at least 0 |
+| highest band top, code 0 at 0.30 V (GHz) | 6.403 | 6.400 | 6.356 | |
+| lowest band bottom, code 7 at 0.85 V (GHz) | 5.759 | 5.691 | 5.780 | |
+| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.552 | 0.249 | 0.690 | at least 0.15, the chain's need at ss |
+| start from the tail's release to 90 % of the swing (ns) | 98 | 158 | 79 | at most 250 |
 
 | check or figure | result |
 |---|---|
-| DRC, the kit's KLayout deck | no violation (run M) |
-| LVS against circuits/vco_core.sp | 51 devices and 12 ports match (run M) |
-| area | 14634 um2 (run M, vco_core.area_um2), 63.6 x 230.1 um |
-| wiring capacitance | 1331 fF in all with the restored gate fringe (run M, vco_core.wiring_fF), 892 fF of it Magic's |
+| DRC, the kit's KLayout deck | no violation (run R1) |
+| LVS against circuits/vco_core.sp | match (run R1) |
+| area | 14711 um2 (run R1, vco_core.area_um2), 63.6 x 231.3 um |
+| wiring capacitance | 1419 fF in all with the restored gate fringe (run R1, vco_core.wiring_fF) |
 
-Magic writes every finger as a device of its own, 938 transistors against the schematic's 21 instances.
+Magic writes every finger as a device of its own, 946 transistors against the schematic's 21 instances.
 `make layout` merges the fingers that share their nets, model and every parameter into one device with m
 (65 lines), and both configurations simulate that netlist as the project's own extraction. The extracted
 MOS carry pre_layout=0, which drops the gate's fringe to the contacts inside the fingers, and Magic does
 not draw that fringe. The merge therefore adds each device's overlap and outer-fringe terms back as fixed
-capacitors (439.1 fF in all), and `make layout` checks that the extracted tank holds at least the bare
-schematic's plus Magic's wiring on p and n: 582.5 against 529.1 fF at the top band and 726.5 against
-707.9 fF at the bottom, at tt. The model's charge-length term, also shortened by pre_layout=0, is left
-out. With pre_layout=1 on every device as a bound, the range margin is 88.0 / 99.8 / 27.2 MHz at tt / ss /
-ff. To keep the margin's sign on both readings, XC4 was cut from 9.1 to 4.1 um and the fixed MOS
-capacitor from 172 to 164 cells (doc/notes-layout.md).
+capacitors (443.3 fF in all), and `make layout` checks that the extracted tank holds at least the bare
+schematic's plus Magic's wiring on p and n: 598.7 against 549.3 fF at the top band and 747.1 against
+733.2 fF at the bottom, at tt (ef03ee1). The model's charge-length term, also shortened by pre_layout=0,
+is left out. With pre_layout=1 on every device as a bound, the range margin was 88.0 / 99.8 / 27.2 MHz at
+tt / ss / ff on 4a2ca0d's drawing, whose top band sat 23-27 MHz lower than ef03ee1's; that bound was not
+rerun. XC4 went from 9.1 to 4.1 um and the fixed MOS capacitor from 172 to 164 cells for the restored
+fringe (doc/notes-layout.md), and XC4 to 3.3 um with slice 2's four more cells for the local gain at ss
+(doc/notes-vco.md).
 
 ## Pump, PFD and loop model
 
