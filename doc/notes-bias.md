@@ -143,14 +143,14 @@ from the runs of the Results below.
 
 | row or budget | limit | before | after |
 |---|---|---|---|
-| oscillator share of the jitter at tt (the plan's noise budget, row jitter_oscillator) | 0.35 ps | 0.441 ps (run P); 0.438 ps (run T0) | 0.276 ps (run T1) |
+| oscillator share of the jitter at tt (the plan's noise budget, row jitter_oscillator) | 0.35 ps | 0.441 ps (run P); 0.438 ps (run T0) | 0.279 ps (run B4); 0.276 ps (run T1) |
 | tail share of the oscillator's phase noise at 1 MHz, free-running, tt | (no row) | -93.2 dBc/Hz (run T0) | -97.5 dBc/Hz (run T1) |
 | bias power at tt (the plan's budget) | 0.40 mW | 0.366 mW (Results above) | 0.366 mW (run P1) |
 | bias_rejection: worst tap at 1 kHz, loaded deck, tt / ss / ff | at least 40 dB | 42.8 / 33.3 / 44.8 dB | 42.8 / 33.3 / 44.8 dB (run P1) |
 | bias_settle: levels within 5 mV after vdd, tt / ss / ff (may not get worse) | at most 500 ns | 1125 / 1440 / 850 ns | 1383 / 1508 / 859 ns (run S3): worse |
 | bias_start_ok, vco_start_ok at tt / ss / ff and ss at -40 C | 1 | 1 | 1 (run S3) |
 | vco_start_ns: from the tail's release (vco_core's start_time row) | at most 250 ns | 144-161 ns at ss | 163 ns at ss, 97 / 79 / 112 at tt / ff / ss -40 C, unchanged (run S3) |
-| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | ss 19.23 ps (run B3); tt and ff not run |
+| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | tt 12.88 ps (run B4), ss 19.23 ps (run B3); ff not run |
 
 Run T0: `python3 /tmp/tail/noise_run.py tt base` (benches.noise's main() with the netlist of
 build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp, NESKO_JOBS=4, commit 4a4c37d,
@@ -206,7 +206,7 @@ Without the bypass, the resistor alone loads vg for microseconds and the levels 
 
 | row or budget | limit | before | after (330 k, 1 pF) |
 |---|---|---|---|
-| oscillator share of the jitter at tt | 0.35 ps | 0.438 ps (T0) | 0.276 ps (T1) |
+| oscillator share of the jitter at tt | 0.35 ps | 0.441 ps (run P); 0.438 ps (T0) | 0.279 ps (B4); 0.276 ps (T1) |
 | tail share of the oscillator's phase noise at 1 MHz, tt | | -93.2 dBc/Hz (T0) | -97.5 dBc/Hz (T1) |
 | oscillator phase noise at 1 MHz, free-running, tt | | -93.2 dBc/Hz (T0) | -97.4 dBc/Hz (T1) |
 | jitter_rms at tt (the bench's own loop, ratio 1) | 1.5 ps | 0.532 ps (T0) | 0.409 ps (T1) |
@@ -221,6 +221,7 @@ Without the bypass, the resistor alone loads vg for microseconds and the levels 
 | bias_start_ok, same cases | 1 | 1 / 1 / 1 / 1 (S0) | 1 / 1 / 1 / 1 (S3) |
 | vco_start_ok and vco_start_ns, same cases | 250 ns | 1, 97 / 163 / 79 / 112 ns (S0) | 1, 97 / 163 / 79 / 112 ns (S3) |
 | supply_jitter at ss (oscillator's share, worst frequency) | 20 ps | 19.9 ps (6.1, 1.3 MHz; run Q) | 19.23 ps (6.29, 1.26 MHz; B3) |
+| supply_jitter at tt (oscillator's share, worst frequency) | 20 ps | 11.8 ps (run Q) | 12.88 ps (8.97, 3.76 MHz; B4) |
 
 The oscillator's share meets its budget with 0.074 ps to spare, and the tail's phase noise at 1 MHz
 falls by 4.3 dB; at 3.2 MHz, near the loop's bandwidth where the oscillator's jitter is made, the tail's
@@ -260,6 +261,9 @@ circuits/bias.sp of 4a4c37d, "after" that of f94c22b):
   bias_rejection_band 11.7 dB at ss, as P1.
 - S4: `NESKO_JOBS=4 signoff sim signoff/nesko.toml startup --corner ss -j 1` on f94c22b (215 s): bias_start_ok
   1, bias_settle 1507.7 ns, vco_start 164.0 ns at ss; 1704.9 ns and 112.0 ns at ss at -40 C, as S3.
+- B4: the same blocks command at tt on f94c22b (1506 s of bench, 565 s of it the noise part; 25 min with
+  signoff): jitter_oscillator 0.279 ps, jitter 0.409 ps (stretch 1.2 met), jitter_pump_bias 0.266 ps,
+  supply_jitter 12.88 ps, bias_rejection_band 14.2 dB; the other tt rows keep run Q's status.
 
 ## Earlier tap filters
 

@@ -139,8 +139,10 @@ code 15, -593 MHz/V, ratio 1):
 | jitter_pump_bias_ps | 0.269 | 0.268 |
 | jitter_rms_ps | 0.532 | 0.409 |
 
-The blocks bench's figure (the row's, at its own lock point and measured transfer ratio) was not run at
-tt after the change.
+The blocks bench at tt on f94c22b (`NESKO_JOBS=4 signoff sim signoff/nesko.toml blocks --corner tt
+--samples 0 -j 1`, 2026-12-22, 1506 s of bench, noise part 565 s), at its own lock point and measured
+transfer ratio, gives the rows' figures: jitter_oscillator 0.279 ps (budget 0.35; 0.441 in run P), jitter
+0.409 ps (row 1.5, stretch 1.2), jitter_pump_bias 0.266 ps.
 
 ## What is not counted
 
