@@ -384,7 +384,8 @@ f94c22b, 2026-12-22), and leaves the start-up rows met (bias_start_ok and vco_st
 1383 / 1508 / 859 / 1705 ns against 1126 / 1440 / 850 / 1669 (startup.measure by hand; signoff sim of
 startup at ss gives the same 1507.7 and 1704.9 ns). ib_vco follows vdd three to eight times more between
 0.1 and 3 MHz (18.9 uA/V at 1 MHz at tt against 7.4), and the worst tap's rejection over 0.1-100 MHz
-falls 0.3 to 1.1 dB.
+falls 0.3 to 1.1 dB. supply_jitter stays met but rises from 11.8 to 12.9 ps at tt and from 9.0 to 12.7 ps
+at ff (blocks bench by hand through signoff on f94c22b; 19.9 to 19.2 ps at ss).
 Cause: the bypass still puts 1.5 pF on vg while it falls at start-up (vg some 25 ns later at tt), which
 moves vmid's start-up ringing so that its overshoot at 1.4 us peaks 0.3 mV outside the 5 mV band instead
 of 0.7 mV inside it. The supply figure: the core loop holds every mirror's current against the supply by

@@ -150,7 +150,7 @@ from the runs of the Results below.
 | bias_settle: levels within 5 mV after vdd, tt / ss / ff (may not get worse) | at most 500 ns | 1125 / 1440 / 850 ns | 1383 / 1508 / 859 ns (run S3): worse |
 | bias_start_ok, vco_start_ok at tt / ss / ff and ss at -40 C | 1 | 1 | 1 (run S3) |
 | vco_start_ns: from the tail's release (vco_core's start_time row) | at most 250 ns | 144-161 ns at ss | 163 ns at ss, 97 / 79 / 112 at tt / ff / ss -40 C, unchanged (run S3) |
-| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | tt 12.88 ps (run B4), ss 19.23 ps (run B3); ff not run |
+| supply_jitter, tt / ss / ff | at most 20 ps | 11.8 / 19.9 / 9.0 ps (run Q) | 12.88 / 19.23 / 12.74 ps (runs B4, B3, B5): met, 3.7 ps more at ff |
 
 Run T0: `python3 /tmp/tail/noise_run.py tt base` (benches.noise's main() with the netlist of
 build/extracted/vco_core_merged.spice in place of circuits/vco_core.sp, NESKO_JOBS=4, commit 4a4c37d,
@@ -222,6 +222,7 @@ Without the bypass, the resistor alone loads vg for microseconds and the levels 
 | vco_start_ok and vco_start_ns, same cases | 250 ns | 1, 97 / 163 / 79 / 112 ns (S0) | 1, 97 / 163 / 79 / 112 ns (S3) |
 | supply_jitter at ss (oscillator's share, worst frequency) | 20 ps | 19.9 ps (6.1, 1.3 MHz; run Q) | 19.23 ps (6.29, 1.26 MHz; B3) |
 | supply_jitter at tt (oscillator's share, worst frequency) | 20 ps | 11.8 ps (run Q) | 12.88 ps (8.97, 3.76 MHz; B4) |
+| supply_jitter at ff (oscillator's share, worst frequency) | 20 ps | 9.0 ps (run Q) | 12.74 ps (8.85, 3.55 MHz; B5) |
 
 The oscillator's share meets its budget with 0.074 ps to spare, and the tail's phase noise at 1 MHz
 falls by 4.3 dB; at 3.2 MHz, near the loop's bandwidth where the oscillator's jitter is made, the tail's
@@ -229,7 +230,7 @@ current noise falls from 0.85 to 0.44 nA/sqrt(Hz). What is left of it there is v
 (21 %), XMO1 (12 %), the filter resistor (19 %) and what passes the filter from vg (about 35 %). A
 capacitor of 5 pF (bias 15) would give 0.239 ps by the model but costs the start-up.
 
-Three costs, none of them in a budget yet met:
+Three costs:
 
 - bias_settle gets worse at every corner, most at tt (+257 ns). vg falls some 25 ns later at tt, so the
   string's start-up ringing comes later too; its second overshoot of vmid at 1.4 us peaks at 0.5796 V,
@@ -240,8 +241,10 @@ Three costs, none of them in a budget yet met:
   correction only through the filter; the mirror's remaining paths (its cascode's gate vc among them)
   are no longer cancelled. Through the tail's pushing (about 0.44 MHz/uA at the reference) 20 uA/V is
   about 9 MHz/V on the oscillator, against 25-30 MHz/V of direct pushing; what it does to supply_jitter
-  is the blocks bench's figure above: at ss the oscillator's share of supply_jitter rises from 6.1 to
-  6.29 ps, and the phasor sum falls from 19.9 to 19.23 ps.
+  is the blocks bench's figure above: supply_jitter stays met at every corner, but it rises from 11.8
+  to 12.9 ps at tt and from 9.0 to 12.7 ps at ff, where the oscillator's share (8.9 ps near 3.6 MHz)
+  now sets it; at ss, where the divider's path sets it, the oscillator's share rises from 6.1 to 6.29 ps
+  and the phasor sum falls from 19.9 to 19.23 ps.
 - bias_rejection_band falls by 0.3 to 1.1 dB: XMO1's gate no longer holds vg to vdd at high frequency.
 
 Runs (all on the extracted core: nglib.setup at the corner, with build/extracted/vco_core_merged.spice
@@ -264,6 +267,8 @@ circuits/bias.sp of 4a4c37d, "after" that of f94c22b):
 - B4: the same blocks command at tt on f94c22b (1506 s of bench, 565 s of it the noise part; 25 min with
   signoff): jitter_oscillator 0.279 ps, jitter 0.409 ps (stretch 1.2 met), jitter_pump_bias 0.266 ps,
   supply_jitter 12.88 ps, bias_rejection_band 14.2 dB; the other tt rows keep run Q's status.
+- B5: the same blocks command at ff on f94c22b (1440 s of bench): supply_jitter 12.74 ps, bias_rejection
+  44.8 dB, bias_rejection_band 15.7 dB; the other ff rows keep run Q's status.
 
 ## Earlier tap filters
 
