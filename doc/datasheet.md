@@ -147,7 +147,7 @@ sustains and clears the chain's 0.15 V, but 7 % and 28 % low, because its small-
 ngspice on 31f0f4a's drawing, 2026-12-22). The resistive extraction was not rerun on ef03ee1's drawing,
 whose slice 2 has 20 cells and XC4 3.3 um; the drawn-shape column is that drawing's.
 
-Run R1 is `signoff run signoff/vco_core.toml -j 3` in the project at ef03ee1 (2026-12-22): SIGNOFF PASS,
+Run V1 is `signoff run signoff/vco_core.toml -j 3` in the project at ef03ee1 (2026-12-22): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
 gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
 caught by the range row).
@@ -162,10 +162,10 @@ caught by the range row).
 
 | check or figure | result |
 |---|---|
-| DRC, the kit's KLayout deck | no violation (run R1) |
-| LVS against circuits/vco_core.sp | match (run R1) |
-| area | 14711 um2 (run R1, vco_core.area_um2), 63.6 x 231.3 um |
-| wiring capacitance | 1419 fF in all with the restored gate fringe (run R1, vco_core.wiring_fF) |
+| DRC, the kit's KLayout deck | no violation (run V1) |
+| LVS against circuits/vco_core.sp | match (run V1) |
+| area | 14711 um2 (run V1, vco_core.area_um2), 63.6 x 231.3 um |
+| wiring capacitance | 1419 fF in all with the restored gate fringe (run V1, vco_core.wiring_fF) |
 
 Magic writes every finger as a device of its own, 946 transistors against the schematic's 21 instances.
 `make layout` merges the fingers that share their nets, model and every parameter into one device with m

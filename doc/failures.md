@@ -391,8 +391,8 @@ moves vmid's start-up ringing so that its overshoot at 1.4 us peaks 0.3 mV outsi
 of 0.7 mV inside it. The supply figure: the core loop holds every mirror's current against the supply by
 moving vg, and behind the filter ib_vco's mirror gets that correction only below the filter's corner;
 XMO1's gate no longer holds vg to vdd at high frequency either.
-Fix: none left (three attempts). The design is kept for its noise; the lead decides whether the
-settling and supply costs are acceptable (doc/notes-bias.md, Tail reference filter). Not tried: a start-up
+Fix: none left (three attempts). The design is kept for its noise; its settling and supply costs stay
+listed (signoff/pending, bias_settle and supply_budget; doc/notes-bias.md, Tail reference filter). Not tried: a start-up
 that does not take the filter's charge from vg (a copy of vg's generator was bias 16), and an ib_vco
 mirror whose supply rejection does not rely on the core loop (its cascode's gate vc path).
 

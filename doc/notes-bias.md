@@ -137,7 +137,7 @@ vco_tail_noise).
 
 ### Budget
 
-Written before the design, from ../shared/architecture.md (bias row and noise budget) and the
+Written before the design, from the plan's bias row and noise budget and the
 specification's rows that the change can move. "Before" figures name their runs; "after" is filled in
 from the runs of the Results below.
 

@@ -442,7 +442,7 @@ every band (vco.tuning with full points, the extracted core put in by nglib.use_
 before equals run Q's kvco_local to the printed digit. `python3 -m benches.vco --corner C --extracted`
 runs the same decks on the blocks bench's grid.
 
-`signoff run signoff/vco_core.toml -j 3` on ef03ee1 (2026-12-22) gave SIGNOFF PASS: range_margin 152.6 /
+Run V1, `signoff run signoff/vco_core.toml -j 3` on ef03ee1 (2026-12-22), gave SIGNOFF PASS: range_margin 152.6 /
 150.0 / 105.9 MHz at tt / ss / ff (88.0 MHz at worst before), amplitude_weak 0.552 / 0.249 / 0.690 V and
 start_time 98 / 158 / 79 ns.
 
