@@ -372,7 +372,11 @@ where they are used.
        budget 1.02 ohm; 2026-12-22) `signoff run signoff/vco_core.toml -j 1` gives SIGNOFF PASS
        (tank_weak_v 0.558 / 0.263 / 0.695 V, range_margin 129.8 / 122.9 / 88.5 MHz, start-up 98 / 160 /
        79 ns), and with resistance the weakest point sustains at ss: 0.189 V against 0.263 V, 0.520 V
-       against 0.558 V at tt, range within 0.15 %. Still open (layout failure 11).
+       against 0.558 V at tt, range within 0.15 %. Still open (layout failure 11). The wide rail's
+       20.7 fF took the local gain at ss to 376.8 MHz/V (runs P and Q); slice 2 at 20 cells and XC4 at
+       3.3 um give 430 MHz/V there (doc/notes-vco.md, layout failure 12) and run V1 (``signoff run
+       signoff/vco_core.toml -j 3`` on ef03ee1, 2026-12-22) SIGNOFF PASS: range_margin 152.6 / 150.0 /
+       105.9 MHz, tank_weak_v 0.552 / 0.249 / 0.690 V, start-up 98 / 158 / 79 ns.
    * - DR-20
      - The extracted tank held less capacitance than the bare schematic (581 against 586.5 fF at the top
        band, 738 against 765 fF at the bottom): pre_layout=0 takes out the gate's fringe to the contacts
@@ -437,7 +441,13 @@ where they are used.
        (2026-12-22): trimmed codes 17 and 14 at ratios 1.065 and 1.073 (code 16: 1.066), 332 ps of
        latency, 3.92-4.31 MHz and 59.18 deg (run O: 3.87-4.29 MHz, 59.48 deg). At 1 MHz free-running:
        tail -95.1 dBc/Hz, tank white -113.4, pair flicker -146.7: the pair is counted and 52 dB below the
-       tail, which stays open.
+       tail, which stays open. The tail's noise was then traced to the bias block's shared mirror gate
+       (its core loop, 94 % or more up to 3 MHz), and ib_vco's mirror now sits behind a 330 k / 1 pF
+       filter from it, bypassed while the bias block's precharge timer runs, so the core's own tail filter
+       and the start-up row are unchanged (bias failures 15-17). Run B5 (``signoff sim signoff/nesko.toml
+       blocks --corner tt,ss --samples 0`` on c1e347e, 2026-12-22): jitter_oscillator 0.275 ps against
+       0.35 (0.436 before), jitter 0.402 ps; supply_jitter 13.4 / 18.8 ps at tt / ss. Its costs, slower
+       bias settling and more of vdd on ib_vco between 0.1 and 3 MHz, stay listed.
    * - DR-25
      - The pump bench wrote five decks as Python strings (bias_dc, bias_start, pump_dc, force_settle,
        lock_ramp), which set icp_mismatch, force_settle, pfd_reset, lockdet_wrong and bias_start. The PFD
