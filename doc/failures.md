@@ -368,7 +368,8 @@ operating point failed (timestep too small at XQ1). With the switches on the dra
 gate on vgo itself, the start deck's operating point at tt landed in a second state (vg 0.751 V, vmid
 0.375 V) while its transient ended in the right one (vmid 0.574 V), so bias_start_ok was 0 and vco_start's
 amplitude 0.38 V against 0.58 V (startup.measure by hand on the extracted core, ef7db13's tree with each
-variant, 2026-12-22).
+variant, 2026-12-22). At ss at -40 C the oscillator's start deck ran for 110 minutes with either variant
+without ending (stopped by hand; the same deck takes 2 to 3 minutes before and after).
 Cause: a switch in a copy's source shifts the copy's VSG or current by a few millivolts, and the bypass
 carries the difference into vg's loop, so x and the mirrors sit off during the precharge and step when it
 ends. With the drain-side switches the block's DC solution depended on the solver's path: the same netlist
