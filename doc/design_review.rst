@@ -444,7 +444,7 @@ where they are used.
        tail, which stays open. The tail's noise was then traced to the bias block's shared mirror gate
        (its core loop, 94 % or more up to 3 MHz), and ib_vco's mirror now sits behind a 330 k / 1 pF
        filter from it, bypassed while the bias block's precharge timer runs, so the core's own tail filter
-       and the start-up row are unchanged (bias failures 15-17). Run B5 (``signoff sim signoff/nesko.toml
+       and the start-up row are unchanged (bias failures 15-17). Run B6 (``signoff sim signoff/nesko.toml
        blocks --corner tt,ss --samples 0`` on c1e347e, 2026-12-22): jitter_oscillator 0.275 ps against
        0.35 (0.436 before), jitter 0.402 ps; supply_jitter 13.4 / 18.8 ps at tt / ss. Its costs, slower
        bias settling and more of vdd on ib_vco between 0.1 and 3 MHz, stay listed.
