@@ -8,7 +8,10 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run Q is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d60520b (2026-12-22, 8 cores), with the
+Run R is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 275b52f (2026-12-22, 8 cores), with slice 2
+at 20 cells, XC4 at 3.3 um and ib_vco's mirror behind its noise filter; the oscillator, drawn-core, jitter and supply
+tables are its own (the drawn core's from run V1, signoff run signoff/vco_core.toml on ef03ee1, whose figures run R
+repeats within 0.1 MHz, 1 mV and 1 ns). Run Q is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d60520b (2026-12-22, 8 cores), with the
 wide-rail drawing of the core, the tuned out_buf, the pump bench's plain decks and both supply modes; run P is the
 same on aaf50bb, with the same circuits and benches, whose sign-off failed only on a pending row left behind. Run O is
 `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
@@ -91,24 +94,25 @@ settling (run O: 12.29-12.45 us).
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| lowest band bottom (GHz) | 5.759 | 5.688 | 5.782 | at most 5.95 |
-| highest band top (GHz) | 6.380 | 6.373 | 6.338 | at least 6.25 |
-| smallest band overlap (MHz) | 222.4 | 213.8 | 226.3 | above 0 |
-| largest band step (MHz) | 53.4 | 65.1 | 44.3 | at most 85 |
-| smallest band span (MHz) | 264.7 | 260.7 | 261.7 | at least 215 |
-| smallest local Kvco (MHz/V) | 422.1 | 376.8 | 406.9 | at least 390 |
-| local Kvco at lock, N = 30 / 31 (MHz/V) | 528 / 590 | 444 / 522 | 567 / 622 |  |
-| lock band, N = 30 / 31 | 5 / 1 | 4 / 0 | 5 / 0 |  |
-| supply pushing (MHz/V) | 24.4 | 18.8 | 19.9 | at most 60 (stretch 25) |
-| varactor load on vtune (fF) | 604 | 585 | 639 | part of C3 |
-| tank amplitude, weakest band (V) | 0.559 | 0.216 | 0.702 |  |
-| vco_buf swing, smallest, a side (V) | 0.246 | 0.194 | 0.275 | 0.25 |
-| oscillator start from the tail's release (ns) | 97 | 163 | 79 |  |
+| lowest band bottom (GHz) | 5.759 | 5.691 | 5.780 | at most 5.95 |
+| highest band top (GHz) | 6.403 | 6.400 | 6.356 | at least 6.25 |
+| smallest band overlap (MHz) | 241.1 | 232.9 | 244.1 | above 0 |
+| largest band step (MHz) | 54.0 | 65.7 | 44.5 | at most 85 |
+| smallest band span (MHz) | 283.6 | 279.9 | 279.5 | at least 215 |
+| smallest local Kvco (MHz/V) | 437.2 | 430.2 | 426.8 | at least 390 |
+| local Kvco at lock, N = 30 / 31 (MHz/V) | 564 / 638 | 470 / 568 | 605 / 663 |  |
+| lock band, N = 30 / 31 | 5 / 1 | 4 / 1 | 5 / 0 |  |
+| supply pushing (MHz/V) | 24.3 | 17.2 | 20.1 | at most 60 (stretch 25) |
+| varactor load on vtune (fF) | 626 | 607 | 663 | part of C3 |
+| tank amplitude, weakest band (V) | 0.555 | 0.208 | 0.698 |  |
+| vco_buf swing, smallest, a side (V) | 0.245 | 0.193 | 0.275 | 0.25 |
+| oscillator start from the tail's release (ns) | 99 | 159 | 81 |  |
 
-The table is run Q's, on the wide-rail drawing: the tuning, pushing and swing figures are the blocks bench's,
-the start the start-up bench's, which also starts the oscillator at ss and -40 °C in 111 ns. At tt the 6.0 GHz mode locks in band 5 and the 6.2 GHz mode in band 1: the wide rail's 20.7 fF lowered the
-range by about 1.8 %, and at ss the smallest local gain in the window falls to 376.8 MHz/V against the row's
-390 (signoff/pending, kvco_local).
+The table is run R's (.ci/run on a clean clone of 275b52f, 2026-12-22): the tuning, pushing and swing
+figures are the blocks bench's, the start the start-up bench's, which also starts the oscillator at ss and
+-40 °C in 114 ns. At tt the 6.0 GHz mode locks in band 5 and the 6.2 GHz mode in band 1. The wide rail's
+20.7 fF had taken the smallest local gain at ss to 376.8 MHz/V (run Q); slice 2 at 20 cells with XC4 at
+3.3 um gives 430.2 there and lifts the top band by 18-27 MHz (doc/notes-vco.md).
 
 ## Drawn oscillator core
 
@@ -274,21 +278,26 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run Q (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
-|---|---|---|---|---|---|
-| oscillator | 0.35 | 0.441 | 0.345 | 0.297 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.268 | 0.259 | 0.277 | 0.572 |
-| filter resistors | 0.20 | 0.131 | 0.128 | 0.141 | 0.155 |
-| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.039 | 0.038 |
-| output buffer | 0.10 | 0.013 | 0.053 | 0.053 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.535 | 0.455 | 0.435 | 0.693 |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run R (ps rms) | run Q (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
+|---|---|---|---|---|---|---|
+| oscillator | 0.35 | 0.275 | 0.441 | 0.345 | 0.297 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.254 | 0.268 | 0.259 | 0.277 | 0.572 |
+| filter resistors | 0.20 | 0.140 | 0.131 | 0.128 | 0.141 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.039 | 0.039 | 0.038 |
+| output buffer | 0.10 | 0.013 | 0.013 | 0.053 | 0.053 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.402 | 0.535 | 0.455 | 0.435 | 0.693 |
 
 The pump and bias share fell in run L because the varactor taps no longer carry the bias string's filtered
 noise at high impedance. In run O the oscillator's share rose with the RF drawing's heavier tank, whose
 varactors carry the restored fringe (Kvco at lock 525-586 MHz/V at tt against 569-647).
 
-In run Q the oscillator's share rose again, to 0.441 ps against its 0.35 ps budget row (signoff/pending,
-jitter_oscillator): on the lower range N = 31 locks in band 1, where the tail's bias noise gives -93.2 dBc/Hz
+In run R the oscillator's share is 0.275 ps, within its 0.35 ps budget, and the total 0.402 ps. The
+tail's noise came almost all from the bias block's shared mirror gate, and ib_vco's mirror now has a gate
+of its own behind a 330 k / 1 pF filter, bypassed while the bias block's precharge timer runs
+(doc/notes-bias.md, Tail reference filter). The tail still sets the oscillator's noise, 16 dB over the
+tank (signoff/pending, vco_tail_noise).
+
+In run Q the oscillator's share had risen to 0.441 ps: on the lower range N = 31 locks in band 1, where the tail's bias noise gives -93.2 dBc/Hz
 at 1 MHz (FoM -163.4 dB); the pair's flicker, now counted through the ISF, is -148.9 dBc/Hz there. The total,
 0.535 ps, meets the row and the stretch row. With the stated 200 MHz reference profile the total is 0.458 ps (run O). The oscillator's phase noise at
 1 MHz is -95.1 dBc/Hz free-running at 6.2 GHz in run O (FoM -165.3 dB at 3.67 mW), set mostly by the bias
@@ -320,24 +329,26 @@ Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 11.8 ps peak to peak at typical (worst at 4.6 MHz),
-19.9 ps at ss (1.3 MHz) and 9.0 ps at ff (6.3 MHz), against 20 ps (run Q). Both modes run at every corner
-and the worse is taken: N = 31 at each corner (N = 30 gives 11.2, 16.8 and 8.6 ps). The tuned out_buf toggles
-at ss and adds 1.8 ps there; the divider's delay against vdd (23.6 ps of the share at ss) sets the figure,
-and the design target of 10 ps is met at ff only (signoff/pending, supply_budget). The figure is a
+A 10 mV peak sine on vdd moves clk_out's edges by 13.4 ps peak to peak at typical (worst at 3.8 MHz),
+18.8 ps at ss (0.32 MHz) and 13.0 ps at ff (3.8 MHz), against 20 ps (run R). Both modes run at every corner
+and the worse is taken: N = 31 at each corner (N = 30 gives 11.7, 17.1 and 12.1 ps). The tuned out_buf toggles
+at ss and adds 1.8 ps there; the divider's delay against vdd (21.8 ps of the share at ss) sets the figure
+there, and at tt and ff the oscillator's share, which grew when ib_vco's mirror went behind its noise filter
+(run Q: 11.8, 19.9 and 9.0 ps). The design target of 10 ps is met at no corner (signoff/pending,
+supply_budget). The figure is a
 model. Each path is measured at the corner on the extracted core: pushing directly and through each bias
 level at the varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's
 delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
 summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run Q | tt | ss | ff |
+| share at the worst frequency (ps), run R | tt | ss | ff |
 |---|---|---|---|
-| oscillator pushing | 8.19 | 6.11 | 6.42 |
-| divider | 5.17 | 23.59 | 2.51 |
-| reference buffer and PFD | 0.53 | 1.38 | 0.24 |
-| pump | 0.11 | 0.23 | 0.05 |
-| out_buf | 1.56 | 1.77 | 1.21 |
-| sum (phasors) | 11.77 | 19.94 | 9.02 |
+| oscillator pushing | 9.49 | 4.93 | 9.30 |
+| divider | 6.33 | 21.81 | 4.42 |
+| reference buffer and PFD | 0.64 | 1.27 | 0.43 |
+| pump | 0.14 | 0.21 | 0.10 |
+| out_buf | 1.56 | 1.78 | 1.21 |
+| sum (phasors) | 13.43 | 18.75 | 13.03 |
 
 With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
 still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
