@@ -1570,6 +1570,14 @@ common mode sits on the raw supply: holding a slice's channel within 0.05 up to 
 its start at ss. The specification's later replica-biased regulator for the oscillator is the remedy.
 Listed (bias_slice_hold).
 
+### levels 11: slice 2's larger coupling passed vdd to the vvar2 tap
+Symptom: the blocks bench at ss on ef03ee1 (make blocks CORNER=ss, 2026-12-22) gave bias_tap_hold 0.0545
+against 0.05 (0.046 before), the worst tap vvar2 at 400 kHz.
+Cause: slice 2 grew from 16 to 20 cells and its coupling plates with it, so the tank's common mode reaches
+vvar2 through about 0.75 pF instead of 0.6 pF, against the tap's 15 pF.
+Fix: XCV2 from two to three 70 um plates (22 pF). The supply bench's loaded deck then gives 0.038 at ss on
+vvar2 and 0.046 at worst (vvar3), and run R gives 0.041 / 0.047 / 0.039 at tt / ss / ff.
+
 ## CI time, fourth loop
 
 ### time 1. The start-up deck's settling check read no tank
