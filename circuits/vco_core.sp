@@ -26,7 +26,7 @@ XC3 bank_bias vss cap_cmim w=20u l=20u ; 0.6 pF
 * and XC4 sets the balance.
 XM11 fixed_channel p fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=164 rfmode=1 ; 0.48 pF in inversion, one rf cell per m: the rf gate resistance is per cell
 XM12 fixed_channel n fixed_channel vss sg13_lv_nmos w=1u l=0.13u ng=1 m=164 rfmode=1 ; as XM11
-XC4 p n cap_cmim w=3.3u l=3.3u ; 17 fF: centres the range once the extracted core has its gate fringe back
+XC4 p n cap_cmim w=3.3u l=3.3u ; 17 fF: centres the range with the extracted gate fringe back and slice 2 at 20 cells
 
 * BANK
 XC5 p bank0_p cap_cmim w=5.05u l=5.05u ; unit 38 fF: 85 MHz at the top band at ss
@@ -56,7 +56,7 @@ XR9 var1_p vvar1 vss rppd w=0.5u l=9.5u ; 5 k: 5 ns with XC11, 6 % of the tank's
 XR10 var1_n vvar1 vss rppd w=0.5u l=9.5u ; 5 k
 XC13 p var2_p cap_cmim w=15.9u l=15.9u ; 3 x the slice at inversion
 XC14 n var2_n cap_cmim w=15.9u l=15.9u ; as XC13
-XM18 var2_p vtune var2_p vss sg13_lv_nmos w=1u l=0.26u ng=1 m=20 rfmode=1 ; 0.25 V: fills the dip between its neighbours, which is deepest at the slow corner's small swing
+XM18 var2_p vtune var2_p vss sg13_lv_nmos w=1u l=0.26u ng=1 m=20 rfmode=1 ; 0.25 V: fills the dip between its neighbours, deepest at the slow corner's small swing; 20 cells hold 430 MHz/V there on the drawn tank
 XM19 var2_n vtune var2_n vss sg13_lv_nmos w=1u l=0.26u ng=1 m=20 rfmode=1 ; as XM18
 XR11 var2_p vvar2 vss rppd w=0.5u l=9.5u ; 5 k
 XR12 var2_n vvar2 vss rppd w=0.5u l=9.5u ; 5 k

@@ -132,7 +132,7 @@ caught) and vco_core in SIGNOFF PASS. Its highlights:
 - The controller waits one fixed 2.5 us for the bias (BIAS_CYCLES = 250, as the flow synthesises it),
   which leaves 1.12, 0.99 and 1.64 us over the measured settling at tt, ss and ff. Lock in both modes
   takes 12.99-13.21 us, band search and trim included.
-- Bandwidth 3.55-4.45 MHz and margin at least 58.8 deg, both taken at every pump code that the
+- Bandwidth 3.55-4.45 MHz and margin at least 58.7 deg, both taken at every pump code that the
   controller's trim can set, with the transfer's ratio at the trimmed code and the divider's latency;
   integrated jitter 0.402 ps at typical (the oscillator's share 0.275 ps, since ib_vco's mirror sits
   behind a filter); reference spur -88.1 dBc at worst.
