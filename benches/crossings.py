@@ -147,13 +147,15 @@ def pfd(where):
     """Reset pulse and the lock detector's decisions on both ramps, as the blocks bench takes them."""
     with ThreadPoolExecutor(2) as pool:
         ramps = dict(zip("pm", pool.map(lambda sign: pump.lock_ramp(where, sign), (+1, -1))))
-    widths, wrong, figures = [], 0, {}
-    for tag, (errors, decisions, width) in ramps.items():
+    widths, heights, wrong, figures = [], [], 0, {}
+    for tag, (errors, decisions, width, height) in ramps.items():
         widths += width
+        heights += height
         wrong += pump.wrong_decisions(errors, decisions)
         figures[f"lockdet_pherr_{tag}100"] = float(min(d for e, d in zip(errors, decisions) if e == pump.LOCK_FAIL_PS))
         figures[f"lockdet_pherr_{tag}40"] = float(max(d for e, d in zip(errors, decisions) if e == pump.LOCK_PASS_PS))
     figures["pfd_reset_min_ps"], figures["pfd_reset_max_ps"] = pump.reset_extremes(widths)
+    figures["pfd_height_min_pct"] = min(heights) / where.vdd * 100
     figures["lockdet_wrong"] = float(wrong)
     return figures
 
@@ -189,6 +191,7 @@ CHECKS = (
     ("vco_buf", "oscillator", "vco_buf_amplitude_min_v", 0.25, None, "budget"),
     ("pfd", "pfd", "pfd_reset_min_ps", 150, None, "row pfd_reset_short"),
     ("pfd", "pfd", "pfd_reset_max_ps", None, 250, "row pfd_reset_long"),
+    ("pfd", "pfd", "pfd_height_min_pct", 95, None, "row pfd_height"),
     ("lock_det", "pfd", "lockdet_wrong", None, 0, "row lockdet_wrong"),
     ("vco_core", "start", "vco_start_ok", 1, None, "row vco_start"),
     ("vco_core", "start", "vco_start_ns", None, None, "recorded"),

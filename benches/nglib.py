@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the kit's standard cells as drawn: make stdcells extracts their layouts (pre_layout=0 with each cell's wiring)
+STDCELLS = ROOT / "build/extracted/stdcells.spice"
 DECKS = ROOT / "benches/decks"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -226,7 +227,7 @@ def simulate(deck, name, where, params=None, may_fail=(), extra=()):
     """Run benches/decks/DECK.sp in a folder of its own, named NAME under the corner's folder.
 
     The deck's .include lines name header.spice, cells.spice and stdcells.spice, linked here to the corner's
-    header, the netlist under test and the kit's standard cells, and params.spice, written here from params.
+    header, the netlist under test and the kit's standard cells as extracted from their layouts, and params.spice, written here from params.
     extra lists more files (path, or (path, name in the folder)) that the deck includes or reads."""
     source = DECKS / f"{deck}.sp"
     if not source.is_file():
@@ -237,6 +238,8 @@ def simulate(deck, name, where, params=None, may_fail=(), extra=()):
     folder.mkdir(parents=True)
     _link(where.header, folder / "header.spice")
     _link(where.netlist, folder / "cells.spice")
+    if not STDCELLS.is_file():
+        raise SimulationError(f"{name}: no extracted standard cells {STDCELLS}; run make stdcells")
     _link(STDCELLS, folder / "stdcells.spice")
     for item in extra:
         path, local = (item, Path(item).name) if isinstance(item, (str, Path)) else item

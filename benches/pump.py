@@ -95,8 +95,14 @@ def edges(time_s, trace, level, rising=True):
 
 
 def pulse_width(time_s, trace, level, start, stop):
-    """Width of the one pulse that begins between start and stop."""
+    """Width of the one pulse that begins between start and stop; 0 where the trace stays under the level there
+    (a runt is a failing figure, not a garbled trace)."""
     rises = [t for t in edges(time_s, trace, level, True) if start <= t < stop]
+    if not rises:
+        inside = (np.asarray(time_s) >= start) & (np.asarray(time_s) < stop)
+        if not np.any(inside) or np.any(np.asarray(trace)[inside] >= level):
+            raise ValueError("pulse: no rising edge in the window")
+        return 0.0
     if len(rises) != 1:
         raise ValueError(f"pulse: {len(rises)} rising edges in the window")
     falls = [t for t in edges(time_s, trace, level, False) if t > rises[0]]
@@ -190,10 +196,10 @@ def transfer_spread_pct(ratios):
 
 
 def reset_extremes(widths_ps):
-    """Shortest and longest PFD reset pulse of those measured (ps)."""
+    """Shortest and longest PFD reset pulse of those measured (ps); a runt that never reached mid-supply is 0."""
     widths = np.asarray(widths_ps, dtype=float)
-    if widths.size == 0 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
-        raise ValueError("reset: no widths, or a width that is not a positive number")
+    if widths.size == 0 or not np.all(np.isfinite(widths)) or np.any(widths < 0):
+        raise ValueError("reset: no widths, or a width that is not a number of at least 0")
     return float(widths.min()), float(widths.max())
 
 
@@ -252,8 +258,19 @@ def lock_sequence():
             LARGE_ERROR_PS, *reversed(RAMP_PS)]
 
 
+def pulse_height(time_s, trace, start, stop):
+    """Highest level of a trace between start and stop (V)."""
+    time_s, trace = np.asarray(time_s, dtype=float), np.asarray(trace, dtype=float)
+    inside = (time_s >= start) & (time_s < stop)
+    if not np.any(inside) or not np.all(np.isfinite(trace[inside])):
+        raise ValueError("height: garbled trace in the window")
+    return float(trace[inside].max())
+
+
 def lock_ramp(where, sign):
-    """PFD and lock detector driving the pump; fb late by the listed errors (early for sign -1)."""
+    """PFD and lock detector driving the pump; fb late by the listed errors (early for sign -1). Returns the
+    errors, pherr's decisions, and up's and dn's widths (ps) and heights (V) in the two zero-error cycles
+    that open the sequence."""
     tag = "p" if sign > 0 else "m"
     params = {"period": REF_PERIOD, "edge": EDGE, "late_fb": int(sign > 0), "cvtune": VTUNE_LOAD, "vstart": OUT_NOMINAL}
     run = _run("lock_ramp", f"lock_{tag}", where, params)
@@ -264,9 +281,12 @@ def lock_ramp(where, sign):
     table = np.loadtxt(run.folder / "lock.txt")
     time_s, up, down = table[:, 0], table[:, 3], table[:, 5]
     level = where.vdd / 2
-    window = (REF_PERIOD, 2 * REF_PERIOD)
-    widths = (pulse_width(time_s, up, level, *window) * 1e12, pulse_width(time_s, down, level, *window) * 1e12)
-    return errors, decisions, widths
+    widths, heights = [], []
+    for cycle in (0, 1):
+        window = ((cycle + 1) * REF_PERIOD, (cycle + 2) * REF_PERIOD)
+        widths += [pulse_width(time_s, trace, level, *window) * 1e12 for trace in (up, down)]
+        heights += [pulse_height(time_s, trace, *window) for trace in (up, down)]
+    return errors, decisions, widths, heights
 
 
 def transfer_point(where, code, error_ps):
@@ -393,11 +413,12 @@ def measure(where):
     figures["force_settle_err_mv"] = max(errors_mv)
     data["force_errors_mv"] = [float(error) for error in errors_mv]
 
-    wrong, thresholds, widths = 0, {}, []
+    wrong, thresholds, widths, heights = 0, {}, [], []
     rise = len(lock_sequence()) - 2 * len(RAMP_PS) - 2
     for sign, tag in ((+1, "p"), (-1, "m")):
-        errors, decisions, width = done[f"lock_{tag}"]
+        errors, decisions, width, height = done[f"lock_{tag}"]
         widths += width
+        heights += height
         wrong += wrong_decisions(errors, decisions)
         for error, worst in ((LOCK_PASS_PS, max), (LOCK_FAIL_PS, min), (LARGE_ERROR_PS, min)):
             figures[f"lockdet_pherr_{tag}{int(error)}"] = float(worst(d for e, d in zip(errors, decisions) if e == error))
@@ -408,6 +429,7 @@ def measure(where):
             "from_error": _threshold_or_none(errors[descending[0] - 1:descending[1]], decisions[descending[0] - 1:descending[1]])}
     figures["lockdet_wrong"] = float(wrong)
     figures["pfd_reset_min_ps"], figures["pfd_reset_max_ps"] = reset_extremes(widths)
+    figures["pfd_height_min_pct"] = min(heights) / where.vdd * 100
     data["ld_threshold_ps"] = thresholds
     data["pfd_widths_ps"] = [float(width) for width in widths]
 
@@ -463,6 +485,8 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--transfer", type=int, nargs="+", metavar="CODE",
                         help="only the PFD and pump's charge per cycle against phase error at these codes")
+    parser.add_argument("--lock", action="store_true",
+                        help="only the PFD and lock detector's ramps, both signs: decisions, widths and heights")
     parser.add_argument("--folder", help="run folder (default build/dev/pump/CORNER)")
     parser.add_argument("--model", action="store_true", help="then the model's loop rows on what was measured")
     parser.add_argument("--bands", help="tuning tables (JSON: vtune_v, bands_hz), default the oscillator's cases")
@@ -488,6 +512,21 @@ def main():
             for error, charge in zip(errors_s, charges):
                 up, down = widths[error * 1e12]
                 print(f"# {error * 1e12:8.1f} {charge * 1e15:10.3f} {-icp[code] * error * 1e9:10.3f} {up:7.1f} {down:7.1f}")
+        print(f"pump_wall_s = {time.monotonic() - started:.1f}")
+        return
+    if arguments.lock:
+        with ThreadPoolExecutor(2) as pool:
+            ramps = dict(zip("pm", pool.map(lambda sign: lock_ramp(where, sign), (+1, -1))))
+        widths, heights = [], []
+        for tag, (errors, decisions, width, height) in ramps.items():
+            widths += width
+            heights += height
+            print(f"lockdet_wrong_{tag} = {wrong_decisions(errors, decisions)}")
+            print(f"# fb {'late' if tag == 'p' else 'early'} by (ps): " + " ".join(f"{error:g}" for error in errors))
+            print("# pherr:              " + " ".join(str(decision) for decision in decisions))
+        print(f"pfd_reset_min_ps = {min(widths):.4g}")
+        print(f"pfd_reset_max_ps = {max(widths):.4g}")
+        print(f"pfd_height_min_pct = {min(heights) / where.vdd * 100:.4g}")
         print(f"pump_wall_s = {time.monotonic() - started:.1f}")
         return
     record = where.folder / "pump_record.json"

@@ -28,7 +28,7 @@ SOURCES = {
         "whole_count_low_tt", "whole_count_high_tt", "whole_correction_tt", "div_first_edge", "bias_rejection",
         "bias_rejection_band", "bias_slice_hold", "bias_tap_hold", "bias_wait_margin", "force_settle"),
     "schematic": (
-        "icp_mismatch", "pfd_reset_short", "pfd_reset_long", "lockdet_wrong", "bias_start",
+        "icp_mismatch", "pfd_reset_short", "pfd_reset_long", "pfd_height", "lockdet_wrong", "bias_start",
         "transfer_ratio_static_low", "transfer_ratio_static_high",
         "transfer_ratio_low", "transfer_ratio_high", "transfer_spread"),
     "model": (

@@ -106,3 +106,21 @@ def test_missing_or_garbled_extraction_fails(tmp_path):
     garbled.write_text(".subckt vco_buf a b\n.ends\n")
     with pytest.raises(nglib.SimulationError, match="no vco_core"):
         nglib.use_extracted(where, garbled)
+
+
+def test_every_kit_cell_in_use_is_extracted():
+    """make stdcells extracts the cells listed in the Makefile: every kit cell that a circuit or deck names is there."""
+    import re
+    listed = re.search(r"(?ms)^STDCELL_NAMES = (.*?)(?<!\\)$", (nglib.ROOT / "Makefile").read_text()).group(1)
+    listed = set(re.findall(r"sg13g2_\w+", listed))
+    used = set()
+    for path in [*(nglib.ROOT / "circuits").glob("*.sp"), *nglib.DECKS.glob("*.sp")]:
+        used |= set(re.findall(r"\b(sg13g2_[a-z0-9]+_\d+)\b", path.read_text()))
+    assert used and used <= listed, sorted(used - listed)
+
+
+def test_simulate_needs_the_extracted_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(nglib, "STDCELLS", tmp_path / "missing.spice")
+    where = nglib.Setup("tt", "tt", 1.2, 27.0, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(nglib.SimulationError, match="make stdcells"):
+        nglib.simulate("lock_ramp", "lock_p", where)

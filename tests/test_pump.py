@@ -101,10 +101,26 @@ def test_pulse_width_known_answer():
     assert pump.pulse_width(time_s, trace, 0.6, 1e-9, 3e-9) == pytest.approx(200e-12, abs=2e-12)
 
 
-def test_pulse_width_raises_without_a_pulse():
+def test_pulse_width_of_a_runt_is_zero():
     time_s = np.linspace(0, 10e-9, 1001)
+    runt = np.where((time_s > 2e-9) & (time_s < 2.1e-9), 0.5, 0.0)
+    assert pump.pulse_width(time_s, runt, 0.6, 1e-9, 3e-9) == 0.0
+
+
+def test_pulse_width_raises_on_a_garbled_window():
+    time_s = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):  # high through the whole window: no pulse begins there
+        pump.pulse_width(time_s, np.full_like(time_s, 1.2), 0.6, 1e-9, 3e-9)
+    with pytest.raises(ValueError):  # a window with no samples
+        pump.pulse_width(time_s, np.zeros_like(time_s), 0.6, 20e-9, 30e-9)
+
+
+def test_pulse_height_known_answer():
+    time_s = np.linspace(0, 10e-9, 1001)
+    trace = np.where((time_s > 2e-9) & (time_s < 2.1e-9), 0.87, 0.0)
+    assert pump.pulse_height(time_s, trace, 1e-9, 3e-9) == pytest.approx(0.87)
     with pytest.raises(ValueError):
-        pump.pulse_width(time_s, np.zeros_like(time_s), 0.6, 1e-9, 3e-9)
+        pump.pulse_height(time_s, trace, 20e-9, 30e-9)
 
 
 def test_edges_tell_rising_from_falling():
@@ -259,6 +275,7 @@ def test_spread_against_the_typical_ratio(monkeypatch):
 def test_reset_extremes_both_orders():
     assert pump.reset_extremes([207.0, 151.0, 230.0]) == (151.0, 230.0)
     assert pump.reset_extremes([230.0, 207.0, 151.0]) == (151.0, 230.0)
+    assert pump.reset_extremes([0.0, 207.0]) == (0.0, 207.0)  # a runt is the shortest, not an error
     for garbled in ([], [200.0, float("nan")], [200.0, -5.0]):
         with pytest.raises(ValueError):
             pump.reset_extremes(garbled)

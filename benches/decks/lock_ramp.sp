@@ -4,6 +4,8 @@
 .include cells.spice
 .include params.spice
 .options method=trap
+* 1 Tohm from every node to ground: the operating point converges with the cells as drawn (at tt it fails without)
+.options rshunt=1e12
 
 * SUPPLY
 Vdd vdds 0 {vdd}

@@ -1863,3 +1863,22 @@ the samplers' nodes in one run of each deck. The kit flip-flop's pulse-width lim
 Fix: none in this change, which leaves the circuits alone. Next: a sampling clock whose high time does
 not follow the pump's load (a stretcher after the RC stage), then the lock ramps at the corners and at
 the four crossings.
+
+## PFD and lock detector with the kit's cells as drawn
+
+Since make stdcells every bench takes the kit's standard cells from Magic's extraction of their own
+layouts (devices at pre_layout=0 with each cell's wiring capacitance), as the drawn core is.
+
+### pfd 5: pulses in lock too short for the lock detector
+Symptom: `python3 -m benches.pump --corner C --lock` (both ramps, pump at code 16, filter and bias as in
+the loop) on the cells as drawn, 2026-12-23: up and dn at zero error are 132-134 ps wide at tt, 99-103 ps
+and 0.82-0.87 V high at ss (1.14 V), 124 ps at ff, against 150 ps; pherr reads 1 in every cycle at tt
+and ss, zero error included (lockdet_wrong 10 at each), and 0 wrong at ff. On the kit's schematic cell
+netlists the same deck gave 195 / 227 / 163 ps and no wrong decision (run R). At tt the deck's operating
+point also failed until 1 Tohm to ground was added on every node (rshunt).
+Cause: the width at zero error is the difference of two long delays of different cells: the reset
+path (inv_1, nor2_1, inv_1, inv_4, the 4.05 k / 72 fF RC, inv_1, inv_2, inv_4, about 650 ps to rstb) less
+the output delay (inv_1, three dlygate4sd1_1, inv_1, about 460 ps). The cells' own wiring slows the
+delay cells more than the reset path, so 60-120 ps of the width goes. The lock detector's clocks pass
+its 3.64 k / 22 fF stage only for pulses of about 150 ps or more, so both samplers keep their 0.
+Fix: see pfd 6.
