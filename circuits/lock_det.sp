@@ -1,26 +1,53 @@
 .subckt lock_det up dn pherr vdd vss
 
-* SAMPLING CLOCKS
-XCA0 ca0 dn vss vdd vss sg13g2_or2_1 ; the same gate as the data path, so that its delay cancels
-XCA2 ca2 ca0 vdd vss sg13g2_inv_2 ; drives the RC; no buffer before it, so the gates' share grows with the setup
-XRCA ca2 ca3 vss rppd w=1u l=13.8u b=0 ; 3.64 k with 22 fF: the share that sets the threshold; 150 ps pulses still pass
-XMCA vss ca3 vss vss sg13_lv_nmos w=2.2u l=0.8u ; 22 fF gate in inversion over the edge: -4 % at ss, +4 % at ff, against rppd's +-10 %
-XCA4 cka ca3 vdd vss sg13g2_inv_2 ; clock for the up sampler
-XCB0 cb0 up vss vdd vss sg13g2_or2_1 ; as for dn
-XCB2 cb2 cb0 vdd vss sg13g2_inv_2 ; drives the RC
-XRCB cb2 cb3 vss rppd w=1u l=13.8u b=0 ; 3.64 k
-XMCB vss cb3 vss vss sg13_lv_nmos w=2.2u l=0.8u ; 22 fF
-XCB4 ckb cb3 vdd vss sg13g2_inv_2 ; clock for the dn sampler
+* Each side asks: did my pulse rise before the other's, delayed by the threshold? A cross-coupled NAND pair
+* (an arbiter) takes whichever request comes first and holds it while both are high, and an SR latch keeps
+* its answer until the next cycle. Nothing samples against a flip-flop's setup, so the decision carries no
+* memory of the last one, and the arbiter needs the pulses only to outlast the threshold delay (W > D).
 
-* STRETCHED DATA
-XSA upd up ckb vdd vss sg13g2_or2_1 ; up held high past its pulse, so that a late sample still sees it
-XLA uld upd vdd vss sg13g2_inv_1 ; load that slows the data edge by a MOS-scaled few ps: sets where the band sits
-XSB dnd dn cka vdd vss sg13g2_or2_1 ; dn held high past its pulse
-XLB dld dnd vdd vss sg13g2_inv_1 ; load on the data edge
+* REQUESTS: each pulse straight (two inverters) and delayed (the same two with an RC stage between them)
+XUS1 us1 up vdd vss sg13g2_inv_2 ; straight copy of up: the same two cells as the delayed one, so their delays cancel
+XUS2 ups us1 vdd vss sg13g2_inv_2 ; straight copy of up
+XUD1 ud1 up vdd vss sg13g2_inv_2 ; delayed copy of up: drives the RC
+XRU ud1 ud2 vss rppd w=1u l=22u b=0 ; 5.8 k, the threshold: 55-90 ps over the corners and crossings with the gate below
+XCU ud2 vss vss vss sg13_lv_nmos w=2.2u l=0.8u ; 22 fF gate, in inversion over the falling edge that matters: moves a few percent with the MOS corner
+XUD2 upd ud2 vdd vss sg13g2_inv_2 ; delayed copy of up
+XDS1 ds1 dn vdd vss sg13g2_inv_2 ; the same for dn
+XDS2 dns ds1 vdd vss sg13g2_inv_2 ; straight copy of dn
+XDD1 dd1 dn vdd vss sg13g2_inv_2 ; delayed copy of dn
+XRD dd1 dd2 vss rppd w=1u l=22u b=0 ; threshold
+XCD dd2 vss vss vss sg13_lv_nmos w=2.2u l=0.8u ; threshold
+XDD2 dnd dd2 vdd vss sg13g2_inv_2 ; delayed copy of dn
 
-* SAMPLERS
-XFA qa qan cka upd vdd vdd vss sg13g2_dfrbp_1 ; reads up just after dn rises: 0 when up came too late
-XFB qb qbn ckb dnd vdd vdd vss sg13g2_dfrbp_1 ; reads dn just after up rises: 0 when dn came too late
-XNP pherr qa qb vdd vss sg13g2_nand2_1 ; 1 when either reads 0
+* ARBITERS: ga1 falls when up comes first, ga2 when dn's delayed copy does (up late); likewise for side b
+XGA1 ga1 ups ga2 vdd vss sg13g2_nand2_1 ; up's request
+XGA2 ga2 dnd ga1 vdd vss sg13g2_nand2_1 ; delayed dn's request
+XGB1 gb1 dns gb2 vdd vss sg13g2_nand2_1 ; dn's request
+XGB2 gb2 upd gb1 vdd vss sg13g2_nand2_1 ; delayed up's request
+
+* ANSWERS, held for the cycle: qa = 1 when up was in time, qb = 1 when dn was
+XLA1 qa ga1 la vdd vss sg13g2_nand2_1 ; set by ga1
+XLA2 la ga2 qa vdd vss sg13g2_nand2_1 ; la = 1: up came later than dn by more than the threshold
+XLB1 qb gb1 lb vdd vss sg13g2_nand2_1 ; set by gb1
+XLB2 lb gb2 qb vdd vss sg13g2_nand2_1 ; lb = 1: dn came later than up by more than the threshold
+XNP pherr la lb vdd vss sg13g2_or2_1 ; 1 when either side was late
+
+* ESTIMATED WIRE LOADS: 2 fF for a net between neighbouring cells
+Cw1 us1 vss 2f
+Cw2 ups vss 2f
+Cw3 ud1 vss 2f
+Cw4 upd vss 2f
+Cw5 ds1 vss 2f
+Cw6 dns vss 2f
+Cw7 dd1 vss 2f
+Cw8 dnd vss 2f
+Cw9 ga1 vss 2f
+Cw10 ga2 vss 2f
+Cw11 gb1 vss 2f
+Cw12 gb2 vss 2f
+Cw13 qa vss 2f
+Cw14 la vss 2f
+Cw15 qb vss 2f
+Cw16 lb vss 2f
 
 .ends lock_det

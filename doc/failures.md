@@ -1881,4 +1881,26 @@ path (inv_1, nor2_1, inv_1, inv_4, the 4.05 k / 72 fF RC, inv_1, inv_2, inv_4, a
 the output delay (inv_1, three dlygate4sd1_1, inv_1, about 460 ps). The cells' own wiring slows the
 delay cells more than the reset path, so 60-120 ps of the width goes. The lock detector's clocks pass
 its 3.64 k / 22 fF stage only for pulses of about 150 ps or more, so both samplers keep their 0.
-Fix: see pfd 6.
+Fix: pfd 6 and lock_det 8 to 10.
+
+### pfd 6: output delay as a copy of the reset path (first attempt on the width in lock)
+Symptom: with each output's delay made of the reset path's own cells after XZU (nor2_1 with one input
+tied low, inv_1, inv_4, inv_1, inv_2, inv_4) and the 4.05 k / 72 fF MIM stage left in the reset path, the
+width at zero error was 469 / 622 / 353 ps at tt / ss / ff (scratch runs of the lock deck, 2026-12-23);
+with a 0.5 um PMOS gate in place of the MIM, 31 / 67 / 16 ps, which is the copy's residue.
+Cause: the RC stage's share, with the slow edge into XIR2, is about twice 0.69 RC, and the MIM's own
++-10 % adds to rppd's, so the width went from 353 to 622 ps over the corners (1.76 times).
+Fix: the MIM became a 1.2 x 1 um PMOS gate (about 15 fF, in inversion over the rising edge) with the
+4.05 k resistor: 191 / 244.5 / 156 ps at tt / ss / ff and 175 ps at ff, 125 C, 1.14 V. An NMOS gate
+spread more (163-266 ps), and a shorter resistor with the larger gate left the corners' ratio at 1.55.
+
+### lock_det 8: the samplers' clock delay lengthened (second attempt on the lock rows with the cells as drawn)
+Symptom: with pfd 6's widths, the sampling detector made no wrong decision at tt and ff, but at ss and
+at ff, 125 C, 1.14 V pherr read 1 at 40 ps right after a 1 ns error. With its resistor at 4.2 k
+(rppd 16 um) the threshold from lock rose to 98 ps at tt (one ramp step under 100 ps), and at ss pherr
+still read 1 at 44 and 40 ps after an error.
+Cause: the kit flip-flop's setup for an output that has to change is about 180 ps at ss, 125 C with its
+layout's wiring: a data edge 179 ps before the clock was not taken (dnd, ckb and qb of one run of the lock
+deck at ss with errors 0, 0, 1000, 40, 40, 40, 100, 40 ps: qb came back only in the second 40 ps cycle). The
+decision then depends on the last one by 50 ps or more, which the 40-100 ps window cannot hold.
+Fix: lock_det 9.
