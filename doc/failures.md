@@ -1904,3 +1904,15 @@ layout's wiring: a data edge 179 ps before the clock was not taken (dnd, ckb and
 deck at ss with errors 0, 0, 1000, 40, 40, 40, 100, 40 ps: qb came back only in the second 40 ps cycle). The
 decision then depends on the last one by 50 ps or more, which the 40-100 ps window cannot hold.
 Fix: lock_det 9.
+
+### lock_det 9: arbiters with the samplers' 3.64 k stage (third attempt on the lock rows with the cells as drawn)
+Symptom: with the samplers replaced by two cross-coupled NAND arbiters and SR latches (each pulse
+against the other's copy through inv_2, 3.64 k rppd into a 22 fF NMOS gate, inv_2), pherr read 0 at zero
+error at tt, ss, ff and the four crossings, but 1 at 44 ps at tt and at 40 ps at ff, at ff, 125 C,
+1.14 V and at ff_wcs_passives (1 to 2 wrong decisions each; threshold about 42 ps at tt, 50 at ss, 62 at
+ss, -40 C; scratch runs of the lock deck with the cells as drawn, fb late, 2026-12-23).
+Cause: the stage that had to cover the flip-flop's setup as well is now the whole threshold, and
+3.64 k into 22 fF with the slow edge into inv_2 gives about 40 ps at tt. The decisions no longer
+depend on the last one (the ramps from lock and from an error switch within one 12 ps step of each other).
+Fix: 5.8 k (rppd 22 um), between 4.9 k (20 um: about 44 ps at ff, 125 C, 1.14 V, 70 ps at ss, -40 C)
+and 6.3 k (24 um: about 56 ps at ff, 125 C, 1.14 V, 95 ps at ss, -40 C).
