@@ -61,10 +61,11 @@ where they are used.
      - The lock detector samples before the PFD outputs rise and misses one sign; a lost reference leaves
        lock high.
      - high
-     - Each flip-flop samples one PFD output on the other's delayed edge; pherr held until read through a
-       synchroniser; an fb4 watchdog.
+     - Each PFD output races the other's delayed copy in a NAND arbiter, held for the cycle in an SR latch
+       (row PL-1); pherr held until read through a synchroniser; an fb4 watchdog.
      - blocks lockdet_wrong at every corner; logic bench cases loss_of_lock, lost_reference, pherr_pulses
      - Run C: no wrong decision at tt, ss, ff; loss_of_lock, lost_reference and pherr_pulses pass: met.
+       Runs D1, D2 (the arbiters): none at tt, ss, ff and the four crossings.
    * - DR-6
      - One 2/3 file with a CMOS mod input can't take stage 2's CML mod output: the chain divides by 30.
      - high
@@ -214,9 +215,10 @@ where they are used.
    * - P2-1
      - lock_det's flip-flops need 112-188 ps of setup, so a 60 ps sampling delay would read 0 in lock.
      - medium
-     - Refuted for the built circuit: each sampled output is stretched by the other side's delayed clock.
+     - Held, and worse with the kit's cells as drawn (about 180 ps at ss): the lock detector now decides
+       with NAND arbiters and samples against no setup (row PL-1).
      - blocks lockdet_wrong at every corner
-     - Run C: no wrong decision at tt, ss, ff; loss_of_lock, lost_reference and pherr_pulses pass: met.
+     - Runs D1, D2: no wrong decision at tt, ss, ff and the four crossings: met.
    * - P2-2
      - ff, N = 30: the fixed terms add to 1.32 times the gain, 5.41 MHz.
      - high
@@ -462,5 +464,11 @@ where they are used.
      - The five decks by hand on 8cf8160 and 1b07ddb (2026-12-22, doc/notes-pump.md): every row holds at
        the three corners, the reset pulse 2.5-3.2 ps wider (162.8 ps at ff) and the forced error at most
        0.05 mV larger (0.752 mV at ss). ``signoff sim signoff/nesko.toml blocks --corner tt`` on 7089e0c
-       gives the same tt figures. At ff_hot_low the lock detector now gives 10 wrong decisions against 0
-       on the stand-ins: open (pending lockdet_crossing_hot, failures lock_det 7).
+       gives the same tt figures. At ff_hot_low the lock detector then gave 10 wrong decisions against 0
+       on the stand-ins (failures lock_det 7); the present one gives none (row PL-1).
+   * - PL-1
+     - Kit cells as drawn: pulses in lock 99-134 ps, runts at ss; pherr stuck at 1 at tt and ss.
+     - high
+     - Output delay copies the reset path; arbiter detector.
+     - pfd_height, pfd_reset, lockdet_wrong; crossings pfd stage
+     - Runs D1, D2: 155.5-245.7 ps, heights at least 101.7 %, no wrong decision.

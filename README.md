@@ -7,8 +7,10 @@ application at multiple frequencies" (sections 3.1 to 3.3) to this process: a sw
 with eight sub-bands, a chain of four 2/3 cells set by a small mode decode, a current-steering pump and
 an on-chip third-order passive filter. doc/datasheet.md says what changed from that design and why.
 
-This is the third cut of the whole loop. Every analog block is a hand-written transistor subcircuit, and
-the oscillator core is drawn as an RF layout by a klayout.db script (layout/vco_core.py), which holds each
+This is the third cut of the whole loop. Every analog block is a hand-written transistor subcircuit; the
+kit's standard cells in the PFD and lock detector are simulated from Magic's extraction of the kit's own
+cell layouts (`make stdcells`, which `make layout` runs), and the oscillator core is drawn as an RF
+layout by a klayout.db script (layout/vco_core.py), which holds each
 current path's resistance to its budget, and simulated from its extracted netlist in every bench that
 carries it. The controller (nesko_ctrl) is synthesisable SystemVerilog with a
 self-checking cocotb bench closed around the model, the model takes the measured pump transfer and
@@ -162,12 +164,14 @@ SciPy, pytest, matplotlib, cocotb) and `signoff` on PATH.
 
 ```
 make          # blocks bench and the model at typical, through signoff; prints the figures
-make layout   # draws vco_core (build/layout), prints its path resistances, extracts it, merges its parallel
-              # fingers and restores the gate fringe (build/extracted)
+make layout   # extracts the kit's cells that the circuits use (make stdcells), draws vco_core (build/layout),
+              # prints its path resistances, extracts it, merges its parallel fingers and restores the gate
+              # fringe (build/extracted)
 make test     # what CI runs: pytest, the mode-decode test, signoff run on each configuration
 ```
 
-Every bench target draws and extracts the core first where build/extracted holds no netlist, so `make` works
+Every bench target extracts the kit's cells and draws and extracts the core first where build/extracted
+holds no netlist, so `make` works
 on a fresh clone. It prints signoff's table for the corner and exits non-zero while any row misses there,
 the rows on signoff/pending included. Other targets: `make blocks CORNER=ss` (the blocks bench also runs the divider and out_buf
 on the tank's weakest band), `make startup CORNER=ss`, `make loop CORNER=tt`, `make logic` (the controller's

@@ -29,7 +29,7 @@ four crossings side by side:
 | divider | the div_tank deck at N = 31 on that band | count from the chain's power-up, first fb edge |
 | out_buf | the outbuf_tank deck on that band | clk_out and clk_outb levels and duty into 100 fF |
 | oscillator | vco.tuning_run on bands 0 and 7 | top of the range, bottom of the range, vco_buf swing near the top |
-| pfd | pump.lock_ramp, both signs | reset pulse, lock-detector decisions at 40 and 100 ps |
+| pfd | pump.lock_ramp, both signs | reset pulse and pulse height at zero error, lock-detector decisions at 40 and 100 ps |
 | start | startup.vco_start | oscillator start from the tail's release |
 
 `make crossings` runs them all with NESKO_JOBS=2 and prints the table below from
@@ -39,12 +39,13 @@ band 0 and the bottom of band 7, so it does not check the overlap of adjacent ba
 
 ## Results
 
-Every run used the circuits of 3d218d2. The run column gives the commit checked out when the stage
+Except for the pfd stage, every run used the circuits of 3d218d2. The run column gives the commit checked out when the stage
 finished (the commits after 3d218d2, up to be4e08e, changed benches and notes only) and the date. Rows under "recorded" have no
 limit. Three entries were not written by the bench's own loop (failures, crossing 2 and 8). The pump stage
 at ss_cold and the start stage at ss_bcs_passives were run on their own with the same functions
-(charge_pump, start) in folders of their own. The pfd entry at ss_bcs_passives was read from its two ramp
-waveforms after the measurement stopped. The bench's time was about 2 h of wall time on two ngspice
+(charge_pump, start) in folders of their own. The pfd stage was rerun at the four crossings on 6407774
+(run D2: `python3 -m benches.crossings --stage pfd`, NESKO_JOBS=8, 2026-12-23) with the present PFD and lock
+detector and the kit's cells as drawn; its rows carry that commit. The bench's time was about 2 h of wall time on two ngspice
 slots, shared for its first hour with `make drift`.
 
 | block | bench | crossing | figure | limit | result | run |
@@ -66,9 +67,10 @@ slots, shared for its first hour with `make drift`.
 | vco_core | oscillator | ss_cold | f_high_ghz = 6.487 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
 | vco_core | oscillator | ss_cold | f_low_ghz = 5.74 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
 | vco_buf | oscillator | ss_cold | vco_buf_amplitude_min_v = 0.215 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
-| pfd | pfd | ss_cold | pfd_reset_min_ps = 274.8 | >= 150 (row pfd_reset_short) | met | a6485a1, 2026-12-21 |
-| pfd | pfd | ss_cold | pfd_reset_max_ps = 275 | <= 250 (row pfd_reset_long) | not met | a6485a1, 2026-12-21 |
-| lock_det | pfd | ss_cold | lockdet_wrong = 4 | <= 0 (row lockdet_wrong) | not met | a6485a1, 2026-12-21 |
+| pfd | pfd | ss_cold | pfd_reset_min_ps = 235.1 | >= 150 (row pfd_reset_short) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ss_cold | pfd_reset_max_ps = 245.5 | <= 250 (row pfd_reset_long) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ss_cold | pfd_height_min_pct = 104.3 | >= 95 (row pfd_height) | met | 6407774, 2026-12-23 |
+| lock_det | pfd | ss_cold | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6407774, 2026-12-23 |
 | vco_core | start | ss_cold | vco_start_ok = 1 | >= 1 (row vco_start) | met | a6485a1, 2026-12-21 |
 | vco_core | start | ss_cold | vco_start_ns = 104 | none (recorded) | recorded | a6485a1, 2026-12-21 |
 | bias | bias | ff_hot_low | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
@@ -90,9 +92,10 @@ slots, shared for its first hour with `make drift`.
 | vco_core | oscillator | ff_hot_low | f_high_ghz = 6.485 | >= 6.25 (output range row (top)) | met | 6f82d38, 2026-12-21 |
 | vco_core | oscillator | ff_hot_low | f_low_ghz = 5.825 | <= 5.95 (output range row (bottom)) | met | 6f82d38, 2026-12-21 |
 | vco_buf | oscillator | ff_hot_low | vco_buf_amplitude_min_v = 0.2149 | >= 0.25 (budget) | not met | 6f82d38, 2026-12-21 |
-| pfd | pfd | ff_hot_low | pfd_reset_min_ps = 137.1 | >= 150 (row pfd_reset_short) | not met | 6f82d38, 2026-12-21 |
-| pfd | pfd | ff_hot_low | pfd_reset_max_ps = 137.3 | <= 250 (row pfd_reset_long) | met | 6f82d38, 2026-12-21 |
-| lock_det | pfd | ff_hot_low | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6f82d38, 2026-12-21 |
+| pfd | pfd | ff_hot_low | pfd_reset_min_ps = 175.1 | >= 150 (row pfd_reset_short) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ff_hot_low | pfd_reset_max_ps = 175.3 | <= 250 (row pfd_reset_long) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ff_hot_low | pfd_height_min_pct = 101.7 | >= 95 (row pfd_height) | met | 6407774, 2026-12-23 |
+| lock_det | pfd | ff_hot_low | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6407774, 2026-12-23 |
 | vco_core | start | ff_hot_low | vco_start_ok = 1 | >= 1 (row vco_start) | met | be4e08e, 2026-12-21 |
 | vco_core | start | ff_hot_low | vco_start_ns = 98.99 | none (recorded) | recorded | be4e08e, 2026-12-21 |
 | bias | bias | ss_bcs_passives | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
@@ -114,7 +117,10 @@ slots, shared for its first hour with `make drift`.
 | vco_core | oscillator | ss_bcs_passives | f_high_ghz = 6.616 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
 | vco_core | oscillator | ss_bcs_passives | f_low_ghz = 5.949 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
 | vco_buf | oscillator | ss_bcs_passives | vco_buf_amplitude_min_v = 0.2219 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
-| lock_det, pfd | pfd | ss_bcs_passives | failed: up and dn reach only 0.50 and 0.41 V in the first cycles, so pump.lock_ramp finds no pulse at mid-supply (pulse: 0 rising edges in the window); pherr reads 1 in all 20 cycles, 5 wrong decisions each sign | | not met | 7f7f7be, 2026-12-21 |
+| pfd | pfd | ss_bcs_passives | pfd_reset_min_ps = 225.7 | >= 150 (row pfd_reset_short) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ss_bcs_passives | pfd_reset_max_ps = 227.6 | <= 250 (row pfd_reset_long) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ss_bcs_passives | pfd_height_min_pct = 101.7 | >= 95 (row pfd_height) | met | 6407774, 2026-12-23 |
+| lock_det | pfd | ss_bcs_passives | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6407774, 2026-12-23 |
 | vco_core | start | ss_bcs_passives | vco_start_ok = 1 | >= 1 (row vco_start) | met | be4e08e, 2026-12-21 |
 | vco_core | start | ss_bcs_passives | vco_start_ns = 95.99 | none (recorded) | recorded | be4e08e, 2026-12-21 |
 | bias | bias | ff_wcs_passives | bias_start_ok = 1 | >= 1 (row bias_start) | met | 3d218d2, 2026-12-21 |
@@ -136,9 +142,10 @@ slots, shared for its first hour with `make drift`.
 | vco_core | oscillator | ff_wcs_passives | f_high_ghz = 6.361 | >= 6.25 (output range row (top)) | met | a6485a1, 2026-12-21 |
 | vco_core | oscillator | ff_wcs_passives | f_low_ghz = 5.621 | <= 5.95 (output range row (bottom)) | met | a6485a1, 2026-12-21 |
 | vco_buf | oscillator | ff_wcs_passives | vco_buf_amplitude_min_v = 0.2249 | >= 0.25 (budget) | not met | a6485a1, 2026-12-21 |
-| pfd | pfd | ff_wcs_passives | pfd_reset_min_ps = 266.6 | >= 150 (row pfd_reset_short) | met | a6485a1, 2026-12-21 |
-| pfd | pfd | ff_wcs_passives | pfd_reset_max_ps = 266.7 | <= 250 (row pfd_reset_long) | not met | a6485a1, 2026-12-21 |
-| lock_det | pfd | ff_wcs_passives | lockdet_wrong = 4 | <= 0 (row lockdet_wrong) | not met | a6485a1, 2026-12-21 |
+| pfd | pfd | ff_wcs_passives | pfd_reset_min_ps = 172.7 | >= 150 (row pfd_reset_short) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ff_wcs_passives | pfd_reset_max_ps = 173.6 | <= 250 (row pfd_reset_long) | met | 6407774, 2026-12-23 |
+| pfd | pfd | ff_wcs_passives | pfd_height_min_pct = 103 | >= 95 (row pfd_height) | met | 6407774, 2026-12-23 |
+| lock_det | pfd | ff_wcs_passives | lockdet_wrong = 0 | <= 0 (row lockdet_wrong) | met | 6407774, 2026-12-23 |
 | vco_core | start | ff_wcs_passives | vco_start_ok = 1 | >= 1 (row vco_start) | met | a6485a1, 2026-12-21 |
 | vco_core | start | ff_wcs_passives | vco_start_ns = 105 | none (recorded) | recorded | a6485a1, 2026-12-21 |
 
@@ -161,8 +168,6 @@ slots, shared for its first hour with `make drift`.
   2.0-6.4 ns after power-up.
 - out_buf: clk_out does not toggle at ss_cold and ss_bcs_passives (crossing 4), as at ss. It swings
   fully with 51 % duty at both fast crossings.
-- pfd and lock_det: the reset pulse is 275 ps at ss_cold and 267 ps at ff_wcs_passives against 250, and
-  the lock detector misses the 100 ps error at both (crossing 3). At ff_hot_low the pulse is 137 ps
-  against 150 with every decision right. At ss_bcs_passives the pulses never reach mid-supply near zero
-  error and pherr stays at 1 (crossing 7). The worst-case passives stretch the pulse and the best-case
-  ones cut it, whatever the transistors.
+- pfd and lock_det (run D2, the present circuits): the reset pulse is 172.7-245.5 ps, up and dn reach
+  101.7 % of vdd or more at zero error, and the lock detector makes no wrong decision at any crossing.
+  The widest pulse is ss_cold's first cycle, 4.5 ps under 250.

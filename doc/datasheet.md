@@ -3,7 +3,7 @@
 NESKO is an integer-N charge-pump PLL with an LC oscillator on IHP SG13G2. From a 200 MHz reference it
 makes 6.0 GHz (N = 30) or 6.2 GHz (N = 31) at 1.2 V ± 5 % and -40 to 125 °C, as a differential CMOS
 clock into 100 fF a side. This sheet describes the third cut: every analog block is a schematic in
-transistors except the oscillator core, which is drawn and simulated from its extracted netlist in every
+transistors, its kit cells taken from Magic's extraction of the kit's own cell layouts, except the oscillator core, which is drawn and simulated from its extracted netlist in every
 bench that carries it; nesko_ctrl calibrates the loop unattended; the model takes the measured pump
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
@@ -193,18 +193,29 @@ fringe (doc/notes-layout.md), and XC4 to 3.3 um with slice 2's four more cells f
 | transfer over +-200 ps, least / greatest, over Icp | 0.965 / 1.088 | 0.965 / 1.103 | 0.960 / 1.082 | 0.9-1.1 |
 | static phase error (ps) | -15.9 | -18.7 | -12.6 |  |
 | transfer at codes 4 / 16 / 28, over Icp | 1.112 / 1.066 / 1.058 | 1.125 / 1.097 / 1.085 | 1.135 / 1.014 / 1.064 | within 3 % of 1.07 |
-| PFD reset pulse, shortest / longest (ps) | 195.5 / 195.7 | 226.6 / 226.9 | 162.8 / 162.9 | 150-250 |
+| PFD reset pulse, shortest / longest (ps, run D1) | 190.4 / 192.0 | 243.8 / 245.7 | 155.5 / 156.5 | 150-250 |
+| up and dn at zero error, lowest peak (% of vdd, run D1) | 102.8 | 102.4 | 102.9 | at least 95 |
+| lock detector: wrong decisions at +-40 ps, +-100 ps, +-1 ns (run D1) | 0 | 0 | 0 | 0 |
+| lock detector threshold, fb late / early (ps, run D1) | 62 / 50-62 | 62-74 / 62-74 | 50 / 50 | between 40 and 100 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
 | forced node error 0.2 us after a step (mV) | 0.34 | 0.75 | 0.39 | 2 |
 | pump code, N = 30 / 31 | 17 / 12 | 23 / 14 | 15 / 12 | at least 3 from 0 and 31 |
 | closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.13 / 3.98 | 4.03 / 3.73 | 4.15 / 4.20 | 3-5 |
 | phase margin, N = 30 / 31 (deg, model) | 59.4 / 59.6 | 59.0 / 59.5 | 59.1 / 59.1 | at least 55 |
 
-The PFD has a private inverter on each flip-flop output and a sharp reset, and the pump a two-stage,
-make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the static
-error at every corner (the first cut gave 1.4-1.65 times). The model takes the measured charge-against-
-error curve, its slope at the static error for the bandwidth and margin. The trim's target carries the
-typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
+The PFD's output delay is a copy of its own reset path's cells, so its pulse in lock is the reset path's
+RC stage (4.05 k into a PMOS gate) and one inverter, whatever the cells' layout wiring adds. The pump has a
+two-stage, make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the
+static error at every corner (the first cut gave 1.4-1.65 times). The model takes the measured charge-
+against-error curve, its slope at the static error for the bandwidth and margin. The trim's target
+carries the typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
+
+The lock detector gives each side's pulse and the other's copy delayed by a 5.8 k / 22 fF stage to an
+arbiter of two cross-coupled NAND gates, and an SR latch holds the answer for the cycle; it samples
+against no flip-flop's setup, so a decision does not depend on the last one. Run D1 is
+`python3 -m benches.pump --corner C --lock` at tt, ss and ff, and run D2 `python3 -m benches.crossings
+--stage pfd` at the four crossings, both on 6407774 (2026-12-23): no wrong decision anywhere, up and dn at
+101.7 % of vdd or more at zero error, widths 155.5-245.7 ps (doc/notes-pump.md, Lock detector).
 
 The whole transistor loop locks at every corner (loop bench, run O: .ci/run on a clean clone of bfa6e38,
 2026-12-22, the RF drawing, the settling run at its 15 ps step). The whole-loop runs take the
@@ -223,7 +234,7 @@ block's own operating point at the corner, held for 1 ns (doc/failures.md, loop,
 
 ## Reference spur
 
-The spur bench holds the schematic PFD, lock detector, pump at the trimmed code and filter in lock, with
+The spur bench holds the PFD, lock detector (kit cells as drawn), pump at the trimmed code and filter in lock, with
 the bias block's currents, a real reference edge and an fb edge from a pulse through 100 ohm into a kit
 buffer, and vtune loaded by the extracted vco_core and its coil at the lock band. Each mode runs either
 side of the pump's static error and once more where the charge per cycle crosses zero, and vtune's ripple
@@ -394,8 +405,9 @@ circuits) and were not redrawn on the drawn core.
 signoff/pending lists every open figure with its reason. Every row of the specification has a bench. The
 crossings of the plan (slow and cold, fast and hot at low supply, and passives against transistors both
 ways) were run once outside CI with each block's shortest bench (`make crossings`, doc/crossings.md); they
-found the PFD's reset pulse, the lock detector's threshold, the pump's matching, the bias block's rejection
-and out_buf outside their limits at one or more crossings, each listed there and on signoff/pending.
+found the pump's matching, the bias block's rejection and out_buf outside their limits at one or more
+crossings, each listed there and on signoff/pending. The PFD and lock detector, outside theirs there before,
+hold at all four since their redesign (run D2).
 
 ## Temperature drift
 

@@ -1915,4 +1915,7 @@ Cause: the stage that had to cover the flip-flop's setup as well is now the whol
 3.64 k into 22 fF with the slow edge into inv_2 gives about 40 ps at tt. The decisions no longer
 depend on the last one (the ramps from lock and from an error switch within one 12 ps step of each other).
 Fix: 5.8 k (rppd 22 um), between 4.9 k (20 um: about 44 ps at ff, 125 C, 1.14 V, 70 ps at ss, -40 C)
-and 6.3 k (24 um: about 56 ps at ff, 125 C, 1.14 V, 95 ps at ss, -40 C).
+and 6.3 k (24 um: about 56 ps at ff, 125 C, 1.14 V, 95 ps at ss, -40 C). With it, `python3 -m
+benches.pump --corner C --lock` at tt, ss and ff (run D1) and `python3 -m benches.crossings --stage pfd`
+(run D2), both on 6407774, make no wrong decision anywhere; thresholds 50-74 ps at the corners; widths
+155.5-245.7 ps and heights of 101.7 % of vdd or more at the corners and the four crossings.

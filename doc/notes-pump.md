@@ -16,7 +16,7 @@ named beside it; the results follow under each block.
 | cp | forced node within 2 mV of vset 0.2 us after each step, every corner | force_settle_err_mv |
 | cp | 0.8 mW | cp_power_mw |
 | loop_filter | R1 3.6 k, C1 80 pF, C2 4 pF, R3 2.5 k, C3 0.6 pF in all (the varactors' share included) | data "filter" |
-| pfd | reset pulse 150 to 250 ps at every corner, shortest and longest, no dead zone; 0.2 mW | pfd_reset_min_ps, pfd_reset_max_ps |
+| pfd | reset pulse 150 to 250 ps at every corner, shortest and longest, no dead zone, up and dn at the rails at zero error; 0.2 mW | pfd_reset_min_ps, pfd_reset_max_ps, pfd_height_min_pct |
 | lock_det | pherr 0 at +-40 ps, 1 at +-100 ps and +-1 ns; 0.05 mA | lockdet_pherr_*, lockdet_wrong, ld_threshold_ps |
 
 ## Bias
@@ -175,55 +175,57 @@ The oscillator reports 522 fF on vtune at tt (498 at ss, 560 at ff), so the filt
 
 ## PFD
 
-Two kit flip-flops (sg13g2_dfrbp_1, D tied high) with a NOR reset through an RC delay (4.05 k rppd,
-72 fF cap_cmim). The kit flip-flop's reset-to-Q alone takes longer than the whole pulse budget, so the
-outputs are gated: each output is its Q, delayed, NAND the reset, through an inverter. The pulse then
-ends on rstb, and the delay before each output's start is about as long as the MOS share of the reset
-path, so that the width follows the RC rather than the MOS corner.
+Two kit flip-flops (sg13g2_dfrbp_1, D tied high) with a NOR reset through an RC delay (4.05 k rppd into
+a 1.2 x 1 um PMOS gate, about 15 fF). The kit flip-flop's reset-to-Q alone takes longer than the whole
+pulse budget, so the outputs are gated: each output is its Q, delayed, NAND the reset, through an
+inverter, and the pulse ends on rstb.
 
-Each Q drives two inverters of its own: one into its output delay (an inverter, three dlygate4sd1 and an
-inverter), one into the reset NOR. No gate that sees both sides loads a Q, because such a gate's input
-load changes with the other side's state and moved the later output's width by up to 10 ps (failure
-transfer 1). rstb comes from the RC node through an inv_1, an inv_2 and an inv_4, so that its edge into
-both resets and both output NANDs is sharp and each output ends at the same moment. The output NANDs
-take the delayed Q nearest their output. upb and dnb are plain inverters of up and dn; the pump takes up
-and dn only.
+The width at zero error is the reset path's delay less the output delay. The output delay is a copy of
+the reset path's own cells after its first inverter (nor2_1 with one input tied low, inv_1, inv_4,
+inv_1, inv_2, inv_4), with a 6 um gate pair standing in for rstb's other loads, so the width is the RC
+stage's share and one inverter, and the cells' delays, their layout wiring included, cancel. The RC
+stage's gate capacitor moves a few percent with the MOS corner, where a MIM would add its own +-10 %
+to rppd's (failures pfd 6). Each Q drives its reset inverter and its copy's NOR, and no gate that sees
+both sides (failure transfer 1). rstb's inv_4 drives both resets and both output NANDs. upb and dnb are
+plain inverters of up and dn; the pump takes up and dn only. Every net between cells carries an
+estimated 2 fF of wire (rstb 5 fF), on top of the cells' own wiring that the benches take from the kit's
+layouts.
 
 ## Lock detector
 
-Two kit flip-flops: one samples up on dn's delayed rising edge, the other dn on up's, and a NAND gives
-pherr = 1 when either reads 0. Each clock is the partner's edge through the same OR gate as the data
-path (so its delay cancels), an inverter_2, an RC stage (rppd 3.64 k, NMOS gate capacitor 22 fF) and an
-inverter_2; the sampled signal is stretched by OR-ing it with its own delayed copy. A kit inverter as
-load on each stretched data edge stays from the earlier trim.
+Each side asks whether its pulse rose before the other's delayed copy. The delayed copy is the pulse
+through an inv_2, a 5.8 k rppd into a 22 fF NMOS gate and an inv_2; the straight copy passes the same
+two inverters without the RC stage, so the threshold is the RC stage's share. Two cross-coupled nand2
+cells (an arbiter) take whichever request rises first and hold it while both are high, and a nand2 SR
+latch keeps the answer until the next cycle; pherr is the OR of the two sides' 'late' outputs.
 
-The threshold is the clock delay less the data path and the flip-flop's setup. The gates and the setup
-grow 1.4-1.5 times from tt to ss, the RC stage less, so the gates' share is sized to follow the setup
-and the RC share sets the threshold. A MIM capacitor in the RC stage moves with its own corner (+-10 %),
-which at the crossings no longer coincides with the MOS corner; the NMOS gate capacitor moves -4 % at ss
-and +4 % at ff, against rppd's +-10 %.
+Nothing samples against a flip-flop's setup. The kit flip-flop's setup for an output that has to change
+is about 180 ps at ss, 125 C with the cells as drawn, and the samplers that stood here decided 50 ps or
+more differently after an error than after lock (failures lock_det 8). The arbiter carries no memory of
+the last decision: the ramps from lock and from an error switch within one 12 ps step of each other. It
+needs the pulses only to outlast the threshold delay, which the PFD's 155 ps or more does about 2.5 times
+over. A tie near the threshold can leave the arbiter undecided for a while; that lies between 40 and
+100 ps, where either answer is allowed.
 
-The kit flip-flop's setup depends on whether its output changes (the slave node kicks back into the
-master through the clocked pass gate), so the threshold seen from lock is higher than the one seen from
-an error: 16 to 32 ps of hysteresis, ff to ss. The bench tests +-40 ps right after a 1 ns error and
-+-100 ps right after lock, and reports both thresholds. Its nodeset holds the two samplers at 1, without
-which ss at -40 C finds no operating point.
+Figures from `python3 -m benches.pump --corner CORNER --lock` at tt, ss and ff (run D1) and
+`python3 -m benches.crossings --stage pfd` at the four crossings (run D2), both on 6407774 with the kit's
+cells as drawn (NESKO_JOBS=8, 2026-12-23). Widths at vdd / 2 and heights of up and dn in the two
+zero-error cycles that open each ramp; thresholds from the ramps' 12 ps steps (midpoints), fb late /
+fb early:
 
-Figures from `pump.lock_ramp(where, sign)` for sign +1 (fb late) and -1 (fb early), with
-`where = pump.crossing(nglib.setup(corner, "build/dev/lockdet/CASE"), temp, vdd)`, the same decks that
-`python3 -m benches.pump --corner CORNER [--temp T --vdd V]` runs; thresholds in ps by the bench's rule
-(midpoint of the 12 ps ramp steps), fb late / fb early:
+| case | wrong decisions | threshold from lock | threshold from an error | width (ps) | lowest height (% of vdd) |
+|---|---|---|---|---|---|
+| tt | 0 | 62 / 62 | 62 / 50 | 190.4-192.0 | 102.8 |
+| ss | 0 | 74 / 74 | 62 / 62 | 243.8-245.7 | 102.4 |
+| ff | 0 | 50 / 50 | 50 / 50 | 155.5-156.5 | 102.9 |
+| ss_cold (ss, 1.14 V, -40 C) | 0 |  |  | 235.1-245.5 | 104.3 |
+| ff_hot_low (ff, 1.14 V, 125 C) | 0 |  |  | 175.1-175.3 | 101.7 |
+| ss_bcs_passives | 0 |  |  | 225.7-227.6 | 101.7 |
+| ff_wcs_passives | 0 |  |  | 172.7-173.6 | 103.0 |
 
-| case | wrong decisions | from lock | from an error | PFD reset (up / dn) |
-|---|---|---|---|---|
-| tt | 0 | 86 / 86 | 62 / 74 | 208 / 207 ps |
-| ss | 0 | 74 / 74 | 50 / 50 | 231 / 229 ps |
-| ff | 0 | 86 / 86 | 62 / 74 | 179 / 179 ps |
-| ss, -40 C | 0 | 98 / 98 | 62 / 62 | 295 / 293 ps |
-| ff, 125 C, 1.14 V | 0 | 74 / 74 | 50 / 50 | 152 / 151 ps |
-
-From lock at ss, -40 C the detector switches between 92 and 100 ps: it meets the rule with little
-margin. The PFD reset there is 295 ps, outside 150-250 ps, and 151 ps at ff, 125 C, 1.14 V.
+The crossings bench keeps the decisions at 40 and 100 ps and the widths, not the ramps' thresholds. The
+widths leave 5.7 ps to 150 at ff and 4.3 ps to 250 at ss and -40 C (its first cycle, started from the
+operating point; 235 ps in the cycles after), so the reset rows hold with little margin at both ends.
 
 ## Transfer and the rows at each corner
 
@@ -239,8 +241,6 @@ simulations (the code 4 and 28 ratios keep the first run's straight-line current
 | icp_mismatch_max_pct | 1.23 | 1.22 | 3.28 | at most 2 |
 | force_settle_err_mv | 0.597 | 0.734 | 1.2 | at most 2 |
 | cp_power_mw | 0.533 | 0.445 | 0.642 | 0.8 budget |
-| pfd_reset_min_ps / pfd_reset_max_ps | 192 / 193 | 224 / 224 | 160 / 160 | 150-250 |
-| lockdet_wrong | 0 | 0 | 0 | 0 |
 | transfer_static_ps | -15.9 | -18.7 | -12.6 |  |
 | transfer_ratio_static | 1.07 | 1.1 | 1.01 | 0.9-1.1 |
 | transfer_ratio_min / transfer_ratio_max | 0.965 / 1.09 | 0.965 / 1.1 | 0.96 / 1.08 | 0.9-1.1 |
@@ -401,10 +401,6 @@ decks, after is commit 1b07ddb with the plain ones.
 | figure | tt before | tt after | ss before | ss after | ff before | ff after | limit |
 |---|---|---|---|---|---|---|---|
 | force_settle_err_mv | 0.312 | 0.344 | 0.707 | 0.752 | 0.388 | 0.390 | at most 2 |
-| pfd_reset_min_ps | 192.5 | 195.5 | 223.5 | 226.6 | 160.3 | 162.8 | at least 150 |
-| pfd_reset_max_ps | 192.6 | 195.7 | 223.7 | 226.9 | 160.4 | 162.9 | at most 250 |
-| lockdet_wrong | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ld_threshold_ps from lock / from an error | 98 / 74 | 98 / 74 | 98 / 62 | 98 / 62 | 86 / 74 | 86 / 74 | |
 | icp_mismatch_max_pct | 1.23 | 1.23 | 1.22 | 1.22 | 3.28 | 3.28 | at most 2 |
 | icp_code16_ua | 241.6 | 241.6 | 213.4 | 213.4 | 276.1 | 276.1 | |
 | cp_power_mw | 0.533 | 0.533 | 0.445 | 0.445 | 0.642 | 0.642 | |
@@ -413,32 +409,24 @@ decks, after is commit 1b07ddb with the plain ones.
 | bias_psrr_band_unloaded_db | 14.5 | 14.5 | 11.7 | 11.7 | 16.2 | 16.2 | comparison only |
 
 The decks whose loads did not change give the same figures to every printed digit (levels, currents,
-mismatch, power, start-up). The real pump on up and dn widens the PFD's reset pulse by 2.5 to 3.2 ps,
-which leaves ff 12.8 ps above the 150 ps row. The core on vtune moves the forced error by at most 0.05 mV
-(the last step at tt and ss, vhi to vmid). Every row that passed before still passes, and
-icp_mismatch at ff stays at its pending 3.28 %. `signoff sim signoff/nesko.toml blocks --corner tt --samples
-0 -j 1` on 7089e0c (2026-12-22) gives the same tt figures for these rows. The lock deck's clocks were
-rewritten as one control loop on 9097446. Its two runs at tt, by hand, give the same decisions and
-widths to every printed digit.
+mismatch, power, start-up). The core on vtune moves the forced error by at most 0.05 mV (the last step at
+tt and ss, vhi to vmid). Every row that passed before still passes, and icp_mismatch at ff stays at its
+pending 3.28 %. `signoff sim signoff/nesko.toml blocks --corner tt --samples 0 -j 1` on 7089e0c
+(2026-12-22) gives the same tt figures for these rows. The PFD and lock detector of these runs were
+replaced since; their rows are in the sections PFD and Lock detector above (runs D1 and D2).
 
 The real loads cost time. Each lock run takes 130-163 s of ngspice against 89-111 s, and the forced
 settling 16-20 s against 10-12 s (the same runs' ngspice_seconds.csv, the machine shared with three
-other benches), 50 to 120 s more for each corner of the blocks bench.
+other benches), 50 to 120 s more for each corner of the blocks bench. With the kit's cells as drawn and
+the present PFD and lock detector a lock run takes 270-630 s of wall time (run D1, 14 runs on 8 slots).
 
 The crossings bench calls the same functions. `python3 -m benches.crossings --crossing ff_hot_low --stage
-pump pfd` (NESKO_JOBS=2, 2026-12-22) was run on both commits; the other crossings were not rerun.
+pump` (NESKO_JOBS=2, 2026-12-22) was run on both commits; the other crossings were not rerun.
 
 | figure, ff_hot_low | 8cf8160 | 1b07ddb |
 |---|---|---|
 | force_settle_err_mv | 1.44 | 1.40 |
 | icp_mismatch_max_pct | 4.32 | 4.32 |
-| pfd_reset_min_ps / pfd_reset_max_ps | 137.1 / 137.3 | 138.5 / 138.7 |
-| lockdet_wrong | 0 | 10 |
-
-With the pump on up and dn the lock detector fails at ff, 125 C, 1.14 V: pherr stays 1 in every cycle.
-The samplers' clocks there are 110 ps high at zero error (121 ps on the stand-ins), and a sampler that
-reads 0 no longer returns to 1 (failures, lock_det 7; signoff/pending, lockdet_crossing_hot). The lock
-detector's crossing figures in the section above were taken on the stand-ins.
 
 ## Results
 
