@@ -33,7 +33,8 @@ SPREAD_ERRORS_PS = (-10.0, 10.0)
 TRANSFER_WIDE_PS = 20.0  # the large-signal ratios are taken at errors at least this far from zero
 TRANSFER_CYCLES = (2, 3)  # reference cycles whose charge is kept; the idle branch recovers over the first two
 TRANSFER_FIRST = 1e-9  # first reference edge
-TRANSFER_STEP = 5e-12  # largest time step
+TRANSFER_STEP = 2.5e-12  # largest time step: the wide ratios agree within 0.001 with 1.25 ps, and 5 ps put
+# 0.02 on them (doc/bench-times.md, step checks)
 VTUNE_LOAD = 0.52e-12  # the varactors on vtune at tt, as in the loop
 
 

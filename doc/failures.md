@@ -1919,3 +1919,15 @@ and 6.3 k (24 um: about 56 ps at ff, 125 C, 1.14 V, 95 ps at ss, -40 C). With it
 benches.pump --corner C --lock` at tt, ss and ff (run D1) and `python3 -m benches.crossings --stage pfd`
 (run D2), both on 6407774, make no wrong decision anywhere; thresholds 50-74 ps at the corners; widths
 155.5-245.7 ps and heights of 101.7 % of vdd or more at the corners and the four crossings.
+
+### transfer 6: the largest transfer at ff over 1.1 with the new PFD
+Symptom: in run S (.ci/run on a clean clone of b81bd1f, 2026-12-23) the largest charge over Icp x error
+within +-200 ps was 1.103 at ff, where run R had 1.082 on the old PFD; 1.086 at tt and 1.071 at ss. The
+largest ratio sat at +10 ps, 24 ps from the static error of -14 ps.
+Cause: the transfer deck's 5 ps largest step, not the circuit. The same deck at ff with 2.5 ps and
+1.25 ps (runs Z1 and Z3: the blocks bench's transfer at code 16, scratch script on b81bd1f's tree with
+only the step set) gave 1.083 and 1.084; the charges at 2.5 and 1.25 ps agree within 0.03 fC, at 5 ps
+they differ by up to 0.15 fC near zero error, where the wide ratios divide by the smallest Icp x error.
+Fix: the transfer deck runs at 2.5 ps (benches.pump TRANSFER_STEP): 1.084 / 1.070 / 1.083 at tt / ss /
+ff (runs Z4, Z2, Z1). The spread over codes still moves with the step (ff 7.7, 4.2 and 4.9 % at 5, 2.5
+and 1.25 ps), since its chords at codes 4 and 28 take differences of charges 20 ps apart.
