@@ -126,8 +126,9 @@ where they are used.
        Icp = (24 + code) x 6.25 uA; the model takes the measured transfer.
      - blocks transfer_ratio_static_low/high, transfer_ratio_low/high, transfer_spread, icp_code_margin,
        icp_code_margin_bands; tests/test_model.py transfer cases
-     - Run C: transfer at the static error 1.014-1.097: met; over +-200 ps up to 1.103 at ss: open; spread
-       over codes 3.9-6.0 %: open; trimmed code at least 5 steps from either end: met.
+     - Run U: transfer at the static error 1.024-1.071: met; over +-200 ps 0.962-1.084 with the deck at
+       2.5 ps: met (failures, transfer 6); spread over codes 4.1-4.3 %: open; trimmed code at least 10
+       steps from either end: met.
    * - DR-10
      - ss: the divider and out_buf were judged on ideal 0.35 V sines and 50 uA ideal bias currents.
      - high
@@ -225,8 +226,8 @@ where they are used.
      - A worst-case budget; the transfer's typical ratio (1.07) in the trim's target; the trim counts
        nearer vmid.
      - blocks budget_* figures, bandwidth rows, transfer_spread
-     - Run C: worst-case sums 6.9-18.2 % against 19.8 % at every corner and mode; the transfer's spread (up
-       to 6.0 %) is over its 3 % term: open.
+     - Run C: worst-case sums 6.9-18.2 % against 19.8 % at every corner and mode: met; run U: the
+       transfer's spread (up to 4.3 %) is over its 3 % term: open.
    * - P2-3
      - A trim table built for 450 MHz/V sets 1.44 times the product.
      - high

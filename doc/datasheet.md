@@ -8,10 +8,14 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run R is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 275b52f (2026-12-22, 8 cores), with slice 2
-at 20 cells, XC4 at 3.3 um and ib_vco's mirror behind its noise filter; the oscillator, drawn-core, jitter and supply
-tables are its own (the drawn core's from run V1, signoff run signoff/vco_core.toml on ef03ee1, whose figures run R
-repeats within 0.1 MHz, 1 mV and 1 ns). Run Q is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d60520b (2026-12-22, 8 cores), with the
+Run U is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 963fbc6 (2026-12-23, 8 cores, 53
+minutes for the whole .ci/run), with the PFD's output delay a copy of its reset path, the arbiter lock detector,
+every kit cell from its extracted layout and the transfer deck at 2.5 ps; the calibration, pump, loop, spur, jitter
+and supply tables are its own, and it repeats run R's range, overlap, step, span, local-gain and pushing rows to
+the digits shown. Run R is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 275b52f (2026-12-22,
+8 cores), with slice 2 at 20 cells, XC4 at 3.3 um and ib_vco's mirror behind its noise filter; the oscillator and
+drawn-core tables are its own (the drawn core's from run V1, signoff run signoff/vco_core.toml on ef03ee1, whose
+figures runs R and U repeat within 0.1 MHz, 1 mV and 1 ns). Run Q is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of d60520b (2026-12-22, 8 cores), with the
 wide-rail drawing of the core, the tuned out_buf, the pump bench's plain decks and both supply modes; run P is the
 same on aaf50bb, with the same circuits and benches, whose sign-off failed only on a pending row left behind. Run O is
 `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
@@ -86,9 +90,9 @@ fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md give
 trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
 chord; the model's bandwidth and margin rows take the worst code that the controller can set.
 The stored band tables are the schematic core's (signoff/pending, band_tables_stale). On each corner's own
-extracted tables and measured pump table, the blocks bench of run Q gives 13.00 (tt), 12.99 (ss) and
-12.99 us (ff), both modes locked, with the bias wait 1.37, 1.06 and 1.65 us longer than the measured
-settling (run O: 12.29-12.45 us).
+extracted tables and measured pump table, the blocks bench of run U gives 12.99 (tt), 13.21 (ss) and
+12.99 us (ff), both modes locked, with the bias wait 1.12, 0.99 and 1.64 us longer than the measured
+settling.
 
 ## Oscillator
 
@@ -189,48 +193,56 @@ fringe (doc/notes-layout.md), and XC4 to 3.3 um with slice 2's four more cells f
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
-| transfer at the static error, over Icp (code 16) | 1.066 | 1.097 | 1.014 | 0.9-1.1 |
-| transfer over +-200 ps, least / greatest, over Icp | 0.965 / 1.088 | 0.965 / 1.103 | 0.960 / 1.082 | 0.9-1.1 |
-| static phase error (ps) | -15.9 | -18.7 | -12.6 |  |
-| transfer at codes 4 / 16 / 28, over Icp | 1.112 / 1.066 / 1.058 | 1.125 / 1.097 / 1.085 | 1.135 / 1.014 / 1.064 | within 3 % of 1.07 |
-| PFD reset pulse, shortest / longest (ps, run D1) | 190.4 / 192.0 | 243.8 / 245.7 | 155.5 / 156.5 | 150-250 |
-| up and dn at zero error, lowest peak (% of vdd, run D1) | 102.8 | 102.4 | 102.9 | at least 95 |
-| lock detector: wrong decisions at +-40 ps, +-100 ps, +-1 ns (run D1) | 0 | 0 | 0 | 0 |
+| transfer at the static error, over Icp (code 16) | 1.071 | 1.024 | 1.063 | 0.9-1.1 |
+| transfer over +-200 ps, least / greatest, over Icp | 0.969 / 1.084 | 0.963 / 1.070 | 0.962 / 1.083 | 0.9-1.1 |
+| static phase error (ps) | -17.4 | -20.3 | -14.1 |  |
+| transfer at codes 4 / 16 / 28, over Icp | 1.114 / 1.071 / 1.073 | 1.091 / 1.024 / 1.058 | 1.115 / 1.063 / 1.068 | within 3 % of 1.07 |
+| PFD reset pulse, shortest / longest (ps) | 190.4 / 192.0 | 243.8 / 245.7 | 155.5 / 156.5 | 150-250 |
+| up and dn at zero error, lowest peak (% of vdd) | 102.8 | 102.4 | 102.9 | at least 95 |
+| lock detector: wrong decisions at +-40 ps, +-100 ps, +-1 ns | 0 | 0 | 0 | 0 |
 | lock detector threshold, fb late / early (ps, run D1) | 62 / 50-62 | 62-74 / 62-74 | 50 / 50 | between 40 and 100 |
 | pump up/down mismatch, 0.30-0.85 V | 1.23 % | 1.22 % | 3.28 % | 2 % |
-| forced node error 0.2 us after a step (mV) | 0.34 | 0.75 | 0.39 | 2 |
-| pump code, N = 30 / 31 | 17 / 12 | 23 / 14 | 15 / 12 | at least 3 from 0 and 31 |
-| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.13 / 3.98 | 4.03 / 3.73 | 4.15 / 4.20 | 3-5 |
-| phase margin, N = 30 / 31 (deg, model) | 59.4 / 59.6 | 59.0 / 59.5 | 59.1 / 59.1 | at least 55 |
+| forced node error 0.2 us after a step (mV) | 0.35 | 0.75 | 0.38 | 2 |
+| pump code, N = 30 / 31 | 14 / 10 | 17 / 12 | 14 / 10 | at least 3 from 0 and 31 |
+| closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.15 / 4.12 | 3.48 / 3.66 | 4.55 / 4.38 | 3-5 |
+| phase margin, N = 30 / 31 (deg, model) | 59.3 / 59.3 | 59.8 / 59.6 | 58.8 / 58.9 | at least 55 |
+
+The table is run U's but for the lock detector's thresholds, which the blocks bench does not print: they
+are run D1's ramps (`python3 -m benches.pump --corner C --lock` on 6407774), whose widths, heights and
+decisions run U repeats. The bandwidth rows of signoff's table take every code that the trim can reach
+(3.32-4.65 MHz, margin at least 58.7 deg), these the code that the trim sets.
 
 The PFD's output delay is a copy of its own reset path's cells, so its pulse in lock is the reset path's
 RC stage (4.05 k into a PMOS gate) and one inverter, whatever the cells' layout wiring adds. The pump has a
 two-stage, make-before-break switch drive, so its charge per cycle is within 10 % of Icp x error at the
 static error at every corner (the first cut gave 1.4-1.65 times). The model takes the measured charge-
 against-error curve, its slope at the static error for the bandwidth and margin. The trim's target
-carries the typical ratio 1.07, and the spread over codes (up to 6 % at ff) is still open.
+carries the typical ratio 1.07, and the spread over codes (up to 4.3 %) is still open. The transfer deck
+runs at a 2.5 ps step, within 0.001 of 1.25 ps on the wide ratios (doc/bench-times.md, step checks).
 
 The lock detector gives each side's pulse and the other's copy delayed by a 5.8 k / 22 fF stage to an
 arbiter of two cross-coupled NAND gates, and an SR latch holds the answer for the cycle; it samples
 against no flip-flop's setup, so a decision does not depend on the last one. Run D1 is
 `python3 -m benches.pump --corner C --lock` at tt, ss and ff, and run D2 `python3 -m benches.crossings
 --stage pfd` at the four crossings, both on 6407774 (2026-12-23): no wrong decision anywhere, up and dn at
-101.7 % of vdd or more at zero error, widths 155.5-245.7 ps (doc/notes-pump.md, Lock detector).
+101.7 % of vdd or more at zero error, widths 155.5-245.7 ps (doc/notes-pump.md, Lock detector). Run U's
+blocks bench repeats run D1's figures at tt, ss and ff.
 
-The whole transistor loop locks at every corner (loop bench, run O: .ci/run on a clean clone of bfa6e38,
-2026-12-22, the RF drawing, the settling run at its 15 ps step). The whole-loop runs take the
+The whole transistor loop locks at every corner (loop bench, run U, the settling run at its 15 ps step):
+the settling run counts as locked only once pherr has stayed low over its last cycles, which it does at
+tt, ss and ff with the PFD and lock detector on the kit's cells as drawn. The whole-loop runs take the
 controller's outputs through 1 k (failures, layout 7). The settling run has the fitted oscillator and divider and every other block
 in transistors; the ten reference cycles have every block in transistors, started in lock from each
 block's own operating point at the corner, held for 1 ns (doc/failures.md, loop, second loop, note 11).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| settled after a 100 ps, 20 mV step (us) | 0.520 | 0.570 | 0.365 |  |
-| static phase error (ps) | -14.2 | -9.0 | -6.8 |  |
-| model against the settling run | 5.9 % | 6.8 % | 7.5 % | 20 % |
+| settled after a 100 ps, 20 mV step (us) | 0.500 | 0.595 | 0.410 |  |
+| static phase error (ps) | -13.6 | -15.0 | -11.5 |  |
+| model against the settling run | 5.3 % | 6.1 % | 4.7 % | 20 % |
 | whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
-| whole loop: C1's change, reference leading / lagging (mV) | -1.37 / +1.85 | -1.17 / +1.45 | -1.56 / +2.71 | opposite signs |
-| whole loop: supply power (mW) | 23.67 | 18.67 | 28.86 | 36 at typical |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.38 / +1.79 | -0.99 / +1.52 | -1.69 / +2.33 | opposite signs |
+| whole loop: supply power (mW) | 23.65 | 18.62 | 28.84 | 36 at typical |
 
 ## Reference spur
 
@@ -242,14 +254,15 @@ at zero charge gives the spur as 20 log10(Kvco v1 / (2 fref)) with the local gai
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| vtune ripple at 200 MHz, worse mode (uV) | 7.7 | 29.3 | 22.3 |  |
-| reference spur, N = 30 / 31 (dBc) | -122.0 / -98.9 | -89.8 / -98.2 | -91.2 / -89.2 | at most -42 |
-| spur at 400 / 600 MHz, worse mode (dBc) | -112.4 / -117.3 | -100.0 / -106.3 | -100.8 / -108.1 | |
+| vtune ripple at 200 MHz, worse mode (uV) | 10.0 | 22.4 | 23.1 |  |
+| reference spur, N = 30 / 31 (dBc) | -104.7 / -95.9 | -91.6 / -94.6 | -90.8 / -88.3 | at most -42 |
+| spur at 400 / 600 MHz, worse mode (dBc) | -108.5 / -114.9 | -101.7 / -107.8 | -99.8 / -107.0 | |
 
-Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run O's samples gave -84.3 to
--117.3 dBc, with the pump's up/down mismatch at 1.3-6.9 % (as listed under pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
+The table is run U's. Under ten mismatch seeds at typical, which run the 6.2 GHz mode alone, run U's
+samples gave -86.3 to -121.4 dBc (run O's: -84.3 to -117.3 dBc, with the pump's up/down mismatch at
+1.3-6.9 %, as listed under pump_mismatch_samples). The samples read only the bands that the controller's binary search visits. The design target was
 -55 dBc. The current-steering pump, whose idle branch is held at the output's level, moves so little
-charge during the reset pulse's overlap that the ripple is 12-28 uV.
+charge during the reset pulse's overlap that the ripple is 10-23 uV in the worse mode.
 
 ![reference spur](plots/ref_spur.png)
 
@@ -289,20 +302,21 @@ The jitter is an estimate from .noise at the cycle's bias points and the oscilla
 sensitivity function (charge kicks in one transient), each source shaped through the loop with the
 measured pump transfer. It is not the jitter of a noiseless transient.
 
-| source, 10 kHz-100 MHz at tt | budget (ps rms) | run R (ps rms) | run Q (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
+| source, 10 kHz-100 MHz at tt | budget (ps rms) | run U (ps rms) | run R (ps rms) | run Q (ps rms) | run O (ps rms) | run L (ps rms) | run E, schematic core (ps rms) |
 |---|---|---|---|---|---|---|
-| oscillator | 0.35 | 0.275 | 0.441 | 0.345 | 0.297 | 0.353 |
-| pump and bias, varactor levels included | 0.50 | 0.254 | 0.268 | 0.259 | 0.277 | 0.572 |
-| filter resistors | 0.20 | 0.140 | 0.131 | 0.128 | 0.141 | 0.155 |
-| divider, PFD and reference path | 0.30 | 0.039 | 0.039 | 0.039 | 0.039 | 0.038 |
-| output buffer | 0.10 | 0.013 | 0.013 | 0.053 | 0.053 | 0.053 |
-| total | 0.70 (row 1.5, stretch 1.2) | 0.402 | 0.535 | 0.455 | 0.435 | 0.693 |
+| oscillator | 0.35 | 0.274 | 0.275 | 0.441 | 0.345 | 0.297 | 0.353 |
+| pump and bias, varactor levels included | 0.50 | 0.254 | 0.254 | 0.268 | 0.259 | 0.277 | 0.572 |
+| filter resistors | 0.20 | 0.140 | 0.140 | 0.131 | 0.128 | 0.141 | 0.155 |
+| divider, PFD and reference path | 0.30 | 0.041 | 0.039 | 0.039 | 0.039 | 0.039 | 0.038 |
+| output buffer | 0.10 | 0.013 | 0.013 | 0.013 | 0.053 | 0.053 | 0.053 |
+| total | 0.70 (row 1.5, stretch 1.2) | 0.401 | 0.402 | 0.535 | 0.455 | 0.435 | 0.693 |
 
 The pump and bias share fell in run L because the varactor taps no longer carry the bias string's filtered
 noise at high impedance. In run O the oscillator's share rose with the RF drawing's heavier tank, whose
 varactors carry the restored fringe (Kvco at lock 525-586 MHz/V at tt against 569-647).
 
-In run R the oscillator's share is 0.275 ps, within its 0.35 ps budget, and the total 0.402 ps. The
+In run U the oscillator's share is 0.274 ps, within its 0.35 ps budget, and the total 0.401 ps; the
+edges' share, 0.041 ps, has the present PFD and lock detector's cells (0.039 ps on the old ones in run R). The
 tail's noise came almost all from the bias block's shared mirror gate, and ib_vco's mirror now has a gate
 of its own behind a 330 k / 1 pF filter, bypassed while the bias block's precharge timer runs
 (doc/notes-bias.md, Tail reference filter). The tail still sets the oscillator's noise, 16 dB over the
@@ -340,10 +354,10 @@ Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 13.4 ps peak to peak at typical (worst at 3.8 MHz),
-18.8 ps at ss (0.32 MHz) and 13.0 ps at ff (3.8 MHz), against 20 ps (run R). Both modes run at every corner
-and the worse is taken: N = 31 at each corner (N = 30 gives 11.7, 17.1 and 12.1 ps). The tuned out_buf toggles
-at ss and adds 1.8 ps there; the divider's delay against vdd (21.8 ps of the share at ss) sets the figure
+A 10 mV peak sine on vdd moves clk_out's edges by 13.4 ps peak to peak at typical (worst at 3.9 MHz),
+18.6 ps at ss (0.33 MHz) and 12.9 ps at ff (4.0 MHz), against 20 ps (run U). Both modes run at every corner
+and the worse is taken: N = 31 at each corner (N = 30 gives 11.7, 17.0 and 11.9 ps). The tuned out_buf toggles
+at ss and adds 1.8 ps there; the divider's delay against vdd (22.0 ps of the share at ss) sets the figure
 there, and at tt and ff the oscillator's share, which grew when ib_vco's mirror went behind its noise filter
 (run Q: 11.8, 19.9 and 9.0 ps). The design target of 10 ps is met at no corner (signoff/pending,
 supply_budget). The figure is a
@@ -352,14 +366,14 @@ level at the varactor slices' own nodes, by frequency, the divider's, reference 
 delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
 summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run R | tt | ss | ff |
+| share at the worst frequency (ps), run U | tt | ss | ff |
 |---|---|---|---|
-| oscillator pushing | 9.49 | 4.93 | 9.30 |
-| divider | 6.33 | 21.81 | 4.42 |
-| reference buffer and PFD | 0.64 | 1.27 | 0.43 |
-| pump | 0.14 | 0.21 | 0.10 |
+| oscillator pushing | 9.51 | 5.42 | 9.40 |
+| divider | 6.28 | 21.98 | 4.30 |
+| reference buffer and PFD | 0.66 | 1.46 | 0.44 |
+| pump | 0.04 | 0.15 | 0.05 |
 | out_buf | 1.56 | 1.78 | 1.21 |
-| sum (phasors) | 13.43 | 18.75 | 13.03 |
+| sum (phasors) | 13.37 | 18.63 | 12.91 |
 
 With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
 still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
