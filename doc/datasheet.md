@@ -11,7 +11,7 @@ nesko_ctrl goes through the kit's stock OpenROAD flow.
 Run U is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 963fbc6 (2026-12-23, 8 cores, 53
 minutes for the whole .ci/run), with the PFD's output delay a copy of its reset path, the arbiter lock detector,
 every kit cell from its extracted layout and the transfer deck at 2.5 ps; the calibration, pump, loop, spur, jitter
-and supply tables are its own, and it repeats run R's range, overlap, step, span, local-gain and pushing rows to
+and supply tables are its own, README.md shows its table, and it repeats run R's range, overlap, step, span, local-gain and pushing rows to
 the digits shown. Run R is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 275b52f (2026-12-22,
 8 cores), with slice 2 at 20 cells, XC4 at 3.3 um and ib_vco's mirror behind its noise filter; the oscillator and
 drawn-core tables are its own (the drawn core's from run V1, signoff run signoff/vco_core.toml on ef03ee1, whose
@@ -20,7 +20,7 @@ wide-rail drawing of the core, the tuned out_buf, the pump bench's plain decks a
 same on aaf50bb, with the same circuits and benches, whose sign-off failed only on a pending row left behind. Run O is
 `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of bfa6e38 (2026-12-22, 8 cores,
 52 minutes for the whole .ci/run), with the RF drawing of the core, its gate fringe restored, the
-precharged low-impedance varactor taps and the 2.5 us bias wait; README.md shows its table. Run L is the
+precharged low-impedance varactor taps and the 2.5 us bias wait. Run L is the
 same on acf8319 (2026-12-21) with the channel drawing, run F on d0d2cbf with the filtered taps, and run E
 on d70a10c with the schematic core and its estimated wire loads. A table names its run. signoff labels a
 row "on the schematic" whenever any block of its bench is a schematic, which is every row of the loop
