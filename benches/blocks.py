@@ -1,5 +1,6 @@
 """The blocks bench: every analog block at the corner, then the model's loop rows from what they measured."""
 
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,17 @@ from model import noise as noise_model
 from model import loop, trim
 
 JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
+LOCK_POINT = ("band_n{n}", "icp_code_n{n}", "vtune_n{n}_v", "kvco_local_n{n}_mhz_per_v")
+
+
+def crossing(corner, temp, vdd, locked):
+    """True where the run is not a corner of the locked limits as they stand. A row's at moves a corner's
+    temperature or supply and signoff keeps the corner's name, so the name alone does not tell."""
+    entry = locked.get(corner)
+    if entry is None:
+        return True
+    return not (math.isclose(temp, float(entry["temp"]), abs_tol=1e-6)
+                and math.isclose(vdd, float(entry["vdd"]), abs_tol=1e-6))
 
 
 def model_figures(bands, icp_table, filter_values, transfer, ratios=None, latency=0.0):
@@ -38,6 +50,15 @@ def model_figures(bands, icp_table, filter_values, transfer, ratios=None, latenc
         for n, value in actual.items():
             figures[f"budget_{key}_n{n}_pct"] = value * 100
     return figures, result
+
+
+def model_inputs(vco_data, pump_data):
+    """The pump's current table (A), the loop's filter, the transfer's ratios over the codes and its curve at
+    its own code, as the model takes them."""
+    icp_a = [current * 1e-6 for current in pump_data["icp"]]
+    errors_s, charges = pump_data["transfer"]
+    transfer = loop.Transfer(tuple(errors_s), tuple(charges), icp_a[pump_data["transfer_code"]])
+    return icp_a, loop_filter(pump_data, vco_data), pump_data["transfer_ratios"], transfer
 
 
 def loop_filter(pump_data, vco_data):
@@ -97,6 +118,12 @@ def supply_points(rows, filter_values):
     return points
 
 
+def supply_inputs(rows, filter_values, vco_data):
+    """The supply paths' lock points and the tank's amplitude in each mode's band."""
+    points = supply_points(rows, filter_values)
+    return points, {n: vco_data["amplitude_v"][point["band"]] for n, point in points.items()}
+
+
 def supply_figures(job):
     """The supply model's figures; where its measurement cannot read the runs, the reason is printed and
     supply_jitter_pp_ps is missing, so that only its row fails."""
@@ -122,6 +149,37 @@ def timed(function, *arguments):
     return result, time.monotonic() - started
 
 
+def supply_crossing(where):
+    """The supply row alone, for a corner moved by a row's at: the oscillator's curves, the pump's loop point,
+    the model's lock points and the supply paths there."""
+    figures = {}
+
+    # OSCILLATOR AND PUMP
+    with ThreadPoolExecutor(2) as pool:
+        oscillator_job = pool.submit(timed, vco.measure, where)
+        pump_job = pool.submit(timed, pump.loop_point, where)
+        (oscillator, vco_data), vco_s = oscillator_job.result()
+        (_, pump_data), pump_s = pump_job.result()
+    figures |= {"vco_ngspice_s": oscillator["vco_ngspice_s"], "vco_wall_s": vco_s, "pump_wall_s": pump_s}
+
+    # LOCK POINTS
+    icp_a, filter_values, ratios, transfer = model_inputs(vco_data, pump_data)
+    lock, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer, ratios)
+    figures |= {name.format(n=n): lock[name.format(n=n)] for n in rows["modes"] for name in LOCK_POINT}
+
+    # SUPPLY PATHS
+    points, amplitudes = supply_inputs(rows, filter_values, vco_data)
+    with ThreadPoolExecutor(1) as pool:
+        figures |= supply_figures(pool.submit(supply.measure, where, points, amplitudes, transfer))
+    return figures
+
+
+def report(figures, started):
+    figures["blocks_wall_s"] = time.monotonic() - started
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+
+
 def main():
     where = nglib.setup()
     started = time.monotonic()
@@ -135,9 +193,12 @@ def main():
             spurs = pool.submit(spur.sample_figures, where)
             figures |= matching.result()
             figures |= spur_figures(spurs)
-        figures["blocks_wall_s"] = time.monotonic() - started
-        for name, value in figures.items():
-            print(f"{name} = {float(value):.6g}")
+        report(figures, started)
+        return 0
+
+    # CROSSING: only the supply row is judged where a row's at moves the corner
+    if crossing(where.corner, where.temp, where.vdd, nglib.corners()):
+        report(supply_crossing(where), started)
         return 0
 
     # BLOCK DECKS: each part runs its decks through nglib's pool, the parts side by side
@@ -154,11 +215,7 @@ def main():
     # MODEL AT THIS CORNER, ON THE MEASURED PUMP TRANSFER
     # The lock points come first, for the benches below; the loop rows are taken again once the divider has
     # given its latency, which moves the phase and none of the lock points.
-    icp_a = [current * 1e-6 for current in pump_data["icp"]]
-    filter_values = loop_filter(pump_data, vco_data)
-    ratios = pump_data["transfer_ratios"]
-    errors_s, charges = pump_data["transfer"]
-    transfer = loop.Transfer(tuple(errors_s), tuple(charges), icp_a[pump_data["transfer_code"]])
+    icp_a, filter_values, ratios, transfer = model_inputs(vco_data, pump_data)
     _, rows = model_figures(vco_data["bands"], icp_a, filter_values, transfer, ratios)
 
     # CONTROLLER AROUND THE MODEL, SPUR IN LOCK, SUPPLY PATHS, THE DIVIDER AND OUT_BUF ON THE TANK'S WEAKEST
@@ -169,8 +226,7 @@ def main():
         jobs["divider"] = pool.submit(timed, divider.measure, where, drive)
         jobs["outbuf"] = pool.submit(timed, outbuf.measure, where, drive)
         jobs["spur"] = pool.submit(spur.measure, where, lock_points(rows), figures["transfer_static_ps"] * 1e-12)
-        points = supply_points(rows, filter_values)
-        amplitudes = {n: vco_data["amplitude_v"][point["band"]] for n, point in points.items()}
+        points, amplitudes = supply_inputs(rows, filter_values, vco_data)
         jobs["supply"] = pool.submit(supply.measure, where, points, amplitudes, transfer)
         settling_s, bias_margin_ns = bias_start_s(bias_figures)
         jobs["controller"] = pool.submit(
@@ -202,9 +258,7 @@ def main():
                 "ratio": point["transfer_ratio"], "delay": latency})
             figures["noise_wall_s"] = noise_s
 
-    figures["blocks_wall_s"] = time.monotonic() - started
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
+    report(figures, started)
     return 0
 
 

@@ -378,27 +378,18 @@ def _bias_levels(where):
     return levels, bias_start(where, levels)
 
 
-def measure(where):
+def loop_point(where):
+    """The decks that the model's loop and the supply paths need: the DC current table (with its up/down
+    sweeps), the filter, and the transfer at TRANSFER_CODE and at the spread codes."""
     figures, data = {}, {}
 
     # DECKS, side by side through the runner's slots
-    with ThreadPoolExecutor(8) as pool:
-        jobs = {"bias": pool.submit(_bias_levels, where), "dc": pool.submit(pump_dc, where),
-                "force": pool.submit(force_settle, where), "lock_p": pool.submit(lock_ramp, where, +1),
-                "lock_m": pool.submit(lock_ramp, where, -1), "filter": pool.submit(filter_values, where),
+    with ThreadPoolExecutor(3 + len(SPREAD_CODES)) as pool:
+        jobs = {"dc": pool.submit(pump_dc, where), "filter": pool.submit(filter_values, where),
                 "transfer": pool.submit(transfer, where, TRANSFER_CODE)}
         for code in SPREAD_CODES:
             jobs[code] = pool.submit(transfer, where, code, SPREAD_ERRORS_PS)
         done = {name: job.result() for name, job in jobs.items()}
-
-    levels, started = done["bias"]
-    for name in ("vlo_v", "vmid_v", "vhi_v", "vvar2_v", "vvar3_v", "ib_cp_ua", "bias_power_mw"):
-        figures[name] = levels[name]
-    # the rejection rows take the supply bench's loaded deck; these are the taps unloaded, for comparison
-    figures["bias_psrr_unloaded_db"] = levels["bias_psrr_db"]
-    figures["bias_psrr_band_unloaded_db"] = levels["bias_psrr_band_db"]
-    data["bias"] = {name: levels[name] for name in ("vvar1_v", "vvar2_v", "vvar3_v")}
-    figures["bias_start_ok"] = started
 
     icp, residual, measured, mismatch, power = done["dc"]
     for code in MISMATCH_CODES:
@@ -409,6 +400,48 @@ def measure(where):
     data["icp_measured"] = measured
     data["icp_fit_residual_pct"] = residual
     data["icp_mismatch_pct"] = mismatch
+
+    # TRANSFER at the mid-range code and its spread over the codes
+    errors_s, charges, transfer_widths = done["transfer"]
+    line = transfer_figures(errors_s, charges, icp[TRANSFER_CODE] * 1e-6)
+    figures["transfer_ratio_static"] = line["ratio_static"]
+    figures["transfer_ratio_min"] = line["ratio_min"]
+    figures["transfer_ratio_max"] = line["ratio_max"]
+    figures["transfer_static_ps"] = line["static_s"] * 1e12
+    ratios = {TRANSFER_CODE: line["ratio_static"]}
+    for code in SPREAD_CODES:
+        spread_errors, spread_charges, _ = done[code]
+        ratios[code] = chord_ratio(spread_errors, spread_charges, icp[code] * 1e-6)
+    for code in sorted(ratios):
+        figures[f"transfer_ratio_code{code}"] = ratios[code]
+    figures["transfer_spread_pct"] = transfer_spread_pct(ratios.values())
+    data["transfer"] = (errors_s, charges)
+    data["transfer_code"] = TRANSFER_CODE
+    data["transfer_ratio_static"] = line["ratio_static"]
+    data["transfer_ratios"] = ratios
+    data["transfer_widths_ps"] = transfer_widths
+
+    data["filter"] = done["filter"]
+    return figures, data
+
+
+def measure(where):
+    # DECKS, the loop point's beside the bias, forcing and lock decks
+    with ThreadPoolExecutor(5) as pool:
+        jobs = {"loop": pool.submit(loop_point, where), "bias": pool.submit(_bias_levels, where),
+                "force": pool.submit(force_settle, where), "lock_p": pool.submit(lock_ramp, where, +1),
+                "lock_m": pool.submit(lock_ramp, where, -1)}
+        done = {name: job.result() for name, job in jobs.items()}
+    figures, data = done["loop"]
+
+    levels, started = done["bias"]
+    for name in ("vlo_v", "vmid_v", "vhi_v", "vvar2_v", "vvar3_v", "ib_cp_ua", "bias_power_mw"):
+        figures[name] = levels[name]
+    # the rejection rows take the supply bench's loaded deck; these are the taps unloaded, for comparison
+    figures["bias_psrr_unloaded_db"] = levels["bias_psrr_db"]
+    figures["bias_psrr_band_unloaded_db"] = levels["bias_psrr_band_db"]
+    data["bias"] = {name: levels[name] for name in ("vvar1_v", "vvar2_v", "vvar3_v")}
+    figures["bias_start_ok"] = started
 
     errors_mv = done["force"]
     figures["force_settle_err_mv"] = max(errors_mv)
@@ -433,28 +466,6 @@ def measure(where):
     figures["pfd_height_min_pct"] = min(heights) / where.vdd * 100
     data["ld_threshold_ps"] = thresholds
     data["pfd_widths_ps"] = [float(width) for width in widths]
-
-    # TRANSFER at the mid-range code and its spread over the codes
-    errors_s, charges, transfer_widths = done["transfer"]
-    line = transfer_figures(errors_s, charges, icp[TRANSFER_CODE] * 1e-6)
-    figures["transfer_ratio_static"] = line["ratio_static"]
-    figures["transfer_ratio_min"] = line["ratio_min"]
-    figures["transfer_ratio_max"] = line["ratio_max"]
-    figures["transfer_static_ps"] = line["static_s"] * 1e12
-    ratios = {TRANSFER_CODE: line["ratio_static"]}
-    for code in SPREAD_CODES:
-        spread_errors, spread_charges, _ = done[code]
-        ratios[code] = chord_ratio(spread_errors, spread_charges, icp[code] * 1e-6)
-    for code in sorted(ratios):
-        figures[f"transfer_ratio_code{code}"] = ratios[code]
-    figures["transfer_spread_pct"] = transfer_spread_pct(ratios.values())
-    data["transfer"] = (errors_s, charges)
-    data["transfer_code"] = TRANSFER_CODE
-    data["transfer_ratio_static"] = line["ratio_static"]
-    data["transfer_ratios"] = ratios
-    data["transfer_widths_ps"] = transfer_widths
-
-    data["filter"] = done["filter"]
     return figures, data
 
 

@@ -33,8 +33,9 @@ SOURCES = {
         "transfer_ratio_low", "transfer_ratio_high", "transfer_spread"),
     "model": (
         "bandwidth_low", "bandwidth_high", "phase_margin", "lock_time", "modes_locked", "jitter", "jitter_stretch",
-        "supply_jitter", "model_agreement", "bandwidth_high_tt", "calibration_bandwidth_tt", "icp_code_margin_bands",
-        "jitter_oscillator", "jitter_pump_bias", "jitter_filter", "jitter_edges", "jitter_out_buf", "icp_code_margin"),
+        "supply_jitter", "supply_jitter_cold", "model_agreement", "bandwidth_high_tt", "calibration_bandwidth_tt",
+        "icp_code_margin_bands", "jitter_oscillator", "jitter_pump_bias", "jitter_filter", "jitter_edges",
+        "jitter_out_buf", "icp_code_margin"),
     "logic": ("logic_bench", "logic_reset", "flow_violations", "flow_setup_slow", "flow_hold_slow", "flow_setup_fast",
               "flow_hold_fast"),
 }

@@ -1414,6 +1414,17 @@ Fix: a clock whose crossings miss one a period, or wander by an eighth of a peri
 clk_out is such a clock, out_buf's path is left unmeasured, supply_jitter_pp_ps is not printed (so that
 the row fails) and the other paths print under supply_jitter_no_out_buf_*. The step moved to 19 ns and
 each delay is read in the 6 ns before it.
+
+### supply 3. The supply row at slow transistors, 1.14 V and -40 C
+Symptom: run X1 (`signoff sim signoff/nesko.toml blocks --corner ss --at temp=-40 --samples 0 -j 1`,
+2026-12-23) gives 26.09 ps peak to peak against 20, at 0.82 MHz with N = 31. The divider's share alone
+is 30.09 ps, where run U had 22.0 ps at ss and 125 C, and the other paths partly cancel it as phasors.
+Cause: on slow transistors at 1.14 V the feedback path's delay against vdd (vco_buf and the divider chain
+to fb) grows from 125 C to -40 C, to -1.28 ps/mV in X1. In band the output follows fb's delay one to one.
+The supply benches and the model ran only at tt, at ss at 125 C and at ff, so no run had shown it.
+Fix: the supply row at ss and -40 C (supply_jitter_cold, on a blocks bench that runs only the supply
+path's decks at that crossing). The circuit fix follows.
+
 ## Crossings, third loop
 
 ### crossing 1. The pump's DC deck finds no operating point at ss and -40 C
