@@ -108,7 +108,7 @@ def drive(where):
 def chain(where, band):
     """N = 31 on the tank's weakest band, from the chain's power-up, as the drive bench counts it."""
     time_s, columns = divider.chain_run(where, "div_tank", divider.tank_params(band), "divider_div_count_n31_tank")
-    start = divider.first_edge(time_s, columns["v(fb)"], where.vdd)
+    start = divider.first_edge(time_s, columns, where.vdd)
     figures = {"div_first_edge_ns": start * 1e9}
     if not np.isfinite(start):
         return figures | {"div_count_n31_tank": 0.0, "div_count_wrong": 1.0}

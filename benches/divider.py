@@ -168,16 +168,24 @@ def _edges(time, columns, positive, negative=None, level=0.0):
 
 def _launches(time, columns, supply, settle=SETTLE):
     """fb's rising edges after the settling time, and for each the input edge that launched it, traced back
-    through stage 3's mod output, clock3, stage 2's and stage 1's outputs."""
+    through the retimer's clock (stage 2's falling output) and stage 1's output."""
     inputs, _ = _edges(time, columns, "v(ip)", "v(in)")
     fo1_rise, _ = _edges(time, columns, "v(xdiv.clock2_p)", "v(xdiv.clock2_n)")
     _, fo2_fall = _edges(time, columns, "v(xdiv.clock3_p)", "v(xdiv.clock3_n)")
-    _, clock3_fall = _edges(time, columns, "v(xdiv.clock3)", level=supply / 2)
+    fb = divided_edges(time, columns, supply)
+    fb = fb[fb > settle]
+    launches = np.array([trace_back(edge, (fo2_fall, fo1_rise, inputs)) for edge in fb])
+    return inputs, fb, launches
+
+
+def divided_edges(time, columns, supply):
+    """fb's rising edges from stage 3's first mod output on. The retimer's latches power up in either state,
+    so an fb edge before the chain has divided once is their start, not a count."""
     mod3_rise, _ = _edges(time, columns, "v(xdiv.mod3)", level=supply / 2)
     fb, _ = _edges(time, columns, "v(fb)", level=supply / 2)
-    fb = fb[fb > settle]
-    launches = np.array([trace_back(edge, (mod3_rise, clock3_fall, fo2_fall, fo1_rise, inputs)) for edge in fb])
-    return inputs, fb, launches
+    if mod3_rise.size == 0:
+        return fb[:0]
+    return fb[fb > mod3_rise[0]]
 
 
 def _counts(time, columns, supply, settle=SETTLE, skip=1, minimum=3):
@@ -197,9 +205,9 @@ def counts_or_missing(inputs, launches, expected, skip=1):
     return counts, max(0, expected - len(counts))
 
 
-def first_edge(time, fb, supply):
-    """Time of fb's first rising edge at mid-supply; nan when it never rises."""
-    edges = waves.crossings(time, fb, supply / 2)
+def first_edge(time, columns, supply):
+    """Time of fb's first divided rising edge at mid-supply; nan when the chain never divides."""
+    edges = divided_edges(time, columns, supply)
     return float(edges[0]) if edges.size else float("nan")
 
 
@@ -283,7 +291,7 @@ def measure(where, drive=None):
 
     # TANK: N = 31 on the weakest band, from the chain's power-up
     time, columns = runs["div_count_n31_tank"]
-    start = first_edge(time, columns["v(fb)"], supply)
+    start = first_edge(time, columns, supply)
     figures["div_first_edge_ns"] = start * 1e9
     if np.isfinite(start):
         # The first period still carries the chain's start (33 at ss), so counting starts at the second fb

@@ -23,10 +23,12 @@ X5 clock3 mod4 mod3 clock4 p2 vdd vss tspc_div23
 X6 clock4 vdd mod4 clock5 p3 vdd vss tspc_div23
 Cwire_clock4 clock4 vss 5f ; estimated wire load
 
-* FB BUFFER
-* fb is stage 3's mod output: one clock3 period wide, rising one gate after clock3 falls.
-XM2 fb_n mod3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ; light load on the mod loop's node
-XM3 fb_n mod3 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; half of XM2
-XM4 fb fb_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; 4 x XM2: 30 fF in 25 ps
-XM5 fb fb_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; half of XM4
+* FB RETIMER
+* fb is stage 3's mod output taken again on the next fall of stage 2's CML clock, so that only that CML
+* edge, one CML latch and the converter set its delay against vdd. The mod output has settled a period
+* before that fall and changes a mod-latch delay after it.
+X7 clock3_p clock3_n mod3 retimed_p retimed_n ib vdd vss fb_retime
+X8 retimed_p retimed_n fb fb_b vdd vss cml2cmos
+Cwire_retimed_p retimed_p vss 5f ; estimated wire load
+Cwire_retimed_n retimed_n vss 5f ; estimated wire load
 .ends div_chain

@@ -172,11 +172,13 @@ def test_counts_between_traced_launches_survive_a_latency_near_whole_cycles():
     assert divider.count_per_period(inputs, traced, skip=0) == [31] * 5
 
 
-def test_first_edge_known_answer_and_none():
+def test_first_edge_skips_the_retimers_start():
+    # fb high from power-up to 1 ns is the retimer's start; the chain divides first at 3 ns, fb follows at 4 ns
     time = np.linspace(0, 10e-9, 10001)
-    fb = np.where(time > 4e-9, 1.2, 0.0)
-    assert divider.first_edge(time, fb, 1.2) == pytest.approx(4e-9, abs=2e-12)
-    assert np.isnan(divider.first_edge(time, np.zeros(time.size), 1.2))
+    fb = np.where((time > 0.4e-9) & (time < 1e-9) | (time > 4e-9), 1.2, 0.0)
+    mod3 = np.where(time > 3e-9, 1.2, 0.0)
+    assert divider.first_edge(time, {"v(fb)": fb, "v(xdiv.mod3)": mod3}, 1.2) == pytest.approx(4e-9, abs=2e-12)
+    assert np.isnan(divider.first_edge(time, {"v(fb)": fb, "v(xdiv.mod3)": np.zeros(time.size)}, 1.2))
 
 
 def test_counts_or_missing_counts_a_stopped_chain_as_wrong():

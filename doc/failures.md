@@ -1425,6 +1425,24 @@ The supply benches and the model ran only at tt, at ss at 125 C and at ff, so no
 Fix: the supply row at ss and -40 C (supply_jitter_cold, on a blocks bench that runs only the supply
 path's decks at that crossing). The circuit fix follows.
 
+### supply 4. Retimed fb, first cut: the retimer loses its state in clock3's long phase
+Symptom: with fb retimed by a CML flip-flop on stage 2's falling output, the delay deck's chain to fb
+moved -0.213 ps/mV at ss and -40 C (-1.285 before), but the divider bench at ss counted one fb period
+short at 6.2 GHz: fb fell 0.1 ns early and rose again 60 ps later (by hand, benches.divider at ss on the
+schematic netlist, 2026-12-23).
+Cause: the flop's tails were biased through 10 k from 40 fF coupling caps, 0.5 ns, and stage 2's output
+stays low for 0.8 ns in a swallow cycle. The coupled clock relaxed to the bias, both tails of the master
+conducted and it followed the mod output's fall.
+Fix: 65 k feeds (rhigh), 3 ns, in the second cut.
+
+### supply 5. Retimed fb, second cut: the stage 2/3 mod loop slower at ss
+Symptom: counts right at every corner and N; the chain to fb -0.272 ps/mV at ss and -40 C, but the stage
+2/3 mod loop's margin fell from -24.8 to -30.9 ps at ss (by hand, benches.divider at ss).
+Cause: the flop took its data from stage 2's CML mod input (cmos2cml's outputs) and its clock from stage
+2's outputs, and both lie on the stage 2/3 loop.
+Fix: data from stage 3's mod node through one small inverter, as light as the fb buffer that the retimer
+replaces, and 30 fF coupling caps, in the third cut.
+
 ## Crossings, third loop
 
 ### crossing 1. The pump's DC deck finds no operating point at ss and -40 C
