@@ -10,7 +10,8 @@ from model import noise as noise_model
 from model import loop, trim
 
 JITTER_CORNERS = ("tt",)  # the jitter rows are stated at typical
-LOCK_POINT = ("band_n{n}", "icp_code_n{n}", "vtune_n{n}_v", "kvco_local_n{n}_mhz_per_v")
+LOCK_POINT = ("band_n{n}", "icp_code_n{n}", "vtune_n{n}_v", "kvco_local_n{n}_mhz_per_v", "kpd_n{n}_ua")
+PLOT_INPUTS = ("c_vtune_ff", "kvco_sign")  # with icp_code16_ua, what benches.plot_supply reads besides the runs
 
 
 def crossing(corner, temp, vdd, locked):
@@ -159,8 +160,9 @@ def supply_crossing(where):
         oscillator_job = pool.submit(timed, vco.measure, where)
         pump_job = pool.submit(timed, pump.loop_point, where)
         (oscillator, vco_data), vco_s = oscillator_job.result()
-        (_, pump_data), pump_s = pump_job.result()
+        (pumps, pump_data), pump_s = pump_job.result()
     figures |= {"vco_ngspice_s": oscillator["vco_ngspice_s"], "vco_wall_s": vco_s, "pump_wall_s": pump_s}
+    figures |= {name: oscillator[name] for name in PLOT_INPUTS} | {"icp_code16_ua": pumps["icp_code16_ua"]}
 
     # LOCK POINTS
     icp_a, filter_values, ratios, transfer = model_inputs(vco_data, pump_data)

@@ -48,16 +48,15 @@ def tank_frequency(time_s, tank, start, minimum=8):
 
 
 def divider_latency(time_s, columns, supply):
-    """fb's rising edge against the tank edge that launched it, traced back through the chain's stages, from
-    the last two fb edges."""
+    """fb's rising edge against the tank edge that launched it, traced back through the retimer's clock
+    (stage 2's falling output), stage 1's output and vco_buf, from the last two fb edges."""
     from benches.divider import trace_back
 
     def rising(name, level=0.0):
         return waves.crossings(time_s, columns[name], level)
 
     feedback = rising("v(fb)", supply / 2)
-    chain = (rising("v(xdiv.mod3)", supply / 2), waves.crossings(time_s, columns["v(xdiv.clock3)"], supply / 2, False),
-             waves.crossings(time_s, columns["clock3_diff"], 0.0, False), rising("clock2"), rising("input"),
+    chain = (waves.crossings(time_s, columns["clock3_diff"], 0.0, False), rising("clock2"), rising("input"),
              rising("tank"))
     if feedback.size < 2:
         raise settle.LoopError(f"{feedback.size} fb edges in the latency run, 2 needed")

@@ -25,7 +25,8 @@ STATE_END = 1e-9  # the held start state is let go; the internal nodes have char
 STATE_BLOCKS = ("xbias.", "xcore.", "xbuf.", "xout.", "xcoil.")
 STATE_NETS = ("tank_p", "tank_n", "vco_p", "vco_n", "ib_vco", "ib_buf", "ib_div", "ib_cp", "vvar1", "vvar2", "vvar3",
               "vlo", "vmid", "vhi", "vset")
-CHAIN_COUPLING = ("xdiv.x1.clock_high", "xdiv.x1.clock_low", "xdiv.x2.clock_high", "xdiv.x2.clock_low")
+CHAIN_COUPLING = ("xdiv.x1.clock_high", "xdiv.x1.clock_low", "xdiv.x2.clock_high", "xdiv.x2.clock_low",
+                  "xdiv.x7.clock_high", "xdiv.x7.clock_low")
 
 
 class LoopError(RuntimeError):

@@ -473,3 +473,9 @@ where they are used.
      - Output delay copies the reset path; arbiter detector.
      - pfd_height, pfd_reset, lockdet_wrong; crossings pfd stage
      - Runs D1, D2: 155.5-245.7 ps, heights at least 101.7 %, no wrong decision.
+   * - DR-38
+     - Supply jitter 26.1 ps at ss, -40 C (run X1): fb's path moves -1.28 ps/mV.
+     - high
+     - fb retimed by a CML flop on stage 2's output (fb_retime).
+     - supply_jitter_cold
+     - Run X2: 19.96 ps, divider -0.095 ps/mV; oscillator's share 18.2 ps.

@@ -27,7 +27,7 @@ lists every figure that is not met.
        |      ^    |           ^  icp[4:0], force, vsel               b[2:0] ^                   |
        |      |    v           |                                              |                  v
        |      |  [lock_det]    |                                              |   [div_chain: cml_div23 x2, cml2cmos,
-       |      |    | pherr     |                                              |    cmos2cml, tspc_div23 x2] <-- p[3:0]
+       |      |    | pherr     |                                              |    cmos2cml, tspc_div23 x2, fb_retime] <-- p[3:0]
        |      +----|------fb---+----------------------------------------------|------------+
        |           |                                   [tspc_div4] <--fb------|------------+
        |           |                                      | fb4, q[1:0]       |

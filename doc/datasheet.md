@@ -37,7 +37,7 @@ multiple frequencies" to SG13G2. What changed, and why:
 | accumulation varactors | inversion-mode MOS varactors (sg13_lv_nmos rf cells, source and drain tied) in three AC-coupled slices on 0, 0.25 and 0.45 V, the upper two filtered near 300 kHz | the kit's accumulation varicap stops an ngspice transient above 50 °C; three staggered slices keep the local gain near the chord (DR-7) |
 | varactor gate on the tank | gate on vtune, channel AC-coupled to the tank | the channel needs 1.0-1.2 V of gate bias in the upper half of the window, which no ground-referred source gives at 1.14 V; the gain is then negative, and nesko_pll exchanges up and dn at the pump |
 | fixed tank capacitance | mostly MOS capacitance with a small MIM share | MIM moves 10 % with the capacitor corner, the same way as slow MOS; the MOS capacitor moves the other way |
-| prescaler and 128-255 chain (3.2) | four 2/3 cells (N = 16 to 31), the first two CML, the last two TSPC | 6.2 GHz input; the mod line between the CML stages stays CML (DR-6) |
+| prescaler and 128-255 chain (3.2) | four 2/3 cells (N = 16 to 31), the first two CML, the last two TSPC, and fb retimed on the second CML cell's output | 6.2 GHz input; the mod line between the CML stages stays CML (DR-6); fb's delay must not follow vdd (DR-38) |
 | control-logic truth table (3.2, table 1) | rtl/mode_decode.sv, {cal, mode} to p[3:0] | the same idea for N = 30, 31 and 16 |
 | off-chip filter, tens of kHz | on-chip rppd and cap_cmim third-order filter, 4 MHz closed-loop bandwidth | the PHY's digital neighbours put supply noise into the band |
 | 16.368 MHz reference | 200 MHz | the PHY's reference |

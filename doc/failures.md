@@ -1443,6 +1443,16 @@ Cause: the flop took its data from stage 2's CML mod input (cmos2cml's outputs) 
 Fix: data from stage 3's mod node through one small inverter, as light as the fb buffer that the retimer
 replaces, and 30 fF coupling caps, in the third cut.
 
+### supply 6. Retimed fb, third cut (kept): the oscillator's share sets the row at ss and -40 C
+Symptom: run X2 (`signoff sim signoff/nesko.toml blocks --corner ss --at temp=-40 --samples 0 -j 1` on
+fbdbe39's tree, 2026-12-23) gives 19.96 ps against 20, now at N = 30 and 1.66 MHz. The divider's share is
+2.1 ps (-0.095 ps/mV), where X1 had 30.1 ps, and the oscillator's pushing gives 18.2 ps. The stage 2/3 mod
+loop keeps -31.8 ps at ss by hand (-26.5 ps before the retimer).
+Cause: with the feedback path's delay taken out, what reaches the varactor slices through the core's
+coupling capacitors (bias_slice_hold) sets the figure near the loop's bandwidth.
+Fix: none in the divider. The row is met with 0.04 ps to spare; the oscillator's share waits on the
+regulated tank supply (signoff/pending, supply_budget and bias_slice_hold).
+
 ## Crossings, third loop
 
 ### crossing 1. The pump's DC deck finds no operating point at ss and -40 C

@@ -116,6 +116,35 @@ within 0.3 % (divider -0.4295 ps/mV, out_buf -0.1952, reference -0.0431) in 145 
 The pushing runs keep their 3 ps step: at tt a 2 ps step gives 22.0 MHz/V of direct pushing against
 22.7 (the varactor levels within 0.2 %, the tail 5 %), and a 4 ps step 29.3.
 
+## Slow and cold, and the retimed feedback
+
+CI's ss corner is at 125 C, but the divider's delay against vdd is largest on slow transistors at 1.14 V
+and -40 C. The row supply_jitter_cold takes the supply paths and the model there: at that corner the
+blocks bench runs only the oscillator's curves, the pump's loop point, the model's lock points and the
+supply decks (about 2,500 ngspice seconds). With supply_jitter at ss (125 C) the row is the worse of the
+two ss temperatures.
+
+Runs X1 and X2 are `signoff sim signoff/nesko.toml blocks --corner ss --at temp=-40 --samples 0 -j 1`, on
+c062361 (fb from stage 3's mod latch through two inverters) and on fbdbe39 (fb retimed, doc/notes-
+divider.md). Runs X3 to X6 are the same bench at `--corner tt,ff --at temp=-40,125 --at vdd=1.14` on
+fbdbe39. All are of 2026-12-23 with NESKO_JOBS=7 or 6.
+
+| figure | X1 ss, -40 C | X2 ss, -40 C | X3 tt, -40 C | X4 tt, 125 C | X5 ff, -40 C |
+|---|---|---|---|---|---|
+| supply jitter (ps peak to peak) | 26.09 | 19.96 | 11.38 | 11.01 | 12.08 |
+| mode, worst frequency | 31, 0.82 MHz | 30, 1.66 MHz | 31, 4.68 MHz | 31, 3.89 MHz | 31, 4.03 MHz |
+| other mode (ps) | 21.43 | 11.09 | 10.27 | 10.41 | 10.46 |
+| oscillator share (ps) | 6.06 | 18.22 | 8.78 | 9.37 | 9.83 |
+| divider share (ps) | 30.09 | 2.11 | 1.95 | 0.85 | 2.17 |
+| out_buf share (ps) | 2.24 | 2.37 | 1.96 | 1.59 | 1.69 |
+| divider delay (ps/mV) | -1.279 | -0.095 | -0.161 | -0.059 | -0.148 |
+
+Every crossing but X2 is at 1.14 V. At ff, 125 C and 1.14 V (run X6) the pushing deck found no operating
+point (the bias block's npn in source stepping and the transient operating point), so that crossing has no
+supply figure. With the retimer the divider's share is 2.2 ps or less, and the oscillator's pushing sets
+the figure everywhere. At ss and -40 C it gives 18.2 ps at N = 30 near 1.7 MHz, which leaves the row 0.04
+ps of margin.
+
 ## What sets the figure
 
 - The oscillator path is the largest at tt and ff. The pushing seen by the loop is not the static 23
@@ -123,9 +152,10 @@ The pushing runs keep their 3 ps step: at tt a 2 ps step gives 22.0 MHz/V of dir
   filters vvar2 and vvar3 follow the tank's common mode through the varactors' coupling capacitors (0.13
   and 0.24 of vdd at tt), and above about 3 MHz vvar1 and vtune follow it too (0.34 and 0.32 of vdd at
   100 MHz). The loop leaves 1 - H of it, so the share peaks near the crossover (2.5 MHz at tt).
-- The divider alone takes 0.9 (ff), 1.4 (tt) and 3.4 (ss) times the 0.3 ps/mV that the budget gives the
-  divider, PFD and reference together, and it passes through H with the loop's peaking. It sets the
-  figure at ss.
+- Before the retimer the divider alone took 0.9 (ff), 1.4 (tt) and 3.4 (ss) times the 0.3 ps/mV that the
+  budget gives the divider, PFD and reference together, and it passed through H with the loop's peaking.
+  It set the figure at ss, and at ss and -40 C it failed the row (X1). fb is now retimed on the CML side
+  of the chain.
 - out_buf is 2 times its budget, as its own row records.
 - At ss clk_out does not toggle on the lock band's drive (the open clk_out rows), so the row has no
   figure there. The other paths give 22.1 ps at 0.28 MHz, already over the row.
