@@ -478,4 +478,4 @@ where they are used.
      - high
      - fb retimed by a CML flop on stage 2's output (fb_retime).
      - supply_jitter_cold
-     - Run X2: 19.96 ps, divider -0.095 ps/mV; oscillator's share 18.2 ps.
+     - Runs X2, Y: 19.96 ps, divider -0.095 ps/mV; oscillator's share 18.2 ps.

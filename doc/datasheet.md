@@ -8,10 +8,13 @@ bench that carries it; nesko_ctrl calibrates the loop unattended; the model take
 transfer and estimates the jitter by source and by supply path; a spur bench gives the reference spur; and
 nesko_ctrl goes through the kit's stock OpenROAD flow.
 
-Run U is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 963fbc6 (2026-12-23, 8 cores, 53
+Run Y is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 9d9c41a (2026-12-23, 8 cores, 60
+minutes for the whole .ci/run), with fb retimed on stage 2's CML output and the supply row at ss and -40 °C; the
+loop, output-clock, supply and power tables are its own, README.md shows its table, and it repeats run U's
+calibration, pump, spur and jitter figures to the digits shown but for the margin noted below. Run U is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 963fbc6 (2026-12-23, 8 cores, 53
 minutes for the whole .ci/run), with the PFD's output delay a copy of its reset path, the arbiter lock detector,
-every kit cell from its extracted layout and the transfer deck at 2.5 ps; the calibration, pump, loop, spur, jitter
-and supply tables are its own, README.md shows its table, and it repeats run R's range, overlap, step, span, local-gain and pushing rows to
+every kit cell from its extracted layout and the transfer deck at 2.5 ps; the calibration, pump, spur and jitter
+tables are its own, and it repeats run R's range, overlap, step, span, local-gain and pushing rows to
 the digits shown. Run R is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 275b52f (2026-12-22,
 8 cores), with slice 2 at 20 cells, XC4 at 3.3 um and ib_vco's mirror behind its noise filter; the oscillator and
 drawn-core tables are its own (the drawn core's from run V1, signoff run signoff/vco_core.toml on ef03ee1, whose
@@ -90,7 +93,7 @@ fixed count of clk cycles, so the corner hardly moves it; doc/notes-ctrl.md give
 trim window reads floor or floor + 1 of the fb edges, so the trimmed code can sit two counts off the exact
 chord; the model's bandwidth and margin rows take the worst code that the controller can set.
 The stored band tables are the schematic core's (signoff/pending, band_tables_stale). On each corner's own
-extracted tables and measured pump table, the blocks bench of run U gives 12.99 (tt), 13.21 (ss) and
+extracted tables and measured pump table, the blocks bench of runs U and Y gives 12.99 (tt), 13.21 (ss) and
 12.99 us (ff), both modes locked, with the bias wait 1.12, 0.99 and 1.64 us longer than the measured
 settling.
 
@@ -205,12 +208,14 @@ fringe (doc/notes-layout.md), and XC4 to 3.3 um with slice 2's four more cells f
 | forced node error 0.2 us after a step (mV) | 0.35 | 0.75 | 0.38 | 2 |
 | pump code, N = 30 / 31 | 14 / 10 | 17 / 12 | 14 / 10 | at least 3 from 0 and 31 |
 | closed-loop bandwidth, N = 30 / 31 (MHz, model) | 4.15 / 4.12 | 3.48 / 3.66 | 4.55 / 4.38 | 3-5 |
-| phase margin, N = 30 / 31 (deg, model) | 59.3 / 59.3 | 59.8 / 59.6 | 58.8 / 58.9 | at least 55 |
+| phase margin, N = 30 / 31 (deg, model) | 59.3 / 59.3 | 59.9 / 59.6 | 58.8 / 58.9 | at least 55 |
 
 The table is run U's but for the lock detector's thresholds, which the blocks bench does not print: they
 are run D1's ramps (`python3 -m benches.pump --corner C --lock` on 6407774), whose widths, heights and
-decisions run U repeats. The bandwidth rows of signoff's table take every code that the trim can reach
-(3.32-4.65 MHz, margin at least 58.7 deg), these the code that the trim sets.
+decisions run U repeats. Run Y repeats the table but for the margin at ss and N = 30, 59.9 deg against 59.8,
+since the retimed fb shortens the divider's latency (359.7 against 440.9 ps at ss). The bandwidth rows of
+signoff's table take every code that the trim can reach (3.31-4.65 MHz, margin at least 58.7 deg in run Y),
+these the code that the trim sets.
 
 The PFD's output delay is a copy of its own reset path's cells, so its pulse in lock is the reset path's
 RC stage (4.05 k into a PMOS gate) and one inverter, whatever the cells' layout wiring adds. The pump has a
@@ -228,7 +233,7 @@ against no flip-flop's setup, so a decision does not depend on the last one. Run
 101.7 % of vdd or more at zero error, widths 155.5-245.7 ps (doc/notes-pump.md, Lock detector). Run U's
 blocks bench repeats run D1's figures at tt, ss and ff.
 
-The whole transistor loop locks at every corner (loop bench, run U, the settling run at its 15 ps step):
+The whole transistor loop locks at every corner (loop bench, run Y, the settling run at its 15 ps step):
 the settling run counts as locked only once pherr has stayed low over its last cycles, which it does at
 tt, ss and ff with the PFD and lock detector on the kit's cells as drawn. The whole-loop runs take the
 controller's outputs through 1 k (failures, layout 7). The settling run has the fitted oscillator and divider and every other block
@@ -238,11 +243,11 @@ block's own operating point at the corner, held for 1 ns (doc/failures.md, loop,
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | settled after a 100 ps, 20 mV step (us) | 0.500 | 0.595 | 0.410 |  |
-| static phase error (ps) | -13.6 | -15.0 | -11.5 |  |
+| static phase error (ps) | -13.5 | -15.0 | -11.5 |  |
 | model against the settling run | 5.3 % | 6.1 % | 4.7 % | 20 % |
 | whole loop: count in each of ten cycles | 31 | 31 | 31 | 31 |
-| whole loop: C1's change, reference leading / lagging (mV) | -1.38 / +1.79 | -0.99 / +1.52 | -1.69 / +2.33 | opposite signs |
-| whole loop: supply power (mW) | 23.65 | 18.62 | 28.84 | 36 at typical |
+| whole loop: C1's change, reference leading / lagging (mV) | -1.51 / +1.65 | -1.17 / +1.31 | -1.66 / +2.41 | opposite signs |
+| whole loop: supply power (mW) | 24.51 | 19.24 | 29.97 | 36 at typical |
 
 ## Reference spur
 
@@ -278,23 +283,25 @@ about 5 pF and would move the R3-C3 pole from about 106 MHz to 12 MHz, so none i
 The chain and out_buf are driven by vco_core and the coil through vco_buf at the weakest band (band 7)
 with every current from the bias block, and by sines at that band's amplitude only where the tank can't
 reach (6.5 GHz). These runs are part of the blocks bench, on the band that the oscillator's own tuning runs
-find weakest at 0.30 V, and the table is run O's.
+find weakest at 0.30 V, and the table is run Y's.
 
 | figure | tt | ss | ff | limit or budget |
 |---|---|---|---|---|
 | clk_out high level (% of vdd) | 105.1 | 97.8 | 105.3 | at least 90 |
-| clk_out low level (% of vdd) | -3.6 | 2.6 | -3.4 | at most 10 |
-| clk_out duty (%) | 50.2-50.4 | 50.8-51.7 | 50.6-51.0 | 45-55 |
-| out_buf delay against supply (ps/mV) | 0.080 | 0.077 | 0.061 | 0.1 at tt |
-| mod-loop slack at 6.5 GHz (ps) | 27.6 | -24.8 | 36.5 | at least 0 |
-| first fb edge from the chain's power-up (ns) | 4.11 | 5.92 | 2.06 | at most 12 |
-| divider latency, tank to fb (ps) | 332 | 440 | 266 |  |
+| clk_out low level (% of vdd) | -3.6 | 2.4 | -3.5 | at most 10 |
+| clk_out duty (%) | 50.3-50.4 | 50.8-51.6 | 50.6-51.0 | 45-55 |
+| out_buf delay against supply (ps/mV) | 0.079 | 0.077 | 0.061 | 0.1 at tt |
+| mod-loop slack at 6.5 GHz (ps) | 27.5 | -30.4 | 36.4 | at least 0 |
+| first divided fb edge from the chain's power-up (ns) | 2.62 | 4.46 | 2.28 | at most 12 |
+| divider latency, tank to fb (ps) | 319 | 360 | 281 |  |
 
 out_buf is two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff
 and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and -40 °C, its
 inverters have a gain of about 1.04 at 6.25 GHz and the output stops: the clock is unusable at the slow
-corner in this cut. Every divider count is right at every corner; the stage 2/3 mod loop misses its
-period by 25 ps at ss.
+corner in this cut. fb is stage 3's mod output retimed by a CML flip-flop on stage 2's falling output and
+driven by its own cml2cmos, so its delay against vdd is that of one CML latch and the converter
+(doc/notes-divider.md, Feedback retimer). Every divider count is right at every corner; the stage 2/3 mod
+loop misses its period by 30 ps at ss, 5 ps more than before the retimer, whose clock loads stage 2.
 
 ## Jitter
 
@@ -315,7 +322,8 @@ The pump and bias share fell in run L because the varactor taps no longer carry 
 noise at high impedance. In run O the oscillator's share rose with the RF drawing's heavier tank, whose
 varactors carry the restored fringe (Kvco at lock 525-586 MHz/V at tt against 569-647).
 
-In run U the oscillator's share is 0.274 ps, within its 0.35 ps budget, and the total 0.401 ps; the
+In run U the oscillator's share is 0.274 ps, within its 0.35 ps budget, and the total 0.401 ps (run Y, with the
+retimed fb, repeats the column to the digits shown); the
 edges' share, 0.041 ps, has the present PFD and lock detector's cells (0.039 ps on the old ones in run R). The
 tail's noise came almost all from the bias block's shared mirror gate, and ib_vco's mirror now has a gate
 of its own behind a 330 k / 1 pF filter, bypassed while the bias block's precharge timer runs
@@ -354,48 +362,49 @@ Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 13.4 ps peak to peak at typical (worst at 3.9 MHz),
-18.6 ps at ss (0.33 MHz) and 12.9 ps at ff (4.0 MHz), against 20 ps (run U). Both modes run at every corner
-and the worse is taken: N = 31 at each corner (N = 30 gives 11.7, 17.0 and 11.9 ps). The tuned out_buf toggles
-at ss and adds 1.8 ps there; the divider's delay against vdd (22.0 ps of the share at ss) sets the figure
-there, and at tt and ff the oscillator's share, which grew when ib_vco's mirror went behind its noise filter
-(run Q: 11.8, 19.9 and 9.0 ps). The design target of 10 ps is met at no corner (signoff/pending,
-supply_budget). The figure is a
-model. Each path is measured at the corner on the extracted core: pushing directly and through each bias
-level at the varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's
-delay against vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and
-summed as phasors (doc/notes-supply.md).
+A 10 mV peak sine on vdd moves clk_out's edges by 11.5 ps peak to peak at typical (worst at 4.6 MHz),
+16.5 ps at ss (1.4 MHz), 19.96 ps at ss and -40 °C (1.7 MHz) and 11.1 ps at ff (4.5 MHz), against 20 ps
+(run Y). Both modes run at every corner and the worse is taken (N = 30 gives 10.5, 16.5, 19.96 and 9.7 ps,
+N = 31 11.5, 13.4, 11.1 and 11.1 ps). fb is retimed on the CML side of the chain, so the divider's delay
+against vdd is -0.13, 0.00, -0.09 and -0.10 ps/mV (-1.02 ps/mV at ss in run U and -1.28 at ss and -40 °C in
+run X1, where the row failed at 26.1 ps). The oscillator's pushing now sets the figure at every corner. At
+ss and -40 °C it leaves 0.04 ps of margin, and the design target of 10 ps is met at no corner
+(signoff/pending, supply_budget). At 1.14 V the crossings tt at -40 and 125 °C and ff at -40 °C give 11.0
+to 12.1 ps (runs X3 to X5, doc/notes-supply.md); at ff, 125 °C and 1.14 V the pushing deck finds no
+operating point, so that crossing has no figure. The figure is a model. Each path is measured at the corner
+on the extracted core: pushing directly and through each bias level at the varactor slices' own nodes, by
+frequency, the divider's, reference buffer's and out_buf's delay against vdd, and the PFD and pump's
+charge. The paths are shaped by the loop at that corner and summed as phasors (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run U | tt | ss | ff |
-|---|---|---|---|
-| oscillator pushing | 9.51 | 5.42 | 9.40 |
-| divider | 6.28 | 21.98 | 4.30 |
-| reference buffer and PFD | 0.66 | 1.46 | 0.44 |
-| pump | 0.04 | 0.15 | 0.05 |
-| out_buf | 1.56 | 1.78 | 1.21 |
-| sum (phasors) | 13.37 | 18.63 | 12.91 |
+| share at the worst frequency (ps), run Y | tt | ss | ss, -40 °C | ff |
+|---|---|---|---|---|
+| oscillator pushing | 9.58 | 13.36 | 18.22 | 9.52 |
+| divider | 1.59 | 0.01 | 2.11 | 1.41 |
+| reference buffer and PFD | 0.57 | 1.55 | 1.88 | 0.39 |
+| pump | 0.03 | 0.16 | 0.70 | 0.05 |
+| out_buf | 1.55 | 2.05 | 2.37 | 1.20 |
+| sum (phasors) | 11.47 | 16.46 | 19.96 | 11.12 |
 
-With the low-impedance taps the oscillator's share at typical fell from 16.5 ps (run K) to 9.0 ps. What
-still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors, which
-the bias block can't hold (signoff/pending, bias_slice_hold), and at ss the divider's delay (1.02 ps/mV)
-sets the figure. A transient of the settling run at typical with the ripple on its supply gave 2.6 ps where
-the model gave 4.1-4.6 ps for the paths that run carries (run K's circuits); the difference is open.
+What still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors,
+which the bias block can't hold (signoff/pending, bias_slice_hold). A transient of the settling run at
+typical with the ripple on its supply gave 2.6 ps where the model gave 4.1-4.6 ps for the paths that run
+carries (run K's circuits); the difference is open.
 
 ![supply-induced jitter by path](plots/supply_jitter.png)
 
 ## Power
 
-| block at tt | budget (mW) | run Q (mW) |
+| block at tt | budget (mW) | run Y (mW) |
 |---|---|---|
-| vco_core | 3.6 | 3.67 |
+| vco_core | 3.6 | 3.66 |
 | vco_buf | 2.4 | 2.34 |
-| div_chain | 7.1 | 8.21 |
-| out_buf | 4.8 | 8.61 |
+| div_chain | 7.1 | 9.22 |
+| out_buf | 4.8 | 8.63 |
 | cp | 0.8 | 0.53 |
 | bias | 0.4 | 0.37 |
-| whole loop, transistors (loop bench) | 19.5 (row: 36) | 23.67 |
+| whole loop, transistors (loop bench) | 19.5 (row: 36) | 24.51 |
 | nesko_ctrl (flow, typical) | none | 5.30 |
-| whole loop and controller | 36 (row) | 28.97 |
+| whole loop and controller | 36 (row) | 29.81 |
 
 The controller's figure is the flow's report_power at typical with OpenSTA's default activity, clk at
 10 ns and fb4 at 8 ns (run O's flow bench); in lock fb4 runs

@@ -1450,7 +1450,7 @@ fbdbe39's tree, 2026-12-23) gives 19.96 ps against 20, now at N = 30 and 1.66 MH
 loop keeps -31.8 ps at ss by hand (-26.5 ps before the retimer).
 Cause: with the feedback path's delay taken out, what reaches the varactor slices through the core's
 coupling capacitors (bias_slice_hold) sets the figure near the loop's bandwidth.
-Fix: none in the divider. The row is met with 0.04 ps to spare; the oscillator's share waits on the
+Fix: none in the divider. The row is met with 0.04 ps to spare (run Y, .ci/run on 9d9c41a, repeats it); the oscillator's share waits on the
 regulated tank supply (signoff/pending, supply_budget and bias_slice_hold).
 
 ## Crossings, third loop
