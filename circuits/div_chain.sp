@@ -25,8 +25,8 @@ Cwire_clock4 clock4 vss 5f ; estimated wire load
 
 * FB RETIMER
 * fb is stage 3's mod output taken again on the next fall of stage 2's CML clock, so that only that CML
-* edge, one CML latch and the converter set its delay against vdd. The mod output has settled a period
-* before that fall and changes a mod-latch delay after it.
+* edge, one CML latch and the converter set its delay against vdd. The mod output changes a mod-latch
+* delay after one fall and is held by the retimer at the next.
 X7 clock3_p clock3_n mod3 retimed_p retimed_n ib vdd vss fb_retime
 X8 retimed_p retimed_n fb fb_b vdd vss cml2cmos
 Cwire_retimed_p retimed_p vss 5f ; estimated wire load

@@ -29,7 +29,8 @@ XM9 master_track clock_high vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; tail at the
 XM10 master_hold clock_low vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; tail
 
 * SLAVE LATCH, TRACKS WHILE CKP IS LOW: q = master
-* q's edge follows ckp's fall by one CML latch delay, which hardly moves with vdd.
+* q's edge follows ckp's fall by one CML latch delay. Its move with vdd is small and of the opposite sign
+* to the converter's.
 XR5 vdd qb vss rppd w=0.6u l=8.8u b=0 ; 4 k: the master's swing at 1.2 x its current
 XR6 vdd q vss rppd w=0.6u l=8.8u b=0 ; 4 k
 XM11 qb master_p slave_track vss sg13_lv_nmos w=3u l=0.13u ng=1 ; 1.2 x XM5: drives the converter's 6 um gates
