@@ -479,3 +479,9 @@ where they are used.
      - fb retimed by a CML flop on stage 2's output (fb_retime).
      - supply_jitter_cold
      - Runs X2, Y: 19.96 ps, divider -0.095 ps/mV; oscillator's share 18.2 ps.
+   * - DR-39
+     - Datasheet said out_buf stops at ss, and implied DR-20's pre_layout=1 bound holds on today's drawing.
+     - low
+     - Both sentences corrected.
+     - clk_out rows at ss; doc/notes-outbuf.md, Crossings
+     - Run Y: clk_out met at ss. The bound was not rerun here.

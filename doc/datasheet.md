@@ -184,13 +184,12 @@ Magic writes every finger as a device of its own, 946 transistors against the sc
 MOS carry pre_layout=0, which drops the gate's fringe to the contacts inside the fingers, and Magic does
 not draw that fringe. The merge therefore adds each device's overlap and outer-fringe terms back as fixed
 capacitors (443.3 fF in all), and `make layout` checks that the extracted tank holds at least the bare
-schematic's plus Magic's wiring on p and n: 598.7 against 549.3 fF at the top band and 747.1 against
-733.2 fF at the bottom, at tt (ef03ee1). The model's charge-length term, also shortened by pre_layout=0,
-is left out. With pre_layout=1 on every device as a bound, the range margin was 88.0 / 99.8 / 27.2 MHz at
-tt / ss / ff on 4a2ca0d's drawing, whose top band sat 23-27 MHz lower than ef03ee1's; that bound was not
-rerun. XC4 went from 9.1 to 4.1 um and the fixed MOS capacitor from 172 to 164 cells for the restored
-fringe (doc/notes-layout.md), and XC4 to 3.3 um with slice 2's four more cells for the local gain at ss
-(doc/notes-vco.md).
+schematic's plus Magic's wiring on p and n: 598.7 against 549.3 fF at the top band and 747.1 against 733.2
+fF at the bottom, at tt (ef03ee1). The model's charge-length term, also shortened by pre_layout=0, is left
+out. With pre_layout=1 on every device as a bound, the present drawing's highest band top falls below 6.25
+GHz at ff, so the range holds on the restored-fringe netlist and not at that bound. XC4 went from 9.1 to
+4.1 um and the fixed MOS capacitor from 172 to 164 cells for the restored fringe (doc/notes-layout.md),
+and XC4 to 3.3 um with slice 2's four more cells for the local gain at ss (doc/notes-vco.md).
 
 ## Pump, PFD and loop model
 
@@ -296,12 +295,12 @@ find weakest at 0.30 V, and the table is run Y's.
 | divider latency, tank to fb (ps) | 319 | 360 | 281 |  |
 
 out_buf is two current-tailed CML stages into self-biased inverter pairs. It gives a CMOS clock at tt, ff
-and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), but at ss, and at ss and -40 °C, its
-inverters have a gain of about 1.04 at 6.25 GHz and the output stops: the clock is unusable at the slow
-corner in this cut. fb is stage 3's mod output retimed by a CML flip-flop on stage 2's falling output and
-driven by its own cml2cmos, so its delay against vdd is that of one CML latch and the converter
-(doc/notes-divider.md, Feedback retimer). Every divider count is right at every corner; the stage 2/3 mod
-loop misses its period by 30 ps at ss, 5 ps more than before the retimer, whose clock loads stage 2.
+and ff at 125 °C and 1.14 V (`python3 -m benches.outbuf`, b43a6d7), and, with the tuned stages, at ss and
+at ss and -40 °C (the table above and doc/notes-outbuf.md, Crossings). fb is stage 3's mod output retimed
+by a CML flip-flop on stage 2's falling output and driven by its own cml2cmos, so its delay against vdd is
+that of one CML latch and the converter (doc/notes-divider.md, Feedback retimer). Every divider count is
+right at every corner; the stage 2/3 mod loop misses its period by 30 ps at ss, 5 ps more than before the
+retimer, whose clock loads stage 2.
 
 ## Jitter
 
