@@ -182,13 +182,16 @@ def strip_contacts(x0, pitch, fingers, y_even, y_odd):
         via(1, x_strip, y_strip)
 
 
+RING_INSET = 0.08  # a guard ring's Metal1 bars stand this far inside its taps
+
+
 def ring(x1, y1, x2, y2, bar=0.6):
     """ptap guard ring of four bars, corners left open in diffusion and closed in Metal1."""
     pcell("ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{bar:.3f}u")
     pcell("ptap1", x1, y2 - bar, w=f"{x2 - x1:.3f}u", l=f"{bar:.3f}u")
     for x in (x1, x2 - bar):
         pcell("ptap1", x, y1 + bar + 0.4, w=f"{bar:.3f}u", l=f"{y2 - y1 - 2 * bar - 0.8:.3f}u")
-    inner = 0.08
+    inner = RING_INSET
     box(METAL[1], x1 + inner, y1 + inner, x2 - inner, y1 + bar - inner)
     box(METAL[1], x1 + inner, y2 - bar + inner, x2 - inner, y2 - inner)
     box(METAL[1], x1 + inner, y1 + inner, x1 + bar - inner, y2 - inner)
@@ -219,6 +222,7 @@ RAIL_OUTER = PAIR_GAP + PAIR_WIDTH
 STRIPE = 0.35
 BANK_STRIPE = 0.28  # p and n stripes alternate at 0.51 um
 TRUNK = 2.0  # half width of the tail's Metal3 trunk
+Y_GATE_STRAP_TOP = PAIR_FINGER + 0.34 + 0.36  # gate_strap()'s contact row and 0.36 um of Metal1 above it
 
 for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
     tank, half = f"tank {net}", f"tail {net}"
@@ -267,7 +271,7 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
     gate = f"gate {other}"
     outer_end = first - 0.13 if side < 0 else last + 0.13
     column = side_x(side, 0.35, 1.2)
-    strap(gate, "Metal1, gate strap", GATE_MA, 1, outer_end, y_gate - 0.15, side * 0.35, y_gate + 0.36, "x",
+    strap(gate, "Metal1, gate strap", GATE_MA, 1, outer_end, y_gate - 0.15, side * 0.35, Y_GATE_STRAP_TOP, "x",
           run=0.5 * PAIR_WIDTH + PAIR_GAP - 1.2)
     box(METAL[1], column[0], 0.0, column[1], y_gate + 0.15)
     level = 4 if side < 0 else 3
@@ -284,8 +288,10 @@ for side, net, other in ((-1, "p", "n"), (1, "n", "p")):
               run=PAIR_GAP + 0.6)
 
 # guard ring around the pair
+# Its upper bar's Metal1 (0.44 um) runs 15 um beside each 0.51 um gate strap: M1.e asks 0.22 um there.
 RING_X = RAIL_OUTER + 0.8
-ring(-RING_X - 0.6, SOURCE_BAR[0] - 1.0, RING_X + 0.6, DRAIN_BAR[0] + 0.6)
+M1_WIDE_SPACE = 0.22  # M1.e: beside a Metal1 line wider than 0.3 um, over a run of more than 1.0 um
+ring(-RING_X - 0.6, SOURCE_BAR[0] - 1.0, RING_X + 0.6, Y_GATE_STRAP_TOP + M1_WIDE_SPACE - RING_INSET + 0.6)
 Y_RING_BOTTOM = SOURCE_BAR[0] - 1.0
 
 # TAIL
