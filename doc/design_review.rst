@@ -485,3 +485,10 @@ where they are used.
      - Both sentences corrected.
      - clk_out rows at ss; doc/notes-outbuf.md, Crossings
      - Run Y: clk_out met at ss. The bound was not rerun here.
+   * - DR-40
+     - Issue 36: M1.e, the pair's guard ring 0.18 um from the 0.51 um gate straps; the deck's shielded
+       rule does not report it.
+     - medium
+     - Ring's upper bar set from the straps' top plus 0.22 um.
+     - vco_core drc, lvs and rows; M1.e by a KLayout script run by hand, not in CI
+     - Run K1 on c5df2ad: SIGNOFF PASS, no M1.e pair.

@@ -150,10 +150,12 @@ caught) and vco_core in SIGNOFF PASS. Its highlights:
 - nesko_ctrl through the stock OpenROAD flow on two cores: no route violation, setup slack 0.461 / 0.785 ns
   and hold slack 0.350 / 0.082 ns at the slow / fast corner, 5.30 mW at typical.
 
-In runs U and Y `signoff run signoff/vco_core.toml` ends in SIGNOFF PASS: no DRC violation in the kit's deck, an
-LVS match, the range over 5.95-6.25 GHz held with 106.0 to 152.6 MHz to spare on the extracted core with its
-gate fringe restored, the tank at its weakest point 0.248-0.690 V against the chain's 0.15 V, start-up in
-79-159 ns against 250 ns, and both of its faults caught. `make layout` prints every budgeted path within
+In run K1 (c5df2ad, 2026-12-25) `signoff run signoff/vco_core.toml` ends in SIGNOFF PASS: no DRC violation in
+the kit's deck, an LVS match, the range over 5.95-6.25 GHz held with 107.8 to 154.5 MHz to spare on the
+extracted core with its gate fringe restored, the tank at its weakest point 0.248-0.690 V against the chain's
+0.15 V, start-up in 79-159 ns against 250 ns, and both of its faults caught. The deck's M1.e does not report
+a narrow space beside wide Metal1 (doc/datasheet.md, Drawn oscillator core); a KLayout script run by hand, not
+in CI, finds none on this drawing. `make layout` prints every budgeted path within
 its resistance budget (doc/notes-layout.md). Extracted with resistance outside CI (`make layout-rc`, on
 31f0f4a's drawing, before slice 2 grew), the core oscillates at tt and ss with its range within 0.15 %,
 and its weakest point sustains at ss at 0.189 V, 28 % under the capacitance-only netlist (signoff/pending).

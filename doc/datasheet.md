@@ -158,25 +158,26 @@ sustains and clears the chain's 0.15 V, but 7 % and 28 % low, because its small-
 ngspice on 31f0f4a's drawing, 2026-12-22). The resistive extraction was not rerun on ef03ee1's drawing,
 whose slice 2 has 20 cells and XC4 3.3 um; the drawn-shape column is that drawing's.
 
-Run V1 is `signoff run signoff/vco_core.toml -j 3` in the project at ef03ee1 (2026-12-22): SIGNOFF PASS,
+Run K1 is `signoff run signoff/vco_core.toml -j 4` in the project at c5df2ad (2026-12-25): SIGNOFF PASS,
 with DRC, LVS, extraction, three rows at three corners and both faults (a missing via on a bank switch's
 gate line, caught by LVS; the 4-unit bank switch at ten times its width in schematic and drawing alike,
 caught by the range row).
 
 | check or figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| range margin over 5.95-6.25 GHz (MHz) | 152.6 | 150.0 | 105.9 | at least 0 |
-| highest band top, code 0 at 0.30 V (GHz) | 6.403 | 6.400 | 6.356 | |
-| lowest band bottom, code 7 at 0.85 V (GHz) | 5.759 | 5.691 | 5.780 | |
-| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.552 | 0.249 | 0.690 | at least 0.15, the chain's need at ss |
-| start from the tail's release to 90 % of the swing (ns) | 98 | 158 | 79 | at most 250 |
+| range margin over 5.95-6.25 GHz (MHz) | 154.5 | 152.0 | 107.8 | at least 0 |
+| highest band top, code 0 at 0.30 V (GHz) | 6.405 | 6.402 | 6.358 | |
+| lowest band bottom, code 7 at 0.85 V (GHz) | 5.761 | 5.692 | 5.781 | |
+| tank amplitude at the weakest point, code 7 at 0.85 V, settled (V) | 0.552 | 0.248 | 0.690 | at least 0.15, the chain's need at ss |
+| start from the tail's release to 90 % of the swing (ns) | 98 | 159 | 79 | at most 250 |
 
 | check or figure | result |
 |---|---|
-| DRC, the kit's KLayout deck | no violation (run V1) |
-| LVS against circuits/vco_core.sp | match (run V1) |
-| area | 14711 um2 (run V1, vco_core.area_um2), 63.6 x 231.3 um |
-| wiring capacitance | 1419 fF in all with the restored gate fringe (run V1, vco_core.wiring_fF) |
+| DRC, the kit's KLayout deck | no violation (run K1) |
+| M1.e, 0.22 um beside Metal1 wider than 0.3 um over more than 1.0 um | no violation (the same for Mn.e, M1.f and Mn.f), by the deck's own expressions made transparent, in a KLayout script run by hand on c5df2ad's drawing, not in CI: in the deck, shielded, Metal1's own edge hides its wide part and the rule reports no such space |
+| LVS against circuits/vco_core.sp | match (run K1) |
+| area | 14711 um2 (run K1, vco_core.area_um2), 63.6 x 231.3 um |
+| wiring capacitance | 1417 fF in all with the restored gate fringe (run K1, vco_core.wiring_fF) |
 
 Magic writes every finger as a device of its own, 946 transistors against the schematic's 21 instances.
 `make layout` merges the fingers that share their nets, model and every parameter into one device with m
@@ -184,8 +185,8 @@ Magic writes every finger as a device of its own, 946 transistors against the sc
 MOS carry pre_layout=0, which drops the gate's fringe to the contacts inside the fingers, and Magic does
 not draw that fringe. The merge therefore adds each device's overlap and outer-fringe terms back as fixed
 capacitors (443.3 fF in all), and `make layout` checks that the extracted tank holds at least the bare
-schematic's plus Magic's wiring on p and n: 598.7 against 549.3 fF at the top band and 747.1 against 733.2
-fF at the bottom, at tt (ef03ee1). The model's charge-length term, also shortened by pre_layout=0, is left
+schematic's plus Magic's wiring on p and n: 598.3 against 548.9 fF at the top band and 746.8 against 732.8
+fF at the bottom, at tt (c5df2ad). The model's charge-length term, also shortened by pre_layout=0, is left
 out. With pre_layout=1 on every device as a bound, the present drawing's highest band top falls below 6.25
 GHz at ff, so the range holds on the restored-fringe netlist and not at that bound. XC4 went from 9.1 to
 4.1 um and the fixed MOS capacitor from 172 to 164 cells for the restored fringe (doc/notes-layout.md),

@@ -1837,6 +1837,17 @@ the bank resistors' columns, landed beside the end pad of the resistor at x = -2
 Fix: the script takes each slice's tie from the ring's upper bar where the lower one lies within 0.6 um of
 a bank resistor's end pad. DRC is clean on ef03ee1.
 
+### layout 14. The pair's guard ring stood 0.18 um from the gate straps (M1.e)
+Symptom: issue 36, on be69a01: two M1.e violations at (-7.93, 2.79) and (7.93, 2.79), which neither
+signoff's drc (run AA) nor the kit's run_drc.py on that drawing reports.
+Cause: the ring's upper bar (Metal1, 0.44 um) was placed from the drain bar, 0.18 um above the gate straps
+(Metal1, 0.51 um) over 15.16 um: the plain M1.b space, where M1.e asks 0.22 um beside a line wider than
+0.3 um over a run of more than 1.0 um. The deck's M1.e is a shielded separation of Metal1 from its own
+wide part, and Metal1's own edge hides the wide part, so it reports no such space.
+Fix: the bar's place is taken from the straps' top plus 0.22 um (0.04 um higher). The deck's expression
+made transparent, in a KLayout script run by hand, gives 4 edge pairs on be69a01's drawing and 0 on
+c5df2ad's; run K1 on c5df2ad passes, range_margin 107.8 MHz at worst.
+
 ## Output buffer, tuned stages
 
 These follow out_buf 6 and answer DR-21. Every attempt was first run on a sine through vco_buf (the
