@@ -491,4 +491,4 @@ where they are used.
      - medium
      - Ring's upper bar set from the straps' top plus 0.22 um.
      - vco_core drc, lvs and rows; M1.e by a KLayout script run by hand, not in CI
-     - Run K1 on c5df2ad: SIGNOFF PASS, no M1.e pair.
+     - Run K1 on c5df2ad: SIGNOFF PASS, no M1.e pair. Run AB: supply_jitter_cold 20.15 ps, pending.

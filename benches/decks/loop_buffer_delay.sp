@@ -6,7 +6,9 @@
 
 Vsupply vdd 0 {vdd}
 Vsource ref_ideal 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n 2)
-Xrefbuf ref ref_ideal vdd 0 sg13g2_buf_1
+* through the same 1 k as in whole_loop.sp, so that the delay read here is the one the loop runs see
+Rref ref_ideal ref_in 1k
+Xrefbuf ref ref_in vdd 0 sg13g2_buf_1
 Vfb fb 0 0
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 

@@ -50,8 +50,11 @@ Rp3 p3_driver p3 1k
 Vclear ref_clear 0 pulse(0 {vdd} {clear} 50p 50p 0.5n 3n 2)
 Vfix ref_fix 0 pulse(0 {vdd} {fix} 50p 50p 0.5n 1 1)
 Vperiodic ref_periodic 0 pulse(0 {vdd} {first} 50p 50p {period/2 - 50e-12} {period} {count})
+* The sum drives the buffer through 1 k, as the controls do: straight on the buffer's gates it can stop
+* the run (timestep too small on its branch at a reference fall, at ss on the drawn core).
 Bref ref_ideal 0 v = v(ref_clear) + v(ref_fix) + v(ref_periodic)
-Xrefbuf ref ref_ideal vdd 0 sg13g2_buf_1
+Rref ref_ideal ref_in 1k
+Xrefbuf ref ref_in vdd 0 sg13g2_buf_1
 
 * THE PLL, ITS OUTPUT LOADED BY 100 FF A SIDE, ITS LOGIC OUTPUTS BY WIRE AND FLIP-FLOP PINS
 Xpll ref clk_out clk_outb fb fb4 q0 q1 clk pherr vtune en b0 b1 b2 icp0 icp1 icp2 icp3 icp4

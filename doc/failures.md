@@ -1453,6 +1453,17 @@ coupling capacitors (bias_slice_hold) sets the figure near the loop's bandwidth.
 Fix: none in the divider. The row is met with 0.04 ps to spare (run Y, .ci/run on 9d9c41a, repeats it); the oscillator's share waits on the
 regulated tank supply (signoff/pending, supply_budget and bias_slice_hold).
 
+### supply 7. The row at ss and -40 C over its limit on the moved ring's core
+Symptom: run AB (`.ci/run` on a clean clone of a256a65, 2026-12-25) gives supply_jitter_cold 20.15 ps
+against 20; run AA had 19.96 ps. supply_jitter at ss went from 16.46 to 15.76 ps, at tt and ff it moved
+by 0.02 ps or less.
+Cause: the only circuit change between the runs is the pair's guard ring, 0.04 um further from the gate
+straps for M1.e (layout 14), which takes 0.4 fF off the tank at tt and raises the range by about 2 MHz.
+The row held with 0.04 ps to spare (supply 6). In run AB the oscillator's pushing gives 18.41 ps of it
+(18.2 in run X2) and the divider 2.11 ps (2.1), at N = 30 and 1.66 MHz as before.
+Fix: none in this cut. The row stays on signoff/pending, unmet, with its figure; the oscillator's share
+waits on the regulated tank supply, as in supply 6.
+
 ## Crossings, third loop
 
 ### crossing 1. The pump's DC deck finds no operating point at ss and -40 C
@@ -1847,6 +1858,17 @@ wide part, and Metal1's own edge hides the wide part, so it reports no such spac
 Fix: the bar's place is taken from the straps' top plus 0.22 um (0.04 um higher). The deck's expression
 made transparent, in a KLayout script run by hand, gives 4 edge pairs on be69a01's drawing and 0 on
 c5df2ad's; run K1 on c5df2ad passes, range_margin 107.8 MHz at worst.
+
+### layout 15. The whole loop at ss stopped at a reference fall on the moved ring's core
+Symptom: run AB (`.ci/run` on a clean clone of a256a65, 2026-12-25): the loop bench at ss stopped in the
+whole loop's leading run with "Timestep too small ... trouble with node bref#branch" at 37.13 ns, the
+sixth fall of the reference, so loop_lock, model_agreement and the whole-loop rows had no value there.
+Cause: the same as layout 7's, on the one ideal source left on a gate: the reference's sum of pulses drove
+the kit buffer's input directly. The 0.4 fF lighter tank moved the run's events against the reference's.
+Fix: the sum drives the buffer through 1 k, as the controls do, and the buffer-delay deck carries the same
+1 k. Run L1 (run AB's leading-run folder at ss, the deck with the 1 k, ngspice by hand, 2026-12-25) ran to
+its end at 62.3 ns in 321 s. Run L2 (`signoff sim signoff/nesko.toml loop --corner ss -j 8` on a256a65's
+tree with both decks changed, 2026-12-25, 14 minutes) meets every loop row at ss, model_agreement 6.15 %.
 
 ## Output buffer, tuned stages
 

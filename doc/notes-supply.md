@@ -143,8 +143,10 @@ Every crossing but X2 is at 1.14 V. At ff, 125 C and 1.14 V (run X6) the pushing
 point (the bias block's npn in source stepping and the transient operating point), so that crossing has no
 supply figure. Run Y, .ci/run on a clean clone of 9d9c41a (2026-12-23), repeats X2's figures at ss and -40 C
 to the digits shown and gives 11.5, 16.5 and 11.1 ps at tt, ss and ff. With the retimer the divider's share is 2.2 ps or less, and the oscillator's pushing sets
-the figure everywhere. At ss and -40 C it gives 18.2 ps at N = 30 near 1.7 MHz, which leaves the row 0.04
-ps of margin.
+the figure everywhere. At ss and -40 C it gave 18.2 ps at N = 30 near 1.7 MHz, which left the row 0.04
+ps of margin. Run AB, .ci/run on a clean clone of a256a65 (2026-12-25), on the drawing whose pair's guard
+ring stands 0.04 um higher for M1.e, gives 20.15 ps there (oscillator 18.41 ps, N = 30, 1.66 MHz), over the
+row by 0.15 ps (signoff/pending, supply_jitter_cold), and 11.5, 15.8 and 11.1 ps at tt, ss and ff.
 
 ## What sets the figure
 
