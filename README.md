@@ -153,14 +153,15 @@ caught) and vco_core in SIGNOFF PASS. Its highlights:
 Since run Y the pair's guard ring stands 0.04 um higher for M1.e (issue 36). Run AB (`bash .ci/run` on a clean
 clone of a256a65, 2026-12-25) gives supply_jitter_cold 20.15 ps against 20, now on signoff/pending, and
 15.8 ps at ss; the range rows moved by 2 MHz at most (5.692-5.781 and 6.358-6.404 GHz). Its loop bench at
-ss stopped in a whole-loop run, which the reference's 1 k drive in benches/decks/whole_loop.sp answers
-(doc/failures.md, layout 15).
+ss stopped in a whole-loop run; with the reference's 1 k drive in benches/decks/whole_loop.sp, run AC (the same
+on 4d07d38) meets every loop row at ss (doc/failures.md, layout 15). The table and highlights above stay run
+Y's.
 
 In run K1 (c5df2ad, 2026-12-25) `signoff run signoff/vco_core.toml` ends in SIGNOFF PASS: no DRC violation in
 the kit's deck, an LVS match, the range over 5.95-6.25 GHz held with 107.8 to 154.5 MHz to spare on the
 extracted core with its gate fringe restored, the tank at its weakest point 0.248-0.690 V against the chain's
 0.15 V, start-up in 79-159 ns against 250 ns, and both of its faults caught. The deck's M1.e does not report
-a narrow space beside wide Metal1 (doc/datasheet.md, Drawn oscillator core); a KLayout script run by hand, not
+a narrow space beside wide Metal1 (signoff/pending, vco_core_drc_wide_space); a KLayout script run by hand, not
 in CI, finds none on this drawing. `make layout` prints every budgeted path within
 its resistance budget (doc/notes-layout.md). Extracted with resistance outside CI (`make layout-rc`, on
 31f0f4a's drawing, before slice 2 grew), the core oscillates at tt and ss with its range within 0.15 %,
