@@ -30,7 +30,7 @@ SOURCES = {
     "schematic": (
         "icp_mismatch", "pfd_reset_short", "pfd_reset_long", "pfd_height", "lockdet_wrong", "bias_start",
         "transfer_ratio_static_low", "transfer_ratio_static_high",
-        "transfer_ratio_low", "transfer_ratio_high", "transfer_spread"),
+        "transfer_ratio_low", "transfer_ratio_high", "transfer_spread", "supply_fb_settled", "supply_fb_settled_cold"),
     "model": (
         "bandwidth_low", "bandwidth_high", "phase_margin", "lock_time", "modes_locked", "jitter", "jitter_stretch",
         "supply_jitter", "supply_jitter_cold", "model_agreement", "bandwidth_high_tt", "calibration_bandwidth_tt",

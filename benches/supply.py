@@ -21,13 +21,16 @@ PUSH_STOP = 4.7e-9
 PUSH_RECORD = 3.5e-9
 SHIFT = 0.02  # V each side of vdd for the delays and the pump
 FREF = 200e6
-REF_PERIOD = 5e-9
 REF_FIRST = 1.25e-9
-JUMP = 19e-9  # the delay deck's supply step; the chain's coupling capacitors have settled by then
-DELAY_STOP = 28e-9
 DELAY_STEP = 4e-12  # 40 steps a cycle: the delays agree with a 3.2 ps step's within 0.3 % at tt
-BEFORE = (JUMP - 6e-9, JUMP - 0.05e-9)
-AFTER = (JUMP + 3e-9, DELAY_STOP)
+# The delay deck's windows. fb settles from the chain's own start and again from the step through the chain's
+# coupling capacitors, tens of nanoseconds at ss and -40 C; supply_fb_drift_ps shows what is left in each window.
+JUMP = 60e-9  # the supply step
+WINDOW = 12e-9  # two of fb's periods at least (5.17 ns at 6.0 GHz), so that its drift across a window reads
+SETTLE = 20e-9  # from the step to the after-window
+BEFORE = (JUMP - WINDOW, JUMP - 0.05e-9)
+AFTER = (JUMP + SETTLE, JUMP + SETTLE + WINDOW)
+DELAY_STOP = AFTER[1]
 N = 31
 AC_COLUMNS = ("vvar1", "vvar2", "vvar3", "vtune", "vmid", "itail", "core")
 LEVEL_COLUMNS = ("vlo", "vhi", "slice1_p", "slice1_n", "slice2_p", "slice2_n", "slice3_p", "slice3_n")
@@ -145,6 +148,17 @@ def phase_delay(edges, origin, period, window):
     return float(centre + np.mean(spread))
 
 
+def phase_drift(edges, origin, period, window):
+    """Move of a clock's edges against the grid across the window, its last edge less its first (s). A window
+    with fewer than two edges has no drift."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edges between {window[0]:.3g} and {window[1]:.3g} s: no drift to read")
+    folded = np.mod(inside - origin, period)
+    return float(wrapped(folded[-1] - folded[0], period))
+
+
 def step_shift(edges_before, edges_after, origin, period, before=BEFORE, after=AFTER):
     """Change of an edge's delay across the supply step (s), its two windows read against the same grid."""
     low = phase_delay(edges_before, origin, period, before)
@@ -154,7 +168,8 @@ def step_shift(edges_before, edges_after, origin, period, before=BEFORE, after=A
 
 def delay_sensitivities(time_s, columns, vdd, shift, frequency, before=BEFORE, after=AFTER):
     """Supply sensitivity (s/V, later positive) of vco_buf, the chain to fb, out_buf and the reference's buffer,
-    from one run with the supply stepped from vdd - shift to vdd + shift."""
+    from one run with the supply stepped from vdd - shift to vdd + shift, and fb's larger drift against the
+    drive across either window (s), which a settled chain keeps near zero. The reference runs at fb's period."""
     period = 1 / frequency
     low, high = (vdd - shift) / 2, (vdd + shift) / 2
     differential = columns["v(ip)"] - columns["v(in)"]
@@ -166,13 +181,15 @@ def delay_sensitivities(time_s, columns, vdd, shift, frequency, before=BEFORE, a
                            waves.crossings(time_s, columns["v(clk_out)"], high), 0.0, period, before, after)
     except MeasureError:
         clock = None
-    fb = step_shift(waves.crossings(time_s, columns["v(fb)"], low), waves.crossings(time_s, columns["v(fb)"], high),
-                    0.0, N * period, before, after)
+    fb_low, fb_high = (waves.crossings(time_s, columns["v(fb)"], level) for level in (low, high))
+    fb = step_shift(fb_low, fb_high, 0.0, N * period, before, after)
+    drift = max(abs(phase_drift(fb_low, 0.0, N * period, before)), abs(phase_drift(fb_high, 0.0, N * period, after)))
     reference = step_shift(waves.crossings(time_s, columns["v(ref)"], low),
-                           waves.crossings(time_s, columns["v(ref)"], high), REF_FIRST, REF_PERIOD, before, after)
+                           waves.crossings(time_s, columns["v(ref)"], high), REF_FIRST, N * period, before, after)
     span = 2 * shift
     return {"vco_buf": buffer_shift / span, "divider": (fb - buffer_shift) / span,
-            "out_buf": None if clock is None else (clock - buffer_shift) / span, "reference": reference / span}
+            "out_buf": None if clock is None else (clock - buffer_shift) / span, "reference": reference / span,
+            "fb_drift": drift}
 
 
 def pump_sensitivity(nominal, moved, slope, shift):
@@ -245,7 +262,7 @@ def delays(where, amplitude, n):
     """The edges' supply sensitivities from the stepped run, driven by a sine at the mode's frequency and the
     tank's amplitude in its band."""
     params = {"vdd": where.vdd, "shift": SHIFT, "amplitude": amplitude, "frequency": n * FREF, "first": REF_FIRST,
-              "jump": JUMP, "step": f"{DELAY_STEP * 1e12:.2f}p", "stop": f"{DELAY_STOP * 1e9:.2f}n"}
+              "period": N / (n * FREF), "jump": JUMP, "step": f"{DELAY_STEP * 1e12:.2f}p", "stop": f"{DELAY_STOP * 1e9:.2f}n"}
     run = nglib.simulate("supply_delay", f"supply_delay_n{n}", where, params=params)
     return delays_from(run.folder, where.vdd, n), vco.analysis_seconds(run.text)
 
@@ -343,10 +360,16 @@ def worst_mode(per_mode, name="supply_jitter_pp_ps"):
 
 
 def mode_figures(per_mode):
-    """The worse mode's figures under the row's names, and each mode's own total."""
+    """The worse mode's figures under the row's names, each mode's own total, and fb's larger drift of the two."""
     worst = worst_mode(per_mode)
     figures = dict(per_mode[worst])
+    drifts = {n: found["supply_fb_drift_ps"] for n, found in per_mode.items() if "supply_fb_drift_ps" in found}
+    figures.pop("supply_fb_drift_ps", None)
+    if len(drifts) == len(per_mode):  # a mode without its drift leaves the row without a figure
+        figures["supply_fb_drift_ps"] = max(drifts.values())
     for n, found in per_mode.items():
+        if n in drifts:
+            figures[f"supply_fb_drift_n{n}_ps"] = drifts[n]
         for name in ("supply_jitter_pp_ps", "supply_jitter_no_out_buf_pp_ps"):
             if name in found:
                 figures[name.replace("supply_jitter_", f"supply_jitter_n{n}_")] = found[name]
@@ -385,6 +408,7 @@ def corner_figures(point, frequency, ac, gains, edges, pumped):
         "supply_vco_buf_ps_per_mv": edges["vco_buf"] * 1e9,
         "supply_divider_ps_per_mv": edges["divider"] * 1e9,
         "supply_reference_ps_per_mv": edges["reference"] * 1e9,
+        "supply_fb_drift_ps": edges["fb_drift"] * 1e12,
         "supply_pfd_ps_per_mv": pfd * 1e9,
         "supply_pump_ps_per_mv": (pump_total - pfd) * 1e9,
     }

@@ -301,3 +301,36 @@ def test_the_bias_rows_take_the_worse_mode_per_figure():
     for per_mode in ({30: first, 31: second}, {31: second, 30: first}):
         assert bench.worse_bias(per_mode) == {"bias_psrr_loaded_db": 41.0, "bias_slice_transfer_max": 0.38,
                                               "bias_tap_transfer_max": 0.02}
+
+
+def test_phase_drift_reads_a_settling_clock_and_not_a_settled_one():
+    period = 31 / 6.0e9
+    grid = np.arange(0, bench.DELAY_STOP, period) + 2e-9
+    assert bench.phase_drift(grid + 50e-12, 0.0, period, bench.BEFORE) == pytest.approx(0.0, abs=1e-18)
+    # a chain still settling from its start moves its edge by a few picoseconds a period
+    settling = grid + 20e-12 * np.exp(-grid / 10e-9)
+    found = bench.phase_drift(settling, 0.0, period, (13e-9, 24.95e-9))
+    inside = settling[(settling >= 13e-9) & (settling <= 24.95e-9)]
+    assert found == pytest.approx(np.mod(inside[-1], period) - np.mod(inside[0], period))
+    assert abs(found) > 1e-12
+
+
+def test_phase_drift_needs_two_edges():
+    with pytest.raises(bench.MeasureError):
+        bench.phase_drift(np.array([50e-9]), 0.0, 31 / 6.0e9, bench.BEFORE)
+
+
+@pytest.mark.parametrize("frequency", [6.0e9, 6.2e9])
+def test_each_window_holds_two_of_fb_periods_after_the_step(frequency):
+    period = bench.N / frequency
+    for low, high in (bench.BEFORE, bench.AFTER):
+        assert high - low >= 2 * period
+    assert bench.BEFORE[1] < bench.JUMP < bench.AFTER[0] <= bench.AFTER[1] == bench.DELAY_STOP
+
+
+def test_the_drift_row_takes_the_larger_mode_and_needs_both():
+    low = {"supply_jitter_pp_ps": 12.0, "supply_jitter_n": 30, "supply_fb_drift_ps": 0.4}
+    high = {"supply_jitter_pp_ps": 15.5, "supply_jitter_n": 31, "supply_fb_drift_ps": 0.1}
+    found = bench.mode_figures({30: low, 31: high})
+    assert found["supply_fb_drift_ps"] == 0.4 and found["supply_fb_drift_n31_ps"] == 0.1
+    assert "supply_fb_drift_ps" not in bench.mode_figures({30: {"supply_jitter_pp_ps": 12.0}, 31: high})
