@@ -44,9 +44,10 @@ Cload_q1 q1 0 12f ; a flip-flop pin and its wire
 
 * REFERENCE THROUGH ITS KIT BUFFER, INTO THE PFD AND REF_DIV2
 * The reference runs at fb's period (31 drive periods, 5.17 ns at 6.0 GHz), so that ref and fb keep their
-* phase and the PFD's pulses their width, as in lock; a 5 ns reference slides past fb at 6.0 GHz, and
-* ngspice stops where their edges meet.
-Vsource source 0 pulse(0 {vdd} {first} 50p 50p {period / 2 - 50p} {period})
+* phase and the PFD's pulses their width, as in lock. It is a squared sine, with no breakpoints: past about
+* 30 ns a pulse source's corners stop ngspice ("timestep too small" at a corner, every corner at 6.2 GHz).
+* 32: the slope at mid-level of a 50 ps edge, vdd over 50 ps.
+Bsource source 0 v = {vdd / 2} * (1 + tanh(32 * sin(2 * pi * (time - {first}) / {period})))
 Xrefbuf ref source logic_vdd 0 sg13g2_buf_1
 Xref_div ref clk logic_vdd 0 ref_div2
 Cwire_clk clk 0 50f ; clk's wire to the controller, estimated
