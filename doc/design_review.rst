@@ -491,4 +491,10 @@ where they are used.
      - medium
      - Ring's upper bar set from the straps' top plus 0.22 um.
      - vco_core drc, lvs and rows; M1.e by a KLayout script run by hand, not in CI
-     - Run K1 on c5df2ad: SIGNOFF PASS, no M1.e pair. Run AB: supply_jitter_cold 20.15 ps, pending.
+     - Run K1 on c5df2ad: SIGNOFF PASS, no M1.e pair.
+   * - DR-41
+     - Issue 39: supply bench read fb's delay before the chain settled.
+     - medium
+     - Step at 60 ns, settled windows; fb's drift held to 0.5 ps.
+     - supply_fb_settled, supply_fb_settled_cold
+     - Run M5: drift at most 0.31 ps; supply_jitter_cold 18.03 ps, met.

@@ -150,12 +150,14 @@ caught) and vco_core in SIGNOFF PASS. Its highlights:
 - nesko_ctrl through the stock OpenROAD flow on two cores: no route violation, setup slack 0.461 / 0.785 ns
   and hold slack 0.350 / 0.082 ns at the slow / fast corner, 5.30 mW at typical.
 
-Since run Y the pair's guard ring stands 0.04 um higher for M1.e (issue 36). Run AB (`bash .ci/run` on a clean
-clone of a256a65, 2026-12-25) gives supply_jitter_cold 20.15 ps against 20, now on signoff/pending, and
-15.8 ps at ss; the range rows moved by 2 MHz at most (5.692-5.781 and 6.358-6.404 GHz). Its loop bench at
-ss stopped in a whole-loop run; with the reference's 1 k drive in benches/decks/whole_loop.sp, run AC (the same
-on 4d07d38) meets every loop row at ss (doc/failures.md, layout 15). The table and highlights above stay run
-Y's.
+Since run Y the pair's guard ring stands 0.04 um higher for M1.e (issue 36), and the supply bench reads the
+delays once the chain has settled from its start, with the reference at fb's period (issue 39). Run AB (`bash
+.ci/run` on a clean clone of a256a65, 2026-12-25) moved the range rows by 2 MHz at most (5.692-5.781 and
+6.358-6.404 GHz), and run AC (the same on 4d07d38) meets every loop row at ss with the reference's 1 k drive
+in benches/decks/whole_loop.sp (doc/failures.md, layout 15). Run M5 (`signoff sim signoff/nesko.toml blocks
+--samples 0` on a clean clone of d9be874, 2026-12-25) gives supply jitter 11.7, 12.9, 18.0 and 11.3 ps at tt,
+ss, ss and -40 C and ff against 20 ps, with fb's drift across the delay deck's windows at most 0.31 ps
+against 0.5 (supply_fb_settled). The table and highlights above stay run Y's.
 
 In run K1 (c5df2ad, 2026-12-25) `signoff run signoff/vco_core.toml` ends in SIGNOFF PASS: no DRC violation in
 the kit's deck, an LVS match, the range over 5.95-6.25 GHz held with 107.8 to 154.5 MHz to spare on the

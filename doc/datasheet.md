@@ -10,7 +10,7 @@ nesko_ctrl goes through the kit's stock OpenROAD flow.
 
 Run Y is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 9d9c41a (2026-12-23, 8 cores, 60
 minutes for the whole .ci/run), with fb retimed on stage 2's CML output and the supply row at ss and -40 °C; the
-loop, output-clock, supply and power tables are its own, README.md shows its table, and it repeats run U's
+loop, output-clock and power tables are its own, README.md shows its table, and it repeats run U's
 calibration, pump, spur and jitter figures to the digits shown but for the margin noted below. Run U is `signoff run signoff/nesko.toml` inside .ci/run on a clean clone of 963fbc6 (2026-12-23, 8 cores, 53
 minutes for the whole .ci/run), with the PFD's output delay a copy of its reset path, the arbiter lock detector,
 every kit cell from its extracted layout and the transfer deck at 2.5 ps; the calibration, pump, spur and jitter
@@ -362,30 +362,31 @@ Figures of the flow bench in run O (bfa6e38, two cores); the area row is of `NUM
 
 ## Supply noise
 
-A 10 mV peak sine on vdd moves clk_out's edges by 11.5 ps peak to peak at typical (worst at 4.6 MHz), 15.8
-ps at ss (1.4 MHz), 20.15 ps at ss and -40 °C (1.7 MHz) and 11.1 ps at ff (4.5 MHz), against 20 ps (run
-AB: .ci/run on a clean clone of a256a65, 2026-12-25). Both modes run at every corner and the worse is
-taken (N = 30 gives 10.5, 15.8, 20.15 and 9.7 ps, N = 31 11.5, 13.4, 11.1 and 11.1 ps). fb is retimed on
-the CML side of the chain, so the divider's delay against vdd is -0.13, 0.00, -0.09 and -0.10 ps/mV (-1.02
-ps/mV at ss in run U and -1.28 at ss and -40 °C in run X1, where the row failed at 26.1 ps). The
-oscillator's pushing sets the figure at every corner. At ss and -40 °C the row is missed by 0.15 ps
-(signoff/pending, supply_jitter_cold; doc/failures.md, supply 7), and the design target of 10 ps is met at
-no corner (signoff/pending, supply_budget). At 1.14 V the crossings tt at -40 and 125 °C and ff at -40 °C
-give 11.0 to 12.1 ps (runs X3 to X5 on the earlier ring, doc/notes-supply.md); at ff, 125 °C and 1.14 V
-the pushing deck finds no operating point, so that crossing has no figure. The figure is a model. Each
-path is measured at the corner on the extracted core: pushing directly and through each bias level at the
-varactor slices' own nodes, by frequency, the divider's, reference buffer's and out_buf's delay against
-vdd, and the PFD and pump's charge. The paths are shaped by the loop at that corner and summed as phasors
+A 10 mV peak sine on vdd moves clk_out's edges by 11.7 ps peak to peak at typical (worst at 4.6 MHz), 12.9
+ps at ss (1.4 MHz), 18.0 ps at ss and -40 °C (1.8 MHz) and 11.3 ps at ff (4.5 MHz), against 20 ps (run M5:
+`signoff sim signoff/nesko.toml blocks --samples 0` on a clean clone of d9be874, 2026-12-25). Both modes run
+at every corner and the worse is taken (N = 30 gives 10.6, 12.9, 18.0 and 10.1 ps, N = 31 11.7, 11.7, 11.6
+and 11.3 ps). fb is retimed on the CML side of the chain, and its delay against vdd is -0.155, -0.169,
+-0.250 and -0.115 ps/mV, read once the chain has settled from its start: fb moves by at most 0.31 ps across
+the delay deck's windows, against 0.5 ps (rows supply_fb_settled and supply_fb_settled_cold). The
+oscillator's pushing sets the figure at every corner, and the design target of 10 ps is met at no corner
+(signoff/pending, supply_budget). At 1.14 V the crossings tt at -40 and 125 °C and ff at -40 °C give 11.2
+to 12.2 ps (run M6, the same bench at those crossings on d9be874, doc/notes-supply.md). At ff, 125 °C and
+1.14 V the chain divides by 23 once the delay deck's step takes its supply to 1.16 V, so that crossing has
+no figure (signoff/pending, supply_crossing_ff_hot_low). The figure is a model. Each path is measured at
+the corner on the extracted core: pushing directly and through each bias level at the varactor slices' own
+nodes, by frequency, the divider's, reference buffer's and out_buf's delay against vdd, and the PFD and
+pump's charge. The paths are shaped by the loop at that corner and summed as phasors
 (doc/notes-supply.md).
 
-| share at the worst frequency (ps), run AB | tt | ss | ss, -40 °C | ff |
+| share at the worst frequency (ps), run M5 | tt | ss | ss, -40 °C | ff |
 |---|---|---|---|---|
-| oscillator pushing | 9.59 | 12.66 | 18.41 | 9.51 |
-| divider | 1.61 | 0.01 | 2.11 | 1.41 |
-| reference buffer and PFD | 0.58 | 1.55 | 1.88 | 0.39 |
-| pump | 0.03 | 0.16 | 0.70 | 0.05 |
-| out_buf | 1.55 | 2.05 | 2.37 | 1.20 |
-| sum (phasors) | 11.50 | 15.76 | 20.15 | 11.11 |
+| oscillator pushing | 9.59 | 12.66 | 18.36 | 9.51 |
+| divider | 1.99 | 3.86 | 5.47 | 1.59 |
+| reference buffer and PFD | 0.58 | 1.53 | 1.83 | 0.37 |
+| pump | 0.03 | 0.16 | 0.69 | 0.05 |
+| out_buf | 1.62 | 1.95 | 2.39 | 1.24 |
+| sum (phasors) | 11.68 | 12.88 | 18.03 | 11.25 |
 
 What still reaches the varactors comes through the core's coupling capacitors and 5 k series resistors,
 which the bias block can't hold (signoff/pending, bias_slice_hold). A transient of the settling run at

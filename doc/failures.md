@@ -1464,6 +1464,41 @@ The row held with 0.04 ps to spare (supply 6). In run AB the oscillator's pushin
 Fix: none in this cut. The row stays on signoff/pending, unmet, with its figure; the oscillator's share
 waits on the regulated tank supply, as in supply 6.
 
+### supply 8. The delay deck read fb while the chain still settled from its own start
+Symptom: supply_jitter_cold read 20.15 ps (supply 7) with the divider at -0.095 ps/mV at ss and -40 C,
+and 0.00 ps/mV at ss (run AB). Issue 39 ran the same deck longer: fb's phase moved 8.7, 3.1, 1.5, 0.9
+and 0.4 ps a period from 12 ns, and under 0.15 ps from 38 ns; read after that, the divider moved about
+-0.24 ps/mV and the model gave 18.2 ps.
+Cause: the chain starts 0.5 ns into the run, and the deck stepped vdd at 19 ns and read fb over 13-18.95
+ns, while its coupling capacitors and bias lines still settled (supply 2 had moved the step from 14 to 19
+ns for the same drift at tt, and no figure showed what was left). The settling's +0.19 ps/mV stood
+against the step's own move, and the windows held one or two fb edges.
+Fix: the step at 60 ns, 12 ns windows that hold two of fb's periods, the after-window from 20 ns after
+the step (fb recovers 1.4 ps of the step in those 20 ns at ss and -40 C, run M1), and fb's drift across
+either window printed and held to 0.5 ps (supply_fb_settled, supply_fb_settled_cold). Run M5 (`signoff
+sim signoff/nesko.toml blocks --samples 0` on d9be874, 2026-12-25): divider -0.155 / -0.169 / -0.250 /
+-0.115 ps/mV at tt / ss / ss -40 C / ff, drift at most 0.31 ps, supply_jitter_cold 18.03 ps, met.
+
+### supply 9. The longer delay run stopped at a corner of the reference's pulse
+Symptom: run M2 (`signoff sim signoff/nesko.toml blocks --samples 0` on b6bda6a, 2026-12-25) stopped the
+N = 31 delay run at every corner, "timestep too small" at 33.75 or 36.25 ns with 5e-24 s of step, at
+vsource's branch (vlogic's at tt); run M3, the crossings on the same tree, stopped there too (vdiv4's
+branch at ff, 125 C, 1.14 V). The N = 30 runs, whose reference then ran at fb's 5.17 ns, reached 92 ns.
+Cause: a corner of the 5 ns pulse, where ngspice could not place its step; not a circuit event. A 1 k
+feed or a 50 ps shift of the source stopped at the same corners, and 100 ps edges ran to 40 ns (run M4,
+the deck by hand at ss -40 C and tt, 40 ns).
+Fix: the reference is a squared sine, vdd / 2 (1 + tanh(32 sin)), whose mid-level slope is that of the
+50 ps edge, with no corners. Where both ran (N = 30) it gives the same delays within 0.001 ps/mV, and it
+ran N = 31 to 92 ns at ss -40 C and tt (run M4), then at every corner in run M5.
+
+### supply 10. The chain divides by 23 at ff and 125 C on the 6.0 GHz drive
+Symptom: in run M6 (the blocks bench at ff, 125 C, 1.14 V on d9be874) the delay deck's chain at N = 31 on
+the 6.0 GHz drive counted 31 before the step and 23 from it on, so the crossing has no supply figure. By
+hand (run M7, the same deck): 23 with the step slowed to 5 ns and with the supply held at 1.16 or 1.20 V
+from the start, 31 at 1.12 V and with a 10 mV step about 1.14 V. On the 6.2 GHz drive it counts 31.
+Cause: not found; 23 is 31 - 8, and no stage was probed. No row runs the divider at ff and 125 C.
+Fix: none in issue 39, which asks for no circuit change; signoff/pending, div_count_ff_hot.
+
 ## Crossings, third loop
 
 ### crossing 1. The pump's DC deck finds no operating point at ss and -40 C

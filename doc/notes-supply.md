@@ -44,10 +44,15 @@ gain alone (N = 31 at every corner run).
   carry vdd's ripple from the tank nodes. vmid does not reach the tank in lock (it only drives the pump's
   buffer when forced), so it has no path.
 - Delays (supply_delay.sp). vco_buf, out_buf into 100 fF and the divider chain at N = 31 on a sine at the
-  mode's frequency (6.0 or 6.2 GHz) and its lock band's tank amplitude, and the reference's kit buffer into the PFD and ref_div2. Their
-  supply steps from vdd - 20 mV to vdd + 20 mV 19 ns into the run, and each edge's delay is read against
-  the ideal sine (or the ideal reference) before and after the step. The bias block stays at vdd in this
-  run. ref_div2 only clocks the logic and is not in the loop's path.
+  mode's frequency (6.0 or 6.2 GHz) and its lock band's tank amplitude, and the reference's kit buffer into
+  the PFD and ref_div2, the reference a squared sine at fb's period, so that ref and fb keep their phase as
+  in lock. The chain starts 0.5 ns into the run. Their supply steps from vdd - 20 mV to vdd + 20 mV at 60
+  ns, and each edge's delay is read against the ideal sine (or the ideal reference) over the 12 ns before
+  the step and over 12 ns from 20 ns after it, two of fb's periods each. fb's move against the drive across
+  either window, its last edge less its first, shows what is left of the chain's settling, from its start
+  and from the step; the rows supply_fb_settled and supply_fb_settled_cold hold it to 0.5 ps, which over
+  the 40 mV step is 0.013 ps/mV of the divider's delay. The bias block stays at vdd in this run. ref_div2
+  only clocks the logic and is not in the loop's path.
 - PFD and pump (supply_pump.sp). The pump bench's transfer run at its code and zero error, repeated with
   the whole deck 20 mV up. The change in charge per cycle over the transfer's slope is the equivalent
   phase error, and the change in up's edge against dn's is the PFD's own part of it. Both inputs pass
@@ -73,80 +78,62 @@ a 200-point-a-decade grid, and each path's own share is printed at that frequenc
 
 ## Results
 
-The figures below are from the bench's functions called by a small script on the netlists, headers and
-loop figures of run F's blocks bench at each corner (the drawn core's extracted netlist), with the bench
-of commit 20707d1, two ngspice runs at a time, 2026-12-21. The lock band's tank amplitude was read from
-run F's tuning runs. The whole blocks bench with the supply model in it was started at tt and stopped
-after 900 s of ngspice, so no signoff run carries these figures yet.
+Run M5 is `signoff sim signoff/nesko.toml blocks --samples 0 -j 4` with NESKO_JOBS=8 on a clean clone of
+d9be874 (2026-12-25), the drawn core's extracted netlist; at ss and -40 C the blocks bench runs only the
+supply row's decks (below). Each corner takes the mode of the larger figure.
 
-| figure | tt | ss | ff | budget |
-|---|---|---|---|---|
-| supply jitter, worst frequency (ps peak to peak) | 15.85 | not measured (22.12 without out_buf) | 15.11 | 12, row 20 |
-| worst frequency (MHz) | 2.43 | 0.28 | 1.41 | |
-| oscillator share (ps) | 16.50 | 7.82 | 15.97 | about 4 |
-| divider share (ps) | 8.63 | 21.63 | 6.75 | |
-| reference buffer and PFD share (ps) | 0.87 | 1.27 | 0.66 | |
-| pump share (ps) | 0.18 | 0.21 | 0.15 | |
-| out_buf share (ps) | 3.91 | not measured | 3.58 | 2 |
-| vco_buf share (ps) | 0.00 | 0.00 | 0.00 | |
-| direct pushing, bias held (MHz/V) | 22.7 | 13.7 | 17.6 | 25 |
-| vvar1, vvar2, vvar3 (MHz/V) | 434, 191, 154 | 356, 234, 93 | 450, 164, 152 | |
-| tail reference (MHz/uA) | -0.63 | 0.90 | -2.10 | |
-| largest pushing over 0.1-100 MHz (MHz/V) | 234 | 209 | 208 | |
-| divider delay (ps/mV) | -0.43 | -1.02 | -0.28 | 0.3 with pfd and ref |
-| reference buffer delay (ps/mV) | -0.043 | -0.065 | -0.027 | |
-| PFD, equivalent error (ps/mV) | 0.000 | 0.005 | 0.000 | |
-| pump, equivalent error (ps/mV) | 0.009 | 0.010 | 0.006 | |
-| out_buf delay (ps/mV) | -0.195 | not measured | -0.179 | 0.1 |
-| ngspice (s) | 396 | 409 | 429 | about 300 |
-| supply jitter, bench of commit c5f13d6 (ps) | 15.85 | not measured (22.13) | 15.11 | |
-| ngspice, bench of commit c5f13d6 (s) | 318 | 289 | 315 | about 300 |
+| figure | tt | ss | ss, -40 C | ff | budget |
+|---|---|---|---|---|---|
+| supply jitter, worst frequency (ps peak to peak) | 11.68 | 12.88 | 18.03 | 11.25 | 12, row 20 |
+| worst frequency (MHz) | 4.62 | 1.41 | 1.78 | 4.47 | |
+| mode N; the other mode's figure (ps) | 31; 10.63 | 30; 11.65 | 30; 11.58 | 31; 10.14 | |
+| oscillator share (ps) | 9.59 | 12.66 | 18.36 | 9.51 | about 4 |
+| divider share (ps) | 1.99 | 3.86 | 5.47 | 1.59 | |
+| reference buffer and PFD share (ps) | 0.58 | 1.53 | 1.83 | 0.37 | |
+| pump share (ps) | 0.03 | 0.16 | 0.69 | 0.05 | |
+| out_buf share (ps) | 1.62 | 1.95 | 2.39 | 1.24 | 2 |
+| vco_buf share (ps) | 0.02 | 0.02 | 0.02 | 0.02 | |
+| direct pushing, bias held (MHz/V) | 18.7 | 16.7 | 31.1 | 20.8 | 25 |
+| largest pushing over 0.1-100 MHz (MHz/V) | 399 | 314 | 422 | 380 | |
+| divider delay (ps/mV) | -0.155 | -0.169 | -0.250 | -0.115 | 0.3 with pfd and ref |
+| reference buffer delay (ps/mV) | -0.045 | -0.067 | -0.083 | -0.027 | |
+| PFD, equivalent error (ps/mV) | 0.000 | 0.000 | 0.000 | 0.000 | |
+| pump, equivalent error (ps/mV) | 0.003 | 0.007 | 0.031 | -0.004 | |
+| out_buf delay (ps/mV) | -0.081 | -0.097 | -0.119 | -0.062 | 0.1 |
+| fb's drift across a window, larger mode (ps) | 0.23 | 0.31 | 0.24 | 0.16 | row 0.5 |
+| ngspice of the supply decks (s) | 740 | 657 | 707 | 712 | |
 
-The last two lines are the same script with the final bench (a 4 ps step in the delay run), each corner
-taking 145-160 s of wall time with two runs at a time. Every corner took the N = 31 lock point (the
-larger local gain). At tt the N = 30 point, with its own ac and pushing runs and the same delays, gives
-15.83 ps at 2.63 MHz (direct pushing 30.7 MHz/V).
-
-A negative delay means the edge comes earlier as vdd rises. out_buf's figure at tt agrees with the drive
-bench's 0.194 ps/mV (run F), which moved out_buf's supply alone. The PFD's part is read from its up and dn
+The figures of the mode taken are given; the delays of the other mode differ by 0.01 ps/mV or less. A
+negative delay means the edge comes earlier as vdd rises. The PFD's part is read from its up and dn
 edges, printed to 0.1 ps, so it resolves 0.005 ps/mV. The ngspice seconds are each run's own elapsed time
-on a machine loaded to about 10 runs on 8 cores; the delay run takes 130-150 s of them on a quieter one.
-From commit bee9012 the delay run takes a 4 ps step in place of 3.2 ps. At tt it gave the same delays
-within 0.3 % (divider -0.4295 ps/mV, out_buf -0.1952, reference -0.0431) in 145 s against 216 s.
-The pushing runs keep their 3 ps step: at tt a 2 ps step gives 22.0 MHz/V of direct pushing against
-22.7 (the varactor levels within 0.2 %, the tail 5 %), and a 4 ps step 29.3.
+on a machine loaded to about 10 runs on 8 cores. The delay run takes a 4 ps step: on the earlier deck at
+tt it gave the same delays within 0.3 % as a 3.2 ps step. The pushing runs keep their 3 ps step: at tt a
+2 ps step gives 22.0 MHz/V of direct pushing against 22.7 (the varactor levels within 0.2 %, the tail 5
+%), and a 4 ps step 29.3.
 
-## Slow and cold, and the retimed feedback
+## Slow and cold, and the crossings
 
 CI's ss corner is at 125 C, but the divider's delay against vdd is largest on slow transistors at 1.14 V
 and -40 C. The row supply_jitter_cold takes the supply paths and the model there: at that corner the
 blocks bench runs only the oscillator's curves, the pump's loop point, the model's lock points and the
 supply decks (about 2,500 ngspice seconds). With supply_jitter at ss (125 C) the row is the worse of the
-two ss temperatures.
+two ss temperatures. Run M6 is the same bench as run M5 at `--corner tt,ff --at temp=-40,125 --at
+vdd=1.14`, on the same tree beside it.
 
-Runs X1 and X2 are `signoff sim signoff/nesko.toml blocks --corner ss --at temp=-40 --samples 0 -j 1`, on
-c062361 (fb from stage 3's mod latch through two inverters) and on fbdbe39 (fb retimed, doc/notes-
-divider.md). Runs X3 to X6 are the same bench at `--corner tt,ff --at temp=-40,125 --at vdd=1.14` on
-fbdbe39. All are of 2026-12-23 with NESKO_JOBS=7 or 6.
+| figure | M5 ss, -40 C | M6 tt, -40 C | M6 tt, 125 C | M6 ff, -40 C |
+|---|---|---|---|---|
+| supply jitter (ps peak to peak) | 18.03 | 11.67 | 11.21 | 12.16 |
+| mode, worst frequency | 30, 1.78 MHz | 31, 4.62 MHz | 31, 4.07 MHz | 31, 3.98 MHz |
+| other mode (ps) | 11.58 | 10.39 | 10.35 | 10.83 |
+| oscillator share (ps) | 18.36 | 8.79 | 9.37 | 9.82 |
+| divider share (ps) | 5.47 | 2.45 | 1.81 | 2.31 |
+| out_buf share (ps) | 2.39 | 2.00 | 1.62 | 1.72 |
+| divider delay (ps/mV) | -0.250 | -0.200 | -0.132 | -0.155 |
+| fb's drift across a window (ps) | 0.24 | 0.23 | 0.20 | 0.13 |
 
-| figure | X1 ss, -40 C | X2 ss, -40 C | X3 tt, -40 C | X4 tt, 125 C | X5 ff, -40 C |
-|---|---|---|---|---|---|
-| supply jitter (ps peak to peak) | 26.09 | 19.96 | 11.38 | 11.01 | 12.08 |
-| mode, worst frequency | 31, 0.82 MHz | 30, 1.66 MHz | 31, 4.68 MHz | 31, 3.89 MHz | 31, 4.03 MHz |
-| other mode (ps) | 21.43 | 11.09 | 10.27 | 10.41 | 10.46 |
-| oscillator share (ps) | 6.06 | 18.22 | 8.78 | 9.37 | 9.83 |
-| divider share (ps) | 30.09 | 2.11 | 1.95 | 0.85 | 2.17 |
-| out_buf share (ps) | 2.24 | 2.37 | 1.96 | 1.59 | 1.69 |
-| divider delay (ps/mV) | -1.279 | -0.095 | -0.161 | -0.059 | -0.148 |
-
-Every crossing but X2 is at 1.14 V. At ff, 125 C and 1.14 V (run X6) the pushing deck found no operating
-point (the bias block's npn in source stepping and the transient operating point), so that crossing has no
-supply figure. Run Y, .ci/run on a clean clone of 9d9c41a (2026-12-23), repeats X2's figures at ss and -40 C
-to the digits shown and gives 11.5, 16.5 and 11.1 ps at tt, ss and ff. With the retimer the divider's share is 2.2 ps or less, and the oscillator's pushing sets
-the figure everywhere. At ss and -40 C it gave 18.2 ps at N = 30 near 1.7 MHz, which left the row 0.04
-ps of margin. Run AB, .ci/run on a clean clone of a256a65 (2026-12-25), on the drawing whose pair's guard
-ring stands 0.04 um higher for M1.e, gives 20.15 ps there (oscillator 18.41 ps, N = 30, 1.66 MHz), over the
-row by 0.15 ps (signoff/pending, supply_jitter_cold), and 11.5, 15.8 and 11.1 ps at tt, ss and ff.
+Every crossing but ss at -40 C is at 1.14 V. At ff, 125 C and 1.14 V (run M6) the chain divides by 31
+before the step and by 23 from it on, when its supply reaches 1.16 V, so that crossing has no supply
+figure (signoff/pending, supply_crossing_ff_hot_low).
 
 ## What sets the figure
 
@@ -154,19 +141,18 @@ row by 0.15 ps (signoff/pending, supply_jitter_cold), and 11.5, 15.8 and 11.1 ps
   MHz/V but about 80 MHz/V from 0.5 to 3 MHz and over 120 MHz/V above 10 MHz. Above their 300 kHz
   filters vvar2 and vvar3 follow the tank's common mode through the varactors' coupling capacitors (0.13
   and 0.24 of vdd at tt), and above about 3 MHz vvar1 and vtune follow it too (0.34 and 0.32 of vdd at
-  100 MHz). The loop leaves 1 - H of it, so the share peaks near the crossover (2.5 MHz at tt).
-- Before the retimer the divider alone took 0.9 (ff), 1.4 (tt) and 3.4 (ss) times the 0.3 ps/mV that the
-  budget gives the divider, PFD and reference together, and it passed through H with the loop's peaking.
-  It set the figure at ss, and at ss and -40 C it failed the row (X1). fb is now retimed on the CML side
-  of the chain.
-- out_buf is 2 times its budget, as its own row records.
-- At ss clk_out does not toggle on the lock band's drive (the open clk_out rows), so the row has no
-  figure there. The other paths give 22.1 ps at 0.28 MHz, already over the row.
+  100 MHz). The loop leaves 1 - H of it, so the share peaks near the crossover.
+- The divider path passes through H with the loop's peaking. With fb retimed on the CML side of the chain
+  it moves -0.12 to -0.25 ps/mV, 0.4 to 0.8 times the 0.3 ps/mV that the budget gives the divider, PFD
+  and reference together. Near the worst frequency its phasor partly opposes the oscillator's, so at ss
+  and -40 C its 5.5 ps share lowers the sum below the oscillator's 18.4 ps.
+- out_buf moves -0.06 to -0.12 ps/mV, within its 0.1 ps/mV budget at tt, ss and ff and over it at ss and
+  -40 C; its share is 1.2 to 2.4 ps against the budget's 2 ps.
 
-The budget's 12 ps assumed 25 MHz/V of pushing at every frequency. The two changes that would meet the
-row at every corner are a divider whose delay follows the supply less (its CML stages' swing and tails
-from a regulated level) and varactor slices whose bias taps hold against the tank's coupling, a larger
-tap capacitor or slice biases referred to the tank's common mode.
+The budget's 12 ps assumed 25 MHz/V of pushing at every frequency. The row is met at every corner and
+crossing measured, and the 10 ps design target at none. What would reach the target is the oscillator's
+share: varactor slices whose bias taps hold against the tank's coupling, a larger tap capacitor or slice
+biases referred to the tank's common mode, or the regulated tank supply (signoff/pending, supply_budget).
 
 ## Transient check
 
